@@ -1,0 +1,301 @@
+* gray_tb_tran: the CML Gray decoder through all 8 combinations of t0 t1 t2 at 5 Gb/s
+* Shows: msb = t1 and lsb = t0 xor t2 in all 8 input states, sampled in each 200 ps bit (errors, bits),
+*   the delay of each output from the input that moved it, their skew, the output swing and the vcc current.
+*   Run: signoff sim signoff/lavrel.toml gray_tb_tran --corner typ
+* Stimulus: t0 t1 t2 from bench PWL pairs at L1 (vcc - 0.25 V and vcc), 20 ps edges (0 to 100 %), through
+*   250 ohm per side, the rppd load of the slicer output that drives each input. Bits 0 to 7 walk all 8
+*   states in Gray order (one input moves at each boundary: t0 four times, t1 and t2 twice each, both
+*   directions); bits 8 to 15 count in binary (t0 the low bit), so several inputs move at once.
+*   (t0 t1 t2) by bit: 000 100 110 010 011 111 101 001 | 000 100 010 110 001 101 011 111.
+* Load: each output drives the data input of one dmx12 (clocked at 2.5 GHz), its real next stage.
+* Figures: errors (of 32 bits: msb and lsb in each of the 16 bits, sampled 140 to 160 ps into the bit), bits,
+*   msb_delay_ps (mean over its two edges, input crossing at the gray pins to output crossing),
+*   lsb_delay_ps (mean over its six edges), lsb_t0_delay_ps, lsb_t2_delay_ps (means over edges moved by t0
+*   and by t2), skew_ps (largest difference between any lsb edge delay and any msb edge delay),
+*   swing_mv (settled swing per side, smaller of msbp and lsbp), ivcc_ma (the gray alone, mean over bits
+*   0 to 15).
+.param t_bit=200p       ; 5 Gb/s
+.param t_first=1n       ; bit 0 starts here, after start-up
+
+vcc   vcc   0 {vcc}
+vccd  vccd  0 {vcc}
+vdd   vdd   0 {vdd}
+iiref vcc iref 100u
+riref vcc iref 10meg
+xbias iref vbt vbn vcc vdd 0 bias
+
+* inputs at L1 through 250 ohm per side
+vt0p st0p 0 pwl(0p {vcc-0.25} 1190p {vcc-0.25} 1210p {vcc} 1590p {vcc} 1610p {vcc-0.25} 1990p {vcc-0.25} 2010p {vcc} 2390p {vcc} 2410p {vcc-0.25} 2790p {vcc-0.25} 2810p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3190p {vcc-0.25} 3210p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3590p {vcc-0.25} 3610p {vcc} 3790p {vcc} 3810p {vcc-0.25} 3990p {vcc-0.25} 4010p {vcc})
+vt0n st0n 0 pwl(0p {vcc} 1190p {vcc} 1210p {vcc-0.25} 1590p {vcc-0.25} 1610p {vcc} 1990p {vcc} 2010p {vcc-0.25} 2390p {vcc-0.25} 2410p {vcc} 2790p {vcc} 2810p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3190p {vcc} 3210p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3590p {vcc} 3610p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc} 3990p {vcc} 4010p {vcc-0.25})
+vt1p st1p 0 pwl(0p {vcc-0.25} 1390p {vcc-0.25} 1410p {vcc} 2190p {vcc} 2210p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc})
+vt1n st1n 0 pwl(0p {vcc} 1390p {vcc} 1410p {vcc-0.25} 2190p {vcc-0.25} 2210p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3790p {vcc} 3810p {vcc-0.25})
+vt2p st2p 0 pwl(0p {vcc-0.25} 1790p {vcc-0.25} 1810p {vcc} 2590p {vcc} 2610p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc})
+vt2n st2n 0 pwl(0p {vcc} 1790p {vcc} 1810p {vcc-0.25} 2590p {vcc-0.25} 2610p {vcc} 3390p {vcc} 3410p {vcc-0.25})
+rst0p st0p t0p 250
+rst0n st0n t0n 250
+rst1p st1p t1p 250
+rst1n st1n t1n 250
+rst2p st2p t2p 250
+rst2n st2n t2n 250
+
+xdut t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vccd 0 gray
+
+* 2.5 GHz clock for the load dmx12s: bench pulses at L1, 20 ps edges, 50 ohm, npn13G2 followers to L2
+vckp sckp 0 pulse({vcc-0.25} {vcc} 0 20p 20p 180p 400p)
+vckn sckn 0 pulse({vcc} {vcc-0.25} 0 20p 20p 180p 400p)
+rsckp sckp bckp 50
+rsckn sckn bckn 50
+xqfp vcc bckp ckp 0 npn13G2 Nx=1
+xqfn vcc bckn ckn 0 npn13G2 Nx=1
+xqtp ckp vbt tckp 0 npn13G2 Nx=1 m=5
+xrtp tckp 0 0 rppd w=1u l=4u b=0 m=5
+xqtn ckn vbt tckn 0 npn13G2 Nx=1 m=5
+xrtn tckn 0 0 rppd w=1u l=4u b=0 m=5
+xlmsb msbp msbn ckp ckn lm0p lm0n lm1p lm1n vbt vcc 0 dmx12
+xllsb lsbp lsbn ckp ckn ll0p ll0n ll1p ll1n vbt vcc 0 dmx12
+
+* maxstep 1 ps: 20 ps edges need several points each for crossing times
+.tran 0.5p 4.4n 0 1p
+
+.control
+run
+let msbd = v(msbp) - v(msbn)
+let lsbd = v(lsbp) - v(lsbn)
+* sampled states: mean over 140 to 160 ps into each bit (plain vector arithmetic: nothing can fail)
+let errors = 0
+let bits = 0
+let w = (time ge 1140p) * (time le 1160p)
+let sm0 = mean(msbd * w) / mean(w)
+let w = (time ge 1140p) * (time le 1160p)
+let sl0 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm0 gt 0) ne 0) + ((sl0 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 1340p) * (time le 1360p)
+let sm1 = mean(msbd * w) / mean(w)
+let w = (time ge 1340p) * (time le 1360p)
+let sl1 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm1 gt 0) ne 0) + ((sl1 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 1540p) * (time le 1560p)
+let sm2 = mean(msbd * w) / mean(w)
+let w = (time ge 1540p) * (time le 1560p)
+let sl2 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm2 gt 0) ne 1) + ((sl2 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 1740p) * (time le 1760p)
+let sm3 = mean(msbd * w) / mean(w)
+let w = (time ge 1740p) * (time le 1760p)
+let sl3 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm3 gt 0) ne 1) + ((sl3 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 1940p) * (time le 1960p)
+let sm4 = mean(msbd * w) / mean(w)
+let w = (time ge 1940p) * (time le 1960p)
+let sl4 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm4 gt 0) ne 1) + ((sl4 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 2140p) * (time le 2160p)
+let sm5 = mean(msbd * w) / mean(w)
+let w = (time ge 2140p) * (time le 2160p)
+let sl5 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm5 gt 0) ne 1) + ((sl5 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 2340p) * (time le 2360p)
+let sm6 = mean(msbd * w) / mean(w)
+let w = (time ge 2340p) * (time le 2360p)
+let sl6 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm6 gt 0) ne 0) + ((sl6 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 2540p) * (time le 2560p)
+let sm7 = mean(msbd * w) / mean(w)
+let w = (time ge 2540p) * (time le 2560p)
+let sl7 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm7 gt 0) ne 0) + ((sl7 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 2740p) * (time le 2760p)
+let sm8 = mean(msbd * w) / mean(w)
+let w = (time ge 2740p) * (time le 2760p)
+let sl8 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm8 gt 0) ne 0) + ((sl8 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 2940p) * (time le 2960p)
+let sm9 = mean(msbd * w) / mean(w)
+let w = (time ge 2940p) * (time le 2960p)
+let sl9 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm9 gt 0) ne 0) + ((sl9 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 3140p) * (time le 3160p)
+let sm10 = mean(msbd * w) / mean(w)
+let w = (time ge 3140p) * (time le 3160p)
+let sl10 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm10 gt 0) ne 1) + ((sl10 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 3340p) * (time le 3360p)
+let sm11 = mean(msbd * w) / mean(w)
+let w = (time ge 3340p) * (time le 3360p)
+let sl11 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm11 gt 0) ne 1) + ((sl11 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 3540p) * (time le 3560p)
+let sm12 = mean(msbd * w) / mean(w)
+let w = (time ge 3540p) * (time le 3560p)
+let sl12 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm12 gt 0) ne 0) + ((sl12 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 3740p) * (time le 3760p)
+let sm13 = mean(msbd * w) / mean(w)
+let w = (time ge 3740p) * (time le 3760p)
+let sl13 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm13 gt 0) ne 0) + ((sl13 gt 0) ne 0)
+let bits = bits + 2
+let w = (time ge 3940p) * (time le 3960p)
+let sm14 = mean(msbd * w) / mean(w)
+let w = (time ge 3940p) * (time le 3960p)
+let sl14 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm14 gt 0) ne 1) + ((sl14 gt 0) ne 1)
+let bits = bits + 2
+let w = (time ge 4140p) * (time le 4160p)
+let sm15 = mean(msbd * w) / mean(w)
+let w = (time ge 4140p) * (time le 4160p)
+let sl15 = mean(lsbd * w) / mean(w)
+let errors = errors + ((sm15 gt 0) ne 1) + ((sl15 gt 0) ne 0)
+let bits = bits + 2
+echo "errors = $&errors"
+echo "bits = $&bits"
+* edge delays: input crossing at the pins to output crossing, each guarded (a failed meas keeps an old value)
+let ok = 1
+let ti0 = -1
+let to0 = -1
+meas tran ti0 when v(t0p)=v(t0n) cross=1 td=1150p
+meas tran to0 when v(lsbp)=v(lsbn) cross=1 td=1150p
+let d0 = to0 - ti0
+if (ti0 lt 1150p) | (d0 lt 0) | (d0 gt 100p)
+  let ok = 0
+end
+let ti1 = -1
+let to1 = -1
+meas tran ti1 when v(t1p)=v(t1n) cross=1 td=1350p
+meas tran to1 when v(msbp)=v(msbn) cross=1 td=1350p
+let d1 = to1 - ti1
+if (ti1 lt 1350p) | (d1 lt 0) | (d1 gt 100p)
+  let ok = 0
+end
+let ti2 = -1
+let to2 = -1
+meas tran ti2 when v(t0p)=v(t0n) cross=1 td=1550p
+meas tran to2 when v(lsbp)=v(lsbn) cross=1 td=1550p
+let d2 = to2 - ti2
+if (ti2 lt 1550p) | (d2 lt 0) | (d2 gt 100p)
+  let ok = 0
+end
+let ti3 = -1
+let to3 = -1
+meas tran ti3 when v(t2p)=v(t2n) cross=1 td=1750p
+meas tran to3 when v(lsbp)=v(lsbn) cross=1 td=1750p
+let d3 = to3 - ti3
+if (ti3 lt 1750p) | (d3 lt 0) | (d3 gt 100p)
+  let ok = 0
+end
+let ti4 = -1
+let to4 = -1
+meas tran ti4 when v(t0p)=v(t0n) cross=1 td=1950p
+meas tran to4 when v(lsbp)=v(lsbn) cross=1 td=1950p
+let d4 = to4 - ti4
+if (ti4 lt 1950p) | (d4 lt 0) | (d4 gt 100p)
+  let ok = 0
+end
+let ti5 = -1
+let to5 = -1
+meas tran ti5 when v(t1p)=v(t1n) cross=1 td=2150p
+meas tran to5 when v(msbp)=v(msbn) cross=1 td=2150p
+let d5 = to5 - ti5
+if (ti5 lt 2150p) | (d5 lt 0) | (d5 gt 100p)
+  let ok = 0
+end
+let ti6 = -1
+let to6 = -1
+meas tran ti6 when v(t0p)=v(t0n) cross=1 td=2350p
+meas tran to6 when v(lsbp)=v(lsbn) cross=1 td=2350p
+let d6 = to6 - ti6
+if (ti6 lt 2350p) | (d6 lt 0) | (d6 gt 100p)
+  let ok = 0
+end
+let ti7 = -1
+let to7 = -1
+meas tran ti7 when v(t2p)=v(t2n) cross=1 td=2550p
+meas tran to7 when v(lsbp)=v(lsbn) cross=1 td=2550p
+let d7 = to7 - ti7
+if (ti7 lt 2550p) | (d7 lt 0) | (d7 gt 100p)
+  let ok = 0
+end
+if ok eq 1
+  let msb_delay_ps = (d1 + d5) / 2 * 1e12
+  let lsb_t0_delay_ps = (d0 + d2 + d4 + d6) / 4 * 1e12
+  let lsb_t2_delay_ps = (d3 + d7) / 2 * 1e12
+  let lsb_delay_ps = (d0 + d2 + d3 + d4 + d6 + d7) / 6 * 1e12
+  let skew = 0
+  if abs(d0 - d1) gt skew
+    let skew = abs(d0 - d1)
+  end
+  if abs(d0 - d5) gt skew
+    let skew = abs(d0 - d5)
+  end
+  if abs(d2 - d1) gt skew
+    let skew = abs(d2 - d1)
+  end
+  if abs(d2 - d5) gt skew
+    let skew = abs(d2 - d5)
+  end
+  if abs(d3 - d1) gt skew
+    let skew = abs(d3 - d1)
+  end
+  if abs(d3 - d5) gt skew
+    let skew = abs(d3 - d5)
+  end
+  if abs(d4 - d1) gt skew
+    let skew = abs(d4 - d1)
+  end
+  if abs(d4 - d5) gt skew
+    let skew = abs(d4 - d5)
+  end
+  if abs(d6 - d1) gt skew
+    let skew = abs(d6 - d1)
+  end
+  if abs(d6 - d5) gt skew
+    let skew = abs(d6 - d5)
+  end
+  if abs(d7 - d1) gt skew
+    let skew = abs(d7 - d1)
+  end
+  if abs(d7 - d5) gt skew
+    let skew = abs(d7 - d5)
+  end
+  let skew_ps = skew * 1e12
+  echo "msb_delay_ps = $&msb_delay_ps"
+  echo "lsb_delay_ps = $&lsb_delay_ps"
+  echo "lsb_t0_delay_ps = $&lsb_t0_delay_ps"
+  echo "lsb_t2_delay_ps = $&lsb_t2_delay_ps"
+  echo "skew_ps = $&skew_ps"
+else
+  echo "edge measures failed: no delay figures"
+end
+* swing per side: settled levels (means over 140 to 160 ps) in bits 1 and 3 (lsb 1, 0) and 2 and 6 (msb 1, 0)
+let w = (time ge 1340p) * (time le 1360p)
+let vl1 = mean(v(lsbp) * w) / mean(w)
+let w = (time ge 1740p) * (time le 1760p)
+let vl3 = mean(v(lsbp) * w) / mean(w)
+let w = (time ge 1540p) * (time le 1560p)
+let vm2 = mean(v(msbp) * w) / mean(w)
+let w = (time ge 2340p) * (time le 2360p)
+let vm6 = mean(v(msbp) * w) / mean(w)
+let swing = abs(vl1 - vl3)
+if abs(vm2 - vm6) lt swing
+  let swing = abs(vm2 - vm6)
+end
+let swing_mv = swing * 1000
+echo "swing_mv = $&swing_mv"
+meas tran iavg avg i(vccd) from=1n to=4.2n
+let ivcc_ma = -iavg * 1000
+echo "ivcc_ma = $&ivcc_ma"
+.endc
+.end

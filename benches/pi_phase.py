@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Phase of the Lavrel phase interpolator per code: the deck text, its run and its parser.
+
+The deck holds pi + pidac + bias (from iref = 100 uA), the PI output loaded by one ckbuf, the ckbuf
+loaded as by 8 slicers (128 fF of cap_cmim and 40 fF of wire per side). I and Q are bench sines at
+5 GHz, 300 mV differential amplitude (150 mV per side), common mode 1.7 V, each side through 50 ohm;
+Q lags I by 90 degrees. One transient walks the codes in the order given, one code every T_SEG: the
+14 pidac bits are PWL sources with 50 ps edges (rail to rail) set from tables/pi_codes.hex, as the
+CDR steps the code; each code settles for T_SETTLE and is measured over the whole periods after it.
+(A reset and a new operating point for each code, with alterparam, failed to converge at some codes.)
+The parser finds rising differential zero crossings by linear interpolation and gives, per code, the
+delay from I's rising crossing at the source to the ckbuf output's and to the PI output's (mean over
+the measured periods), the PI output swing per side and the supply currents.
+
+The lane imports pi_delay(); the bench benches/pi_tb_phase.py prints the figures of all 64 codes.
+Self-test of the parser on signals with a known answer: python3 benches/pi_phase.py --selftest
+"""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(HERE)
+sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "tables"))
+
+import spice_run  # noqa: E402  (the project's run plumbing: corner files, one-thread ngspice)
+from pi_codes import read_table  # noqa: E402
+
+F_CK = 5e9               # I/Q clock
+T_CK = 1.0 / F_CK        # 200 ps
+DEG_PER_CODE = 360.0 / 64
+T_SEG = 1.3e-9           # one code every 1.3 ns
+T_SETTLE = 0.5e-9        # window start after a code change; the first I crossing measured is 0.5 to 0.6 ns
+                         # after it (a sign change settles in about 0.4 ns at slow: the sign npn
+                         # bases and the DAC node), then 3 I periods are measured
+T_EDGE = 50e-12          # code bit edges, 0 to 100 %
+T_MAX_STEP = 1e-12       # 1 ps steps: a 0.1 deg phase is 0.06 ps, crossings are interpolated
+BITS = ["si", "sq"] + [f"wi{k}" for k in range(6)] + [f"wq{k}" for k in range(6)]
+
+
+class PhaseError(RuntimeError):
+    """A missing, short or garbled waveform, or a crossing that is not there."""
+
+
+def code_bits(row):
+    """Bit values {name: 0/1} of one table row (si, sq, wi, wq)."""
+    si, sq, wi, wq = row
+    bits = {"si": si, "sq": sq}
+    for k in range(6):
+        bits[f"wi{k}"] = (wi >> k) & 1
+        bits[f"wq{k}"] = (wq >> k) & 1
+    return bits
+
+
+def bit_pwl(values, vdd_expr="vdd"):
+    """PWL text of one bit over the code sequence: level values[k] from k x T_SEG, edges of T_EDGE."""
+    pts = [f"0 {{{values[0]}*{vdd_expr}}}"]
+    for k in range(1, len(values)):
+        t0 = k * T_SEG
+        pts.append(f"{t0:.6g} {{{values[k - 1]}*{vdd_expr}}}")
+        pts.append(f"{t0 + T_EDGE:.6g} {{{values[k]}*{vdd_expr}}}")
+    return " ".join(pts)
+
+
+def deck(includes, codes, table, outfile="pi_phase.txt"):
+    """Deck text: the bench circuit, one transient over the codes in the order given, one wrdata."""
+    codes = list(codes)
+    bits = [code_bits(table[c]) for c in codes]
+    srcs = "\n".join(f"v{b} {b} 0 pwl({bit_pwl([x[b] for x in bits])})" for b in BITS)
+    t_stop = len(codes) * T_SEG
+    return f"""* pi_phase: phase interpolator per code (written by benches/pi_phase.py)
+{includes}
+vcc   vcc   0 {{vcc}}
+vccpi vccpi 0 {{vcc}}
+vdd   vdd   0 {{vdd}}
+vddac vddac 0 {{vdd}}
+iiref vcc iref 100u
+riref vcc iref 10meg
+xbias iref vbt vbn vcc vdd 0 bias
+* I and Q: 150 mV per side at 5 GHz about 1.7 V, each side through 50 ohm; Q lags I by 90 deg
+vip srcip 0 sin(1.7 0.15 {F_CK:g} 0 0 0)
+vin srcin 0 sin(1.7 -0.15 {F_CK:g} 0 0 0)
+vqp srcqp 0 sin(1.7 0.15 {F_CK:g} 0 0 -90)
+vqn srcqn 0 sin(1.7 -0.15 {F_CK:g} 0 0 -90)
+rsip srcip ckip 50
+rsin srcin ckin 50
+rsqp srcqp ckqp 50
+rsqn srcqn ckqn 50
+* code bits, codes {codes[0]}..{codes[-1]} in the order given, one every {T_SEG * 1e9:g} ns
+{srcs}
+xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
+xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbn vddac 0 pidac
+xckb pip pin ckp ckn vbt vcc 0 ckbuf
+* the ckbuf's load: 8 slicers' clock inputs (16 x 8 fF per side) as cmim, and 40 fF of wire
+xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
+xcl_n ckn 0 cap_cmim w=9.2u l=9.2u
+cwire_p ckp 0 40f
+cwire_n ckn 0 40f
+.control
+set wr_singlescale
+set wr_vecnames
+tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
+wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)
+.endc
+.end
+"""
+
+
+def rising_crossings(t, v):
+    """Times where v crosses zero going up, by linear interpolation. Raises on bad input."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
+        raise PhaseError("crossings: time and signal must be 1-D of the same length, at least 2")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise PhaseError("crossings: non-finite samples")
+    if np.any(np.diff(t) <= 0):
+        raise PhaseError("crossings: time is not increasing")
+    k = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+
+
+def delay_after(t_ref, t_sig, period=T_CK):
+    """Mean delay from each reference crossing to the next signal crossing, in [0, period).
+
+    Each reference crossing is paired with the first signal crossing at or after it; both lists must
+    be crossings of signals of this period (one a period), or this raises."""
+    t_ref = np.asarray(t_ref, dtype=float)
+    t_sig = np.asarray(t_sig, dtype=float)
+    if len(t_ref) < 2 or len(t_sig) < 2:
+        raise PhaseError(f"too few crossings: {len(t_ref)} reference, {len(t_sig)} signal")
+    for name, tt in (("reference", t_ref), ("signal", t_sig)):
+        gaps = np.diff(tt)
+        if np.any(np.abs(gaps - period) > 0.05 * period):
+            raise PhaseError(f"{name} crossings are not one a period: gaps {gaps * 1e12} ps")
+    d = []
+    for tr in t_ref:
+        later = t_sig[t_sig >= tr]
+        if len(later) and later[0] - tr < period:
+            d.append(later[0] - tr)
+    if len(d) < 2:
+        raise PhaseError("fewer than two reference crossings have a signal crossing after them")
+    d = np.array(d)
+    # A delay near 0 or one period can split between the two: fold about the first one.
+    d = d[0] + ((d - d[0] + period / 2) % period - period / 2)
+    return float(np.mean(d) % period)
+
+
+def wrap180(x):
+    """Angle(s) in degrees wrapped to [-180, 180)."""
+    return (np.asarray(x, dtype=float) + 180.0) % 360.0 - 180.0
+
+
+def figures(phase_deg):
+    """INL and steps of a list of 64 phases (degrees of lag of code c behind I).
+
+    inl_abs_deg: largest |phase - c x 5.625 - offset|, the offset being the mean deviation;
+    steps: phase(c+1) - phase(c) wrapped to [-180, 180), around the circle (63 to 0 included)."""
+    ph = np.asarray(phase_deg, dtype=float)
+    if ph.shape != (64,) or not np.all(np.isfinite(ph)):
+        raise PhaseError("figures need 64 finite phases")
+    dev = wrap180(ph - ph[0] - DEG_PER_CODE * np.arange(64))
+    dev = dev - dev.mean()
+    steps = wrap180(np.roll(ph, -1) - ph)
+    return {"inl_abs_deg": float(np.max(np.abs(dev))), "min_step_deg": float(np.min(steps)),
+            "max_step_deg": float(np.max(steps)), "dev_deg": dev, "steps_deg": steps}
+
+
+def parse_window(t, a, t0, t1, where):
+    """One code's window of the waveform table: reference (I) crossings in [t0, t1 - T_CK), output
+    crossings in [t0, t1), so that each reference has a whole period to find its output crossing.
+    Gives delays (s) of the ckbuf and PI outputs after I, PI output swings per side (V) over
+    [t0, t1), and mean supply currents (A) over the whole periods from t0."""
+    m = (t >= t0) & (t < t1)
+    if np.count_nonzero(m) < 100:
+        raise PhaseError(f"{where}: too few samples in {t0:g}..{t1:g} s")
+    tm = t[m]
+    t_i = rising_crossings(tm, a[m, 1])
+    t_i = t_i[t_i < t1 - T_CK]
+    t_pi = rising_crossings(tm, a[m, 2])
+    t_ck = rising_crossings(tm, a[m, 5])
+    n_per = int((t1 - t0) / T_CK)
+    w = (t >= t0) & (t <= t0 + n_per * T_CK)
+    if n_per < 1 or t[w][-1] - t[w][0] < 0.99 * n_per * T_CK:
+        raise PhaseError(f"{where}: window {t0:g}..{t1:g} s holds no whole period")
+
+    def mean_of(col):
+        return float(np.trapezoid(a[w, col], t[w]) / (t[w][-1] - t[w][0]))
+
+    return {"delay_ck": delay_after(t_i, t_ck), "delay_pi": delay_after(t_i, t_pi),
+            "swing_p": float(np.ptp(a[m, 3])), "swing_n": float(np.ptp(a[m, 4])),
+            "ivcc": -mean_of(6), "ivdd": -mean_of(7)}
+
+
+def parse(path, codes):
+    """The whole run's table: {code: parse_window of its segment}. Raises if short or garbled."""
+    codes = list(codes)
+    a = spice_run.read_wrdata(path, 7)
+    t = a[:, 0]
+    t_stop = len(codes) * T_SEG
+    if t[-1] < t_stop * 0.999:
+        raise PhaseError(f"{path}: transient ends at {t[-1]:g} s, expected {t_stop:g}")
+    out = {}
+    for k, code in enumerate(codes):
+        out[code] = parse_window(t, a, k * T_SEG + T_SETTLE, (k + 1) * T_SEG - 1e-13,
+                                 f"{path} code {code}")
+    return out
+
+
+def run_codes(folder, codes=range(64), c=None):
+    """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code."""
+    c = c or spice_run.corner()
+    table = read_table(os.path.join(ROOT, "tables", "pi_codes.hex"))
+    codes = list(codes)
+    if len(set(codes)) != len(codes) or not all(0 <= k < 64 for k in codes):
+        raise PhaseError(f"codes must be distinct and within 0..63: {codes}")
+    os.makedirs(folder, exist_ok=True)
+    out = os.path.join(folder, "pi_phase.txt")
+    if os.path.exists(out):
+        os.remove(out)   # no result of an earlier run may stand in for this one
+    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt"))
+    return parse(out, codes)
+
+
+def pi_delay(folder, codes=range(64), c=None):
+    """For the lane: (code-0 delay in ps from I to the ckbuf output, {code: phase lag in degrees}).
+
+    Runs at the corner signoff set; raises PhaseError or spice_run.SimError on any missing value.
+    Code 0 must be among `codes`."""
+    codes = list(codes)
+    if 0 not in codes:
+        raise PhaseError("pi_delay needs code 0 for the delay")
+    r = run_codes(folder, codes, c)
+    phase = {k: (v["delay_ck"] / T_CK * 360.0) % 360.0 for k, v in r.items()}
+    return r[0]["delay_ck"] * 1e12, phase
+
+
+def _selftest():
+    """Known answers: crossings of a sine, a delay of a shifted square-ish wave, INL of a known ramp."""
+    t = np.arange(0, 1.2e-9, 0.7e-12)
+    ref = np.sin(2 * math.pi * F_CK * t)
+    tc = rising_crossings(t, ref)
+    assert np.allclose(tc, np.arange(1, 6) * T_CK, atol=1e-16), tc
+    for lag in (13e-12, 150e-12, 199e-12, 1e-12):
+        sig = np.tanh(5 * np.sin(2 * math.pi * F_CK * (t - lag)))
+        d = delay_after(tc, rising_crossings(t, sig))
+        assert abs(d - lag) < 0.05e-12, (lag, d)
+    # a falling signal must not be taken for a rising one: it sits half a period away
+    d = delay_after(tc, rising_crossings(t, -np.sin(2 * math.pi * F_CK * (t - 20e-12))))
+    assert abs(d - 120e-12) < 0.05e-12, d
+    ideal = DEG_PER_CODE * np.arange(64) + 30.0
+    bump = np.zeros(64)
+    bump[10], bump[40] = 4.0, -7.0       # unequal worsts in both orders
+    for sign in (1.0, -1.0):             # +4 at 10 and -7 at 40, then -4 and +7
+        f = figures((ideal + sign * bump) % 360)
+        assert abs(f["inl_abs_deg"] - (7.0 - 3.0 / 64)) < 1e-9, f["inl_abs_deg"]
+        assert abs(f["min_step_deg"] - (DEG_PER_CODE - 7.0)) < 1e-9, f["min_step_deg"]
+        assert abs(f["max_step_deg"] - (DEG_PER_CODE + 7.0)) < 1e-9, f["max_step_deg"]
+    g = figures(ideal % 360)
+    assert abs(g["min_step_deg"] - DEG_PER_CODE) < 1e-9 and abs(g["max_step_deg"] - DEG_PER_CODE) < 1e-9
+    back = ideal.copy()
+    back[20] = back[19] - 1.0            # a step backwards must show as negative
+    assert figures(back % 360)["min_step_deg"] < 0
+    for bad in (np.zeros(63), np.full(64, np.nan)):
+        try:
+            figures(bad)
+        except PhaseError:
+            pass
+        else:
+            raise AssertionError("figures took a garbled input")
+    try:
+        delay_after(tc[:1], tc)
+    except PhaseError:
+        pass
+    else:
+        raise AssertionError("delay_after took one crossing")
+    print("pi_phase self-test passed")
+
+
+if __name__ == "__main__":
+    if "--selftest" in sys.argv:
+        _selftest()
+    else:
+        sys.exit(__doc__)

@@ -1,0 +1,8 @@
+* dmx12 stand-in: q0 = bit sampled at ckp rising, q1 = bit sampled at ckp falling; both change after ckp falls
+.subckt dmx12 dp dn ckp ckn q0p q0n q1p q1n vbt vcs vss
+xc dp dn ckp ckn cp cn vcs vss sb_latch sense=-1
+xd cp cn ckp ckn dp2 dn2 vcs vss sb_latch sense=1
+xe dp2 dn2 ckp ckn q0p q0n vcs vss sb_latch sense=-1
+xa dp dn ckp ckn ap an vcs vss sb_latch sense=1
+xb ap an ckp ckn q1p q1n vcs vss sb_latch sense=-1
+.ends dmx12

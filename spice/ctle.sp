@@ -1,0 +1,82 @@
+* ctle: one-stage continuous-time linear equaliser of the Lavrel receive slice
+* Topology: an npn13G2 differential pair, each emitter on its own tail (vbt units), the emitters joined
+*   by an rppd Rs in parallel with a fixed cap_cmim Cs0 (the peaking of boost 0); rppd loads to vcc.
+*   2-bit boost: per side, cap_cmim C1 (boost0) and C2 = 2 C1 (boost1) from the emitter to a node that
+*   an sg13_lv_nmos switch ties to vss (gate at the 1.2 V boost bit). The switch sits on the far side
+*   of its capacitor: its drain rests at 0 V (the capacitor holds the emitter's 1 V), so the gate at
+*   1.2 V turns it fully on and no terminal pair of it sees more than vdd (an NMOS at the emitter, near
+*   1 V, would not turn on; see docs/interfaces.md for the 1.32 V limit). A capacitor C per side to vss
+*   degenerates the differential half circuit as C/2 across the emitters would.
+* Ports: inp inn outp outn boost0 boost1 vbt vcc vdd vss  (as docs/blocks.md; vdd is not used: the
+*   boost bits drive the switch gates directly, and the port is kept for the block list's order)
+* Must give: DC gain about -0.9 dB; peaking at 5 GHz over DC rising with the boost code (0 = least:
+*   about 3.0, 6.1, 8.1 and 9.4 dB at typical); output common mode vcc - 0.25 to vcc - 0.35 V (0.30 V
+*   at typical); linear over the PAM4 swing (outer levels about +-320 mV differential at the slicer
+*   inputs at the best boost; 1.4 % short of linear at +-0.4 V in, DC); 8 mA from vcc.
+*   Input common mode: from term (0.76 vcc), the bases straight on the pads.
+* Load: the nine slicers' inputs (benches: the real spice/slicer.sp, clocks held static) and the
+*   estimated wire cw_out_p/n below. Input capacitance about 20 fF a side (benches/term_tb_ac.sp).
+* Device limits (benches/frontend_tb_eye.py over the PRBS runs of every boost): input pair VCE at most
+*   1.48 V at typical and 1.54 V at fast (limit 1.6 V), base-collector bias at most 0.15 V (slow_cold);
+*   tails' base-collector bias at most 0.23 V (slow_cold; limit 0.4 V). Boost switches: gate to drain
+*   at most vdd (1.26 V at fast).
+* Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
+*   benches/frontend_tb_eye.py (eyes through the channel and term).
+.subckt ctle inp inn outp outn boost0 boost1 vbt vcc vdd vss
+.param nxin=4        ; input pair: 4 mA each, 1 mA per emitter unit (h21 extrapolates to unity near
+*                      390 GHz at typical, simulated; Nx=2 would add 36 mV of VBE for 10 % more)
+.param wrl=8u        ; load rppd width: carries 4 mA
+.param lrl=2.04u     ; load about 75 ohm: output common mode vcc - 4 mA x 75 = vcc - 0.30 V
+.param wrs=4u        ; degeneration rppd width: carries the +-2 mA signal current between the emitters
+.param lrs=1.75u     ; Rs about 131 ohm: DC gain Rl / (Rs/2 + re + ...), -0.9 dB simulated, so that
+*                      the outer PAM4 levels reach about +-300 mV at the slicers at the best boost
+.param wcs0=11.15u lcs0=11.15u ; Cs0 about 195 fF across the emitters: the least peaking (boost 0),
+*                      a zero near 6 GHz (1 / (2 pi 131 ohm 195 fF)), lowered further by the tails'
+*                      own collector capacitance
+.param wc1=18.0u lc1=18.0u ; C1 about 490 fF per side (245 fF across), switched by boost0
+.param wc2=25.5u lc2=25.5u ; C2 about 980 fF per side (490 fF across), switched by boost1; the four
+*                      codes give about 3.0, 6.1, 8.1 and 9.4 dB at 5 GHz over DC, around the channel's
+*                      6.5 dB from DC to 5 GHz plus the pads' and the CTLE's own roll-off
+.param wsw1=40u wsw2=80u lsw=0.13u  ; switch NMOS: on-resistance about 16 and 8 ohm (31 ohm simulated
+*                      for 20 um at typical), a quarter of the 65 and 33 ohm of C1 and C2 at 5 GHz, and
+*                      below half of it at slow (estimated 1.6 times more); off, each leaves about
+*                      0.6 fF/um of drain capacitance in series with its capacitor
+.param ngsw1=8 ngsw2=16 ; fingers of 5 um: a short gate line, low gate resistance
+.param nxtail=10     ; tail npn: 10 emitter units of 100 uA ...
+.param mtail=4       ; ... times 4: 40 vbt units, 4 mA per side, 8 mA in all
+.param mrtail=40     ; tail emitter resistors: one kit unit (rppd w=1u l=4u) per 100 uA
+.param wrtail=1u lrtail=4u  ; the kit unit of docs/interfaces.md (about 1.1 kohm, 0.11 V at 100 uA)
+.param wpole=7.3u lpole=7.3u ; about 80 fF per output to vss, with the slicers, the wire and the pair's
+*                      own collector capacitance the load pole: without it, boost 0's gain rose up to
+*                      33 GHz (simulated); with it the gain falls again above 10 to 20 GHz
+.param cwire=30f     ; estimated wire from the CTLE to the nine slicers (about 200 um)
+* input pair
+xqin_p outn inp emit_p vss npn13G2 Nx={nxin}
+xqin_n outp inn emit_n vss npn13G2 Nx={nxin}
+* loads
+xrload_p vcc outp vss rppd w={wrl} l={lrl} b=0
+xrload_n vcc outn vss rppd w={wrl} l={lrl} b=0
+* emitter degeneration
+xrdeg emit_p emit_n vss rppd w={wrs} l={lrs} b=0
+xcdeg0 emit_p emit_n cap_cmim w={wcs0} l={lcs0}
+* switched boost capacitors, per side
+xcb1_p emit_p swb1_p cap_cmim w={wc1} l={lc1}
+xcb1_n emit_n swb1_n cap_cmim w={wc1} l={lc1}
+xcb2_p emit_p swb2_p cap_cmim w={wc2} l={lc2}
+xcb2_n emit_n swb2_n cap_cmim w={wc2} l={lc2}
+xmsw1_p swb1_p boost0 vss vss sg13_lv_nmos w={wsw1} l={lsw} ng={ngsw1}
+xmsw1_n swb1_n boost0 vss vss sg13_lv_nmos w={wsw1} l={lsw} ng={ngsw1}
+xmsw2_p swb2_p boost1 vss vss sg13_lv_nmos w={wsw2} l={lsw} ng={ngsw2}
+xmsw2_n swb2_n boost1 vss vss sg13_lv_nmos w={wsw2} l={lsw} ng={ngsw2}
+* tails from vbt
+xqtail_p emit_p vbt etail_p vss npn13G2 Nx={nxtail} m={mtail}
+xqtail_n emit_n vbt etail_n vss npn13G2 Nx={nxtail} m={mtail}
+xretail_p etail_p vss vss rppd w={wrtail} l={lrtail} b=0 m={mrtail}
+xretail_n etail_n vss vss rppd w={wrtail} l={lrtail} b=0 m={mrtail}
+* load pole
+xcpole_p outp vss cap_cmim w={wpole} l={lpole}
+xcpole_n outn vss cap_cmim w={wpole} l={lpole}
+* estimated wire load: the route from the CTLE outputs to the nine slicers, about 200 um
+cw_out_p outp vss {cwire}
+cw_out_n outn vss {cwire}
+.ends ctle
