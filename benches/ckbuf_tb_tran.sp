@@ -10,7 +10,10 @@
 *   mean of rising and falling, over 4 periods), rise_ps and fall_ps (10-90 % of the settled differential
 *   output), side_fall_ps (10-90 % of outp alone falling: the follower's slow edge), swing_mv (smaller
 *   settled swing per side of outp and outn), ivcc_ma (mean over 4 periods, the buffer alone: its
-*   own vcc source).
+*   own vcc source), vbc_max_v (largest base-collector bias, base minus collector, of the buffer's
+*   signal path over the window: input pair, cascodes, followers, pull-down pair), vbc_tail_max_v (the
+*   same, its tails), vce_max_v (largest VCE of any of its npn13G2), out_high_drop_v (vcc less the
+*   highest outp: the L2 high level's distance below vcc).
 .param tck=200p          ; 5 GHz
 .param tr_ck=25p         ; 0 to 100 % ramp, 20 ps 10-90 %
 .param vl2_hi=0.85       ; L2 high below vcc: one VBE
@@ -80,6 +83,26 @@ let rise_ps = 1e12 * (tr90 - tr10)
 let fall_ps = 1e12 * (tf10 - tf90)
 let side_fall_ps = 1e12 * (ts10 - ts90)
 let ivcc_ma = -1000 * ivcc
-print delay_ps rise_ps fall_ps side_fall_ps swing_mv ivcc_ma
+* device limits over the window, every npn13G2 of the buffer: base-collector bias (base minus
+*   collector) and VCE, each the largest over its devices and over time
+let bc_in = max(v(inp) - v(xdut.cas_n), v(inn) - v(xdut.cas_p))
+let bc_cas = max(v(vccd) - v(xdut.amp_p), v(vccd) - v(xdut.amp_n))
+let bc_ef = max(v(xdut.amp_p), v(xdut.amp_n)) - v(vccd)
+let bc_pd = max(v(inn) - v(outp), v(inp) - v(outn))
+let bc_tl = v(vbt) - min(min(v(xdut.tail), v(xdut.pd_tail)), min(v(xdut.st_p_t), v(xdut.st_n_t)))
+let bc_sig = max(max(bc_in, bc_cas), max(bc_ef, bc_pd))
+let ce_in = max(v(xdut.cas_n), v(xdut.cas_p)) - v(xdut.tail)
+let ce_cas = max(v(xdut.amp_p) - v(xdut.cas_p), v(xdut.amp_n) - v(xdut.cas_n))
+let ce_ef = v(vccd) - min(v(outp), v(outn))
+let ce_pd = max(v(outp), v(outn)) - v(xdut.pd_tail)
+let ce_st = max(v(xdut.st_p_t) - v(xdut.st_p_te), v(xdut.st_n_t) - v(xdut.st_n_te))
+let ce_tl = max(v(xdut.tail) - v(xdut.tail_e), v(xdut.pd_tail) - v(xdut.pd_te))
+let ce_all = max(max(max(ce_in, ce_cas), max(ce_ef, ce_pd)), max(ce_st, ce_tl))
+meas tran vbc_max_v MAX bc_sig from=$&t0 to=$&t1
+meas tran vce_max_v MAX ce_all from=$&t0 to=$&t1
+meas tran vbc_tail_max_v MAX bc_tl from=$&t0 to=$&t1
+meas tran vouthi MAX v(outp) from=$&t0 to=$&t1
+let out_high_drop_v = v(vccd)[0] - vouthi
+print delay_ps rise_ps fall_ps side_fall_ps swing_mv ivcc_ma vbc_max_v vce_max_v vbc_tail_max_v out_high_drop_v
 .endc
 .end

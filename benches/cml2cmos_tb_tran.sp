@@ -15,8 +15,9 @@
 *   duty_clk_l1_pct, duty_clk_l2_pct, rise_ps and fall_ps (10-90 %, worse clock dut), ivcc_ma and
 *   ivdd_ma (clock dut at L2, mean over 4 whole periods), ivcc_dat_ma, ivdd_dat_ma (data dut at L1, over
 *   its 16 bits), vbc_fwd_max_mv (largest base-collector forward bias of the input pairs, L1 high input
-*   at vcc), vce_max_v (largest VCE of the duts' npn13G2), vgate_max_v (largest NMOS gate voltage of
-*   the comparators, the node nearest the 2.5 V domain).
+*   at vcc), vce_max_v (largest VCE of the duts' npn13G2: followers, input pair, tail), vce_tail_max_v
+*   (the tail's, L1 input), vbc_tail_max_mv (the tail's base-collector bias, L2 input), vgate_max_v
+*   (largest NMOS gate voltage of the comparators, the node nearest the 2.5 V domain).
 .param sw=0.15          ; input swing per side: the contract's minimum
 .param tr=62.5p         ; ramp 0-100 %: 50 ps from 10 to 90 %
 .param per=800p         ; 1.25 GHz clock period, also the 1.25 Gb/s bit
@@ -25,7 +26,17 @@
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iiref vcc iref 100u
+riref vcc iref 10meg
 xbias iref vbt vbn vcc vdd 0 bias
+* rshunt: 10 Gohm from every node to ground. At the operating point the cmos_dmx14 loads have dynamic
+*   nodes with no DC path (a TSPC stage leaves its output open in one clock phase, and the loads' d,
+*   ck or ckw inputs are tied); at slow_cold their junction leakage alone left the matrix near singular
+*   and the operating point failed ("trouble with xbias.xqref"; the same deck without the loads
+*   converged). 10 Gohm moves no node of the duts (their highest impedances are kohms); it discharges
+*   a 2 fF load node by at most 0.1 V over a 1.6 ns word clock half-period, and no figure reads those.
+*   At slow and fast, where the deck also converged without it, every figure agreed within 0.01 ps,
+*   0.01 %, 0.1 mV and 0.02 uA.
+.option rshunt=1e10
 
 * ---- clock sources: inp high first ----
 vckp1 sckp1 0 pulse({vcc} {vcc-sw} {per/2-tr} {tr} {tr} {per/2-tr} {per})
@@ -145,8 +156,14 @@ meas tran vbcm1 max vbc1 from=1n
 meas tran vbcm2 max vbc2 from=1n
 let vce_ef = v(vcc)-min(v(xclk_l2.e2p), v(xclk_l2.e2n))
 let vce_pair = max(v(xclk_l1.c1p), v(xclk_l1.c1n))-v(xclk_l1.tail1)
+* tail npn: its collector (tail1) sits one VBE below the higher input: highest with L1 in (VCE), lowest
+*   with L2 in (base-collector bias, base at vbt)
+let vce_tail = v(xclk_l1.tail1)-v(xclk_l1.etail)
+let vbc_tail = v(vbt)-v(xclk_l2.tail1)
 meas tran vcem1 max vce_ef from=1n
 meas tran vcem2 max vce_pair from=1n
+meas tran vcem3 max vce_tail from=1n
+meas tran vbctm max vbc_tail from=1n
 meas tran vgm1 max v(xclk_l1.lsp) from=1n
 meas tran vgm2 max v(xclk_l1.lsn) from=1n
 meas tran vgm3 max v(xdat_l1.lsp) from=1n
@@ -169,7 +186,8 @@ let ivd = 1e3*ivdd2
 let ivcd = 1e3*ivccd
 let ivdd = 1e3*ivddd
 let vbcm = 1e3*max(vbcm1, vbcm2)
-let vcem = max(vcem1, vcem2)
+let vcem = max(max(vcem1, vcem2), vcem3)
+let vbctail = 1e3*vbctm
 let vgm = max(max(vgm1, vgm2), vgm3)
 echo "delay_ps = $&dl"
 echo "delay_clk_l1_ps = $&dl_c1"
@@ -187,6 +205,8 @@ echo "ivcc_dat_ma = $&ivcd"
 echo "ivdd_dat_ma = $&ivdd"
 echo "vbc_fwd_max_mv = $&vbcm"
 echo "vce_max_v = $&vcem"
+echo "vce_tail_max_v = $&vcem3"
+echo "vbc_tail_max_mv = $&vbctail"
 echo "vgate_max_v = $&vgm"
 .endc
 .end

@@ -14,7 +14,12 @@
 *   to out, differential zero crossings, 5 GHz), tckq_oq_ps (ckp falling to oq), quadrature_ps (out edge
 *   minus the oq edge before it, 5 GHz; 100 ps is exact quadrature), swing_mv (smallest settled swing
 *   per side of outp, outn and oqp, 5 GHz), tckq_2p5ghz_ps, swing_2p5ghz_mv, ivcc_ma (xdiv_a, mean
-*   over whole output periods), ivcc_2p5ghz_ma.
+*   over whole output periods), ivcc_2p5ghz_ma; vbc_max_v (xdiv_a: largest base-collector bias, base
+*   minus collector, of its signal path over the window: every npn13G2 but the tails), vbc_tail_max_v
+*   (its tails), vce_max_v (largest VCE of any of its npn13G2), out_high_drop_v
+*   (vcc less the highest outp of xdiv_a: the L2 high level's distance below vcc).
+* A figure that cannot be made (the dut does not divide, a crossing is not found) ends the run with
+*   exit status 1 (the figures printed before it stand; the run fails).
 .param tr_ck=20p        ; bench clock edge, 0 to 100 %
 .param tck5=200p        ; 5 GHz clock period
 .param tck25=400p       ; 2.5 GHz clock period
@@ -137,6 +142,31 @@ let ivcc_ma = -iavg_a * 1000
 let ivcc_2p5ghz_ma = -iavg_c * 1000
 echo "ivcc_ma = $&ivcc_ma"
 echo "ivcc_2p5ghz_ma = $&ivcc_2p5ghz_ma"
+* device limits of xdiv_a (5 GHz) over the window: base-collector bias (base minus collector) and VCE,
+*   each the largest over its npn13G2 and over time (latch: clock pair, track pair, hold pair, tail;
+*   followers and their tails)
+let bc_ck = max(max(v(ck5n)-v(xdiv_a.m_trk), v(ck5p)-v(xdiv_a.m_hld)), max(v(ck5p)-v(xdiv_a.s_trk), v(ck5n)-v(xdiv_a.s_hld)))
+let bc_d = max(max(v(xdiv_a.s_outn)-v(xdiv_a.m_outn), v(xdiv_a.s_outp)-v(xdiv_a.m_outp)), max(v(xdiv_a.m_outp)-v(xdiv_a.s_outn), v(xdiv_a.m_outn)-v(xdiv_a.s_outp)))
+let bc_h = max(abs(v(xdiv_a.m_outp)-v(xdiv_a.m_outn)), abs(v(xdiv_a.s_outp)-v(xdiv_a.s_outn)))
+let bc_tl = v(vbt) - min(min(min(v(xdiv_a.m_tail), v(xdiv_a.s_tail)), min(v(xdiv_a.eft_outp_c), v(xdiv_a.eft_outn_c))), min(v(xdiv_a.eft_oqp_c), v(xdiv_a.eft_oqn_c)))
+let bc_ef = max(max(v(xdiv_a.m_outp), v(xdiv_a.m_outn)), max(v(xdiv_a.s_outp), v(xdiv_a.s_outn))) - v(vcca)
+let bc_sig = max(max(bc_ck, bc_d), max(bc_h, bc_ef))
+let ce_m = max(v(xdiv_a.m_outp), v(xdiv_a.m_outn)) - min(v(xdiv_a.m_trk), v(xdiv_a.m_hld))
+let ce_s = max(v(xdiv_a.s_outp), v(xdiv_a.s_outn)) - min(v(xdiv_a.s_trk), v(xdiv_a.s_hld))
+let ce_ck = max(max(v(xdiv_a.m_trk), v(xdiv_a.m_hld)) - v(xdiv_a.m_tail), max(v(xdiv_a.s_trk), v(xdiv_a.s_hld)) - v(xdiv_a.s_tail))
+let ce_tl = max(v(xdiv_a.m_tail)-v(xdiv_a.m_te), v(xdiv_a.s_tail)-v(xdiv_a.s_te))
+let ce_ef = v(vcca) - min(min(v(outap), v(outan)), min(v(oqap), v(oqan)))
+let ce_eft = max(max(v(xdiv_a.eft_outp_c)-v(xdiv_a.eft_outp_e), v(xdiv_a.eft_outn_c)-v(xdiv_a.eft_outn_e)), max(v(xdiv_a.eft_oqp_c)-v(xdiv_a.eft_oqp_e), v(xdiv_a.eft_oqn_c)-v(xdiv_a.eft_oqn_e)))
+let ce_all = max(max(max(ce_m, ce_s), max(ce_ck, ce_tl)), max(ce_ef, ce_eft))
+meas tran vbcmax max bc_sig from=2n to=10.4n
+meas tran vbctmax max bc_tl from=2n to=10.4n
+meas tran vcemax max ce_all from=2n to=10.4n
+meas tran vohmax max v(outap) from=2n to=10.4n
+let out_high_drop_v = v(vcca)[0] - vohmax
+echo "vbc_max_v = $&vbcmax"
+echo "vbc_tail_max_v = $&vbctmax"
+echo "vce_max_v = $&vcemax"
+echo "out_high_drop_v = $&out_high_drop_v"
 * delays, only when the 5 GHz dut divides (a failed measure would keep an old value)
 if div5 eq 1
   let t_ck = -1
@@ -188,7 +218,11 @@ if div5 eq 1
     echo "swing_mv = $&swing_mv"
   else
     echo "delay measures failed: no delay figures"
+    quit 1
   end
+else
+  echo "the 5 GHz duts do not divide: no delay or swing figures"
+  quit 1
 end
 if div25 eq 1
   let t_ckc = -1
@@ -209,7 +243,11 @@ if div25 eq 1
     echo "swing_2p5ghz_mv = $&swing_2p5ghz_mv"
   else
     echo "delay measures failed at 2.5 GHz: no delay figures"
+    quit 1
   end
+else
+  echo "the 2.5 GHz dut does not divide: no delay or swing figures"
+  quit 1
 end
 .endc
 .end

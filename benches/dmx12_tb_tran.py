@@ -4,6 +4,9 @@
 Shows: dmx12 taking 5 Gb/s PRBS7 NRZ at L1 with a 2.5 GHz L2 clock; every bit that leaves q0 and q1 is
 compared with the bit sent (q0 the older of each pair, both taken after ckp falls); then the data phase is
 swept against the clock to find the window in which no bit fails.
+Option --no-sweep: the calibration and full runs' figures alone (errors to vce_max_v), without the
+sampling-window sweep: 30 ns of the 142 ns of transient that the whole bench simulates when the sweep
+takes ten runs (11.2 ns each), as it did at all four corners.
 Run: signoff sim signoff/lavrel.toml dmx12_tb_tran --corner typ   (a command bench: this script writes its
 decks into $SIGNOFF_DIR, each including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and runs ngspice on them one
 after the other, one thread each; it exits non-zero if a simulation fails or a measure is missing.)
@@ -24,7 +27,9 @@ Figures: errors and bits (the full run: 126 bits of PRBS7 over both outputs), tc
 differential crossings), tckq_q0_ps, skew_q0_q1_ps (q0 crossing minus q1 crossing after the same edge),
 swing_mv (settled swing per side, smaller of q0p and q1p), ivcc_ma (dut alone), setup_margin_ps and
 hold_margin_ps (the largest later and earlier data shifts from nominal with no error, found to 2.5 ps over
-48 bits each, within +-95 ps), setup_time_ps and hold_time_ps (the data-to-clock times at those limits).
+48 bits each, within +-95 ps), setup_time_ps and hold_time_ps (the data-to-clock times at those limits),
+vbc_max_v (the full run: largest base-collector bias, base minus collector, of the dut's signal path: every
+npn13G2 but the tails), vbc_tail_max_v (its tails), vce_max_v (largest VCE of any of its npn13G2). With no error-free phase at nominal the bench exits non-zero.
 """
 import os
 import re
@@ -99,6 +104,43 @@ def deck(header, netlist, bits, d_shift, t_stop, name):
     return lines
 
 
+# the dut's five latches: (name, output p, output n, data base p, data base n, track clock, hold clock)
+LATCHES = (('a1', 'xdut.a1_outp', 'xdut.a1_outn', 'dp', 'dn', 'ckn', 'ckp'),
+           ('a2', 'xdut.a2_outp', 'xdut.a2_outn', 'xdut.a1_outp', 'xdut.a1_outn', 'ckp', 'ckn'),
+           ('a3', 'q0p', 'q0n', 'xdut.a2_outp', 'xdut.a2_outn', 'ckn', 'ckp'),
+           ('b1', 'xdut.b1_outp', 'xdut.b1_outn', 'dp', 'dn', 'ckp', 'ckn'),
+           ('b2', 'q1p', 'q1n', 'xdut.b1_outp', 'xdut.b1_outn', 'ckn', 'ckp'))
+
+
+def limit_lines(t0, t1):
+    """Control lines that measure vbcmax, vbtmax and vcemax of the dut over [t0, t1]: the largest
+    base-collector bias (base minus collector) of its signal path (track pair: the data base p drives the
+    n output's collector; hold pair; clock pair), of its tails, and the largest VCE of its npn13G2."""
+    bc, bct, ce = [], [], []
+    for k, (n, op, on, dip, din, ckt, ckh) in enumerate(LATCHES):
+        trk, hld, tl, te = ('xdut.%s_%s' % (n, x) for x in ('trk', 'hld', 'tail', 'te'))
+        lines = ['let bc%d = max(max(v(%s)-v(%s), v(%s)-v(%s)), abs(v(%s)-v(%s)))' % (k, dip, on, din, op, op, on),
+                 'let bc%d = max(bc%d, max(v(%s)-v(%s), v(%s)-v(%s)))' % (k, k, ckt, trk, ckh, hld),
+                 'let bt%d = v(vbt)-v(%s)' % (k, tl),
+                 'let ce%d = max(v(%s), v(%s)) - min(v(%s), v(%s))' % (k, op, on, trk, hld),
+                 'let ce%d = max(ce%d, max(max(v(%s), v(%s))-v(%s), v(%s)-v(%s)))' % (k, k, trk, hld, tl, tl, te)]
+        bc += lines[:2]
+        bct.append(lines[2])
+        ce += lines[3:]
+    out = bc + bct + ce
+    def fold(prefix):
+        expr = '%s0' % prefix
+        for k in range(1, len(LATCHES)):
+            expr = 'max(%s, %s%d)' % (expr, prefix, k)
+        return expr
+    out += ['let bcall = %s' % fold('bc'), 'let btall = %s' % fold('bt'),
+            'let ceall = %s' % fold('ce'),
+            'meas tran vbcmax max bcall from=%gp to=%gp' % (t0 * 1e12, t1 * 1e12),
+            'meas tran vbtmax max btall from=%gp to=%gp' % (t0 * 1e12, t1 * 1e12),
+            'meas tran vcemax max ceall from=%gp to=%gp' % (t0 * 1e12, t1 * 1e12)]
+    return out
+
+
 def run(lines, path):
     with open(path, 'w') as f:
         f.write('\n'.join(lines) + '\n')
@@ -158,6 +200,7 @@ def trial(header, netlist, wdir, bits, nper, d_shift, name, full=False):
                 ctl.append('meas tran vq1b find v(q1p) at=%gp' % (ts2 * 1e12))
                 ctl.append('echo "swing_probe_m = %d"' % m)
                 break
+        ctl += limit_lines(t0, t1)
     lines += ctl + ['.endc', '.end']
     path = os.path.join(wdir, name + '.sp')
     vals = run(lines, path)
@@ -172,6 +215,9 @@ def trial(header, netlist, wdir, bits, nper, d_shift, name, full=False):
 
 
 def main():
+    unknown = [a for a in sys.argv[1:] if a != '--no-sweep']
+    if unknown:
+        sys.exit('dmx12_tb_tran: unknown arguments %s' % ' '.join(unknown))
     header = os.environ['SIGNOFF_HEADER']
     netlist = os.environ['SIGNOFF_NETLIST']
     wdir = os.environ.get('SIGNOFF_DIR', '.')
@@ -196,6 +242,11 @@ def main():
              abs(need(vals, 'vq1a', path) - need(vals, 'vq1b', path)))
     print('swing_mv = %.1f' % (sw * 1e3))
     print('ivcc_ma = %.3f' % (-need(vals, 'iavg', path) * 1e3))
+    print('vbc_max_v = %.4f' % need(vals, 'vbcmax', path))
+    print('vbc_tail_max_v = %.4f' % need(vals, 'vbtmax', path))
+    print('vce_max_v = %.4f' % need(vals, 'vcemax', path))
+    if '--no-sweep' in sys.argv[1:]:
+        return
     # sweep: the window of data shifts with no error, 48 bits each
     bits_s = prbs7_bits(2 * N_SWEEP + 20)[20:]
     cache = {}
@@ -211,7 +262,8 @@ def main():
     if not ok(0.0):
         print('setup_margin_ps = 0')
         print('hold_margin_ps = 0')
-        return
+        sys.exit('dmx12_tb_tran: bits fail at the nominal data phase: no sampling window, so no '
+                 'setup_time_ps or hold_time_ps')
     limits = []
     for sign in (1, -1):
         good, bad = 0.0, None

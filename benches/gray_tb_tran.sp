@@ -13,7 +13,10 @@
 *   lsb_delay_ps (mean over its six edges), lsb_t0_delay_ps, lsb_t2_delay_ps (means over edges moved by t0
 *   and by t2), skew_ps (largest difference between any lsb edge delay and any msb edge delay),
 *   swing_mv (settled swing per side, smaller of msbp and lsbp), ivcc_ma (the gray alone, mean over bits
-*   0 to 15).
+*   0 to 15), vbc_max_v (largest base-collector bias, base minus collector, of the gray's signal path
+*   over bits 0 to 15: every npn13G2 but the tails), vbc_tail_max_v (the tails), vce_max_v (largest VCE
+*   of any of its npn13G2). A delay figure that cannot be made ends the run
+*   with exit status 1.
 .param t_bit=200p       ; 5 Gb/s
 .param t_first=1n       ; bit 0 starts here, after start-up
 
@@ -278,6 +281,7 @@ if ok eq 1
   echo "skew_ps = $&skew_ps"
 else
   echo "edge measures failed: no delay figures"
+  quit 1
 end
 * swing per side: settled levels (means over 140 to 160 ps) in bits 1 and 3 (lsb 1, 0) and 2 and 6 (msb 1, 0)
 let w = (time ge 1340p) * (time le 1360p)
@@ -297,5 +301,25 @@ echo "swing_mv = $&swing_mv"
 meas tran iavg avg i(vccd) from=1n to=4.2n
 let ivcc_ma = -iavg * 1000
 echo "ivcc_ma = $&ivcc_ma"
+* device limits over bits 0 to 15: base-collector bias (base minus collector) and VCE, each the largest
+*   over the gray's npn13G2 and over time (XOR quad and lower pair, msb halves and cascodes, followers,
+*   tails)
+let bc_x = max(max(v(xdut.t2fp)-v(xdut.x_a), v(xdut.t2fn)-v(xdut.x_b)), max(max(v(t0p)-v(lsbp), v(t0n)-v(lsbn)), max(v(t0p)-v(lsbn), v(t0n)-v(lsbp))))
+let bc_m = max(max(v(t1p)-v(msbn), v(t1n)-v(msbp)), max(max(v(xdut.t1fp)-v(xdut.ms_a), v(xdut.t1fn)-v(xdut.ms_b)), v(vccd)-min(v(msbp), v(msbn))))
+let bc_tl = v(vbt) - min(min(min(v(xdut.x_tail), v(xdut.mf_tc)), min(v(xdut.ms_tail), v(xdut.eft_t2p_c))), min(min(v(xdut.eft_t2n_c), v(xdut.eft_t1p_c)), v(xdut.eft_t1n_c)))
+let bc_ef = max(max(v(t2p), v(t2n)), max(v(t1p), v(t1n))) - v(vccd)
+let bc_sig = max(max(bc_x, bc_m), bc_ef)
+let ce_x = max(max(v(xdut.x_a), v(xdut.x_b)) - v(xdut.x_tail), max(v(lsbp), v(lsbn)) - min(v(xdut.x_a), v(xdut.x_b)))
+let ce_m = max(max(v(msbp), v(msbn)) - v(xdut.mf_tail), max(max(v(xdut.ms_a), v(xdut.ms_b)) - v(xdut.ms_tail), max(v(msbn)-v(xdut.ms_a), v(msbp)-v(xdut.ms_b))))
+let ce_ef = v(vccd) - min(min(v(xdut.t2fp), v(xdut.t2fn)), min(v(xdut.t1fp), v(xdut.t1fn)))
+let ce_tl = max(max(v(xdut.x_tail)-v(xdut.x_te), v(xdut.mf_tc)-v(xdut.mf_te)), v(xdut.ms_tail)-v(xdut.ms_te))
+let ce_eft = max(max(v(xdut.eft_t2p_c)-v(xdut.eft_t2p_e), v(xdut.eft_t2n_c)-v(xdut.eft_t2n_e)), max(v(xdut.eft_t1p_c)-v(xdut.eft_t1p_e), v(xdut.eft_t1n_c)-v(xdut.eft_t1n_e)))
+let ce_all = max(max(max(ce_x, ce_m), max(ce_ef, ce_tl)), ce_eft)
+meas tran vbcmax max bc_sig from=1n to=4.2n
+meas tran vbctmax max bc_tl from=1n to=4.2n
+meas tran vcemax max ce_all from=1n to=4.2n
+echo "vbc_max_v = $&vbcmax"
+echo "vbc_tail_max_v = $&vbctmax"
+echo "vce_max_v = $&vcemax"
 .endc
 .end

@@ -62,10 +62,11 @@ MAX_STEPS = (1.9e-12, 1.7e-12, 1.0e-12)   # largest time steps tried in turn: 2 
 #   "timestep too small" at a PWL corner; each smaller step is tried only after the larger one failed
 
 
-def tx_lines(levels, rj_rms=0.0):
-    """The bench transmitter: PWL Thevenin sources, 50 ohm, 200 fF pads, 100 nF coupling capacitors."""
-    pp = txgen.pwl_points(levels, 0.0, +1, t0=T_FIRST, rj_rms=rj_rms)
-    pn = txgen.pwl_points(levels, 0.0, -1, t0=T_FIRST, rj_rms=rj_rms)
+def tx_lines(levels, rj_rms=0.0, t_first=T_FIRST):
+    """The bench transmitter: PWL Thevenin sources, 50 ohm, 200 fF pads, 100 nF coupling capacitors;
+    symbol 0 is centred at t_first."""
+    pp = txgen.pwl_points(levels, 0.0, +1, t0=t_first, rj_rms=rj_rms)
+    pn = txgen.pwl_points(levels, 0.0, -1, t0=t_first, rj_rms=rj_rms)
     return (txgen.pwl_source("vtxp", "txsp", "0", pp) + txgen.pwl_source("vtxn", "txsn", "0", pn) +
             f"rtxp txsp txop {R_SRC}\nrtxn txsn txon {R_SRC}\n"
             f"ctxpadp txop 0 {C_TX_PAD}\nctxpadn txon 0 {C_TX_PAD}\n"
@@ -75,9 +76,10 @@ def tx_lines(levels, rj_rms=0.0):
 
 def supplies(c):
     """Bench supplies. The top-level nets are vcca and vdda: a top net named vcc or vdd, as the decks'
-    parameters are, was read as that parameter inside the levels below (docs/failures.md)."""
+    parameters are, was read as that parameter inside the levels below (docs/failures.md).
+    iref comes from a supply of its own (virs), so that vvcc and vvdd carry the slice's currents alone."""
     return (f"vvcc vcca 0 {c['vcc']}\nvvdd vdda 0 {c['vdd']}\n"
-            f"iiref vcca iref {IREF}\nriref vcca iref 10meg\n")
+            f"vviref virs 0 {c['vcc']}\niiref virs iref {IREF}\nriref virs iref 10meg\n")
 
 
 def code_sources(prefix, code, nbits, vdd, names=None):
@@ -91,6 +93,7 @@ def code_sources(prefix, code, nbits, vdd, names=None):
 
 
 def pi_sources(prefix, code, vdd):
+    """The PI's code pins for `code`, from the table file."""
     si, sq, wi, wq = read_table()[code % 64]
     out = code_sources(prefix, si, 1, vdd, [f"{prefix}si"])
     out += code_sources(prefix, sq, 1, vdd, [f"{prefix}sq"])
@@ -117,7 +120,8 @@ def run_tran(folder, name, deck_of_step):
         try:
             return sr.run(folder, name, deck_of_step(step))
         except sr.SimError as ex:
-            if "timestep too small" not in str(ex).lower():
+            why = str(ex).lower()
+            if "timestep too small" not in why or "op failed" in why:
                 raise
             print(f"lane: {name}: timestep too small with a {step * 1e12:.1f} ps step; trying a smaller one")
             last = ex
@@ -125,40 +129,121 @@ def run_tran(folder, name, deck_of_step):
 
 
 # ---------------------------------------------------------------- step 1: front end and boost
-def frontend(c, folder, nsym=120):
-    """Eye at the CTLE output, loaded by nine slicer inputs, for each boost: (best boost, its eye dict)."""
+PRBS_PERIOD = 127               # PRBS7 repeats every 127 bits, so the PAM4 symbols every 127 symbols
+
+
+def frontend_load(tag, fep, fen, ck_p, ck_n):
+    """The nine slicer inputs that load the CTLE, their clocks held still at level L2 (the even slicers'
+    masters tracking, the odd ones' holding, as at one clock phase); the tdacs load only the slicers'
+    inner nodes and are left out."""
+    out = []
+    for s in SLICERS:
+        ck = f"{ck_n} {ck_p}" if s.startswith("e") else f"{ck_p} {ck_n}"
+        out.append(f"xsl{tag}_{s} {fep} {fen} {ck} o{tag}{s}_p o{tag}{s}_n th{tag}{s}p th{tag}{s}n "
+                   f"vbt{tag} vcca 0 slicer\n")
+    return "".join(out)
+
+
+def frontend_ac(c, folder):
+    """Linear front end: {boost: eye dict} from one AC run of the bench transmitter's source impedance and
+    pads, the channel, term and ctle loaded by the nine slicers, one copy per boost. The periodic PRBS7
+    PAM4 wave (127 symbols) is sent through each response at the wave's harmonics, and the eye of the
+    steady-state output is measured as in the lane. The CTLE is linearised at its operating point: this
+    ranks the boosts; the thresholds come from a transient at the chosen boost (frontend_tran)."""
+    period = PRBS_PERIOD * UI
+    f0 = 1.0 / period
+    nh = 512                        # harmonics up to 40.3 GHz; the edges' 25 ps ramp is down 40 dB there
+    lines = []
+    for b in range(4):
+        vb = [c["vdd"] if (b >> k) & 1 else 0.0 for k in range(2)]
+        lines.append(f"vtxp{b} txsp{b} 0 dc 0 ac 0.5\nvtxn{b} txsn{b} 0 dc 0 ac 0.5 180\n"
+                     f"rtxp{b} txsp{b} txop{b} {R_SRC}\nrtxn{b} txsn{b} txon{b} {R_SRC}\n"
+                     f"ctxpadp{b} txop{b} 0 {C_TX_PAD}\nctxpadn{b} txon{b} 0 {C_TX_PAD}\n"
+                     f"cacp{b} txop{b} chip{b} {C_AC}\ncacn{b} txon{b} chin{b} {C_AC}\n"
+                     f"xchan{b} chip{b} chin{b} padp{b} padn{b} 0 channel\n"
+                     f"xterm{b} padp{b} padn{b} vcca 0 term\n"
+                     f"xctle{b} padp{b} padn{b} fep{b} fen{b} bb{b}0 bb{b}1 vbt{b} vcca vdda 0 ctle\n"
+                     f"xbias{b} iref{b} vbt{b} vbn{b} vcca vdda 0 bias\n"
+                     f"iiref{b} virs iref{b} {IREF}\nriref{b} virs iref{b} 10meg\n"
+                     f"vbb{b}0 bb{b}0 0 {vb[0]}\nvbb{b}1 bb{b}1 0 {vb[1]}\n" +
+                     frontend_load(str(b), f"fep{b}", f"fen{b}", "ckst_p", "ckst_n"))
+    outs = " ".join(f"v(fep{b})-v(fen{b})" for b in range(4))
+    deck = (f"* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
+            f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" + "".join(lines) +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"ac lin {nh} {f0:.6e} {nh * f0:.6e}\n"
+            f"wrdata fe_ac.txt {' '.join(f'real({o}) imag({o})' for o in [f'v(fep{b})-v(fen{b})' for b in range(4)])}\n"
+            ".endc\n.end\n")
+    sr.run(folder, "frontend_ac", deck)
+    a = sr.read_wrdata(os.path.join(folder, "fe_ac.txt"), 8)
+    freq = a[:, 0]
+    if len(freq) != nh or abs(freq[0] - f0) > 1e-6 * f0:
+        raise sr.SimError(f"front end AC: {len(freq)} frequencies from {freq[0]:.4g} Hz, expected {nh} from {f0:.4g}")
+    levels, _ = txgen.pam4_symbols(2 * PRBS_PERIOD)
+    n = 8192
+    t = np.arange(n) * period / n
+    x = periodic_tx_wave(levels[:PRBS_PERIOD], t)          # open-circuit differential volts
+    X = np.fft.rfft(x)
+    res = {}
+    for b in range(4):
+        h = a[:, 1 + 2 * b] + 1j * a[:, 2 + 2 * b]
+        H = np.zeros(len(X), dtype=complex)
+        H[1:nh + 1] = h                                   # H(0) = 0: the line is AC-coupled
+        y = np.fft.irfft(X * H, n)
+        tt = np.concatenate([t, t + period])              # two periods: the eye of the steady state
+        yy = np.concatenate([y, y])
+        res[b] = eye.eye_metrics(tt, yy, UI, T_FIRST_PERIODIC, levels, skip=PRBS_PERIOD // 2,
+                                 max_delay=period / 2)
+    return res
+
+
+T_FIRST_PERIODIC = UI / 2       # in periodic_tx_wave, symbol k is centred at (k + 1/2) UI
+
+
+def periodic_tx_wave(levels, t):
+    """Open-circuit differential transmitter wave of one period of symbols, sampled at t (0 to the
+    period), with the bench transmitter's linear ramps of TR_FULL centred on each symbol boundary."""
+    amp = txgen.V_OPEN_PPD / 2.0 / 3.0           # differential volts per level unit
+    nsym = len(levels)
+    period = nsym * UI
+    lv = np.asarray(levels, dtype=float)
+    k = np.floor(t / UI).astype(int) % nsym
+    tin = t - np.floor(t / UI) * UI                # time into the symbol
+    prev = lv[(k - 1) % nsym]
+    cur = lv[k]
+    nxt = lv[(k + 1) % nsym]
+    half = txgen.TR_FULL / 2
+    v = cur.copy()
+    a = tin < half                                 # second half of the ramp from the previous symbol
+    v[a] = 0.5 * (prev[a] + cur[a]) + (cur[a] - prev[a]) * tin[a] / txgen.TR_FULL
+    b = tin > UI - half                            # first half of the ramp to the next symbol
+    v[b] = 0.5 * (cur[b] + nxt[b]) - (nxt[b] - cur[b]) * (UI - tin[b]) / txgen.TR_FULL
+    if t[-1] >= period:
+        raise ValueError("periodic_tx_wave: t runs past one period")
+    return amp * v
+
+
+def frontend_tran(c, folder, boost, nsym=120):
+    """Eye at the CTLE output, loaded by the nine slicer inputs, at one boost, from a transient: the
+    thresholds wanted are this eye's level midpoints (the CTLE compresses the outer levels)."""
     levels, _ = txgen.pam4_symbols(nsym)
     tstop = T_FIRST + (nsym + 2) * UI
-    best = None
-    results = {}
-    for boost in range(4):
-        vb = [c["vdd"] if (boost >> b) & 1 else 0.0 for b in range(2)]
-        load = []
-        for s in SLICERS:
-            # the even slicers' masters tracking, the odd ones' holding, as at one clock phase; the
-            # tdacs are left out, as they load only the slicers' inner nodes
-            ck = "ckst_n ckst_p" if s.startswith("e") else "ckst_p ckst_n"
-            load.append(f"xsl_{s} fep fen {ck} o{s}_p o{s}_n th{s}p th{s}n vbt vcca 0 slicer\n")
-        deck = lambda st, boost=boost, vb=vb, load=load: (  # noqa: E731
-                f"* lane front end, boost {boost}\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
-                tx_lines(levels) +
-                "xterm padp padn vcca 0 term\n"
-                f"xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
-                "xbias iref vbt vbn vcca vdda 0 bias\n"
-                f"vb0 b0 0 {vb[0]}\nvb1 b1 0 {vb[1]}\n"
-                # the slicers' clocks held still at level L2, as a load only
-                f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" +
-                "".join(load) +
-                ".control\nset wr_singlescale\nset wr_vecnames\n"
-                f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\n"
-                f"wrdata fe_b{boost}.txt v(fep)-v(fen)\n.endc\n.end\n")
-        run_tran(folder, f"frontend_b{boost}", deck)
-        a = sr.read_wrdata(os.path.join(folder, f"fe_b{boost}.txt"), 1)
-        e = eye.eye_metrics(a[:, 0], a[:, 1], UI, T_FIRST, levels, skip=16, max_delay=2e-9)
-        results[boost] = e
-        if best is None or e["eye_height"] > results[best]["eye_height"]:
-            best = boost
-    return best, results
+    vb = [c["vdd"] if (boost >> b) & 1 else 0.0 for b in range(2)]
+    deck = lambda st: (  # noqa: E731
+            f"* lane front end, boost {boost}\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
+            tx_lines(levels) +
+            "xterm padp padn vcca 0 term\n"
+            "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
+            "xbias iref vbt vbn vcca vdda 0 bias\n"
+            f"vb0 b0 0 {vb[0]}\nvb1 b1 0 {vb[1]}\n"
+            f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" +
+            frontend_load("", "fep", "fen", "ckst_p", "ckst_n") +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\n"
+            f"wrdata fe_b{boost}.txt v(fep)-v(fen)\n.endc\n.end\n")
+    run_tran(folder, f"frontend_b{boost}", deck)
+    a = sr.read_wrdata(os.path.join(folder, f"fe_b{boost}.txt"), 1)
+    return a, levels, eye.eye_metrics(a[:, 0], a[:, 1], UI, T_FIRST, levels, skip=16, max_delay=2e-9)
 
 
 # ---------------------------------------------------------------- step 2: thresholds to codes
@@ -226,10 +311,70 @@ def pi_code(c, folder, t_centre):
 
 
 # ---------------------------------------------------------------- step 4: the lane
-def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step):
+def bias_op(c, folder):
+    """vbt and vbn from the operating point of term, ctle and bias alone: the lane holds them there while
+    its own operating point is solved (op_holds)."""
+    log = sr.run(folder, "bias_op", "* lane: operating point of the bias lines\n" + sr.includes(c) +
+                 OPTIONS + supplies(c) + "xterm padp padn vcca 0 term\n"
+                 "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
+                 "xbias iref vbt vbn vcca vdda 0 bias\nvb0 b0 0 0\nvb1 b1 0 0\n"
+                 ".control\nop\nprint v(vbt) v(vbn)\n.endc\n.end\n")
+    out = {"vbt": sr.figure(log, "v(vbt)"), "vbn": sr.figure(log, "v(vbn)")}
+    if not (0.6 < out["vbt"] < 1.2 and 0.3 < out["vbn"] < 0.9):
+        raise sr.SimError(f"bias out of range: vbt {out['vbt']:.3f} V, vbn {out['vbn']:.3f} V")
+    return out
+
+
+def op_holds(c, ic):
+    """.ic line for the lane's operating point (no uic): ngspice holds these nodes while it solves the
+    operating point and then lets them go. Every CML latch holds a state (outputs and master nodes at
+    level L1 high and low), every clock net a level (L2), and vbt and vbn their values from bias_op;
+    without the holds the whole lane's operating point does not converge (docs/failures.md). The held
+    values are starting states only: the transient starts from the solution around them, and the lane's
+    first compared word comes long after every latch has been clocked."""
+    vcc = c["vcc"]
+    l1 = (vcc, vcc - 0.25)
+    l2 = (vcc - 0.88, vcc - 1.13)
+    vals = {"xrx.vbt": ic["vbt"], "xrx.vbn": ic["vbn"]}
+
+    def pair(net, lv):
+        vals[f"xrx.{net}_p"] = lv[0]
+        vals[f"xrx.{net}_n"] = lv[1]
+    for net in ("pid", "pie", "ckde", "ckdo", "cke", "c25s", "c25m", "k25e", "k25o", "c125", "c125q",
+                "k125a", "k125b"):
+        pair(net, l2)
+    for s in SLICERS:
+        pair(f"t{s}", l1)                                   # slicer outputs (slave latch)
+        vals[f"xrx.th{s}p"] = vcc - 0.02                    # master latch nodes
+        vals[f"xrx.th{s}n"] = vcc - 0.2
+    for d in ("xdiv1", "xdiv2"):
+        for q in ("m_out", "s_out"):
+            vals[f"xrx.{d}.{q}p"] = l1[0]
+            vals[f"xrx.{d}.{q}n"] = l1[1]
+    for st in range(7):
+        pair(f"a{st}0", l1)
+        pair(f"a{st}1", l1)
+        for k in range(4):
+            pair(f"b{st}{k}", l1)
+        for inst in (f"xdm1_{st}", f"xdm2_{st}0", f"xdm2_{st}1"):
+            for q in ("a1_out", "a2_out", "b1_out"):
+                vals[f"xrx.{inst}.{q}p"] = l1[0]
+                vals[f"xrx.{inst}.{q}n"] = l1[1]
+    return ".ic " + " ".join(f"v({k})={v:.4f}" for k, v in vals.items()) + "\n"
+
+
+# The lane's operating point, bounded by count: ngspice's own iteration, gmin stepping and source
+# stepping, then a transient operating point of ten 100 ps steps (ngspice's default, 10 us in 100 ns
+# steps, ran for more than ten CPU minutes before it gave up on this deck).
+OP_START = "optran 1 1 1 100p 1n 0\n"
+
+
+def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step, bias, t_first):
+    """The lane's deck: bench sources, channel and lavrel_rx; its operating point is solved with the
+    latches and clocks held (op_holds), and the transient starts from it."""
     ecode = (dcode + 16) % 64
     vdd = c["vdd"]
-    src = supplies(c) + tx_lines(levels) + iq_lines()
+    src = supplies(c) + tx_lines(levels, t_first=t_first) + iq_lines()
     src += "".join(f"vboost{b} boost{b} 0 {vdd if (boost >> b) & 1 else 0}\n" for b in range(2))
     src += pi_sources("d", dcode, vdd) + pi_sources("e", ecode, vdd)
     for s in SLICERS:
@@ -243,11 +388,22 @@ def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step):
     return ("* lane: the whole receiver on transistors\n" + sr.includes(c, TOP) + OPTIONS + src +
             f"xrx {ports} lavrel_rx\n"
             "* each output pin loaded as by the logic's input and its wire (bench load)\n" +
-            "".join(f"cq{i} q{i} 0 5f\n" for i in range(112)) + "cckw ckw 0 20f\n"
-            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            "".join(f"cq{i} q{i} 0 5f\n" for i in range(112)) + "cckw ckw 0 20f\n" +
+            op_holds(c, bias) +
+            ".control\nset wr_singlescale\nset wr_vecnames\n" + OP_START +
             f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}\n"
-            "wrdata lane_fe.txt v(xrx.fep)-v(xrx.fen) -i(vvcc) -i(vvdd)\n"
+            "wrdata lane_fe.txt v(xrx.fep)-v(xrx.fen) i(vvcc) i(vvdd)\n"
             f"linearize\nwrdata lane_q.txt v(ckw) {qv}\n.endc\n.end\n")
+
+
+def first_symbol_time(t_centre_fe):
+    """Where the lane's transmitter puts symbol 0, so that the even slicers sample (data PI rising edge,
+    on the eye's centre) at TCK/8 modulo TCK/2: then at t = 0, where the operating point is solved, the
+    data clock is 45 degrees from a zero crossing and the edge clock, 16 codes later, 45 degrees on the
+    other side; no latch clocked by them starts at its metastable point (docs/failures.md).
+    t_centre_fe is the eye centre found with symbol 0 at T_FIRST."""
+    adj = (TCK / 8 - t_centre_fe) % (TCK / 2)
+    return T_FIRST + adj
 
 
 def rising_edges(t, v, level):
@@ -308,17 +464,16 @@ def main():
     if standins:
         print("lane: DEBUG RUN with behavioural stand-ins for " + ", ".join(standins) + ": not a sign-off figure")
 
-    boost, fe = frontend(c, os.path.join(folder, "frontend"))
-    e = fe[boost]
+    fe_ac = frontend_ac(c, os.path.join(folder, "frontend"))
     for b in range(4):
-        print(f"frontend_eye_height_mv_b{b} = {fe[b]['eye_height'] * 1e3:.2f}")
+        print(f"frontend_ac_eye_height_mv_b{b} = {fe_ac[b]['eye_height'] * 1e3:.2f}")
+    boost = max(range(4), key=lambda b: fe_ac[b]["eye_height"])
+    print(f"code_boost = {boost}")
+    fe_txt, lv_sent, e = frontend_tran(c, os.path.join(folder, "frontend"), boost)
+    print(f"frontend_eye_height_mv = {e['eye_height'] * 1e3:.2f}")
     wanted = [t * 1e3 for t in e["thresholds"]]
     for i, w in enumerate(wanted):
         print(f"frontend_threshold_mv_{i} = {w:.2f}")
-    print(f"code_boost = {boost}")
-
-    fe_txt = sr.read_wrdata(os.path.join(folder, "frontend", f"fe_b{boost}.txt"), 1)
-    lv_sent, _ = txgen.pam4_symbols(120)
     means = eye.level_means(fe_txt[:, 0], fe_txt[:, 1], UI, T_FIRST, lv_sent, e["delay_s"],
                             phase=e["phases"][1], skip=16)
     top_mv = means[3] * 1e3
@@ -329,41 +484,48 @@ def main():
     for s in SLICERS:
         print(f"code_th_{s} = {thr_codes[s]}")
 
-    t_centre = T_FIRST + e["delay_s"] + e["phases"][1] * UI
+    t_centre_fe = T_FIRST + e["delay_s"] + e["phases"][1] * UI
+    t_first = first_symbol_time(t_centre_fe)            # the lane's symbol 0 (see first_symbol_time)
+    t_centre = t_centre_fe + (t_first - T_FIRST)
+    print(f"lane_first_symbol_ns = {t_first * 1e9:.4f}")
     dcode, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_centre)
     print(f"pi_delay_code0_ps = {t0 * 1e12:.1f}")
+    print(f"pi_error_ps = {err * 1e12:.1f}")
     print(f"code_pi_data = {dcode}")
     print(f"code_pi_edge = {(dcode + 16) % 64}")
 
     # the lane itself
     t_valid = 14e-9                                   # dividers started, pipeline filled
     tstop = t_valid + (args.words + 2) * T_WORD
-    nsym = int(math.ceil((tstop - T_FIRST) / UI)) + 4
+    nsym = int(math.ceil((tstop - t_first) / UI)) + 4
     levels, bits = txgen.pam4_symbols(nsym)
     msb = np.array(bits[0::2])
     lsb = np.array(bits[1::2])
     lf = os.path.join(folder, "lane")
-    run_tran(lf, "lane", lambda st: lane_deck(c, levels, tstop, boost, thr_codes, dcode, st))
+    bias = bias_op(c, os.path.join(folder, "bias_op"))
+    print(f"hold_vbt_v = {bias['vbt']:.4f}")
+    print(f"hold_vbn_v = {bias['vbn']:.4f}")
+    run_tran(lf, "lane", lambda st: lane_deck(c, levels, tstop, boost, thr_codes, dcode, st, bias, t_first))
     fe_l = sr.read_wrdata(os.path.join(lf, "lane_fe.txt"), 3)
     qd = sr.read_wrdata(os.path.join(lf, "lane_q.txt"), 113)
     res = compare(qd[:, 0], qd[:, 2:], qd[:, 1], c["vdd"], msb, lsb, args.words, t_valid)
 
     # eyes and energy over the compared symbols' window at the slicer inputs
-    t_lo = T_FIRST + e["delay_s"] + (res["latency_even_symbols"]) * UI
-    t_lo = max(t_lo, 3e-9)
+    d0 = t_first + e["delay_s"]                        # centre of symbol 0 at the slicer inputs
+    t_lo = max(d0 + res["latency_even_symbols"] * UI, 3e-9)
     t_hi = min(t_lo + res["symbols"] * UI, fe_l[-1, 0] - UI)
-    k_lo = int(math.ceil((t_lo - T_FIRST - e["delay_s"]) / UI))
-    k_hi = int(math.floor((t_hi - T_FIRST - e["delay_s"]) / UI))
-    sel = (fe_l[:, 0] >= T_FIRST + e["delay_s"] + (k_lo - 1) * UI) & \
-          (fe_l[:, 0] <= T_FIRST + e["delay_s"] + (k_hi + 1) * UI)
-    le = eye.eye_metrics(fe_l[sel, 0], fe_l[sel, 1], UI, T_FIRST, levels[:k_hi + 1], skip=k_lo,
+    k_lo = int(math.ceil((t_lo - d0) / UI))
+    k_hi = int(math.floor((t_hi - d0) / UI))
+    sel = (fe_l[:, 0] >= d0 + (k_lo - 1) * UI) & (fe_l[:, 0] <= d0 + (k_hi + 1) * UI)
+    le = eye.eye_metrics(fe_l[sel, 0], fe_l[sel, 1], UI, t_first, levels[:k_hi + 1], skip=k_lo,
                          delay=e["delay_s"])
     m = (fe_l[:, 0] >= t_lo) & (fe_l[:, 0] <= t_hi)
     tt = fe_l[m, 0]
-    pw = fe_l[m, 2] * c["vcc"] + fe_l[m, 3] * c["vdd"]
+    # the supplies' currents flow into their + pins: the slice draws -i(vvcc) and -i(vvdd)
+    pw = -(fe_l[m, 2] * c["vcc"] + fe_l[m, 3] * c["vdd"])
     p_mean = np.trapezoid(pw, tt) / (tt[-1] - tt[0])
-    print(f"lane_vcc_ma = {np.trapezoid(fe_l[m, 2], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
-    print(f"lane_vdd_ma = {np.trapezoid(fe_l[m, 3], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
+    print(f"lane_vcc_ma = {-np.trapezoid(fe_l[m, 2], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
+    print(f"lane_vdd_ma = {-np.trapezoid(fe_l[m, 3], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
     print(f"latency_even_symbols = {res['latency_even_symbols']}")
     print(f"latency_odd_symbols = {res['latency_odd_symbols']}")
     print(f"symbols = {res['symbols']}")

@@ -38,7 +38,10 @@ T_SETTLE = 0.5e-9        # window start after a code change; the first I crossin
                          # after it (a sign change settles in about 0.4 ns at slow: the sign npn
                          # bases and the DAC node), then 3 I periods are measured
 T_EDGE = 50e-12          # code bit edges, 0 to 100 %
-T_MAX_STEP = 1e-12       # 1 ps steps: a 0.1 deg phase is 0.06 ps, crossings are interpolated
+T_MAX_STEP = 2e-12       # 2 ps steps, crossings interpolated: against 1 ps steps at typ (bench pi) the INL
+                         # moved by 0.007 deg, the smallest step by 0.003 deg and the code-0 delay by
+                         # 0.07 ps, and the run took 133 s of CPU instead of 232 s; at slow, slow_cold
+                         # and fast the INL and smallest step moved by 0.05 deg or less
 BITS = ["si", "sq"] + [f"wi{k}" for k in range(6)] + [f"wq{k}" for k in range(6)]
 
 
@@ -64,6 +67,40 @@ def bit_pwl(values, vdd_expr="vdd"):
         pts.append(f"{t0:.6g} {{{values[k - 1]}*{vdd_expr}}}")
         pts.append(f"{t0 + T_EDGE:.6g} {{{values[k]}*{vdd_expr}}}")
     return " ".join(pts)
+
+
+# Device limits of the pi and pidac npn13G2 over the run, printed to the log as name = number (read by
+# benches/pi_tb_phase.py): base-collector bias (base minus collector) of the PI's signal path (core
+# pairs, cascodes, limiting buffer), of pidac's sign npn, of the tails (keep-alive, buffer and follower
+# tails), and VCE of every npn13G2, each the largest over devices and time. Core pairs: every base (bip bin bqp bqn) meets both cascode emitters (cas_p cas_n), every
+# cascode emitter every tail; sign npn of pidac: base si_b si_u sq_b sq_u, collector tip tin tqp tqn.
+LIMITS = """let bc_core = max(max(v(xpi.bip), v(xpi.bin)), max(v(xpi.bqp), v(xpi.bqn))) - min(v(xpi.cas_p), v(xpi.cas_n))
+let t_min = min(min(v(tip), v(tin)), min(v(tqp), v(tqn)))
+let bc_sgn = max(max(v(xdac.si_b)-v(tip), v(xdac.si_u)-v(tin)), max(v(xdac.sq_b)-v(tqp), v(xdac.sq_u)-v(tqn)))
+let bc_lb = max(max(v(xpi.sum_p)-v(xpi.lb1_n), v(xpi.sum_n)-v(xpi.lb1_p)), max(v(xpi.lb1_p)-v(xpi.lb2_n), v(xpi.lb1_n)-v(xpi.lb2_p)))
+let bc_cas = v(vccpi) - min(v(xpi.sum_p), v(xpi.sum_n))
+let bc_tl = v(vbt) - min(min(t_min, min(v(xpi.lb1_t), v(xpi.lb2_t))), min(v(xpi.ef_p_t), v(xpi.ef_n_t)))
+let bc_sig = max(max(bc_core, bc_lb), bc_cas)
+let ce_core = max(v(xpi.cas_p), v(xpi.cas_n)) - t_min
+let ce_cas = max(v(xpi.sum_p)-v(xpi.cas_p), v(xpi.sum_n)-v(xpi.cas_n))
+let ce_ka = max(max(v(tip)-v(xpi.ka_ip), v(tin)-v(xpi.ka_in)), max(v(tqp)-v(xpi.ka_qp), v(tqn)-v(xpi.ka_qn)))
+let ce_sgn = max(max(v(tip), v(tin))-v(xdac.dac_i), max(v(tqp), v(tqn))-v(xdac.dac_q))
+let ce_lb = max(max(max(v(xpi.lb1_p), v(xpi.lb1_n))-v(xpi.lb1_e), v(xpi.lb1_t)-v(xpi.lb1_te)), max(max(v(xpi.lb2_p), v(xpi.lb2_n))-v(xpi.lb2_e), v(xpi.lb2_t)-v(xpi.lb2_te)))
+let ce_ef = max(v(vccpi) - min(v(pip), v(pin)), max(v(xpi.ef_p_t)-v(xpi.ef_p_te), v(xpi.ef_n_t)-v(xpi.ef_n_te)))
+let ce_all = max(max(max(ce_core, ce_cas), max(ce_ka, ce_sgn)), max(ce_lb, ce_ef))
+meas tran lim_bc max bc_sig
+meas tran lim_bc_tail max bc_tl from={t0:g} to={t1:g}
+meas tran lim_bc_core max bc_core from={t0:g} to={t1:g}
+meas tran lim_bc_sgn max bc_sgn from={t0:g} to={t1:g}
+meas tran lim_ce max ce_all from={t0:g} to={t1:g}
+meas tran lim_tail_min min t_min from={t0:g} to={t1:g}
+echo "vbc_max_v = $&lim_bc"
+echo "vbc_core_max_v = $&lim_bc_core"
+echo "vbc_sign_max_v = $&lim_bc_sgn"
+echo "vbc_tail_max_v = $&lim_bc_tail"
+echo "vce_max_v = $&lim_ce"
+echo "tail_min_v = $&lim_tail_min"
+"""
 
 
 def deck(includes, codes, table, outfile="pi_phase.txt"):
@@ -104,6 +141,7 @@ cwire_n ckn 0 40f
 set wr_singlescale
 set wr_vecnames
 tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
+{LIMITS.format(t0=T_SETTLE, t1=t_stop)}
 wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)
 .endc
 .end

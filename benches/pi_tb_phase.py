@@ -18,6 +18,13 @@ Figures:
   ivcc_ma         PI vcc current (its tails carry the pidac current), mean over codes
   ivcc_ma_max     the same, largest over codes
   ivdd_ma         pidac vdd current (dumped bits and logic), mean over codes
+  vbc_max_v       largest base-collector bias (base minus collector) of the PI's signal path (core
+                  pairs, cascodes, limiting buffer) over the run after the first code's settling
+                  (benches/pi_phase.py LIMITS)
+  vbc_core_max_v  the same, the core pairs alone; vbc_sign_max_v: pidac's sign npn;
+                  vbc_tail_max_v: the tails (keep-alive, buffer and follower tails)
+  vce_max_v       largest VCE of any npn13G2 of pi and pidac over the same span
+  tail_min_v      lowest PI tail node (tip tin tqp tqn); pidac's header wants 0.7 V or more
 Exits non-zero if the simulation fails or any value is missing or garbled.
 """
 import os
@@ -50,6 +57,10 @@ def main():
     print(f"ivcc_ma = {1e3 * np.mean(ivcc):.4f}")
     print(f"ivcc_ma_max = {1e3 * np.max(ivcc):.4f}")
     print(f"ivdd_ma = {1e3 * np.mean([v['ivdd'] for v in r.values()]):.4f}")
+    log = open(os.path.join(c["dir"], "pi_phase.log"), errors="replace").read()
+    for name in ("vbc_max_v", "vbc_core_max_v", "vbc_sign_max_v", "vbc_tail_max_v", "vce_max_v",
+                 "tail_min_v"):
+        print(f"{name} = {spice_run.figure(log, name):.4f}")
 
 
 if __name__ == "__main__":

@@ -1,13 +1,15 @@
 #!/usr/bin/env python3
-"""Slicer threshold against tdac code, DC, with the master held transparent (bench slicer_tb_dc).
+"""Slicer threshold against tdac code, static, with the master held transparent (bench slicer_tb_dc).
 
 What it shows: for each code given, one slicer with its own tdac; the clock is static with ckn high, so
-the master tracks its input and its load nodes thp/thn are a linear function of the input. One DC sweep
-of the differential input (common mode vcc - 0.3 V, 50 ohm per side, the ctle's output impedance order)
-feeds all of them; a code's threshold is the input where v(thp) - v(thn) crosses zero.
+the master tracks its input and its load nodes thp/thn are a linear function of the input. One slow
+sweep of the differential input (common mode vcc - 0.3 V, 50 ohm per side, the ctle's output impedance
+order), a transient ramp up and back down (see T_RAMP_NS), feeds all of them; a code's threshold is the
+input where v(thp) - v(thn) crosses zero, the mean of the up and the down crossing.
 Figures (bench slicer_tb_dc): lsb_mv (slope of a least-squares line of threshold on code - 64),
 offset_mv (threshold at code 64), thr_min_mv (code 0), thr_max_mv (code 127), inl_lsb (largest distance
-of a code's threshold from the line, in LSB).
+of a code's threshold from the line, in LSB), lag_max_mv (largest half difference of the up and down
+crossings of any code: how far the ramp is from static; the mean cancels most of it).
 
 The lane imports deck(codes) and parse(log_text) to turn thresholds into codes at each corner.
 
@@ -17,18 +19,28 @@ It writes its deck in $SIGNOFF_DIR, includes $SIGNOFF_HEADER and $SIGNOFF_NETLIS
 thread and exits non-zero if the simulation or a measure fails.
     python3 benches/slicer_threshold.py --selftest    checks parse() and fit() on known answers
 """
+import math
 import os
 import re
 import subprocess
 import sys
 
 # Codes measured by the bench: both ends, the middle, and both sides of the major carries of the
-# two upper bits (31/32, 63/64, 95/96), where a binary DAC's INL is worst; few enough that the fast
-# corner's first operating point (slow to converge at -20 C) stays within a few minutes.
+# two upper bits (31/32, 63/64, 95/96), where a binary DAC's INL is worst. The run's cost grows with
+# the count: about 30 CPU s at typ, fast and slow_cold, 110 s at slow, where every operating point of
+# npn13G2 at 110 C needs ngspice's gmin stepping (slicer_tb_dc runs of this bench).
 BENCH_CODES = [0, 1, 31, 32, 63, 64, 65, 95, 96, 126, 127]
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
-VID_SPAN = 0.36           # V: the DC sweep runs -0.36 .. +0.36 V differential, beyond +-(64 LSB of 5 mV)
-VID_STEP = 0.002          # V: the crossing is interpolated between points; a 2 mV step keeps it to 0.1 mV
+VID_SPAN = 0.40           # V: the DC sweep runs -0.40 .. +0.40 V differential, beyond +-(64 LSB of 5 mV)
+# The sweep is a slow transient ramp of vid, up from -VID_SPAN to +VID_SPAN and back down, not a DC
+# sweep: ngspice's DC sweep starts with 50 Newton iterations of its own before its operating point, and
+# at -20 C (fast) those left the circuit in a state from which no operating point was found, while the
+# same circuit's plain (transient) operating point converged in 17 iterations from the nodesets below.
+# Each code's threshold is the mean of vid at the up and at the down crossing, which cancels the lag of
+# a ramp to first order; half their difference is printed as lag_mv_c<code> (it must stay near zero).
+T_RAMP_NS = 50            # ns per direction: 0.8 V in 50 ns, 16 mV/ns
+T_HOLD_NS = 1             # ns at -VID_SPAN before the ramp (the operating point is taken there)
+TMAX_PS = 125             # ps: the largest time step, 2 mV of vid a step
 VCM_BELOW_VCC = 0.3       # V: input common mode vcc - 0.3 V, the middle of the ctle's range
 RSRC = 50                 # ohm per side: source impedance of the ctle's output order
 MARK = "slicer_threshold codes:"
@@ -50,11 +62,9 @@ def bias_lines(use_bias=None):
     if use_bias is None:
         use_bias = _have_bias()
     if use_bias:
-        return ("* bias: the project's bias block, fed 100 uA\n"
+        return ("* bias: the project's bias block, fed 100 uA (its nodesets below)\n"
                 "iref_in vcc iref 100u\n"
-                "xbias iref vbt vbn vcc vdd vss bias\n"
-                "* starting guess for the bias loop: without it the first operating point often fails\n"
-                ".nodeset v(vbt)=0.9 v(vbn)=0.55\n")
+                "xbias iref vbt vbn vcc vdd vss bias\n")
     return ("* bias (bias.sp is a placeholder): vbt from one npn13G2 unit with its rppd emitter\n"
             "* resistor, diode-connected through a beta-helper npn, fed 100 uA; vbn from one\n"
             "* sg13_lv_nmos 2u/0.5u diode fed 50 uA (docs/interfaces.md units)\n"
@@ -67,17 +77,103 @@ def bias_lines(use_bias=None):
             "xmbn vbn vbn vss vss sg13_lv_nmos w=2u l=0.5u\n")
 
 
+# Starting guess of the first operating point. Cold (-20 C), a deck of several slicers with their tdacs
+# and the bias block found no operating point from the default start: gmin stepping, source stepping and
+# the transient op all failed at corner fast (slicer_tb_dc fast, 11 codes). Every base, emitter and tail
+# node then gets a nodeset from the corner's supplies and a VBE estimate at the corner's temperature, so
+# that the first Newton iterations start near the solution. Nodesets only start the solver: the operating
+# point and the sweep are the circuit's own.
+VBE_UNIT_27 = 0.79        # V: VBE of one npn13G2 Nx=1 tail unit at 100 uA, 27 C (slicer_tb_dc typ, op)
+VBE_TC = -0.001           # V/K: its drift (0.72 V at 110 C, 0.84 V at -20 C in the same runs)
+IU_EST = 2.2e-6           # A: the tdac unit current (spice/tdac.sp)
+I_MASTER_EST = 0.6e-3     # A: one side of the master's split tail (spice/slicer.sp)
+RLM_EST = 150.0           # ohm: the master's load (spice/slicer.sp)
+RDEG_HALF_EST = 1000.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
+# V: inner nodes of a tdac unit's stack of five, drain side first (op of code 64 at typ; slow_cold and
+# fast lie within 25 mV of them)
+UNIT_STACK_V = ("0.146", "0.093", "0.056", "0.026")
+
+
+def _vbe(temp_c, amps, emitters=1):
+    """Estimated VBE of an npn13G2 with `emitters` emitters carrying `amps`, at temp_c."""
+    vt = 8.617e-5 * (temp_c + 273.15)
+    return VBE_UNIT_27 + VBE_TC * (temp_c - 27.0) + vt * math.log(amps / (emitters * 100e-6))
+
+
+def _corner_temp(temp_c):
+    """temp_c if given, else the corner's temperature from signoff's environment, else 27 C."""
+    if temp_c is not None:
+        return float(temp_c)
+    return float(os.environ.get("SIGNOFF_TEMP", "27"))
+
+
+def nodeset_lines(codes, temp_c, use_bias=True):
+    """.nodeset lines of the bias block and of each code's slicer, tdac and load (see above)."""
+    vbu = _vbe(temp_c, 100e-6)              # tail unit
+    vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
+    vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch, 1.2 mA
+    out = [f"* nodesets: VBE estimated {vbu:.3f} V (100 uA), {vbm:.3f} V (0.6 mA) at {temp_c:g} C\n"]
+    ns = []
+    if use_bias:
+        ns += [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.6"), ("iref", f"{2 * vbu + 0.11:.4f}"),
+               ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.19}"),
+               ("xbias.ref_e", "0.11"), ("xbias.pull_e", "0.11"), ("xbias.vbn_e", "0.11"),
+               ("xbias.pd", "{vdd-0.65}")]
+    # the master at the sweep's first point, vid = -VID_SPAN: each input device carries its 0.6 mA tail
+    # plus or minus vid / (rdeg + 2 re), and its load also the tdac current of its side
+    vid0 = -VID_SPAN
+    di = vid0 / (2 * RDEG_HALF_EST)
+    for c in codes:
+        s, d = f"xs_c{c}", f"xd_c{c}"
+        ithp = I_MASTER_EST - di + c * IU_EST           # qin_n (base inn) and the tdac's thp side
+        ithn = I_MASTER_EST + di + (128 - c) * IU_EST   # qin_p (base inp) and the tdac's thn side
+        ns += [(f"thp_c{c}", f"{{vcc-{RLM_EST * ithp:.4f}}}"), (f"thn_c{c}", f"{{vcc-{RLM_EST * ithn:.4f}}}"),
+               (f"outp_c{c}", "{vcc}"), (f"outn_c{c}", "{vcc-0.25}")]
+        ep = vid0 / 2 - _vbe(temp_c, I_MASTER_EST + di)
+        en = -vid0 / 2 - _vbe(temp_c, I_MASTER_EST - di)
+        ns += [(f"{s}.e_inp", f"{{vcc-{VCM_BELOW_VCC}+{ep:.4f}}}"),
+               (f"{s}.e_inn", f"{{vcc-{VCM_BELOW_VCC}+{en:.4f}}}"),
+               (f"{s}.e_mid", f"{{vcc-{VCM_BELOW_VCC}+{(ep + en) / 2:.4f}}}")]
+        ns += [(f"{s}.tail_ma", f"{{vcc-0.9-{vbm:.4f}}}"), (f"{s}.tail_mb", f"{{vcc-0.9-{vbm:.4f}}}"),
+               (f"{s}.tail_s", f"{{vcc-0.9-{vbs:.4f}}}"),
+               (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_s", "0.11"),
+               (f"{s}.lat_m", "{vcc-0.71}"), (f"{s}.s_in", "{vcc-0.73}"),
+               (f"{s}.s_lat", f"{{vcc-{vbs:.4f}}}"),
+               (f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
+        # tdac: the divider, then each side's cascodes at that side's current (the side without
+        # current, thp at code 0, carries only leakage: its cascodes sit about 0.45 V below their bases)
+        ns += [(f"{d}.vcas", "{0.8*vcc}"), (f"{d}.div_1", "{0.6*vcc}"), (f"{d}.div_2", "{0.4*vcc}"),
+               (f"{d}.div_3", "{0.2*vcc}")]
+        for side, units in (("p", c), ("n", 128 - c)):
+            v4 = _vbe(temp_c, units * IU_EST, 4) if units else 0.45
+            v2 = _vbe(temp_c, units * IU_EST, 2) if units else 0.47
+            ns += [(f"{d}.sum_{side}", f"{{vdd-{v4:.4f}}}"), (f"{d}.cas_{side}", f"{{0.8*vcc-{v2:.4f}}}")]
+        # each unit: its drain 20 mV below its side's sum node, its stack's inner nodes as at typ
+        for k, b in enumerate(_bits(c)):
+            units = c if b else 128 - c
+            ns.append((f"{d}.u{k}", f"{{vdd-{_vbe(temp_c, units * IU_EST, 4) + 0.02:.4f}}}"))
+            ns += [(f"{d}.u{k}_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
+            ns.append((f"{d}.cb{k}", "0" if b else "{vdd}"))
+        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (128 - c) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns += [(f"{d}.u_on_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
+    for i in range(0, len(ns), 6):
+        out.append(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns[i:i + 6]) + "\n")
+    return "".join(out)
+
+
 def _bits(code):
     if not 0 <= code <= 127 or int(code) != code:
         raise ValueError(f"code {code} outside 0..127")
     return [(code >> k) & 1 for k in range(7)]
 
 
-def deck(codes, use_bias=None):
+def deck(codes, use_bias=None, temp_c=None):
     """Deck body (no title, no models, no cells) measuring the threshold of each code in codes.
 
     It uses the cells slicer and tdac and the parameters vcc and vdd of the header. Its log holds one
-    line 'slicer_threshold codes: ...' and, for each code c, 'thr_mv_c<c> = <number>'."""
+    line 'slicer_threshold codes: ...' and, for each code c, 'thr_mv_c<c> = <number>' (a code whose
+    crossing is not found prints an Error line in its place). temp_c is the corner's temperature, for
+    the nodesets only (default: SIGNOFF_TEMP, else 27 C)."""
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("codes must be a non-empty list without repeats")
@@ -86,13 +182,17 @@ def deck(codes, use_bias=None):
     out = []
     out.append("* supplies from the corner's parameters\n")
     out.append("vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\nvvss vss 0 0\n")
+    if use_bias is None:
+        use_bias = _have_bias()
     out.append(bias_lines(use_bias))
     out.append("* clock static, master transparent: ckn high at L2 (vcc - 0.9 V), ckp 250 mV below,\n"
                "* each through 50 ohm\n")
     out.append("vckn ckn_s 0 {vcc-0.9}\nvckp ckp_s 0 {vcc-1.15}\n"
                "rckn ckn_s ckn 50\nrckp ckp_s ckp 50\n")
     out.append(f"* differential input vid about a common mode vcc - {VCM_BELOW_VCC} V, {RSRC} ohm per side\n")
-    out.append("vid vid 0 0\n")
+    th, tr = T_HOLD_NS, T_RAMP_NS
+    out.append(f"* vid: {th} ns at -{VID_SPAN} V, up to +{VID_SPAN} V in {tr} ns, down again in {tr} ns\n")
+    out.append(f"vid vid 0 pwl(0 {-VID_SPAN} {th}n {-VID_SPAN} {th + tr}n {VID_SPAN} {th + 2 * tr}n {-VID_SPAN})\n")
     out.append(f"einp inp_s 0 vol='vcc-{VCM_BELOW_VCC}+v(vid)/2'\n")
     out.append(f"einn inn_s 0 vol='vcc-{VCM_BELOW_VCC}-v(vid)/2'\n")
     out.append(f"rsrcp inp_s inp {RSRC}\nrsrcn inn_s inn {RSRC}\n")
@@ -106,16 +206,27 @@ def deck(codes, use_bias=None):
         out.append(f"xqln_c{c} vcc outn_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqlt_c{c} ltail_c{c} vbt lte_c{c} vss npn13G2 Nx=1 m=6\n")
         out.append(f"xrlt_c{c} lte_c{c} vss vss rppd w=1u l=4u b=0 m=6\n")
-        # the slave holds (ckp low): start it in one state, not at its metastable point, for the op
-        out.append(f".nodeset v(outp_c{c})={{vcc}} v(outn_c{c})={{vcc-0.25}}\n")
+    # the slave holds (ckp low): its nodesets start it in one state, not at its metastable point
+    out.append(nodeset_lines(codes, _corner_temp(temp_c), use_bias))
     out.append(".control\n")
     out.append(f"echo \"{MARK} {' '.join(str(c) for c in codes)}\"\n")
-    out.append(f"dc vid {-VID_SPAN} {VID_SPAN} {VID_STEP}\n")
+    th, tr = T_HOLD_NS, T_RAMP_NS
+    out.append(f"tran 10p {th + 2 * tr}n 0 {TMAX_PS}p\n")
     for c in codes:
         out.append(f"let vd_c{c} = v(thp_c{c}) - v(thn_c{c})\n")
-        out.append(f"meas dc thr_c{c} when vd_c{c}=0\n")
-        out.append(f"let thr_mv_c{c} = thr_c{c} * 1000\n")
-        out.append(f"echo \"thr_mv_c{c} = $&thr_mv_c{c}\"\n")
+        # a failed meas keeps the value it had: 99 V marks "not found", and no figure is printed then
+        out.append(f"let thu_c{c} = 99\n")
+        out.append(f"let thd_c{c} = 99\n")
+        out.append(f"meas tran thu_c{c} find v(vid) when vd_c{c}=0 cross=1 from={th}n to={th + tr}n\n")
+        out.append(f"meas tran thd_c{c} find v(vid) when vd_c{c}=0 cross=1 from={th + tr}n to={th + 2 * tr}n\n")
+        out.append(f"if (thu_c{c} < 1) & (thd_c{c} < 1)\n")
+        out.append(f"  let thr_mv_c{c} = 500 * (thu_c{c} + thd_c{c})\n")
+        out.append(f"  let lag_mv_c{c} = 500 * (thd_c{c} - thu_c{c})\n")
+        out.append(f"  echo \"thr_mv_c{c} = $&thr_mv_c{c}\"\n")
+        out.append(f"  echo \"lag_mv_c{c} = $&lag_mv_c{c}\"\n")
+        out.append("else\n")
+        out.append(f"  echo \"Error: code {c}: no threshold crossing in the sweep\"\n")
+        out.append("end\n")
     out.append(".endc\n")
     return "".join(out)
 
@@ -143,6 +254,23 @@ def parse(log_text):
         if not m:
             raise ValueError(f"code {c}: garbled line {lines[0]!r}")
         result[c] = float(m.group(1))
+    return result
+
+
+def parse_lag(log_text):
+    """{code: lag_mv} from a log of deck(); raises ValueError on a garbled line (missing codes are left out)."""
+    result = {}
+    for ln in log_text.splitlines():
+        m = re.match(r"\s*lag_mv_c(\d+)\s*=", ln)
+        if not m:
+            continue
+        v = re.fullmatch(rf"\s*lag_mv_c(\d+)\s*=\s*({_NUM})\s*", ln)
+        if not v:
+            raise ValueError(f"garbled line {ln!r}")
+        code = int(v.group(1))
+        if code in result:
+            raise ValueError(f"code {code}: repeated lag line")
+        result[code] = float(v.group(2))
     return result
 
 
@@ -202,6 +330,14 @@ def selftest():
         except ValueError:
             continue
         raise AssertionError("parse accepted a bad log")
+    lags = parse_lag("x\nlag_mv_c0 = -0.5\nlag_mv_c127 = 0.25\n")
+    assert lags == {0: -0.5, 127: 0.25}, lags
+    for b in ("lag_mv_c0 = x1\n", "lag_mv_c0 = 1\nlag_mv_c0 = 2\n"):
+        try:
+            parse_lag(b)
+        except ValueError:
+            continue
+        raise AssertionError("parse_lag accepted a bad log")
     try:
         figures({0: 1.0, 127: 2.0})
     except ValueError:
@@ -237,6 +373,10 @@ def main():
     try:
         thr = parse(log)
         figs = figures(thr)
+        lags = parse_lag(log)
+        if sorted(lags) != sorted(thr):
+            raise ValueError(f"lag lines for codes {sorted(lags)}, thresholds for {sorted(thr)}")
+        figs["lag_max_mv"] = max(abs(v) for v in lags.values())
     except ValueError as e:
         print(f"slicer_tb_dc: {e}", file=sys.stderr)
         return 1

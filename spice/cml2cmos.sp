@@ -4,8 +4,8 @@
 *   followers on vcc, each into an rppd divider to vss: the divider shifts the signal down to about
 *   0.9 V and, being a ratio of like resistors, holds that level against process; it also divides the vcc
 *   and VBE movements. (3) sg13_lv NMOS pair (tail from vbn) with a PMOS mirror load on vdd, giving one
-*   single-ended output (inverted), then three CMOS inverters (taper ~4), the last sized for the clock
-*   fan-out. 5 npn13G2, 6 rppd, 11 MOS.
+*   single-ended output (inverted), then three CMOS inverters (tapers about 5, 2.6 and 5), the last
+*   sized for the clock fan-out. 5 npn13G2, 6 rppd, 11 MOS.
 * Ports: inp inn out vbt vbn vcc vdd vss  (as the project's block list)
 * Takes: any CML level from L2 to L1 (input common mode about vcc - 1.1 V to vcc - 0.1 V), at least
 *   150 mV per side, 1.25 Gb/s data or the 1.25 GHz clock.
@@ -13,12 +13,18 @@
 *   80 ps into 7 cmos_dmx14 ck inputs plus wire (so the lane's 28 cmos_dmx14 and cmos_ckdiv take 4 clock
 *   instances, one per group of 7); 0.26 mA from vcc, 0.15 mA static from vdd (typ). Delay inp - inn
 *   to out ~350 ps (typ), the same for data and clock instances within ~25 ps.
-* Known shortfall (bench cml2cmos_tb_tran): the clock's edges exceed 80 ps at the slow corners, and its
-*   duty cycle moves by ~5.5 % between typ and slow_cold, because the single-ended chain's rising and
-*   falling paths use PMOS and NMOS unequally.
+* Bench cml2cmos_tb_tran (typ, slow, slow_cold, fast): clock rise 59, 79, 67, 47 ps and fall 51, 70, 60,
+*   41 ps; duty cycle 49.3, 52.6, 54.3, 46.6 %; delay 350, 443, 437, 305 ps. The duty cycle moves by
+*   5 % between typ and slow_cold because the single-ended chain's rising and falling paths use PMOS and
+*   NMOS unequally.
 * Device limits: no sg13_lv device sees more than vdd between terminals (the NMOS gates sit at the divider
-*   taps, ~1.0 V at most); the input pair's collectors sit at most ~0.3 V below an L1 high
+*   taps, ~1.0 V at most); the input pair's collectors sit at most ~0.33 V below an L1 high
 *   input (base-collector forward bias below 0.4 V); the emitter followers' VCE is about 1 V.
+* Known shortfall: with an L1 input the tail's collector (tail1, one VBE below vcc) gives the tail a
+*   VCE of 1.60 V at typ and 1.70 V at fast (limit 1.6 V); with an L2 input at slow_cold the same node
+*   leaves the tail 0.38 V of base-collector bias. tail1 spans about 0.58 to 1.81 V over inputs and
+*   corners, more than a tail allows (about 0.56 to 1.71 V: 0.4 V of bias below vbt at slow_cold, 1.6 V
+*   of VCE above its emitter at fast), so no fixed drop in the tail's collector fits both ends.
 * Proven by: benches/cml2cmos_tb_tran.sp
 .subckt cml2cmos inp inn out vbt vbn vcc vdd vss
 * ---- stage 1: npn13G2 pair, common mode normalised to vcc ----
@@ -41,13 +47,14 @@
 .param ln_tail=0.5u
 .param wp_mir=3u      ; PMOS mirror: 150 uA at VSG ~0.75 V; narrow, for a small drain capacitance on cmpo
 .param lp_mir=0.13u
-.param wn_inv1=0.5u   ; first inverter: small, so that 150 uA slews cmpo by 0.6 V in ~20 ps
-.param wp_inv1=1.1u   ; PMOS 2.2x NMOS: trip point near the middle of the cmpo swing (0.25 to 1.15 V); with
-*                       the sizes below it sets the duty cycle (49 % typ, 54.5 % slow_cold)
-.param wn_inv2=2.5u   ; taper ~3.6 per stage; larger inverters here and below widen the duty cycle's
-.param wp_inv2=5.5u   ; spread over the corners (tried: 45 % typ, 54 % slow_cold)
-.param wn_inv3=9u     ; last inverter: ~3 mA peak, 10-90 % edges ~80 ps (typ) into ~220 fF
-.param wp_inv3=20u    ; (7 cmos_dmx14 ck inputs, ~25 fF each, plus cw_out); PMOS 2.2x NMOS
+.param wn_inv1=1u     ; first inverter: small (3.2 um of gate on cmpo, which 150 uA slews), yet a taper
+.param wp_inv1=2.2u   ; of 5 into inv2. PMOS 2.2x NMOS: trip point near the middle of the cmpo swing (0.25
+*                       to 1.15 V); with the sizes below it sets the duty cycle (49.3 % typ, 54.3 % slow_cold)
+.param wn_inv2=5u     ; taper 2.6 into inv3 (42 um of gate): a steep edge into the last stage, whose
+.param wp_inv2=11u    ; input edge set the output edges. With inv1 0.5u/1.1u, inv2 2.5u/5.5u and inv3
+*                       9u/20u the clock rose in 106 ps at slow; inv3 alone at 13u/29u gave 92 ps
+.param wn_inv3=13u    ; last inverter: 10-90 % edges of 79 ps (rise) and 70 ps (fall) at slow into ~220 fF
+.param wp_inv3=29u    ; (7 cmos_dmx14 ck inputs, ~25 fF each, plus cw_out); PMOS 2.2x NMOS
 .param l_inv=0.13u    ; minimum length: speed
 .param cwout=50f      ; estimated wire load of out: ~250 um, the clock route along 7 cmos_dmx14
 * stage 1 (qin_p on inp pulls c1n down: c1p follows inp)
@@ -74,8 +81,8 @@ xmn_inv1 inv1o cmpo vss vss sg13_lv_nmos w={wn_inv1} l={l_inv} ng=1 m=1
 xmp_inv1 inv1o cmpo vdd vdd sg13_lv_pmos w={wp_inv1} l={l_inv} ng=1 m=1
 xmn_inv2 inv2o inv1o vss vss sg13_lv_nmos w={wn_inv2} l={l_inv} ng=1 m=1
 xmp_inv2 inv2o inv1o vdd vdd sg13_lv_pmos w={wp_inv2} l={l_inv} ng=1 m=1
-xmn_inv3 out inv2o vss vss sg13_lv_nmos w={wn_inv3} l={l_inv} ng=2 m=1
-xmp_inv3 out inv2o vdd vdd sg13_lv_pmos w={wp_inv3} l={l_inv} ng=2 m=1
+xmn_inv3 out inv2o vss vss sg13_lv_nmos w={wn_inv3} l={l_inv} ng=4 m=1
+xmp_inv3 out inv2o vdd vdd sg13_lv_pmos w={wp_inv3} l={l_inv} ng=4 m=1
 * estimated wire load: ~250 um of out, the clock route along 7 cmos_dmx14 (data: a shorter route)
 cw_out out vss {cwout}
 .ends cml2cmos

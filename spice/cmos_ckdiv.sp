@@ -24,7 +24,7 @@
 .param wp_b1=3.3u
 .param wn_b2=5u
 .param wp_b2=11u
-.param wn_b3=16u     ; last stage: ~6 mA peak, 10-90 % edges 60-110 ps (fast to slow) into ~0.25 pF
+.param wn_b3=16u     ; last stage: ~6 mA peak, 10-90 % edges 59-111 ps (fast to slow, bench cmos_ckdiv_tb_tran) into ~0.25 pF
 .param wp_b3=35u     ; (28 cmos_dmx14 ckw inputs, one small inverter each, ~40 fF, plus cw_ckw)
 .param cwckw=200f    ; estimated wire load: ~1 mm of ckw route along 28 cmos_dmx14 and to the logic
 * ja_ff: TSPC, ja = not jb at ck rising

@@ -20,7 +20,23 @@ built yet (see `signoff/pending`).
 
 ## Results
 
-RESULTS_TABLE
+The lane does not run yet: the whole receiver's operating point does not converge (see Limitations), so no
+row of the lane is met, `prbs_typical` included. What stands is block by block.
+
+| row | limit | figure | corner | source | run |
+|---|---|---|---|---|---|
+| prbs_typical | 0 errors | none: the lane's transient does not start | typ | schematic | `make lane` |
+| prbs_every_corner | 0 errors | none | all | schematic | `make test` |
+| prbs_symbols | >= 300 | none | all | schematic | `make test` |
+| eye_height | >= 60 mV | none from the lane; front end alone 170 / 180 / 181 / 168 mV | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml frontend_tb_eye --corner C` |
+| eye_width | >= 0.25 UI | none from the lane | all | schematic | `make test` |
+| energy | <= 18 pJ/bit | none from the lane; planned 14.5 pJ/bit (docs/interfaces.md) | typ | plan | none |
+| pi_inl | <= 15 deg | 3.09 / 3.68 / 3.81 / 1.89 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
+| pi_monotonic | > 0 deg | smallest step 4.38 / 4.21 / 4.14 / 4.75 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
+
+The block figures are from runs of this session on the sources of this landing (`signoff sim`, one bench at
+one corner); `make test` reruns all of them. Every other row of the specification needs the logic or the
+real-number model and is listed, with its reason, in `signoff/pending`.
 
 Every figure is from ngspice on the blocks' schematics with estimated wire loads (no block is drawn yet),
 at the corner named, in the run named. A transient run proves no low error rate: the lane compares the
@@ -47,11 +63,34 @@ On a fresh machine, these two commands do all the set-up and the work:
 
 ## What a lane costs
 
-LANE_COST
+Not known yet for a whole lane, because its transient does not start. Debug runs of this session (the
+lane's deck at typ started from a power-up with `uic`, which the lane no longer uses) simulated the whole
+receiver at about 100 CPU seconds per nanosecond with steps of 1.9 ps or 5 ps: some 10 CPU seconds a
+PAM4 symbol, ten times the cost that was planned. Of each solver iteration (about 45 ms), the 28 CMOS
+1:4 demultiplexers (2464 PSP devices) take nearly half. A 10-word lane (320 symbols, about 45 ns) would
+then cost about 25 CPU minutes a corner. The steps before the lane cost about 4 CPU minutes a corner
+(front end AC and one transient, the threshold fit, two PI runs). The block benches of
+`signoff/lavrel.toml` cost about 95 CPU minutes over the four corners (runs of this session, `/usr/bin/time` around each `signoff sim`).
+
 
 ## Block currents
 
-CURRENTS_TABLE
+From the block benches at typ (schematic), or the block's header where a bench does not print a current.
+
+| block | count | vcc mA each | source |
+|---|---|---|---|
+| term (common-mode divider) | 1 | 0.5 | header of spice/term.sp |
+| ctle | 1 | 7.9 | bench ctle_tb_ac |
+| slicer (tails) | 9 | 2.4 | header of spice/slicer.sp |
+| tdac (through the slicer's loads) | 9 | 0.3 | header of spice/tdac.sp |
+| pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
+| ckbuf | 7 | 2.8 | bench ckbuf_tb_tran |
+| div2 | 2 | 1.8 | bench div2_tb_tran |
+| dmx12 | 21 | 1.0 | bench dmx12_tb_tran |
+| gray | 2 | 2.8 | bench gray_tb_tran |
+| cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
+
+About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, measures both.
 
 ## Pins of `lavrel_rx`
 
@@ -82,4 +121,18 @@ CURRENTS_TABLE
 
 ## Limitations
 
-LIMITATIONS
+- **The lane does not run.** The whole receiver's operating point does not converge in ngspice 45: the
+  npn13G2's self-heating gives NaN in the first iterations and gmin and source stepping fail. Parts of it
+  converge (front end, both PIs, clock buffers, slicers, gray, dividers: about 20 s at typ) once the I/Q
+  clocks are away from a zero crossing at t = 0; adding the tdacs or the dmx12 tree fails, even with every
+  latch and clock held. A power-up from zero (`uic`) is no way round: the kit's PSP gates start
+  uncharged and pull the bias line vbn from 0.56 V to 0.23 V, and vbn (16 pF of tdac gates fed by 50 uA)
+  then needs hundreds of nanoseconds. The lane script chooses the data eye's phase so that both clocks are
+  45 degrees from a zero crossing at t = 0, holds the latches and clocks while it solves, and bounds the
+  solver by count; it fails plainly when the operating point is not found. docs/failures.md has the steps.
+- **A lane costs about ten times what was planned** (see What a lane costs).
+- **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast with
+  an L1 input (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); tail base-collector bias of
+  ckbuf, gray and div2 reaches 0.41 to 0.47 V at slow_cold (the 0.4 V rule of the interface page is for the
+  signal path); the termination follows the kit's rppd spread, 90 to 110 ohm, with no trim.
+- **No logic, model, budget, training, layout or faults yet**: see `signoff/pending`.

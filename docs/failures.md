@@ -25,3 +25,42 @@ Each failure met while building the slice: what failed, its cause, its fix.
   25 CPU minutes when it was stopped, slower than the transistors are expected to be: the stiff behavioural
   latches force tiny steps. The stand-ins served to debug the lane script's front end, threshold and PI
   steps (which they did); the lane itself was closed on the transistor blocks directly.
+
+## Whole-lane start
+- **Lane: the whole receiver's operating point does not converge.** ngspice's first iterations print "The
+  temperature limiting function received NaN" (the npn13G2's self-heating) and dynamic gmin, true gmin and
+  source stepping all fail; the run took 772 s to give up (typ, `op` of the whole lane). Bisected by `op` of
+  parts of `lavrel_rx` with the rest left out: term, ctle, bias, both PIs, pidacs, clock buffers, the nine
+  slicers, both gray encoders and both dividers converge in about 20 s once the I/Q clocks are not at a
+  zero crossing at t = 0 (with I rising through zero at t = 0, every latch clocked by the data PI sits at
+  its metastable point and even that part failed); adding the tdacs or the dmx12 tree to that part failed.
+- **Lane: a power-up from zero (`uic`) left every CMOS block dead.** With `.ic` on vbn and its
+  decoupling cap, vbn fell from 0.56 V to 0.23 V at the first time point (bias and three tdacs alone:
+  the kit's PSP gates, through OSDI, start uncharged under `uic`, and share the cap's charge). vbn carries
+  about 16 pF of tdac gates and was fed 50 uA, so it needs some 200 ns to come back: the cml2cmos
+  converters and the CMOS demultiplexer saw no bias for the whole run. The bias line vbn is a design
+  weakness as much as a simulation one: it settles in hundreds of nanoseconds after any disturbance.
+- **Lane: energy read from a garbled column.** `wrdata ... v(a)-v(b) -i(vvcc) -i(vvdd)` wrote one column:
+  ngspice reads the space-separated `-i(...)` as a binary minus. Fix: the currents are written as
+  `i(vvcc) i(vvdd)` and negated in the script; `read_wrdata` checks the column count, which caught it.
+- **Lane: choosing the boost by four transients cost more than the block benches together** (about 1.5
+  CPU minutes each at typ). Fix: one AC run of the front end, four copies, ranks the boosts by the eye of
+  the periodic PRBS7 wave through each response; one transient at the chosen boost gives the thresholds.
+
+## Blocks
+- **cml2cmos_tb_tran, slow_cold: operating point failed** ("trouble with xbias.xqref"). Cause: the 16
+  cmos_dmx14 loads of the bench hold TSPC nodes with no DC path while their inputs are tied; at -20 C their
+  junction leakage alone left the matrix near singular (the same deck without the loads converged in 8 s).
+  A nodeset on the bias nodes, `noopiter`, and `rshunt=1e12` did not last. Fix: `.option rshunt=1e10` in
+  that bench; at slow and fast, runs with and without it agree within 0.01 ps and 0.1 mV.
+- **bias: qvbn saturated at every corner** (VCE 0.06 V at slow), so the DAC unit sank 43 uA instead of 50 at
+  slow. Cause: the 4u/0.5u pmos diode dropped about 0.92 V from vdd. Fix: wide pmos units (10u/0.5u) with
+  the 2:1 ratio set by unit count (m); single devices of 20u and 10u gave a ratio of 0.63, not 0.5.
+- **bias: the vbt loop rang.** After a 10 % step of iref with 1000 tail units on vbt, vbt still swung 17 mV
+  peak to peak 1.5 to 3 ns later (typ). Cause: the loop qref -> iref -> qbeta -> vbt had no dominant pole:
+  iref is a high-impedance node of some 20 fF, and vbt's pole (qbeta's 1/gm into 2 pF plus the tail bases)
+  sits near 110 MHz. Fix: 2 pF on iref; bench bias_tb_step now shows no overshoot and 7.7 ns to 1 mV.
+- **cml2cmos clock rise 106 ps at slow** (limit 80 ps). Cause: the inverter chain was too weak for about
+  220 fF. Fix: larger inverters (79 ps at slow); making the last one larger alone gave 92 ps.
+- **div2, gray and dmx12 benches exited 0 with figures missing** when a delay or window could not be made.
+  Fix: `quit 1` in the decks, `sys.exit` in the dmx12 script.

@@ -47,9 +47,9 @@ Each block's header says how it meets these; the block benches prove it at each 
 | ckbuf | 7 | 2.5 | 17.5 |
 | div2 | 3 | 2 | 6 |
 | dmx12 | 21 | 1.2 | 25.2 |
-| cml2cmos | 29 | 0.4 | 11.6 |
+| cml2cmos (28 data, 4 clock) | 32 | 0.4 | 12.8 |
 | bias | 1 | 1 | 1 |
-| total vcc | | | 111 (278 mW) |
+| total vcc | | | 112 (280 mW) |
 
 `vdd` carries the CMOS demultiplexer, divider and DACs: about 10 mA (12 mW). The specification's limit
 is 18 pJ/bit, 360 mW at 20 Gb/s.
@@ -63,10 +63,13 @@ is 18 pJ/bit, 360 mW at 20 Gb/s.
   msb, even lsb, even edge, error) and `out` those of the odd streams (odd msb, odd lsb, odd edge): each
   sampling edge then lies near the middle of its stream's bit.
 - dmx12 samples on both clock edges and changes both outputs together, on the clock's falling edge (ckp
-  falling). A second-level div2 for each group is clocked on the edge opposite to the one on which its
-  first-level dmx12 outputs change.
-- The CMOS 1.25 GHz clock comes from the even group's second-level divider through `cml2cmos`; cmos_ckdiv
-  divides it by four to `ckw`.
+  falling). One second-level div2 (div2 #2), clocked by the even group's 2.5 GHz clock `k25e`, gives the
+  1.25 GHz clock of all fourteen second-level dmx12 through two ckbufs (streams 0 to 3, streams 4 to 6).
+- The CMOS 1.25 GHz clock comes from that divider through `cml2cmos`; cmos_ckdiv divides it by four to
+  `ckw`.
+- Two blocks add a port at the end of the block list's ports, as the list allows, each saying why in its
+  header: `div2` gives its master latch `oqp oqn` (the even group's 2.5 GHz clock), and `tdac` takes `vcc`
+  (the base divider of its upper cascodes).
 - dmx12 output `q0` holds the older bit of each pair. In a 1:4 tree, stream bit 4m + i leaves output i of
   the tree, and the CMOS 1:4 of that output gives it as its q[m] (q0 the oldest), so that
   `q[16 s + 4 m + i]` is bit 4m + i of stream s.
