@@ -363,10 +363,10 @@ def op_holds(c, ic):
     return ".ic " + " ".join(f"v({k})={v:.4f}" for k, v in vals.items()) + "\n"
 
 
-# The lane's operating point, bounded by count: ngspice's own iteration, gmin stepping and source
-# stepping, then a transient operating point of ten 100 ps steps (ngspice's default, 10 us in 100 ns
-# steps, ran for more than ten CPU minutes before it gave up on this deck).
-OP_START = "optran 1 1 1 100p 1n 0\n"
+# The lane's operating point, bounded by count: up to 200 plain Newton iterations (itl1), then a
+# transient operating point of ten 100 ps steps. Gmin and source stepping are left out: on this deck
+# they ran for more than ten CPU minutes at typ and failed every time (docs/failures.md).
+OP_START = "optran 1 0 0 100p 1n 0\n"
 
 
 def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step, bias, t_first):
@@ -385,7 +385,7 @@ def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step, bias, t_first):
                      [f"th{s}_{b}" for s in SLICERS for b in range(7)] +
                      [f"q{i}" for i in range(112)] + ["ckw", "vcca", "vdda", "0"])
     qv = " ".join(f"v(q{i})" for i in range(112))
-    return ("* lane: the whole receiver on transistors\n" + sr.includes(c, TOP) + OPTIONS + src +
+    return ("* lane: the whole receiver on transistors\n" + sr.includes(c, TOP) + OPTIONS + ".options itl1=200\n" + src +
             f"xrx {ports} lavrel_rx\n"
             "* each output pin loaded as by the logic's input and its wire (bench load)\n" +
             "".join(f"cq{i} q{i} 0 5f\n" for i in range(112)) + "cckw ckw 0 20f\n" +

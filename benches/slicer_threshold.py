@@ -2,10 +2,10 @@
 """Slicer threshold against tdac code, static, with the master held transparent (bench slicer_tb_dc).
 
 What it shows: for each code given, one slicer with its own tdac; the clock is static with ckn high, so
-the master tracks its input and its load nodes thp/thn are a linear function of the input. One slow
+the master tracks its input and its outputs mop/mon are a linear function of the input. One slow
 sweep of the differential input (common mode vcc - 0.3 V, 50 ohm per side, the ctle's output impedance
 order), a transient ramp up and back down (see T_RAMP_NS), feeds all of them; a code's threshold is the
-input where v(thp) - v(thn) crosses zero, the mean of the up and the down crossing.
+input where the master's outputs v(mop) - v(mon) cross zero, the mean of the up and the down crossing.
 Figures (bench slicer_tb_dc): lsb_mv (slope of a least-squares line of threshold on code - 64),
 offset_mv (threshold at code 64), thr_min_mv (code 0), thr_max_mv (code 127), inl_lsb (largest distance
 of a code's threshold from the line, in LSB), lag_max_mv (largest half difference of the up and down
@@ -115,46 +115,39 @@ def nodeset_lines(codes, temp_c, use_bias=True):
     out = [f"* nodesets: VBE estimated {vbu:.3f} V (100 uA), {vbm:.3f} V (0.6 mA) at {temp_c:g} C\n"]
     ns = []
     if use_bias:
-        ns += [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.6"), ("iref", f"{2 * vbu + 0.11:.4f}"),
+        ns += [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.56"), ("iref", f"{2 * vbu + 0.11:.4f}"),
                ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.19}"),
                ("xbias.ref_e", "0.11"), ("xbias.pull_e", "0.11"), ("xbias.vbn_e", "0.11"),
-               ("xbias.pd", "{vdd-0.65}")]
+               ("xbias.pd", "{vdd-0.6}")]
     # the master at the sweep's first point, vid = -VID_SPAN: each input device carries its 0.6 mA tail
-    # plus or minus vid / (rdeg + 2 re), and its load also the tdac current of its side
+    # and the tdac current of its side (thp: side b, qin_n; thn: side a, qin_p), plus or minus
+    # vid / (rdeg + 2 re); the tails (the tdac's outputs) sit one VBE below the high clock input
     vid0 = -VID_SPAN
     di = vid0 / (2 * RDEG_HALF_EST)
+    vtail = f"{{vcc-0.9-{vbm:.4f}}}"
     for c in codes:
         s, d = f"xs_c{c}", f"xd_c{c}"
-        ithp = I_MASTER_EST - di + c * IU_EST           # qin_n (base inn) and the tdac's thp side
-        ithn = I_MASTER_EST + di + (128 - c) * IU_EST   # qin_p (base inp) and the tdac's thn side
-        ns += [(f"thp_c{c}", f"{{vcc-{RLM_EST * ithp:.4f}}}"), (f"thn_c{c}", f"{{vcc-{RLM_EST * ithn:.4f}}}"),
+        ia = I_MASTER_EST + (128 - c) * IU_EST + di      # qin_p (base inp), its collector on mon
+        ib = I_MASTER_EST + c * IU_EST - di              # qin_n (base inn), its collector on mop
+        ns += [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
                (f"outp_c{c}", "{vcc}"), (f"outn_c{c}", "{vcc-0.25}")]
-        ep = vid0 / 2 - _vbe(temp_c, I_MASTER_EST + di)
-        en = -vid0 / 2 - _vbe(temp_c, I_MASTER_EST - di)
+        ep = vid0 / 2 - _vbe(temp_c, ia)
+        en = -vid0 / 2 - _vbe(temp_c, ib)
         ns += [(f"{s}.e_inp", f"{{vcc-{VCM_BELOW_VCC}+{ep:.4f}}}"),
                (f"{s}.e_inn", f"{{vcc-{VCM_BELOW_VCC}+{en:.4f}}}"),
                (f"{s}.e_mid", f"{{vcc-{VCM_BELOW_VCC}+{(ep + en) / 2:.4f}}}")]
-        ns += [(f"{s}.tail_ma", f"{{vcc-0.9-{vbm:.4f}}}"), (f"{s}.tail_mb", f"{{vcc-0.9-{vbm:.4f}}}"),
-               (f"{s}.tail_s", f"{{vcc-0.9-{vbs:.4f}}}"),
+        ns += [(f"thn_c{c}", vtail), (f"thp_c{c}", vtail), (f"{s}.tail_s", f"{{vcc-0.9-{vbs:.4f}}}"),
                (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_s", "0.11"),
                (f"{s}.lat_m", "{vcc-0.71}"), (f"{s}.s_in", "{vcc-0.73}"),
                (f"{s}.s_lat", f"{{vcc-{vbs:.4f}}}"),
                (f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
-        # tdac: the divider, then each side's cascodes at that side's current (the side without
-        # current, thp at code 0, carries only leakage: its cascodes sit about 0.45 V below their bases)
-        ns += [(f"{d}.vcas", "{0.8*vcc}"), (f"{d}.div_1", "{0.6*vcc}"), (f"{d}.div_2", "{0.4*vcc}"),
-               (f"{d}.div_3", "{0.2*vcc}")]
-        for side, units in (("p", c), ("n", 128 - c)):
-            v4 = _vbe(temp_c, units * IU_EST, 4) if units else 0.45
-            v2 = _vbe(temp_c, units * IU_EST, 2) if units else 0.47
-            ns += [(f"{d}.sum_{side}", f"{{vdd-{v4:.4f}}}"), (f"{d}.cas_{side}", f"{{0.8*vcc-{v2:.4f}}}")]
-        # each unit: its drain 20 mV below its side's sum node, its stack's inner nodes as at typ
+        # tdac: each unit's drain one switch VGS below vdd (the steering switch, its gate at vdd, works
+        # as the unit's cascode), its stack's inner nodes as at typ
         for k, b in enumerate(_bits(c)):
-            units = c if b else 128 - c
-            ns.append((f"{d}.u{k}", f"{{vdd-{_vbe(temp_c, units * IU_EST, 4) + 0.02:.4f}}}"))
+            ns.append((f"{d}.u{k}", "{vdd-0.6}"))
             ns += [(f"{d}.u{k}_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
             ns.append((f"{d}.cb{k}", "0" if b else "{vdd}"))
-        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (128 - c) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns.append((f"{d}.u_on", "{vdd-0.6}"))
         ns += [(f"{d}.u_on_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
     for i in range(0, len(ns), 6):
         out.append(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns[i:i + 6]) + "\n")
@@ -213,7 +206,7 @@ def deck(codes, use_bias=None, temp_c=None):
     th, tr = T_HOLD_NS, T_RAMP_NS
     out.append(f"tran 10p {th + 2 * tr}n 0 {TMAX_PS}p\n")
     for c in codes:
-        out.append(f"let vd_c{c} = v(thp_c{c}) - v(thn_c{c})\n")
+        out.append(f"let vd_c{c} = v(xs_c{c}.mop) - v(xs_c{c}.mon)\n")
         # a failed meas keeps the value it had: 99 V marks "not found", and no figure is printed then
         out.append(f"let thu_c{c} = 99\n")
         out.append(f"let thd_c{c} = 99\n")

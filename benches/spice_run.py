@@ -74,7 +74,7 @@ def run(folder, name, deck):
                            stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
     bad = re.search(r"(?im)^(.*(fatal error|simulation interrupted|timestep too small|"
-                    r"no such vector|could not find|singular matrix|error on line).*)$", text)
+                    r"no such vector|could not find|singular matrix|error on line|operating point could not).*)$", text)
     if p.returncode != 0 or bad:
         why = bad.group(1).strip() if bad else f"exit {p.returncode}"
         raise SimError(f"ngspice {name} failed: {why} (see {log})")

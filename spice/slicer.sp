@@ -34,34 +34,43 @@
 * estimated wire loads
 cw_outp outp vss 8f   ; estimated wire load: 40 um of route to the gray or dmx12 input
 cw_outn outn vss 8f   ; estimated wire load: 40 um of route to the gray or dmx12 input
-cw_thp thp vss 4f     ; estimated wire load: 20 um of route to the tdac cascode
-cw_thn thn vss 4f     ; estimated wire load: 20 um of route to the tdac cascode
+cw_thp thp vss 4f     ; estimated wire load: 20 um of route to the tdac
+cw_thn thn vss 4f     ; estimated wire load: 20 um of route to the tdac
 * ---- master: tracks while ckn is high ----
-xrload_mp vcc thp vss rppd w={rlm_w} l={rlm_l} b=0
-xrload_mn vcc thn vss rppd w={rlm_w} l={rlm_l} b=0
-xqin_p thn inp e_inp vss npn13G2 Nx={nx_sw}
-xqin_n thp inn e_inn vss npn13G2 Nx={nx_sw}
+* mop/mon: the master's outputs (load nodes). thn/thp: its split tails, side a (qin_p, base inp) and
+* side b (qin_n, base inn), which are also the threshold inputs: a current sunk from thp (side b)
+* flows through qin_n while the master tracks and lowers mop, so the input must rise to balance it.
+xrload_mp vcc mop vss rppd w={rlm_w} l={rlm_l} b=0
+xrload_mn vcc mon vss rppd w={rlm_w} l={rlm_l} b=0
+xqin_p mon inp e_inp vss npn13G2 Nx={nx_sw}
+xqin_n mop inn e_inn vss npn13G2 Nx={nx_sw}
 xrdeg_p e_inp e_mid vss rppd w={rdeg_w} l={rdeg_l} b=0
 xrdeg_n e_mid e_inn vss rppd w={rdeg_w} l={rdeg_l} b=0
-xqlat_mp thn thp lat_m vss npn13G2 Nx={nx_sw}
-xqlat_mn thp thn lat_m vss npn13G2 Nx={nx_sw}
-xqck_min_a e_inp ckn tail_ma vss npn13G2 Nx={nx_sw}
-xqck_min_b e_inn ckn tail_mb vss npn13G2 Nx={nx_sw}
-xqck_mlat_a lat_m ckp tail_ma vss npn13G2 Nx={nx_sw}
-xqck_mlat_b lat_m ckp tail_mb vss npn13G2 Nx={nx_sw}
-xqtail_ma tail_ma vbt etail_ma vss npn13G2 Nx=1 m={nmtail}
+xqlat_mp mon mop lat_m vss npn13G2 Nx={nx_sw}
+xqlat_mn mop mon lat_m vss npn13G2 Nx={nx_sw}
+xqck_min_a e_inp ckn thn vss npn13G2 Nx={nx_sw}
+xqck_min_b e_inn ckn thp vss npn13G2 Nx={nx_sw}
+xqck_mlat_a lat_m ckp thn vss npn13G2 Nx={nx_sw}
+xqck_mlat_b lat_m ckp thp vss npn13G2 Nx={nx_sw}
+xqtail_ma thn vbt etail_ma vss npn13G2 Nx=1 m={nmtail}
 xrtail_ma etail_ma vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nmtail}
-xqtail_mb tail_mb vbt etail_mb vss npn13G2 Nx=1 m={nmtail}
+xqtail_mb thp vbt etail_mb vss npn13G2 Nx=1 m={nmtail}
 xrtail_mb etail_mb vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nmtail}
 * ---- slave: transparent while ckp is high ----
 xrload_sp vcc outp vss rppd w={rls_w} l={rls_l} b=0
 xrload_sn vcc outn vss rppd w={rls_w} l={rls_l} b=0
-xqsin_p outn thp s_in vss npn13G2 Nx={nx_sw}
-xqsin_n outp thn s_in vss npn13G2 Nx={nx_sw}
+xqsin_p outn mop s_in vss npn13G2 Nx={nx_sw}
+xqsin_n outp mon s_in vss npn13G2 Nx={nx_sw}
 xqslat_p outn outp s_lat vss npn13G2 Nx={nx_sw}
 xqslat_n outp outn s_lat vss npn13G2 Nx={nx_sw}
 xqck_sin s_in ckp tail_s vss npn13G2 Nx={nx_sw}
 xqck_slat s_lat ckn tail_s vss npn13G2 Nx={nx_sw}
 xqtail_s tail_s vbt etail_s vss npn13G2 Nx=1 m={nstail}
 xrtail_s etail_s vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nstail}
+* neutralisation of the slave input pair's base-collector capacitance: each master output also sees,
+* through a device of the same size with its emitter tied to its base (never on), the slave output
+* that qsin's collector does not drive, so the slave's first move after ckp rises couples equally into
+* mop and mon
+xqneu_p outp mop mop vss npn13G2 Nx={nx_sw}
+xqneu_n outn mon mon vss npn13G2 Nx={nx_sw}
 .ends slicer

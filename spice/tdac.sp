@@ -23,12 +23,6 @@
 .param winvn=0.3u     ; code-bit inverter nmos (makes the complement that drives the thn-side switch)
 .param winvp=0.6u     ; code-bit inverter pmos, twice the nmos for equal edges
 .param linv=0.13u     ; inverter length: minimum
-.param nxc1=4         ; lower cascode: 4 emitters, lower VBE at up to 0.31 mA (headroom for the units at slow_cold)
-.param nxc2=2         ; upper cascode: 2 emitters, small collector capacitance on thp/thn
-.param rdiv_w=0.5u    ; vcas divider: rhigh, 0.5 um wide
-.param rdiv_l=9u      ; one segment about 25 kohm; top 1 segment, bottom 4 in series: vcas = 0.8 vcc, 20 uA at 2.5 V
-.param cdec_w=10u     ; vcas decoupling: cap_cmim 10 um x 10 um, about 150 fF against the cascodes'
-.param cdec_l=10u     ; base currents when the code changes
 * ---- complements of the code bits ----
 xminv_n0 cb0 c0 vss vss sg13_lv_nmos w={winvn} l={linv}
 xminv_p0 cb0 c0 vdd vdd sg13_lv_pmos w={winvp} l={linv}
@@ -52,67 +46,55 @@ xmu0_2 u0_1 vbn u0_2 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_3 u0_2 vbn u0_3 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_4 u0_3 vbn u0_4 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_5 u0_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
-xmsp0 sum_p c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
-xmsn0 sum_n cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsp0 thp c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsn0 thn cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
 xmu1_1 u1 vbn u1_1 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_2 u1_1 vbn u1_2 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_3 u1_2 vbn u1_3 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_4 u1_3 vbn u1_4 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_5 u1_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=2
-xmsp1 sum_p c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
-xmsn1 sum_n cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmsp1 thp c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmsn1 thn cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
 xmu2_1 u2 vbn u2_1 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_2 u2_1 vbn u2_2 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_3 u2_2 vbn u2_3 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_4 u2_3 vbn u2_4 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_5 u2_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=4
-xmsp2 sum_p c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
-xmsn2 sum_n cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmsp2 thp c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmsn2 thn cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
 xmu3_1 u3 vbn u3_1 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_2 u3_1 vbn u3_2 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_3 u3_2 vbn u3_3 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_4 u3_3 vbn u3_4 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_5 u3_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8
-xmsp3 sum_p c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
-xmsn3 sum_n cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmsp3 thp c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmsn3 thn cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
 xmu4_1 u4 vbn u4_1 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_2 u4_1 vbn u4_2 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_3 u4_2 vbn u4_3 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_4 u4_3 vbn u4_4 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_5 u4_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=16
-xmsp4 sum_p c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
-xmsn4 sum_n cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmsp4 thp c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmsn4 thn cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
 xmu5_1 u5 vbn u5_1 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_2 u5_1 vbn u5_2 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_3 u5_2 vbn u5_3 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_4 u5_3 vbn u5_4 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_5 u5_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=32
-xmsp5 sum_p c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
-xmsn5 sum_n cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmsp5 thp c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmsn5 thn cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
 xmu6_1 u6 vbn u6_1 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_2 u6_1 vbn u6_2 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_3 u6_2 vbn u6_3 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_4 u6_3 vbn u6_4 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_5 u6_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=64
-xmsp6 sum_p c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
-xmsn6 sum_n cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
+xmsp6 thp c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
+xmsn6 thn cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
 * always-on unit on the thn side, through a switch held on, so that code 64 gives I_thp = I_thn
 xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
-xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=1
-* ---- cascode stacks to the slicer ----
-xqcas1_p cas_p vdd sum_p vss npn13G2 Nx={nxc1}
-xqcas2_p thp vcas cas_p vss npn13G2 Nx={nxc2}
-xqcas1_n cas_n vdd sum_n vss npn13G2 Nx={nxc1}
-xqcas2_n thn vcas cas_n vss npn13G2 Nx={nxc2}
-* ---- upper cascode base: vcas = 0.8 vcc ----
-xrdiv_top vcc vcas vss rhigh w={rdiv_w} l={rdiv_l} b=0
-xrdiv_bot1 vcas div_1 vss rhigh w={rdiv_w} l={rdiv_l} b=0
-xrdiv_bot2 div_1 div_2 vss rhigh w={rdiv_w} l={rdiv_l} b=0
-xrdiv_bot3 div_2 div_3 vss rhigh w={rdiv_w} l={rdiv_l} b=0
-xrdiv_bot4 div_3 vss vss rhigh w={rdiv_w} l={rdiv_l} b=0
-xcdec vcas vss cap_cmim w={cdec_w} l={cdec_l}
+xmsn_on thn vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=1
 .ends tdac
