@@ -73,10 +73,17 @@ def run(folder, name, deck):
         p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf,
                            stderr=subprocess.STDOUT)
     text = open(log, errors="replace").read()
-    bad = re.search(r"(?im)^(.*(fatal error|simulation interrupted|timestep too small|"
-                    r"no such vector|could not find|singular matrix|error on line|operating point could not).*)$", text)
+    # A "Warning: singular matrix" line comes from the solver's gmin stepping on its way to an operating
+    # point and is not a failure in itself; an abort, an error or a failed operating point is.
+    pat = re.compile(r"(?i)fatal error|simulation interrupted|timestep too small|no such vector|"
+                     r"could not find|singular matrix|error on line|operating point could not|aborted")
+    bad = None
+    for line in text.splitlines():
+        if pat.search(line) and not line.lstrip().lower().startswith("warning"):
+            bad = line
+            break
     if p.returncode != 0 or bad:
-        why = bad.group(1).strip() if bad else f"exit {p.returncode}"
+        why = bad.strip() if bad else f"exit {p.returncode}"
         raise SimError(f"ngspice {name} failed: {why} (see {log})")
     return text
 

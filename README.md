@@ -20,16 +20,16 @@ built yet (see `signoff/pending`).
 
 ## Results
 
-The lane does not run yet: the whole receiver's operating point does not converge (see Limitations), so no
-row of the lane is met, `prbs_typical` included. What stands is block by block.
+The lane completes at no corner yet (see Limitations), so no row of the lane is met, `prbs_typical`
+included. What stands is block by block.
 
 | row | limit | figure | corner | source | run |
 |---|---|---|---|---|---|
-| prbs_typical | 0 errors | none: the lane's transient does not start | typ | schematic | `make lane` |
+| prbs_typical | 0 errors | none: the lane does not complete | typ | schematic | `make lane` |
 | prbs_every_corner | 0 errors | none | all | schematic | `make test` |
 | prbs_symbols | >= 300 | none | all | schematic | `make test` |
 | eye_height | >= 60 mV | none from the lane; front end alone 170 / 180 / 181 / 168 mV | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml frontend_tb_eye --corner C` |
-| eye_width | >= 0.25 UI | none from the lane | all | schematic | `make test` |
+| eye_width | >= 0.25 UI | none from the lane; the lane's front-end step alone 0.58 UI | typ | schematic | `signoff sim signoff/lavrel.toml lane --corner typ`, commit 3af0dda |
 | energy | <= 18 pJ/bit | none from the lane; planned 14.5 pJ/bit (docs/interfaces.md) | typ | plan | none |
 | pi_inl | <= 15 deg | 3.09 / 3.68 / 3.81 / 1.89 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
 | pi_monotonic | > 0 deg | smallest step 4.38 / 4.21 / 4.14 / 4.75 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
@@ -70,7 +70,10 @@ PAM4 symbol, ten times the cost that was planned. Of each solver iteration (abou
 1:4 demultiplexers (2464 PSP devices) take nearly half. A 10-word lane (320 symbols, about 45 ns) would
 then cost about 25 CPU minutes a corner. The steps before the lane cost about 4 CPU minutes a corner
 (front end AC and one transient, the threshold fit, two PI runs). The block benches of
-`signoff/lavrel.toml` cost about 95 CPU minutes over the four corners (runs of this session, `/usr/bin/time` around each `signoff sim`).
+`signoff/lavrel.toml` cost about 95 CPU minutes over the four corners (runs of this session, `/usr/bin/time`
+around each `signoff sim`); `signoff run` runs only the benches that a row uses (lane and pi), so they do
+not weigh on CI. `.ci/run` on a clean clone of commit 84a50b8 took 1940 CPU seconds and 5 min 37 s on 8
+cores, with the lane failing early at every corner: a lane that runs will cost far more.
 
 
 ## Block currents
@@ -121,7 +124,11 @@ About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, 
 
 ## Limitations
 
-- **The lane does not run.** The whole receiver's operating point does not converge in ngspice 45: the
+- **The lane does not complete.** At commit 84a50b8 (`.ci/run` on a clean clone) its threshold step stopped
+  with "timestep too small" at typ, slow and slow_cold (the slicer and tdac bench it calls is being reworked:
+  a holding slave latch left at its metastable point rang and snapped during the slow ramp), and at fast the
+  front-end step was stopped by a solver warning that the script took for a failure (fixed since). Past those
+  steps, the whole receiver's operating point does not converge in ngspice 45: the
   npn13G2's self-heating gives NaN in the first iterations and gmin and source stepping fail. Parts of it
   converge (front end, both PIs, clock buffers, slicers, gray, dividers: about 20 s at typ) once the I/Q
   clocks are away from a zero crossing at t = 0; adding the tdacs or the dmx12 tree fails, even with every
@@ -135,4 +142,8 @@ About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, 
   an L1 input (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); tail base-collector bias of
   ckbuf, gray and div2 reaches 0.41 to 0.47 V at slow_cold (the 0.4 V rule of the interface page is for the
   signal path); the termination follows the kit's rppd spread, 90 to 110 ohm, with no trim.
+- **The tdac range does not reach the outer thresholds at typ.** The lane's threshold step (`signoff sim
+  signoff/lavrel.toml lane --corner typ`, commit 3af0dda) fitted an LSB of 3.23 mV at the slicer input,
+  so the outer thresholds wanted, -218 and +217 mV, fall beyond the codes' reach (codes 0 and 127, some
+  +-206 mV); the slicer and tdac benches are being reworked, and the range must be widened.
 - **No logic, model, budget, training, layout or faults yet**: see `signoff/pending`.

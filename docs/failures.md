@@ -64,3 +64,16 @@ Each failure met while building the slice: what failed, its cause, its fix.
   220 fF. Fix: larger inverters (79 ps at slow); making the last one larger alone gave 92 ps.
 - **div2, gray and dmx12 benches exited 0 with figures missing** when a delay or window could not be made.
   Fix: `quit 1` in the decks, `sys.exit` in the dmx12 script.
+
+## Lane steps
+- **Lane: the bounded start.** Left to ngspice's defaults, the lane's failing operating point used more
+  than ten CPU minutes a corner (gmin stepping, source stepping, then a transient operating point of 10 us
+  in 100 ns steps). Fix: `optran 1 0 0 100p 1n 0` and `itl1=200`, so the attempt is bounded by count and
+  the lane fails plainly, in minutes, while its start is not solved.
+- **Lane, typ: the outer threshold codes saturate.** The threshold step fitted 3.23 mV a code at the slicer
+  input (earlier slicer_tb_dc runs: 4.1 to 4.6 mV), so the wanted -218 and +217 mV asked for codes
+  beyond 0 and 127. Open: the tdac's range must cover the outer thresholds plus offsets at every corner.
+- **Lane, fast: the front-end step was stopped by a warning.** The runner took ngspice's "Warning: singular
+  matrix: check node xsl_e1.e_mid" (gmin stepping on its way to the operating point) for a failure (.ci/run
+  of commit 84a50b8). Fix: lines that start with "Warning" no longer fail a run; aborts, errors and failed
+  operating points still do.
