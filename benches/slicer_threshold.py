@@ -130,7 +130,7 @@ def nodeset_lines(codes, temp_c, use_bias=True):
         ia = I_MASTER_EST + (128 - c) * IU_EST + di      # qin_p (base inp), its collector on mon
         ib = I_MASTER_EST + c * IU_EST - di              # qin_n (base inn), its collector on mop
         ns += [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
-               (f"outp_c{c}", "{vcc}"), (f"outn_c{c}", "{vcc-0.25}")]
+               (f"outp_c{c}", "{vcc}"), (f"outn_c{c}", "{vcc-0.46}")]
         ep = vid0 / 2 - _vbe(temp_c, ia)
         en = -vid0 / 2 - _vbe(temp_c, ib)
         ns += [(f"{s}.e_inp", f"{{vcc-{VCM_BELOW_VCC}+{ep:.4f}}}"),
@@ -199,7 +199,13 @@ def deck(codes, use_bias=None, temp_c=None):
         out.append(f"xqln_c{c} vcc outn_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqlt_c{c} ltail_c{c} vbt lte_c{c} vss npn13G2 Nx=1 m=6\n")
         out.append(f"xrlt_c{c} lte_c{c} vss vss rppd w=1u l=4u b=0 m=6\n")
-    # the slave holds (ckp low): its nodesets start it in one state, not at its metastable point
+        # the slave holds (ckp low) whatever the operating point left it in; where that was its
+        # metastable point (slicer_tb_dc slow: outp - outn 0.1 mV after gmin stepping), trapezoidal
+        # steps of the slow ramp made it ring and grow until it snapped mid-sweep, and ngspice never
+        # recovered from the rejected step (timestep too small, slow and fast). A 1 mA pull on outn,
+        # above what the slave latch (1.2 mA into 208 ohm, loop gain near 5) can hold against, leaves it
+        # one operating point, outp high; the pull then falls to zero within the hold.
+        out.append(f"ikick_c{c} outn_c{c} vss pwl(0 1m 300p 1m 800p 0)\n")
     out.append(nodeset_lines(codes, _corner_temp(temp_c), use_bias))
     out.append(".control\n")
     out.append(f"echo \"{MARK} {' '.join(str(c) for c in codes)}\"\n")
