@@ -345,8 +345,8 @@ def op_holds(c, ic):
         pair(net, l2)
     for s in SLICERS:
         pair(f"t{s}", l1)                                   # slicer outputs (slave latch)
-        vals[f"xrx.th{s}p"] = vcc - 0.02                    # master latch nodes
-        vals[f"xrx.th{s}n"] = vcc - 0.2
+        vals[f"xrx.xsl_{s}.mop"] = vcc - 0.02               # master latch nodes
+        vals[f"xrx.xsl_{s}.mon"] = vcc - 0.2
     for d in ("xdiv1", "xdiv2"):
         for q in ("m_out", "s_out"):
             vals[f"xrx.{d}.{q}p"] = l1[0]

@@ -27,11 +27,11 @@ import sys
 
 # Codes measured by the bench: both ends, the middle, and both sides of the major carries of the
 # two upper bits (31/32, 63/64, 95/96), where a binary DAC's INL is worst. The run's cost grows with
-# the count: about 30 CPU s at typ, fast and slow_cold, 110 s at slow, where every operating point of
+# the count: about 35 CPU s at typ, fast and slow_cold, 104 s at slow, where every operating point of
 # npn13G2 at 110 C needs ngspice's gmin stepping (slicer_tb_dc runs of this bench).
 BENCH_CODES = [0, 1, 31, 32, 63, 64, 65, 95, 96, 126, 127]
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
-VID_SPAN = 0.40           # V: the DC sweep runs -0.40 .. +0.40 V differential, beyond +-(64 LSB of 5 mV)
+VID_SPAN = 0.40           # V: the sweep runs -0.40 .. +0.40 V differential, beyond +-(64 LSB of 5 mV)
 # The sweep is a slow transient ramp of vid, up from -VID_SPAN to +VID_SPAN and back down, not a DC
 # sweep: ngspice's DC sweep starts with 50 Newton iterations of its own before its operating point, and
 # at -20 C (fast) those left the circuit in a state from which no operating point was found, while the
@@ -88,7 +88,7 @@ VBE_TC = -0.001           # V/K: its drift (0.72 V at 110 C, 0.84 V at -20 C in 
 IU_EST = 2.2e-6           # A: the tdac unit current (spice/tdac.sp)
 I_MASTER_EST = 0.6e-3     # A: one side of the master's split tail (spice/slicer.sp)
 RLM_EST = 150.0           # ohm: the master's load (spice/slicer.sp)
-RDEG_HALF_EST = 1000.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
+RDEG_HALF_EST = 1050.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
 # V: inner nodes of a tdac unit's stack of five, drain side first (op of code 64 at typ; slow_cold and
 # fast lie within 25 mV of them)
 UNIT_STACK_V = ("0.146", "0.093", "0.056", "0.026")
@@ -107,51 +107,78 @@ def _corner_temp(temp_c):
     return float(os.environ.get("SIGNOFF_TEMP", "27"))
 
 
-def nodeset_lines(codes, temp_c, use_bias=True):
-    """.nodeset lines of the bias block and of each code's slicer, tdac and load (see above)."""
-    vbu = _vbe(temp_c, 100e-6)              # tail unit
+def bias_nodesets(temp_c):
+    """(node, value) nodesets of the bias block instance xbias (vbt, vbn, iref and its inner nodes)."""
+    vbu = _vbe(temp_c, 100e-6)
+    return [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.56"), ("iref", f"{2 * vbu + 0.11:.4f}"),
+            ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.19}"),
+            ("xbias.ref_e", "0.11"), ("xbias.pull_e", "0.11"), ("xbias.vbn_e", "0.11"),
+            ("xbias.pd", "{vdd-0.6}")]
+
+
+def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELOW_VCC, outn_drop=0.46,
+                    ckhi_below=0.9):
+    """(node, value) nodesets of slicer instance s, its tdac instance d at `code` (None: no tdac) and
+    its slave outputs started with outp high. nets: the instance's (thp, thn, outp, outn) nets. vid0:
+    the differential input at the operating point. outn_drop: outn below vcc at the operating point
+    (0.46 V under the 1 mA start-up pull of the benches, 0.25 V without). The clock is static with ckn
+    high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf)."""
+    thp, thn, outp, outn = nets
     vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
     vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch, 1.2 mA
-    out = [f"* nodesets: VBE estimated {vbu:.3f} V (100 uA), {vbm:.3f} V (0.6 mA) at {temp_c:g} C\n"]
-    ns = []
-    if use_bias:
-        ns += [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.56"), ("iref", f"{2 * vbu + 0.11:.4f}"),
-               ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.19}"),
-               ("xbias.ref_e", "0.11"), ("xbias.pull_e", "0.11"), ("xbias.vbn_e", "0.11"),
-               ("xbias.pd", "{vdd-0.6}")]
-    # the master at the sweep's first point, vid = -VID_SPAN: each input device carries its 0.6 mA tail
-    # and the tdac current of its side (thp: side b, qin_n; thn: side a, qin_p), plus or minus
-    # vid / (rdeg + 2 re); the tails (the tdac's outputs) sit one VBE below the high clock input
-    vid0 = -VID_SPAN
+    # each input device carries its 0.6 mA tail and the tdac current of its side (thp: side b, qin_n's
+    # emitter; thn: side a, qin_p's), plus or minus vid / (rdeg + 2 re); the split tails sit one VBE
+    # below the high clock input
     di = vid0 / (2 * RDEG_HALF_EST)
-    vtail = f"{{vcc-0.9-{vbm:.4f}}}"
-    for c in codes:
-        s, d = f"xs_c{c}", f"xd_c{c}"
-        ia = I_MASTER_EST + (128 - c) * IU_EST + di      # qin_p (base inp), its collector on mon
-        ib = I_MASTER_EST + c * IU_EST - di              # qin_n (base inn), its collector on mop
-        ns += [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
-               (f"outp_c{c}", "{vcc}"), (f"outn_c{c}", "{vcc-0.46}")]
-        ep = vid0 / 2 - _vbe(temp_c, ia)
-        en = -vid0 / 2 - _vbe(temp_c, ib)
-        ns += [(f"{s}.e_inp", f"{{vcc-{VCM_BELOW_VCC}+{ep:.4f}}}"),
-               (f"{s}.e_inn", f"{{vcc-{VCM_BELOW_VCC}+{en:.4f}}}"),
-               (f"{s}.e_mid", f"{{vcc-{VCM_BELOW_VCC}+{(ep + en) / 2:.4f}}}")]
-        ns += [(f"thn_c{c}", vtail), (f"thp_c{c}", vtail), (f"{s}.tail_s", f"{{vcc-0.9-{vbs:.4f}}}"),
-               (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_s", "0.11"),
-               (f"{s}.lat_m", "{vcc-0.71}"), (f"{s}.s_in", "{vcc-0.73}"),
-               (f"{s}.s_lat", f"{{vcc-{vbs:.4f}}}"),
-               (f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
-        # tdac: each unit's drain one switch VGS below vdd (the steering switch, its gate at vdd, works
-        # as the unit's cascode), its stack's inner nodes as at typ
-        for k, b in enumerate(_bits(c)):
-            ns.append((f"{d}.u{k}", "{vdd-0.6}"))
+    c = 64 if code is None else code
+    iu = IU_EST if code is not None else 0.0
+    ia = I_MASTER_EST + (128 - c) * iu + di      # qin_p (base inp), its collector on mon
+    ib = I_MASTER_EST + c * iu - di              # qin_n (base inn), its collector on mop
+    vtail = f"{{vcc-{ckhi_below:g}-{vbm:.4f}}}"
+    ns = [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
+          (outp, "{vcc}"), (outn, f"{{vcc-{outn_drop:g}}}")]
+    ep = vid0 / 2 - _vbe(temp_c, ia)
+    en = -vid0 / 2 - _vbe(temp_c, ib)
+    ns += [(thn, f"{{vcc-{vcm_below}{ep:+.4f}}}"), (thp, f"{{vcc-{vcm_below}{en:+.4f}}}"),
+           (f"{s}.e_mid", f"{{vcc-{vcm_below}{(ep + en) / 2:+.4f}}}")]
+    ns += [(f"{s}.tail_ma", vtail), (f"{s}.tail_mb", vtail), (f"{s}.tail_s", f"{{vcc-{ckhi_below:g}-{vbs:.4f}}}"),
+           (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_s", "0.11"),
+           (f"{s}.lat_m", "{vcc-0.71}"), (f"{s}.s_in", "{vcc-0.73}"), (f"{s}.s_lat", f"{{vcc-{vbs:.4f}}}")]
+    if code is not None:
+        # tdac: each side's cascode emitter one VBE (4 emitters, that side's current) below vdd; the
+        # side without current (thp at code 0) carries only leakage, about 0.45 V below; each unit's
+        # drain 20 mV below its side, its stack's inner nodes as at typ
+        vsum = {}
+        for side, units in (("p", code), ("n", 128 - code)):
+            v4 = _vbe(temp_c, units * IU_EST, 4) if units else 0.45
+            vsum[side] = f"{{vdd-{v4:.4f}}}"
+            ns.append((f"{d}.sum_{side}", vsum[side]))
+        for k, b in enumerate(_bits(code)):
+            units = code if b else 128 - code
+            ns.append((f"{d}.u{k}", f"{{vdd-{_vbe(temp_c, units * IU_EST, 4) + 0.02:.4f}}}"))
             ns += [(f"{d}.u{k}_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
             ns.append((f"{d}.cb{k}", "0" if b else "{vdd}"))
-        ns.append((f"{d}.u_on", "{vdd-0.6}"))
+        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (128 - code) * IU_EST, 4) + 0.02:.4f}}}"))
         ns += [(f"{d}.u_on_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
-    for i in range(0, len(ns), 6):
-        out.append(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns[i:i + 6]) + "\n")
-    return "".join(out)
+    return ns
+
+
+def format_nodesets(ns):
+    """.nodeset lines, six nodes a line."""
+    return "".join(".nodeset " + " ".join(f"v({n})={v}" for n, v in ns[i:i + 6]) + "\n"
+                   for i in range(0, len(ns), 6))
+
+
+def nodeset_lines(codes, temp_c, use_bias=True):
+    """.nodeset lines of the bias block and of each code's slicer, tdac and load (see above)."""
+    vbu, vbm = _vbe(temp_c, 100e-6), _vbe(temp_c, 0.6e-3)
+    out = f"* nodesets: VBE estimated {vbu:.3f} V (100 uA), {vbm:.3f} V (0.6 mA) at {temp_c:g} C\n"
+    ns = bias_nodesets(temp_c) if use_bias else []
+    for c in codes:
+        ns += slicer_nodesets(f"xs_c{c}", (f"thp_c{c}", f"thn_c{c}", f"outp_c{c}", f"outn_c{c}"),
+                              temp_c, -VID_SPAN, c, f"xd_c{c}")
+        ns += [(f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
+    return out + format_nodesets(ns)
 
 
 def _bits(code):
@@ -194,14 +221,14 @@ def deck(codes, use_bias=None, temp_c=None):
         b = ["vdd" if x else "vss" for x in _bits(c)]
         out.append(f"* code {c}\n")
         out.append(f"xs_c{c} inp inn ckp ckn outp_c{c} outn_c{c} thp_c{c} thn_c{c} vbt vcc vss slicer\n")
-        out.append(f"xd_c{c} {' '.join(b)} thp_c{c} thn_c{c} vbn vdd vss vcc tdac\n")
+        out.append(f"xd_c{c} {' '.join(b)} thp_c{c} thn_c{c} vbn vdd vss tdac\n")
         out.append(f"xqlp_c{c} vcc outp_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqln_c{c} vcc outn_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqlt_c{c} ltail_c{c} vbt lte_c{c} vss npn13G2 Nx=1 m=6\n")
         out.append(f"xrlt_c{c} lte_c{c} vss vss rppd w=1u l=4u b=0 m=6\n")
         # the slave holds (ckp low) whatever the operating point left it in; where that was its
-        # metastable point (slicer_tb_dc slow: outp - outn 0.1 mV after gmin stepping), trapezoidal
-        # steps of the slow ramp made it ring and grow until it snapped mid-sweep, and ngspice never
+        # metastable point (outp - outn 0.1 mV after gmin stepping, a debug run of this deck at slow),
+        # trapezoidal steps of the slow ramp made it ring and grow until it snapped mid-sweep, and ngspice never
         # recovered from the rejected step (timestep too small, slow and fast). A 1 mA pull on outn,
         # above what the slave latch (1.2 mA into 208 ohm, loop gain near 5) can hold against, leaves it
         # one operating point, outp high; the pull then falls to zero within the hold.

@@ -76,7 +76,7 @@ def text():
     for s in SLICERS:
         cp, cn = clk[s]
         o.append(f"xsl_{s} fep fen {cp} {cn} t{s}_p t{s}_n th{s}p th{s}n vbt vcc vss slicer\n")
-        o.append(wrap([f"th{s}_{b}" for b in range(7)] + [f"th{s}p", f"th{s}n", "vbn", "vdd", "vss", "vcc", "tdac"],
+        o.append(wrap([f"th{s}_{b}" for b in range(7)] + [f"th{s}p", f"th{s}n", "vbn", "vdd", "vss", "tdac"],
                       f"xtd_{s}"))
     o.append("\n* Gray decoders: even -> streams 0 (msb), 1 (lsb); odd -> streams 2, 3\n")
     o.append("xgray_e te0_p te0_n te1_p te1_n te2_p te2_n s0_p s0_n s1_p s1_n vbt vcc vss gray\n")

@@ -5,19 +5,41 @@
 *   The master samples when ckp rises (it tracks while ckn is high, latches while ckp is high); the slave
 *   is transparent while ckp is high, so outp/outn change just after ckp rises. Odd-phase slicers take
 *   the clock with ckp and ckn swapped.
+*   Threshold: the tdac sinks its currents at the input pair's emitters (ports thp, thn), not at the
+*   master's loads nor at its tails. At the loads, the tdac's difference current stayed on the latch
+*   once the input pair was off, and moved a +190 mV threshold by tens of mV as the latch decided (slicer
+*   B of the slicer_tb_tran circuit resolved no +10 mV overdrive, debug run of its deck at typ). At the
+*   split tails, the current of rdeg, set by the input, stayed while the tails' difference current fell
+*   with the clock (B missed -10, -5 and -2 mV: bench slicer_tb_tran, typ). At the emitters the balance (I_thp - I_thn) * rdeg/2 = vin holds whatever
+*   the tail current, so in the track phase, the hand-over and the latch phase alike; the pair keeps the
+*   tdac's current (at most 0.28 mA) while the master latches, which its 1.2 mA latch overrides.
+*   Neutralisation: cneu_p/cneu_n give each master output the same capacitance to the slave output that
+*   its own slave input device's base-collector capacitance does not reach; without them the slave's
+*   first move after ckp rose kicked the master outputs by about 3 mV towards the previous decision,
+*   and slicer A (code 64) missed +10 mV after -300 mV (debug run of the slicer_tb_tran deck, typ).
 * Ports: inp inn ckp ckn outp outn thp thn vbt vcc vss  (as docs/blocks.md)
 *   inp/inn: data from the ctle, common mode vcc - 0.25 to vcc - 0.35 V.
 *   ckp/ckn: clock at level L2 (high vcc - VBE, 250 mV per side).
 *   outp/outn: level L1 (high vcc, low vcc - 0.25 V), outp high when the sample was above threshold.
-*   thp/thn: the master's load nodes (thp is the master's positive output). The tdac sinks I_thp from
-*   thp and I_thn from thn; the threshold is Vth = (I_thp - I_thn) * (rdeg/2 + re), re = VT/Ic of one
-*   input device: current sunk from thp moves the threshold up.
+*   thp/thn: the threshold inputs, the emitters of the master's input pair: thp that of qin_n (base inn),
+*   thn that of qin_p (base inp), one VBE below the data. The tdac sinks I_thp from thp and I_thn from
+*   thn; the threshold is Vth = (I_thp - I_thn) * rdeg/2: current sunk from thp moves it up.
 * Must give: threshold set by the tdac, linear over +-(200 + 40) mV; a 10 mV overdrive resolved to a full
 *   L1 output within the 200 ps clock period; clock to output about 40 ps; 250 mV per side into one gray
-*   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.32 mA through the loads).
-* Neighbours: input capacitance per side about that of one npn13G2 Nx=1 degenerated (tens of fF, see
-*   benches/slicer_tb_tran.sp); each clock input drives the bases of three npn13G2 Nx=1 switches.
-* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.sp
+*   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
+*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast):
+*   clock to output 9.8, 13.5, 10.9, 7.3 ps (300 mV) and 17.9, 26.4, 19.3, 12.9 ps (10 mV after -300
+*   mV); every overdrive down to 5, 2, 1, 2 mV resolved on both slicers, both signs (slicer B, at
+*   +190 mV, missed +2 mV at typ); swing 248, 267, 267, 230 mV per side, high level within 5 mV of vcc;
+*   vcc current with the tdac 2.66, 2.63, 2.61, 2.69 mA; largest VCE 1.32 V. Threshold (slicer_tb_dc):
+*   LSB 4.44, 4.68, 4.10, 4.35 mV, INL 0.02 LSB, offset below 0.04 mV.
+*   Not met: base-collector bias of the master's input-side clock switches (qck_min_a/b) reaches 0.53,
+*   0.54, 0.53, 0.52 V with +-300 mV at the input, above the interface page's 0.4 V: their collectors,
+*   the pair's emitters, sit one VBE below data at vcc - 0.3 V less half the input, their bases at the
+*   L2 high level vcc - VBE.
+* Neighbours: input capacitance per side about that of one npn13G2 Nx=1 degenerated (tens of fF);
+*   each clock input drives the bases of three npn13G2 Nx=1 switches.
+* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.py
 .subckt slicer inp inn ckp ckn outp outn thp thn vbt vcc vss
 .param nmtail=6       ; master tail units of 100 uA per side (split tail): 0.6 mA a side, 1.2 mA in all
 .param nstail=12      ; slave tail units of 100 uA: 1.2 mA, 250 mV per side in rload_s
@@ -25,36 +47,40 @@
 .param rtail_l=4u     ; about 1.1 kohm, 0.11 V at 100 uA
 .param rlm_w=2u       ; master load: 2 um wide rppd, 0.6 mA/um at most
 .param rlm_l=0.9u     ; about 150 ohm: latch swing 1.2 mA * 150 ohm = 180 mV per side; the track-phase time
-+                     ; constant 150 ohm * C(thp) stays near 7 ps, so 10 mV after -300 mV settles in 40 ps
++                     ; constant 150 ohm * C(mop) stays near 7 ps, so 10 mV after -300 mV settles in 40 ps
 .param rls_w=2u       ; slave load: 2 um wide rppd
 .param rls_l=1.35u    ; about 208 ohm: output swing 1.2 mA * 208 ohm = 250 mV per side (level L1)
 .param rdeg_w=1u      ; degeneration rppd, one half each side of the emitters' midpoint
-.param rdeg_l=3.5u    ; about 970 ohm a half: rdeg/2 + re = 1 kohm, LSB = 2 Iu * 1 kohm = 4.5 mV at Iu 2.2 uA
+.param rdeg_l=3.7u    ; about 1.02 kohm a half: LSB = 2 Iu * rdeg/2; at 3.5u (970 ohm) the tdac's range
++                     ; reached only -249/+246 mV at slow_cold (slicer_tb_dc), now -263/+259 mV
+.param cneu_w=1.14u   ; neutralising cmim, the kit's smallest (MIM.a, 1.14 um): about 1.95 fF, near the
+.param cneu_l=1.14u   ; base-collector capacitance of one npn13G2 Nx=1 (cjc + cjep + cbco of its card,
++                     ; 0.38 + 0.89 + 0.59 fF at zero bias)
 .param nx_sw=1        ; one emitter for every switch and pair device: 0.6 to 1.2 mA, below peak fT current
 * estimated wire loads
 cw_outp outp vss 8f   ; estimated wire load: 40 um of route to the gray or dmx12 input
 cw_outn outn vss 8f   ; estimated wire load: 40 um of route to the gray or dmx12 input
-cw_thp thp vss 4f     ; estimated wire load: 20 um of route to the tdac
-cw_thn thn vss 4f     ; estimated wire load: 20 um of route to the tdac
+cw_thp thp vss 4f     ; estimated wire load: 20 um of route to the tdac cascode
+cw_thn thn vss 4f     ; estimated wire load: 20 um of route to the tdac cascode
 * ---- master: tracks while ckn is high ----
-* mop/mon: the master's outputs (load nodes). thn/thp: its split tails, side a (qin_p, base inp) and
-* side b (qin_n, base inn), which are also the threshold inputs: a current sunk from thp (side b)
-* flows through qin_n while the master tracks and lowers mop, so the input must rise to balance it.
+* mop/mon: the master's outputs (load nodes). thn/thp: the input pair's emitters, side a (qin_p, base
+* inp) and side b (qin_n, base inn), which are also the threshold inputs: a current sunk from thp
+* flows through qin_n and lowers mop, so the input must rise to balance it.
 xrload_mp vcc mop vss rppd w={rlm_w} l={rlm_l} b=0
 xrload_mn vcc mon vss rppd w={rlm_w} l={rlm_l} b=0
-xqin_p mon inp e_inp vss npn13G2 Nx={nx_sw}
-xqin_n mop inn e_inn vss npn13G2 Nx={nx_sw}
-xrdeg_p e_inp e_mid vss rppd w={rdeg_w} l={rdeg_l} b=0
-xrdeg_n e_mid e_inn vss rppd w={rdeg_w} l={rdeg_l} b=0
+xqin_p mon inp thn vss npn13G2 Nx={nx_sw}
+xqin_n mop inn thp vss npn13G2 Nx={nx_sw}
+xrdeg_p thn e_mid vss rppd w={rdeg_w} l={rdeg_l} b=0
+xrdeg_n e_mid thp vss rppd w={rdeg_w} l={rdeg_l} b=0
 xqlat_mp mon mop lat_m vss npn13G2 Nx={nx_sw}
 xqlat_mn mop mon lat_m vss npn13G2 Nx={nx_sw}
-xqck_min_a e_inp ckn thn vss npn13G2 Nx={nx_sw}
-xqck_min_b e_inn ckn thp vss npn13G2 Nx={nx_sw}
-xqck_mlat_a lat_m ckp thn vss npn13G2 Nx={nx_sw}
-xqck_mlat_b lat_m ckp thp vss npn13G2 Nx={nx_sw}
-xqtail_ma thn vbt etail_ma vss npn13G2 Nx=1 m={nmtail}
+xqck_min_a thn ckn tail_ma vss npn13G2 Nx={nx_sw}
+xqck_min_b thp ckn tail_mb vss npn13G2 Nx={nx_sw}
+xqck_mlat_a lat_m ckp tail_ma vss npn13G2 Nx={nx_sw}
+xqck_mlat_b lat_m ckp tail_mb vss npn13G2 Nx={nx_sw}
+xqtail_ma tail_ma vbt etail_ma vss npn13G2 Nx=1 m={nmtail}
 xrtail_ma etail_ma vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nmtail}
-xqtail_mb thp vbt etail_mb vss npn13G2 Nx=1 m={nmtail}
+xqtail_mb tail_mb vbt etail_mb vss npn13G2 Nx=1 m={nmtail}
 xrtail_mb etail_mb vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nmtail}
 * ---- slave: transparent while ckp is high ----
 xrload_sp vcc outp vss rppd w={rls_w} l={rls_l} b=0
@@ -68,9 +94,8 @@ xqck_slat s_lat ckn tail_s vss npn13G2 Nx={nx_sw}
 xqtail_s tail_s vbt etail_s vss npn13G2 Nx=1 m={nstail}
 xrtail_s etail_s vss vss rppd w={rtail_w} l={rtail_l} b=0 m={nstail}
 * neutralisation of the slave input pair's base-collector capacitance: each master output also sees,
-* through a device of the same size with its emitter tied to its base (never on), the slave output
-* that qsin's collector does not drive, so the slave's first move after ckp rises couples equally into
-* mop and mon
-xqneu_p outp mop mop vss npn13G2 Nx={nx_sw}
-xqneu_n outn mon mon vss npn13G2 Nx={nx_sw}
+* through a cmim of the same value, the slave output that its own qsin collector does not drive, so
+* the slave's first move after ckp rises couples equally into mop and mon
+xcneu_p outp mop cap_cmim w={cneu_w} l={cneu_l}
+xcneu_n outn mon cap_cmim w={cneu_w} l={cneu_l}
 .ends slicer

@@ -1,21 +1,21 @@
 * tdac: 7-bit threshold current DAC of one Lavrel slicer, offset binary (code 64 = zero threshold)
 * Topology: binary-weighted sg13_lv_nmos current units (2^k copies of one unit for bit k) mirrored from
 *   vbn, each steered by an NMOS pair to the thp side (bit high) or the thn side (bit low), plus one
-*   always-on unit on the thn side; each side reaches its slicer node through a stack of two npn13G2
-*   cascodes: the lower one's base sits at vdd (no sg13_lv node rises above vdd - VBE), the upper one's
-*   base at vcas = 0.8 vcc from an rhigh divider, which keeps every cascode's VCE below 1.6 V.
-* Ports: c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss vcc
-*   c0..c6: code bits, CMOS 1.2 V levels, c0 the LSB. thp/thn: the slicer's master load nodes (near 2.2
-*   to 2.5 V). vbn: gate of the CMOS DAC unit (docs/interfaces.md).
-*   vcc is added at the end of the block list's ports: the upper cascodes' base divider needs it, because
-*   one cascode based at vdd would see VCE = thp - (vdd - VBE), about 2 V, above the 1.6 V limit.
+*   always-on unit on the thn side; each side reaches the slicer through one npn13G2 cascode whose base
+*   sits at vdd, so no sg13_lv node rises above vdd - VBE.
+* Ports: c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss  (as docs/blocks.md)
+*   c0..c6: code bits, CMOS 1.2 V levels, c0 the LSB. thp/thn: the slicer's threshold inputs, the
+*   emitters of its master input pair (one VBE below the data: about 1.0 to 1.45 V over the corners
+*   and the data swing). vbn: gate of the CMOS DAC unit (docs/interfaces.md).
 * Must give: I_thp = Iu * code, I_thn = Iu * (128 - code), Iu about 2.2 uA (128 Iu = 0.28 mA in all,
-*   drawn from vcc through the slicer's loads), so that with the slicer's rdeg/2 + re of about 1 kohm the
-*   input-referred LSB is 2 Iu * 1 kohm = 4.5 mV and the range +-64 LSB = +-290 mV. The rppd of rdeg
-*   rises where Iu falls (slow, cold), so the LSB moves less than either. Divider: 20 uA of vcc.
+*   drawn from vcc through the slicer's input pair and loads), so that with the slicer's rdeg half of
+*   about 1 kohm the input-referred LSB is 2 Iu * rdeg/2, 4.1 to 4.7 mV, and the range +-64 LSB covers
+*   +-259 mV at least (slicer_tb_dc at typ, slow, slow_cold, fast: LSB 4.44, 4.68, 4.10, 4.35 mV;
+*   codes 0 and 127 at -284/+280, -300/+295, -263/+259, -279/+274 mV; INL 0.02 LSB at most).
 *   vdd current: only the inverters' leakage and switching.
-* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), through the slicer's threshold
-.subckt tdac c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss vcc
+* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), through the slicer's threshold;
+*   benches/slicer_tb_tran.py (slicer A's tdac: mos_vmax_v, the highest voltage on its sg13_lv devices)
+.subckt tdac c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss
 .param wu=0.5u        ; DAC unit: five 0.5u/0.5u in series at the vbn unit's gate voltage, about 2.2 uA;
 .param lu=0.5u        ; the vbn unit's length (2u/0.5u at 50 uA): Iu then follows it within 15 % over corners
 .param wsw=0.3u       ; steering switch of one unit: 0.3u/0.13u, a few mV of drop at 2.2 uA
@@ -23,6 +23,7 @@
 .param winvn=0.3u     ; code-bit inverter nmos (makes the complement that drives the thn-side switch)
 .param winvp=0.6u     ; code-bit inverter pmos, twice the nmos for equal edges
 .param linv=0.13u     ; inverter length: minimum
+.param nxc=4          ; cascode: 4 emitters, lower VBE at up to 0.3 mA (headroom for the units at slow_cold)
 * ---- complements of the code bits ----
 xminv_n0 cb0 c0 vss vss sg13_lv_nmos w={winvn} l={linv}
 xminv_p0 cb0 c0 vdd vdd sg13_lv_pmos w={winvp} l={linv}
@@ -46,55 +47,58 @@ xmu0_2 u0_1 vbn u0_2 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_3 u0_2 vbn u0_3 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_4 u0_3 vbn u0_4 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu0_5 u0_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
-xmsp0 thp c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
-xmsn0 thn cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsp0 sum_p c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsn0 sum_n cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
 xmu1_1 u1 vbn u1_1 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_2 u1_1 vbn u1_2 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_3 u1_2 vbn u1_3 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_4 u1_3 vbn u1_4 vss sg13_lv_nmos w={wu} l={lu} m=2
 xmu1_5 u1_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=2
-xmsp1 thp c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
-xmsn1 thn cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmsp1 sum_p c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmsn1 sum_n cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
 xmu2_1 u2 vbn u2_1 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_2 u2_1 vbn u2_2 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_3 u2_2 vbn u2_3 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_4 u2_3 vbn u2_4 vss sg13_lv_nmos w={wu} l={lu} m=4
 xmu2_5 u2_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=4
-xmsp2 thp c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
-xmsn2 thn cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmsp2 sum_p c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmsn2 sum_n cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
 xmu3_1 u3 vbn u3_1 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_2 u3_1 vbn u3_2 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_3 u3_2 vbn u3_3 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_4 u3_3 vbn u3_4 vss sg13_lv_nmos w={wu} l={lu} m=8
 xmu3_5 u3_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8
-xmsp3 thp c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
-xmsn3 thn cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmsp3 sum_p c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmsn3 sum_n cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
 xmu4_1 u4 vbn u4_1 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_2 u4_1 vbn u4_2 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_3 u4_2 vbn u4_3 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_4 u4_3 vbn u4_4 vss sg13_lv_nmos w={wu} l={lu} m=16
 xmu4_5 u4_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=16
-xmsp4 thp c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
-xmsn4 thn cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmsp4 sum_p c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmsn4 sum_n cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
 xmu5_1 u5 vbn u5_1 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_2 u5_1 vbn u5_2 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_3 u5_2 vbn u5_3 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_4 u5_3 vbn u5_4 vss sg13_lv_nmos w={wu} l={lu} m=32
 xmu5_5 u5_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=32
-xmsp5 thp c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
-xmsn5 thn cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmsp5 sum_p c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmsn5 sum_n cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
 xmu6_1 u6 vbn u6_1 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_2 u6_1 vbn u6_2 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_3 u6_2 vbn u6_3 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_4 u6_3 vbn u6_4 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_5 u6_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=64
-xmsp6 thp c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
-xmsn6 thn cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
+xmsp6 sum_p c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
+xmsn6 sum_n cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
 * always-on unit on the thn side, through a switch held on, so that code 64 gives I_thp = I_thn
 xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m=1
 xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
-xmsn_on thn vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=1
+* ---- cascodes to the slicer: base at vdd, so no sg13_lv node rises above vdd - VBE ----
+xqcas_p thp vdd sum_p vss npn13G2 Nx={nxc}
+xqcas_n thn vdd sum_n vss npn13G2 Nx={nxc}
 .ends tdac

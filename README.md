@@ -142,8 +142,11 @@ About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, 
   an L1 input (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); tail base-collector bias of
   ckbuf, gray and div2 reaches 0.41 to 0.47 V at slow_cold (the 0.4 V rule of the interface page is for the
   signal path); the termination follows the kit's rppd spread, 90 to 110 ohm, with no trim.
-- **The tdac range does not reach the outer thresholds at typ.** The lane's threshold step (`signoff sim
-  signoff/lavrel.toml lane --corner typ`, commit 3af0dda) fitted an LSB of 3.23 mV at the slicer input,
-  so the outer thresholds wanted, -218 and +217 mV, fall beyond the codes' reach (codes 0 and 127, some
-  +-206 mV); the slicer and tdac benches are being reworked, and the range must be widened.
+- **Slicer:** the base-collector bias of the master's input-side clock switches is 0.52 to 0.54 V with
+  +-300 mV at the input (limit 0.4 V), a consequence of the interface levels (L2 clock high against a data
+  common mode of vcc - 0.3 V); slicer B, near +190 mV, has a dynamic offset of 2 to 3 mV and misses a 2 mV
+  overdrive at typ (`signoff sim signoff/lavrel.toml slicer_tb_tran --corner C`, schematic).
+  The tdac range now covers the outer thresholds: LSB 4.44 / 4.68 / 4.10 / 4.35 mV and code 0 to 127 from
+  -284 to +280 mV at typ, -263 to +259 mV at slow_cold (`signoff sim signoff/lavrel.toml slicer_tb_dc
+  --corner C`, schematic; typ rerun at the commit that removed the tdac's unused `vcc` port).
 - **No logic, model, budget, training, layout or faults yet**: see `signoff/pending`.

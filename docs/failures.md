@@ -77,3 +77,23 @@ Each failure met while building the slice: what failed, its cause, its fix.
   matrix: check node xsl_e1.e_mid" (gmin stepping on its way to the operating point) for a failure (.ci/run
   of commit 84a50b8). Fix: lines that start with "Warning" no longer fail a run; aborts, errors and failed
   operating points still do.
+
+## Slicer and tdac
+- **slicer_tb_dc at fast: no operating point.** Cause: the inner nodes of the tdac's MOS stacks started at
+  0 V, and ngspice's DC sweep runs 50 Newton iterations of its own before its operating point and ended
+  where it could not recover. Fix: nodesets of every bias, slicer and tdac node from the corner's supplies
+  and temperature, and a slow transient ramp up and down in place of the DC sweep.
+- **A holding slave latch at its metastable point rang and snapped mid-sweep** ("timestep too small",
+  never recovered). Fix: a 1 mA bench pull on outn during the hold, so the slave starts in one state.
+- **tdac LSB 3.2 mV after the bias change** (a seven-device unit stack at the time): the range no longer
+  reached the outer thresholds. Fix: back to five devices a unit and rdeg_l 3.7u: 4.1 to 4.7 mV.
+- **The tdac current at the master's load nodes stayed on the latch after the input pair turned off**, which
+  moved slicer B's threshold by tens of mV at decision time. Fix: the tdac sinks from the input pair's
+  emitters (thp, thn), so the threshold is (I_thp - I_thn) rdeg/2 while tracking and at hand-over. Sinking
+  from the split tails was tried and failed (rdeg's current does not follow the hand-over). With thp/thn at
+  the emitters, one cascode at vdd suffices: the tdac's upper cascodes, their divider and its `vcc` port
+  are gone.
+- **Slave input pair kickback of about 3 mV**: slicer A missed +10 mV after -300 mV. Fix: two 1.95 fF cmim
+  neutralising capacitors (a dummy npn, base shorted to emitter, broke Newton convergence).
+- **The old transient deck's swing measure sampled mid-transition** (145 mV) and its full-swing test was
+  twice too strict. Fix: the new command bench benches/slicer_tb_tran.py measures at the slicers' pins.

@@ -67,9 +67,10 @@ is 18 pJ/bit, 360 mW at 20 Gb/s.
   1.25 GHz clock of all fourteen second-level dmx12 through two ckbufs (streams 0 to 3, streams 4 to 6).
 - The CMOS 1.25 GHz clock comes from that divider through `cml2cmos`; cmos_ckdiv divides it by four to
   `ckw`.
-- Two blocks add a port at the end of the block list's ports, as the list allows, each saying why in its
-  header: `div2` gives its master latch `oqp oqn` (the even group's 2.5 GHz clock), and `tdac` takes `vcc`
-  (the base divider of its upper cascodes).
+- `div2` adds a port at the end of the block list's ports, as the list allows, saying why in its header:
+  its master latch `oqp oqn` (the even group's 2.5 GHz clock). The tdac's `vcc` port of an earlier cut
+  (the base divider of a second cascode) is gone: the slicer's threshold inputs `thp thn` are now its
+  master pair's emitters, and one cascode based at `vdd` suffices.
 - dmx12 output `q0` holds the older bit of each pair. In a 1:4 tree, stream bit 4m + i leaves output i of
   the tree, and the CMOS 1:4 of that output gives it as its q[m] (q0 the oldest), so that
   `q[16 s + 4 m + i]` is bit 4m + i of stream s.
