@@ -84,8 +84,7 @@ From the block benches at typ (schematic), or the block's header where a bench d
 |---|---|---|---|
 | term (common-mode divider) | 1 | 0.5 | header of spice/term.sp |
 | ctle | 1 | 7.9 | bench ctle_tb_ac |
-| slicer (tails) | 9 | 2.4 | header of spice/slicer.sp |
-| tdac (through the slicer's loads) | 9 | 0.3 | header of spice/tdac.sp |
+| slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
 | pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
 | ckbuf | 7 | 2.8 | bench ckbuf_tb_tran |
 | div2 | 2 | 1.8 | bench div2_tb_tran |
