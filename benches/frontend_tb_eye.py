@@ -42,7 +42,6 @@ the bases' microamps), which cut the run time by nearly three.
 import os
 import sys
 
-import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import eye                      # noqa: E402

@@ -167,12 +167,12 @@ def frontend_ac(c, folder):
                      f"iiref{b} virs iref{b} {IREF}\nriref{b} virs iref{b} 10meg\n"
                      f"vbb{b}0 bb{b}0 0 {vb[0]}\nvbb{b}1 bb{b}1 0 {vb[1]}\n" +
                      frontend_load(str(b), f"fep{b}", f"fen{b}", "ckst_p", "ckst_n"))
-    outs = " ".join(f"v(fep{b})-v(fen{b})" for b in range(4))
-    deck = (f"* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
+    outs = " ".join(f"real(v(fep{b})-v(fen{b})) imag(v(fep{b})-v(fen{b}))" for b in range(4))
+    deck = ("* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
             f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" + "".join(lines) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"ac lin {nh} {f0:.6e} {nh * f0:.6e}\n"
-            f"wrdata fe_ac.txt {' '.join(f'real({o}) imag({o})' for o in [f'v(fep{b})-v(fen{b})' for b in range(4)])}\n"
+            f"wrdata fe_ac.txt {outs}\n"
             ".endc\n.end\n")
     sr.run(folder, "frontend_ac", deck)
     a = sr.read_wrdata(os.path.join(folder, "fe_ac.txt"), 8)

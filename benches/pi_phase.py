@@ -17,7 +17,6 @@ Self-test of the parser on signals with a known answer: python3 benches/pi_phase
 """
 import math
 import os
-import re
 import sys
 
 import numpy as np
