@@ -1,28 +1,44 @@
 * bias: bias generator of the Lavrel receive slice
 * Topology: iref (100 uA from the bench, into the pin) runs through rcol into the reference unit qref
 *   (npn13G2 Nx=1 with the tail unit's emitter resistor rref); the beta helper qbeta, base at the pin,
-*   drives vbt, the base line of every CML tail in the slice, and is kept on by one more tail unit
-*   (qpull, rpull). vbn: a tail unit qvbn (from vbt) sinks 100 uA from the sg13_lv_pmos diode mpd on vdd;
-*   the half-size mirror mpm gives 50 uA to the sg13_lv_nmos diode mnd, the CMOS DAC unit, whose gate is vbn.
+*   drives vbt, the base line of every CML tail in the slice, and is kept on by ten more tail units
+*   (qpull, rpull). A kick-start qsu (base at the collector of one tail unit, qsut, loaded by rsu from
+*   vcc) lifts the pin to about vcc - VBE while vbt is still down, and is reverse biased once that unit
+*   sinks its 100 uA. vbn: a tail unit qvbn (from vbt) sinks 100 uA from the sg13_lv_pmos diode mpd on
+*   vdd; the mirror mpm gives ten times that to the sg13_lv_nmos diode mnd, twenty CMOS DAC units in
+*   parallel, whose gate is vbn.
 * Ports: iref vbt vbn vcc vdd vss (as the project's block list)
 * Must give: vbt such that each tail unit (npn13G2 Nx=1 with rppd w=1u l=4u b=0 to vss) sinks 100 uA,
 *   and vbn such that each sg13_lv_nmos w=2u l=0.5u sinks 50 uA, with the whole slice's base current
 *   (about 0.2 mA) on vbt; see the project's interface page. No device beyond 1.6 V VCE or 1.32 V (MOS).
-* Proven by: benches/bias_tb_op.sp (operating point), benches/bias_tb_step.sp (loop stability)
+*   Start: both lines within 1 % of their final values some 10 ns after the supplies are up, with the
+*   lane's loads (about 1300 tail bases on vbt, some 16 pF of DAC gates on vbn). An earlier cut took
+*   about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn (50 uA into 18 pF), so the
+*   whole slice started only after hundreds of nanoseconds (docs/failures.md).
+* Proven by: benches/bias_tb_op.sp (operating point), benches/bias_tb_step.sp (loop stability),
+*   benches/bias_tb_start.sp (start from the supplies' ramp)
 .subckt bias iref vbt vbn vcc vdd vss
 .param re_w=1u re_l=4u    ; tail unit's emitter resistor, about 1.1 kohm: 0.11 V at 100 uA, for headroom
 .param rcol_l=18u         ; about 5 kohm in qref's collector: drops 0.5 V at 100 uA, so qref's VCE stays near 1.1 V
-.param rbc_l=7u           ; about 1.9 kohm in qbeta's collector: keeps its VCE near 1.1 V at 0.3 mA (vce_max 1.6 V)
+.param rbc_w=2u rbc_l=3.6u ; about 500 ohm in qbeta's collector: keeps its VCE near 1.0 V at 1.2 mA (vce_max 1.6 V)
+.param m_pull=10          ; qpull: ten tail units, 1 mA, so qbeta's 1/gm (about 22 ohm) puts the vbt pole
+*                           (some 17 pF of tail bases and decoupling) near 430 MHz, not 110 MHz as at 0.1 mA
 .param cdec_w=36u cdec_l=36u ; 2 pF cmim on vbt and on vbn: holds the bias lines against clock coupling
-.param ccomp_w=36u ccomp_l=36u ; 2 pF cmim on iref, the loop's dominant pole. The loop qref -> iref -> qbeta
+.param ccomp_w=18u ccomp_l=18u ; 0.5 pF cmim on iref, the loop's dominant pole. The loop qref -> iref -> qbeta
 *                      -> vbt -> qref has two poles: iref (high impedance, some 20 fF alone) and vbt (qbeta's
-*                      1/gm of about 90 ohm into 2 pF plus the bases of every tail, some 15 pF in the lane,
-*                      near 110 MHz). Without this cap the loop crossed unity near 6 GHz and rang:
-*                      vbt still swung 17 mV peak to peak 1.5 to 3 ns after a 10 % step of iref (a step bench of
-*                      bias with 1000 tail units, typ). With it (gm of qref degenerated, about 0.7 mS, into
-*                      2 pF: unity near 60 MHz) the same step settles to 1 mV in 7.7 ns with no overshoot
-*                      (bench bias_tb_step, typ).
-.param wp_u=10u lp=0.5u ; pmos unit: the diode mpd is two units (100 uA), its mirror mpm one (50 uA), so
+*                      1/gm into 2 pF plus the bases of every tail, some 15 pF in the lane). Without this cap
+*                      the loop crossed unity near 6 GHz and rang. qref's gm (degenerated, about 0.7 mS) into
+*                      0.5 pF puts unity near 220 MHz, half the vbt pole's 430 MHz (qpull at 1 mA): about 60
+*                      degrees of margin. The earlier 2 pF (with qpull at 0.1 mA) made 100 uA slew the pin for
+*                      about 40 ns at start.
+.param rsu_w=0.5u rsu_l=23u ; kick-start load, about 12 kohm: its tail unit's 100 uA drops about 1.2 V, so
+*                      qsu's base sits 0.2 to 0.4 V below the pin at every corner (off); with vbt down the base
+*                      is at vcc and qsu charges the pin at once. qsut's VCE is 1.2 V (typ) to 1.45 V (fast).
+.param m_vbn=20          ; mnd: twenty DAC units in parallel at 1 mA (mpm: twenty pmos units), so that vbn,
+*                      loaded by some 16 pF of DAC gates, comes up in about 10 ns (1 mA slewing 18 pF by
+*                      0.56 V) and sits at 1/20 of the impedance of a single unit against the cml2cmos tails'
+*                      disturbances; it costs 1 mA from vdd. A single unit at 50 uA took some 200 ns.
+.param wp_u=10u lp=0.5u ; pmos unit: the diode mpd is two units (100 uA), each mirror unit of mpm 50 uA, so
 *                      the ratio is a count (m), not a width. Wide, for a small VSG: the diode's drain is
 *                      qvbn's collector, which must stay well above vss. At 4u (diode) and 2u (mirror),
 *                      VSG was about 0.92 V at typ: qvbn saturated at every corner (VCE 0.06 V at slow,
@@ -36,17 +52,23 @@ xrcol   iref ref_c vss rppd w=1u l={rcol_l} b=0
 xqref   ref_c vbt ref_e vss npn13G2 Nx=1
 xrref   ref_e vss vss rppd w={re_w} l={re_l} b=0
 xqbeta  beta_c iref vbt vss npn13G2 Nx=1
-xrbc    vcc beta_c vss rppd w=1u l={rbc_l} b=0
-xqpull  vbt vbt pull_e vss npn13G2 Nx=1
-xrpull  pull_e vss vss rppd w={re_w} l={re_l} b=0
+xrbc    vcc beta_c vss rppd w={rbc_w} l={rbc_l} b=0
+xqpull  vbt vbt pull_e vss npn13G2 Nx=1 m={m_pull}
+xrpull  pull_e vss vss rppd w={re_w} l={re_l} b=0 m={m_pull}
 xcvbt   vbt vss cap_cmim w={cdec_w} l={cdec_l}
 xcomp   iref vss cap_cmim w={ccomp_w} l={ccomp_l}
+
+* kick-start: on while vbt is down, reverse biased once qsut sinks its unit current
+xrsu    vcc su_c vss rppd w={rsu_w} l={rsu_l} b=0
+xqsut   su_c vbt su_e vss npn13G2 Nx=1
+xrsut   su_e vss vss rppd w={re_w} l={re_l} b=0
+xqsu    vcc su_c iref vss npn13G2 Nx=1
 
 * vbn: 100 uA tail unit into a pmos diode, half mirrored into the nmos DAC unit
 xqvbn   pd vbt vbn_e vss npn13G2 Nx=1
 xrvbn   vbn_e vss vss rppd w={re_w} l={re_l} b=0
 xmpd    pd pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m=2
-xmpm    vbn pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m=1
-xmnd    vbn vbn vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1
+xmpm    vbn pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_vbn}
+xmnd    vbn vbn vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1 m={m_vbn}
 xcvbn   vbn vss cap_cmim w={cdec_w} l={cdec_l}
 .ends bias

@@ -27,6 +27,16 @@ Each failure met while building the slice: what failed, its cause, its fix.
   steps (which they did); the lane itself was closed on the transistor blocks directly.
 
 ## Whole-lane start
+- **Lane: a power-up from zero left the slice unbiased for tens of nanoseconds.** A transient that ramps the
+  supplies from 0 V (typ, whole lane, KLU) solved its first point at once but vbt reached only 0.38 V by 3 ns
+  and the pin iref rose at 0.05 V/ns (100 uA slewing the loop's 2 pF); vbn (50 uA into about 18 pF of DAC
+  gates) needed some 200 ns. An operating point by a 40 ns transient supply ramp (optran, 0.2 ns steps)
+  ended with iref at 1.03 V, still rising. Cause: the bias block's start: the loop's dominant-pole cap on the
+  pin and the single 50 uA vbn unit. Fix (spice/bias.sp): qpull at 1 mA moves the vbt pole to about 430 MHz,
+  so 0.5 pF on the pin keeps the margin; a kick-start npn lifts the pin while vbt is down; vbn is twenty DAC
+  units at 1 mA. Bench bias_tb_start (new): vbt within 1 % 2.4 / 1.3 / 3.1 / 2.6 ns and vbn 16 / 21 / 18 / 14 ns
+  after the ramp (typ / slow / slow_cold / fast, schematic); bias_tb_step settles to 1 mV in 2.3 ns at typ
+  (was 7.7 ns) with 0.04 mV overshoot.
 - **Lane: the whole receiver's operating point does not converge.** ngspice's first iterations print "The
   temperature limiting function received NaN" (the npn13G2's self-heating) and dynamic gmin, true gmin and
   source stepping all fail; the run took 772 s to give up (typ, `op` of the whole lane). Bisected by `op` of
