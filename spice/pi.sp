@@ -15,6 +15,9 @@
 *   Inputs: I/Q at common mode 1.7 V; input impedance about 450 ohm differential (rs + rsh + rs) per
 *   pair of pins. Tail nodes tip..tqn sit at the input common mode less one VBE (0.75 to 0.8 V).
 * Proven by: benches/pi_tb_phase.py (bench pi: phase of all 64 codes of the table, with pidac and ckbuf)
+* Drawn by: layout/pi_layout.py (kit PCells; DRC, LVS and the extracted netlist: signoff/pi.toml). Each
+*   device here is one drawn device: a tail of m units is one npn13G2 of m emitters over one resistor m
+*   units wide; the wiring's capacitance comes from the extraction, so no wire load is estimated here.
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
 .subckt pi ckip ckin ckqp ckqn outp outn tip tin tqp tqn vbt vcc vss
 .param rs_w=4u rs_l=2.45u     ; series attenuator arm, 175 ohm per side
@@ -30,20 +33,24 @@
 .param csum_w=4.5u csum_l=4.5u ; 30 fF across the sum node (counts twice differentially): with the
 +                             ; cascode, rppd and lb1 loading the sum pole sits near 8 GHz, third harmonic
 +                             ; of the pair current down by 3 against the fundamental
-.param rka_w=1u rka_l=20u     ; keep-alive emitter resistor, 5.2 kohm: (vbt - VBE at 25 uA) / 5.2 kohm,
-+                             ; about 25 uA per tail, 1.5 % of the full-scale weight; 0.1 mA in all
+.param rka_w=0.5u rka_l=9.85u ; keep-alive emitter resistor, 5.2 kohm: (vbt - VBE at 25 uA) / 5.2 kohm,
++                             ; about 25 uA per tail, 1.5 % of the full-scale weight; 0.1 mA in all;
++                             ; 0.5 um wide (Rppd.a) so that it lies in one row under its keep-alive npn
 .param nx_lb=1                ; limiting buffer pairs
-.param m_lb1=6                ; lb1 tail, 6 x 100 uA tail units
+.param m_lb1=6                ; lb1 tail, 6 x 100 uA tail units, drawn as one npn13G2 of 6 emitters over
++                             ; one emitter resistor 6 units wide (the same current density as 6 units)
 .param rlb1_w=2u rlb1_l=2.84u ; lb1 loads, 400 ohm: 0.6 mA x 400 ohm = 240 mV per side, L1
 .param rdlb1_w=2u rdlb1_l=2.3u ; lb1 tail drop, 330 ohm: 0.2 V, keeps the tail's VCE below 1.6 V at fast
-.param m_lb2=8                ; lb2 tail, 8 x 100 uA tail units
+.param m_lb2=8                ; lb2 tail, 8 x 100 uA tail units, drawn as for lb1 (8 emitters)
 .param rlb2_w=2u rlb2_l=2.14u ; lb2 loads, 310 ohm: 0.8 mA x 310 ohm = 250 mV per side, L1
 .param rdlb2_w=2u rdlb2_l=1.67u ; lb2 tail drop, 250 ohm: 0.2 V, keeps the tail's VCE below 1.6 V at fast
 .param nx_ef=1                ; output emitter followers
-.param m_ef=3                 ; follower tails, 3 x 100 uA each: 2 ckbuf inputs and wire, about 40 fF
+.param m_ef=3                 ; follower tails, 3 x 100 uA each: 2 ckbuf inputs and wire, about 40 fF;
++                             ; drawn as for lb1 (3 emitters)
 .param rdef_w=1u rdef_l=3.6u  ; follower tail drop, 1 kohm: 0.3 V; the output high (vcc - VBE) would
 +                             ; otherwise put 1.7 V across the follower tail at the fast corner
-.param re_w=1u re_l=4u        ; tail unit emitter resistor, as the interface page
+.param re_w=1u re_l=4u        ; tail unit emitter resistor, as the interface page; a tail of m units has
++                             ; one resistor m x re_w wide (R = (257 ohm/um * l + 70 ohm um) / w is 1/m of it)
 
 * input attenuators (I, then Q)
 xrsi_p  ckip bip vss rppd w={rs_w} l={rs_l} b=0
@@ -86,8 +93,8 @@ xqlb1_n lb1_p sum_n lb1_e vss npn13G2 Nx={nx_lb}
 xrlb1_p vcc lb1_p vss rppd w={rlb1_w} l={rlb1_l} b=0
 xrlb1_n vcc lb1_n vss rppd w={rlb1_w} l={rlb1_l} b=0
 xrdlb1  lb1_e lb1_t vss rppd w={rdlb1_w} l={rdlb1_l} b=0
-xqlb1_t lb1_t vbt lb1_te vss npn13G2 Nx=1 m={m_lb1}
-xrlb1_t lb1_te vss vss rppd w={re_w} l={re_l} b=0 m={m_lb1}
+xqlb1_t lb1_t vbt lb1_te vss npn13G2 Nx={m_lb1}
+xrlb1_t lb1_te vss vss rppd w={m_lb1*re_w} l={re_l} b=0
 
 * limiting buffer stage 2
 xqlb2_p lb2_n lb1_p lb2_e vss npn13G2 Nx={nx_lb}
@@ -95,16 +102,16 @@ xqlb2_n lb2_p lb1_n lb2_e vss npn13G2 Nx={nx_lb}
 xrlb2_p vcc lb2_p vss rppd w={rlb2_w} l={rlb2_l} b=0
 xrlb2_n vcc lb2_n vss rppd w={rlb2_w} l={rlb2_l} b=0
 xrdlb2  lb2_e lb2_t vss rppd w={rdlb2_w} l={rdlb2_l} b=0
-xqlb2_t lb2_t vbt lb2_te vss npn13G2 Nx=1 m={m_lb2}
-xrlb2_t lb2_te vss vss rppd w={re_w} l={re_l} b=0 m={m_lb2}
+xqlb2_t lb2_t vbt lb2_te vss npn13G2 Nx={m_lb2}
+xrlb2_t lb2_te vss vss rppd w={m_lb2*re_w} l={re_l} b=0
 
 * emitter followers to L2
 xqef_p  vcc lb2_p outp vss npn13G2 Nx={nx_ef}
 xqef_n  vcc lb2_n outn vss npn13G2 Nx={nx_ef}
 xrdef_p outp ef_p_t vss rppd w={rdef_w} l={rdef_l} b=0
 xrdef_n outn ef_n_t vss rppd w={rdef_w} l={rdef_l} b=0
-xqef_pt ef_p_t vbt ef_p_te vss npn13G2 Nx=1 m={m_ef}
-xref_pt ef_p_te vss vss rppd w={re_w} l={re_l} b=0 m={m_ef}
-xqef_nt ef_n_t vbt ef_n_te vss npn13G2 Nx=1 m={m_ef}
-xref_nt ef_n_te vss vss rppd w={re_w} l={re_l} b=0 m={m_ef}
+xqef_pt ef_p_t vbt ef_p_te vss npn13G2 Nx={m_ef}
+xref_pt ef_p_te vss vss rppd w={m_ef*re_w} l={re_l} b=0
+xqef_nt ef_n_t vbt ef_n_te vss npn13G2 Nx={m_ef}
+xref_nt ef_n_te vss vss rppd w={m_ef*re_w} l={re_l} b=0
 .ends pi
