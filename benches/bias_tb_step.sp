@@ -8,7 +8,7 @@ vcc vcc 0 {vcc}
 vdd vdd 0 {vdd}
 iiref vcc iref pwl(0 100u 1n 100u 1.01n 110u)
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 vcoll coll 0 1.5
 xqtail coll vbt tail_e 0 npn13G2 Nx=1 m=1000
 xrtail tail_e 0 0 rppd w=1u l=4u b=0 m=1000

@@ -25,7 +25,7 @@ vccd  vccd 0 {vcc}
 vdd   vdd  0 {vdd}
 iiref vcc iref 100u
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 
 vckp srcp 0 pulse({vcc-vl2_hi-vl2_sw} {vcc-vl2_hi} 0 {tr_ck} {tr_ck} {tck/2-tr_ck} {tck})
 vckn srcn 0 pulse({vcc-vl2_hi} {vcc-vl2_hi-vl2_sw} 0 {tr_ck} {tr_ck} {tck/2-tr_ck} {tck})

@@ -27,7 +27,7 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 iiref vcc iref 100u
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 * rshunt: 10 Gohm from every node to ground. At the operating point the cmos_dmx14 loads have dynamic
 *   nodes with no DC path (a TSPC stage leaves its output open in one clock phase, and the loads' d,
 *   ck or ckw inputs are tied); at slow_cold their junction leakage alone left the matrix near singular

@@ -19,7 +19,7 @@ vcc vcc 0 {vcc}
 vccc vcc_ctle 0 {vcc}
 vdd vdd 0 {vdd}
 iiref vcc iref 100u
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 vboost0 boost0 0 0
 vboost1 boost1 0 0
 * transmitter side: AC source, 50 ohm per side, 100 nF coupling

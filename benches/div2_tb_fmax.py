@@ -36,7 +36,7 @@ def deck(header, netlist, f, steps=40):
         '* div2_fmax: div2 at %.3f GHz (written by benches/div2_tb_fmax.py)' % (f / 1e9),
         '.include "%s"' % header, '.include "%s"' % netlist,
         'vcc vcc 0 {vcc}', 'vccd vccd 0 {vcc}', 'vdd vdd 0 {vdd}',
-        'iiref vcc iref 100u', 'riref vcc iref 10meg', 'xbias iref vbt vbn vcc vdd 0 bias',
+        'iiref vcc iref 100u', 'riref vcc iref 10meg', 'xbias iref vbt vbn vcc vdd 0 vbp bias',
         'vckp sckp 0 pulse({vcc-0.25} {vcc} 0 %g %g %g %g)' % (tr, tr, per / 2 - tr, per),
         'vckn sckn 0 pulse({vcc} {vcc-0.25} 0 %g %g %g %g)' % (tr, tr, per / 2 - tr, per),
         'rsckp sckp bckp 50', 'rsckn sckn bckn 50',

@@ -32,7 +32,7 @@ vccb  vccb  0 {vcc}
 vccc  vccc  0 {vcc}
 iiref vcc iref 100u
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 vdd   vdd   0 {vdd}
 
 * 5 GHz clock at L1 through 50 ohm, then followers to L2, then a ckbuf

@@ -63,7 +63,7 @@ def deck(header, netlist, bits, d_shift, t_stop, name):
              % (name, d_shift * 1e12),
              '.include "%s"' % header, '.include "%s"' % netlist,
              'vcc vcc 0 {vcc}', 'vccd vccd 0 {vcc}', 'vdd vdd 0 {vdd}',
-             'iiref vcc iref 100u', 'riref vcc iref 10meg', 'xbias iref vbt vbn vcc vdd 0 bias']
+             'iiref vcc iref 100u', 'riref vcc iref 10meg', 'xbias iref vbt vbn vcc vdd 0 vbp bias']
     # clocks: 2.5 GHz for the dut, 1.25 GHz for the loads; crossings of ckp rising at TR/2 + k TCK
     for tag, per in (('ck', TCK), ('cl', 2 * TCK)):
         lines += ['v%sp s%sp 0 pulse({vcc-0.25} {vcc} 0 %g %g %g %g)' % (tag, tag, TR, TR, per / 2 - TR, per),

@@ -81,7 +81,7 @@ def deck(c, levels, boost, tstop, tmax):
     return (f"* frontend_tb_eye, boost {boost}\n" + sr.includes(c, ["channel/channel.sp"]) +
             f"vvcc vcc 0 {c['vcc']}\nvvdd vdd 0 {c['vdd']}\n"
             f"iiref vcc iref {IREF}\nriref vcc iref 10meg\n"
-            "xbias iref vbt vbn vcc vdd 0 bias\n" +
+            "xbias iref vbt vbn vcc vdd 0 vbp bias\n" +
             txgen.pwl_source("vtxp", "txsp", "0", tx_points(levels, +1)) +
             txgen.pwl_source("vtxn", "txsn", "0", tx_points(levels, -1)) +
             f"rtxp txsp txop {R_SRC}\nrtxn txsn txon {R_SRC}\n"

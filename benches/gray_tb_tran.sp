@@ -25,7 +25,7 @@ vccd  vccd  0 {vcc}
 vdd   vdd   0 {vdd}
 iiref vcc iref 100u
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 
 * inputs at L1 through 250 ohm per side
 vt0p st0p 0 pwl(0p {vcc-0.25} 1190p {vcc-0.25} 1210p {vcc} 1590p {vcc} 1610p {vcc-0.25} 1990p {vcc-0.25} 2010p {vcc} 2390p {vcc} 2410p {vcc-0.25} 2790p {vcc-0.25} 2810p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3190p {vcc-0.25} 3210p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3590p {vcc-0.25} 3610p {vcc} 3790p {vcc} 3810p {vcc-0.25} 3990p {vcc-0.25} 4010p {vcc})

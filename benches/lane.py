@@ -12,11 +12,15 @@ Steps, all at the corner given by signoff:
    The eye's level midpoints at its best phase are the thresholds wanted.
 2. Thresholds to codes (block simulation): slicer and tdac at a few codes, from benches/slicer_threshold.py;
    a straight-line fit turns each wanted threshold into a code. The error slicer is set to the +3 level.
-3. PI code (block simulation): the data PI, its DAC and clock buffer give the delay from the I clock to
-   the slicers' clock at code 0 (benches/pi_phase.py); the code that puts the even slicers' clock edge
-   on the eye's centre is chosen, checked with a second run at that code, and the edge PI runs 16 ahead.
+3. PI code (block simulations): the slicer's aperture, the time from its clock crossing to its sampling
+   instant (benches/slicer_aperture.py); the data PI, its DAC and clock buffer give the delay from the I
+   clock to the slicers' clock at code 0; the code that puts the even slicers' sampling instant (clock
+   crossing plus aperture) on the eye's centre is chosen, checked with a second run at that code, and the
+   edge PI runs 16 ahead.
 4. The lane: transmitter, channel and lavrel_rx with those codes, I/Q at 5 GHz and iref from the bench
-   through real source impedances; the 112 CMOS outputs are sampled at mid-word on ckw.
+   through real source impedances, from a power-up: every bench source ramps from 0 V over 1 ns, the
+   slice biases and clocks itself, the transmitter's symbols start near 3 ns, and the words after 10.5 ns
+   are compared; the 112 CMOS outputs are sampled at mid-word on ckw. No node is held.
 5. Figures, printed as `name = number`:
    symbols    PAM4 symbols compared (msb and lsb of each), from the words after the pipeline has filled;
    errors     bit errors among them; each phase's latency is found once, by the offset that matches best;
@@ -25,11 +29,14 @@ Steps, all at the corner given by signoff:
               symbols, as defined in benches/eye.py;
    energy_pj_per_bit  mean power from vcc and vdd over the compared window over 20 Gb/s: every block of
               the slice, the bench's transmitter, clock and iref sources left out;
-   and the codes used (code_*). The netlists are the blocks' schematics with estimated wire loads.
+   and the codes used (code_*), the bias lines over the compared window (lane_vbt_v, lane_vbn_v,
+   lane_vbp_v), and the lane transient's CPU time (lane_cpu_s, lane_cpu_s_per_ns). The netlists are the
+   blocks' schematics with estimated wire loads.
 """
 import argparse
 import math
 import os
+import resource
 import sys
 
 import numpy as np
@@ -37,6 +44,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tables"))
 import eye                      # noqa: E402
+import slicer_aperture          # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
 from pi_codes import read_table  # noqa: E402
@@ -163,7 +171,7 @@ def frontend_ac(c, folder):
                      f"xchan{b} chip{b} chin{b} padp{b} padn{b} 0 channel\n"
                      f"xterm{b} padp{b} padn{b} vcca 0 term\n"
                      f"xctle{b} padp{b} padn{b} fep{b} fen{b} bb{b}0 bb{b}1 vbt{b} vcca vdda 0 ctle\n"
-                     f"xbias{b} iref{b} vbt{b} vbn{b} vcca vdda 0 bias\n"
+                     f"xbias{b} iref{b} vbt{b} vbn{b} vcca vdda 0 vbp{b} bias\n"
                      f"iiref{b} virs iref{b} {IREF}\nriref{b} virs iref{b} 10meg\n"
                      f"vbb{b}0 bb{b}0 0 {vb[0]}\nvbb{b}1 bb{b}1 0 {vb[1]}\n" +
                      frontend_load(str(b), f"fep{b}", f"fen{b}", "ckst_p", "ckst_n"))
@@ -234,7 +242,7 @@ def frontend_tran(c, folder, boost, nsym=120):
             tx_lines(levels) +
             "xterm padp padn vcca 0 term\n"
             "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
-            "xbias iref vbt vbn vcca vdda 0 bias\n"
+            "xbias iref vbt vbn vcca vdda 0 vbp bias\n"
             f"vb0 b0 0 {vb[0]}\nvb1 b1 0 {vb[1]}\n"
             f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" +
             frontend_load("", "fep", "fen", "ckst_p", "ckst_n") +
@@ -274,10 +282,10 @@ def pi_delay(c, folder, code):
     tstop = 3e-9
     deck = lambda st: (f"* lane PI delay, code {code}\n" + sr.includes(c) + OPTIONS + supplies(c) + iq_lines() +
             pi_sources("d", code, c["vdd"]) +
-            "xbias iref vbt vbn vcca vdda 0 bias\n"
+            "xbias iref vbt vbn vcca vdda 0 vbp bias\n"
             "xpi_d ckip ckin ckqp ckqn pid_p pid_n tdip tdin tdqp tdqn vbt vcca 0 pi\n"
             "xpidac_d dsi dsq dwi0 dwi1 dwi2 dwi3 dwi4 dwi5 dwq0 dwq1 dwq2 dwq3 dwq4 dwq5 "
-            "tdip tdin tdqp tdqn vbn vdda 0 pidac\n"
+            "tdip tdin tdqp tdqn vbp vdda 0 pidac\n"
             "xckb_de pid_p pid_n ckde_p ckde_n vbt vcca 0 ckbuf\n"
             "xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf\n"
             "xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcca 0 c25m_p c25m_n div2\n"
@@ -311,99 +319,115 @@ def pi_code(c, folder, t_centre):
 
 
 # ---------------------------------------------------------------- step 4: the lane
-def bias_op(c, folder):
-    """vbt and vbn from the operating point of term, ctle and bias alone: the lane holds them there while
-    its own operating point is solved (op_holds)."""
-    log = sr.run(folder, "bias_op", "* lane: operating point of the bias lines\n" + sr.includes(c) +
+# The lane starts as the slice does: from a power-up. Every bench source (the supplies, iref, the code pins,
+# the I/Q common mode and the transmitter's DC) ramps from 0 V over T_RAMP, so the first time point solves
+# at once (all nodes at 0 V); the I/Q sines run from t = 0, so the clocks are moving when the bias brings the
+# CML to life (bias_tb_start: vbt within about 3 ns, vbn within about 9 ns at every corner), and the
+# transmitter's symbols start at T_DATA. No node is held and no operating point of the live slice is solved:
+# every attempt at one failed (docs/failures.md).
+T_RAMP = 1e-9                   # the bench sources' ramp from 0 V
+T_DATA = 3e-9                   # about the transmitter's first symbol: the front end is biased by then
+T_VALID = 10.5e-9               # first compared word after this: dividers started, vbn settled (bias_tb_start:
+#                                 9.3 ns at slow), the pipeline full of data
+# Largest time steps tried in turn. With 10 and 20 ps the steps that the truncation-error control accepted
+# through the first clock edges of the live slice were followed by 'timestep too small' (typ); 5 ps ran 17.7 ns
+# and then stopped so at a clock edge, 4 ps ran on through it (typ, 62 CPU s per ns). A smaller step is tried
+# only after the larger one failed so (docs/failures.md).
+LANE_TMAX = (4e-12, 3e-12)
+LANE_OPTIONS = ".options klu\n"
+
+
+def ramp(v):
+    """A bench source value that ramps from 0 V to v over T_RAMP."""
+    return f"pwl(0 0 {T_RAMP:.4e} {v})"
+
+
+def lane_supplies(c):
+    """The lane's supplies and iref, as supplies() but ramped from 0 over T_RAMP."""
+    return (f"vvcc vcca 0 {ramp(c['vcc'])}\nvvdd vdda 0 {ramp(c['vdd'])}\n"
+            f"vviref virs 0 {ramp(c['vcc'])}\niiref virs iref {ramp(IREF)}\nriref virs iref 10meg\n")
+
+
+def lane_iq_lines():
+    """Bench I and Q as iq_lines(), their common mode ramped from 0 over T_RAMP (a DC source in series)."""
+    out = []
+    for name, ph in (("i", 0.0), ("q", -90.0)):
+        for side, amp in (("p", IQ_AMP), ("n", -IQ_AMP)):
+            out.append(f"vck{name}{side}cm ck{name}c{side} 0 {ramp(IQ_CM)}\n"
+                       f"vck{name}{side} ck{name}s{side} ck{name}c{side} sin(0 {amp} {F_CK} 0 0 {ph})\n"
+                       f"rck{name}{side} ck{name}s{side} ck{name}{side} {R_SRC}\n")
+    return "".join(out)
+
+
+def lane_tx_lines(levels, t_first, vcm):
+    """tx_lines() riding on vcm, the receiver's input common mode, ramped from 0 over T_RAMP: the coupling
+    capacitors then hold no charge (their time constant, 100 nF in 100 ohm, is 10 us)."""
+    t = tx_lines(levels, t_first=t_first)
+    t = t.replace("vtxp txsp 0 pwl(", f"vtxcmp txsp txdp {ramp(vcm)}\nvtxp txdp 0 pwl(")
+    t = t.replace("vtxn txsn 0 pwl(", f"vtxcmn txsn txdn {ramp(vcm)}\nvtxn txdn 0 pwl(")
+    if t.count("vtxcm") != 2:
+        raise ValueError("lane_tx_lines: the transmitter's sources were not found")
+    return t
+
+
+def ramped_codes(text, vdd):
+    """Code-pin and boost-pin sources at vdd (code_sources, the boost lines) made to ramp with the supply."""
+    out = []
+    for line in text.splitlines():
+        f = line.split()
+        if len(f) == 4 and f[0].startswith(("vc_", "vboost")) and f[2] == "0" and float(f[3]) > 0:
+            line = f"{f[0]} {f[1]} 0 {ramp(vdd)}"
+        out.append(line)
+    return "\n".join(out) + "\n"
+
+
+def input_cm(c, folder):
+    """The receiver's input common mode (V): the pads' operating point with term, ctle and bias."""
+    log = sr.run(folder, "input_cm", "* lane: the receiver's input common mode\n" + sr.includes(c) +
                  OPTIONS + supplies(c) + "xterm padp padn vcca 0 term\n"
                  "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
-                 "xbias iref vbt vbn vcca vdda 0 bias\nvb0 b0 0 0\nvb1 b1 0 0\n"
-                 ".control\nop\nprint v(vbt) v(vbn)\n.endc\n.end\n")
-    out = {"vbt": sr.figure(log, "v(vbt)"), "vbn": sr.figure(log, "v(vbn)")}
-    if not (0.6 < out["vbt"] < 1.2 and 0.3 < out["vbn"] < 0.9):
-        raise sr.SimError(f"bias out of range: vbt {out['vbt']:.3f} V, vbn {out['vbn']:.3f} V")
-    return out
+                 "xbias iref vbt vbn vcca vdda 0 vbp bias\nvb0 b0 0 0\nvb1 b1 0 0\n"
+                 ".control\nop\nprint v(padp)\n.endc\n.end\n")
+    v = sr.figure(log, "v(padp)")
+    if not 0.6 * c["vcc"] < v < 0.9 * c["vcc"]:
+        raise sr.SimError(f"input common mode {v:.3f} V is out of range")
+    return v
 
 
-def op_holds(c, ic):
-    """.ic line for the lane's operating point (no uic): ngspice holds these nodes while it solves the
-    operating point and then lets them go. Every CML latch holds a state (outputs and master nodes at
-    level L1 high and low), every clock net a level (L2), and vbt and vbn their values from bias_op;
-    without the holds the whole lane's operating point does not converge (docs/failures.md). The held
-    values are starting states only: the transient starts from the solution around them, and the lane's
-    first compared word comes long after every latch has been clocked."""
-    vcc = c["vcc"]
-    l1 = (vcc, vcc - 0.25)
-    l2 = (vcc - 0.88, vcc - 1.13)
-    vals = {"xrx.vbt": ic["vbt"], "xrx.vbn": ic["vbn"]}
-
-    def pair(net, lv):
-        vals[f"xrx.{net}_p"] = lv[0]
-        vals[f"xrx.{net}_n"] = lv[1]
-    for net in ("pid", "pie", "ckde", "ckdo", "cke", "c25s", "c25m", "k25e", "k25o", "c125", "c125q",
-                "k125a", "k125b"):
-        pair(net, l2)
-    for s in SLICERS:
-        pair(f"t{s}", l1)                                   # slicer outputs (slave latch)
-        vals[f"xrx.xsl_{s}.mop"] = vcc - 0.02               # master latch nodes
-        vals[f"xrx.xsl_{s}.mon"] = vcc - 0.2
-    for d in ("xdiv1", "xdiv2"):
-        for q in ("m_out", "s_out"):
-            vals[f"xrx.{d}.{q}p"] = l1[0]
-            vals[f"xrx.{d}.{q}n"] = l1[1]
-    for st in range(7):
-        pair(f"a{st}0", l1)
-        pair(f"a{st}1", l1)
-        for k in range(4):
-            pair(f"b{st}{k}", l1)
-        for inst in (f"xdm1_{st}", f"xdm2_{st}0", f"xdm2_{st}1"):
-            for q in ("a1_out", "a2_out", "b1_out"):
-                vals[f"xrx.{inst}.{q}p"] = l1[0]
-                vals[f"xrx.{inst}.{q}n"] = l1[1]
-    return ".ic " + " ".join(f"v({k})={v:.4f}" for k, v in vals.items()) + "\n"
-
-
-# The lane's operating point, bounded by count: up to 200 plain Newton iterations (itl1), then a
-# transient operating point of ten 100 ps steps. Gmin and source stepping are left out: on this deck
-# they ran for more than ten CPU minutes at typ and failed every time (docs/failures.md).
-OP_START = "optran 1 0 0 100p 1n 0\n"
-
-
-def lane_deck(c, levels, tstop, boost, thr_codes, dcode, step, bias, t_first):
-    """The lane's deck: bench sources, channel and lavrel_rx; its operating point is solved with the
-    latches and clocks held (op_holds), and the transient starts from it."""
+def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax):
+    """The lane's deck: bench sources, channel and lavrel_rx, from a power-up (see above)."""
     ecode = (dcode + 16) % 64
     vdd = c["vdd"]
-    src = supplies(c) + tx_lines(levels, t_first=t_first) + iq_lines()
-    src += "".join(f"vboost{b} boost{b} 0 {vdd if (boost >> b) & 1 else 0}\n" for b in range(2))
-    src += pi_sources("d", dcode, vdd) + pi_sources("e", ecode, vdd)
+    src = lane_supplies(c) + lane_tx_lines(levels, t_first, vcm) + lane_iq_lines()
+    codes = "".join(f"vboost{b} boost{b} 0 {vdd if (boost >> b) & 1 else 0}\n" for b in range(2))
+    codes += pi_sources("d", dcode, vdd) + pi_sources("e", ecode, vdd)
     for s in SLICERS:
-        src += code_sources(f"th{s}_", thr_codes[s], 7, vdd)
+        codes += code_sources(f"th{s}_", thr_codes[s], 7, vdd)
+    src += ramped_codes(codes, vdd)
     ports = " ".join(["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost0", "boost1"] +
                      ["dsi", "dsq"] + [f"dwi{i}" for i in range(6)] + [f"dwq{i}" for i in range(6)] +
                      ["esi", "esq"] + [f"ewi{i}" for i in range(6)] + [f"ewq{i}" for i in range(6)] +
                      [f"th{s}_{b}" for s in SLICERS for b in range(7)] +
                      [f"q{i}" for i in range(112)] + ["ckw", "vcca", "vdda", "0"])
     qv = " ".join(f"v(q{i})" for i in range(112))
-    return ("* lane: the whole receiver on transistors\n" + sr.includes(c, TOP) + OPTIONS + ".options itl1=200\n" + src +
-            f"xrx {ports} lavrel_rx\n"
+    return ("* lane: the whole receiver on transistors, from a power-up\n" + sr.includes(c, TOP) + OPTIONS +
+            LANE_OPTIONS + src + f"xrx {ports} lavrel_rx\n"
             "* each output pin loaded as by the logic's input and its wire (bench load)\n" +
             "".join(f"cq{i} q{i} 0 5f\n" for i in range(112)) + "cckw ckw 0 20f\n" +
-            op_holds(c, bias) +
-            ".control\nset wr_singlescale\nset wr_vecnames\n" + OP_START +
-            f"tran {step:.3e} {tstop:.4e} 0 {step:.3e}\n"
-            "wrdata lane_fe.txt v(xrx.fep)-v(xrx.fen) i(vvcc) i(vvdd)\n"
-            f"linearize\nwrdata lane_q.txt v(ckw) {qv}\n.endc\n.end\n")
+            "* keep only the vectors written below: all 31,000 nodes over the run took some 5 GB\n"
+            ".save v(xrx.fep) v(xrx.fen) i(vvcc) i(vvdd) v(xrx.vbt) v(xrx.vbn) v(xrx.vbp) v(ckw) " + qv + "\n" +
+            ".control\nset wr_singlescale\nset wr_vecnames\n"
+            f"tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}\n"
+            "wrdata lane_fe.txt v(xrx.fep)-v(xrx.fen) i(vvcc) i(vvdd) v(xrx.vbt) v(xrx.vbn) v(xrx.vbp)\n"
+            f"linearize\nwrdata lane_q.txt v(ckw) {qv}\nrusage all\n.endc\n.end\n")
 
 
-def first_symbol_time(t_centre_fe):
-    """Where the lane's transmitter puts symbol 0, so that the even slicers sample (data PI rising edge,
-    on the eye's centre) at TCK/8 modulo TCK/2: then at t = 0, where the operating point is solved, the
-    data clock is 45 degrees from a zero crossing and the edge clock, 16 codes later, 45 degrees on the
-    other side; no latch clocked by them starts at its metastable point (docs/failures.md).
-    t_centre_fe is the eye centre found with symbol 0 at T_FIRST."""
-    adj = (TCK / 8 - t_centre_fe) % (TCK / 2)
-    return T_FIRST + adj
+def lane_first_symbol(t_centre_fe):
+    """Where the lane's transmitter puts symbol 0: near T_DATA, on the same phase of the 5 GHz clock as in
+    the front-end step (t_centre_fe is that step's eye centre with symbol 0 at T_FIRST), so that the PI code
+    chosen for that step's eye suits the lane."""
+    n = round((T_DATA - T_FIRST) / TCK)
+    return T_FIRST + n * TCK
 
 
 def rising_edges(t, v, level):
@@ -449,6 +473,12 @@ def compare(tq, q, ckw, vdd, msb, lsb, words, t_valid):
     return res
 
 
+def _children_cpu():
+    """CPU seconds (user + system) of the finished child processes: the ngspice runs."""
+    r = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return r.ru_utime + r.ru_stime
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--words", type=int, default=10, help="312.5 MHz words compared (32 symbols each)")
@@ -485,28 +515,43 @@ def main():
         print(f"code_th_{s} = {thr_codes[s]}")
 
     t_centre_fe = T_FIRST + e["delay_s"] + e["phases"][1] * UI
-    t_first = first_symbol_time(t_centre_fe)            # the lane's symbol 0 (see first_symbol_time)
+    t_first = lane_first_symbol(t_centre_fe)           # the lane's symbol 0
     t_centre = t_centre_fe + (t_first - T_FIRST)
     print(f"lane_first_symbol_ns = {t_first * 1e9:.4f}")
-    dcode, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_centre)
+    # the slicers sample some picoseconds after their clock crosses: the clock goes that much earlier
+    ap = slicer_aperture.measure(c, os.path.join(folder, "aperture"))
+    print(f"slicer_aperture_ps = {ap['aperture_ps']:.2f}")
+    dcode, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_centre - ap["aperture_ps"] * 1e-12)
     print(f"pi_delay_code0_ps = {t0 * 1e12:.1f}")
     print(f"pi_error_ps = {err * 1e12:.1f}")
     print(f"code_pi_data = {dcode}")
     print(f"code_pi_edge = {(dcode + 16) % 64}")
 
     # the lane itself
-    t_valid = 14e-9                                   # dividers started, pipeline filled
-    tstop = t_valid + (args.words + 2) * T_WORD
+    t_valid = T_VALID
+    tstop = t_valid + (args.words + 1) * T_WORD
     nsym = int(math.ceil((tstop - t_first) / UI)) + 4
     levels, bits = txgen.pam4_symbols(nsym)
     msb = np.array(bits[0::2])
     lsb = np.array(bits[1::2])
     lf = os.path.join(folder, "lane")
-    bias = bias_op(c, os.path.join(folder, "bias_op"))
-    print(f"hold_vbt_v = {bias['vbt']:.4f}")
-    print(f"hold_vbn_v = {bias['vbn']:.4f}")
-    run_tran(lf, "lane", lambda st: lane_deck(c, levels, tstop, boost, thr_codes, dcode, st, bias, t_first))
-    fe_l = sr.read_wrdata(os.path.join(lf, "lane_fe.txt"), 3)
+    vcm = input_cm(c, os.path.join(folder, "input_cm"))
+    print(f"lane_input_cm_v = {vcm:.4f}")
+    cpu0 = _children_cpu()
+    for i, tmax in enumerate(LANE_TMAX):
+        try:
+            sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax))
+            break
+        except sr.SimError as ex:
+            if "timestep too small" not in str(ex).lower() or i == len(LANE_TMAX) - 1:
+                raise
+            print(f"lane: timestep too small with a {tmax * 1e12:.1f} ps largest step; trying a smaller one")
+    print(f"lane_tmax_ps = {tmax * 1e12:.1f}")
+    cpu = _children_cpu() - cpu0
+    print(f"lane_sim_ns = {tstop * 1e9:.2f}")
+    print(f"lane_cpu_s = {cpu:.1f}")
+    print(f"lane_cpu_s_per_ns = {cpu / (tstop * 1e9):.2f}")
+    fe_l = sr.read_wrdata(os.path.join(lf, "lane_fe.txt"), 6)
     qd = sr.read_wrdata(os.path.join(lf, "lane_q.txt"), 113)
     res = compare(qd[:, 0], qd[:, 2:], qd[:, 1], c["vdd"], msb, lsb, args.words, t_valid)
 
@@ -516,14 +561,17 @@ def main():
     t_hi = min(t_lo + res["symbols"] * UI, fe_l[-1, 0] - UI)
     k_lo = int(math.ceil((t_lo - d0) / UI))
     k_hi = int(math.floor((t_hi - d0) / UI))
-    sel = (fe_l[:, 0] >= d0 + (k_lo - 1) * UI) & (fe_l[:, 0] <= d0 + (k_hi + 1) * UI)
-    le = eye.eye_metrics(fe_l[sel, 0], fe_l[sel, 1], UI, t_first, levels[:k_hi + 1], skip=k_lo,
+    # eye_metrics windows every symbol from 0: the whole waveform goes in, the compared symbols are chosen
+    # by skip and by the list of levels
+    le = eye.eye_metrics(fe_l[:, 0], fe_l[:, 1], UI, t_first, levels[:k_hi + 1], skip=k_lo,
                          delay=e["delay_s"])
     m = (fe_l[:, 0] >= t_lo) & (fe_l[:, 0] <= t_hi)
     tt = fe_l[m, 0]
     # the supplies' currents flow into their + pins: the slice draws -i(vvcc) and -i(vvdd)
     pw = -(fe_l[m, 2] * c["vcc"] + fe_l[m, 3] * c["vdd"])
     p_mean = np.trapezoid(pw, tt) / (tt[-1] - tt[0])
+    for k, name in ((4, "vbt"), (5, "vbn"), (6, "vbp")):
+        print(f"lane_{name}_v = {np.trapezoid(fe_l[m, k], tt) / (tt[-1] - tt[0]):.4f}")
     print(f"lane_vcc_ma = {-np.trapezoid(fe_l[m, 2], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
     print(f"lane_vdd_ma = {-np.trapezoid(fe_l[m, 3], tt) / (tt[-1] - tt[0]) * 1e3:.2f}")
     print(f"latency_even_symbols = {res['latency_even_symbols']}")

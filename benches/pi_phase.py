@@ -116,7 +116,7 @@ vdd   vdd   0 {{vdd}}
 vddac vddac 0 {{vdd}}
 iiref vcc iref 100u
 riref vcc iref 10meg
-xbias iref vbt vbn vcc vdd 0 bias
+xbias iref vbt vbn vcc vdd 0 vbp bias
 * I and Q: 150 mV per side at 5 GHz about 1.7 V, each side through 50 ohm; Q lags I by 90 deg
 vip srcip 0 sin(1.7 0.15 {F_CK:g} 0 0 0)
 vin srcin 0 sin(1.7 -0.15 {F_CK:g} 0 0 0)
@@ -129,7 +129,7 @@ rsqn srcqn ckqn 50
 * code bits, codes {codes[0]}..{codes[-1]} in the order given, one every {T_SEG * 1e9:g} ns
 {srcs}
 xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
-xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbn vddac 0 pidac
+xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbp vddac 0 pidac
 xckb pip pin ckp ckn vbt vcc 0 ckbuf
 * the ckbuf's load: 8 slicers' clock inputs (16 x 8 fF per side) as cmim, and 40 fF of wire
 xcl_p ckp 0 cap_cmim w=9.2u l=9.2u

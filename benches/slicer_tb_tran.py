@@ -103,7 +103,7 @@ def circuit(clock_running, temp_c, vth_lines, vod_line, vid0, outn_drop, t0=0.0)
         out = ["vvcc vcc 0 {vcc}", "vvdd vdd 0 {vdd}", "vvss vss 0 0",
                "* slicer A and its tdac on their own supply sources, to measure their current",
                "vvcc_a vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "iref_in vcc iref 100u"]
-    out.append("xbias iref vbt vbn vcc vdd vss bias")
+    out.append("xbias iref vbt vbn vcc vdd vss vbp bias")
     # clock at L2: ckp_s = vcc - 1.15 V + 0.25 V * v(ckr), ckn_s = vcc - 0.9 V - 0.25 V * v(ckr)
     if clock_running:
         tc = T_FIRST_EDGE % TPER + t0

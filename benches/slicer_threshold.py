@@ -64,7 +64,7 @@ def bias_lines(use_bias=None):
     if use_bias:
         return ("* bias: the project's bias block, fed 100 uA (its nodesets below)\n"
                 "iref_in vcc iref 100u\n"
-                "xbias iref vbt vbn vcc vdd vss bias\n")
+                "xbias iref vbt vbn vcc vdd vss vbp bias\n")
     return ("* bias (bias.sp is a placeholder): vbt from one npn13G2 unit with its rppd emitter\n"
             "* resistor, diode-connected through a beta-helper npn, fed 100 uA; vbn from one\n"
             "* sg13_lv_nmos 2u/0.5u diode fed 50 uA (docs/interfaces.md units)\n"
@@ -111,7 +111,7 @@ def bias_nodesets(temp_c):
     """(node, value) nodesets of the bias block instance xbias (vbt, vbn, iref and its inner nodes)."""
     vbu = _vbe(temp_c, 100e-6)
     return [("vbt", f"{vbu + 0.11:.4f}"), ("vbn", "0.56"), ("iref", f"{2 * vbu + 0.11:.4f}"),
-            ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.19}"),
+            ("xbias.ref_c", f"{2 * vbu - 0.36:.4f}"), ("xbias.beta_c", "{vcc-0.6}"),
             ("xbias.ref_e", "0.11"), ("xbias.pull_e", "0.11"), ("xbias.vbn_e", "0.11"),
             ("xbias.pd", "{vdd-0.6}")]
 

@@ -69,10 +69,13 @@ def run(folder, name, deck):
     with open(path, "w") as f:
         f.write(deck)
     log = os.path.join(folder, name + ".log")
-    with open(log, "w") as lf:
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf,
-                           stderr=subprocess.STDOUT)
-    text = open(log, errors="replace").read()
+    err = os.path.join(folder, name + ".err")
+    # stdout and stderr to files of their own: ngspice's messages and the kit's OSDI messages come by the
+    # two streams, and written to one file a line of one was cut by a line of the other, so that a
+    # "Warning: singular matrix" began mid-line and was taken for a failure (model bench drift at -20 C).
+    with open(log, "w") as lf, open(err, "w") as ef:
+        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf, stderr=ef)
+    text = open(log, errors="replace").read() + open(err, errors="replace").read()
     # A "Warning: singular matrix" line comes from the solver's gmin stepping on its way to an operating
     # point and is not a failure in itself; an abort, an error or a failed operating point is.
     pat = re.compile(r"(?i)fatal error|simulation interrupted|timestep too small|no such vector|"

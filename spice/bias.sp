@@ -4,20 +4,29 @@
 *   drives vbt, the base line of every CML tail in the slice, and is kept on by ten more tail units
 *   (qpull, rpull). A kick-start qsu (base at the collector of one tail unit, qsut, loaded by rsu from
 *   vcc) lifts the pin to about vcc - VBE while vbt is still down, and is reverse biased once that unit
-*   sinks its 100 uA. vbn: a tail unit qvbn (from vbt) sinks 100 uA from the sg13_lv_pmos diode mpd on
-*   vdd; the mirror mpm gives ten times that to the sg13_lv_nmos diode mnd, twenty CMOS DAC units in
-*   parallel, whose gate is vbn.
-* Ports: iref vbt vbn vcc vdd vss (as the project's block list)
+*   sinks its 100 uA. vbn: ten tail units qvbn (from vbt) sink 1 mA from the sg13_lv_pmos diode mpd on
+*   vdd; the mirror mpm gives twice that to the sg13_lv_nmos diode mnd, forty CMOS DAC units in
+*   parallel, whose gate is vbn (the tdacs and the cml2cmos tails). vbp, the gate line of the two
+*   pidacs, is a diode of four DAC units fed from vcc through rvbp: it needs no vbt, so it is up as soon
+*   as the supplies are, before any CML tail conducts.
+* Ports: iref vbt vbn vcc vdd vss vbp (the project's block list, plus vbp at the end: the pidacs' own
+*   bias line; see below why it does not come from vbt)
 * Must give: vbt such that each tail unit (npn13G2 Nx=1 with rppd w=1u l=4u b=0 to vss) sinks 100 uA,
 *   and vbn such that each sg13_lv_nmos w=2u l=0.5u sinks 50 uA, with the whole slice's base current
 *   (about 0.2 mA) on vbt; see the project's interface page. No device beyond 1.6 V VCE or 1.32 V (MOS).
-*   Start: both lines within 1 % of their final values some 10 ns after the supplies are up, with the
-*   lane's loads (about 1300 tail bases on vbt, some 16 pF of DAC gates on vbn). An earlier cut took
-*   about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn (50 uA into 18 pF), so the
-*   whole slice started only after hundreds of nanoseconds (docs/failures.md).
+*   vbp: each DAC unit on it sinks about 50 uA at typical; as a resistor reference it follows vcc, the
+*   rppd spread and the nmos threshold (about -20 % to +20 % over the corners). The PI's phase is set by
+*   the ratio of its weights, not by their scale; the limiting buffer takes up the amplitude.
+*   Why vbp does not come from vbt: with the PI DACs on vbn, the PI had no tail current for some 10 ns
+*   after the CML tails were up, so every slicer and divider saw a clock of zero; whole-lane transients
+*   then stopped ('timestep too small') and could start only with the PI biased first (docs/failures.md).
+*   Start: with the lane's loads (about 1300 tail bases on vbt, some 16 pF of DAC gates on vbn), all three
+*   lines settle within a few nanoseconds of the supplies' ramp (bias_tb_start prints the times at each
+*   corner). An earlier cut took about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn
+*   (50 uA into 18 pF, behind a pmos diode that 100 uA slewed), which the whole slice waited for.
 * Proven by: benches/bias_tb_op.sp (operating point), benches/bias_tb_step.sp (loop stability),
 *   benches/bias_tb_start.sp (start from the supplies' ramp)
-.subckt bias iref vbt vbn vcc vdd vss
+.subckt bias iref vbt vbn vcc vdd vss vbp
 .param re_w=1u re_l=4u    ; tail unit's emitter resistor, about 1.1 kohm: 0.11 V at 100 uA, for headroom
 .param rcol_l=18u         ; about 5 kohm in qref's collector: drops 0.5 V at 100 uA, so qref's VCE stays near 1.1 V
 .param rbc_w=2u rbc_l=3.6u ; about 500 ohm in qbeta's collector: keeps its VCE near 1.0 V at 1.2 mA (vce_max 1.6 V)
@@ -31,21 +40,27 @@
 *                      0.5 pF puts unity near 220 MHz, half the vbt pole's 430 MHz (qpull at 1 mA): about 60
 *                      degrees of margin. The earlier 2 pF (with qpull at 0.1 mA) made 100 uA slew the pin for
 *                      about 40 ns at start.
-.param rsu_w=0.5u rsu_l=23u ; kick-start load, about 12 kohm: its tail unit's 100 uA drops about 1.2 V, so
-*                      qsu's base sits 0.2 to 0.4 V below the pin at every corner (off); with vbt down the base
-*                      is at vcc and qsu charges the pin at once. qsut's VCE is 1.2 V (typ) to 1.45 V (fast).
-.param m_vbn=20          ; mnd: twenty DAC units in parallel at 1 mA (mpm: twenty pmos units), so that vbn,
-*                      loaded by some 16 pF of DAC gates, comes up in about 10 ns (1 mA slewing 18 pF by
-*                      0.56 V) and sits at 1/20 of the impedance of a single unit against the cml2cmos tails'
-*                      disturbances; it costs 1 mA from vdd. A single unit at 50 uA took some 200 ns.
-.param wp_u=10u lp=0.5u ; pmos unit: the diode mpd is two units (100 uA), each mirror unit of mpm 50 uA, so
-*                      the ratio is a count (m), not a width. Wide, for a small VSG: the diode's drain is
+.param m_qvbn=10         ; qvbn: ten tail units, 1 mA into the pmos diode, so that the diode's node pd (the gates
+*                      of mpd and mpm, some 4 pF) slews in about 2 ns
+.param m_pd=20           ; mpd: twenty pmos units at 50 uA each
+.param m_vbn=40          ; mnd: forty DAC units in parallel at 2 mA (mpm: forty pmos units), so that vbn,
+*                      loaded by some 16 pF of DAC gates and cvbn, slews in about 5 ns (2 mA into 19 pF,
+*                      0.56 V) once vbt is up, and sits at 1/40 of the impedance of a single unit against the
+*                      cml2cmos tails' disturbances; with mpd it costs 3 mA from vdd (3.6 mW, 0.18 pJ/bit).
+.param wp_u=10u lp=0.5u ; pmos unit, 50 uA each in mpd and in mpm, so the ratio is a count (m), not a width. Wide, for a small VSG: the diode's drain is
 *                      qvbn's collector, which must stay well above vss. At 4u (diode) and 2u (mirror),
 *                      VSG was about 0.92 V at typ: qvbn saturated at every corner (VCE 0.06 V at slow,
 *                      bench bias_tb_op) and the DAC unit sank 43 uA at slow instead of 50. Now (same
 *                      bench) qvbn's VCE is 0.36 V or more and the DAC unit sinks 46.9 to 50.4 uA; its
 *                      base-collector bias is 0.48 V at slow_cold (0.33 V at slow), a bias device only.
 .param wdac=2u ldac=0.5u  ; the CMOS DAC unit, as the interface page (ln is a function name in ngspice)
+.param m_vbp=4          ; vbp diode: four DAC units, 0.2 mA: its gm (about 1.5 mS) into the pidacs' some 2 pF
+*                      of gates and cvbp settles vbp within about 2 ns of the supplies
+.param rvbp_w=1u rvbp_l=37.5u ; about 9.7 kohm from vcc: (2.5 V - 0.56 V) / 9.7 kohm = 0.2 mA at typical
+.param cvbp_w=18u cvbp_l=18u  ; 0.5 pF cmim on vbp: holds it against the pidacs' switching
+.param rsu_w=0.5u rsu_l=23u ; kick-start load, about 12 kohm: its tail unit's 100 uA drops about 1.2 V, so
+*                      qsu's base sits 0.2 to 0.4 V below the pin at every corner (off); with vbt down the base
+*                      is at vcc and qsu charges the pin at once. qsut's VCE is 1.2 V (typ) to 1.45 V (fast).
 
 * reference unit and its beta helper
 xrcol   iref ref_c vss rppd w=1u l={rcol_l} b=0
@@ -64,11 +79,16 @@ xqsut   su_c vbt su_e vss npn13G2 Nx=1
 xrsut   su_e vss vss rppd w={re_w} l={re_l} b=0
 xqsu    vcc su_c iref vss npn13G2 Nx=1
 
-* vbn: 100 uA tail unit into a pmos diode, half mirrored into the nmos DAC unit
-xqvbn   pd vbt vbn_e vss npn13G2 Nx=1
-xrvbn   vbn_e vss vss rppd w={re_w} l={re_l} b=0
-xmpd    pd pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m=2
+* vbn: 1 mA of tail units into a pmos diode, mirrored twice into forty nmos DAC units
+xqvbn   pd vbt vbn_e vss npn13G2 Nx=1 m={m_qvbn}
+xrvbn   vbn_e vss vss rppd w={re_w} l={re_l} b=0 m={m_qvbn}
+xmpd    pd pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_pd}
 xmpm    vbn pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_vbn}
 xmnd    vbn vbn vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1 m={m_vbn}
 xcvbn   vbn vss cap_cmim w={cdec_w} l={cdec_l}
+
+* vbp: a resistor reference from vcc into four DAC units, for the pidacs
+xrvbp   vcc vbp vss rppd w={rvbp_w} l={rvbp_l} b=0
+xmndp   vbp vbp vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1 m={m_vbp}
+xcvbp   vbp vss cap_cmim w={cvbp_w} l={cvbp_l}
 .ends bias

@@ -58,12 +58,12 @@ def text():
     o.append("\n* front end and bias\n")
     o.append("xterm padp padn vcc vss term\n")
     o.append("xctle padp padn fep fen boost0 boost1 vbt vcc vdd vss ctle\n")
-    o.append("xbias iref vbt vbn vcc vdd vss bias\n")
+    o.append("xbias iref vbt vbn vcc vdd vss vbp bias\n")
     o.append("\n* phase interpolators, their DACs and the clock buffers\n")
     for tag, pre in (("d", "d"), ("e", "e")):
         o.append(f"xpi_{tag} ckip ckin ckqp ckqn pi{tag}_p pi{tag}_n t{tag}ip t{tag}in t{tag}qp t{tag}qn vbt vcc vss pi\n")
         bits = [f"{pre}si", f"{pre}sq"] + [f"{pre}wi{i}" for i in range(6)] + [f"{pre}wq{i}" for i in range(6)]
-        o.append(wrap(bits + [f"t{tag}ip", f"t{tag}in", f"t{tag}qp", f"t{tag}qn", "vbn", "vdd", "vss", "pidac"],
+        o.append(wrap(bits + [f"t{tag}ip", f"t{tag}in", f"t{tag}qp", f"t{tag}qn", "vbp", "vdd", "vss", "pidac"],
                       f"xpidac_{tag}"))
     o.append("xckb_de pid_p pid_n ckde_p ckde_n vbt vcc vss ckbuf\n")
     o.append("xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcc vss ckbuf\n")

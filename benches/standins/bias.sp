@@ -1,6 +1,7 @@
-* bias stand-in: fixed vbt and vbn
-.subckt bias iref vbt vbn vcs vds vss
+* bias stand-in: fixed vbt, vbn and vbp
+.subckt bias iref vbt vbn vcs vds vss vbp
 vbt vbt vss 0.9
 vbn vbn vss 0.56
+vbp vbp vss 0.56
 riref iref vss 17k
 .ends bias

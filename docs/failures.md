@@ -32,11 +32,36 @@ Each failure met while building the slice: what failed, its cause, its fix.
   and the pin iref rose at 0.05 V/ns (100 uA slewing the loop's 2 pF); vbn (50 uA into about 18 pF of DAC
   gates) needed some 200 ns. An operating point by a 40 ns transient supply ramp (optran, 0.2 ns steps)
   ended with iref at 1.03 V, still rising. Cause: the bias block's start: the loop's dominant-pole cap on the
-  pin and the single 50 uA vbn unit. Fix (spice/bias.sp): qpull at 1 mA moves the vbt pole to about 430 MHz,
-  so 0.5 pF on the pin keeps the margin; a kick-start npn lifts the pin while vbt is down; vbn is twenty DAC
-  units at 1 mA. Bench bias_tb_start (new): vbt within 1 % 2.4 / 1.3 / 3.1 / 2.6 ns and vbn 16 / 21 / 18 / 14 ns
-  after the ramp (typ / slow / slow_cold / fast, schematic); bias_tb_step settles to 1 mV in 2.3 ns at typ
-  (was 7.7 ns) with 0.04 mV overshoot.
+  pin, the single 50 uA vbn unit, and the 100 uA that slewed the pmos diode of the vbn mirror. Fix
+  (spice/bias.sp): qpull at 1 mA moves the vbt pole to about 430 MHz, so 0.5 pF on the pin keeps the margin;
+  a kick-start npn lifts the pin while vbt is down; vbn is forty DAC units at 2 mA behind a 1 mA pmos diode.
+  Bench bias_tb_start (new, 5 ps steps): vbt within 1 % 2.7 / 1.5 / 3.3 / 2.8 ns and vbn 7.4 / 9.3 / 8.9 /
+  5.6 ns after the ramp (typ / slow / slow_cold / fast, schematic); bias_tb_step settles to 1 mV in 2.3 ns at
+  typ (was 7.7 ns) with 0.04 mV overshoot, 1.7 to 3.2 ns over the corners.
+- **Bias kick-start blamed for the whole-lane stops, wrongly at first.** With a kick-start npn on the bias pin
+  (vbt up in 2.4 ns) every transient of the front end, PIs, clock buffers and slicers (typ, KLU, largest step
+  20 ps) stopped with 'timestep too small' some 0.1 ns after the I/Q clocks started, and the same decks without
+  it ran through; the kick-start was taken out. Cause, found later: without it the CML was still off when the
+  clocks started, and the stops came from 10 and 20 ps steps across the first clock edges of a live slice (see
+  below), not from the kick-start. Fix: the kick-start is back and the lane's largest step is 5 ps.
+- **Lane start: with the PI DACs on vbn the slicers and dividers saw a zero clock.** The pidacs were biased
+  from vbn, which follows vbt: for some 10 ns after the CML tails were up the PI carried only its keep-alive
+  currents, every clock net sat within 10 mV of zero, and the whole-lane power-up stopped with 'timestep too
+  small' when vbt rose (typ, with and without the demultiplexers, tmax 20 and 100 ps). With the pidacs on an
+  ideal 0.56 V bench source (a diagnostic only) the same deck ran. Fix: the bias block's own vbp line for the
+  pidacs, a resistor reference from vcc, up within some 6 ns of the supplies, before vbt (bias_tb_start).
+- **Lane start: an operating point by optran still fails.** With that bias, `optran 1 0 0 0.1n 40n 40n` and
+  `0.2n` both ended 'Transient op failed, timestep too small' (typ, whole lane, 4 to 5 CPU minutes each).
+  The lane starts instead by a real power-up inside its transient: supplies, iref and the bench sources
+  ramp from 0 V (the first point then solves at once), the I/Q clocks rest at their phase-zero values until
+  the bias has settled, then run.
+- **Lane start: 10 and 20 ps largest steps stopped the transient at the first clock edges of a live slice.**
+  A power-up with static clocks ran with steps of up to 20 ps, but when the clocks then started, or when the
+  CML came alive with the clocks running and steps of 10 ps, the run stopped with 'timestep too small' (typ;
+  every subset holding the PIs and slicers; trtol 1 and 3 did not help). Step marks every 2 to 3 ps (a bench
+  PWL source touching no block) made it run, but ngspice restarts small after every breakpoint: a mean step of
+  0.66 ps and some 200 CPU s per simulated ns. Fix: clocks running from t = 0 and a 5 ps largest step: the
+  whole lane powered up and ran 14 ns with a mean step of 4 ps at about 58 CPU s per ns (typ).
 - **Lane: the whole receiver's operating point does not converge.** ngspice's first iterations print "The
   temperature limiting function received NaN" (the npn13G2's self-heating) and dynamic gmin, true gmin and
   source stepping all fail; the run took 772 s to give up (typ, `op` of the whole lane). Bisected by `op` of
