@@ -1,0 +1,411 @@
+// tb_model: the logic (lavrel_logic) with its loops closed around the real-number model of the slice
+// (lavrel_rx_model) and the bench transmitter (rnm_tx_bench).
+// Flow: reset; the line quiet until the logic raises tx_ready (its handshake), then PRBS7; training runs
+// to trained, to a time-out flag or to the bench's own bound (+train_words); then, as asked:
+//   traffic  +traffic_words=N: PRBS7 traffic checked three ways (below);
+//   drift    +drift_words=N: traffic while the temperature moves from +temp to +temp_end linearly over
+//            the first +drift_ramp_words (default N; updated each 64 words) and stays there, vcc steps to
+//            +vcc_step at N/3 and vdd to +vdd_step at 2N/3;
+//   jtol     +sj_hz=F +jtol_a0=A +jtol_da=D +jtol_steps=N: sinusoidal jitter raised in steps (each taken
+//            at a zero crossing of the sine), each held +jtol_settle=P periods, then measured over
+//            +jtol_measure=M periods: the margin monitor's estimated bit error rate (Gaussian noise of the
+//            front end and slicers and the line's random jitter at the sampling margins met) and the
+//            decisions' errors. The first step whose estimate exceeds +jtol_ber (1e-12) or that makes an
+//            error ends the ramp; jtol_uipp is the last amplitude that passed.
+// Traffic checks: (1) the bench's own self-synchronising PRBS7 check of the bits in q (every bit against
+// the bits 6 and 7 before it: a wrong bit fails up to three checks; a stream whose ones are not about
+// half fails too), (2) the logic's PRBS7 checker (ERR and WORDS registers), (3) the margin monitor's
+// count of decisions against the levels sent. errors is the largest of: (1) over three, rounded up (each
+// wrong bit fails up to three checks), (2) and (3): bit errors, never fewer than any count shows.
+// Prints name = number lines; lines starting with '#' are notes and traces.
+// Plusargs: +model_dir=DIR +seed=N +ppm=X +rj_ps=X +swing=X +temp=X +vcc=X +vdd=X +div_state=N
+//   +t_first_ps=X +boost=B (written to CTRL after reset, as the host would) +train_words=N +trace=FILE (every 16 words: time, state and codes) +tx_always=1 (send
+//   from the start, ignoring the handshake)
+`timescale 1ps / 1fs
+`default_nettype none
+
+module tb_model;
+  import lavrel_model_pkg::*;
+
+  // ---- bench and environment
+  logic quiet, line_ev, rst_n;
+  real  line_a, line_tau, line_tau_det, sj_now;
+  int   line_level;
+  longint unsigned tx_symbols;
+  real  ppm, rj_ps, sj_uipp, sj_hz, swing, temp_c, vcc, vdd;
+  logic mon_clear;
+  real  mon_est, mon_qmin;
+  longint mon_bits, mon_berr;
+
+  // ---- slice pins
+  logic [111:0] q;
+  logic ckw;
+  logic [1:0] boost;
+  logic dsi, dsq, esi, esq;
+  logic [5:0] dwi, dwq, ewi, ewq;
+  logic [6:0] th_e0, th_e1, th_e2, th_ee, th_er, th_o0, th_o1, th_o2, th_oe;
+
+  // ---- logic outputs
+  logic [127:0] word_data;
+  logic [63:0] word_edge, prbs_gen;
+  logic [31:0] word_err;
+  logic word_valid, tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked;
+  logic [3:0] state;
+  logic [5:0] reg_addr;
+  logic reg_wr;
+  logic [15:0] reg_wdata, reg_rdata;
+
+  rnm_tx_bench u_tx (.quiet(quiet), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
+                     .swing(swing), .line_ev(line_ev), .line_a(line_a), .line_level(line_level),
+                     .line_tau_ps(line_tau), .line_tau_det_ps(line_tau_det), .sj_uipp_now(sj_now),
+                     .symbols(tx_symbols));
+
+  lavrel_rx_model u_rx (
+    .line_ev(line_ev), .line_a(line_a), .line_level(line_level), .line_tau_ps(line_tau),
+    .line_tau_det_ps(line_tau_det), .rj_ps(rj_ps), .vcc(vcc), .vdd(vdd), .temp_c(temp_c),
+    .boost0(boost[0]), .boost1(boost[1]), .dsi(dsi), .dsq(dsq), .dwi(dwi), .dwq(dwq),
+    .esi(esi), .esq(esq), .ewi(ewi), .ewq(ewq),
+    .th_e0(th_e0), .th_e1(th_e1), .th_e2(th_e2), .th_ee(th_ee), .th_er(th_er),
+    .th_o0(th_o0), .th_o1(th_o1), .th_o2(th_o2), .th_oe(th_oe),
+    .q(q), .ckw(ckw),
+    .mon_estimate(1'b1), .mon_clear(mon_clear), .mon_est_bit_errors(mon_est), .mon_bits(mon_bits),
+    .mon_bit_errors(mon_berr), .mon_q_min(mon_qmin));
+
+  lavrel_logic u_logic (
+    .ckw(ckw), .rst_n(rst_n), .q(q), .boost(boost), .dsi(dsi), .dsq(dsq), .dwi(dwi), .dwq(dwq),
+    .esi(esi), .esq(esq), .ewi(ewi), .ewq(ewq),
+    .th_e0(th_e0), .th_e1(th_e1), .th_e2(th_e2), .th_ee(th_ee), .th_er(th_er),
+    .th_o0(th_o0), .th_o1(th_o1), .th_o2(th_o2), .th_oe(th_oe),
+    .word_data(word_data), .word_edge(word_edge), .word_err(word_err), .word_valid(word_valid),
+    .prbs_gen(prbs_gen), .state(state), .tx_ready(tx_ready), .locked(locked), .trained(trained),
+    .flag_cal(flag_cal), .flag_lock(flag_lock), .flag_adapt(flag_adapt), .prbs_locked(prbs_locked),
+    .reg_addr(reg_addr), .reg_wr(reg_wr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+
+  // ---- the bench's own PRBS7 check of q (self-synchronising: b[n] = b[n-6] xor b[n-7])
+  logic   chk_on;
+  logic [6:0] hist;
+  int     hist_n;
+  longint chk_bits, chk_fail, chk_ones;
+
+  always @(negedge ckw) begin : check_q
+    logic b;
+    if (chk_on) begin
+      for (int j = 0; j < BITS_PER_STREAM; j++) begin
+        for (int k = 0; k < 4; k++) begin
+          // even symbol 2j: msb, lsb (streams 0, 1); odd symbol 2j+1: msb, lsb (streams 2, 3)
+          b = q[BITS_PER_STREAM * k + j];
+          if (hist_n >= 7) begin
+            chk_bits++;
+            if (b != (hist[5] ^ hist[6])) chk_fail++;
+            if (b) chk_ones++;
+          end else hist_n++;
+          hist = {hist[5:0], b};
+        end
+      end
+    end
+  end
+
+  // ---- thresholds over a traffic window: mean and spread of each slicer's threshold (mV)
+  logic   thr_on;
+  real    thr_sum [N_SLICERS], thr_lo [N_SLICERS], thr_hi [N_SLICERS];
+  longint thr_n;
+  always @(posedge ckw) begin
+    if (thr_on) begin
+      for (int k = 0; k < N_SLICERS; k++) begin
+        thr_sum[k] = thr_sum[k] + u_rx.thr[k];
+        if (thr_n == 0 || u_rx.thr[k] < thr_lo[k]) thr_lo[k] = u_rx.thr[k];
+        if (thr_n == 0 || u_rx.thr[k] > thr_hi[k]) thr_hi[k] = u_rx.thr[k];
+      end
+      thr_n++;
+    end
+  end
+
+  // each slicer's true toggle code in the model: 64 - (offset + mismatch) / LSB
+  function automatic real true_zero(input int k);
+    case (k)
+      SL_E0: return real'(TDAC_MID) - (u_rx.u_sl_e0.off + u_rx.u_sl_e0.dev_mv) / u_rx.u_sl_e0.lsb;
+      SL_E1: return real'(TDAC_MID) - (u_rx.u_sl_e1.off + u_rx.u_sl_e1.dev_mv) / u_rx.u_sl_e1.lsb;
+      SL_E2: return real'(TDAC_MID) - (u_rx.u_sl_e2.off + u_rx.u_sl_e2.dev_mv) / u_rx.u_sl_e2.lsb;
+      SL_EE: return real'(TDAC_MID) - (u_rx.u_sl_ee.off + u_rx.u_sl_ee.dev_mv) / u_rx.u_sl_ee.lsb;
+      SL_ER: return real'(TDAC_MID) - (u_rx.u_sl_er.off + u_rx.u_sl_er.dev_mv) / u_rx.u_sl_er.lsb;
+      SL_O0: return real'(TDAC_MID) - (u_rx.u_sl_o0.off + u_rx.u_sl_o0.dev_mv) / u_rx.u_sl_o0.lsb;
+      SL_O1: return real'(TDAC_MID) - (u_rx.u_sl_o1.off + u_rx.u_sl_o1.dev_mv) / u_rx.u_sl_o1.lsb;
+      SL_O2: return real'(TDAC_MID) - (u_rx.u_sl_o2.off + u_rx.u_sl_o2.dev_mv) / u_rx.u_sl_o2.lsb;
+      default: return real'(TDAC_MID) - (u_rx.u_sl_oe.off + u_rx.u_sl_oe.dev_mv) / u_rx.u_sl_oe.lsb;
+    endcase
+  endfunction
+
+  // ---- trace for the training plot
+  int trace_fd;
+  longint n_words;
+  always @(posedge ckw) begin
+    n_words++;
+    if (trace_fd != 0 && n_words % 16 == 0)
+      $fdisplay(trace_fd, "%.4f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d",
+                $realtime * 1e-6, state, boost, u_rx.code_d, th_e0, th_e1, th_e2, th_ee, th_er, th_o0, th_o1,
+                th_o2, th_oe, tx_ready, locked, trained, flag_cal | flag_lock | flag_adapt);
+  end
+
+  // ---- register port: the value at the previous cycle's address
+  task automatic read_reg(input logic [5:0] addr, output logic [15:0] data);
+    @(negedge ckw) reg_addr = addr;
+    @(posedge ckw);
+    @(posedge ckw);
+    #1;
+    data = reg_rdata;
+  endtask
+
+  task automatic wait_words(input longint n);
+    for (longint i = 0; i < n; i++) @(posedge ckw);
+  endtask
+
+  task automatic start_checks();
+    logic [15:0] d;
+    @(negedge ckw);
+    mon_clear = 1;
+    chk_on = 0;
+    hist_n = 0;
+    chk_bits = 0; chk_fail = 0; chk_ones = 0;
+    reg_addr = 6'h05; reg_wdata = 16'h0; reg_wr = 1;      // clear the logic's PRBS counters
+    @(negedge ckw);
+    reg_wr = 0;
+    wait_words(2);
+    @(negedge ckw);
+    mon_clear = 0;
+    chk_on = 1;
+  endtask
+
+  // errors of the window started by start_checks: the largest of the three counts
+  task automatic stop_checks(output longint errs, output longint prbs_err, output longint prbs_words);
+    logic [15:0] lo, hi;
+    @(negedge ckw) chk_on = 0;
+    read_reg(6'h05, lo); read_reg(6'h06, hi);
+    prbs_err = {hi, lo};
+    read_reg(6'h07, lo); read_reg(6'h08, hi);
+    prbs_words = {hi, lo};
+    // each wrong bit fails up to three self-synchronising checks: their count over three, rounded up,
+    // is a least number of wrong bits
+    errs = (chk_fail + 2) / 3;
+    if (prbs_err > errs) errs = prbs_err;
+    if (mon_berr > errs) errs = mon_berr;
+    // a stream that is not PRBS (stuck, or checked too little) fails as one error at least
+    if (chk_bits < 64 || chk_ones * 10 < chk_bits * 4 || chk_ones * 10 > chk_bits * 6) begin
+      $display("# bench check: %0d bits with %0d ones is no PRBS7", chk_bits, chk_ones);
+      if (errs == 0) errs = 1;
+    end
+    if (!prbs_locked) begin
+      $display("# the logic's PRBS checker is not locked at the end of the window");
+      if (errs == 0) errs = 1;
+    end
+  endtask
+
+  function automatic string sl_name(input int k);
+    case (k)
+      SL_E0: return "e0";
+      SL_E1: return "e1";
+      SL_E2: return "e2";
+      SL_EE: return "ee";
+      SL_ER: return "er";
+      SL_O0: return "o0";
+      SL_O1: return "o1";
+      SL_O2: return "o2";
+      default: return "oe";
+    endcase
+  endfunction
+
+  function automatic int pi_code_of(input logic si_, input logic sq_, input logic [5:0] wi_, input logic [5:0] wq_);
+    return u_rx.u_pi_d.decode(si_, sq_, wi_, wq_);
+  endfunction
+
+  initial begin : flow
+    longint train_words, traffic_words, drift_words, w, errs, perr, pwords, t_start, t_trained;
+    longint total_errs, total_syms, ramp_words;
+    int boost_set;
+    int tx_always, seed_i, jtol_steps, jsettle, jmeasure, step_pass;
+    real temp0, temp1, vcc0, vcc1, vdd0, vdd1, a0, da, jber, a, ber, per_words, jtol_ok;
+    logic [15:0] r;
+    string tpath;
+    bit done, failed;
+
+    if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
+    if (!$value$plusargs("rj_ps=%f", rj_ps)) rj_ps = TX_RJ_NOM_PS;
+    if (!$value$plusargs("swing=%f", swing)) swing = 1.0;
+    if (!$value$plusargs("temp=%f", temp0)) temp0 = 27.0;
+    if (!$value$plusargs("temp_end=%f", temp1)) temp1 = temp0;
+    if (!$value$plusargs("vcc=%f", vcc0)) vcc0 = 2.5;
+    if (!$value$plusargs("vcc_step=%f", vcc1)) vcc1 = vcc0;
+    if (!$value$plusargs("vdd=%f", vdd0)) vdd0 = 1.2;
+    if (!$value$plusargs("vdd_step=%f", vdd1)) vdd1 = vdd0;
+    if (!$value$plusargs("train_words=%d", train_words)) train_words = 40000;
+    if (!$value$plusargs("traffic_words=%d", traffic_words)) traffic_words = 0;
+    if (!$value$plusargs("drift_words=%d", drift_words)) drift_words = 0;
+    if (!$value$plusargs("drift_ramp_words=%d", ramp_words)) ramp_words = drift_words;
+    if (!$value$plusargs("boost=%d", boost_set)) boost_set = -1;
+    if (!$value$plusargs("tx_always=%d", tx_always)) tx_always = 0;
+    if (!$value$plusargs("sj_hz=%f", sj_hz)) sj_hz = 0.0;
+    if (!$value$plusargs("jtol_a0=%f", a0)) a0 = 0.1;
+    if (!$value$plusargs("jtol_da=%f", da)) da = 0.1;
+    if (!$value$plusargs("jtol_steps=%d", jtol_steps)) jtol_steps = 0;
+    if (!$value$plusargs("jtol_settle=%d", jsettle)) jsettle = 1;
+    if (!$value$plusargs("jtol_measure=%d", jmeasure)) jmeasure = 2;
+    if (!$value$plusargs("jtol_ber=%f", jber)) jber = 1e-12;
+    trace_fd = 0;
+    if ($value$plusargs("trace=%s", tpath)) begin
+      trace_fd = $fopen(tpath, "w");
+      a_tb_trace: assert (trace_fd != 0) else $fatal(1, "tb_model: cannot write %s", tpath);
+      $fdisplay(trace_fd, "# time_us state boost pi_data th_e0 th_e1 th_e2 th_ee th_er th_o0 th_o1 th_o2 th_oe tx_ready locked trained flagged");
+    end
+    temp_c = temp0; vcc = vcc0; vdd = vdd0;
+    sj_uipp = 0.0;
+    quiet = (tx_always == 0);
+    mon_clear = 1;
+    chk_on = 0;
+    thr_on = 0;
+    n_words = 0;
+    reg_addr = '0; reg_wr = 0; reg_wdata = '0;
+    rst_n = 1;
+    #1 rst_n = 0;                 // a falling edge: the logic's reset asserts asynchronously
+    wait_words(4);
+    @(negedge ckw) rst_n = 1;
+    t_start = n_words;
+    $display("# reset released at %.3f us", $realtime * 1e-6);
+    if (boost_set >= 0) begin
+      // the host's choice of boost (CTRL[9:8]), the other CTRL bits at their reset values
+      @(negedge ckw);
+      reg_addr = 6'h00; reg_wdata = 16'h000F | (16'(boost_set) << 8); reg_wr = 1;
+      @(negedge ckw);
+      reg_wr = 0;
+      $display("# CTRL written: boost %0d", boost_set);
+    end
+
+    // ---- training: quiet until tx_ready, then PRBS7; bounded by train_words
+    done = 0;
+    for (w = 0; w < train_words && !done; w++) begin
+      @(posedge ckw);
+      if (tx_ready && quiet) begin
+        quiet = 0;
+        $display("# tx_ready at %.3f us: the transmitter starts", $realtime * 1e-6);
+      end
+      if (trained || flag_cal || flag_lock || flag_adapt) done = 1;
+    end
+    t_trained = n_words;
+    read_reg(6'h0B, r);
+    $display("trained = %0d", trained);
+    $display("calibration_flagged = %0d", flag_cal | flag_lock | flag_adapt);
+    $display("flag_cal = %0d", flag_cal);
+    $display("flag_lock = %0d", flag_lock);
+    $display("flag_adapt = %0d", flag_adapt);
+    $display("train_state = %0d", state);
+    $display("train_time_us = %.4f", real'(r) * CKD_PER_WORD * TCK_PS * 1e-6);
+    $display("bench_train_time_us = %.4f", real'(t_trained - t_start) * CKD_PER_WORD * TCK_PS * 1e-6);
+    $display("tx_ready_seen = %0d", !quiet);
+    if (!trained) $display("# training did not complete within %0d words", train_words);
+
+    // ---- traffic
+    if (trained && traffic_words > 0) begin
+      start_checks();
+      for (int k = 0; k < N_SLICERS; k++) thr_sum[k] = 0.0;
+      thr_n = 0;
+      thr_on = 1;
+      wait_words(traffic_words);
+      thr_on = 0;
+      stop_checks(errs, perr, pwords);
+      for (int k = 0; k < N_SLICERS; k++) begin
+        $display("thr_mean_mv_%s = %.3f", sl_name(k), thr_sum[k] / real'(thr_n));
+        $display("thr_pp_mv_%s = %.3f", sl_name(k), thr_hi[k] - thr_lo[k]);
+      end
+      for (int i = 0; i < 4; i++) begin
+        $display("lvl_mean_mv_even_%0d = %.3f", i, u_rx.u_mon.lvl_mean_mv[0][i]);
+        $display("lvl_mean_mv_odd_%0d = %.3f", i, u_rx.u_mon.lvl_mean_mv[1][i]);
+      end
+      $display("traffic_errors = %0d", errs);
+      $display("traffic_symbols = %0d", chk_bits / 2);
+      $display("traffic_prbs_errors = %0d", perr);
+      $display("traffic_prbs_words = %0d", pwords);
+      $display("traffic_check_fails = %0d", chk_fail);
+      $display("traffic_decision_errors = %0d", mon_berr);
+      $display("traffic_est_ber = %.4e", mon_bits > 0 ? mon_est / real'(mon_bits) : 1.0);
+      $display("traffic_q_min = %.3f", mon_qmin);
+    end
+
+    // ---- drift: temperature ramp and supply steps under traffic
+    if (trained && drift_words > 0) begin
+      start_checks();
+      for (w = 0; w < drift_words; w++) begin
+        @(posedge ckw);
+        if (w % 64 == 0 && w <= ramp_words) temp_c = temp0 + (temp1 - temp0) * real'(w) / real'(ramp_words);
+        if (w == drift_words / 3) begin vcc = vcc1; $display("# vcc steps to %.4f V at %.3f us", vcc, $realtime * 1e-6); end
+        if (w == 2 * drift_words / 3) begin vdd = vdd1; $display("# vdd steps to %.4f V at %.3f us", vdd, $realtime * 1e-6); end
+        if (w % (drift_words / 40) == 0)
+          $display("# drift at %.2f us: %.2f C, vcc %.4f V, vdd %.4f V: decision errors %0d, check fails %0d, est %.3e, q_min %.2f, PI %0d, th %0d %0d %0d",
+                   $realtime * 1e-6, temp_c, vcc, vdd, mon_berr, chk_fail, mon_est, mon_qmin, u_rx.code_d, th_e0, th_e1, th_e2);
+      end
+      temp_c = temp1;
+      stop_checks(errs, perr, pwords);
+      $display("errors = %0d", errs);
+      $display("symbols = %0d", chk_bits / 2);
+      $display("drift_prbs_errors = %0d", perr);
+      $display("drift_prbs_words = %0d", pwords);
+      $display("drift_check_fails = %0d", chk_fail);
+      $display("drift_decision_errors = %0d", mon_berr);
+      $display("drift_est_ber = %.4e", mon_bits > 0 ? mon_est / real'(mon_bits) : 1.0);
+      $display("drift_q_min = %.3f", mon_qmin);
+      $display("drift_trained_end = %0d", trained);
+      $display("drift_temp_end_c = %.2f", temp_c);
+    end
+
+    // ---- jitter tolerance: an amplitude ramp at one frequency
+    if (trained && jtol_steps > 0) begin
+      a_tb_sj: assert (sj_hz > 0.0) else $fatal(1, "tb_model: +jtol_steps needs +sj_hz");
+      per_words = 1e12 / sj_hz / (CKD_PER_WORD * TCK_PS);
+      jtol_ok = 0.0;
+      failed = 0;
+      step_pass = 0;
+      for (int i = 0; i < jtol_steps && !failed; i++) begin
+        a = a0 + da * real'(i);
+        sj_uipp = a;
+        for (int k = 0; k < int'(per_words) + 4 && sj_now != a; k++) @(posedge ckw);   // a zero crossing
+        a_tb_sj_taken: assert (sj_now == a) else $error("tb_model: the transmitter did not take %.3f UIpp", a);
+        wait_words(longint'(per_words * jsettle) + 1);
+        start_checks();
+        wait_words(longint'(per_words * jmeasure) + 1);
+        stop_checks(errs, perr, pwords);
+        ber = mon_bits > 0 ? mon_est / real'(mon_bits) : 1.0;
+        $display("# jtol %.4g Hz %.4f UIpp: est_ber %.3e q_min %.3f errors %0d (prbs %0d, decisions %0d) bits %0d",
+                 sj_hz, a, ber, mon_qmin, errs, perr, mon_berr, mon_bits);
+        if (ber > jber || errs > 0 || !trained) failed = 1;
+        else begin jtol_ok = a; step_pass++; end
+      end
+      $display("jtol_uipp = %.4f", jtol_ok);
+      $display("jtol_steps_passed = %0d", step_pass);
+      $display("jtol_failed_step = %0d", failed);
+    end
+
+    // ---- the zero codes that offset calibration found, and the model's own toggle codes
+    for (int k = 0; k < N_SLICERS; k++) begin
+      read_reg(6'(6'h20 + k), r);
+      $display("zero_code_%s = %0d", sl_name(k), r[14:8]);
+      $display("true_zero_%s = %.3f", sl_name(k), true_zero(k));
+    end
+
+    // ---- the codes at the end (pins)
+    $display("code_boost = %0d", boost);
+    $display("code_pi_data = %0d", pi_code_of(dsi, dsq, dwi, dwq));
+    $display("code_pi_edge = %0d", pi_code_of(esi, esq, ewi, ewq));
+    $display("code_th_e0 = %0d", th_e0);
+    $display("code_th_e1 = %0d", th_e1);
+    $display("code_th_e2 = %0d", th_e2);
+    $display("code_th_ee = %0d", th_ee);
+    $display("code_th_er = %0d", th_er);
+    $display("code_th_o0 = %0d", th_o0);
+    $display("code_th_o1 = %0d", th_o1);
+    $display("code_th_o2 = %0d", th_o2);
+    $display("code_th_oe = %0d", th_oe);
+    for (int s = 0; s < N_SLICERS; s++)
+      $display("# slicer %0d threshold %.2f mV", s, u_rx.thr[s]);
+    $display("sim_words = %0d", n_words);
+    $display("sim_time_us = %.3f", $realtime * 1e-6);
+    if (trace_fd != 0) $fclose(trace_fd);
+    $finish;
+  end
+endmodule

@@ -1,0 +1,165 @@
+"""Tests of the measurement code of benches/slicer_mc.py (bench slicer_mc, row threshold_error).
+
+The bench's own selftest holds known answers for the toggle and crossing searches, the emulation of the
+logic's walk, rounding, targets and traffic loop, the error and worst-slicer computation and the output
+check, with garbled and missing input that must fail. These tests run it, and add a whole sample on a
+synthetic session: slicers whose threshold is a straight line in the code (an offset and an LSB each),
+decided without any simulation, where every trained code and error can be worked out by hand.
+"""
+import os
+import sys
+
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(os.path.dirname(HERE), "benches"))
+
+import slicer_mc as mc  # noqa: E402
+import spice_run as sr  # noqa: E402
+
+GAIN = 0.14e-3            # V of the master's output difference per mV of input, as the transistors give
+
+
+class LineSession:
+    """Stands in for slicer_mc.Session: slicer s at code c has the threshold off[s] + lsb[s] (c - 64) mV,
+    and its master's output difference is GAIN (vid - threshold). States are read at once."""
+
+    def __init__(self, off, lsb):
+        self.off, self.lsb = off, lsb
+        self.now = {s: (mc.CODE_MID, 0.0) for s in mc.SLICERS}
+        self.gain = {s: 0.14e-3 for s in mc.SLICERS}
+        self.drift_mv = 0.0
+        self.last_drift, self.last_rows = [], []
+        self.t_ns = mc.POWER_UP_NS
+        self.states_run = 0
+
+    def thr(self, s, c):
+        return self.off[s] + self.lsb[s] * (c - mc.CODE_MID)
+
+    def run(self, states):
+        rows = []
+        for item in states:
+            st, dur = item if isinstance(item, tuple) else (item, None)
+            new = dict(self.now)
+            new.update({s: (int(c), float(v)) for s, (c, v) in st.items()})
+            self.t_ns += dur if dur is not None else mc.duration(self.now, new)
+            self.now = new
+            rows.append({s: GAIN * (v - self.thr(s, c)) for s, (c, v) in new.items()})
+        self.last_rows = rows
+        self.last_drift = [{s: 0.0 for s in mc.SLICERS} for _ in rows]
+        self.states_run += len(states)
+        return rows
+
+
+def test_bench_selftest():
+    mc.selftest()
+
+
+def test_ideal_slicers_known_answer():
+    # every slicer: offset +1 mV, 4.4 mV a code. Quiet input: thr(c) < 0 for c <= 63, so the toggle is
+    # 63, zero_f 508 (63.5) and the rounded zero 64. er at the levels: -108.47 mV -> toggle 39
+    # (64 + (-109.47 / 4.4) = 39.1), +111.46 mV -> 89 (89.1), the outer levels beyond codes 0 and 127
+    # (thr(0) = -280.6, thr(127) = 278.2 mV). In traffic (see the selftest) mid settles at 8/8 code
+    # (codes 64 or 65), high in 404..412 (codes 114 or 115), low in -396..-388 (codes 14 or 15).
+    off = {s: 1.0 for s in mc.SLICERS}
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    ses = LineSession(off, lsb)
+    fig = mc.sample(ses)
+    for s in mc.SLICERS:
+        assert fig[f"zero_{s}"] == 63.5
+        assert abs(fig[f"offset_{s}_mv"] - 1.0) < 1e-9
+    assert [fig[f"level_code_{i}"] for i in range(4)] == [-1, 39, 89, 127]
+    assert abs(fig["lsb_er_mv"] - 4.4) < 1e-9
+    want = mc.wanted_mv()
+    thr = {c: 1.0 + 4.4 * (c - 64) for c in range(128)}
+    # each slicer's error at its worst code, from the codes the traffic loop can take
+    for s, k, cands in (("e1", 1, (64, 65)), ("e2", 2, (114, 115)), ("e0", 0, (14, 15))):
+        assert fig[f"code_{s}"] in cands, (s, fig[f"code_{s}"])
+        assert abs(fig[f"thr_{s}_mv"] - thr[fig[f"code_{s}"]]) < 1e-6
+        assert abs(fig[f"err_{s}_mv"] - (thr[fig[f"code_{s}"]] - want[k])) < 1e-6
+    # edge slicers at their rounded zero, 64: +1 mV
+    for s in mc.EDGE:
+        assert fig[f"code_{s}"] == 64 and abs(fig[f"err_{s}_mv"] - 1.0) < 1e-6
+    # the worst is the high threshold: 225.4 (115) or 221.0 (114) against 216.24
+    worst = max(abs(fig[f"err_{s}_mv"]) for s in list(mc.DATA) + mc.EDGE)
+    assert abs(fig["threshold_error_mv"] - worst) < 1e-12
+    assert 4.7 < fig["threshold_error_mv"] < 9.2
+
+
+def test_one_slicer_offset_and_lsb_show_where_they_should():
+    # o2 with +20 mV of offset, which calibration takes out, and an LSB 3 % steeper or flatter than
+    # the others': from code 59.5 (its zero) to 110, 3 % of some 50 codes of 4.4 mV moves its high
+    # threshold by about 6.7 mV (6.1 with the zero's half code), up for steeper, down for flatter;
+    # e2 beside it does not move. A factor of 2 or a swapped sign shows here.
+    off = {s: 1.0 for s in mc.SLICERS}
+    off["o2"] = 20.0
+    err = {}
+    for scale in (1.0, 1.03, 0.97):
+        lsb = {s: 4.4 for s in mc.SLICERS}
+        lsb["o2"] = 4.4 * scale
+        fig = mc.sample(LineSession(off, lsb))
+        assert abs(fig["offset_o2_mv"] - 20.0) < 1e-9
+        err[scale] = (fig["err_o2_mv"], fig["err_e2_mv"])
+    assert 5.0 < err[1.03][0] - err[1.0][0] < 7.5, err
+    assert -7.5 < err[0.97][0] - err[1.0][0] < -5.0, err
+    assert err[1.03][1] == err[1.0][1] == err[0.97][1]
+
+
+def test_er_slope_moves_every_data_threshold():
+    # er 5 % flatter than the data slicers: its codes per mV are 5 % more, so both outer data
+    # thresholds land about 5 % farther out (about +-11 mV), with opposite signs
+    off = {s: 1.0 for s in mc.SLICERS}
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    lsb["er"] = 4.4 / 1.05
+    fig = mc.sample(LineSession(off, lsb))
+    assert fig["err_e2_mv"] > 6.0 and fig["err_e0_mv"] < -6.0, (fig["err_e2_mv"], fig["err_e0_mv"])
+    assert fig["threshold_error_mv"] > 8.0
+
+
+def test_inner_level_out_of_range_fails():
+    # an er whose range is too small for the inner levels (0.5 mV a code): no adaptation, an error
+    off = {s: 1.0 for s in mc.SLICERS}
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    lsb["er"] = 0.5
+    with pytest.raises(mc.SearchError):
+        mc.sample(LineSession(off, lsb))
+
+
+def test_slicer_stuck_at_range_end_fails():
+    # a slicer whose offset lies beyond its DAC's range: the walk is stuck, which is an error
+    off = {s: 1.0 for s in mc.SLICERS}
+    off["ee"] = 400.0
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    with pytest.raises(mc.SearchError):
+        mc.sample(LineSession(off, lsb))
+
+
+def test_garbled_simulation_output_fails(tmp_path):
+    p = tmp_path / "vd.txt"
+    p.write_text("time a b\n0 1 x\n1 2 3\n")
+    with pytest.raises(sr.SimError):
+        sr.read_wrdata(str(p), len(mc.SLICERS))
+    p.write_text("time " + " ".join(mc.SLICERS) + "\n0 " + " ".join(["0"] * 9) + "\n")
+    with pytest.raises(sr.SimError):
+        sr.read_wrdata(str(p), len(mc.SLICERS))          # one row only
+
+
+def test_main_without_signoff_fails(monkeypatch, capsys):
+    for k in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(k, raising=False)
+    monkeypatch.setattr(sys, "argv", ["slicer_mc.py"])
+    assert mc.main() != 0
+
+
+def test_deck_holds_every_slicer_and_an_increasing_grid():
+    d = mc.deck("H", "N", 1.2)
+    for s in mc.SLICERS:
+        assert f"\nxs_{s} inp_{s} inn_{s} ckp ckn outp_{s} outn_{s} thp_{s} thn_{s} vbt vcc vss slicer\n" in d
+        assert f"\nxd_{s} " in d
+    assert d.count(" gray\n") == 2 and d.count(" dmx12\n") == 3
+    grid = [ln for ln in d.splitlines() if ln.startswith("vgrid ")][0]
+    times = [float(x[:-1]) for x in grid.split("(")[1].rstrip(")").split()[0::2]]
+    assert all(b > a for a, b in zip(times, times[1:]))
+    assert times[-1] >= mc.T_END_NS
+    # the first state starts on a corner, and every later 5 ns corner has its bit-edge corner
+    assert mc.POWER_UP_NS in times and mc.POWER_UP_NS + mc.BIT_RAMP_NS in times
