@@ -5,6 +5,8 @@ CONFIG := signoff/lavrel.toml
 CORNER ?= typ   # override: make lane CORNER=slow
 CORNER := $(strip $(CORNER))
 PYTHON ?= python3
+LAYOUT_PY ?= $(or $(PYTHON_EXE),python3)   # a Python with KLayout's module, for the PI layout
+PI_GDS := build/layout/pi.gds
 
 define need
 	@command -v $(1) >/dev/null || { echo "make: $(1) is not installed; run .ci/run or install it"; exit 1; }
@@ -24,7 +26,7 @@ unit: generated ## the project's own tests of its measurements and generators (p
 	$(PYTHON) -m pytest -q tests
 
 .PHONY: lane
-lane: ## PRBS7 PAM4 through channel and the whole transistor receiver at CORNER (default typ)
+lane: $(PI_GDS) ## PRBS7 PAM4 through channel and the whole transistor receiver at CORNER (default typ)
 	$(call need,signoff)
 	$(call need,ngspice)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
@@ -35,35 +37,83 @@ channel: ## the channel's own check: loss at 5 GHz, pulse response against an FF
 	signoff sim $(CONFIG) channel --corner $(CORNER)
 
 .PHONY: pi
-pi: ## PI phase against code over all 64 codes at CORNER (schematic until the PI is drawn)
+pi: $(PI_GDS) ## PI phase against code over all 64 codes at CORNER (the drawn PI, extracted)
 	$(call need,signoff)
 	signoff sim $(CONFIG) pi --corner $(CORNER)
 
+JOBS ?= $(shell nproc)   # cores for signoff run; override: make test JOBS=2
+
 .PHONY: test
-test: unit ## the whole check of a landing: unit tests, signoff run on every configuration, the open list
+test: unit $(PI_GDS) ## the whole check of a landing: unit tests, signoff run on every configuration, the open list
 	$(call need,signoff)
 	$(call need,ngspice)
 	signoff lock
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run $$c || exit 1; done
+	  echo "== signoff run $$c"; signoff run -j $(strip $(JOBS)) $$c || exit 1; done
 	@echo "== signoff/pending: every unmet row and every part not yet built"
 	@cat signoff/pending
 
 NOT_BUILT = echo "make $@: not built yet ($(1)); see signoff/pending"; exit 1
 
-.PHONY: budget train drift jtol layout datasheet
-budget: ## link and jitter budget (not built yet)
-	@$(call NOT_BUILT,the Python budget)
-train: ## the logic against the models through training (not built yet)
-	@$(call NOT_BUILT,the RTL and the real-number model)
-drift: ## traffic while temperature and supplies move, on the model (not built yet)
-	@$(call NOT_BUILT,the real-number model)
-jtol: ## jitter tolerance on the model (not built yet)
-	@$(call NOT_BUILT,the real-number model)
-layout: ## the drawn data PI (not built yet)
-	@$(call NOT_BUILT,the PI layout script)
+.PHONY: datasheet
 datasheet: ## the datasheet from the last signoff tables (not built yet)
 	@$(call NOT_BUILT,the datasheet generator)
+
+# The logic (rtl/): its own unit benches, the Icarus reset test, the stock OpenROAD flow; the budget.
+.PHONY: budget logic reset flow
+budget: ## link and jitter budget: CTLE boost, proportional step, loop dither, jitter tolerance (budget/)
+	$(PYTHON) budget/budget.py
+logic: ## the logic's unit benches in Icarus (tb/logic), each module against an independent answer
+	$(call need,iverilog)
+	$(PYTHON) tb/logic/run_logic.py
+reset: ## the reset test of lavrel_logic in Icarus: every output bit known after reset
+	$(call need,iverilog)
+	$(PYTHON) tb/logic/reset_test.py --strict
+flow: ## lavrel_logic through the stock OpenROAD flow (ihp-sg13g2), timed at slow and fast with 5 % derate
+	$(call need,openroad)
+	$(call need,yosys)
+	@test -n "$$FLOW_HOME" || { echo "make flow: FLOW_HOME does not name the stock OpenROAD flow"; exit 1; }
+	$(PYTHON) flow/run_flow.py
+
+# The drawn data PI: KLayout's Python module draws it from the kit's PCells (under $PDK_ROOT).
+$(PI_GDS): layout/pi_layout.py spice/pi.sp
+	$(call need,$(LAYOUT_PY))
+	$(LAYOUT_PY) layout/pi_layout.py $@
+
+.PHONY: layout
+layout: $(PI_GDS) ## draw the data PI (build/layout/pi.gds), then its DRC and LVS against spice/pi.sp
+	$(call need,signoff)
+	signoff run signoff/pi.toml --only drc,lvs
+
+# The real-number model (model/, tb/model/) with the logic (rtl/): Verilator, fixed seeds, bounded runs.
+SEED ?= 3   # override: make train SEED=5
+SEED := $(strip $(SEED))
+MODEL_CASE := tests/cases/model_typ
+
+.PHONY: train drift jtol model model_case
+train: ## the logic on the model (committed typical parameters): cold start, lock, adaptation, traffic; trace plot
+	$(call need,verilator)
+	$(PYTHON) benches/model_train.py --seed $(SEED) --out build/model_train
+	$(PYTHON) benches/model_plot.py train build/model_train/trace.txt docs/train_trace_typ.png \
+	  "make train SEED=$(SEED): logic on the model, typical parameters (model)"
+drift: ## traffic while temperature sweeps -20 to 110 C in 1 ms and the supplies step, on the model, at CORNER
+	$(call need,signoff)
+	$(call need,verilator)
+	signoff sim $(CONFIG) drift --corner $(CORNER)
+jtol: ## jitter tolerance against frequency on the model (typical parameters), recorded in docs/, with its plot
+	$(call need,verilator)
+	$(PYTHON) benches/model_jtol.py --out docs/jtol_typ.csv
+	$(PYTHON) benches/model_plot.py jtol docs/jtol_typ.csv docs/jtol_typ.png \
+	  "make jtol: logic on the model, typical parameters, est. 1e-12, 1.32 ps rms RJ (model)"
+model: ## block simulations at CORNER, then the logic trained on the model and jitter tolerance at 1 MHz
+	$(call need,signoff)
+	$(call need,verilator)
+	signoff sim $(CONFIG) model --corner $(CORNER)
+model_case: ## regenerate tests/cases/model_typ from block simulations at typ (bench model_params)
+	$(call need,signoff)
+	signoff sim $(CONFIG) model_params --corner typ
+	mkdir -p $(MODEL_CASE)
+	cp build/signoff/lavrel.sim.model_params/spec/model_params/typ/params/*.par $(MODEL_CASE)/
 
 .PHONY: clean
 clean: ## remove build outputs

@@ -1,0 +1,34 @@
+# Stock OpenROAD flow (ORFS, $FLOW_HOME) configuration of lavrel_logic on ihp-sg13g2.
+# Read by flow/run_flow.py, which sets LAVREL_ROOT (the project's root) and the work folder under build/.
+export DESIGN_NAME     = lavrel_logic
+export DESIGN_NICKNAME = lavrel_logic
+export PLATFORM        = ihp-sg13g2
+
+# Sources: the package first, then every module (one a file); read by yosys-slang.
+export VERILOG_FILES = $(LAVREL_ROOT)/rtl/lavrel_pkg.sv \
+                       $(filter-out $(LAVREL_ROOT)/rtl/lavrel_pkg.sv,$(sort $(wildcard $(LAVREL_ROOT)/rtl/*.sv)))
+export SDC_FILE      = $(LAVREL_ROOT)/flow/constraint.sdc
+export SYNTH_HDL_FRONTEND = slang
+# The one PI table, read by $readmemh at elaboration (a path from the project's root in simulation).
+export VERILOG_TOP_PARAMS = PI_TABLE "\"$(LAVREL_ROOT)/tables/pi_codes.hex\""
+
+# Floorplan: a small block; utilisation leaves room for hold buffers on the 112 inputs.
+export CORE_UTILIZATION = 35
+export PLACE_DENSITY    = 0.55
+
+# Two corners repaired together (the stock flow otherwise repairs one): the platform's slow
+# (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, as SLOW_LIB_FILES and FAST_LIB_FILES give them.
+export CORNERS = slow fast
+# Hold repair with a margin, so that the sign-off timing with the 5 % derate stays positive.
+export HOLD_SLACK_MARGIN  = 0.10
+export SETUP_SLACK_MARGIN = 0.05
+
+# ihp-sg13g2: the Liberty fanout limit of 8 binds the clock tree too.
+export CTS_CLUSTER_SIZE  = 8
+export CTS_BUF_DISTANCE  = 100
+# Tracks on the cells' grid, and a lighter layer adjustment: routing in a third of the time.
+export MAKE_TRACKS   = $(LAVREL_ROOT)/flow/make_tracks.tcl
+export FASTROUTE_TCL = $(LAVREL_ROOT)/flow/fastroute.tcl
+
+# Fill without decap cells (placed before detailed routing, they are clean).
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

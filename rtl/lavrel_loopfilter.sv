@@ -1,0 +1,85 @@
+// lavrel_loopfilter: proportional-plus-integral loop filter of the clock recovery, with a fractional
+// phase accumulator (the reference design's form):
+//     f   <- sat(f + K_I v)          frequency register: learns the far end's frequency offset
+//     acc <- acc + K_P v + f         phase accumulator, ACC_FRAC fraction bits below a PI code
+//     code = integer part of acc, mod 64
+// v = +1 (up), -1 (dn) or 0, one vote a 312.5 MHz word. K_P = 1/4 code (0.78 ps), K_I = 1/256 code
+// (lavrel_pkg gives the reasons). acc wraps modulo 64 codes, one 5 GHz period, as the PI does.
+// run = 0 holds acc and f. force_en loads acc with the forced code (fraction 0) and clears f.
+// Latency: the vote moves acc at the next edge; the PI pins are decoded from acc into their own
+// registers one edge later.
+`default_nettype none
+
+module lavrel_loopfilter import lavrel_pkg::*; #(
+  parameter int KP_P = KP,          // proportional step, 2^-10 code
+  parameter int KI_P = KI           // integral step, 2^-10 code
+) (
+  input  logic                     clk,
+  input  logic                     rst_n,
+  input  logic                     run,         // loop closed
+  input  logic                     up, dn,      // the vote
+  input  logic                     force_en,    // test: code held at force_code
+  input  logic [PI_BITS-1:0]       force_code,
+  output logic [ACC_BITS-1:0]      acc,         // registered phase (codes, 10 fraction bits)
+  output logic signed [F_BITS-1:0] freq         // registered frequency (2^-10 code a word)
+);
+  // The vote selects one of three steps prepared in registers from f (f, f + K_P, f - K_P); acc adds
+  // it in two parts, the fraction and the integer (the integer part for either carry, then chosen:
+  // carry select), so that no carry runs through 16 bits. f's saturation compares the register f with
+  // constants (f within K_I of a limit).
+  localparam int LO = ACC_FRAC;                      // the fraction's bits
+  localparam int HI = ACC_BITS - ACC_FRAC;           // the integer's bits (the code)
+  logic signed [ACC_BITS-1:0] p_zero, p_up, p_dn;    // f, f + K_P, f - K_P, as acc's step
+  logic                       f_hi, f_lo;            // f + K_I or f - K_I would pass +-F_MAX
+  logic signed [F_BITS-1:0]   f_next;
+  logic [ACC_BITS-1:0]        acc_next, p_sel;
+  logic [LO:0]                lo_sum;
+  logic [HI-1:0]              hi0, hi1;
+
+  assign f_hi = (freq > F_BITS'(F_MAX - KI_P));
+  assign f_lo = (freq < -F_BITS'(F_MAX - KI_P));
+
+  always_comb begin
+    if (up)      f_next = f_hi ? F_BITS'(F_MAX) : freq + F_BITS'(KI_P);
+    else if (dn) f_next = f_lo ? -F_BITS'(F_MAX) : freq - F_BITS'(KI_P);
+    else         f_next = freq;
+    p_sel  = up ? p_up : dn ? p_dn : p_zero;
+    lo_sum = {1'b0, acc[LO-1:0]} + {1'b0, p_sel[LO-1:0]};
+    hi0    = acc[ACC_BITS-1:LO] + p_sel[ACC_BITS-1:LO];
+    hi1    = acc[ACC_BITS-1:LO] + p_sel[ACC_BITS-1:LO] + HI'(1);
+    if (force_en)  acc_next = {force_code, {ACC_FRAC{1'b0}}};
+    else if (run)  acc_next = {lo_sum[LO] ? hi1 : hi0, lo_sum[LO-1:0]};
+    else           acc_next = acc;
+  end
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      acc <= '0; freq <= '0;
+      p_zero <= '0; p_up <= ACC_BITS'(KP_P); p_dn <= -ACC_BITS'(KP_P);
+    end else begin
+      logic signed [F_BITS-1:0] f_new;
+      f_new = force_en ? '0 : run ? f_next : freq;
+      acc    <= acc_next;
+      freq   <= f_new;
+      p_zero <= ACC_BITS'(freq);
+      p_up   <= ACC_BITS'(freq) + ACC_BITS'(KP_P);
+      p_dn   <= ACC_BITS'(freq) - ACC_BITS'(KP_P);
+    end
+  end
+
+`ifndef SYNTHESIS
+  initial begin
+    a_kp_ki_ratio: assert (KP_P >= 16 * KI_P)
+      else $error("lavrel_loopfilter: K_P / K_I = %0d / %0d is below 16", KP_P, KI_P);
+    a_kp_range: assert (KP_P > 0 && KP_P < (1 << ACC_FRAC) * PI_CODES / 4)
+      else $error("lavrel_loopfilter: K_P = %0d out of range", KP_P);
+  end
+  always @(posedge clk) begin
+    if (rst_n) begin
+      a_freq_range: assert (freq <= F_MAX && freq >= -F_MAX)
+        else $error("lavrel_loopfilter: frequency register %0d beyond +-%0d", freq, F_MAX);
+      a_vote_one: assert (!(up && dn)) else $error("lavrel_loopfilter: up and dn together");
+    end
+  end
+`endif
+endmodule

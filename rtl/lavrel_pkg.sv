@@ -1,0 +1,132 @@
+// lavrel_pkg: constants of the Lavrel receive slice's logic (lavrel_logic), with their units and ranges.
+// Conventions (streams, symbols, PAM4 levels and Gray bits, PRBS7, PI codes) are those of the
+// project's block list; timing is that of its interface page. Every size below gives its reason.
+`default_nettype none
+
+package lavrel_pkg;
+
+  // ---- The slice's word on ckw (312.5 MHz, 3.2 ns, 32 UI) ----
+  localparam int STREAMS = 7;            // even msb, even lsb, odd msb, odd lsb, even edge, odd edge, error
+  localparam int SB      = 16;           // bits of each stream in one 312.5 MHz word (1:16 in the slice)
+  localparam int Q_BITS  = STREAMS * SB; // 112: q[16 s + j] is bit j (0 the oldest) of stream s
+  localparam int SYMS    = 2 * SB;       // 32 PAM4 symbols a 312.5 MHz word (even j = symbol 2j, odd j = 2j+1)
+  localparam int S_EM = 0, S_EL = 1, S_OM = 2, S_OL = 3, S_EE = 4, S_OE = 5, S_ER = 6;  // stream numbers
+
+  // ---- The 156.25 MHz word of the last 1:2 ----
+  localparam int W_SYMS = 2 * SYMS;      // 64 symbols: data 128 bits, edge 64 bits, err 32 bits
+
+  // ---- Phase interpolators ----
+  localparam int PI_BITS     = 6;        // code 0..63
+  localparam int PI_CODES    = 64;       // codes per 5 GHz period: 3.125 ps (1/32 UI) a code
+  localparam int EDGE_OFFSET = 16;       // edge PI code = data code + 16: half a UI (50 ps) later
+
+  // ---- Threshold DACs: 7 bits, offset binary, 64 = zero, about 4.1 to 4.7 mV a code ----
+  localparam int TH_BITS = 7;
+  localparam int TH_ZERO = 64;           // code of a zero threshold (before offset)
+  localparam int TH_MAX  = 127;          // about +260 mV at the slicer input; code 0 about -260 mV
+  localparam int N_SL    = 9;            // slicers, in this order everywhere:
+  localparam int SL_E0 = 0, SL_E1 = 1, SL_E2 = 2, SL_EE = 3, SL_ER = 4,
+                 SL_O0 = 5, SL_O1 = 6, SL_O2 = 7, SL_OE = 8;
+
+  // ---- Clock recovery: proportional-plus-integral filter with a fractional phase accumulator ----
+  // acc holds the data PI phase in codes with ACC_FRAC fraction bits; its integer part mod 64 is the code.
+  localparam int ACC_FRAC = 10;          // fraction bits: K_I down to 1/1024 code
+  localparam int ACC_BITS = PI_BITS + ACC_FRAC;  // 16; wraps modulo 64 codes (one 5 GHz period)
+  // K_P: 1/4 code (0.78 ps) a word: slew S = K_P x 3.125 ps / 3.2 ns = 2.44e6 UI/s, so that
+  //   TM + 2 S / omega reaches about 1 UIpp at 1 MHz (budget/budget.py shows the sizing).
+  localparam int KP = 256;               // in 2^-10 code: 0.25 code a word
+  // K_I: 1/256 code a word a word; K_P / K_I = 64 (at least 16: a weak integral path, no ringing).
+  //   +-200 ppm is 0.205 code a word, which the integral register reaches in about 52 words.
+  localparam int KI = 4;                 // in 2^-10 code
+  // Loop latency inside the logic: ckw cycles from the edge that captures q to the PI pins (capture,
+  // early/late register, half counts, counts, vote register, acc, PI pin registers: the capture edge
+  // and six more). The budget adds the slice's own.
+  localparam int CDR_LOGIC_LATENCY = 6;
+  localparam int F_BITS = 13;            // frequency register, signed, 2^-10 code a word
+  localparam int F_MAX  = 1024;          // saturates at +-1 code a word (+-977 ppm)
+
+  // ---- Lock detector: the vote balances once phase and frequency are caught ----
+  localparam int LOCK_WIN        = 128;  // words a window (410 ns, about 1000 symmetric transitions)
+  localparam int LOCK_BAL        = 32;   // |sum of votes| over a window at most this (slewing gives ~128)
+  localparam int LOCK_MIN_ACTIVE = 64;   // words of a window with a vote (each word has ~8 transitions)
+  localparam int LOCK_WINDOWS    = 2;    // consecutive passing windows that declare lock
+
+  // ---- Offset calibration (input quiet): each slicer's DAC walked to its own toggle point ----
+  // A threshold register change reaches a captured word after the output register, the slice's
+  // latency (sampling, 1:16 demultiplexing and the word register, up to 4 words assumed) and the
+  // capture register: 6 words. An engine's step reaches its code 3 cycles after the interval's last
+  // word (its pipeline), so its blank is 9 words.
+  localparam int TH_LATENCY_WORDS = 6;
+  localparam int CAL_WALK_LATENCY = 3;
+  localparam int CAL_STEP_WORDS   = 11;  // one walk step each 11 words: 9 blank, then 2 measured
+  localparam int CAL_BLANK        = TH_LATENCY_WORDS + CAL_WALK_LATENCY;
+  localparam int CAL_AVG_TICKS    = 16;  // steps averaged after the walk: the toggle code to 1/16 code
+  localparam int CAL_AVG_SHIFT    = 4;   // log2(CAL_AVG_TICKS)
+  localparam int CAL_TIMEOUT      = 1024;  // words a walk may take: 93 steps, more than the 64-code
+                                           // half range from TH_ZERO to either end
+  localparam int CAL_HOLD_CODE    = TH_MAX;  // the partner of an observed outer slicer (lsb = t0 xor t2)
+                                              // sits at +260 mV, deciding 0 on a quiet input
+
+  // ---- Signal detect: the error slicer at a small positive threshold sees the far end start ----
+  localparam int SD_TH     = 6;          // codes above the error slicer's zero (about 26 mV)
+  localparam int SD_WIN    = 64;         // words a window (1024 even symbols)
+  localparam int SD_MIN    = 128;        // ones in a window (1/8; data give about 1/2, a quiet line 0)
+  localparam int LOCK_TIMEOUT = 4096;    // words from tx_ready to lock (13.1 us)
+
+  // ---- Threshold adaptation: the roaming error slicer estimates the levels ----
+  // Level estimates are in codes relative to the error slicer's zero code; index 0..3 = -3, -1, +1, +3.
+  localparam int LV_BITS    = 8;         // signed, -128..127
+  localparam int LV_NOM_IN  = 24;        // nominal inner level: +-107 mV (outer +-320 mV at the best boost)
+  localparam int TH_NOM_OUT = 48;        // nominal outer data thresholds: +-213 mV (2/3 of the outer level)
+  localparam int ROAM_BLANK = TH_LATENCY_WORDS;  // words left out after the error slicer moves
+  localparam int ROAM_MEAS  = 4;         // words measured a dwell (64 even symbols)
+  localparam int ROAM_DWELL = ROAM_BLANK + ROAM_MEAS;  // 10 words; one step of one level a dwell
+  localparam int TH_FRAC_BITS = 3;       // data thresholds carry 3 fraction bits: traffic steps of 1/8 code
+  localparam int ADAPT_MIN_REV = 3;      // reversals of a level's estimate that show it has settled
+  // Outer spacing used where an outer level lies beyond the error slicer's range: 61/64 of the inner
+  // spacing. The front end compresses the outer levels: the model's front end (from the transistor
+  // front end's transient at typ, tests/cases/model_typ) gives outer spacings of 94 to 97 % of the
+  // inner at the best boost; a linear front end would leave the outer thresholds 5 % of half the inner
+  // spacing inside their midpoints (about 6 mV).
+  localparam int OUTER_SPACING_64 = 61;
+  localparam int MIN_LEVEL_SPACING = 12; // codes between the -1 and +1 estimates (about 53 mV): a
+                                         // smaller swing leaves the eyes below what the slicers resolve
+  localparam int ADAPT_TIMEOUT = 4096;   // words of adaptation (13.1 us)
+
+  // ---- CTLE ----
+  localparam int BOOST_DEFAULT = 2;      // from the budget: peaking 8.1 dB at typ against the
+                                         // channel's 7 dB at 5 GHz (budget/budget.py)
+
+  // ---- Sequencer states (status register and pins) ----
+  // Calibration runs in three phases, three engines each (e0 o0 e1 | e2 o2 o1 | ee oe er): e0 and e2
+  // (o0 and o2) are seen only through lsb = t0 xor t2, so each is walked while its partner is held.
+  localparam logic [3:0] ST_IDLE = 4'd0, ST_CAL_1 = 4'd1, ST_AVG_1 = 4'd2, ST_CAL_2 = 4'd3,
+                         ST_AVG_2 = 4'd4, ST_CAL_3 = 4'd5, ST_AVG_3 = 4'd6, ST_WAIT = 4'd7,
+                         ST_LOCK = 4'd8, ST_ADAPT = 4'd9, ST_REFINE = 4'd10, ST_TRAFFIC = 4'd11,
+                         ST_FAIL = 4'd15;
+  localparam int ADAPT_MIN_WORDS = 8 * ROAM_DWELL;  // least words of ADAPT and REFINE: two visits of
+                                                    // each of four levels, so that no stale flag ends them
+  localparam int CAL_ENGINES = 3;
+
+  // ---- Level loop modes ----
+  localparam logic [1:0] LV_HOLD = 2'd0, LV_SIGDET = 2'd1, LV_BLIND = 2'd2, LV_DD = 2'd3;
+
+  // ---- Population counts as balanced trees (a serial chain of adds would be 16 to 64 adders deep) ----
+  function automatic logic [2:0] popcount4(input logic [3:0] x);
+    popcount4 = ({2'b00, x[0]} + {2'b00, x[1]}) + ({2'b00, x[2]} + {2'b00, x[3]});
+  endfunction
+  function automatic logic [4:0] popcount16(input logic [15:0] x);
+    popcount16 = ({2'b00, popcount4(x[3:0])} + {2'b00, popcount4(x[7:4])}) +
+                 ({2'b00, popcount4(x[11:8])} + {2'b00, popcount4(x[15:12])});
+  endfunction
+  function automatic logic [5:0] popcount32(input logic [31:0] x);
+    popcount32 = {1'b0, popcount16(x[15:0])} + {1'b0, popcount16(x[31:16])};
+  endfunction
+  function automatic logic [6:0] popcount64(input logic [63:0] x);
+    popcount64 = {1'b0, popcount32(x[31:0])} + {1'b0, popcount32(x[63:32])};
+  endfunction
+
+  // ---- PRBS7 checker ----
+  localparam int PRBS_LOSS = 16;         // mismatches in a 64-bit word that drop the checker's lock
+
+endpackage

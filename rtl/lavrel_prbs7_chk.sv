@@ -1,0 +1,113 @@
+// lavrel_prbs7_chk: PRBS7 checker on the 64 data bits of each 312.5 MHz word (bit 2k the msb of symbol
+// k, bit 0 the oldest). It aligns itself at any bit offset: unlocked, it seeds its state from the last
+// seven bits received and compares the next word with the sequence that state continues; a word with
+// no mismatch locks it. Locked, the state runs on from its own sequence, so a bit error in the line
+// costs one count (a self-synchronising checker would count three); a word with PRBS_LOSS mismatches
+// or more (not PRBS7, or a slip) unlocks it and it seeds again.
+// Counters (32 bits; the upper 24 saturate): errors = mismatches while locked, that word included;
+// words = words compared while locked. clear zeroes both. en low holds the counters and unlocks.
+// Latency: a word's mismatches reach the counters six cycles after it (compare, counts of groups of
+// four, quarter counts, half counts, count, add); lock and loss are decided from the registered count.
+`default_nettype none
+
+module lavrel_prbs7_chk import lavrel_pkg::*; (
+  input  logic        clk,
+  input  logic        rst_n,
+  input  logic        en,
+  input  logic        clear,
+  input  logic [63:0] bits,
+  output logic        locked,
+  output logic [31:0] errors,      // read while the counters are still (a carry lags a cycle)
+  output logic [31:0] words
+);
+  logic [6:0]  st, exp_next, rx_last;
+  logic [63:0] exp_bits, mism;
+  logic        seeded, cmp_valid;
+  logic [6:0]  nmis;
+
+  lavrel_prbs7_step #(.N(64)) u_step (.state(st), .out(exp_bits), .next(exp_next));
+
+  always_comb for (int i = 0; i < 7; i++) rx_last[i] = bits[63 - i];   // rx_last[0] the newest
+
+  // the count in stages: each group of four bits' count (g4), the quarters' counts (q0..q3), the
+  // halves' (h_lo, h_hi), and their sum (nmis_r)
+  logic [2:0] g4 [16];
+  logic [4:0] q0, q1, q2, q3;
+  logic [5:0] h_lo, h_hi;
+  logic       cmp_valid_g, cmp_valid_r, cmp_valid_rr;
+  assign nmis = {1'b0, h_lo} + {1'b0, h_hi};
+  function automatic logic [4:0] sum4(input logic [2:0] a, b, c, d);
+    sum4 = ({2'b00, a} + {2'b00, b}) + ({2'b00, c} + {2'b00, d});
+  endfunction
+
+  logic [6:0] nmis_r;
+  logic       cnt_r;                 // nmis_r belongs to a word compared while locked
+  logic       judge_r;               // nmis_r belongs to a compared word
+  // Counters in two parts, so that no carry runs through 32 bits in one cycle: the low byte adds each
+  // word's count, its carry goes into the upper 24 bits one cycle later. The upper part saturates.
+  logic [8:0]  err_lo_sum;
+  logic        err_carry, word_carry;
+  logic [23:0] err_hi, word_hi;
+  logic [7:0]  err_lo, word_lo;
+  assign err_lo_sum = {1'b0, err_lo} + 9'(nmis_r);
+  assign errors = {err_hi, err_lo};
+  assign words  = {word_hi, word_lo};
+
+  // the lock decisions use the registered count (nmis_r, of the word compared four cycles earlier)
+  logic lose;
+  assign lose = cnt_r && (nmis_r >= 7'(PRBS_LOSS));
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      st <= 7'h7f; seeded <= 1'b0; cmp_valid <= 1'b0; mism <= '0; locked <= 1'b0;
+      err_lo <= '0; err_hi <= '0; err_carry <= 1'b0; word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
+      nmis_r <= '0; cnt_r <= 1'b0; judge_r <= 1'b0; h_lo <= '0; h_hi <= '0; cmp_valid_r <= 1'b0;
+      q0 <= '0; q1 <= '0; q2 <= '0; q3 <= '0; cmp_valid_rr <= 1'b0; cmp_valid_g <= 1'b0;
+      for (int g = 0; g < 16; g++) g4[g] <= '0;
+    end else begin
+      if (!en) begin
+        seeded <= 1'b0; cmp_valid <= 1'b0; locked <= 1'b0;
+      end else if (judge_r && !locked && nmis_r == '0) begin
+        // the word judged clean was compared against a state seeded from the data; from here the
+        // state runs on from its own sequence
+        mism      <= bits ^ exp_bits;
+        cmp_valid <= seeded;
+        st        <= exp_next;
+        locked    <= 1'b1;
+      end else begin
+        mism      <= bits ^ exp_bits;
+        cmp_valid <= seeded;
+        seeded    <= 1'b1;
+        st        <= (!locked || lose) ? rx_last : exp_next;
+        if (judge_r && !locked && nmis_r == '0) locked <= 1'b1;
+        else if (lose)                            locked <= 1'b0;
+      end
+      for (int g = 0; g < 16; g++) g4[g] <= popcount4(mism[4*g +: 4]);
+      cmp_valid_g <= en && cmp_valid;
+      q0      <= sum4(g4[0], g4[1], g4[2], g4[3]);
+      q1      <= sum4(g4[4], g4[5], g4[6], g4[7]);
+      q2      <= sum4(g4[8], g4[9], g4[10], g4[11]);
+      q3      <= sum4(g4[12], g4[13], g4[14], g4[15]);
+      h_lo    <= {1'b0, q0} + {1'b0, q1};
+      h_hi    <= {1'b0, q2} + {1'b0, q3};
+      cmp_valid_r  <= en && cmp_valid_g;
+      cmp_valid_rr <= en && cmp_valid_r;
+      nmis_r  <= nmis;
+      cnt_r   <= en && cmp_valid_rr && locked;
+      judge_r <= en && cmp_valid_rr;
+      if (clear) begin
+        err_lo <= '0; err_hi <= '0; err_carry <= 1'b0;
+        word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
+      end else begin
+        err_carry  <= cnt_r && err_lo_sum[8];
+        word_carry <= cnt_r && (word_lo == 8'hff);
+        if (cnt_r) begin
+          err_lo  <= err_lo_sum[7:0];
+          word_lo <= word_lo + 8'd1;
+        end
+        if (err_carry && err_hi != 24'hffffff)  err_hi  <= err_hi + 24'd1;
+        if (word_carry && word_hi != 24'hffffff) word_hi <= word_hi + 24'd1;
+      end
+    end
+  end
+endmodule

@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""The logic's own unit benches (tb/logic), in Icarus: each module against an independent answer.
+
+Benches and cases (each prints `failures = N` and its figures):
+    tb_bbpd        Alexander detector and vote against the sampled waveform (early, late, asymmetric, tie)
+    tb_loopfilter  P+I filter against its equations in real numbers, saturation, hold, force
+    tb_pi_rom      PI pins of all 64 codes against cos/sin weights
+    tb_prbs        generator against a serial PRBS7; checker at four offsets, exact error counts, relock
+    tb_word12      capture and last 1:2 against the block list's layout, odd_lead both ways
+    tb_regs        register map, reset values, forced thresholds and PI codes, restart
+    tb_loop        the whole logic around tb/logic/slice_bm.sv: nominal, +-200 ppm, a 0.56x swing, a swing
+                   too small (two sizes), a slicer with no toggle point in range
+Usage: python3 tb/logic/run_logic.py [--only NAME] ; exits non-zero when a bench fails, does not run, or
+prints no `failures` line. Works in build/logic (or $SIGNOFF_DIR when set).
+"""
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+RTL = [ROOT / "rtl" / "lavrel_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "lavrel_pkg.sv")
+TB = ROOT / "tb" / "logic"
+
+# (bench, extra sources, [(case name, plusargs)])
+BENCHES = [
+    ("tb_bbpd", [], [("tb_bbpd", [])]),
+    ("tb_loopfilter", [], [("tb_loopfilter", [])]),
+    ("tb_pi_rom", [], [("tb_pi_rom", [])]),
+    ("tb_prbs", [], [("tb_prbs", [])]),
+    ("tb_word12", [], [("tb_word12", [])]),
+    ("tb_regs", [], [("tb_regs", [])]),
+    ("tb_loop", ["slice_bm.sv"], [
+        ("loop_nominal", []),
+        ("loop_ppm_p200", ["+ppm=200"]),
+        ("loop_ppm_m200", ["+ppm=-200", "+seed=2"]),
+        ("loop_swing_180mv", ["+amp=180", "+seed=3"]),
+        ("loop_small_60mv", ["+amp=60", "+small"]),
+        ("loop_small_20mv", ["+amp=20", "+small"]),
+        ("loop_stuck_slicer", ["+stuck"]),
+    ]),
+]
+
+
+def work_dir():
+    d = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "logic"
+    d.mkdir(parents=True, exist_ok=True)
+    return d
+
+
+def compile_bench(name, extra, wd):
+    out = wd / f"{name}.vvp"
+    srcs = [TB / "timescale.sv"] + RTL + [TB / x for x in extra] + [TB / f"{name}.sv"]
+    p = subprocess.run(["iverilog", "-g2012", "-o", str(out), "-s", name] + [str(s) for s in srcs],
+                       cwd=ROOT, capture_output=True, text=True)
+    errors = [ln for ln in (p.stdout + p.stderr).splitlines()
+              if ("error" in ln.lower() or "syntax" in ln.lower()) and "constant selects" not in ln]
+    if p.returncode != 0 or errors:
+        raise RuntimeError(f"{name}: compile failed:\n" + "\n".join(errors or (p.stdout + p.stderr).splitlines()[-10:]))
+    return out
+
+
+def run_case(vvp, args, log):
+    p = subprocess.run(["vvp", "-n", str(vvp)] + args, cwd=ROOT, capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
+    m = re.findall(r"^failures = (\d+)$", p.stdout, re.M)
+    if p.returncode != 0 or len(m) != 1:
+        raise RuntimeError(f"{log.name}: no single `failures` line (exit {p.returncode}); see {log}")
+    if re.search(r"^(ERROR|Error)", p.stdout + p.stderr, re.M):
+        raise RuntimeError(f"{log.name}: an assertion or runtime error; see {log}")
+    return int(m[0]), p.stdout
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--only", default="", help="run only the bench or case of this name")
+    args = ap.parse_args()
+    wd = work_dir()
+    total = 0
+    broken = 0
+    for name, extra, cases in BENCHES:
+        todo = [c for c in cases if not args.only or args.only in (name, c[0])]
+        if not todo:
+            continue
+        try:
+            vvp = compile_bench(name, extra, wd)
+        except RuntimeError as ex:
+            print(f"logic: {ex}", file=sys.stderr)
+            broken += 1
+            continue
+        for case, plus in todo:
+            try:
+                n, out = run_case(vvp, plus, wd / f"{case}.log")
+            except RuntimeError as ex:
+                print(f"logic: {ex}", file=sys.stderr)
+                broken += 1
+                continue
+            for line in out.splitlines():
+                if line.startswith("tb_") and "FAIL" in line:
+                    print(f"logic: {case}: {line}")
+            figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+            keep = {k: v for k, v in figs.items() if k in ("train_words", "prbs_errors", "prbs_words",
+                                                            "phase_error_ui", "calibration_flagged",
+                                                            "threshold_error_worst_mv")}
+            print(f"{case}_failures = {n}")
+            for k, v in keep.items():
+                print(f"{case}_{k} = {v}")
+            total += n
+    print(f"unit_failures = {total}")
+    print(f"unit_broken = {broken}")
+    sys.exit(1 if total or broken else 0)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,2 @@
+// Time unit of the logic benches: ps (the RTL itself has no delays).
+`timescale 1ps/1ps

@@ -1,0 +1,194 @@
+# Lavrel receive slice: the logic (`lavrel_logic`)
+
+The logic that completes the slice's word, recovers the clock and trains the thresholds. Synthesisable
+SystemVerilog in `rtl/` (one module a file; constants with their units and reasons in
+`rtl/lavrel_pkg.sv`). One clock, `ckw` (312.5 MHz, the slice's word clock); every output is a register
+output. The conventions (streams, symbol order, PAM4 levels and Gray bits, PRBS7, PI codes) are those of
+the project's block list (`docs/blocks.md`); timing is that of the interface page (`docs/interfaces.md`).
+
+Files: `rtl/lavrel_logic.sv` (top) and `lavrel_pkg`, `lavrel_rstsync`, `lavrel_capture`, `lavrel_bbpd`,
+`lavrel_loopfilter`, `lavrel_pi_rom`, `lavrel_lockdet`, `lavrel_sigdet`, `lavrel_offset_walk`,
+`lavrel_level_loop`, `lavrel_th_ctrl`, `lavrel_seq`, `lavrel_prbs7_step`, `lavrel_prbs7_gen`,
+`lavrel_prbs7_chk`, `lavrel_word12`, `lavrel_regs`. Compile the package first:
+`iverilog -g2012 rtl/lavrel_pkg.sv $(ls rtl/*.sv | grep -v pkg) ...` or the same list to Verilator.
+
+## Ports
+
+| port | dir | width | what |
+|---|---|---|---|
+| `ckw` | in | 1 | the slice's 312.5 MHz word clock; everything is on its rising edge |
+| `rst_n` | in | 1 | reset, active low: asserts asynchronously, released on the second `ckw` edge after it rises |
+| `q` | in | 112 | the slice's word, taken on the rising `ckw` edge (the slice changes it about 0.3 ns after `ckw` rises and holds it for the word): `q[16 s + j]` is bit j (0 the oldest) of stream s |
+| `boost` | out | 2 | CTLE boost (pins `boost1 boost0`), from register CTRL (reset: 2) |
+| `dsi dsq dwi dwq` | out | 1, 1, 6, 6 | data PI code pins, decoded from `tables/pi_codes.hex` (`$readmemh`) |
+| `esi esq ewi ewq` | out | 1, 1, 6, 6 | edge PI code pins: the table's row for data code + 16 (mod 64) |
+| `th_e0 th_e1 th_e2 th_ee th_er th_o0 th_o1 th_o2 th_oe` | out | 7 each | threshold codes (pins `th<s>_0..6`), offset binary, 64 = zero |
+| `word_data` | out | 128 | the 156.25 MHz word: `word_data[2k+1:2k]` = {msb, lsb} of symbol k, k = 0 the oldest of 64 |
+| `word_edge` | out | 64 | `word_edge[k]` lies between symbols k and k+1 |
+| `word_err` | out | 32 | `word_err[m]` is the error slicer on symbol 2m |
+| `word_valid` | out | 1 | high in the first `ckw` cycle of each new 64-symbol word; the word holds for two cycles |
+| `prbs_gen` | out | 64 | PRBS7 generator, 64 bits a `ckw` cycle (bit 2k the msb of symbol k, bit 0 the oldest), from all ones while CTRL.prbs_en |
+| `state` | out | 4 | sequencer state (table below) |
+| `tx_ready` | out | 1 | the handshake: high once offset calibration is done: the far end may send |
+| `locked` | out | 1 | the clock recovery's lock detector |
+| `trained` | out | 1 | in traffic (training complete) |
+| `flag_cal flag_lock flag_adapt` | out | 1 each | time-out flags (sticky until restart) |
+| `prbs_locked` | out | 1 | the PRBS7 checker is aligned and checking |
+| `reg_addr reg_wr reg_wdata` | in | 6, 1, 16 | register port, taken into port registers on each `ckw` edge: a write presented on the edge where `reg_wr` is high reaches its register on the next edge |
+| `reg_rdata` | out | 16 | the register at `reg_addr`, two cycles later (the address is registered) |
+
+The names `word_*` replace the block list's `data edge err` because `edge` is a keyword of Verilog.
+Parameter `PI_TABLE` (default `"tables/pi_codes.hex"`) is the table's path as the simulator sees it:
+run from the project's root, or pass the path.
+
+Stream numbering of `q` (block list): s = 0 even msb, 1 even lsb, 2 odd msb, 3 odd lsb, 4 even edge,
+5 odd edge, 6 even error. Within a 312.5 MHz word the logic takes even bit j as symbol 2j and odd bit j
+as symbol 2j+1; even edge j lies between them and odd edge j between symbol 2j+1 and 2j+2. If the slice
+delivers odd bit j before even bit j, set CTRL.odd_lead: the even streams are then delayed by one bit.
+A common shift of all seven streams (the dividers' start states) needs nothing.
+
+## Register map (16-bit registers)
+
+| addr | name | access | bits |
+|---|---|---|---|
+| 0x00 | CTRL | rw | [0] train_en (1) [1] cdr_en (1) [2] track_en (1: the threshold loop stays on in traffic) [3] prbs_en (1) [4] odd_lead (0) [6] force_pi (0) [7] force_th (0) [9:8] boost (2) [15] restart: write 1 to restart training (reads 0) |
+| 0x01 | STATUS | ro | [3:0] state [4] tx_ready [5] locked [6] trained [7] flag_cal [8] flag_lock [9] flag_adapt [10] prbs_locked [11] level -3 out of range [12] level +3 out of range [13] signal detected [14] a calibration engine stuck at a range end |
+| 0x02 | PI | ro | [5:0] data PI code [13:8] edge PI code |
+| 0x03 | FREQ | ro | the loop's frequency register, signed, in 2^-10 code a word (1 = 0.95 ppm) |
+| 0x04 | FORCE_PI | rw | [5:0] data PI code used while CTRL.force_pi (0) |
+| 0x05 | ERR_LO | ro | PRBS errors [15:0]; any write to 0x05 clears the error and word counters |
+| 0x06 | ERR_HI | ro | PRBS errors [31:16] |
+| 0x07 | WORDS_LO | ro | 64-bit words compared while the checker is locked [15:0] |
+| 0x08 | WORDS_HI | ro | [31:16] |
+| 0x09 | LEVEL_LO | ro | [7:0] level -3, [15:8] level -1 (signed codes above the error slicer's zero) |
+| 0x0A | LEVEL_HI | ro | [7:0] level +1, [15:8] level +3 |
+| 0x0B | TRAIN | ro | words from the start of training to traffic (saturates at 65535; x 3.2 ns) |
+| 0x10 + s | TH_FORCE[s] | rw | [6:0] code of slicer s while CTRL.force_th (64) |
+| 0x20 + s | TH[s] | ro | [6:0] code applied to slicer s, [14:8] its calibrated zero code |
+
+Slicer index s: 0 e0, 1 e1, 2 e2, 3 ee, 4 er, 5 o0, 6 o1, 7 o2, 8 oe. Reset values in parentheses.
+Writing CTRL with train_en = 0 holds the sequencer in IDLE; writing it back to 1 (or restart) starts
+training again from offset calibration. The PRBS checker runs in traffic while prbs_en.
+
+## Sequencer and handshake
+
+Time-outs are counted in 312.5 MHz words (3.2 ns).
+
+| state | code | what runs | ends |
+|---|---|---|---|
+| IDLE | 0 | nothing (thresholds at 64) | train_en high: to CAL_1 |
+| CAL_1 | 1 | input quiet. Three calibration engines walk e0 and o0 (seen through the lsb streams: e2 and o2 held at 127, so lsb = t0) and e1 to their toggle points | all three crossed: AVG_1; 1024 words: flag_cal, FAIL |
+| AVG_1 | 2 | 16 more steps of the same walk, averaged: the three zero codes | 3 words after the last step: CAL_2 |
+| CAL_2 | 3 | e2 and o2 (e0 and o0 held at 127: lsb = t2) and o1 | all crossed: AVG_2; 1024 words: flag_cal, FAIL |
+| AVG_2 | 4 | averaged | CAL_3 |
+| CAL_3 | 5 | ee, oe, er (their own streams) | all crossed: AVG_3; 1024 words: flag_cal, FAIL |
+| AVG_3 | 6 | averaged | WAIT |
+| WAIT | 7 | **tx_ready rises**: the far end may send. er sits 6 codes above its zero (signal detect); data thresholds at zero and +-48 codes (nominal) | signal seen in a 64-word window: LOCK |
+| LOCK | 8 | clock recovery closed | lock detected: ADAPT; 4096 words from tx_ready (WAIT and LOCK together): flag_lock, FAIL |
+| ADAPT | 9 | blind level acquisition (er roams between the -1 and +1 levels), data thresholds step to the midpoints, one code a dwell | both inner levels settled and in range, at least 12 codes apart, thresholds at their targets, 80 words at least: REFINE; 4096 words: flag_adapt, FAIL |
+| REFINE | 10 | decision-directed estimates of all four levels (outer levels beyond the DAC's range flagged), thresholds follow one code a dwell | the same conditions again: TRAFFIC; 4096 words: flag_adapt, FAIL |
+| TRAFFIC | 11 | **trained**. Decision-directed tracking of all four levels, thresholds follow 1/8 code a dwell (track_en); clock recovery on; PRBS checker on | stays |
+| FAIL | 15 | codes held where they were; flags set | restart or train_en low |
+
+The handshake: the far end must keep the line quiet (no signal: zero differential) until `tx_ready` is
+high, and may start sending at any time after it. `trained` tells the host that data are valid.
+
+**Offset calibration.** Three engines walk three slicers at a time (the phases above). Each walk
+step takes 11 words: 9 blank (the step's 3-cycle pipeline, the threshold register, up to 4 words of the
+slice's latency and the capture register) and 2 measured (32 decisions). More ones than zeros: the code rises; fewer: it falls; equal: it stays. An engine has crossed
+at its first reversal or stay. The mean code over 16 further steps is that slicer's zero (the code where
+its threshold cancels its offset), kept with 3 fraction bits; the data thresholds add a fractional
+target to it and round once. A slicer with no toggle point in range pushes against 0 or 127 (STATUS
+bit 14): the walk times out (flag_cal).
+
+**Clock recovery.** Per 312.5 MHz word, 32 Alexander decisions (one per edge sample), of which only
+symmetric transitions count (-3 <-> +3 and -1 <-> +1: msb differs, lsb equal). Early (the edge sample
+equals the older symbol's sign): up, the code rises (a higher code lags). The vote is the sign of early
+minus late; a tie votes nothing. Filter: f <- sat(f + K_I v), acc <- acc + K_P v + f (f as it stood
+two edges before: the steps K_P v + f are prepared in registers), code = acc's integer part mod 64; K_P = 1/4 code (256
+in 2^-10), K_I = 1/256 code (4), K_P/K_I = 64; f saturates at +-1 code a word (+-977 ppm). Edge PI code = data code + 16. Lock: windows of 128 words; a window passes with
+|sum of votes| <= 32 and at least 64 words voting; two passing windows in a row declare lock; a failing
+window drops it.
+
+**Thresholds.** Levels are estimated by the roaming error slicer er in codes relative to its own zero;
+the three data thresholds (low, mid, high: shared by the even and odd slicers, each added to that
+slicer's own zero code) step toward the midpoints of the estimates, one code per dwell in ADAPT and
+1/8 code per dwell in TRAFFIC (which averages the estimates' dither). A dwell is 10 words (6 blank, 4
+measured); an estimate steps one code a dwell. In ADAPT the inner levels are found blind (quantiles 5/8 and 3/8 of all even
+symbols: the medians of the -1 and +1 levels when the four levels are equally likely, as PRBS7 and
+scrambled data give) and the outer thresholds are extrapolated from the inner spacing. In REFINE and
+TRAFFIC er roams over all four levels decision-directed (among the even symbols decided as that level,
+above minus below); an outer level beyond the DAC's range (code 0 or 127; the outer levels, about +-320
+mV at the best boost, lie beyond the +-260 mV range) is flagged out of range and its threshold is again
+extrapolated: the outer spacing is taken as 61/64 of the inner (the front end compresses the outer
+levels: 0.957 in the front-end eye at typ, `signoff sim signoff/lavrel.toml frontend_tb_eye --corner
+typ`, schematic; 94 to 97 % in the model's parameters). A linear front end would leave the outer
+thresholds about 6 mV inside their midpoints. A swing whose inner levels lie less than 12 codes (about 53 mV) apart does not finish ADAPT:
+flag_adapt. A swing so small that the error slicer, 6 codes (about 26 mV) above zero, sees no signal
+does not finish WAIT: flag_lock.
+
+## Latencies (ckw cycles)
+
+Counted from the `ckw` edge that takes a word of `q` (edge n).
+
+| path | the pins or outputs change after edge |
+|---|---|
+| clock recovery: `q` to the PI pins (early/late, half counts, counts, vote, acc, pin registers) | n + 6 |
+| `q` to `word_*` (the newer half of a 64-symbol word; the older half one more) | n + 1 |
+| `q` to the PRBS counters (compare, quarter counts, half counts, count, add) | n + 5 |
+| a threshold code chosen inside to its pins | 1 edge after it is chosen |
+| register write to the register | 2 edges (port register, then the register); `reg_rdata` two edges after the address |
+
+The clock recovery's whole loop latency adds the slice's own (sampling to `q`, about 2 words assumed):
+about 8 words, used for the loop dither in the budget (`budget/budget.py`). The calibration engines and the
+roaming error slicer leave blank words after each threshold change; they assume that the `q` word taken 4 ckw
+edges after a threshold pin changes is decided wholly with the new code.
+
+## What the model and its bench need
+
+- Drive `q` as the slice does: changing shortly after `ckw` rises, stable at the next rising edge.
+- Derive `ckw` from the data PI's clock as the slice does (its dividers): when the PI code wraps through
+  63 -> 0 under a frequency offset, the word moves on with the clock and no symbol is dropped or repeated.
+  A bench with a fixed `ckw` must unwrap the PI phase (tb/logic/slice_bm.sv does).
+- Keep the line quiet (no transmitter signal; noise allowed) until `tx_ready`; then send.
+- A threshold code change on the pins must show in every decision of the `q` word taken 4 ckw edges later.
+- Read the codes found from the pins, or from registers 0x02 (PI) and 0x20 + s (thresholds and zeros).
+- `trained` = 1 is the model's `trained` row; `flag_cal | flag_lock | flag_adapt` is the calibration flag
+  of the small-swing case; TRAIN (0x0B) x 3.2 ns is the training time.
+- The PRBS7 checker needs the transmitter's PRBS7 of the block list (x^7 + x^6 + 1 from all ones, symbol k
+  carrying bits 2k and 2k+1), at any offset.
+
+## Checks of the logic alone (tb/logic, `make logic`)
+
+`python3 tb/logic/run_logic.py` runs each module's bench in Icarus against an independent answer
+(detector against the sampled waveform, filter against its equations in reals, PI pins against cos/sin,
+PRBS against a serial generator, word layout against the block list, register map) and the whole logic
+around a behavioural slice of its own (tb/logic/slice_bm.sv: PAM4 PRBS7 with straight ramps, slicer
+offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swing, two swings too small
+(flag_lock at 20 mV, flag_adapt at 60 mV outer level), and a slicer with no toggle point in range
+(flag_cal). The project's real-number model and its closed-loop bench are separate (model/).
+
+## Changes
+
+- First issue.
+- Timing closure: every popcount is a balanced tree and is registered; the vote has one more register
+  (clock recovery 6 cycles from `q` to the PI pins, was 3); the PI pins are decoded from acc's register;
+  the loop filter prepares f, f + K_P and f - K_P in registers (acc takes f as it stood two edges
+  before) and adds in two parts with carry select; calibration steps take 11 words (9 blank, was 8
+  with 6 blank); the odd_lead alignment is made ahead of the capture
+  register; the roaming slicer, the threshold targets and the PRBS counters are pipelined (their
+  figures move a few cycles later; nothing at the ports changes meaning).
+- Register port: its inputs are registered; a write reaches its register one edge later, `reg_rdata`
+  follows two edges after the address (was one).
+- Data thresholds carry 3 fraction bits, and so do the calibrated zeros: each slicer's code is its
+  fractional zero plus the fractional target, rounded once.
+- tx_ready rises once the last zeros are latched (3 words after the last averaged step).
+- Calibration: three engines in three phases (e0 o0 e1, then e2 o2 o1, then ee oe er) in place of one
+  walker a slicer (area); the state codes after IDLE changed: CAL_1..AVG_3 are 1..6, WAIT 7, LOCK 8,
+  ADAPT 9 (FAIL stays 15).
+- REFINE (10) between ADAPT and TRAFFIC (now 11): the decision-directed estimates could lie several codes
+  from the blind ones, and in traffic the thresholds followed them at 1/8 code a dwell; the model's
+  logic bench then counted errors early in traffic. Now the thresholds follow them in whole codes
+  before `trained`. Training takes 1400 to 1550 words in tb/logic's bench, 4.3 to 5.0 us on the model.
+- Outer thresholds extrapolated with an outer spacing of 61/64 of the inner (was equal spacing): on the
+  model the outer thresholds sat 7 to 11 mV outside their midpoints.
