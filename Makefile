@@ -53,11 +53,13 @@ test: unit $(PI_GDS) ## the whole check of a landing: unit tests, signoff run on
 	@echo "== signoff/pending: every unmet row and every part not yet built"
 	@cat signoff/pending
 
-NOT_BUILT = echo "make $@: not built yet ($(1)); see signoff/pending"; exit 1
+
+RUN ?= build/signoff   # folders that signoff run left (lavrel/, pi/); override: make datasheet RUN=...
+COMMIT ?= $(shell git rev-parse --short HEAD)
 
 .PHONY: datasheet
-datasheet: ## the datasheet from the last signoff tables (not built yet)
-	@$(call NOT_BUILT,the datasheet generator)
+datasheet: ## docs/datasheet.md from the tables of the last signoff run (RUN), naming the commit it checked
+	$(PYTHON) docs/datasheet.py $(strip $(RUN)) $(strip $(COMMIT))
 
 # The logic (rtl/): its own unit benches, the Icarus reset test, the stock OpenROAD flow; the budget.
 .PHONY: budget logic reset flow

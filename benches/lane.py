@@ -17,6 +17,10 @@ Steps, all at the corner given by signoff:
    clock to the slicers' clock at code 0; the code that puts the even slicers' sampling instant (clock
    crossing plus aperture) on the eye's centre is chosen, checked with a second run at that code, and the
    edge PI runs 16 ahead.
+   By default (--codes model) the lane then takes the codes that the logic found on the real-number model
+   instead, its parameters from this corner's block simulations and trained with the lane's own symbol
+   timing (benches/model_lane.py): boost, the nine thresholds and the data PI code. The block choice is
+   printed as blocks_code_* either way.
 4. The lane: transmitter, channel and lavrel_rx with those codes, I/Q at 5 GHz and iref from the bench
    through real source impedances, from a power-up: every bench source ramps from 0 V over 1 ns, the
    slice biases and clocks itself, the transmitter's symbols start near 3 ns, and the words after 10.5 ns
@@ -29,9 +33,13 @@ Steps, all at the corner given by signoff:
               symbols, as defined in benches/eye.py;
    energy_pj_per_bit  mean power from vcc and vdd over the compared window over 20 Gb/s: every block of
               the slice, the bench's transmitter, clock and iref sources left out;
+   model_eye_height_mv, model_eye_width_ui, model_eye_error_pct  the model's eye over the same symbols
+              with the same codes (benches/model_lane.py model_waveform), measured the same way, and the
+              larger of its height and width errors against the transistors' (with --codes model);
    and the codes used (code_*), the bias lines over the compared window (lane_vbt_v, lane_vbn_v,
    lane_vbp_v), and the lane transient's CPU time (lane_cpu_s, lane_cpu_s_per_ns). The netlists are the
-   blocks' schematics with estimated wire loads.
+   blocks' schematics with estimated wire loads, and the drawn data PI with its limiting buffer, extracted,
+   for both PIs (the layout key of signoff/lavrel.toml).
 """
 import argparse
 import math
@@ -44,6 +52,7 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tables"))
 import eye                      # noqa: E402
+import model_lane               # noqa: E402
 import slicer_aperture          # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
@@ -484,13 +493,17 @@ def main():
     ap.add_argument("--words", type=int, default=10, help="312.5 MHz words compared (32 symbols each)")
     ap.add_argument("--standin", default="", help="debug only: comma-separated blocks replaced by "
                     "their behavioural stand-ins (benches/standins); the sign-off lane uses none")
+    ap.add_argument("--codes", choices=("model", "blocks"), default="model",
+                    help="model (sign-off): the codes that the logic found on the model; blocks: the lane's "
+                    "own choice from its block steps (printed as blocks_code_* either way)")
     args = ap.parse_args()
     c = sr.corner()
     standins = [b for b in args.standin.split(",") if b]
     c = sr.with_standins(c, standins)
     folder = c["dir"]
     print(f"lane: corner {c['name']}, vcc {c['vcc']} V, vdd {c['vdd']} V, {c['temp']} C")
-    print("lane: netlists are the blocks' schematics with estimated wire loads (no block is drawn yet)")
+    print("lane: netlists are the blocks' schematics with estimated wire loads; the data PI with its limiting "
+          "buffer is the drawn cell, extracted, for both PIs")
     if standins:
         print("lane: DEBUG RUN with behavioural stand-ins for " + ", ".join(standins) + ": not a sign-off figure")
 
@@ -498,7 +511,7 @@ def main():
     for b in range(4):
         print(f"frontend_ac_eye_height_mv_b{b} = {fe_ac[b]['eye_height'] * 1e3:.2f}")
     boost = max(range(4), key=lambda b: fe_ac[b]["eye_height"])
-    print(f"code_boost = {boost}")
+    print(f"blocks_code_boost = {boost}")
     fe_txt, lv_sent, e = frontend_tran(c, os.path.join(folder, "frontend"), boost)
     print(f"frontend_eye_height_mv = {e['eye_height'] * 1e3:.2f}")
     wanted = [t * 1e3 for t in e["thresholds"]]
@@ -512,7 +525,7 @@ def main():
                  "o2": codes[2], "ee": 64, "oe": 64, "er": codes[3]}
     print(f"threshold_lsb_mv = {lsb_mv:.3f}")
     for s in SLICERS:
-        print(f"code_th_{s} = {thr_codes[s]}")
+        print(f"blocks_code_th_{s} = {thr_codes[s]}")
 
     t_centre_fe = T_FIRST + e["delay_s"] + e["phases"][1] * UI
     t_first = lane_first_symbol(t_centre_fe)           # the lane's symbol 0
@@ -524,6 +537,21 @@ def main():
     dcode, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_centre - ap["aperture_ps"] * 1e-12)
     print(f"pi_delay_code0_ps = {t0 * 1e12:.1f}")
     print(f"pi_error_ps = {err * 1e12:.1f}")
+    print(f"blocks_code_pi_data = {dcode}")
+
+    params_dir = None
+    if args.codes == "model":
+        # the codes that the logic found on the model, its parameters from this corner's block simulations,
+        # trained with the lane's own symbol timing (benches/model_lane.py)
+        m = model_lane.codes_from_model(c, os.path.join(folder, "model"), t_first=t_first)
+        print(f"model_trained = {m['trained']}")
+        print(f"model_train_time_us = {m['train_time_us']:.3f}")
+        if not m["trained"]:
+            raise sr.SimError("the logic did not train on the model: it found no codes for the lane")
+        boost, dcode, thr_codes, params_dir = m["boost"], m["pi_data"], dict(m["th"]), m["params_dir"]
+    print(f"code_boost = {boost}")
+    for s in SLICERS:
+        print(f"code_th_{s} = {thr_codes[s]}")
     print(f"code_pi_data = {dcode}")
     print(f"code_pi_edge = {(dcode + 16) % 64}")
 
@@ -587,6 +615,14 @@ def main():
         print(f"eye_threshold_mv_{i} = {le['thresholds'][i] * 1e3:.2f}")
     print(f"eye_height_mv = {le['eye_height'] * 1e3:.2f}")
     print(f"eye_width_ui = {le['eye_width_ui']:.4f}")
+    if params_dir is not None:
+        # the model's eye at the slicer inputs over the same symbols, measured the same way
+        tm, vm = model_lane.model_waveform(params_dir, levels[:k_hi + 1], boost, os.path.join(folder, "model_wave"),
+                                           t_first=t_first)
+        lm = eye.eye_metrics(tm, vm, UI, t_first, levels[:k_hi + 1], skip=k_lo, max_delay=2e-9)
+        print(f"model_eye_height_mv = {lm['eye_height'] * 1e3:.2f}")
+        print(f"model_eye_width_ui = {lm['eye_width_ui']:.4f}")
+        print(f"model_eye_error_pct = {model_lane.eye_error_pct(le, lm):.2f}")
     print(f"energy_pj_per_bit = {p_mean / BIT_RATE * 1e12:.3f}")
     return 0
 
@@ -594,6 +630,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sr.SimError, ValueError) as ex:
+    except (sr.SimError, ValueError, model_lane.mp.ParamError, model_lane.ms.ModelError) as ex:
         print(f"lane: FAILED: {ex}", file=sys.stderr)
         sys.exit(1)
