@@ -132,3 +132,26 @@ Each failure met while building the slice: what failed, its cause, its fix.
   neutralising capacitors (a dummy npn, base shorted to emitter, broke Newton convergence).
 - **The old transient deck's swing measure sampled mid-transition** (145 mV) and its full-swing test was
   twice too strict. Fix: the new command bench benches/slicer_tb_tran.py measures at the slicers' pins.
+
+## Lane from a power-up (this landing)
+- **Lane, typ: 37 bit errors of 640 with the PI code from the clock crossing** (schematic PI, code 4, boost
+  2; all on lsb, outer-to-inner transitions). Cause: the slicers decide some 11 ps before their clock's
+  crossing (their aperture), so the outer slicers e0 and e2 sampled late, into the CTLE's overshoot. Subset
+  runs at code 0 (12.5 ps earlier) or boost 1 gave no error in 32 symbols. Fix: benches/slicer_aperture.py
+  measures the aperture at the corner (11.2 ps at typ) and the lane's block step puts the sampling instant,
+  crossing minus aperture, on the eye's centre.
+- **Lane: a 5 ps largest step stopped at 17.757 ns at typ** ('timestep too small', the same with the sparse
+  solver and itl4 = 40; gear integration stopped earlier). Fix: a 4 ps largest step, 3 ps as the fallback.
+- **Lane: 5 GB of memory a corner.** ngspice kept every node of the 45 ns transient. Fix: `.save` of the
+  vectors that the script reads only: 0.37 GB.
+- **Lane: the transient's warnings and ngspice's output garbled each other.** The runner merged stderr
+  into the log, and a warning split a data line. Fix: stderr goes to its own `.err` file.
+- **Lane: the eye measure missed symbols at the window's ends.** It cut the waveform to the compared window
+  before finding the delay. Fix: benches/eye.py measures on the whole waveform and counts only the
+  compared symbols.
+
+## Sign-off
+- **.ci/run of commit 368e574 failed with SIGNOFF FAIL although every unmet row was listed.** Cause:
+  `signoff/pending` still held the rows of the parts built since (the logic, the model, training, drift,
+  the lane at typ), and a pending row under which nothing fails is itself a failure. Fix: the list is
+  rewritten from the report of a whole `signoff run` of the landed sources.
