@@ -22,6 +22,8 @@ What is measured (schematic with estimated wire loads; the blocks' netlists as s
               50 ohm: master output noise over its low-frequency gain (input-referred).
   slicer      threshold against tdac code (lane.threshold_codes: slicer_threshold's deck at 5 codes):
               LSB and the threshold at code 64 (offset).
+  aperture    the slicers' sampling instant after their clock's rising crossing (slicer_aperture.measure,
+              the lane's own bench): the model samples the front end that long after each clock edge.
   PI          delay from the bench I clock's rising crossing to the clock buffer's output, per code
               (pi_phase.run_codes: pi + pidac + bias + ckbuf, all 64 codes, or the codes asked for,
               interpolated between them).
@@ -192,14 +194,38 @@ def fit_frontend(t, v_tr, table, levels, t_first):
 
 
 def cursor_delay(table, boost_levels=None):
-    """Delay (s) from a symbol's centre to the centre of the middle eye of the linear wave of PRBS7
-    through `table` (eye.eye_metrics on two periods of the steady state)."""
+    """Delay (s) from a symbol's centre to the centre of the eye between its crossings: the mean zero
+    crossing of the symmetric transitions (-3 <-> +3, -1 <-> +1) of the linear wave of PRBS7 through
+    `table`, less half a UI. The margin monitor takes the level sent in a sample from it (the symbol
+    whose centre plus cursor lies within half a UI), so a sample before the mean crossing counts
+    against the symbol before it and one after it against the next. (The centre of the eye's largest
+    height, eye.eye_metrics, lay 0.3 UI earlier at typ, 20 ps before the late end of the window where
+    the estimate meets 1e-12 with the random jitter: samples taken later were charged to the next
+    symbol.) Returns (cursor_s, eye) with the eye figures of two periods of the steady state."""
     levels, _ = txgen.pam4_symbols(4 * PRBS_PERIOD)
     t_first = 1e-9
     t = t_first + np.arange(-0.5 * UI, (len(levels) - 0.5) * UI, DT)
     v = linear_wave(table, levels, t, t_first)
     e = eye.eye_metrics(t, v, UI, t_first, levels, skip=PRBS_PERIOD, max_delay=FE_SPAN_UI * UI / 2)
-    return e["delay_s"] + e["phases"][1] * UI, e
+    lv = np.asarray(levels)
+    d0 = e["delay_s"]
+    xs = []
+    for k in range(PRBS_PERIOD, 3 * PRBS_PERIOD):
+        if lv[k] != -lv[k + 1]:
+            continue
+        # the zero crossing between symbol k and k + 1 nearest half a UI after symbol k's centre
+        i0 = int(np.searchsorted(t, t_first + k * UI + d0))
+        i1 = int(np.searchsorted(t, t_first + (k + 1) * UI + d0))
+        seg = v[i0:i1 + 1]
+        idx = np.nonzero(np.sign(seg[:-1]) != np.sign(seg[1:]))[0]
+        if len(idx) == 0:
+            continue
+        j = idx[np.argmin(np.abs(idx - 0.5 * (i1 - i0)))]
+        tc = t[i0 + j] + DT * seg[j] / (seg[j] - seg[j + 1])
+        xs.append(tc - (t_first + k * UI))
+    if len(xs) < 16:
+        raise ParamError(f"cursor_delay: {len(xs)} symmetric transitions cross zero, fewer than 16")
+    return float(np.mean(xs)) - 0.5 * UI, e
 
 
 # ---------------------------------------------------------------- corners away from the given one
@@ -403,6 +429,16 @@ def unwrap_delays(codes, delays_s):
     return np.interp(full, xc, yc)
 
 
+def measure_aperture(c, folder):
+    """The slicers' aperture (ps): their sampling instant after their clock's rising crossing
+    (benches/slicer_aperture.py, the lane's own measurement)."""
+    import slicer_aperture
+    ap = float(slicer_aperture.measure(c, folder)["aperture_ps"])
+    if not -50.0 < ap < 50.0:
+        raise ParamError(f"measure_aperture: aperture {ap:.2f} ps outside +-50 ps")
+    return ap
+
+
 def measure_pi(c, folder, codes=range(PI_CODES)):
     """Delays (ps, codes 0..63, rising) of the data PI from pi_phase.run_codes."""
     import pi_phase
@@ -457,6 +493,7 @@ def _measure_set(c, folder, full, boost, pi_codes, nsym, frontend):
     out["noise_sl_mv"], out["slicer_master_gain"] = timed("noise_slicer", measure_noise_slicer, c,
                                                           os.path.join(folder, "noise"))
     out["lsb_mv"], out["offset_sl_mv"] = timed("threshold", measure_slicer, c, os.path.join(folder, "threshold"))
+    out["aperture_ps"] = timed("aperture", measure_aperture, c, os.path.join(folder, "aperture"))
     out["pi_delay_ps"] = timed("pi", measure_pi, c, os.path.join(folder, "pi"), pi_codes)
     return out
 
@@ -501,6 +538,8 @@ def write_params(folder, sets, origin, offset_sigma_mv=OFFSET_SIGMA_MV):
                 # the eye centre of the table delayed by the large-signal shift
                 _rec(f, f"cursor_ps_s{k}_b{b}", s["cursor_s"][b] * 1e12 + s["shift_ps"])
             _rec(f, f"shift_ps_s{k}", s["shift_ps"])
+            # the slicers' sampling instant after their clock's crossing (benches/slicer_aperture.py)
+            _rec(f, f"aperture_ps_s{k}", s["aperture_ps"])
             _rec(f, f"offset_mv_s{k}", s["offset_mv"])
             _rec(f, f"gain_s{k}", s["gain"])
             _rec(f, f"vsat_mv_s{k}", s["vsat_mv"])
@@ -526,7 +565,7 @@ def summary_lines(s, tag=""):
         out.append(f"{tag}ac_eye_height_mv_b{b} = {s['ac_eye_height_mv'][b]:.2f}")
     out.append(f"{tag}boost = {s['boost']}")
     for key in ("shift_ps", "offset_mv", "gain", "vsat_mv", "fit_rms_mv", "tran_eye_height_mv", "noise_fe_mv",
-                "noise_sl_mv", "lsb_mv", "offset_sl_mv"):
+                "noise_sl_mv", "lsb_mv", "offset_sl_mv", "aperture_ps"):
         if key in s:
             out.append(f"{tag}{key} = {s[key]:.4f}")
     out.append(f"{tag}cursor_ps = {s['cursor_s'][s['boost']] * 1e12:.2f}")

@@ -11,10 +11,16 @@
 // The jitter-free copy (tau_det in place of tau, no noise) and its random-jitter spread
 //     sigma_rj^2 = rj^2 sum_k ((a_k - a_(k-1)) A s_b'(t - tau_det,k))^2 x (g sech^2(v_lin / v_sat))^2
 // feed the margin monitor at the data samples; a_ed / a_od give the level sent in the sampled symbol (the
-// boundary nearest before t - cursor, cursor being the delay of the eye centre from a symbol's centre).
+// boundary nearest before t - cursor, cursor being the delay of the eye centre from a symbol's centre:
+// the mean zero crossing of the symmetric transitions less half a UI, benches/model_params.py).
+// Sampling instant: the slicers decide on their input an aperture after their clock's rising crossing
+// (benches/slicer_aperture.py at the corner), so each sample is taken at
+//     t = t_edge + aperture                                                  [ps]
+// t_edge being the clock edge (rising or falling) of ckd or cke; the line's boundaries are announced
+// TX_LOOKAHEAD_PS ahead, far more than the aperture.
 // File: fe.par in +model_dir: "t0_ps", "dt_ps", "points", then for each set s and boost b
 // "step_s<s>_b<b>" (FE_POINTS values) and "cursor_ps_s<s>_b<b>", and for each set "offset_mv_s<s>",
-// "shift_ps_s<s>", "gain_s<s>", "vsat_mv_s<s>", "noise_mv_s<s>". Plusargs: +seed=N, +noise_scale=X (default 1).
+// "shift_ps_s<s>", "aperture_ps_s<s>", "gain_s<s>", "vsat_mv_s<s>", "noise_mv_s<s>". Plusargs: +seed=N, +noise_scale=X (default 1).
 `timescale 1ps / 1fs
 `default_nettype none
 // Lint: the model is event driven in real time: blocking assignments in its edge-triggered
@@ -55,13 +61,13 @@ module rnm_frontend
   // ---- parameters, per set and boost
   real step_tab [N_SETS][N_BOOST][FE_POINTS];
   real cursor_s [N_SETS][N_BOOST];
-  real off_s [N_SETS], gain_s [N_SETS], vsat_s [N_SETS], noise_s [N_SETS], shift_s [N_SETS];
+  real off_s [N_SETS], gain_s [N_SETS], vsat_s [N_SETS], noise_s [N_SETS], shift_s [N_SETS], ap_s [N_SETS];
   real t0_ps, dt_ps, inv_dt, noise_scale;
   int  points;
 
   // ---- the table in use: interpolated for the present boost, temperature and supplies
   real act [FE_POINTS];
-  real s_inf, cursor, v_off, g, v_sat, t_start;
+  real s_inf, cursor, v_off, g, v_sat, t_start, aperture;
   real act_wt, act_wvcc, act_wvdd;
   int  act_boost;
 
@@ -113,6 +119,7 @@ module rnm_frontend
             if (key == $sformatf("cursor_ps_s%0d_b%0d", s, b)) begin cursor_s[s][b] = vals[0]; found = 1; seen++; end
           end
           if (key == $sformatf("shift_ps_s%0d", s)) begin shift_s[s] = vals[0]; found = 1; seen++; end
+          if (key == $sformatf("aperture_ps_s%0d", s)) begin ap_s[s] = vals[0]; found = 1; seen++; end
           if (key == $sformatf("offset_mv_s%0d", s)) begin off_s[s] = vals[0]; found = 1; seen++; end
           if (key == $sformatf("gain_s%0d", s)) begin gain_s[s] = vals[0]; found = 1; seen++; end
           if (key == $sformatf("vsat_mv_s%0d", s)) begin vsat_s[s] = vals[0]; found = 1; seen++; end
@@ -149,12 +156,12 @@ module rnm_frontend
     int b;
     if (!sets_done) begin
       // n_sets comes from rnm_env's own file; missing sets are copies of set 0
-      a_fe_sets: assert ((n_sets == 1 || n_sets == N_SETS) && n_seen == n_sets * (2 * N_BOOST + 5))
+      a_fe_sets: assert ((n_sets == 1 || n_sets == N_SETS) && n_seen == n_sets * (2 * N_BOOST + 6))
         else $fatal(1, "rnm_frontend: %0d records for %0d sets", n_seen, n_sets);
       for (int s = n_sets; s < N_SETS; s++) begin
         step_tab[s] = step_tab[0];
         cursor_s[s] = cursor_s[0];
-        off_s[s] = off_s[0]; shift_s[s] = shift_s[0]; gain_s[s] = gain_s[0]; vsat_s[s] = vsat_s[0]; noise_s[s] = noise_s[0];
+        off_s[s] = off_s[0]; shift_s[s] = shift_s[0]; ap_s[s] = ap_s[0]; gain_s[s] = gain_s[0]; vsat_s[s] = vsat_s[0]; noise_s[s] = noise_s[0];
       end
       sets_done = 1;
     end
@@ -165,6 +172,7 @@ module rnm_frontend
     s_inf = act[FE_POINTS - 1];
     cursor = interp(cursor_s[0][b], cursor_s[1][b], cursor_s[2][b], cursor_s[3][b]);
     t_start = t0_ps + interp(shift_s[0], shift_s[1], shift_s[2], shift_s[3]);
+    aperture = interp(ap_s[0], ap_s[1], ap_s[2], ap_s[3]);
     v_off = interp(off_s[0], off_s[1], off_s[2], off_s[3]);
     g = interp(gain_s[0], gain_s[1], gain_s[2], gain_s[3]);
     v_sat = interp(vsat_s[0], vsat_s[1], vsat_s[2], vsat_s[3]);
@@ -251,14 +259,16 @@ module rnm_frontend
   always @(posedge ckd) begin : s_ed
     real vd, sd;
     int l;
-    sample($realtime, estimate, v_ed, vd, sd, l);
+    refresh();
+    sample($realtime + aperture, estimate, v_ed, vd, sd, l);
     vdet_ed = vd; srj_ed = sd; lvl_ed = l;
   end
 
   always @(negedge ckd) begin : s_od
     real vd, sd;
     int l;
-    sample($realtime, estimate, v_od, vd, sd, l);
+    refresh();
+    sample($realtime + aperture, estimate, v_od, vd, sd, l);
     vdet_od = vd; srj_od = sd; lvl_od = l;
   end
 
@@ -266,13 +276,15 @@ module rnm_frontend
   always @(posedge cke) begin : s_ee
     real vd, sd;
     int l;
-    sample($realtime, 1'b0, v_ee, vd, sd, l);
+    refresh();
+    sample($realtime + aperture, 1'b0, v_ee, vd, sd, l);
   end
 
   always @(negedge cke) begin : s_oe
     real vd, sd;
     int l;
-    sample($realtime, 1'b0, v_oe, vd, sd, l);
+    refresh();
+    sample($realtime + aperture, 1'b0, v_oe, vd, sd, l);
   end
   /* verilator lint_on UNUSEDSIGNAL */
 endmodule

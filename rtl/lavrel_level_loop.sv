@@ -104,7 +104,9 @@ module lavrel_level_loop import lavrel_pkg::*; (
   logic                 at_top_r, at_bot_r;   // the measured level's er code is at 127 or at 0
   logic signed [LV_BITS-1:0] seed0_r, seed3_r, lvl_inc_r, lvl_dec_r;
   logic signed [LV_BITS+1:0] x0_r, x3_r, asum_r [4], nz_r, hz_r;   // nz_r, hz_r: the relative range
+  logic signed [LV_BITS+1:0] dsum_r [4];      // er code of each level with its dither (LV_DD)
   logic [TH_BITS-1:0]   thc_r [4];
+  logic [1:0]           dph [4];              // dither phase of each level's next visit: +D, 0, -D, 0
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -118,7 +120,8 @@ module lavrel_level_loop import lavrel_pkg::*; (
       mask_0 <= '0; er_0 <= '0; blind_0 <= 1'b0; rsel_0 <= 2'd1; meas_0 <= 1'b0; last_0 <= 1'b0;
       seed0_r <= '0; seed3_r <= '0; x0_r <= '0; x3_r <= '0; nz_r <= '0; hz_r <= '0;
       lvl_inc_r <= '0; lvl_dec_r <= '0;
-      for (int i = 0; i < 4; i++) begin thc_r[i] <= TH_BITS'(TH_ZERO); asum_r[i] <= '0; end
+      for (int i = 0; i < 4; i++) begin thc_r[i] <= TH_BITS'(TH_ZERO); asum_r[i] <= '0; dsum_r[i] <= '0; end
+      for (int i = 0; i < 4; i++) dph[i] <= '0;
       err_r <= '0; tot_r <= '0; meas_1 <= 1'b0; last_1 <= 1'b0; meas_r <= 1'b0; last_r <= 1'b0;
       last_rr <= 1'b0; msel_1 <= 2'd1; msel <= 2'd1; msel_rr <= 2'd1; at_top_r <= 1'b0; at_bot_r <= 1'b0;
       th_er <= TH_BITS'(TH_ZERO);
@@ -157,7 +160,10 @@ module lavrel_level_loop import lavrel_pkg::*; (
       seed0_r <= (x0_r < nz_r) ? LV_BITS'(nz_r) : (x0_r > hz_r) ? LV_BITS'(hz_r) : LV_BITS'(x0_r);
       for (int i = 0; i < 4; i++) begin
         asum_r[i] <= abs_code(zero_er, lvl[i]);
-        thc_r[i]  <= clamp_code(asum_r[i]);
+        dsum_r[i] <= (mode != LV_DD || dph[i][0]) ? abs_code(zero_er, lvl[i]) :
+                     dph[i][1] ? abs_code(zero_er, lvl[i]) - (LV_BITS+2)'(LV_DITHER) :
+                                 abs_code(zero_er, lvl[i]) + (LV_BITS+2)'(LV_DITHER);
+        thc_r[i]  <= clamp_code(dsum_r[i]);
       end
       // the measured level's estimate one up and one down, ready for the step
       lvl_inc_r <= lvl[msel] + LV_BITS'(1);
@@ -170,12 +176,14 @@ module lavrel_level_loop import lavrel_pkg::*; (
         lvl[0] <= -LV_BITS'(3 * LV_NOM_IN); lvl[3] <= LV_BITS'(3 * LV_NOM_IN);
         for (int i = 0; i < 4; i++) begin last_dir[i] <= 2'b00; rev[i] <= '0; end
         sat <= '0; rsel <= 2'd1; dcount <= '0; acc <= '0; last_rr <= 1'b0;
+        for (int i = 0; i < 4; i++) dph[i] <= '0;
       end else if (seed_outer) begin
         lvl[3] <= seed3_r;
         lvl[0] <= seed0_r;
         for (int i = 0; i < 4; i++) begin last_dir[i] <= 2'b00; rev[i] <= '0; end
         sat[0] <= 1'b0; sat[3] <= 1'b0;
         rsel <= 2'd0; dcount <= '0; acc <= '0; last_rr <= 1'b0;
+        for (int i = 0; i < 4; i++) dph[i] <= '0;
       end else if (roaming) begin
         // dwell position and the level measured
         if (dcount == DB'(ROAM_DWELL - 1)) begin
@@ -196,6 +204,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
         // stage 4: the step on the level that dwell measured
         if (last_rr) begin
           update <= 1'b1;
+          dph[msel_rr] <= dph[msel_rr] + 2'd1;  // the next visit of this level: the next dither phase
           if (tot_r > 0) begin
             if (at_top_r) sat[msel_rr] <= 1'b1;
             else begin lvl[msel_rr] <= lvl_inc_r; sat[msel_rr] <= 1'b0; end

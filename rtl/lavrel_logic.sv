@@ -194,7 +194,7 @@ module lavrel_logic import lavrel_pkg::*; #(
     else zcorr <= (TH_FRAC_BITS+2)'($signed({1'b0, zero[SL_ER], {TH_FRAC_BITS{1'b0}}}) - $signed({1'b0, zero_f[SL_ER]}));
   end
   lavrel_th_ctrl u_th (.clk(ckw), .rst_n(rst_i_n), .init(th_init), .run(th_run), .update(lv_update), .zcorr(zcorr),
-                       .fine(th_fine), .outer_known(th_outer_known), .lvl_flat(lvl_flat), .sat(sat), .rt_flat(rt_flat),
+                       .fine(th_fine), .slow(trained_i), .outer_known(th_outer_known), .lvl_flat(lvl_flat), .sat(sat), .rt_flat(rt_flat),
                        .at_target(at_target), .spacing_ok(spacing_ok));
 
   // a data slicer's code: its fractional zero plus a fractional relative threshold, rounded once

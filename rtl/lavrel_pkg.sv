@@ -35,9 +35,12 @@ package lavrel_pkg;
   // K_P: 1/4 code (0.78 ps) a word: slew S = K_P x 3.125 ps / 3.2 ns = 2.44e6 UI/s, so that
   //   TM + 2 S / omega reaches about 1 UIpp at 1 MHz (budget/budget.py shows the sizing).
   localparam int KP = 256;               // in 2^-10 code: 0.25 code a word
-  // K_I: 1/256 code a word a word; K_P / K_I = 64 (at least 16: a weak integral path, no ringing).
-  //   +-200 ppm is 0.205 code a word, which the integral register reaches in about 52 words.
-  localparam int KI = 4;                 // in 2^-10 code
+  // K_I: 1/128 code a word a word; K_P / K_I = 32 (at least 16: a weak integral path, no ringing).
+  //   +-200 ppm is 0.205 code a word, which the integral register reaches in about 26 words. The
+  //   integral path also follows the slope of 1 MHz jitter: with 1/256 (K_P / K_I = 64) the logic on
+  //   the model at typ held 0.8 to 0.9 UIpp at 1 MHz, with 1/128 1.0 to 1.1, with 1/64 (the bound, 16)
+  //   1.1 at +200 ppm but 0.7 at -200 ppm (the frequency register's own wander).
+  localparam int KI = 8;                 // in 2^-10 code
   // Loop latency inside the logic: ckw cycles from the edge that captures q to the PI pins (capture,
   // early/late register, half counts, counts, vote register, acc, PI pin registers: the capture edge
   // and six more). The budget adds the slice's own.
@@ -81,6 +84,16 @@ package lavrel_pkg;
   localparam int ROAM_BLANK = TH_LATENCY_WORDS;  // words left out after the error slicer moves
   localparam int ROAM_MEAS  = 4;         // words measured a dwell (64 even symbols)
   localparam int ROAM_DWELL = ROAM_BLANK + ROAM_MEAS;  // 10 words; one step of one level a dwell
+  // Decision-directed estimates (LV_DD) measure with er in a cycle of four visits of a level:
+  // LV_DITHER codes above the estimate, at it, LV_DITHER below, at it. A level's samples form clusters
+  // (the previous symbol's ISI: four clusters about 10 codes apart at typ on the model, with a gap of 5
+  // to 7 codes at the median). A sign-sign walk on the median alone finds no slope in that gap and
+  // wandered across it (thresholds 30 to 44 mV peak to peak in traffic); the dithered visits balance
+  // where F(est + D) + F(est - D) = 1 (F the level's distribution), which for a distribution symmetric
+  // about its centre is that centre, and reach the clusters on both sides of the gap (D above half the
+  // gap). The undithered visits keep the median's slope where a level's spread is narrower than the
+  // dither (a line without ISI), where the dithered visits alone would leave a dead zone of +-D.
+  localparam int LV_DITHER = 4;          // codes (about 17 mV)
   localparam int TH_FRAC_BITS = 3;       // data thresholds carry 3 fraction bits: traffic steps of 1/8 code
   localparam int ADAPT_MIN_REV = 3;      // reversals of a level's estimate that show it has settled
   // Outer spacing used where an outer level lies beyond the error slicer's range: 61/64 of the inner
@@ -92,6 +105,16 @@ package lavrel_pkg;
   localparam int MIN_LEVEL_SPACING = 12; // codes between the -1 and +1 estimates (about 53 mV): a
                                          // smaller swing leaves the eyes below what the slicers resolve
   localparam int ADAPT_TIMEOUT = 4096;   // words of adaptation (13.1 us)
+  // REFINE ends with this many words of fine threshold steps (1/8 code a dwell, as in traffic): in
+  // whole-code steps the thresholds follow the estimates' dither (outer thresholds 5 codes from
+  // their settled mean at the end of REFINE on the model at typ, which then took about 3 us of
+  // traffic to settle); 1024 words (3.3 us, 102 dwells) let them settle before trained.
+  localparam int REFINE_FINE_WORDS = 1024;
+  // In traffic a threshold takes its 1/8-code step at every 8th update only (1/64 code a dwell on
+  // average): the level estimates dither by a code or two over a few visits, and a threshold that
+  // steps 1/8 code a dwell (one code in two visits of a level) followed that dither (outer thresholds
+  // 26 to 30 mV peak to peak on the model at typ). 1/64 code a dwell still follows 480 codes a ms.
+  localparam int TH_SLOW_DIV = 8;
 
   // ---- CTLE ----
   localparam int BOOST_DEFAULT = 2;      // from the budget: peaking 8.1 dB at typ against the

@@ -17,7 +17,9 @@
 //   ST_REFINE   decision-directed level estimates over all four levels, thresholds in whole-code
 //               steps, until the same conditions hold again: the decision-directed estimates can
 //               differ from the blind ones by several codes, and traffic starts only once the
-//               thresholds have followed them. ADAPT_TIMEOUT -> flag_adapt, ST_FAIL.
+//               thresholds have followed them (ADAPT_TIMEOUT -> flag_adapt, ST_FAIL); then REFINE_FINE_WORDS
+//               more with the thresholds in steps of 1/8 code (as in traffic), so that they settle on
+//               the estimates' mean before traffic (no time-out in that part: it ends by its count).
 //   ST_TRAFFIC  trained: decision-directed level tracking stays on (track_en), thresholds in steps of
 //               1/8 code.
 //   ST_FAIL     held until restart or train_en low. The flags stay until then.
@@ -78,6 +80,10 @@ module lavrel_seq import lavrel_pkg::*; (
   assign avg_done = (ticks == 5'(CAL_AVG_TICKS)) && (cal_wc == CB'(CAL_WALK_LATENCY + 1));
 
   logic adapt_done;
+  logic refine_fine;                          // REFINE's last part: fine threshold steps
+  logic [11:0] fine_wc;                       // its words
+  logic fine_done;
+  assign fine_done = refine_fine && (fine_wc == 12'(REFINE_FINE_WORDS - 1));
   assign adapt_done = settled[1] && settled[2] && !sat[1] && !sat[2] && spacing_ok && at_target &&
                       (tmo >= 16'(ADAPT_MIN_WORDS));
 
@@ -100,8 +106,8 @@ module lavrel_seq import lavrel_pkg::*; (
                   else if (tmo_lock && !fresh) nstate = ST_FAIL;
       ST_ADAPT:   if (adapt_done) nstate = ST_REFINE;
                   else if (tmo_adapt && !fresh) nstate = ST_FAIL;
-      ST_REFINE:  if (adapt_done) nstate = ST_TRAFFIC;
-                  else if (tmo_adapt && !fresh) nstate = ST_FAIL;
+      ST_REFINE:  if (fine_done) nstate = ST_TRAFFIC;
+                  else if (tmo_adapt && !fresh && !refine_fine) nstate = ST_FAIL;
       ST_TRAFFIC: nstate = ST_TRAFFIC;
       default:    nstate = ST_FAIL;
     endcase
@@ -117,14 +123,24 @@ module lavrel_seq import lavrel_pkg::*; (
       lv_init <= 1'b0; lv_seed_outer <= 1'b0;
       flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0; train_words <= '0;
       tmo_cal <= 1'b0; tmo_lock <= 1'b0; tmo_adapt <= 1'b0;
+      refine_fine <= 1'b0; fine_wc <= '0;
     end else if (!train_en || restart) begin
       state <= ST_IDLE; nst <= ST_IDLE; go <= 1'b0; fresh <= 1'b1;
       cal_wc <= '0; ticks <= '0; tmo <= '0; cal_phase <= 2'd0;
       lv_init <= 1'b0; lv_seed_outer <= 1'b0;
       flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0; train_words <= '0;
       tmo_cal <= 1'b0; tmo_lock <= 1'b0; tmo_adapt <= 1'b0;
+      refine_fine <= 1'b0; fine_wc <= '0;
     end else begin
       go    <= (nstate != state) && !go;
+      // REFINE's fine part starts at its first adapt_done and runs REFINE_FINE_WORDS words
+      if (state != ST_REFINE || go) begin
+        refine_fine <= 1'b0; fine_wc <= '0;
+      end else if (!refine_fine) begin
+        refine_fine <= adapt_done;
+      end else if (fine_wc != 12'(REFINE_FINE_WORDS - 1)) begin
+        fine_wc <= fine_wc + 12'd1;
+      end
       nst   <= nstate;
       fresh <= go;
       tmo_cal   <= (tmo >= 16'(CAL_TIMEOUT - 1));
@@ -176,7 +192,7 @@ module lavrel_seq import lavrel_pkg::*; (
   assign th_init       = (state == ST_WAIT);
   assign th_run        = (state == ST_ADAPT) || (state == ST_REFINE) || (state == ST_TRAFFIC && track_en);
   assign th_outer_known = (state == ST_REFINE) || (state == ST_TRAFFIC);
-  assign th_fine       = (state == ST_TRAFFIC);
+  assign th_fine       = (state == ST_TRAFFIC) || refine_fine;
   assign trained       = (state == ST_TRAFFIC);
 
 `ifndef SYNTHESIS

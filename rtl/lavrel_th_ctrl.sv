@@ -7,7 +7,8 @@
 //     low  = (L-3 + L-1) / 2, or L-1 - k (L+1 - L-1) / 2 likewise
 // (exact, in 1/8 codes). init loads the nominal thresholds -TH_NOM_OUT, 0, +TH_NOM_OUT. While run is high,
 // each update moves each threshold toward its target by a sign-sign step: one code while fine is low
-// (acquisition), 1/TH_FRAC_STEPS code while fine is high (traffic). The fine steps average the level
+// (acquisition), 1/TH_FRAC_STEPS code while fine is high (the end of REFINE, and traffic); while slow is
+// also high (traffic) a fine step is taken at every TH_SLOW_DIV-th update only. The fine steps average the level
 // estimates' dither of a code or so, so that a threshold settles to a fraction of a code of the
 // estimates' mean; the applied code is the threshold rounded. at_target: every threshold within one
 // code of its target. spacing_ok: the inner estimates lie at least MIN_LEVEL_SPACING codes apart.
@@ -21,6 +22,7 @@ module lavrel_th_ctrl import lavrel_pkg::*; (
   input  logic                 run,
   input  logic                 update,
   input  logic                 fine,          // 1: steps of 1/TH_FRAC_STEPS code
+  input  logic                 slow,          // 1 (with fine): a step at every TH_SLOW_DIV-th update
   input  logic                 outer_known,   // 0: extrapolate both outer targets
   input  logic [4*LV_BITS-1:0] lvl_flat,
   input  logic [3:0]           sat,
@@ -116,12 +118,23 @@ module lavrel_th_ctrl import lavrel_pkg::*; (
     end
   end
 
+  // updates counted while slow: a step only when the count is zero
+  localparam int SDB = $clog2(TH_SLOW_DIV);
+  logic [SDB-1:0] slow_cnt;
+  logic           step_ok;
+  assign step_ok = !(fine && slow) || (slow_cnt == '0);
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) slow_cnt <= '0;
+    else if (init || !(fine && slow)) slow_cnt <= '0;
+    else if (run && update) slow_cnt <= slow_cnt + SDB'(1);
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       rtf[0] <= -(LV_BITS+FB)'(TH_NOM_OUT << FB); rtf[1] <= '0; rtf[2] <= (LV_BITS+FB)'(TH_NOM_OUT << FB);
     end else if (init) begin
       rtf[0] <= -(LV_BITS+FB)'(TH_NOM_OUT << FB); rtf[1] <= '0; rtf[2] <= (LV_BITS+FB)'(TH_NOM_OUT << FB);
-    end else if (run && update) begin
+    end else if (run && update && step_ok) begin
       for (int i = 0; i < 3; i++) begin
         if (d_pos[i])      rtf[i] <= rtf_up[i];
         else if (d_neg[i]) rtf[i] <= rtf_dn[i];

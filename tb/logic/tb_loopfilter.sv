@@ -1,7 +1,7 @@
 // tb_loopfilter: lavrel_loopfilter against the filter's equations in real numbers:
 //     f <- clip(f + K_I v, +-1 code), acc <- acc + K_P v + f, code = floor(acc) mod 64
 // (acc takes f as it stood two edges before: the design prepares K_P v + f in registers from f)
-// with K_P = 1/4 and K_I = 1/256 code typed in here (the design's values, not read from the package),
+// with K_P = 1/4 and K_I = 1/128 code typed in here (the design's values, not read from the package),
 // over 4000 seeded random votes with a bias (so that f moves and saturates), then force and hold.
 `default_nettype none
 
@@ -20,7 +20,7 @@ module tb_loopfilter;
                          .force_code(force_code), .acc(acc), .freq(freq));
 
   real f_ref = 0.0, f_prev = 0.0, acc_ref = 0.0;
-  localparam real KP_REF = 0.25, KI_REF = 1.0 / 256.0, FMAX_REF = 1.0;
+  localparam real KP_REF = 0.25, KI_REF = 1.0 / 128.0, FMAX_REF = 1.0;
 
   task automatic check_state(input string what);
     real acc_dut, f_dut;

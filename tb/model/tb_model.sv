@@ -270,12 +270,18 @@ module tb_model;
     t_start = n_words;
     $display("# reset released at %.3f us", $realtime * 1e-6);
     if (boost_set >= 0) begin
-      // the host's choice of boost (CTRL[9:8]), the other CTRL bits at their reset values
+      // the host's choice of boost (CTRL[9:8]), the other CTRL bits at their reset values. The logic
+      // leaves reset on the second ckw edge after rst_n rises (its synchroniser): the write waits
+      // four words, so that the register port takes it, and is read back.
+      wait_words(4);
       @(negedge ckw);
       reg_addr = 6'h00; reg_wdata = 16'h000F | (16'(boost_set) << 8); reg_wr = 1;
       @(negedge ckw);
       reg_wr = 0;
-      $display("# CTRL written: boost %0d", boost_set);
+      read_reg(6'h00, r);
+      a_tb_boost: assert (int'(r[9:8]) == boost_set && boost == 2'(boost_set))
+        else $error("tb_model: CTRL boost reads %0d, pins %0d, after writing %0d", r[9:8], boost, boost_set);
+      $display("# CTRL written: boost %0d (read back %0d)", boost_set, r[9:8]);
     end
 
     // ---- training: quiet until tx_ready, then PRBS7; bounded by train_words

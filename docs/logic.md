@@ -86,8 +86,8 @@ Time-outs are counted in 312.5 MHz words (3.2 ns).
 | WAIT | 7 | **tx_ready rises**: the far end may send. er sits 6 codes above its zero (signal detect); data thresholds at zero and +-48 codes (nominal) | signal seen in a 64-word window: LOCK |
 | LOCK | 8 | clock recovery closed | lock detected: ADAPT; 4096 words from tx_ready (WAIT and LOCK together): flag_lock, FAIL |
 | ADAPT | 9 | blind level acquisition (er roams between the -1 and +1 levels), data thresholds step to the midpoints, one code a dwell | both inner levels settled and in range, at least 12 codes apart, thresholds at their targets, 80 words at least: REFINE; 4096 words: flag_adapt, FAIL |
-| REFINE | 10 | decision-directed estimates of all four levels (outer levels beyond the DAC's range flagged), thresholds follow one code a dwell | the same conditions again: TRAFFIC; 4096 words: flag_adapt, FAIL |
-| TRAFFIC | 11 | **trained**. Decision-directed tracking of all four levels, thresholds follow 1/8 code a dwell (track_en); clock recovery on; PRBS checker on | stays |
+| REFINE | 10 | decision-directed estimates of all four levels (outer levels beyond the DAC's range flagged), thresholds follow one code a dwell; once the conditions hold, 1024 words more with thresholds following 1/8 code a dwell | the same conditions again, then the 1024 words: TRAFFIC; 4096 words before the conditions hold: flag_adapt, FAIL |
+| TRAFFIC | 11 | **trained**. Decision-directed tracking of all four levels, thresholds follow 1/8 code every 8th dwell (track_en); clock recovery on; PRBS checker on | stays |
 | FAIL | 15 | codes held where they were; flags set | restart or train_en low |
 
 The handshake: the far end must keep the line quiet (no signal: zero differential) until `tx_ready` is
@@ -106,15 +106,20 @@ symmetric transitions count (-3 <-> +3 and -1 <-> +1: msb differs, lsb equal). E
 equals the older symbol's sign): up, the code rises (a higher code lags). The vote is the sign of early
 minus late; a tie votes nothing. Filter: f <- sat(f + K_I v), acc <- acc + K_P v + f (f as it stood
 two edges before: the steps K_P v + f are prepared in registers), code = acc's integer part mod 64; K_P = 1/4 code (256
-in 2^-10), K_I = 1/256 code (4), K_P/K_I = 64; f saturates at +-1 code a word (+-977 ppm). Edge PI code = data code + 16. Lock: windows of 128 words; a window passes with
+in 2^-10), K_I = 1/128 code (8), K_P/K_I = 32; f saturates at +-1 code a word (+-977 ppm). Edge PI code = data code + 16. Lock: windows of 128 words; a window passes with
 |sum of votes| <= 32 and at least 64 words voting; two passing windows in a row declare lock; a failing
 window drops it.
 
 **Thresholds.** Levels are estimated by the roaming error slicer er in codes relative to its own zero;
 the three data thresholds (low, mid, high: shared by the even and odd slicers, each added to that
 slicer's own zero code) step toward the midpoints of the estimates, one code per dwell in ADAPT and
-1/8 code per dwell in TRAFFIC (which averages the estimates' dither). A dwell is 10 words (6 blank, 4
-measured); an estimate steps one code a dwell. In ADAPT the inner levels are found blind (quantiles 5/8 and 3/8 of all even
+1/8 code per dwell at the end of REFINE and 1/8 code every 8th dwell in TRAFFIC (which averages the
+estimates' dither). A dwell is 10 words (6 blank, 4 measured); an estimate steps one code a dwell.
+Decision-directed, er visits each level in a cycle of four: 4 codes above the estimate, at it, 4 below,
+at it; the estimate balances where F(est + 4) + F(est - 4) = 1 on the dithered visits (F the level's
+distribution), the centre of a symmetric distribution even where its samples form clusters with a gap
+at the median (the previous symbol's ISI), and the undithered visits keep the median's slope where the
+spread is narrower than the dither. In ADAPT the inner levels are found blind (quantiles 5/8 and 3/8 of all even
 symbols: the medians of the -1 and +1 levels when the four levels are equally likely, as PRBS7 and
 scrambled data give) and the outer thresholds are extrapolated from the inner spacing. In REFINE and
 TRAFFIC er roams over all four levels decision-directed (among the even symbols decided as that level,
@@ -192,3 +197,9 @@ offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swi
   before `trained`. Training takes 1400 to 1550 words in tb/logic's bench, 4.3 to 5.0 us on the model.
 - Outer thresholds extrapolated with an outer spacing of 61/64 of the inner (was equal spacing): on the
   model the outer thresholds sat 7 to 11 mV outside their midpoints.
+- Threshold wander and jitter tolerance (the model's jtol_1mhz was 0 to 0.6 UIpp): the decision-directed
+  level estimates walked across the gap between the ISI clusters at each level's median (thresholds
+  30 to 44 mV peak to peak in traffic on the model at typ): er now dithers by +-4 codes on alternate
+  visits; REFINE ends with 1024 words of 1/8-code threshold steps; in traffic a threshold steps at every
+  8th dwell only; K_I 1/128 code (was 1/256; K_P/K_I = 32) so that the integral path follows the slope
+  of 1 MHz jitter. Training takes 7.4 to 7.8 us on the model (was 4.3 to 5.6).

@@ -13,7 +13,7 @@ Units: ps, mV (differential at the slicer inputs), C, V.
 |---|---|---|
 | `lavrel_model_pkg.sv` | constants, seeded random numbers (splitmix64, Box-Muller), Q(x), PRBS7, Gray, parameter-file reader | |
 | `rnm_tx_bench.sv` | bench transmitter (PRBS7 Gray PAM4, 800 mVppd into 100 ohm) | boundary k at `t_first + (k - 1/2) UI/(1 + ppm 1e-6) + (A_sj/2) UI sin(2 pi f t) + rj N(0,1)` |
-| `rnm_frontend.sv` | transmitter's 50 ohm and 200 fF, channel, term, CTLE (per boost), sampled at the clock edges | `v = v_off + g v_sat tanh(v_lin / v_sat) + n_fe`, `v_lin(t) = A sum_k (a_k - a_k-1) s_b(t - tau_k - shift)` |
+| `rnm_frontend.sv` | transmitter's 50 ohm and 200 fF, channel, term, CTLE (per boost), sampled an aperture after the clock edges | `v = v_off + g v_sat tanh(v_lin / v_sat) + n_fe`, `v_lin(t) = A sum_k (a_k - a_k-1) s_b(t - tau_k - shift)`, `t = t_edge + aperture` |
 | `rnm_slicer.sv` | slicer with its tdac | `thr = (code - 64) LSB + offset_nom + offset_sigma N_i`; `d = (v + n > thr)` at the sampling edge |
 | `rnm_gray.sv` | Gray decoder | `msb = t1`, `lsb = t0 xor t2` |
 | `rnm_pi.sv` | PI + limiting buffer + pidac + ckbuf | rising edge n at `n TCK + delay(code) + turns TCK` |
@@ -32,7 +32,9 @@ output, 1 MHz to 40 GHz) and of one slicer's master in track mode, referred to i
 - The slicers' offset mismatch `offset_sigma_mv` (3 mV rms) is assumed until a mismatch bench gives it.
 - The PI output is taken at 50 % duty and without jitter of its own; the bench's I and Q are ideal.
 - The compression is a static tanh after the linear response, fitted at one boost.
-- A slicer decides on its input at the sampling instant: no metastability and no aperture.
+- A slicer decides on its input at its sampling instant, its clock edge plus the aperture that
+  benches/slicer_aperture.py measures at the corner (`aperture_ps` in fe.par): no metastability, and the
+  aperture is a delay only (no averaging window).
 - The demultiplexers are ideal but for their latency (two words) and the dividers' start state, which moves
   all seven streams together.
 - Clock and data paths see no supply noise; temperature and supplies move the parameters only through the
@@ -40,7 +42,8 @@ output, 1 MHz to 40 GHz) and of one slicer's master in track mode, referred to i
 
 ## Parameter files (`+model_dir=DIR`)
 `env.par` (the sets' temperature and supplies), `fe.par` (step tables per set and boost, cursor, shift,
-compression, front-end noise), `slicer.par` (LSB, offset, noise per set; mismatch sigma), `pi.par`
+the slicers' aperture, compression, front-end noise; the cursor is the mean zero crossing of the
+symmetric transitions less half a UI, from which the margin monitor takes the level sent), `slicer.par` (LSB, offset, noise per set; mismatch sigma), `pi.par`
 (delay of the 64 codes per set). Each record is `key n v1 .. vn`; `#` starts a comment line. The files
 are written by `benches/model_params.py`; the typical set committed in `tests/cases/model_typ` comes from
 `make model_case` (block simulations at typ).
