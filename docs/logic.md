@@ -202,4 +202,5 @@ offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swi
   30 to 44 mV peak to peak in traffic on the model at typ): er now dithers by +-4 codes on alternate
   visits; REFINE ends with 1024 words of 1/8-code threshold steps; in traffic a threshold steps at every
   8th dwell only; K_I 1/128 code (was 1/256; K_P/K_I = 32) so that the integral path follows the slope
-  of 1 MHz jitter. Training takes 7.4 to 7.8 us on the model (was 4.3 to 5.6).
+  of 1 MHz jitter. Training takes 2400 to 2650 words in tb/logic's bench (make logic) and 7.6 to 7.7 us
+  on the model (signoff sim signoff/lavrel.toml model, typ and slow; was 4.3 to 6.3).
