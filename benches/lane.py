@@ -341,8 +341,10 @@ T_VALID = 10.5e-9               # first compared word after this: dividers start
 # Largest time steps tried in turn. With 10 and 20 ps the steps that the truncation-error control accepted
 # through the first clock edges of the live slice were followed by 'timestep too small' (typ); 5 ps ran 17.7 ns
 # and then stopped so at a clock edge, 4 ps ran on through it (typ, 62 CPU s per ns). A smaller step is tried
-# only after the larger one failed so (docs/failures.md).
+# only after the larger one failed so (docs/failures.md). At fast, 4 ps stopped so after some 7 CPU minutes in
+# every run (signoff runs of commits d865316 and 5c1e597) and 3 ps ran through: fast starts at 3 ps.
 LANE_TMAX = (4e-12, 3e-12)
+LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
 LANE_OPTIONS = ".options klu\n"
 
 
@@ -566,12 +568,13 @@ def main():
     vcm = input_cm(c, os.path.join(folder, "input_cm"))
     print(f"lane_input_cm_v = {vcm:.4f}")
     cpu0 = _children_cpu()
-    for i, tmax in enumerate(LANE_TMAX):
+    steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX)
+    for i, tmax in enumerate(steps):
         try:
             sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax))
             break
         except sr.SimError as ex:
-            if "timestep too small" not in str(ex).lower() or i == len(LANE_TMAX) - 1:
+            if "timestep too small" not in str(ex).lower() or i == len(steps) - 1:
                 raise
             print(f"lane: timestep too small with a {tmax * 1e12:.1f} ps largest step; trying a smaller one")
     print(f"lane_tmax_ps = {tmax * 1e12:.1f}")

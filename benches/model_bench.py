@@ -117,9 +117,16 @@ def main():
     print(f"jtol_1mhz_uipp = {min(jt.values()):.4f}")
     print(f"jtol_1mhz_pos_uipp = {jt[PPMS[0]]:.4f}")
     print(f"jtol_1mhz_neg_uipp = {jt[PPMS[1]]:.4f}")
-    for k in [f"lvl_mean_mv_even_{i}" for i in range(4)] + [f"thr_mean_mv_{sl}" for sl in ml.SLICERS] + \
-             [f"thr_pp_mv_{sl}" for sl in ml.SLICERS]:
-        print(f"{k} = {f0[k]:.3f}")
+    # the traffic's level and threshold statistics exist only when the logic trained and traffic ran
+    stats = [f"lvl_mean_mv_even_{i}" for i in range(4)] + [f"thr_mean_mv_{sl}" for sl in ml.SLICERS] + \
+            [f"thr_pp_mv_{sl}" for sl in ml.SLICERS]
+    if all(k in f0 for k in stats):
+        for k in stats:
+            print(f"{k} = {f0[k]:.3f}")
+    elif int(f0["trained"]):
+        raise ms.ModelError("the logic trained but the traffic's level and threshold statistics are missing")
+    else:
+        print("# the logic did not train at 0 ppm: no traffic, so no level or threshold statistics")
     for k in ("calibration_flagged", "traffic_errors", "traffic_symbols", "traffic_prbs_errors",
               "traffic_decision_errors", "traffic_est_ber", "traffic_q_min"):
         if k in f0:

@@ -59,14 +59,22 @@ def row_line(s, vals):
     got = vals.get(s["name"])
     if not got:
         return f"| {s['about']} | {limit_text(s)} | not measured | | | {s.get('unit', '')} | |"
-    v = [got[c][0] for c in CORNERS if c in got]
-    typ = got["typ"][0] if "typ" in got else None
+    # a row run on samples (slicer_mc: "typ sample 3") counts each corner's worst sample
+    worst = max if "max" in s else min
+    per = {}
+    for where, (x, _) in got.items():
+        corner = where.split()[0]
+        if corner not in CORNERS:
+            raise DatasheetError(f"row {s['name']}: unknown place {where!r}")
+        per[corner] = x if corner not in per else worst(per[corner], x)
+    v = [per[c] for c in CORNERS if c in per]
+    typ = per.get("typ")
     src = sorted({SOURCE.get(got[c][1], got[c][1]) for c in got})
     lo, hi = min(v), max(v)
     ok = all((("min" not in s) or x >= s["min"]) and (("max" not in s) or x <= s["max"]) for x in v)
     status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")
     t = f"{typ:.4g}" if typ is not None else "-"
-    where = ", ".join(c for c in CORNERS if c in got)
+    where = ", ".join(c for c in CORNERS if c in per)
     return (f"| {s['about']} | {limit_text(s)} | {lo:.4g} | {t} | {hi:.4g} | {s.get('unit', '')} | "
             f"{status}; {', '.join(src)}; {where} |")
 
@@ -91,8 +99,10 @@ def jtol_points():
            "|---|---|---|---|---|"]
     for r in rows:
         b = r.get("jtol_bound", "")
+        # above 1 MHz the specification sets no mask (benches/model_jtol.py writes it empty)
+        mask = f"{float(r['mask_uipp']):.3g}" if r["mask_uipp"] else "none"
         out.append(f"| {float(r['freq_hz']) / 1e6:g} MHz | {r['ppm']} ppm | {b}{float(r['jtol_uipp']):.3g} | "
-                   f"{r.get('errfree_bound', '')}{float(r['jtol_errfree_uipp']):.3g} | {float(r['mask_uipp']):.3g} |")
+                   f"{r.get('errfree_bound', '')}{float(r['jtol_errfree_uipp']):.3g} | {mask} |")
     return "\n".join(out)
 
 

@@ -5,9 +5,11 @@ pad to a parallel word, in IHP SG13G2. Its data path is npn13G2 current-mode log
 (`vcc`); bias, demultiplexing and control are sg13_lv CMOS on 1.2 V (`vdd`). It terminates the line in
 50 ohm per side, equalises a lossy package route and trace with a one-stage CTLE, samples at half rate
 (5 GHz, I and Q from the host's PLL, rotated by two phase interpolators) with nine threshold-trimmed CML
-slicers, Gray-decodes, and demultiplexes 1:16 to a 112-bit CMOS word at 312.5 MHz. The logic that
-completes the word, recovers the clock and trains the thresholds, and its real-number model, are not
-built yet (see `signoff/pending`).
+slicers, Gray-decodes, and demultiplexes 1:16 to a 112-bit CMOS word at 312.5 MHz. Its logic
+(`rtl/`, synthesisable SystemVerilog) completes the word to 224 bits at 156.25 MHz, recovers the clock
+(Alexander detector, PI loop filter), calibrates the slicers' offsets, adapts the thresholds to the
+levels and checks PRBS7; a real-number model of the slice (`model/`) lets the logic train itself at every
+corner, and the transistor lane runs on the codes that it found.
 
 ```
  channel   term    ctle        slicers (CML master-slave)        gray      CML 1:4     CML->CMOS  CMOS 1:4
@@ -16,40 +18,72 @@ built yet (see `signoff/pending`).
                             +-> odd:  d0 d1 d2, edge (+tdac) ---> [gray] -> msb,lsb,edge
  ckI/ckQ -> [pi + lbuf] data -> ckbuf -> ckd 5 GHz -> slicers; div2 -> 2.5 GHz (master: even group, slave: odd group) -> div2 -> 1.25 GHz -> cml2cmos -> cmos_ckdiv -> ckw 312.5 MHz
  ckI/ckQ -> [pi + lbuf] edge -> ckbuf -> cke (16 codes = 90 deg after ckd) -> edge slicers     (pidac sets each PI's weights)
+ q[111:0], ckw -> lavrel_logic: last 1:2 -> 224-bit word; CDR -> PI codes; offset walk, level loop -> nine threshold codes; sequencer, PRBS7, registers
 ```
 
 ## Results
 
-The lane completes at no corner yet (see Limitations), so no row of the lane is met, `prbs_typical`
-included. What stands is block by block.
+Every figure below is from one whole sign-off run of commit 5c1e597 on a clean clone (`signoff run -j 8
+signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 2" here and in
+`signoff/pending`. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
+the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
+real-number model with its parameters from block simulations at the corner. The lane is a transient: it
+compares the symbols given and proves no low error rate (ngspice's devices are noiseless in a transient).
+Run 2 itself ended SIGNOFF FAIL: its `signoff/pending` still listed rows met since, and the tdac fault's
+model bench crashed where the logic did not train (both fixed since; `docs/failures.md`). The rows that
+miss are in `signoff/pending` with their reasons, so that `make test` ends SIGNOFF OPEN.
 
-| row | limit | figure | corner | source | run |
-|---|---|---|---|---|---|
-| prbs_typical | 0 errors | none: the lane does not complete | typ | schematic | `make lane` |
-| prbs_every_corner | 0 errors | none | all | schematic | `make test` |
-| prbs_symbols | >= 300 | none | all | schematic | `make test` |
-| eye_height | >= 60 mV | none from the lane; front end alone 170 / 180 / 181 / 168 mV | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml frontend_tb_eye --corner C` |
-| eye_width | >= 0.25 UI | none from the lane; the lane's front-end step alone 0.58 UI | typ | schematic | `signoff sim signoff/lavrel.toml lane --corner typ`, commit 3af0dda |
-| energy | <= 18 pJ/bit | none from the lane; planned 14.5 pJ/bit (docs/interfaces.md) | typ | plan | none |
-| pi_inl | <= 15 deg | 3.09 / 3.68 / 3.81 / 1.89 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
-| pi_monotonic | > 0 deg | smallest step 4.38 / 4.21 / 4.14 / 4.75 deg | typ / slow / slow_cold / fast | schematic | `signoff sim signoff/lavrel.toml pi --corner C` |
+| row | limit | figure (typ / slow / slow_cold / fast) | source | met |
+|---|---|---|---|---|
+| prbs_typical | 0 bit errors | 19 of 640 bits (320 symbols) | schematic | no |
+| prbs_every_corner | 0 bit errors | 19 / 37 / 2 / 0 | schematic | no |
+| prbs_symbols | >= 300 | 320 at each corner | schematic | yes |
+| eye_height | >= 60 mV | 169.5 / 177.7 / 178.2 / 163.7 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.563 / 0.641 / 0.609 / 0.563 UI | schematic | yes |
+| energy | <= 18 pJ/bit | 13.32 pJ/bit at typ (slow 11.91, slow_cold 12.17, fast 14.53) | schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 0.41 / 2.48 / 1.86 % | model against schematic | yes |
+| pi_inl | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
+| pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
+| threshold_error | <= 10 mV | 9.18 / 10.23 / 11.80 / 8.98 mV (worst of 10 samples) | schematic | no |
+| model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.04 / 1.12 / 1.12 UIpp | model | yes |
+| jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
+| train_time | <= 20 us | 7.72 / 7.57 / 8.04 / 7.46 us | model | yes |
+| drift_errors | 0 | 0 at each corner | model | yes |
+| drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
+| logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
+| logic_flagged | >= 1 | 1 | RTL on the model | yes |
+| reset_unknowns | 0 | 0 | RTL (Icarus) | yes |
+| reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
+| flow_route_violations | 0 | 0 | OpenROAD flow | yes |
+| flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
+| flow_setup_slow | >= 0 ns | -0.374 ns | OpenROAD flow, slow library | no |
+| flow_hold_slow | >= 0 ns | 0.258 ns | OpenROAD flow, slow library | yes |
+| flow_setup_fast | >= 0 ns | 1.606 ns | OpenROAD flow, fast library | yes |
+| flow_hold_fast | >= 0 ns | 0.092 ns | OpenROAD flow, fast library | yes |
+| pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 
-The block figures are from runs of this session on the sources of this landing (`signoff sim`, one bench at
-one corner); `make test` reruns all of them. Every other row of the specification needs the logic or the
-real-number model and is listed, with its reason, in `signoff/pending`.
-
-Every figure is from ngspice on the blocks' schematics with estimated wire loads (no block is drawn yet),
-at the corner named, in the run named. A transient run proves no low error rate: the lane compares the
-number of symbols given, and ngspice's devices are noiseless in a transient.
+The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
+outer thresholds e0, e2): typ 2 / 11 / 6, 120; slow 1 / 5 / 13, 114; slow_cold 1 / 6 / 6, 121; fast
+2 / 12 / 11, 115. Its errors are all lsb, on an outer symbol followed by the opposite outer symbol: the
+outer data slicers decide later than their small-step aperture says when a large opposite swing follows
+(`signoff/pending`, repair_slicer_latch). `docs/datasheet.md` holds the same run's figures, written by
+`make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`, typical parameters,
+model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`; the training trace (`make train SEED=3`) in
+`docs/train_trace_typ.png`.
 
 ## Tools and set-up
 
 The project needs, on the machine:
 - **signoff**, the project's sign-off command (`signoff help`). `make test` runs `signoff run` on every
-  configuration in `signoff/`; only a last line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
-  everything that failed is on the list in `signoff/pending`.
+  configuration in `signoff/` (`lavrel.toml`, the slice; `pi.toml`, the drawn data PI); only a last line of
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list in
+  `signoff/pending`, which `make test` prints at its end.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
-- Python 3 with NumPy and pytest (`.ci/run` installs them from PyPI).
+- Verilator 5 and Icarus Verilog (the model and the logic), Yosys with `read_slang` and OpenROAD with the
+  stock flow under `$FLOW_HOME` (the logic's flow), KLayout's Python module, magic and netgen (the PI layout).
+- Python 3 with NumPy and pytest (`.ci/run` installs them and KLayout's module from PyPI); Matplotlib for
+  the plots of `make train` and `make jtol` only.
 
 On a fresh machine, these two commands do all the set-up and the work:
 
@@ -57,28 +91,35 @@ On a fresh machine, these two commands do all the set-up and the work:
     make lane CORNER=slow  # or slow_cold, fast
     make test              # unit tests, signoff run on every configuration, then the open list
 
-`.ci/run` installs what the checks use and calls `make test`; it passes with an empty HOME.
-`make help` lists the other targets; those not built yet (`budget`, `train`, `drift`, `jtol`, `layout`,
-`datasheet`) fail and say so.
+`.ci/run` installs what the checks use (apt and pip packages) and calls `make test`; it passes with an
+empty HOME. `make help` lists the other targets: `budget` (link and jitter budget), `train SEED=3` (the
+logic trained on the model, with its trace plot), `drift`, `jtol` (jitter tolerance against frequency,
+recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `pi`, `channel`, `datasheet`.
 
-## What a lane costs
+## What the runs cost
 
-Not known yet for a whole lane, because its transient does not start. Debug runs of this session (the
-lane's deck at typ started from a power-up with `uic`, which the lane no longer uses) simulated the whole
-receiver at about 100 CPU seconds per nanosecond with steps of 1.9 ps or 5 ps: some 10 CPU seconds a
-PAM4 symbol, ten times the cost that was planned. Of each solver iteration (about 45 ms), the 28 CMOS
-1:4 demultiplexers (2464 PSP devices) take nearly half. A 10-word lane (320 symbols, about 45 ns) would
-then cost about 25 CPU minutes a corner. The steps before the lane cost about 4 CPU minutes a corner
-(front end AC and one transient, the threshold fit, two PI runs). The block benches of
-`signoff/lavrel.toml` cost about 95 CPU minutes over the four corners (runs of this session, `/usr/bin/time`
-around each `signoff sim`); `signoff run` runs only the benches that a row uses (lane and pi), so they do
-not weigh on CI. `.ci/run` on a clean clone of commit 84a50b8 took 1940 CPU seconds and 5 min 37 s on 8
-cores, with the lane failing early at every corner: a lane that runs will cost far more.
+CPU time of run 2 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own
+figures; the lane's transient alone as `lane_cpu_s`):
 
+| bench | CPU per corner | note |
+|---|---|---|
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step) | 2992 / 2649 / 3542 / 4276 s | fast at 3 ps: 4 ps stopped ('timestep too small') after some 7 CPU minutes, then the run restarted |
+| lane, steps before the transient (front end, thresholds, aperture, PI, model parameters and training) | 11 to 17 minutes of wall time | their CPU time is not printed; the 8 cores were shared by every bench |
+| model | 445 / 491 / 408 / 456 s | |
+| drift | 782 / 788 / 806 / 830 s | |
+| slicer_mc | about 25 s a sample, 40 samples | |
+| logic | 58 s (no corners) | |
+| flow | 3697 s (no corners) | |
+
+The whole run took 104 minutes (the spec check 92, the faults 12; helpers shared the machine) of wall time on 8 cores. The lane at fast is over the 60 CPU minutes a corner
+that the project allows itself (`signoff/pending`, lane_cpu_fast). On 2 cores the same run would need about
+four hours of wall time: more than CI's 120 minutes, so a 2-core machine runs one bench at one corner
+(`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
 ## Block currents
 
-From the block benches at typ (schematic), or the block's header where a bench does not print a current.
+From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from the block benches at typ
+(schematic), or the block's header where a bench does not print a current.
 
 | block | count | vcc mA each | source |
 |---|---|---|---|
@@ -91,14 +132,16 @@ From the block benches at typ (schematic), or the block's header where a bench d
 | dmx12 | 21 | 1.0 | bench dmx12_tb_tran |
 | gray | 2 | 2.8 | bench gray_tb_tran |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
+| bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 
-About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, measures both.
+The whole slice in the lane at typ: 99.3 mA from vcc and 15.2 mA from vdd (slow 94.0 / 13.2 mA,
+slow_cold 96.3 / 12.7 mA; run 2, schematic), 266 mW at typ against the 360 mW of the energy row.
 
 ## Pins of `lavrel_rx`
 
 | pins | dir | what |
 |---|---|---|
-| `padp padn` | in | line from the channel, 50 ohm per side on chip, AC-coupled at the transmitter |
+| `padp padn` | in | line from the channel, 50 ohm per side on chip; DC-coupled: the bench transmitter drives the line about the receiver's own input common mode (1.77 to 1.98 V over the corners, measured by the lane at its corner) |
 | `ckip ckin ckqp ckqn` | in | I and Q at 5 GHz, differential, common mode 1.7 V, Q lagging I by 90 deg |
 | `iref` | in | 100 uA into the pin |
 | `boost0 boost1` | in | CTLE boost, CMOS 1.2 V levels |
@@ -109,43 +152,42 @@ About 100 mA from vcc (250 mW) and some 25 mA from vdd; the lane, once it runs, 
 | `ckw` | out | 312.5 MHz word clock |
 | `vcc vdd vss` | supply | 2.5 V CML, 1.2 V CMOS, ground |
 
+The logic's pins and registers are in `docs/logic.md`; the model's in `model/README.md`.
+
 ## Where things are
 
 - `spice/`: one leaf block a file (the 14 cells of `signoff/lavrel.toml`), and the generated top level
-  `lavrel_rx.sp` with its generator `lavrel_rx.py`.
+  `lavrel_rx.sp` with its generator `lavrel_rx.py`. The bias block has one port beyond the block list,
+  `vbp` (last), the PI DACs' own gate line.
 - `channel/`: the project's own coupled RLGC model of a package route and trace, and its check.
 - `benches/`: block benches, the bench transmitter (`txgen.py`), the lane (`lane.py`), the eye measurement
-  (`eye.py`), behavioural stand-ins for debugging only (`standins/`).
+  (`eye.py`), the model's benches (`model_*.py`), the slicer mismatch bench (`slicer_mc.py`), behavioural
+  stand-ins for debugging only (`standins/`).
+- `rtl/`, `tb/logic/`, `flow/`: the logic, its benches and its OpenROAD flow; `docs/logic.md`.
+- `model/`, `tb/model/`: the real-number model and its benches.
+- `layout/`: the data PI drawn by script from the kit's PCells; `signoff/pi.toml` checks it.
+- `budget/`: the link and jitter budget (`make budget`).
 - `tables/`: the one PI weight table and its generator.
-- `signoff/`: the configuration, the locked limits (copied unchanged), `pending`.
-- `docs/`: the block list and interfaces, design failures, plots.
-- `tests/`: tests of the project's own measurements and generators.
+- `signoff/`: the configurations, the locked limits (copied unchanged), `pending`.
+- `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots.
+- `tests/`: tests of the project's own measurements and generators; `tests/cases/` the model's committed
+  typical parameters for the logic bench, `tests/faults/` the planted faults.
 
 ## Limitations
 
-- **The lane does not complete.** At commit 84a50b8 (`.ci/run` on a clean clone) its threshold step stopped
-  with "timestep too small" at typ, slow and slow_cold (the slicer and tdac bench it calls is being reworked:
-  a holding slave latch left at its metastable point rang and snapped during the slow ramp), and at fast the
-  front-end step was stopped by a solver warning that the script took for a failure (fixed since). Past those
-  steps, the whole receiver's operating point does not converge in ngspice 45: the
-  npn13G2's self-heating gives NaN in the first iterations and gmin and source stepping fail. Parts of it
-  converge (front end, both PIs, clock buffers, slicers, gray, dividers: about 20 s at typ) once the I/Q
-  clocks are away from a zero crossing at t = 0; adding the tdacs or the dmx12 tree fails, even with every
-  latch and clock held. A power-up from zero (`uic`) is no way round: the kit's PSP gates start
-  uncharged and pull the bias line vbn from 0.56 V to 0.23 V, and vbn (16 pF of tdac gates fed by 50 uA)
-  then needs hundreds of nanoseconds. The lane script chooses the data eye's phase so that both clocks are
-  45 degrees from a zero crossing at t = 0, holds the latches and clocks while it solves, and bounds the
-  solver by count; it fails plainly when the operating point is not found. docs/failures.md has the steps.
-- **A lane costs about ten times what was planned** (see What a lane costs).
-- **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast with
-  an L1 input (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); tail base-collector bias of
-  ckbuf, gray and div2 reaches 0.41 to 0.47 V at slow_cold (the 0.4 V rule of the interface page is for the
-  signal path); the termination follows the kit's rppd spread, 90 to 110 ohm, with no trim.
-- **Slicer:** the base-collector bias of the master's input-side clock switches is 0.52 to 0.54 V with
-  +-300 mV at the input (limit 0.4 V), a consequence of the interface levels (L2 clock high against a data
-  common mode of vcc - 0.3 V); slicer B, near +190 mV, has a dynamic offset of 2 to 3 mV and misses a 2 mV
-  overdrive at typ (`signoff sim signoff/lavrel.toml slicer_tb_tran --corner C`, schematic).
-  The tdac range now covers the outer thresholds: LSB 4.44 / 4.68 / 4.10 / 4.35 mV and code 0 to 127 from
-  -284 to +280 mV at typ, -263 to +259 mV at slow_cold (`signoff sim signoff/lavrel.toml slicer_tb_dc
-  --corner C`, schematic; typ rerun at the commit that removed the tdac's unused `vcc` port).
-- **No logic, model, budget, training, layout or faults yet**: see `signoff/pending`.
+- **The lane makes errors at every corner on the logic's codes** (19 / 37 / 2 / 0 of 640 bits): the
+  outer data slicers decide late under a large opposite swing (repair_slicer_latch in `signoff/pending`).
+  With the lane's own block step choosing the codes (`benches/lane.py --codes blocks`), the same
+  transistors met prbs_typical in the `.ci/run` of commit 368e574.
+- **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
+  318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
+  10 mV at slow and slow_cold. A wider DAC for it is built and runs on the model, not yet in the lane.
+- **The logic's flow misses setup at slow by 0.374 ns** on a buffer chain of the PRBS checker.
+- **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
+  (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
+  switches see 0.52 to 0.57 V of forward base-collector bias at slow and slow_cold; the termination
+  follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
+  tails; no clock net of the top level carries an estimated wire load yet.
+- **The lane is costly**: 45 to 75 CPU minutes a corner for 320 symbols; of each solver iteration the 28
+  CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
+- Every open item, with its figure and reason, is in `signoff/pending`.

@@ -155,3 +155,62 @@ Each failure met while building the slice: what failed, its cause, its fix.
   `signoff/pending` still held the rows of the parts built since (the logic, the model, training, drift,
   the lane at typ), and a pending row under which nothing fails is itself a failure. Fix: the list is
   rewritten from the report of a whole `signoff run` of the landed sources.
+
+## Clock recovery and adaptation on the model
+- **Jitter tolerance 0 to 0.6 UIpp at 1 MHz** (row jtol_1mhz; the traffic estimate was already 2.3e-9 with
+  no sinusoidal jitter at typ; thresholds swung 31 to 44 mV peak to peak). Cause: each level's samples form
+  ISI clusters some 10 codes apart with an empty gap at the median; the decision-directed median walk found
+  no slope in the gap and drifted across it, REFINE handed over unsettled thresholds, and K_I = 1/256 code
+  could not follow 1 MHz jitter above 0.9 UIpp. Fix (rtl/lavrel_level_loop.sv, lavrel_th_ctrl.sv,
+  lavrel_seq.sv, lavrel_pkg.sv): the roaming slicer visits each level at the estimate and 4 codes above and
+  below in turn (the estimate balances where F(est+4) + F(est-4) = 1), REFINE ends with 1024 words of
+  1/8-code steps, traffic thresholds step every 8th dwell, K_I 1/128 code (K_P/K_I = 32). Model bench:
+  1.16 / 1.04 / 1.12 / 1.12 UIpp (typ / slow / slow_cold / fast); swing in traffic 8.7 to 13 mV.
+- **The model's margin monitor charged late samples to the next symbol** (0.8 UIpp failed with a margin of
+  -117 mV while the PRBS checks saw no error). Cause: its cursor was the eye's largest-height instant,
+  0.3 UI before the centre between the crossings, so the symbol's window ended inside the 1e-12 window.
+  Fix: the cursor is the mean zero crossing of the symmetric transitions less half a UI.
+- **The model bench ran at boost 2 at slow instead of the chosen boost 1.** Cause: the bench wrote CTRL one
+  word after reset released, while the logic's reset synchroniser still held the registers. Fix: the write
+  comes four words later and is read back and asserted (tb/model/tb_model.sv).
+- **The model's PI code did not suit the transistor lane.** Cause: the model sampled at the clock's
+  crossing; the transistor slicers sample 9.6 to 15.2 ps after it (benches/slicer_aperture.py). Fix: the
+  aperture is measured at the corner into the model's parameters and the model samples that much later.
+
+## Lane on the logic's codes
+- **The lane on the codes that the logic found on the model made errors** (signoff run of commit d865316:
+  16 / 145 / 2 bit errors of 640 at typ / slow / slow_cold; the same transistor eyes with the block
+  step's own codes met prbs_typical in the .ci/run of commit 368e574). Cause: at slow the model had
+  trained at boost 2 (the lost CTRL write above) and sampled without the aperture; at typ the errors are
+  lsb on outer symbols followed by the opposite outer symbol, the signature of a late sample. On the
+  transistors' slicer-input waveform the symmetric transitions cross zero 0.18 UI (typ) after the midpoint
+  between symbol centres, and on the model some 0.12 UI later, so the Alexander loop locks later on the
+  model than it would on the transistors. Fix in part (aperture, boost write: commit 5c1e597); the model's
+  crossings against the block simulation's are the open part (signoff/pending).
+
+## Error slicer range (branch work, not in this landing)
+- **er could not reach the outer levels**: code 127 gave +254 to +259 mV at slow_cold against a level near
+  318 mV. Cause: er shared the data slicers' DAC, sized for the data thresholds. Fix on trial: a tdac
+  parameter ku (units in parallel), ku = 2 on er: +-507 mV at slow_cold, er/data LSB ratio 1.995 to 1.998.
+- **Wider devices gave no constant ratio.** Unit and switch widths x1.5 gave an er/data LSB ratio of 1.465
+  (fast) to 1.572 (slow_cold). Cause: devices of another width track differently over the corners. Fix:
+  parallel copies of the same devices.
+- **The logic broke when er's step differed**: the model's data thresholds sat at +-103 mV and traffic
+  failed. Cause: the logic takes er codes as data codes. Fix: the logic scales er's codes by the ratio;
+  being merged with the new level loop (signoff/pending, repair_er_range).
+- **Transistor slicers decide outer symbols later than the model** (found while chasing the lane's errors
+  above). Replayed on the lane's own slicer-input wave at typ, slicer e2 at codes 119 and 120 turns on a
+  large opposite swing that arrives some 30 ps after the sampling instant that the model uses (clock
+  edge plus the 11.2 ps small-step aperture); step tests gave 11 ps for a 100 mV step but 20 to 29 ps for
+  swings of 400 to 660 mV at code 64 and 119. The model's crossings agree with the block transient within
+  0.2 ps, so the front end is not the cause. Open: signoff/pending, repair_slicer_latch.
+
+## Benches and sign-off runs
+- **The tdac fault was not caught: the model bench crashed** when the logic did not train (KeyError on the
+  traffic's level statistics, at every corner), so signoff saw no value instead of trained = 0. Fix:
+  benches/model_bench.py prints the statistics only when traffic ran, and fails if the logic trained and
+  they are missing.
+- **The logic's flow missed setup at slow after the adaptation changes** (-0.374 ns; +0.159 ns before):
+  a chain of 17 sg13g2_buf_1 rebuffers on the PRBS checker's mismatch count. Open: signoff/pending.
+- **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
+  points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
