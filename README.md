@@ -103,7 +103,7 @@ figures; the lane's transient alone as `lane_cpu_s`):
 
 | bench | CPU per corner | note |
 |---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step) | 2992 / 2649 / 3542 / 4276 s | fast at 3 ps: 4 ps stopped ('timestep too small') after some 7 CPU minutes, then the run restarted |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step) | 2992 / 2649 / 3542 / 4276 s | fast at 3 ps: in run 2, 4 ps stopped ('timestep too small') after some 7 CPU minutes, then 3 ps ran; fast now starts at 3 ps (the .ci/run of commit 85975f3: 3953 s at fast, 2717 / 2505 / 3216 s at typ / slow / slow_cold) |
 | lane, steps before the transient (front end, thresholds, aperture, PI, model parameters and training) | 11 to 17 minutes of wall time | their CPU time is not printed; the 8 cores were shared by every bench |
 | model | 445 / 491 / 408 / 456 s | |
 | drift | 782 / 788 / 806 / 830 s | |
