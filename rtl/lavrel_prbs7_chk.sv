@@ -7,7 +7,8 @@
 // Counters (32 bits; the upper 24 saturate): errors = mismatches while locked, that word included;
 // words = words compared while locked. clear zeroes both. en low holds the counters and unlocks.
 // Latency: a word's mismatches reach the counters six cycles after it (compare, counts of groups of
-// four, quarter counts, half counts, count, add); lock and loss are decided from the registered count.
+// four, quarter counts, half counts, count, add), the error counter's bits 7:4 a cycle later and its
+// upper 24 bits a cycle after that; lock and loss are decided from the registered count.
 `default_nettype none
 
 module lavrel_prbs7_chk import lavrel_pkg::*; (
@@ -17,7 +18,7 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
   input  logic        clear,
   input  logic [63:0] bits,
   output logic        locked,
-  output logic [31:0] errors,      // read while the counters are still (a carry lags a cycle)
+  output logic [31:0] errors,      // read while the counters are still (a carry lags up to two cycles)
   output logic [31:0] words
 );
   logic [6:0]  st, exp_next, rx_last;
@@ -43,14 +44,25 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
   logic [6:0] nmis_r;
   logic       cnt_r;                 // nmis_r belongs to a word compared while locked
   logic       judge_r;               // nmis_r belongs to a compared word
-  // Counters in two parts, so that no carry runs through 32 bits in one cycle: the low byte adds each
-  // word's count, its carry goes into the upper 24 bits one cycle later. The upper part saturates.
-  logic [8:0]  err_lo_sum;
-  logic        err_carry, word_carry;
+  logic       cnt_next;              // the word whose count nmis_r takes next is counted
+  // the count the error counter adds (cnt_r ? nmis_r : 0), in a register of its own: the counter's
+  // adder has no enable, and nmis_r drives only the lock decisions
+  logic [6:0] inc_r;
+  logic [2:0] inc_m_r;               // inc_r[6:4] a cycle later, added with err_l's carry
+  assign cnt_next = en && cmp_valid_rr && locked;
+  // Counters in parts, so that no carry runs far in one cycle. errors: bits 3:0 (err_l) add inc_r's low
+  // four bits; bits 7:4 (err_m) add its upper three bits and err_l's carry a cycle later; the upper 24
+  // bits (err_hi) count err_m's carries a cycle after that. words: the low byte counts, its carry goes
+  // into the upper 24 bits one cycle later. The upper parts saturate. err_l (at most 15 + 15) and err_m
+  // (at most 15 + 7 + 1) keep each carry in their sum's fifth bit, so no count is lost.
+  logic [4:0]  err_l_sum, err_m_sum;
+  logic        err_l_carry, err_carry, word_carry;
   logic [23:0] err_hi, word_hi;
-  logic [7:0]  err_lo, word_lo;
-  assign err_lo_sum = {1'b0, err_lo} + 9'(nmis_r);
-  assign errors = {err_hi, err_lo};
+  logic [3:0]  err_l, err_m;
+  logic [7:0]  word_lo;
+  assign err_l_sum = {1'b0, err_l} + {1'b0, inc_r[3:0]};
+  assign err_m_sum = {1'b0, err_m} + {2'b00, inc_m_r} + {4'b0000, err_l_carry};
+  assign errors = {err_hi, err_m, err_l};
   assign words  = {word_hi, word_lo};
 
   // the lock decisions use the registered count (nmis_r, of the word compared four cycles earlier)
@@ -60,7 +72,8 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       st <= 7'h7f; seeded <= 1'b0; cmp_valid <= 1'b0; mism <= '0; locked <= 1'b0;
-      err_lo <= '0; err_hi <= '0; err_carry <= 1'b0; word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
+      err_l <= '0; err_m <= '0; err_hi <= '0; err_l_carry <= 1'b0; err_carry <= 1'b0;
+      inc_r <= '0; inc_m_r <= '0; word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
       nmis_r <= '0; cnt_r <= 1'b0; judge_r <= 1'b0; h_lo <= '0; h_hi <= '0; cmp_valid_r <= 1'b0;
       q0 <= '0; q1 <= '0; q2 <= '0; q3 <= '0; cmp_valid_rr <= 1'b0; cmp_valid_g <= 1'b0;
       for (int g = 0; g < 16; g++) g4[g] <= '0;
@@ -93,18 +106,21 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
       cmp_valid_r  <= en && cmp_valid_g;
       cmp_valid_rr <= en && cmp_valid_r;
       nmis_r  <= nmis;
-      cnt_r   <= en && cmp_valid_rr && locked;
+      cnt_r   <= cnt_next;
+      inc_r   <= cnt_next ? nmis : '0;
       judge_r <= en && cmp_valid_rr;
       if (clear) begin
-        err_lo <= '0; err_hi <= '0; err_carry <= 1'b0;
+        // the word in inc_r is dropped whole (its upper bits too), as it is from the word counter
+        err_l <= '0; err_m <= '0; err_hi <= '0; err_l_carry <= 1'b0; err_carry <= 1'b0; inc_m_r <= '0;
         word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
       end else begin
-        err_carry  <= cnt_r && err_lo_sum[8];
+        err_l       <= err_l_sum[3:0];
+        err_l_carry <= err_l_sum[4];
+        inc_m_r     <= inc_r[6:4];
+        err_m       <= err_m_sum[3:0];
+        err_carry   <= err_m_sum[4];
         word_carry <= cnt_r && (word_lo == 8'hff);
-        if (cnt_r) begin
-          err_lo  <= err_lo_sum[7:0];
-          word_lo <= word_lo + 8'd1;
-        end
+        if (cnt_r) word_lo <= word_lo + 8'd1;
         if (err_carry && err_hi != 24'hffffff)  err_hi  <= err_hi + 24'd1;
         if (word_carry && word_hi != 24'hffffff) word_hi <= word_hi + 24'd1;
       end

@@ -2,7 +2,8 @@
 // transmitter writes it (benches/txgen.py): each step the new bit is s7 xor s6 of the all-ones state,
 // shifted in and sent. Independent answers: the generator's words equal the serial bits; the checker
 // locks at any bit offset (several offsets tried; within 7 words: its count pipeline), counts exactly the bit errors put in (single errors
-// in separate words, and a pair in one word), unlocks on data that are not PRBS7, and locks again.
+// in separate words, and a pair in one word), unlocks on data that are not PRBS7, locks again, and
+// counts 15 errors a word for 40 words exactly (600, through the counter's carries).
 `default_nettype none
 
 module tb_prbs;
@@ -88,6 +89,17 @@ module tb_prbs;
       @(negedge clk);
     end
     if (!locked) fail("did not lock again on PRBS7");
+    // many errors: 15 in each of 40 words (below the loss threshold), 600 in all, through every carry
+    // of the error counter (into bits 4, 8 and the upper 24)
+    for (int w = 0; w < 52; w++) begin
+      for (int b = 0; b < 64; b++) bits[b] = next_bit();
+      if (w == 0) clear = 1;
+      if (w >= 2 && w < 42) for (int k = 0; k < 15; k++) bits[4*k + (w % 4)] ^= 1'b1;
+      @(negedge clk) clear = 0;
+    end
+    $display("many_errors = %0d", errors);
+    if (errors != 600) fail($sformatf("counted %0d errors, 600 put in", errors));
+    if (!locked) fail("lock lost on 15 errors a word");
     $display("failures = %0d", failures);
     $finish;
   end

@@ -140,7 +140,7 @@ Counted from the `ckw` edge that takes a word of `q` (edge n).
 |---|---|
 | clock recovery: `q` to the PI pins (early/late, half counts, counts, vote, acc, pin registers) | n + 6 |
 | `q` to `word_*` (the newer half of a 64-symbol word; the older half one more) | n + 1 |
-| `q` to the PRBS counters (compare, quarter counts, half counts, count, add) | n + 5 |
+| `q` to the PRBS counters (compare, quarter counts, half counts, count, add) | n + 5 (the error counter's bits 7:4 n + 6 and bits 31:8 n + 7; the word counter's bits 31:8 n + 6) |
 | a threshold code chosen inside to its pins | 1 edge after it is chosen |
 | register write to the register | 2 edges (port register, then the register); `reg_rdata` two edges after the address |
 
@@ -183,6 +183,10 @@ offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swi
   with 6 blank); the odd_lead alignment is made ahead of the capture
   register; the roaming slicer, the threshold targets and the PRBS counters are pipelined (their
   figures move a few cycles later; nothing at the ports changes meaning).
+- PRBS error counter: the count it adds has a register of its own (zero for a word not counted; the
+  lock logic's count register drives no adder), and its low byte adds in two nibbles, bits 7:4 a cycle
+  after bits 3:0 and bits 31:8 a cycle after that. The routed flow of e4f0790 (the RTL of 5c1e597) had
+  missed setup at slow by 0.3735 ns on the old 8-bit add with its enable.
 - Register port: its inputs are registered; a write reaches its register one edge later, `reg_rdata`
   follows two edges after the address (was one).
 - Data thresholds carry 3 fraction bits, and so do the calibrated zeros: each slicer's code is its
