@@ -15,7 +15,7 @@
 *   vdd current: only the inverters' leakage and switching.
 * Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), through the slicer's threshold;
 *   benches/slicer_tb_tran.py (slicer A's tdac: mos_vmax_v, the highest voltage on its sg13_lv devices)
-.subckt tdac c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss ku=1
+.subckt tdac c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss
 .param wu=0.5u        ; DAC unit: five 0.5u/0.5u in series at the vbn unit's gate voltage, about 2.2 uA;
 .param lu=0.5u        ; the vbn unit's length (2u/0.5u at 50 uA): Iu then follows it within 15 % over corners
 .param wsw=0.3u       ; steering switch of one unit: 0.3u/0.13u, a few mV of drop at 2.2 uA
@@ -42,62 +42,62 @@ xminv_p6 cb6 c6 vdd vdd sg13_lv_pmos w={winvp} l={linv}
 * ---- current units and their steering pairs ----
 * A unit is a stack of five devices of wu/lu in series (xmu<k>_1 at the drain .. xmu<k>_5 at vss),
 * the same length as the vbn unit, so Iu tracks the reference over temperature; bit k has m = 2^k.
-xmu0_1 u0 vbn u0_1 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu0_2 u0_1 vbn u0_2 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu0_3 u0_2 vbn u0_3 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu0_4 u0_3 vbn u0_4 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu0_5 u0_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmsp0 sum_p c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m={ku}
-xmsn0 sum_n cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m={ku}
-xmu1_1 u1 vbn u1_1 vss sg13_lv_nmos w={wu} l={lu} m={2*ku}
-xmu1_2 u1_1 vbn u1_2 vss sg13_lv_nmos w={wu} l={lu} m={2*ku}
-xmu1_3 u1_2 vbn u1_3 vss sg13_lv_nmos w={wu} l={lu} m={2*ku}
-xmu1_4 u1_3 vbn u1_4 vss sg13_lv_nmos w={wu} l={lu} m={2*ku}
-xmu1_5 u1_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={2*ku}
-xmsp1 sum_p c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m={2*ku}
-xmsn1 sum_n cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m={2*ku}
-xmu2_1 u2 vbn u2_1 vss sg13_lv_nmos w={wu} l={lu} m={4*ku}
-xmu2_2 u2_1 vbn u2_2 vss sg13_lv_nmos w={wu} l={lu} m={4*ku}
-xmu2_3 u2_2 vbn u2_3 vss sg13_lv_nmos w={wu} l={lu} m={4*ku}
-xmu2_4 u2_3 vbn u2_4 vss sg13_lv_nmos w={wu} l={lu} m={4*ku}
-xmu2_5 u2_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={4*ku}
-xmsp2 sum_p c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m={4*ku}
-xmsn2 sum_n cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m={4*ku}
-xmu3_1 u3 vbn u3_1 vss sg13_lv_nmos w={wu} l={lu} m={8*ku}
-xmu3_2 u3_1 vbn u3_2 vss sg13_lv_nmos w={wu} l={lu} m={8*ku}
-xmu3_3 u3_2 vbn u3_3 vss sg13_lv_nmos w={wu} l={lu} m={8*ku}
-xmu3_4 u3_3 vbn u3_4 vss sg13_lv_nmos w={wu} l={lu} m={8*ku}
-xmu3_5 u3_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={8*ku}
-xmsp3 sum_p c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m={8*ku}
-xmsn3 sum_n cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m={8*ku}
-xmu4_1 u4 vbn u4_1 vss sg13_lv_nmos w={wu} l={lu} m={16*ku}
-xmu4_2 u4_1 vbn u4_2 vss sg13_lv_nmos w={wu} l={lu} m={16*ku}
-xmu4_3 u4_2 vbn u4_3 vss sg13_lv_nmos w={wu} l={lu} m={16*ku}
-xmu4_4 u4_3 vbn u4_4 vss sg13_lv_nmos w={wu} l={lu} m={16*ku}
-xmu4_5 u4_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={16*ku}
-xmsp4 sum_p c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m={16*ku}
-xmsn4 sum_n cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m={16*ku}
-xmu5_1 u5 vbn u5_1 vss sg13_lv_nmos w={wu} l={lu} m={32*ku}
-xmu5_2 u5_1 vbn u5_2 vss sg13_lv_nmos w={wu} l={lu} m={32*ku}
-xmu5_3 u5_2 vbn u5_3 vss sg13_lv_nmos w={wu} l={lu} m={32*ku}
-xmu5_4 u5_3 vbn u5_4 vss sg13_lv_nmos w={wu} l={lu} m={32*ku}
-xmu5_5 u5_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={32*ku}
-xmsp5 sum_p c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m={32*ku}
-xmsn5 sum_n cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m={32*ku}
-xmu6_1 u6 vbn u6_1 vss sg13_lv_nmos w={wu} l={lu} m={64*ku}
-xmu6_2 u6_1 vbn u6_2 vss sg13_lv_nmos w={wu} l={lu} m={64*ku}
-xmu6_3 u6_2 vbn u6_3 vss sg13_lv_nmos w={wu} l={lu} m={64*ku}
-xmu6_4 u6_3 vbn u6_4 vss sg13_lv_nmos w={wu} l={lu} m={64*ku}
-xmu6_5 u6_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={64*ku}
-xmsp6 sum_p c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m={64*ku}
-xmsn6 sum_n cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m={64*ku}
+xmu0_1 u0 vbn u0_1 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu0_2 u0_1 vbn u0_2 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu0_3 u0_2 vbn u0_3 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu0_4 u0_3 vbn u0_4 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu0_5 u0_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
+xmsp0 sum_p c0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmsn0 sum_n cb0 u0 vss sg13_lv_nmos w={wsw} l={lsw} m=1
+xmu1_1 u1 vbn u1_1 vss sg13_lv_nmos w={wu} l={lu} m=2
+xmu1_2 u1_1 vbn u1_2 vss sg13_lv_nmos w={wu} l={lu} m=2
+xmu1_3 u1_2 vbn u1_3 vss sg13_lv_nmos w={wu} l={lu} m=2
+xmu1_4 u1_3 vbn u1_4 vss sg13_lv_nmos w={wu} l={lu} m=2
+xmu1_5 u1_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=2
+xmsp1 sum_p c1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmsn1 sum_n cb1 u1 vss sg13_lv_nmos w={wsw} l={lsw} m=2
+xmu2_1 u2 vbn u2_1 vss sg13_lv_nmos w={wu} l={lu} m=4
+xmu2_2 u2_1 vbn u2_2 vss sg13_lv_nmos w={wu} l={lu} m=4
+xmu2_3 u2_2 vbn u2_3 vss sg13_lv_nmos w={wu} l={lu} m=4
+xmu2_4 u2_3 vbn u2_4 vss sg13_lv_nmos w={wu} l={lu} m=4
+xmu2_5 u2_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=4
+xmsp2 sum_p c2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmsn2 sum_n cb2 u2 vss sg13_lv_nmos w={wsw} l={lsw} m=4
+xmu3_1 u3 vbn u3_1 vss sg13_lv_nmos w={wu} l={lu} m=8
+xmu3_2 u3_1 vbn u3_2 vss sg13_lv_nmos w={wu} l={lu} m=8
+xmu3_3 u3_2 vbn u3_3 vss sg13_lv_nmos w={wu} l={lu} m=8
+xmu3_4 u3_3 vbn u3_4 vss sg13_lv_nmos w={wu} l={lu} m=8
+xmu3_5 u3_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=8
+xmsp3 sum_p c3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmsn3 sum_n cb3 u3 vss sg13_lv_nmos w={wsw} l={lsw} m=8
+xmu4_1 u4 vbn u4_1 vss sg13_lv_nmos w={wu} l={lu} m=16
+xmu4_2 u4_1 vbn u4_2 vss sg13_lv_nmos w={wu} l={lu} m=16
+xmu4_3 u4_2 vbn u4_3 vss sg13_lv_nmos w={wu} l={lu} m=16
+xmu4_4 u4_3 vbn u4_4 vss sg13_lv_nmos w={wu} l={lu} m=16
+xmu4_5 u4_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=16
+xmsp4 sum_p c4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmsn4 sum_n cb4 u4 vss sg13_lv_nmos w={wsw} l={lsw} m=16
+xmu5_1 u5 vbn u5_1 vss sg13_lv_nmos w={wu} l={lu} m=32
+xmu5_2 u5_1 vbn u5_2 vss sg13_lv_nmos w={wu} l={lu} m=32
+xmu5_3 u5_2 vbn u5_3 vss sg13_lv_nmos w={wu} l={lu} m=32
+xmu5_4 u5_3 vbn u5_4 vss sg13_lv_nmos w={wu} l={lu} m=32
+xmu5_5 u5_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=32
+xmsp5 sum_p c5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmsn5 sum_n cb5 u5 vss sg13_lv_nmos w={wsw} l={lsw} m=32
+xmu6_1 u6 vbn u6_1 vss sg13_lv_nmos w={wu} l={lu} m=64
+xmu6_2 u6_1 vbn u6_2 vss sg13_lv_nmos w={wu} l={lu} m=64
+xmu6_3 u6_2 vbn u6_3 vss sg13_lv_nmos w={wu} l={lu} m=64
+xmu6_4 u6_3 vbn u6_4 vss sg13_lv_nmos w={wu} l={lu} m=64
+xmu6_5 u6_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=64
+xmsp6 sum_p c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
+xmsn6 sum_n cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
 * always-on unit on the thn side, through a switch held on, so that code 64 gives I_thp = I_thn
-xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={ku}
-xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m={ku}
+xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m=1
+xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=1
+xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=1
 * ---- cascodes to the slicer: base at vdd, so no sg13_lv node rises above vdd - VBE ----
 xqcas_p thp vdd sum_p vss npn13G2 Nx={nxc}
 xqcas_n thn vdd sum_n vss npn13G2 Nx={nxc}
