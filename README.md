@@ -25,7 +25,8 @@ corner, and the transistor lane runs on the codes that it found.
 
 Every figure below is from one whole sign-off run of commit 5c1e597 on a clean clone (`signoff run -j 8
 signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 2" here and in
-`signoff/pending`. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
+`signoff/pending`; the flow rows are from a flow run of commit f660047 (`python3 flow/run_flow.py`), as
+their cells say. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
 the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
 real-number model with its parameters from block simulations at the corner. The lane is a transient: it
 compares the symbols given and proves no low error rate (ngspice's devices are noiseless in a transient).
@@ -57,10 +58,10 @@ miss are in `signoff/pending` with their reasons, so that `make test` ends SIGNO
 | reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | -0.374 ns | OpenROAD flow, slow library | no |
-| flow_hold_slow | >= 0 ns | 0.258 ns | OpenROAD flow, slow library | yes |
-| flow_setup_fast | >= 0 ns | 1.606 ns | OpenROAD flow, fast library | yes |
-| flow_hold_fast | >= 0 ns | 0.092 ns | OpenROAD flow, fast library | yes |
+| flow_setup_slow | >= 0 ns | -0.071 ns (flow run of commit f660047; run 2: -0.374) | OpenROAD flow, slow library | no |
+| flow_hold_slow | >= 0 ns | 0.233 ns (f660047) | OpenROAD flow, slow library | yes |
+| flow_setup_fast | >= 0 ns | 1.586 ns (f660047) | OpenROAD flow, fast library | yes |
+| flow_hold_fast | >= 0 ns | 0.091 ns (f660047) | OpenROAD flow, fast library | yes |
 | pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 
 The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
@@ -178,11 +179,15 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - **The lane makes errors at every corner on the logic's codes** (19 / 37 / 2 / 0 of 640 bits): the
   outer data slicers decide late under a large opposite swing (repair_slicer_latch in `signoff/pending`).
   With the lane's own block step choosing the codes (`benches/lane.py --codes blocks`), the same
-  transistors met prbs_typical in the `.ci/run` of commit 368e574.
+  transistors met prbs_typical in the `.ci/run` of commit 368e574. A rerun at typ that wrote the slicers'
+  outputs found the slicers' decisions right over the compared window: the errors arise in the Gray
+  XOR or the demultiplexers after them (`docs/failures.md`, "Lane errors after the slicers").
 - **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
-  10 mV at slow and slow_cold. A wider DAC for it is built and runs on the model, not yet in the lane.
-- **The logic's flow misses setup at slow by 0.374 ns** on a buffer chain of the PRBS checker.
+  10 mV at slow and slow_cold. A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
+  corners (under mismatch its LSB is not twice the data slicers'); it is not in the slice.
+- **The logic's flow misses setup at slow by 0.071 ns** (flow run of commit f660047, `python3 flow/run_flow.py`;
+  0.374 ns in run 2, on a buffer chain of the PRBS checker, before its error counter took its own register).
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
   switches see 0.52 to 0.57 V of forward base-collector bias at slow and slow_cold; the termination

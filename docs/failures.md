@@ -214,3 +214,47 @@ Each failure met while building the slice: what failed, its cause, its fix.
   a chain of 17 sg13g2_buf_1 rebuffers on the PRBS checker's mismatch count. Open: signoff/pending.
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
+
+## Lane errors after the slicers (this session, typ, schematic)
+- **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
+  also wrote the even and odd data clocks and the outputs of e0, e1, e2, o0 and o2 (a debug copy of
+  benches/lane.py; 19 errors, as in run 2) gave every one of those slicers' decisions right over the
+  compared window (from 10.5 ns), read 80 ps after each clock edge. The errors therefore arise after the
+  slicers: in the Gray XOR (lsb = t0 xor t2) or the demultiplexers. When t0 and t2 both switch (an outer
+  symbol to the opposite one, the errors' pattern) their slicers' outputs cross 8 to 15 ps after the
+  clock and within -6.3 to +3.3 ps of each other (24 such cycles), so the XOR can pulse; the first dmx12
+  samples the gray output on the 2.5 GHz clock of div2. Open: signoff/pending, repair_gray_timing.
+- **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
+  +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
+  lane's own record), so the outer thresholds stood near zero; a replay of the lane's slicer-input wave
+  and clock into e0, e1 and e2 with vbn held at that window's mean (0.455 V) gave the same decisions.
+  Not counted: the compare starts at 10.5 ns. It is the slow vbn of repair_vbn_local.
+- **Slicer step decks with outer codes were void.** Scratch decks built from benches/slicer_aperture.py
+  stepped the inputs at 5 ns, before vbn was up; a static check in the same deck gave code 120 a
+  threshold between 0 and 20 mV. Their outer-code figures are discarded. At code 64 (valid there), a
+  +-100 mV step turned 13 ps after the clock's crossing at the pins; +20 to -350 mV and -350 to +20 mV
+  swings turned at threshold crossings 11 and 15 ps after it. The same code-64 figures held with the tdac
+  current clock-steered away from the input pair while latching and with the master's input-side clock
+  switches on a local reference 147 mV below the clock's high level (their base-collector bias 0.39 V
+  instead of 0.52 V). Neither is in the slice.
+- **The lane at half its step stopped.** At a 2 ps largest step (typ) the transient stopped at 15.64 ns
+  with 'timestep too small' at the edge slicer's input-side clock switch (xsl_ee.xqck_min_b), the device
+  whose base-collector junction is forward biased (repair_slicer_vbc). Open: signoff/pending, lane_half_step.
+
+## Error slicer with twice the LSB (branch work, not landed)
+- **threshold_error got worse with er at twice the LSB** (tdac units doubled on er, the logic scaling
+  er's codes by 2): 14.36 / 12.58 / 9.45 / 14.98 mV at typ / slow / slow_cold / fast (slicer_mc at each
+  corner, schematic) against 9.18 / 10.23 / 11.80 / 8.98. Cause: under mismatch er's LSB is 1.96 to
+  2.04 times each data slicer's, which scales the outer thresholds by about 2 %, and each level is
+  rounded to half an er code (about 4.5 mV). Not landed; a per-part ratio or a longer er code is next.
+- **The logic bench's small swing trained with er at twice the LSB**: each estimate wobbles by one er
+  code, so the inner spacing could read 4 data codes wide. Fix on that branch: the spacing check at 14
+  data codes (12 + 2 (ratio - 1)).
+- **slicer_mc at slow, seed 9, stopped with an ngspice NaN** at 1.70 ns in a dmx12 tail after er's tdac
+  current doubled. Fix on that branch: one retry of the power-up with a finer grid.
+
+## Logic flow
+- **Setup at slow, attempt 2**: the error counter now adds from its own count register in nibbles
+  (commit f660047): -0.071 ns at slow (python3 flow/run_flow.py; hold slow 0.233, setup fast 1.586, hold
+  fast 0.091 ns, no route violation), against -0.374 ns; the worst path moved to the threshold
+  adaptation's level loop (its code sum). Open: signoff/pending, flow_setup_slow.
