@@ -180,8 +180,9 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   outer data slicers decide late under a large opposite swing (repair_slicer_latch in `signoff/pending`).
   With the lane's own block step choosing the codes (`benches/lane.py --codes blocks`), the same
   transistors met prbs_typical in the `.ci/run` of commit 368e574. A rerun at typ that wrote the slicers'
-  outputs found the slicers' decisions right over the compared window: the errors arise in the Gray
-  XOR or the demultiplexers after them (`docs/failures.md`, "Lane errors after the slicers").
+  outputs traced them to the outer slicers: their slaves flip in the hold phase, before the first dmx12
+  samples, because the tdac's current keeps the master's input pair on while it latches
+  (`docs/failures.md`, "Lane errors at typ: the outer slicers lose their hold").
 - **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
   10 mV at slow and slow_cold. A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three

@@ -215,15 +215,32 @@ Each failure met while building the slice: what failed, its cause, its fix.
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
 
-## Lane errors after the slicers (this session, typ, schematic)
+## Lane errors at typ: the outer slicers lose their hold (this session, typ, schematic)
 - **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
   also wrote the even and odd data clocks and the outputs of e0, e1, e2, o0 and o2 (a debug copy of
-  benches/lane.py; 19 errors, as in run 2) gave every one of those slicers' decisions right over the
-  compared window (from 10.5 ns), read 80 ps after each clock edge. The errors therefore arise after the
-  slicers: in the Gray XOR (lsb = t0 xor t2) or the demultiplexers. When t0 and t2 both switch (an outer
-  symbol to the opposite one, the errors' pattern) their slicers' outputs cross 8 to 15 ps after the
-  clock and within -6.3 to +3.3 ps of each other (24 such cycles), so the XOR can pulse; the first dmx12
-  samples the gray output on the 2.5 GHz clock of div2. Open: signoff/pending, repair_gray_timing.
+  benches/lane.py; 19 errors, as in run 2). Read 80 ps after each rising crossing of the data clock,
+  every one of those decisions is right over the compared window (from 10.5 ns). The first dmx12
+  samples at 130.6 ps (a replay of gray, div2, ckbuf and dmx12 on the lane's slicer outputs and clock),
+  in the slicer slave's hold phase. There e2, on a +3 followed by -3, and e0, on a -3 followed by +3,
+  have flipped: symbol 218 gave e2 +186 mV at 80 ps, -82 at 110, -264 at 130. All 19 q errors (5 even,
+  14 odd, all lsb) are such symbols.
+- **Cause: the tdac's current keeps the master's input pair on while it latches.** The next symbol,
+  opposite and outer, arrives some 50 ps after the sample and steers that current against the latched
+  state. e2's slave reaches only 183 to 200 mV by 80 ps (e0's, in the same cycles, 243 mV). When the
+  clock turns, the slave's hold loses to the master, which now tracks that symbol.
+  Replay of the lane's slicer-input wave and clocks into e0, e1 and e2 at the lane's codes (bias lines
+  held at the lane's values, 24.6 to 30.4 ns, read at 130 ps):
+  - the slice as it is: the same 7 wrong decisions of 81;
+  - the tdac's current clock-steered away from the input pair while latching: none of those 7 wrong,
+    but the +-1 symbols were (12 wrong). Its threshold at code 120 fell below 150 mV (245 mV before, the
+    same replay with static inputs). The steering pair's node carries the tdac's drain capacitance,
+    some 40 fF more on the side that holds 120 units, and it dips at each clock crossing, which is when
+    the sample is taken;
+  - the master's input-side clock switches on a local reference 147 mV, or about 210 mV, below the
+    clock's high level: no change.
+  Next: a clock-steered threshold current whose node does not carry the tdac's capacitance (a cascode
+  between them, or steering inside the tdac), fitted afresh, then the lane. Open: signoff/pending,
+  repair_slicer_latch.
 - **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
   +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
   lane's own record), so the outer thresholds stood near zero; a replay of the lane's slicer-input wave
