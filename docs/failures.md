@@ -237,9 +237,16 @@ Each failure met while building the slice: what failed, its cause, its fix.
     some 40 fF more on the side that holds 120 units, and it dips at each clock crossing, which is when
     the sample is taken;
   - the master's input-side clock switches on a local reference 147 mV, or about 210 mV, below the
-    clock's high level: no change.
-  Next: a clock-steered threshold current whose node does not carry the tdac's capacitance (a cascode
-  between them, or steering inside the tdac), fitted afresh, then the lane. Open: signoff/pending,
+    clock's high level: no change;
+  - the steered current with the tdac's cascodes kept: the same 12 wrong, threshold at code 120 below
+    150 mV. So the drain capacitance is not the cause: the steering switches' collectors are the pair's
+    emitters, a VBE below the data, and their bases at the clock's high level forward bias them;
+  - the steering switches and the master's input-side clock switches both on the local reference 147 mV
+    below the clock's high level: 2 wrong of 81 (tdac without cascodes) and 3 (with them), none of
+    them a hold flip. Both wrong ones are +-1 symbols: the thresholds at code 120 were 175 to 185 mV
+    and 165 mV (static replay), not 245 mV, and the lane's codes were fitted to the old slicer.
+  Next: that slicer, with its threshold LSB restored (or re-fitted, with the range kept) and measured
+  clocked, then its block benches at every corner, then the lane. Open: signoff/pending,
   repair_slicer_latch.
 - **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
   +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
