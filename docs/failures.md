@@ -244,7 +244,9 @@ Each failure met while building the slice: what failed, its cause, its fix.
   - the steering switches and the master's input-side clock switches both on the local reference 147 mV
     below the clock's high level: 2 wrong of 81 (tdac without cascodes) and 3 (with them), none of
     them a hold flip. Both wrong ones are +-1 symbols: the thresholds at code 120 were 175 to 185 mV
-    and 165 mV (static replay), not 245 mV, and the lane's codes were fitted to the old slicer.
+    and 165 mV (static replay), not 245 mV, and the lane's codes were fitted to the old slicer. With
+    that reference about 210 mV below the high level, the threshold at code 120 fell below 150 mV: in
+    the track phase the steering then has only some 40 mV over the dump switch's base.
   Next: that slicer, with its threshold LSB restored (or re-fitted, with the range kept) and measured
   clocked, then its block benches at every corner, then the lane. Open: signoff/pending,
   repair_slicer_latch.
