@@ -283,4 +283,12 @@ Each failure met while building the slice: what failed, its cause, its fix.
 - **Setup at slow, attempt 2**: the error counter now adds from its own count register in nibbles
   (commit f660047): -0.071 ns at slow (python3 flow/run_flow.py; hold slow 0.233, setup fast 1.586, hold
   fast 0.091 ns, no route violation), against -0.374 ns; the worst path moved to the threshold
-  adaptation's level loop (its code sum). Open: signoff/pending, flow_setup_slow.
+  adaptation's level loop: er's zero plus the level estimate, then plus or minus the dither, in one cycle
+  (rtl/lavrel_level_loop.sv, dsum_r). Cause of run 2's chain: the setup repair after global routing
+  rebuffered that near-critical add (0.10 ns left at CTS); not hold repair, fan-out or a long wire.
+- **Setup at slow, attempt 3 (branch work, not landed)**: dsum_r removed; a 2-bit dither choice registered
+  beside the sum (asum_r), and the threshold code takes the clamp of the sum plus the chosen offset: the
+  same codes at the same edges (a lockstep Icarus run of the old and new module, 400000 cycles, 0
+  mismatches). Its flow met every row, setup at slow by +0.020 ns; the model bench on that tree gave the
+  same figures at every corner as the .ci/run of this landing. Not landed: no whole CI of it fitted in
+  this session. Open: signoff/pending, flow_setup_slow.
