@@ -25,7 +25,7 @@ corner, and the transistor lane runs on the codes that it found.
 
 Every figure below is from one whole sign-off run of commit 5c1e597 on a clean clone (`signoff run -j 8
 signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 2" here and in
-`signoff/pending`; the flow rows are from a flow run of commit f660047 (`python3 flow/run_flow.py`), as
+`signoff/pending`; the flow rows are from a flow run of commit f660047 (`signoff sim signoff/lavrel.toml flow --corner typ`), as
 their cells say. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
 the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
 real-number model with its parameters from block simulations at the corner. The lane is a transient: it
@@ -187,7 +187,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
   10 mV at slow and slow_cold. A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
   corners (under mismatch its LSB is not twice the data slicers'); it is not in the slice.
-- **The logic's flow misses setup at slow by 0.071 ns** (flow run of commit f660047, `python3 flow/run_flow.py`;
+- **The logic's flow misses setup at slow by 0.071 ns** (flow run of commit f660047, `signoff sim signoff/lavrel.toml flow`;
   0.374 ns in run 2, on a buffer chain of the PRBS checker, before its error counter took its own register).
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock

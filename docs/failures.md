@@ -233,9 +233,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   - the slice as it is: the same 7 wrong decisions of 81;
   - the tdac's current clock-steered away from the input pair while latching: none of those 7 wrong,
     but the +-1 symbols were (12 wrong). Its threshold at code 120 fell below 150 mV (245 mV before, the
-    same replay with static inputs). The steering pair's node carries the tdac's drain capacitance,
-    some 40 fF more on the side that holds 120 units, and it dips at each clock crossing, which is when
-    the sample is taken;
+    same replay with static inputs);
   - the master's input-side clock switches on a local reference 147 mV, or about 210 mV, below the
     clock's high level: no change;
   - the steered current with the tdac's cascodes kept: the same 12 wrong, threshold at code 120 below
@@ -281,11 +279,12 @@ Each failure met while building the slice: what failed, its cause, its fix.
 
 ## Logic flow
 - **Setup at slow, attempt 2**: the error counter now adds from its own count register in nibbles
-  (commit f660047): -0.071 ns at slow (python3 flow/run_flow.py; hold slow 0.233, setup fast 1.586, hold
+  (commit f660047): -0.071 ns at slow (signoff sim signoff/lavrel.toml flow --corner typ; hold slow 0.233, setup fast 1.586, hold
   fast 0.091 ns, no route violation), against -0.374 ns; the worst path moved to the threshold
   adaptation's level loop: er's zero plus the level estimate, then plus or minus the dither, in one cycle
   (rtl/lavrel_level_loop.sv, dsum_r). Cause of run 2's chain: the setup repair after global routing
-  rebuffered that near-critical add (0.10 ns left at CTS); not hold repair, fan-out or a long wire.
+  rebuffered the PRBS checker's count into its 8-bit add and enable (0.10 ns left at CTS); not hold
+  repair, fan-out or a long wire.
 - **Setup at slow, attempt 3 (branch work, not landed)**: dsum_r removed; a 2-bit dither choice registered
   beside the sum (asum_r), and the threshold code takes the clamp of the sum plus the chosen offset: the
   same codes at the same edges (a lockstep Icarus run of the old and new module, 400000 cycles, 0
