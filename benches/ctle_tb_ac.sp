@@ -9,6 +9,10 @@
 *   from a source (25 ohm a side, the line and the term in parallel), gives gain_comp_pct: how far the
 *   differential output at +-0.4 V in falls short of the small-signal gain times 0.4 V (the outer PAM4
 *   level from the 800 mVppd transmitter at DC).
+*   Noise (.noise, per boost code): noise_out_mv_b<k>, the rms differential noise at the CTLE outputs
+*   from 1 MHz to 100 GHz (CTLE, term, bias, slicer loads and the source's 50 ohm a side all noisy), and
+*   noise_above_10g_pct_b<k>, the share of that noise power above 10 GHz: the output pole's limit on the
+*   noise bandwidth (the CTLE's gain peaks at 5 GHz).
 * Run: signoff sim signoff/lavrel.toml ctle_tb_ac --corner typ
 * Source: the bench transmitter's 50 ohm per side and 100 nF coupling capacitors (AC only here).
 * Load: the nine real slicers (spice/slicer.sp), clocks held static at level L2 through 50 ohm: the five
@@ -115,6 +119,32 @@ let g3 = db((v(outp)-v(outn))/(v(padp)-v(padn)))
 meas ac fpeak_hz max_at g3
 let fpeak_ghz_b3 = fpeak_hz/1e9
 print fpeak_ghz_b3
+* noise at the outputs per boost code (the boost pins set as above)
+foreach code 0 1 2 3
+  if $code = 0
+    alter vboost0 dc = 0
+    alter vboost1 dc = 0
+  end
+  if $code = 1
+    alter vboost0 dc = $vdd_s
+    alter vboost1 dc = 0
+  end
+  if $code = 2
+    alter vboost0 dc = 0
+    alter vboost1 dc = $vdd_s
+  end
+  if $code = 3
+    alter vboost0 dc = $vdd_s
+    alter vboost1 dc = $vdd_s
+  end
+  noise v(outp,outn) vsrc_p dec 50 1meg 10g
+  let n10 = onoise_total
+  set n10_s = $&n10
+  noise v(outp,outn) vsrc_p dec 50 1meg 100g
+  let noise_out_mv_b{$code} = onoise_total*1e3
+  let noise_above_10g_pct_b{$code} = 100*(1 - ($n10_s/onoise_total)^2)
+  print noise_out_mv_b{$code} noise_above_10g_pct_b{$code}
+end
 * DC transfer of the second CTLE: +-0.4 V differential against the small-signal gain
 dc vdcp $dclo_s $dchi_s 0.005
 let vin = v(dinp) - v(dinn)
