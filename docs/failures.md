@@ -212,6 +212,11 @@ Each failure met while building the slice: what failed, its cause, its fix.
   they are missing.
 - **The logic's flow missed setup at slow after the adaptation changes** (-0.374 ns; +0.159 ns before):
   a chain of 17 sg13g2_buf_1 rebuffers on the PRBS checker's mismatch count. Open: signoff/pending.
+- **CI stopped at its 7200 s limit** (the submission of 3d6fa4d; a .ci/run of 3873326 on a clean clone
+  here showed the order). Cause: signoff run starts its jobs in the configuration's order, and the flow
+  (some 56 minutes on two threads, most of it detailed routing) stood last, so it started only when the
+  lanes, PIs, slicer samples, model and drift had left a slot (about 76 minutes in). Fix: the benches
+  that rows use come first in signoff/lavrel.toml, longest first (flow, lanes, model, drift).
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
 
