@@ -104,7 +104,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
   logic                 at_top_r, at_bot_r;   // the measured level's er code is at 127 or at 0
   logic signed [LV_BITS-1:0] seed0_r, seed3_r, lvl_inc_r, lvl_dec_r;
   logic signed [LV_BITS+1:0] x0_r, x3_r, asum_r [4], nz_r, hz_r;   // nz_r, hz_r: the relative range
-  logic signed [LV_BITS+1:0] dsum_r [4];      // er code of each level with its dither (LV_DD)
+  logic [1:0]           doff_r [4];           // each level's dither for the next code: {on, minus} (LV_DD)
   logic [TH_BITS-1:0]   thc_r [4];
   logic [1:0]           dph [4];              // dither phase of each level's next visit: +D, 0, -D, 0
 
@@ -120,7 +120,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
       mask_0 <= '0; er_0 <= '0; blind_0 <= 1'b0; rsel_0 <= 2'd1; meas_0 <= 1'b0; last_0 <= 1'b0;
       seed0_r <= '0; seed3_r <= '0; x0_r <= '0; x3_r <= '0; nz_r <= '0; hz_r <= '0;
       lvl_inc_r <= '0; lvl_dec_r <= '0;
-      for (int i = 0; i < 4; i++) begin thc_r[i] <= TH_BITS'(TH_ZERO); asum_r[i] <= '0; dsum_r[i] <= '0; end
+      for (int i = 0; i < 4; i++) begin thc_r[i] <= TH_BITS'(TH_ZERO); asum_r[i] <= '0; doff_r[i] <= '0; end
       for (int i = 0; i < 4; i++) dph[i] <= '0;
       err_r <= '0; tot_r <= '0; meas_1 <= 1'b0; last_1 <= 1'b0; meas_r <= 1'b0; last_r <= 1'b0;
       last_rr <= 1'b0; msel_1 <= 2'd1; msel <= 2'd1; msel_rr <= 2'd1; at_top_r <= 1'b0; at_bot_r <= 1'b0;
@@ -160,10 +160,12 @@ module lavrel_level_loop import lavrel_pkg::*; (
       seed0_r <= (x0_r < nz_r) ? LV_BITS'(nz_r) : (x0_r > hz_r) ? LV_BITS'(hz_r) : LV_BITS'(x0_r);
       for (int i = 0; i < 4; i++) begin
         asum_r[i] <= abs_code(zero_er, lvl[i]);
-        dsum_r[i] <= (mode != LV_DD || dph[i][0]) ? abs_code(zero_er, lvl[i]) :
-                     dph[i][1] ? abs_code(zero_er, lvl[i]) - (LV_BITS+2)'(LV_DITHER) :
-                                 abs_code(zero_er, lvl[i]) + (LV_BITS+2)'(LV_DITHER);
-        thc_r[i]  <= clamp_code(dsum_r[i]);
+        // the dither choice is registered beside the sum and added with the clamp, so the sum and
+        // the dither are not two adds in one cycle: the same codes at the same edges
+        doff_r[i] <= {mode == LV_DD && !dph[i][0], dph[i][1]};
+        thc_r[i]  <= clamp_code(!doff_r[i][1] ? asum_r[i] :
+                                doff_r[i][0] ? asum_r[i] - (LV_BITS+2)'(LV_DITHER) :
+                                               asum_r[i] + (LV_BITS+2)'(LV_DITHER));
       end
       // the measured level's estimate one up and one down, ready for the step
       lvl_inc_r <= lvl[msel] + LV_BITS'(1);
