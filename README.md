@@ -25,8 +25,8 @@ corner, and the transistor lane runs on the codes that it found.
 
 Every figure below is from one whole sign-off run of commit 5c1e597 on a clean clone (`signoff run -j 8
 signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 2" here and in
-`signoff/pending`; the flow rows are from a flow run of commit f660047 (`signoff sim signoff/lavrel.toml flow --corner typ`), as
-their cells say. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
+`signoff/pending`; the flow rows are from a flow run of commit 5c954f4 (`signoff sim signoff/lavrel.toml flow --corner typ`; its RTL is
+that of the level loop commit ee16611 on main), as their cells say. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
 the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
 real-number model with its parameters from block simulations at the corner. The lane is a transient: it
 compares the symbols given and proves no low error rate (ngspice's devices are noiseless in a transient).
@@ -58,10 +58,10 @@ miss are in `signoff/pending` with their reasons, so that `make test` ends SIGNO
 | reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | -0.071 ns (flow run of commit f660047; run 2: -0.374) | OpenROAD flow, slow library | no |
-| flow_hold_slow | >= 0 ns | 0.233 ns (f660047) | OpenROAD flow, slow library | yes |
-| flow_setup_fast | >= 0 ns | 1.586 ns (f660047) | OpenROAD flow, fast library | yes |
-| flow_hold_fast | >= 0 ns | 0.091 ns (f660047) | OpenROAD flow, fast library | yes |
+| flow_setup_slow | >= 0 ns | 0.020 ns (flow run of commit 5c954f4; f660047: -0.071, run 2: -0.374) | OpenROAD flow, slow library | yes |
+| flow_hold_slow | >= 0 ns | 0.267 ns (5c954f4) | OpenROAD flow, slow library | yes |
+| flow_setup_fast | >= 0 ns | 1.605 ns (5c954f4) | OpenROAD flow, fast library | yes |
+| flow_hold_fast | >= 0 ns | 0.101 ns (5c954f4) | OpenROAD flow, fast library | yes |
 | pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 
 The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
@@ -110,7 +110,7 @@ figures; the lane's transient alone as `lane_cpu_s`):
 | drift | 782 / 788 / 806 / 830 s | |
 | slicer_mc | about 25 s a sample, 40 samples | |
 | logic | 58 s (no corners) | |
-| flow | 3697 s (no corners) | |
+| flow | 3697 s (no corners) | the flow run of 5c954f4: 5873 s (`flow_cpu_s`, two threads, 57 minutes of wall time) |
 
 The whole run took 104 minutes (the spec check 92, the faults 12; helpers shared the machine) of wall time on 8 cores. The lane at fast is over the 60 CPU minutes a corner
 that the project allows itself (`signoff/pending`, lane_cpu_fast). On 2 cores the same run would need about
@@ -187,8 +187,8 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
   10 mV at slow and slow_cold. A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
   corners (under mismatch its LSB is not twice the data slicers'); it is not in the slice.
-- **The logic's flow misses setup at slow by 0.071 ns** (flow run of commit f660047, `signoff sim signoff/lavrel.toml flow`;
-  0.374 ns in run 2, on a buffer chain of the PRBS checker, before its error counter took its own register).
+- **The logic's flow meets setup at slow by only 0.020 ns** (flow run of commit 5c954f4, `signoff sim
+  signoff/lavrel.toml flow`): a small change of the logic can move it either way.
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
   switches see 0.52 to 0.57 V of forward base-collector bias at slow and slow_cold; the termination

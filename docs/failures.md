@@ -290,9 +290,10 @@ Each failure met while building the slice: what failed, its cause, its fix.
   (rtl/lavrel_level_loop.sv, dsum_r). Cause of run 2's chain: the setup repair after global routing
   rebuffered the PRBS checker's count into its 8-bit add and enable (0.10 ns left at CTS); not hold
   repair, fan-out or a long wire.
-- **Setup at slow, attempt 3 (branch work, not landed)**: dsum_r removed; a 2-bit dither choice registered
+- **Setup at slow, attempt 3 (landed)**: dsum_r removed; a 2-bit dither choice registered
   beside the sum (asum_r), and the threshold code takes the clamp of the sum plus the chosen offset: the
   same codes at the same edges (a lockstep Icarus run of the old and new module, 400000 cycles, 0
   mismatches). Its flow met every row, setup at slow by +0.020 ns; the model bench on that tree gave the
-  same figures at every corner as the .ci/run of this landing. Not landed: no whole CI of it fitted in
-  this session. Open: signoff/pending, flow_setup_slow.
+  same figures at every corner as the .ci/run of 3873326. Redone on main (commit ee16611; the flow run of
+  commit 5c954f4, the same RTL: setup slow +0.020, hold slow 0.267, setup fast 1.605, hold fast 0.101 ns,
+  0 route violations, 5873 CPU s).

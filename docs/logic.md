@@ -187,6 +187,11 @@ offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swi
   lock logic's count register drives no adder), and its low byte adds in two nibbles, bits 7:4 a cycle
   after bits 3:0 and bits 31:8 a cycle after that. The routed flow of e4f0790 (the RTL of 5c1e597) had
   missed setup at slow by 0.3735 ns on the old 8-bit add with its enable.
+- Level loop: the dither choice of each level (on, and its sign) is registered beside the level's er
+  code, and the threshold code takes the clamp of that code plus the chosen dither: the same codes at the
+  same edges as the old sum-then-dither registers (a lockstep Icarus run of both, 400000 cycles, 0
+  mismatches, on the branch that first made it). The flow of f660047 had missed setup at slow by
+  0.071 ns on that path; the flow run of 5c954f4 met it by 0.020 ns.
 - Register port: its inputs are registered; a write reaches its register one edge later, `reg_rdata`
   follows two edges after the address (was one).
 - Data thresholds carry 3 fraction bits, and so do the calibrated zeros: each slicer's code is its
