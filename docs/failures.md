@@ -270,6 +270,22 @@ Each failure met while building the slice: what failed, its cause, its fix.
   with 'timestep too small' at the edge slicer's input-side clock switch (xsl_ee.xqck_min_b), the device
   whose base-collector junction is forward biased (repair_slicer_vbc). Open: signoff/pending, lane_half_step.
 
+## CTLE output pole (branch work, not landed)
+- **One pole near 8 GHz was not enough**: about 240 fF a side at the collectors brought boost 0's f3db
+  only from 92 to 44 GHz (ctle_tb_ac, typ, schematic), as the degeneration zero keeps lifting the gain.
+  Fix tried: an RC ladder per side (Rl 75 ohm with 167 fF at the collector, 75 ohm, 84 fF, 148 ohm into
+  the wire and slicers) and the boost capacitors re-spread (Cs0 380 fF across, C1 440 and C2 950 fF a side).
+- **Two poles near 7 GHz with the old 3 / 6 / 8 dB spread cost 8 % of the eye at typ** (a linear eye
+  estimate from the front end's .ac): the zeros moved near 1 GHz, the gain peaked at 3 to 4 GHz and
+  boosts 2 and 3 over-equalised. Fix tried: the ladder above with a 2.6 to 6.9 dB spread at typ.
+- **That ladder is not landed.** ctle_tb_ac at typ / slow / slow_cold / fast: f3db 18.8 / 14.8 / 16.2 /
+  23.7 GHz (was 92 / 68 / 80 / 122), output noise 0.43 to 0.55 mV rms (was 0.59 to 0.74), 40 to 50 %
+  of it above 10 GHz (R3's own noise a good part). frontend_tb_eye at the best boost: height +4.7 /
+  -4.8 / +2.6 / -2.3 %, but width 0.578 / 0.641 / 0.609 / 0.563 UI became 0.516 / 0.453 / 0.469 /
+  0.563, and the delay rose by 55 ps at typ. Neither the lane nor the model nor drift ran on it, and the
+  narrower eyes at slow and slow_cold bear on jitter tolerance (jtol_1mhz_stretch: 1.04 UIpp at slow),
+  so it waits for a session that can run them all. Open: signoff/pending, repair_ctle_noise.
+
 ## Error slicer with twice the LSB (branch work, not landed)
 - **threshold_error got worse with er at twice the LSB** (tdac units doubled on er, the logic scaling
   er's codes by 2): 14.36 / 12.58 / 9.45 / 14.98 mV at typ / slow / slow_cold / fast (slicer_mc at each
