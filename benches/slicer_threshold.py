@@ -87,7 +87,7 @@ VBE_UNIT_27 = 0.79        # V: VBE of one npn13G2 Nx=1 tail unit at 100 uA, 27 C
 VBE_TC = -0.001           # V/K: its drift (0.72 V at 110 C, 0.84 V at -20 C in the same runs)
 IU_EST = 2.2e-6           # A: the tdac unit current (spice/tdac.sp)
 I_MASTER_EST = 0.6e-3     # A: one side of the master's split tail (spice/slicer.sp)
-RLM_EST = 150.0           # ohm: the master's load (spice/slicer.sp)
+RLM_EST = 208.0           # ohm: the master's load (spice/slicer.sp)
 RDEG_HALF_EST = 1050.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
 # V: inner nodes of a tdac unit's stack of five, drain side first (op of code 64 at typ; slow_cold and
 # fast lie within 25 mV of them)

@@ -46,8 +46,12 @@
 .param rtail_w=1u     ; tail emitter resistor of one 100 uA unit, as the bias unit (docs/interfaces.md)
 .param rtail_l=4u     ; about 1.1 kohm, 0.11 V at 100 uA
 .param rlm_w=2u       ; master load: 2 um wide rppd, 0.6 mA/um at most
-.param rlm_l=0.9u     ; about 150 ohm: latch swing 1.2 mA * 150 ohm = 180 mV per side; the track-phase time
-+                     ; constant 150 ohm * C(mop) stays near 7 ps, so 10 mV after -300 mV settles in 40 ps
+.param rlm_l=1.35u    ; about 208 ohm, as the slave's load: latch swing 1.2 mA * 208 ohm = 250 mV per side and a
++                     ; track gain of 0.19 (rlm over rdeg/2 + re). At 0.9u (150 ohm, 180 mV) the master's latched
++                     ; state sank to 25 mV under an opposite outer symbol while it latched (the tdac's current
++                     ; and the charging of thp/thn through the input pair, 0.4 mA against the latch's 1.2 mA,
++                     ; its off device at 0.24 mA), and the slave lost its hold at the hand-over: 7 wrong of 87
++                     ; in the replay of the lane's waves (benches/slicer_replay.py, typ), 0 at 1.35u
 .param rls_w=2u       ; slave load: 2 um wide rppd
 .param rls_l=1.35u    ; about 208 ohm: output swing 1.2 mA * 208 ohm = 250 mV per side (level L1)
 .param rdeg_w=1u      ; degeneration rppd, one half each side of the emitters' midpoint
