@@ -71,6 +71,10 @@ TMAX2_PS = 0.5            # run 2: a 1 mV decision regenerates from a few uV; th
 # power-up start, where ngspice finds no operating point: the supplies ramp from zero and the stimulus
 # starts T_PU_NS later (the bias loop's 2 pF and the vbn line's 2 pF charge within it; see run_with_start)
 T_PU_RAMP_NS = 2.0
+# one retry of a power-up that stopped with "timestep too small": run 2 at slow stopped so just after
+# its 2 ns ramp, with the temperature limiting function at NaN in a load slicer's slave tail (xs_d6,
+# 2.35 and 2.95 ns, branch slicerB and the commit before it); the retry ramps over T_PU_RAMP_RETRY_NS
+T_PU_RAMP_RETRY_NS = 6.0
 T_PU_NS = 150.0
 BRK_PS = 2.0              # breakpoint spacing of a power-up start's decisions run (see deck_decisions)
 # at 110 C (slow) no operating point of this bench's circuit was found (gmin and source stepping failed,
@@ -486,14 +490,35 @@ OP_FAILED = re.compile(r"(?i)operating point could not|transient op failed|initi
 def run_with_start(c, name, make, power_up=False):
     """Run deck make(power_up) after an operating point; where ngspice finds none, run it again from a
     power-up. power_up=True: from a power-up at once. Returns (log, power_up)."""
-    if power_up:
-        return sr.run(c["dir"], name + "_pu", make(True)), True
+    if not power_up:
+        try:
+            return sr.run(c["dir"], name, make(False)), False
+        except sr.SimError as e:
+            if not OP_FAILED.search(str(e)) and not OP_FAILED.search(_log_text(c, name)):
+                raise
+    return run_power_up(c, name, make), True
+
+
+STEP_FAILED = re.compile(r"(?i)timestep too small")
+
+
+def run_power_up(c, name, make):
+    """Run deck make(True), a power-up start; if it stops with "timestep too small", run it once more
+    with the supplies ramped over T_PU_RAMP_RETRY_NS (a "note:" line says so)."""
+    global T_PU_RAMP_NS
     try:
-        return sr.run(c["dir"], name, make(False)), False
+        return sr.run(c["dir"], name + "_pu", make(True))
     except sr.SimError as e:
-        if not OP_FAILED.search(str(e)) and not OP_FAILED.search(_log_text(c, name)):
+        if not STEP_FAILED.search(str(e)):
             raise
-    return sr.run(c["dir"], name + "_pu", make(True)), True
+        print(f"note: {name}: the power-up stopped ({str(e)[:160]}); run again with a "
+              f"{T_PU_RAMP_RETRY_NS:g} ns supply ramp")
+    ramp = T_PU_RAMP_NS
+    T_PU_RAMP_NS = T_PU_RAMP_RETRY_NS
+    try:
+        return sr.run(c["dir"], name + "_pu2", make(True))
+    finally:
+        T_PU_RAMP_NS = ramp
 
 
 def _log_text(c, name):

@@ -12,7 +12,11 @@
 *   split tails, the current of rdeg, set by the input, stayed while the tails' difference current fell
 *   with the clock (B missed -10, -5 and -2 mV: bench slicer_tb_tran, typ). At the emitters the balance (I_thp - I_thn) * rdeg/2 = vin holds whatever
 *   the tail current, so in the track phase, the hand-over and the latch phase alike; the pair keeps the
-*   tdac's current (at most 0.28 mA) while the master latches, which its 1.2 mA latch overrides.
+*   tdac's current (at most 0.28 mA) while the master latches, and with the charging of thp/thn as the
+*   next symbol moves them up to 0.4 mA flows against the latched state. The master's load (rlm_l, the
+*   slave's 208 ohm) gives the 1.2 mA latch the swing to hold against it: with 150 ohm an opposite outer
+*   symbol brought the latched state down to 25 mV before the clock turned and the slave lost its hold
+*   at the hand-over (the lane's errors at typ; replay of the lane's waves, benches/slicer_replay.py).
 *   Neutralisation: cneu_p/cneu_n give each master output the same capacitance to the slave output that
 *   its own slave input device's base-collector capacitance does not reach; without them the slave's
 *   first move after ckp rose kicked the master outputs by about 3 mV towards the previous decision,
@@ -27,19 +31,29 @@
 * Must give: threshold set by the tdac, linear over +-(200 + 40) mV; a 10 mV overdrive resolved to a full
 *   L1 output within the 200 ps clock period; clock to output about 40 ps; 250 mV per side into one gray
 *   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
-*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast):
-*   clock to output 9.8, 13.5, 10.9, 7.3 ps (300 mV) and 17.9, 26.4, 19.3, 12.9 ps (10 mV after -300
-*   mV); every overdrive down to 5, 2, 1, 2 mV resolved on both slicers, both signs (slicer B, at
-*   +190 mV, missed +2 mV at typ); swing 248, 267, 267, 230 mV per side, high level within 5 mV of vcc;
-*   vcc current with the tdac 2.66, 2.63, 2.61, 2.69 mA; largest VCE 1.32 V. Threshold (slicer_tb_dc):
-*   LSB 4.44, 4.68, 4.10, 4.35 mV, INL 0.02 LSB, offset below 0.04 mV.
+*   Measured (schematic, estimated wire loads; this slicer as at commit 4b3191a of branch slicerB;
+*   benches/slicer_tb_tran.py at typ, slow, slow_cold, fast, at slow with its power-up retry): clock to output 9.2, 12.4, 10.3, 7.0 ps (300 mV) and 16.1, 23.4,
+*   17.5, 11.7 ps (10 mV after -300 mV); every overdrive down to 2, 10, 1, 1 mV resolved on both
+*   slicers, both signs (at slow, slicer B at code 108 (+197 mV) misses +5, +2 and +1 mV: its master's
+*   first regeneration turns negative for them, as it does at the commit before, where the next
+*   symbol, +300 mV, then overrode its weaker latch; at typ one 1 mV decision missed); swing 244, 256, 263,
+*   229 mV per side, high level within 5 mV of vcc; vcc current with the tdac 2.62, 2.52, 2.57, 2.67 mA;
+*   largest VCE 1.32 V. Threshold (slicer_tb_dc, same commit and corners): LSB 4.370, 4.479, 4.025,
+*   4.328 mV, codes 0 and 127 at -279.7/+275.4, -286.7/+282.2, -257.7/+253.6, -277.0/+272.7 mV, INL
+*   0.02 LSB, offset below 0.03 mV (the same within 0.07 mV as with the 150 ohm load, commit 3d6fa4d).
+*   Replay of the lane's waves at typ (benches/slicer_replay.py: e0, e1, e2 at codes 6, 66, 120, 29 clock
+*   edges read 130 ps after the clock): 0 of 87 decisions wrong (7 with the 150 ohm load), the master's
+*   state at the hand-over at least 101 mV the right way. slicer_mc (threshold_error, 10 samples):
+*   8.32, 9.35, 10.61, 9.27 mV at typ, slow, slow_cold, fast (9.18, 10.23, 11.80, 8.98 with the 150 ohm
+*   load, run 2).
 *   Not met: base-collector bias of the master's input-side clock switches (qck_min_a/b) reaches 0.53,
-*   0.54, 0.53, 0.52 V with +-300 mV at the input, above the interface page's 0.4 V: their collectors,
-*   the pair's emitters, sit one VBE below data at vcc - 0.3 V less half the input, their bases at the
-*   L2 high level vcc - VBE.
+*   0.54, 0.53, 0.52 V (slicer_tb_tran, typ, slow, slow_cold, fast, as above) with +-300 mV at the
+*   input, above the interface page's 0.4 V: their collectors, the pair's emitters, sit one VBE below
+*   data at vcc - 0.3 V less half the input, their bases at the L2 high level vcc - VBE.
 * Neighbours: input capacitance per side about that of one npn13G2 Nx=1 degenerated (tens of fF);
 *   each clock input drives the bases of three npn13G2 Nx=1 switches.
-* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.py
+* Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.py, slicer_mc
+*   (benches/slicer_mc.py); benches/slicer_replay.py replays a lane run's waves (a debug bench)
 .subckt slicer inp inn ckp ckn outp outn thp thn vbt vcc vss
 .param nmtail=6       ; master tail units of 100 uA per side (split tail): 0.6 mA a side, 1.2 mA in all
 .param nstail=12      ; slave tail units of 100 uA: 1.2 mA, 250 mV per side in rload_s
@@ -56,7 +70,8 @@
 .param rls_l=1.35u    ; about 208 ohm: output swing 1.2 mA * 208 ohm = 250 mV per side (level L1)
 .param rdeg_w=1u      ; degeneration rppd, one half each side of the emitters' midpoint
 .param rdeg_l=3.7u    ; about 1.02 kohm a half: LSB = 2 Iu * rdeg/2; at 3.5u (970 ohm) the tdac's range
-+                     ; reached only -249/+246 mV at slow_cold (slicer_tb_dc), now -263/+259 mV
++                     ; reached only -249/+246 mV at slow_cold (slicer_tb_dc); at 3.7u -258/+254 mV
++                     ; (slicer_tb_dc, slow_cold, commit 4b3191a)
 .param cneu_w=1.14u   ; neutralising cmim, the kit's smallest (MIM.a, 1.14 um): about 1.95 fF, near the
 .param cneu_l=1.14u   ; base-collector capacitance of one npn13G2 Nx=1 (cjc + cjep + cbco of its card,
 +                     ; 0.38 + 0.89 + 0.59 fF at zero bias)

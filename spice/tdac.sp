@@ -10,8 +10,10 @@
 * Must give: I_thp = Iu * code, I_thn = Iu * (128 - code), Iu about 2.2 uA (128 Iu = 0.28 mA in all,
 *   drawn from vcc through the slicer's input pair and loads), so that with the slicer's rdeg half of
 *   about 1 kohm the input-referred LSB is 2 Iu * rdeg/2, 4.1 to 4.7 mV, and the range +-64 LSB covers
-*   +-259 mV at least (slicer_tb_dc at typ, slow, slow_cold, fast: LSB 4.44, 4.68, 4.10, 4.35 mV;
-*   codes 0 and 127 at -284/+280, -300/+295, -263/+259, -279/+274 mV; INL 0.02 LSB at most).
+*   +-259 mV at least (slicer_tb_dc at typ, slow, slow_cold, fast, schematic, branch slicerB commit
+*   4b3191a and the commit before it alike: LSB 4.37, 4.48, 4.03, 4.33 mV; codes 0 and 127 at
+*   -280/+275, -287/+282, -258/+254, -277/+273 mV; INL 0.02 LSB at most). Not met: at slow_cold the
+*   range reaches -258/+254 mV, short of 259 (these runs; earlier header figures, -263/+259, were older).
 *   vdd current: only the inverters' leakage and switching.
 * Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), through the slicer's threshold;
 *   benches/slicer_tb_tran.py (slicer A's tdac: mos_vmax_v, the highest voltage on its sg13_lv devices)

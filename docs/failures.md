@@ -248,6 +248,37 @@ Each failure met while building the slice: what failed, its cause, its fix.
   Next: that slicer, with its threshold LSB restored (or re-fitted, with the range kept) and measured
   clocked, then its block benches at every corner, then the lane. Open: signoff/pending,
   repair_slicer_latch.
+- **Why the master's latched state sank (branch slicerB, replay at typ, schematic).** Currents probed in the
+  replay (e2, code 120, edge at 25.08 ns, +3 then -3): while the master latched, its input pair carried up to
+  0.40 mA into mop (the tdac's 0.28 mA plus the charging of thp as the next symbol moved it), against a
+  latch of 1.2 mA into a 150 ohm load; the latched state fell from 220 to 25 mV before the clock turned,
+  the latch's off device reaching 0.24 mA, and the slave, transparent and following it, took a weak state
+  into the hand-over. Fix (branch slicerB): the master's load 1.35u (about 208 ohm, the slave's), 250 mV
+  of latch swing per side and a track gain of 0.19 instead of 0.14: 0 wrong of 87 decisions (29 clock edges
+  of e0, e1, e2, 24.6 to 30.4 ns, read at 130 ps), the master's state at the hand-over at least 101 mV the
+  right way (-146 mV, i.e. flipped, before); 1.15u (about 180 ohm) also gave 0 wrong, with 78 mV. A
+  1.8 mA master tail (nmtail 9) at 0.9u gave 0 wrong too, for 0.6 mA more a slicer. The replay
+  is benches/slicer_replay.py; the decks of last session counted 81 decisions on the same window.
+- **The master's decision rests on a few mV, and the devices heat.** At 0.14 of track gain a +3 sample 63 mV
+  over e2's threshold left 9 mV on the master when it latched. npn13G2 has self-heating with a thermal time
+  constant near 5 ns (rth 11 K/mW, cth of the card at Nx=1), so a latch device that has been on for most
+  of the last 25 decisions (e2 decides low on three symbols of four) likely runs some kelvin hotter. Two
+  replays of the same wave, started 0.3 ns apart, latched the same 9 mV state in opposite ways; the probed
+  latch currents there point to about 6 mV of offset towards the earlier decisions (a hypothesis: not yet
+  checked with self-heating off). The larger load
+  raises the state at the sample by the same 40 %; an input-referred latch offset that depends on the data
+  history stays, and is not yet measured.
+- **slicer_tb_tran at slow stopped in its power-up** ("timestep too small" at 2.35 and 2.95 ns, the
+  temperature limiting function at NaN in a load slicer's slave tail, xs_d6.xqtail_s), on this branch and
+  on the commit before it alike: at 110 C the bench starts from a power-up, and the 2 ns supply ramp ends
+  there. Fix (branch slicerB): one retry of a power-up that stops so, with a 6 ns ramp; it ran.
+- **At slow, slicer B of slicer_tb_tran (code 108, +197 mV) misses +5, +2 and +1 mV with the 208 ohm
+  load**, which the 150 ohm load resolved. Its master (probed in a rerun of the bench's deck) turns
+  negative at the sample for those overdrives in both: 20 ps after the clock -2.9, -10.0, -11.8 mV
+  (208 ohm) and -1.4, -4.4, -5.1 mV (150 ohm); with 150 ohm the next symbol (+300 mV, the same sign)
+  then overrode the weak latch, the mechanism of the lane's errors run the other way. So B has a clocked
+  offset of some 5 to 10 mV at slow in both; its cause (the forward-biased qck_min_b, repair_slicer_vbc,
+  is the first suspect at 110 C) is not yet shown.
 - **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
   +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
   lane's own record), so the outer thresholds stood near zero; a replay of the lane's slicer-input wave
