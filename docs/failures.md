@@ -264,8 +264,11 @@ Each failure met while building the slice: what failed, its cause, its fix.
   constant near 5 ns (rth 11 K/mW, cth of the card at Nx=1), so a latch device that has been on for most
   of the last 25 decisions (e2 decides low on three symbols of four) likely runs some kelvin hotter. Two
   replays of the same wave, started 0.3 ns apart, latched the same 9 mV state in opposite ways; the probed
-  latch currents there point to about 6 mV of offset towards the earlier decisions (a hypothesis: not yet
-  checked with self-heating off). The larger load
+  latch currents there point to about 6 mV of offset towards the earlier decisions. With self-heating off
+  (selft=0 on every npn13G2 of the 150 ohm slicer, replays only) the later-started replay decided that
+  edge as the earlier one did (right, then the hold flip), and the whole window gave the same 7 hold
+  flips: self-heating makes a marginal master decision depend on the data history, it does not cause
+  the hold flips. The larger load
   raises the state at the sample by the same 40 %; an input-referred latch offset that depends on the data
   history stays, and is not yet measured.
 - **slicer_tb_tran at slow stopped in its power-up** ("timestep too small" at 2.35 and 2.95 ns, the
