@@ -13,6 +13,8 @@ EARLY_PS and wrong at READ_PS.
 Not a sign-off bench: it needs the files of a lane run, named on the command line.
     python3 benches/slicer_replay.py LANE_DIR OUT_DIR [--slicer FILE] [--corner typ] [--t0 NS --t1 NS]
 LANE_DIR holds lane_fe.txt and lane_dbg.txt; OUT_DIR gets the deck, its log and the waves.
+--odd replays the odd slicers o0, o1, o2 instead (their codes, ckdo with ckp and ckn swapped, as in the
+lane); the instances and printed names stay e0, e1, e2.
 """
 import argparse
 import bisect
@@ -22,6 +24,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CODES = {"e0": 6, "e1": 66, "e2": 120}   # the lane's codes at typ (its command.log, code_th_*)
+CODES_ODD = {"o0": 8, "o1": 63, "o2": 121}
 VBT = 0.8977                              # V: lane_vbt_v of that run
 VBN = 0.5598                              # V: lane_vbn_v of that run
 VCM_BELOW_VCC = 0.30                      # V: the ctle's output common mode at typ (its header)
@@ -102,6 +105,7 @@ def main():
     ap.add_argument("--t0", type=float, default=24.6)
     ap.add_argument("--t1", type=float, default=30.4)
     ap.add_argument("--save", default="", help="extra vectors to write (space separated)")
+    ap.add_argument("--odd", action="store_true", help="the odd slicers o0, o1, o2 on ckdo (swapped)")
     a = ap.parse_args()
     t0, t1 = a.t0 * 1e-9, a.t1 * 1e-9
     ts0 = t0 - LEAD_NS * 1e-9
@@ -122,9 +126,13 @@ def main():
     d.append(f"vvbt vbt 0 {VBT}\nvvbn vbn 0 {VBN}\n")
     d.append(f"vfep fep 0 {pwl(tf, [vcm + r[1] / 2 for r in fe], ts0)}\n")
     d.append(f"vfen fen 0 {pwl(tf, [vcm - r[1] / 2 for r in fe], ts0)}\n")
-    d.append(f"vckp ckde_p 0 {pwl(tc, [r[1] for r in ck], ts0)}\n")
-    d.append(f"vckn ckde_n 0 {pwl(tc, [r[2] for r in ck], ts0)}\n")
-    for s, code in CODES.items():
+    # the odd slicers take ckdo with ckp and ckn swapped (spice/lavrel_rx.py): their "ckde_p" is ckdo_n
+    cp, cn = (4, 3) if a.odd else (1, 2)
+    d.append(f"vckp ckde_p 0 {pwl(tc, [r[cp] for r in ck], ts0)}\n")
+    d.append(f"vckn ckde_n 0 {pwl(tc, [r[cn] for r in ck], ts0)}\n")
+    codes = CODES_ODD if a.odd else CODES
+    for (s, code), e in zip(codes.items(), CODES):
+        s = e                              # instance names stay xsl_e0..e2; the codes are the odd ones
         d.append(f"xsl_{s} fep fen ckde_p ckde_n t{s}_p t{s}_n th{s}p th{s}n vbt vcc vss slicer\n")
         bits = " ".join(f"th{s}_{b}" for b in range(7))
         d.append(f"xtd_{s} {bits} th{s}p th{s}n vbn vdd vss tdac\n")

@@ -43,7 +43,7 @@
 *   0.02 LSB, offset below 0.03 mV (the same within 0.07 mV as with the 150 ohm load, commit 3d6fa4d).
 *   Replay of the lane's waves at typ (benches/slicer_replay.py: e0, e1, e2 at codes 6, 66, 120, 29 clock
 *   edges read 130 ps after the clock): 0 of 87 decisions wrong (7 with the 150 ohm load), the master's
-*   state at the hand-over at least 101 mV the right way. slicer_mc (threshold_error, 10 samples):
+*   state at the hand-over at least 101 mV the right way; o0, o1, o2 (codes 8, 63, 121): 0 of 87 (1). slicer_mc (threshold_error, 10 samples):
 *   8.32, 9.35, 10.61, 9.27 mV at typ, slow, slow_cold, fast (9.18, 10.23, 11.80, 8.98 with the 150 ohm
 *   load, run 2).
 *   Not met: base-collector bias of the master's input-side clock switches (qck_min_a/b) reaches 0.53,

@@ -257,7 +257,9 @@ Each failure met while building the slice: what failed, its cause, its fix.
   of latch swing per side and a track gain of 0.19 instead of 0.14: 0 wrong of 87 decisions (29 clock edges
   of e0, e1, e2, 24.6 to 30.4 ns, read at 130 ps), the master's state at the hand-over at least 101 mV the
   right way (-146 mV, i.e. flipped, before); 1.15u (about 180 ohm) also gave 0 wrong, with 78 mV. A
-  1.8 mA master tail (nmtail 9) at 0.9u gave 0 wrong too, for 0.6 mA more a slicer. The replay
+  1.8 mA master tail (nmtail 9) at 0.9u gave 0 wrong too, for 0.6 mA more a slicer. The odd slicers
+  (o0, o1, o2 at codes 8, 63, 121 on the lane's ckdo, same window): 1 wrong (an o0 hold flip) with 150 ohm,
+  0 with 208 ohm, hand-over state at least 103 mV. The replay
   is benches/slicer_replay.py; the decks of last session counted 81 decisions on the same window.
 - **The master's decision rests on a few mV, and the devices heat.** At 0.14 of track gain a +3 sample 63 mV
   over e2's threshold left 9 mV on the master when it latched. npn13G2 has self-heating with a thermal time
