@@ -36,7 +36,7 @@
 *   17.5, 11.7 ps (10 mV after -300 mV); every overdrive down to 2, 10, 1, 1 mV resolved on both
 *   slicers, both signs (at slow, slicer B at code 108 (+197 mV) misses +5, +2 and +1 mV: its master's
 *   first regeneration turns negative for them, as it does at the commit before, where the next
-*   symbol, +300 mV, then overrode its weaker latch; at typ one 1 mV decision missed); swing 244, 256, 263,
+*   symbol, +300 mV, then overrode its weaker latch; at typ B missed +1 mV); swing 244, 256, 263,
 *   229 mV per side, high level within 5 mV of vcc; vcc current with the tdac 2.62, 2.52, 2.57, 2.67 mA;
 *   largest VCE 1.32 V. Threshold (slicer_tb_dc, same commit and corners): LSB 4.370, 4.479, 4.025,
 *   4.328 mV, codes 0 and 127 at -279.7/+275.4, -286.7/+282.2, -257.7/+253.6, -277.0/+272.7 mV, INL
