@@ -284,6 +284,13 @@ Each failure met while building the slice: what failed, its cause, its fix.
   then overrode the weak latch, the mechanism of the lane's errors run the other way. So B has a clocked
   offset of some 5 to 10 mV at slow in both; its cause (the forward-biased qck_min_b, repair_slicer_vbc,
   is the first suspect at 110 C) is not yet shown.
+- **The lane at typ on branch slicerB (commit 4b3191a's slicer, schematic): 3 bit errors of 640** (19
+  before), all even lsb, on symbols 30, 34 and 36 (+1, -1, +1 read as outer), the first even symbols
+  compared (latency 30): the compare takes the last ten words, sampled after 10.5 ns, but their first
+  symbols reach the slicers near 6.3 to 6.9 ns, where vbn was 0.520 to 0.535 V against 0.5595 V from
+  10 ns (the run's lane_fe.txt), so the outer thresholds stood low. No error after symbol 36, none odd.
+  So the note below ("not counted") does not hold for these symbols: the compared window starts some
+  4 ns before 10.5 ns at the slicers. Fix: repair_vbn_local, or a later compared window (not done).
 - **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
   +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
   lane's own record), so the outer thresholds stood near zero; a replay of the lane's slicer-input wave
