@@ -62,8 +62,16 @@ def pwl(ts, vs, tshift):
     return "pwl(" + " ".join(pts) + ")"
 
 
+def pdk_root():
+    """$PDK_ROOT, the folder of the process kits; the replay cannot run without it."""
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        sys.exit("slicer_replay: PDK_ROOT is not set")
+    return pdk
+
+
 def header(corner):
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     m = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/models"
     c = {"typ": ("mos_tt", "res_typ", "cap_typ", "hbt_typ", 27, 2.5, 1.2),
          "slow": ("mos_ss", "res_wcs", "cap_wcs", "hbt_wcs", 110, 2.375, 1.14),
@@ -148,7 +156,7 @@ def main():
     deck = os.path.join(a.out_dir, "replay.sp")
     with open(deck, "w") as f:
         f.write("".join(d))
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = pdk_root()
     osdi = f"{pdk}/ihp-sg13g2/libs.tech/ngspice/osdi"
     with open(os.path.join(a.out_dir, ".spiceinit"), "w") as f:
         f.write("set num_threads=1\nset ng_nomodcheck\nset norefvalue\n")
