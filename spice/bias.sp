@@ -4,8 +4,8 @@
 *   drives vbt, the base line of every CML tail in the slice, and is kept on by ten more tail units
 *   (qpull, rpull). A kick-start qsu (base at the collector of one tail unit, qsut, loaded by rsu from
 *   vcc) lifts the pin to about vcc - VBE while vbt is still down, and is reverse biased once that unit
-*   sinks its 100 uA. vbn: ten tail units qvbn (from vbt) sink 1 mA from the sg13_lv_pmos diode mpd on
-*   vdd; the mirror mpm gives twice that to the sg13_lv_nmos diode mnd, forty CMOS DAC units in
+*   sinks its 100 uA. vbn: twenty tail units qvbn (from vbt) sink 2 mA from the sg13_lv_pmos diode mpd on
+*   vdd; the mirror mpm gives twice that to the sg13_lv_nmos diode mnd, eighty CMOS DAC units in
 *   parallel, whose gate is vbn (the tdacs and the cml2cmos tails). vbp, the gate line of the two
 *   pidacs, is a diode of four DAC units fed from vcc through rvbp: it needs no vbt, so it is up as soon
 *   as the supplies are, before any CML tail conducts.
@@ -22,7 +22,8 @@
 *   then stopped ('timestep too small') and could start only with the PI biased first (docs/failures.md).
 *   Start: with the lane's loads (about 1300 tail bases on vbt, some 16 pF of DAC gates on vbn), all three
 *   lines settle within a few nanoseconds of the supplies' ramp (bias_tb_start prints the times at each
-*   corner). An earlier cut took about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn
+*   corner: vbn within 1 % 4.6 / 6.0 / 6.4 / 2.7 ns after the ramp at typ / slow / slow_cold / fast,
+*   schematic, with the vbn counts below; 5.6 to 9.3 ns at half those counts). An earlier cut took about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn
 *   (50 uA into 18 pF, behind a pmos diode that 100 uA slewed), which the whole slice waited for.
 * Proven by: benches/bias_tb_op.sp (operating point), benches/bias_tb_step.sp (loop stability),
 *   benches/bias_tb_start.sp (start from the supplies' ramp)
@@ -40,13 +41,18 @@
 *                      0.5 pF puts unity near 220 MHz, half the vbt pole's 430 MHz (qpull at 1 mA): about 60
 *                      degrees of margin. The earlier 2 pF (with qpull at 0.1 mA) made 100 uA slew the pin for
 *                      about 40 ns at start.
-.param m_qvbn=10         ; qvbn: ten tail units, 1 mA into the pmos diode, so that the diode's node pd (the gates
-*                      of mpd and mpm, some 4 pF) slews in about 2 ns
-.param m_pd=20           ; mpd: twenty pmos units at 50 uA each
-.param m_vbn=40          ; mnd: forty DAC units in parallel at 2 mA (mpm: forty pmos units), so that vbn,
-*                      loaded by some 16 pF of DAC gates and cvbn, slews in about 5 ns (2 mA into 19 pF,
-*                      0.56 V) once vbt is up, and sits at 1/40 of the impedance of a single unit against the
-*                      cml2cmos tails' disturbances; with mpd it costs 3 mA from vdd (3.6 mW, 0.18 pJ/bit).
+.param m_qvbn=20         ; qvbn: twenty tail units, 2 mA into the pmos diode, so that the diode's node pd (the
+*                      gates of mpd and mpm, some 8 pF) slews in about 2 ns
+.param m_pd=40           ; mpd: forty pmos units at 50 uA each
+.param m_vbn=80          ; mnd: eighty DAC units in parallel at 4 mA (mpm: eighty pmos units), so that vbn,
+*                      loaded by some 16 pF of DAC gates and cvbn, slews in under 3 ns (4 mA into 19 pF,
+*                      0.56 V) once vbt is up, and sits at 1/80 of the impedance of a single unit against the
+*                      cml2cmos tails' disturbances; with mpd it costs 6 mA from vdd (7.2 mW, 0.36 pJ/bit).
+*                      At half these counts (2 mA into vbn) vbn stood 0.6 % low at 7 ns and 0.2 % low only
+*                      after 10 ns (bias_tb_start, typ, schematic; a scratch copy that wrote vbn), while the
+*                      lane's first compared symbols reach the slicers near 6.3 ns: the lane at typ read three
+*                      +-1 symbols there as outer ones (its outer thresholds, which scale with the DAC unit's
+*                      current, stood low). With these counts vbn is within 0.2 % from 6.3 ns (same copy).
 .param wp_u=10u lp=0.5u ; pmos unit, 50 uA each in mpd and in mpm, so the ratio is a count (m), not a width. Wide, for a small VSG: the diode's drain is
 *                      qvbn's collector, which must stay well above vss. At 4u (diode) and 2u (mirror),
 *                      VSG was about 0.92 V at typ: qvbn saturated at every corner (VCE 0.06 V at slow,

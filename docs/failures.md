@@ -313,6 +313,16 @@ Each failure met while building the slice: what failed, its cause, its fix.
   with 'timestep too small' at the edge slicer's input-side clock switch (xsl_ee.xqck_min_b), the device
   whose base-collector junction is forward biased (repair_slicer_vbc). Open: signoff/pending, lane_half_step.
 
+## Slicer with the threshold current clock-steered (branch work, not landed)
+- **The steered current arrived late and left early**: thp/thn move about 0.15 V each cycle and only the
+  tdac's current slewed them, so it reached the pair some 70 ps into the 100 ps track phase, and it left
+  while the master still decided. Fixes tried on that branch: narrow tdac switches, the dump bases on ckp
+  through an rppd-cmim delay of about 15 ps, the local reference about 120 mV below the clock's high.
+- **Result at typ only** (replay of the lane's waves, schematic): 0 wrong of 87 and no hold flip; the
+  threshold measured clocked: LSB 4.67 mV, codes 0 / 127 at -302 / +291 mV, but INL 0.70 LSB, 10 mV of
+  sensitivity in slicer_tb_tran (5 mV before) and 0.2 mA more per slicer. No other corner, no slicer_mc
+  and no lane finished. Not landed: the larger master load below did the same with one parameter.
+
 ## CTLE output pole (branch work, not landed)
 - **One pole near 8 GHz was not enough**: about 240 fF a side at the collectors brought boost 0's f3db
   only from 92 to 44 GHz (ctle_tb_ac, typ, schematic), as the degeneration zero keeps lifting the gain.
