@@ -31,7 +31,10 @@ WORK = ROOT / "build" / "flow"
 NICK = "lavrel_logic"
 PLATFORM = "ihp-sg13g2"
 DERATE = 0.05            # the specification's 5 % on-chip variation
-THREADS = 2              # the machine's share of this bench
+THREADS = 2              # the machine's share of this bench, up to global routing and in the timing runs
+ROUTE_THREADS = 4        # detailed routing on: it starts when the lanes are ending, and the same routed
+#                          block came out as with 2 threads (see run_orfs); placement keeps 2, as its
+#                          parallel loops may place differently with another thread count
 
 
 class FlowError(Exception):
@@ -46,17 +49,27 @@ def flow_home():
 
 
 def run_orfs(fh):
+    """The stock flow in two parts: synthesis to global routing on THREADS, then detailed routing to the
+    final report on ROUTE_THREADS (NUM_CORES of each part). The detailed router's result did not depend
+    on its thread count here: from the same globally routed block, 2 and 4 threads gave the same
+    violations at every iteration and the same timing at both corners (docs/failures.md, Logic flow)."""
     env = dict(os.environ)
     env.update({"LAVREL_ROOT": str(ROOT), "WORK_HOME": str(WORK), "NUM_CORES": str(THREADS),
                 "DESIGN_CONFIG": str(ROOT / "flow" / "config.mk")})
     log_dir = WORK / "logs" / PLATFORM / NICK / "base"
-    target = str(log_dir / "6_report.log")
-    cmd = ["make", "-C", str(fh), f"DESIGN_CONFIG={env['DESIGN_CONFIG']}", f"WORK_HOME={WORK}", target]
+    res_dir = WORK / "results" / PLATFORM / NICK / "base"
     with open(WORK / "orfs.log", "w") as log:
-        p = subprocess.run(cmd, env=env, stdout=log, stderr=subprocess.STDOUT)
-    if p.returncode != 0:
-        tail = (WORK / "orfs.log").read_text().splitlines()[-30:]
-        raise FlowError("the stock flow failed (build/flow/orfs.log):\n" + "\n".join(tail))
+        for target, threads in ((res_dir / "5_1_grt.odb", THREADS), (log_dir / "6_report.log", ROUTE_THREADS)):
+            env["NUM_CORES"] = str(threads)
+            cmd = ["make", "-C", str(fh), f"DESIGN_CONFIG={env['DESIGN_CONFIG']}", f"WORK_HOME={WORK}",
+                   f"NUM_CORES={threads}", str(target)]
+            log.flush()
+            p = subprocess.run(cmd, env=env, stdout=log, stderr=subprocess.STDOUT)
+            if p.returncode != 0:
+                log.flush()
+                tail = (WORK / "orfs.log").read_text().splitlines()[-30:]
+                raise FlowError("the stock flow failed (build/flow/orfs.log):\n" + "\n".join(tail))
+    env["NUM_CORES"] = str(THREADS)
     return env
 
 
