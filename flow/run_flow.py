@@ -32,9 +32,9 @@ NICK = "lavrel_logic"
 PLATFORM = "ihp-sg13g2"
 DERATE = 0.05            # the specification's 5 % on-chip variation
 THREADS = 2              # the machine's share of this bench, up to global routing and in the timing runs
-ROUTE_THREADS = 4        # detailed routing on: it starts when the lanes are ending, and the same routed
-#                          block came out as with 2 threads (see run_orfs); placement keeps 2, as its
-#                          parallel loops may place differently with another thread count
+ROUTE_THREADS = 8        # detailed routing on: it starts when the lanes are ending, and the same routed
+#                          block came out as with 2 and 4 threads (see run_orfs); placement keeps 2, as
+#                          its parallel loops may place differently with another thread count
 
 
 class FlowError(Exception):
@@ -51,8 +51,9 @@ def flow_home():
 def run_orfs(fh):
     """The stock flow in two parts: synthesis to global routing on THREADS, then detailed routing to the
     final report on ROUTE_THREADS (NUM_CORES of each part). The detailed router's result did not depend
-    on its thread count here: from the same globally routed block, 2 and 4 threads gave the same
-    violations at every iteration and the same timing at both corners (docs/failures.md, Logic flow)."""
+    on its thread count here: from the same globally routed block, 2, 4 and 8 threads gave the same
+    violations at every iteration, the same DEF and the same timing at both corners (docs/failures.md,
+    Logic flow)."""
     env = dict(os.environ)
     env.update({"LAVREL_ROOT": str(ROOT), "WORK_HOME": str(WORK), "NUM_CORES": str(THREADS),
                 "DESIGN_CONFIG": str(ROOT / "flow" / "config.mk")})

@@ -23,33 +23,34 @@ corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from one whole sign-off run of commit 5c1e597 on a clean clone (`signoff run -j 8
-signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 2" here and in
-`signoff/pending`; the flow rows are from a flow run of commit 5c954f4 (`signoff sim signoff/lavrel.toml flow --corner typ`; its RTL is
-that of the level loop commit ee16611 on main), as their cells say. Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
+Every figure below is from the `.ci/run` of commit 2cf38a7 on a clean clone (`make test`: `signoff run -j 8
+signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores, shared during parts of it with tests
+of the flow's detailed routing on 4 and 8 threads), called "run 3" here and in `signoff/pending`. Its flow
+routed on 2 threads; the 8-thread routing that flow/run_flow.py now uses gave the same block and timing
+from the same global route (`docs/failures.md`, Logic flow). Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
 the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
 real-number model with its parameters from block simulations at the corner. The lane is a transient: it
 compares the symbols given and proves no low error rate (ngspice's devices are noiseless in a transient).
-Run 2 itself ended SIGNOFF FAIL: its `signoff/pending` still listed rows met since, and the tdac fault's
-model bench crashed where the logic did not train (both fixed since; `docs/failures.md`). The rows that
-miss are in `signoff/pending` with their reasons, so that `make test` ends SIGNOFF OPEN.
+Run 3 ended SIGNOFF FAIL only because its `signoff/pending` still listed the rows that it met (prbs_typical,
+prbs_every_corner, flow_setup_slow); they are removed. The one row that misses, threshold_error, is in
+`signoff/pending` with its reason, so that `make test` ends SIGNOFF OPEN.
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
-| prbs_typical | 0 bit errors | 19 of 640 bits (320 symbols) | schematic | no |
-| prbs_every_corner | 0 bit errors | 19 / 37 / 2 / 0 | schematic | no |
+| prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
+| prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 at each corner | schematic | yes |
-| eye_height | >= 60 mV | 169.5 / 177.7 / 178.2 / 163.7 mV | schematic | yes |
+| eye_height | >= 60 mV | 171.1 / 178.3 / 179.3 / 164.5 mV | schematic | yes |
 | eye_width | >= 0.25 UI | 0.563 / 0.641 / 0.609 / 0.563 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 13.32 pJ/bit at typ (slow 11.91, slow_cold 12.17, fast 14.53) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 0.41 / 2.48 / 1.86 % | model against schematic | yes |
+| energy | <= 18 pJ/bit | 13.52 pJ/bit at typ (slow 12.09, slow_cold 12.34, fast 14.74) | schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 0.18 / 2.12 / 1.11 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 9.18 / 10.23 / 11.80 / 8.98 mV (worst of 10 samples) | schematic | no |
+| threshold_error | <= 10 mV | 8.32 / 9.15 / 11.02 / 9.06 mV (worst of 10 samples; at slow of 9: sample 2 stopped with an ngspice NaN) | schematic | no |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.04 / 1.12 / 1.12 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.12 / 1.08 / 1.08 / 1.08 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 7.72 / 7.57 / 8.04 / 7.46 us | model | yes |
+| train_time | <= 20 us | 7.72 / 7.81 / 8.04 / 7.46 us | model | yes |
 | drift_errors | 0 | 0 at each corner | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -58,17 +59,17 @@ miss are in `signoff/pending` with their reasons, so that `make test` ends SIGNO
 | reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | 0.020 ns (flow run of commit 5c954f4; f660047: -0.071, run 2: -0.374) | OpenROAD flow, slow library | yes |
-| flow_hold_slow | >= 0 ns | 0.267 ns (5c954f4) | OpenROAD flow, slow library | yes |
-| flow_setup_fast | >= 0 ns | 1.605 ns (5c954f4) | OpenROAD flow, fast library | yes |
-| flow_hold_fast | >= 0 ns | 0.101 ns (5c954f4) | OpenROAD flow, fast library | yes |
+| flow_setup_slow | >= 0 ns | 0.020 ns (f660047: -0.071, run 2: -0.374) | OpenROAD flow, slow library | yes |
+| flow_hold_slow | >= 0 ns | 0.267 ns | OpenROAD flow, slow library | yes |
+| flow_setup_fast | >= 0 ns | 1.605 ns | OpenROAD flow, fast library | yes |
+| flow_hold_fast | >= 0 ns | 0.101 ns | OpenROAD flow, fast library | yes |
 | pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 
 The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
-outer thresholds e0, e2): typ 2 / 11 / 6, 120; slow 1 / 5 / 13, 114; slow_cold 1 / 6 / 6, 121; fast
-2 / 12 / 11, 115. Its errors are all lsb, on an outer symbol followed by the opposite outer symbol: the
-outer data slicers decide later than their small-step aperture says when a large opposite swing follows
-(`signoff/pending`, repair_slicer_latch). `docs/datasheet.md` holds the same run's figures, written by
+outer thresholds e0, e2): typ 2 / 8 / 6, 120; slow 1 / 6 / 13, 114; slow_cold 1 / 6 / 6, 121; fast
+2 / 11 / 12, 115. Run 2's lsb errors (19 / 37 / 2 / 0) were the outer slicers' slaves losing their hold
+on an outer symbol followed by the opposite outer one; the slicer master's 208 ohm load (was 150) and a
+faster vbn (eighty DAC units at 4 mA in the bias) removed them (`docs/failures.md`). `docs/datasheet.md` holds the same run's figures, written by
 `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`, typical parameters,
 model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`; the training trace (`make train SEED=3`) in
 `docs/train_trace_typ.png`.
@@ -99,23 +100,28 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 ## What the runs cost
 
-CPU time of run 2 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own
-figures; the lane's transient alone as `lane_cpu_s`):
+CPU time of run 3 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures;
+the lane's transient alone as `lane_cpu_s`). The machine was shared during parts of the run with tests of
+the flow's detailed routing (4 and then 8 threads), so these figures run high:
 
 | bench | CPU per corner | note |
 |---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step) | 2992 / 2649 / 3542 / 4276 s | fast at 3 ps: in run 2, 4 ps stopped ('timestep too small') after some 7 CPU minutes, then 3 ps ran; fast now starts at 3 ps (the .ci/run of commit 85975f3: 3953 s at fast, 2717 / 2505 / 3216 s at typ / slow / slow_cold) |
-| lane, steps before the transient (front end, thresholds, aperture, PI, model parameters and training) | 11 to 17 minutes of wall time | their CPU time is not printed; the 8 cores were shared by every bench |
-| model | 445 / 491 / 408 / 456 s | |
-| drift | 782 / 788 / 806 / 830 s | |
-| slicer_mc | about 25 s a sample, 40 samples | |
-| logic | 58 s (no corners) | |
-| flow | 3697 s (no corners) | the flow run of 5c954f4: 5873 s (`flow_cpu_s`, two threads, 57 minutes of wall time) |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 3645 / 3246 / 4178 / 5169 s | the .ci/run of commit 85975f3 gave 2717 / 2505 / 3216 / 3953 s on a machine less shared |
+| lane, steps before the transient (front end, thresholds, aperture, PI, model parameters and training) | about 18 minutes of wall time | their CPU time is not printed |
+| model | 677 / 677 / 711 / 688 s (`cpu_s_total`) | |
+| drift | 1131 / 1094 / 1077 / 1154 s (`cpu_s_total`) | |
+| slicer_mc | about 50 s a sample, 40 samples | |
+| logic | 77 s (no corners) | |
+| flow | 5848 s (no corners, `flow_cpu_s`) | detailed routing on 2 threads in run 3; flow/run_flow.py now routes on 8 (16 against 41 minutes of wall time in the test) |
 
-The whole run took 104 minutes (the spec check 92, the faults 12; helpers shared the machine) of wall time on 8 cores. The lane at fast is over the 60 CPU minutes a corner
-that the project allows itself (`signoff/pending`, lane_cpu_fast). On 2 cores the same run would need about
-four hours of wall time: more than CI's 120 minutes, so a 2-core machine runs one bench at one corner
-(`signoff sim signoff/lavrel.toml BENCH --corner C`).
+signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
+reset, flow), so the flow starts some 46 minutes in, and the faults follow the whole spec check. The spec
+check of run 3 took 115 minutes of wall time on the shared machine; on a machine of its own the lanes
+would end near 70 minutes and the flow, routing on 8 threads, near 80 (an estimate from the figures
+above, not a run). The lane is over the 60 CPU minutes a corner
+that the project allows itself at typ, slow_cold and fast (`signoff/pending`, lane_cpu). On 2 cores the
+same run would need some four hours of wall time: more than CI's 120 minutes, so a 2-core machine runs one
+bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
 ## Block currents
 
@@ -176,24 +182,21 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 
 ## Limitations
 
-- **The lane makes errors at every corner on the logic's codes** (19 / 37 / 2 / 0 of 640 bits): the
-  outer data slicers decide late under a large opposite swing (repair_slicer_latch in `signoff/pending`).
-  With the lane's own block step choosing the codes (`benches/lane.py --codes blocks`), the same
-  transistors met prbs_typical in the `.ci/run` of commit 368e574. A rerun at typ that wrote the slicers'
-  outputs traced them to the outer slicers: their slaves flip in the hold phase, before the first dmx12
-  samples, because the tdac's current keeps the master's input pair on while it latches
-  (`docs/failures.md`, "Lane errors at typ: the outer slicers lose their hold").
+- **The lane is a 320-symbol transient from a power-up**: it shows no error rate, and its first compared
+  symbols reach the slicers near 6.3 ns, where vbn is within about 1 % (bias_tb_start: 2.7 to 6.4 ns after
+  the supply ramp over the corners).
 - **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
-  10 mV at slow and slow_cold. A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
+  10 mV at slow_cold (11.02 mV in run 3; at slow one of ten samples stopped with an ngspice NaN in its
+  power-up). A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
   corners (under mismatch its LSB is not twice the data slicers'); it is not in the slice.
-- **The logic's flow meets setup at slow by only 0.020 ns** (flow run of commit 5c954f4, `signoff sim
-  signoff/lavrel.toml flow`): a small change of the logic can move it either way.
+- **The logic's flow meets setup at slow by only 0.020 ns** (run 3): a small change of the logic can move
+  it either way.
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
   switches see 0.52 to 0.57 V of forward base-collector bias at slow and slow_cold; the termination
   follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
   tails; no clock net of the top level carries an estimated wire load yet.
-- **The lane is costly**: 45 to 75 CPU minutes a corner for 320 symbols; of each solver iteration the 28
+- **The lane is costly**: 54 to 86 CPU minutes a corner for 320 symbols in run 3 (a shared machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.

@@ -217,7 +217,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   signoff run took the jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
   reset, flow in the .ci/run of 2cf38a7 here), so the flow started some 46 minutes in. Putting the flow
   first in signoff/lavrel.toml did not change that order (same .ci/run), and was reverted. Fix: the flow's
-  detailed routing on 4 threads (flow/run_flow.py), from when the lanes are ending.
+  detailed routing on 8 threads (flow/run_flow.py), from when the lanes are ending.
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
 
@@ -367,9 +367,9 @@ Each failure met while building the slice: what failed, its cause, its fix.
   same figures at every corner as the .ci/run of 3873326. Redone on main (commit ee16611; the flow run of
   commit 5c954f4, the same RTL: setup slow +0.020, hold slow 0.267, setup fast 1.605, hold fast 0.101 ns,
   0 route violations, 5873 CPU s).
-- **Detailed routing on 4 threads gives the same block as on 2.** From the globally routed block of the
-  flow run of 5c954f4, the stock flow's detailed routing and the rest on 4 threads (a copy of that run's
-  work folder, this session, a loaded machine): the same violations at every iteration (4391, 1516, 1324,
-  65, 2, 2, 0; then 12, 0), a DEF equal but for its date, and the same timing (setup slow 0.020, hold slow
-  0.2672, setup fast 1.605, hold fast 0.1011 ns); 32 minutes of wall time against 41. Placement stays on
-  2 threads (flow/run_flow.py).
+- **Detailed routing on 4 or 8 threads gives the same block as on 2.** From the globally routed block of
+  the flow run of 5c954f4, the stock flow's detailed routing and the rest on 4 and on 8 threads (copies of
+  that run's work folder, this session, a loaded machine): the same violations at every iteration (4391,
+  1516, 1324, 65, 2, 2, 0; then 12, 0), a DEF equal but for its date, and the same timing (setup slow
+  0.020, hold slow 0.2672, setup fast 1.605, hold fast 0.1011 ns); detailed routing took 32 (4 threads)
+  and 16 (8 threads) minutes of wall time against 41. Placement stays on 2 threads (flow/run_flow.py).
