@@ -218,6 +218,10 @@ Each failure met while building the slice: what failed, its cause, its fix.
   reset, flow in the .ci/run of 2cf38a7 here), so the flow started some 46 minutes in. Putting the flow
   first in signoff/lavrel.toml did not change that order (same .ci/run), and was reverted. Fix: the flow's
   detailed routing on 8 threads (flow/run_flow.py), from when the lanes are ending.
+- **slicer_mc at slow, sample 2, stopped in its power-up** in run 3 (ngspice: "The temperature limiting
+  function received NaN", after its 'tran ... uic'), with the 208 ohm master load and the faster vbn;
+  threshold_error got no value there. Not yet fixed (a retry of the power-up on a finer grid is the next
+  step, as on the er branch); the row stays in signoff/pending.
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
 
