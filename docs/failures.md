@@ -203,7 +203,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   large opposite swing that arrives some 30 ps after the sampling instant that the model uses (clock
   edge plus the 11.2 ps small-step aperture); step tests gave 11 ps for a 100 mV step but 20 to 29 ps for
   swings of 400 to 660 mV at code 64 and 119. The model's crossings agree with the block transient within
-  0.2 ps, so the front end is not the cause. Open: signoff/pending, repair_slicer_latch.
+  0.2 ps, so the front end is not the cause. Closed since: the slicer master's 208 ohm load (below).
 
 ## Benches and sign-off runs
 - **The tdac fault was not caught: the model bench crashed** when the logic did not train (KeyError on the
@@ -256,8 +256,8 @@ Each failure met while building the slice: what failed, its cause, its fix.
     that reference about 210 mV below the high level, the threshold at code 120 fell below 150 mV: in
     the track phase the steering then has only some 40 mV over the dump switch's base.
   Next: that slicer, with its threshold LSB restored (or re-fitted, with the range kept) and measured
-  clocked, then its block benches at every corner, then the lane. Open: signoff/pending,
-  repair_slicer_latch.
+  clocked, then its block benches at every corner, then the lane. Closed since by the master's
+  208 ohm load (below), not by this slicer.
 - **Why the master's latched state sank (branch slicerB, replay at typ, schematic).** Currents probed in the
   replay (e2, code 120, edge at 25.08 ns, +3 then -3): while the master latched, its input pair carried up to
   0.40 mA into mop (the tdac's 0.28 mA plus the charging of thp as the next symbol moved it), against a
