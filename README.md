@@ -194,7 +194,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   it either way.
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
-  switches see 0.52 to 0.57 V of forward base-collector bias at slow and slow_cold; the termination
+  switches see 0.52 to 0.54 V of forward base-collector bias at every corner (slicer_tb_tran, schematic); the termination
   follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
   tails; no clock net of the top level carries an estimated wire load yet.
 - **The lane is costly**: 54 to 86 CPU minutes a corner for 320 symbols in run 3 (a shared machine); of each solver iteration the 28

@@ -300,7 +300,8 @@ Each failure met while building the slice: what failed, its cause, its fix.
   symbols reach the slicers near 6.3 to 6.9 ns, where vbn was 0.520 to 0.535 V against 0.5595 V from
   10 ns (the run's lane_fe.txt), so the outer thresholds stood low. No error after symbol 36, none odd.
   So the note below ("not counted") does not hold for these symbols: the compared window starts some
-  4 ns before 10.5 ns at the slicers. Fix: repair_vbn_local, or a later compared window (not done).
+  4 ns before 10.5 ns at the slicers. Fix (landed): vbn from eighty DAC units at 4 mA (spice/bias.sp),
+  within 1 % by 2.7 to 6.4 ns after the ramp; run 3 then gave 0 errors at every corner.
 - **Decisions before the compared window were wrong while vbn settled** (e2 and o2 at 3.9 to 6.3 ns:
   +1 read as +3). vbn was 0.22 V at 3 ns, 0.46 V at 5 ns, 0.55 V at 8 ns and 0.5595 V from 10 ns (the
   lane's own record), so the outer thresholds stood near zero; a replay of the lane's slicer-input wave
