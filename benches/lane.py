@@ -6,23 +6,24 @@ typ); `--words N` sets the number of 312.5 MHz words compared (32 symbols each; 
 symbols). Every run starts from the sources: no result is shared between runs or corners.
 
 Steps, all at the corner given by signoff:
-1. Front end (block simulation): bench transmitter, channel, term, ctle and the nine slicers' inputs
-   (their clocks held still, five tracking and four holding), for each CTLE boost setting; the boost with
-   the largest smallest eye wins.
-   The eye's level midpoints at its best phase are the thresholds wanted.
-2. Thresholds to codes (block simulation): slicer and tdac at a few codes, from benches/slicer_threshold.py;
-   a straight-line fit turns each wanted threshold into a code. The error slicer is set to the +3 level.
-3. PI code (block simulations): the slicer's aperture, the time from its clock crossing to its sampling
-   instant (benches/slicer_aperture.py); the data PI, its DAC and clock buffer give the delay from the I
-   clock to the slicers' clock at code 0; the code that puts the even slicers' sampling instant (clock
-   crossing plus aperture) on the eye's centre is chosen, checked with a second run at that code, and the
-   edge PI runs 16 ahead.
-   By default (--codes model) the lane then takes the codes that the logic found on the real-number model
-   instead, its parameters from this corner's block simulations and trained with the lane's own symbol
-   timing (benches/model_lane.py): boost, the nine thresholds and the data PI code. The block choice is
-   printed as blocks_code_* either way.
+1. Block simulations, once (benches/model_params.py measure_set; three groups side by side, each ngspice
+   run on one thread): the front end (bench transmitter, channel, term, ctle and the nine slicers' inputs,
+   their clocks held still, five tracking and four holding) in AC for each CTLE boost setting and in a
+   transient at the boost with the largest smallest eye, and its .noise; the slicer's noise, threshold
+   against code (slicer and tdac at a few codes, benches/slicer_threshold.py) and aperture, the time from
+   its clock crossing to its sampling instant (benches/slicer_aperture.py); the data PI's delay at all 64
+   codes (benches/pi_phase.py).
+2. The blocks' own codes, printed as blocks_code_*: the boost above; the transient eye's level midpoints at
+   its best phase turned into codes by the straight-line fit of threshold against code (the error slicer
+   set to the +3 level); the data PI code that puts the even slicers' sampling instant (clock crossing plus
+   aperture) on the eye's centre, from the delay of the data PI, its DAC and clock buffers at code 0 (a run
+   of its own, loaded as in the lane), checked with a second run at that code; the edge PI runs 16 ahead.
+3. By default (--codes model) the lane takes the codes that the logic found on the real-number model
+   instead: boost, the nine thresholds and the data PI code, the model's parameters from the set of step 1,
+   trained with the lane's own symbol timing (benches/model_lane.py), side by side with the PI runs of
+   step 2.
 4. The lane: transmitter, channel and lavrel_rx with those codes, I/Q at 5 GHz and iref from the bench
-   through real source impedances, from a power-up: every bench source ramps from 0 V over 1 ns, the
+   through real source impedances, from a power-up: every bench source ramps from 0 V over 1 ns (2 ns at fast), the
    slice biases and clocks itself, the transmitter's symbols start near 3 ns, and the words after 10.5 ns
    are compared; the 112 CMOS outputs are sampled at mid-word on ckw. No node is held.
 5. Figures, printed as `name = number`:
@@ -46,6 +47,7 @@ import math
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -53,7 +55,6 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tables"))
 import eye                      # noqa: E402
 import model_lane               # noqa: E402
-import slicer_aperture          # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
 from pi_codes import read_table  # noqa: E402
@@ -268,15 +269,22 @@ def threshold_codes(c, folder, wanted_mv):
     """Codes (0..127) for each wanted differential threshold in mV, from a fit of slicer and tdac runs."""
     import slicer_threshold as st
     codes = [16, 48, 64, 80, 112]
-    log = sr.run(folder, "threshold", "* lane threshold calibration\n" + sr.includes(c) + st.deck(codes))
+    log = sr.run(folder, "threshold", "* lane threshold calibration\n" + sr.includes(c) +
+                 st.deck(codes, temp_c=c["temp"]))
     thr = st.parse(log)
     x = np.array(sorted(thr))
     y = np.array([thr[k] for k in x])
     slope, icpt = np.polyfit(x, y, 1)
     if not slope > 0:
         raise sr.SimError(f"threshold does not rise with the code: {thr}")
-    out = [int(min(127, max(0, round((w - icpt) / slope)))) for w in wanted_mv]
-    return out, slope, icpt
+    return codes_for(wanted_mv, slope, icpt), slope, icpt
+
+
+def codes_for(wanted_mv, lsb_mv, icpt_mv):
+    """Codes (0..127) nearest each wanted threshold in mV on the line threshold = icpt_mv + code x lsb_mv."""
+    if not lsb_mv > 0:
+        raise sr.SimError(f"codes_for: LSB {lsb_mv} mV does not rise with the code")
+    return [int(min(127, max(0, round((w - icpt_mv) / lsb_mv)))) for w in wanted_mv]
 
 
 # ---------------------------------------------------------------- step 3: PI code
@@ -329,65 +337,72 @@ def pi_code(c, folder, t_centre):
 
 # ---------------------------------------------------------------- step 4: the lane
 # The lane starts as the slice does: from a power-up. Every bench source (the supplies, iref, the code pins,
-# the I/Q common mode and the transmitter's DC) ramps from 0 V over T_RAMP, so the first time point solves
-# at once (all nodes at 0 V); the I/Q sines run from t = 0, so the clocks are moving when the bias brings the
-# CML to life (bias_tb_start: vbt within about 3 ns, vbn within about 9 ns at every corner), and the
-# transmitter's symbols start at T_DATA. No node is held and no operating point of the live slice is solved:
-# every attempt at one failed (docs/failures.md).
-T_RAMP = 1e-9                   # the bench sources' ramp from 0 V
+# the I/Q common mode and the transmitter's DC) ramps from 0 V over T_RAMP (LANE_RAMP_BY_CORNER at fast), so
+# the first time point solves at once (all nodes at 0 V); the I/Q sines run from t = 0, so the clocks are
+# moving when the bias brings the CML to life (bias_tb_start: vbt within about 3 ns, vbn within about 9 ns at
+# every corner), and the transmitter's symbols start at T_DATA. No node is held and no operating point of the
+# live slice is solved: every attempt at one failed (docs/failures.md).
+T_RAMP = 1e-9                   # the bench sources' ramp from 0 V (2 ns at fast: LANE_RAMP_BY_CORNER)
 T_DATA = 3e-9                   # about the transmitter's first symbol: the front end is biased by then
 T_VALID = 10.5e-9               # first compared word after this: dividers started, vbn settled (bias_tb_start:
 #                                 9.3 ns at slow), the pipeline full of data
 # Largest time steps tried in turn. With 10 and 20 ps the steps that the truncation-error control accepted
 # through the first clock edges of the live slice were followed by 'timestep too small' (typ); 5 ps ran 17.7 ns
 # and then stopped so at a clock edge, 4 ps ran on through it (typ, 62 CPU s per ns). A smaller step is tried
-# only after the larger one failed so (docs/failures.md). At fast, 4 ps stopped so after some 7 CPU minutes in
-# every run (signoff runs of commits d865316 and 5c1e597) and 3 ps ran through: fast starts at 3 ps.
+# only after the larger one failed so (docs/failures.md). On the lane deck of commit 8475b8f at typ, 5 and 6 ps
+# stopped so at 3.4 to 3.8 ns in the CTLE's input transistor even with a 2 ns ramp; 4 ps ran.
+# At fast, with the 1 ns ramp, 4 ps stopped so at 1.70 ns in the bias block (xqbeta), under gear and with
+# itl4 = 40 too, and 3 ps ran through (91 CPU s per ns); with the bench sources ramped over 2 ns, 4 ps ran
+# 16.9 ns with 0 errors at 78 CPU s per ns (docs/failures.md, "Lane time step at fast"). So fast ramps over
+# 2 ns and starts at 4 ps; vbn is within 1 % 2.7 ns after the ramp at fast (bias_tb_start), before the
+# first compared symbols reach the slicers.
 LANE_TMAX = (4e-12, 3e-12)
-LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
+LANE_TMAX_BY_CORNER = {"fast": (4e-12, 3e-12)}
+LANE_RAMP_BY_CORNER = {"fast": 2e-9}
 LANE_OPTIONS = ".options klu\n"
 
 
-def ramp(v):
-    """A bench source value that ramps from 0 V to v over T_RAMP."""
-    return f"pwl(0 0 {T_RAMP:.4e} {v})"
+def ramp(v, t_ramp=T_RAMP):
+    """A bench source value that ramps from 0 V to v over t_ramp."""
+    return f"pwl(0 0 {t_ramp:.4e} {v})"
 
 
-def lane_supplies(c):
-    """The lane's supplies and iref, as supplies() but ramped from 0 over T_RAMP."""
-    return (f"vvcc vcca 0 {ramp(c['vcc'])}\nvvdd vdda 0 {ramp(c['vdd'])}\n"
-            f"vviref virs 0 {ramp(c['vcc'])}\niiref virs iref {ramp(IREF)}\nriref virs iref 10meg\n")
+def lane_supplies(c, t_ramp=T_RAMP):
+    """The lane's supplies and iref, as supplies() but ramped from 0 over t_ramp."""
+    r = lambda v: ramp(v, t_ramp)  # noqa: E731
+    return (f"vvcc vcca 0 {r(c['vcc'])}\nvvdd vdda 0 {r(c['vdd'])}\n"
+            f"vviref virs 0 {r(c['vcc'])}\niiref virs iref {r(IREF)}\nriref virs iref 10meg\n")
 
 
-def lane_iq_lines():
+def lane_iq_lines(t_ramp=T_RAMP):
     """Bench I and Q as iq_lines(), their common mode ramped from 0 over T_RAMP (a DC source in series)."""
     out = []
     for name, ph in (("i", 0.0), ("q", -90.0)):
         for side, amp in (("p", IQ_AMP), ("n", -IQ_AMP)):
-            out.append(f"vck{name}{side}cm ck{name}c{side} 0 {ramp(IQ_CM)}\n"
+            out.append(f"vck{name}{side}cm ck{name}c{side} 0 {ramp(IQ_CM, t_ramp)}\n"
                        f"vck{name}{side} ck{name}s{side} ck{name}c{side} sin(0 {amp} {F_CK} 0 0 {ph})\n"
                        f"rck{name}{side} ck{name}s{side} ck{name}{side} {R_SRC}\n")
     return "".join(out)
 
 
-def lane_tx_lines(levels, t_first, vcm):
+def lane_tx_lines(levels, t_first, vcm, t_ramp=T_RAMP):
     """tx_lines() riding on vcm, the receiver's input common mode, ramped from 0 over T_RAMP: the coupling
     capacitors then hold no charge (their time constant, 100 nF in 100 ohm, is 10 us)."""
     t = tx_lines(levels, t_first=t_first)
-    t = t.replace("vtxp txsp 0 pwl(", f"vtxcmp txsp txdp {ramp(vcm)}\nvtxp txdp 0 pwl(")
-    t = t.replace("vtxn txsn 0 pwl(", f"vtxcmn txsn txdn {ramp(vcm)}\nvtxn txdn 0 pwl(")
+    t = t.replace("vtxp txsp 0 pwl(", f"vtxcmp txsp txdp {ramp(vcm, t_ramp)}\nvtxp txdp 0 pwl(")
+    t = t.replace("vtxn txsn 0 pwl(", f"vtxcmn txsn txdn {ramp(vcm, t_ramp)}\nvtxn txdn 0 pwl(")
     if t.count("vtxcm") != 2:
         raise ValueError("lane_tx_lines: the transmitter's sources were not found")
     return t
 
 
-def ramped_codes(text, vdd):
+def ramped_codes(text, vdd, t_ramp=T_RAMP):
     """Code-pin and boost-pin sources at vdd (code_sources, the boost lines) made to ramp with the supply."""
     out = []
     for line in text.splitlines():
         f = line.split()
         if len(f) == 4 and f[0].startswith(("vc_", "vboost")) and f[2] == "0" and float(f[3]) > 0:
-            line = f"{f[0]} {f[1]} 0 {ramp(vdd)}"
+            line = f"{f[0]} {f[1]} 0 {ramp(vdd, t_ramp)}"
         out.append(line)
     return "\n".join(out) + "\n"
 
@@ -405,16 +420,16 @@ def input_cm(c, folder):
     return v
 
 
-def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax):
+def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp=T_RAMP):
     """The lane's deck: bench sources, channel and lavrel_rx, from a power-up (see above)."""
     ecode = (dcode + 16) % 64
     vdd = c["vdd"]
-    src = lane_supplies(c) + lane_tx_lines(levels, t_first, vcm) + lane_iq_lines()
+    src = lane_supplies(c, t_ramp) + lane_tx_lines(levels, t_first, vcm, t_ramp) + lane_iq_lines(t_ramp)
     codes = "".join(f"vboost{b} boost{b} 0 {vdd if (boost >> b) & 1 else 0}\n" for b in range(2))
     codes += pi_sources("d", dcode, vdd) + pi_sources("e", ecode, vdd)
     for s in SLICERS:
         codes += code_sources(f"th{s}_", thr_codes[s], 7, vdd)
-    src += ramped_codes(codes, vdd)
+    src += ramped_codes(codes, vdd, t_ramp)
     ports = " ".join(["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost0", "boost1"] +
                      ["dsi", "dsq"] + [f"dwi{i}" for i in range(6)] + [f"dwq{i}" for i in range(6)] +
                      ["esi", "esq"] + [f"ewi{i}" for i in range(6)] + [f"ewq{i}" for i in range(6)] +
@@ -509,51 +524,64 @@ def main():
     if standins:
         print("lane: DEBUG RUN with behavioural stand-ins for " + ", ".join(standins) + ": not a sign-off figure")
 
-    fe_ac = frontend_ac(c, os.path.join(folder, "frontend"))
+    # The block steps, once: front end (AC per boost, transient, .noise), slicer noise, threshold against
+    # code, aperture and the PI's 64 codes (model_params.measure_set, its groups side by side). The lane's
+    # own choice of codes and the model's parameters are both taken from this one set.
+    mfolder = os.path.join(folder, "model")
+    s = model_lane.mp.measure_set(c, os.path.join(mfolder, "blocks"))
     for b in range(4):
-        print(f"frontend_ac_eye_height_mv_b{b} = {fe_ac[b]['eye_height'] * 1e3:.2f}")
-    boost = max(range(4), key=lambda b: fe_ac[b]["eye_height"])
+        print(f"frontend_ac_eye_height_mv_b{b} = {s['ac_eye_height_mv'][b]:.2f}")
+    boost = s["best_boost"]
     print(f"blocks_code_boost = {boost}")
-    fe_txt, lv_sent, e = frontend_tran(c, os.path.join(folder, "frontend"), boost)
+    t_fe, v_fe_mv, lv_sent = s["tran_wave"]
+    e = s["tran_eye"]
     print(f"frontend_eye_height_mv = {e['eye_height'] * 1e3:.2f}")
     wanted = [t * 1e3 for t in e["thresholds"]]
     for i, w in enumerate(wanted):
         print(f"frontend_threshold_mv_{i} = {w:.2f}")
-    means = eye.level_means(fe_txt[:, 0], fe_txt[:, 1], UI, T_FIRST, lv_sent, e["delay_s"],
-                            phase=e["phases"][1], skip=16)
+    means = eye.level_means(t_fe, v_fe_mv * 1e-3, UI, T_FIRST, lv_sent, e["delay_s"], phase=e["phases"][1],
+                            skip=16)
     top_mv = means[3] * 1e3
-    codes, lsb_mv, off_mv = threshold_codes(c, os.path.join(folder, "threshold"), wanted + [top_mv])
+    lsb_mv = s["lsb_mv"]
+    codes = codes_for(wanted + [top_mv], lsb_mv, s["offset_sl_mv"] - 64 * lsb_mv)
     thr_codes = {"e0": codes[0], "e1": codes[1], "e2": codes[2], "o0": codes[0], "o1": codes[1],
                  "o2": codes[2], "ee": 64, "oe": 64, "er": codes[3]}
     print(f"threshold_lsb_mv = {lsb_mv:.3f}")
-    for s in SLICERS:
-        print(f"blocks_code_th_{s} = {thr_codes[s]}")
+    for sl in SLICERS:
+        print(f"blocks_code_th_{sl} = {thr_codes[sl]}")
 
     t_centre_fe = T_FIRST + e["delay_s"] + e["phases"][1] * UI
     t_first = lane_first_symbol(t_centre_fe)           # the lane's symbol 0
     t_centre = t_centre_fe + (t_first - T_FIRST)
     print(f"lane_first_symbol_ns = {t_first * 1e9:.4f}")
     # the slicers sample some picoseconds after their clock crosses: the clock goes that much earlier
-    ap = slicer_aperture.measure(c, os.path.join(folder, "aperture"))
-    print(f"slicer_aperture_ps = {ap['aperture_ps']:.2f}")
-    dcode, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_centre - ap["aperture_ps"] * 1e-12)
-    print(f"pi_delay_code0_ps = {t0 * 1e12:.1f}")
-    print(f"pi_error_ps = {err * 1e12:.1f}")
-    print(f"blocks_code_pi_data = {dcode}")
+    print(f"slicer_aperture_ps = {s['aperture_ps']:.2f}")
+    t_pi = t_centre - s["aperture_ps"] * 1e-12
 
     params_dir = None
     if args.codes == "model":
-        # the codes that the logic found on the model, its parameters from this corner's block simulations,
-        # trained with the lane's own symbol timing (benches/model_lane.py)
-        m = model_lane.codes_from_model(c, os.path.join(folder, "model"), t_first=t_first)
+        # the codes that the logic found on the model, its parameters from this set, trained with the lane's
+        # own symbol timing (benches/model_lane.py); the blocks' own PI code is found beside it
+        with ThreadPoolExecutor(max_workers=2) as pool:
+            job_pi = pool.submit(pi_code, c, os.path.join(folder, "pi"), t_pi)
+            job_m = pool.submit(model_lane.codes_from_model, c, mfolder, t_first=t_first, block_set=s)
+            dcode_blocks, t0, t1, err = job_pi.result()
+            m = job_m.result()
+    else:
+        dcode_blocks, t0, t1, err = pi_code(c, os.path.join(folder, "pi"), t_pi)
+    print(f"pi_delay_code0_ps = {t0 * 1e12:.1f}")
+    print(f"pi_error_ps = {err * 1e12:.1f}")
+    print(f"blocks_code_pi_data = {dcode_blocks}")
+    dcode = dcode_blocks
+    if args.codes == "model":
         print(f"model_trained = {m['trained']}")
         print(f"model_train_time_us = {m['train_time_us']:.3f}")
         if not m["trained"]:
             raise sr.SimError("the logic did not train on the model: it found no codes for the lane")
         boost, dcode, thr_codes, params_dir = m["boost"], m["pi_data"], dict(m["th"]), m["params_dir"]
     print(f"code_boost = {boost}")
-    for s in SLICERS:
-        print(f"code_th_{s} = {thr_codes[s]}")
+    for sl in SLICERS:
+        print(f"code_th_{sl} = {thr_codes[sl]}")
     print(f"code_pi_data = {dcode}")
     print(f"code_pi_edge = {(dcode + 16) % 64}")
 
@@ -569,9 +597,11 @@ def main():
     print(f"lane_input_cm_v = {vcm:.4f}")
     cpu0 = _children_cpu()
     steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX)
+    t_ramp = LANE_RAMP_BY_CORNER.get(c["name"], T_RAMP)
+    print(f"lane_ramp_ns = {t_ramp * 1e9:.2f}")
     for i, tmax in enumerate(steps):
         try:
-            sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax))
+            sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp))
             break
         except sr.SimError as ex:
             if "timestep too small" not in str(ex).lower() or i == len(steps) - 1:

@@ -42,6 +42,7 @@ import re
 import shutil
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -68,6 +69,7 @@ OFFSET_SIGMA_MV = 3.0           # slicer mismatch, rms, assumed (no mismatch ben
 #                                 cold-start walk must take out offsets of this order
 TRAN_SKIP = 16                  # symbols of the front-end transient left out of the fits (settling)
 PI_CODES = 64
+BLOCK_WORKERS = 3               # block-step groups of a set run side by side (measure_set)
 
 
 class ParamError(RuntimeError):
@@ -252,24 +254,6 @@ def corner_at(c, folder, temp=None, vcc=None, vdd=None):
     return new
 
 
-class _TempEnv:
-    """SIGNOFF_TEMP set to the corner's temperature while a block step runs: slicer_threshold takes
-    its nodesets' temperature from there (it has no temperature argument)."""
-
-    def __init__(self, temp):
-        self.temp = temp
-
-    def __enter__(self):
-        self.old = os.environ.get("SIGNOFF_TEMP")
-        os.environ["SIGNOFF_TEMP"] = f"{self.temp:g}"
-
-    def __exit__(self, *exc):
-        if self.old is None:
-            os.environ.pop("SIGNOFF_TEMP", None)
-        else:
-            os.environ["SIGNOFF_TEMP"] = self.old
-
-
 class LineBufferedNgspice:
     """While the block steps run, `ngspice` on the PATH is a shim in `folder` that runs the real one
     under `stdbuf -oL -eL`. ngspice's own messages and the kit's OSDI messages go to the log by two
@@ -400,8 +384,7 @@ def measure_noise_slicer(c, folder):
 def measure_slicer(c, folder):
     """(lsb_mv, offset_mv at code 64) from lane.threshold_codes' fit."""
     import lane
-    with _TempEnv(c["temp"]):
-        _, slope, icpt = lane.threshold_codes(c, folder, [0.0])
+    _, slope, icpt = lane.threshold_codes(c, folder, [0.0])
     lsb, off = float(slope), float(icpt + 64 * slope)
     # a sanity bound only (a sign slip or a garbled fit): a DAC sized wrong must still reach the model
     if not 0.01 < lsb < 100.0:
@@ -461,40 +444,57 @@ def _measure_set(c, folder, full, boost, pi_codes, nsym, frontend):
     out = {"env": (c["temp"], c["vcc"], c["vdd"]), "cpu": {}}
 
     def timed(name, fn, *a, **k):
-        t0 = time.process_time()
-        c0 = _children_cpu()
+        # this thread's own CPU: its Python work and the ngspice runs it waited for (the steps run side
+        # by side, so process-wide counters would mix them)
+        t0, c0 = time.thread_time(), sr.thread_cpu()
         r = fn(*a, **k)
-        out["cpu"][name] = (time.process_time() - t0) + (_children_cpu() - c0)
+        out["cpu"][name] = (time.thread_time() - t0) + (sr.thread_cpu() - c0)
         return r
 
-    if frontend is not None:
-        # the front end of another set (same process and temperature): response, cursor, compression
-        for k in ("tables", "ac_eye_height_mv", "best_boost", "boost", "cursor_s", "shift_ps", "offset_mv",
-                  "gain", "vsat_mv"):
-            out[k] = frontend[k]
-        b = out["boost"]
-        full = False
-    else:
-        tabs, eyes, best = timed("frontend_ac", measure_frontend_ac, c, os.path.join(folder, "frontend"))
-        out["tables"] = tabs
-        out["ac_eye_height_mv"] = {k: eyes[k]["eye_height"] * 1e3 for k in range(N_BOOST)}
-        out["best_boost"] = best
-        b = best if boost is None else boost
-        out["boost"] = b
-        out["cursor_s"] = {}
-        for k in range(N_BOOST):
-            out["cursor_s"][k], _ = cursor_delay(tabs[k])
-    if full:
-        comp = timed("frontend_tran", measure_compression, c, os.path.join(folder, "frontend"), tabs[b], b, nsym)
-        out.update({k: comp[k] for k in ("shift_ps", "offset_mv", "gain", "vsat_mv", "fit_rms_mv", "tran_eye_height_mv")})
-        out["tran_wave"] = comp["wave"]
-        out["tran_eye"] = comp["eye"]
-    out["noise_fe_mv"] = timed("noise_fe", measure_noise_fe, c, os.path.join(folder, "noise"), b)
-    out["noise_sl_mv"], out["slicer_master_gain"] = timed("noise_slicer", measure_noise_slicer, c,
-                                                          os.path.join(folder, "noise"))
-    out["lsb_mv"], out["offset_sl_mv"] = timed("threshold", measure_slicer, c, os.path.join(folder, "threshold"))
-    out["aperture_ps"] = timed("aperture", measure_aperture, c, os.path.join(folder, "aperture"))
-    out["pi_delay_ps"] = timed("pi", measure_pi, c, os.path.join(folder, "pi"), pi_codes)
+    def front_end():
+        """Front-end AC (unless another set's front end is taken), its transient, then its .noise."""
+        if frontend is not None:
+            # the front end of another set (same process and temperature): response, cursor, compression
+            for k in ("tables", "ac_eye_height_mv", "best_boost", "boost", "cursor_s", "shift_ps", "offset_mv",
+                      "gain", "vsat_mv"):
+                out[k] = frontend[k]
+            b = out["boost"]
+        else:
+            tabs, eyes, best = timed("frontend_ac", measure_frontend_ac, c, os.path.join(folder, "frontend"))
+            out["tables"] = tabs
+            out["ac_eye_height_mv"] = {k: eyes[k]["eye_height"] * 1e3 for k in range(N_BOOST)}
+            out["best_boost"] = best
+            b = best if boost is None else boost
+            out["boost"] = b
+            out["cursor_s"] = {}
+            for k in range(N_BOOST):
+                out["cursor_s"][k], _ = cursor_delay(tabs[k])
+            if full:
+                comp = timed("frontend_tran", measure_compression, c, os.path.join(folder, "frontend"), tabs[b],
+                             b, nsym)
+                out.update({k: comp[k] for k in ("shift_ps", "offset_mv", "gain", "vsat_mv", "fit_rms_mv",
+                                                 "tran_eye_height_mv")})
+                out["tran_wave"] = comp["wave"]
+                out["tran_eye"] = comp["eye"]
+        out["noise_fe_mv"] = timed("noise_fe", measure_noise_fe, c, os.path.join(folder, "noise"), b)
+
+    def slicer_steps():
+        """Slicer noise, threshold against code and aperture: small runs, one after the other."""
+        out["noise_sl_mv"], out["slicer_master_gain"] = timed("noise_slicer", measure_noise_slicer, c,
+                                                              os.path.join(folder, "noise_slicer"))
+        out["lsb_mv"], out["offset_sl_mv"] = timed("threshold", measure_slicer, c, os.path.join(folder, "threshold"))
+        out["aperture_ps"] = timed("aperture", measure_aperture, c, os.path.join(folder, "aperture"))
+
+    def pi_step():
+        out["pi_delay_ps"] = timed("pi", measure_pi, c, os.path.join(folder, "pi"), pi_codes)
+
+    # Three groups with no input from one another, each in its own folders, side by side: each ngspice
+    # run keeps one thread, and the set's wall time becomes that of its longest group (about 130 s of
+    # the some 370 CPU s of a full set at typ). A failure in any group fails the set.
+    with ThreadPoolExecutor(max_workers=BLOCK_WORKERS) as pool:
+        jobs = [pool.submit(f) for f in (front_end, pi_step, slicer_steps)]
+        for j in jobs:
+            j.result()
     return out
 
 

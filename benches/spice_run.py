@@ -9,10 +9,20 @@ with a start-up file that loads the kit's OSDI models; a failed run raises, so t
 import os
 import re
 import subprocess
+import threading
 
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+
+
+_CPU = threading.local()       # CPU seconds of the ngspice runs that each thread has waited for
+
+
+def thread_cpu():
+    """CPU seconds (user and system) of the ngspice runs made by run() in the calling thread so far.
+    Block steps that run side by side in threads (model_params.measure_set) each count their own."""
+    return getattr(_CPU, "s", 0.0)
 
 
 class SimError(RuntimeError):
@@ -74,7 +84,10 @@ def run(folder, name, deck):
     # two streams, and written to one file a line of one was cut by a line of the other, so that a
     # "Warning: singular matrix" began mid-line and was taken for a failure (model bench drift at -20 C).
     with open(log, "w") as lf, open(err, "w") as ef:
-        p = subprocess.run(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf, stderr=ef)
+        p = subprocess.Popen(["ngspice", "-b", name + ".sp"], cwd=folder, stdout=lf, stderr=ef)
+        _, status, ru = os.wait4(p.pid, 0)
+        p.returncode = os.waitstatus_to_exitcode(status)   # reaped here: Popen must not wait again
+        _CPU.s = thread_cpu() + ru.ru_utime + ru.ru_stime
     text = open(log, errors="replace").read() + open(err, errors="replace").read()
     # A "Warning: singular matrix" line comes from the solver's gmin stepping on its way to an operating
     # point and is not a failure in itself; an abort, an error or a failed operating point is.

@@ -45,3 +45,21 @@ def test_first_symbol_keeps_the_clock_phase():
     assert abs(t - lane.T_DATA) <= lane.TCK / 2
     k = (t - lane.T_FIRST) / lane.TCK
     assert abs(k - round(k)) < 1e-9                    # a whole number of 5 GHz periods later
+
+
+def test_codes_for_rounds_clips_and_refuses_a_falling_line():
+    # threshold = -280 mV + code x 4.4 mV: 0 mV at code 63.6, +220 at 113.6, -300 below code 0
+    assert lane.codes_for([0.0, 220.0, -223.0], 4.4, -280.0) == [64, 114, 13]
+    assert lane.codes_for([-300.0, 400.0], 4.4, -280.0) == [0, 127]
+    # a factor of 2 in the LSB moves a code by a factor of about 2 from code 64's threshold
+    assert lane.codes_for([220.0], 8.8, -280.0) == [57]
+    with pytest.raises(lane.sr.SimError):
+        lane.codes_for([0.0], -4.4, 280.0)
+
+
+def test_ramp_time_per_corner():
+    assert lane.ramp(2.5) == "pwl(0 0 1.0000e-09 2.5)"
+    assert lane.ramp(2.5, 2e-9) == "pwl(0 0 2.0000e-09 2.5)"
+    s = lane.lane_supplies({"vcc": 2.625, "vdd": 1.26}, 2e-9)
+    assert s.count("pwl(0 0 2.0000e-09 ") == 4 and "1.0000e-09" not in s
+    assert lane.LANE_RAMP_BY_CORNER.get("fast") == 2e-9 and "typ" not in lane.LANE_RAMP_BY_CORNER
