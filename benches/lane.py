@@ -352,12 +352,13 @@ T_VALID = 10.5e-9               # first compared word after this: dividers start
 # only after the larger one failed so (docs/failures.md). On the lane deck of commit 8475b8f at typ, 5 and 6 ps
 # stopped so at 3.4 to 3.8 ns in the CTLE's input transistor even with a 2 ns ramp; 4 ps ran.
 # At fast, with the 1 ns ramp, 4 ps stopped so at 1.70 ns in the bias block (xqbeta), under gear and with
-# itl4 = 40 too, and 3 ps ran through (91 CPU s per ns); with the bench sources ramped over 2 ns, 4 ps ran
-# 16.9 ns with 0 errors at 78 CPU s per ns (docs/failures.md, "Lane time step at fast"). So fast ramps over
-# 2 ns and starts at 4 ps; vbn is within 1 % 2.7 ns after the ramp at fast (bias_tb_start), before the
-# first compared symbols reach the slicers.
+# itl4 = 40 too, and 3 ps ran through (91 CPU s per ns). With the bench sources ramped over 2 ns, 4 ps ran
+# 16.9 ns on the blocks' own codes, but on the model's codes (the .ci/run of bad1b7c) it stopped so at
+# 2.69 ns in a cml2cmos emitter follower (xc2c_ck3.xqef_n) and 3 ps ran the lane (docs/failures.md, "CI
+# time and the lane's time step"). So fast ramps over 2 ns and runs at 3 ps; vbn is within 1 % 2.7 ns
+# after the ramp at fast (bias_tb_start), before the first compared symbols reach the slicers.
 LANE_TMAX = (4e-12, 3e-12)
-LANE_TMAX_BY_CORNER = {"fast": (4e-12, 3e-12)}
+LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
 LANE_RAMP_BY_CORNER = {"fast": 2e-9}
 LANE_OPTIONS = ".options klu\n"
 

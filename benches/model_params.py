@@ -30,6 +30,9 @@ What is measured (schematic with estimated wire loads; the blocks' netlists as s
 The slicers' mismatch (offset_sigma_mv) is no block simulation: it is the stated assumption
 OFFSET_SIGMA_MV until a mismatch bench gives it.
 
+measure_set runs three groups of these side by side, in threads (the front end: AC, transient, .noise; the
+PI; the slicer: .noise, threshold, aperture), each ngspice run on one thread and each group in folders of
+its own; each step's CPU time (cpu in a set) is its own thread's, ngspice runs included.
 Sets for drift: set 0 is the reference, sets 1 to 3 move temperature, vcc and vdd alone (corner_at writes
 a copy of the corner's header with `.temp` and the supply parameters changed).
 Run as a bench of its own (writes a parameter folder from the corner signoff gives):

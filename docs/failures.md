@@ -225,6 +225,30 @@ Each failure met while building the slice: what failed, its cause, its fix.
 - **The datasheet generator stopped on rows run on samples** (slicer_mc's "typ sample 3") and on jitter
   points with no mask (above 1 MHz). Fix: each corner's worst sample counts; an empty mask reads "none".
 
+## CI time and the lane's time step (this landing)
+- **CI stopped at its 7200 s limit again** (the submission of 8475b8f). Cause: the lane's critical path.
+  Each lane measured its blocks twice, its own steps and then the same front end, threshold and aperture
+  runs for the model's parameters, one after the other: 11.8 minutes of wall time at typ before the
+  transient (signoff sim lane --corner typ of 8475b8f, this session), about 18 in run 3; then the fast
+  corner's transient at a 3 ps step (5169 CPU s in run 3), then the faults, whose tdac fault reruns the
+  model bench at four corners. Fix (commit bad1b7c): model_params.measure_set runs its three groups (front
+  end; PI; slicer noise, threshold and aperture) side by side in threads, each ngspice run on one thread
+  and each group in folders of its own, and the lane takes its own codes and the model's parameters from
+  that one set. The lane's steps before the transient took 4.3 minutes at fast (same command, this
+  session); the model bench at typ 4.1 minutes against 7.9, with the same block figures (signoff sim
+  signoff/lavrel.toml model --corner typ, before and after).
+- **Larger lane steps stop in a VBIC device** (lane deck of 8475b8f, --words 1 --codes blocks, 16.9 ns,
+  ngspice run by hand, schematic). At typ with the 1 ns ramp, 6, 8 and 10 ps stopped with 'timestep too
+  small' at 2.0 to 2.4 ns in the CTLE's input transistor (xctle.xqin_p); with a 2 ns ramp, 5 and 6 ps
+  stopped so at 3.4 to 3.8 ns in the same device, once the data had started. At fast with the 1 ns ramp,
+  4 ps stopped so at 1.70 ns in the bias block's xqbeta, with itl4 = 40 and under gear (at 1.75 ns, in a
+  cml2cmos) too. itl4 = 40 changed no count at typ (21992 iterations over 4886 time points, as with its default).
+  Cause not found: the step shrinks to about 1e-23 s at one npn13G2 (VBIC, self-heating on), and a 4 ps
+  run at typ that went through printed VBIC's "temperature limiting function received NaN" once. Fix at
+  fast only: the bench sources ramp over 2 ns there, and 4 ps ran the 16.9 ns with 0 errors, 78 CPU s per
+  ns against 91 at 3 ps (eye 162.9 against 164.3 mV; the slicer inputs 3.0 mV rms apart from 8 to
+  16.5 ns). typ, slow and slow_cold keep 4 ps and the 1 ns ramp.
+
 ## Lane errors at typ: the outer slicers lose their hold (this session, typ, schematic)
 - **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
   also wrote the even and odd data clocks and the outputs of e0, e1, e2, o0 and o2 (a debug copy of
