@@ -23,35 +23,36 @@ corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 2cf38a7 on a clean clone (`make test`: `signoff run -j 8
-signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores, shared during parts of it with tests
-of the flow's detailed routing on 4 and 8 threads), called "run 3" here and in `signoff/pending`. Its flow
-routed on 2 threads; the 8-thread routing that flow/run_flow.py now uses gave the same block and timing
-from the same global route (`docs/failures.md`, Logic flow). Transistor figures are from ngspice on the blocks' schematics with estimated wire loads,
-the data PI (both PIs of the lane) as drawn and extracted (capacitance); model figures are from the
-real-number model with its parameters from block simulations at the corner. The lane is a transient: it
-compares the symbols given and proves no low error rate (ngspice's devices are noiseless in a transient).
-Run 3 ended SIGNOFF OPEN (faults 3 of 3 caught). Its `signoff/pending` still listed three rows that it
-met (prbs_typical, prbs_every_corner, flow_setup_slow); they are removed. The one row that misses,
-threshold_error, is in `signoff/pending` with its reason.
+Every figure below is from the `.ci/run` of commit bad1b7c on a clean clone (`make test`: `signoff run -j 8
+signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 4" here and in
+`signoff/pending`; it ran to its end in 117 minutes of wall time on a machine shared with other runs of this
+session for most of it (a second .ci/run for its last 45 minutes). The commit after it runs the lane at
+fast at 3 ps from the start, the step that run 4's lane at fast fell back to. Transistor figures are from
+ngspice on the blocks' schematics with estimated wire loads, the data PI (both PIs of the lane) as drawn
+and extracted (capacitance); model figures are from the real-number model with its parameters from block
+simulations at the corner. The lane is a transient: it compares the symbols given and proves no low error
+rate (ngspice's devices are noiseless in a transient). Run 4 ended SIGNOFF OPEN for the slice (faults 3 of 3
+caught) and SIGNOFF PASS for the drawn PI. The one row that misses, threshold_error, is in
+`signoff/pending` with its reason and three recorded attempts; the third, on a branch, meets it on the
+slicers but stopped the drift bench at fast (`docs/failures.md`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
-| prbs_symbols | >= 300 | 320 at each corner | schematic | yes |
-| eye_height | >= 60 mV | 171.1 / 178.3 / 179.3 / 164.5 mV | schematic | yes |
-| eye_width | >= 0.25 UI | 0.563 / 0.641 / 0.609 / 0.563 UI | schematic | yes |
+| prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
+| eye_height | >= 60 mV | 171.1 / 178.3 / 179.3 / 165.7 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.562 / 0.641 / 0.609 / 0.562 UI | schematic | yes |
 | energy | <= 18 pJ/bit | 13.52 pJ/bit at typ (slow 12.09, slow_cold 12.34, fast 14.74) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 0.18 / 2.12 / 1.11 % | model against schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 0.18 / 2.12 / 0.41 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 8.32 / 9.15 / 11.02 / 9.06 mV (worst of 10 samples; at slow of 9: sample 2 stopped with an ngspice NaN) | schematic | no |
+| threshold_error | <= 10 mV | 8.32 / 9.15 / 11.02 / 9.06 mV (worst of 10 samples, read from the samples' logs; at slow of 9: sample 2 stopped with an ngspice NaN in its power-up, so signoff measured no row figure) | schematic | no |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
 | jtol_1mhz | >= 0.7 UIpp | 1.12 / 1.08 / 1.08 / 1.08 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
 | train_time | <= 20 us | 7.72 / 7.81 / 8.04 / 7.46 us | model | yes |
-| drift_errors | 0 | 0 at each corner | model | yes |
+| drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
 | logic_flagged | >= 1 | 1 | RTL on the model | yes |
@@ -66,13 +67,10 @@ threshold_error, is in `signoff/pending` with its reason.
 | pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 
 The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
-outer thresholds e0, e2): typ 2 / 8 / 6, 120; slow 1 / 6 / 13, 114; slow_cold 1 / 6 / 6, 121; fast
-2 / 11 / 12, 115. Run 2's lsb errors (19 / 37 / 2 / 0) were the outer slicers' slaves losing their hold
-on an outer symbol followed by the opposite outer one; the slicer master's 208 ohm load (was 150) and a
-faster vbn (eighty DAC units at 4 mA in the bias) removed them (`docs/failures.md`). `docs/datasheet.md` holds the same run's figures, written by
-`make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`, typical parameters,
-model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`; the training trace (`make train SEED=3`) in
-`docs/train_trace_typ.png`.
+outer thresholds e0, e2): typ 2 / 8 / 6, 120; slow 1 / 6 / 13, 114; slow_cold 1 / 6 / 6, 121; fast 2 / 11 / 12, 115. `docs/datasheet.md` holds the same
+run's figures, written by `make datasheet` from its tables. The jitter tolerance against frequency
+(`make jtol`, typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the
+training trace (`make train SEED=3`) in `docs/train_trace_typ.png`.
 
 ## Tools and set-up
 
@@ -100,28 +98,28 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 ## What the runs cost
 
-CPU time of run 3 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures;
-the lane's transient alone as `lane_cpu_s`). The machine was shared during parts of the run with tests of
-the flow's detailed routing (4 and then 8 threads), so these figures run high:
+CPU time of run 4 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures;
+the lane's transient alone as `lane_cpu_s`). The machine also ran other work of this session for most of
+the run (another .ci/run, experiments, a helper's benches), so its wall times run high:
 
 | bench | CPU per corner | note |
 |---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 3645 / 3246 / 4178 / 5169 s | the .ci/run of commit 85975f3 gave 2717 / 2505 / 3216 / 3953 s on a machine less shared |
-| lane, steps before the transient (front end, thresholds, aperture, PI, model parameters and training) | about 18 minutes of wall time | their CPU time is not printed |
-| model | 677 / 677 / 711 / 688 s (`cpu_s_total`) | |
-| drift | 1131 / 1094 / 1077 / 1154 s (`cpu_s_total`) | |
-| slicer_mc | about 50 s a sample, 40 samples | |
-| logic | 77 s (no corners) | |
-| flow | 5848 s (no corners, `flow_cpu_s`) | detailed routing on 2 threads in run 3; flow/run_flow.py now routes on 8 (16 against 41 minutes of wall time in the test) |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 2738 / 2441 / 3134 / 4051 s | fast's includes a 4 ps try that stopped at 2.69 ns before the lane fell back to 3 ps (the commit after run 4 starts at 3 ps) |
+| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | about 6 minutes of wall time on the loaded machine | 12 to 18 minutes before (`docs/failures.md`, CI time) |
+| model | 505 / 516 / 537 / 508 s (`cpu_s_total`) | |
+| drift | 808 / 786 / 757 / 809 s (`cpu_s_total`) | |
+| slicer_mc | 28 s a sample on average over the 39 samples that ran (slow's sample 2 stopped) | |
+| logic | 45 s (no corners) | |
+| flow | 3372 s (no corners, `flow_cpu_s`) | placement on 2 threads, detailed routing on 8 |
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
-reset, flow), so the flow starts some 46 minutes in, and the faults follow the whole spec check. The spec
-check of run 3 took 115 minutes of wall time on the shared machine; on a machine of its own the lanes
-would end near 70 minutes and the flow, routing on 8 threads, near 80 (an estimate from the figures
-above, not a run). The lane is over the 60 CPU minutes a corner
-that the project allows itself at typ, slow_cold and fast (`signoff/pending`, lane_cpu). On 2 cores the
-same run would need some four hours of wall time: more than CI's 120 minutes, so a 2-core machine runs one
-bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
+reset, flow), and the faults follow the whole spec check. In run 4 the flow started some 33 minutes in
+and ended near 56; the spec check ended with the lane at fast, whose transient at 3 ps is the longest
+job (100 minutes of wall time for the spec check, on the loaded machine); the faults took 13 minutes, and
+signoff/pi.toml some 4. The lane is over the 60 CPU minutes a corner that the project allows
+itself at fast (`signoff/pending`, lane_cpu). On 2 cores the same run would need some three and a half hours
+of wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs one bench at one corner (`signoff sim
+signoff/lavrel.toml BENCH --corner C`).
 
 ## Block currents
 
@@ -141,8 +139,8 @@ From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from th
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 99.3 mA from vcc and 15.2 mA from vdd (slow 94.0 / 13.2 mA,
-slow_cold 96.3 / 12.7 mA; run 2, schematic), 266 mW at typ against the 360 mW of the energy row.
+The whole slice in the lane at typ: 99.5 mA from vcc and 18.0 mA from vdd (slow 94.1 / 16.1 mA,
+slow_cold 96.4 / 15.7 mA, fast 102.7 / 20.1 mA; run 4, schematic), 270 mW at typ against the 360 mW of the energy row.
 
 ## Pins of `lavrel_rx`
 
@@ -187,16 +185,17 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   the supply ramp over the corners).
 - **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
-  10 mV at slow_cold (11.02 mV in run 3; at slow one of ten samples stopped with an ngspice NaN in its
-  power-up). A DAC of twice the LSB for it trained on the model at every corner but made slicer_mc worse at three
-  corners (under mismatch its LSB is not twice the data slicers'); it is not in the slice.
-- **The logic's flow meets setup at slow by only 0.020 ns** (run 3): a small change of the logic can move
-  it either way.
+  10 mV at slow_cold (11.02 mV in runs 3 and 4; at slow one of ten samples stopped with an ngspice NaN in
+  its power-up). Fixed tdac offsets on the outer and error slicers met 10 mV at every corner on a branch
+  (8.11 / 7.86 / 8.86 / 7.16 mV) but stopped the drift bench's slicer noise run at fast and 110 C; they
+  are not in the slice (docs/failures.md).
+- **The logic's flow meets setup at slow by only 0.020 ns** (runs 3 and 4): a small change of the logic
+  can move it either way (the branch above gave +0.197 ns).
 - **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
   switches see 0.52 to 0.54 V of forward base-collector bias at every corner (slicer_tb_tran, schematic); the termination
   follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
   tails; no clock net of the top level carries an estimated wire load yet.
-- **The lane is costly**: 54 to 86 CPU minutes a corner for 320 symbols in run 3 (a shared machine); of each solver iteration the 28
+- **The lane is costly**: 41 to 68 CPU minutes a corner for 320 symbols in run 4 (fast, at a 3 ps step, the most); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.

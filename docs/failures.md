@@ -249,6 +249,13 @@ Each failure met while building the slice: what failed, its cause, its fix.
   ns against 91 at 3 ps (eye 162.9 against 164.3 mV; the slicer inputs 3.0 mV rms apart from 8 to
   16.5 ns). typ, slow and slow_cold keep 4 ps and the 1 ns ramp.
 
+- **That fix did not hold on the model's codes** (the .ci/run of bad1b7c, fast): 4 ps with the 2 ns ramp
+  stopped with 'timestep too small' at 2.69 ns in a cml2cmos emitter follower (xc2c_ck3.xqef_n; the same
+  on that lane deck run by hand, and with gmin = 1e-11), and the lane fell back to 3 ps. Fix: fast runs at
+  3 ps from the start, with the 2 ns ramp (commit 152b872). On the same deck cut to 8 ns, 4 ps ran with a
+  3 ns ramp (67 CPU s per ns) and 3.5 ps with the 2 ns ramp (76), while gear with the 2 ns ramp stopped at
+  3.42 ns in the same device; neither was run to the lane's full 45.7 ns (signoff/pending, lane_cpu).
+
 ## Lane errors at typ: the outer slicers lose their hold (this session, typ, schematic)
 - **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
   also wrote the even and odd data clocks and the outputs of e0, e1, e2, o0 and o2 (a debug copy of
@@ -380,6 +387,40 @@ Each failure met while building the slice: what failed, its cause, its fix.
   data codes (12 + 2 (ratio - 1)).
 - **slicer_mc at slow, seed 9, stopped with an ngspice NaN** at 1.70 ns in a dmx12 tail after er's tdac
   current doubled. Fix on that branch: one retry of the power-up with a finer grid.
+
+## Error slicer and outer slicers with fixed tdac offsets (attempts 2 and 3 on threshold_error; branch thr2, not landed)
+- **Attempt 2, er alone offset: threshold_error missed at slow_cold** (7.40 / 7.49 / 21.54 / 8.77 mV at
+  typ / slow / slow_cold / fast; signoff sim signoff/lavrel.toml slicer_mc --corner C, commit fb3cc09,
+  schematic). er's tdac carried 52 always-on units on its thp side (tdac parameter nofs, +26 LSB), so
+  that er reached the -1, +1 and +3 levels (code 0 / 127: -153 / +358 mV at slow_cold, slicer_tb_dc);
+  the logic mirrored the -3 target about zero. Cause of the miss: sample 9's e2 had -54 mV of offset, so
+  its threshold of 216 mV left it 42 mV of its +-258 mV range and it clipped at code 127; two o2 samples
+  at 10.2 and 10.4 mV came from er's LSB ratio to theirs (0.966 and 1.030). Fix: attempt 3.
+- **Attempt 3, the outer data slicers offset too (met on the slicers):** e2 and o2 +48 units, e0 and o0
+  -48 (+-24 LSB), so that each outer threshold sits near the middle of its range and some 20 codes of
+  offset still fit; er keeps +52; the slicer's rdeg 2u x 7.65u (the same 1 kohm, four times the area: its
+  mismatch 0.40 % against 0.84 % in 40 kit mismatch draws). slicer_mc 8.11 / 7.86 / 8.86 / 7.16 mV
+  (commit 0d57047, schematic); logic bench 0 failures, 1 flagged; model trained at typ and slow_cold
+  (train time 10.78 / 11.25 us: the offset walks run some 25 codes longer).
+- **Attempt 3 stopped the drift bench at fast** (the .ci/run of commit 04d0024, branch land: main with
+  thr2 merged, this session): at the fast process and 110 C (drift's set 1) the slicer noise run's
+  operating point ("Transient op failed, timestep too small") gave NaN at every node, the new always-on
+  tdac units' nodes among them, so drift at fast had no figure and the run ended SIGNOFF FAIL. Everything
+  else in that run held: threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, 0 lane errors at every corner
+  (eye 170.1 / 175.8 / 179.1 / 165.2 mV, energy 13.59 pJ/bit at typ), train time 10.45 to 11.25 us, jtol
+  1.08 to 1.20 UIpp, the flow with setup at slow +0.197 ns, faults 3 of 3. The run took 88.5 minutes of
+  wall time to its FAIL (signoff/pi.toml then did not run), the lane at fast 3686 CPU s at 3 ps. Not landed: the noise run's start with the offset
+  tdacs is the next step (its nodesets leave the new units' nodes out).
+- **An nofs = 0 device group broke the tdac**: a device of m = 0 left the operating point singular, and
+  an `.if` on the parameter was split by signoff's netlister. Fix: one more always-on unit on each side
+  of every tdac (thp 1 + max(nofs, 0), thn 2 + max(-nofs, 0)).
+- **slicer_mc's power-ups at slow stopped with NaN** (samples 2 and 6 at 1.70 ns in a dmx12 load's tail,
+  commit 1891281; run 3's slow sample 2 the same). Cause: the power-up ramp's breakpoint grid too coarse
+  for VBIC's start. Fix: one retry on a 0.05 ns grid (commit 0d57047), power_up_retries printed.
+- **slicer_mc's targets did not follow the logic's outer spacing**: the bench extrapolated the outer
+  targets at 64/64 of the inner spacing, the logic (lavrel_th_ctrl) at 61/64, some 5 mV apart. Fixed
+  with attempt 2; with only that fix main still missed at slow_cold (11.93 mV, commit 9c230b3, a
+  comparison branch whose bench self-test was not updated).
 
 ## Logic flow
 - **Setup at slow, attempt 2**: the error counter now adds from its own count register in nibbles
