@@ -409,8 +409,10 @@ Each failure met while building the slice: what failed, its cause, its fix.
   else in that run held: threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, 0 lane errors at every corner
   (eye 170.1 / 175.8 / 179.1 / 165.2 mV, energy 13.59 pJ/bit at typ), train time 10.45 to 11.25 us, jtol
   1.08 to 1.20 UIpp, the flow with setup at slow +0.197 ns, faults 3 of 3. The run took 88.5 minutes of
-  wall time to its FAIL (signoff/pi.toml then did not run), the lane at fast 3686 CPU s at 3 ps. Not landed: the noise run's start with the offset
-  tdacs is the next step (its nodesets leave the new units' nodes out).
+  wall time to its FAIL (signoff/pi.toml then did not run), the lane at fast 3686 CPU s at 3 ps. Not
+  landed. The same noise deck, run by hand from that run's folder with `.options gmin=1e-10` (the
+  default is 1e-12), solved and gave 0.816 mV rms at the master's outputs; with itl1 = 400 and 20 gmin
+  steps it did not. Next: that start in the slicer noise run (or a retry with it), then drift at fast.
 - **An nofs = 0 device group broke the tdac**: a device of m = 0 left the operating point singular, and
   an `.if` on the parameter was split by signoff's netlister. Fix: one more always-on unit on each side
   of every tdac (thp 1 + max(nofs, 0), thn 2 + max(-nofs, 0)).
