@@ -100,7 +100,7 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 CPU time of run 4 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures;
 the lane's transient alone as `lane_cpu_s`). The machine also ran other work of this session for most of
-the run (another .ci/run, experiments, a helper's benches), so its wall times run high:
+the run (another .ci/run, experiments, the benches of a branch), so its wall times run high:
 
 | bench | CPU per corner | note |
 |---|---|---|
