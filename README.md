@@ -124,7 +124,7 @@ signoff/lavrel.toml BENCH --corner C`).
 ## Block currents
 
 From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from the block benches at typ
-(schematic), or the block's header where a bench does not print a current.
+(schematic; the block benches run before or at commit 45924bc, not since), or the block's header where a bench does not print a current.
 
 | block | count | vcc mA each | source |
 |---|---|---|---|
@@ -181,17 +181,17 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 ## Limitations
 
 - **The lane is a 320-symbol transient from a power-up**: it shows no error rate, and its first compared
-  symbols reach the slicers near 6.3 ns, where vbn is within about 1 % (bias_tb_start: 2.7 to 6.4 ns after
-  the supply ramp over the corners).
+  symbols reach the slicers near 6.3 ns, where vbn is within about 1 % (bias_tb_start at commit 2cf38a7, schematic: 2.7 to 6.4 ns
+  after the supply ramp over the corners).
 - **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
   318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
   10 mV at slow_cold (11.02 mV in runs 3 and 4; at slow one of ten samples stopped with an ngspice NaN in
   its power-up). Fixed tdac offsets on the outer and error slicers met 10 mV at every corner on a branch
-  (8.11 / 7.86 / 8.86 / 7.16 mV) but stopped the drift bench's slicer noise run at fast and 110 C; they
+  (8.11 / 7.86 / 8.86 / 7.16 mV, slicer_mc at commit 0d57047, schematic) but its .ci/run (commit 04d0024) stopped the drift bench's slicer noise run at fast and 110 C; they
   are not in the slice (docs/failures.md).
 - **The logic's flow meets setup at slow by only 0.020 ns** (runs 3 and 4): a small change of the logic
-  can move it either way (the branch above gave +0.197 ns).
-- **Known block shortfalls** (block benches, schematic): the cml2cmos tail's VCE reaches 1.70 V at fast
+  can move it either way (the branch above gave +0.197 ns in its .ci/run of 04d0024).
+- **Known block shortfalls** (block benches, schematic, before or at commit 45924bc; not rerun since): the cml2cmos tail's VCE reaches 1.70 V at fast
   (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
   switches see 0.52 to 0.54 V of forward base-collector bias at every corner (slicer_tb_tran, schematic); the termination
   follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
