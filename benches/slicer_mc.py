@@ -106,6 +106,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run as sr  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from lavrel_rx import ER_OFFSET_UNITS  # noqa: E402  (er's fixed tdac offset, units: the top's own figure)
+
 # ------------------------------------------------------------------------------------------ constants
 SLICERS = ["e0", "e1", "e2", "ee", "er", "o0", "o1", "o2", "oe"]
 DATA = {"e0": 0, "e1": 1, "e2": 2, "o0": 0, "o1": 1, "o2": 2}   # data slicer -> threshold low, mid, high
@@ -117,6 +120,8 @@ LEVELS_MV = (-321.60, -108.47, 111.46, 321.02)
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
 CODE_MAX = 127
 FB = 3                    # fraction bits of zero_f and of the data thresholds (1/8 codes)
+OUTER_SPACING_64 = 61     # rtl/lavrel_pkg.sv: the outer spacing assumed (61/64 of the inner) where neither
+#                           outer level is measured
 LSB_NOM_MV = 4.4          # the tdac's LSB at the slicer input (slicer_tb_dc: 4.10 to 4.68 mV over corners)
 TRAFFIC_DWELLS = 2048     # dwells emulated in traffic: each level measured 512 times
 WINDOW_DWELLS = 512       # the last dwells, whose codes are the codes after adaptation
@@ -348,13 +353,28 @@ def data_code(zero_f, rt):
     return clamp_code((zero_f + rt + (1 << (FB - 1))) >> FB)
 
 
-def targets(lvl, sat, zcorr):
-    """The three thresholds' targets (1/8 codes relative to er's true zero), as lavrel_th_ctrl.sv."""
+def targets(lvl, sat, zcorr, outer_known=True):
+    """The three thresholds' targets (1/8 codes relative to er's true zero), as lavrel_th_ctrl.sv: an
+    outer target from its outer level where that is measured; else mirrored from the other outer level
+    (the front end's symmetry); else, with neither (or outer_known low, as in ADAPT), extrapolated from
+    the inner spacing at OUTER_SPACING_64 / 64 of it."""
     l = [(v << FB) + zcorr for v in lvl]
     hs = (lvl[2] - lvl[1]) << (FB - 1)
+    hso = hs - (((64 - OUTER_SPACING_64) * hs) >> 6)
     mid = (l[1] + l[2]) >> 1
-    high = (l[2] + l[3]) >> 1 if not sat[3] else l[2] + hs
-    low = (l[0] + l[1]) >> 1 if not sat[0] else l[1] - hs
+    known = [outer_known and not sat[0], outer_known and not sat[3]]
+    if known[1]:
+        high = (l[2] + l[3]) >> 1
+    elif known[0]:
+        high = l[2] + ((l[1] - l[0]) >> 1)
+    else:
+        high = l[2] + hso
+    if known[0]:
+        low = (l[0] + l[1]) >> 1
+    elif known[1]:
+        low = l[1] - ((l[3] - l[2]) >> 1)
+    else:
+        low = l[1] - hso
     return [low, mid, high]
 
 
@@ -379,7 +399,7 @@ def traffic(zero_f_er, level_toggles, zero_f_data, dwells=TRAFFIC_DWELLS, window
     lvl[3] = min(max(2 * lvl[2] - lvl[1], lo_r), hi_r)
     lvl[0] = min(max(2 * lvl[1] - lvl[2], lo_r), hi_r)
     sat = [False] * 4
-    rt = [((t + 4) >> FB) << FB for t in targets(lvl, [True, False, False, True], zcorr)]
+    rt = [((t + 4) >> FB) << FB for t in targets(lvl, [True, False, False, True], zcorr, outer_known=False)]
     codes = {s: set() for s in zero_f_data}
     sums = [0, 0, 0]
     rsel = 0
@@ -489,7 +509,8 @@ def deck(header, netlist, vdd):
                 f"einn_{s} inn_{s}_s 0 vol='v(vcc)-{VCM_BELOW}-v(vid_{s})/2'",
                 f"rsp_{s} inp_{s}_s inp_{s} {RSRC}", f"rsn_{s} inn_{s}_s inn_{s} {RSRC}",
                 f"xs_{s} inp_{s} inn_{s} ckp ckn outp_{s} outn_{s} thp_{s} thn_{s} vbt vcc vss slicer",
-                f"xd_{s} " + " ".join(f"b_{s}_{k}" for k in range(7)) + f" thp_{s} thn_{s} vbn vdd vss tdac",
+                f"xd_{s} " + " ".join(f"b_{s}_{k}" for k in range(7)) + f" thp_{s} thn_{s} vbn vdd vss tdac"
+                + (f" nofs={ER_OFFSET_UNITS}" if s == ER else ""),
                 f"bkick_{s} outn_{s} vss i='{KICK:g}*v(vcc)/2.5*v(kenv)'"]
         for k in range(7):
             v = vdd if _bit(CODE_MID, k) else 0.0
@@ -859,11 +880,18 @@ def sample(ses):
         inputs[("zero", s)] = 0.0
     z_est = {s: searches[("zero", s)][1].estimate() + 0.5 for s in SLICERS}
     want = wanted_mv()
-    for i, L in enumerate(LEVELS_MV):         # er: L-3 (range end), L-1 (settles), L+1 (settles), L+3
-        if i in (0, 3):
-            first = (0,) if i == 0 else (CODE_MAX,)
+    # er at each level: four codes about the estimate, settled, where that lies within the range; the
+    # range's end, without settling, where it lies beyond it (with er's offset, L-3)
+    outer = set()
+    for i, L in enumerate(LEVELS_MV):
+        k = int(math.floor(z_est[ER] - 0.5 + L / lsb_est[ER]))      # toggle estimate: x - 1/2
+        if k < 1:
+            first = (0,)
+            outer.add(("level", i))
+        elif k > CODE_MAX - 2:
+            first = (CODE_MAX,)
+            outer.add(("level", i))
         else:
-            k = int(math.floor(z_est[ER] - 0.5 + L / lsb_est[ER]))      # toggle estimate: x - 1/2
             first = (k - 1, k, k + 1, k + 2)
         searches[("level", i)] = (ER, ToggleSearch(slope[ER], first=first, width=3))
         inputs[("level", i)] = L
@@ -871,7 +899,6 @@ def sample(ses):
     for s, k in DATA.items():
         c = clamp_code(int(round(z_est[s] + want[k] / lsb_est[s])))
         pre[s] = ((c, (c - z_est[s]) * lsb_est[s]), ("level", 1))      # with er's move to L-1
-    outer = {("level", 0), ("level", 3)}
     res = run_toggles(ses, searches, inputs, extra=pre, short_keys=outer)
     tog = {s: res[("zero", s)] for s in SLICERS}
     ltog = {i: res[("level", i)] for i in range(4)}
@@ -1096,23 +1123,31 @@ def selftest():
     assert _raises(zero_f_of, CODE_MAX) and _raises(zero_f_of, -1) and zero_f_of(0) == 4
     assert data_code(564, 80) == 81 and data_code(564, -80) == 61 and data_code(564, 75) == 80
     assert data_code(8, -400) == 0 and data_code(1000, 400) == CODE_MAX
-    # targets: midpoints, or equal spacing where an outer level is flagged
+    # targets: midpoints; an outer level flagged: the mirror of the other outer level about the inner
+    # ones; both flagged (or outer_known low): the inner spacing at 61/64, hs - (3 hs >> 6) (hs = 200: 191)
     assert targets([-75, -25, 25, 75], [False] * 4, 0) == [-400, 0, 400]
     assert targets([-75, -25, 25, 70], [False] * 4, 0) == [-400, 0, 380]
-    assert targets([-75, -25, 25, 70], [True, False, False, True], 0) == [-400, 0, 400]
+    assert targets([-75, -25, 25, 70], [True, False, False, True], 0) == [-391, 0, 391]
+    assert targets([-75, -25, 25, 70], [False] * 4, 0, outer_known=False) == [-391, 0, 391]
+    assert targets([-75, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # l1 - (l3 - l2) / 2
+    assert targets([-70, -25, 25, 75], [False, False, False, True], 0) == [-380, 0, 380]   # l2 + (l1 - l0) / 2
+    assert targets([-80, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # l0 not used
     assert targets([-75, -25, 25, 75], [False] * 4, 4) == [-396, 4, 404]
     # traffic, ideal slicers (offset +1 mV, 4.4 mV a code): er's zero_f 508 (63.5, rounded zero 64,
     # zcorr 4), inner toggles 39 and 89, outer levels beyond the range; data slicers' zero_f 508 too.
     # The estimates dither, lvl1 in -25..-24 and lvl2 in 25..26, so the targets (1/8 codes) take four
-    # values each: mid 4(lvl1 + lvl2) + 4 in 4..12, high 12 lvl2 - 4 lvl1 + 4 in 400..416, low
-    # 12 lvl1 - 4 lvl2 + 4 in -400..-384. A sign-sign follower settles where as many values lie above
-    # as below: mid 8, high 404..412, low -396..-388; the codes are data_code of those.
+    # values each: mid 4(lvl1 + lvl2) + 4 in 4..12, high l2 + hs - 9 = 12 lvl2 - 4 lvl1 - 5 in
+    # {391, 395, 403, 407}, low 12 lvl1 - 4 lvl2 + 13 in {-391, -387, -379, -375}. A sign-sign follower
+    # settles where as many values lie above as below: mid 8, high 395..403, low -387..-379; the codes are
+    # data_code of those.
     codes, rt = traffic(508, [-1, 39, 89, CODE_MAX], {"e0": 508, "e1": 508, "e2": 508})
-    assert abs(rt[1] - 8) <= 1.0 and 404 <= rt[2] <= 412 and -396 <= rt[0] <= -388, rt
-    assert set(codes["e1"]) <= {64, 65} and set(codes["e2"]) <= {114, 115} and set(codes["e0"]) <= {14, 15}, codes
-    # an outer level in range is used as measured: high = (l2 + l3) / 2, l3 = 8 (120 - 64 + 1/2) + 4
-    codes, rt = traffic(508, [-1, 39, 89, 120], {"e2": 508})
+    assert abs(rt[1] - 8) <= 1.0 and 395 <= rt[2] <= 403 and -387 <= rt[0] <= -379, rt
+    assert set(codes["e1"]) <= {64, 65} and set(codes["e2"]) <= {113, 114} and set(codes["e0"]) <= {15, 16}, codes
+    # an outer level in range is used as measured: high = (l2 + l3) / 2, l3 = 8 (120 - 64 + 1/2) + 4;
+    # the other, flagged, is its mirror: low = l1 - (l3 - l2) / 2 = -192 - 124
+    codes, rt = traffic(508, [-1, 39, 89, 120], {"e2": 508, "e0": 508})
     assert abs(rt[2] - (208 + 456) / 2) <= 1.0 and codes["e2"] == [data_code(508, 332)], (rt, codes)
+    assert abs(rt[0] + 316) <= 1.5 and codes["e0"] == [data_code(508, -316)], (rt, codes)
     assert _raises(traffic, 508, [39, 89], {"e1": 508})
     # errors: the worst over slicers and codes, whichever order
     want = {"e0": -215.0, "e2": 216.0}

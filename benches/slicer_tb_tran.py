@@ -267,7 +267,7 @@ RUN2_VECS = ["v(ckp)", "v(ckn)", "v(ckp_s)", "v(ckn_s)", "v(outp_a)", "v(outn_a)
              "v(xs_a.s_lat)", "v(xs_a.tail_s)", "v(xs_a.etail_ma)", "v(xs_a.etail_mb)", "v(xs_a.etail_s)",
              "v(vcc_a)"]
 # every node of slicer A's tdac that a sg13_lv device touches (thp_a and thn_a are its cascodes' collectors)
-TDAC_NODES = ["xd_a.sum_p", "xd_a.sum_n"] + [f"xd_a.u{k}" for k in range(7)] + ["xd_a.u_on"] + \
+TDAC_NODES = ["xd_a.sum_p", "xd_a.sum_n"] + [f"xd_a.u{k}" for k in range(7)] + ["xd_a.u_on", "xd_a.u_of"] + \
              [f"xd_a.u{k}_{j}" for k in range(7) for j in range(1, 5)] + [f"xd_a.cb{k}" for k in range(7)]
 
 

@@ -10,6 +10,11 @@ Figures (bench slicer_tb_dc): lsb_mv (slope of a least-squares line of threshold
 offset_mv (threshold at code 64), thr_min_mv (code 0), thr_max_mv (code 127), inl_lsb (largest distance
 of a code's threshold from the line, in LSB), lag_max_mv (largest half difference of the up and down
 crossings of any code: how far the ramp is from static; the mean cancels most of it).
+A second run measures the error slicer's tdac, with its fixed offset of ER_OFFSET_UNITS units
+(spice/lavrel_rx.py), at ER_CODES: er_lsb_mv, er_thr_min_mv, er_thr_max_mv, er_inl_lsb as above,
+er_zero_code (the code of a zero threshold on its line), er_offset_lsb (its threshold at code 64 less
+the plain tdac's, in the plain LSB: nominally ER_OFFSET_UNITS / 2) and er_lsb_ratio (its LSB over the
+plain tdac's), er_lag_max_mv.
 
 The lane imports deck(codes) and parse(log_text) to turn thresholds into codes at each corner.
 
@@ -44,6 +49,8 @@ TMAX_PS = 125             # ps: the largest time step, 2 mV of vid a step
 VCM_BELOW_VCC = 0.3       # V: input common mode vcc - 0.3 V, the middle of the ctle's range
 RSRC = 50                 # ohm per side: source impedance of the ctle's output order
 MARK = "slicer_threshold codes:"
+# the error slicer's tdac (second run): both ends, its zero's neighbourhood, the major carries
+ER_CODES = [0, 31, 32, 38, 63, 64, 95, 96, 127]
 
 
 def _have_bias():
@@ -117,12 +124,13 @@ def bias_nodesets(temp_c):
 
 
 def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELOW_VCC, outn_drop=0.46,
-                    ckhi_below=0.9):
+                    ckhi_below=0.9, nofs=0):
     """(node, value) nodesets of slicer instance s, its tdac instance d at `code` (None: no tdac) and
     its slave outputs started with outp high. nets: the instance's (thp, thn, outp, outn) nets. vid0:
     the differential input at the operating point. outn_drop: outn below vcc at the operating point
     (0.46 V under the 1 mA start-up pull of the benches, 0.25 V without). The clock is static with ckn
-    high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf)."""
+    high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf). nofs: the
+    tdac's fixed offset units on the thp side (spice/tdac.sp)."""
     thp, thn, outp, outn = nets
     vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
     vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch, 1.2 mA
@@ -132,8 +140,8 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
     di = vid0 / (2 * RDEG_HALF_EST)
     c = 64 if code is None else code
     iu = IU_EST if code is not None else 0.0
-    ia = I_MASTER_EST + (128 - c) * iu + di      # qin_p (base inp), its collector on mon
-    ib = I_MASTER_EST + c * iu - di              # qin_n (base inn), its collector on mop
+    ia = I_MASTER_EST + (129 - c) * iu + di      # qin_p (base inp), its collector on mon
+    ib = I_MASTER_EST + (c + 1 + nofs) * iu - di  # qin_n (base inn), its collector on mop
     vtail = f"{{vcc-{ckhi_below:g}-{vbm:.4f}}}"
     ns = [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
           (outp, "{vcc}"), (outn, f"{{vcc-{outn_drop:g}}}")]
@@ -149,7 +157,7 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
         # side without current (thp at code 0) carries only leakage, about 0.45 V below; each unit's
         # drain 20 mV below its side, its stack's inner nodes as at typ
         vsum = {}
-        for side, units in (("p", code), ("n", 128 - code)):
+        for side, units in (("p", code + 1 + nofs), ("n", 129 - code)):
             v4 = _vbe(temp_c, units * IU_EST, 4) if units else 0.45
             vsum[side] = f"{{vdd-{v4:.4f}}}"
             ns.append((f"{d}.sum_{side}", vsum[side]))
@@ -158,8 +166,10 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
             ns.append((f"{d}.u{k}", f"{{vdd-{_vbe(temp_c, units * IU_EST, 4) + 0.02:.4f}}}"))
             ns += [(f"{d}.u{k}_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
             ns.append((f"{d}.cb{k}", "0" if b else "{vdd}"))
-        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (128 - code) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (129 - code) * IU_EST, 4) + 0.02:.4f}}}"))
         ns += [(f"{d}.u_on_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
+        ns.append((f"{d}.u_of", f"{{vdd-{_vbe(temp_c, (code + 1 + nofs) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns += [(f"{d}.u_of_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
     return ns
 
 
@@ -169,14 +179,14 @@ def format_nodesets(ns):
                    for i in range(0, len(ns), 6))
 
 
-def nodeset_lines(codes, temp_c, use_bias=True):
+def nodeset_lines(codes, temp_c, use_bias=True, nofs=0):
     """.nodeset lines of the bias block and of each code's slicer, tdac and load (see above)."""
     vbu, vbm = _vbe(temp_c, 100e-6), _vbe(temp_c, 0.6e-3)
     out = f"* nodesets: VBE estimated {vbu:.3f} V (100 uA), {vbm:.3f} V (0.6 mA) at {temp_c:g} C\n"
     ns = bias_nodesets(temp_c) if use_bias else []
     for c in codes:
         ns += slicer_nodesets(f"xs_c{c}", (f"thp_c{c}", f"thn_c{c}", f"outp_c{c}", f"outn_c{c}"),
-                              temp_c, -VID_SPAN, c, f"xd_c{c}")
+                              temp_c, -VID_SPAN, c, f"xd_c{c}", nofs=nofs)
         ns += [(f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
     return out + format_nodesets(ns)
 
@@ -187,13 +197,14 @@ def _bits(code):
     return [(code >> k) & 1 for k in range(7)]
 
 
-def deck(codes, use_bias=None, temp_c=None):
+def deck(codes, use_bias=None, temp_c=None, nofs=0):
     """Deck body (no title, no models, no cells) measuring the threshold of each code in codes.
 
     It uses the cells slicer and tdac and the parameters vcc and vdd of the header. Its log holds one
     line 'slicer_threshold codes: ...' and, for each code c, 'thr_mv_c<c> = <number>' (a code whose
     crossing is not found prints an Error line in its place). temp_c is the corner's temperature, for
-    the nodesets only (default: SIGNOFF_TEMP, else 27 C)."""
+    the nodesets only (default: SIGNOFF_TEMP, else 27 C). nofs: each tdac's fixed offset units (0: the
+    data and edge slicers' tdac; spice/lavrel_rx.py's ER_OFFSET_UNITS: the error slicer's)."""
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("codes must be a non-empty list without repeats")
@@ -221,7 +232,8 @@ def deck(codes, use_bias=None, temp_c=None):
         b = ["vdd" if x else "vss" for x in _bits(c)]
         out.append(f"* code {c}\n")
         out.append(f"xs_c{c} inp inn ckp ckn outp_c{c} outn_c{c} thp_c{c} thn_c{c} vbt vcc vss slicer\n")
-        out.append(f"xd_c{c} {' '.join(b)} thp_c{c} thn_c{c} vbn vdd vss tdac\n")
+        ofs = f" nofs={int(nofs)}" if nofs else ""
+        out.append(f"xd_c{c} {' '.join(b)} thp_c{c} thn_c{c} vbn vdd vss tdac{ofs}\n")
         out.append(f"xqlp_c{c} vcc outp_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqln_c{c} vcc outn_c{c} ltail_c{c} vss npn13G2 Nx=1\n")
         out.append(f"xqlt_c{c} ltail_c{c} vbt lte_c{c} vss npn13G2 Nx=1 m=6\n")
@@ -233,7 +245,7 @@ def deck(codes, use_bias=None, temp_c=None):
         # above what the slave latch (1.2 mA into 208 ohm, loop gain near 5) can hold against, leaves it
         # one operating point, outp high; the pull then falls to zero within the hold.
         out.append(f"ikick_c{c} outn_c{c} vss pwl(0 1m 300p 1m 800p 0)\n")
-    out.append(nodeset_lines(codes, _corner_temp(temp_c), use_bias))
+    out.append(nodeset_lines(codes, _corner_temp(temp_c), use_bias, nofs))
     out.append(".control\n")
     out.append(f"echo \"{MARK} {' '.join(str(c) for c in codes)}\"\n")
     th, tr = T_HOLD_NS, T_RAMP_NS
@@ -370,6 +382,15 @@ def selftest():
         pass
     else:
         raise AssertionError("figures accepted a missing code 64")
+    # er: 4.6 mV a code and +26 codes of offset (+119.6 mV at code 64) against a plain 4.5 mV, +2 mV
+    thr_r = {c: 4.6 * (c - 64 + 26) for c in (0, 38, 64, 127)}
+    e = er_figures(thr_r, dict(figures(thr_r), lag_max_mv=0.0), f)
+    assert abs(e["er_zero_code"] - 38.0) < 1e-9 and abs(e["er_lsb_ratio"] - 4.6 / f["lsb_mv"]) < 1e-9, e
+    assert abs(e["er_offset_lsb"] - (119.6 - 2.0) / f["lsb_mv"]) < 1e-9, e
+    # a deck with an offset names it on every tdac and starts its nodes with the offset's current
+    d = deck([38], use_bias=True, temp_c=27, nofs=52)
+    assert " tdac nofs=52\n" in d and "xd_c38.u_of_1" in d
+    assert " nofs=" not in deck([38], use_bias=True, temp_c=27)
     print("selftest passed")
 
 
@@ -384,33 +405,55 @@ def main():
         print("needs SIGNOFF_DIR, SIGNOFF_HEADER and SIGNOFF_NETLIST (run it through signoff)",
               file=sys.stderr)
         return 2
-    text = ("* slicer_tb_dc: slicer threshold against tdac code (written by benches/slicer_threshold.py)\n"
-            f".include {header}\n.include {netlist}\n" + deck(BENCH_CODES) + ".end\n")
-    path = os.path.join(work, "slicer_tb_dc.sp")
-    with open(path, "w") as f:
-        f.write(text)
-    run = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
-    log = run.stdout + run.stderr
-    with open(os.path.join(work, "slicer_tb_dc.log"), "w") as f:
-        f.write(log)
-    if run.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|^\s*meas.* failed", log, re.I | re.M):
-        print(f"ngspice failed (exit {run.returncode}); see slicer_tb_dc.log", file=sys.stderr)
-        return 1
-    try:
-        thr = parse(log)
-        figs = figures(thr)
-        lags = parse_lag(log)
-        if sorted(lags) != sorted(thr):
-            raise ValueError(f"lag lines for codes {sorted(lags)}, thresholds for {sorted(thr)}")
-        figs["lag_max_mv"] = max(abs(v) for v in lags.values())
-    except ValueError as e:
-        print(f"slicer_tb_dc: {e}", file=sys.stderr)
-        return 1
+    sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+    from lavrel_rx import ER_OFFSET_UNITS
+    res = {}
+    for name, codes, nofs in (("slicer_tb_dc", BENCH_CODES, 0), ("slicer_tb_dc_er", ER_CODES, ER_OFFSET_UNITS)):
+        text = (f"* {name}: slicer threshold against tdac code, tdac offset {nofs} units "
+                "(written by benches/slicer_threshold.py)\n"
+                f".include {header}\n.include {netlist}\n" + deck(codes, nofs=nofs) + ".end\n")
+        path = os.path.join(work, f"{name}.sp")
+        with open(path, "w") as f:
+            f.write(text)
+        run = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True)
+        log = run.stdout + run.stderr
+        with open(os.path.join(work, f"{name}.log"), "w") as f:
+            f.write(log)
+        if run.returncode != 0 or re.search(r"^\s*Error|simulation\(s\) aborted|^\s*meas.* failed", log, re.I | re.M):
+            print(f"ngspice failed (exit {run.returncode}); see {name}.log", file=sys.stderr)
+            return 1
+        try:
+            thr = parse(log)
+            figs = figures(thr)
+            lags = parse_lag(log)
+            if sorted(lags) != sorted(thr):
+                raise ValueError(f"lag lines for codes {sorted(lags)}, thresholds for {sorted(thr)}")
+            figs["lag_max_mv"] = max(abs(v) for v in lags.values())
+        except ValueError as e:
+            print(f"{name}: {e}", file=sys.stderr)
+            return 1
+        res[name] = (thr, figs)
+    thr, figs = res["slicer_tb_dc"]
     for c in sorted(thr):
         print(f"thr_c{c}_mv = {thr[c]:.3f}")
     for k, v in figs.items():
         print(f"{k} = {v:.4f}")
+    thr_r, figs_r = res["slicer_tb_dc_er"]
+    for c in sorted(thr_r):
+        print(f"er_thr_c{c}_mv = {thr_r[c]:.3f}")
+    for k, v in er_figures(thr_r, figs_r, figs).items():
+        print(f"{k} = {v:.4f}")
     return 0
+
+
+def er_figures(thr_r, figs_r, figs):
+    """The error slicer's figures from its own run (thr_r, figs_r) and the plain tdac's figures."""
+    lsb, icpt, _ = fit(thr_r)
+    return {"er_lsb_mv": figs_r["lsb_mv"], "er_thr_min_mv": figs_r["thr_min_mv"],
+            "er_thr_max_mv": figs_r["thr_max_mv"], "er_inl_lsb": figs_r["inl_lsb"],
+            "er_lag_max_mv": figs_r["lag_max_mv"], "er_zero_code": CODE_MID - icpt / lsb,
+            "er_offset_lsb": (thr_r[CODE_MID] - figs["offset_mv"]) / figs["lsb_mv"],
+            "er_lsb_ratio": figs_r["lsb_mv"] / figs["lsb_mv"]}
 
 
 if __name__ == "__main__":

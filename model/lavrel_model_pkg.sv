@@ -34,6 +34,10 @@ package lavrel_model_pkg;
   localparam int  SL_O0 = 5, SL_O1 = 6, SL_O2 = 7, SL_OE = 8;
   localparam int  TDAC_CODES = 128;         // 7-bit code, 0..127
   localparam int  TDAC_MID = 64;            // offset binary: code 64 = zero threshold
+  // the error slicer's tdac carries a fixed offset of this many always-on units of its own unit devices
+  // on its thp side (spice/tdac.sp, parameter nofs; ER_OFFSET_UNITS in spice/lavrel_rx.py): its
+  // threshold is (code - 64 + ER_OFFSET_UNITS / 2) LSB, its zero near code 38
+  localparam int  ER_OFFSET_UNITS = 52;
 
   // ---- bench transmitter (Lavrel specification: 800 mVppd into 100 ohm, i.e. 1.6 Vppd open circuit)
   localparam real TX_MV_PER_LEVEL = 1600.0 / 6.0;   // open-circuit differential mV per level unit (-3..+3)

@@ -1,6 +1,7 @@
 // rnm_slicer: one CML slicer with its 7-bit threshold DAC, referred to the slicer input.
 // Equations:
-//     thr = (code - 64) lsb + offset_nom + offset_sigma x N_i(0, 1)        [mV, differential]
+//     thr = (code - 64 + u / 2) lsb + offset_nom + offset_sigma x N_i(0, 1)        [mV, differential]
+//     u: the tdac's fixed offset units, ER_OFFSET_UNITS for the error slicer er (INDEX SL_ER), else 0
 //     d   = (v_in + n > thr),   n ~ N(0, noise) drawn fresh at each sampling edge
 // v_in is the front end's sample held at this slicer's clock edge (rnm_frontend), so the decision is
 // the one at the sampling instant; d changes with it and is captured by the demultiplexer half a clock
@@ -33,6 +34,7 @@ module rnm_slicer
   output real             thr_mv,         // threshold in use, mV
   output real             noise_mv        // noise in use, rms mV
 );
+  localparam int OFS_UNITS = (INDEX == SL_ER) ? ER_OFFSET_UNITS : 0;   // the tdac's fixed offset units
   real lsb_s [N_SETS], off_s [N_SETS], noise_s [N_SETS];
   real offset_sigma, dev_mv, noise_scale, n_mv;
   real lsb, off;
@@ -90,7 +92,7 @@ module rnm_slicer
     off = off_s[0] + w_t * (off_s[1] - off_s[0]) + w_vcc * (off_s[2] - off_s[0]) + w_vdd * (off_s[3] - off_s[0]);
     noise_mv = noise_scale * (noise_s[0] + w_t * (noise_s[1] - noise_s[0]) + w_vcc * (noise_s[2] - noise_s[0]) +
                               w_vdd * (noise_s[3] - noise_s[0]));
-    thr_mv = real'(int'(code) - TDAC_MID) * lsb + off + dev_mv;
+    thr_mv = (real'(int'(code) - TDAC_MID) + real'(OFS_UNITS) / 2.0) * lsb + off + dev_mv;
   end
 
   always @(posedge ck) n_mv = noise_mv > 0.0 ? noise_mv * gauss() : 0.0;

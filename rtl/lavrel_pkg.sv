@@ -24,6 +24,9 @@ package lavrel_pkg;
   localparam int TH_BITS = 7;
   localparam int TH_ZERO = 64;           // code of a zero threshold (before offset)
   localparam int TH_MAX  = 127;          // about +260 mV at the slicer input; code 0 about -260 mV
+                                         // (the error slicer's tdac has a fixed offset of +26 codes,
+                                         // spice/lavrel_rx.py: its zero lies near code 38, its range
+                                         // about -38 to +63 codes about it; the walk finds its zero)
   localparam int N_SL    = 9;            // slicers, in this order everywhere:
   localparam int SL_E0 = 0, SL_E1 = 1, SL_E2 = 2, SL_EE = 3, SL_ER = 4,
                  SL_O0 = 5, SL_O1 = 6, SL_O2 = 7, SL_OE = 8;

@@ -79,6 +79,9 @@ module tb_loop;
       off[s] = -15.0 + 30.0 * (($urandom(rs) % 1000) / 999.0);
       rs = rs + 1;
     end
+    // er's tdac carries a fixed offset of 26 LSB (52 units: spice/lavrel_rx.py, ER_OFFSET_UNITS), its
+    // zero near code 38, so that its range reaches the -1, +1 and +3 levels
+    off[4] = off[4] + 26.0 * lsb[4];
     if (stuck_case) off[3] = 400.0;
     repeat (3) @(posedge ckw);
     #100 rst_n = 1'b1;
