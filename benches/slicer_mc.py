@@ -355,9 +355,9 @@ def data_code(zero_f, rt):
 
 def targets(lvl, sat, zcorr, outer_known=True):
     """The three thresholds' targets (1/8 codes relative to er's true zero), as lavrel_th_ctrl.sv: an
-    outer target from its outer level where that is measured; else mirrored from the other outer level
-    (the front end's symmetry); else, with neither (or outer_known low, as in ADAPT), extrapolated from
-    the inner spacing at OUTER_SPACING_64 / 64 of it."""
+    outer target from its outer level where that is measured; else the other outer target mirrored about
+    zero (the front end's symmetry); else, with neither (or outer_known low, as in ADAPT), extrapolated
+    from the inner spacing at OUTER_SPACING_64 / 64 of it."""
     l = [(v << FB) + zcorr for v in lvl]
     hs = (lvl[2] - lvl[1]) << (FB - 1)
     hso = hs - (((64 - OUTER_SPACING_64) * hs) >> 6)
@@ -366,13 +366,13 @@ def targets(lvl, sat, zcorr, outer_known=True):
     if known[1]:
         high = (l[2] + l[3]) >> 1
     elif known[0]:
-        high = l[2] + ((l[1] - l[0]) >> 1)
+        high = -((l[0] + l[1]) >> 1)
     else:
         high = l[2] + hso
     if known[0]:
         low = (l[0] + l[1]) >> 1
     elif known[1]:
-        low = l[1] - ((l[3] - l[2]) >> 1)
+        low = -((l[2] + l[3]) >> 1)
     else:
         low = l[1] - hso
     return [low, mid, high]
@@ -1123,15 +1123,16 @@ def selftest():
     assert _raises(zero_f_of, CODE_MAX) and _raises(zero_f_of, -1) and zero_f_of(0) == 4
     assert data_code(564, 80) == 81 and data_code(564, -80) == 61 and data_code(564, 75) == 80
     assert data_code(8, -400) == 0 and data_code(1000, 400) == CODE_MAX
-    # targets: midpoints; an outer level flagged: the mirror of the other outer level about the inner
-    # ones; both flagged (or outer_known low): the inner spacing at 61/64, hs - (3 hs >> 6) (hs = 200: 191)
+    # targets: midpoints; an outer level flagged: the other outer target mirrored about zero; both
+    # flagged (or outer_known low): the inner spacing at 61/64, hs - (3 hs >> 6) (hs = 200: 191)
     assert targets([-75, -25, 25, 75], [False] * 4, 0) == [-400, 0, 400]
     assert targets([-75, -25, 25, 70], [False] * 4, 0) == [-400, 0, 380]
     assert targets([-75, -25, 25, 70], [True, False, False, True], 0) == [-391, 0, 391]
     assert targets([-75, -25, 25, 70], [False] * 4, 0, outer_known=False) == [-391, 0, 391]
-    assert targets([-75, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # l1 - (l3 - l2) / 2
-    assert targets([-70, -25, 25, 75], [False, False, False, True], 0) == [-380, 0, 380]   # l2 + (l1 - l0) / 2
-    assert targets([-80, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # l0 not used
+    assert targets([-75, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # -(l2 + l3) / 2
+    assert targets([-70, -20, 30, 75], [False, False, False, True], 0) == [-360, 40, 360]  # -(l0 + l1) / 2
+    assert targets([-80, -21, 25, 70], [True, False, False, False], 0) == [-380, 16, 380]  # l0, l1 not used
+    assert targets([-80, -25, 25, 70], [True, False, False, False], 4) == [-384, 4, 384]   # zcorr in both
     assert targets([-75, -25, 25, 75], [False] * 4, 4) == [-396, 4, 404]
     # traffic, ideal slicers (offset +1 mV, 4.4 mV a code): er's zero_f 508 (63.5, rounded zero 64,
     # zcorr 4), inner toggles 39 and 89, outer levels beyond the range; data slicers' zero_f 508 too.
@@ -1144,10 +1145,10 @@ def selftest():
     assert abs(rt[1] - 8) <= 1.0 and 395 <= rt[2] <= 403 and -387 <= rt[0] <= -379, rt
     assert set(codes["e1"]) <= {64, 65} and set(codes["e2"]) <= {113, 114} and set(codes["e0"]) <= {15, 16}, codes
     # an outer level in range is used as measured: high = (l2 + l3) / 2, l3 = 8 (120 - 64 + 1/2) + 4;
-    # the other, flagged, is its mirror: low = l1 - (l3 - l2) / 2 = -192 - 124
+    # the other, flagged, is its mirror about zero: low = -high
     codes, rt = traffic(508, [-1, 39, 89, 120], {"e2": 508, "e0": 508})
     assert abs(rt[2] - (208 + 456) / 2) <= 1.0 and codes["e2"] == [data_code(508, 332)], (rt, codes)
-    assert abs(rt[0] + 316) <= 1.5 and codes["e0"] == [data_code(508, -316)], (rt, codes)
+    assert abs(rt[0] + 332) <= 1.0 and codes["e0"] == [data_code(508, -332)], (rt, codes)
     assert _raises(traffic, 508, [39, 89], {"e1": 508})
     # errors: the worst over slicers and codes, whichever order
     want = {"e0": -215.0, "e2": 216.0}

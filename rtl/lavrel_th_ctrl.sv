@@ -2,14 +2,18 @@
 // shared by the even and odd slicers. Their targets are the midpoints of the level estimates:
 //     mid  = (L-1 + L+1) / 2
 //     high = (L+1 + L+3) / 2 where L+3 is measured;
-//            L+1 + (L-1 - L-3) / 2 where L+3 is out of the error slicer's range and L-3 is measured (the
-//            front end's symmetry: the upper outer spacing taken equal to the lower);
+//            -(L-3 + L-1) / 2 where L+3 is out of the error slicer's range and L-3 is measured: the front
+//            end's symmetry about the quiet input, the zero that the cold-start walk found (the levels
+//            are referred to er's true zero). Mirrored about mid, (L-1 + L+1) / 2, in place of zero, the
+//            inner pair's own offset (+1.5 mV in the transistor front end's level means at typ, bench
+//            frontend_tb_eye; +1.5 mV on the model at typ) would move the mirrored threshold twice as far,
+//            while the outer midpoints lie within 0.6 and 0.15 mV of symmetric about zero;
 //            L+1 + k (L+1 - L-1) / 2 where neither outer level is measured (blind, or both out of
 //            range), k = OUTER_SPACING_64 / 64: the outer spacing against the inner (the front end
 //            compresses the outer levels a little; lavrel_pkg gives the figure)
-//     low  = (L-3 + L-1) / 2, or L-1 - (L+3 - L+1) / 2, or L-1 - k (L+1 - L-1) / 2 likewise
+//     low  = (L-3 + L-1) / 2, or -(L+1 + L+3) / 2, or L-1 - k (L+1 - L-1) / 2 likewise
 // The error slicer's fixed offset (spice/lavrel_rx.py) puts L-1, L+1 and L+3 in its range and L-3 beyond
-// it, so in traffic high is measured and low is the mirror of high about mid.
+// it, so in traffic high is measured and low is the mirror of high about zero.
 // (exact, in 1/8 codes). init loads the nominal thresholds -TH_NOM_OUT, 0, +TH_NOM_OUT. While run is high,
 // each update moves each threshold toward its target by a sign-sign step: one code while fine is low
 // (acquisition), 1/TH_FRAC_STEPS code while fine is high (the end of REFINE, and traffic); while slow is
@@ -53,7 +57,6 @@ module lavrel_th_ctrl import lavrel_pkg::*; (
   logic signed [W-1:0] t_r [3], l_r [4], hs_r, d_r [3];
   logic signed [W-1:0] tm_r, th_mid_r, th_ext_r, tl_mid_r, tl_ext_r;   // the candidate targets
   logic signed [W-1:0] th_mir_r, tl_mir_r;    // the outer targets mirrored from the other outer level
-  logic signed [W-1:0] hlo_r, hhi_r;          // half the lower and the upper outer spacing
   logic signed [W-1:0] hso_r;                 // half the outer spacing assumed (OUTER_SPACING_64 / 64)
   logic [5:0]   dlo_r [3];
   logic [2:0]   d_pos, d_neg;                 // the sign of d_r, registered (a cycle later)
@@ -67,7 +70,7 @@ module lavrel_th_ctrl import lavrel_pkg::*; (
       end
       for (int i = 0; i < 4; i++) l_r[i] <= '0;
       hs_r <= '0; hso_r <= '0; tm_r <= '0; th_mid_r <= '0; th_ext_r <= '0; tl_mid_r <= '0; tl_ext_r <= '0;
-      th_mir_r <= '0; tl_mir_r <= '0; hlo_r <= '0; hhi_r <= '0;
+      th_mir_r <= '0; tl_mir_r <= '0;
     end else begin
       l_r[0] <= l0; l_r[1] <= l1; l_r[2] <= l2; l_r[3] <= l3;
       // each candidate target in its own register (one add each), chosen below
@@ -76,11 +79,9 @@ module lavrel_th_ctrl import lavrel_pkg::*; (
       th_ext_r <= l_r[2] + hso_r;
       tl_mid_r <= (l_r[0] + l_r[1]) >>> 1;
       tl_ext_r <= l_r[1] - hso_r;
-      // the mirrored targets: half an outer spacing first (one add), then added to the inner level
-      hlo_r    <= (l_r[1] - l_r[0]) >>> 1;
-      hhi_r    <= (l_r[3] - l_r[2]) >>> 1;
-      th_mir_r <= l_r[2] + hlo_r;
-      tl_mir_r <= l_r[1] - hhi_r;
+      // the mirrored targets: the other outer midpoint, negated (a cycle after it)
+      th_mir_r <= -tl_mid_r;
+      tl_mir_r <= -th_mid_r;
       hs_r <= (W'($signed(lvl_flat[2*LV_BITS +: LV_BITS])) - W'($signed(lvl_flat[LV_BITS +: LV_BITS]))) <<< (FB - 1);
       hso_r <= hs_r - (((W'(64 - OUTER_SPACING_64)) * hs_r) >>> 6);   // half the outer spacing
       for (int i = 0; i < 3; i++) begin

@@ -64,7 +64,7 @@ def test_ideal_slicers_known_answer():
     # 13.1), +111.46 -> 63 (63.1), +321.02 -> 110 (110.7); -321.6 lies below code 0 (thr(0) = -166.2).
     # In traffic the estimates dither by a code: lvl1 in -25..-24, lvl2 in 25..26, lvl3 in 72..73 (codes
     # above er's rounded zero); mid settles at 8/8 code (codes 64 or 65), high = (l2 + l3) / 2 in
-    # 392..400 (code 113 or 114), low = l1 - (l3 - l2) / 2 in -388..-372 (code 15 or 16).
+    # 392..400 (code 113 or 114), low = -high, mirrored about er's zero, in -400..-392 (code 14 or 15).
     off = {s: 1.0 for s in mc.SLICERS}
     off["er"] = 1.0 + mc.ER_OFFSET_UNITS / 2 * 4.4
     lsb = {s: 4.4 for s in mc.SLICERS}
@@ -78,14 +78,14 @@ def test_ideal_slicers_known_answer():
     want = mc.wanted_mv()
     thr = {c: 1.0 + 4.4 * (c - 64) for c in range(128)}
     # each slicer's error at its worst code, from the codes the traffic loop can take
-    for s, k, cands in (("e1", 1, (64, 65)), ("e2", 2, (113, 114)), ("e0", 0, (15, 16))):
+    for s, k, cands in (("e1", 1, (64, 65)), ("e2", 2, (113, 114)), ("e0", 0, (14, 15))):
         assert fig[f"code_{s}"] in cands, (s, fig[f"code_{s}"])
         assert abs(fig[f"thr_{s}_mv"] - thr[fig[f"code_{s}"]]) < 1e-6
         assert abs(fig[f"err_{s}_mv"] - (thr[fig[f"code_{s}"]] - want[k])) < 1e-6
     # edge slicers at their rounded zero, 64: +1 mV
     for s in mc.EDGE:
         assert fig[f"code_{s}"] == 64 and abs(fig[f"err_{s}_mv"] - 1.0) < 1e-6
-    # the worst: codes 113/114 give 216.6/221.0 against 216.24, codes 15/16 -214.6/-210.2 against -215.04
+    # the worst: codes 113/114 give 216.6/221.0 against 216.24, codes 14/15 -219.0/-214.6 against -215.04
     worst = max(abs(fig[f"err_{s}_mv"]) for s in list(mc.DATA) + mc.EDGE)
     assert abs(fig["threshold_error_mv"] - worst) < 1e-12
     assert 0.3 < fig["threshold_error_mv"] < 4.9
