@@ -107,7 +107,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run as sr  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
-from lavrel_rx import ER_OFFSET_UNITS  # noqa: E402  (er's fixed tdac offset, units: the top's own figure)
+from lavrel_rx import ER_OFFSET_UNITS, TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
 
 # ------------------------------------------------------------------------------------------ constants
 SLICERS = ["e0", "e1", "e2", "ee", "er", "o0", "o1", "o2", "oe"]
@@ -510,7 +510,7 @@ def deck(header, netlist, vdd):
                 f"rsp_{s} inp_{s}_s inp_{s} {RSRC}", f"rsn_{s} inn_{s}_s inn_{s} {RSRC}",
                 f"xs_{s} inp_{s} inn_{s} ckp ckn outp_{s} outn_{s} thp_{s} thn_{s} vbt vcc vss slicer",
                 f"xd_{s} " + " ".join(f"b_{s}_{k}" for k in range(7)) + f" thp_{s} thn_{s} vbn vdd vss tdac"
-                + (f" nofs={ER_OFFSET_UNITS}" if s == ER else ""),
+                + (f" nofs={TDAC_OFFSET_UNITS[s]}" if s in TDAC_OFFSET_UNITS else ""),
                 f"bkick_{s} outn_{s} vss i='{KICK:g}*v(vcc)/2.5*v(kenv)'"]
         for k in range(7):
             v = vdd if _bit(CODE_MID, k) else 0.0

@@ -14,7 +14,8 @@ A second run measures the error slicer's tdac, with its fixed offset of ER_OFFSE
 (spice/lavrel_rx.py), at ER_CODES: er_lsb_mv, er_thr_min_mv, er_thr_max_mv, er_inl_lsb as above,
 er_zero_code (the code of a zero threshold on its line), er_offset_lsb (its threshold at code 64 less
 the plain tdac's, in the plain LSB: nominally ER_OFFSET_UNITS / 2) and er_lsb_ratio (its LSB over the
-plain tdac's), er_lag_max_mv.
+plain tdac's), er_lag_max_mv. Two more runs give the same figures, prefixed hi_ and lo_, of the outer
+data slicers' tdacs (+OUTER_OFFSET_UNITS for e2 and o2, -OUTER_OFFSET_UNITS for e0 and o0) at OUTER_CODES.
 
 The lane imports deck(codes) and parse(log_text) to turn thresholds into codes at each corner.
 
@@ -51,6 +52,7 @@ RSRC = 50                 # ohm per side: source impedance of the ctle's output 
 MARK = "slicer_threshold codes:"
 # the error slicer's tdac (second run): both ends, its zero's neighbourhood, the major carries
 ER_CODES = [0, 31, 32, 38, 63, 64, 95, 96, 127]
+OUTER_CODES = [0, 40, 64, 88, 127]        # the outer data slicers' tdacs (third and fourth runs)
 
 
 def _have_bias():
@@ -140,8 +142,9 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
     di = vid0 / (2 * RDEG_HALF_EST)
     c = 64 if code is None else code
     iu = IU_EST if code is not None else 0.0
-    ia = I_MASTER_EST + (129 - c) * iu + di      # qin_p (base inp), its collector on mon
-    ib = I_MASTER_EST + (c + 1 + nofs) * iu - di  # qin_n (base inn), its collector on mop
+    n_p, n_n = c + 1 + max(nofs, 0), 129 - c + max(-nofs, 0)   # tdac units of each side
+    ia = I_MASTER_EST + n_n * iu + di            # qin_p (base inp), its collector on mon
+    ib = I_MASTER_EST + n_p * iu - di            # qin_n (base inn), its collector on mop
     vtail = f"{{vcc-{ckhi_below:g}-{vbm:.4f}}}"
     ns = [(f"{s}.mop", f"{{vcc-{RLM_EST * ib:.4f}}}"), (f"{s}.mon", f"{{vcc-{RLM_EST * ia:.4f}}}"),
           (outp, "{vcc}"), (outn, f"{{vcc-{outn_drop:g}}}")]
@@ -157,7 +160,7 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
         # side without current (thp at code 0) carries only leakage, about 0.45 V below; each unit's
         # drain 20 mV below its side, its stack's inner nodes as at typ
         vsum = {}
-        for side, units in (("p", code + 1 + nofs), ("n", 129 - code)):
+        for side, units in (("p", n_p), ("n", n_n)):
             v4 = _vbe(temp_c, units * IU_EST, 4) if units else 0.45
             vsum[side] = f"{{vdd-{v4:.4f}}}"
             ns.append((f"{d}.sum_{side}", vsum[side]))
@@ -166,9 +169,9 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
             ns.append((f"{d}.u{k}", f"{{vdd-{_vbe(temp_c, units * IU_EST, 4) + 0.02:.4f}}}"))
             ns += [(f"{d}.u{k}_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
             ns.append((f"{d}.cb{k}", "0" if b else "{vdd}"))
-        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, (129 - code) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns.append((f"{d}.u_on", f"{{vdd-{_vbe(temp_c, n_n * IU_EST, 4) + 0.02:.4f}}}"))
         ns += [(f"{d}.u_on_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
-        ns.append((f"{d}.u_of", f"{{vdd-{_vbe(temp_c, (code + 1 + nofs) * IU_EST, 4) + 0.02:.4f}}}"))
+        ns.append((f"{d}.u_of", f"{{vdd-{_vbe(temp_c, n_p * IU_EST, 4) + 0.02:.4f}}}"))
         ns += [(f"{d}.u_of_{j + 1}", v) for j, v in enumerate(UNIT_STACK_V)]
     return ns
 
@@ -391,6 +394,8 @@ def selftest():
     d = deck([38], use_bias=True, temp_c=27, nofs=52)
     assert " tdac nofs=52\n" in d and "xd_c38.u_of_1" in d
     assert " nofs=" not in deck([38], use_bias=True, temp_c=27)
+    d = deck([88], use_bias=True, temp_c=27, nofs=-48)
+    assert " tdac nofs=-48\n" in d
     print("selftest passed")
 
 
@@ -406,9 +411,11 @@ def main():
               file=sys.stderr)
         return 2
     sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
-    from lavrel_rx import ER_OFFSET_UNITS
+    from lavrel_rx import ER_OFFSET_UNITS, OUTER_OFFSET_UNITS
     res = {}
-    for name, codes, nofs in (("slicer_tb_dc", BENCH_CODES, 0), ("slicer_tb_dc_er", ER_CODES, ER_OFFSET_UNITS)):
+    for name, codes, nofs in (("slicer_tb_dc", BENCH_CODES, 0), ("slicer_tb_dc_er", ER_CODES, ER_OFFSET_UNITS),
+                              ("slicer_tb_dc_hi", OUTER_CODES, OUTER_OFFSET_UNITS),
+                              ("slicer_tb_dc_lo", OUTER_CODES, -OUTER_OFFSET_UNITS)):
         text = (f"* {name}: slicer threshold against tdac code, tdac offset {nofs} units "
                 "(written by benches/slicer_threshold.py)\n"
                 f".include {header}\n.include {netlist}\n" + deck(codes, nofs=nofs) + ".end\n")
@@ -443,6 +450,10 @@ def main():
         print(f"er_thr_c{c}_mv = {thr_r[c]:.3f}")
     for k, v in er_figures(thr_r, figs_r, figs).items():
         print(f"{k} = {v:.4f}")
+    for tag in ("hi", "lo"):
+        thr_o, figs_o = res[f"slicer_tb_dc_{tag}"]
+        for k, v in er_figures(thr_o, figs_o, figs).items():
+            print(f"{tag}_{k[3:]} = {v:.4f}")
     return 0
 
 

@@ -38,6 +38,16 @@ package lavrel_model_pkg;
   // on its thp side (spice/tdac.sp, parameter nofs; ER_OFFSET_UNITS in spice/lavrel_rx.py): its
   // threshold is (code - 64 + ER_OFFSET_UNITS / 2) LSB, its zero near code 38
   localparam int  ER_OFFSET_UNITS = 52;
+  // the outer data slicers' tdacs likewise: +OUTER_OFFSET_UNITS units (e2, o2), -OUTER_OFFSET_UNITS (e0, o0)
+  localparam int  OUTER_OFFSET_UNITS = 48;
+  function automatic int tdac_offset_units(input int index);   // index: e0 e1 e2 ee er o0 o1 o2 oe
+    case (index)
+      SL_ER:        return ER_OFFSET_UNITS;
+      SL_E2, SL_O2: return OUTER_OFFSET_UNITS;
+      SL_E0, SL_O0: return -OUTER_OFFSET_UNITS;
+      default:      return 0;
+    endcase
+  endfunction
 
   // ---- bench transmitter (Lavrel specification: 800 mVppd into 100 ohm, i.e. 1.6 Vppd open circuit)
   localparam real TX_MV_PER_LEVEL = 1600.0 / 6.0;   // open-circuit differential mV per level unit (-3..+3)

@@ -1,7 +1,7 @@
 // rnm_slicer: one CML slicer with its 7-bit threshold DAC, referred to the slicer input.
 // Equations:
 //     thr = (code - 64 + u / 2) lsb + offset_nom + offset_sigma x N_i(0, 1)        [mV, differential]
-//     u: the tdac's fixed offset units, ER_OFFSET_UNITS for the error slicer er (INDEX SL_ER), else 0
+//     u: the tdac's fixed offset units (tdac_offset_units: er +52, e2 and o2 +48, e0 and o0 -48, else 0)
 //     d   = (v_in + n > thr),   n ~ N(0, noise) drawn fresh at each sampling edge
 // v_in is the front end's sample held at this slicer's clock edge (rnm_frontend), so the decision is
 // the one at the sampling instant; d changes with it and is captured by the demultiplexer half a clock
@@ -34,7 +34,7 @@ module rnm_slicer
   output real             thr_mv,         // threshold in use, mV
   output real             noise_mv        // noise in use, rms mV
 );
-  localparam int OFS_UNITS = (INDEX == SL_ER) ? ER_OFFSET_UNITS : 0;   // the tdac's fixed offset units
+  localparam int OFS_UNITS = tdac_offset_units(INDEX);   // the tdac's fixed offset units
   real lsb_s [N_SETS], off_s [N_SETS], noise_s [N_SETS];
   real offset_sigma, dev_mv, noise_scale, n_mv;
   real lsb, off;

@@ -26,7 +26,8 @@ package lavrel_pkg;
   localparam int TH_MAX  = 127;          // about +260 mV at the slicer input; code 0 about -260 mV
                                          // (the error slicer's tdac has a fixed offset of +26 codes,
                                          // spice/lavrel_rx.py: its zero lies near code 38, its range
-                                         // about -38 to +63 codes about it; the walk finds its zero)
+                                         // about -38 to +63 codes about it; e2 and o2 +24, e0 and o0
+                                         // -24; the walk finds each zero)
   localparam int N_SL    = 9;            // slicers, in this order everywhere:
   localparam int SL_E0 = 0, SL_E1 = 1, SL_E2 = 2, SL_EE = 3, SL_ER = 4,
                  SL_O0 = 5, SL_O1 = 6, SL_O2 = 7, SL_OE = 8;

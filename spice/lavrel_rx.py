@@ -19,12 +19,18 @@ STREAMS = ["s0", "s1", "s2", "s3", "s4", "s5", "s6"]
 EVEN_GROUP = [0, 1, 4, 6]      # first-level dmx12 clocked by the 2.5 GHz master phase (k25e)
 ODD_GROUP = [2, 3, 5]          # first-level dmx12 clocked by the 2.5 GHz slave phase (k25o)
 N_CK_CONV = 4                  # cml2cmos converters in parallel for the 1.25 GHz CMOS clock, 7 dmx14 each
-# The error slicer's fixed threshold offset, in tdac units on its thp side (spice/tdac.sp, parameter nofs):
-# +26 LSB, so that er's 7-bit range at the data slicers' own LSB reaches the -1, +1 and +3 levels (about
-# -38 to +63 LSB about its zero, near code 38); -3 lies beyond it and the logic takes it by the front
-# end's symmetry (rtl/lavrel_th_ctrl.sv). Benches (benches/slicer_mc.py, benches/slicer_threshold.py)
-# and the model (model/lavrel_model_pkg.sv, ER_OFFSET_UNITS) take the same figure.
+# Fixed threshold offsets of the tdacs, in units (spice/tdac.sp, parameter nofs; > 0 on the thp side, a
+# threshold nofs/2 LSB higher). The error slicer: +26 LSB, so that er's 7-bit range at the data slicers'
+# own LSB reaches the -1, +1 and +3 levels (about -38 to +63 LSB about its zero, near code 38); -3 lies
+# beyond it and the logic takes it by the front end's symmetry (rtl/lavrel_th_ctrl.sv). The outer data
+# slicers: +-24 LSB, so that each threshold (+-216 mV) sits near the middle of its range and both its zero
+# and its threshold stay in range under some 20 codes of offset. Benches (benches/slicer_mc.py,
+# benches/slicer_threshold.py) and the model (model/lavrel_model_pkg.sv, ER_OFFSET_UNITS and
+# OUTER_OFFSET_UNITS) take the same figures.
 ER_OFFSET_UNITS = 52
+OUTER_OFFSET_UNITS = 48
+TDAC_OFFSET_UNITS = {"er": ER_OFFSET_UNITS, "e2": OUTER_OFFSET_UNITS, "o2": OUTER_OFFSET_UNITS,
+                     "e0": -OUTER_OFFSET_UNITS, "o0": -OUTER_OFFSET_UNITS}
 
 
 def ports():
@@ -75,7 +81,8 @@ def text():
     o.append("xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcc vss ckbuf\n")
     o.append("xckb_e pie_p pie_n cke_p cke_n vbt vcc vss ckbuf\n")
     o.append("\n* slicers and threshold DACs (odd slicers take their clock with ckp and ckn swapped; the error\n"
-             f"* slicer's tdac has a fixed offset of {ER_OFFSET_UNITS} units, +{ER_OFFSET_UNITS // 2} LSB)\n")
+             f"* slicer's tdac has a fixed offset of {ER_OFFSET_UNITS} units, +{ER_OFFSET_UNITS // 2} LSB, the outer data\n"
+             f"* slicers' +-{OUTER_OFFSET_UNITS} units, +-{OUTER_OFFSET_UNITS // 2} LSB)\n")
     clk = {"e0": ("ckde_p", "ckde_n"), "e1": ("ckde_p", "ckde_n"), "e2": ("ckde_p", "ckde_n"),
            "er": ("ckde_p", "ckde_n"), "ee": ("cke_p", "cke_n"),
            "o0": ("ckdo_n", "ckdo_p"), "o1": ("ckdo_n", "ckdo_p"), "o2": ("ckdo_n", "ckdo_p"),
@@ -83,7 +90,7 @@ def text():
     for s in SLICERS:
         cp, cn = clk[s]
         o.append(f"xsl_{s} fep fen {cp} {cn} t{s}_p t{s}_n th{s}p th{s}n vbt vcc vss slicer\n")
-        tail = ["tdac", f"nofs={ER_OFFSET_UNITS}"] if s == "er" else ["tdac"]
+        tail = ["tdac", f"nofs={TDAC_OFFSET_UNITS[s]}"] if s in TDAC_OFFSET_UNITS else ["tdac"]
         o.append(wrap([f"th{s}_{b}" for b in range(7)] + [f"th{s}p", f"th{s}n", "vbn", "vdd", "vss"] + tail,
                       f"xtd_{s}"))
     o.append("\n* Gray decoders: even -> streams 0 (msb), 1 (lsb); odd -> streams 2, 3\n")

@@ -68,10 +68,14 @@
 +                     ; in the replay of the lane's waves (benches/slicer_replay.py, typ), 0 at 1.35u
 .param rls_w=2u       ; slave load: 2 um wide rppd
 .param rls_l=1.35u    ; about 208 ohm: output swing 1.2 mA * 208 ohm = 250 mV per side (level L1)
-.param rdeg_w=1u      ; degeneration rppd, one half each side of the emitters' midpoint
-.param rdeg_l=3.7u    ; about 1.02 kohm a half: LSB = 2 Iu * rdeg/2; at 3.5u (970 ohm) the tdac's range
-+                     ; reached only -249/+246 mV at slow_cold (slicer_tb_dc); at 3.7u -258/+254 mV
-+                     ; (slicer_tb_dc, slow_cold, commit 4b3191a)
+.param rdeg_w=2u      ; degeneration rppd, one half each side of the emitters' midpoint: 2u wide, so that
++                     ; its area (four times that of the 1u x 3.7u it replaces) halves its mismatch, which
++                     ; sets the LSB's (0.84 % rms for 1u x 3.7u, 0.40 % for 2u x 7.4u at slow_cold: kit's
++                     ; mismatch section, 40 draws each); the threshold's gain against er's is the
++                     ; outer thresholds' largest error after calibration (slicer_mc)
+.param rdeg_l=7.65u   ; about 1.02 kohm a half, as 1u x 3.7u (its two heads are half as resistive at 2u):
++                     ; LSB = 2 Iu * rdeg/2; at 1u x 3.5u (970 ohm) the tdac's range reached only
++                     ; -249/+246 mV at slow_cold (slicer_tb_dc); at 1u x 3.7u -258/+254 mV
 .param cneu_w=1.14u   ; neutralising cmim, the kit's smallest (MIM.a, 1.14 um): about 1.95 fF, near the
 .param cneu_l=1.14u   ; base-collector capacitance of one npn13G2 Nx=1 (cjc + cjep + cbco of its card,
 +                     ; 0.38 + 0.89 + 0.59 fF at zero bias)

@@ -1,7 +1,7 @@
 * tdac: 7-bit threshold current DAC of one Lavrel slicer, offset binary (code 64 = zero threshold)
 * Topology: binary-weighted sg13_lv_nmos current units (2^k copies of one unit for bit k) mirrored from
 *   vbn, each steered by an NMOS pair to the thp side (bit high) or the thn side (bit low), plus
-*   always-on units, two on the thn side and 1 + nofs on the thp side; each side reaches the slicer
+*   always-on units (2 + max(-nofs, 0) on the thn side, 1 + max(nofs, 0) on the thp side); each side reaches the slicer
 *   through one npn13G2 cascode whose base sits at vdd, so no sg13_lv node rises above vdd - VBE.
 * Ports: c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss  (as docs/blocks.md)
 *   c0..c6: code bits, CMOS 1.2 V levels, c0 the LSB. thp/thn: the slicer's threshold inputs, the
@@ -15,14 +15,20 @@
 *   -280/+275, -287/+282, -258/+254, -277/+273 mV; INL 0.02 LSB at most). Not met: at slow_cold the
 *   range reaches -258/+254 mV, short of 259 (these runs; earlier header figures, -263/+259, were older).
 *   vdd current: only the inverters' leakage and switching.
-* Parameter nofs (default 0): a fixed threshold offset of nofs always-on units of the same unit devices
-*   on the thp side, so that I_thp = Iu (code + 1 + nofs), I_thn = Iu (129 - code) (the always-on units
-*   below) and the threshold is (code - 64 + nofs/2) LSB:
-*   only the error slicer er has one (nofs = 52 in spice/lavrel_rx.py: +26 LSB, so that its 7-bit range,
-*   at the data slicers' own LSB, spans about -38 to +63 LSB (-153 to +254 mV at slow_cold's 4.03 mV) and
-*   reaches the -1, +1 and +3 levels; its zero, found by the cold-start walk, lies near code 38). Every
-*   other tdac has none. The units are copies of the DAC's own, so the offset tracks its LSB over the
-*   corners and the logic needs only er's zero, which the walk measures with its mismatch included.
+* Parameter nofs (default 0): a fixed threshold offset of |nofs| always-on units of the same unit devices,
+*   on the thp side for nofs > 0 and on the thn side for nofs < 0, so that I_thp = Iu (code + 1 +
+*   max(nofs, 0)), I_thn = Iu (129 - code + max(-nofs, 0)) and the threshold is (code - 64 + nofs/2) LSB.
+*   spice/lavrel_rx.py (TDAC_OFFSET_UNITS) gives one to the error slicer er, nofs = 52 (+26 LSB: its 7-bit
+*   range, at the data slicers' own LSB, spans about -38 to +63 LSB, -153 to +254 mV at slow_cold's
+*   4.03 mV, and reaches the -1, +1 and +3 levels; its zero lies near code 38), and to the outer data
+*   slicers, nofs = +48 (e2, o2) and -48 (e0, o0): +-24 LSB, so that each one's threshold (+-216 mV, some
+*   54 codes from its zero at slow_cold) lies near the middle of its range and an offset of up to
+*   about 20 codes (80 mV, 4 sigma of the slicers' mismatch at slow_cold) leaves both its zero and its
+*   threshold in range (without it, 216 mV of threshold left 42 mV of the +-258 mV range at slow_cold
+*   for the offset: slicer_mc at slow_cold, sample 9 of commit fb3cc09, e2 at -54 mV of offset clipped
+*   at code 127, 21.5 mV short). The edge slicers and e1, o1 have none. The units are copies of the
+*   DAC's own, so the offset tracks its LSB over the corners; the logic needs only each slicer's zero,
+*   which the walk measures with its mismatch included.
 * Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), through the slicer's threshold;
 *   benches/slicer_tb_tran.py (slicer A's tdac: mos_vmax_v, the highest voltage on its sg13_lv devices)
 .subckt tdac c0 c1 c2 c3 c4 c5 c6 thp thn vbn vdd vss nofs=0
@@ -101,22 +107,22 @@ xmu6_4 u6_3 vbn u6_4 vss sg13_lv_nmos w={wu} l={lu} m=64
 xmu6_5 u6_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=64
 xmsp6 sum_p c6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
 xmsn6 sum_n cb6 u6 vss sg13_lv_nmos w={wsw} l={lsw} m=64
-* always-on units, each side through a switch held on: two on the thn side and 1 + nofs on the thp
-* side, so that code 64 gives I_thp = I_thn (64 + 1 = 63 + 2) and nofs moves the threshold up by nofs/2
-* LSB. (A tdac without an offset needs the one unit more on each side: a group of m = 0 leaves ngspice's
-* operating point singular, and the sign-off netlist keeps no .if of a parameter.)
-xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m=2
-xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m=2
-xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m=2
-xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m=2
-xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m=2
-xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m=2
-xmu_of_1 u_of vbn u_of_1 vss sg13_lv_nmos w={wu} l={lu} m={1+nofs}
-xmu_of_2 u_of_1 vbn u_of_2 vss sg13_lv_nmos w={wu} l={lu} m={1+nofs}
-xmu_of_3 u_of_2 vbn u_of_3 vss sg13_lv_nmos w={wu} l={lu} m={1+nofs}
-xmu_of_4 u_of_3 vbn u_of_4 vss sg13_lv_nmos w={wu} l={lu} m={1+nofs}
-xmu_of_5 u_of_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={1+nofs}
-xmsp_of sum_p vdd u_of vss sg13_lv_nmos w={wsw} l={lsw} m={1+nofs}
+* always-on units, each side through a switch held on: 2 + max(-nofs, 0) on the thn side and
+* 1 + max(nofs, 0) on the thp side, so that code 64 gives I_thp = I_thn (64 + 1 = 63 + 2) and nofs moves
+* the threshold by nofs/2 LSB. (A tdac without an offset needs the one unit more on each side: a group of
+* m = 0 leaves ngspice's operating point singular, and the sign-off netlist keeps no .if of a parameter.)
+xmu_on_1 u_on vbn u_on_1 vss sg13_lv_nmos w={wu} l={lu} m={2+max(-nofs,0)}
+xmu_on_2 u_on_1 vbn u_on_2 vss sg13_lv_nmos w={wu} l={lu} m={2+max(-nofs,0)}
+xmu_on_3 u_on_2 vbn u_on_3 vss sg13_lv_nmos w={wu} l={lu} m={2+max(-nofs,0)}
+xmu_on_4 u_on_3 vbn u_on_4 vss sg13_lv_nmos w={wu} l={lu} m={2+max(-nofs,0)}
+xmu_on_5 u_on_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={2+max(-nofs,0)}
+xmsn_on sum_n vdd u_on vss sg13_lv_nmos w={wsw} l={lsw} m={2+max(-nofs,0)}
+xmu_of_1 u_of vbn u_of_1 vss sg13_lv_nmos w={wu} l={lu} m={1+max(nofs,0)}
+xmu_of_2 u_of_1 vbn u_of_2 vss sg13_lv_nmos w={wu} l={lu} m={1+max(nofs,0)}
+xmu_of_3 u_of_2 vbn u_of_3 vss sg13_lv_nmos w={wu} l={lu} m={1+max(nofs,0)}
+xmu_of_4 u_of_3 vbn u_of_4 vss sg13_lv_nmos w={wu} l={lu} m={1+max(nofs,0)}
+xmu_of_5 u_of_4 vbn vss vss sg13_lv_nmos w={wu} l={lu} m={1+max(nofs,0)}
+xmsp_of sum_p vdd u_of vss sg13_lv_nmos w={wsw} l={lsw} m={1+max(nofs,0)}
 * ---- cascodes to the slicer: base at vdd, so no sg13_lv node rises above vdd - VBE ----
 xqcas_p thp vdd sum_p vss npn13G2 Nx={nxc}
 xqcas_n thn vdd sum_n vss npn13G2 Nx={nxc}

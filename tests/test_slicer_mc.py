@@ -58,43 +58,48 @@ def test_bench_selftest():
 
 def test_ideal_slicers_known_answer():
     # every slicer: offset +1 mV, 4.4 mV a code; er with its tdac's fixed offset of ER_OFFSET_UNITS / 2
-    # = 26 codes (+114.4 mV). Quiet input: the data and edge slicers' thr(c) < 0 for c <= 63, so their
+    # = 26 codes (+114.4 mV), e2 and o2 with +24 codes, e0 and o0 with -24 (OUTER_OFFSET_UNITS / 2), which
+    # move their zeros and codes by -24 and +24 and leave their thresholds where they were. Quiet input:
+    # e1, o1 and the edge slicers' thr(c) < 0 for c <= 63, so their
     # toggle is 63, zero_f 508 (63.5), rounded zero 64; er's for c <= 37 (thr(37) = -3.4 mV), zero_f 300
     # (37.5), rounded zero 38, zcorr 4. er at the levels: -108.47 mV -> toggle 13 (38 - 109.47 / 4.4 =
     # 13.1), +111.46 -> 63 (63.1), +321.02 -> 110 (110.7); -321.6 lies below code 0 (thr(0) = -166.2).
     # In traffic the estimates dither by a code: lvl1 in -25..-24, lvl2 in 25..26, lvl3 in 72..73 (codes
     # above er's rounded zero); mid settles at 8/8 code (codes 64 or 65), high = (l2 + l3) / 2 in
     # 392..400 (code 113 or 114), low = -high, mirrored about er's zero, in -400..-392 (code 14 or 15).
-    off = {s: 1.0 for s in mc.SLICERS}
-    off["er"] = 1.0 + mc.ER_OFFSET_UNITS / 2 * 4.4
+    units = {s: mc.TDAC_OFFSET_UNITS.get(s, 0) for s in mc.SLICERS}
+    assert units == {"e0": -48, "e1": 0, "e2": 48, "ee": 0, "er": 52, "o0": -48, "o1": 0, "o2": 48, "oe": 0}
+    off = {s: 1.0 + units[s] / 2 * 4.4 for s in mc.SLICERS}
     lsb = {s: 4.4 for s in mc.SLICERS}
     ses = LineSession(off, lsb)
     fig = mc.sample(ses)
     for s in mc.SLICERS:
-        assert fig[f"zero_{s}"] == (37.5 if s == "er" else 63.5), s
+        assert fig[f"zero_{s}"] == 63.5 - units[s] / 2, s
         assert abs(fig[f"offset_{s}_mv"] - off[s]) < 1e-9
     assert [fig[f"level_code_{i}"] for i in range(4)] == [-1, 13, 63, 110]
     assert abs(fig["lsb_er_mv"] - 4.4) < 1e-9
     want = mc.wanted_mv()
-    thr = {c: 1.0 + 4.4 * (c - 64) for c in range(128)}
     # each slicer's error at its worst code, from the codes the traffic loop can take
-    for s, k, cands in (("e1", 1, (64, 65)), ("e2", 2, (113, 114)), ("e0", 0, (14, 15))):
+    for s, k, cands in (("e1", 1, (64, 65)), ("e2", 2, (89, 90)), ("e0", 0, (38, 39)),
+                        ("o2", 2, (89, 90)), ("o0", 0, (38, 39))):
+        def thr(c):
+            return off[s] + 4.4 * (c - 64)
         assert fig[f"code_{s}"] in cands, (s, fig[f"code_{s}"])
-        assert abs(fig[f"thr_{s}_mv"] - thr[fig[f"code_{s}"]]) < 1e-6
-        assert abs(fig[f"err_{s}_mv"] - (thr[fig[f"code_{s}"]] - want[k])) < 1e-6
+        assert abs(fig[f"thr_{s}_mv"] - thr(fig[f"code_{s}"])) < 1e-6
+        assert abs(fig[f"err_{s}_mv"] - (thr(fig[f"code_{s}"]) - want[k])) < 1e-6
     # edge slicers at their rounded zero, 64: +1 mV
     for s in mc.EDGE:
         assert fig[f"code_{s}"] == 64 and abs(fig[f"err_{s}_mv"] - 1.0) < 1e-6
-    # the worst: codes 113/114 give 216.6/221.0 against 216.24, codes 14/15 -219.0/-214.6 against -215.04
+    # the worst: e2 at codes 89/90 gives 216.6/221.0 against 216.24, e0 at 38/39 -219.0/-214.6 against -215.04
     worst = max(abs(fig[f"err_{s}_mv"]) for s in list(mc.DATA) + mc.EDGE)
     assert abs(fig["threshold_error_mv"] - worst) < 1e-12
     assert 0.3 < fig["threshold_error_mv"] < 4.9
 
 
 def test_er_without_offset_extrapolates_both_outer_thresholds():
-    # an er whose range reaches neither outer level (no offset): both outer targets come from the inner
-    # spacing at 61/64 of it (rtl/lavrel_pkg.sv, OUTER_SPACING_64), high in 395..403 (code 113 or 114),
-    # low in -387..-379 (code 15 or 16)
+    # plain slicers, and an er whose range reaches neither outer level (no offset): both outer targets
+    # come from the inner spacing at 61/64 of it (rtl/lavrel_pkg.sv, OUTER_SPACING_64), high in
+    # 395..403 (code 113 or 114), low in -387..-379 (code 15 or 16)
     off = {s: 1.0 for s in mc.SLICERS}
     lsb = {s: 4.4 for s in mc.SLICERS}
     fig = mc.sample(LineSession(off, lsb))
@@ -109,20 +114,26 @@ def test_outer_spacing_is_the_logic_figure():
     assert m and int(m.group(1)) == mc.OUTER_SPACING_64
 
 
-def test_er_offset_is_the_same_in_circuit_model_and_bench():
-    # the top's figure (spice/lavrel_rx.py), the generated netlist, the model's package
+def test_tdac_offsets_are_the_same_in_circuit_model_and_bench():
+    # the top's figures (spice/lavrel_rx.py), the generated netlist, the model's package, the bench's deck
     sys.path.insert(0, os.path.join(os.path.dirname(HERE), "spice"))
     import lavrel_rx
-    n = lavrel_rx.ER_OFFSET_UNITS
-    assert n == mc.ER_OFFSET_UNITS and n % 2 == 0 and 40 <= n <= 64
+    n, o = lavrel_rx.ER_OFFSET_UNITS, lavrel_rx.OUTER_OFFSET_UNITS
+    assert n == mc.ER_OFFSET_UNITS and n % 2 == 0 and 40 <= n <= 64 and o % 2 == 0 and 20 <= o <= 64
     net = lavrel_rx.text()
-    assert f"vbn vdd vss tdac nofs={n}\n" in net and net.count("nofs=") == 1
+    assert net.count("nofs=") == 5
+    for s, u in (("er", n), ("e2", o), ("o2", o), ("e0", -o), ("o0", -o)):
+        assert f"th{s}p th{s}n vbn vdd vss tdac nofs={u}\n" in net, s
     with open(os.path.join(os.path.dirname(HERE), "model", "lavrel_model_pkg.sv")) as f:
-        m = re.search(r"localparam int\s+ER_OFFSET_UNITS = (\d+);", f.read())
+        pkg = f.read()
+    m = re.search(r"localparam int\s+ER_OFFSET_UNITS = (\d+);", pkg)
     assert m and int(m.group(1)) == n
-    # the bench's deck gives it to er's tdac alone
+    m = re.search(r"localparam int\s+OUTER_OFFSET_UNITS = (\d+);", pkg)
+    assert m and int(m.group(1)) == o
     d = mc.deck("H", "N", 1.2)
-    assert d.count(f" tdac nofs={n}\n") == 1 and f"thp_er thn_er vbn vdd vss tdac nofs={n}\n" in d
+    assert d.count(" tdac nofs=") == 5
+    for s, u in (("er", n), ("e2", o), ("o2", o), ("e0", -o), ("o0", -o)):
+        assert f"thp_{s} thn_{s} vbn vdd vss tdac nofs={u}\n" in d, s
 
 
 def test_one_slicer_offset_and_lsb_show_where_they_should():

@@ -79,9 +79,11 @@ module tb_loop;
       off[s] = -15.0 + 30.0 * (($urandom(rs) % 1000) / 999.0);
       rs = rs + 1;
     end
-    // er's tdac carries a fixed offset of 26 LSB (52 units: spice/lavrel_rx.py, ER_OFFSET_UNITS), its
-    // zero near code 38, so that its range reaches the -1, +1 and +3 levels
+    // the tdacs' fixed offsets (spice/lavrel_rx.py, TDAC_OFFSET_UNITS): er +26 LSB (its zero near code
+    // 38, so that its range reaches the -1, +1 and +3 levels), e2 and o2 +24, e0 and o0 -24
     off[4] = off[4] + 26.0 * lsb[4];
+    off[2] = off[2] + 24.0 * lsb[2]; off[7] = off[7] + 24.0 * lsb[7];
+    off[0] = off[0] - 24.0 * lsb[0]; off[5] = off[5] - 24.0 * lsb[5];
     if (stuck_case) off[3] = 400.0;
     repeat (3) @(posedge ckw);
     #100 rst_n = 1'b1;
