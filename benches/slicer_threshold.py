@@ -38,6 +38,9 @@ import sys
 BENCH_CODES = [0, 1, 31, 32, 63, 64, 65, 95, 96, 126, 127]
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
 VID_SPAN = 0.40           # V: the sweep runs -0.40 .. +0.40 V differential, beyond +-(64 LSB of 5 mV)
+SPAN_PER_UNIT = 0.0025    # V more of sweep each side per fixed offset unit of the tdac (half an LSB of
+#                           5 mV): er's code 127 lay at +398 mV at slow with its 52 units, at the end of a
+#                           0.40 V sweep, and its crossing went unseen (slicer_tb_dc slow, commit 1891281)
 # The sweep is a slow transient ramp of vid, up from -VID_SPAN to +VID_SPAN and back down, not a DC
 # sweep: ngspice's DC sweep starts with 50 Newton iterations of its own before its operating point, and
 # at -20 C (fast) those left the circuit in a state from which no operating point was found, while the
@@ -189,9 +192,14 @@ def nodeset_lines(codes, temp_c, use_bias=True, nofs=0):
     ns = bias_nodesets(temp_c) if use_bias else []
     for c in codes:
         ns += slicer_nodesets(f"xs_c{c}", (f"thp_c{c}", f"thn_c{c}", f"outp_c{c}", f"outn_c{c}"),
-                              temp_c, -VID_SPAN, c, f"xd_c{c}", nofs=nofs)
+                              temp_c, -span_of(nofs), c, f"xd_c{c}", nofs=nofs)
         ns += [(f"ltail_c{c}", f"{{vcc-{vbm:.4f}}}"), (f"lte_c{c}", "0.11")]
     return out + format_nodesets(ns)
+
+
+def span_of(nofs):
+    """The sweep's half span (V) for a tdac with nofs fixed offset units."""
+    return VID_SPAN + SPAN_PER_UNIT * abs(int(nofs))
 
 
 def _bits(code):
@@ -225,8 +233,9 @@ def deck(codes, use_bias=None, temp_c=None, nofs=0):
                "rckn ckn_s ckn 50\nrckp ckp_s ckp 50\n")
     out.append(f"* differential input vid about a common mode vcc - {VCM_BELOW_VCC} V, {RSRC} ohm per side\n")
     th, tr = T_HOLD_NS, T_RAMP_NS
-    out.append(f"* vid: {th} ns at -{VID_SPAN} V, up to +{VID_SPAN} V in {tr} ns, down again in {tr} ns\n")
-    out.append(f"vid vid 0 pwl(0 {-VID_SPAN} {th}n {-VID_SPAN} {th + tr}n {VID_SPAN} {th + 2 * tr}n {-VID_SPAN})\n")
+    sp = span_of(nofs)
+    out.append(f"* vid: {th} ns at -{sp:g} V, up to +{sp:g} V in {tr} ns, down again in {tr} ns\n")
+    out.append(f"vid vid 0 pwl(0 {-sp:g} {th}n {-sp:g} {th + tr}n {sp:g} {th + 2 * tr}n {-sp:g})\n")
     out.append(f"einp inp_s 0 vol='vcc-{VCM_BELOW_VCC}+v(vid)/2'\n")
     out.append(f"einn inn_s 0 vol='vcc-{VCM_BELOW_VCC}-v(vid)/2'\n")
     out.append(f"rsrcp inp_s inp {RSRC}\nrsrcn inn_s inn {RSRC}\n")
@@ -395,7 +404,8 @@ def selftest():
     assert " tdac nofs=52\n" in d and "xd_c38.u_of_1" in d
     assert " nofs=" not in deck([38], use_bias=True, temp_c=27)
     d = deck([88], use_bias=True, temp_c=27, nofs=-48)
-    assert " tdac nofs=-48\n" in d
+    assert " tdac nofs=-48\n" in d and "vid vid 0 pwl(0 -0.52 " in d
+    assert "vid vid 0 pwl(0 -0.4 " in deck([38], use_bias=True, temp_c=27)
     print("selftest passed")
 
 
