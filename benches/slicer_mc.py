@@ -172,6 +172,10 @@ OUTER_MARGIN_MV = 10.0    # an outer level decided at the range's end without se
 # PU_CORNER_NS through the ramp (typ, seeds 1 to 4 then ran; 2 ns ramp and corners every 0.1 ns too).
 POWER_UP_RAMP_NS = 2.0
 PU_CORNER_NS = 0.2
+PU_RETRY_CORNER_NS = 0.05 # a power-up that stops (NaN, timestep too small) is run once more with corners this
+#                           close: at slow, samples 2 and 6 stopped so at 1.70 ns in a dmx12 load's tail
+#                           (signoff sim slicer_mc --corner slow of commit 1891281; run 3's slow sample 2
+#                           the same); the states and the measurement are those of the first try
 POWER_UP_NS = 20.0        # from the ramp's start to the first state (bias lines and self-heating settle
 #                           to some 0.1 mV: batch 1 gives estimates only)
 KICK = 1e-3               # A: pull on each slave's outn during the power-up (see benches/slicer_threshold.py)
@@ -469,8 +473,9 @@ def _bit(code, k):
     return (int(code) >> k) & 1
 
 
-def deck(header, netlist, vdd):
-    """The circuit, its power-up sources and nothing else: every later state is set by alter."""
+def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
+    """The circuit, its power-up sources and nothing else: every later state is set by alter.
+    pu_corner_ns: the grid's spacing through the power-up's ramp."""
     r = f"{POWER_UP_RAMP_NS:g}n"
     out = [f"* slicer_mc: nine slicers with their tdacs, bias and loads (written by benches/slicer_mc.py)",
            f".include '{header}'", f".include '{netlist}'",
@@ -491,14 +496,14 @@ def deck(header, netlist, vdd):
            f"* it is held to {KICK_HOLD_NS:g} ns and falls to zero by {KICK_END_NS:g} ns",
            f"vkenv kenv 0 pwl(0 1 {KICK_HOLD_NS:g}n 1 {KICK_END_NS:g}n 0)"]
     n = int(round(T_END_NS / GRID_NS))
-    pu = [k * PU_CORNER_NS for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / PU_CORNER_NS)) + 1)]
+    pu = [k * pu_corner_ns for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / pu_corner_ns)) + 1)]
     corners = list(pu)
     for k in range(1, n + 1):
         corners.append(k * GRID_NS)
         if k * GRID_NS >= POWER_UP_NS:
             corners.append(k * GRID_NS + BIT_RAMP_NS)
     grid = " ".join(f"{t:g}n 0" for t in corners)
-    out += [f"* the state grid: corners every {PU_CORNER_NS:g} ns through the power-up's ramp, then every",
+    out += [f"* the state grid: corners every {pu_corner_ns:g} ns through the power-up's ramp, then every",
             f"* {GRID_NS:g} ns and, from the first state on, {BIT_RAMP_NS:g} ns later, where the code bits' edges",
             "* start and end (breakpoints; the source carries no signal)",
             f"vgrid grid 0 pwl(0n 0 {grid})", "rgrid grid 0 1meg"]
@@ -1011,16 +1016,31 @@ def main():
     t0 = time.process_time()
     print(f"slicer_mc: corner {c['name']}, seed {os.environ.get('SIGNOFF_SEED') or 'none (no mismatch)'}, "
           f"schematic with estimated wire loads")
-    ses = None
-    try:
-        ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"]), c["vdd"])
-        fig = sample(ses)
-    except (sr.SimError, SearchError, ValueError) as e:
-        print(f"slicer_mc: {e}", file=sys.stderr)
-        return 1
-    finally:
-        if ses is not None:
-            ses.close()
+    fig = None
+    for retry, pu in enumerate((PU_CORNER_NS, PU_RETRY_CORNER_NS)):
+        ses = None
+        try:
+            ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"], pu), c["vdd"])
+            fig = sample(ses)
+            fig["power_up_retries"] = retry
+            break
+        except sr.SimError as e:
+            # only a power-up that stopped is tried again: the first batch's transient, before any state
+            if retry == 0 and ses is not None and ses.states_run == 0 and power_up_stopped(str(e)):
+                print(f"slicer_mc: the power-up stopped ({e}); once more with the ramp's corners every "
+                      f"{PU_RETRY_CORNER_NS:g} ns", file=sys.stderr)
+                ses.close()
+                os.replace(os.path.join(c["dir"], "slicer_mc.log"), os.path.join(c["dir"], "slicer_mc_try1.log"))
+                ses = None
+                continue
+            print(f"slicer_mc: {e}", file=sys.stderr)
+            return 1
+        except (SearchError, ValueError) as e:
+            print(f"slicer_mc: {e}", file=sys.stderr)
+            return 1
+        finally:
+            if ses is not None:
+                ses.close()
     ch = os.times()
     fig["cpu_s"] = time.process_time() - t0 + ch.children_user + ch.children_system
     for k, v in fig.items():
@@ -1029,6 +1049,11 @@ def main():
         elif math.isfinite(v):
             print(f"{k} = {v:.4f}")
     return 0
+
+
+def power_up_stopped(msg):
+    """True for the failures of a power-up's numerics that a finer grid may avoid."""
+    return bool(re.search(r"(?i)received nan|timestep too small", msg)) and "uic" in msg
 
 
 def _raises(fn, *args, **kw):
@@ -1182,6 +1207,10 @@ def selftest():
     assert bad_line(["Error: no such vector v(x)"]) is not None
     assert bad_line(["Warning: singular matrix:  check node x", "ngspice 12 -> echo error"]) is None
     assert bad_line(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]) is None
+    # the power-up's retry: NaN or a failed step in the first transient only
+    assert power_up_stopped("ngspice: The temperature limiting function received NaN. (after 'tran 10p 2050n 0 5n uic')")
+    assert not power_up_stopped("ngspice: The temperature limiting function received NaN. (after 'resume')")
+    assert not power_up_stopped("ngspice: Error: no such vector (after 'tran 10p 2050n 0 5n uic')")
     print("selftest passed")
 
 
