@@ -214,6 +214,20 @@ def eye_code(s):
     return int(np.argmin(np.abs(((d - want) + 100.0) % 200.0 - 100.0)))
 
 
+def outer_codes(analog):
+    """{th_<s>: code} for the data slicers from {s: code of a tdac without offset} (e0 e1 e2): each outer
+    data slicer's tdac carries a fixed offset of OUTER_OFFSET_UNITS / 2 codes (spice/lavrel_rx.py),
+    so the same threshold takes that many codes less (e2, o2) or more (e0, o0)."""
+    sys.path.insert(0, os.path.join(ROOT, "spice"))
+    from lavrel_rx import TDAC_OFFSET_UNITS
+    out = {}
+    for ph in "eo":
+        for k in range(3):
+            s = f"{ph}{k}"
+            out[f"th_{s}"] = analog[f"e{k}"] - TDAC_OFFSET_UNITS.get(s, 0) // 2
+    return out
+
+
 def q_symbols(qfile, skip=10):
     """PAM4 levels rebuilt from the words of tb_open_loop's +q_out file: even bit j, then odd bit j."""
     got = []
@@ -238,8 +252,7 @@ def test_demux_word_order(builds, tmp_path):
     for div_state in (0, 7):
         qfile = str(tmp_path / f"q{div_state}.txt")
         open_loop(builds, tmp_path, f"dm{div_state}", [s], words=60, quiet_words=0, dcode=code, q_out=qfile,
-                  div_state=div_state, th_e0=th["e0"], th_e1=th["e1"], th_e2=th["e2"],
-                  th_o0=th["e0"], th_o1=th["e1"], th_o2=th["e2"])
+                  div_state=div_state, **outer_codes(th))
         got = q_symbols(qfile)
         errs = {o: np.count_nonzero(ref[o:o + len(got)] != got) for o in range(0, 1000)}
         best = min(errs, key=errs.get)
@@ -256,7 +269,7 @@ def test_margin_monitor_estimate(builds, tmp_path):
     s = mc.analytic_set(gain=0.4, tau_ps=10.0, lsb=4.0, noise_fe=3.0, noise_sl=4.0)
     code = eye_code(s)
     swing = 8.0 / (mc.A_MV * 0.4)
-    th = {"th_e0": 60, "th_e1": 64, "th_e2": 68, "th_o0": 60, "th_o1": 64, "th_o2": 68}
+    th = outer_codes({"e0": 60, "e1": 64, "e2": 68})
     f = open_loop(builds, tmp_path, "mon", [s], words=2000, quiet_words=4, dcode=code, swing=swing, **th)
     want = 0.75 * q_phi(1.6)
     assert f["est_ber"] == pytest.approx(want, rel=0.03), f["est_ber"]
