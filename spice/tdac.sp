@@ -14,6 +14,11 @@
 *   4b3191a and the commit before it alike: LSB 4.37, 4.48, 4.03, 4.33 mV; codes 0 and 127 at
 *   -280/+275, -287/+282, -258/+254, -277/+273 mV; INL 0.02 LSB at most). Not met: at slow_cold the
 *   range reaches -258/+254 mV, short of 259 (these runs; earlier header figures, -263/+259, were older).
+*   With the slicer's 2u x 7.65u rdeg and the offsets below (slicer_tb_dc at typ, slow, slow_cold, fast,
+*   schematic, commit 0d57047): LSB 4.382, 4.518, 4.042, 4.315 mV; codes 0 and 127 at -280/+276,
+*   -289/+285, -259/+255, -276/+272 mV without offset; er (nofs 52) -166/+390, -172/+402, -153/+359,
+*   -164/+384 mV, zero at code 38.00 to 38.04, offset 25.93 to 25.96 LSB, LSB 0.999 of the plain tdac's;
+*   nofs +48 zero at code 40.0, -48 at 88.0 (threshold 23.95 LSB either way).
 *   vdd current: only the inverters' leakage and switching.
 * Parameter nofs (default 0): a fixed threshold offset of |nofs| always-on units of the same unit devices,
 *   on the thp side for nofs > 0 and on the thn side for nofs < 0, so that I_thp = Iu (code + 1 +
