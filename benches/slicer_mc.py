@@ -106,6 +106,9 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run as sr  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from lavrel_rx import ER_OFFSET_UNITS, TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
+
 # ------------------------------------------------------------------------------------------ constants
 SLICERS = ["e0", "e1", "e2", "ee", "er", "o0", "o1", "o2", "oe"]
 DATA = {"e0": 0, "e1": 1, "e2": 2, "o0": 0, "o1": 1, "o2": 2}   # data slicer -> threshold low, mid, high
@@ -117,6 +120,8 @@ LEVELS_MV = (-321.60, -108.47, 111.46, 321.02)
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
 CODE_MAX = 127
 FB = 3                    # fraction bits of zero_f and of the data thresholds (1/8 codes)
+OUTER_SPACING_64 = 61     # rtl/lavrel_pkg.sv: the outer spacing assumed (61/64 of the inner) where neither
+#                           outer level is measured
 LSB_NOM_MV = 4.4          # the tdac's LSB at the slicer input (slicer_tb_dc: 4.10 to 4.68 mV over corners)
 TRAFFIC_DWELLS = 2048     # dwells emulated in traffic: each level measured 512 times
 WINDOW_DWELLS = 512       # the last dwells, whose codes are the codes after adaptation
@@ -167,6 +172,10 @@ OUTER_MARGIN_MV = 10.0    # an outer level decided at the range's end without se
 # PU_CORNER_NS through the ramp (typ, seeds 1 to 4 then ran; 2 ns ramp and corners every 0.1 ns too).
 POWER_UP_RAMP_NS = 2.0
 PU_CORNER_NS = 0.2
+PU_RETRY_CORNER_NS = 0.05 # a power-up that stops (NaN, timestep too small) is run once more with corners this
+#                           close: at slow, samples 2 and 6 stopped so at 1.70 ns in a dmx12 load's tail
+#                           (signoff sim slicer_mc --corner slow of commit 1891281; run 3's slow sample 2
+#                           the same); the states and the measurement are those of the first try
 POWER_UP_NS = 20.0        # from the ramp's start to the first state (bias lines and self-heating settle
 #                           to some 0.1 mV: batch 1 gives estimates only)
 KICK = 1e-3               # A: pull on each slave's outn during the power-up (see benches/slicer_threshold.py)
@@ -348,13 +357,28 @@ def data_code(zero_f, rt):
     return clamp_code((zero_f + rt + (1 << (FB - 1))) >> FB)
 
 
-def targets(lvl, sat, zcorr):
-    """The three thresholds' targets (1/8 codes relative to er's true zero), as lavrel_th_ctrl.sv."""
+def targets(lvl, sat, zcorr, outer_known=True):
+    """The three thresholds' targets (1/8 codes relative to er's true zero), as lavrel_th_ctrl.sv: an
+    outer target from its outer level where that is measured; else the other outer target mirrored about
+    zero (the front end's symmetry); else, with neither (or outer_known low, as in ADAPT), extrapolated
+    from the inner spacing at OUTER_SPACING_64 / 64 of it."""
     l = [(v << FB) + zcorr for v in lvl]
     hs = (lvl[2] - lvl[1]) << (FB - 1)
+    hso = hs - (((64 - OUTER_SPACING_64) * hs) >> 6)
     mid = (l[1] + l[2]) >> 1
-    high = (l[2] + l[3]) >> 1 if not sat[3] else l[2] + hs
-    low = (l[0] + l[1]) >> 1 if not sat[0] else l[1] - hs
+    known = [outer_known and not sat[0], outer_known and not sat[3]]
+    if known[1]:
+        high = (l[2] + l[3]) >> 1
+    elif known[0]:
+        high = -((l[0] + l[1]) >> 1)
+    else:
+        high = l[2] + hso
+    if known[0]:
+        low = (l[0] + l[1]) >> 1
+    elif known[1]:
+        low = -((l[2] + l[3]) >> 1)
+    else:
+        low = l[1] - hso
     return [low, mid, high]
 
 
@@ -379,7 +403,7 @@ def traffic(zero_f_er, level_toggles, zero_f_data, dwells=TRAFFIC_DWELLS, window
     lvl[3] = min(max(2 * lvl[2] - lvl[1], lo_r), hi_r)
     lvl[0] = min(max(2 * lvl[1] - lvl[2], lo_r), hi_r)
     sat = [False] * 4
-    rt = [((t + 4) >> FB) << FB for t in targets(lvl, [True, False, False, True], zcorr)]
+    rt = [((t + 4) >> FB) << FB for t in targets(lvl, [True, False, False, True], zcorr, outer_known=False)]
     codes = {s: set() for s in zero_f_data}
     sums = [0, 0, 0]
     rsel = 0
@@ -449,8 +473,9 @@ def _bit(code, k):
     return (int(code) >> k) & 1
 
 
-def deck(header, netlist, vdd):
-    """The circuit, its power-up sources and nothing else: every later state is set by alter."""
+def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
+    """The circuit, its power-up sources and nothing else: every later state is set by alter.
+    pu_corner_ns: the grid's spacing through the power-up's ramp."""
     r = f"{POWER_UP_RAMP_NS:g}n"
     out = [f"* slicer_mc: nine slicers with their tdacs, bias and loads (written by benches/slicer_mc.py)",
            f".include '{header}'", f".include '{netlist}'",
@@ -471,14 +496,14 @@ def deck(header, netlist, vdd):
            f"* it is held to {KICK_HOLD_NS:g} ns and falls to zero by {KICK_END_NS:g} ns",
            f"vkenv kenv 0 pwl(0 1 {KICK_HOLD_NS:g}n 1 {KICK_END_NS:g}n 0)"]
     n = int(round(T_END_NS / GRID_NS))
-    pu = [k * PU_CORNER_NS for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / PU_CORNER_NS)) + 1)]
+    pu = [k * pu_corner_ns for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / pu_corner_ns)) + 1)]
     corners = list(pu)
     for k in range(1, n + 1):
         corners.append(k * GRID_NS)
         if k * GRID_NS >= POWER_UP_NS:
             corners.append(k * GRID_NS + BIT_RAMP_NS)
     grid = " ".join(f"{t:g}n 0" for t in corners)
-    out += [f"* the state grid: corners every {PU_CORNER_NS:g} ns through the power-up's ramp, then every",
+    out += [f"* the state grid: corners every {pu_corner_ns:g} ns through the power-up's ramp, then every",
             f"* {GRID_NS:g} ns and, from the first state on, {BIT_RAMP_NS:g} ns later, where the code bits' edges",
             "* start and end (breakpoints; the source carries no signal)",
             f"vgrid grid 0 pwl(0n 0 {grid})", "rgrid grid 0 1meg"]
@@ -489,7 +514,8 @@ def deck(header, netlist, vdd):
                 f"einn_{s} inn_{s}_s 0 vol='v(vcc)-{VCM_BELOW}-v(vid_{s})/2'",
                 f"rsp_{s} inp_{s}_s inp_{s} {RSRC}", f"rsn_{s} inn_{s}_s inn_{s} {RSRC}",
                 f"xs_{s} inp_{s} inn_{s} ckp ckn outp_{s} outn_{s} thp_{s} thn_{s} vbt vcc vss slicer",
-                f"xd_{s} " + " ".join(f"b_{s}_{k}" for k in range(7)) + f" thp_{s} thn_{s} vbn vdd vss tdac",
+                f"xd_{s} " + " ".join(f"b_{s}_{k}" for k in range(7)) + f" thp_{s} thn_{s} vbn vdd vss tdac"
+                + (f" nofs={TDAC_OFFSET_UNITS[s]}" if s in TDAC_OFFSET_UNITS else ""),
                 f"bkick_{s} outn_{s} vss i='{KICK:g}*v(vcc)/2.5*v(kenv)'"]
         for k in range(7):
             v = vdd if _bit(CODE_MID, k) else 0.0
@@ -859,11 +885,18 @@ def sample(ses):
         inputs[("zero", s)] = 0.0
     z_est = {s: searches[("zero", s)][1].estimate() + 0.5 for s in SLICERS}
     want = wanted_mv()
-    for i, L in enumerate(LEVELS_MV):         # er: L-3 (range end), L-1 (settles), L+1 (settles), L+3
-        if i in (0, 3):
-            first = (0,) if i == 0 else (CODE_MAX,)
+    # er at each level: four codes about the estimate, settled, where that lies within the range; the
+    # range's end, without settling, where it lies beyond it (with er's offset, L-3)
+    outer = set()
+    for i, L in enumerate(LEVELS_MV):
+        k = int(math.floor(z_est[ER] - 0.5 + L / lsb_est[ER]))      # toggle estimate: x - 1/2
+        if k < 1:
+            first = (0,)
+            outer.add(("level", i))
+        elif k > CODE_MAX - 2:
+            first = (CODE_MAX,)
+            outer.add(("level", i))
         else:
-            k = int(math.floor(z_est[ER] - 0.5 + L / lsb_est[ER]))      # toggle estimate: x - 1/2
             first = (k - 1, k, k + 1, k + 2)
         searches[("level", i)] = (ER, ToggleSearch(slope[ER], first=first, width=3))
         inputs[("level", i)] = L
@@ -871,7 +904,6 @@ def sample(ses):
     for s, k in DATA.items():
         c = clamp_code(int(round(z_est[s] + want[k] / lsb_est[s])))
         pre[s] = ((c, (c - z_est[s]) * lsb_est[s]), ("level", 1))      # with er's move to L-1
-    outer = {("level", 0), ("level", 3)}
     res = run_toggles(ses, searches, inputs, extra=pre, short_keys=outer)
     tog = {s: res[("zero", s)] for s in SLICERS}
     ltog = {i: res[("level", i)] for i in range(4)}
@@ -984,16 +1016,31 @@ def main():
     t0 = time.process_time()
     print(f"slicer_mc: corner {c['name']}, seed {os.environ.get('SIGNOFF_SEED') or 'none (no mismatch)'}, "
           f"schematic with estimated wire loads")
-    ses = None
-    try:
-        ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"]), c["vdd"])
-        fig = sample(ses)
-    except (sr.SimError, SearchError, ValueError) as e:
-        print(f"slicer_mc: {e}", file=sys.stderr)
-        return 1
-    finally:
-        if ses is not None:
-            ses.close()
+    fig = None
+    for retry, pu in enumerate((PU_CORNER_NS, PU_RETRY_CORNER_NS)):
+        ses = None
+        try:
+            ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"], pu), c["vdd"])
+            fig = sample(ses)
+            fig["power_up_retries"] = retry
+            break
+        except sr.SimError as e:
+            # only a power-up that stopped is tried again: the first batch's transient, before any state
+            if retry == 0 and ses is not None and ses.states_run == 0 and power_up_stopped(str(e)):
+                print(f"slicer_mc: the power-up stopped ({e}); once more with the ramp's corners every "
+                      f"{PU_RETRY_CORNER_NS:g} ns", file=sys.stderr)
+                ses.close()
+                os.replace(os.path.join(c["dir"], "slicer_mc.log"), os.path.join(c["dir"], "slicer_mc_try1.log"))
+                ses = None
+                continue
+            print(f"slicer_mc: {e}", file=sys.stderr)
+            return 1
+        except (SearchError, ValueError) as e:
+            print(f"slicer_mc: {e}", file=sys.stderr)
+            return 1
+        finally:
+            if ses is not None:
+                ses.close()
     ch = os.times()
     fig["cpu_s"] = time.process_time() - t0 + ch.children_user + ch.children_system
     for k, v in fig.items():
@@ -1002,6 +1049,11 @@ def main():
         elif math.isfinite(v):
             print(f"{k} = {v:.4f}")
     return 0
+
+
+def power_up_stopped(msg):
+    """True for the failures of a power-up's numerics that a finer grid may avoid."""
+    return bool(re.search(r"(?i)received nan|timestep too small", msg)) and "uic" in msg
 
 
 def _raises(fn, *args, **kw):
@@ -1096,23 +1148,32 @@ def selftest():
     assert _raises(zero_f_of, CODE_MAX) and _raises(zero_f_of, -1) and zero_f_of(0) == 4
     assert data_code(564, 80) == 81 and data_code(564, -80) == 61 and data_code(564, 75) == 80
     assert data_code(8, -400) == 0 and data_code(1000, 400) == CODE_MAX
-    # targets: midpoints, or equal spacing where an outer level is flagged
+    # targets: midpoints; an outer level flagged: the other outer target mirrored about zero; both
+    # flagged (or outer_known low): the inner spacing at 61/64, hs - (3 hs >> 6) (hs = 200: 191)
     assert targets([-75, -25, 25, 75], [False] * 4, 0) == [-400, 0, 400]
     assert targets([-75, -25, 25, 70], [False] * 4, 0) == [-400, 0, 380]
-    assert targets([-75, -25, 25, 70], [True, False, False, True], 0) == [-400, 0, 400]
+    assert targets([-75, -25, 25, 70], [True, False, False, True], 0) == [-391, 0, 391]
+    assert targets([-75, -25, 25, 70], [False] * 4, 0, outer_known=False) == [-391, 0, 391]
+    assert targets([-75, -25, 25, 70], [True, False, False, False], 0) == [-380, 0, 380]   # -(l2 + l3) / 2
+    assert targets([-70, -20, 30, 75], [False, False, False, True], 0) == [-360, 40, 360]  # -(l0 + l1) / 2
+    assert targets([-80, -21, 25, 70], [True, False, False, False], 0) == [-380, 16, 380]  # l0, l1 not used
+    assert targets([-80, -25, 25, 70], [True, False, False, False], 4) == [-384, 4, 384]   # zcorr in both
     assert targets([-75, -25, 25, 75], [False] * 4, 4) == [-396, 4, 404]
     # traffic, ideal slicers (offset +1 mV, 4.4 mV a code): er's zero_f 508 (63.5, rounded zero 64,
     # zcorr 4), inner toggles 39 and 89, outer levels beyond the range; data slicers' zero_f 508 too.
     # The estimates dither, lvl1 in -25..-24 and lvl2 in 25..26, so the targets (1/8 codes) take four
-    # values each: mid 4(lvl1 + lvl2) + 4 in 4..12, high 12 lvl2 - 4 lvl1 + 4 in 400..416, low
-    # 12 lvl1 - 4 lvl2 + 4 in -400..-384. A sign-sign follower settles where as many values lie above
-    # as below: mid 8, high 404..412, low -396..-388; the codes are data_code of those.
+    # values each: mid 4(lvl1 + lvl2) + 4 in 4..12, high l2 + hs - 9 = 12 lvl2 - 4 lvl1 - 5 in
+    # {391, 395, 403, 407}, low 12 lvl1 - 4 lvl2 + 13 in {-391, -387, -379, -375}. A sign-sign follower
+    # settles where as many values lie above as below: mid 8, high 395..403, low -387..-379; the codes are
+    # data_code of those.
     codes, rt = traffic(508, [-1, 39, 89, CODE_MAX], {"e0": 508, "e1": 508, "e2": 508})
-    assert abs(rt[1] - 8) <= 1.0 and 404 <= rt[2] <= 412 and -396 <= rt[0] <= -388, rt
-    assert set(codes["e1"]) <= {64, 65} and set(codes["e2"]) <= {114, 115} and set(codes["e0"]) <= {14, 15}, codes
-    # an outer level in range is used as measured: high = (l2 + l3) / 2, l3 = 8 (120 - 64 + 1/2) + 4
-    codes, rt = traffic(508, [-1, 39, 89, 120], {"e2": 508})
+    assert abs(rt[1] - 8) <= 1.0 and 395 <= rt[2] <= 403 and -387 <= rt[0] <= -379, rt
+    assert set(codes["e1"]) <= {64, 65} and set(codes["e2"]) <= {113, 114} and set(codes["e0"]) <= {15, 16}, codes
+    # an outer level in range is used as measured: high = (l2 + l3) / 2, l3 = 8 (120 - 64 + 1/2) + 4;
+    # the other, flagged, is its mirror about zero: low = -high
+    codes, rt = traffic(508, [-1, 39, 89, 120], {"e2": 508, "e0": 508})
     assert abs(rt[2] - (208 + 456) / 2) <= 1.0 and codes["e2"] == [data_code(508, 332)], (rt, codes)
+    assert abs(rt[0] + 332) <= 1.0 and codes["e0"] == [data_code(508, -332)], (rt, codes)
     assert _raises(traffic, 508, [39, 89], {"e1": 508})
     # errors: the worst over slicers and codes, whichever order
     want = {"e0": -215.0, "e2": 216.0}
@@ -1146,6 +1207,10 @@ def selftest():
     assert bad_line(["Error: no such vector v(x)"]) is not None
     assert bad_line(["Warning: singular matrix:  check node x", "ngspice 12 -> echo error"]) is None
     assert bad_line(["Doing analysis at TEMP = 27.000000 and TNOM = 27.000000"]) is None
+    # the power-up's retry: NaN or a failed step in the first transient only
+    assert power_up_stopped("ngspice: The temperature limiting function received NaN. (after 'tran 10p 2050n 0 5n uic')")
+    assert not power_up_stopped("ngspice: The temperature limiting function received NaN. (after 'resume')")
+    assert not power_up_stopped("ngspice: Error: no such vector (after 'tran 10p 2050n 0 5n uic')")
     print("selftest passed")
 
 
