@@ -14,8 +14,9 @@ Steps, all at the corner given by signoff:
    its clock crossing to its sampling instant (benches/slicer_aperture.py); the data PI's delay at all 64
    codes (benches/pi_phase.py).
 2. The blocks' own codes, printed as blocks_code_*: the boost above; the transient eye's level midpoints at
-   its best phase turned into codes by the straight-line fit of threshold against code (the error slicer
-   set to the +3 level); the data PI code that puts the even slicers' sampling instant (clock crossing plus
+   its best phase turned into codes by the straight-line fit of threshold against code, less each tdac's
+   fixed offset (spice/lavrel_rx.py, TDAC_OFFSET_UNITS; the error slicer set to the +3 level; a threshold
+   beyond codes 0..127 stops the lane, it is not clipped); the data PI code that puts the even slicers' sampling instant (clock crossing plus
    aperture) on the eye's centre, from the delay of the data PI, its DAC and clock buffers at code 0 (a run
    of its own, loaded as in the lane), checked with a second run at that code; the edge PI runs 16 ahead.
 3. By default (--codes model) the lane takes the codes that the logic found on the real-number model
@@ -53,10 +54,12 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "tables"))
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
 import eye                      # noqa: E402
 import model_lane               # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
+from lavrel_rx import TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
 from pi_codes import read_table  # noqa: E402
 
 UI = txgen.UI                   # 100 ps
@@ -280,11 +283,18 @@ def threshold_codes(c, folder, wanted_mv):
     return codes_for(wanted_mv, slope, icpt), slope, icpt
 
 
-def codes_for(wanted_mv, lsb_mv, icpt_mv):
-    """Codes (0..127) nearest each wanted threshold in mV on the line threshold = icpt_mv + code x lsb_mv."""
+def codes_for(wanted_mv, lsb_mv, icpt_mv, offsets_units=None):
+    """Codes (0..127) nearest each wanted threshold in mV on the line threshold = icpt_mv + (code +
+    nofs / 2) x lsb_mv, nofs the tdac's fixed offset units (offsets_units, one a threshold; default 0).
+    A wanted threshold beyond codes 0..127 is an error, not a clipped code."""
     if not lsb_mv > 0:
         raise sr.SimError(f"codes_for: LSB {lsb_mv} mV does not rise with the code")
-    return [int(min(127, max(0, round((w - icpt_mv) / lsb_mv)))) for w in wanted_mv]
+    offsets_units = offsets_units or [0] * len(wanted_mv)
+    codes = [int(round((w - icpt_mv) / lsb_mv - n / 2)) for w, n in zip(wanted_mv, offsets_units)]
+    for w, k in zip(wanted_mv, codes):
+        if not 0 <= k <= 127:
+            raise sr.SimError(f"codes_for: {w:.1f} mV needs code {k}, beyond the tdac's 0..127")
+    return codes
 
 
 # ---------------------------------------------------------------- step 3: PI code
@@ -544,7 +554,8 @@ def main():
                             skip=16)
     top_mv = means[3] * 1e3
     lsb_mv = s["lsb_mv"]
-    codes = codes_for(wanted + [top_mv], lsb_mv, s["offset_sl_mv"] - 64 * lsb_mv)
+    codes = codes_for(wanted + [top_mv], lsb_mv, s["offset_sl_mv"] - 64 * lsb_mv,
+                      [TDAC_OFFSET_UNITS.get(sl, 0) for sl in ("e0", "e1", "e2", "er")])
     thr_codes = {"e0": codes[0], "e1": codes[1], "e2": codes[2], "o0": codes[0], "o1": codes[1],
                  "o2": codes[2], "ee": 64, "oe": 64, "er": codes[3]}
     print(f"threshold_lsb_mv = {lsb_mv:.3f}")

@@ -371,6 +371,11 @@ def measure_noise_slicer(c, folder):
             "ikick outn vss 1m\n"
             "xqlt ltail vbt lte vss npn13G2 Nx=1 m=6\nxrlt lte vss vss rppd w=1u l=4u b=0 m=6\n" +
             st.format_nodesets(ns) +
+            # gmin 1e-10 (ngspice's default 1e-12): at the fast process and 110 C (bench drift, set 1) the
+            # operating point stopped with NaN at every node ('Transient op failed'); with 1e-10 it solves,
+            # and the 18 other decks of the .ci/run of commit 04d0024 (model and drift, every corner) give
+            # the same gain and noise to 2 ppm (rerun of those decks with this option alone)
+            ".options gmin=1e-10\n"
             ".control\nac lin 1 1meg 1meg\nlet gm = abs(v(xs.mop)-v(xs.mon))\nprint gm\n"
             f"noise v(xs.mop,xs.mon) vinp dec {NOISE_POINTS} 1meg {NOISE_FSTOP:g}\n"
             "setplot noise2\nprint onoise_total\n.endc\n.end\n")

@@ -47,10 +47,15 @@ def test_first_symbol_keeps_the_clock_phase():
     assert abs(k - round(k)) < 1e-9                    # a whole number of 5 GHz periods later
 
 
-def test_codes_for_rounds_clips_and_refuses_a_falling_line():
+def test_codes_for_rounds_takes_the_fixed_offsets_and_refuses_out_of_range():
     # threshold = -280 mV + code x 4.4 mV: 0 mV at code 63.6, +220 at 113.6, -300 below code 0
     assert lane.codes_for([0.0, 220.0, -223.0], 4.4, -280.0) == [64, 114, 13]
-    assert lane.codes_for([-300.0, 400.0], 4.4, -280.0) == [0, 127]
+    # fixed offsets of +48 and -48 units (+-24 LSB) move the codes by 24 the other way
+    assert lane.codes_for([0.0, 220.0, -223.0], 4.4, -280.0, [0, 48, -48]) == [64, 90, 37]
+    for wanted in ([-300.0], [400.0]):
+        with pytest.raises(lane.sr.SimError):
+            lane.codes_for(wanted, 4.4, -280.0)
+    assert lane.codes_for([350.0], 4.4, -280.0, [52]) == [143 - 26]   # 630 mV / 4.4 = 143.2 codes
     # a factor of 2 in the LSB moves a code by a factor of about 2 from code 64's threshold
     assert lane.codes_for([220.0], 8.8, -280.0) == [57]
     with pytest.raises(lane.sr.SimError):
