@@ -122,26 +122,21 @@ module tb_model;
 
   // each slicer's true toggle code in the model: 64 - (offset + mismatch) / LSB, less half the tdac's
   // fixed offset units (tdac_offset_units)
+  function automatic real zero_code(input int k, input real off_mv, input real lsb);
+    return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 - off_mv / lsb;
+  endfunction
+
   function automatic real true_zero(input int k);
     case (k)
-      SL_E0: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_e0.off + u_rx.u_sl_e0.dev_mv) / u_rx.u_sl_e0.lsb;
-      SL_E1: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_e1.off + u_rx.u_sl_e1.dev_mv) / u_rx.u_sl_e1.lsb;
-      SL_E2: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_e2.off + u_rx.u_sl_e2.dev_mv) / u_rx.u_sl_e2.lsb;
-      SL_EE: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_ee.off + u_rx.u_sl_ee.dev_mv) / u_rx.u_sl_ee.lsb;
-      SL_ER: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_er.off + u_rx.u_sl_er.dev_mv) / u_rx.u_sl_er.lsb;
-      SL_O0: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_o0.off + u_rx.u_sl_o0.dev_mv) / u_rx.u_sl_o0.lsb;
-      SL_O1: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_o1.off + u_rx.u_sl_o1.dev_mv) / u_rx.u_sl_o1.lsb;
-      SL_O2: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_o2.off + u_rx.u_sl_o2.dev_mv) / u_rx.u_sl_o2.lsb;
-      default: return real'(TDAC_MID) - real'(tdac_offset_units(k)) / 2.0 -
-                 (u_rx.u_sl_oe.off + u_rx.u_sl_oe.dev_mv) / u_rx.u_sl_oe.lsb;
+      SL_E0: return zero_code(k, u_rx.u_sl_e0.off + u_rx.u_sl_e0.dev_mv, u_rx.u_sl_e0.lsb);
+      SL_E1: return zero_code(k, u_rx.u_sl_e1.off + u_rx.u_sl_e1.dev_mv, u_rx.u_sl_e1.lsb);
+      SL_E2: return zero_code(k, u_rx.u_sl_e2.off + u_rx.u_sl_e2.dev_mv, u_rx.u_sl_e2.lsb);
+      SL_EE: return zero_code(k, u_rx.u_sl_ee.off + u_rx.u_sl_ee.dev_mv, u_rx.u_sl_ee.lsb);
+      SL_ER: return zero_code(k, u_rx.u_sl_er.off + u_rx.u_sl_er.dev_mv, u_rx.u_sl_er.lsb);
+      SL_O0: return zero_code(k, u_rx.u_sl_o0.off + u_rx.u_sl_o0.dev_mv, u_rx.u_sl_o0.lsb);
+      SL_O1: return zero_code(k, u_rx.u_sl_o1.off + u_rx.u_sl_o1.dev_mv, u_rx.u_sl_o1.lsb);
+      SL_O2: return zero_code(k, u_rx.u_sl_o2.off + u_rx.u_sl_o2.dev_mv, u_rx.u_sl_o2.lsb);
+      default: return zero_code(k, u_rx.u_sl_oe.off + u_rx.u_sl_oe.dev_mv, u_rx.u_sl_oe.lsb);
     endcase
   endfunction
 
