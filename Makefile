@@ -31,6 +31,12 @@ lane: $(PI_GDS) ## PRBS7 PAM4 through channel and the whole transistor receiver 
 	$(call need,ngspice)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
+.PHONY: lane_half_step
+lane_half_step: $(PI_GDS) ## the lane at typ at half its largest step (2 ps): compare its bits and eyes with make lane's
+	$(call need,signoff)
+	$(call need,ngspice)
+	signoff sim $(CONFIG) lane_half_step --corner typ
+
 .PHONY: channel
 channel: ## the channel's own check: loss at 5 GHz, pulse response against an FFT of S21
 	$(call need,signoff)

@@ -524,6 +524,9 @@ def main():
     ap.add_argument("--codes", choices=("model", "blocks"), default="model",
                     help="model (sign-off): the codes that the logic found on the model; blocks: the lane's "
                     "own choice from its block steps (printed as blocks_code_* either way)")
+    ap.add_argument("--tmax-ps", type=float, default=None,
+                    help="one largest time step (ps) for the lane transient instead of the corner's list: the "
+                    "half-step check (bench lane_half_step, make lane_half_step)")
     args = ap.parse_args()
     c = sr.corner()
     standins = [b for b in args.standin.split(",") if b]
@@ -608,7 +611,7 @@ def main():
     vcm = input_cm(c, os.path.join(folder, "input_cm"))
     print(f"lane_input_cm_v = {vcm:.4f}")
     cpu0 = _children_cpu()
-    steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX)
+    steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX) if args.tmax_ps is None else (args.tmax_ps * 1e-12,)
     t_ramp = LANE_RAMP_BY_CORNER.get(c["name"], T_RAMP)
     print(f"lane_ramp_ns = {t_ramp * 1e9:.2f}")
     for i, tmax in enumerate(steps):
