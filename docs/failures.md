@@ -255,6 +255,11 @@ Each failure met while building the slice: what failed, its cause, its fix.
   3 ps from the start, with the 2 ns ramp (commit 152b872). On the same deck cut to 8 ns, 4 ps ran with a
   3 ns ramp (67 CPU s per ns) and 3.5 ps with the 2 ns ramp (76), while gear with the 2 ns ramp stopped at
   3.42 ns in the same device; neither was run to the lane's full 45.7 ns (signoff/pending, lane_cpu).
+- **A whole run on a shared machine took 117 minutes** (run 4) and another's lanes had about 40 % of a
+  core each. Cause: the kernel's autogroup scheduling (sched_autogroup_enabled = 1 here) gives each
+  session one share, so a .ci/run started in its own session, with some twenty ngspice runs, got the
+  same CPU as one bench run of another session. Fix for runs beside other work: the run's autogroup
+  raised (`echo -10 > /proc/PID/autogroup` for a process of the run); a .ci/run alone is not affected.
 
 ## Lane errors at typ: the outer slicers lose their hold (this session, typ, schematic)
 - **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
