@@ -450,3 +450,37 @@ Each failure met while building the slice: what failed, its cause, its fix.
   1516, 1324, 65, 2, 2, 0; then 12, 0), a DEF equal but for its date, and the same timing (setup slow
   0.020, hold slow 0.2672, setup fast 1.605, hold fast 0.1011 ns); detailed routing took 32 (4 threads)
   and 16 (8 threads) minutes of wall time against 41. Placement stays on 2 threads (flow/run_flow.py).
+
+## Design-review repairs, first attempts (branches svbc, vbnl, c2c; not landed)
+Figures from `signoff sim signoff/lavrel.toml BENCH --corner C` on each branch (schematic, typ / slow /
+slow_cold / fast; "before" is commit 91ac0a5).
+- **Slicer: the master's input-side clock switches forward biased 0.52 to 0.54 V** (repair_slicer_vbc,
+  attempt 1, branch svbc, commit 58de11d). Cause: their collectors are the input pair's emitters; at
+  slow_cold the switch's and its tail's base-collector biases add to about 0.94 V, so no clock level
+  shift meets 0.4 V on both, and the CTLE's loads leave the data common mode only some tens of mV to
+  rise. Built: an always-on input pair on its own split tails (0.3 mA a side) and a 1.2 mA latch tail
+  steered between the latch and an npn13G2 diode dump: vbc_max_v 0.354 / 0.370 / 0.385 / 0.342 V (was
+  0.528 / 0.536 / 0.529 / 0.517), clock to output within 0.3 ps, LSB within 0.5 %, +0.6 mA a slicer. Not
+  landed: slicer_mc gave 8.35 / 7.59 / 7.23 / 10.64 mV, over 10 mV at fast (sample 5, e2: -4.9 mV of
+  er's level estimate and -5.7 mV of its own code and zero rounding), on new mismatch draws (the kit's
+  draws follow the netlist's device order, which the change altered), so cause not established. An rppd
+  dump load tried first left 1.69 V of VCE on the off switch. The latch and slave tails still see 0.415
+  and 0.443 V of base-collector bias at slow_cold (0.409 and 0.435 before): the L2 clock high level.
+- **Local tdac bias lines** (repair_vbn_local, attempt 1, branch vbnl, commit 2b5b91f): bias gives nine
+  pmos current outputs of 0.8 mA (ports ibn0..ibn8 added at the end), each tdac its own diode (16 units of
+  2u/0.5u) and a 0.25 pF cmim; a full-scale code step on one tdac moves a neighbour's current 0.01 LSB
+  against 0.105 on the shared line (bias_tb_step). Not landed: slicer_mc at typ 11.84 mV (sample 2, o2;
+  8.11 with the shared line): each local diode and pmos output adds its own mismatch to its tdac's LSB
+  (o2 / er LSB 1.043 against 0.983), and o2's threshold sits some 54 codes from its zero; and at fast
+  the lines are within 1 % only 4.15 ns after the ramp (2.7 before), following vbt's start overshoot
+  (+88 mV). The first sizing (0.5 mA into 2.6 pF) took 5.9 ns at typ. In ngspice's control language `>`
+  in a `let` redirects output; the benches compare with `gt`, `lt`.
+- **cml2cmos levels** (repair_cml2cmos_vce, attempt 1, branch c2c, commit 1f019c5): a base network of
+  three rhigh (0.6 of the input plus 0.3 of vcc) and one shared 0.2 V load drop: every npn13G2 at 1.45 V
+  VCE or less (1.70 at fast before; the old bench also missed the pair's own 1.69 V with an L2 input); the
+  comparator's dividers returned to an NMOS diode and its tail biased locally from vbt (vbn unused): tail
+  VDS 206 mV or more (55 mV at slow_cold before). Not landed: duty 40.0 / 52.6 / 51.3 / 34.6 % (49.2 /
+  52.6 / 54.4 / 46.5 before) and delay 400 / 469 / 429 / 369 ps (353 / 449 / 440 / 306): the comparator
+  output's low level (tail drain plus the pair's VDS, 0.25 to 0.5 V over the corners) keeps the first
+  inverter from tripping mid-swing. The bench with the whole dmx12 driving the data input found no
+  operating point at typ (VBIC NaN); it drives it from a copy of the dmx12's output stage.
