@@ -10,18 +10,30 @@
 *   q0p q0n: the bit sampled on ckp rising, the older of each pair; q1p q1n: the bit sampled on the
 *     ckp falling edge that follows. Both at L1, straight from the rppd loads (no followers).
 *   vbt: tail unit base line from bias. vcc, vss: 2.5 V CML supply and ground.
+* Parameter n_latch (default 2): tail units (100 uA each) in each of the five latches, set per instance
+*   by the speed of its level. The loads follow it (rl_l below), so that every latch keeps 250 mV per
+*   side at L1 whatever n_latch is: the levels that the next stage sees do not change.
+*   First level (2.5 GHz clock, 5 Gb/s in): n_latch=2, 0.2 mA a latch, 1.25 kohm loads, 1.0 mA.
+*   Second level (1.25 GHz clock, 2.5 Gb/s in, outputs into cml2cmos): n_latch=1, 0.1 mA a latch,
+*   2.5 kohm loads, 0.5 mA. One tail unit is the smallest tail that tracks vbt (the project's interface
+*   page); its load pole (2.5 kohm into some 20 fF, about 50 ps) is an eighth of its 400 ps half period.
 * Must give: both outputs at L1, 250 mV per side (200 mV at least), changing together just after ckp falls,
 *   each driving one dmx12 data input (two track-pair bases per side) or one cml2cmos input; the same
-*   cell at both levels; about 1.2 mA from vcc (docs/interfaces.md plans 1.2 mA).
+*   cell at both levels; 1.0 mA from vcc at n_latch=2, 0.5 mA at n_latch=1 (docs/interfaces.md planned
+*   1.2 mA for each of the 21).
 *   Its data input (dp, dn) is the track-pair bases of a1 and b1: two npn13G2 Nx=1 bases per side.
-* Proven by: benches/dmx12_tb_tran.py (signoff bench dmx12_tb_tran)
+* Proven by: benches/dmx12_tb_tran.py (signoff bench dmx12_tb_tran): the first level at 5 Gb/s into two
+*   second-level dmx12, and the second level at 2.5 Gb/s into two cml2cmos, each at its clock rate.
 * Levels: as in div2: data at L1 on the upper pairs, clock at L2 on the lower pair; the clock pair's
 *   base-collector junction stays near zero bias and no npn of the signal path saturates.
-.subckt dmx12 dp dn ckp ckn q0p q0n q1p q1n vbt vcc vss
-.param n_latch=2      ; latch tail: 2 tail units = 0.2 mA; five latches = 1.0 mA; a 2.5 GHz latch needs little
+.subckt dmx12 dp dn ckp ckn q0p q0n q1p q1n vbt vcc vss n_latch=2
+* n_latch (on the .subckt line): latch tail in 100 uA units; 2 at 2.5 GHz (1.0 mA), 1 at 1.25 GHz (0.5 mA)
+.param v_sw=0.25      ; swing per side at L1: the latch tail's current into one load
+.param i_unit=100e-6  ; tail unit's current from vbt (docs/interfaces.md)
 .param rl_w=1u        ; rppd load width: 1 um, to keep the load's area capacitance small
-.param rl_l=4.6u      ; rppd load length: (70 + 257 * 4.6) ohm = 1.25 kohm: 0.2 mA * 1.25 kohm = 250 mV per side
-.param nx_sw=1        ; switching npn13G2: Nx=1, the smallest, for the least capacitance at 0.2 mA
+.param rl_l={(v_sw / (n_latch * i_unit) - 70) / 257 * 1e-6} ; rppd load length from R = (70 + 257 * l/um) ohm at w=1u:
+*                       n_latch=2: 4.59 um, 1.25 kohm; n_latch=1: 9.46 um, 2.5 kohm; 250 mV per side either way
+.param nx_sw=1        ; switching npn13G2: Nx=1, the smallest, for the least capacitance at 0.1 or 0.2 mA
 .param nx_unit=1 re_w=1u re_l=4u ; tail unit: npn13G2 Nx=1 over rppd w=1u l=4u, 100 uA from vbt (docs/interfaces.md)
 .param cw_latch=3f    ; latch output to the next latch: about 30 um of metal
 .param cw_out=5f      ; output to the next dmx12 or cml2cmos: about 50 um of metal

@@ -19,6 +19,10 @@ STREAMS = ["s0", "s1", "s2", "s3", "s4", "s5", "s6"]
 EVEN_GROUP = [0, 1, 4, 6]      # first-level dmx12 clocked by the 2.5 GHz master phase (k25e)
 ODD_GROUP = [2, 3, 5]          # first-level dmx12 clocked by the 2.5 GHz slave phase (k25o)
 N_CK_CONV = 4                  # cml2cmos converters in parallel for the 1.25 GHz CMOS clock, 7 dmx14 each
+# dmx12 latch tails in 100 uA units (spice/dmx12.sp, parameter n_latch), by the speed of each level: the
+# first level (2.5 GHz clock, 5 Gb/s in) 2 (1.0 mA a dmx12), the second (1.25 GHz, 2.5 Gb/s in) 1 (0.5 mA).
+DMX12_N_LATCH_L1 = 2
+DMX12_N_LATCH_L2 = 1
 # Fixed threshold offsets of the tdacs, in units (spice/tdac.sp, parameter nofs; > 0 on the thp side, a
 # threshold nofs/2 LSB higher). The error slicer: +26 LSB, so that er's 7-bit range at the data slicers'
 # own LSB reaches the -1, +1 and +3 levels (about -38 to +63 LSB about its zero, near code 38); -3 lies
@@ -110,10 +114,13 @@ def text():
         src = f"s{s}" if s < 4 else alias[s]
         k1 = "k25e" if s in EVEN_GROUP else "k25o"
         k2 = "k125a" if s < 4 else "k125b"
-        o.append(f"xdm1_{s} {src}_p {src}_n {k1}_p {k1}_n a{s}0_p a{s}0_n a{s}1_p a{s}1_n vbt vcc vss dmx12\n")
+        o.append(f"xdm1_{s} {src}_p {src}_n {k1}_p {k1}_n a{s}0_p a{s}0_n a{s}1_p a{s}1_n vbt vcc vss dmx12"
+                 f" n_latch={DMX12_N_LATCH_L1}\n")
         # a{s}0 carries stream bits 2n, a{s}1 bits 2n+1; tree output i carries bits 4m + i.
-        o.append(f"xdm2_{s}0 a{s}0_p a{s}0_n {k2}_p {k2}_n b{s}0_p b{s}0_n b{s}2_p b{s}2_n vbt vcc vss dmx12\n")
-        o.append(f"xdm2_{s}1 a{s}1_p a{s}1_n {k2}_p {k2}_n b{s}1_p b{s}1_n b{s}3_p b{s}3_n vbt vcc vss dmx12\n")
+        o.append(f"xdm2_{s}0 a{s}0_p a{s}0_n {k2}_p {k2}_n b{s}0_p b{s}0_n b{s}2_p b{s}2_n vbt vcc vss dmx12"
+                 f" n_latch={DMX12_N_LATCH_L2}\n")
+        o.append(f"xdm2_{s}1 a{s}1_p a{s}1_n {k2}_p {k2}_n b{s}1_p b{s}1_n b{s}3_p b{s}3_n vbt vcc vss dmx12"
+                 f" n_latch={DMX12_N_LATCH_L2}\n")
     o.append("\n* CML to CMOS: 28 data streams at 1.25 Gb/s and the 1.25 GHz clock\n")
     for s in range(7):
         for i in range(4):
