@@ -50,6 +50,7 @@ Figures, each with the level's prefix (l1_, l2_):
   tree_ivcc_ma: seven first-level and fourteen second-level dmx12 at the currents measured (both levels run).
 With no error-free phase at nominal the bench exits non-zero.
 """
+import math
 import os
 import re
 import subprocess
@@ -62,7 +63,7 @@ import spice_run
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TOP = os.path.join(ROOT, "spice", "lavrel_rx.sp")
 TR = 20e-12           # bench edge, 0 to 100 %
-T_START = 1.2e-9      # first data bit leaves after start-up; comparison starts here
+T_START = 1.2e-9      # start-up: the first data bit is centred on the first rising clock edge from here
 N_FULL = 63           # PRBS7 symbols in the full run (63 clock periods, 126 bits)
 N_SWEEP = 24          # clock periods in each sweep run (48 bits)
 D_RES = 2.5e-12       # bisection ends here
@@ -83,6 +84,13 @@ CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "cml2cmos": 13.7e-15}
 # Largest time step: 2 ps at l1 (20 ps edges need several points each for crossing times); 3 ps at l2, whose
 # latch and load edges are slower (its output pole about 50 ps), for the cost of its twice longer runs.
 MAXSTEP = {"l1": 2e-12, "l2": 3e-12}
+
+
+def t_start(lvl):
+    """The first crossing of ckp rising (at the source, less TR/2) at or after T_START: bit 0 is centred on
+    it. At l2 (800 ps clock) 1.2 ns is a falling edge, which would shift every bit by one."""
+    tck = 2 * LEVELS[lvl]["ui"]
+    return math.ceil(T_START / tck - 1e-6) * tck
 
 
 def prbs7_bits(n):
@@ -114,7 +122,7 @@ def clock_fanout(net, path=TOP):
 
 
 def deck(header, netlist, lvl, fan, bits, d_shift, t_stop, name, wave=None):
-    """One ngspice deck of level lvl: data bits start at T_START with the edges moved by d_shift."""
+    """One ngspice deck of level lvl: bit 0 is centred on t_start(lvl) with the edges moved by d_shift."""
     cfg = LEVELS[lvl]
     ui, tck = cfg["ui"], 2 * cfg["ui"]
     lines = ['* %s: dmx12 level %s at %.1f Gb/s, data shifted by %.1f ps (written by benches/dmx12_tb_tran.py)'
@@ -148,7 +156,7 @@ def deck(header, netlist, lvl, fan, bits, d_shift, t_stop, name, wave=None):
         if j == 0:
             continue
         if b != prev:
-            te = T_START + j * ui - ui / 2 + TR / 2 + d_shift    # edge centre
+            te = t_start(lvl) + j * ui - ui / 2 + TR / 2 + d_shift    # edge centre
             ptsp += [(te - TR / 2, prev), (te + TR / 2, b)]
             prev = b
 
@@ -321,35 +329,35 @@ def trial(header, netlist, wdir, lvl, fan, bits, nper, d_shift, name, full=False
     """Runs one deck; returns (errors, bits compared, figures, pin skew, deck path, wave file or None)."""
     ui = LEVELS[lvl]["ui"]
     tck = 2 * ui
-    t_stop = T_START + nper * tck + tck
+    t_stop = t_start(lvl) + nper * tck + tck
     wave = os.path.join(wdir, name + '_wave.txt') if full else None
     lines = deck(header, netlist, lvl, fan, bits, d_shift, t_stop, name, wave)
     ctl = []
-    # clock edge k (ckp rising at even k, falling at odd k) crosses near T_START + k UI + TR/2 at the
+    # clock edge k (ckp rising at even k, falling at odd k) crosses near t_start(lvl) + k UI + TR/2 at the
     # source; at the dut pins it is measured. Bit j is sampled by edge j. Output period m follows the
     # falling edge 2m + 1: q0 = bit 2m, q1 = bit 2m + 1.
     ctl.append('let q0d = v(q0p) - v(q0n)')
     ctl.append('let q1d = v(q1p) - v(q1n)')
-    ctl.append('meas tran t_ckpin when v(ckp)=v(ckn) rise=1 td=%gp' % ((T_START - TR) * 1e12))
-    ctl.append('meas tran t_dpin when v(dp)=v(dn) cross=1 td=%gp' % ((T_START - TR) * 1e12))
-    ctl.append('meas tran t_dsrc when v(sdp)=v(sdn) cross=1 td=%gp' % ((T_START - TR) * 1e12))
-    ctl.append('meas tran t_cksrc when v(sckp)=v(sckn) rise=1 td=%gp' % ((T_START - TR) * 1e12))
+    ctl.append('meas tran t_ckpin when v(ckp)=v(ckn) rise=1 td=%gp' % ((t_start(lvl) - TR) * 1e12))
+    ctl.append('meas tran t_dpin when v(dp)=v(dn) cross=1 td=%gp' % ((t_start(lvl) - TR) * 1e12))
+    ctl.append('meas tran t_dsrc when v(sdp)=v(sdn) cross=1 td=%gp' % ((t_start(lvl) - TR) * 1e12))
+    ctl.append('meas tran t_cksrc when v(sckp)=v(sckn) rise=1 td=%gp' % ((t_start(lvl) - TR) * 1e12))
     for m in range(nper):
-        ts = T_START + (2 * m + 1) * ui + TR / 2 + ui   # one UI after the falling edge, mid-period
+        ts = t_start(lvl) + (2 * m + 1) * ui + TR / 2 + ui   # one UI after the falling edge, mid-period
         ctl.append('meas tran q0_%d find q0d at=%gp' % (m, ts * 1e12))
         ctl.append('meas tran q1_%d find q1d at=%gp' % (m, ts * 1e12))
     if full:
-        t0 = T_START + 2 * tck
+        t0 = t_start(lvl) + 2 * tck
         t1 = t0 + (nper - 3) * tck
         ctl.append('meas tran iavg avg i(vccd) from=%gp to=%gp' % (t0 * 1e12, t1 * 1e12))
         # delay: after the first falling edge where q1 and q0 both change
         for m in range(1, nper - 1):
             if bits[2 * m] != bits[2 * m - 2] and bits[2 * m + 1] != bits[2 * m - 1]:
-                tf = T_START + (2 * m + 1) * ui + TR / 2 - 0.25 * ui
+                tf = t_start(lvl) + (2 * m + 1) * ui + TR / 2 - 0.25 * ui
                 ctl.append('meas tran t_ckf when v(ckp)=v(ckn) fall=1 td=%gp' % (tf * 1e12))
                 ctl.append('meas tran t_q1 when v(q1p)=v(q1n) cross=1 td=%gp' % (tf * 1e12))
                 ctl.append('meas tran t_q0 when v(q0p)=v(q0n) cross=1 td=%gp' % (tf * 1e12))
-                ts1 = T_START + (2 * m + 1) * ui + TR / 2 - 0.5 * ui   # settled, period m - 1
+                ts1 = t_start(lvl) + (2 * m + 1) * ui + TR / 2 - 0.5 * ui   # settled, period m - 1
                 ts2 = ts1 + 2 * ui                                  # settled, period m
                 ctl.append('meas tran vq0a find v(q0p) at=%gp' % (ts1 * 1e12))
                 ctl.append('meas tran vq1a find v(q1p) at=%gp' % (ts1 * 1e12))
@@ -404,7 +412,7 @@ def bench_level(header, netlist, wdir, lvl, sweep):
     # waves of the full run: inner latches' slacks at their clock, output settling
     try:
         a = spice_run.read_wrdata(wave, WAVE_COLS)
-        t0 = T_START + 2 * tck
+        t0 = t_start(lvl) + 2 * tck
         t1 = t0 + (N_FULL - 3) * tck
         t = a[:, 0]
         st = [settle_time(t, a[:, 1], a[:, c], tck, t0, t1) for c in (6, 7)]

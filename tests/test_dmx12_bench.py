@@ -127,3 +127,12 @@ def test_inner_latches_read_their_own_inputs_from_the_wave_file():
     # a2 closes when ckp falls, a3 and b2 when it rises (column 1 is ckp - ckn)
     assert wr[0] == "v(ckp)-v(ckn)"
     assert dict((n, d) for n, _, d in b.INNER) == {"a2": -1, "a3": 1, "b2": 1}
+
+
+def test_bit_zero_sits_on_a_rising_clock_edge_at_both_levels():
+    for lvl, cfg in b.LEVELS.items():
+        tck = 2 * cfg["ui"]
+        k = b.t_start(lvl) / tck
+        assert abs(k - round(k)) < 1e-9 and b.t_start(lvl) >= b.T_START, lvl
+    # 1.2 ns is a falling edge of the 800 ps clock: l2 must start later
+    assert b.t_start("l2") == pytest.approx(1.6e-9) and b.t_start("l1") == pytest.approx(1.2e-9)
