@@ -134,7 +134,8 @@ From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from th
 | pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
 | ckbuf | 7 | 2.8 | bench ckbuf_tb_tran |
 | div2 | 2 | 1.8 | bench div2_tb_tran |
-| dmx12 | 21 | 1.0 | bench dmx12_tb_tran |
+| dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit ff1efbb, typ (run without the sweep) |
+| dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit ff1efbb, typ (run without the sweep) |
 | gray | 2 | 2.8 | bench gray_tb_tran |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
