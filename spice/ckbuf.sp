@@ -14,7 +14,7 @@
 *   estimated, not simulated: about 25 fF per side (two Nx=2 bases, amplifier and pull-down pair).
 * Proven by: benches/ckbuf_tb_tran.sp
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
-.subckt ckbuf inp inn outp outn vbt vcc vss
+.subckt ckbuf inp inn outp outn vbt vcc vss m_pd=16
 .param nx_in=2                ; input pair: 0.8 mA, 0.4 mA per emitter, near peak fT when switched
 .param nx_cas=2               ; cascodes: hold the pair's VCE near one VBE
 .param m_in=8                 ; input pair tail, 8 x 100 uA tail units
@@ -25,9 +25,7 @@
 .param m_ef=2                 ; standing follower tails, 2 x 100 uA each: hold the high side's
 +                             ; follower on, so that the high level is vcc - VBE
 .param nx_pd=2                ; pull-down pair, driven from the input (L2: its emitters near 0.65 V)
-.param m_pd=16                ; pull-down tail, 16 x 100 uA, steered into the falling output: with the
-+                             ; standing 0.2 mA, 1.8 mA slews 168 fF by 200 mV in 19 ps; 12 units gave
-+                             ; 33 ps and 14 gave 28 ps differential 10-90 % at typical
+* m_pd (instance parameter, default 16): pull-down tail, m_pd x 100 uA, steered into the falling output
 .param rdst_w=1u rdst_l=7.5u  ; drop in each standing tail, 2 kohm: 0.4 V at 0.2 mA, keeps its VCE below
 +                             ; 1.6 V when the output is high (vcc - VBE) at the fast corner. The
 +                             ; pull-down pair needs none: its emitters sit one VBE below the input

@@ -8,6 +8,7 @@ typed; the generated file is committed beside this script. Usage:
 Structure and clocking are those of the project's interface page (docs/interfaces.md).
 """
 import os
+import re
 import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -31,6 +32,87 @@ ER_OFFSET_UNITS = 52
 OUTER_OFFSET_UNITS = 48
 TDAC_OFFSET_UNITS = {"er": ER_OFFSET_UNITS, "e2": OUTER_OFFSET_UNITS, "o2": OUTER_OFFSET_UNITS,
                      "e0": -OUTER_OFFSET_UNITS, "o0": -OUTER_OFFSET_UNITS}
+
+# Pull-down tail of each clock buffer (spice/ckbuf.sp, instance parameter m_pd, in 100 uA tail units). The
+# 5 GHz buffers keep the block's 16; the 2.5 GHz and 1.25 GHz buffers carry only what the edges of their
+# own loads need at slow (benches/ckbuf_tb_tran.sp benches each speed with its real fan-out and driver).
+CKBUF_M_PD = {"de": 16, "do": 16, "e": 16, "25e": 11, "25o": 11, "125a": 8, "125b": 8}
+
+# Estimated wire loads of the clock nets (no layout of the top exists). The clock nets driven by a PI or a
+# ckbuf output get their route here, one cap_cmim per side to vss: the route runs along the cells that the
+# net reaches, one cell pitch per cell (a slicer 40 um, as its own 40 um output route in spice/slicer.sp;
+# the others 50 um, as the 50 um output routes of spice/div2.sp and spice/dmx12.sp), at 0.2 fF per um of
+# route (as spice/slicer.sp's 40 um for 8 fF, spice/cml2cmos.sp's 250 um for 50 fF and spice/cmos_ckdiv.sp's
+# 1 mm for 200 fF). The other clock nets carry theirs in the block that drives them: c25m, c25s, c125 and
+# c125q in spice/div2.sp (50 um), ck125_0..3 in spice/cml2cmos.sp (250 um), ckw in spice/cmos_ckdiv.sp (1 mm).
+WIRE_FF_PER_UM = 0.2
+WIRE_PITCH_UM = {"slicer": 40, "ckbuf": 50, "div2": 50, "dmx12": 50, "cml2cmos": 50}
+WIRE_NETS = ["pid", "pie", "ckde", "ckdo", "cke", "k25e", "k25o", "k125a", "k125b"]
+CMIM_F_PER_UM2 = 1.5e-15     # the kit's cap_cmim, typical: area 1.5 fF/um^2 and perimeter 0.04 fF/um
+CMIM_F_PER_UM = 0.04e-15
+
+
+def cmim_side_um(c_f):
+    """Side (um, 0.01 um grid) of the square cap_cmim of capacitance c_f at the typical corner."""
+    a, b = CMIM_F_PER_UM2, 4 * CMIM_F_PER_UM
+    return round((-b + (b * b + 4 * a * c_f) ** 0.5) / (2 * a), 2)
+
+
+def instances(body):
+    """[(name, nodes, cell)] of the instance lines of a netlist text (continuation lines joined)."""
+    joined = re.sub(r"\n\+", " ", body)
+    out = []
+    for line in joined.splitlines():
+        w = line.split()
+        if not w or not w[0].lower().startswith("x"):
+            continue
+        plain = [t for t in w[1:] if "=" not in t]
+        out.append((w[0], plain[:-1], plain[-1]))
+    return out
+
+
+def clock_wire_loads(body):
+    """{net: (cells reached {cell: count}, route um, capacitance F, cmim side um)} of each net of
+    WIRE_NETS in the netlist text body; its driver (the instance with the net on an output pin) is not a
+    cell that the route reaches. Raises if a net reaches nothing or a cell has no pitch."""
+    out_pins = {"pi": (4, 5), "ckbuf": (2, 3)}
+    loads = {}
+    for net in WIRE_NETS:
+        sides = (f"{net}_p", f"{net}_n")
+        reached = {}
+        for name, nodes, cell in instances(body):
+            if cell == "cap_cmim" or not any(s in nodes for s in sides):
+                continue    # the wire loads themselves
+            if cell in out_pins and any(nodes[k] in sides for k in out_pins[cell]):
+                continue
+            if cell not in WIRE_PITCH_UM:
+                raise ValueError(f"clock net {net} reaches {name}, a {cell}, which has no pitch")
+            reached[cell] = reached.get(cell, 0) + 1
+        if not reached:
+            raise ValueError(f"clock net {net} reaches no cell")
+        um = sum(WIRE_PITCH_UM[c] * n for c, n in reached.items())
+        c_f = um * WIRE_FF_PER_UM * 1e-15
+        loads[net] = (reached, um, c_f, cmim_side_um(c_f))
+    return loads
+
+
+def wire_lines(body):
+    """The estimated wire loads of the clock nets, as netlist text."""
+    o = ["\n* estimated wire loads of the clock nets driven by a PI or a ckbuf, one cap_cmim per side to vss:\n",
+         f"*   one cell pitch of route per cell reached (slicer {WIRE_PITCH_UM['slicer']} um, others "
+         f"{WIRE_PITCH_UM['dmx12']} um) at {WIRE_FF_PER_UM:g} fF/um\n"]
+    for net, (reached, um, c_f, side) in clock_wire_loads(body).items():
+        what = ", ".join(f"{n} {c} x {WIRE_PITCH_UM[c]} um" for c, n in sorted(reached.items()))
+        for s in ("p", "n"):
+            o.append(f"* estimated wire load: {um} um of route ({what}) x {WIRE_FF_PER_UM:g} fF/um = "
+                     f"{c_f * 1e15:.0f} fF\n")
+            o.append(f"xcw_{net}_{s} {net}_{s} vss cap_cmim w={side:g}u l={side:g}u\n")
+    return o
+
+
+def ckbuf_line(tag, inp, out):
+    """One clock buffer instance: input pair inp, output pair out, pull-down tail CKBUF_M_PD[tag]."""
+    return f"xckb_{tag} {inp}_p {inp}_n {out}_p {out}_n vbt vcc vss ckbuf m_pd={CKBUF_M_PD[tag]}\n"
 
 
 def ports():
@@ -77,9 +159,9 @@ def text():
         bits = [f"{pre}si", f"{pre}sq"] + [f"{pre}wi{i}" for i in range(6)] + [f"{pre}wq{i}" for i in range(6)]
         o.append(wrap(bits + [f"t{tag}ip", f"t{tag}in", f"t{tag}qp", f"t{tag}qn", "vbp", "vdd", "vss", "pidac"],
                       f"xpidac_{tag}"))
-    o.append("xckb_de pid_p pid_n ckde_p ckde_n vbt vcc vss ckbuf\n")
-    o.append("xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcc vss ckbuf\n")
-    o.append("xckb_e pie_p pie_n cke_p cke_n vbt vcc vss ckbuf\n")
+    o.append(ckbuf_line("de", "pid", "ckde"))
+    o.append(ckbuf_line("do", "pid", "ckdo"))
+    o.append(ckbuf_line("e", "pie", "cke"))
     o.append("\n* slicers and threshold DACs (odd slicers take their clock with ckp and ckn swapped; the error\n"
              f"* slicer's tdac has a fixed offset of {ER_OFFSET_UNITS} units, +{ER_OFFSET_UNITS // 2} LSB, the outer data\n"
              f"* slicers' +-{OUTER_OFFSET_UNITS} units, +-{OUTER_OFFSET_UNITS // 2} LSB)\n")
@@ -100,11 +182,11 @@ def text():
     alias = {4: "tee", 5: "toe", 6: "ter"}
     o.append("\n* dividers and their clock buffers\n")
     o.append("xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcc vss c25m_p c25m_n div2\n")
-    o.append("xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcc vss ckbuf\n")
-    o.append("xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcc vss ckbuf\n")
+    o.append(ckbuf_line("25e", "c25m", "k25e"))
+    o.append(ckbuf_line("25o", "c25s", "k25o"))
     o.append("xdiv2 k25e_p k25e_n c125_p c125_n vbt vcc vss c125q_p c125q_n div2\n")
-    o.append("xckb_125a c125_p c125_n k125a_p k125a_n vbt vcc vss ckbuf\n")
-    o.append("xckb_125b c125_p c125_n k125b_p k125b_n vbt vcc vss ckbuf\n")
+    o.append(ckbuf_line("125a", "c125", "k125a"))
+    o.append(ckbuf_line("125b", "c125", "k125b"))
     o.append("\n* CML 1:4 of each stream: first level on k25e or k25o, second level on k125a or k125b\n")
     for s in range(7):
         src = f"s{s}" if s < 4 else alias[s]
@@ -130,6 +212,7 @@ def text():
             qs = " ".join(f"q{16 * s + 4 * m + i}" for m in range(4))
             o.append(f"xdmx14_{s}{i} cd{s}{i} {ck} ckw {qs} vdd vss cmos_dmx14\n")
             n += 1
+    o += wire_lines("".join(o))
     o.append(".ends lavrel_rx\n")
     return "".join(o)
 

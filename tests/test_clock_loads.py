@@ -1,0 +1,110 @@
+"""The top's clock buffers and clock wire loads (spice/lavrel_rx.py) and the benches that copy them.
+
+ckbuf_tb_tran (a deck) and the PI bench load each clock buffer as the top does: the same pull-down tail
+(m_pd) and the same estimated wire loads. These tests hold the copies equal to the generator, check the
+wire loads' route lengths on nets whose fan-out is known, and check that a net reaching a cell with no
+pitch fails rather than getting no wire.
+"""
+import os
+import re
+import sys
+
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "spice"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
+
+import lavrel_rx  # noqa: E402
+
+
+def test_generated_file_is_current():
+    with open(os.path.join(ROOT, "spice", "lavrel_rx.sp")) as f:
+        assert f.read() == lavrel_rx.text()
+
+
+def test_known_fan_outs():
+    w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
+    # ckde: the four even slicers (e0, e1, e2, er) and div2 #1
+    assert w["ckde"][0] == {"slicer": 4, "div2": 1}
+    assert w["ckde"][1] == 4 * 40 + 50
+    # k25e: four first-level dmx12 (streams 0, 1, 4, 6) and div2 #2; k25o: three (streams 2, 3, 5)
+    assert w["k25e"][0] == {"dmx12": 4, "div2": 1}
+    assert w["k25o"][0] == {"dmx12": 3}
+    # k125a: eight second-level dmx12 (streams 0 to 3) and two clock cml2cmos; k125b: six and two
+    assert w["k125a"][0] == {"dmx12": 8, "cml2cmos": 2}
+    assert w["k125a"][1] == 500
+    assert w["k125b"][0] == {"dmx12": 6, "cml2cmos": 2}
+    # the data PI drives two ckbufs, the edge PI one; the driver itself is not counted
+    assert w["pid"][0] == {"ckbuf": 2}
+    assert w["pie"][0] == {"ckbuf": 1}
+    assert abs(w["k125a"][2] - 100e-15) < 1e-18
+
+
+def test_cmim_side():
+    for c_f in (10e-15, 42e-15, 100e-15):
+        a = lavrel_rx.cmim_side_um(c_f)
+        c = lavrel_rx.CMIM_F_PER_UM2 * a * a + 4 * lavrel_rx.CMIM_F_PER_UM * a
+        assert abs(c - c_f) / c_f < 0.01, (c_f, a, c)
+    assert lavrel_rx.cmim_side_um(42e-15) < lavrel_rx.cmim_side_um(50e-15)
+
+
+def test_every_clock_net_has_its_wire_on_both_sides():
+    text = lavrel_rx.text()
+    lines = text.splitlines()
+    for net in lavrel_rx.WIRE_NETS:
+        for s in ("p", "n"):
+            k = next(i for i, ln in enumerate(lines) if ln.startswith(f"xcw_{net}_{s} "))
+            assert lines[k].split()[1:4] == [f"{net}_{s}", "vss", "cap_cmim"], lines[k]
+            assert lines[k - 1].startswith("* estimated wire load:"), lines[k - 1]
+    # no ideal capacitor in the top
+    assert not [ln for ln in lines if re.match(r"^c\w*\s", ln, re.I)]
+
+
+def test_ckbuf_instances_carry_their_m_pd():
+    inst = {n: (nodes, cell) for n, nodes, cell in lavrel_rx.instances(lavrel_rx.text())}
+    text = lavrel_rx.text()
+    for tag, m in lavrel_rx.CKBUF_M_PD.items():
+        assert f"xckb_{tag}" in inst
+        line = next(ln for ln in text.splitlines() if ln.startswith(f"xckb_{tag} "))
+        assert line.endswith(f" ckbuf m_pd={m}"), line
+
+
+def test_ckbuf_bench_copies_the_top():
+    with open(os.path.join(ROOT, "benches", "ckbuf_tb_tran.sp")) as f:
+        deck = f.read()
+    par = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(ln for ln in deck.splitlines() if ln.startswith(".param"))))
+    m = lavrel_rx.CKBUF_M_PD
+    assert m["25e"] == m["25o"] and m["125a"] == m["125b"]
+    assert int(par["m_pd5"]) == m["de"]
+    assert int(par["m_pd25"]) == m["25e"]
+    assert int(par["m_pd125"]) == m["125a"]
+    w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
+    for key, net in (("cw5", "ckde"), ("cw25", "k25e"), ("cw125", "k125a")):
+        assert par[key] == f"{w[net][3]:g}u", (key, par[key], w[net][3])
+
+
+def test_pi_bench_loads_as_the_top():
+    import pi_phase
+    text = pi_phase.load_lines()
+    assert len(re.findall(r"^xsl_e\w+ .* ckdep ckden ", text, re.M)) == 4
+    assert len(re.findall(r"^xsl_o\w+ .* ckdon ckdop ", text, re.M)) == 3
+    assert re.search(r"^xdiv1 ckdep ckden ", text, re.M)
+    assert f"ckbuf m_pd={lavrel_rx.CKBUF_M_PD['de']}" in text
+    w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
+    assert f"xcw_pid_p pip 0 cap_cmim w={w['pid'][3]:g}u" in text
+
+
+def test_unknown_cell_on_a_clock_net_fails():
+    body = ("xckb_de pid_p pid_n ckde_p ckde_n vbt vcc vss ckbuf m_pd=16\n"
+            "xfoo ckde_p ckde_n vcc vss foo\n")
+    saved = lavrel_rx.WIRE_NETS
+    try:
+        lavrel_rx.WIRE_NETS = ["ckde"]
+        with pytest.raises(ValueError):
+            lavrel_rx.clock_wire_loads(body)
+        lavrel_rx.WIRE_NETS = ["cke"]
+        with pytest.raises(ValueError):          # a net that reaches nothing
+            lavrel_rx.clock_wire_loads(body)
+    finally:
+        lavrel_rx.WIRE_NETS = saved
