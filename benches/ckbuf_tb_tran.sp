@@ -26,7 +26,9 @@
 *   minus collector, of a signal-path npn13G2: input pair, cascodes, followers, pull-down pair),
 *   vbc_tail_max_v (the same, its tails), vce_max_v (largest VCE of any of its npn13G2),
 *   out_high_drop_v (vcc less the highest outp: the L2 high level's distance below vcc).
-*   Windows: 5 GHz 4 periods and 2.5 GHz 2 periods from 4.4 ns; 1.25 GHz 2 periods from 4.4 ns.
+*   vbt_settle_mv: vbt at the window's end less vbt at its start (the bias settled: a few tenths of a mV).
+*   Windows: 5 GHz 4 periods and 2.5 GHz 2 periods from 8.4 ns; 1.25 GHz 2 periods from 8.4 ns.
+*   Waveforms of the three duts' outputs and vbt: ckbuf_waves.txt in the run folder.
 .param tck=200p          ; 5 GHz
 .param tr_ck=25p         ; 0 to 100 % ramp, 20 ps 10-90 %
 .param vl2_hi=0.85       ; L2 high below vcc: one VBE
@@ -40,7 +42,9 @@
 * power-up: supplies and iref ramp from zero over 2 ns (uic; corners every 0.2 ns), as slicer_mc and
 *   slicer_tb_tran start: an operating point of the slicers failed at slow (110 C) with NaN in an
 *   npn13G2's self-heating and dynamic gmin stepping (signoff sim ckbuf_tb_tran --corner slow, this deck
-*   with an operating point). The clock starts at 2.4 ns; the window opens at 4.4 ns.
+*   with an operating point). The clock starts at 2.4 ns; the window opens at 8.4 ns: with the
+*   window at 4.4 ns, the 5 GHz dut drew 2.33 mA at slow_cold (2.73 mA from an operating point) and the
+*   2.5 GHz dut's edges were 144 ps (the bias and self-heating not yet settled).
 .param tpu=2n
 vcc    vcc    0 pwl(0 0 0.2n {0.1*vcc} 0.4n {0.2*vcc} 0.6n {0.3*vcc} 0.8n {0.4*vcc} 1n {0.5*vcc} 1.2n {0.6*vcc} 1.4n {0.7*vcc} 1.6n {0.8*vcc} 1.8n {0.9*vcc} {tpu} {vcc})
 evcc5   vcc5   0 vol='v(vcc)'
@@ -107,13 +111,13 @@ xcw125_p k125a_p 0 cap_cmim w={cw125} l={cw125}
 xcw125_n k125a_n 0 cap_cmim w={cw125} l={cw125}
 
 * tmax 1 ps: edges of 20 ps and more, crossings interpolated linearly between points
-.tran 1p 6.2n 0 1p uic
+.tran 1p 10.2n 0 1p uic
 
 .control
 run
-let t0 = 4.4e-9
-let t1 = 5.2e-9
-let t1s = 6.0e-9
+let t0 = 8.4e-9
+let t1 = 9.2e-9
+let t1s = 10.0e-9
 * ---- 5 GHz dut
 let vdo = v(ckde_p) - v(ckde_n)
 let vdi = v(inp) - v(inn)
@@ -251,6 +255,12 @@ let out_high_drop_v = -vouthi
 print delay_ps rise_ps fall_ps side_fall_ps swing_mv ivcc_ma
 print delay_2p5ghz_ps rise_2p5ghz_ps fall_2p5ghz_ps side_fall_2p5ghz_ps swing_2p5ghz_mv ivcc_2p5ghz_ma
 print delay_1p25ghz_ps rise_1p25ghz_ps fall_1p25ghz_ps side_fall_1p25ghz_ps swing_1p25ghz_mv ivcc_1p25ghz_ma
-print vbc_max_v vce_max_v vbc_tail_max_v out_high_drop_v
+meas tran vbt0 FIND v(vbt) AT=$&t0
+meas tran vbt1 FIND v(vbt) AT=$&t1s
+let vbt_settle_mv = 1000 * (vbt1 - vbt0)
+print vbc_max_v vce_max_v vbc_tail_max_v out_high_drop_v vbt_settle_mv
+set wr_singlescale
+set wr_vecnames
+wrdata ckbuf_waves.txt v(ckde_p) v(ckde_n) v(k25e_p) v(k25e_n) v(k125a_p) v(k125a_n) v(vbt)
 .endc
 .end

@@ -146,6 +146,9 @@ def text():
     o.append("*   edge PI -> ckbuf (edge slicers). div2 #1 (5 -> 2.5 GHz): master output -> k25e (even group),\n")
     o.append("*   slave output -> k25o (odd group). div2 #2 on k25e (2.5 -> 1.25 GHz) -> k125a, k125b (all 14\n")
     o.append("*   second-level dmx12) and the CMOS clock through cml2cmos; cmos_ckdiv -> ckw.\n")
+    o.append("* Clock buffers: each carries the pull-down tail m_pd (100 uA units) of its speed:\n*   "
+             + ", ".join(f"xckb_{t} {m}" for t, m in CKBUF_M_PD.items()) + ".\n")
+    o.append("* The clock nets driven by a PI or a ckbuf carry estimated wire loads (cap_cmim, at the end).\n")
     o.append("* Stream bit 4m + i leaves tree output i and cmos_dmx14 q[m]: q[16 s + 4 m + i].\n")
     o.append("* Not listed as a cell: decks include it after the leaf blocks.\n")
     o.append(wrap(ports(), ".subckt lavrel_rx"))
