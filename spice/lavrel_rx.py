@@ -36,7 +36,7 @@ TDAC_OFFSET_UNITS = {"er": ER_OFFSET_UNITS, "e2": OUTER_OFFSET_UNITS, "o2": OUTE
 # Pull-down tail of each clock buffer (spice/ckbuf.sp, instance parameter m_pd, in 100 uA tail units). The
 # 5 GHz buffers keep the block's 16; the 2.5 GHz and 1.25 GHz buffers carry only what the edges of their
 # own loads need at slow (benches/ckbuf_tb_tran.sp benches each speed with its real fan-out and driver).
-CKBUF_M_PD = {"de": 16, "do": 16, "e": 16, "25e": 11, "25o": 11, "125a": 10, "125b": 10}
+CKBUF_M_PD = {"de": 16, "do": 16, "e": 16, "25e": 11, "25o": 11, "125a": 12, "125b": 12}
 
 # Estimated wire loads of the clock nets (no layout of the top exists). The clock nets driven by a PI or a
 # ckbuf output get their route here, one cap_cmim per side to vss: the route runs along the cells that the
