@@ -21,12 +21,14 @@
 *   delay_ps (input differential zero crossing at the dut's pins to its output's differential zero
 *   crossing, mean of rising and falling), rise_ps and fall_ps (10-90 % of the settled differential
 *   output), side_fall_ps (10-90 % of outp alone falling: the follower's slow edge, the pull-down's),
-*   swing_mv (smaller settled swing per side of outp and outn), ivcc_ma (mean over whole periods, the
+*   swing_mv (smaller swing per side of outp and outn, peak to peak over the window: with the real
+*   loads the followers overshoot, some 30 mV at 5 GHz, so the settled swing is smaller; the run's
+*   waveforms, ckbuf_waves.txt, show it), ivcc_ma (mean over whole periods, the
 *   dut alone: its own vcc source); over the three duts: vbc_max_v (largest base-collector bias, base
 *   minus collector, of a signal-path npn13G2: input pair, cascodes, followers, pull-down pair),
 *   vbc_tail_max_v (the same, its tails), vce_max_v (largest VCE of any of its npn13G2),
 *   out_high_drop_v (vcc less the highest outp: the L2 high level's distance below vcc).
-*   vbt_settle_mv: vbt at the window's end less vbt at its start (the bias settled: a few tenths of a mV).
+*   vbt_settle_mv: vbt at the window's end less vbt at its start (-0.16 to -0.18 mV at typ, slow, fast).
 *   Windows: 5 GHz 4 periods and 2.5 GHz 2 periods from 8.4 ns; 1.25 GHz 2 periods from 8.4 ns.
 *   Waveforms of the three duts' outputs and vbt: ckbuf_waves.txt in the run folder.
 .param tck=200p          ; 5 GHz

@@ -6,12 +6,32 @@
 *   tail into the output that is falling (outp pulled down while inn is high). A plain follower
 *   needs about 1.4 mA per side to slew 168 fF in 25 ps; steering gives the falling side that
 *   current from one shared tail.
-* Ports: inp inn outp outn vbt vcc vss  (as the project's block list)
-* Must give: at 5 GHz into 8 slicers' clock inputs (16 latch clock pairs of about 8 fF per side plus
-*   40 fF of wire, 168 fF per side), or 5 dmx12 and a div2 at 2.5 GHz: L2 levels, at least 200 mV per
-*   side, 10-90 % edges of 25 ps or less. Input: L2 at 250 mV per side (not L1: the pull-down
-*   pair's bases take the input, and at L1 it would saturate); input capacitance,
-*   estimated, not simulated: about 25 fF per side (two Nx=2 bases, amplifier and pull-down pair).
+* Ports: inp inn outp outn vbt vcc vss  (as the project's block list); instance parameter m_pd
+*   m_pd: the pull-down tail in 100 uA units (default 16). The falling side carries m_pd x 100 uA plus
+*   its standing 0.2 mA; the follower's VBE step between the two currents is part of the swing per
+*   side, so a smaller m_pd gives slower falling edges and a smaller swing. spice/lavrel_rx.py gives
+*   each instance the m_pd of its speed: 16 at 5 GHz, 11 at 2.5 GHz, 12 at 1.25 GHz.
+* Must give, into the real fan-out of its net in the top (spice/lavrel_rx.py, with its estimated wire
+*   loads): L2 levels, at least 200 mV per side settled; 10-90 % differential edges at slow of at most a
+*   quarter of the half period: 50 ps at 2.5 GHz (xckb_25e: four dmx12, div2 #2, 50 fF of wire) and
+*   100 ps at 1.25 GHz (xckb_125a: eight dmx12, two cml2cmos, 100 fF). At 5 GHz (xckb_de: four
+*   slicers, div2 #1, 42 fF; xckb_do and xckb_e drive three and two slicers) 25 ps was asked and is
+*   NOT met at slow: 31.4 ps (below). Its rising side, the follower into the slicers' clock switches,
+*   is the slow one, and it overshoots by some 30 mV into the slicers' bases. The slicers' own figures
+*   were measured behind this buffer with eight slicers and 40 fF on it (benches/slicer_tb_tran.py).
+*   Input: L2 at 250 mV per side (not L1: the pull-down pair's bases take the input, and at L1 it
+*   would saturate); input capacitance, estimated, not simulated: about 25 fF per side (two Nx=2
+*   bases, amplifier and pull-down pair).
+* Measured (benches/ckbuf_tb_tran.sp, schematic, commit 0f2bab0 (m_pd 10 at 1.25 GHz); typ / slow /
+*   fast; slow_cold not run on this bench's final window; each speed driven and loaded as in the top;
+*   swing per side settled, read from the run's waveforms, the bench's swing_mv being peak to peak):
+*   5 GHz, m_pd 16: rise 23.6 / 31.4 / 21.6 ps, fall 24.1 / 29.4 / 22.0 ps, delay 8.7 / 11.6 / 6.9 ps,
+*     swing 235 / 261 / 212 mV, vcc 2.77 / 2.70 / 2.79 mA.
+*   2.5 GHz, m_pd 11: rise 36.4 / 48.7 / 28.7 ps, delay 12.6 / 17.5 / 9.5 ps, swing 226 / 248 / 204 mV,
+*     vcc 2.27 / 2.20 / 2.29 mA.
+*   1.25 GHz, m_pd 10: rise 65.0 / 87.3 / 48.9 ps, delay 21.7 / 30.4 / 16.3 ps, swing 220 / 239 / 199 mV
+*     (below 200 mV at fast: hence m_pd 12), vcc 2.18 / 2.12 / 2.19 mA.
+*   Largest base-collector bias 0.23 V (tails 0.21 V), largest VCE 1.36 V (fast).
 * Proven by: benches/ckbuf_tb_tran.sp
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
 .subckt ckbuf inp inn outp outn vbt vcc vss m_pd=16
@@ -25,7 +45,8 @@
 .param m_ef=2                 ; standing follower tails, 2 x 100 uA each: hold the high side's
 +                             ; follower on, so that the high level is vcc - VBE
 .param nx_pd=2                ; pull-down pair, driven from the input (L2: its emitters near 0.65 V)
-* m_pd (instance parameter, default 16): pull-down tail, m_pd x 100 uA, steered into the falling output
+* m_pd (instance parameter, default 16): pull-down tail, m_pd x 100 uA, steered into the falling output;
+*   into the earlier bench load of 168 fF per side, 16 units gave 25 ps at typical, 14 gave 28 ps, 12 33 ps
 .param rdst_w=1u rdst_l=7.5u  ; drop in each standing tail, 2 kohm: 0.4 V at 0.2 mA, keeps its VCE below
 +                             ; 1.6 V when the output is high (vcc - VBE) at the fast corner. The
 +                             ; pull-down pair needs none: its emitters sit one VBE below the input

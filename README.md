@@ -132,7 +132,9 @@ From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from th
 | ctle | 1 | 7.9 | bench ctle_tb_ac |
 | slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
 | pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
-| ckbuf | 7 | 2.8 | bench ckbuf_tb_tran |
+| ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran, commit 0f2bab0 |
+| ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 0f2bab0 |
+| ckbuf at 1.25 GHz (m_pd 12) | 2 | about 2.4 (2.18 at m_pd 10, commit 0f2bab0; m_pd 12 run at fast only) | bench ckbuf_tb_tran |
 | div2 | 2 | 1.8 | bench div2_tb_tran |
 | dmx12 | 21 | 1.0 | bench dmx12_tb_tran |
 | gray | 2 | 2.8 | bench gray_tb_tran |
@@ -192,10 +194,10 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - **The logic's flow meets setup at slow by only 0.020 ns** (runs 3 and 4): a small change of the logic
   can move it either way (the branch above gave +0.197 ns in its .ci/run of 04d0024).
 - **Known block shortfalls** (block benches, schematic, before or at commit 45924bc; not rerun since): the cml2cmos tail's VCE reaches 1.70 V at fast
-  (limit 1.6 V); ckbuf edges are 30 ps at slow (header: 25 ps); the slicer master's input-side clock
+  (limit 1.6 V); the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps asked; ckbuf_tb_tran, commit 0f2bab0); the slicer master's input-side clock
   switches see 0.52 to 0.54 V of forward base-collector bias at every corner (slicer_tb_tran, schematic); the termination
   follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
-  tails; no clock net of the top level carries an estimated wire load yet.
+  tails.
 - **The lane is costly**: 41 to 68 CPU minutes a corner for 320 symbols in run 4 (fast, at a 3 ps step, the most); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.
