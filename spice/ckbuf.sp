@@ -31,6 +31,8 @@
 *     vcc 2.27 / 2.20 / 2.29 mA.
 *   1.25 GHz, m_pd 10: rise 65.0 / 87.3 / 48.9 ps, delay 21.7 / 30.4 / 16.3 ps, swing 220 / 239 / 199 mV
 *     (below 200 mV at fast: hence m_pd 12), vcc 2.18 / 2.12 / 2.19 mA.
+*   1.25 GHz, m_pd 12 (commit 7550eea, fast only): rise 44.7 ps, delay 15.2 ps, swing 205 mV, vcc 2.39 mA
+*     (at typ and slow not run: its edges lie between those of m_pd 10 and 16).
 *   Largest base-collector bias 0.23 V (tails 0.21 V), largest VCE 1.36 V (fast).
 * Proven by: benches/ckbuf_tb_tran.sp
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).

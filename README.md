@@ -134,7 +134,7 @@ From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from th
 | pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
 | ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran, commit 0f2bab0 |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 0f2bab0 |
-| ckbuf at 1.25 GHz (m_pd 12) | 2 | about 2.4 (2.18 at m_pd 10, commit 0f2bab0; m_pd 12 run at fast only) | bench ckbuf_tb_tran |
+| ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.39 at fast (run at fast only, commit 7550eea; 2.18 at typ with m_pd 10, commit 0f2bab0) | bench ckbuf_tb_tran |
 | div2 | 2 | 1.8 | bench div2_tb_tran |
 | dmx12 | 21 | 1.0 | bench dmx12_tb_tran |
 | gray | 2 | 2.8 | bench gray_tb_tran |
