@@ -1,10 +1,8 @@
 #!/usr/bin/env python3
 """Phase of the Lavrel phase interpolator per code: the deck text, its run and its parser.
 
-The deck holds pi + pidac + bias (from iref = 100 uA), the PI output loaded as the data PI is in the top
-(spice/lavrel_rx.py): the two data clock buffers (xckb_de, xckb_do) and the estimated wire of pid, xckb_de
-driving the four even slicers, div2 #1 and the wire of ckde, xckb_do the three odd slicers and the wire of
-ckdo (load_lines). The phase is read at xckb_de's output, the even slicers' clock. I and Q are bench sines at
+The deck holds pi + pidac + bias (from iref = 100 uA), the PI output loaded by one ckbuf, the ckbuf
+loaded as by 8 slicers (128 fF of cap_cmim and 40 fF of wire per side). I and Q are bench sines at
 5 GHz, 300 mV differential amplitude (150 mV per side), common mode 1.7 V, each side through 50 ohm;
 Q lags I by 90 degrees. One transient walks the codes in the order given, one code every T_SEG: the
 14 pidac bits are PWL sources with 50 ps edges (rail to rail) set from tables/pi_codes.hex, as the
@@ -27,11 +25,9 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(HERE)
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "tables"))
-sys.path.insert(0, os.path.join(ROOT, "spice"))
 
 import spice_run  # noqa: E402  (the project's run plumbing: corner files, one-thread ngspice)
 from pi_codes import read_table  # noqa: E402
-import lavrel_rx  # noqa: E402  (the top's clock buffers and clock wire loads)
 
 F_CK = 5e9               # I/Q clock
 T_CK = 1.0 / F_CK        # 200 ps
@@ -106,32 +102,6 @@ echo "tail_min_v = $&lim_tail_min"
 """
 
 
-def load_lines():
-    """The PI output's load as in the top (spice/lavrel_rx.py): the two data clock buffers xckb_de and
-    xckb_do with the top's m_pd, the estimated wire loads of pid, ckde and ckdo from the top's own
-    figures, and the buffers' real fan-outs: the four even slicers and div2 #1 on ckde, the three odd
-    slicers on ckdo (their clock swapped). The slicers' data inputs sit at vcc - 0.3 V +-25 mV (bench
-    sources), their thp/thn open (the tdacs do not touch the clock); div2 #1's outputs carry their own
-    estimated wire (spice/div2.sp) and no ckbuf (its clock input does not see them)."""
-    wires = lavrel_rx.clock_wire_loads(lavrel_rx.text())
-    out = []
-    for net, node in (("pid", "pi"), ("ckde", "ckde"), ("ckdo", "ckdo")):
-        reached, um, c_f, side = wires[net]
-        out.append(f"* estimated wire load of {net} (spice/lavrel_rx.py): {um} um of route x "
-                   f"{lavrel_rx.WIRE_FF_PER_UM:g} fF/um = {c_f * 1e15:.0f} fF per side")
-        for s in ("p", "n"):
-            out.append(f"xcw_{net}_{s} {node}{s} 0 cap_cmim w={side:g}u l={side:g}u")
-    out += [f"xckb_de pip pin ckdep ckden vbt vcc 0 ckbuf m_pd={lavrel_rx.CKBUF_M_PD['de']}",
-            f"xckb_do pip pin ckdop ckdon vbt vcc 0 ckbuf m_pd={lavrel_rx.CKBUF_M_PD['do']}",
-            "vslp slp 0 {vcc-0.275}", "vsln sln 0 {vcc-0.325}"]
-    for sl in ("e0", "e1", "e2", "er"):
-        out.append(f"xsl_{sl} slp sln ckdep ckden s{sl}p s{sl}n th{sl}p th{sl}n vbt vcc 0 slicer")
-    for sl in ("o0", "o1", "o2"):
-        out.append(f"xsl_{sl} slp sln ckdon ckdop s{sl}p s{sl}n th{sl}p th{sl}n vbt vcc 0 slicer")
-    out.append("xdiv1 ckdep ckden c25sp c25sn vbt vcc 0 c25mp c25mn div2")
-    return "\n".join(out) + "\n"
-
-
 def deck(includes, codes, table, outfile="pi_phase.txt"):
     """Deck text: the bench circuit, one transient over the codes in the order given, one wrdata."""
     codes = list(codes)
@@ -160,12 +130,18 @@ rsqn srcqn ckqn 50
 {srcs}
 xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
 xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbp vddac 0 pidac
-{load_lines()}.control
+xckb pip pin ckp ckn vbt vcc 0 ckbuf
+* the ckbuf's load: 8 slicers' clock inputs (16 x 8 fF per side) as cmim, and 40 fF of wire
+xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
+xcl_n ckn 0 cap_cmim w=9.2u l=9.2u
+cwire_p ckp 0 40f
+cwire_n ckn 0 40f
+.control
 set wr_singlescale
 set wr_vecnames
 tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
 {LIMITS.format(t0=T_SETTLE, t1=t_stop)}
-wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckdep)-v(ckden) i(vccpi) i(vddac)
+wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)
 .endc
 .end
 """

@@ -1,21 +1,19 @@
 #!/usr/bin/env python3
 """pi_tb_phase: the phase interpolator's phase over all 64 codes of tables/pi_codes.hex (bench `pi`).
 
-Shows: for each code, pi + pidac + bias (iref = 100 uA) with the PI output loaded as in the top: the two
-data clock buffers, xckb_de into the four even slicers and div2 #1, xckb_do into the three odd slicers,
-with the top's estimated wire loads (benches/pi_phase.py, load_lines); I and Q bench sines at 5 GHz,
-150 mV per side about 1.7 V, each side
+Shows: for each code, pi + pidac + bias (iref = 100 uA) with the PI output loaded by one ckbuf, the
+ckbuf loaded as by 8 slicers; I and Q bench sines at 5 GHz, 150 mV per side about 1.7 V, each side
 through 50 ohm (sine edges: 10-90 % of a half period is 59 ps), Q lagging I by 90 deg. The phase of
 a code is the mean delay (over 2 or 3 periods, from 0.5 to 0.6 ns after the code bits change; one
 transient steps through the codes 0..63, one every 1.3 ns) from I's rising differential zero
-crossing at the source to xckb_de's output rising differential crossing, as a lag in degrees.
+crossing at the source to the ckbuf output's rising differential crossing, as a lag in degrees.
 Run: signoff sim signoff/lavrel.toml pi --corner typ   (one ngspice run: one transient through the 64 codes, one thread)
 Figures:
   inl_abs_deg     largest |phase - c x 5.625 deg - offset| over the 64 codes, offset the mean deviation
   min_step_deg    smallest phase step between adjacent codes, around the circle (63 to 0 included)
   max_step_deg    largest such step
   swing_mv_min    smallest PI output swing per side (outp or outn, peak to peak) over the codes
-  delay_ps_code0  code 0: I crossing to xckb_de's output crossing (the even slicers' clock)
+  delay_ps_code0  code 0: I crossing to the ckbuf output crossing
   pi_delay_ps_code0  code 0: I crossing to the PI output crossing
   ivcc_ma         PI vcc current (its tails carry the pidac current), mean over codes
   ivcc_ma_max     the same, largest over codes

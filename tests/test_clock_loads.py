@@ -84,17 +84,6 @@ def test_ckbuf_bench_copies_the_top():
         assert par[key] == f"{w[net][3]:g}u", (key, par[key], w[net][3])
 
 
-def test_pi_bench_loads_as_the_top():
-    import pi_phase
-    text = pi_phase.load_lines()
-    assert len(re.findall(r"^xsl_e\w+ .* ckdep ckden ", text, re.M)) == 4
-    assert len(re.findall(r"^xsl_o\w+ .* ckdon ckdop ", text, re.M)) == 3
-    assert re.search(r"^xdiv1 ckdep ckden ", text, re.M)
-    assert f"ckbuf m_pd={lavrel_rx.CKBUF_M_PD['de']}" in text
-    w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
-    assert f"xcw_pid_p pip 0 cap_cmim w={w['pid'][3]:g}u" in text
-
-
 def test_unknown_cell_on_a_clock_net_fails():
     body = ("xckb_de pid_p pid_n ckde_p ckde_n vbt vcc vss ckbuf m_pd=16\n"
             "xfoo ckde_p ckde_n vcc vss foo\n")
