@@ -60,6 +60,7 @@ import model_lane               # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
 from lavrel_rx import TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
+import lavrel_rx                # noqa: E402  (the top's clock buffers and clock wire loads)
 from pi_codes import read_table  # noqa: E402
 
 UI = txgen.UI                   # 100 ps
@@ -300,8 +301,15 @@ def codes_for(wanted_mv, lsb_mv, icpt_mv, offsets_units=None):
 # ---------------------------------------------------------------- step 3: PI code
 def pi_delay(c, folder, code):
     """Delay (s, modulo TCK) from the bench I clock's rising zero crossing to the even slicers' clock
-    rising crossing, through the data PI at `code`, its DAC and clock buffers, loaded as in the lane."""
+    rising crossing, through the data PI at `code`, its DAC and clock buffers, loaded as in the lane: the
+    slicers, div2 #1 and its two 2.5 GHz buffers, the buffers' m_pd and the top's estimated wire loads of
+    pid, ckde and ckdo (spice/lavrel_rx.py)."""
     load = []
+    wires = lavrel_rx.clock_wire_loads(lavrel_rx.text())
+    for net in ("pid", "ckde", "ckdo"):
+        side = wires[net][3]
+        load += [f"xcw_{net}_{p} {net}_{p} 0 cap_cmim w={side:g}u l={side:g}u\n" for p in ("p", "n")]
+    mpd = lavrel_rx.CKBUF_M_PD
     for s in ("e0", "e1", "e2", "er"):
         load.append(f"xsl_{s} dinp dinn ckde_p ckde_n o{s}_p o{s}_n th{s}p th{s}n vbt vcca 0 slicer\n")
     for s in ("o0", "o1", "o2"):
@@ -313,11 +321,11 @@ def pi_delay(c, folder, code):
             "xpi_d ckip ckin ckqp ckqn pid_p pid_n tdip tdin tdqp tdqn vbt vcca 0 pi\n"
             "xpidac_d dsi dsq dwi0 dwi1 dwi2 dwi3 dwi4 dwi5 dwq0 dwq1 dwq2 dwq3 dwq4 dwq5 "
             "tdip tdin tdqp tdqn vbp vdda 0 pidac\n"
-            "xckb_de pid_p pid_n ckde_p ckde_n vbt vcca 0 ckbuf\n"
-            "xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf\n"
+            f"xckb_de pid_p pid_n ckde_p ckde_n vbt vcca 0 ckbuf m_pd={mpd['de']}\n"
+            f"xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf m_pd={mpd['do']}\n"
             "xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcca 0 c25m_p c25m_n div2\n"
-            "xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcca 0 ckbuf\n"
-            "xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf\n"
+            f"xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcca 0 ckbuf m_pd={mpd['25e']}\n"
+            f"xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf m_pd={mpd['25o']}\n"
             f"vdinp dinp 0 {c['vcc'] - 0.25}\nvdinn dinn 0 {c['vcc'] - 0.35}\n" + "".join(load) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\nwrdata pi_c{code}.txt v(ckde_p)-v(ckde_n)\n.endc\n.end\n")
