@@ -484,3 +484,41 @@ slow_cold / fast; "before" is commit 91ac0a5).
   output's low level (tail drain plus the pair's VDS, 0.25 to 0.5 V over the corners) keeps the first
   inverter from tripping mid-swing. The bench with the whole dmx12 driving the data input found no
   operating point at typ (VBIC NaN); it drives it from a copy of the dmx12's output stage.
+- **CTLE output pole** (repair_ctle_noise, attempt 1, branch ctlep, commit 6742189): an output capacitor
+  alone (150 to 240 fF a side) left boost 0 within 3 dB of DC up to 42 to 64 GHz, as each degeneration
+  capacitor's zero lifted the gain as fast as the pole cut it; an rppd in series with each degeneration
+  capacitor (100, 20, 10 ohm) ends the rise in a shelf: output pole 9.3 / 7.8 / 7.9 / 11.2 GHz, boost 0's
+  f3db 33.5 / 25.9 / 28.1 / 43.9 GHz, noise 0.40 to 0.54 mV rms (46 to 60 % above 10 GHz), best eye 180 /
+  182 / 188 / 171 mV and 0.61 / 0.55 / 0.56 / 0.63 UI (frontend_tb_eye). A stronger shelf (100 to 200 ohm)
+  narrowed the slow eye to 0.50 to 0.53 UI. Not landed: the best 5 GHz peaking is now 4.7 to 7.1 dB, so the
+  budget's rule (the smallest boost whose peaking covers the channel's 7.03 dB) finds no setting, and the
+  lane, model and drift were not run on it.
+
+## Clock tree and demultiplexer currents (this landing)
+- **An instance multiplier on a subcircuit changed another instance** (dmx12_tb_tran, branch dmxi): the
+  clock loads written as one dmx12 with `m=N` left the bench's own dmx12 (n_latch = 2) at one tail unit
+  and 112 mV of swing; an operating point gave 0.978 mA alone and 0.489 mA after an `m=3` instance of
+  the same subcircuit (its devices carry `m={n_latch}`). Fix: no `m` on subcircuit instances; the fan-out
+  is an estimated capacitance.
+- **The second-level dmx12 bench read every bit one late** (63 of 126): its 1.2 ns start fell on a
+  falling edge of the 800 ps clock. Fix: bit 0 on the first rising edge after the start, with a test.
+  Its operating point at slow failed (an npn13G2's thermal node NaN, gmin and source stepping failed):
+  `.option rshunt=1e10` in the bench's decks. Its inner latches' slacks first read the next latch's
+  column (a hold slack of 222 ps gave it away): the index fixed, and a test of each column.
+- **ckbuf_tb_tran with real slicer loads found no operating point at slow** (self-heating NaN): a 2 ns
+  power-up from zero, as slicer_mc does, with its window 6.4 ns after the ramp (at 2.4 ns the bias had
+  not settled at slow_cold). The 1.25 GHz buffer at m_pd 10 settled at 199 mV a side at fast (a smaller
+  pull-down is a smaller follower VBE step, part of the swing): m_pd 12, 205 mV. The 5 GHz buffer's edge
+  is 31.4 ps at slow into its real fan-out (25 ps asked); its header states the figure.
+- **The pi bench on the PI's real fan-out took 8.5 minutes at slow against 2** (branch ckt: seven slicers,
+  div2 and two ckbufs in place of one ckbuf and cmim). The lane's block step and each of drift's four
+  block sets run the same deck, so this landing keeps the one-ckbuf load there (signoff/pending,
+  repair_wire_loads); the lane's own PI delay runs carry the wire loads.
+
+## Run 6 (the .ci/run of 91ac0a5): the lane at fast passed its time-out
+- The lane at fast had used 57 of its some 62 CPU minutes when the bench's 120-minute time-out ended
+  it; the machine carried six block-bench branches, two lane experiments and the run itself (load 15 to
+  22 on 8 cores), and the autogroup scheduler gave the run's twenty ngspice runs one share among them
+  until its group was raised. Every other row passed (threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, lane 0
+  errors at typ, slow and slow_cold, drift 0 errors at every corner). Fix: the next .ci/run on a machine
+  kept free of other work.
