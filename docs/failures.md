@@ -522,3 +522,13 @@ slow_cold / fast; "before" is commit 91ac0a5).
   until its group was raised. Every other row passed (threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, lane 0
   errors at typ, slow and slow_cold, drift 0 errors at every corner). Fix: the next .ci/run on a machine
   kept free of other work.
+
+## cml2cmos, attempt 2 (branch c2c, commit 514e123; not landed)
+- **Duty 40.0 / 34.6 % at typ / fast on attempt 1.** Cause: the comparator's taps (1.13 V at typ) followed
+  vcc and VBE and put its NMOS pair in triode against its PMOS mirror, so its output spanned only 0.42 to
+  1.09 V and the first inverter switched on an analog level. Fix: each follower feeds its tap through a
+  12 kohm rppd (24 fF across) into an NMOS sink whose gate is the taps' mean less some 0.25 V, holding the
+  taps near 0.9 V: duty 47.8 / 51.7 / 54.3 / 45.8 %, delay 353 / 422 / 453 / 321 ps (cml2cmos_tb_tran).
+- A symmetric rail-to-rail comparator (two more mirror nodes at 60 uA) gave 450 to 560 ps of delay, and
+  a comparator pair of 8u cut the taps' swing so that edges were missed at slow and slow_cold (scratch
+  decks with capacitor loads); neither kept.
