@@ -532,3 +532,12 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - A symmetric rail-to-rail comparator (two more mirror nodes at 60 uA) gave 450 to 560 ps of delay, and
   a comparator pair of 8u cut the taps' swing so that edges were missed at slow and slow_cold (scratch
   decks with capacitor loads); neither kept.
+
+## Local tdac lines, attempt 2 (branch vbnl, commit 166bec0; not landed)
+- **Fix of attempt 1's miss**: er and the six data slicers share one line (seven outputs and diodes in
+  parallel): slicer_mc 8.39 / 8.69 / 8.05 mV at typ / slow_cold / fast. The kit's w and l mismatch terms
+  are drawn once per instance whatever its m, so more units of the same size would not have reduced the
+  local mirrors' mismatch; only longer and wider devices, some ten times the gate area.
+- **What that costs**: a full-scale step on one tdac moves a neighbour on the shared line 0.116 to 0.159
+  LSB (bias_tb_step), as on the old single line; and vbt's start overshoot (+88 mV) still keeps the lines
+  outside 1 % until 4.15 ns after the ramp at fast (within 0.45 % from 5 ns). Not cured.
