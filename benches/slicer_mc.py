@@ -171,11 +171,13 @@ OUTER_MARGIN_MV = 10.0    # an outer level decided at the range's end without se
 # stopped with that NaN at 1.4 ns (typ, seeds 1 and 2) unless the grid holds them short: corners every
 # PU_CORNER_NS through the ramp (typ, seeds 1 to 4 then ran; 2 ns ramp and corners every 0.1 ns too).
 POWER_UP_RAMP_NS = 2.0
-PU_CORNER_NS = 0.2
-PU_RETRY_CORNER_NS = 0.05 # a power-up that stops (NaN, timestep too small) is run once more with corners this
-#                           close: at slow, samples 2 and 6 stopped so at 1.70 ns in a dmx12 load's tail
+PU_CORNER_NS = 0.05       # at 0.2 ns, slow samples 2 and 6 stopped so at 1.70 ns in a dmx12 load's tail
 #                           (signoff sim slicer_mc --corner slow of commit 1891281; run 3's slow sample 2
-#                           the same); the states and the measurement are those of the first try
+#                           the same) and ran at 0.05 ns; with the halved second-level dmx12 (commit
+#                           7b9f7f0, run 7) sample 2's 0.2 ns try stopped at 1.71 ns with 'timestep too
+#                           small' in the bias block's xqref, so every power-up starts at 0.05 ns
+PU_RETRY_CORNER_NS = 0.02 # a power-up that stops (NaN, timestep too small) is run once more with corners this
+#                           close; the states and the measurement are those of the first try
 POWER_UP_NS = 20.0        # from the ramp's start to the first state (bias lines and self-heating settle
 #                           to some 0.1 mV: batch 1 gives estimates only)
 KICK = 1e-3               # A: pull on each slave's outn during the power-up (see benches/slicer_threshold.py)

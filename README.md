@@ -23,35 +23,39 @@ corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit bad1b7c on a clean clone (`make test`: `signoff run -j 8
-signoff/lavrel.toml` and `signoff run -j 8 signoff/pi.toml`, 8 cores), called "run 4" here and in
-`signoff/pending`; it ran to its end in 117 minutes of wall time on a machine shared with other runs of this
-session for most of it (a second .ci/run for its last 45 minutes). The commit after it runs the lane at
-fast at 3 ps from the start, the step that run 4's lane at fast fell back to. Transistor figures are from
-ngspice on the blocks' schematics with estimated wire loads, the data PI (both PIs of the lane) as drawn
-and extracted (capacitance); model figures are from the real-number model with its parameters from block
-simulations at the corner. The lane is a transient: it compares the symbols given and proves no low error
-rate (ngspice's devices are noiseless in a transient). Run 4 ended SIGNOFF OPEN for the slice (faults 3 of 3
-caught) and SIGNOFF PASS for the drawn PI. The one row that misses, threshold_error, is in
-`signoff/pending` with its reason and three recorded attempts; the third, on a branch, meets it on the
-slicers but stopped the drift bench at fast (`docs/failures.md`).
+Every figure below is from the `.ci/run` of commit 7b9f7f0 on a clean clone with an empty HOME (`make
+test`: `signoff run -j 8 signoff/lavrel.toml`, 8 cores), called "run 7" here and in `signoff/pending`: 84
+minutes of wall time on a machine carrying two side benches at low priority. Transistor figures are from
+ngspice on the blocks' schematics with estimated wire loads (the clock nets' too), the data PI (both PIs of
+the lane) as drawn and extracted (capacitance); model figures are from the real-number model with its
+parameters from block simulations at the corner. The lane is a transient: it compares the symbols given
+and proves no low error rate (ngspice's devices are noiseless in a transient).
+
+Run 7 ended SIGNOFF FAIL for the slice, on one item: every one of slicer_mc's 40 samples printed its
+figure, but slow's sample 2 had printed ngspice's "Timestep too small" from a power-up that the bench then
+ran again on a finer grid, and signoff took no value from that run. The commit after it starts every
+power-up on that finer grid (benches/slicer_mc.py), and its slicer_mc at the four corners gave the figures
+of the table with no power-up run twice (`signoff sim signoff/lavrel.toml slicer_mc --corner C`, schematic).
+make test stops at the first configuration that fails, so run 7 did not run signoff/pi.toml; it was run
+on its own (`signoff run signoff/pi.toml`, the same commit). Faults: 3 of 3 caught. No whole .ci/run has
+run on the final commit (docs/failures.md, "Run 7").
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 171.1 / 178.3 / 179.3 / 165.7 mV | schematic | yes |
+| eye_height | >= 60 mV | 170.8 / 177.9 / 178.6 / 164.7 mV | schematic | yes |
 | eye_width | >= 0.25 UI | 0.562 / 0.641 / 0.609 / 0.562 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 13.52 pJ/bit at typ (slow 12.09, slow_cold 12.34, fast 14.74) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 0.18 / 2.12 / 0.41 % | model against schematic | yes |
+| energy | <= 18 pJ/bit | 12.51 pJ/bit at typ (slow 11.19, slow_cold 11.37, fast 13.68) | schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 0.37 / 2.44 / 1.04 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 8.32 / 9.15 / 11.02 / 9.06 mV (worst of 10 samples, read from the samples' logs; at slow of 9: sample 2 stopped with an ngspice NaN in its power-up, so signoff measured no row figure) | schematic | no |
+| threshold_error | <= 10 mV | 8.11 / 7.86 / 8.86 / 7.16 mV (worst of 10 samples; run 7's sample logs, and the commit after it by signoff sim at each corner) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.12 / 1.08 / 1.08 / 1.08 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.08 / 1.08 / 1.20 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 7.72 / 7.81 / 8.04 / 7.46 us | model | yes |
+| train_time | <= 20 us | 10.78 / 10.45 / 11.25 / 10.55 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -60,17 +64,18 @@ slicers but stopped the drift bench at fast (`docs/failures.md`).
 | reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | 0.020 ns (f660047: -0.071, run 2: -0.374) | OpenROAD flow, slow library | yes |
-| flow_hold_slow | >= 0 ns | 0.267 ns | OpenROAD flow, slow library | yes |
-| flow_setup_fast | >= 0 ns | 1.605 ns | OpenROAD flow, fast library | yes |
-| flow_hold_fast | >= 0 ns | 0.101 ns | OpenROAD flow, fast library | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
+| flow_setup_slow | >= 0 ns | 0.197 ns | OpenROAD flow, slow library | yes |
+| flow_hold_slow | >= 0 ns | 0.293 ns | OpenROAD flow, slow library | yes |
+| flow_setup_fast | >= 0 ns | 1.577 ns | OpenROAD flow, fast library | yes |
+| flow_hold_fast | >= 0 ns | 0.096 ns | OpenROAD flow, fast library | yes |
+| pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg (signoff run signoff/pi.toml on its own, the commit after run 7: SIGNOFF PASS) | extracted PI | yes |
 
 The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
-outer thresholds e0, e2): typ 2 / 8 / 6, 120; slow 1 / 6 / 13, 114; slow_cold 1 / 6 / 6, 121; fast 2 / 11 / 12, 115. `docs/datasheet.md` holds the same
-run's figures, written by `make datasheet` from its tables. The jitter tolerance against frequency
-(`make jtol`, typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the
-training trace (`make train SEED=3`) in `docs/train_trace_typ.png`.
+outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24 LSB): typ 2 / 9 / 31, 95; slow 1
+/ 8 / 36, 89; slow_cold 1 / 10 / 29, 97; fast 2 / 11 / 35, 90. `docs/datasheet.md` holds the same run's
+figures, written by `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`,
+typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
+(`make train SEED=3`) in `docs/train_trace_typ.png`.
 
 ## Tools and set-up
 
@@ -98,33 +103,32 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 ## What the runs cost
 
-CPU time of run 4 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures;
-the lane's transient alone as `lane_cpu_s`). The machine also ran other work of this session for most of
-the run (another .ci/run, experiments, the benches of a branch), so its wall times run high:
+CPU time of run 7 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures; the
+lane's transient alone as `lane_cpu_s`):
 
 | bench | CPU per corner | note |
 |---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 2738 / 2441 / 3134 / 4051 s | fast's includes a 4 ps try that stopped at 2.69 ns before the lane fell back to 3 ps (the commit after run 4 starts at 3 ps) |
-| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | about 6 minutes of wall time on the loaded machine | 12 to 18 minutes before (`docs/failures.md`, CI time) |
-| model | 505 / 516 / 537 / 508 s (`cpu_s_total`) | |
-| drift | 808 / 786 / 757 / 809 s (`cpu_s_total`) | |
-| slicer_mc | 28 s a sample on average over the 39 samples that ran (slow's sample 2 stopped) | |
-| logic | 45 s (no corners) | |
-| flow | 3372 s (no corners, `flow_cpu_s`) | placement on 2 threads, detailed routing on 8 |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 2979 / 2504 / 3266 / 3762 s | fast over the 60 CPU minutes the project allows itself (`signoff/pending`, lane_cpu) |
+| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | about 8 minutes of wall time | |
+| model | 354 / 372 / 339 / 381 s (`cpu_s_total`) | |
+| drift | 727 / 680 / 692 / 770 s (`cpu_s_total`) | four block sets a corner |
+| slicer_mc | 38 s a sample (40 samples); 42 s on the 0.05 ns power-up grid of the commit after | |
+| logic | some 45 s (no corners) | |
+| flow | 3433 s (no corners, `flow_cpu_s`) | placement on 2 threads, detailed routing on 8 |
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
-reset, flow), and the faults follow the whole spec check. In run 4 the flow started some 33 minutes in
-and ended near 56; the spec check ended with the lane at fast, whose transient at 3 ps is the longest
-job (100 minutes of wall time for the spec check, on the loaded machine); the faults took 13 minutes, and
-signoff/pi.toml some 4. The lane is over the 60 CPU minutes a corner that the project allows
-itself at fast (`signoff/pending`, lane_cpu). On 2 cores the same run would need some three and a half hours
-of wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs one bench at one corner (`signoff sim
-signoff/lavrel.toml BENCH --corner C`).
+reset, flow), and the faults follow the whole spec check. In run 7 the spec check took 76 minutes of wall
+time, ending with the lane at fast, the faults 7 minutes; signoff/pi.toml takes some 6 more (run on its
+own). The rest of the run, beside the lane, is over the 60 CPU minutes the project allows itself
+(`signoff/pending`, signoff_cpu_rest). On 2 cores the same run would need some three and a half hours of
+wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs
+one bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
 ## Block currents
 
 From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from the block benches at typ
-(schematic; the block benches run before or at commit 45924bc, not since), or the block's header where a bench does not print a current.
+(schematic, typ; the ckbuf and dmx12 rows at commit 7b9f7f0, the others before or at commit 45924bc and not
+rerun since), or the block's header where a bench does not print a current.
 
 | block | count | vcc mA each | source |
 |---|---|---|---|
@@ -132,18 +136,19 @@ From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from th
 | ctle | 1 | 7.9 | bench ctle_tb_ac |
 | slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
 | pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
-| ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran, commit 0f2bab0 |
-| ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 0f2bab0 |
-| ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.39 at fast (run at fast only, commit 7550eea; 2.18 at typ with m_pd 10, commit 0f2bab0) | bench ckbuf_tb_tran |
+| ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
+| ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |
+| ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.37 | bench ckbuf_tb_tran, commit 7b9f7f0 |
 | div2 | 2 | 1.8 | bench div2_tb_tran |
-| dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit ff1efbb, typ (run without the sweep) |
-| dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit ff1efbb, typ (run without the sweep) |
+| dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit 7b9f7f0 |
+| dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
 | gray | 2 | 2.8 | bench gray_tb_tran |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 99.5 mA from vcc and 18.0 mA from vdd (slow 94.1 / 16.1 mA,
-slow_cold 96.4 / 15.7 mA, fast 102.7 / 20.1 mA; run 4, schematic), 270 mW at typ against the 360 mW of the energy row.
+The whole slice in the lane at typ: 91.4 mA from vcc and 18.1 mA from vdd (slow 86.5 / 16.0 mA,
+slow_cold 88.3 / 15.6 mA, fast 94.6 / 20.2 mA; run 7, schematic), 250 mW at typ against the 360 mW of the
+energy row (99.5 mA from vcc in run 4, before the second-level dmx12 and the slower ckbufs were scaled).
 
 ## Pins of `lavrel_rx`
 
@@ -186,19 +191,20 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - **The lane is a 320-symbol transient from a power-up**: it shows no error rate, and its first compared
   symbols reach the slicers near 6.3 ns, where vbn is within about 1 % (bias_tb_start at commit 2cf38a7, schematic: 2.7 to 6.4 ns
   after the supply ramp over the corners).
-- **The error slicer cannot reach the outer levels** (code 127 at +259 mV at slow_cold against a level near
-  318 mV): the logic extrapolates the outer thresholds from the inner levels, and slicer_mc misses its
-  10 mV at slow_cold (11.02 mV in runs 3 and 4; at slow one of ten samples stopped with an ngspice NaN in
-  its power-up). Fixed tdac offsets on the outer and error slicers met 10 mV at every corner on a branch
-  (8.11 / 7.86 / 8.86 / 7.16 mV, slicer_mc at commit 0d57047, schematic) but its .ci/run (commit 04d0024) stopped the drift bench's slicer noise run at fast and 110 C; they
-  are not in the slice (docs/failures.md).
-- **The logic's flow meets setup at slow by only 0.020 ns** (runs 3 and 4): a small change of the logic
-  can move it either way (the branch above gave +0.197 ns in its .ci/run of 04d0024).
-- **Known block shortfalls** (block benches, schematic, before or at commit 45924bc; not rerun since): the cml2cmos tail's VCE reaches 1.70 V at fast
-  (limit 1.6 V); the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps asked; ckbuf_tb_tran, commit 0f2bab0); the slicer master's input-side clock
-  switches see 0.52 to 0.54 V of forward base-collector bias at every corner (slicer_tb_tran, schematic); the termination
-  follows the kit's rppd spread, 90 to 110 ohm, with no trim; vbn is one line for all tdacs and cml2cmos
-  tails.
-- **The lane is costly**: 41 to 68 CPU minutes a corner for 320 symbols in run 4 (fast, at a 3 ps step, the most); of each solver iteration the 28
+- **The error slicer's range is offset, not widened**: er's tdac carries a fixed +26 LSB, the outer data
+  slicers' +-24 LSB (spice/lavrel_rx.py, TDAC_OFFSET_UNITS), so er reaches the -1, +1 and +3 levels, and the
+  logic takes -3's threshold by the front end's symmetry; threshold_error is met with 1.1 to 2.8 mV to spare
+  (8.11 / 7.86 / 8.86 / 7.16 mV in runs 5 and 6).
+- **The logic's flow meets setup at slow by 0.197 ns** (runs 5 to 7; 0.020 ns in runs 3 and 4, before the
+  threshold adaptation's mirrored outer target): a small change of the logic can move it either way.
+- **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
+  cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
+  input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch
+  and slave tails 0.41 and 0.44 V at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
+  output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps
+  asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
+  the kit's rppd spread, 90 to 110 ohm, with no trim. Branches with a first or second attempt at each of
+  the first four are described in `docs/failures.md`; none is in the slice.
+- **The lane is costly**: 42 to 63 CPU minutes a corner for 320 symbols in run 7 (fast, at a 3 ps step, the most); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.

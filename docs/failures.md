@@ -541,3 +541,14 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - **What that costs**: a full-scale step on one tdac moves a neighbour on the shared line 0.116 to 0.159
   LSB (bias_tb_step), as on the old single line; and vbt's start overshoot (+88 mV) still keeps the lines
   outside 1 % until 4.15 ns after the ramp at fast (within 0.45 % from 5 ns). Not cured.
+
+## Run 7 (the .ci/run of 7b9f7f0): a power-up retry's message voided a slicer_mc sample
+- Every row but threshold_error passed (lane 0 errors at every corner, energy 12.51 pJ/bit at typ, the
+  flow with setup at slow +0.197 ns, faults 3 of 3; 84 minutes). slicer_mc's slow sample 2 stopped in its
+  power-up at 1.71 ns ('timestep too small' in the bias block's xqref, on the grid of 0.2 ns that had
+  carried it before this landing's halved second-level dmx12), ran again on the 0.05 ns grid and printed
+  its figure (3.60 mV), but the bench had printed ngspice's message first, and signoff took no value from
+  that run. Fix: every power-up starts on the 0.05 ns grid and a retry runs at 0.02 ns; slicer_mc at the
+  four corners on that commit ran with no power-up run twice, with the same worst figures (8.11 / 7.86 /
+  8.86 / 7.16 mV). signoff/pi.toml did not run in run 7 (make test stops at the first configuration that
+  fails); it passed on its own on the commit after.
