@@ -552,3 +552,8 @@ slow_cold / fast; "before" is commit 91ac0a5).
   four corners on that commit ran with no power-up run twice, with the same worst figures (8.11 / 7.86 /
   8.86 / 7.16 mV). signoff/pi.toml did not run in run 7 (make test stops at the first configuration that
   fails); it passed on its own on the commit after.
+- **Attempt 2 gave the lane no word clock**: with the branch merged into this landing (branch int_c2c,
+  the lane cut to 16.9 ns with --words 1, slow_cold and fast, signoff sim), ckw never toggled ("only 0 ckw
+  edges after 10.5 ns"), where this landing's own cml2cmos ran the same decks with 0 errors (typ and fast).
+  Cause not yet found (the converters' local bias start or the common-mode loop in the lane's power-up
+  are the first suspects; the block bench starts from an operating point). Not landed.
