@@ -59,8 +59,7 @@ import eye                      # noqa: E402
 import model_lane               # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
-from lavrel_rx import TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
-import lavrel_rx                # noqa: E402  (the top's clock buffers and clock wire loads)
+import lavrel_rx                # noqa: E402  (the top's tdac offsets, clock buffers and clock wire loads)
 from pi_codes import read_table  # noqa: E402
 
 UI = txgen.UI                   # 100 ps
@@ -566,7 +565,7 @@ def main():
     top_mv = means[3] * 1e3
     lsb_mv = s["lsb_mv"]
     codes = codes_for(wanted + [top_mv], lsb_mv, s["offset_sl_mv"] - 64 * lsb_mv,
-                      [TDAC_OFFSET_UNITS.get(sl, 0) for sl in ("e0", "e1", "e2", "er")])
+                      [lavrel_rx.TDAC_OFFSET_UNITS.get(sl, 0) for sl in ("e0", "e1", "e2", "er")])
     thr_codes = {"e0": codes[0], "e1": codes[1], "e2": codes[2], "o0": codes[0], "o1": codes[1],
                  "o2": codes[2], "ee": 64, "oe": 64, "er": codes[3]}
     print(f"threshold_lsb_mv = {lsb_mv:.3f}")
