@@ -557,3 +557,13 @@ slow_cold / fast; "before" is commit 91ac0a5).
   edges after 10.5 ns"), where this landing's own cml2cmos ran the same decks with 0 errors (typ and fast).
   Cause not yet found (the converters' local bias start or the common-mode loop in the lane's power-up
   are the first suspects; the block bench starts from an operating point). Not landed.
+
+## Lane at half the step and at 3.5 ps at fast (this landing; both not cured)
+- **The lane at 2 ps (typ, make lane_half_step, netlist of 7b9f7f0) stopped at 15.6375 ns** with
+  'timestep too small' in the edge PI's cascode (xrx.xpi_e.xqcas_p), after 20.5 CPU minutes; an earlier
+  netlist stopped near the same instant (15.64 ns) at the edge slicer's clock switch. 15.6375 ns is a
+  breakpoint of the bench transmitter's PWL (the start of an edge from +1/3 to -1). Cause not proven; the
+  transmitter edge at a 2 ps step is the lead. Fix not yet built (signoff/pending, lane_half_step).
+- **The lane at fast at 3.5 ps (attempt 4 on lane_cpu, netlist of 91ac0a5)** was ended by the bench's
+  120-minute time-out after 36 CPU minutes, on the machine of run 6 (autogroup scheduling, above): no
+  figure, so fast stays at 3 ps (3762 CPU s in run 7).
