@@ -9,7 +9,10 @@ calls it exits non-zero. Every run is bounded by the symbols (words) its plusarg
 
 Verilator: --binary --timing (the model is event driven in real time, 1 ps / 1 fs), its default C++
 optimisation, one build job (this machine is shared). The logic has no timescale: --timescale gives it
-the model's. Known here: Verilator 5.046 miscompiles a `break` out of a timed `forever` loop, so the
+the model's. tb_model connects the logic's output link_lost (its supervision's sticky loss flag); a logic
+whose port list (rtl/lavrel_logic.sv) has no link_lost is built with +define+LAVREL_NO_LINK_LOST, said
+in the build log, and tb_model then prints link_lost_port = 0 in its far-end modes (a loss-of-signal case
+fails on it: benches/model_logic.py). Known here: Verilator 5.046 miscompiles a `break` out of a timed `forever` loop, so the
 model's and benches' loops are bounded while/for loops.
 """
 import glob
@@ -51,6 +54,28 @@ def logic_sources():
     return [pkg] + rest
 
 
+def logic_ports(path=None):
+    """The port names of lavrel_logic, read from its port list in rtl/lavrel_logic.sv (comments, the
+    package import and the parameter list left out). Raises ModelError when the file or list is missing."""
+    path = path or os.path.join(ROOT, "rtl", "lavrel_logic.sv")
+    if not os.path.isfile(path):
+        raise ModelError(f"missing {path}")
+    text = re.sub(r"//[^\n]*", "", open(path, errors="replace").read())
+    text = re.sub(r"/\*.*?\*/", "", text, flags=re.S)
+    m = re.search(r"\bmodule\s+lavrel_logic\b\s*(?:import\s+[\w:*,\s]+;\s*)?(?:#\s*\((?:[^()]|\([^()]*\))*\)\s*)?"
+                  r"\(((?:[^()]|\([^()]*\))*)\)\s*;", text)
+    if not m:
+        raise ModelError(f"{path}: no port list of module lavrel_logic")
+    out = []
+    for part in m.group(1).split(","):      # a declaration may name several ports: output logic a, b
+        w = re.findall(r"[A-Za-z_][A-Za-z0-9_]*", re.sub(r"\[[^\]]*\]", "", part))
+        if w:
+            out.append(w[-1])
+    if not out:
+        raise ModelError(f"{path}: an empty port list of module lavrel_logic")
+    return out
+
+
 def build(folder, top="tb_model"):
     """Compile bench `top` of tb/model/ with the model (and the logic for tb_model) into folder.
     Returns (path of the executable, CPU seconds of the build)."""
@@ -63,11 +88,17 @@ def build(folder, top="tb_model"):
     if os.path.isdir(mdir):
         shutil.rmtree(mdir)   # no earlier build stands in for this one
     os.makedirs(folder, exist_ok=True)
+    defines = []
+    if top == "tb_model" and "link_lost" not in logic_ports():
+        defines = ["+define+LAVREL_NO_LINK_LOST"]
     cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "--assert", "--build-jobs", "1",
-           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", mdir, "-o", top] + srcs
+           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", mdir, "-o", top] + defines + srcs
     c0 = _children_cpu()
     log = os.path.join(folder, f"build_{top}.log")
     with open(log, "w") as f:
+        if defines:
+            f.write("# the logic has no port link_lost: built with +define+LAVREL_NO_LINK_LOST\n")
+            f.flush()
         p = subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
     cpu = _children_cpu() - c0
     exe = os.path.join(mdir, top)

@@ -9,6 +9,10 @@
 //     tau_det(k)  = t_b(k) + (A_sj / 2) UI sin(2 pi f_sj (t_b(k) - t_sj0))   (sinusoidal jitter, A_sj in UIpp)
 //     tau(k)      = tau_det(k) + rj_ps N(0, 1)                    (random jitter, seeded Gaussian)
 //     a(k)        = swing x level(k), or 0 while quiet             (line level in units of A/3)
+// level(k) is the PRBS7 symbol (or the +tx_levels file's), or const_level in every symbol while
+// const_level is not 0 (a dead link: -3, -1, +1 or +3 in place of data). Without +tx_levels the PRBS7
+// generator steps in every symbol, quiet or constant ones too: data after such a stretch go on from
+// wherever the generator is.
 // A new SJ amplitude or frequency is taken at the next upward zero crossing of the sine (phase continuous).
 // Each boundary whose level changes is announced TX_LOOKAHEAD_PS before t_b(k): line_ev toggles with
 // line_a (level after it, line_level its PAM4 level), line_tau_ps and line_tau_det_ps (tau and tau_det).
@@ -26,6 +30,7 @@ module rnm_tx_bench
   import lavrel_model_pkg::*;
 (
   input  wire logic quiet,        // 1: the line rests at its common mode (cold start)
+  input  int   const_level,       // 0: data; -3, -1, +1, +3: that level in place of data (dead link)
   input  real  ppm,               // frequency offset of the transmitter, read at time 0
   input  real  rj_ps,             // random jitter, rms
   input  real  sj_uipp,           // sinusoidal jitter amplitude, UI peak to peak
@@ -127,6 +132,11 @@ module rnm_tx_bench
         prbs = prbs7_next(prbs);
         lsb = prbs[0];
         lvl = gray_level(msb, lsb);
+      end
+      if (const_level != 0) begin
+        a_tx_const: assert (const_level == -3 || const_level == -1 || const_level == 1 || const_level == 3)
+          else $fatal(1, "rnm_tx_bench: constant level %0d is no PAM4 level", const_level);
+        lvl = const_level;
       end
       a = quiet ? 0.0 : swing * real'(lvl);
       if (a != a_prev) begin

@@ -1,5 +1,7 @@
 """Tests of the model benches' own logic that needs no simulation: the drift bench's supply steps, the
-jitter-tolerance mask and ramps, the model's lint (Verilator -Wall finds nothing in model/)."""
+jitter-tolerance mask and ramps, the model's lint (Verilator -Wall finds nothing in model/), the logic
+bench's checks and its far-end figures (dead_link_locked, los_retrained) from a run's printed values, and
+the reading of the logic's port list."""
 import os
 import subprocess
 import sys
@@ -125,3 +127,134 @@ def test_logic_bench_checks():
     assert all(ok for _, ok, _ in mlg.checks_small(small))
     assert not all(ok for _, ok, _ in mlg.checks_small(dict(small, calibration_flagged=0)))
     assert not all(ok for _, ok, _ in mlg.checks_small(dict(small, trained=1)))
+
+
+def _dead_figures(**kw):
+    import model_logic as mlg
+    f = {"dead_level": -3, "dead_started": 1, "dead_from_traffic": 0, "dead_words_watched": mlg.DEAD_WORDS,
+         "dead_last_prbs_locked_word": -1, "dead_last_trained_word": -1}
+    f.update(kw)
+    return f
+
+
+def test_dead_link_locked_known_answers():
+    """A dead link never locked nor trained after the settle window gives 0; a word with prbs_locked or
+    trained at the settle window's end or later gives 1, one word before it 0; a run that cannot decide
+    gives 1."""
+    import model_logic as mlg
+    S = mlg.DEAD_SETTLE
+    assert mlg.dead_case(_dead_figures())[0] == 0
+    assert mlg.dead_case(_dead_figures(dead_last_prbs_locked_word=S - 1, dead_last_trained_word=S - 1))[0] == 0
+    assert mlg.dead_case(_dead_figures(dead_last_prbs_locked_word=S))[0] == 1
+    assert mlg.dead_case(_dead_figures(dead_last_trained_word=mlg.DEAD_WORDS - 1))[0] == 1
+    # undecided: the constant never sent, or fewer words watched than asked
+    assert mlg.dead_case(_dead_figures(dead_started=0, dead_words_watched=0))[0] == 1
+    assert mlg.dead_case(_dead_figures(dead_words_watched=mlg.DEAD_WORDS - 1))[0] == 1
+    # after traffic: it must have reached traffic with its checker locked first
+    tr = dict(dead_from_traffic=1, dead_pre_trained=1, dead_pre_prbs_locked=1)
+    assert mlg.dead_case(_dead_figures(**tr))[0] == 0
+    assert mlg.dead_case(_dead_figures(**dict(tr, dead_pre_trained=0)))[0] == 1
+    assert mlg.dead_case(_dead_figures(**dict(tr, dead_pre_prbs_locked=0)))[0] == 1
+    # the part that failed is named
+    _, parts = mlg.dead_case(_dead_figures(dead_last_trained_word=S + 5))
+    assert [p for p, ok, _ in parts if not ok] == ["not_trained"]
+
+
+def test_dead_link_locked_takes_the_worst_in_either_order():
+    import model_logic as mlg
+    clean, locked = _dead_figures(), _dead_figures(dead_level=1, dead_last_prbs_locked_word=mlg.DEAD_WORDS - 1)
+    assert mlg.dead_link_locked([clean, locked]) == 1
+    assert mlg.dead_link_locked([locked, clean]) == 1
+    assert mlg.dead_link_locked([clean, clean]) == 0
+    with pytest.raises(ms.ModelError):
+        mlg.dead_link_locked([])
+
+
+def test_dead_link_locked_missing_or_garbled_input_fails():
+    import model_logic as mlg
+    for key in ("dead_level", "dead_started", "dead_words_watched", "dead_last_prbs_locked_word",
+                "dead_last_trained_word", "dead_from_traffic"):
+        f = _dead_figures()
+        del f[key]
+        with pytest.raises(ms.ModelError):
+            mlg.dead_link_locked([_dead_figures(), f])
+    with pytest.raises(ms.ModelError):       # after traffic without its figures of the start
+        mlg.dead_case(_dead_figures(dead_from_traffic=1))
+    for key, val in (("dead_level", 2), ("dead_level", 0), ("dead_started", 0.5), ("dead_from_traffic", 2),
+                     ("dead_last_prbs_locked_word", float("nan")), ("dead_last_trained_word", mlg.DEAD_WORDS),
+                     ("dead_last_trained_word", -2), ("dead_words_watched", "17408")):
+        with pytest.raises(ms.ModelError):
+            mlg.dead_case(_dead_figures(**{key: val}))
+
+
+def _los_figures(**kw):
+    import model_logic as mlg
+    f = {"link_lost_port": 1, "los_pre_trained": 1, "los_pre_prbs_locked": 1, "los_link_lost_seen": 1,
+         "los_trained_fell": 1, "los_trained_end": 1, "los_flagged": 0, "los_link_reg": 0x0002,
+         "los_events_reg": 0x0001, "traffic_errors": 0, "traffic_symbols": mlg.TRAFFIC * 32 - 4,
+         "los_prbs_locked_end": 1}
+    f.update(kw)
+    return f
+
+
+def test_los_retrained_known_answers():
+    """A loss flagged, counted, retrained and clean traffic after it gives 1; each part missed gives 0 and
+    names that part alone."""
+    import model_logic as mlg
+    assert mlg.los_case(_los_figures())[0] == 1
+    assert mlg.los_case(_los_figures(los_link_reg=0x0004, los_events_reg=0x0100))[0] == 1      # by LOL
+    assert mlg.los_case(_los_figures(los_link_reg=0x0007, los_events_reg=0x0201))[0] == 1
+    for kw, part in ((dict(los_pre_trained=0), "in_traffic_before"), (dict(los_pre_prbs_locked=0), "in_traffic_before"),
+                     (dict(link_lost_port=0, los_link_lost_seen=0), None),
+                     (dict(los_link_lost_seen=0), "link_lost"),
+                     (dict(los_link_reg=0x0000), "link_events"), (dict(los_events_reg=0x0000), "link_events"),
+                     (dict(los_link_reg=0x0002, los_events_reg=0x0100), "link_events"),   # flag and count disagree
+                     (dict(los_link_reg=0x0009), "link_events"),                          # present states only
+                     (dict(los_trained_fell=0), "trained_fell"), (dict(los_flagged=1), "trained_again"),
+                     (dict(traffic_errors=1), "traffic_after"), (dict(los_prbs_locked_end=0), "traffic_after"),
+                     (dict(traffic_symbols=int(0.9 * mlg.TRAFFIC * 32) - 1), "traffic_after")):
+        got, parts = mlg.los_case(_los_figures(**kw))
+        bad = [p for p, ok, _ in parts if not ok]
+        assert got == 0, kw
+        if part:
+            assert bad == [part], (kw, bad)
+        else:
+            assert bad == ["link_lost_port", "link_lost"], (kw, bad)
+    # not trained at the end: no traffic figures, and 0
+    f = _los_figures(los_trained_end=0)
+    for k in ("traffic_errors", "traffic_symbols", "los_prbs_locked_end"):
+        del f[k]
+    got, parts = mlg.los_case(f)
+    assert got == 0 and [p for p, ok, _ in parts if not ok] == ["trained_again", "traffic_after"]
+
+
+def test_los_retrained_missing_or_garbled_input_fails():
+    import model_logic as mlg
+    for key in _los_figures():
+        f = _los_figures()
+        del f[key]
+        with pytest.raises(ms.ModelError):
+            mlg.los_case(f)
+    for key, val in (("los_link_reg", 0x10000), ("los_events_reg", -1), ("los_trained_fell", 2),
+                     ("link_lost_port", 0.5), ("traffic_errors", float("inf")), ("los_link_reg", "2")):
+        with pytest.raises(ms.ModelError):
+            mlg.los_case(_los_figures(**{key: val}))
+
+
+def test_logic_ports(tmp_path):
+    """The port list of lavrel_logic is read past its import and parameter list; comments do not count;
+    a file with no such module fails."""
+    src = tmp_path / "lavrel_logic.sv"
+    src.write_text("// link_lost in a comment\nmodule lavrel_logic import lavrel_pkg::*; #(\n"
+                   "  parameter P = \"a/b\"   // ( link_lost\n) (\n  input  logic ckw,\n"
+                   "  output logic [$clog2(8)-1:0] st,\n  output logic a, b, // link_lost\n  output logic c\n);\n"
+                   "  logic link_lost;\nendmodule\n")
+    assert ms.logic_ports(str(src)) == ["ckw", "st", "a", "b", "c"]
+    src.write_text(src.read_text().replace("output logic c\n", "output logic c,\n  output logic link_lost\n"))
+    assert ms.logic_ports(str(src))[-1] == "link_lost"
+    src.write_text("module other (input logic a);\nendmodule\n")
+    with pytest.raises(ms.ModelError):
+        ms.logic_ports(str(src))
+    with pytest.raises(ms.ModelError):
+        ms.logic_ports(str(tmp_path / "none.sv"))
+    assert "prbs_locked" in ms.logic_ports()

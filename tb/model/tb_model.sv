@@ -21,6 +21,25 @@
 // Plusargs: +model_dir=DIR +seed=N +ppm=X +rj_ps=X +swing=X +temp=X +vcc=X +vdd=X +div_state=N
 //   +t_first_ps=X +boost=B (written to CTRL after reset, as the host would) +train_words=N +trace=FILE (every 16 words: time, state and codes) +tx_always=1 (send
 //   from the start, ignoring the handshake)
+// Far-end modes (each makes the transmitter follow the handshake throughout: the line quiet whenever
+// tx_ready is low, as a far end that keeps to it; +tx_follow=1 asks for that alone). Without them the
+// line is quiet only until the first tx_ready, as before (tx_ready does not fall in those runs):
+//   dead link  +tx_const=L (L = -3, -1, 1 or 3) +dead_words=W [+tx_const_at=N]: the level L in place of
+//            data, from tx_ready on (no +tx_const_at, or N < 0), or from N words after training reached
+//            traffic (N >= 0). W words are watched from the constant's start (its first word: the one
+//            on which tx_ready was first seen high, or the word it was switched on in traffic): the last
+//            word (from 0) on which prbs_locked or trained was high is printed (-1: never); the bench
+//            compares it with its settle window.
+//   loss of signal  +los_at=N +los_words=M [+los_guard=G]: N words into traffic the line is quiet for M
+//            words (zero differential); then the transmitter sends again under the handshake (PRBS7
+//            from wherever its generator is). The bench waits for trained again (bounded by
+//            +train_words from the end of the quiet window, or a time-out flag), reads LINK (0x0C) and
+//            EVENTS (0x0D), waits G words (default 64: the slice's latency and the line's return), and
+//            the traffic block below (+traffic_words) then checks the traffic after the return.
+//            link_lost (the logic's port) is watched from the quiet window's start to that point.
+// The logic's port link_lost: an RTL without it is built with +define+LAVREL_NO_LINK_LOST (model_sim.py
+// finds the port in rtl/lavrel_logic.sv); then link_lost_port = 0 is printed and link_lost reads 0, so
+// that a loss-of-signal case fails on it.
 `timescale 1ps / 1fs
 `default_nettype none
 
@@ -49,13 +68,14 @@ module tb_model;
   logic [127:0] word_data;
   logic [63:0] word_edge, prbs_gen;
   logic [31:0] word_err;
-  logic word_valid, tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked;
+  logic word_valid, tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked, link_lost;
   logic [3:0] state;
   logic [5:0] reg_addr;
   logic reg_wr;
   logic [15:0] reg_wdata, reg_rdata;
 
-  rnm_tx_bench u_tx (.quiet(quiet), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
+  int   tx_const_lvl;              // 0: data; else the dead link's constant level
+  rnm_tx_bench u_tx (.quiet(quiet), .const_level(tx_const_lvl), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
                      .swing(swing), .line_ev(line_ev), .line_a(line_a), .line_level(line_level),
                      .line_tau_ps(line_tau), .line_tau_det_ps(line_tau_det), .sj_uipp_now(sj_now),
                      .symbols(tx_symbols));
@@ -79,7 +99,58 @@ module tb_model;
     .word_data(word_data), .word_edge(word_edge), .word_err(word_err), .word_valid(word_valid),
     .prbs_gen(prbs_gen), .state(state), .tx_ready(tx_ready), .locked(locked), .trained(trained),
     .flag_cal(flag_cal), .flag_lock(flag_lock), .flag_adapt(flag_adapt), .prbs_locked(prbs_locked),
+`ifndef LAVREL_NO_LINK_LOST
+    .link_lost(link_lost),
+`endif
     .reg_addr(reg_addr), .reg_wr(reg_wr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+
+`ifdef LAVREL_NO_LINK_LOST
+  localparam bit LINK_LOST_PORT = 1'b0;
+  assign link_lost = 1'b0;
+`else
+  localparam bit LINK_LOST_PORT = 1'b1;
+`endif
+
+  // ---- the far end that follows the handshake: quiet whenever tx_ready is low (or in a quiet window)
+  logic tx_follow, line_off;
+  always @(posedge ckw) begin
+    if (tx_follow) begin
+      if (tx_ready && quiet && !line_off)
+        $display("# tx_ready high at %.3f us: the transmitter sends", $realtime * 1e-6);
+      if (!tx_ready && !quiet)
+        $display("# tx_ready low at %.3f us: the line goes quiet", $realtime * 1e-6);
+      quiet = !tx_ready || line_off;
+    end
+  end
+
+  // ---- dead link: the last word (from the constant's start) with prbs_locked or trained high. The
+  // watches start and stop on a falling ckw edge: each rising edge between counts one word.
+  logic   dead_on;
+  longint dead_w, dead_last_locked, dead_last_trained, dead_locked_words, dead_trained_words, dead_left;
+  always @(posedge ckw) begin
+    if (dead_on) begin
+      if (prbs_locked) begin dead_last_locked = dead_w; dead_locked_words++; end
+      if (trained) begin dead_last_trained = dead_w; dead_trained_words++; end
+      else if (dead_left < 0) dead_left = dead_w;
+      dead_w++;
+    end
+  end
+
+  // ---- loss of signal: link_lost, trained and tx_ready from the quiet window's start
+  logic   los_on;
+  bit     los_ll_seen, los_fell, los_txr_fell;
+  longint los_w, los_fell_w, los_ll_w;
+  always @(posedge ckw) begin
+    if (los_on) begin
+      if (link_lost && !los_ll_seen) begin los_ll_seen = 1; los_ll_w = los_w; end
+      if (!trained && !los_fell) begin
+        los_fell = 1; los_fell_w = los_w;
+        $display("# loss of signal: trained fell %0d words after the line went quiet (state %0d)", los_w, state);
+      end
+      if (!tx_ready) los_txr_fell = 1;
+      los_w++;
+    end
+  end
 
   // ---- the bench's own PRBS7 check of q (self-synchronising: b[n] = b[n-6] xor b[n-7])
   logic   chk_on;
@@ -227,6 +298,10 @@ module tb_model;
     longint total_errs, total_syms, ramp_words;
     int boost_set;
     int tx_always, seed_i, jtol_steps, jsettle, jmeasure, step_pass;
+    int const_lvl, follow_arg;
+    longint const_at, dead_words, los_at, los_words, los_guard, los_ret_w;
+    bit los_mode, los_pre_trained, los_pre_locked, los_again;   // los_again: the wait for trained ended
+    logic [15:0] link_r, events_r;
     real temp0, temp1, vcc0, vcc1, vdd0, vdd1, a0, da, jber, a, ber, per_words, jtol_ok;
     logic [15:0] r;
     string tpath;
@@ -254,6 +329,29 @@ module tb_model;
     if (!$value$plusargs("jtol_settle=%d", jsettle)) jsettle = 1;
     if (!$value$plusargs("jtol_measure=%d", jmeasure)) jmeasure = 2;
     if (!$value$plusargs("jtol_ber=%f", jber)) jber = 1e-12;
+    if (!$value$plusargs("tx_const=%d", const_lvl)) const_lvl = 0;
+    if (!$value$plusargs("tx_const_at=%d", const_at)) const_at = -1;
+    if (!$value$plusargs("dead_words=%d", dead_words)) dead_words = 0;
+    if (!$value$plusargs("los_at=%d", los_at)) los_at = -1;
+    if (!$value$plusargs("los_words=%d", los_words)) los_words = 0;
+    if (!$value$plusargs("los_guard=%d", los_guard)) los_guard = 64;
+    if (!$value$plusargs("tx_follow=%d", follow_arg)) follow_arg = 0;
+    los_mode = (los_at >= 0);
+    a_tb_const: assert (const_lvl == 0 || const_lvl == -3 || const_lvl == -1 || const_lvl == 1 || const_lvl == 3)
+      else $fatal(1, "tb_model: +tx_const=%0d is no PAM4 level", const_lvl);
+    a_tb_dead: assert (const_lvl == 0 || dead_words > 0)
+      else $fatal(1, "tb_model: +tx_const needs +dead_words");
+    a_tb_los: assert (!los_mode || los_words > 0)
+      else $fatal(1, "tb_model: +los_at needs +los_words");
+    a_tb_modes: assert (!(los_mode && const_lvl != 0) && !(tx_always != 0 && (los_mode || const_lvl != 0 || follow_arg != 0)))
+      else $fatal(1, "tb_model: +tx_const, +los_at and +tx_always exclude each other");
+    tx_follow = (const_lvl != 0) || los_mode || (follow_arg != 0);
+    line_off = 0;
+    tx_const_lvl = 0;
+    dead_on = 0; dead_w = 0; dead_last_locked = -1; dead_last_trained = -1; dead_locked_words = 0;
+    dead_trained_words = 0; dead_left = -1;
+    los_on = 0; los_w = 0; los_ll_seen = 0; los_fell = 0; los_txr_fell = 0; los_fell_w = -1; los_ll_w = -1;
+    if (tx_follow) $display("link_lost_port = %0d", LINK_LOST_PORT);
     trace_fd = 0;
     if ($value$plusargs("trace=%s", tpath)) begin
       trace_fd = $fopen(tpath, "w");
@@ -290,14 +388,28 @@ module tb_model;
     end
 
     // ---- training: quiet until tx_ready, then PRBS7; bounded by train_words
-    done = 0;
-    for (w = 0; w < train_words && !done; w++) begin
-      @(posedge ckw);
-      if (tx_ready && quiet) begin
-        quiet = 0;
-        $display("# tx_ready at %.3f us: the transmitter starts", $realtime * 1e-6);
+    if (const_lvl != 0 && const_at < 0) begin
+      // dead link from tx_ready on: the constant level once tx_ready is high, watched dead_words words
+      tx_const_lvl = const_lvl;
+      for (w = 0; w < train_words && !tx_ready; w++) @(posedge ckw);
+      $display("dead_started = %0d", tx_ready);
+      if (tx_ready) begin
+        $display("# dead link: level %0d from tx_ready on (%.3f us), %0d words watched", const_lvl,
+                 $realtime * 1e-6, dead_words);
+        @(negedge ckw) dead_on = 1;
+        wait_words(dead_words);
+        @(negedge ckw) dead_on = 0;
+      end else $display("# dead link: tx_ready did not rise within %0d words", train_words);
+    end else begin
+      done = 0;
+      for (w = 0; w < train_words && !done; w++) begin
+        @(posedge ckw);
+        if (tx_ready && quiet && !tx_follow) begin
+          quiet = 0;
+          $display("# tx_ready at %.3f us: the transmitter starts", $realtime * 1e-6);
+        end
+        if (trained || flag_cal || flag_lock || flag_adapt) done = 1;
       end
-      if (trained || flag_cal || flag_lock || flag_adapt) done = 1;
     end
     t_trained = n_words;
     read_reg(6'h0B, r);
@@ -310,7 +422,92 @@ module tb_model;
     $display("train_time_us = %.4f", real'(r) * CKD_PER_WORD * TCK_PS * 1e-6);
     $display("bench_train_time_us = %.4f", real'(t_trained - t_start) * CKD_PER_WORD * TCK_PS * 1e-6);
     $display("tx_ready_seen = %0d", !quiet);
-    if (!trained) $display("# training did not complete within %0d words", train_words);
+    if (!trained && !(const_lvl != 0 && const_at < 0)) $display("# training did not complete within %0d words", train_words);
+
+    // ---- dead link after traffic: data, then the constant level from const_at words into traffic
+    if (const_lvl != 0 && const_at >= 0) begin
+      if (trained) begin
+        wait_words(const_at);
+        $display("dead_pre_trained = %0d", trained);
+        $display("dead_pre_prbs_locked = %0d", prbs_locked);
+        $display("# dead link: level %0d from %0d words into traffic (%.3f us), %0d words watched", const_lvl,
+                 const_at, $realtime * 1e-6, dead_words);
+        @(negedge ckw);
+        tx_const_lvl = const_lvl;
+        dead_on = 1;
+        wait_words(dead_words);
+        @(negedge ckw) dead_on = 0;
+        $display("dead_started = 1");
+      end else begin
+        $display("dead_pre_trained = 0");
+        $display("dead_pre_prbs_locked = 0");
+        $display("dead_started = 0");
+        $display("# dead link: training did not reach traffic: the constant was not sent");
+      end
+    end
+    if (const_lvl != 0) begin
+      $display("dead_level = %0d", const_lvl);
+      $display("dead_from_traffic = %0d", const_at >= 0);
+      $display("dead_words_watched = %0d", dead_w);
+      $display("dead_last_prbs_locked_word = %0d", dead_last_locked);
+      $display("dead_last_trained_word = %0d", dead_last_trained);
+      $display("dead_prbs_locked_words = %0d", dead_locked_words);
+      $display("dead_trained_words = %0d", dead_trained_words);
+      $display("dead_first_untrained_word = %0d", dead_left);
+      $display("dead_state_end = %0d", state);
+      $display("dead_tx_ready_end = %0d", tx_ready);
+      $display("dead_flags_end = %0d", {flag_cal, flag_lock, flag_adapt});
+    end
+
+    // ---- loss of signal in traffic: the line quiet los_words words, then data under the handshake
+    if (los_mode) begin
+      los_pre_trained = trained; los_pre_locked = 0;
+      los_again = 0;
+      los_ret_w = -1;
+      link_r = '0; events_r = '0;
+      if (trained) begin
+        wait_words(los_at);
+        los_pre_trained = trained;
+        los_pre_locked = prbs_locked;
+        $display("# loss of signal: the line quiet from %0d words into traffic (%.3f us) for %0d words",
+                 los_at, $realtime * 1e-6, los_words);
+        @(negedge ckw);
+        line_off = 1;
+        los_on = 1;
+        wait_words(los_words);
+        @(negedge ckw);
+        line_off = 0;
+        $display("# loss of signal: the quiet window ends at %.3f us (state %0d, trained %0d, tx_ready %0d)",
+                 $realtime * 1e-6, state, trained, tx_ready);
+        // then trained again (or still), or a time-out flag, ends the wait
+        for (longint i = 0; i < train_words && !los_again; i++) begin
+          @(posedge ckw);
+          if (trained || flag_cal || flag_lock || flag_adapt) begin
+            los_again = 1;
+            los_ret_w = i + 1;
+          end
+        end
+        @(negedge ckw) los_on = 0;
+        $display("# loss of signal: the wait ends %0d words after the quiet window (state %0d, trained %0d)",
+                 los_ret_w, state, trained);
+        read_reg(6'h0C, link_r);
+        read_reg(6'h0D, events_r);
+        if (trained) wait_words(los_guard);
+      end else $display("# loss of signal: training did not reach traffic: no quiet window");
+      $display("los_pre_trained = %0d", los_pre_trained);
+      $display("los_pre_prbs_locked = %0d", los_pre_locked);
+      $display("los_link_lost_seen = %0d", los_ll_seen);
+      $display("los_link_lost_word = %0d", los_ll_w);
+      $display("los_trained_fell = %0d", los_fell);
+      $display("los_trained_fell_word = %0d", los_fell_w);
+      $display("los_tx_ready_fell = %0d", los_txr_fell);
+      $display("los_return_words = %0d", los_ret_w);
+      $display("los_trained_end = %0d", trained && los_again);
+      $display("los_flagged = %0d", flag_cal | flag_lock | flag_adapt);
+      $display("los_link_reg = %0d", link_r);
+      $display("los_events_reg = %0d", events_r);
+      $display("los_state = %0d", state);
+    end
 
     // ---- traffic
     if (trained && traffic_words > 0) begin
@@ -338,6 +535,8 @@ module tb_model;
       $display("traffic_est_ber = %.4e", mon_bits > 0 ? mon_est / real'(mon_bits) : 1.0);
       $display("traffic_q_min = %.3f", mon_qmin);
     end
+
+    if (los_mode) $display("los_prbs_locked_end = %0d", prbs_locked);
 
     // ---- drift: temperature ramp and supply steps under traffic
     if (trained && drift_words > 0) begin
