@@ -567,3 +567,24 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - **The lane at fast at 3.5 ps (attempt 4 on lane_cpu, netlist of 91ac0a5)** was ended by the bench's
   120-minute time-out after 36 CPU minutes, on the machine of run 6 (autogroup scheduling, above): no
   figure, so fast stays at 3 ps (3762 CPU s in run 7).
+
+## The logic on a dead link and after a loss of signal (logic bench, far-end cases)
+- **A dead link after traffic stays in traffic, and all -3 keeps the PRBS checker locked.** The logic bench's
+  far-end cases (signoff sim signoff/lavrel.toml logic --corner typ, model, committed typical parameters, at
+  commit 861d92e with the RTL of da2c74d): with -3, -1, +1 or +3 in place of data from 2048 words into
+  traffic, trained stayed high over all 17,408 words watched, and with -3 prbs_locked too (to the last
+  word); with -1, +1, +3 the checker dropped lock within 11 words. From tx_ready on, none of the four
+  levels locked the checker or trained (each ended in FAIL with flag_lock). dead_link_locked 1.
+  Cause: the sequencer has no supervision in TRAFFIC (it stays there whatever the line does), and the
+  checker seeds itself from the last seven bits received: seven zeros seed the one PRBS7 state that
+  continues as zeros, and all -3 (Gray 00) is all zeros. Fix: built to the interface of the supervision and
+  the checker on two branches (sup: loss of signal and of lock in traffic restart training; chk: no seed
+  of seven zeros, no lock on a constant or alternating stream); not landed here.
+- **After 2048 quiet words in traffic the logic neither noticed nor recovered cleanly.** The same run's
+  los_return case (+200 ppm, seed 21): trained never fell, LINK and EVENTS read 0 (no such registers yet),
+  the logic has no port link_lost; the 20,000 words of traffic after the return had 2837 decision errors
+  (947 counted by the logic's checker; estimated bit error rate 2.2e-3, q_min -10.3), with the outer
+  thresholds 21.8 mV peak to peak over that traffic. los_retrained 0, and the trained-case check of that
+  traffic fails (logic_failures 1). Cause: no supervision (above); that the level tracking on the quiet
+  line moved the outer thresholds is the likely cause of the errors, not proven by a trace. The same
+  case on seed 7 (tb_model run alone, not a case of the bench) gave 0 errors with an estimated 2e-13. Fix: as above.

@@ -12,7 +12,7 @@ Units: ps, mV (differential at the slicer inputs), C, V.
 | file | block | equation |
 |---|---|---|
 | `lavrel_model_pkg.sv` | constants, seeded random numbers (splitmix64, Box-Muller), Q(x), PRBS7, Gray, parameter-file reader | |
-| `rnm_tx_bench.sv` | bench transmitter (PRBS7 Gray PAM4, 800 mVppd into 100 ohm) | boundary k at `t_first + (k - 1/2) UI/(1 + ppm 1e-6) + (A_sj/2) UI sin(2 pi f t) + rj N(0,1)` |
+| `rnm_tx_bench.sv` | bench transmitter (PRBS7 Gray PAM4, 800 mVppd into 100 ohm; quiet, or a constant level in place of data) | boundary k at `t_first + (k - 1/2) UI/(1 + ppm 1e-6) + (A_sj/2) UI sin(2 pi f t) + rj N(0,1)` |
 | `rnm_frontend.sv` | transmitter's 50 ohm and 200 fF, channel, term, CTLE (per boost), sampled an aperture after the clock edges | `v = v_off + g v_sat tanh(v_lin / v_sat) + n_fe`, `v_lin(t) = A sum_k (a_k - a_k-1) s_b(t - tau_k - shift)`, `t = t_edge + aperture` |
 | `rnm_slicer.sv` | slicer with its tdac | `thr = (code - 64) LSB + offset_nom + offset_sigma N_i`; `d = (v + n > thr)` at the sampling edge |
 | `rnm_gray.sv` | Gray decoder | `msb = t1`, `lsb = t0 xor t2` |
@@ -49,7 +49,8 @@ are written by `benches/model_params.py`; the typical set committed in `tests/ca
 `make model_case` (block simulations at typ).
 
 ## Benches and targets
-- `tb/model/tb_model.sv`: the logic on the model (training, traffic, drift, jitter-tolerance ramps).
+- `tb/model/tb_model.sv`: the logic on the model (training, traffic, drift, jitter-tolerance ramps; far-end
+  modes: a dead link, a loss of signal in traffic, the handshake followed throughout).
 - `tb/model/tb_open_loop.sv`: fixed codes, no logic. `tb/model/tb_wave.sv`: the slicer-input wave for the
   lane. `tb/model/tb_units.sv`: unit benches of the slicer, PI and transmitter for `tests/test_model_sv.py`.
 - Command benches in `signoff/lavrel.toml`: `model`, `drift`, `logic`, `model_params`; make targets
