@@ -4,11 +4,27 @@
 // no mismatch locks it. Locked, the state runs on from its own sequence, so a bit error in the line
 // costs one count (a self-synchronising checker would count three); a word with PRBS_LOSS mismatches
 // or more (not PRBS7, or a slip) unlocks it and it seeds again.
+// Degenerate streams: x^7 + x^6 + 1 is also satisfied by all zeros, the one state that PRBS7 never
+// visits (its longest run of zeros is six), and from state 0 the sequence continues with zeros. So a
+// seed of seven zeros is never used: a word whose last seven bits are zero leaves the checker unseeded
+// (`seeded` low), the word compared against that state is not judged, and lock is taken only while the
+// state in use came from a nonzero seed. Every nonzero state continues the one PRBS7 sequence, which has
+// runs of at most seven and no alternating stretch longer than a few bits, so no constant word (all
+// zeros, all ones) and no alternating word (0101..., 1010...) can be judged clean: such a stream never
+// locks the checker. Locked, the state runs on from a nonzero state and never becomes zero; such a
+// stream gives about 32 mismatches a word (at least PRBS_LOSS), so the first such word unlocks it (six
+// cycles after that word: the compare and the count below) and the checker stays unlocked while the
+// stream lasts.
 // Counters (32 bits; the upper 24 saturate): errors = mismatches while locked, that word included;
 // words = words compared while locked. clear zeroes both. en low holds the counters and unlocks.
 // Latency: a word's mismatches reach the counters six cycles after it (compare, counts of groups of
 // four, quarter counts, half counts, count, add), the error counter's bits 7:4 a cycle later and its
 // upper 24 bits a cycle after that; lock and loss are decided from the registered count.
+// Outputs: errors and words are aligned copies of the counters, so that all their bits count the same
+// words at every edge: errors' bits 3:0 delayed by two cycles and bits 7:4 by one (each meets the carry
+// it gave the part above), words' bits 7:0 by two and bits 31:8 by one; a word's count reaches both
+// outputs eight cycles after it. A reading of errors and words taken at one edge (the register port's
+// snapshot) is exact: no carry is in flight between its parts, and both count the same words.
 `default_nettype none
 
 module lavrel_prbs7_chk import lavrel_pkg::*; (
@@ -18,17 +34,19 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
   input  logic        clear,
   input  logic [63:0] bits,
   output logic        locked,
-  output logic [31:0] errors,      // read while the counters are still (a carry lags up to two cycles)
+  output logic [31:0] errors,      // aligned with words: both count the same words (registers)
   output logic [31:0] words
 );
   logic [6:0]  st, exp_next, rx_last;
   logic [63:0] exp_bits, mism;
-  logic        seeded, cmp_valid;
+  logic        seeded, cmp_valid;   // seeded: st came from a nonzero seed (or runs on from one)
+  logic        seed_ok;             // the last seven bits received are not all zero
   logic [6:0]  nmis;
 
   lavrel_prbs7_step #(.N(64)) u_step (.state(st), .out(exp_bits), .next(exp_next));
 
   always_comb for (int i = 0; i < 7; i++) rx_last[i] = bits[63 - i];   // rx_last[0] the newest
+  assign seed_ok = |rx_last;
 
   // the count in stages: each group of four bits' count (g4), the quarters' counts (q0..q3), the
   // halves' (h_lo, h_hi), and their sum (nmis_r)
@@ -60,10 +78,14 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
   logic [23:0] err_hi, word_hi;
   logic [3:0]  err_l, err_m;
   logic [7:0]  word_lo;
+  // the aligned copies behind the outputs (see the header)
+  logic [3:0]  err_l_d1, err_l_d2, err_m_d1;
+  logic [7:0]  word_lo_d1, word_lo_d2;
+  logic [23:0] word_hi_d1;
   assign err_l_sum = {1'b0, err_l} + {1'b0, inc_r[3:0]};
   assign err_m_sum = {1'b0, err_m} + {2'b00, inc_m_r} + {4'b0000, err_l_carry};
-  assign errors = {err_hi, err_m, err_l};
-  assign words  = {word_hi, word_lo};
+  assign errors = {err_hi, err_m_d1, err_l_d2};
+  assign words  = {word_hi_d1, word_lo_d2};
 
   // the lock decisions use the registered count (nmis_r, of the word compared four cycles earlier)
   logic lose;
@@ -77,12 +99,13 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
       nmis_r <= '0; cnt_r <= 1'b0; judge_r <= 1'b0; h_lo <= '0; h_hi <= '0; cmp_valid_r <= 1'b0;
       q0 <= '0; q1 <= '0; q2 <= '0; q3 <= '0; cmp_valid_rr <= 1'b0; cmp_valid_g <= 1'b0;
       for (int g = 0; g < 16; g++) g4[g] <= '0;
+      err_l_d1 <= '0; err_l_d2 <= '0; err_m_d1 <= '0; word_lo_d1 <= '0; word_lo_d2 <= '0; word_hi_d1 <= '0;
     end else begin
       if (!en) begin
         seeded <= 1'b0; cmp_valid <= 1'b0; locked <= 1'b0;
-      end else if (judge_r && !locked && nmis_r == '0) begin
-        // the word judged clean was compared against a state seeded from the data; from here the
-        // state runs on from its own sequence
+      end else if (judge_r && !locked && nmis_r == '0 && seeded) begin
+        // the word judged clean was compared against a nonzero state seeded from the data, and the
+        // state in use now also comes from a nonzero seed; from here it runs on from its own sequence
         mism      <= bits ^ exp_bits;
         cmp_valid <= seeded;
         st        <= exp_next;
@@ -90,10 +113,14 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
       end else begin
         mism      <= bits ^ exp_bits;
         cmp_valid <= seeded;
-        seeded    <= 1'b1;
-        st        <= (!locked || lose) ? rx_last : exp_next;
-        if (judge_r && !locked && nmis_r == '0) locked <= 1'b1;
-        else if (lose)                            locked <= 1'b0;
+        if (!locked || lose) begin
+          // (re)seed from the data; seven zeros are no seed: the next word is not judged
+          st     <= rx_last;
+          seeded <= seed_ok;
+        end else begin
+          st     <= exp_next;
+        end
+        if (lose) locked <= 1'b0;
       end
       for (int g = 0; g < 16; g++) g4[g] <= popcount4(mism[4*g +: 4]);
       cmp_valid_g <= en && cmp_valid;
@@ -113,6 +140,7 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
         // the word in inc_r is dropped whole (its upper bits too), as it is from the word counter
         err_l <= '0; err_m <= '0; err_hi <= '0; err_l_carry <= 1'b0; err_carry <= 1'b0; inc_m_r <= '0;
         word_lo <= '0; word_hi <= '0; word_carry <= 1'b0;
+        err_l_d1 <= '0; err_l_d2 <= '0; err_m_d1 <= '0; word_lo_d1 <= '0; word_lo_d2 <= '0; word_hi_d1 <= '0;
       end else begin
         err_l       <= err_l_sum[3:0];
         err_l_carry <= err_l_sum[4];
@@ -123,6 +151,8 @@ module lavrel_prbs7_chk import lavrel_pkg::*; (
         if (cnt_r) word_lo <= word_lo + 8'd1;
         if (err_carry && err_hi != 24'hffffff)  err_hi  <= err_hi + 24'd1;
         if (word_carry && word_hi != 24'hffffff) word_hi <= word_hi + 24'd1;
+        err_l_d1   <= err_l;   err_l_d2   <= err_l_d1;  err_m_d1 <= err_m;
+        word_lo_d1 <= word_lo; word_lo_d2 <= word_lo_d1; word_hi_d1 <= word_hi;
       end
     end
   end

@@ -6,6 +6,8 @@ Benches and cases (each prints `failures = N` and its figures):
     tb_loopfilter  P+I filter against its equations in real numbers, saturation, hold, force
     tb_pi_rom      PI pins of all 64 codes against cos/sin weights
     tb_prbs        generator against a serial PRBS7; checker at four offsets, exact error counts, relock, 600 errors
+                   read consistent at every edge, constant streams (0, 1, 0101, 1010) never lock and unlock it,
+                   a known error pattern and a loss word counted exactly
     tb_word12      capture and last 1:2 against the block list's layout, odd_lead both ways
     tb_regs        register map, reset values, forced thresholds and PI codes, restart
     tb_loop        the whole logic around tb/logic/slice_bm.sv: nominal, +-200 ppm, a 0.56x swing, a swing
