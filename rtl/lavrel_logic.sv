@@ -336,18 +336,32 @@ module lavrel_logic import lavrel_pkg::*; #(
     end
   end
 
+  // STATUS[14]: an engine of the phase being walked is stuck at a range end; the reading is held
+  // through FAIL (the walk's time-out), cleared by a restart or train_en low (registered: a cycle late)
   logic cal_stuck;
-  assign cal_stuck = cal_walk && |wstuck;
+  always_ff @(posedge ckw or negedge rst_i_n) begin
+    if (!rst_i_n)                   cal_stuck <= 1'b0;
+    else if (restart || !train_en)  cal_stuck <= 1'b0;
+    else if (state_i != ST_FAIL)    cal_stuck <= cal_walk && |wstuck;
+  end
   assign status = {1'b0, cal_stuck, sig, sat[3], sat[0], prbs_locked, flag_adapt_i, flag_lock_i, flag_cal_i,
                    trained_i, locked, tx_ready_i, state_i};
+
+  // LINK and EVENTS (registers 0x0C, 0x0D): driven by the supervision of the link in traffic (loss
+  // of signal, loss of lock); placeholders until it is connected. link_clear clears its flags and counters.
+  logic [15:0] link_status, link_events;
+  logic        link_clear;
+  assign link_status = 16'h0;   // driven by the supervision
+  assign link_events = 16'h0;   // driven by the supervision
 
   lavrel_regs u_regs (
     .clk(ckw), .rst_n(rst_i_n), .reg_addr(reg_addr), .reg_wr(reg_wr), .reg_wdata(reg_wdata),
     .reg_rdata(reg_rdata), .train_en(train_en), .cdr_en(cdr_en), .track_en(track_en), .prbs_en(prbs_en),
     .odd_lead(odd_lead), .force_pi(force_pi), .force_th(force_th), .boost(boost_reg), .restart(restart),
-    .prbs_clear(prbs_clear), .force_pi_code(force_pi_code), .force_th_flat(force_th_flat),
+    .prbs_clear(prbs_clear), .link_clear(link_clear), .force_pi_code(force_pi_code), .force_th_flat(force_th_flat),
     .status(status), .pi_data(dcode), .pi_edge(ecode), .freq16(16'($signed(freq))),
     .prbs_errors(prbs_errors), .prbs_words(prbs_words), .lvl_flat(lvl_flat), .train_words(train_words),
+    .link_status(link_status), .link_events(link_events),
     .th_flat(th_flat), .zero_flat(zero_flat));
 
 `ifndef SYNTHESIS

@@ -1,24 +1,35 @@
 // lavrel_regs: the register port of lavrel_logic. Synchronous, on ckw. The port's inputs are taken into
 // registers first (the host's timing): a write presented on the rising edge where reg_wr is high
 // reaches its register on the next edge; reg_rdata gives, two cycles after an address is presented,
-// the register at that address (reads have no side effect). Unused addresses read 0.
+// the register at that address. Reads have no side effect but one: each cycle that the registered
+// address is ERR_LO (0x05) takes a snapshot of both PRBS counters (errors and words, 64 bits, in one
+// edge); ERR_LO returns errors[15:0] as that edge takes them, ERR_HI, WORDS_LO and WORDS_HI return the
+// snapshot, so the four reads in that order give one consistent reading (the checker's outputs are
+// aligned: no carry is in flight between their parts). A write to 0x05, or a restart, clears the
+// counters and the snapshot. Unused addresses read 0.
 // The map (16-bit registers; docs/logic.md has the same table):
 //   0x00 CTRL     rw  [0] train_en (1)  [1] cdr_en (1)  [2] track_en (1)  [3] prbs_en (1)
 //                     [4] odd_lead (0)  [6] force_pi (0)  [7] force_th (0)  [9:8] boost (BOOST_DEFAULT)
-//                     [15] restart: writing 1 restarts training (reads 0)
+//                     [15] restart: writing 1 restarts training (reads 0); a write with bit 15
+//                     set changes no other bit of CTRL
 //   0x01 STATUS   ro  [3:0] state  [4] tx_ready  [5] locked  [6] trained  [7] flag_cal  [8] flag_lock
 //                     [9] flag_adapt  [10] prbs_locked  [11] sat of level -3  [12] sat of level +3
-//                     [13] signal detected  [14] a calibration engine of the phase is stuck at a range end
+//                     [13] signal detected  [14] a calibration engine stuck at a range end (held
+//                     through FAIL until restart)  [15] from lavrel_logic's status input
 //   0x02 PI       ro  [5:0] data PI code  [13:8] edge PI code
 //   0x03 FREQ     ro  frequency register, signed, 2^-10 code a word (1 = 0.95 ppm), sign-extended
 //   0x04 FORCE_PI rw  [5:0] the data PI code while force_pi (0)
-//   0x05 ERR_LO   ro  PRBS errors [15:0]; a write to 0x05 clears errors and words
-//   0x06 ERR_HI   ro  PRBS errors [31:16]
-//   0x07 WORDS_LO ro  64-bit words compared while locked [15:0]
-//   0x08 WORDS_HI ro  [31:16]
+//   0x05 ERR_LO   ro  PRBS errors [15:0], and takes the snapshot; a write to 0x05 clears errors and words
+//   0x06 ERR_HI   ro  the snapshot's PRBS errors [31:16]
+//   0x07 WORDS_LO ro  the snapshot's 64-bit words compared while locked [15:0]
+//   0x08 WORDS_HI ro  the snapshot's words [31:16]
 //   0x09 LEVEL_LO ro  [7:0] level -3, [15:8] level -1 (signed codes above the error slicer's zero)
 //   0x0A LEVEL_HI ro  [7:0] level +1, [15:8] level +3
 //   0x0B TRAIN    ro  words from the start of training to traffic (saturates at 65535)
+//   0x0C LINK     ro  link_status (the supervision's: [0] LOS detector's present state [1] flag_los
+//                     [2] flag_lol [3] LOL detector's present state [15:8] 0); any write to 0x0C or
+//                     0x0D pulses link_clear (one cycle), which clears the flags and counters
+//   0x0D EVENTS   ro  link_events ([7:0] LOS events in traffic [15:8] LOL events in traffic)
 //   0x10+s TH_FORCE[s] rw [6:0] code of slicer s while force_th (64); s = e0 e1 e2 ee er o0 o1 o2 oe
 //   0x20+s TH[s]       ro [6:0] code applied to slicer s, [14:8] its calibrated zero code
 `default_nettype none
@@ -35,6 +46,7 @@ module lavrel_regs import lavrel_pkg::*; (
   output logic [1:0]              boost,
   output logic                    restart,       // one cycle
   output logic                    prbs_clear,    // one cycle
+  output logic                    link_clear,    // one cycle: a write to LINK or EVENTS
   output logic [PI_BITS-1:0]      force_pi_code,
   output logic [N_SL*TH_BITS-1:0] force_th_flat,
   // status
@@ -44,6 +56,7 @@ module lavrel_regs import lavrel_pkg::*; (
   input  logic [31:0]             prbs_errors, prbs_words,
   input  logic [4*LV_BITS-1:0]    lvl_flat,
   input  logic [15:0]             train_words,
+  input  logic [15:0]             link_status, link_events,
   input  logic [N_SL*TH_BITS-1:0] th_flat, zero_flat
 );
   logic [TH_BITS-1:0] th_force [N_SL];
@@ -62,13 +75,14 @@ module lavrel_regs import lavrel_pkg::*; (
     if (!rst_n) begin
       train_en <= 1'b1; cdr_en <= 1'b1; track_en <= 1'b1; prbs_en <= 1'b1; odd_lead <= 1'b0;
       force_pi <= 1'b0; force_th <= 1'b0; boost <= 2'(BOOST_DEFAULT);
-      restart <= 1'b0; prbs_clear <= 1'b0; force_pi_code <= '0;
+      restart <= 1'b0; prbs_clear <= 1'b0; link_clear <= 1'b0; force_pi_code <= '0;
       for (int s = 0; s < N_SL; s++) th_force[s] <= TH_BITS'(TH_ZERO);
     end else begin
       restart    <= wr_r && addr_r == 6'h00 && wdata_r[15];
       prbs_clear <= wr_r && addr_r == 6'h05;
+      link_clear <= wr_r && (addr_r == 6'h0c || addr_r == 6'h0d);
       if (wr_r) begin
-        if (addr_r == 6'h00) begin
+        if (addr_r == 6'h00 && !wdata_r[15]) begin      // a restart write leaves the rest of CTRL
           train_en <= wdata_r[0]; cdr_en <= wdata_r[1]; track_en <= wdata_r[2];
           prbs_en <= wdata_r[3]; odd_lead <= wdata_r[4]; force_pi <= wdata_r[6];
           force_th <= wdata_r[7]; boost <= wdata_r[9:8];
@@ -82,6 +96,19 @@ module lavrel_regs import lavrel_pkg::*; (
 
   always_comb for (int s = 0; s < N_SL; s++) force_th_flat[TH_BITS*s +: TH_BITS] = th_force[s];
 
+  // the PRBS counters' snapshot (ERR_LO's read takes it; the counters' own clear zeroes it)
+  logic [15:0] snap_err_hi;
+  logic [31:0] snap_words;
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      snap_err_hi <= '0; snap_words <= '0;
+    end else if (prbs_clear || restart) begin
+      snap_err_hi <= '0; snap_words <= '0;
+    end else if (addr_r == 6'h05) begin
+      snap_err_hi <= prbs_errors[31:16]; snap_words <= prbs_words;
+    end
+  end
+
   logic [15:0] rd;
   always_comb begin
     rd = '0;
@@ -92,12 +119,14 @@ module lavrel_regs import lavrel_pkg::*; (
       6'h03: rd = freq16;
       6'h04: rd = {10'd0, force_pi_code};
       6'h05: rd = prbs_errors[15:0];
-      6'h06: rd = prbs_errors[31:16];
-      6'h07: rd = prbs_words[15:0];
-      6'h08: rd = prbs_words[31:16];
+      6'h06: rd = snap_err_hi;
+      6'h07: rd = snap_words[15:0];
+      6'h08: rd = snap_words[31:16];
       6'h09: rd = lvl_flat[15:0];
       6'h0a: rd = lvl_flat[31:16];
       6'h0b: rd = train_words;
+      6'h0c: rd = link_status;
+      6'h0d: rd = link_events;
       default: begin
         for (int s = 0; s < N_SL; s++) begin
           if (addr_r == 6'h10 + 6'(s)) rd = {9'd0, th_force[s]};
