@@ -33,7 +33,7 @@
 //   loss of signal  +los_at=N +los_words=M [+los_guard=G]: N words into traffic the line is quiet for M
 //            words (zero differential); then the transmitter sends again under the handshake (PRBS7
 //            from wherever its generator is). The bench waits for trained again (bounded by
-//            +train_words from the end of the quiet window, or a time-out flag), reads LINK (0x0C) and
+//            +train_words from the end of the quiet window, or FAIL), reads LINK (0x0C) and
 //            EVENTS (0x0D), waits G words (default 64: the slice's latency and the line's return), and
 //            the traffic block below (+traffic_words) then checks the traffic after the return.
 //            link_lost (the logic's port) is watched from the quiet window's start to that point.
@@ -479,10 +479,11 @@ module tb_model;
         line_off = 0;
         $display("# loss of signal: the quiet window ends at %.3f us (state %0d, trained %0d, tx_ready %0d)",
                  $realtime * 1e-6, state, trained, tx_ready);
-        // then trained again (or still), or a time-out flag, ends the wait
+        // then trained again (or still), or FAIL, ends the wait (a flag raised in WAIT, which goes on
+        // waiting for signal, does not)
         for (longint i = 0; i < train_words && !los_again; i++) begin
           @(posedge ckw);
-          if (trained || flag_cal || flag_lock || flag_adapt) begin
+          if (trained || state == 4'd15) begin
             los_again = 1;
             los_ret_w = i + 1;
           end
