@@ -5,7 +5,8 @@
 // Alexander detector on symmetric transitions, a majority vote a word, a proportional-plus-integral
 // filter with a fractional phase accumulator), offset calibration and threshold adaptation with the
 // roaming error slicer, the training sequencer with its time-outs and handshake, a PRBS7 generator and
-// checker, and a synchronous register port. docs/logic.md gives the ports, the register map, the
+// checker, the supervision of traffic (loss of signal, lavrel_los; loss of lock, lavrel_lol; either
+// retrains) and a synchronous register port. docs/logic.md gives the ports, the register map, the
 // sequence and the latencies.
 // Reset: rst_n asserts asynchronously and is released on ckw (lavrel_rstsync); every output is a
 // register output reset to a known value.
@@ -39,6 +40,7 @@ module lavrel_logic import lavrel_pkg::*; #(
   output logic              trained,      // in traffic
   output logic              flag_cal, flag_lock, flag_adapt,
   output logic              prbs_locked,
+  output logic              link_lost,    // sticky: a loss of signal or of lock in traffic (flag_los | flag_lol)
   // register port
   input  logic [5:0]        reg_addr,
   input  logic              reg_wr,
@@ -74,6 +76,16 @@ module lavrel_logic import lavrel_pkg::*; #(
   logic [1:0] lv_mode;
   logic flag_cal_i, flag_lock_i, flag_adapt_i, tx_ready_i, trained_i;
   logic [3:0] state_i;
+  // supervision (docs/logic.md, Supervision): the detectors, the sequencer's flags and event counters,
+  // and what the registers LINK (0x0C) and EVENTS (0x0D) and STATUS[15] show
+  logic los, lol, nosig, flag_los, flag_lol;
+  logic [LINK_EV_BITS-1:0] ev_los, ev_lol;
+  logic [15:0] link_status;               // LINK: [0] LOS now [1] flag_los [2] flag_lol [3] LOL now
+  logic [15:0] link_events;               // EVENTS: [7:0] LOS events in traffic [15:8] LOL events
+  // link_clear: one cycle, a write to LINK. Driven by the register port once it has LINK (0x0C);
+  // until then held low here.
+  logic link_clear;
+  assign link_clear = 1'b0;
 
   lavrel_seq u_seq (
     .clk(ckw), .rst_n(rst_i_n), .train_en(train_en), .restart(restart), .track_en(track_en),
@@ -84,7 +96,9 @@ module lavrel_logic import lavrel_pkg::*; #(
     .tx_ready(tx_ready_i), .cdr_run(cdr_run), .sig_clear(sig_clear), .lock_clear(lock_clear),
     .lv_mode(lv_mode), .lv_init(lv_init), .lv_seed_outer(lv_seed_outer), .th_init(th_init),
     .th_run(th_run), .th_outer_known(th_outer_known), .th_fine(th_fine), .trained(trained_i),
+    .los(los), .lol(lol), .link_clear(link_clear),
     .flag_cal(flag_cal_i), .flag_lock(flag_lock_i), .flag_adapt(flag_adapt_i),
+    .nosig(nosig), .flag_los(flag_los), .flag_lol(flag_lol), .ev_los(ev_los), .ev_lol(ev_lol),
     .train_words(train_words));
 
   // ---- offset calibration: three engines, three phases ----
@@ -325,20 +339,38 @@ module lavrel_logic import lavrel_pkg::*; #(
                           .bits(prbs_bits), .locked(prbs_locked), .errors(prbs_errors), .words(prbs_words));
   lavrel_prbs7_gen u_gen (.clk(ckw), .rst_n(rst_i_n), .en(prbs_en && !restart), .out(prbs_gen));
 
+  // ---- supervision: loss of signal (WAIT to TRAFFIC, where the data thresholds apply) and loss of
+  // lock (TRAFFIC); the sequencer acts on either in TRAFFIC only. Their run inputs are registered. ----
+  logic los_run, lol_run;
+  always_ff @(posedge ckw or negedge rst_i_n) begin
+    if (!rst_i_n) begin
+      los_run <= 1'b0; lol_run <= 1'b0;
+    end else begin
+      los_run <= (state_i >= ST_WAIT) && (state_i <= ST_TRAFFIC);
+      lol_run <= (state_i == ST_TRAFFIC);
+    end
+  end
+  lavrel_los u_los (.clk(ckw), .rst_n(rst_i_n), .run(los_run), .el(el), .ol(ol), .los(los));
+  lavrel_lol u_lol (.clk(ckw), .rst_n(rst_i_n), .run(lol_run), .prbs_en(prbs_en), .prbs_locked(prbs_locked),
+                    .vote(up || dn), .freq(freq), .lol(lol));
+  assign link_status = {12'd0, lol, flag_lol, flag_los, los};
+  assign link_events = {ev_lol, ev_los};
+
   // ---- status ----
   always_ff @(posedge ckw or negedge rst_i_n) begin
     if (!rst_i_n) begin
       state <= ST_IDLE; tx_ready <= 1'b0; trained <= 1'b0;
-      flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0;
+      flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0; link_lost <= 1'b0;
     end else begin
       state <= state_i; tx_ready <= tx_ready_i; trained <= trained_i;
       flag_cal <= flag_cal_i; flag_lock <= flag_lock_i; flag_adapt <= flag_adapt_i;
+      link_lost <= flag_los || flag_lol;
     end
   end
 
   logic cal_stuck;
   assign cal_stuck = cal_walk && |wstuck;
-  assign status = {1'b0, cal_stuck, sig, sat[3], sat[0], prbs_locked, flag_adapt_i, flag_lock_i, flag_cal_i,
+  assign status = {nosig, cal_stuck, sig, sat[3], sat[0], prbs_locked, flag_adapt_i, flag_lock_i, flag_cal_i,
                    trained_i, locked, tx_ready_i, state_i};
 
   lavrel_regs u_regs (

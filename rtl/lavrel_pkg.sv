@@ -78,7 +78,13 @@ package lavrel_pkg;
   localparam int SD_TH     = 6;          // codes above the error slicer's zero (about 26 mV)
   localparam int SD_WIN    = 64;         // words a window (1024 even symbols)
   localparam int SD_MIN    = 128;        // ones in a window (1/8; data give about 1/2, a quiet line 0)
-  localparam int LOCK_TIMEOUT = 4096;    // words from tx_ready to lock (13.1 us)
+  // WAIT waits for the far end as long as it takes (it may start at any time after tx_ready); after
+  // WAIT_TIMEOUT words with no signal, flag_lock and STATUS[15] rise to tell the host, and WAIT goes
+  // on. LOCK has its own time-out, counted from entering LOCK.
+  localparam int WAIT_TIMEOUT = 4096;    // words in WAIT before 'no signal yet' (13.1 us; the limit that
+                                         // WAIT and LOCK shared before)
+  localparam int LOCK_TIMEOUT = 4096;    // words from entering LOCK to lock (13.1 us; lock needs at
+                                         // least LOCK_WINDOWS windows of LOCK_WIN, 256 words)
 
   // ---- Threshold adaptation: the roaming error slicer estimates the levels ----
   // Level estimates are in codes relative to the error slicer's zero code; index 0..3 = -3, -1, +1, +3.
@@ -152,6 +158,35 @@ package lavrel_pkg;
   function automatic logic [6:0] popcount64(input logic [63:0] x);
     popcount64 = {1'b0, popcount32(x[31:0])} + {1'b0, popcount32(x[63:32])};
   endfunction
+
+  // ---- Supervision in traffic: loss of signal (LOS) and loss of lock (LOL); either retrains ----
+  // LOS (lavrel_los): the outer decisions (lsb = 0) of the even and odd lsb streams, 32 a word, over
+  // windows of LOS_WIN words. A quiet line lies between the outer thresholds: 0 outer decisions; PRBS7
+  // gives 63 outer symbols of 127, scrambled data about half.
+  localparam int LOS_WIN  = 256;         // words a window (819 ns, 8192 decisions); a power of two
+  localparam int LOS_LOW  = 512;         // a window with fewer outer decisions is low (1/16; data give
+                                         // about 4096); a multiple of 64
+  localparam int LOS_HIGH = 1024;        // a window with at least this many is high (1/8); between the
+                                         // two, neither (the hysteresis); a multiple of 64
+  localparam int LOS_SET_WINDOWS = 2;    // low windows in a row that assert LOS (1.64 to 2.46 us after
+                                         // the line falls quiet)
+  localparam int LOS_CLR_WINDOWS = 2;    // high windows in a row that deassert it
+  // LOL (lavrel_lol), 1: with the PRBS checker running (CTRL.prbs_en), the checker unlocked for
+  // LOL_PRBS_WORDS words in a row, once traffic has run LOL_GRACE_WORDS (the checker locks on clean PRBS7
+  // within about 10 words; a bit error does not unlock it).
+  localparam int LOL_GRACE_WORDS = 256;  // words (819 ns)
+  localparam int LOL_PRBS_WORDS  = 1024; // words (3.28 us): longer than LOS's detection (at most 772
+                                         // words), so that a line fallen quiet is reported as LOS
+  // LOL, 2 (either mode; the only one with prbs_en low): the clock recovery's activity over windows of
+  // LOL_WIN words; a window fails with fewer than LOL_MIN_ACTIVE voting words (PRBS7 in traffic voted
+  // in 96 to 98 % of the words in tb/logic's bench, a constant level votes in none) or with the
+  // frequency register at +-F_MAX throughout. Not the vote balance: under 1 MHz jitter the loop slews
+  // legitimately.
+  localparam int LOL_WIN        = 512;   // words a window (1.64 us); a power of two
+  localparam int LOL_MIN_ACTIVE = 64;    // voting words a window at least (1/8)
+  localparam int LOL_WINDOWS    = 2;     // failing windows in a row that assert LOL (3.1 to 4.9 us after
+                                         // the loss: later than LOS, at most 2.5 us)
+  localparam int LINK_EV_BITS   = 8;     // LOS and LOL event counters (EVENTS), saturating at 255
 
   // ---- PRBS7 checker ----
   localparam int PRBS_LOSS = 16;         // mismatches in a 64-bit word that drop the checker's lock

@@ -8,8 +8,13 @@ Benches and cases (each prints `failures = N` and its figures):
     tb_prbs        generator against a serial PRBS7; checker at four offsets, exact error counts, relock, 600 errors
     tb_word12      capture and last 1:2 against the block list's layout, odd_lead both ways
     tb_regs        register map, reset values, forced thresholds and PI codes, restart
+    tb_seq         the sequencer alone against the state table: the training's states in order, LOS and
+                   LOL retrains from traffic only (flags, event counters, saturation, clears), WAIT's
+                   time-out with no signal, LOCK's from entering LOCK, restart, train_en low
     tb_loop        the whole logic around tb/logic/slice_bm.sv: nominal, +-200 ppm, a 0.56x swing, a swing
-                   too small (two sizes), a slicer with no toggle point in range
+                   too small (two sizes), a slicer with no toggle point in range, a far end that starts
+                   after WAIT_TIMEOUT, a loss of signal in traffic and the return, a constant level in
+                   traffic (an outer level, an inner level, an outer level with prbs_en low)
 Usage: python3 tb/logic/run_logic.py [--only NAME] ; exits non-zero when a bench fails, does not run, or
 prints no `failures` line. Works in build/logic (or $SIGNOFF_DIR when set).
 """
@@ -32,14 +37,20 @@ BENCHES = [
     ("tb_prbs", [], [("tb_prbs", [])]),
     ("tb_word12", [], [("tb_word12", [])]),
     ("tb_regs", [], [("tb_regs", [])]),
+    ("tb_seq", [], [("tb_seq", [])]),
     ("tb_loop", ["slice_bm.sv"], [
         ("loop_nominal", []),
         ("loop_ppm_p200", ["+ppm=200"]),
         ("loop_ppm_m200", ["+ppm=-200", "+seed=2"]),
         ("loop_swing_180mv", ["+amp=180", "+seed=3"]),
         ("loop_small_60mv", ["+amp=60", "+small"]),
-        ("loop_small_20mv", ["+amp=20", "+small"]),
+        ("loop_small_20mv", ["+amp=20", "+small", "+nosig"]),
         ("loop_stuck_slicer", ["+stuck"]),
+        ("loop_late_start", ["+late=7000", "+seed=4"]),
+        ("loop_los_return", ["+los", "+seed=5"]),
+        ("loop_const_p3", ["+const=3", "+seed=6"]),
+        ("loop_const_m1", ["+const=-1", "+seed=7"]),
+        ("loop_const_m3_noprbs", ["+const=-3", "+noprbs", "+seed=8"]),
     ]),
 ]
 
@@ -103,7 +114,12 @@ def main():
             figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
             keep = {k: v for k, v in figs.items() if k in ("train_words", "prbs_errors", "prbs_words",
                                                             "phase_error_ui", "calibration_flagged",
-                                                            "threshold_error_worst_mv")}
+                                                            "threshold_error_worst_mv", "vote_share",
+                                                            "los_detect_words", "los_retrain_words",
+                                                            "los_prbs_errors", "los_prbs_words",
+                                                            "dead_detect_words",
+                                                            "dead_words_trained_or_locked",
+                                                            "wait_flag_words", "lock_fail_words")}
             print(f"{case}_failures = {n}")
             for k, v in keep.items():
                 print(f"{case}_{k} = {v}")

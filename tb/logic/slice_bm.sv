@@ -4,7 +4,9 @@
 //   - the bench transmitter: PRBS7 Gray-coded PAM4 (x^7 + x^6 + 1 from all ones, symbol k = bits 2k, 2k+1),
 //     levels +-A and +-A/3, a straight ramp between symbol centres (a triangular pulse of 2 UI: no ISI at
 //     the centres, every symmetric crossing at mid-UI), a frequency offset (ppm), sinusoidal jitter, and
-//     quiet (0 V) until it is told to start;
+//     quiet (0 V) until it is told to start; once started, quiet again while tx_quiet is high (the
+//     line at 0 V, its noise kept), or a constant level (tx_const = -3, -1, +1 or +3: that level's
+//     voltage, in place of data) while tx_const is not 0;
 //   - sampling: even data at the data PI's phase, odd 100 ps later, each edge slicer at the edge PI's
 //     phase; the phase is decoded from the pins by atan2 of the signed weights (independent of the RTL's
 //     table decode) and unwrapped, as the slice's word clock divided from the data PI's clock follows
@@ -21,6 +23,8 @@ module slice_bm #(
 ) (
   input  logic         ckw,
   input  logic         tx_on,            // the transmitter sends from the next word on
+  input  logic         tx_quiet,         // the line quiet (0 V) while high
+  input  int           tx_const,         // 0: data; -3, -1, +1, +3: that level, constant
   input  real          amp_mv,           // outer level A at the slicers, mV
   input  real          ppm,              // transmitter frequency offset
   input  real          sj_pp_ui,         // sinusoidal jitter, UI peak to peak
@@ -90,7 +94,8 @@ module slice_bm #(
     real u, fr;
     longint k;
     int a0, a1;
-    if (!started || t < tx_t0_ps - UI) return 0.0;
+    if (!started || t < tx_t0_ps - UI || tx_quiet) return 0.0;
+    if (tx_const != 0) return amp_mv / 3.0 * tx_const;
     u = (t - tx_t0_ps) / (UI * (1.0 + ppm * 1.0e-6));
     k = longint'($floor(u));
     fr = u - $floor(u);

@@ -19,7 +19,7 @@ module tb_reset;
   logic [6:0] th_e0, th_e1, th_e2, th_ee, th_er, th_o0, th_o1, th_o2, th_oe;
   logic [127:0] word_data; logic [63:0] word_edge; logic [31:0] word_err; logic word_valid;
   logic [63:0] prbs_gen; logic [3:0] state;
-  logic tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked;
+  logic tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked, link_lost;
   logic [15:0] reg_rdata;
 
   lavrel_logic dut (
@@ -30,23 +30,23 @@ module tb_reset;
     .word_data(word_data), .word_edge(word_edge), .word_err(word_err), .word_valid(word_valid),
     .prbs_gen(prbs_gen), .state(state), .tx_ready(tx_ready), .locked(locked), .trained(trained),
     .flag_cal(flag_cal), .flag_lock(flag_lock), .flag_adapt(flag_adapt), .prbs_locked(prbs_locked),
-    .reg_addr(reg_addr), .reg_wr(reg_wr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
+    .link_lost(link_lost), .reg_addr(reg_addr), .reg_wr(reg_wr), .reg_wdata(reg_wdata), .reg_rdata(reg_rdata));
 
   // every output, in port order, with its name
-  localparam int NPORTS = 32;
-  localparam int NBITS = 2 + 1 + 1 + 6 + 6 + 1 + 1 + 6 + 6 + 9 * 7 + 128 + 64 + 32 + 1 + 64 + 4 + 7 + 16;
+  localparam int NPORTS = 33;
+  localparam int NBITS = 2 + 1 + 1 + 6 + 6 + 1 + 1 + 6 + 6 + 9 * 7 + 128 + 64 + 32 + 1 + 64 + 4 + 8 + 16;
   logic [NBITS-1:0] outs;
   assign outs = {boost, dsi, dsq, dwi, dwq, esi, esq, ewi, ewq,
                  th_e0, th_e1, th_e2, th_ee, th_er, th_o0, th_o1, th_o2, th_oe,
                  word_data, word_edge, word_err, word_valid, prbs_gen, state,
-                 tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked, reg_rdata};
+                 tx_ready, locked, trained, flag_cal, flag_lock, flag_adapt, prbs_locked, link_lost, reg_rdata};
   string names [NPORTS] = '{"boost", "dsi", "dsq", "dwi", "dwq", "esi", "esq", "ewi", "ewq",
                             "th_e0", "th_e1", "th_e2", "th_ee", "th_er", "th_o0", "th_o1", "th_o2", "th_oe",
                             "word_data", "word_edge", "word_err", "word_valid", "prbs_gen", "state",
                             "tx_ready", "locked", "trained", "flag_cal", "flag_lock", "flag_adapt",
-                            "prbs_locked", "reg_rdata"};
+                            "prbs_locked", "link_lost", "reg_rdata"};
   int widths [NPORTS] = '{2, 1, 1, 6, 6, 1, 1, 6, 6, 7, 7, 7, 7, 7, 7, 7, 7, 7, 128, 64, 32, 1, 64, 4,
-                          1, 1, 1, 1, 1, 1, 1, 16};
+                          1, 1, 1, 1, 1, 1, 1, 1, 16};
 
   logic [NBITS-1:0] ever_unknown = '0;
   int samples = 0;

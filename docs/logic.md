@@ -9,7 +9,7 @@ the project's block list (`docs/blocks.md`); timing is that of the interface pag
 Files: `rtl/lavrel_logic.sv` (top) and `lavrel_pkg`, `lavrel_rstsync`, `lavrel_capture`, `lavrel_bbpd`,
 `lavrel_loopfilter`, `lavrel_pi_rom`, `lavrel_lockdet`, `lavrel_sigdet`, `lavrel_offset_walk`,
 `lavrel_level_loop`, `lavrel_th_ctrl`, `lavrel_seq`, `lavrel_prbs7_step`, `lavrel_prbs7_gen`,
-`lavrel_prbs7_chk`, `lavrel_word12`, `lavrel_regs`. Compile the package first:
+`lavrel_prbs7_chk`, `lavrel_word12`, `lavrel_los`, `lavrel_lol`, `lavrel_regs`. Compile the package first:
 `iverilog -g2012 rtl/lavrel_pkg.sv $(ls rtl/*.sv | grep -v pkg) ...` or the same list to Verilator.
 
 ## Ports
@@ -32,8 +32,9 @@ Files: `rtl/lavrel_logic.sv` (top) and `lavrel_pkg`, `lavrel_rstsync`, `lavrel_c
 | `tx_ready` | out | 1 | the handshake: high once offset calibration is done: the far end may send |
 | `locked` | out | 1 | the clock recovery's lock detector |
 | `trained` | out | 1 | in traffic (training complete) |
-| `flag_cal flag_lock flag_adapt` | out | 1 each | time-out flags (sticky until restart) |
+| `flag_cal flag_lock flag_adapt` | out | 1 each | time-out flags (sticky until restart; flag_lock raised in WAIT clears when signal is seen) |
 | `prbs_locked` | out | 1 | the PRBS7 checker is aligned and checking |
+| `link_lost` | out | 1 | a loss of signal or of lock in traffic (flag_los or flag_lol, below): 0 after reset, cleared by a restart, train_en low or a write to LINK |
 | `reg_addr reg_wr reg_wdata` | in | 6, 1, 16 | register port, taken into port registers on each `ckw` edge: a write presented on the edge where `reg_wr` is high reaches its register on the next edge |
 | `reg_rdata` | out | 16 | the register at `reg_addr`, two cycles later (the address is registered) |
 
@@ -52,7 +53,7 @@ A common shift of all seven streams (the dividers' start states) needs nothing.
 | addr | name | access | bits |
 |---|---|---|---|
 | 0x00 | CTRL | rw | [0] train_en (1) [1] cdr_en (1) [2] track_en (1: the threshold loop stays on in traffic) [3] prbs_en (1) [4] odd_lead (0) [6] force_pi (0) [7] force_th (0) [9:8] boost (2) [15] restart: write 1 to restart training (reads 0) |
-| 0x01 | STATUS | ro | [3:0] state [4] tx_ready [5] locked [6] trained [7] flag_cal [8] flag_lock [9] flag_adapt [10] prbs_locked [11] level -3 out of range [12] level +3 out of range [13] signal detected [14] a calibration engine stuck at a range end |
+| 0x01 | STATUS | ro | [3:0] state [4] tx_ready [5] locked [6] trained [7] flag_cal [8] flag_lock [9] flag_adapt [10] prbs_locked [11] level -3 out of range [12] level +3 out of range [13] signal detected [14] a calibration engine stuck at a range end [15] no signal yet (WAIT_TIMEOUT passed in WAIT; clears when signal is seen) |
 | 0x02 | PI | ro | [5:0] data PI code [13:8] edge PI code |
 | 0x03 | FREQ | ro | the loop's frequency register, signed, in 2^-10 code a word (1 = 0.95 ppm) |
 | 0x04 | FORCE_PI | rw | [5:0] data PI code used while CTRL.force_pi (0) |
@@ -62,11 +63,17 @@ A common shift of all seven streams (the dividers' start states) needs nothing.
 | 0x08 | WORDS_HI | ro | [31:16] |
 | 0x09 | LEVEL_LO | ro | [7:0] level -3, [15:8] level -1 (signed codes above the error slicer's zero) |
 | 0x0A | LEVEL_HI | ro | [7:0] level +1, [15:8] level +3 |
-| 0x0B | TRAIN | ro | words from the start of training to traffic (saturates at 65535; x 3.2 ns) |
+| 0x0B | TRAIN | ro | words from the start of training to traffic (saturates at 65535; x 3.2 ns); a retrain starts it again |
+| 0x0C | LINK | ro | [0] LOS detector's present state [1] flag_los [2] flag_lol [3] LOL detector's present state [15:4] 0; any write clears the flags and the EVENTS counters |
+| 0x0D | EVENTS | ro | [7:0] LOS events in traffic [15:8] LOL events in traffic (each saturates at 255); cleared with LINK |
 | 0x10 + s | TH_FORCE[s] | rw | [6:0] code of slicer s while CTRL.force_th (64) |
 | 0x20 + s | TH[s] | ro | [6:0] code applied to slicer s, [14:8] its calibrated zero code |
 
 Slicer index s: 0 e0, 1 e1, 2 e2, 3 ee, 4 er, 5 o0, 6 o1, 7 o2, 8 oe. Reset values in parentheses.
+LINK and EVENTS: `lavrel_logic` makes their contents (the wires `link_status` and `link_events`) and
+takes their clear as a one-cycle `link_clear`; until the register port (`lavrel_regs`) maps 0x0C and
+0x0D, `link_clear` is held low and both addresses read 0 (the state is visible at `link_lost` and in
+simulation).
 Writing CTRL with train_en = 0 holds the sequencer in IDLE; writing it back to 1 (or restart) starts
 training again from offset calibration. The PRBS checker runs in traffic while prbs_en.
 
@@ -83,15 +90,22 @@ Time-outs are counted in 312.5 MHz words (3.2 ns).
 | AVG_2 | 4 | averaged | CAL_3 |
 | CAL_3 | 5 | ee, oe, er (their own streams) | all crossed: AVG_3; 1024 words: flag_cal, FAIL |
 | AVG_3 | 6 | averaged | WAIT |
-| WAIT | 7 | **tx_ready rises**: the far end may send. er sits 6 codes above its zero (signal detect); data thresholds at zero and +-48 codes (nominal) | signal seen in a 64-word window: LOCK |
-| LOCK | 8 | clock recovery closed | lock detected: ADAPT; 4096 words from tx_ready (WAIT and LOCK together): flag_lock, FAIL |
+| WAIT | 7 | **tx_ready rises**: the far end may send, at any time. er sits 6 codes above its zero (signal detect); data thresholds at zero and +-48 codes (nominal) | signal seen in a 64-word window: LOCK (flag_lock and STATUS[15] clear). No end by time: WAIT_TIMEOUT (4096 words) without signal raises flag_lock and STATUS[15] (no signal yet), and WAIT goes on |
+| LOCK | 8 | clock recovery closed | lock detected: ADAPT; LOCK_TIMEOUT (4096 words) from entering LOCK: flag_lock, FAIL |
 | ADAPT | 9 | blind level acquisition (er roams between the -1 and +1 levels), data thresholds step to the midpoints, one code a dwell | both inner levels settled and in range, at least 12 codes apart, thresholds at their targets, 80 words at least: REFINE; 4096 words: flag_adapt, FAIL |
 | REFINE | 10 | decision-directed estimates of all four levels (outer levels beyond the DAC's range flagged), thresholds follow one code a dwell; once the conditions hold, 1024 words more with thresholds following 1/8 code a dwell | the same conditions again, then the 1024 words: TRAFFIC; 4096 words before the conditions hold: flag_adapt, FAIL |
-| TRAFFIC | 11 | **trained**. Decision-directed tracking of all four levels, thresholds follow 1/8 code every 8th dwell (track_en); clock recovery on; PRBS checker on | stays |
+| TRAFFIC | 11 | **trained**. Decision-directed tracking of all four levels, thresholds follow 1/8 code every 8th dwell (track_en); clock recovery on; PRBS checker on; supervision (below) | loss of signal or loss of lock: flag_los or flag_lol, one event counted, IDLE (training again from the start) |
 | FAIL | 15 | codes held where they were; flags set | restart or train_en low |
 
+Every state also goes to IDLE on restart or train_en low; no other transition exists (the sequencer's
+assertion a_seq_trans checks each state against this table's successors; FAIL has none). A restart or
+train_en low clears every flag, STATUS[15] and the event counters; a write to LINK clears flag_los,
+flag_lol and the event counters only.
+
 The handshake: the far end must keep the line quiet (no signal: zero differential) until `tx_ready` is
-high, and may start sending at any time after it. `trained` tells the host that data are valid.
+high, and may start sending at any time after it. `trained` tells the host that data are valid. When
+`tx_ready` falls (a retrain after a loss in traffic, or the host's restart) the far end must fall quiet
+again until it rises: calibration needs the quiet line.
 
 **Offset calibration.** Three engines walk three slicers at a time (the phases above). Each walk
 step takes 11 words: 9 blank (the step's 3-cycle pipeline, the threshold register, up to 4 words of the
@@ -130,7 +144,59 @@ levels: 0.957 in the front-end eye at typ, `signoff sim signoff/lavrel.toml fron
 typ`, schematic; 94 to 97 % in the model's parameters). A linear front end would leave the outer
 thresholds about 6 mV inside their midpoints. A swing whose inner levels lie less than 12 codes (about 53 mV) apart does not finish ADAPT:
 flag_adapt. A swing so small that the error slicer, 6 codes (about 26 mV) above zero, sees no signal
-does not finish WAIT: flag_lock.
+does not finish WAIT: after WAIT_TIMEOUT, flag_lock and STATUS[15], the sequencer still in WAIT.
+
+## Supervision in traffic (loss of signal, loss of lock)
+
+In TRAFFIC two detectors watch the link; either one, asserted, sets its sticky flag (flag_los,
+flag_lol; both at once set both), counts one event (EVENTS, 8 bits each, saturating at 255), raises
+`link_lost`, and sends the sequencer to IDLE: training starts again from offset calibration (tx_ready
+and trained fall; the enables stay as the host wrote them). Before TRAFFIC the detectors change
+nothing. The PRBS checker's counters are not cleared by a retrain (a write to ERR_LO or a restart
+clears them): the words lost before the detection count as errors.
+
+**Loss of signal** (`lavrel_los`). A quiet line (zero differential, a few mV of noise) lies between the
+outer data thresholds, so every decision is inner (lsb = 1: t0 = 1, t2 = 0); PRBS7 has 63 outer symbols
+in 127, scrambled data about half. The detector counts the outer decisions (lsb = 0) of the even and
+odd lsb streams (32 a word) over windows of LOS_WIN = 256 words (819 ns, 8192 decisions). A window with
+fewer than LOS_LOW = 512 (1/16) is low, one with at least LOS_HIGH = 1024 (1/8) is high, one between
+is neither and breaks either run (the hysteresis). LOS asserts after LOS_SET_WINDOWS = 2 low windows in
+a row and deasserts after LOS_CLR_WINDOWS = 2 high windows in a row. Detection time: 512 to 772 words
+(1.6 to 2.5 us) after the line falls quiet (a window whose first 32 words or more carry data is not
+low). It runs from WAIT to TRAFFIC (where the data thresholds apply; LINK[0] shows it), cleared
+elsewhere. A constant inner level (-1, +1) looks the same as a quiet line; a constant outer level
+(-3, +3) does not, and is caught as a loss of lock.
+
+**Loss of lock** (`lavrel_lol`), running in TRAFFIC only; LOL is the OR of:
+1. with the PRBS checker running (CTRL.prbs_en): the checker unlocked for LOL_PRBS_WORDS = 1024 words
+   in a row (3.3 us), once traffic has run LOL_GRACE_WORDS = 256 words (the checker locks on clean
+   PRBS7 within about 10). A bit error does not unlock the checker; a stream that is not PRBS7 does.
+   With prbs_en high the link is supervised as a PRBS7 link: traffic of other data needs prbs_en low.
+   1024 words is longer than LOS takes, so that a line fallen quiet is reported as LOS.
+2. in either mode (with prbs_en low the only one): the clock recovery's activity over windows of
+   LOL_WIN = 512 words (1.6 us). A window fails when fewer than LOL_MIN_ACTIVE = 64 of its words vote
+   (1/8; on PRBS7 in tb/logic's bench 96 to 98 % of the words in traffic vote, `vote_share`; a constant
+   level has no symmetric transition and votes in none) or when the frequency register sits at its
+   saturation (+-1 code a word, 977 ppm) in every word of the window. LOL asserts after LOL_WINDOWS = 2
+   failing windows in a row: about 960 to 1540 words (3.1 to 4.9 us) after the loss.
+The vote balance is not used: under sinusoidal jitter (1.2 UIpp at 1 MHz in the model's jitter
+tolerance test) the loop slews legitimately and its votes share a sign for half a period.
+
+In tb/logic's bench (`python3 tb/logic/run_logic.py`, Icarus, the behavioural slice): the line fallen
+quiet in traffic was flagged as LOS after 601 words (`loop_los_return`), a constant +3 level as LOL
+after 1012 words (`loop_const_p3`).
+
+**Assertions.** `lavrel_seq` carries three properties, simulation only (`ifndef SYNTHESIS`; the flow's
+yosys-slang reads the sources with SYNTHESIS defined and `--ignore-assertions`): a_seq_trans (each state
+only to its successors in the table above, or to IDLE by the host), a_retrain_traffic (a LOS or LOL
+event is recorded only on the move from TRAFFIC to IDLE) and a_retrain_flagged (a move from TRAFFIC to
+IDLE not made by the host always records one). They are concurrent properties in Verilator 5 (the model
+benches of tb/model run them); Icarus 13 has no concurrent assertions ("sorry:
+concurrent_assertion_item not supported"), so under `__ICARUS__` the same checks are immediate
+assertions on the last cycle's values (tb/logic runs them). `python3 -m pytest tests/test_seq_assertions.py`
+runs the sequencer's own bench (tb/logic/tb_seq.sv) in both simulators on the design (no assertion
+fires) and with each planted bug of tests/faults/ (seq_skip_wait, seq_retrain_lock,
+seq_retrain_unflagged): the assertion aimed at must fire.
 
 ## Latencies (ckw cycles)
 
@@ -170,8 +236,14 @@ edges after a threshold pin changes is decided wholly with the new code.
 PRBS against a serial generator, word layout against the block list, register map) and the whole logic
 around a behavioural slice of its own (tb/logic/slice_bm.sv: PAM4 PRBS7 with straight ramps, slicer
 offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swing, two swings too small
-(flag_lock at 20 mV, flag_adapt at 60 mV outer level), and a slicer with no toggle point in range
-(flag_cal). The project's real-number model and its closed-loop bench are separate (model/).
+(flag_lock and STATUS[15] in WAIT at 20 mV, flag_adapt at 60 mV outer level), a slicer with no toggle
+point in range (flag_cal), a far end that starts 7000 words after tx_ready (flag_lock and STATUS[15]
+in WAIT, then training), a loss of signal in traffic (the line quiet: LOS, calibration again on the
+quiet line, the transmitter back after tx_ready, traffic without PRBS error) and a constant level in
+traffic (+3: LOL; -1: LOS; -3 with prbs_en low: LOL from the clock recovery's activity; then neither
+trained nor the checker locked over 4000 words). The sequencer alone runs against its state table in
+tb/logic/tb_seq.sv (the training's states in order, retrains from traffic only, the flags and event
+counters, their saturation and clears, WAIT's and LOCK's time-outs). The project's real-number model and its closed-loop bench are separate (model/).
 
 ## Changes
 
