@@ -40,22 +40,26 @@ training completed again without a time-out flag, and the traffic after the retu
 least 90 % of its symbols with the logic's checker locked at its end; else 0. An RTL without link_lost is
 built without it (benches/model_sim.py) and fails the case.
 Constants (in 312.5 MHz words of 3.2 ns):
-  DEAD_SETTLE 1024 (3.3 us): more than the detection times the logic states or implies: the PRBS checker
-    drops lock within a few words of a stream that is not PRBS7 (PRBS_LOSS mismatches in one word), the
-    lock detector drops lock after one failing 128-word window (a constant has no transitions, so no votes:
-    at most 256 words), signal detect decides on 64-word windows; 1024 leaves four times the lock
-    detector's two windows for a supervision that confirms over several.
-  DEAD_OBSERVE 16384 (52 us): a dead link after traffic must not train again either, so the watch covers a
-    whole new training by its time-outs: calibration (about 1000 words on the model, at most 3 x 1024 plus
-    the averaging), WAIT with LOCK (4096), ADAPT (4096) and REFINE (4096 + 1024): at most about 16,600
-    words after the settle; calibration on a quiet line takes its 1000, so the watch ends after the last
-    time-out of such a training.
+  DEAD_SETTLE 2048 (6.6 us): more than the supervision's detection times (docs/logic.md, Supervision in
+    traffic): loss of signal 512 to 772 words after the line falls quiet (a constant -1 or +1 looks quiet),
+    loss of lock 960 to 1540 words (a constant has no transitions: no votes; -3 and +3 are caught so), the
+    checker's own loss within a few words of a stream that is not PRBS7; 2048 is the next power of two
+    above 1540, a third over it. (The bench's first value, 1024, was set before those times were stated:
+    on it the logic of commit a6945cd left traffic 1026 words after -3 and +3 started, and the row failed;
+    signoff sim signoff/lavrel.toml logic, model, typical parameters.)
+  DEAD_OBSERVE 18432 (59 us): a dead link after traffic must not train again either, so the watch covers a
+    whole new training by its time-outs after the supervision restarts it (1540 words at most): offset
+    calibration (about 1430 words on the model: tx_ready 4.57 us after reset in the cases above; at most
+    3 x (1024 + 180) before FAIL), then a constant decides WAIT within its first windows, and LOCK (4096),
+    ADAPT (4096) and REFINE (4096 + 1024) end in traffic or FAIL within 13,312 words: 18,464 words from
+    the constant's start at the most, 20,480 watched.
   DEAD_AT 2048 (6.6 us): traffic before the constant, long enough for the checker to lock (a few words)
     and the thresholds to follow traffic's tracking.
   LOS_AT 2048: the same, before the quiet window.
-  LOS_WORDS 2048 (6.6 us): the line quiet long enough to lose lock: eight of the lock detector's 128-word
-    windows and 32 signal-detect windows, and longer than a restart's offset calibration on the model
-    (about 1000 words), so that the retraining waits in WAIT for the far end as the handshake allows.
+  LOS_WORDS 2048 (6.6 us): the line quiet long enough to lose lock: longer than either detection time
+    above (loss of signal 772 words at most, loss of lock 1540). The far end then sends only while
+    tx_ready is high (a restart's offset calibration takes about 1430 words), so the data come back under
+    the handshake whether calibration ends before or after the window.
   LOS_GUARD 64 (0.2 us): after trained again, the slice's latency and the line's return from quiet.
   traffic after the return: TRAFFIC words, as in a trained case.
 Checks added to checks and failures by the far-end cases, only where a trained case's checks apply: each
@@ -94,8 +98,8 @@ CASES = [
 ]
 KNOWN_MISSES = set()            # (case, check) pairs that fail and are listed, not counted
 # far-end cases (the docstring gives each constant's reason)
-DEAD_SETTLE = 1024
-DEAD_OBSERVE = 16384
+DEAD_SETTLE = 2048
+DEAD_OBSERVE = 18432
 DEAD_WORDS = DEAD_SETTLE + DEAD_OBSERVE
 DEAD_AT = 2048
 LOS_AT = 2048
