@@ -577,9 +577,13 @@ slow_cold / fast; "before" is commit 91ac0a5).
   levels locked the checker or trained (each ended in FAIL with flag_lock). dead_link_locked 1.
   Cause: the sequencer has no supervision in TRAFFIC (it stays there whatever the line does), and the
   checker seeds itself from the last seven bits received: seven zeros seed the one PRBS7 state that
-  continues as zeros, and all -3 (Gray 00) is all zeros. Fix: built to the interface of the supervision and
-  the checker on two branches (sup: loss of signal and of lock in traffic restart training; chk: no seed
-  of seven zeros, no lock on a constant or alternating stream); not landed here.
+  continues as zeros, and all -3 (Gray 00) is all zeros. Fix: the supervision in traffic (loss of signal
+  and loss of lock restart training, link_lost, LINK and EVENTS; branch sup, commit 80e44d0) and a checker
+  with no seed of seven zeros and no lock on a constant or alternating stream (branch chk, commit 65b019f),
+  both merged at commit a6945cd. On commit e6e6924 (the same run): dead_link_locked 0; after traffic the
+  logic left it 551 and 557 words after -1 and +1 started (loss of signal) and 1026 words after -3 and +3
+  (loss of lock: the checker unlocked 1024 words), the checker unlocked within 11 words on each level,
+  and no case trained again within the 20,480 words watched.
 - **After 2048 quiet words in traffic the logic neither noticed nor recovered cleanly.** The same run's
   los_return case (+200 ppm, seed 21): trained never fell, LINK and EVENTS read 0 (no such registers yet),
   the logic has no port link_lost; the 20,000 words of traffic after the return had 2837 decision errors
@@ -587,4 +591,8 @@ slow_cold / fast; "before" is commit 91ac0a5).
   thresholds 21.8 mV peak to peak over that traffic. los_retrained 0, and the trained-case check of that
   traffic fails (logic_failures 1). Cause: no supervision (above); that the level tracking on the quiet
   line moved the outer thresholds is the likely cause of the errors, not proven by a trace. The same
-  case on seed 7 (tb_model run alone, not a case of the bench) gave 0 errors with an estimated 2e-13. Fix: as above.
+  case on seed 7 (tb_model run alone, not a case of the bench) gave 0 errors with an estimated 2e-13. Fix:
+  as above. On commit e6e6924: link_lost and flag_los 495 words after the bench set the line quiet (LINK
+  0x0002, EVENTS 0x0001), trained again 1744 words after the window, the traffic after the return without
+  error (estimated 2.7e-19; e0's threshold 17.5 mV peak to peak over it against 8.7 mV in typ_pos200ppm
+  after the cold start), los_retrained 1, failures 0.
