@@ -218,6 +218,8 @@ edges after a threshold pin changes is decided wholly with the new code.
 ## What the model and its bench need
 
 - Drive `q` as the slice does: changing shortly after `ckw` rises, stable at the next rising edge.
+- After a loss in traffic (`link_lost` rises, `tx_ready` falls) keep the line quiet until `tx_ready` is
+  high again, as at the first start.
 - Derive `ckw` from the data PI's clock as the slice does (its dividers): when the PI code wraps through
   63 -> 0 under a frequency offset, the word moves on with the clock and no symbol is dropped or repeated.
   A bench with a fixed `ckw` must unwrap the PI phase (tb/logic/slice_bm.sv does).
@@ -285,3 +287,26 @@ counters, their saturation and clears, WAIT's and LOCK's time-outs). The project
   8th dwell only; K_I 1/128 code (was 1/256; K_P/K_I = 32) so that the integral path follows the slope
   of 1 MHz jitter. Training takes 2400 to 2650 words in tb/logic's bench (make logic) and 7.6 to 7.7 us
   on the model (signoff sim signoff/lavrel.toml model, typ and slow; was 4.3 to 6.3).
+- Supervision in traffic and WAIT without end: a loss of signal (lavrel_los: outer decisions over
+  256-word windows, 1/16 and 1/8 with two windows each way) or of lock (lavrel_lol: the PRBS checker
+  unlocked for 1024 words after a 256-word grace; the clock recovery's voting words and the frequency
+  register's saturation over 512-word windows) in TRAFFIC sets flag_los or flag_lol, counts an event,
+  raises the new port `link_lost` and trains again from IDLE (TRAFFIC used to be kept whatever arrived).
+  WAIT no longer fails: WAIT_TIMEOUT raises flag_lock and STATUS[15] and WAIT goes on (a far end that
+  started more than 13.1 us after tx_ready used to end in FAIL); LOCK_TIMEOUT counts from entering LOCK
+  (it counted from tx_ready). TRAIN starts again at a retrain. LINK (0x0C) and EVENTS (0x0D) are
+  defined; their contents are made in lavrel_logic (the register port maps them). The sequencer's legal
+  transitions and its retrains are asserted (Verilator concurrent, Icarus immediate), each assertion
+  shown to fire on a planted bug. Before TRAFFIC nothing else changed: tb/logic's nominal, +-200 ppm,
+  180 mV, 60 mV and stuck-slicer cases gave the same figures as before (train_words 3146, 3314, 3156,
+  3387, 5902; `python3 tb/logic/run_logic.py`, Icarus, at da2c74d and at 80e44d0). On the model
+  (schematic-derived parameters), `signoff sim signoff/lavrel.toml model --corner typ` printed the same
+  figures at da2c74d and at 80e44d0, CPU seconds aside: trained 1, train_time_us 10.7808,
+  jtol_1mhz_uipp 1.16 (+200 ppm 1.16, -200 ppm 1.20), traffic_errors 0 over 639,996 symbols, codes boost
+  2, PI data 10, PI edge 26, thresholds e0 30, e1 65, e2 95, ee 63, er 5, o0 32, o1 63, o2 96, oe 64;
+  no retrain note in any of its logs (the jitter ramps included, to their failing steps: +200 ppm 1.2
+  UIpp, estimate 3.9e-7 and no error; -200 ppm 1.4 UIpp with 25,901 decision errors and 1.24 UIpp
+  with 351). `signoff sim signoff/lavrel.toml logic` (model, tests/cases/model_typ): failures 0,
+  calibration_flagged 1 at both commits; small_quiet now ends in WAIT with flag_lock (train_time_us
+  17.808, was 17.8016 in FAIL). `signoff sim signoff/lavrel.toml drift --corner typ` at 80e44d0 (model):
+  errors 0 over 1.0016e7 symbols, trained at the end, no retrain note.
