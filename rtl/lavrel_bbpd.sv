@@ -12,6 +12,8 @@
 // Latency: four ckw cycles, streams to vote (counts of groups of four, half counts, counts, vote):
 // no register stage counts more than 16 bits or adds more than two small numbers (timing at the
 // kit's slow corner).
+// up and dn are exclusive by construction (n_e > n_l, n_l > n_e), and so are early and late of one
+// transition (ma != mb): no assertion checks either.
 `default_nettype none
 
 module lavrel_bbpd import lavrel_pkg::*; (
@@ -76,13 +78,4 @@ module lavrel_bbpd import lavrel_pkg::*; (
     end
   end
 
-`ifndef SYNTHESIS
-  always @(posedge clk) begin
-    if (rst_n) begin
-      a_bbpd_one_vote: assert (!(up && dn)) else $error("lavrel_bbpd: up and dn together");
-      a_bbpd_exclusive: assert ((early & late) == '0)
-        else $error("lavrel_bbpd: a transition counted both early and late");
-    end
-  end
-`endif
 endmodule

@@ -18,6 +18,11 @@
 // init loads the nominal inner levels (+-LV_NOM_IN) and clears the counts; seed_outer sets the outer
 // estimates by equal spacing from the inner ones and clears every reversal count (the start of LV_DD).
 // update pulses at each dwell's end, for the data thresholds that follow the estimates.
+// A dwell starts ROAM_SETTLE words late after init, seed_outer or a mode that does not roam (and an
+// interrupted dwell starts again from its first word): the new estimates reach er's code through two
+// more registers (asum_r, thc_r) than a change of the level measured does, and without the wait the
+// first measured words of REFINE's first dwell were decided in part with the old code (a_roam_th_still
+// in lavrel_logic).
 `default_nettype none
 
 module lavrel_level_loop import lavrel_pkg::*; (
@@ -44,6 +49,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
   logic signed [AB-1:0] acc;
   logic [1:0]      last_dir [4];              // 01 up, 10 down
   logic [1:0]      rev [4];
+  logic [1:0]      settle;                    // words before a dwell may start (ROAM_SETTLE)
 
   // Gray bits of level i: -3 00, -1 01, +1 11, +3 10 (msb, lsb)
   function automatic logic [1:0] gray(input logic [1:0] i);
@@ -124,7 +130,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
       for (int i = 0; i < 4; i++) dph[i] <= '0;
       err_r <= '0; tot_r <= '0; meas_1 <= 1'b0; last_1 <= 1'b0; meas_r <= 1'b0; last_r <= 1'b0;
       last_rr <= 1'b0; msel_1 <= 2'd1; msel <= 2'd1; msel_rr <= 2'd1; at_top_r <= 1'b0; at_bot_r <= 1'b0;
-      th_er <= TH_BITS'(TH_ZERO);
+      th_er <= TH_BITS'(TH_ZERO); settle <= 2'(ROAM_SETTLE);
     end else begin
       logic live;
       live = roaming && !init && !seed_outer;
@@ -179,6 +185,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
         for (int i = 0; i < 4; i++) begin last_dir[i] <= 2'b00; rev[i] <= '0; end
         sat <= '0; rsel <= 2'd1; dcount <= '0; acc <= '0; last_rr <= 1'b0;
         for (int i = 0; i < 4; i++) dph[i] <= '0;
+        settle <= 2'(ROAM_SETTLE);
       end else if (seed_outer) begin
         lvl[3] <= seed3_r;
         lvl[0] <= seed0_r;
@@ -186,9 +193,13 @@ module lavrel_level_loop import lavrel_pkg::*; (
         sat[0] <= 1'b0; sat[3] <= 1'b0;
         rsel <= 2'd0; dcount <= '0; acc <= '0; last_rr <= 1'b0;
         for (int i = 0; i < 4; i++) dph[i] <= '0;
+        settle <= 2'(ROAM_SETTLE);
       end else if (roaming) begin
-        // dwell position and the level measured
-        if (dcount == DB'(ROAM_DWELL - 1)) begin
+        // dwell position and the level measured (held at the dwell's first word while er's code settles)
+        if (settle != 2'd0) begin
+          settle <= settle - 2'd1;
+          dcount <= '0;
+        end else if (dcount == DB'(ROAM_DWELL - 1)) begin
           dcount <= '0;
           rsel   <= next_sel(rsel, mode);
         end else begin
@@ -222,6 +233,10 @@ module lavrel_level_loop import lavrel_pkg::*; (
             if (rev[msel_rr] != 2'(ADAPT_MIN_REV)) rev[msel_rr] <= rev[msel_rr] + 2'd1;
           end
         end
+      end else begin
+        // no roaming (LV_HOLD, LV_SIGDET): the next dwell starts from its first word, with no step pending
+        dcount <= '0; acc <= '0; last_rr <= 1'b0;
+        settle <= 2'(ROAM_SETTLE);
       end
       // the error slicer's code follows the level being measured
       case (mode)

@@ -365,15 +365,103 @@ module lavrel_logic import lavrel_pkg::*; #(
     .th_flat(th_flat), .zero_flat(zero_flat));
 
 `ifndef SYNTHESIS
-  always @(posedge ckw) begin
-    if (rst_i_n) begin
-      a_edge_code: assert (ecode == dcode + PI_BITS'(EDGE_OFFSET))
-        else $error("lavrel_logic: edge PI code %0d is not data code %0d + 16", ecode, dcode);
-      a_cal_partner: assert (!m_c1 || th_next[SL_E2] == TH_BITS'(CAL_HOLD_CODE) || force_th)
-        else $error("lavrel_logic: e2 not held at its range end while e0 is walked");
-      a_cal_partner_b: assert (!m_c2 || th_next[SL_E0] == TH_BITS'(CAL_HOLD_CODE) || force_th)
-        else $error("lavrel_logic: e0 not held at its range end while e2 is walked");
-    end
+`ifndef __ICARUS__
+  // ---- Properties (concurrent assertions, simulation only) ----
+  // Run by Verilator 5 with --assert: benches/model_sim.py builds every bench of the model with the
+  // logic that way (signoff's benches logic, model and drift, in make test), and tb/logic/run_logic.py
+  // builds tb/logic/tb_loop.sv that way for its Verilator cases (make logic). Icarus 13, which runs the
+  // other benches of tb/logic, has no concurrent assertions ("sorry: concurrent_assertion_item not
+  // supported"), so they are left out of its compile. tests/test_logic_props.py plants a bug for each
+  // (tests/faults/logic_prop_*.patch, on a copy) and sees the property fire.
+
+  // the PI pins decoded back to a code through the table (tables/pi_codes.hex: 64 distinct rows), not
+  // through the codes kept inside; bit 6 set: the pins are no row of the table
+  logic [15:0] pa_tab [0:PI_CODES-1];
+  initial $readmemh(PI_TABLE, pa_tab);
+  function automatic logic [6:0] pa_decode(input logic si_, input logic sq_, input logic [5:0] wi_,
+                                           input logic [5:0] wq_);
+    pa_decode = 7'h40;
+    for (int c = 0; c < PI_CODES; c++)
+      if (pa_tab[c][13:0] == {si_, sq_, wi_, wq_}) pa_decode = 7'(c);
+  endfunction
+  function automatic int pa_dist(input logic [5:0] a, input logic [5:0] b);   // codes apart, mod 64
+    logic [5:0] d;
+    d = a - b;
+    pa_dist = (d > 6'd32) ? 64 - int'(d) : int'(d);
+  endfunction
+  logic [6:0] pa_d, pa_e;                  // the data and edge PI pins, decoded
+  always_comb begin
+    pa_d = pa_decode(dsi, dsq, dwi, dwq);
+    pa_e = pa_decode(esi, esq, ewi, ewq);
   end
+
+  // the threshold pins' history: pa_th[k] holds, at a sampling edge t, the pins as they stood after
+  // edge t - 1 - k (slicer s at [TH_BITS s +: TH_BITS], the order of lavrel_pkg); pa_frc[k] force_th
+  localparam int PA_H = TH_SLICE_WORDS + 2;
+  logic [N_SL*TH_BITS-1:0] pa_pins, pa_th [1:PA_H];
+  logic                    pa_frc [1:PA_H];
+  assign pa_pins = {th_oe, th_o2, th_o1, th_o0, th_er, th_ee, th_e2, th_e1, th_e0};
+  always_ff @(posedge ckw) begin
+    pa_th[1] <= pa_pins;
+    pa_frc[1] <= force_th;
+    for (int k = 2; k <= PA_H; k++) begin pa_th[k] <= pa_th[k-1]; pa_frc[k] <= pa_frc[k-1]; end
+  end
+  // A word taken from q at edge n is decided wholly with one code of slicer s when s's pins did not
+  // change at edges n - TH_SLICE_WORDS + 1 .. n - 1 (a change at edge c shows in every decision of the
+  // word taken at c + TH_SLICE_WORDS, and may show in part in the words before it).
+  // pa_cal_held: the word on the capture outputs (taken at n = t - 1): pins after t-2 .. t-1-TH_SLICE_WORDS.
+  // pa_roam_held: the word the level loop measures at t (u_lv.meas_0 with er_0: taken at n = t - 2).
+  logic pa_cal_held, pa_roam_held, pa_forced;
+  always_comb begin
+    pa_cal_held = 1'b1;
+    pa_roam_held = 1'b1;
+    pa_forced = force_th;
+    for (int k = 1; k <= PA_H; k++) pa_forced = pa_forced || pa_frc[k];
+    for (int k = 2; k <= TH_SLICE_WORDS; k++) pa_cal_held = pa_cal_held && (pa_th[k] == pa_th[1]);
+    for (int k = 3; k <= TH_SLICE_WORDS + 1; k++)
+      pa_roam_held = pa_roam_held && (pa_th[k][TH_BITS*SL_ER +: TH_BITS] == pa_th[2][TH_BITS*SL_ER +: TH_BITS]);
+  end
+  logic pa_cal_meas;                         // the word on the capture outputs is measured by the engines
+  assign pa_cal_meas = cal_walk && cal_meas;
+
+  // The data PI pins are a row of the table, and so are the edge PI pins.
+  a_pi_pins_in_table: assert property (@(posedge ckw) disable iff (!rst_i_n) !pa_d[6] && !pa_e[6])
+    else $error("lavrel_logic: PI pins data %b %b %0d %0d, edge %b %b %0d %0d: not rows of the table",
+                dsi, dsq, dwi, dwq, esi, esq, ewi, ewq);
+  // The edge PI pins are the table's row at data code + EDGE_OFFSET (both decoded from the pins).
+  a_edge_pins: assert property (@(posedge ckw) disable iff (!rst_i_n)
+      pa_e[5:0] == pa_d[5:0] + PI_BITS'(EDGE_OFFSET))
+    else $error("lavrel_logic: edge PI pins decode to code %0d, data PI pins to %0d (not + %0d)",
+                pa_e[5:0], pa_d[5:0], EDGE_OFFSET);
+  // The data PI code at the pins steps at most PI_STEP_MAX codes a word (K_P and the saturated f),
+  // unless the code is forced (force_pi in the last three words: the forced code's path to the pins).
+  a_pi_step: assert property (@(posedge ckw) disable iff (!rst_i_n)
+      !(force_pi || $past(force_pi, 1) || $past(force_pi, 2) || $past(force_pi, 3)) |->
+        pa_dist(pa_d[5:0], $past(pa_d[5:0])) <= PI_STEP_MAX)
+    else $error("lavrel_logic: data PI code stepped from %0d to %0d in one word (at most %0d)",
+                $past(pa_d[5:0]), pa_d[5:0], PI_STEP_MAX);
+  // Offset calibration: during a measured word every threshold pin held still over the words that reach
+  // it (the walked slicers, their partners, and the rest), unless forced.
+  a_cal_th_still: assert property (@(posedge ckw) disable iff (!rst_i_n)
+      pa_cal_meas && !pa_forced |-> pa_cal_held)
+    else $error("lavrel_logic: a threshold pin moved within %0d words before a measured calibration word",
+                TH_SLICE_WORDS);
+  // ... and the partner of a walked outer slicer sat at CAL_HOLD_CODE (lsb = t0 or t2 alone).
+  a_cal_partner: assert property (@(posedge ckw) disable iff (!rst_i_n)
+      pa_cal_meas && !pa_forced && cal_phase != 2'd2 |->
+        (cal_phase == 2'd0 ?
+           (pa_th[1][TH_BITS*SL_E2 +: TH_BITS] == TH_BITS'(CAL_HOLD_CODE) &&
+            pa_th[1][TH_BITS*SL_O2 +: TH_BITS] == TH_BITS'(CAL_HOLD_CODE)) :
+           (pa_th[1][TH_BITS*SL_E0 +: TH_BITS] == TH_BITS'(CAL_HOLD_CODE) &&
+            pa_th[1][TH_BITS*SL_O0 +: TH_BITS] == TH_BITS'(CAL_HOLD_CODE))))
+    else $error("lavrel_logic: the partner of a walked outer slicer not at code %0d (phase %0d)",
+                CAL_HOLD_CODE, cal_phase);
+  // Level loop: during a word it measures, the error slicer's pins held still over the words that reach
+  // it, unless forced.
+  a_roam_th_still: assert property (@(posedge ckw) disable iff (!rst_i_n)
+      u_lv.meas_0 && !pa_forced |-> pa_roam_held)
+    else $error("lavrel_logic: the error slicer's pins moved within %0d words before a word the level loop measures",
+                TH_SLICE_WORDS);
+`endif
 `endif
 endmodule

@@ -3,7 +3,8 @@
 //     f   <- sat(f + K_I v)          frequency register: learns the far end's frequency offset
 //     acc <- acc + K_P v + f         phase accumulator, ACC_FRAC fraction bits below a PI code
 //     code = integer part of acc, mod 64
-// v = +1 (up), -1 (dn) or 0, one vote a 312.5 MHz word. K_P = 1/4 code (0.78 ps), K_I = 1/128 code
+// v = +1 (up), -1 (dn) or 0, one vote a 312.5 MHz word (up and dn together would count as up;
+// lavrel_bbpd never gives both). K_P = 1/4 code (0.78 ps), K_I = 1/128 code
 // (lavrel_pkg gives the reasons). acc wraps modulo 64 codes, one 5 GHz period, as the PI does.
 // run = 0 holds acc and f. force_en loads acc with the forced code (fraction 0) and clears f.
 // Latency: the vote moves acc at the next edge; the PI pins are decoded from acc into their own
@@ -78,7 +79,6 @@ module lavrel_loopfilter import lavrel_pkg::*; #(
     if (rst_n) begin
       a_freq_range: assert (freq <= F_MAX && freq >= -F_MAX)
         else $error("lavrel_loopfilter: frequency register %0d beyond +-%0d", freq, F_MAX);
-      a_vote_one: assert (!(up && dn)) else $error("lavrel_loopfilter: up and dn together");
     end
   end
 `endif

@@ -51,6 +51,10 @@ package lavrel_pkg;
   localparam int CDR_LOGIC_LATENCY = 6;
   localparam int F_BITS = 13;            // frequency register, signed, 2^-10 code a word
   localparam int F_MAX  = 1024;          // saturates at +-1 code a word (+-977 ppm)
+  // The data PI code steps at most this many codes a word: |K_P v + f| <= K_P + F_MAX = 1.25 codes,
+  // and with acc's fraction the integer part moves by at most its ceiling (2). Checked at the pins
+  // (lavrel_logic, a_pi_step).
+  localparam int PI_STEP_MAX = (KP + F_MAX + (1 << ACC_FRAC) - 1) >> ACC_FRAC;   // codes a word
 
   // ---- Lock detector: the vote balances once phase and frequency are caught ----
   localparam int LOCK_WIN        = 128;  // words a window (410 ns, about 1000 symmetric transitions)
@@ -64,6 +68,10 @@ package lavrel_pkg;
   // capture register: 6 words. An engine's step reaches its code 3 cycles after the interval's last
   // word (its pipeline), so its blank is 9 words.
   localparam int TH_LATENCY_WORDS = 6;
+  // The slice's part of it: a pin change at edge c shows in every decision of the q word taken at edge
+  // c + TH_SLICE_WORDS (and may show in part in the words before). Checked at the pins (lavrel_logic,
+  // a_cal_th_still, a_roam_th_still).
+  localparam int TH_SLICE_WORDS = 4;     // words
   localparam int CAL_WALK_LATENCY = 3;
   localparam int CAL_STEP_WORDS   = 11;  // one walk step each 11 words: 9 blank, then 2 measured
   localparam int CAL_BLANK        = TH_LATENCY_WORDS + CAL_WALK_LATENCY;
@@ -88,6 +96,9 @@ package lavrel_pkg;
   localparam int ROAM_BLANK = TH_LATENCY_WORDS;  // words left out after the error slicer moves
   localparam int ROAM_MEAS  = 4;         // words measured a dwell (64 even symbols)
   localparam int ROAM_DWELL = ROAM_BLANK + ROAM_MEAS;  // 10 words; one step of one level a dwell
+  localparam int ROAM_SETTLE = 2;        // words a dwell waits after init, seed_outer or a pause: new
+                                         // estimates reach er's code two registers later (asum, clamp)
+                                         // than a change of the level measured
   // Decision-directed estimates (LV_DD) measure with er in a cycle of four visits of a level:
   // LV_DITHER codes above the estimate, at it, LV_DITHER below, at it. A level's samples form clusters
   // (the previous symbol's ISI: four clusters about 10 codes apart at typ on the model, with a gap of 5

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""The logic's own unit benches (tb/logic), in Icarus: each module against an independent answer.
+"""The logic's own unit benches (tb/logic): each module against an independent answer, in Icarus; the
+whole-logic bench again in Verilator, where the logic's concurrent properties run.
 
 Benches and cases (each prints `failures = N` and its figures):
     tb_bbpd        Alexander detector and vote against the sampled waveform (early, late, asymmetric, tie)
@@ -12,18 +13,29 @@ Benches and cases (each prints `failures = N` and its figures):
     tb_regs        register map, reset values, forced thresholds and PI codes, restart
     tb_loop        the whole logic around tb/logic/slice_bm.sv: nominal, +-200 ppm, a 0.56x swing, a swing
                    too small (two sizes), a slicer with no toggle point in range
+    vl_tb_loop     the same seven cases built by Verilator 5 with --assert: the concurrent properties of
+                   lavrel_logic (which Icarus 13 does not run) are checked in each; a property that fails
+                   stops the case (Verilator's $stop) and fails the run
 Usage: python3 tb/logic/run_logic.py [--only NAME] ; exits non-zero when a bench fails, does not run, or
 prints no `failures` line. Works in build/logic (or $SIGNOFF_DIR when set).
 """
 import argparse
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-RTL = [ROOT / "rtl" / "lavrel_pkg.sv"] + sorted(p for p in (ROOT / "rtl").glob("*.sv") if p.name != "lavrel_pkg.sv")
+
+
+def rtl_of(root):
+    """The logic's files under root: its package first, then every other rtl/*.sv."""
+    return [root / "rtl" / "lavrel_pkg.sv"] + sorted(p for p in (root / "rtl").glob("*.sv") if p.name != "lavrel_pkg.sv")
+
+
+RTL = rtl_of(ROOT)
 TB = ROOT / "tb" / "logic"
 
 # (bench, extra sources, [(case name, plusargs)])
@@ -44,6 +56,15 @@ BENCHES = [
         ("loop_stuck_slicer", ["+stuck"]),
     ]),
 ]
+# Benches built by Verilator (the concurrent properties): (bench, extra sources, cases)
+LOOP_CASES = BENCHES[-1][2]
+VL_BENCHES = [("tb_loop", ["slice_bm.sv"], [("vl_" + c, a) for c, a in LOOP_CASES])]
+# Verilator: --binary --timing (the benches are timed), --assert (the properties), one build job (the
+# machine is shared); the generated C++ at -O0: the build takes about 30 s in place of 40 to 55 s, and a
+# case about 2 s in place of 0.5 s. Lint and style warnings are not this bench's business.
+VL_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1ps", "--build-jobs", "1",
+            "-Wno-fatal", "-Wno-lint", "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
+_VL_BAD = re.compile(r"%Error|%Fatal|Assertion failed")
 
 
 def work_dir():
@@ -64,6 +85,43 @@ def compile_bench(name, extra, wd):
     return out
 
 
+def compile_verilator(name, extra, wd, root=ROOT):
+    """Build bench `name` of root's tb/logic with root's rtl in Verilator; returns the executable."""
+    if shutil.which("verilator") is None:
+        raise RuntimeError(f"{name}: verilator is not installed")
+    mdir = wd / f"vl_{name}"
+    if mdir.exists():
+        shutil.rmtree(mdir)   # no earlier build stands in for this one
+    tb = root / "tb" / "logic"
+    srcs = rtl_of(root) + [tb / x for x in extra] + [tb / f"{name}.sv"]
+    p = subprocess.run(["verilator"] + VL_FLAGS + ["--top-module", name, "-Mdir", str(mdir), "-o", name]
+                       + [str(s) for s in srcs], cwd=root, capture_output=True, text=True)
+    (wd / f"vl_{name}_build.log").write_text(p.stdout + p.stderr)
+    exe = mdir / name
+    if p.returncode != 0 or not exe.is_file():
+        tail = (p.stdout + p.stderr).splitlines()[-10:]
+        raise RuntimeError(f"{name}: verilator build failed (exit {p.returncode}):\n" + "\n".join(tail))
+    return exe
+
+
+def run_verilator(exe, args, log, root=ROOT):
+    """Run a Verilator bench in root (the PI table is read from there); returns (exit code, output)."""
+    p = subprocess.run([str(exe)] + list(args), cwd=root, capture_output=True, text=True)
+    log.write_text(p.stdout + p.stderr)
+    return p.returncode, p.stdout + p.stderr
+
+
+def run_vl_case(exe, args, log):
+    rc, out = run_verilator(exe, args, log)
+    bad = [ln for ln in out.splitlines() if _VL_BAD.search(ln)]
+    if bad:
+        raise RuntimeError(f"{log.name}: {bad[0]}; see {log}")
+    m = re.findall(r"^failures = (\d+)$", out, re.M)
+    if rc != 0 or len(m) != 1:
+        raise RuntimeError(f"{log.name}: no single `failures` line (exit {rc}); see {log}")
+    return int(m[0]), out
+
+
 def run_case(vvp, args, log):
     p = subprocess.run(["vvp", "-n", str(vvp)] + args, cwd=ROOT, capture_output=True, text=True)
     log.write_text(p.stdout + p.stderr)
@@ -82,19 +140,22 @@ def main():
     wd = work_dir()
     total = 0
     broken = 0
-    for name, extra, cases in BENCHES:
-        todo = [c for c in cases if not args.only or args.only in (name, c[0])]
+    runs = [(n, e, c, compile_bench, run_case) for n, e, c in BENCHES] + \
+           [(n, e, c, compile_verilator, run_vl_case) for n, e, c in VL_BENCHES]
+    for name, extra, cases, build, run in runs:
+        key = ("vl_" + name) if build is compile_verilator else name
+        todo = [c for c in cases if not args.only or args.only in (key, c[0])]
         if not todo:
             continue
         try:
-            vvp = compile_bench(name, extra, wd)
+            vvp = build(name, extra, wd)
         except RuntimeError as ex:
             print(f"logic: {ex}", file=sys.stderr)
             broken += 1
             continue
         for case, plus in todo:
             try:
-                n, out = run_case(vvp, plus, wd / f"{case}.log")
+                n, out = run(vvp, plus, wd / f"{case}.log")
             except RuntimeError as ex:
                 print(f"logic: {ex}", file=sys.stderr)
                 broken += 1

@@ -96,98 +96,97 @@ module tb_loop;
       $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
       check(flag_cal && state == ST_FAIL && !tx_ready, "a slicer with no toggle point in range did not fail calibration");
       $display("calibration_flagged = %0d", flag_cal ? 1 : 0);
-      $display("failures = %0d", failures);
-      $finish;
-    end
-    check(tx_ready, "tx_ready never rose");
-    // calibrated zeros against each slicer's toggle code
-    for (int s = 0; s < 9; s++) begin
-      real want;
-      int got;
-      want = 64.0 - off[s] / lsb[s];
-      got = dut.zero[s];
-      $display("zero_code_%0d = %0d", s, got);
-      $display("zero_code_expected_%0d = %.2f", s, want);
-      check(got >= want - 1.0 && got <= want + 1.0, $sformatf("slicer %0d zero %0d, toggle code %.2f", s, got, want));
-    end
-    tx_on = 1'b1;
-    n = 0;
-    while (!trained && state != ST_FAIL && n < 20000) begin @(posedge ckw); n++; end
-    words_to_trained = words_to_ready + n;
-    $display("train_words = %0d", words_to_trained);
-    $display("state = %0d", state);
-    $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
-    if (small_case) begin
-      check(!trained, "trained with a swing too small for the threshold range");
-      check(flag_lock || flag_adapt, "no time-out flag with a swing too small for the threshold range");
-      $display("calibration_flagged = %0d", (flag_cal || flag_lock || flag_adapt) ? 1 : 0);
     end else begin
-      check(trained, "not trained");
-      check(!(flag_cal || flag_lock || flag_adapt), "a time-out flag is set");
-      // traffic; the level statistics of the second half
-      repeat (traffic / 2) @(posedge ckw);
-      meas_clear = 1'b1;
-      @(posedge ckw);
-      meas_clear = 1'b0;
-      repeat (traffic / 2) @(posedge ckw);
-      $display("prbs_locked = %0d", prbs_locked);
-      $display("prbs_errors = %0d", dut.prbs_errors);
-      $display("prbs_words = %0d", dut.prbs_words);
-      check(prbs_locked, "PRBS checker not locked in traffic");
-      check(dut.prbs_errors == 0, "PRBS errors in traffic");
-      check(dut.prbs_words > traffic / 2, "too few PRBS words compared");
-      // thresholds in mV against the midpoints of the levels as sampled (the slice's own statistics:
-      // the mean input at the even data samples for each level sent)
-      begin
-        real want [3];
-        int idx [6];
-        for (int i = 0; i < 4; i++) $display("level_mean_mv_%0d = %.2f", i, lmean[i]);
-        for (int i = 0; i < 3; i++) want[i] = (lmean[i] + lmean[i + 1]) / 2.0;
-        idx = '{0, 1, 2, 5, 6, 7};
-        worst_err = 0.0;
-        for (int i = 0; i < 6; i++) begin
-          int s;
-          real mv, tol;
-          s = idx[i];
-          mv = (real'(th[s]) - 64.0) * lsb[s] + off[s];
-          $display("threshold_mv_%0d = %.2f", s, mv);
-          $display("threshold_error_mv_%0d = %.2f", s, mv - want[i % 3]);
-          // the logic's bound: 1.5 codes (half a code of rounding, a code of calibration and
-          // estimate dither) plus the LSB mismatch against er, which measured the levels, and
-          tol = 1.5 * lsb[s] + ((lsb[s] > lsb[4]) ? lsb[s] / lsb[4] - 1.0 : 1.0 - lsb[s] / lsb[4]) *
-                ((want[i % 3] > 0) ? want[i % 3] : -want[i % 3]);
-          // outer thresholds: the logic assumes the outer spacing 61/64 of the inner (lavrel_pkg);
-          // this bench's line is linear, so they sit up to 3/64 of half the inner spacing inside
-          if (i % 3 != 1) tol = tol + 3.0 / 64.0 * (lmean[2] - lmean[1]) / 2.0;
-          $display("threshold_tolerance_mv_%0d = %.2f", s, tol);
-          if ((mv - want[i % 3]) > worst_err || (want[i % 3] - mv) > worst_err)
-            worst_err = (mv > want[i % 3]) ? mv - want[i % 3] : want[i % 3] - mv;
-          check(mv - want[i % 3] <= tol && mv - want[i % 3] >= -tol,
-                $sformatf("slicer %0d threshold %.1f mV, midpoint %.1f mV (bound %.1f mV)", s, mv, want[i % 3], tol));
-        end
-        $display("threshold_error_worst_mv = %.2f", worst_err);
+      check(tx_ready, "tx_ready never rose");
+      // calibrated zeros against each slicer's toggle code
+      for (int s = 0; s < 9; s++) begin
+        real want;
+        int got;
+        want = 64.0 - off[s] / lsb[s];
+        got = dut.zero[s];
+        $display("zero_code_%0d = %0d", s, got);
+        $display("zero_code_expected_%0d = %.2f", s, want);
+        check(got >= want - 1.0 && got <= want + 1.0, $sformatf("slicer %0d zero %0d, toggle code %.2f", s, got, want));
       end
-      // sampling phase against the eye centre: symbol k's centre lies at t0 + k UI' (UI' with the
-      // offset); the even samples of this word at t + 200 j + phase
-      begin
-        real ui, u, err_ui, worst;
-        ui = 100.0 * (1.0 + ppm * 1.0e-6);
-        worst = 0.0;
-        for (int k = 0; k < 64; k++) begin
-          @(posedge ckw);
-          #1;
-          u = ($realtime - 1.0 + dphase - t0) / ui;
-          err_ui = u - $floor(u + 0.5);
-          if (err_ui > worst || -err_ui > worst) worst = (err_ui > 0) ? err_ui : -err_ui;
+      tx_on = 1'b1;
+      n = 0;
+      while (!trained && state != ST_FAIL && n < 20000) begin @(posedge ckw); n++; end
+      words_to_trained = words_to_ready + n;
+      $display("train_words = %0d", words_to_trained);
+      $display("state = %0d", state);
+      $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
+      if (small_case) begin
+        check(!trained, "trained with a swing too small for the threshold range");
+        check(flag_lock || flag_adapt, "no time-out flag with a swing too small for the threshold range");
+        $display("calibration_flagged = %0d", (flag_cal || flag_lock || flag_adapt) ? 1 : 0);
+      end else begin
+        check(trained, "not trained");
+        check(!(flag_cal || flag_lock || flag_adapt), "a time-out flag is set");
+        // traffic; the level statistics of the second half
+        repeat (traffic / 2) @(posedge ckw);
+        meas_clear = 1'b1;
+        @(posedge ckw);
+        meas_clear = 1'b0;
+        repeat (traffic / 2) @(posedge ckw);
+        $display("prbs_locked = %0d", prbs_locked);
+        $display("prbs_errors = %0d", dut.prbs_errors);
+        $display("prbs_words = %0d", dut.prbs_words);
+        check(prbs_locked, "PRBS checker not locked in traffic");
+        check(dut.prbs_errors == 0, "PRBS errors in traffic");
+        check(dut.prbs_words > traffic / 2, "too few PRBS words compared");
+        // thresholds in mV against the midpoints of the levels as sampled (the slice's own statistics:
+        // the mean input at the even data samples for each level sent)
+        begin
+          real want [3];
+          int idx [6];
+          for (int i = 0; i < 4; i++) $display("level_mean_mv_%0d = %.2f", i, lmean[i]);
+          for (int i = 0; i < 3; i++) want[i] = (lmean[i] + lmean[i + 1]) / 2.0;
+          idx = '{0, 1, 2, 5, 6, 7};
+          worst_err = 0.0;
+          for (int i = 0; i < 6; i++) begin
+            int s;
+            real mv, tol;
+            s = idx[i];
+            mv = (real'(th[s]) - 64.0) * lsb[s] + off[s];
+            $display("threshold_mv_%0d = %.2f", s, mv);
+            $display("threshold_error_mv_%0d = %.2f", s, mv - want[i % 3]);
+            // the logic's bound: 1.5 codes (half a code of rounding, a code of calibration and
+            // estimate dither) plus the LSB mismatch against er, which measured the levels, and
+            tol = 1.5 * lsb[s] + ((lsb[s] > lsb[4]) ? lsb[s] / lsb[4] - 1.0 : 1.0 - lsb[s] / lsb[4]) *
+                  ((want[i % 3] > 0) ? want[i % 3] : -want[i % 3]);
+            // outer thresholds: the logic assumes the outer spacing 61/64 of the inner (lavrel_pkg);
+            // this bench's line is linear, so they sit up to 3/64 of half the inner spacing inside
+            if (i % 3 != 1) tol = tol + 3.0 / 64.0 * (lmean[2] - lmean[1]) / 2.0;
+            $display("threshold_tolerance_mv_%0d = %.2f", s, tol);
+            if ((mv - want[i % 3]) > worst_err || (want[i % 3] - mv) > worst_err)
+              worst_err = (mv > want[i % 3]) ? mv - want[i % 3] : want[i % 3] - mv;
+            check(mv - want[i % 3] <= tol && mv - want[i % 3] >= -tol,
+                  $sformatf("slicer %0d threshold %.1f mV, midpoint %.1f mV (bound %.1f mV)", s, mv, want[i % 3], tol));
+          end
+          $display("threshold_error_worst_mv = %.2f", worst_err);
         end
-        $display("phase_error_ui = %.3f", worst);
-        check(worst < 0.15, $sformatf("sampling phase %.3f UI from the eye centre", worst));
-        for (int i = 0; i < 4; i++) begin
-          $display("level_code_%0d = %0d", i, $signed(dut.lvl_flat[8*i +: 8]));
-          $display("level_code_expected_%0d = %.2f", i, (2 * i - 3) * amp / 3.0 / lsb[4] + (64.0 - off[4] / lsb[4]) - dut.zero[4]);
+        // sampling phase against the eye centre: symbol k's centre lies at t0 + k UI' (UI' with the
+        // offset); the even samples of this word at t + 200 j + phase
+        begin
+          real ui, u, err_ui, worst;
+          ui = 100.0 * (1.0 + ppm * 1.0e-6);
+          worst = 0.0;
+          for (int k = 0; k < 64; k++) begin
+            @(posedge ckw);
+            #1;
+            u = ($realtime - 1.0 + dphase - t0) / ui;
+            err_ui = u - $floor(u + 0.5);
+            if (err_ui > worst || -err_ui > worst) worst = (err_ui > 0) ? err_ui : -err_ui;
+          end
+          $display("phase_error_ui = %.3f", worst);
+          check(worst < 0.15, $sformatf("sampling phase %.3f UI from the eye centre", worst));
+          for (int i = 0; i < 4; i++) begin
+            $display("level_code_%0d = %0d", i, $signed(dut.lvl_flat[8*i +: 8]));
+            $display("level_code_expected_%0d = %.2f", i, (2 * i - 3) * amp / 3.0 / lsb[4] + (64.0 - off[4] / lsb[4]) - dut.zero[4]);
+          end
+          $display("data_code = %0d", dut.dcode);
+          $display("freq_register = %0d", dut.freq);
         end
-        $display("data_code = %0d", dut.dcode);
-        $display("freq_register = %0d", dut.freq);
       end
     end
     $display("failures = %0d", failures);
