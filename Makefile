@@ -50,9 +50,10 @@ pi: $(PI_GDS) ## PI phase against code over all 64 codes at CORNER (the drawn PI
 JOBS ?= $(shell nproc)   # cores for signoff run; override: make test JOBS=2
 
 .PHONY: test
-test: unit $(PI_GDS) ## the whole check of a landing: unit tests, signoff run on every configuration, the open list
+test: unit $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
 	$(call need,signoff)
 	$(call need,ngspice)
+	$(MAKE) --no-print-directory logic
 	signoff lock
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
 	  echo "== signoff run $$c"; signoff run -j $(strip $(JOBS)) $$c || exit 1; done
@@ -71,8 +72,9 @@ datasheet: ## docs/datasheet.md from the tables of the last signoff run (RUN), n
 .PHONY: budget logic reset flow
 budget: ## link and jitter budget: CTLE boost, proportional step, loop dither, jitter tolerance (budget/)
 	$(PYTHON) budget/budget.py
-logic: ## the logic's unit benches in Icarus (tb/logic), each module against an independent answer
+logic: ## the logic's unit benches in Icarus (tb/logic), each module against an independent answer; tb_loop again in Verilator with its properties
 	$(call need,iverilog)
+	$(call need,verilator)
 	$(PYTHON) tb/logic/run_logic.py
 reset: ## the reset test of lavrel_logic in Icarus: every output bit known after reset
 	$(call need,iverilog)

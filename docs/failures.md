@@ -567,3 +567,38 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - **The lane at fast at 3.5 ps (attempt 4 on lane_cpu, netlist of 91ac0a5)** was ended by the bench's
   120-minute time-out after 36 CPU minutes, on the machine of run 6 (autogroup scheduling, above): no
   figure, so fast stays at 3 ps (3762 CPU s in run 7).
+
+## The logic's PRBS7 checker, registers and assertions (branch chk)
+- **The checker locked on a dead link.** On a constant input it reported locked with 0 errors (locked = 1,
+  errors = 0 over 192 words), which is what a dead link decided as all -3 gives. Cause: it seeded its
+  state from the last seven bits received, and all zeros satisfy x^7 + x^6 + 1 (state 0 continues with
+  zeros). Fix: no seed of seven zeros, no lock unless the state in use came from a nonzero seed; the
+  bench tb_prbs now has constant streams of 0, 1, 0101..., 1010... from unlocked and after lock (the old
+  checker failed 3 of its checks there: it locked on zeros, counted 56 words, and locked again after
+  lock).
+- **Counter readings torn by a carry in flight.** The counters add in parts (a carry reaches the next part
+  a cycle later), so a reading at one edge could be 16 or 256 low; with the old outputs tb_prbs's per-edge
+  check found 37 inconsistent edges in its 600-error case. Fix: aligned outputs, and ERR_LO's read takes
+  a snapshot of both counters for ERR_HI, WORDS_LO and WORDS_HI.
+- **A restart write cleared CTRL.** Writing 0x8000 restarted training and also wrote train_en, cdr_en,
+  track_en, prbs_en 0 and boost 0 (training then stayed in IDLE). Fix: a write with bit 15 set changes no
+  other bit.
+- **STATUS[14] read 0 in FAIL.** It was `cal_walk && |wstuck`, and cal_walk is low in FAIL, so the reason of
+  a calibration time-out was gone once it could be read. Fix: held through FAIL until a restart or
+  train_en low (tb_regs: q = 0, the engines stop at code 0, FAIL after 1032 words, bit 14 set in four
+  reads over 200 words).
+- **Assertions that could not fail.** a_bbpd_one_vote, a_bbpd_exclusive and a_vote_one checked what the
+  logic gives by construction, a_edge_code compared two registered copies, a_cal_partner a code against
+  the constant assigned one line above. Replaced by concurrent properties at the pins (Verilator; Icarus
+  13 stops at concurrent assertions), each shown to fire on a planted bug (tests/test_logic_props.py).
+- **The first dwell of REFINE measured words decided with the old error-slicer code.** Found by the new
+  a_roam_th_still in tb/logic's tb_loop built by Verilator (nominal case: two failures at 5.98 us, REFINE's
+  first dwell on level -3: the er pins went 0 -> 4 two words before its first measured words). Cause:
+  seed_outer (and init) reset the dwell at once, while the new estimates reach er's code through two more
+  registers than a change of the level measured; a pause of the roaming (track_en low in traffic) also
+  left a dwell half done. Fix: a dwell waits ROAM_SETTLE = 2 words after init, seed_outer or a pause, and
+  starts again from its first word (no property fired in the seven Verilator cases nor in signoff's logic
+  bench at typ after it).
+- **tb_loop's stuck case ran on past its end under Verilator**, which ends a process at the end of the time
+  step after $finish, not at once: it printed checks of the trained case. The bench's case now lies in an
+  else.

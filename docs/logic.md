@@ -51,24 +51,55 @@ A common shift of all seven streams (the dividers' start states) needs nothing.
 
 | addr | name | access | bits |
 |---|---|---|---|
-| 0x00 | CTRL | rw | [0] train_en (1) [1] cdr_en (1) [2] track_en (1: the threshold loop stays on in traffic) [3] prbs_en (1) [4] odd_lead (0) [6] force_pi (0) [7] force_th (0) [9:8] boost (2) [15] restart: write 1 to restart training (reads 0) |
-| 0x01 | STATUS | ro | [3:0] state [4] tx_ready [5] locked [6] trained [7] flag_cal [8] flag_lock [9] flag_adapt [10] prbs_locked [11] level -3 out of range [12] level +3 out of range [13] signal detected [14] a calibration engine stuck at a range end |
+| 0x00 | CTRL | rw | [0] train_en (1) [1] cdr_en (1) [2] track_en (1: the threshold loop stays on in traffic) [3] prbs_en (1) [4] odd_lead (0) [6] force_pi (0) [7] force_th (0) [9:8] boost (2) [15] restart: write 1 to restart training (reads 0); a write with bit 15 set restarts and leaves every other bit of CTRL as it was |
+| 0x01 | STATUS | ro | [3:0] state [4] tx_ready [5] locked [6] trained [7] flag_cal [8] flag_lock [9] flag_adapt [10] prbs_locked [11] level -3 out of range [12] level +3 out of range [13] signal detected [14] a calibration engine stuck at a range end: live while a phase is walked, held through FAIL (the walk's time-out), cleared by a restart or train_en low [15] the supervision's (no signal yet; 0 until it is connected) |
 | 0x02 | PI | ro | [5:0] data PI code [13:8] edge PI code |
 | 0x03 | FREQ | ro | the loop's frequency register, signed, in 2^-10 code a word (1 = 0.95 ppm) |
 | 0x04 | FORCE_PI | rw | [5:0] data PI code used while CTRL.force_pi (0) |
-| 0x05 | ERR_LO | ro | PRBS errors [15:0]; any write to 0x05 clears the error and word counters |
-| 0x06 | ERR_HI | ro | PRBS errors [31:16] |
-| 0x07 | WORDS_LO | ro | 64-bit words compared while the checker is locked [15:0] |
-| 0x08 | WORDS_HI | ro | [31:16] |
+| 0x05 | ERR_LO | ro | PRBS errors [15:0]; reading it takes a snapshot of both counters (errors and words, 64 bits, in one edge); any write to 0x05 clears the error and word counters and the snapshot |
+| 0x06 | ERR_HI | ro | the snapshot's PRBS errors [31:16] |
+| 0x07 | WORDS_LO | ro | the snapshot's 64-bit words compared while the checker is locked [15:0] |
+| 0x08 | WORDS_HI | ro | the snapshot's words [31:16] |
 | 0x09 | LEVEL_LO | ro | [7:0] level -3, [15:8] level -1 (signed codes above the error slicer's zero) |
 | 0x0A | LEVEL_HI | ro | [7:0] level +1, [15:8] level +3 |
 | 0x0B | TRAIN | ro | words from the start of training to traffic (saturates at 65535; x 3.2 ns) |
+| 0x0C | LINK | ro | the supervision of the link in traffic: [0] LOS detector's present state [1] flag_los [2] flag_lol [3] LOL detector's present state [15:8] reserved 0; any write to 0x0C or 0x0D clears its flags and counters (`link_clear`, one cycle). Reads 0 until the supervision is connected |
+| 0x0D | EVENTS | ro | [7:0] LOS events in traffic [15:8] LOL events in traffic (saturating; cleared with LINK). Reads 0 until the supervision is connected |
 | 0x10 + s | TH_FORCE[s] | rw | [6:0] code of slicer s while CTRL.force_th (64) |
 | 0x20 + s | TH[s] | ro | [6:0] code applied to slicer s, [14:8] its calibrated zero code |
 
 Slicer index s: 0 e0, 1 e1, 2 e2, 3 ee, 4 er, 5 o0, 6 o1, 7 o2, 8 oe. Reset values in parentheses.
 Writing CTRL with train_en = 0 holds the sequencer in IDLE; writing it back to 1 (or restart) starts
 training again from offset calibration. The PRBS checker runs in traffic while prbs_en.
+Reading the counters: read ERR_LO, ERR_HI, WORDS_LO, WORDS_HI in that order; the snapshot makes the four
+halves one edge's reading of both counters, exact (the checker's outputs carry no carry in flight, below),
+however far apart the reads are, while the counters go on counting. A reading of 0x06 to 0x08 without a
+new read of ERR_LO returns the last snapshot again.
+
+## PRBS7 checker (`lavrel_prbs7_chk`)
+
+On the 64 data bits of each 312.5 MHz word (bit 2k the msb of symbol k), PRBS7 of the block list
+(x^7 + x^6 + 1, the new bit s7 xor s6). Unlocked, it seeds its state from the last seven bits of a word
+and compares the next word with the sequence that state continues; a word with no mismatch locks it.
+Locked, the state runs on from its own sequence (a line error costs one count, not three); a word with
+16 mismatches or more (PRBS_LOSS) unlocks it and it seeds again.
+
+- **No lock on a degenerate stream.** All zeros also satisfy x^7 + x^6 + 1: from state 0 the sequence
+  continues with zeros, so a checker seeded from a run of seven zeros would lock on a dead link decided
+  as all -3 and count no error. A seed of seven zeros is never used (the word compared against it is not
+  judged), and lock is taken only while the state in use came from a nonzero seed. Every nonzero state
+  continues the one PRBS7 sequence (runs of at most seven, no long alternating stretch), so no constant
+  word (all zeros, all ones) and no alternating word (0101..., 1010...) is ever judged clean: such a
+  stream never locks the checker, whatever level the slice decides.
+- **Loss on such a stream.** Locked, the state never becomes zero; a constant or alternating stream gives
+  about 32 mismatches a word, so the first such word unlocks it: `prbs_locked` falls six words after it in
+  tb/logic's bench (each of the four streams), and the checker stays unlocked while the stream lasts.
+- **Counters.** errors (mismatches while locked, the unlocking word included) and words (words compared
+  while locked), 32 bits each, the upper 24 bits saturating. Inside, each adds in parts (errors: bits 3:0,
+  7:4 a cycle later, 31:8 a cycle after that; words: bits 7:0, then 31:8), so that no carry runs far in one
+  cycle. The outputs are aligned copies (errors' bits 3:0 two cycles late and 7:4 one, words' bits 7:0 two
+  and 31:8 one): every bit of both counts the same words at every edge. A write to ERR_LO or a restart
+  clears both; prbs_en low or leaving traffic holds them and unlocks.
 
 ## Sequencer and handshake
 
@@ -114,7 +145,9 @@ window drops it.
 the three data thresholds (low, mid, high: shared by the even and odd slicers, each added to that
 slicer's own zero code) step toward the midpoints of the estimates, one code per dwell in ADAPT and
 1/8 code per dwell at the end of REFINE and 1/8 code every 8th dwell in TRAFFIC (which averages the
-estimates' dither). A dwell is 10 words (6 blank, 4 measured); an estimate steps one code a dwell.
+estimates' dither). A dwell is 10 words (6 blank, 4 measured); an estimate steps one code a dwell. After
+the start of ADAPT or REFINE, or a pause of the roaming, a dwell starts 2 words late (ROAM_SETTLE: the
+new estimates reach er's code through two more registers).
 Decision-directed, er visits each level in a cycle of four: 4 codes above the estimate, at it, 4 below,
 at it; the estimate balances where F(est + 4) + F(est - 4) = 1 on the dithered visits (F the level's
 distribution), the centre of a symmetric distribution even where its samples form clusters with a gap
@@ -140,7 +173,8 @@ Counted from the `ckw` edge that takes a word of `q` (edge n).
 |---|---|
 | clock recovery: `q` to the PI pins (early/late, half counts, counts, vote, acc, pin registers) | n + 6 |
 | `q` to `word_*` (the newer half of a 64-symbol word; the older half one more) | n + 1 |
-| `q` to the PRBS counters (compare, quarter counts, half counts, count, add) | n + 5 (the error counter's bits 7:4 n + 6 and bits 31:8 n + 7; the word counter's bits 31:8 n + 6) |
+| `q` to the PRBS counters at the checker's outputs (capture, compare, counts of groups of four, quarter counts, half counts, count, add, the upper parts' carries; the lower parts held back to meet them) | n + 8, every bit of both counters (inside, errors' bits 3:0 and words' bits 7:0 add at n + 6) |
+| `q` to `prbs_locked` (unlocking: compare, counts, decision) | n + 6 |
 | a threshold code chosen inside to its pins | 1 edge after it is chosen |
 | register write to the register | 2 edges (port register, then the register); `reg_rdata` two edges after the address |
 
@@ -172,6 +206,28 @@ around a behavioural slice of its own (tb/logic/slice_bm.sv: PAM4 PRBS7 with str
 offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swing, two swings too small
 (flag_lock at 20 mV, flag_adapt at 60 mV outer level), and a slicer with no toggle point in range
 (flag_cal). The project's real-number model and its closed-loop bench are separate (model/).
+The same whole-logic bench runs again built by Verilator 5 with --assert (cases vl_loop_*), where the
+properties below are checked.
+
+## Properties (concurrent assertions)
+
+In `rtl/lavrel_logic.sv` under `ifndef SYNTHESIS` (and left out of Icarus's compile: Icarus 13 has no
+concurrent assertions). Verilator 5 with --assert runs them: in every bench of the model with the logic
+(benches/model_sim.py builds them so: signoff's benches logic, model and drift) and in tb/logic's
+vl_loop_* cases (make logic). A property that fails stops the run and fails the bench.
+
+| property | what it checks, at the pins |
+|---|---|
+| `a_pi_pins_in_table` | the data and the edge PI pins are each a row of the PI table |
+| `a_edge_pins` | the edge PI pins, decoded back through the table, are the row at the data pins' code + 16 |
+| `a_pi_step` | the data PI code at the pins steps at most PI_STEP_MAX = 2 codes a word (K_P + F_MAX = 1.25 codes a word, and acc's fraction), unless force_pi was set in the last three words |
+| `a_cal_th_still` | during a word the calibration engines measure, no threshold pin changed at the TH_SLICE_WORDS - 1 = 3 edges before the word was taken (a pin change shows wholly in the word taken 4 edges later), unless force_th |
+| `a_cal_partner` | during such a word of the first phase e2 and o2 sit at CAL_HOLD_CODE (127), of the second e0 and o0 |
+| `a_roam_th_still` | during a word the level loop measures, the error slicer's pins did not change at the 3 edges before it was taken, unless force_th |
+
+Each fires on a bug planted for it: tests/test_logic_props.py applies tests/faults/logic_prop_*.patch
+to a copy, builds tb/logic/tb_loop.sv with Verilator and finds the property among those that failed; the
+unpatched copy reports none.
 
 ## Changes
 
@@ -213,3 +269,21 @@ offsets and LSBs, noise and 1.32 ps rms jitter): nominal, +-200 ppm, a 0.56x swi
   8th dwell only; K_I 1/128 code (was 1/256; K_P/K_I = 32) so that the integral path follows the slope
   of 1 MHz jitter. Training takes 2400 to 2650 words in tb/logic's bench (make logic) and 7.6 to 7.7 us
   on the model (signoff sim signoff/lavrel.toml model, typ and slow; was 4.3 to 6.3).
+- PRBS7 checker, registers and properties. The checker locked on a constant stream of zeros (a dead
+  link decided as all -3: x^7 + x^6 + 1 holds for all zeros) and counted no error: now no seed of seven
+  zeros and no lock from a degenerate state, and a constant or alternating stream unlocks it (tb/logic's
+  tb_prbs: each of 0, 1, 0101..., 1010... never locks in 64 words and unlocks it after lock in 6 words).
+  Its counter outputs are aligned (every bit of both counts the same words; n + 8 from `q`, where the
+  low bits came at n + 6 and the upper error bits at n + 8; the latency table had said n + 5), so that a
+  reading at one edge is exact. Registers: a restart write (CTRL bit 15) leaves the rest of CTRL as it
+  was (a write of 0x8000 had cleared train_en, cdr_en, track_en, prbs_en and set boost 0); STATUS[14] is
+  held through FAIL (it had read 0 once there); reading ERR_LO takes a snapshot that ERR_HI, WORDS_LO and
+  WORDS_HI read; LINK (0x0C) and EVENTS (0x0D) for the supervision (0 until it is connected). The
+  immediate assertions that could not fail (up and dn together, early and late together, the edge code
+  against a registered copy, a partner code against the constant just assigned) are gone; concurrent
+  properties at the pins take their place (Properties, above). Level loop: a_roam_th_still found that
+  the first measured words of REFINE's first dwell (and of ADAPT's after a restart) were decided in part
+  with the error slicer's old code (its new estimate reaches the code through two more registers than a
+  change of level does); a dwell now waits ROAM_SETTLE = 2 words after init, seed_outer or a pause of
+  the roaming, and an interrupted dwell starts again. Training takes 3115 to 3368 words in the Verilator
+  cases of tb/logic (make logic, commit of this entry).
