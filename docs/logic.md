@@ -285,5 +285,7 @@ unpatched copy reports none.
   the first measured words of REFINE's first dwell (and of ADAPT's after a restart) were decided in part
   with the error slicer's old code (its new estimate reaches the code through two more registers than a
   change of level does); a dwell now waits ROAM_SETTLE = 2 words after init, seed_outer or a pause of
-  the roaming, and an interrupted dwell starts again. Training takes 3115 to 3368 words in the Verilator
-  cases of tb/logic (make logic, commit of this entry).
+  the roaming, and an interrupted dwell starts again. Training takes 3186 to 3371 words in tb/logic's
+  Icarus cases (was 3146 to 3387) and 3115 to 3368 in its Verilator cases (make logic); 10.32, 10.77 and
+  10.55 us on the model at 0, +200 and -200 ppm (was 10.17, 10.52, 10.51; signoff sim signoff/lavrel.toml
+  logic --corner typ, the model).
