@@ -154,188 +154,190 @@ module tb_loop;
       $display("calibration_flagged = %0d", flag_cal ? 1 : 0);
       $display("failures = %0d", failures);
       $finish;
-    end
-    check(tx_ready, "tx_ready never rose");
-    // calibrated zeros against each slicer's toggle code
-    check_zeros("");
-    // a far end that starts late: WAIT goes on, with flag_lock and nosig once WAIT_TIMEOUT has passed
-    if (late_words > 0) begin
-      repeat (late_words) @(posedge ckw);
-      #1;
-      $display("late_state = %0d", state);
-      $display("late_flag_lock = %0d", flag_lock);
-      $display("late_nosig = %0d", dut.nosig);
-      check(state == ST_WAIT, "a far end that starts late: WAIT left before any signal");
-      if (late_words > WAIT_TIMEOUT + 8) begin
-        check(flag_lock && dut.nosig && dut.status[15], "a far end that starts late: no flag_lock and STATUS[15] after WAIT_TIMEOUT");
-        check(tx_ready, "a far end that starts late: tx_ready fell in WAIT");
-      end
-    end
-    tx_on = 1'b1;
-    n = 0;
-    while (!trained && state != ST_FAIL && n < 20000 && !(small_case && (flag_lock || flag_adapt))) begin
-      @(posedge ckw); n++;
-    end
-    words_to_trained = words_to_ready + n;
-    $display("train_words = %0d", words_to_trained);
-    $display("state = %0d", state);
-    $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
-    if (small_case) begin
-      check(!trained, "trained with a swing too small for the threshold range");
-      check(flag_lock || flag_adapt, "no time-out flag with a swing too small for the threshold range");
-      if (nosig_case) begin
-        // the sequencer stays in WAIT, flagged: a few hundred words more change nothing
-        repeat (500) @(posedge ckw);
-        #1;
-        $display("nosig = %0d", dut.nosig);
-        check(state == ST_WAIT && flag_lock && dut.nosig && tx_ready,
-              "a swing below signal detect: not WAIT with flag_lock, STATUS[15] and tx_ready");
-      end
-      $display("calibration_flagged = %0d", (flag_cal || flag_lock || flag_adapt) ? 1 : 0);
     end else begin
-      check(trained, "not trained");
-      check(!(flag_cal || flag_lock || flag_adapt), "a time-out flag is set");
-      check(!dut.nosig, "STATUS[15] (no signal yet) high in traffic");
-      // traffic; the level statistics of the second half
-      repeat (traffic / 2) @(posedge ckw);
-      meas_clear = 1'b1;
-      count_votes = 1'b1;
-      @(posedge ckw);
-      meas_clear = 1'b0;
-      repeat (traffic / 2) @(posedge ckw);
-      count_votes = 1'b0;
-      $display("vote_share = %.3f", real'(vote_words) / real'(vote_all));
-      check(!link_lost, "link_lost in traffic on clean data");
-      $display("prbs_locked = %0d", prbs_locked);
-      $display("prbs_errors = %0d", dut.prbs_errors);
-      $display("prbs_words = %0d", dut.prbs_words);
-      check(prbs_locked, "PRBS checker not locked in traffic");
-      check(dut.prbs_errors == 0, "PRBS errors in traffic");
-      check(dut.prbs_words > traffic / 2, "too few PRBS words compared");
-      // thresholds in mV against the midpoints of the levels as sampled (the slice's own statistics:
-      // the mean input at the even data samples for each level sent)
-      begin
-        real want [3];
-        int idx [6];
-        for (int i = 0; i < 4; i++) $display("level_mean_mv_%0d = %.2f", i, lmean[i]);
-        for (int i = 0; i < 3; i++) want[i] = (lmean[i] + lmean[i + 1]) / 2.0;
-        idx = '{0, 1, 2, 5, 6, 7};
-        worst_err = 0.0;
-        for (int i = 0; i < 6; i++) begin
-          int s;
-          real mv, tol;
-          s = idx[i];
-          mv = (real'(th[s]) - 64.0) * lsb[s] + off[s];
-          $display("threshold_mv_%0d = %.2f", s, mv);
-          $display("threshold_error_mv_%0d = %.2f", s, mv - want[i % 3]);
-          // the logic's bound: 1.5 codes (half a code of rounding, a code of calibration and
-          // estimate dither) plus the LSB mismatch against er, which measured the levels, and
-          tol = 1.5 * lsb[s] + ((lsb[s] > lsb[4]) ? lsb[s] / lsb[4] - 1.0 : 1.0 - lsb[s] / lsb[4]) *
-                ((want[i % 3] > 0) ? want[i % 3] : -want[i % 3]);
-          // outer thresholds: the logic assumes the outer spacing 61/64 of the inner (lavrel_pkg);
-          // this bench's line is linear, so they sit up to 3/64 of half the inner spacing inside
-          if (i % 3 != 1) tol = tol + 3.0 / 64.0 * (lmean[2] - lmean[1]) / 2.0;
-          $display("threshold_tolerance_mv_%0d = %.2f", s, tol);
-          if ((mv - want[i % 3]) > worst_err || (want[i % 3] - mv) > worst_err)
-            worst_err = (mv > want[i % 3]) ? mv - want[i % 3] : want[i % 3] - mv;
-          check(mv - want[i % 3] <= tol && mv - want[i % 3] >= -tol,
-                $sformatf("slicer %0d threshold %.1f mV, midpoint %.1f mV (bound %.1f mV)", s, mv, want[i % 3], tol));
+      // (an else: Verilator runs on past $finish within the same time step)
+      check(tx_ready, "tx_ready never rose");
+      // calibrated zeros against each slicer's toggle code
+      check_zeros("");
+      // a far end that starts late: WAIT goes on, with flag_lock and nosig once WAIT_TIMEOUT has passed
+      if (late_words > 0) begin
+        repeat (late_words) @(posedge ckw);
+        #1;
+        $display("late_state = %0d", state);
+        $display("late_flag_lock = %0d", flag_lock);
+        $display("late_nosig = %0d", dut.nosig);
+        check(state == ST_WAIT, "a far end that starts late: WAIT left before any signal");
+        if (late_words > WAIT_TIMEOUT + 8) begin
+          check(flag_lock && dut.nosig && dut.status[15], "a far end that starts late: no flag_lock and STATUS[15] after WAIT_TIMEOUT");
+          check(tx_ready, "a far end that starts late: tx_ready fell in WAIT");
         end
-        $display("threshold_error_worst_mv = %.2f", worst_err);
       end
-      // sampling phase against the eye centre: symbol k's centre lies at t0 + k UI' (UI' with the
-      // offset); the even samples of this word at t + 200 j + phase
-      begin
-        real ui, u, err_ui, worst;
-        ui = 100.0 * (1.0 + ppm * 1.0e-6);
-        worst = 0.0;
-        for (int k = 0; k < 64; k++) begin
-          @(posedge ckw);
+      tx_on = 1'b1;
+      n = 0;
+      while (!trained && state != ST_FAIL && n < 20000 && !(small_case && (flag_lock || flag_adapt))) begin
+        @(posedge ckw); n++;
+      end
+      words_to_trained = words_to_ready + n;
+      $display("train_words = %0d", words_to_trained);
+      $display("state = %0d", state);
+      $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
+      if (small_case) begin
+        check(!trained, "trained with a swing too small for the threshold range");
+        check(flag_lock || flag_adapt, "no time-out flag with a swing too small for the threshold range");
+        if (nosig_case) begin
+          // the sequencer stays in WAIT, flagged: a few hundred words more change nothing
+          repeat (500) @(posedge ckw);
           #1;
-          u = ($realtime - 1.0 + dphase - t0) / ui;
-          err_ui = u - $floor(u + 0.5);
-          if (err_ui > worst || -err_ui > worst) worst = (err_ui > 0) ? err_ui : -err_ui;
+          $display("nosig = %0d", dut.nosig);
+          check(state == ST_WAIT && flag_lock && dut.nosig && tx_ready,
+                "a swing below signal detect: not WAIT with flag_lock, STATUS[15] and tx_ready");
         end
-        $display("phase_error_ui = %.3f", worst);
-        check(worst < 0.15, $sformatf("sampling phase %.3f UI from the eye centre", worst));
-        for (int i = 0; i < 4; i++) begin
-          $display("level_code_%0d = %0d", i, $signed(dut.lvl_flat[8*i +: 8]));
-          $display("level_code_expected_%0d = %.2f", i, (2 * i - 3) * amp / 3.0 / lsb[4] + (64.0 - off[4] / lsb[4]) - dut.zero[4]);
+        $display("calibration_flagged = %0d", (flag_cal || flag_lock || flag_adapt) ? 1 : 0);
+      end else begin
+        check(trained, "not trained");
+        check(!(flag_cal || flag_lock || flag_adapt), "a time-out flag is set");
+        check(!dut.nosig, "STATUS[15] (no signal yet) high in traffic");
+        // traffic; the level statistics of the second half
+        repeat (traffic / 2) @(posedge ckw);
+        meas_clear = 1'b1;
+        count_votes = 1'b1;
+        @(posedge ckw);
+        meas_clear = 1'b0;
+        repeat (traffic / 2) @(posedge ckw);
+        count_votes = 1'b0;
+        $display("vote_share = %.3f", real'(vote_words) / real'(vote_all));
+        check(!link_lost, "link_lost in traffic on clean data");
+        $display("prbs_locked = %0d", prbs_locked);
+        $display("prbs_errors = %0d", dut.prbs_errors);
+        $display("prbs_words = %0d", dut.prbs_words);
+        check(prbs_locked, "PRBS checker not locked in traffic");
+        check(dut.prbs_errors == 0, "PRBS errors in traffic");
+        check(dut.prbs_words > traffic / 2, "too few PRBS words compared");
+        // thresholds in mV against the midpoints of the levels as sampled (the slice's own statistics:
+        // the mean input at the even data samples for each level sent)
+        begin
+          real want [3];
+          int idx [6];
+          for (int i = 0; i < 4; i++) $display("level_mean_mv_%0d = %.2f", i, lmean[i]);
+          for (int i = 0; i < 3; i++) want[i] = (lmean[i] + lmean[i + 1]) / 2.0;
+          idx = '{0, 1, 2, 5, 6, 7};
+          worst_err = 0.0;
+          for (int i = 0; i < 6; i++) begin
+            int s;
+            real mv, tol;
+            s = idx[i];
+            mv = (real'(th[s]) - 64.0) * lsb[s] + off[s];
+            $display("threshold_mv_%0d = %.2f", s, mv);
+            $display("threshold_error_mv_%0d = %.2f", s, mv - want[i % 3]);
+            // the logic's bound: 1.5 codes (half a code of rounding, a code of calibration and
+            // estimate dither) plus the LSB mismatch against er, which measured the levels, and
+            tol = 1.5 * lsb[s] + ((lsb[s] > lsb[4]) ? lsb[s] / lsb[4] - 1.0 : 1.0 - lsb[s] / lsb[4]) *
+                  ((want[i % 3] > 0) ? want[i % 3] : -want[i % 3]);
+            // outer thresholds: the logic assumes the outer spacing 61/64 of the inner (lavrel_pkg);
+            // this bench's line is linear, so they sit up to 3/64 of half the inner spacing inside
+            if (i % 3 != 1) tol = tol + 3.0 / 64.0 * (lmean[2] - lmean[1]) / 2.0;
+            $display("threshold_tolerance_mv_%0d = %.2f", s, tol);
+            if ((mv - want[i % 3]) > worst_err || (want[i % 3] - mv) > worst_err)
+              worst_err = (mv > want[i % 3]) ? mv - want[i % 3] : want[i % 3] - mv;
+            check(mv - want[i % 3] <= tol && mv - want[i % 3] >= -tol,
+                  $sformatf("slicer %0d threshold %.1f mV, midpoint %.1f mV (bound %.1f mV)", s, mv, want[i % 3], tol));
+          end
+          $display("threshold_error_worst_mv = %.2f", worst_err);
         end
-        $display("data_code = %0d", dut.dcode);
-        $display("freq_register = %0d", dut.freq);
-      end
-      if (los_case) begin
-        int det, back;
-        // the line falls quiet in traffic
-        tx_quiet = 1'b1;
-        det = 0;
-        while (!link_lost && det < LOS_DETECT_WORDS) begin @(posedge ckw); det++; end
-        #1;
-        $display("los_detect_words = %0d", det);
-        $display("los_link_status = %0d", dut.link_status);
-        $display("los_link_events = %0d", dut.link_events);
-        check(link_lost, "the line fell quiet in traffic: no link_lost");
-        check(dut.link_status[2:1] == 2'b01 && dut.link_status[15:4] == 0,
-              $sformatf("the line fell quiet: LINK %h, not flag_los alone", dut.link_status));
-        check(dut.link_events == 16'h0001, $sformatf("the line fell quiet: EVENTS %h, not one LOS event", dut.link_events));
-        check(!trained && !tx_ready, "the line fell quiet: trained or tx_ready still high");
-        // calibration again on the quiet line; the transmitter sends again once tx_ready is high
-        back = 0;
-        while (!tx_ready && state != ST_FAIL && back < 8000) begin @(posedge ckw); back++; end
-        check(tx_ready, "after the loss: tx_ready did not rise again");
-        check_zeros("retrain_");
-        tx_quiet = 1'b0;
-        while (!trained && state != ST_FAIL && back < 28000) begin @(posedge ckw); back++; end
-        #1;
-        $display("los_retrain_words = %0d", back);
-        check(trained && !(flag_cal || flag_lock || flag_adapt), "after the loss: not trained again, or a time-out flag");
-        // traffic after the return: the counters cleared (ERR_LO written), then checked
-        reg_write(6'h05, 16'h0000);
-        repeat (traffic) @(posedge ckw);
-        #1;
-        $display("los_prbs_locked = %0d", prbs_locked);
-        $display("los_prbs_errors = %0d", dut.prbs_errors);
-        $display("los_prbs_words = %0d", dut.prbs_words);
-        check(prbs_locked && dut.prbs_errors == 0 && dut.prbs_words > traffic / 2,
-              "after the return: the PRBS checker not locked, errors, or too few words");
-        check(trained && link_lost && dut.link_events == 16'h0001,
-              $sformatf("after the return: trained %0d, link_lost %0d, EVENTS %h (want 1 1 0001)", trained, link_lost,
-                        dut.link_events));
-      end else if (const_level != 0) begin
-        int det, bad;
-        if (noprbs_case) begin
-          // train_en, cdr_en, track_en high, prbs_en low, boost as it was
-          reg_write(6'h00, 16'h0007 | (16'(boost) << 8));
-          repeat (2000) @(posedge ckw);
+        // sampling phase against the eye centre: symbol k's centre lies at t0 + k UI' (UI' with the
+        // offset); the even samples of this word at t + 200 j + phase
+        begin
+          real ui, u, err_ui, worst;
+          ui = 100.0 * (1.0 + ppm * 1.0e-6);
+          worst = 0.0;
+          for (int k = 0; k < 64; k++) begin
+            @(posedge ckw);
+            #1;
+            u = ($realtime - 1.0 + dphase - t0) / ui;
+            err_ui = u - $floor(u + 0.5);
+            if (err_ui > worst || -err_ui > worst) worst = (err_ui > 0) ? err_ui : -err_ui;
+          end
+          $display("phase_error_ui = %.3f", worst);
+          check(worst < 0.15, $sformatf("sampling phase %.3f UI from the eye centre", worst));
+          for (int i = 0; i < 4; i++) begin
+            $display("level_code_%0d = %0d", i, $signed(dut.lvl_flat[8*i +: 8]));
+            $display("level_code_expected_%0d = %.2f", i, (2 * i - 3) * amp / 3.0 / lsb[4] + (64.0 - off[4] / lsb[4]) - dut.zero[4]);
+          end
+          $display("data_code = %0d", dut.dcode);
+          $display("freq_register = %0d", dut.freq);
+        end
+        if (los_case) begin
+          int det, back;
+          // the line falls quiet in traffic
+          tx_quiet = 1'b1;
+          det = 0;
+          while (!link_lost && det < LOS_DETECT_WORDS) begin @(posedge ckw); det++; end
           #1;
-          check(trained && !link_lost, "prbs_en low on data: traffic lost");
+          $display("los_detect_words = %0d", det);
+          $display("los_link_status = %0d", dut.link_status);
+          $display("los_link_events = %0d", dut.link_events);
+          check(link_lost, "the line fell quiet in traffic: no link_lost");
+          check(dut.link_status[2:1] == 2'b01 && dut.link_status[15:4] == 0,
+                $sformatf("the line fell quiet: LINK %h, not flag_los alone", dut.link_status));
+          check(dut.link_events == 16'h0001, $sformatf("the line fell quiet: EVENTS %h, not one LOS event", dut.link_events));
+          check(!trained && !tx_ready, "the line fell quiet: trained or tx_ready still high");
+          // calibration again on the quiet line; the transmitter sends again once tx_ready is high
+          back = 0;
+          while (!tx_ready && state != ST_FAIL && back < 8000) begin @(posedge ckw); back++; end
+          check(tx_ready, "after the loss: tx_ready did not rise again");
+          check_zeros("retrain_");
+          tx_quiet = 1'b0;
+          while (!trained && state != ST_FAIL && back < 28000) begin @(posedge ckw); back++; end
+          #1;
+          $display("los_retrain_words = %0d", back);
+          check(trained && !(flag_cal || flag_lock || flag_adapt), "after the loss: not trained again, or a time-out flag");
+          // traffic after the return: the counters cleared (ERR_LO written), then checked
+          reg_write(6'h05, 16'h0000);
+          repeat (traffic) @(posedge ckw);
+          #1;
+          $display("los_prbs_locked = %0d", prbs_locked);
+          $display("los_prbs_errors = %0d", dut.prbs_errors);
+          $display("los_prbs_words = %0d", dut.prbs_words);
+          check(prbs_locked && dut.prbs_errors == 0 && dut.prbs_words > traffic / 2,
+                "after the return: the PRBS checker not locked, errors, or too few words");
+          check(trained && link_lost && dut.link_events == 16'h0001,
+                $sformatf("after the return: trained %0d, link_lost %0d, EVENTS %h (want 1 1 0001)", trained, link_lost,
+                          dut.link_events));
+        end else if (const_level != 0) begin
+          int det, bad;
+          if (noprbs_case) begin
+            // train_en, cdr_en, track_en high, prbs_en low, boost as it was
+            reg_write(6'h00, 16'h0007 | (16'(boost) << 8));
+            repeat (2000) @(posedge ckw);
+            #1;
+            check(trained && !link_lost, "prbs_en low on data: traffic lost");
+          end
+          tx_const = const_level;
+          det = 0;
+          while (!link_lost && det < DEAD_DETECT_WORDS) begin @(posedge ckw); det++; end
+          #1;
+          $display("dead_detect_words = %0d", det);
+          $display("dead_link_status = %0d", dut.link_status);
+          $display("dead_link_events = %0d", dut.link_events);
+          check(link_lost, "a constant level in traffic: no link_lost");
+          if (const_level == 1 || const_level == -1)
+            check(dut.link_status[1], "a constant inner level: no flag_los");
+          else
+            check(dut.link_status[2], "a constant outer level: no flag_lol");
+          // no traffic while it lasts (a few words for the registers to follow)
+          repeat (8) @(posedge ckw);
+          bad = 0;
+          for (int k = 0; k < CONST_WORDS; k++) begin
+            @(posedge ckw);
+            if (trained || prbs_locked) bad++;
+          end
+          $display("dead_words_trained_or_locked = %0d", bad);
+          $display("dead_state = %0d", state);
+          $display("dead_flags = %0d", {flag_cal, flag_lock, flag_adapt});
+          check(bad == 0, $sformatf("a constant level: trained or the checker locked in %0d words", bad));
         end
-        tx_const = const_level;
-        det = 0;
-        while (!link_lost && det < DEAD_DETECT_WORDS) begin @(posedge ckw); det++; end
-        #1;
-        $display("dead_detect_words = %0d", det);
-        $display("dead_link_status = %0d", dut.link_status);
-        $display("dead_link_events = %0d", dut.link_events);
-        check(link_lost, "a constant level in traffic: no link_lost");
-        if (const_level == 1 || const_level == -1)
-          check(dut.link_status[1], "a constant inner level: no flag_los");
-        else
-          check(dut.link_status[2], "a constant outer level: no flag_lol");
-        // no traffic while it lasts (a few words for the registers to follow)
-        repeat (8) @(posedge ckw);
-        bad = 0;
-        for (int k = 0; k < CONST_WORDS; k++) begin
-          @(posedge ckw);
-          if (trained || prbs_locked) bad++;
-        end
-        $display("dead_words_trained_or_locked = %0d", bad);
-        $display("dead_state = %0d", state);
-        $display("dead_flags = %0d", {flag_cal, flag_lock, flag_adapt});
-        check(bad == 0, $sformatf("a constant level: trained or the checker locked in %0d words", bad));
+        if (!los_case && const_level == 0) check(!link_lost, "link_lost in a case with no loss");
       end
-      if (!los_case && const_level == 0) check(!link_lost, "link_lost in a case with no loss");
     end
     $display("failures = %0d", failures);
     $finish;
