@@ -47,7 +47,7 @@ pi: $(PI_GDS) ## PI phase against code over all 64 codes at CORNER (the drawn PI
 	$(call need,signoff)
 	signoff sim $(CONFIG) pi --corner $(CORNER)
 
-JOBS ?= $(shell nproc)   # cores for signoff run; override: make test JOBS=2
+JOBS ?= $(shell nproc)   # cores for signoff run and the logic's benches; override: make test JOBS=2
 
 .PHONY: test
 test: unit $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
@@ -75,7 +75,7 @@ budget: ## link and jitter budget: CTLE boost, proportional step, loop dither, j
 logic: ## the logic's unit benches in Icarus (tb/logic), each module against an independent answer; tb_loop again in Verilator with its properties
 	$(call need,iverilog)
 	$(call need,verilator)
-	$(PYTHON) tb/logic/run_logic.py
+	$(PYTHON) tb/logic/run_logic.py --jobs $(strip $(JOBS))
 reset: ## the reset test of lavrel_logic in Icarus: every output bit known after reset
 	$(call need,iverilog)
 	$(PYTHON) tb/logic/reset_test.py --strict

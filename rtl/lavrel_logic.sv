@@ -166,8 +166,10 @@ module lavrel_logic import lavrel_pkg::*; #(
   lavrel_lockdet u_lock (.clk(ckw), .rst_n(rst_i_n), .clear(lock_clear), .up(up), .dn(dn), .locked(locked));
 
   // ---- loop filter and the PI pins ----
+  // f_clear: the sequencer in IDLE (every training passes through it, a retrain after a loss in traffic
+  // too): the loop starts each training from no frequency offset
   lavrel_loopfilter u_lf (.clk(ckw), .rst_n(rst_i_n), .run(cdr_run && cdr_en), .up(up), .dn(dn),
-                          .force_en(force_pi), .force_code(force_pi_code),
+                          .f_clear(state_i == ST_IDLE), .force_en(force_pi), .force_code(force_pi_code),
                           .acc(acc), .freq(freq));
 
   logic [PI_BITS-1:0] dcode_n, ecode_n, dcode, ecode;

@@ -6,7 +6,9 @@
 // v = +1 (up), -1 (dn) or 0, one vote a 312.5 MHz word (up and dn together would count as up;
 // lavrel_bbpd never gives both). K_P = 1/4 code (0.78 ps), K_I = 1/128 code
 // (lavrel_pkg gives the reasons). acc wraps modulo 64 codes, one 5 GHz period, as the PI does.
-// run = 0 holds acc and f. force_en loads acc with the forced code (fraction 0) and clears f.
+// run = 0 holds acc and f. force_en loads acc with the forced code (fraction 0) and clears f. f_clear
+// clears f alone: each training starts from no frequency offset, as at reset (a loss of the link in
+// traffic leaves f where the votes on a quiet or dead line drove it, up to its saturation).
 // Latency: the vote moves acc at the next edge; the PI pins are decoded from acc into their own
 // registers one edge later.
 `default_nettype none
@@ -19,6 +21,7 @@ module lavrel_loopfilter import lavrel_pkg::*; #(
   input  logic                     rst_n,
   input  logic                     run,         // loop closed
   input  logic                     up, dn,      // the vote
+  input  logic                     f_clear,     // f to 0 (the sequencer, when a training starts)
   input  logic                     force_en,    // test: code held at force_code
   input  logic [PI_BITS-1:0]       force_code,
   output logic [ACC_BITS-1:0]      acc,         // registered phase (codes, 10 fraction bits)
@@ -59,7 +62,7 @@ module lavrel_loopfilter import lavrel_pkg::*; #(
       p_zero <= '0; p_up <= ACC_BITS'(KP_P); p_dn <= -ACC_BITS'(KP_P);
     end else begin
       logic signed [F_BITS-1:0] f_new;
-      f_new = force_en ? '0 : run ? f_next : freq;
+      f_new = (force_en || f_clear) ? '0 : run ? f_next : freq;
       acc    <= acc_next;
       freq   <= f_new;
       p_zero <= ACC_BITS'(freq);

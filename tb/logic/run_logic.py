@@ -21,7 +21,7 @@ Benches and cases (each prints `failures = N` and its figures):
     vl_tb_loop     the same cases built by Verilator 5 with --assert: the concurrent properties of
                    lavrel_logic (which Icarus 13 does not run) are checked in each; a property that fails
                    stops the case (Verilator's $stop) and fails the run
-Usage: python3 tb/logic/run_logic.py [--only NAME] ; exits non-zero when a bench fails, does not run, or
+Usage: python3 tb/logic/run_logic.py [--only NAME] [--jobs N] ; exits non-zero when a bench fails, does not run, or
 prints no `failures` line. Works in build/logic (or $SIGNOFF_DIR when set).
 """
 import argparse
@@ -30,6 +30,7 @@ import re
 import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -62,6 +63,7 @@ BENCHES = [
         ("loop_stuck_slicer", ["+stuck"]),
         ("loop_late_start", ["+late=7000", "+seed=4"]),
         ("loop_los_return", ["+los", "+seed=5"]),
+        ("loop_los_return_s10", ["+los", "+seed=10"]),
         ("loop_const_p3", ["+const=3", "+seed=6"]),
         ("loop_const_m1", ["+const=-1", "+seed=7"]),
         ("loop_const_m3_noprbs", ["+const=-3", "+noprbs", "+seed=8"]),
@@ -76,6 +78,11 @@ VL_BENCHES = [("tb_loop", ["slice_bm.sv"], [("vl_" + c, a) for c, a in LOOP_CASE
 VL_FLAGS = ["--binary", "--timing", "--assert", "--timescale", "1ps/1ps", "--build-jobs", "1",
             "-Wno-fatal", "-Wno-lint", "-Wno-style", "-MAKEFLAGS", "OPT_FAST=-O0 OPT_SLOW=-O0 OPT_GLOBAL=-O0"]
 _VL_BAD = re.compile(r"%Error|%Fatal|Assertion failed")
+# the figures of each case that this runner prints beside its failures
+KEEP = ("train_words", "prbs_errors", "prbs_words", "phase_error_ui", "calibration_flagged",
+        "threshold_error_worst_mv", "vote_share", "los_detect_words", "los_retrain_words",
+        "los_prbs_errors", "los_prbs_words", "dead_detect_words", "dead_words_trained_or_locked",
+        "wait_flag_words", "lock_fail_words")
 
 
 def work_dir():
@@ -147,50 +154,57 @@ def run_case(vvp, args, log):
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--only", default="", help="run only the bench or case of this name")
+    ap.add_argument("--jobs", type=int, default=1,
+                    help="cases run side by side (each one simulator process on one thread); default 1")
     args = ap.parse_args()
     wd = work_dir()
     total = 0
     broken = 0
     runs = [(n, e, c, compile_bench, run_case) for n, e, c in BENCHES] + \
            [(n, e, c, compile_verilator, run_vl_case) for n, e, c in VL_BENCHES]
+    # every bench is built first, one after another; then its cases run, up to --jobs at once, and are
+    # reported in the order of the tables above whatever order they end in
+    work = []
     for name, extra, cases, build, run in runs:
         key = ("vl_" + name) if build is compile_verilator else name
         todo = [c for c in cases if not args.only or args.only in (key, c[0])]
         if not todo:
             continue
         try:
-            vvp = build(name, extra, wd)
+            exe = build(name, extra, wd)
         except RuntimeError as ex:
             print(f"logic: {ex}", file=sys.stderr)
             broken += 1
             continue
-        for case, plus in todo:
-            try:
-                n, out = run(vvp, plus, wd / f"{case}.log")
-            except RuntimeError as ex:
-                print(f"logic: {ex}", file=sys.stderr)
-                broken += 1
-                continue
-            for line in out.splitlines():
-                if line.startswith("tb_") and "FAIL" in line:
-                    print(f"logic: {case}: {line}")
-            figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
-            keep = {k: v for k, v in figs.items() if k in ("train_words", "prbs_errors", "prbs_words",
-                                                            "phase_error_ui", "calibration_flagged",
-                                                            "threshold_error_worst_mv", "vote_share",
-                                                            "los_detect_words", "los_retrain_words",
-                                                            "los_prbs_errors", "los_prbs_words",
-                                                            "dead_detect_words",
-                                                            "dead_words_trained_or_locked",
-                                                            "wait_flag_words", "lock_fail_words")}
-            print(f"{case}_failures = {n}")
-            for k, v in keep.items():
-                print(f"{case}_{k} = {v}")
-            total += n
+        work += [(case, plus, exe, run) for case, plus in todo]
+
+    def one(item):
+        case, plus, exe, run = item
+        try:
+            return run(exe, plus, wd / f"{case}.log")
+        except RuntimeError as ex:
+            return ex
+
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(one, work))
+    for (case, _, _, _), res in zip(work, results):
+        if isinstance(res, RuntimeError):
+            print(f"logic: {res}", file=sys.stderr)
+            broken += 1
+            continue
+        n, out = res
+        for line in out.splitlines():
+            if line.startswith("tb_") and "FAIL" in line:
+                print(f"logic: {case}: {line}")
+        figs = dict(re.findall(r"^(\w+) = (\S+)$", out, re.M))
+        keep = {k: v for k, v in figs.items() if k in KEEP}
+        print(f"{case}_failures = {n}")
+        for k, v in keep.items():
+            print(f"{case}_{k} = {v}")
+        total += n
     print(f"unit_failures = {total}")
     print(f"unit_broken = {broken}")
     sys.exit(1 if total or broken else 0)
-
 
 if __name__ == "__main__":
     main()

@@ -152,10 +152,8 @@ module tb_loop;
       $display("flags = %0d", {flag_cal, flag_lock, flag_adapt});
       check(flag_cal && state == ST_FAIL && !tx_ready, "a slicer with no toggle point in range did not fail calibration");
       $display("calibration_flagged = %0d", flag_cal ? 1 : 0);
-      $display("failures = %0d", failures);
-      $finish;
     end else begin
-      // (an else: Verilator runs on past $finish within the same time step)
+      // (the other cases in an else: the one $display of failures and $finish below ends every case)
       check(tx_ready, "tx_ready never rose");
       // calibrated zeros against each slicer's toggle code
       check_zeros("");

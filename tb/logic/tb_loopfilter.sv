@@ -16,7 +16,7 @@ module tb_loopfilter;
   int failures = 0;
   integer seed = 5;
 
-  lavrel_loopfilter dut (.clk(clk), .rst_n(rst_n), .run(run), .up(up), .dn(dn), .force_en(force_en),
+  lavrel_loopfilter dut (.clk(clk), .rst_n(rst_n), .run(run), .up(up), .dn(dn), .f_clear(1'b0), .force_en(force_en),
                          .force_code(force_code), .acc(acc), .freq(freq));
 
   real f_ref = 0.0, f_prev = 0.0, acc_ref = 0.0;

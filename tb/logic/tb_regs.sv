@@ -7,7 +7,7 @@
 // A restart write (CTRL bit 15) leaves every other bit of CTRL as it was (0x8000 and 0x80f0 after
 // 0x0305). STATUS[14] on a quiet input (q = 0: every engine walks down to code 0): set in FAIL with
 // flag_cal, held there (read four times over 200 words), cleared by a restart and by train_en low.
-// LINK (0x0C) and EVENTS (0x0D) of lavrel_logic read 0 (placeholders until the supervision drives them).
+// LINK (0x0C) and EVENTS (0x0D) of lavrel_logic read 0 here: on these inputs the sequencer never reaches traffic.
 // A second lavrel_regs on its own (u_rg) with inputs that change every cycle: ERR_LO, ERR_HI, WORDS_LO,
 // WORDS_HI read in that order (three cycles apart) give the four halves of one edge's counters; LINK and
 // EVENTS read their inputs; a write to 0x0C or 0x0D pulses link_clear for one cycle, writes elsewhere
@@ -196,7 +196,7 @@ module tb_regs;
     repeat (4) @(posedge ckw);
     rd(6'h01, d);
     if (d[14] !== 1'b0 || d[3:0] !== 4'd0) fail($sformatf("STATUS %h with train_en low: expected IDLE, bit 14 clear", d));
-    // LINK and EVENTS of the logic: 0 until the supervision drives them
+    // LINK and EVENTS of the logic: 0, as the sequencer never reached traffic
     rd(6'h0c, d); if (d !== 16'h0000) fail($sformatf("LINK reads %h", d));
     rd(6'h0d, d); if (d !== 16'h0000) fail($sformatf("EVENTS reads %h", d));
     // the register block on its own: the counters' snapshot

@@ -373,7 +373,7 @@ unpatched copy reports none.
   reading at one edge is exact. Registers: a restart write (CTRL bit 15) leaves the rest of CTRL as it
   was (a write of 0x8000 had cleared train_en, cdr_en, track_en, prbs_en and set boost 0); STATUS[14] is
   held through FAIL (it had read 0 once there); reading ERR_LO takes a snapshot that ERR_HI, WORDS_LO and
-  WORDS_HI read; LINK (0x0C) and EVENTS (0x0D) for the supervision (0 until it is connected). The
+  WORDS_HI read; LINK (0x0C) and EVENTS (0x0D) for the supervision. The
   immediate assertions that could not fail (up and dn together, early and late together, the edge code
   against a registered copy, a partner code against the constant just assigned) are gone; concurrent
   properties at the pins take their place (Properties, above). Level loop: a_roam_th_still found that
