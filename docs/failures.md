@@ -631,3 +631,19 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - **tb_loop's stuck case ran on past its end under Verilator**, which ends a process at the end of the time
   step after $finish, not at once: it printed checks of the trained case. The bench's case now lies in an
   else.
+
+## The retrain after a loss of signal ran with the frequency register at its end
+- **After a loss of signal in traffic, the retrained link had thousands of PRBS errors on some seeds.** On
+  the merge of the supervision with the checker and the properties (branch int13 before commit "Loop
+  filter: f_clear"), tb/logic's tb_loop +los failed on seed 10 in Icarus (4793 errors over 969 checked
+  words after the return) and on seed 5 in Verilator (2133 over 1593), and passed on seeds 5, 9, 11, 12 and
+  9, 10, 11, 12 of the other. A probe of seed 10 every 128 words: the frequency register at -1016 of its
+  +-1024 from the first word of the new LOCK (before the loss it was -40), the data PI code turning some 12
+  codes every 128 words (970 ppm against a transmitter at 0 ppm), and the lock detector declaring lock
+  anyway (a phase that turns steadily gives the Alexander detector balanced votes). Cause: the loop kept
+  running in TRAFFIC during the some 600 words that the loss takes to detect, its votes on the quiet
+  line's noise walked f to its end, and nothing cleared f before the next training (at a cold start the
+  reset does). Fix: the loop filter's f_clear, driven by the sequencer in IDLE, through which every
+  training passes: seed 10 in Icarus then gave 0 errors over 1995 words with f between -64 and +48, and
+  `python3 tb/logic/run_logic.py` (all 27 Icarus and Verilator cases, loop_los_return on seeds 5 and 10)
+  0 failures. A cold start is unchanged (f is 0 there already).

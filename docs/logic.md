@@ -149,7 +149,7 @@ symmetric transitions count (-3 <-> +3 and -1 <-> +1: msb differs, lsb equal). E
 equals the older symbol's sign): up, the code rises (a higher code lags). The vote is the sign of early
 minus late; a tie votes nothing. Filter: f <- sat(f + K_I v), acc <- acc + K_P v + f (f as it stood
 two edges before: the steps K_P v + f are prepared in registers), code = acc's integer part mod 64; K_P = 1/4 code (256
-in 2^-10), K_I = 1/128 code (8), K_P/K_I = 32; f saturates at +-1 code a word (+-977 ppm). Edge PI code = data code + 16. Lock: windows of 128 words; a window passes with
+in 2^-10), K_I = 1/128 code (8), K_P/K_I = 32; f saturates at +-1 code a word (+-977 ppm) and is cleared in IDLE, so that every training starts from no frequency offset. Edge PI code = data code + 16. Lock: windows of 128 words; a window passes with
 |sum of votes| <= 32 and at least 64 words voting; two passing windows in a row declare lock; a failing
 window drops it.
 
@@ -384,3 +384,8 @@ unpatched copy reports none.
   Icarus cases (was 3146 to 3387) and 3115 to 3368 in its Verilator cases (make logic); 10.32, 10.77 and
   10.55 us on the model at 0, +200 and -200 ppm (was 10.17, 10.52, 10.51; signoff sim signoff/lavrel.toml
   logic --corner typ, the model).
+- Each training starts from no frequency offset: the loop filter's frequency register is cleared while
+  the sequencer is in IDLE (f_clear). A retrain after a loss of signal had started with f where the
+  votes on the quiet line had driven it (up to its end, some 970 ppm) and the loop had locked there on a
+  steadily turning phase (docs/failures.md, the retrain after a loss of signal). A cold start is
+  unchanged.
