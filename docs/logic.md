@@ -183,8 +183,9 @@ The vote balance is not used: under sinusoidal jitter (1.2 UIpp at 1 MHz in the 
 tolerance test) the loop slews legitimately and its votes share a sign for half a period.
 
 In tb/logic's bench (`python3 tb/logic/run_logic.py`, Icarus, the behavioural slice): the line fallen
-quiet in traffic was flagged as LOS after 601 words (`loop_los_return`), a constant +3 level as LOL
-after 1012 words (`loop_const_p3`).
+quiet in traffic was flagged as LOS after 601 words (`loop_los_return`), a constant -1 level as LOS
+after 601 words (`loop_const_m1`), a constant +3 level as LOL after 1012 words (`loop_const_p3`), a
+constant -3 level with prbs_en low as LOL after 1057 words (`loop_const_m3_noprbs`); at 9dbfe2c.
 
 **Assertions.** `lavrel_seq` carries three properties, simulation only (`ifndef SYNTHESIS`; the flow's
 yosys-slang reads the sources with SYNTHESIS defined and `--ignore-assertions`): a_seq_trans (each state
@@ -309,4 +310,9 @@ counters, their saturation and clears, WAIT's and LOCK's time-outs). The project
   with 351). `signoff sim signoff/lavrel.toml logic` (model, tests/cases/model_typ): failures 0,
   calibration_flagged 1 at both commits; small_quiet now ends in WAIT with flag_lock (train_time_us
   17.808, was 17.8016 in FAIL). `signoff sim signoff/lavrel.toml drift --corner typ` at 80e44d0 (model):
-  errors 0 over 1.0016e7 symbols, trained at the end, no retrain note.
+  errors 0 over 1.0016e7 symbols, trained at the end, no retrain note. The stock OpenROAD flow
+  (`python3 flow/run_flow.py` with its detailed routing on 2 threads, at 9dbfe2c, the RTL of 80e44d0):
+  routed, 5 % derate, setup slack at slow +0.2093 ns, hold slack at fast +0.0924 ns, 0 route
+  violations, 15,294 cells, 283,515 um2; the worst setup paths are those of the threshold multiplexer
+  and the level loop, none in the new modules. The event counters drive only `link_events`, which no
+  register reads yet: synthesis removes them, and that run did not time them.
