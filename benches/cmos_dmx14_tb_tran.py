@@ -15,7 +15,11 @@ Stimulus (bench sources through 1 kohm, a CMOS-like source, 50 ps edges from 10 
 Loads: each q drives its block's own cw_q (estimated wire load); xckdiv drives xdut_div and, for the
   other 27 cmos_dmx14 of the lane, kit devices equal to their ckw inputs (as in cmos_ckdiv_tb_tran).
 Figures: errors (sum over the three duts), errors_div, errors_100, errors_300, bits (bits compared per
-  dut), latency_div_bits (the alignment found for xdut_div), ivdd_ma (xdut_div, mean over 8 words).
+  dut), latency_div_bits (the alignment found for xdut_div), ivdd_ma (xdut_div, mean over 8 words),
+  tclkq_min_ps, tclkq_max_ps, tclkq_n (xdut_div: from each ckw rising edge at its ckw pin, vdd/2, to
+  every crossing of vdd/2 by q0..q3 in the ckw period after it, start-up words skipped; the least, the
+  most and how many crossings), q_slew_max_ps (the slowest 20-80 % edge of those crossings). These
+  give the input delays of the logic's q ports (flow/constraint.sdc); q drives its block's cw_q only.
   Each word is read at ckw rising + half a ckw period; the words, q0 first, make a bit stream that is
   compared with the sent bits at the best of 0..15 bits of latency; a q between 20 % and 80 % of vdd
   counts as an error. The first 3 words (start-up of the divider and the shift register) are skipped.
@@ -26,6 +30,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy as np  # noqa: E402
 import spice_run  # noqa: E402
 
 UI = 800e-12            # 1.25 Gb/s bit, also the ck period
@@ -120,6 +125,43 @@ def value_at(t, v, tq):
     return v[i]
 
 
+def clock_to_q(t, ckw, qs, vdd):
+    """(least, most delay, count, slowest 20-80 % edge) of the q crossings of vdd/2 after each ckw rising
+    edge (vdd/2), within one ckw period, the first SKIP_WORDS edges skipped. Raises when none is found."""
+    edges = rising_edges(t, ckw, vdd / 2)[SKIP_WORDS:]
+    delays, slews = [], []
+    for q in qs:
+        for k, e in enumerate(edges):
+            end = edges[k + 1] if k + 1 < len(edges) else e + TCKW
+            i0, i1 = np.searchsorted(t, e), np.searchsorted(t, end)
+            for i in range(max(i0, 1), min(i1, len(t))):
+                lo, hi = sorted((q[i - 1], q[i]))
+                if lo < vdd / 2 <= hi and q[i - 1] != q[i]:
+                    f = (vdd / 2 - q[i - 1]) / (q[i] - q[i - 1])
+                    tc = t[i - 1] + f * (t[i] - t[i - 1])
+                    delays.append(tc - e)
+                    slews.append(edge_time(t, q, i, vdd))
+    if not delays:
+        raise SystemExit("cmos_dmx14_tb_tran: no q crossing after a ckw edge")
+    return min(delays), max(delays), len(delays), max(slews)
+
+
+def edge_time(t, v, i, vdd):
+    """20-80 % time of the edge of v that crosses vdd/2 between samples i-1 and i."""
+    rising = v[i] > v[i - 1]
+    a, b = (0.2 * vdd, 0.8 * vdd) if rising else (0.8 * vdd, 0.2 * vdd)
+
+    def cross(level, step):
+        j = i
+        while 0 < j < len(v):
+            if (v[j - 1] - level) * (v[j] - level) <= 0 and v[j - 1] != v[j]:
+                f = (level - v[j - 1]) / (v[j] - v[j - 1])
+                return t[j - 1] + f * (t[j] - t[j - 1])
+            j += step
+        raise SystemExit("cmos_dmx14_tb_tran: a q edge leaves the data before 20 or 80 %")
+    return cross(b, 1) - cross(a, -1)
+
+
 def check(t, ckw, qs, vdd, sent):
     """Errors and bits compared for one dut: words read at ckw rising + TCKW / 2."""
     edges = [e for e in rising_edges(t, ckw, vdd / 2) if e + TCKW / 2 < t[-1]]
@@ -168,6 +210,11 @@ def main():
     print("bits = %d" % nbits)
     print("latency_div_bits = %d" % lat)
     print("ivdd_ma = %.4f" % (1e3 * ivd))
+    dmin, dmax, n, slew = clock_to_q(t, a[:, 1], [a[:, k] for k in range(4, 8)], vdd)
+    print("tclkq_min_ps = %.2f" % (1e12 * dmin))
+    print("tclkq_max_ps = %.2f" % (1e12 * dmax))
+    print("tclkq_n = %d" % n)
+    print("q_slew_max_ps = %.2f" % (1e12 * slew))
 
 
 if __name__ == "__main__":
