@@ -51,20 +51,30 @@ def logic_sources():
     return [pkg] + rest
 
 
-def build(folder, top="tb_model"):
+TRACE_CONFIG = os.path.join(ROOT, "tb", "model", "trace_logic.vlt")
+
+
+def build(folder, top="tb_model", trace=False):
     """Compile bench `top` of tb/model/ with the model (and the logic for tb_model) into folder.
-    Returns (path of the executable, CPU seconds of the build)."""
+    trace=True builds with VCD tracing of the logic's signals only (tb/model/trace_logic.vlt turns it off
+    in the model and the benches), for a bench's +vcd=FILE. Returns (path of the executable, CPU seconds
+    of the build)."""
     if top not in BENCHES:
         raise ModelError(f"unknown model bench {top}")
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not installed")
     srcs = (logic_sources() if BENCHES[top] else []) + model_sources() + [os.path.join(ROOT, "tb", "model", top + ".sv")]
-    mdir = os.path.join(folder, "obj_" + top)
+    mdir = os.path.join(folder, "obj_" + top + ("_trace" if trace else ""))
     if os.path.isdir(mdir):
         shutil.rmtree(mdir)   # no earlier build stands in for this one
     os.makedirs(folder, exist_ok=True)
     cmd = ["verilator", "--binary", "--timing", "--timescale", "1ps/1fs", "--assert", "--build-jobs", "1",
-           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", mdir, "-o", top] + srcs
+           "-Wno-fatal", "-Wno-lint", "-Wno-style", "--top-module", top, "-Mdir", mdir, "-o", top]
+    if trace:
+        if not os.path.isfile(TRACE_CONFIG):
+            raise ModelError(f"missing {TRACE_CONFIG}")
+        cmd += ["--trace", TRACE_CONFIG]
+    cmd += srcs
     c0 = _children_cpu()
     log = os.path.join(folder, f"build_{top}.log")
     with open(log, "w") as f:

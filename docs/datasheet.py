@@ -2,12 +2,14 @@
 """Writes docs/datasheet.md, the Lavrel receive slice's datasheet, from the tables of a signoff run.
 
 Usage: python3 docs/datasheet.py RUN_DIR COMMIT   (make datasheet RUN=build/signoff COMMIT=<hash>)
-RUN_DIR holds the folders that `signoff run` leaves, lavrel/ and pi/ (their spec/values.csv); COMMIT names the
+RUN_DIR holds the folders that `signoff run` leaves, lavrel/ and pi/ (their spec/values.csv, and the flow bench's
+printed figures, lavrel/spec/flow/*/command.log); COMMIT names the
 commit that run checked, for the datasheet's statement of where its figures come from. The limits are read from
 the locked limits files (signoff/*.limits.toml); the register map from docs/logic.md; the jitter-tolerance
 points from docs/jtol_typ.csv (make jtol). Every input must be there: a missing file, row or corner fails.
 """
 import csv
+import glob
 import os
 import re
 import sys
@@ -17,6 +19,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 OUT = os.path.join(ROOT, "docs", "datasheet.md")
 CORNERS = ["typ", "slow", "slow_cold", "fast"]
 SOURCE = {"schematic": "schematic", "layout": "extracted layout", "model": "model"}
+LINE_RATE_GBPS = 20.0     # the slice's data rate, the specification's 20 Gb/s (10 GBd PAM4)
 
 
 class DatasheetError(RuntimeError):
@@ -79,6 +82,53 @@ def row_line(s, vals):
             f"{status}; {', '.join(src)}; {where} |")
 
 
+def bench_figures(run_dir, bench):
+    """{name: value} that a command bench printed in a signoff run (RUN_DIR/lavrel/spec/BENCH/*/command.log,
+    one folder: a bench with no corners). A missing log, a figure printed twice or a garbled one fails."""
+    folder = os.path.join(run_dir, "lavrel", "spec", bench)
+    logs = sorted(glob.glob(os.path.join(folder, "*", "command.log")))
+    if len(logs) != 1:
+        raise DatasheetError(f"{folder}: {len(logs)} command logs of bench {bench}, one expected")
+    out = {}
+    for line in open(logs[0], errors="replace"):
+        m = re.fullmatch(r"\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*", line)
+        if not m:
+            continue
+        try:
+            v = float(m.group(2))
+        except ValueError:
+            raise DatasheetError(f"{logs[0]}: figure {m.group(1)} is {m.group(2)!r}")
+        if m.group(1) in out:
+            raise DatasheetError(f"{logs[0]}: figure {m.group(1)} printed twice")
+        out[m.group(1)] = v
+    return out
+
+
+def energy_lines(vals, flow, commit):
+    """The energy per bit of the slice without and with its logic: the slice's from the lane's energy row
+    at typ, the logic's from the flow bench's logic_power_mw (typical library, activity of traffic on the
+    model) over the line rate."""
+    got = vals.get("energy", {}).get("typ")
+    if got is None:
+        raise DatasheetError("no energy row at typ in the run's table")
+    for k in ("logic_power_mw", "logic_power_vectorless_slow_mw", "logic_power_vectorless_fast_mw",
+              "power_sources_annotated_pct", "power_traffic_words"):
+        if k not in flow:
+            raise DatasheetError(f"the flow bench printed no {k}")
+    slice_pj, src = got
+    logic_pj = flow["logic_power_mw"] / LINE_RATE_GBPS      # mW / (Gb/s) = pJ/bit
+    return ["| part | energy per data bit | from |", "|---|---|---|",
+            f"| slice without the logic | {slice_pj:.3g} pJ/bit | row energy at typ (the lane: vcc and vdd of every "
+            f"block, {SOURCE.get(src, src)}), signoff run of commit {commit} |",
+            f"| logic (lavrel_logic) | {logic_pj:.3g} pJ/bit ({flow['logic_power_mw']:.4g} mW at "
+            f"{LINE_RATE_GBPS:g} Gb/s) | flow bench of the same run: the routed netlist at the typical library "
+            f"(1.2 V, 25 C), typical parasitics, activity of {flow['power_traffic_words']:.0f} words of PRBS7 "
+            f"traffic of the logic on the model (VCD; {flow['power_sources_annotated_pct']:.1f} % of its register "
+            f"outputs and inputs annotated); vectorless {flow['logic_power_vectorless_slow_mw']:.4g} mW at slow, "
+            f"{flow['logic_power_vectorless_fast_mw']:.4g} mW at fast |",
+            f"| slice with the logic | {slice_pj + logic_pj:.3g} pJ/bit | the sum of the two |"]
+
+
 def register_map():
     text = open(os.path.join(ROOT, "docs", "logic.md")).read()
     m = re.search(r"(?s)## Register map[^\n]*\n(.*?)\n## ", text)
@@ -138,6 +188,7 @@ def text(run_dir, commit):
         o.append(row_line(s, vals))
     for s in pi_specs:
         o.append(row_line(s, pi_vals))
+    o += ["", "## Energy per bit", "", *energy_lines(vals, bench_figures(run_dir, "flow"), commit)]
     o += ["", "## Jitter tolerance", "",
           "Logic on the model at typical parameters, 1.32 ps rms random jitter, +-200 ppm, against the project's "
           "own mask (0.7 UIpp at 1 MHz, rising 20 dB a decade below); `make jtol`.", "",

@@ -12,13 +12,17 @@ export SYNTH_HDL_FRONTEND = slang
 # The one PI table, read by $readmemh at elaboration (a path from the project's root in simulation).
 export VERILOG_TOP_PARAMS = PI_TABLE "\"$(LAVREL_ROOT)/tables/pi_codes.hex\""
 
-# Floorplan: a small block; utilisation leaves room for hold buffers on the 112 inputs.
-export CORE_UTILIZATION = 35
-export PLACE_DENSITY    = 0.55
+# Floorplan: utilisation 50 % (was 35 %, a die of 853 um a side whose clock tree took 8 to 9 buffers and
+# 0.93 to 1.21 ns at slow with maximum RC, docs/failures.md, Logic flow: RC corners); it still leaves
+# room for the hold buffers on the 112 inputs (434 at 35 %, 24,000 um^2 of repair buffers in all).
+export CORE_UTILIZATION = 50
+export PLACE_DENSITY    = 0.65
 
 # Two corners repaired together (the stock flow otherwise repairs one): the platform's slow
 # (1.08 V, 125 C) and fast (1.32 V, -40 C) libraries, as SLOW_LIB_FILES and FAST_LIB_FILES give them.
 export CORNERS = slow fast
+# The corners' layer and wire RC for the flow's estimates (maximum RC at slow, minimum at fast):
+# LAYER_PARASITICS_FILE is written by flow/run_flow.py into its work folder (see its docstring).
 # Hold repair with a margin, so that the sign-off timing with the 5 % derate stays positive.
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.05
@@ -29,6 +33,9 @@ export CTS_BUF_DISTANCE  = 100
 # Tracks on the cells' grid, and a lighter layer adjustment: routing in a third of the time.
 export MAKE_TRACKS   = $(LAVREL_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LAVREL_ROOT)/flow/fastroute.tcl
+
+# After global routing: a repair of the limits (fanout, slew, capacitance) that the antenna diodes break.
+export POST_GLOBAL_ROUTE_TCL = $(LAVREL_ROOT)/flow/post_grt.tcl
 
 # Fill without decap cells (placed before detailed routing, they are clean).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

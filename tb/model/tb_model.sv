@@ -20,7 +20,8 @@
 // Prints name = number lines; lines starting with '#' are notes and traces.
 // Plusargs: +model_dir=DIR +seed=N +ppm=X +rj_ps=X +swing=X +temp=X +vcc=X +vdd=X +div_state=N
 //   +t_first_ps=X +boost=B (written to CTRL after reset, as the host would) +train_words=N +trace=FILE (every 16 words: time, state and codes) +tx_always=1 (send
-//   from the start, ignoring the handshake)
+//   from the start, ignoring the handshake) +vcd=FILE (a VCD of the logic from the start of traffic to
+//   the end of the run, for the flow's power figure: the build must trace, benches/model_sim.py trace=True)
 `timescale 1ps / 1fs
 `default_nettype none
 
@@ -229,7 +230,7 @@ module tb_model;
     int tx_always, seed_i, jtol_steps, jsettle, jmeasure, step_pass;
     real temp0, temp1, vcc0, vcc1, vdd0, vdd1, a0, da, jber, a, ber, per_words, jtol_ok;
     logic [15:0] r;
-    string tpath;
+    string tpath, vpath;
     bit done, failed;
 
     if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
@@ -314,6 +315,11 @@ module tb_model;
 
     // ---- traffic
     if (trained && traffic_words > 0) begin
+      if ($value$plusargs("vcd=%s", vpath)) begin
+        $dumpfile(vpath);
+        $dumpvars(0, u_logic);
+        $display("# vcd of u_logic from %.3f us: %s", $realtime * 1e-6, vpath);
+      end
       start_checks();
       for (int k = 0; k < N_SLICERS; k++) thr_sum[k] = 0.0;
       thr_n = 0;

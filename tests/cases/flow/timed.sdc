@@ -1,0 +1,4 @@
+set_timing_derate -early 0.9500 -cell_delay
+set_timing_derate -late 1.0500 -cell_delay
+set_timing_derate -early 0.9500 -net_delay
+set_timing_derate -late 1.0500 -net_delay
