@@ -8,8 +8,9 @@ pad to a parallel word, in IHP SG13G2. Its data path is npn13G2 current-mode log
 slicers, Gray-decodes, and demultiplexes 1:16 to a 112-bit CMOS word at 312.5 MHz. Its logic
 (`rtl/`, synthesisable SystemVerilog) completes the word to 224 bits at 156.25 MHz, recovers the clock
 (Alexander detector, PI loop filter), calibrates the slicers' offsets, adapts the thresholds to the
-levels and checks PRBS7; a real-number model of the slice (`model/`) lets the logic train itself at every
-corner, and the transistor lane runs on the codes that it found.
+levels, checks PRBS7 and supervises the link in traffic (a loss of signal or of lock is flagged, counted
+and trained again from the start); a real-number model of the slice (`model/`) lets the logic train itself
+at every corner, and the transistor lane runs on the codes that it found.
 
 ```
  channel   term    ctle        slicers (CML master-slave)        gray      CML 1:4     CML->CMOS  CMOS 1:4
@@ -23,22 +24,21 @@ corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 7b9f7f0 on a clean clone with an empty HOME (`make
-test`: `signoff run -j 8 signoff/lavrel.toml`, 8 cores), called "run 7" here and in `signoff/pending`: 84
-minutes of wall time on a machine carrying two side benches at low priority. Transistor figures are from
-ngspice on the blocks' schematics with estimated wire loads (the clock nets' too), the data PI (both PIs of
-the lane) as drawn and extracted (capacitance); model figures are from the real-number model with its
-parameters from block simulations at the corner. The lane is a transient: it compares the symbols given
-and proves no low error rate (ngspice's devices are noiseless in a transient).
-
-Run 7 ended SIGNOFF FAIL for the slice, on one item: every one of slicer_mc's 40 samples printed its
-figure, but slow's sample 2 had printed ngspice's "Timestep too small" from a power-up that the bench then
-ran again on a finer grid, and signoff took no value from that run. The commit after it starts every
-power-up on that finer grid (benches/slicer_mc.py), and its slicer_mc at the four corners gave the figures
-of the table with no power-up run twice (`signoff sim signoff/lavrel.toml slicer_mc --corner C`, schematic).
-make test stops at the first configuration that fails, so run 7 did not run signoff/pi.toml; it was run
-on its own (`signoff run signoff/pi.toml`, the same commit). Faults: 3 of 3 caught. No whole .ci/run has
-run on the final commit (docs/failures.md, "Run 7").
+Every figure below is from the `.ci/run` of commit a873154 on a clean clone with an empty HOME (`make
+test`: the unit tests, `make logic`, then `signoff run -j 8` on each configuration, 8 cores), called "run
+8" here and in `signoff/pending`, unless the row names another run. Run 8 shared the machine, in its first
+half hour, with two runs of the logic's flow and block benches of other work; its CPU figures are those
+of a loaded machine. Transistor figures are from ngspice on the blocks' schematics with estimated wire
+loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted (capacitance);
+model figures are from the real-number model with its parameters from block simulations at the corner.
+The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's devices
+are noiseless in a transient). Run 7 (the `.ci/run` of commit 7b9f7f0) is the one before: the lane, eye, energy, model-agreement, PI and
+threshold rows below are run 7's, as run 8's lane at the four corners, its faults and signoff/pi.toml
+had not ended when this file was last written (the lane's transients had run 70 minutes on the loaded
+machine). Run 8 trained the lane's codes on the logic of this landing; they differ from run 7's by one
+code or none (boost / data PI / e0, e2: typ 2 / 8 / 31, 95; slow 1 / 7 / 37, 89; slow_cold 1 / 10 / 28,
+97; fast 2 / 11 / 34, 91). The rows model_trained to reset_checked are run 8's; the flow rows are run 7's until run 8's flow bench ends (its figures then follow the table). The two device-limit
+rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane (`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
@@ -53,15 +53,17 @@ run on the final commit (docs/failures.md, "Run 7").
 | pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
 | threshold_error | <= 10 mV | 8.11 / 7.86 / 8.86 / 7.16 mV (worst of 10 samples; run 7's sample logs, and the commit after it by signoff sim at each corner) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.08 / 1.08 / 1.20 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.12 / 1.08 / 1.16 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 10.78 / 10.45 / 11.25 / 10.55 us | model | yes |
+| train_time | <= 20 us | 11.55 / 10.51 / 11.40 / 10.53 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
 | logic_flagged | >= 1 | 1 | RTL on the model | yes |
+| logic_dead_link | 0 | 0 (eight cases: each level in place of data from tx_ready on, and each after 2048 words of traffic) | RTL on the model (typical parameters) | yes |
+| logic_los_retrain | >= 1 | 1 (2048 quiet words in traffic at +200 ppm: flagged, trained again, 20,000 words after the return without error) | RTL on the model (typical parameters) | yes |
 | reset_unknowns | 0 | 0 | RTL (Icarus) | yes |
-| reset_checked | >= 1 | 409 | RTL (Icarus) | yes |
+| reset_checked | >= 1 | 410 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
 | flow_setup_slow | >= 0 ns | 0.197 ns | OpenROAD flow, slow library | yes |
@@ -69,19 +71,21 @@ run on the final commit (docs/failures.md, "Run 7").
 | flow_setup_fast | >= 0 ns | 1.577 ns | OpenROAD flow, fast library | yes |
 | flow_hold_fast | >= 0 ns | 0.096 ns | OpenROAD flow, fast library | yes |
 | pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg (signoff run signoff/pi.toml on its own, the commit after run 7: SIGNOFF PASS) | extracted PI | yes |
+| soa_vce | <= 1.6 V | not yet printed by the lane (block bench: 1.70 V at fast in the cml2cmos tail) | schematic | pending |
+| soa_vbc | <= 0.4 V (typ, slow) | not yet printed by the lane (block bench: 0.52 to 0.54 V at the slicer's clock switches) | schematic | pending |
 
-The lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
+In run 7 the lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
 outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24 LSB): typ 2 / 9 / 31, 95; slow 1
 / 8 / 36, 89; slow_cold 1 / 10 / 29, 97; fast 2 / 11 / 35, 90. `docs/datasheet.md` holds the same run's
-figures, written by `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`,
+figures (run 7's), written by `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
 (`make train SEED=3`) in `docs/train_trace_typ.png`.
 
 ## Tools and set-up
 
 The project needs, on the machine:
-- **signoff**, the project's sign-off command (`signoff help`). `make test` runs `signoff run` on every
-  configuration in `signoff/` (`lavrel.toml`, the slice; `pi.toml`, the drawn data PI); only a last line of
+- **signoff**, the project's sign-off command (`signoff help`). `make test` runs the project's unit tests,
+  the logic's own benches (`make logic`), then `signoff run` on every configuration in `signoff/` (`lavrel.toml`, the slice; `pi.toml`, the drawn data PI); only a last line of
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list in
   `signoff/pending`, which `make test` prints at its end.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
@@ -92,9 +96,11 @@ The project needs, on the machine:
 
 On a fresh machine, these two commands do all the set-up and the work:
 
+    bash .ci/run           # installs what the checks use, then make test: unit tests, the logic's benches,
+                           # signoff run on every configuration, then the open list
     make lane              # PRBS7 PAM4 through channel and the whole transistor receiver, typ corner
-    make lane CORNER=slow  # or slow_cold, fast
-    make test              # unit tests, signoff run on every configuration, then the open list
+
+`make lane CORNER=slow` (or slow_cold, fast) runs the lane at another corner.
 
 `.ci/run` installs what the checks use (apt and pip packages) and calls `make test`; it passes with an
 empty HOME. `make help` lists the other targets: `budget` (link and jitter budget), `train SEED=3` (the
@@ -113,7 +119,9 @@ lane's transient alone as `lane_cpu_s`):
 | model | 354 / 372 / 339 / 381 s (`cpu_s_total`) | |
 | drift | 727 / 680 / 692 / 770 s (`cpu_s_total`) | four block sets a corner |
 | slicer_mc | 38 s a sample (40 samples); 42 s on the 0.05 ns power-up grid of the commit after | |
-| logic | some 45 s (no corners) | |
+| logic | 143 s (no corners; run 8, loaded; 74 s before this landing's cases) | 14 cases: the five of before, eight dead links, a loss of signal |
+| make logic (before signoff) | some 14 CPU minutes, 5 minutes of wall time on 4 jobs (int13 branch, loaded machine) | 14 benches in Icarus, the whole-logic cases again in Verilator with the properties |
+| pytest (make unit) | 8 minutes (run 8) | 165 tests; the property and sequencer fault tests build Verilator copies |
 | flow | 3433 s (no corners, `flow_cpu_s`) | placement on 2 threads, detailed routing on 8 |
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
