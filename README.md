@@ -205,6 +205,10 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   (8.11 / 7.86 / 8.86 / 7.16 mV in runs 5 and 6).
 - **The logic's flow meets setup at slow by 0.197 ns** (runs 5 to 7; 0.020 ns in runs 3 and 4, before the
   threshold adaptation's mirrored outer target): a small change of the logic can move it either way.
+- **The link's supervision restarts training from offset calibration** (docs/logic.md, Supervision): a
+  far end must keep the line quiet again until tx_ready rises, as at a cold start; a loss of signal is
+  flagged 512 to 772 words (1.6 to 2.5 us) after the line falls quiet, a loss of lock some 1000 to 1540
+  words after it (tb/logic and the logic bench on the model, typical parameters).
 - **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
   cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
   input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch
