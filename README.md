@@ -77,6 +77,38 @@ figures, written by `make datasheet` from its tables. The jitter tolerance again
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
 (`make train SEED=3`) in `docs/train_trace_typ.png`.
 
+### The logic's flow since the design review
+
+The flow rows above are run 7's, timed on one nominal-RC SPEF. Since commit ed47deb the flow bench
+(flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum RC (the kit's RC
+spread on the flow's extraction), checks that check_setup is clean, counts electrical violations, and
+gives the logic's power. Its run on commit ed47deb (`signoff sim signoff/lavrel.toml flow --corner typ`,
+today's RTL, routed and extracted, 5 % derate):
+
+| figure | flow run of ed47deb | before (flow run of da2c74d, the old script) |
+|---|---|---|
+| setup / hold at slow (maximum RC) | +0.0279 / +0.2757 ns | +0.1974 / +0.2933 ns (nominal RC) |
+| setup / hold at fast (minimum RC) | +1.6104 / +0.0974 ns | +1.5766 / +0.0957 ns (nominal RC) |
+| route violations | 0 | 0 |
+| check_setup_issues | 0 | 1 at each corner (rst_n had no input delay; the old script ran no check_setup) |
+| electrical_violations (slow + fast + finish report) | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each | 1 in the finish report (place4735/X, fanout 10), not read by the old script |
+| hold buffers | 360 | 434 |
+| clock tree insertion delay at slow / fast | 0.816 to 1.083 / 0.362 to 0.477 ns | |
+| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 101.7 mW (99.9 % of register outputs and inputs annotated) | |
+| vectorless power at slow / fast | 77.1 / 118.0 mW | 75.5 / 116 mW (the flow's report) |
+| cells, area | 14774, 2.75e5 um^2 | 14643, 273,087 um^2 |
+| CPU | 7909 s (flow_cpu_s: stock flow 7759, timing 54, power 96) | 6976 s |
+
+Both runs were made on a machine shared with other benches (load 8 to 16). The worst setup path at slow
+is the clock recovery's vote into the loop filter, u_pd.dn to u_lf.acc[14], 13 cells, with the capture
+clock 0.105 ns ahead of the launch: the place to pipeline when the logic grows. The repair of the fanout
+that the antenna diodes break (flow/post_drt.tcl, commit dbeafd3) has not yet completed a flow run
+(docs/failures.md, Logic flow: the design review's repairs). The q inputs' delays come from cmos_dmx14's
+measured clock-to-q (0.198 to 0.492 ns over the four corners), the control pins' loads from
+code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
+The logic's 101.7 mW at typ is 5.1 pJ/bit at 20 Gb/s beside the slice's 12.51 pJ/bit (run 7): 17.6 pJ/bit
+with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
+
 ## Tools and set-up
 
 The project needs, on the machine:
@@ -114,7 +146,7 @@ lane's transient alone as `lane_cpu_s`):
 | drift | 727 / 680 / 692 / 770 s (`cpu_s_total`) | four block sets a corner |
 | slicer_mc | 38 s a sample (40 samples); 42 s on the 0.05 ns power-up grid of the commit after | |
 | logic | some 45 s (no corners) | |
-| flow | 3433 s (no corners, `flow_cpu_s`) | placement on 2 threads, detailed routing on 8 |
+| flow | 3433 s (no corners, `flow_cpu_s`); 7909 s in the flow run of commit ed47deb (`signoff sim signoff/lavrel.toml flow --corner typ` on a shared machine: stock flow 7759, timing at slow and fast 54, power 96) | placement on 2 threads, detailed routing on 8; since ed47deb also check_setup_issues, electrical_violations, hold_buffers and logic_power_mw (above) |
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
 reset, flow), and the faults follow the whole spec check. In run 7 the spec check took 76 minutes of wall
@@ -195,8 +227,11 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   slicers' +-24 LSB (spice/lavrel_rx.py, TDAC_OFFSET_UNITS), so er reaches the -1, +1 and +3 levels, and the
   logic takes -3's threshold by the front end's symmetry; threshold_error is met with 1.1 to 2.8 mV to spare
   (8.11 / 7.86 / 8.86 / 7.16 mV in runs 5 and 6).
-- **The logic's flow meets setup at slow by 0.197 ns** (runs 5 to 7; 0.020 ns in runs 3 and 4, before the
-  threshold adaptation's mirrored outer target): a small change of the logic can move it either way.
+- **The logic's flow meets setup at slow by 0.028 ns with maximum RC** (the flow run of ed47deb; 0.197 ns
+  on nominal RC in runs 5 to 7): a small change of the logic can move it either way; the worst path is
+  the clock recovery's vote into the loop filter (u_pd.dn to u_lf.acc[14], 13 cells).
+- **The logic's power is not in the energy row**: 101.7 mW at typ (routed netlist, typical library, traffic
+  on the model; flow run of ed47deb), 5.1 pJ/bit, which with the slice's 12.51 pJ/bit gives 17.6 pJ/bit.
 - **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
   cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
   input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch

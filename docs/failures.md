@@ -567,3 +567,51 @@ slow_cold / fast; "before" is commit 91ac0a5).
 - **The lane at fast at 3.5 ps (attempt 4 on lane_cpu, netlist of 91ac0a5)** was ended by the bench's
   120-minute time-out after 36 CPU minutes, on the machine of run 6 (autogroup scheduling, above): no
   figure, so fast stays at 3 ps (3762 CPU s in run 7).
+
+## Logic flow: the design review's repairs (branch flow13)
+Figures from `python3 flow/run_flow.py` or `signoff sim signoff/lavrel.toml flow --corner typ` on the
+commit named (routed block, extracted parasitics, the SDC's 5 % derate).
+- **The flow script passed what it could not read**: a worst slack of INF, no check_setup, the finish
+  report's max-fanout violation unread, both corners on one nominal SPEF. Now flow/flow_reports.py reads
+  each figure from its own report section and fails on an INF, a missing section or an unparsed line
+  (tests/test_flow_reports.py on excerpts in tests/cases/flow/).
+- **check_setup: rst_n had no input delay** (1 finding at each corner on the routed block of commit
+  da2c74d). Cause: the SDC gave rst_n only a false path. Fix: an input delay, a bound of one period
+  (set_max_delay -ignore_clock_latency) and no hold check: 0 findings in the flow run of ed47deb.
+- **Setup at slow with maximum RC**: the routed block of da2c74d (+0.197 ns on the flow's nominal SPEF)
+  gave +0.0395 ns with its parasitics scaled to the kit's maximum RC (resistance x 1.17, coupling x 1.11,
+  ground x 1.21): the register read-back path u_regs.addr_r[3] to u_regs.reg_rdata[7], 8 cells, its capture
+  clock 0.124 ns ahead of its launch; the tree took 0.93 to 1.21 ns at slow (8 to 9 buf_16, a die of 853 um
+  a side at 35 % utilisation). With the measured control-pin loads the same block gave -0.203 ns on
+  boost[1] (232 fF behind an output buffer sized for 10 fF). Fix: the flow's repairs see each corner's RC
+  (LAYER_PARASITICS_FILE), utilisation 50 %: the flow run of ed47deb met setup at slow by +0.0279 ns; its
+  worst path is u_pd.dn to u_lf.acc[14] (the clock recovery's vote into the loop filter's accumulator),
+  13 cells, capture clock 0.105 ns ahead of launch. Little is left for more logic on that path: pipelining
+  it is the lever, not the flow.
+- **Max fanout after antenna repair**: the finish report of da2c74d had place4735/X at fanout 10 (6 loads
+  and 4 diodes that the antenna repair after global routing put on the odd_lead tree). Attempt 1, a
+  repair after global routing (flow/post_grt.tcl): the flow run of ed47deb had no violation there, but the
+  antenna repair after detailed routing put 4 of its 11 diodes on a reset-tree net of 8 loads
+  (fanout5132/X, fanout 12, at slow, fast and in the finish report). An antenna repair at global routing
+  with a margin of 20, 50 or 80 % on the ratios found no violation on the global routes of that run, so
+  nothing before detailed routing foresees these. Attempt 2: the same repair after detailed routing
+  (flow/post_drt.tcl: repair_design, detailed placement, an incremental global and detailed route, the
+  antennas again). Its first try on a copy of that run's work folder crashed: OpenSTA's violation counts
+  (sta::max_fanout_violation_count) end in signal 11 in a session where no check report has run yet;
+  report_check_types now runs first. The flow runs of commit dbeafd3 (signoff sim, then python3
+  flow/run_flow.py, then the stock flow's steps from its globally routed block) were each ended by a
+  SIGTERM from outside the bench during detailed routing (after 42, 31 and 8 minutes, detailed routing on
+  8 or 4 threads, on a machine that carried other flow and lane runs); no figure of this repair yet.
+- **Hold buffers**: 434 in the flow run of da2c74d (q's -min 0.2 ns assumed), 360 in that of ed47deb.
+  The measured clock-to-q gives -min 0.198 ns (fast), as assumed, so the drop comes from the shorter tree
+  (7 to 8 buffers; 0.362 to 0.477 ns at fast against 0.405 to 0.531), not from the input delays. One SDC
+  serves both corners of the flow's repair, so its q paths are repaired at slow against the fast corner's
+  clock-to-q too.
+- **Tools**: in a Verilator configuration file (.vlt) a comment that starts with the word Verilator is
+  read as a pragma (BADVLTPRAGMA); `tracing_off -file` on the bench's file left every instance below it out
+  of the VCD (only the package's constants were dumped), `tracing_off/tracing_on -scope` works; in a small
+  test $dumpoff of Verilator 5.046 stopped the dump early, so the dump runs to the end of the bench. OpenSTA's
+  read_vcd finds a flat netlist's ports but none of the RTL's inner names (acc[14], u_lf.acc): it annotates
+  pins through instance scopes, so flow/power_activity.py writes each register as a scope holding its Q; an
+  unpacked array flattens with element 0 at the top (th_data[38] is element 0 bit 3, read through the
+  threshold output registers of the synthesised netlist).
