@@ -34,10 +34,8 @@ export CTS_BUF_DISTANCE  = 100
 export MAKE_TRACKS   = $(LAVREL_ROOT)/flow/make_tracks.tcl
 export FASTROUTE_TCL = $(LAVREL_ROOT)/flow/fastroute.tcl
 
-# After global routing and after detailed routing: a repair of the limits (fanout, slew, capacitance) that
-# the antenna diodes break (each diode is one more load on its net).
+# After global routing: a repair of the limits (fanout, slew, capacitance) that the antenna diodes break.
 export POST_GLOBAL_ROUTE_TCL = $(LAVREL_ROOT)/flow/post_grt.tcl
-export POST_DETAIL_ROUTE_TCL = $(LAVREL_ROOT)/flow/post_drt.tcl
 
 # Fill without decap cells (placed before detailed routing, they are clean).
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

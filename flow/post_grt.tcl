@@ -4,16 +4,14 @@
 # diodes and left the finish report with a max-fanout violation (docs/failures.md, Logic flow: fanout after
 # antenna repair). Here the design is repaired once more where a limit is broken, as the stock flow does
 # after global routing (repair_design, then detailed placement between an incremental global route), and
-# the antennas checked again. (The diodes that the repair after detailed routing adds are repaired in
-# flow/post_drt.tcl.) OpenSTA's violation counts crash in a session where no check report has run yet
-# (signal 11 in CheckFanouts): report_check_types runs first.
+# the antennas checked again.
 log_cmd estimate_parasitics -global_routing
-report_check_types -max_slew -max_capacitance -max_fanout -violators
 set lavrel_fanout [sta::max_fanout_violation_count]
 set lavrel_slew [sta::max_slew_violation_count]
 set lavrel_cap [sta::max_capacitance_violation_count]
 puts "lavrel post_grt: max fanout $lavrel_fanout, max slew $lavrel_slew, max capacitance $lavrel_cap violations after antenna repair"
 if { $lavrel_fanout + $lavrel_slew + $lavrel_cap > 0 } {
+  report_check_types -max_slew -max_capacitance -max_fanout -violators
   repair_design_helper
   log_cmd global_route -start_incremental
   log_cmd detailed_placement
