@@ -106,7 +106,8 @@ today's RTL, routed and extracted, 5 % derate):
 Both runs were made on a machine shared with other benches (load 8 to 16). The worst setup path at slow
 is the clock recovery's vote into the loop filter, u_pd.dn to u_lf.acc[14], 13 cells, with the capture
 clock 0.105 ns ahead of the launch: the place to pipeline when the logic grows. The repair of the fanout
-that the antenna diodes break (flow/post_drt.tcl, commit dbeafd3) has not yet completed a flow run
+that the antenna diodes break (a repair after detailed routing, branch flow13, commit dbeafd3) had not
+completed a flow run and is not in this landing: electrical_violations stays 3 (`signoff/pending`)
 (docs/failures.md, Logic flow: the design review's repairs). The q inputs' delays come from cmos_dmx14's
 measured clock-to-q (0.198 to 0.492 ns over the four corners), the control pins' loads from
 code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
