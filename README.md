@@ -79,7 +79,8 @@ outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24 LS
 / 8 / 36, 89; slow_cold 1 / 10 / 29, 97; fast 2 / 11 / 35, 90. `docs/datasheet.md` holds the same run's
 figures (run 7's), written by `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`.
+(`make train SEED=3`) in `docs/train_trace_typ.png`. Both were made before this landing's logic (its supervision, checker and level-loop changes)
+and have not been remade on it.
 
 ### The logic's flow since the design review
 
