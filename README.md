@@ -37,7 +37,7 @@ threshold rows below are run 7's, as run 8's lane at the four corners, its fault
 had not ended when this file was last written (the lane's transients had run 70 minutes on the loaded
 machine). Run 8 trained the lane's codes on the logic of this landing; they differ from run 7's by one
 code or none (boost / data PI / e0, e2: typ 2 / 8 / 31, 95; slow 1 / 7 / 37, 89; slow_cold 1 / 10 / 28,
-97; fast 2 / 11 / 34, 91). The rows model_trained to reset_checked are run 8's; the flow rows are run 7's until run 8's flow bench ends (its figures then follow the table). The two device-limit
+97; fast 2 / 11 / 34, 91). Run 8's lane at slow had ended: 0 errors over 320 symbols (640 bits), smallest eye 175.15 mV and 0.6406 UI, model agreement 1.95 %, 11.19 pJ/bit, lane_cpu_s 3711 on the loaded machine (schematic; run 7 at slow: 177.9 mV, 0.641 UI, 2504 s). The rows model_trained to reset_checked are run 8's; the flow rows are run 7's until run 8's flow bench ends (its figures then follow the table). The two device-limit
 rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane (`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
