@@ -48,17 +48,35 @@ pi: $(PI_GDS) ## PI phase against code over all 64 codes at CORNER (the drawn PI
 	signoff sim $(CONFIG) pi --corner $(CORNER)
 
 JOBS ?= $(shell nproc)   # cores for signoff run and the logic's benches; override: make test JOBS=2
+SIDE_JOBS ?= 2           # jobs of the logic's benches while the sign-off runs beside them
+TEST_LOGS := build/test
 
+# `make test` starts the sign-off of the lane (signoff/lavrel.toml, the longest) at once and runs the
+# unit tests, the logic's benches and every other configuration beside it, each into its own log under
+# build/test/ (printed when it ends); it fails if any of them failed, could not start or left no exit code.
 .PHONY: test
-test: unit $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
+test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
 	$(call need,signoff)
 	$(call need,ngspice)
-	$(MAKE) --no-print-directory logic
+	$(call need,iverilog)
+	$(call need,verilator)
 	signoff lock
-	@for c in signoff/*.toml; do case $$c in *.limits.toml) continue;; esac; \
-	  echo "== signoff run $$c"; signoff run -j $(strip $(JOBS)) $$c || exit 1; done
-	@echo "== signoff/pending: every unmet row and every part not yet built"
-	@cat signoff/pending
+	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
+	  side() { name=$$1; shift; ( "$$@" > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc ) & }; \
+	  side unit $(PYTHON) -m pytest -q tests; \
+	  side logic $(PYTHON) tb/logic/run_logic.py --jobs $(strip $(SIDE_JOBS)); \
+	  others=""; \
+	  for c in signoff/*.toml; do case $$c in *.limits.toml|$(CONFIG)) continue;; esac; \
+	    n=$$(basename $$c .toml); others="$$others $$n"; side signoff_$$n signoff run -j 1 $$c; done; \
+	  echo "== signoff run $(CONFIG) (unit tests, the logic's benches and$$others beside it: logs in $(TEST_LOGS)/)"; \
+	  signoff run -j $(strip $(JOBS)) $(CONFIG); main=$$?; wait; \
+	  fail=0; [ $$main -eq 0 ] || { echo "== FAILED: signoff run $(CONFIG) (exit $$main)"; fail=1; }; \
+	  for n in unit logic $$(for o in $$others; do echo signoff_$$o; done); do \
+	    echo "== $$n ($(TEST_LOGS)/$$n.log)"; cat $(TEST_LOGS)/$$n.log 2>/dev/null || echo "no log"; \
+	    rc=$$(cat $(TEST_LOGS)/$$n.rc 2>/dev/null || echo none); \
+	    [ "$$rc" = 0 ] || { echo "== FAILED: $$n (exit $$rc)"; fail=1; }; done; \
+	  echo "== signoff/pending: every unmet row and every part not yet built"; cat signoff/pending; \
+	  exit $$fail
 
 
 RUN ?= build/signoff   # folders that signoff run left (lavrel/, pi/); override: make datasheet RUN=...

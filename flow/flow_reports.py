@@ -142,12 +142,13 @@ def finish_electrical(report_json_text):
 
 def hold_buffers_inserted(log_texts):
     """Hold buffers that the flow's repairs inserted: the sum of `Inserted N hold buffers.` (RSZ-0032)
-    over the logs given ({name: text}). A log with a hold repair (RSZ-0046, RSZ-0033) but no count raises."""
+    over the logs given ({name: text}). A repair that found violations (RSZ-0046) but gives no count raises;
+    `No hold violations found.` (RSZ-0033) is a repair that inserted none, and counts 0."""
     total = 0
     for name, text in log_texts.items():
         hits = re.findall(r"RSZ-0032\]\s+Inserted (\d+) hold buffers", text)
-        repairs = re.findall(r"RSZ-00(?:46|33|45)\]", text)
-        if repairs and not hits:
+        found = re.findall(r"RSZ-0046\]\s+Found (\d+) endpoints with hold violations", text)
+        if found and not hits:
             raise ReportError(f"{name}: a hold repair with no count of its buffers")
         total += sum(int(h) for h in hits)
     return total

@@ -79,6 +79,9 @@ def test_finish_electrical():
 def test_hold_buffers():
     assert fr.hold_buffers_inserted({"cts": case("cts_hold.log"), "grt": case("grt_hold.log")}) == 451
     assert fr.hold_buffers_inserted({"place": "nothing here\n"}) == 0
+    none_found = "repair_timing -setup_margin 0.05 -hold_margin 0.1\n[INFO RSZ-0033] No hold violations found.\n"
+    assert fr.hold_buffers_inserted({"cts": case("cts_hold.log"), "grt": none_found}) == \
+        fr.hold_buffers_inserted({"cts": case("cts_hold.log")})
     with pytest.raises(fr.ReportError, match="no count"):
         fr.hold_buffers_inserted({"grt": case("grt_hold_nocount.log")})
     assert fr.count_line(fr.section(case("timing_ok.log"), "hold_cells"), "hold_cells") == 434
