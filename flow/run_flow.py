@@ -78,8 +78,8 @@ WORK = ROOT / "build" / "flow"
 NICK = "lavrel_logic"
 PLATFORM = "ihp-sg13g2"
 DERATE = 0.05            # the specification's 5 % on-chip variation
-THREADS = 2              # the machine's share of this bench, up to global routing and in the timing runs
-ROUTE_THREADS = 8        # detailed routing on: it starts when the lanes are ending, and the same routed
+THREADS = 2              # the machine's share of this bench, up to placement and in the timing runs
+ROUTE_THREADS = 8        # clock tree, global and detailed routing on: it starts when the lanes are ending; the same routed
 #                          block came out as with 2 and 4 threads (see run_orfs); placement keeps 2, as
 #                          its parallel loops may place differently with another thread count
 ROUTING_LAYERS = range(2, 6)      # Metal2 to Metal5: the platform's MIN_ROUTING_LAYER to MAX_ROUTING_LAYER
@@ -146,8 +146,9 @@ def children_cpu():
 
 
 def run_orfs(fh, layer_rc):
-    """The stock flow in two parts: synthesis to global routing on THREADS, then detailed routing to the
-    final report on ROUTE_THREADS (NUM_CORES of each part). The detailed router's result did not depend
+    """The stock flow in two parts: synthesis to placement on THREADS, then clock tree, global and detailed
+    routing to the final report on ROUTE_THREADS (NUM_CORES of each part; the pin access of global routing
+    took 444 s of wall time on 2 threads in the flow of run 8). The detailed router's result did not depend
     on its thread count here: from the same globally routed block, 2, 4 and 8 threads gave the same
     violations at every iteration, the same DEF and the same timing at both corners (docs/failures.md,
     Logic flow)."""
@@ -157,7 +158,7 @@ def run_orfs(fh, layer_rc):
     log_dir = WORK / "logs" / PLATFORM / NICK / "base"
     res_dir = WORK / "results" / PLATFORM / NICK / "base"
     with open(WORK / "orfs.log", "w") as log:
-        for target, threads in ((res_dir / "5_1_grt.odb", THREADS), (log_dir / "6_report.log", ROUTE_THREADS)):
+        for target, threads in ((res_dir / "3_place.odb", THREADS), (log_dir / "6_report.log", ROUTE_THREADS)):
             env["NUM_CORES"] = str(threads)
             cmd = ["make", "-C", str(fh), f"DESIGN_CONFIG={env['DESIGN_CONFIG']}", f"WORK_HOME={WORK}",
                    f"NUM_CORES={threads}", str(target)]
