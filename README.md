@@ -87,39 +87,43 @@ and have not been remade on it.
 The flow rows above are run 7's, timed on one nominal-RC SPEF. Since commit ed47deb the flow bench
 (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum RC (the kit's RC
 spread on the flow's extraction), checks that check_setup is clean, counts electrical violations, and
-gives the logic's power. Its run on commit ed47deb (`signoff sim signoff/lavrel.toml flow --corner typ`,
-today's RTL, routed and extracted, 5 % derate):
+gives the logic's power. Its run on commit f82936b (`signoff sim signoff/lavrel.toml flow --corner typ`,
+this landing's RTL, routed and extracted, 5 % derate), beside the run on commit ed47deb (the RTL before
+the checker, supervision and register changes):
 
-| figure | flow run of ed47deb | before (flow run of da2c74d, the old script) |
-|---|---|---|
-| setup / hold at slow (maximum RC) | +0.0279 / +0.2757 ns | +0.1974 / +0.2933 ns (nominal RC) |
-| setup / hold at fast (minimum RC) | +1.6104 / +0.0974 ns | +1.5766 / +0.0957 ns (nominal RC) |
-| route violations | 0 | 0 |
-| check_setup_issues | 0 | 1 at each corner (rst_n had no input delay; the old script ran no check_setup) |
-| electrical_violations (slow + fast + finish report) | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each | 1 in the finish report (place4735/X, fanout 10), not read by the old script |
-| hold buffers | 360 | 434 |
-| clock tree insertion delay at slow / fast | 0.816 to 1.083 / 0.362 to 0.477 ns | |
-| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 101.7 mW (99.9 % of register outputs and inputs annotated) | |
-| vectorless power at slow / fast | 77.1 / 118.0 mW | 75.5 / 116 mW (the flow's report) |
-| cells, area | 14774, 2.75e5 um^2 | 14643, 273,087 um^2 |
-| CPU | 7909 s (flow_cpu_s: stock flow 7759, timing 54, power 96) | 6976 s |
+| figure | flow run of f82936b | flow run of ed47deb | before (flow run of da2c74d, the old script) |
+|---|---|---|---|
+| setup / hold at slow (maximum RC) | +0.0886 / +0.2984 ns | +0.0279 / +0.2757 ns | +0.1974 / +0.2933 ns (nominal RC) |
+| setup / hold at fast (minimum RC) | +1.5847 / +0.0926 ns | +1.6104 / +0.0974 ns | +1.5766 / +0.0957 ns (nominal RC) |
+| route violations | 0 | 0 | 0 |
+| check_setup_issues | 0 | 0 | 1 at each corner (rst_n had no input delay; the old script ran no check_setup) |
+| electrical_violations (slow + fast + finish report) | 0 | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each | 1 in the finish report (place4735/X, fanout 10), not read by the old script |
+| hold buffers | 392 | 360 | 434 |
+| clock tree insertion delay at slow / fast | 0.933 to 1.220 / 0.410 to 0.532 ns | 0.816 to 1.083 / 0.362 to 0.477 ns | |
+| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 108.39 mW (99.9 % of register outputs and inputs annotated) | 101.7 mW | |
+| vectorless power at slow / fast | 80.8 / 123.6 mW | 77.1 / 118.0 mW | 75.5 / 116 mW (the flow's report) |
+| cells, area | 15935, 2.94e5 um^2 | 14774, 2.75e5 um^2 | 14643, 273,087 um^2 |
+| CPU | 8227 s (flow_cpu_s: stock flow 8107, timing 42, power 79); 54 minutes of wall time | 7909 s | 6976 s |
 
-Both runs were made on a machine shared with other benches (load 8 to 16). The worst setup path at slow
-is the clock recovery's vote into the loop filter, u_pd.dn to u_lf.acc[14], 13 cells, with the capture
-clock 0.105 ns ahead of the launch: the place to pipeline when the logic grows. The repair of the fanout
-that the antenna diodes break (a repair after detailed routing, branch flow13, commit dbeafd3) had not
-completed a flow run and is not in this landing: electrical_violations stays 3 (`signoff/pending`)
-(docs/failures.md, Logic flow: the design review's repairs). The q inputs' delays come from cmos_dmx14's
-measured clock-to-q (0.198 to 0.492 ns over the four corners), the control pins' loads from
-code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
-The logic's 101.7 mW at typ is 5.1 pJ/bit at 20 Gb/s beside the slice's 12.51 pJ/bit (run 7): 17.6 pJ/bit
+All three runs were made on a machine shared with other benches (load 8 to 16). The worst setup path at
+slow is the clock recovery's vote into the loop filter, u_pd.dn to u_lf.acc[14] (run of ed47deb), with the
+capture clock ahead of the launch: the place to pipeline when the logic grows. The run of f82936b places
+on 2 threads and runs the clock tree, global and detailed routing on 8 (ROUTE_THREADS); its detailed
+router met the same violations at every iteration as the flow run of run 8 (5427, 1937, 1805, 33, 0, then
+21, 0). The q inputs' delays come from cmos_dmx14's measured clock-to-q (0.198 to 0.492 ns over the four
+corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of
+route), both schematic, in flow/constraint.sdc.
+The logic's 108.39 mW at typ is 5.4 pJ/bit at 20 Gb/s beside the slice's 12.51 pJ/bit (run 7): 17.9 pJ/bit
 with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
 
 ## Tools and set-up
 
 The project needs, on the machine:
-- **signoff**, the project's sign-off command (`signoff help`). `make test` runs the project's unit tests,
-  the logic's own benches (`make logic`), then `signoff run` on every configuration in `signoff/` (`lavrel.toml`, the slice; `pi.toml`, the drawn data PI); only a last line of
+- **signoff**, the project's sign-off command (`signoff help`). `make test` runs `signoff run` on every
+  configuration in `signoff/` (`lavrel.toml`, the slice; `pi.toml`, the drawn data PI), with the project's
+  unit tests (pytest), the logic's own benches (`make logic`) and `pi.toml` beside the slice's sign-off,
+  each into its own log under `build/test/` that is printed when it ends; it fails if any of them fails.
+  Only a last line of
   **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is on the list in
   `signoff/pending`, which `make test` prints at its end.
 - ngspice 45 with OSDI, and the IHP SG13G2 kit under `$PDK_ROOT` (`$PDK_ROOT/ihp-sg13g2`).
@@ -241,11 +245,12 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   far end must keep the line quiet again until tx_ready rises, as at a cold start; a loss of signal is
   flagged 512 to 772 words (1.6 to 2.5 us) after the line falls quiet, a loss of lock some 1000 to 1540
   words after it (tb/logic and the logic bench on the model, typical parameters).
-- **The logic's flow meets setup at slow by 0.028 ns with maximum RC** (the flow run of ed47deb; 0.197 ns
-  on nominal RC in runs 5 to 7): a small change of the logic can move it either way; the worst path is
-  the clock recovery's vote into the loop filter (u_pd.dn to u_lf.acc[14], 13 cells).
-- **The logic's power is not in the energy row**: 101.7 mW at typ (routed netlist, typical library, traffic
-  on the model; flow run of ed47deb), 5.1 pJ/bit, which with the slice's 12.51 pJ/bit gives 17.6 pJ/bit.
+- **The logic's flow meets setup at slow by 0.089 ns with maximum RC** (the flow run of f82936b; 0.028 ns
+  in the run of ed47deb, 0.197 ns on nominal RC in runs 5 to 7): a small change of the logic can move it
+  either way; the worst path was the clock recovery's vote into the loop filter (u_pd.dn to
+  u_lf.acc[14], 13 cells, run of ed47deb).
+- **The logic's power is not in the energy row**: 108.39 mW at typ (routed netlist, typical library, traffic
+  on the model; flow run of f82936b), 5.4 pJ/bit, which with the slice's 12.51 pJ/bit gives 17.9 pJ/bit.
 - **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
   cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
   input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch

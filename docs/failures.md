@@ -695,3 +695,15 @@ commit named (routed block, extracted parasitics, the SDC's 5 % derate).
   pins through instance scopes, so flow/power_activity.py writes each register as a scope holding its Q; an
   unpacked array flattens with element 0 at the top (th_data[38] is element 0 bit 3, read through the
   threshold output registers of the synthesised netlist).
+
+## The lane at a 6 ps largest step, and without KLU (lane_cpu, attempt 5; not landed)
+Runs of the lane deck of run 8 at typ (the .ci/run of a873154, its `lane.sp` copied and cut to 12 ns,
+ngspice 45 on one thread, a shared machine), each changed in one setting only:
+- 4 ps, KLU, trapezoidal (the landed deck): ran 12 ns in 965 CPU s (80 s per ns), 3428 time points,
+  4.3 Newton iterations a point.
+- 6 ps, KLU, trapezoidal: "timestep too small" at 2.335 ns in the CTLE's input npn13G2 (xctle.xqin_p).
+- 6 ps, KLU, gear: the same, at 2.392 ns, same device.
+- 6 ps, ngspice's own sparse solver instead of KLU: the same instant (2.335 ns) and device, and 1.84 times
+  the CPU per time point (330 against 179 s for the first 414 points).
+Cause: not the solver; the input HBT's Newton iteration fails at the larger step during the power-up, at
+every step size down to ngspice's smallest. Fix: none yet; the lane keeps 4 ps (3 ps at fast) and KLU.
