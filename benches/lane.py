@@ -372,10 +372,14 @@ T_VALID = 10.5e-9               # first compared word after this: dividers start
 # itl4 = 40 too, and 3 ps ran through (91 CPU s per ns). With the bench sources ramped over 2 ns, 4 ps ran
 # 16.9 ns on the blocks' own codes, but on the model's codes (the .ci/run of bad1b7c) it stopped so at
 # 2.69 ns in a cml2cmos emitter follower (xc2c_ck3.xqef_n) and 3 ps ran the lane (docs/failures.md, "CI
-# time and the lane's time step"). So fast ramps over 2 ns and runs at 3 ps; vbn is within 1 % 2.7 ns
-# after the ramp at fast (bias_tb_start), before the first compared symbols reach the slicers.
+# time and the lane's time step"). So fast ramps over 2 ns; vbn is within 1 % 2.7 ns after the ramp at
+# fast (bias_tb_start), before the first compared symbols reach the slicers. At fast the lane of commit
+# 3ca3234, fast's list set to (4 ps, 3 ps) (signoff sim lane --corner fast), ran the whole 45.7 ns at 4 ps
+# on the model's codes (0 errors, 166.05 mV, 0.5625 UI, 4460 CPU s on a shared machine, against 5386 at
+# 3 ps), so fast takes 4 ps first like the other corners, and 3 ps
+# only after a stop at 4 ps (each stop at 4 ps seen at fast came in the power-up, before 3 ns).
 LANE_TMAX = (4e-12, 3e-12)
-LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
+LANE_TMAX_BY_CORNER = {}
 LANE_RAMP_BY_CORNER = {"fast": 2e-9}
 LANE_OPTIONS = ".options klu\n"
 

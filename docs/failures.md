@@ -706,4 +706,12 @@ ngspice 45 on one thread, a shared machine), each changed in one setting only:
 - 6 ps, ngspice's own sparse solver instead of KLU: the same instant (2.335 ns) and device, and 1.84 times
   the CPU per time point (330 against 179 s for the first 414 points).
 Cause: not the solver; the input HBT's Newton iteration fails at the larger step during the power-up, at
-every step size down to ngspice's smallest. Fix: none yet; the lane keeps 4 ps (3 ps at fast) and KLU.
+every step size down to ngspice's smallest. Fix: none yet; the lane keeps 4 ps and KLU.
+
+## The lane at fast at 4 ps (lane_cpu; landed)
+The lane at fast had run at 3 ps from the start since the stop at 2.69 ns of the .ci/run of bad1b7c.
+`signoff sim signoff/lavrel.toml lane --corner fast` on commit 3ca3234 with fast's list of largest steps
+set to 4 ps then 3 ps ran the whole 45.7 ns at 4 ps on the model's codes: 0 errors over 320 symbols,
+smallest eye 166.05 mV and 0.5625 UI (164.7 mV at 3 ps in run 7), model agreement 0.21 %, 13.687 pJ/bit,
+lane_cpu_s 4460 on a machine at load 6 to 12 (5386 at 3 ps on a shared machine, 3762 quiet). Fix: fast
+takes 4 ps first like the other corners; 3 ps stays the fallback after a stop at 4 ps.
