@@ -52,8 +52,9 @@ SIDE_JOBS ?= 2           # jobs of the logic's benches while the sign-off runs b
 TEST_LOGS := build/test
 
 # `make test` starts the sign-off of the lane (signoff/lavrel.toml, the longest) at once and runs the
-# unit tests, the logic's benches and every other configuration beside it, each into its own log under
-# build/test/ (printed when it ends); it fails if any of them failed, could not start or left no exit code.
+# unit tests, the logic's benches and every other configuration beside it at a lower priority (nice 10:
+# the lanes' transients, the longest jobs, keep their cores), each into its own log under build/test/
+# (printed when it ends); it fails if any of them failed, could not start or left no exit code.
 .PHONY: test
 test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
 	$(call need,signoff)
@@ -62,7 +63,7 @@ test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic
 	$(call need,verilator)
 	signoff lock
 	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
-	  side() { name=$$1; shift; ( "$$@" > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc ) & }; \
+	  side() { name=$$1; shift; ( nice -n 10 "$$@" > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc ) & }; \
 	  side unit $(PYTHON) -m pytest -q tests; \
 	  side logic $(PYTHON) tb/logic/run_logic.py --jobs $(strip $(SIDE_JOBS)); \
 	  others=""; \
