@@ -68,7 +68,7 @@ test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic
 	  side logic $(PYTHON) tb/logic/run_logic.py --jobs $(strip $(SIDE_JOBS)); \
 	  others=""; \
 	  for c in signoff/*.toml; do case $$c in *.limits.toml|$(CONFIG)) continue;; esac; \
-	    n=$$(basename $$c .toml); others="$$others $$n"; side signoff_$$n signoff run -j 1 $$c; done; \
+	    n=$$(basename $$c .toml); others="$$others $$n"; side signoff_$$n signoff run -j $(strip $(SIDE_JOBS)) $$c; done; \
 	  echo "== signoff run $(CONFIG) (unit tests, the logic's benches and$$others beside it: logs in $(TEST_LOGS)/)"; \
 	  signoff run -j $(strip $(JOBS)) $(CONFIG); main=$$?; wait; \
 	  fail=0; [ $$main -eq 0 ] || { echo "== FAILED: signoff run $(CONFIG) (exit $$main)"; fail=1; }; \
