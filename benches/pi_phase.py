@@ -4,19 +4,25 @@
 The deck holds pi + pidac + bias (from iref = 100 uA), the PI output loaded by one ckbuf, the ckbuf
 loaded as by 8 slicers (128 fF of cap_cmim and 40 fF of wire per side). I and Q are bench sines at
 5 GHz, 300 mV differential amplitude (150 mV per side), common mode 1.7 V, each side through 50 ohm;
-Q lags I by 90 degrees. One transient walks the codes in the order given, one code every T_SEG: the
-14 pidac bits are PWL sources with 50 ps edges (rail to rail) set from tables/pi_codes.hex, as the
-CDR steps the code; each code settles for T_SETTLE and is measured over the whole periods after it.
-(A reset and a new operating point for each code, with alterparam, failed to converge at some codes.)
-The parser finds rising differential zero crossings by linear interpolation and gives, per code, the
-delay from I's rising crossing at the source to the ckbuf output's and to the PI output's (mean over
-the measured periods), the PI output swing per side and the supply currents.
+Q lags I by 90 degrees. One transient walks the codes in the order given: the 14 pidac bits are PWL
+sources with 50 ps edges (rail to rail) set from tables/pi_codes.hex, as the CDR steps the code. Each
+code holds for a whole number of I periods, so that every change lands on a rising I crossing. Three I
+periods are measured: from FIRST_STEP (0.4 ns) after a step to the next code, from FIRST_SLOW (1.4 ns)
+after any other change (the run's first code, a sign bit changing, a magnitude of zero in the code or
+the one before, a jump); the next code starts one period after the last of them, when that period's
+output crossing has come (segments()). (A reset and a new operating point for each code, with
+alterparam, failed to converge at some codes.) The deck saves only the vectors that the wrdata table and
+the device-limit lines read. The parser finds rising differential zero crossings by cubic inverse
+interpolation through the two samples either side of each crossing and gives, per code, the delay from
+I's rising crossing at the source to the ckbuf output's and to the PI output's (mean over the measured
+periods), the PI output swing per side and the supply currents.
 
 The lane imports pi_delay(); the bench benches/pi_tb_phase.py prints the figures of all 64 codes.
 Self-test of the parser on signals with a known answer: python3 benches/pi_phase.py --selftest
 """
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -32,15 +38,23 @@ from pi_codes import read_table  # noqa: E402
 F_CK = 5e9               # I/Q clock
 T_CK = 1.0 / F_CK        # 200 ps
 DEG_PER_CODE = 360.0 / 64
-T_SEG = 1.3e-9           # one code every 1.3 ns
-T_SETTLE = 0.5e-9        # window start after a code change; the first I crossing measured is 0.5 to 0.6 ns
-                         # after it (a sign change settles in about 0.4 ns at slow: the sign npn
-                         # bases and the DAC node), then 3 I periods are measured
+N_MEAS = 3               # I periods measured per code
+FIRST_STEP = 0.4e-9      # first measured I crossing after a step to the next code with no sign bit changing
+                         # and no magnitude zero in either code, and FIRST_SLOW after any other change.
+FIRST_SLOW = 1.4e-9      # Settling (bench pi_settle: each code held 2.6 ns, three periods against the three
+                         # from 2.0 ns) at typ / slow / slow_cold / fast: from 0.4 ns every such step is
+                         # within 0.022 / 0.025 / 0.034 / 0.035 deg of settled (a slow tail; the step itself
+                         # is up to 5 deg off at 0.2 ns). Where a magnitude reaches zero or leaves it the
+                         # phase settles slowest: from 1.4 ns those codes are within 0.016 / 0.047 / 0.031 /
+                         # 0.006 deg, from 0.6 ns (the old window) the worst was 0.11 / 0.17 / 0.21 / 0.05
+                         # deg (codes 48, 16, 48, 48), and from 0.4 ns code 49 is 0.07 deg off at slow
 T_EDGE = 50e-12          # code bit edges, 0 to 100 %
-T_MAX_STEP = 2e-12       # 2 ps steps, crossings interpolated: against 1 ps steps at typ (bench pi) the INL
-                         # moved by 0.007 deg, the smallest step by 0.003 deg and the code-0 delay by
-                         # 0.07 ps, and the run took 133 s of CPU instead of 232 s; at slow, slow_cold
-                         # and fast the INL and smallest step moved by 0.05 deg or less
+T_MAX_STEP = 3e-12       # 3 ps steps, crossings by cubic interpolation: against 1 ps steps (typ, extracted
+                         # pi) the INL moved by 0.004 deg, the smallest and largest steps by 0.0001 and
+                         # 0.003 deg, and the code-0 delay by 0.13 ps (an integration lag that grows as the
+                         # step squared, common to all codes); 81,925 Newton iterations at 24,426 time
+                         # points against 218,756 at 1 ps. Linear interpolation of the crossings was off by
+                         # up to 0.04 deg a code at 2 ps samples and 0.15 deg at 4 ps
 BITS = ["si", "sq"] + [f"wi{k}" for k in range(6)] + [f"wq{k}" for k in range(6)]
 
 
@@ -58,11 +72,39 @@ def code_bits(row):
     return bits
 
 
-def bit_pwl(values, vdd_expr="vdd"):
-    """PWL text of one bit over the code sequence: level values[k] from k x T_SEG, edges of T_EDGE."""
+def segments(codes, table, first=None):
+    """Per code in the order given, (start, first crossing, end) in s: its bits change at start, its first
+    measured I crossing is at start + FIRST_STEP after a step to the next code (code + 1 modulo 64) with
+    the same sign bits and both magnitudes nonzero in this code and the one before, else at start +
+    FIRST_SLOW; the next code starts N_MEAS periods after that crossing. A given `first` (s, a whole
+    number of periods) serves every code (the settling bench)."""
+    codes = list(codes)
+    out = []
+    start = 0.0
+    for k, code in enumerate(codes):
+        if first is not None:
+            f = first
+        else:
+            si, sq, wi, wq = table[code]
+            step = False
+            if k > 0 and code == (codes[k - 1] + 1) % 64:
+                psi, psq, pwi, pwq = table[codes[k - 1]]
+                step = (si, sq) == (psi, psq) and min(wi, wq, pwi, pwq) > 0
+            f = FIRST_STEP if step else FIRST_SLOW
+        n = f / T_CK
+        if abs(n - round(n)) > 1e-6:
+            raise PhaseError(f"segments: first crossing {f:g} s is not a whole number of I periods")
+        end = start + (round(n) + N_MEAS) * T_CK
+        out.append((start, start + f, end))
+        start = end
+    return out
+
+
+def bit_pwl(values, starts, vdd_expr="vdd"):
+    """PWL text of one bit over the code sequence: level values[k] from starts[k], edges of T_EDGE."""
     pts = [f"0 {{{values[0]}*{vdd_expr}}}"]
     for k in range(1, len(values)):
-        t0 = k * T_SEG
+        t0 = starts[k]
         pts.append(f"{t0:.6g} {{{values[k - 1]}*{vdd_expr}}}")
         pts.append(f"{t0 + T_EDGE:.6g} {{{values[k]}*{vdd_expr}}}")
     return " ".join(pts)
@@ -102,12 +144,29 @@ echo "tail_min_v = $&lim_tail_min"
 """
 
 
-def deck(includes, codes, table, outfile="pi_phase.txt"):
-    """Deck text: the bench circuit, one transient over the codes in the order given, one wrdata."""
+# The waveform table that parse() reads: time, then these 7 columns in this order.
+WRDATA = "v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)"
+
+
+def save_line(*texts):
+    """The save command of every node voltage v(...) and source current i(...) that the texts name:
+    ngspice keeps only those vectors of the transient instead of every node and branch of the deck."""
+    vecs = sorted(set(re.findall(r"\b[vi]\([^()]+\)", "\n".join(texts))))
+    if not vecs:
+        raise PhaseError("save_line: the texts name no vector")
+    return "save " + " ".join(vecs)
+
+
+def deck(includes, codes, table, outfile="pi_phase.txt", first=None):
+    """Deck text: the bench circuit, one transient over the codes in the order given (segments()), one
+    wrdata. The device limits are taken from the first code's window on."""
     codes = list(codes)
+    seg = segments(codes, table, first)
+    starts = [x[0] for x in seg]
     bits = [code_bits(table[c]) for c in codes]
-    srcs = "\n".join(f"v{b} {b} 0 pwl({bit_pwl([x[b] for x in bits])})" for b in BITS)
-    t_stop = len(codes) * T_SEG
+    srcs = "\n".join(f"v{b} {b} 0 pwl({bit_pwl([x[b] for x in bits], starts)})" for b in BITS)
+    t_stop = seg[-1][2]
+    limits = LIMITS.format(t0=seg[0][1] - T_CK / 4, t1=t_stop)
     return f"""* pi_phase: phase interpolator per code (written by benches/pi_phase.py)
 {includes}
 vcc   vcc   0 {{vcc}}
@@ -126,7 +185,7 @@ rsip srcip ckip 50
 rsin srcin ckin 50
 rsqp srcqp ckqp 50
 rsqn srcqn ckqn 50
-* code bits, codes {codes[0]}..{codes[-1]} in the order given, one every {T_SEG * 1e9:g} ns
+* code bits, codes {codes[0]}..{codes[-1]} in the order given, from {" ".join(f"{x:.4g}" for x in starts)} s
 {srcs}
 xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
 xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbp vddac 0 pidac
@@ -139,16 +198,22 @@ cwire_n ckn 0 40f
 .control
 set wr_singlescale
 set wr_vecnames
+{save_line(WRDATA, limits)}
 tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
-{LIMITS.format(t0=T_SETTLE, t1=t_stop)}
-wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)
+{limits}
+wrdata {outfile} {WRDATA}
 .endc
 .end
 """
 
 
 def rising_crossings(t, v):
-    """Times where v crosses zero going up, by linear interpolation. Raises on bad input."""
+    """Times where v crosses zero going up. Raises on bad input.
+
+    Each crossing lies between samples k and k+1 (v[k] < 0 <= v[k+1]). Where the four samples k-1..k+2
+    exist and rise monotonically, the crossing is the value at v = 0 of the cubic through them with t as a
+    function of v (inverse interpolation), kept if it falls between t[k] and t[k+1]; elsewhere it is the
+    straight line through samples k and k+1."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.ndim != 1 or t.shape != v.shape or len(t) < 2:
@@ -158,7 +223,25 @@ def rising_crossings(t, v):
     if np.any(np.diff(t) <= 0):
         raise PhaseError("crossings: time is not increasing")
     k = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    out = t[k] - v[k] * (t[k + 1] - t[k]) / (v[k + 1] - v[k])
+    inner = (k >= 1) & (k + 2 < len(t))
+    kk = k[inner]
+    idx = np.stack([kk - 1, kk, kk + 1, kk + 2], axis=1)
+    tv, vv = t[idx], v[idx]
+    rising = np.all(np.diff(vv, axis=1) > 0, axis=1)
+    vv = np.where(rising[:, None], vv, np.arange(4.0))   # a placeholder where it is not used
+    cub = np.zeros(len(kk))
+    for i in range(4):
+        w = np.ones(len(kk))
+        for j in range(4):
+            if j != i:
+                w *= -vv[:, j] / (vv[:, i] - vv[:, j])
+        cub += w * tv[:, i]
+    use = rising & (cub >= t[kk]) & (cub <= t[kk + 1])
+    inner_out = out[inner]
+    inner_out[use] = cub[use]
+    out[inner] = inner_out
+    return out
 
 
 def delay_after(t_ref, t_sig, period=T_CK):
@@ -208,18 +291,27 @@ def figures(phase_deg):
 
 
 def parse_window(t, a, t0, t1, where):
-    """One code's window of the waveform table: reference (I) crossings in [t0, t1 - T_CK), output
-    crossings in [t0, t1), so that each reference has a whole period to find its output crossing.
+    """One code's window of the waveform table: reference (I) crossings in [t0, t1 - T_CK / 2), output
+    crossings in [t0, t1); a reference whose output crossing (less than a period after it) falls past t1
+    is left out by delay_after. The crossings are found on the window's samples and the two either side
+    of it, so that a crossing near either end still has its cubic (the outputs answer the next code's
+    bits tens of ps after the change, through their 50 ps edges and the pidac: after those samples).
     Gives delays (s) of the ckbuf and PI outputs after I, PI output swings per side (V) over
     [t0, t1), and mean supply currents (A) over the whole periods from t0."""
     m = (t >= t0) & (t < t1)
     if np.count_nonzero(m) < 100:
         raise PhaseError(f"{where}: too few samples in {t0:g}..{t1:g} s")
-    tm = t[m]
-    t_i = rising_crossings(tm, a[m, 1])
-    t_i = t_i[t_i < t1 - T_CK]
-    t_pi = rising_crossings(tm, a[m, 2])
-    t_ck = rising_crossings(tm, a[m, 5])
+    idx = np.nonzero(m)[0]
+    lo, hi = max(idx[0] - 2, 0), min(idx[-1] + 3, len(t))
+
+    def crossings(col):
+        tc = rising_crossings(t[lo:hi], a[lo:hi, col])
+        return tc[(tc >= t0) & (tc < t1)]
+
+    t_i = crossings(1)
+    t_i = t_i[t_i < t1 - T_CK / 2]
+    t_pi = crossings(2)
+    t_ck = crossings(5)
     n_per = int((t1 - t0) / T_CK)
     w = (t >= t0) & (t <= t0 + n_per * T_CK)
     if n_per < 1 or t[w][-1] - t[w][0] < 0.99 * n_per * T_CK:
@@ -233,23 +325,24 @@ def parse_window(t, a, t0, t1, where):
             "ivcc": -mean_of(6), "ivdd": -mean_of(7)}
 
 
-def parse(path, codes):
+def parse(path, codes, table, first=None):
     """The whole run's table: {code: parse_window of its segment}. Raises if short or garbled."""
     codes = list(codes)
+    seg = segments(codes, table, first)
     a = spice_run.read_wrdata(path, 7)
     t = a[:, 0]
-    t_stop = len(codes) * T_SEG
+    t_stop = seg[-1][2]
     if t[-1] < t_stop * 0.999:
         raise PhaseError(f"{path}: transient ends at {t[-1]:g} s, expected {t_stop:g}")
     out = {}
-    for k, code in enumerate(codes):
-        out[code] = parse_window(t, a, k * T_SEG + T_SETTLE, (k + 1) * T_SEG - 1e-13,
-                                 f"{path} code {code}")
+    for code, (_, t_first, end) in zip(codes, seg):
+        out[code] = parse_window(t, a, t_first - T_CK / 4, end - 1e-13, f"{path} code {code}")
     return out
 
 
-def run_codes(folder, codes=range(64), c=None):
-    """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code."""
+def run_codes(folder, codes=range(64), c=None, first=None):
+    """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code.
+    `first` other than None holds every code alike (segments())."""
     c = c or spice_run.corner()
     table = read_table(os.path.join(ROOT, "tables", "pi_codes.hex"))
     codes = list(codes)
@@ -259,8 +352,8 @@ def run_codes(folder, codes=range(64), c=None):
     out = os.path.join(folder, "pi_phase.txt")
     if os.path.exists(out):
         os.remove(out)   # no result of an earlier run may stand in for this one
-    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt"))
-    return parse(out, codes)
+    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt", first))
+    return parse(out, codes, table, first)
 
 
 def pi_delay(folder, codes=range(64), c=None):
@@ -289,6 +382,15 @@ def _selftest():
     # a falling signal must not be taken for a rising one: it sits half a period away
     d = delay_after(tc, rising_crossings(t, -np.sin(2 * math.pi * F_CK * (t - 20e-12))))
     assert abs(d - 120e-12) < 0.05e-12, d
+    # a crossing with curvature (a second harmonic added): from 3 ps samples the cubic is within 5 fs
+    # (a straight line through the two samples either side is some 40 fs off)
+    t3 = np.arange(0, 1.2e-9, 3e-12) + 0.37e-12
+    for lag in (13e-12, 150e-12):
+        x = 2 * math.pi * F_CK * (t3 - lag)
+        tc3 = rising_crossings(t3, np.sin(x) + 0.3 * (1 - np.cos(2 * x)))
+        want = lag + T_CK * np.round((tc3 - lag) / T_CK)
+        assert len(tc3) == 6 and np.max(np.abs(tc3 - want)) < 5e-15, (lag, tc3 - want)
+    assert save_line("v(a)-v(b) i(vx)", "let q = max(v(xpi.c), v(a))") == "save i(vx) v(a) v(b) v(xpi.c)"
     ideal = DEG_PER_CODE * np.arange(64) + 30.0
     bump = np.zeros(64)
     bump[10], bump[40] = 4.0, -7.0       # unequal worsts in both orders

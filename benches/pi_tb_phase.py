@@ -4,9 +4,13 @@
 Shows: for each code, pi + pidac + bias (iref = 100 uA) with the PI output loaded by one ckbuf, the
 ckbuf loaded as by 8 slicers; I and Q bench sines at 5 GHz, 150 mV per side about 1.7 V, each side
 through 50 ohm (sine edges: 10-90 % of a half period is 59 ps), Q lagging I by 90 deg. The phase of
-a code is the mean delay (over 2 or 3 periods, from 0.5 to 0.6 ns after the code bits change; one
-transient steps through the codes 0..63, one every 1.3 ns) from I's rising differential zero
-crossing at the source to the ckbuf output's rising differential crossing, as a lag in degrees.
+a code is the mean delay (over the 3 periods whose I crossings come 0.4, 0.6 and 0.8 ns after the code bits
+change, or 1.4, 1.6 and 1.8 ns after a change other than a step to the next code with the same sign bits and
+no magnitude zero in either code: the first code, 1, 16, 17, 32, 33, 48 and 49; 2 periods where the last
+output crossing would fall past the next change; one transient steps through the codes 0..63, each change
+on a rising I crossing, 72 ns in all) from I's rising differential zero crossing at the source to the
+ckbuf output's rising differential crossing, as a lag in degrees. Crossings are interpolated by a cubic
+through the 3 ps steps. The windows follow bench pi_settle (benches/pi_phase.py FIRST_STEP, FIRST_SLOW).
 Run: signoff sim signoff/lavrel.toml pi --corner typ   (one ngspice run: one transient through the 64 codes, one thread)
 Figures:
   inl_abs_deg     largest |phase - c x 5.625 deg - offset| over the 64 codes, offset the mean deviation
@@ -19,12 +23,15 @@ Figures:
   ivcc_ma_max     the same, largest over codes
   ivdd_ma         pidac vdd current (dumped bits and logic), mean over codes
   vbc_max_v       largest base-collector bias (base minus collector) of the PI's signal path (core
-                  pairs, cascodes, limiting buffer) over the run after the first code's settling
-                  (benches/pi_phase.py LIMITS)
-  vbc_core_max_v  the same, the core pairs alone; vbc_sign_max_v: pidac's sign npn;
-                  vbc_tail_max_v: the tails (keep-alive, buffer and follower tails)
+                  pairs, cascodes, limiting buffer) over the whole run (benches/pi_phase.py LIMITS: this
+                  one measure has no window)
+  vbc_core_max_v  the same, the core pairs alone, over the run after the first code's settling (from its
+                  window's start, 1.35 ns); vbc_sign_max_v: pidac's sign npn; vbc_tail_max_v: the tails
+                  (keep-alive, buffer and follower tails), over the same span
   vce_max_v       largest VCE of any npn13G2 of pi and pidac over the same span
-  tail_min_v      lowest PI tail node (tip tin tqp tqn); pidac's header wants 0.7 V or more
+  tail_min_v      lowest PI tail node (tip tin tqp tqn) over the same span; pidac's header wants 0.7 V
+                  or more
+A last comment line gives the ngspice run's CPU seconds.
 Exits non-zero if the simulation fails or any value is missing or garbled.
 """
 import os
@@ -61,6 +68,7 @@ def main():
     for name in ("vbc_max_v", "vbc_core_max_v", "vbc_sign_max_v", "vbc_tail_max_v", "vce_max_v",
                  "tail_min_v"):
         print(f"{name} = {spice_run.figure(log, name):.4f}")
+    print(f"# ngspice run: {spice_run.thread_cpu():.1f} s of CPU (user and system)")
 
 
 if __name__ == "__main__":
