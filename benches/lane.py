@@ -81,6 +81,16 @@ TOP = ("channel/channel.sp", "spice/lavrel_rx.sp")
 OPTIONS = ".options abstol=1e-10\n"
 MAX_STEPS = (1.9e-12, 1.7e-12, 1.0e-12)   # largest time steps tried in turn: 2 ps stopped once with
 #   "timestep too small" at a PWL corner; each smaller step is tried only after the larger one failed
+# The front end's AC and transient (frontend_ac, frontend_tran) solve with KLU in place of ngspice's
+#   default sparse solver: 13,372 equations in the AC deck, whose operating point took 1649 Newton
+#   iterations (a failed plain Newton, a failed dynamic gmin stepping, then true gmin stepping), 19 of its
+#   43 CPU s in factoring. With KLU the AC deck took 21 CPU s against 52 and its response moved by 2e-9 of
+#   its largest value; the transient took 59 and 69 CPU s (without and with noopiter, a loaded machine)
+#   against 87, its fits and eye the same to 0.01 mV (runs of both decks at typ, recorded in the commit
+#   that made the change). noopiter leaves out the plain Newton, which failed first at typ and slow_cold.
+#   KLU breaks .noise, so the noise decks keep the default solver; a run that fails under KLU (an HBT
+#   operating point can) is run again with the default solver.
+KLU_OPTIONS = ".options klu noopiter\n"
 
 
 def tx_lines(levels, rj_rms=0.0, t_first=T_FIRST):
@@ -131,6 +141,18 @@ def iq_lines():
                    f"vck{name}n ck{name}sn 0 sin({IQ_CM} {-IQ_AMP} {F_CK} 0 0 {ph})\n"
                    f"rck{name}p ck{name}sp ck{name}p {R_SRC}\nrck{name}n ck{name}sn ck{name}n {R_SRC}\n")
     return "".join(out)
+
+
+def klu_first(folder, name, run_with):
+    """run_with(KLU_OPTIONS), or, should that fail, run_with("") (ngspice's default solver); the failed
+    run's log is kept as NAME_klu_failed.log."""
+    try:
+        return run_with(KLU_OPTIONS)
+    except sr.SimError:
+        sr.keep_log(folder, name, "klu_failed")
+        print(f"# {name}: the run with KLU failed (see {name}_klu_failed.log); running it again with "
+              "ngspice's default solver", file=sys.stderr)
+        return run_with("")
 
 
 def run_tran(folder, name, deck_of_step):
@@ -189,13 +211,20 @@ def frontend_ac(c, folder):
                      f"vbb{b}0 bb{b}0 0 {vb[0]}\nvbb{b}1 bb{b}1 0 {vb[1]}\n" +
                      frontend_load(str(b), f"fep{b}", f"fen{b}", "ckst_p", "ckst_n"))
     outs = " ".join(f"real(v(fep{b})-v(fen{b})) imag(v(fep{b})-v(fen{b}))" for b in range(4))
-    deck = ("* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
+    deck = lambda solver: (  # noqa: E731
+            "* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + solver + supplies(c) +
             f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" + "".join(lines) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"ac lin {nh} {f0:.6e} {nh * f0:.6e}\n"
             f"wrdata fe_ac.txt {outs}\n"
             ".endc\n.end\n")
-    sr.run(folder, "frontend_ac", deck)
+    out = os.path.join(folder, "fe_ac.txt")
+
+    def run_with(solver):
+        if os.path.exists(out):
+            os.remove(out)          # no output of a failed run may stand in for this one
+        return sr.run(folder, "frontend_ac", deck(solver))
+    klu_first(folder, "frontend_ac", run_with)
     a = sr.read_wrdata(os.path.join(folder, "fe_ac.txt"), 8)
     freq = a[:, 0]
     if len(freq) != nh or abs(freq[0] - f0) > 1e-6 * f0:
@@ -250,8 +279,8 @@ def frontend_tran(c, folder, boost, nsym=120):
     levels, _ = txgen.pam4_symbols(nsym)
     tstop = T_FIRST + (nsym + 2) * UI
     vb = [c["vdd"] if (boost >> b) & 1 else 0.0 for b in range(2)]
-    deck = lambda st: (  # noqa: E731
-            f"* lane front end, boost {boost}\n" + sr.includes(c, TOP) + OPTIONS + supplies(c) +
+    deck = lambda st, solver: (  # noqa: E731
+            f"* lane front end, boost {boost}\n" + sr.includes(c, TOP) + OPTIONS + solver + supplies(c) +
             tx_lines(levels) +
             "xterm padp padn vcca 0 term\n"
             "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
@@ -262,18 +291,31 @@ def frontend_tran(c, folder, boost, nsym=120):
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\n"
             f"wrdata fe_b{boost}.txt v(fep)-v(fen)\n.endc\n.end\n")
-    run_tran(folder, f"frontend_b{boost}", deck)
-    a = sr.read_wrdata(os.path.join(folder, f"fe_b{boost}.txt"), 1)
+    out = os.path.join(folder, f"fe_b{boost}.txt")
+
+    def run_with(solver):
+        if os.path.exists(out):
+            os.remove(out)          # no output of a failed run may stand in for this one
+        return run_tran(folder, f"frontend_b{boost}", lambda st: deck(st, solver))
+    klu_first(folder, f"frontend_b{boost}", run_with)
+    a = sr.read_wrdata(out, 1)
     return a, levels, eye.eye_metrics(a[:, 0], a[:, 1], UI, T_FIRST, levels, skip=16, max_delay=2e-9)
 
 
 # ---------------------------------------------------------------- step 2: thresholds to codes
+# The threshold sweep's largest step: 250 ps (4 mV of the ramp) against the bench slicer_tb_dc's 125 ps.
+#   At typ and slow the five thresholds moved by 0.004 mV or less, the LSB by 0.0001 mV, and the run took
+#   28 % (typ) and 10 % (slow, where the operating point's gmin stepping weighs more) less CPU (runs of
+#   this deck, recorded in the commit that set it).
+THRESHOLD_TMAX_PS = 250
+
+
 def threshold_codes(c, folder, wanted_mv):
     """Codes (0..127) for each wanted differential threshold in mV, from a fit of slicer and tdac runs."""
     import slicer_threshold as st
     codes = [16, 48, 64, 80, 112]
     log = sr.run(folder, "threshold", "* lane threshold calibration\n" + sr.includes(c) +
-                 st.deck(codes, temp_c=c["temp"]))
+                 st.deck(codes, temp_c=c["temp"], tmax_ps=THRESHOLD_TMAX_PS))
     thr = st.parse(log)
     x = np.array(sorted(thr))
     y = np.array([thr[k] for k in x])

@@ -208,14 +208,16 @@ def _bits(code):
     return [(code >> k) & 1 for k in range(7)]
 
 
-def deck(codes, use_bias=None, temp_c=None, nofs=0):
+def deck(codes, use_bias=None, temp_c=None, nofs=0, tmax_ps=TMAX_PS):
     """Deck body (no title, no models, no cells) measuring the threshold of each code in codes.
 
     It uses the cells slicer and tdac and the parameters vcc and vdd of the header. Its log holds one
     line 'slicer_threshold codes: ...' and, for each code c, 'thr_mv_c<c> = <number>' (a code whose
     crossing is not found prints an Error line in its place). temp_c is the corner's temperature, for
     the nodesets only (default: SIGNOFF_TEMP, else 27 C). nofs: each tdac's fixed offset units (0: the
-    data and edge slicers' tdac; spice/lavrel_rx.py's ER_OFFSET_UNITS: the error slicer's)."""
+    data and edge slicers' tdac; spice/lavrel_rx.py's ER_OFFSET_UNITS: the error slicer's). tmax_ps: the
+    largest time step (the lane's and the model's threshold against code take a larger one,
+    benches/lane.py threshold_codes)."""
     codes = list(codes)
     if not codes or len(set(codes)) != len(codes):
         raise ValueError("codes must be a non-empty list without repeats")
@@ -261,7 +263,7 @@ def deck(codes, use_bias=None, temp_c=None, nofs=0):
     out.append(".control\n")
     out.append(f"echo \"{MARK} {' '.join(str(c) for c in codes)}\"\n")
     th, tr = T_HOLD_NS, T_RAMP_NS
-    out.append(f"tran 10p {th + 2 * tr}n 0 {TMAX_PS}p\n")
+    out.append(f"tran 10p {th + 2 * tr}n 0 {tmax_ps:g}p\n")
     for c in codes:
         out.append(f"let vd_c{c} = v(xs_c{c}.mop) - v(xs_c{c}.mon)\n")
         # a failed meas keeps the value it had: 99 V marks "not found", and no figure is printed then

@@ -8,6 +8,7 @@ with a start-up file that loads the kit's OSDI models; a failed run raises, so t
 """
 import os
 import re
+import shutil
 import subprocess
 import threading
 
@@ -102,6 +103,15 @@ def run(folder, name, deck):
         why = bad.strip() if bad else f"exit {p.returncode}"
         raise SimError(f"ngspice {name} failed: {why} (see {log})")
     return text
+
+
+def keep_log(folder, name, tag):
+    """Copy NAME.log and NAME.err of a failed run to NAME_TAG.log and NAME_TAG.err, before a rerun of the
+    same deck name writes over them."""
+    for ext in (".log", ".err"):
+        src = os.path.join(folder, name + ext)
+        if os.path.exists(src):
+            shutil.copyfile(src, os.path.join(folder, f"{name}_{tag}{ext}"))
 
 
 def read_wrdata(path, ncols):
