@@ -33,6 +33,13 @@ OFFSET_SIGMA_MV until a mismatch bench gives it.
 measure_set runs three groups of these side by side, in threads (the front end: AC, transient, .noise; the
 PI; the slicer: .noise, threshold, aperture), each ngspice run on one thread and each group in folders of
 its own; each step's CPU time (cpu in a set) is its own thread's, ngspice runs included.
+What a set's decks spend (each figure keeps its definition; the studies behind each choice stand beside
+it in the code): the front end's AC and transient solve with KLU and no plain Newton before gmin stepping
+(lane.KLU_OPTIONS; the AC deck's operating point was most of its CPU); the PI deck runs with KLU at a
+3 ps largest step (PI_MAX_STEP; the bench pi keeps 2 ps); the threshold sweep at a 250 ps largest step
+(lane.THRESHOLD_TMAX_PS); the aperture's edge comes 3.5 ns into the power-up, not 5 ns
+(slicer_aperture.T_EDGE). The noise decks are as before (KLU breaks .noise). A run that fails under KLU
+is run again with ngspice's default solver.
 Sets for drift: set 0 is the reference, sets 1 to 3 move temperature, vcc and vdd alone (corner_at writes
 a copy of the corner's header with `.temp` and the supply parameters changed).
 Run as a bench of its own (writes a parameter folder from the corner signoff gives):
@@ -430,11 +437,26 @@ def measure_aperture(c, folder):
     return ap
 
 
+# The PI deck of a set: pi_phase's deck with KLU and a largest step of 3 ps (the bench pi keeps 2 ps and the
+#   default solver). Against that bench's deck at typ, all 64 codes: KLU alone gave the same delays (to
+#   0.001 ps) for 11 % less CPU; 3 ps moved every delay by +0.09 ps (at most 0.11 ps), the INL and the
+#   smallest step by 0.005 deg or less; 4 ps moved the delays by +0.22 ps (runs of these decks, recorded in
+#   the commit that set them). A run that fails under KLU is run again with the default solver.
+PI_MAX_STEP = 3e-12
+PI_OPTIONS = ".options klu\n"
+
+
 def measure_pi(c, folder, codes=range(PI_CODES)):
-    """Delays (ps, codes 0..63, rising) of the data PI from pi_phase.run_codes."""
+    """Delays (ps, codes 0..63, rising) of the data PI from pi_phase.run_codes (PI_MAX_STEP, PI_OPTIONS)."""
     import pi_phase
     codes = sorted(codes)
-    r = pi_phase.run_codes(folder, codes, c)
+    try:
+        r = pi_phase.run_codes(folder, codes, c, max_step=PI_MAX_STEP, options=PI_OPTIONS)
+    except sr.SimError:
+        sr.keep_log(folder, "pi_phase", "klu_failed")
+        print("# pi_phase: the run with KLU failed (see pi_phase_klu_failed.log); running it again with "
+              "ngspice's default solver", file=sys.stderr)
+        r = pi_phase.run_codes(folder, codes, c, max_step=PI_MAX_STEP)
     return unwrap_delays(codes, [r[k]["delay_ck"] for k in codes])
 
 

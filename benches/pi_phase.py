@@ -102,8 +102,10 @@ echo "tail_min_v = $&lim_tail_min"
 """
 
 
-def deck(includes, codes, table, outfile="pi_phase.txt"):
-    """Deck text: the bench circuit, one transient over the codes in the order given, one wrdata."""
+def deck(includes, codes, table, outfile="pi_phase.txt", max_step=T_MAX_STEP, options=""):
+    """Deck text: the bench circuit, one transient over the codes in the order given, one wrdata;
+    max_step the transient's largest step, options extra option lines (the model's parameter sets:
+    benches/model_params.py)."""
     codes = list(codes)
     bits = [code_bits(table[c]) for c in codes]
     srcs = "\n".join(f"v{b} {b} 0 pwl({bit_pwl([x[b] for x in bits])})" for b in BITS)
@@ -136,10 +138,10 @@ xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
 xcl_n ckn 0 cap_cmim w=9.2u l=9.2u
 cwire_p ckp 0 40f
 cwire_n ckn 0 40f
-.control
+{options}.control
 set wr_singlescale
 set wr_vecnames
-tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
+tran {max_step:g} {t_stop:g} 0 {max_step:g}
 {LIMITS.format(t0=T_SETTLE, t1=t_stop)}
 wrdata {outfile} v(srcip)-v(srcin) v(pip)-v(pin) v(pip) v(pin) v(ckp)-v(ckn) i(vccpi) i(vddac)
 .endc
@@ -248,8 +250,9 @@ def parse(path, codes):
     return out
 
 
-def run_codes(folder, codes=range(64), c=None):
-    """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code."""
+def run_codes(folder, codes=range(64), c=None, max_step=T_MAX_STEP, options=""):
+    """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code.
+    max_step and options as deck's."""
     c = c or spice_run.corner()
     table = read_table(os.path.join(ROOT, "tables", "pi_codes.hex"))
     codes = list(codes)
@@ -259,7 +262,7 @@ def run_codes(folder, codes=range(64), c=None):
     out = os.path.join(folder, "pi_phase.txt")
     if os.path.exists(out):
         os.remove(out)   # no result of an earlier run may stand in for this one
-    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt"))
+    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt", max_step, options))
     return parse(out, codes)
 
 

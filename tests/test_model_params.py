@@ -180,3 +180,94 @@ def test_line_buffered_ngspice_shim(tmp_path):
         p = subprocess.run([shim, "-v"], capture_output=True, text=True)
         assert p.returncode == 0 and "ngspice" in (p.stdout + p.stderr).lower()
     assert os.environ.get("PATH") == before
+
+
+def _pi_runs(monkeypatch, failures):
+    """spice_run.run stand-in for the PI deck: fails with the given messages in turn, then writes a
+    waveform table whose ckbuf output lags I by 40 ps plus 3.125 ps a code (the codes in run.codes);
+    returns the decks run and the stand-in."""
+    import pi_phase
+    import spice_run as sr
+    decks = []
+
+    def run(folder, name, deck):
+        decks.append(deck)
+        with open(os.path.join(folder, name + ".log"), "w") as f:
+            f.write(f"log of run {len(decks)}\n")
+        if len(decks) <= len(failures):
+            raise sr.SimError(failures[len(decks) - 1])
+        codes = np.asarray(list(run.codes))
+        t = np.arange(0, len(codes) * pi_phase.T_SEG, 1e-12)
+        seg = np.minimum((t / pi_phase.T_SEG).astype(int), len(codes) - 1)
+        lag = 40e-12 + codes[seg] * pi_phase.T_CK / 64
+        i = np.sin(2 * np.pi * t / pi_phase.T_CK)
+        o = np.sin(2 * np.pi * (t - lag) / pi_phase.T_CK)
+        cols = [t, i, o, 1.7 + 0.1 * o, 1.7 - 0.1 * o, o, np.full_like(t, -1e-3), np.full_like(t, -1e-3)]
+        np.savetxt(os.path.join(folder, "pi_phase.txt"), np.stack(cols, axis=1), header="x", comments="")
+        return ""
+    monkeypatch.setattr(sr, "run", run)
+    return decks, run
+
+
+def test_measure_pi_runs_with_klu_and_its_step(monkeypatch, tmp_path):
+    decks, run = _pi_runs(monkeypatch, [])
+    run.codes = range(0, 64, 8)
+    d = mp.measure_pi({"header": "h", "netlist": "n"}, str(tmp_path), run.codes)
+    assert len(decks) == 1 and ".options klu\n" in decks[0]
+    assert f"tran {mp.PI_MAX_STEP:g} " in decks[0]
+    assert d[8] - d[0] == pytest.approx(8 * 200 / 64, abs=0.05) and d[0] == pytest.approx(40.0, abs=0.05)
+
+
+def test_measure_pi_runs_again_without_klu_after_a_failure(monkeypatch, tmp_path):
+    decks, run = _pi_runs(monkeypatch, ["ngspice pi_phase failed: Error: Transient op failed"])
+    run.codes = range(0, 64, 8)
+    d = mp.measure_pi({"header": "h", "netlist": "n"}, str(tmp_path), run.codes)
+    assert len(decks) == 2 and ".options klu" in decks[0] and ".options klu" not in decks[1]
+    assert f"tran {mp.PI_MAX_STEP:g} " in decks[1]
+    assert open(os.path.join(str(tmp_path), "pi_phase_klu_failed.log")).read() == "log of run 1\n"
+    assert d[0] == pytest.approx(40.0, abs=0.05)
+    # a failure of the second run too fails the measurement
+    decks, run = _pi_runs(monkeypatch, ["Transient op failed", "Transient op failed"])
+    run.codes = range(0, 64, 8)
+    with pytest.raises(Exception):
+        mp.measure_pi({"header": "h", "netlist": "n"}, str(tmp_path), run.codes)
+
+
+def test_pi_deck_of_the_bench_is_unchanged_by_default():
+    """The bench pi keeps its 2 ps step and the default solver; the options go before .control."""
+    import pi_phase
+    sys.path.insert(0, os.path.join(ROOT, "tables"))
+    from pi_codes import read_table
+    table = read_table(os.path.join(ROOT, "tables", "pi_codes.hex"))
+    d = pi_phase.deck("* includes", range(4), table)
+    assert "tran 2e-12 5.2e-09 0 2e-12\n" in d and ".options" not in d
+    d = pi_phase.deck("* includes", range(4), table, max_step=3e-12, options=".options klu\n")
+    assert "tran 3e-12 5.2e-09 0 3e-12\n" in d and ".options klu\n.control\n" in d
+
+
+def test_front_end_decks_solve_with_klu_first(monkeypatch, tmp_path):
+    """lane.klu_first: KLU first; after a failure the default solver, the failed log kept."""
+    import lane
+    import spice_run as sr
+    folder = str(tmp_path)
+    calls = []
+
+    def run_with(solver):
+        calls.append(solver)
+        with open(os.path.join(folder, "x.log"), "w") as f:
+            f.write(f"log {len(calls)}\n")
+        if len(calls) == 1:
+            raise sr.SimError("ngspice x failed: Transient op failed")
+        return "ok"
+    assert lane.klu_first(folder, "x", run_with) == "ok"
+    assert calls == [lane.KLU_OPTIONS, ""] and "klu" in lane.KLU_OPTIONS
+    assert open(os.path.join(folder, "x_klu_failed.log")).read() == "log 1\n"
+    calls.clear()
+    assert lane.klu_first(folder, "y", lambda s: calls.append(s) or "first") == "first" and calls == [lane.KLU_OPTIONS]
+
+
+def test_threshold_deck_step():
+    import lane
+    import slicer_threshold as st
+    assert f"0 {st.TMAX_PS}p\n" in st.deck([64], use_bias=True, temp_c=27)
+    assert f"0 {lane.THRESHOLD_TMAX_PS}p\n" in st.deck([64], use_bias=True, temp_c=27, tmax_ps=lane.THRESHOLD_TMAX_PS)
