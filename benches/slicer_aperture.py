@@ -29,9 +29,17 @@ import spice_run as sr  # noqa: E402
 
 TPER = 200e-12               # 5 GHz clock
 TRAMP = 20e-12               # clock and step ramps, 0 to 100 %
-T_EDGE = 5e-9                # source ckp edge (ramp centre) under test: vbt has settled by then (bench
-#                              bias_tb_start: within 3.3 ns at every corner); at code 64 the tdac's two
-#                              sides are equal, so vbn, still settling, moves no threshold
+T_EDGE = 3.5e-9              # source ckp edge (ramp centre) under test, 2.5 ns after the supplies' ramp.
+#   The bias is still settling then, and was at 5 ns too: vbt in this deck comes down to its final value
+#   from 25 mV above at typ and rises to it from below when cold (24 mV short at 3.5 ns at slow_cold), and
+#   vbn is far from its final value (at code 64 the tdac's two sides are equal, so vbn moves no threshold).
+#   What it moves is far inside the 4 ps grid of offsets: against an edge at 5 ns (this bench before), the
+#   decisions flip between the same two offsets at each corner and at the temperatures and supply steps of
+#   the drift sets, and the clock crossing (ckbuf_ps, hence aperture_ps) moves by 0.3 ps or less (runs of
+#   this deck at each of them, recorded in the commit that set 3.5 ns). On a grid of 0.5 ps (typ) the
+#   sampling instant moves some 0.25 ps a nanosecond of power-up from 3 to 10 ns. The run's time points
+#   fall from 1692 to some 1200. Larger steps than 4 ps: 6 ps moved nothing at typ but stopped in the
+#   bias block's start-up at 110 C ('timestep too small' at xbias.xqbeta near 2.1 ns), 8 ps at typ.
 STEP_MV = 100.0              # the step's size either side of zero, differential
 OFFSETS_PS = np.arange(-10.0, 54.0, 4.0)   # step centre after the source edge: 16 slicers
 VCM_BELOW = 0.3              # input common mode below vcc, as the CTLE's output

@@ -45,3 +45,16 @@ def test_deck_has_one_step_per_offset_and_the_edge():
     assert d.count(" slicer\n") == len(sa.OFFSETS_PS)
     assert d.count(" tdac\n") == len(sa.OFFSETS_PS)
     assert "xbias iref vbt vbn vcca vdda 0 vbp bias" in d
+
+
+def test_deck_edge_and_stop():
+    """The clock's rising ramps are centred on T_EDGE + k TPER, the steps on T_EDGE + each offset, and the
+    run stops one period after the edge under test, at the 4 ps largest step."""
+    d = sa.deck("* includes")
+    line = [ln for ln in d.splitlines() if ln.startswith("vckr ")][0]
+    delay_ps = float(line.split("pulse(0 1 ")[1].split("p")[0])
+    assert (delay_ps + sa.TRAMP * 1e12 / 2 - sa.T_EDGE * 1e12) % (sa.TPER * 1e12) == pytest.approx(0.0, abs=1e-6)
+    assert f"tran 4p {sa.T_EDGE + sa.TPER:.4e} 0 4p" in d
+    t0 = sa.T_EDGE + sa.OFFSETS_PS[0] * 1e-12 - sa.TRAMP / 2
+    assert f"vstep0 st0 0 pwl(0 {-sa.STEP_MV / 2e3} {t0:.6e} " in d
+    assert 2e-9 < sa.T_EDGE - sa.T_RAMP_PU     # the bias has started well before the edge (see T_EDGE)
