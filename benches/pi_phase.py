@@ -157,9 +157,10 @@ def save_line(*texts):
     return "save " + " ".join(vecs)
 
 
-def deck(includes, codes, table, outfile="pi_phase.txt", first=None):
+def deck(includes, codes, table, outfile="pi_phase.txt", first=None, max_step=T_MAX_STEP, options=""):
     """Deck text: the bench circuit, one transient over the codes in the order given (segments()), one
-    wrdata. The device limits are taken from the first code's window on."""
+    wrdata. The device limits are taken from the first code's window on. max_step: the transient's
+    largest step; options: extra option lines (the model's parameter sets: benches/model_params.py)."""
     codes = list(codes)
     seg = segments(codes, table, first)
     starts = [x[0] for x in seg]
@@ -195,11 +196,11 @@ xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
 xcl_n ckn 0 cap_cmim w=9.2u l=9.2u
 cwire_p ckp 0 40f
 cwire_n ckn 0 40f
-.control
+{options}.control
 set wr_singlescale
 set wr_vecnames
 {save_line(WRDATA, limits)}
-tran {T_MAX_STEP:g} {t_stop:g} 0 {T_MAX_STEP:g}
+tran {max_step:g} {t_stop:g} 0 {max_step:g}
 {limits}
 wrdata {outfile} {WRDATA}
 .endc
@@ -340,9 +341,9 @@ def parse(path, codes, table, first=None):
     return out
 
 
-def run_codes(folder, codes=range(64), c=None, first=None):
+def run_codes(folder, codes=range(64), c=None, first=None, max_step=T_MAX_STEP, options=""):
     """Run the deck at the corner that signoff set (or `c` from spice_run.corner()); parse each code.
-    `first` other than None holds every code alike (segments())."""
+    `first` other than None holds every code alike (segments()); max_step and options as deck's."""
     c = c or spice_run.corner()
     table = read_table(os.path.join(ROOT, "tables", "pi_codes.hex"))
     codes = list(codes)
@@ -352,7 +353,8 @@ def run_codes(folder, codes=range(64), c=None, first=None):
     out = os.path.join(folder, "pi_phase.txt")
     if os.path.exists(out):
         os.remove(out)   # no result of an earlier run may stand in for this one
-    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt", first))
+    spice_run.run(folder, "pi_phase", deck(spice_run.includes(c), codes, table, "pi_phase.txt", first,
+                                              max_step, options))
     return parse(out, codes, table, first)
 
 
