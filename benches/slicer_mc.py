@@ -56,11 +56,15 @@ through that resistance only. Each code bit is a bench source through 1 kohm. Bi
 
 How the run goes: one ngspice process in pipe mode (one thread), one transient from a power-up. The
 bench sources are reprogrammed between pauses (alter of their PWL; the circuit and its mismatch stay)
-in batches of states; a state holds each slicer's code and input and is read at its end. States start
-and end on a grid of bench-source corners (GRID_NS); their length follows their largest step (see
-duration): the npn13G2's self-heating must settle, since a DC threshold is one at thermal equilibrium.
-The last SETTLE_CHECK of each state is checked: settle_drift_max_mv is the largest drift there, over the
-states whose reading a search used and that lie within NEAR_MV of balance, referred to the input.
+in batches of states; a state holds each slicer's code and input and is read at its end. Each state
+starts on a corner of a grid source (a breakpoint, where ngspice puts a time point and restarts with
+small steps), as does each batch's end, and so does the end of its code bits' edges where a bit changes;
+a state's own time has no corner, so that its steps grow to TMAX_NS once it has settled. Its length
+(a multiple of GRID_NS) follows its largest step (see duration): the npn13G2's self-heating must
+settle, since a DC threshold is one at thermal equilibrium. The last SETTLE_CHECK of each state is
+checked (its start read by linear interpolation between the time points about it, which on a settling
+tail reads the drift a little high): settle_drift_max_mv is the largest drift there, over the states
+whose reading a search used and that lie within NEAR_MV of balance, referred to the input.
 Every search is bounded by count (MAX_ROUNDS); one that does not end, a failed simulation, a missing or
 garbled output, fails the run with a non-zero exit.
 Cost: 27 to 44 CPU s a sample, 31 to 34 on average at each corner (signoff sim of this bench, 10 samples
@@ -86,6 +90,9 @@ Figures (mV differential at the slicer inputs unless named otherwise; schematic)
                                     err_<s>_mv is the slicer's own (its zero, LSB against er's, rounding)
     worst_slicer                    index of the worst slicer in e0 e1 e2 ee er o0 o1 o2 oe
     settle_drift_max_mv, states, sim_ns   settling (see above), states run, simulated ns
+    tran_points, tran_iterations, tran_rejected, batches   ngspice's own count (rusage) of accepted time
+                                    points, Newton iterations and rejected points, and the batches run
+                                    (the transient and each resume): the cost apart from the machine's load
     cpu_s                           CPU seconds of this sample (script and ngspice)
 
 Run: signoff sim signoff/lavrel.toml slicer_mc --corner typ --samples 10
@@ -113,6 +120,7 @@ from lavrel_rx import ER_OFFSET_UNITS, TDAC_OFFSET_UNITS  # noqa: E402  (the tda
 SLICERS = ["e0", "e1", "e2", "ee", "er", "o0", "o1", "o2", "oe"]
 DATA = {"e0": 0, "e1": 1, "e2": 2, "o0": 0, "o1": 1, "o2": 2}   # data slicer -> threshold low, mid, high
 EDGE = ["ee", "oe"]
+OUTER = [s for s, k in DATA.items() if k != 1]                 # the outer data slicers
 ER = "er"
 # PAM4 level means at the slicer inputs, mV differential: bench frontend_tb_eye at typ, best boost 2
 # (level_m3_mv, level_m1_mv, level_p1_mv, level_p3_mv), schematic
@@ -126,14 +134,23 @@ LSB_NOM_MV = 4.4          # the tdac's LSB at the slicer input (slicer_tb_dc: 4.
 TRAFFIC_DWELLS = 2048     # dwells emulated in traffic: each level measured 512 times
 WINDOW_DWELLS = 512       # the last dwells, whose codes are the codes after adaptation
 MAX_ROUNDS = 6            # rounds of any search (a round is one batch of at most two states a slicer)
+ZERO_WIDTH_OUTER = 4      # codes an outer data slicer's zero search measures in its first round (3 for
+#                           the others): its zero lies 20 to 30 codes from the codes of batch 1 (its fixed
+#                           tdac offset), where the estimate was off by up to 1.7 codes and three codes
+#                           missed the toggle in 6 of 20 samples (typ and slow, schematic), each a further
+#                           round, some 3 CPU s; four run beside er's levels and lengthen no batch
 # states and the transient
 VCM_BELOW = 0.3           # V: input common mode vcc - 0.3 V, the middle of the ctle's range (slicer_tb_dc)
 RSRC = 50                 # ohm per side: the bench inputs' source resistance
 RBIT = 1000               # ohm: each code bit's bench source resistance
-GRID_NS = 5.0             # every state starts and ends on this grid, where a bench source has a corner:
-#                           ngspice puts a time point on each corner and restarts with small steps there
-#                           (an altered PWL's own corners are no breakpoints: without the grid, steps of
-#                           1 ns crossed a state's step and the solver failed with NaN, debug run at typ)
+GRID_NS = 5.0             # a state lasts a multiple of this. Its start is a corner of the grid source:
+#                           an altered bench PWL's own corners are no breakpoints (once a PWL source has
+#                           passed its last corner it sets none again), and without a corner there steps of
+#                           1 ns crossed a state's step and the solver failed with NaN (debug run at typ).
+#                           The grid source is altered before each batch, ahead of its own last corner,
+#                           so that it goes on setting its breakpoints. It had a corner every 5 ns through
+#                           the whole run, each followed by some 14 time points; at the states' edges only,
+#                           a 40 ns state takes some 30 points in place of 120 (typ, sample 1)
 # A state lasts by its largest step, of the input or of the master's balance (input less code times LSB):
 # the input pair's unequal power moves its threshold by some 6 % of a balance step (and by about 1.5 % of
 # the input at balance), with a self-heating time constant of about 5 ns and a tail of some 15 ns
@@ -153,9 +170,12 @@ BIT_RAMP_NS = 0.1         # code bit edges at the start of a state, a register's
 #                           are off together while a bit crosses between its inverter's threshold and the
 #                           unit's drain plus VT; with 2 ns edges a 64-unit group's drain collapsed for some
 #                           0.5 ns and the run stopped with NaN in an npn13G2's self-heating (debug deck of
-#                           one slicer at typ, 41.1 ns). The grid has a corner at each edge's end too.
-TMAX_NS = GRID_NS         # largest time step: the grid's corners bound the steps
-T_END_NS = 2000.0         # the grid's extent, and the longest transient a sample may take
+#                           one slicer at typ, 41.1 ns). The grid has a corner at each edge's end too,
+#                           where a bit changes (elsewhere it would only restart the steps small).
+TMAX_NS = GRID_NS         # largest time step: within a long state the steps grow to it. At 10 ns the
+#                           settle check read more drift (typ sample 2: 0.180 mV against 0.152) for some
+#                           3 % fewer Newton iterations (debug runs at typ, samples 2 and 4): not taken
+T_END_NS = 2000.0         # the longest transient a sample may take
 DELTA_MV = 3.0            # input step of the gain state (batch 1)
 SLOPE_CODES = 16          # codes between the two slope states of batch 1 (56 and 72, either side of the
 #                           64-unit bit's step, so that a toggle within +-8 codes lies between measured codes)
@@ -475,6 +495,21 @@ def _bit(code, k):
     return (int(code) >> k) & 1
 
 
+def grid_corners(pu_corner_ns, starts=(), edges=(), end=None):
+    """The grid source's corners (ns, rising): every pu_corner_ns through the power-up's ramp and 0.4 ns
+    beyond, and every GRID_NS up to the first state's start (POWER_UP_NS); then each state's start in
+    `starts`, its bit edge's end (BIT_RAMP_NS later) where a code bit changes there (`edges`), and `end`,
+    a batch's end, with its bit edge's end (the next batch may start with a code: its edges must find
+    the breakpoint already set when the transient resumes). Nothing else: a state's own time after its
+    start has no corner, and a state that changes no code bit has none at its start's bit edge."""
+    out = [k * pu_corner_ns for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / pu_corner_ns)) + 1)]
+    out += [k * GRID_NS for k in range(1, int(round(POWER_UP_NS / GRID_NS)) + 1)]
+    out += list(starts) + [t + BIT_RAMP_NS for t in edges]
+    if end is not None:
+        out += [end, end + BIT_RAMP_NS]
+    return sorted({round(t, 6) for t in out})
+
+
 def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
     """The circuit, its power-up sources and nothing else: every later state is set by alter.
     pu_corner_ns: the grid's spacing through the power-up's ramp."""
@@ -497,17 +532,11 @@ def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
            "* the slaves hold: a pull on each outn while the supplies rise leaves each one state (outp high);",
            f"* it is held to {KICK_HOLD_NS:g} ns and falls to zero by {KICK_END_NS:g} ns",
            f"vkenv kenv 0 pwl(0 1 {KICK_HOLD_NS:g}n 1 {KICK_END_NS:g}n 0)"]
-    n = int(round(T_END_NS / GRID_NS))
-    pu = [k * pu_corner_ns for k in range(1, int(round((POWER_UP_RAMP_NS + 0.4) / pu_corner_ns)) + 1)]
-    corners = list(pu)
-    for k in range(1, n + 1):
-        corners.append(k * GRID_NS)
-        if k * GRID_NS >= POWER_UP_NS:
-            corners.append(k * GRID_NS + BIT_RAMP_NS)
-    grid = " ".join(f"{t:g}n 0" for t in corners)
-    out += [f"* the state grid: corners every {pu_corner_ns:g} ns through the power-up's ramp, then every",
-            f"* {GRID_NS:g} ns and, from the first state on, {BIT_RAMP_NS:g} ns later, where the code bits' edges",
-            "* start and end (breakpoints; the source carries no signal)",
+    grid = " ".join(f"{t:g}n 0" for t in grid_corners(pu_corner_ns))
+    out += [f"* the grid: corners every {pu_corner_ns:g} ns through the power-up's ramp and every {GRID_NS:g} ns to",
+            "* the first state (breakpoints; the source carries no signal). Each batch of states adds, by alter,",
+            f"* a corner at each of its states' starts, {BIT_RAMP_NS:g} ns later where a code bit changes there",
+            "* (its edge's end), at its end and at that end's bit edge",
             f"vgrid grid 0 pwl(0n 0 {grid})", "rgrid grid 0 1meg"]
     for s in SLICERS:
         out += [f"* slicer {s}: its own input (differential vid_{s}, V), tdac and code bits",
@@ -536,17 +565,19 @@ def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
 
 
 # -------------------------------------------------------------------------------------- the session
-def duration(cur, new):
+def duration(cur, new, settle=None):
     """A state's duration (ns) from its largest step: each slicer's input step and balance step (input
-    step less code step times the nominal LSB), in mV; cur, new: {slicer: (code, vid_mv)}. A step of a
-    64-unit bit (code across 63/64) lasts MID_NS at least: its glitch on the shared bias line vbn moved
-    every slicer's threshold by some 0.2 mV for several ns (debug run at slow)."""
+    step less code step times the nominal LSB), in mV; cur, new: {slicer: (code, vid_mv)}. settle: the
+    slicers whose steps count (default all; a slicer read without settling does not lengthen the state).
+    A step of a 64-unit bit (code across 63/64) of any slicer lasts MID_NS at least: its glitch on the
+    shared bias line vbn moved every slicer's threshold by some 0.2 mV for several ns (debug run at slow)."""
     step = 0.0
     msb = False
     for s, (c1, v1) in new.items():
         c0, v0 = cur[s]
         dv = v1 - v0
-        step = max(step, abs(dv), abs(dv - (c1 - c0) * LSB_NOM_MV))
+        if settle is None or s in settle:
+            step = max(step, abs(dv), abs(dv - (c1 - c0) * LSB_NOM_MV))
         msb = msb or (c0 >= CODE_MID) != (c1 >= CODE_MID)
     if step <= SMALL_STEP_MV and not msb:
         return STATE_NS
@@ -573,8 +604,10 @@ class Session:
     """One ngspice process in pipe mode, one transient: states are programmed by alter between pauses.
     Every command's output is checked; any error line, a missing stop or a garbled table raises."""
 
-    def __init__(self, folder, deck_text, vdd):
-        self.folder, self.vdd = folder, vdd
+    def __init__(self, folder, deck_text, vdd, pu_corner_ns=PU_CORNER_NS):
+        self.folder, self.vdd, self.pu_corner_ns = folder, vdd, pu_corner_ns
+        self.starts, self.edges = [], []         # every state's start so far, and those where a code bit
+        #                                          changes: the grid's corners
         sr.spiceinit(folder)
         with open(os.path.join(folder, "slicer_mc.sp"), "w") as f:
             f.write(deck_text)
@@ -600,6 +633,7 @@ class Session:
         self.last_drift = []
         self.last_rows = []
         self.states_run = 0
+        self.batches = 0
 
     def cmd(self, line, check=True):
         if self.p.poll() is not None:
@@ -669,6 +703,7 @@ class Session:
                 dur = duration(cur, new)
             if dur <= 0 or abs(dur / GRID_NS - round(dur / GRID_NS)) > 1e-9:
                 raise sr.SimError(f"state duration {dur} ns is not a multiple of the {GRID_NS} ns grid")
+            edge = False
             for s in SLICERS:
                 if self._program(f"vid_{s}", t, new[s][1] / 1000.0, RAMP_NS):
                     changed.add(f"vid_{s}")
@@ -676,11 +711,14 @@ class Session:
                     v = self.vdd if _bit(new[s][0], k) else 0.0
                     if self._program(f"vb_{s}_{k}", t, v, BIT_RAMP_NS):
                         changed.add(f"vb_{s}_{k}")
+                        edge = True
             spans.append((t, t + dur, new))
+            if edge:
+                self.edges.append(t)
             t += dur
             cur = new
         if t > T_END_NS:
-            raise sr.SimError(f"the states reach {t:g} ns, beyond the grid's {T_END_NS:g} ns")
+            raise sr.SimError(f"the states reach {t:g} ns, beyond the {T_END_NS:g} ns a sample may take")
         if os.environ.get("SLICER_MC_DEBUG"):
             for (t0, t1, stt) in spans:
                 print(f"plan {t0:g}-{t1:g} ns: " + " ".join(f"{s}={stt[s][0]}@{stt[s][1]:.1f}" for s in SLICERS),
@@ -688,12 +726,20 @@ class Session:
         for name in sorted(changed):
             pts = " ".join(f"{a:.6g}n {b:.9g}" for a, b in self.pwl[name])
             self.cmd(f"alter @{name}[pwl] = [ {pts} ]")
+        # the grid: a corner at each state's start, at the end of its bit edges where a code bit changes,
+        # and at the batch's end (a breakpoint where it stops, and from which the next batch's edges start
+        # with small steps) and that end's bit edge
+        self.starts += [t0 for (t0, _, _) in spans]
+        corners = grid_corners(self.pu_corner_ns, self.starts, self.edges, t)
+        pts = " ".join(f"{a:g}n 0" for a in [0.0] + corners)
+        self.cmd(f"alter @vgrid[pwl] = [ {pts} ]")
         self.cmd("delete all")
         # stop at the last state's end: a grid corner, where a time point lies. The next batch's
         # sources change from there on; a stop later than that put their first change in the past,
         # where ngspice took it as a step at the next time point (a glitch, ringing, NaN)
         self.cmd(f"stop when time > {t - STOP_EARLY_NS:.9g}n")
         w0 = time.time()
+        self.batches += 1
         if not self.started:
             out = self.cmd(f"tran 10p {T_END_NS + 10 * GRID_NS:g}n 0 {TMAX_NS:g}n uic")
             self.started = True
@@ -712,13 +758,14 @@ class Session:
         res = []
         self.last_drift = []
         for (t0, t1, stt) in spans:
+            # the state's end is a time point (a grid corner); the start of its last SETTLE_CHECK lies
+            # between time points up to a largest step apart, and is interpolated there
             tc = t1 - SETTLE_CHECK * (t1 - t0)
             i1 = self._at(vd[:, 0], t1)
-            i0 = self._at(vd[:, 0], tc)
             row, drift = {}, {}
             for j, s in enumerate(SLICERS):
                 row[s] = float(vd[i1, j + 1])
-                drift[s] = abs(row[s] - float(vd[i0, j + 1])) / self.gain[s]
+                drift[s] = abs(row[s] - float(np.interp(tc * 1e-9, vd[:, 0], vd[:, j + 1]))) / self.gain[s]
             res.append(row)
             self.last_drift.append(drift)
             if os.environ.get("SLICER_MC_DEBUG"):
@@ -731,11 +778,26 @@ class Session:
 
     @staticmethod
     def _at(t, t_ns):
-        """Index of the last time point at or before t_ns (ns); the state's own value there."""
+        """Index of the time point at t_ns (ns), a grid corner: the last at or before it, within
+        STOP_EARLY_NS; the state's own value there."""
         i = int(np.searchsorted(t, t_ns * 1e-9 * (1 + 1e-12), side="right")) - 1
-        if i < 0 or t_ns * 1e-9 - t[i] > 0.5 * GRID_NS * 1e-9:
+        if i < 0 or t_ns * 1e-9 - t[i] > STOP_EARLY_NS * 1e-9:
             raise sr.SimError(f"no time point near {t_ns:g} ns")
         return i
+
+    def cost(self):
+        """ngspice's own count of the transient's work so far: accepted time points, Newton iterations
+        and rejected points (its rusage), and the batches run (transients started or resumed)."""
+        out = self.cmd("rusage all")
+        fig = {}
+        for key, name in (("tran_points", "Accepted timepoints"), ("tran_iterations", "Transient iterations"),
+                          ("tran_rejected", "Rejected timepoints")):
+            m = re.search(rf"^{name} = (\d+)\s*$", out, re.M)
+            if not m:
+                raise sr.SimError(f"no '{name}' in ngspice's rusage (see slicer_mc.log)")
+            fig[key] = int(m.group(1))
+        fig["batches"] = self.batches
+        return fig
 
     def time_now(self):
         """The transient's last time point, ns."""
@@ -761,8 +823,12 @@ def run_toggles(ses, searches, inputs, extra=None, short_keys=()):
     """Run ToggleSearch rounds until all are done. searches: {key: (slicer, ToggleSearch)}; inputs:
     {key: vid_mv}. Keys sharing a slicer run one after the other within a round, in the dict's order.
     extra: {slicer: ((code, vid_mv), index)}: moves set with state `index` of the first round, or after
-    the slicer's own states of that round. short_keys: keys whose states last STATE_NS whatever their input step
-    (their drift is not counted). Returns {key: toggle code}."""
+    the slicer's own states of that round; in a later round a slicer with such a move that searches
+    again makes it once more after its own states there, in the same batch (so that it ends where the
+    first round left it, with no batch of its own to return). short_keys: keys read without settling
+    (their drift is not counted): their steps do not lengthen a state, which lasts STATE_NS where they
+    are all it holds, else as the other slicers' steps there ask. Returns {key: toggle code}."""
+    home = {s: val for s, (val, _) in extra.items()} if extra else {}
     for _ in range(MAX_ROUNDS + 1):
         pend = {}
         for key, (s, srch) in searches.items():
@@ -783,15 +849,17 @@ def run_toggles(ses, searches, inputs, extra=None, short_keys=()):
             per_slicer.setdefault(s, []).extend((key, c) for c in cs)
             last[s] = cs[-1]
         n = max(len(v) for v in per_slicer.values())
-        states, short = [], []
+        states, unsettled = [], []          # each state, and its slicers read at short keys
         for j in range(n):
-            stt = {}
+            stt, uns = {}, set()
             for s, items in per_slicer.items():
                 if j < len(items):
                     key, code = items[j]
                     stt[s] = (code, inputs[key])
+                    if key in short_keys:
+                        uns.add(s)
             states.append(stt)
-            short.append(all(items[j][0] in short_keys for items in per_slicer.values() if j < len(items)))
+            unsettled.append(uns)
         if extra:
             # a searched slicer moves after its own states of this round; idx is a state index, or a
             # search key: the state of that key's first code
@@ -802,11 +870,32 @@ def run_toggles(ses, searches, inputs, extra=None, short_keys=()):
                 j = max(idx, len(per_slicer.get(s, ())))
                 while j >= len(states):
                     states.append({})
-                    short.append(True)
+                    unsettled.append(set())
                 states[j][s] = val
-                short[j] = False
             extra = None
-        res = ses.run([(x, STATE_NS) if sh else x for x, sh in zip(states, short)])
+        else:
+            for s, val in home.items():
+                if s in per_slicer:
+                    j = len(per_slicer[s])
+                    while j >= len(states):
+                        states.append({})
+                        unsettled.append(set())
+                    states[j][s] = val
+        # a state lasts by the steps of the slicers read there with settling: STATE_NS where every
+        # slicer in it is read at a short key (or it holds none), else their largest step's duration
+        plan, cur = [], dict(ses.now)
+        for x, uns in zip(states, unsettled):
+            new = dict(cur)
+            new.update(x)
+            keep = set(x) - uns
+            if not keep:
+                plan.append((x, STATE_NS))
+            elif uns:
+                plan.append((x, duration(cur, new, settle=keep)))
+            else:
+                plan.append(x)
+            cur = new
+        res = ses.run(plan)
         for s, items in per_slicer.items():
             for j, (key, code) in enumerate(items):
                 searches[key][1].feed(code, res[j][s])
@@ -852,6 +941,18 @@ def run_crossings(ses, searches, codes):
     raise SearchError("crossing searches did not end")
 
 
+def crossing_estimate(code, c_pre, t_pre, lsb, quiet_vd, gain):
+    """A data slicer's threshold at `code`, estimated (mV) for its crossing search: from its place
+    (threshold t_pre at code c_pre) and an LSB; or, for another code that the zero search read on the
+    quiet input within NEAR_MV of balance (a middle slicer's codes lie about its zero), from that
+    reading, vd / gain below zero, which holds the tdac's own step between the codes (at the 64-unit
+    bit it differs from the mean LSB by some 3 mV, debug run at typ, sample 4)."""
+    v0 = quiet_vd.get(code)
+    if code != c_pre and v0 is not None and abs(v0 / gain) < NEAR_MV:
+        return -v0 / gain
+    return t_pre + (code - c_pre) * lsb
+
+
 def sample(ses):
     """One mismatch sample: the training and the thresholds. Returns the figures (name -> value)."""
     fig = {}
@@ -880,18 +981,23 @@ def sample(ses):
     # its zero; only their first guesses do, taken from the zero estimated in batch 1.
     searches, inputs = {}, {}
     for s in SLICERS:
-        srch = ToggleSearch(slope[s], first=(), width=3)
+        srch = ToggleSearch(slope[s], first=(), width=ZERO_WIDTH_OUTER if s in OUTER else 3)
         for c, v in ((CODE_MID, r[0][s]), (c_lo, r[2][s]), (c_hi, r[3][s])):
             srch.feed(c, v)
         searches[("zero", s)] = (s, srch)
         inputs[("zero", s)] = 0.0
     z_est = {s: searches[("zero", s)][1].estimate() + 0.5 for s in SLICERS}
+    # er's codes at the levels lie 25 to 75 codes from its zero: each slicer's own LSB estimate (codes 56
+    # to 72, across its 64-unit bit) carries that bit's step, which the mean of the nine tdacs on their
+    # shared bias line averages out (its toggle guesses off by 0.8 codes rms at L3, 1.7 with er's own:
+    # batch 1 of the 20 samples at typ and slow, schematic, against their level codes)
+    lsb_mean = sum(lsb_est.values()) / len(lsb_est)
     want = wanted_mv()
     # er at each level: four codes about the estimate, settled, where that lies within the range; the
     # range's end, without settling, where it lies beyond it (with er's offset, L-3)
     outer = set()
     for i, L in enumerate(LEVELS_MV):
-        k = int(math.floor(z_est[ER] - 0.5 + L / lsb_est[ER]))      # toggle estimate: x - 1/2
+        k = int(math.floor(z_est[ER] - 0.5 + L / lsb_mean))          # toggle estimate: x - 1/2
         if k < 1:
             first = (0,)
             outer.add(("level", i))
@@ -972,7 +1078,8 @@ def sample(ses):
         t_pre = v_pre - ses.last_rows[-1][s] / gain[s]
         lsb_s = (t_pre - thr_tog[s]) / (c_pre - tog[s]) if abs(c_pre - tog[s]) >= SLOPE_CODES else lsb_est[s]
         for c in codes[s]:
-            jobs[(s, c)] = (s, CrossingSearch(t_pre + (c - c_pre) * lsb_s, BRACKET_MV))
+            est = crossing_estimate(c, c_pre, t_pre, lsb_s, zs[s][1].vd, gain[s])
+            jobs[(s, c)] = (s, CrossingSearch(est, BRACKET_MV))
             cds[(s, c)] = c
     for s in EDGE:
         c = zero_of(zero_f[s])
@@ -1022,8 +1129,9 @@ def main():
     for retry, pu in enumerate((PU_CORNER_NS, PU_RETRY_CORNER_NS)):
         ses = None
         try:
-            ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"], pu), c["vdd"])
+            ses = Session(c["dir"], deck(c["header"], c["netlist"], c["vdd"], pu), c["vdd"], pu)
             fig = sample(ses)
+            fig.update(ses.cost())
             fig["power_up_retries"] = retry
             break
         except sr.SimError as e:

@@ -210,6 +210,186 @@ def test_deck_holds_every_slicer_and_an_increasing_grid():
     grid = [ln for ln in d.splitlines() if ln.startswith("vgrid ")][0]
     times = [float(x[:-1]) for x in grid.split("(")[1].rstrip(")").split()[0::2]]
     assert all(b > a for a, b in zip(times, times[1:]))
-    assert times[-1] >= mc.T_END_NS
-    # the first state starts on a corner, and every later 5 ns corner has its bit-edge corner
-    assert mc.POWER_UP_NS in times and mc.POWER_UP_NS + mc.BIT_RAMP_NS in times
+    # the power-up's corners (0.05 ns through the ramp and 0.4 ns beyond) and every 5 ns to the first
+    # state's start, which ends the deck's grid: each batch adds its own corners by alter
+    pu = [round(0.05 * k, 6) for k in range(1, 49)]
+    assert times[:len(pu) + 1] == [0.0] + pu
+    assert times[len(pu) + 1:] == [5.0, 10.0, 15.0, mc.POWER_UP_NS]
+    d2 = mc.deck("H", "N", 1.2, mc.PU_RETRY_CORNER_NS)
+    grid2 = [ln for ln in d2.splitlines() if ln.startswith("vgrid ")][0]
+    assert grid2.count("n 0") == 1 + 120 + 4
+
+
+def test_grid_corners_are_the_states_edges_only():
+    starts = [20.0, 25.0, 30.0, 70.0]
+    g = mc.grid_corners(mc.PU_CORNER_NS, starts, [30.0, 70.0], 110.0)
+    assert all(b > a for a, b in zip(g, g[1:]))
+    assert g[:48] == mc.grid_corners(mc.PU_CORNER_NS)[:48]
+    after = [t for t in g if t >= mc.POWER_UP_NS]
+    # every start; a bit edge's end only where a code bit changes (not at 20 and 25 ns); the batch's end
+    # and its bit edge
+    assert after == [20.0, 25.0, 30.0, 30.1, 70.0, 70.1, 110.0, 110.1]
+    # nothing within a state past its start and bit edge: a 40 ns state has no corner of its own
+    assert not [t for t in g if 30.1 < t < 70.0]
+
+
+class FakeNgspice(mc.Session):
+    """A Session without ngspice: it records the commands, stops where asked, and writes a vd table
+    with time points at each grid corner and every 3 ns between, vd = 1 uV per ns of time."""
+
+    def __init__(self, folder, drop=None):
+        self.folder, self.vdd, self.pu_corner_ns = folder, 1.2, mc.PU_CORNER_NS
+        self.starts, self.edges, self.lines, self.drop = [], [], [], drop
+        self.started = False
+        self.t_ns = mc.POWER_UP_NS
+        self.now = {s: (mc.CODE_MID, 0.0) for s in mc.SLICERS}
+        self.pwl = {f"vid_{s}": [(0.0, 0.0)] for s in mc.SLICERS}
+        for s in mc.SLICERS:
+            for k in range(7):
+                self.pwl[f"vb_{s}_{k}"] = [(0.0, 0.0), (2.0, 1.2 if mc._bit(mc.CODE_MID, k) else 0.0)]
+        self.gain = {s: 0.14e-3 for s in mc.SLICERS}
+        self.drift_mv, self.last_drift, self.last_rows, self.states_run = 0.0, [], [], 0
+        self.stop, self.batches = None, 0
+        self.rusage = ("Total iterations = 2555\nTransient iterations = 2555\nTransient timepoints = 774\n"
+                       "Accepted timepoints = 752\nRejected timepoints = 22\n")
+
+    def cmd(self, line, check=True):
+        self.lines.append(line)
+        if line.startswith("stop when time > "):
+            self.stop = float(line.split("> ")[1].rstrip("n")) + mc.STOP_EARLY_NS
+            return ""
+        if line.startswith(("tran", "resume")):
+            return "condition met"
+        if line == "rusage all":
+            return self.rusage
+        if line.startswith("print time"):
+            return f"time[length(time)-1] = {self.stop * 1e-9:.9e}"
+        if line.startswith("wrdata"):
+            grid = [ln for ln in self.lines if ln.startswith("alter @vgrid")][-1]
+            corners = [float(x[:-1]) for x in grid.split("[")[2].split("]")[0].split()[0::2]]
+            ts = sorted({round(t, 6) for t in corners + [k * 3.0 for k in range(1, 700)]
+                         if t <= self.stop and t != self.drop})
+            with open(os.path.join(self.folder, "vd.txt"), "w") as f:
+                f.write("time " + " ".join(mc.SLICERS) + "\n")
+                for t in ts:
+                    f.write(f"{t * 1e-9:.12e} " + " ".join(f"{1e-6 * t:.12e}" for _ in mc.SLICERS) + "\n")
+            return ""
+        return ""
+
+
+def test_session_sets_the_grid_and_reads_each_state_at_its_end(tmp_path):
+    ses = FakeNgspice(str(tmp_path))
+    r = ses.run([{"e0": (70, 0.0)}, ({"e0": (71, 0.0)}, 5.0), {"e1": (64, 200.0)}])
+    grid = [ln for ln in ses.lines if ln.startswith("alter @vgrid")]
+    assert len(grid) == 1
+    corners = [float(x[:-1]) for x in grid[0].split("[")[2].split("]")[0].split()[0::2]]
+    # states 20-40 (6 codes of balance step: 20 ns), 40-45, 45-85 (200 mV: 40 ns, an input step only,
+    # no bit edge); the batch ends at 85
+    assert [t for t in corners if t >= 20.0] == [20.0, 20.1, 40.0, 40.1, 45.0, 85.0, 85.1]
+    assert ses.t_ns == 85.0
+    assert [ln for ln in ses.lines if ln.startswith("stop")] == ["stop when time > 84.999n"]
+    # each reading is the value at the state's end; the drift is over its last quarter, the start of
+    # which lies between time points in the 40 ns state (interpolated there)
+    for row, t1 in zip(r, (40.0, 45.0, 85.0)):
+        assert all(abs(v - 1e-6 * t1) < 1e-15 for v in row.values())
+    for drift, dur in zip(ses.last_drift, (20.0, 5.0, 40.0)):
+        assert all(abs(d - 1e-6 * 0.25 * dur / 0.14e-3) < 1e-9 for d in drift.values()), drift
+    # a second batch adds its own corners to those of the first
+    ses.run([({"e0": (72, 0.0)}, 5.0)])
+    grid = [ln for ln in ses.lines if ln.startswith("alter @vgrid")][-1]
+    corners = [float(x[:-1]) for x in grid.split("[")[2].split("]")[0].split()[0::2]]
+    assert [t for t in corners if t >= 20.0] == [20.0, 20.1, 40.0, 40.1, 45.0, 85.0, 85.1, 90.0, 90.1]
+
+
+def test_session_cost_is_ngspice_s_count(tmp_path):
+    ses = FakeNgspice(str(tmp_path))
+    ses.run([{"e0": (70, 0.0)}])
+    ses.run([{"e0": (71, 0.0)}])
+    assert ses.cost() == {"tran_points": 752, "tran_iterations": 2555, "tran_rejected": 22, "batches": 2}
+    ses.rusage = ses.rusage.replace("Accepted timepoints = 752", "Accepted timepoints = n/a")
+    with pytest.raises(sr.SimError):
+        ses.cost()
+
+
+def test_session_without_a_time_point_at_a_state_end_fails(tmp_path):
+    ses = FakeNgspice(str(tmp_path), drop=40.0)
+    with pytest.raises(sr.SimError):
+        ses.run([{"e0": (70, 0.0)}, ({"e0": (71, 0.0)}, 5.0)])
+
+
+class CurvedSession(LineSession):
+    """o0's threshold bends away from the line beyond code 72, so that the first estimate of its zero
+    (from codes 56, 64 and 72) misses it by some three codes and its zero search takes a second round."""
+
+    def thr(self, s, c):
+        t = super().thr(s, c)
+        return t + (0.1 * (c - 72) ** 2 if s == "o0" and c > 72 else 0.0)
+
+
+def test_zero_search_in_a_second_round_returns_to_its_place_in_that_batch():
+    off = {s: 1.0 + mc.TDAC_OFFSET_UNITS.get(s, 0) / 2 * 4.4 for s in mc.SLICERS}
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    ses = CurvedSession(off, lsb)
+    batches = []
+    run = ses.run
+
+    def logged(states):
+        batches.append([dict(x[0] if isinstance(x, tuple) else x) for x in states])
+        return run(states)
+    ses.run = logged
+    fig = mc.sample(ses)
+    # batch 1, toggle round 1, o0's second round with its return, the crossings: no batch of o0 alone
+    o0_rounds = [b for b in batches if any("o0" in st and st["o0"][1] == 0.0 for st in b)]
+    assert len(o0_rounds) == 3, [len(b) for b in batches]
+    second = o0_rounds[2]
+    place = [st["o0"] for st in batches[1] if "o0" in st][-1]
+    assert place[1] < -200.0 and [st["o0"] for st in second if "o0" in st][-1] == place
+    assert not any(len(b) == 1 and set(b[0]) == {"o0"} for b in batches)
+    true = off["o0"] + 4.4 * (fig["code_o0"] - 64)
+    assert abs(fig["thr_o0_mv"] - true) < 1e-6
+
+
+def test_crossing_estimate_takes_a_quiet_reading_near_balance():
+    # a middle slicer at its place (code 63, threshold -1.3 mV, LSB 4.4 mV): code 64 read on the quiet
+    # input at vd = -0.9 mV (6.4 mV of threshold with a gain of 0.14 mV/mV: the 64-unit bit's step of
+    # 7.7 mV) is estimated from that reading, not 3.1 mV from the mean LSB
+    quiet = {62: 0.9e-3, 63: 0.18e-3, 64: -0.896e-3, 72: -5.0e-3}
+    assert abs(mc.crossing_estimate(64, 63, -1.3, 4.4, quiet, 0.14e-3) - 6.4) < 1e-9
+    # the place's own code, a code not read, and a reading far from balance (code 72: 35.7 mV): the line
+    assert mc.crossing_estimate(63, 63, -1.3, 4.4, quiet, 0.14e-3) == -1.3
+    assert abs(mc.crossing_estimate(65, 63, -1.3, 4.4, quiet, 0.14e-3) - 7.5) < 1e-9
+    assert abs(mc.crossing_estimate(72, 63, -1.3, 4.4, quiet, 0.14e-3) - 38.3) < 1e-9
+
+
+def test_a_slicer_read_without_settling_does_not_lengthen_a_state():
+    # er's outer level at code 0 (-321.6 mV, read without settling) beside an outer data slicer's
+    # zero-search code one code on: the state lasts by the data slicer's step; a 64-unit bit's step of
+    # the unsettled slicer still makes it MID_NS (the shared vbn line's glitch)
+    cur = {"er": (38, 0.0), "o2": (36, 0.0)}
+    new = {"er": (0, -321.6), "o2": (35, 0.0)}
+    assert mc.duration(cur, new) == mc.SETTLE_NS
+    assert mc.duration(cur, new, settle={"o2"}) == mc.STATE_NS
+    assert mc.duration({"er": (70, 0.0), "o2": (36, 0.0)}, new, settle={"o2"}) == mc.MID_NS
+
+
+def test_outer_zero_searches_take_four_codes_and_stay_in_the_first_batch():
+    # ideal slicers: in the first toggle round each outer data slicer measures four codes about its
+    # zero and moves to its place in the state after them, with er's move to L-1; the state of er's
+    # unsettled outer level (the fourth) lasts STATE_NS
+    off = {s: 1.0 + mc.TDAC_OFFSET_UNITS.get(s, 0) / 2 * 4.4 for s in mc.SLICERS}
+    lsb = {s: 4.4 for s in mc.SLICERS}
+    ses = LineSession(off, lsb)
+    batches = []
+    run = ses.run
+
+    def logged(states):
+        batches.append(list(states))
+        return run(states)
+    ses.run = logged
+    mc.sample(ses)
+    first = batches[1]
+    for s in mc.OUTER:
+        seq = [st[0][s] if isinstance(st, tuple) else st[s] for st in first
+               if s in (st[0] if isinstance(st, tuple) else st)]
+        assert [v for _, v in seq[:4]] == [0.0] * 4 and abs(seq[4][1]) > 200.0, (s, seq)
+    assert first[3][1] == mc.STATE_NS and "er" in first[3][0], first[3]
