@@ -695,3 +695,19 @@ commit named (routed block, extracted parasitics, the SDC's 5 % derate).
   pins through instance scopes, so flow/power_activity.py writes each register as a scope holding its Q; an
   unpacked array flattens with element 0 at the top (th_data[38] is element 0 bit 3, read through the
   threshold output registers of the synthesised netlist).
+
+## The CPU of a block set (model_params; this landing)
+- **The aperture deck at a larger step stopped in the bias block's start-up.** With 8 ps as its largest
+  step (4 ps before) the deck stopped at typ with 'timestep too small' at xbias.xqref at 2.02 ns; with
+  6 ps it ran at typ, slow_cold, slow, fast and three drift points with the same figures, but stopped at
+  typ 110 C at xbias.xqbeta at 2.11 ns. Cause: the bias block's start-up near 2 ns needs steps under 6 ps
+  at some corners. Fix: the step stays 4 ps; the edge under test comes at 3.5 ns instead of 5 ns
+  (benches/slicer_aperture.py, T_EDGE).
+- **The front end's transient at larger steps moved its fit beyond its grid**: at 3 ps the shift by one
+  0.25 ps step and v_sat by one step, at 4 ps the shift by two, v_sat by three and the fit's residual from
+  2.24 to 4.69 mV (typ). Fix: the step stays 1.9 ps; KLU gives the saving instead. A reference run at
+  1.0 ps stopped at its last time point (13.2 ns, 'timestep too small' at xsl_e0.xqck_min_b); not
+  repeated, the 1.9 ps deck is not affected.
+- **The front end's AC operating point without gmin stepping** (`.options gminsteps=0`) failed
+  ('Transient op failed'): the deck needs gmin stepping; KLU and noopiter (no plain Newton first) cut the
+  operating point's CPU instead.
