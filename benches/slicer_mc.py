@@ -67,9 +67,19 @@ tail reads the drift a little high): settle_drift_max_mv is the largest drift th
 whose reading a search used and that lie within NEAR_MV of balance, referred to the input.
 Every search is bounded by count (MAX_ROUNDS); one that does not end, a failed simulation, a missing or
 garbled output, fails the run with a non-zero exit.
-Cost: 27 to 44 CPU s a sample, 31 to 34 on average at each corner (signoff sim of this bench, 10 samples
-at each of typ, slow, slow_cold and fast, two at a time on a shared machine): some 2.5 s to read the
-deck, about 1 s for each pause's restart (the PSP devices' set-up), 200 to 330 ns of transient.
+Cost: 29 to 47 CPU s a sample, 32.1 / 32.8 / 36.5 / 33.4 on average at typ / slow / slow_cold / fast
+(signoff sim of this bench at commit ce2978e, 10 samples a corner, two at a time on a shared machine;
+54.4 and 60.0 at typ and slow on commit da6fbdc, before it). A shared machine moves CPU seconds by a
+fifth and more, so the same samples were also run side by side with the bench of da6fbdc (a harness on
+signoff's header and netlist): 51.6 -> 34.0, 53.3 -> 35.6, 71.5 -> 45.5 and 53.4 -> 34.1 s at typ, slow,
+slow_cold and fast (-34, -33, -36, -36 %). ngspice's own counts are the steadier measure: 660 to 810
+accepted time points and 2200 to 2800 Newton iterations a sample (3200 to 4600 iterations before: 30 to
+44 % fewer, sample by sample). Where it goes (typ): some 3 s to read the deck; the power-up to the first
+state, some 260 time points and 900 iterations; about 2 s for each resume, whatever it then simulates
+(the PSP models' set-up: ngspice applies each temper expression again at every job start, and the kit's
+npn13G2 card has one; with a copy of the card without it a resume took 0.2 s, a diagnostic only), 2 or
+3 resumes a sample; then some 14 time points for a 5 ns state whose code bits change, 4 to 9 for one
+that changes only inputs, 25 to 37 for a 40 ns state.
 
 Figures (mV differential at the slicer inputs unless named otherwise; schematic):
     threshold_error_mv              worst |threshold - wanted| over the six data and two edge slicers,

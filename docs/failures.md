@@ -695,3 +695,34 @@ commit named (routed block, extracted parasitics, the SDC's 5 % derate).
   pins through instance scopes, so flow/power_activity.py writes each register as a scope holding its Q; an
   unpacked array flattens with element 0 at the top (th_data[38] is element 0 bit 3, read through the
   threshold output registers of the synthesised netlist).
+
+## slicer_mc's CPU: the CI over its time budget (branch smc)
+- **slicer_mc took 54.4 and 60.0 CPU s a sample on average at typ and slow** (`signoff sim
+  signoff/lavrel.toml slicer_mc --corner C -j 2` at da6fbdc, a shared machine; 38 a sample in run 7),
+  some 1600 s a sign-off of 40 samples. Causes, measured at typ (a harness running the bench on the
+  header and netlist of `signoff sim`, ngspice's rusage, a perf profile): (1) the grid source had a
+  corner every 5 ns, and one 0.1 ns later, through every state; ngspice restarts after each
+  breakpoint at a tenth of the smaller of its last step and the gap to the next one, and at most doubles
+  it a step, so every 5 ns took some 14 time points whether anything changed or not (116 to 127 in a
+  40 ns state); (2) each resume costs about 2 CPU s whatever it then simulates: the profile is the PSP
+  models' set-up (setup_model, setup_instance, pow); ngspice applies again each temper expression of the
+  netlist at every job start, and the kit's npn13G2 card has one (tf); with a copy of the card without it
+  (a diagnostic only, not used by any bench) a resume took 0.2 s, and the first transient, which starts
+  at time 0, pays none; (3) 16 of the 20 baseline samples (typ and slow) took a further search round, a
+  batch and a resume: er's level guesses (its own LSB estimate from codes 56 to 72 carries its 64-unit
+  bit's step), an outer data slicer's zero (3 codes about an estimate 20 to 30 codes out), a middle
+  slicer's crossing at the code above its 64-unit bit; and a data slicer sent back to its place after a
+  second zero round had a batch of its own.
+  Fix (commit ce2978e): corners at the states' edges only; er's level guesses from the mean LSB of the
+  nine tdacs; 4 codes for the outer zeros; the crossing estimate from the zero search's reading near
+  balance; the return to the place inside the round's batch. The power-up is unchanged (its time points
+  and values to 20 ns bit for bit, all 10 typ samples). `signoff sim signoff/lavrel.toml slicer_mc
+  --corner C -j 2` at ce2978e (schematic): 32.1 / 32.8 / 36.5 / 33.4 CPU s a sample at typ / slow /
+  slow_cold / fast (54.4 and 60.0 at typ and slow at da6fbdc), threshold_error 8.107 / 7.856 / 8.858 /
+  7.153 mV, no power-up retried; each sample run side by side with the bench of da6fbdc: 33 to 36 % less
+  CPU a corner, 30 to 44 % fewer Newton iterations a sample, threshold_error within 0.014 mV of it.
+- **Not cured:** the resume cost (the kit's card; no ngspice setting found that skips it) and the power-up
+  (to 20 ns some 260 time points and 900 Newton iterations, about a third of a sample's CPU now): its grid
+  of 0.05 ns is what keeps it from stopping, so it was not touched.
+- **Tried, not taken:** a 10 ns largest step: 3 % fewer Newton iterations, and the settle check read more
+  drift (typ sample 2: 0.180 mV against 0.152).
