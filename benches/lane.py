@@ -418,10 +418,11 @@ T_VALID = 10.5e-9               # first compared word after this: dividers start
 # fast (bias_tb_start), before the first compared symbols reach the slicers. At fast the lane of commit
 # 3ca3234, fast's list set to (4 ps, 3 ps) (signoff sim lane --corner fast), ran the whole 45.7 ns at 4 ps
 # on the model's codes (0 errors, 166.05 mV, 0.5625 UI, 4460 CPU s on a shared machine, against 5386 at
-# 3 ps), so fast takes 4 ps first like the other corners, and 3 ps
-# only after a stop at 4 ps (each stop at 4 ps seen at fast came in the power-up, before 3 ns).
+# 3 ps); in the .ci/run of 580aac2 (run 9), on the codes that the model of that commit found (its PI
+# deck's delays some 0.1 ps later), 4 ps stopped so at 3.23 ns and the lane fell back to 3 ps, some 9
+# minutes of wall time later. So fast runs at 3 ps from the start (docs/failures.md, The lane at fast at 4 ps).
 LANE_TMAX = (4e-12, 3e-12)
-LANE_TMAX_BY_CORNER = {}
+LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
 LANE_RAMP_BY_CORNER = {"fast": 2e-9}
 LANE_OPTIONS = ".options klu\n"
 

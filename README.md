@@ -152,7 +152,7 @@ lane's transient alone as `lane_cpu_s`):
 
 | bench | CPU per corner | note |
 |---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast in run 7) | 2979 / 2504 / 3266 / 3762 s | fast at 4 ps since this landing: 4460 s on a shared machine (load 6 to 12; 5386 at 3 ps so); over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast in run 7) | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu); 4 ps at fast ran on the codes of commit 3ca3234 (4460 s shared) but stopped in the power-up on those of run 9 |
 | lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | about 8 minutes of wall time | |
 | model | 354 / 372 / 339 / 381 s (`cpu_s_total`) | |
 | drift | 727 / 680 / 692 / 770 s (`cpu_s_total`) | four block sets a corner |

@@ -708,13 +708,17 @@ ngspice 45 on one thread, a shared machine), each changed in one setting only:
 Cause: not the solver; the input HBT's Newton iteration fails at the larger step during the power-up, at
 every step size down to ngspice's smallest. Fix: none yet; the lane keeps 4 ps and KLU.
 
-## The lane at fast at 4 ps (lane_cpu; landed)
+## The lane at fast at 4 ps (lane_cpu; attempt 6, not kept)
 The lane at fast had run at 3 ps from the start since the stop at 2.69 ns of the .ci/run of bad1b7c.
 `signoff sim signoff/lavrel.toml lane --corner fast` on commit 3ca3234 with fast's list of largest steps
 set to 4 ps then 3 ps ran the whole 45.7 ns at 4 ps on the model's codes: 0 errors over 320 symbols,
 smallest eye 166.05 mV and 0.5625 UI (164.7 mV at 3 ps in run 7), model agreement 0.21 %, 13.687 pJ/bit,
-lane_cpu_s 4460 on a machine at load 6 to 12 (5386 at 3 ps on a shared machine, 3762 quiet). Fix: fast
-takes 4 ps first like the other corners; 3 ps stays the fallback after a stop at 4 ps.
+lane_cpu_s 4460 on a machine at load 6 to 12 (5386 at 3 ps on a shared machine, 3762 quiet). Fast then
+took 4 ps first like the other corners, 3 ps as the fallback. In the .ci/run of 580aac2 (run 9), whose
+block sets give PI delays some 0.1 ps later and so other trained codes (code_pi_edge 30 against 27), 4 ps
+stopped with "timestep too small" at 3.23 ns, in the power-up again, and the lane fell back to 3 ps some 9
+minutes of wall time later. Cause: the power-up at fast at 4 ps passes or stops with the codes; not cured.
+Fix: fast runs at 3 ps from the start again (the fallback run of run 9 is that deck).
 ## The CPU of a block set (model_params; this landing)
 - **The aperture deck at a larger step stopped in the bias block's start-up.** With 8 ps as its largest
   step (4 ps before) the deck stopped at typ with 'timestep too small' at xbias.xqref at 2.02 ns; with
