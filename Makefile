@@ -52,9 +52,11 @@ SIDE_JOBS ?= 2           # jobs of the logic's benches while the sign-off runs b
 TEST_LOGS := build/test
 
 # `make test` starts the sign-off of the lane (signoff/lavrel.toml, the longest) at once and runs the
-# unit tests, the logic's benches and every other configuration beside it at a lower priority (nice 10:
-# the lanes' transients, the longest jobs, keep their cores), each into its own log under build/test/
-# (printed when it ends); it fails if any of them failed, could not start or left no exit code.
+# unit tests, the logic's benches and every other configuration beside it, each into its own log under
+# build/test/ (printed when it ends); it fails if any of them failed, could not start or left no exit code.
+# The unit tests and the logic's benches run at a lower priority (nice 10), so that the lanes' transients
+# keep their cores; the other configurations do not, as their benches have time-outs of wall time (at nice
+# 10 beside the lanes, pi.toml's bench pi passed its 15 minutes in run 9).
 .PHONY: test
 test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic's benches, signoff run on every configuration, the open list
 	$(call need,signoff)
@@ -63,9 +65,9 @@ test: generated $(PI_GDS) ## the whole check of a landing: unit tests, the logic
 	$(call need,verilator)
 	signoff lock
 	@rm -rf $(TEST_LOGS); mkdir -p $(TEST_LOGS); \
-	  side() { name=$$1; shift; ( nice -n 10 "$$@" > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc ) & }; \
-	  side unit $(PYTHON) -m pytest -q tests; \
-	  side logic $(PYTHON) tb/logic/run_logic.py --jobs $(strip $(SIDE_JOBS)); \
+	  side() { name=$$1; shift; ( "$$@" > $(TEST_LOGS)/$$name.log 2>&1; echo $$? > $(TEST_LOGS)/$$name.rc ) & }; \
+	  side unit nice -n 10 $(PYTHON) -m pytest -q tests; \
+	  side logic nice -n 10 $(PYTHON) tb/logic/run_logic.py --jobs $(strip $(SIDE_JOBS)); \
 	  others=""; \
 	  for c in signoff/*.toml; do case $$c in *.limits.toml|$(CONFIG)) continue;; esac; \
 	    n=$$(basename $$c .toml); others="$$others $$n"; side signoff_$$n signoff run -j $(strip $(SIDE_JOBS)) $$c; done; \
