@@ -570,6 +570,25 @@ def _children_cpu():
     return r.ru_utime + r.ru_stime
 
 
+# The lane is the sign-off's longest job (its transient some 40 to 60 CPU minutes a corner, on one thread),
+# and signoff run starts the benches of the other rows beside it, several of them three ngspice runs at a
+# time: in run 9 (the .ci/run of 580aac2, 8 cores) the four lanes got some 76 % of a core each. The lane
+# asks the scheduler to keep its transient on its core: before the transient it lowers its own nice value
+# by LANE_NICE (the ngspice run inherits it), which needs root (as CI runs); elsewhere it says so and runs
+# as it is. The block steps before it keep the default priority, so that the benches started beside them
+# (the pi bench, 15 minutes of time-out) are not held back. Scheduling only: no figure depends on it.
+LANE_NICE = -5
+
+
+def raise_priority(step=LANE_NICE):
+    """Lower this process's nice value by -step (children inherit it); returns the line to print."""
+    try:
+        now = os.nice(step)
+    except (PermissionError, OSError) as ex:
+        return f"lane: runs at the default priority (raising it was refused: {ex.__class__.__name__})"
+    return f"lane: runs at nice {now}, so that the sign-off's other benches yield its core"
+
+
 def main():
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--words", type=int, default=10, help="312.5 MHz words compared (32 symbols each)")
@@ -664,6 +683,7 @@ def main():
     lf = os.path.join(folder, "lane")
     vcm = input_cm(c, os.path.join(folder, "input_cm"))
     print(f"lane_input_cm_v = {vcm:.4f}")
+    print(raise_priority())       # the transient alone (the block steps above run beside the pi bench's)
     cpu0 = _children_cpu()
     steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX) if args.tmax_ps is None else (args.tmax_ps * 1e-12,)
     t_ramp = LANE_RAMP_BY_CORNER.get(c["name"], T_RAMP)

@@ -764,3 +764,18 @@ Fix: fast runs at 3 ps from the start again (the fallback run of run 9 is that d
   of 0.05 ns is what keeps it from stopping, so it was not touched.
 - **Tried, not taken:** a 10 ns largest step: 3 % fewer Newton iterations, and the settle check read more
   drift (typ sample 2: 0.180 mV against 0.152).
+
+## Run 9 (the .ci/run of 580aac2): some 125 minutes on 8 cores
+What the run showed, read from its logs while it ran (a machine with no other work):
+- At 4 ps the lane at fast stopped in its power-up at 3.23 ns on run 9's codes and fell back to 3 ps some
+  9 minutes of wall time later (above, The lane at fast at 4 ps). Fix: fast at 3 ps from the start.
+- `signoff/pi.toml`, started beside the lane's sign-off at nice 10, hit its bench pi's 15-minute time-out
+  at every corner (a load of 16 to 19 left a nice-10 job almost no CPU); run alone at normal priority on a
+  clean clone of 2a59134 beside the rest of run 9 it passed (SIGNOFF PASS, 7.8 minutes, 651 CPU s). Fix:
+  only the unit tests and the logic's benches (no time-outs) run at nice 10.
+- The four lanes' transients got some 76 % of a core each over their first hour (ps), beside the model
+  and drift benches (three ngspice runs each at a time) and then the flow's detailed routing on 8 threads;
+  the lane at fast, the longest job, set the run's end. Fix: the lane's transient lowers its own nice value
+  by 5 (benches/lane.py, raise_priority; it needs root, which CI has), so that the other benches yield its
+  core; the lane's block steps keep the default priority (the pi bench beside them has a 15-minute
+  time-out). Not yet run in a whole .ci/run.
