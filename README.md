@@ -147,26 +147,32 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 ## What the runs cost
 
-CPU time of run 7 (8 cores, each ngspice run on one thread; CPU seconds from the benches' own figures; the
-lane's transient alone as `lane_cpu_s`):
+Run 9 is the `.ci/run` of commit 580aac2 on a clean clone with an empty HOME, on this project's 8-core
+machine with no other work; run 7 the `.ci/run` of 7b9f7f0 on a quiet machine. CPU seconds from the
+benches' own figures (each ngspice run on one thread; the lane's transient alone as `lane_cpu_s`). Run 9's
+machine was saturated for most of the run (load 11 to 19: four lanes, the other benches three ngspice runs
+at a time, the flow's routing on 8 threads), and CPU seconds grow with the load (some 40 % when the
+machine is shared), so its figures are loaded ones:
 
-| bench | CPU per corner | note |
-|---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast in run 7) | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu); 4 ps at fast ran on the codes of commit 3ca3234 (4460 s shared) but stopped in the power-up on those of run 9 |
-| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | about 8 minutes of wall time | |
-| model | 354 / 372 / 339 / 381 s (`cpu_s_total`) | |
-| drift | 727 / 680 / 692 / 770 s (`cpu_s_total`) | four block sets a corner |
-| slicer_mc | 38 s a sample (40 samples); 42 s on the 0.05 ns power-up grid of the commit after | |
-| logic | 143 s (no corners; run 8, loaded; 74 s before this landing's cases) | 14 cases: the five of before, eight dead links, a loss of signal |
-| make logic (before signoff) | some 14 CPU minutes, 5 minutes of wall time on 4 jobs (int13 branch, loaded machine) | 14 benches in Icarus, the whole-logic cases again in Verilator with the properties |
-| pytest (make unit) | 8 minutes (run 8) | 165 tests; the property and sequencer fault tests build Verilator copies |
-| flow | 3433 s (no corners, `flow_cpu_s`); 7909 s in the flow run of commit ed47deb (`signoff sim signoff/lavrel.toml flow --corner typ` on a shared machine: stock flow 7759, timing at slow and fast 54, power 96) | placement on 2 threads, detailed routing on 8; since ed47deb also check_setup_issues, electrical_violations, hold_buffers and logic_power_mw (above) |
+| bench | run 9 (580aac2), CPU per corner (typ / slow / slow_cold / fast) | run 7 (quiet) | note |
+|---|---|---|---|
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | see below | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | 6 to 8 minutes of wall time | about 8 minutes | |
+| pi (64 codes, one transient) | 152 / 165 / 173 / 189 s (ngspice) | | 3 ps with cubic crossings and a dwell per code since this landing: 38 to 43 % less, measured side by side |
+| model | 505 / 507 / 507 / 531 s (`cpu_s_total`) | 354 / 372 / 339 / 381 s | a block set 40 to 49 % cheaper since this landing (measured on the bench alone) |
+| drift | 928 / 906 / 894 / 954 s (`cpu_s_total`) | 727 / 680 / 692 / 770 s | four block sets a corner |
+| slicer_mc | 37.7 / 39.4 / 44.2 / 44.2 s a sample (10 samples a corner) | 38 s a sample | 33 to 36 % less than before this landing, measured side by side |
+| logic | 134 s (no corners) | 74 s | 14 cases |
+| flow | see below (no corners, `flow_cpu_s`) | 3433 s | 8227 s in the flow run of f82936b (shared machine) |
+| unit tests (pytest), beside the sign-off at nice 10 | 184 tests, 47 minutes of wall time at nice 10 | | |
+| the logic's benches (`make logic`), beside it at nice 10 | some 15 CPU minutes | | 876 CPU s on 4 jobs alone (4.5 minutes) |
+| `signoff/pi.toml`, beside it | 651 CPU s, 7.8 minutes alone beside run 9 (SIGNOFF PASS on 2a59134) | some 6 minutes | at nice 10 in run 9 its bench pi hit its 15-minute time-out (docs/failures.md, Run 9) |
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
-reset, flow), and the faults follow the whole spec check. In run 7 the spec check took 76 minutes of wall
-time, ending with the lane at fast, the faults 7 minutes; signoff/pi.toml takes some 6 more (run on its
-own). The rest of the run, beside the lane, is over the 60 CPU minutes the project allows itself
-(`signoff/pending`, signoff_cpu_rest). On 2 cores the same run would need some three and a half hours of
+reset, flow), and the faults follow the whole spec check. Since this landing `make test` runs the unit
+tests, the logic's benches and `signoff/pi.toml` beside the slice's sign-off, the lane at fast runs at 3 ps
+from the start (at 4 ps it stopped in run 9's power-up and fell back, some 9 minutes later), and the lane's
+transient asks for its core (nice -5). On 2 cores the whole run would need some three and a half hours of
 wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs
 one bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
