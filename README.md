@@ -150,7 +150,7 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 Run 9's lanes (schematic, the codes of the logic on the model): 0 errors over 320 symbols at typ, slow and
 slow_cold; smallest eye 170.85 / 177.92 / 178.98 mV and 0.5625 / 0.6406 / 0.6094 UI; model agreement 2.78 /
 0.29 / 2.43 %; 12.515 / 11.187 / 11.381 pJ/bit. Its flow: all six flow rows met (setup at slow +0.0886 ns),
-electrical_violations 0. The lane at fast and the faults had not ended when these lines were written.
+electrical_violations 0. The lane at fast hit its 120-minute bench time-out (its 4 ps stop, then 3 ps at some 76 % of a core), so run 9 ends SIGNOFF FAIL; the faults had not ended when these lines were written.
 
 Run 9 is the `.ci/run` of commit 580aac2 on a clean clone with an empty HOME, on this project's 8-core
 machine with no other work; run 7 the `.ci/run` of 7b9f7f0 on a quiet machine. CPU seconds from the
@@ -161,7 +161,7 @@ machine is shared), so its figures are loaded ones:
 
 | bench | run 9 (580aac2), CPU per corner (typ / slow / slow_cold / fast) | run 7 (quiet) | note |
 |---|---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 4084 / 3575 / 4590 s at typ / slow / slow_cold; fast at 3 ps after a stop at 4 ps had run 5070 CPU s and not ended at 14:42 (2 h after the start) | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 4084 / 3575 / 4590 s at typ / slow / slow_cold; fast at 3 ps after a stop at 4 ps (9 minutes) had used 5070 CPU s when the bench's 120-minute time-out ended it | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
 | lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | 6 to 8 minutes of wall time | about 8 minutes | |
 | pi (64 codes, one transient) | 152 / 165 / 173 / 189 s (ngspice) | | 3 ps with cubic crossings and a dwell per code since this landing: 38 to 43 % less, measured side by side |
 | model | 505 / 507 / 507 / 531 s (`cpu_s_total`) | 354 / 372 / 339 / 381 s | a block set 40 to 49 % cheaper since this landing (measured on the bench alone) |
