@@ -779,3 +779,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   by 5 (benches/lane.py, raise_priority; it needs root, which CI has), so that the other benches yield its
   core; the lane's block steps keep the default priority (the pi bench beside them has a 15-minute
   time-out). Not yet run in a whole .ci/run.
+- The lane at fast hit its 120-minute bench time-out in run 9: 9 minutes at 4 ps to its stop, then 3 ps
+  at some 76 % of a core, 5070 CPU s when it was ended; run 9 ends SIGNOFF FAIL. Cause: the fallback and
+  the lanes' share of a core (above). Fix: fast at 3 ps from the start and the transient at nice -5 (an
+  estimate of some 91 minutes for that bench, not yet run).
