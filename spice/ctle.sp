@@ -23,32 +23,31 @@
 * Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
 *   benches/frontend_tb_eye.py (eyes through the channel and term).
 .subckt ctle inp inn outp outn boost0 boost1 vbt vcc vdd vss
-.param nxin=4        ; input pair: 4 mA each, 1 mA per emitter unit (h21 extrapolates to unity near
-*                      390 GHz at typical, simulated; Nx=2 would add 36 mV of VBE for 10 % more)
-.param wrl=8u        ; load rppd width: carries 4 mA
-.param lrl=2.04u     ; load about 75 ohm: output common mode vcc - 4 mA x 75 = vcc - 0.30 V
-.param wrs=4u        ; degeneration rppd width: carries the +-2 mA signal current between the emitters
-.param lrs=1.75u     ; Rs about 131 ohm: DC gain Rl / (Rs/2 + re + ...), -0.9 dB simulated, so that
+.param nxin=2        ; input pair: 2 mA each, 1 mA per emitter unit (the current density of the 4 mA,
+*                      Nx=4 pair before: h21 extrapolated to unity near 390 GHz at typical, simulated),
+*                      half the base-collector and base-emitter capacitance
+.param wrl=4u        ; load rppd width: carries 2 mA (the 4 mA, 8u wide load before, at half width:
+*                      the same current density, and twice its resistance, contact heads included)
+.param lrl=2.04u     ; load about 150 ohm: output common mode vcc - 2 mA x 150 = vcc - 0.30 V
+.param wrs=2u        ; degeneration rppd width: carries the +-1 mA signal current between the emitters
+.param lrs=1.75u     ; Rs about 262 ohm: DC gain Rl / (Rs/2 + re + ...), -0.9 dB simulated, so that
 *                      the outer PAM4 levels reach about +-300 mV at the slicers at the best boost
-.param wcs0=11.15u lcs0=11.15u ; Cs0 about 195 fF across the emitters: the least peaking (boost 0),
-*                      a zero near 6 GHz (1 / (2 pi 131 ohm 195 fF)), lowered further by the tails'
+.param wcs0=7.88u lcs0=7.88u ; Cs0 about 97 fF across the emitters: the least peaking (boost 0),
+*                      a zero near 6 GHz (1 / (2 pi 262 ohm 97 fF)), lowered further by the tails'
 *                      own collector capacitance
-.param wc1=18.0u lc1=18.0u ; C1 about 490 fF per side (245 fF across), switched by boost0
-.param wc2=25.5u lc2=25.5u ; C2 about 980 fF per side (490 fF across), switched by boost1; the four
+.param wc1=12.73u lc1=12.73u ; C1 about 245 fF per side (122 fF across), switched by boost0
+.param wc2=18.03u lc2=18.03u ; C2 about 490 fF per side (245 fF across), switched by boost1; the four
 *                      codes give about 3.0, 6.1, 8.1 and 9.4 dB at 5 GHz over DC, around the channel's
 *                      6.5 dB from DC to 5 GHz plus the pads' and the CTLE's own roll-off
-.param wsw1=40u wsw2=80u lsw=0.13u  ; switch NMOS: on-resistance about 16 and 8 ohm (31 ohm simulated
-*                      for 20 um at typical), a quarter of the 65 and 33 ohm of C1 and C2 at 5 GHz, and
+.param wsw1=20u wsw2=40u lsw=0.13u  ; switch NMOS: on-resistance about 31 and 16 ohm (31 ohm simulated
+*                      for 20 um at typical), a quarter of the 130 and 65 ohm of C1 and C2 at 5 GHz, and
 *                      below half of it at slow (estimated 1.6 times more); off, each leaves about
 *                      0.6 fF/um of drain capacitance in series with its capacitor
-.param ngsw1=8 ngsw2=16 ; fingers of 5 um: a short gate line, low gate resistance
+.param ngsw1=4 ngsw2=8 ; fingers of 5 um: a short gate line, low gate resistance
 .param nxtail=10     ; tail npn: 10 emitter units of 100 uA ...
-.param mtail=4       ; ... times 4: 40 vbt units, 4 mA per side, 8 mA in all
-.param mrtail=40     ; tail emitter resistors: one kit unit (rppd w=1u l=4u) per 100 uA
+.param mtail=2       ; ... times 2: 20 vbt units, 2 mA per side, 4 mA in all
+.param mrtail=20     ; tail emitter resistors: one kit unit (rppd w=1u l=4u) per 100 uA
 .param wrtail=1u lrtail=4u  ; the kit unit of docs/interfaces.md (about 1.1 kohm, 0.11 V at 100 uA)
-.param wpole=7.3u lpole=7.3u ; about 80 fF per output to vss, with the slicers, the wire and the pair's
-*                      own collector capacitance the load pole: without it, boost 0's gain rose up to
-*                      33 GHz (simulated); with it the gain falls again above 10 to 20 GHz
 .param cwire=30f     ; estimated wire from the CTLE to the nine slicers (about 200 um)
 * input pair
 xqin_p outn inp emit_p vss npn13G2 Nx={nxin}
@@ -73,9 +72,6 @@ xqtail_p emit_p vbt etail_p vss npn13G2 Nx={nxtail} m={mtail}
 xqtail_n emit_n vbt etail_n vss npn13G2 Nx={nxtail} m={mtail}
 xretail_p etail_p vss vss rppd w={wrtail} l={lrtail} b=0 m={mrtail}
 xretail_n etail_n vss vss rppd w={wrtail} l={lrtail} b=0 m={mrtail}
-* load pole
-xcpole_p outp vss cap_cmim w={wpole} l={lpole}
-xcpole_n outn vss cap_cmim w={wpole} l={lpole}
 * estimated wire load: the route from the CTLE outputs to the nine slicers, about 200 um
 cw_out_p outp vss {cwire}
 cw_out_n outn vss {cwire}
