@@ -10,16 +10,30 @@
 * Ports: inp inn outp outn boost0 boost1 vbt vcc vdd vss  (as docs/blocks.md; vdd is not used: the
 *   boost bits drive the switch gates directly, and the port is kept for the block list's order)
 * Must give: DC gain about -0.9 dB; peaking at 5 GHz over DC rising with the boost code (0 = least:
-*   about 3.0, 6.1, 8.1 and 9.4 dB at typical); output common mode vcc - 0.25 to vcc - 0.35 V (0.30 V
+*   about 3.1, 6.2, 8.2 and 9.5 dB at typical); output common mode vcc - 0.25 to vcc - 0.35 V (0.30 V
 *   at typical); linear over the PAM4 swing (outer levels about +-320 mV differential at the slicer
-*   inputs at the best boost; 1.4 % short of linear at +-0.4 V in, DC); 8 mA from vcc.
+*   inputs at the best boost; 1.5 % short of linear at +-0.4 V in, DC); 4 mA from vcc (2 mA a side).
+*   Sizes: the 4 mA a side CTLE before (8u loads, Rs 131 ohm, 195 / 490 / 980 fF, Nx=4, 80 fF output
+*   capacitors) with every impedance doubled: half the current, twice the resistances, half the
+*   capacitors, switches and devices, so that gain, zeros and swing stay; the output capacitor went, as
+*   the slicers' inputs and the wire now sit on twice the load resistance. Its output pole is still not
+*   near 8 to 10 GHz (boost 0 stays within 3 dB of DC up to 101 / 77 / 91 / 131 GHz) and the noise rose
+*   by 46 to 52 % (signoff/pending, repair_ctle_noise).
 *   Input common mode: from term (0.76 vcc), the bases straight on the pads.
 * Load: the nine slicers' inputs (benches: the real spice/slicer.sp, clocks held static) and the
-*   estimated wire cw_out_p/n below. Input capacitance about 20 fF a side (benches/term_tb_ac.sp).
+*   estimated wire cw_out_p/n below. Input capacitance about 10 fF a side (benches/term_tb_ac.sp:
+*   9.9 / 11.8 / 10.5 / 8.6 fF at typ / slow / slow_cold / fast, 17 to 24 fF before).
 * Device limits (benches/frontend_tb_eye.py over the PRBS runs of every boost): input pair VCE at most
-*   1.48 V at typical and 1.54 V at fast (limit 1.6 V), base-collector bias at most 0.15 V (slow_cold);
-*   tails' base-collector bias at most 0.23 V (slow_cold; limit 0.4 V). Boost switches: gate to drain
-*   at most vdd (1.26 V at fast).
+*   1.48 / 1.40 / 1.51 / 1.54 V at typ / slow / slow_cold / fast (limit 1.6 V), base-collector bias at
+*   most 0.15 V (slow_cold); tails' base-collector bias at most 0.22 V (slow_cold; limit 0.4 V). Boost
+*   switches: gate to drain at most vdd (1.26 V at fast).
+* Measured (schematic, estimated wire loads; this CTLE as at commit 1cbf051): ctle_tb_ac at typ / slow /
+*   slow_cold / fast: vcc current 3.93 / 3.81 / 3.91 / 3.97 mA; DC gain -0.90 / -1.12 / -0.85 / -0.76 dB;
+*   peaking at 5 GHz, boost 0..3: 3.10 6.24 8.20 9.47 / 3.68 6.69 8.35 9.37 / 3.73 7.00 8.86 10.02 /
+*   2.54 5.51 7.59 9.05 dB; output common mode vcc - 0.294 / 0.312 / 0.318 / 0.271 V; noise 0.93 to
+*   1.09 mV rms (1 MHz to 100 GHz); gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81 %. frontend_tb_eye (the
+*   bench's script on this netlist, every corner): best eye 170.5 / 178.8 / 183.4 / 167.7 mV and 0.5625 /
+*   0.625 / 0.5938 / 0.5625 UI at boost 2 / 1 / 1 / 2.
 * Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
 *   benches/frontend_tb_eye.py (eyes through the channel and term).
 .subckt ctle inp inn outp outn boost0 boost1 vbt vcc vdd vss

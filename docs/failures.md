@@ -783,3 +783,50 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   at some 76 % of a core, 5070 CPU s when it was ended; run 9 ends SIGNOFF FAIL. Cause: the fallback and
   the lanes' share of a core (above). Fix: fast at 3 ps from the start and the transient at nice -5 (an
   estimate of some 91 minutes for that bench, not yet run).
+
+## Energy: CTLE (2 mA a side; kept on its branch, the lane not run)
+- **Change** (spice/ctle.sp, commit 1cbf051): the CTLE with every impedance doubled: 2 mA a side (tails
+  20 vbt units, input pair Nx=2 at the same 1 mA an emitter unit), loads 150 ohm (4u wide), Rs 262 ohm
+  (2u), Cs0 / C1 / C2 about 97 / 245 / 490 fF, boost switches 20u and 40u, and no output capacitor (80 fF
+  a side before). vcc current (ctle_tb_ac, ivcc_ma) 7.854 / 7.578 / 7.816 / 7.945 mA before (main,
+  0a97997) and 3.932 / 3.807 / 3.914 / 3.974 after at typ / slow / slow_cold / fast: 3.92 / 3.77 / 3.90 /
+  3.97 mA saved; no vdd current either way. Expected at typ: 9.8 mW, 0.49 pJ/bit less (12.515 to about
+  12.03 pJ/bit; an estimate from the block bench, the lane not run).
+- **Runs**: `signoff sim signoff/lavrel.toml ctle_tb_ac --corner C` and `... term_tb_ac --corner C` at
+  every corner on both netlists (before: ctle_tb_ac through signoff; term_tb_ac on main's netlist with the
+  same deck and corner header by hand); frontend_tb_eye before: signoff at typ, the bench's script with
+  the corner's header and main's netlist at slow, slow_cold and fast; after: the bench's script on the
+  netlist of 1cbf051 at every corner (signoff empties a bench's run folder, so two frontend_tb_eye runs
+  could not share it). Schematic with estimated wire loads.
+- **ctle_tb_ac before / after** (typ, slow, slow_cold, fast): peaking at 5 GHz boost 0..3 2.99 6.14 8.10
+  9.37 / 3.10 6.24 8.20 9.47 dB; 3.51 6.53 8.19 9.21 / 3.68 6.69 8.35 9.37; 3.56 6.84 8.71 9.87 / 3.73
+  7.00 8.86 10.02; 2.47 5.45 7.54 9.00 / 2.54 5.51 7.59 9.05. Boost 2 still covers the channel's 7.03 dB
+  at every corner (7.59 at fast), so the budget's rule picks boost 2 as before. f3db (boost 0) 91.3 /
+  68.0 / 79.8 / 121.0 GHz before, 101.2 / 76.5 / 91.2 / 131.2 after. DC gain -0.92 / -1.13 / -0.87 /
+  -0.79 dB before, -0.90 / -1.12 / -0.85 / -0.76 after; vcm_drop_v 0.294 / 0.311 / 0.318 / 0.271 V before,
+  0.294 / 0.312 / 0.318 / 0.271 after; gain_comp_pct 1.45 / 1.37 / 0.93 / 1.80 before, 1.46 / 1.38 / 0.94
+  / 1.81 after. Noise (1 MHz to 100 GHz, boosts 0 to 3) 0.62-0.72 / 0.65-0.74 / 0.58-0.68 / 0.60-0.70 mV
+  before, 0.93-1.05 / 0.99-1.09 / 0.90-1.01 / 0.88-1.01 mV after: 46 to 52 % more, the load's and the
+  pair's noise at twice the impedance over the same bandwidth.
+- **term_tb_ac before / after**: CTLE input capacitance 19.7 / 23.6 / 21.0 / 17.1 fF a side before, 9.9 /
+  11.8 / 10.5 / 8.6 after; s11 at 5 GHz -15.25 / -13.78 / -14.09 / -16.08 dB before, -15.72 / -14.28 /
+  -14.55 / -16.44 after; pad common mode 1.883 / 1.766 / 1.786 / 1.985 V before, 1.890 / 1.784 / 1.793 /
+  1.987 after.
+- **frontend_tb_eye before / after, best eye** (height mV, width UI, boost): typ 168.87, 0.5781, 2 /
+  170.49, 0.5625, 2; slow 179.62, 0.6406, 1 / 178.78, 0.6250, 1; slow_cold 181.75, 0.6094, 1 / 183.36,
+  0.5938, 1; fast 167.42, 0.5625, 2 / 167.68, 0.5625, 2: heights within +1.0 to -0.5 %, widths one
+  1/64 UI step narrower (-2.4 to -2.7 %) or the same. At boost 2, the budget's setting: width 0.5781 /
+  0.5625 at typ, 0.2500 / 0.2344 at slow_cold. Outer levels -321 / +321 mV before and -324 / +323 after at
+  typ. Device limits: vce_in_max_v 1.486 / 1.421 / 1.517 / 1.538 V before, 1.480 / 1.402 / 1.509 / 1.537
+  after; vbc_in_max_v 0.043 / 0.090 / 0.139 / -0.038 before, 0.048 / 0.111 / 0.148 / -0.037 after (limit
+  0.4 V); vbc_tail_max_v 0.012 / 0.013 / 0.230 / -0.042 before, 0.007 / -0.004 / 0.223 / -0.043 after.
+- **Pulse response** (a least-squares fit of 49 symbol taps to each frontend_tb_eye waveform, at the
+  phase of the largest cursor; not a bench of the project): first post-cursor at boost 0..3, typ, +11.2 /
+  -6.9 / -16.2 / -20.4 % of the cursor before and +11.1 / -7.4 / -16.6 / -20.6 % after (the other corners
+  within 0.8 points of their before); post-cursors 10 to 40 sum to +2.6 to +6.2 % of the cursor (about
+  0.1 to 0.2 % a UI) before and after alike: no new slow tail.
+- **Kept** on its branch: every figure the three benches print stays as before or better except the
+  noise, the eye widths' one step and the input pair's base-collector bias at slow (+21 mV, far below
+  0.4 V). **Not done**: the output pole (still not near 8 to 10 GHz, repair_ctle_noise stays open, now
+  with more noise), the lane, model and drift (the model's noise figure comes from the front end's
+  .noise, so it follows), code_pins_tb_tran (the boost pins' charge, with switches of half the width).
