@@ -829,4 +829,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   noise, the eye widths' one step and the input pair's base-collector bias at slow (+21 mV, far below
   0.4 V). **Not done**: the output pole (still not near 8 to 10 GHz, repair_ctle_noise stays open, now
   with more noise), the lane, model and drift (the model's noise figure comes from the front end's
-  .noise, so it follows), code_pins_tb_tran (the boost pins' charge, with switches of half the width).
+  .noise, so it follows).
+- **code_pins_tb_tran after** (`signoff sim signoff/lavrel.toml code_pins_tb_tran --corner C`, 1cbf051):
+  boost0 / boost1 55.4 / 106.9, 52.0 / 100.0, 52.3 / 100.6, 59.3 / 114.7 fF at typ / slow / slow_cold /
+  fast, about half of the 106.9 / 209.8 fF that flow/constraint.sdc still loads those ports with (left
+  as it is: a larger load than the pins now draw).
