@@ -9,20 +9,22 @@
 *   1.45 V when a pair carries no current) meet only npn13G2 collectors.
 * Ports: si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbn vdd vss
 *   (as the project's block list); CMOS 1.2 V bits, wi0 / wq0 the LSB; si = 1 sinks from tin, sq = 1 from tqn.
-* Must give: tail currents w x ILSB (ILSB about 26 uA, full scale about 1.65 mA per DAC at typical)
+* Must give: tail currents w x ILSB (ILSB about 13 uA, full scale about 0.83 mA per DAC at typical)
 *   with exact binary ratios and the same ILSB in both DACs; the PI phase then follows the table.
 *   Tail nodes must sit at 0.7 V or more (the sign npn's VBC stays at or below about 0.4 V).
 *   Input load: bit k drives one inverter (2u/4u) and its bit switches (2^k x 1u/0.13u gate).
 *   vdd current: (126 - wi - wq) x ILSB dumped, plus leakage; vcc current: (wi + wq) x ILSB through the PI.
 * Proven by: benches/pi_tb_phase.py (bench pi, with pi, bias and ckbuf: per-code phase and ivcc)
 .subckt pidac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbn vdd vss
-.param lsb_w=1.2u lsb_l=0.5u  ; LSB source: l as the vbn unit (w=2u l=0.5u, 50 uA), w scaled to about
-+                             ; 26 uA at 0.25 V drain: 63 LSB = 1.65 mA full scale per DAC
+.param lsb_w=0.6u lsb_l=0.5u  ; LSB source: l as the vbn unit (w=2u l=0.5u, 50 uA), w scaled to about
++                             ; 13 uA at 0.25 V drain: 63 LSB = 0.83 mA full scale per DAC (half the
++                             ; first cut's 26 uA: the PI's limiting buffer restores the halved sum
++                             ; node swing, and the dumped vdd current halves with it)
 .param mb0=1 mb1=2 mb2=4 mb3=8 mb4=16 mb5=32 ; binary weights: bit k is 2^k copies of the LSB device
 +                             ; and of its two switches, so every bit sees the same drain voltage
 .param sw_w=1u sw_l=0.13u     ; bit switch per LSB: about 1 kohm at VGS 0.9 V, 26 mV drop at the LSB current
 .param dmp_w=1u dmp_l=0.13u   ; dump switch per LSB, to vdd
-.param nx_sgn=8               ; sign npn: up to 1.65 mA at 0.2 mA per emitter; low VBE keeps the DAC
+.param nx_sgn=8               ; sign npn: up to 0.83 mA at 0.1 mA per emitter; low VBE keeps the DAC
 +                             ; sum node at vdd - 0.87 V = 0.27 V or more at slow_cold
 .param ka_w=0.3u ka_l=2u      ; keep-alive source, gate at vbn: a few uA, a fraction of an LSB added
 +                             ; to both DACs alike (phase error below 0.1 deg)
