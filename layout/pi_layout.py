@@ -114,7 +114,7 @@ Y_CASN = 22.3           # cascode lanes (Metal3) over the core row: cas_n, then 
 Y_CASP = Y_CASN + LANE
 Y_CAS = 27.0            # cascode origin: ring 0.37 um over the upper cascode lane
 Y_CASB = 25.0           # cascode base via stack, inside its ring below the base strip
-Y_CSUM = 25.0           # bottom of the sum capacitor's MIM
+Y_CSUM = 29.5           # top of the sum capacitor's MIM: its plates reach the sum junctions' wires at Y_SUMJ
 Y_SUMJ = 30.0           # sum node junctions: collector stub, load, csum plate, wire up to lb1
 Y_RL = 31.7             # sum node loads, bodies from here: pSD 0.3 um over the cascodes' rings
 Y_VCC0 = (35.5, 37.5)   # core vcc rail
@@ -477,12 +477,13 @@ def draw_sum(d, z):
         w, l = z.res(rn)                            # collector up to the load, whose top head is on vcc
         bottom, top = d.rppd(rn, w, l, xc - w / 2, Y_RL)
         d.box(METAL[1], xc - 0.5, q["C"].bottom, xc + 0.5, bottom.top)
-        d.box(METAL[1], top.left + 1.0, top.bottom, top.right - 1.0, Y_VCC0[0] + 0.2)
+        inset = min(1.0, (top.right - top.left) / 4)   # head to the vcc rail: 2 um of a 4 um load, 1 of 2
+        d.box(METAL[1], top.left + inset, top.bottom, top.right - inset, Y_VCC0[0] + 0.2)
         d.stack(s * SUM_X, Y_SUMJ, 1, 5)            # the sum junction, on the stub's outer edge
         d.vwire(3, s * SUM_X, Y_SUMJ, Y_LA)         # up to lb1's base lane
         d.label(net, 1, xc, Y_SUMJ)
     cw, cl = z.res("xcsum")
-    top_plate, bottom_plate = d.cmim("xcsum", cw, cl, -cw / 2, Y_CSUM)
+    top_plate, bottom_plate = d.cmim("xcsum", cw, cl, -cw / 2, Y_CSUM - cl)
     # bottom plate (Metal5) is sum_n, joined on Metal5; top plate (TopMetal1) is sum_p, through TopVia1
     d.box(METAL[5], -SUM_X - PAD / 2, Y_SUMJ - PAD / 2, bottom_plate.left + 0.3, Y_SUMJ + PAD / 2)
     d.topvia(SUM_X, Y_SUMJ)

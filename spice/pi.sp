@@ -25,14 +25,17 @@
 +                             ; 100/(100+2*(50+175)) = 0.18, so 300 mV at the source gives 55 mV at the
 +                             ; bases, about 1.1 x 2VT: the pairs stay near-linear and every code's weight
 +                             ; counts in proportion (INL of a fully switched PI is about twice as large)
-.param nx_pair=2              ; core pairs: up to 1.65 mA (63 LSB) in one pair, 0.8 mA per emitter
+.param nx_pair=2              ; core pairs: up to 0.83 mA (63 LSB) in one pair, 0.4 mA per emitter
 .param nx_cas=2               ; cascodes: hold the pair VCE near 0.9 V (without them VCE reaches 1.77 V
 +                             ; at the fast corner) and show one collector, not four, to the sum node
-.param rl_w=4u rl_l=2.84u     ; sum node loads, 200 ohm: 1.6 to 2.3 mA in all gives 160 to 230 mV
-+                             ; differential amplitude; lowest sum node stays above vcc - 0.4 V
-.param csum_w=4.5u csum_l=4.5u ; 30 fF across the sum node (counts twice differentially): with the
-+                             ; cascode, rppd and lb1 loading the sum pole sits near 8 GHz, third harmonic
-+                             ; of the pair current down by 3 against the fundamental
+.param rl_w=2.3u rl_l=2.84u   ; sum node loads, 348 ohm: with the half LSB pidac (0.8 to 1.15 mA in all)
++                             ; 140 to 200 mV differential amplitude, 0.87 of the 200 ohm first cut's at
++                             ; twice the current; not 400 ohm: the keep-alive current, not halved, then
++                             ; drops twice as much and the cascodes' VBC rose from 0.43 to 0.47 V at fast
++                             ; (bench pi); the same length as the first cut (same drawn rows), narrower
+.param csum_w=3.2u csum_l=3.2u ; 15 fF across the sum node (counts twice differentially), half the 30 fF
++                             ; of the 200 ohm first cut: with 400 ohm loads and the cascode, rppd and lb1
++                             ; loading the sum pole sits lower than the first cut's 8 GHz
 .param rka_w=0.5u rka_l=9.85u ; keep-alive emitter resistor, 5.2 kohm: (vbt - VBE at 25 uA) / 5.2 kohm,
 +                             ; about 25 uA per tail, 1.5 % of the full-scale weight; 0.1 mA in all;
 +                             ; 0.5 um wide (Rppd.a) so that it lies in one row under its keep-alive npn
