@@ -477,7 +477,7 @@ def draw_sum(d, z):
         w, l = z.res(rn)                            # collector up to the load, whose top head is on vcc
         bottom, top = d.rppd(rn, w, l, xc - w / 2, Y_RL)
         d.box(METAL[1], xc - 0.5, q["C"].bottom, xc + 0.5, bottom.top)
-        inset = min(1.0, (top.right - top.left) / 4)   # head to the vcc rail: 2 um of a 4 um load, 1 of 2
+        inset = min(1.0, (top.right - top.left) / 4)   # head to vcc: half its width, at most 2 um
         d.box(METAL[1], top.left + inset, top.bottom, top.right - inset, Y_VCC0[0] + 0.2)
         d.stack(s * SUM_X, Y_SUMJ, 1, 5)            # the sum junction, on the stub's outer edge
         d.vwire(3, s * SUM_X, Y_SUMJ, Y_LA)         # up to lb1's base lane

@@ -19,6 +19,11 @@
 *   device here is one drawn device: a tail of m units is one npn13G2 of m emitters over one resistor m
 *   units wide; the wiring's capacitance comes from the extraction, so no wire load is estimated here.
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
+* Measured (bench pi, `signoff sim signoff/lavrel.toml pi --corner C`, extracted layout of commit 273c5b6
+*   with the half LSB pidac; typ / slow / slow_cold / fast): INL 1.39 / 2.05 / 1.38 / 0.73 deg, smallest
+*   step 4.94 / 4.70 / 5.01 / 5.23 deg, swing per side at least 249 / 257 / 272 / 230 mV, PI delay at code 0
+*   39.3 / 50.4 / 44.5 / 31.4 ps, vcc 3.135 / 2.873 / 2.826 / 3.444 mA (mean over codes), largest VBC of the
+*   signal path 0.349 / 0.290 / 0.291 / 0.412 V, VCE 1.33 / 1.25 / 1.15 / 1.45 V.
 .subckt pi ckip ckin ckqp ckqn outp outn tip tin tqp tqn vbt vcc vss
 .param rs_w=4u rs_l=2.45u     ; series attenuator arm, 175 ohm per side
 .param rsh_w=4u rsh_l=1.28u   ; shunt arm, 100 ohm between the sides: with the bench's 50 ohm per side,
@@ -34,10 +39,11 @@
 +                             ; drops twice as much and the cascodes' VBC rose from 0.43 to 0.47 V at fast
 +                             ; (bench pi); the same length as the first cut (same drawn rows), narrower
 .param csum_w=3.2u csum_l=3.2u ; 15 fF across the sum node (counts twice differentially), half the 30 fF
-+                             ; of the 200 ohm first cut: with 400 ohm loads and the cascode, rppd and lb1
-+                             ; loading the sum pole sits lower than the first cut's 8 GHz
++                             ; of the 200 ohm first cut: with 348 ohm loads and the cascode, rppd and lb1
++                             ; loading the sum pole sits lower than the first cut's 8 GHz (estimated, not
++                             ; simulated: near 6.5 GHz); bench pi's PI delay at code 0 rose 2.1 ps at typ
 .param rka_w=0.5u rka_l=9.85u ; keep-alive emitter resistor, 5.2 kohm: (vbt - VBE at 25 uA) / 5.2 kohm,
-+                             ; about 25 uA per tail, 1.5 % of the full-scale weight; 0.1 mA in all;
++                             ; about 25 uA per tail, 3 % of the full-scale weight; 0.1 mA in all;
 +                             ; 0.5 um wide (Rppd.a) so that it lies in one row under its keep-alive npn
 .param nx_lb=1                ; limiting buffer pairs
 .param m_lb1=6                ; lb1 tail, 6 x 100 uA tail units, drawn as one npn13G2 of 6 emitters over

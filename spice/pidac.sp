@@ -18,11 +18,11 @@
 .subckt pidac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbn vdd vss
 .param lsb_w=0.6u lsb_l=0.5u  ; LSB source: l as the vbn unit (w=2u l=0.5u, 50 uA), w scaled to about
 +                             ; 13 uA at 0.25 V drain: 63 LSB = 0.83 mA full scale per DAC (half the
-+                             ; first cut's 26 uA: the PI's limiting buffer restores the halved sum
-+                             ; node swing, and the dumped vdd current halves with it)
++                             ; first cut's 26 uA, for the vcc and the dumped vdd current; the PI's sum
++                             ; node loads are 348 ohm for it, not 200, so that its swing stays)
 .param mb0=1 mb1=2 mb2=4 mb3=8 mb4=16 mb5=32 ; binary weights: bit k is 2^k copies of the LSB device
 +                             ; and of its two switches, so every bit sees the same drain voltage
-.param sw_w=1u sw_l=0.13u     ; bit switch per LSB: about 1 kohm at VGS 0.9 V, 26 mV drop at the LSB current
+.param sw_w=1u sw_l=0.13u     ; bit switch per LSB: about 1 kohm at VGS 0.9 V, 13 mV drop at the LSB current
 .param dmp_w=1u dmp_l=0.13u   ; dump switch per LSB, to vdd
 .param nx_sgn=8               ; sign npn: up to 0.83 mA at 0.1 mA per emitter; low VBE keeps the DAC
 +                             ; sum node at vdd - 0.87 V = 0.27 V or more at slow_cold
@@ -31,6 +31,12 @@
 .param inv_wn=2u inv_wp=4u inv_l=0.13u ; CMOS inverters of the bits and the sign bases: they drive
 +                             ; the sign npn bases (Nx=8) and the bit-5 dump gates (32 um) in about 30 ps;
 +                             ; minimum ones (0.5u/1u) let a sign change settle over 0.5 ns at slow
+* Measured (bench pi, `signoff sim signoff/lavrel.toml pi --corner C`, extracted pi with this schematic,
+*   commit 273c5b6; typ / slow / slow_cold / fast): pidac vdd current 0.642 / 0.510 / 0.472 / 0.823 mA
+*   (mean over the 64 codes; 1.298 / 1.048 / 1.011 / 1.621 at lsb_w = 1.2u, commit 0a97997), the PI's vcc
+*   current 3.135 / 2.873 / 2.826 / 3.444 mA (4.214 / 3.759 / 3.699 / 4.750); sign npn VBC at most
+*   0.314 / 0.176 / 0.323 / 0.416 V (0.338 / 0.206 / 0.327 / 0.436), tails at 0.884 / 0.961 / 0.844 /
+*   0.843 V or more (0.860 / 0.929 / 0.820 / 0.823).
 
 * sign steering, I: the selected npn has its base at vdd
 xmsi1_n si_b si vss vss sg13_lv_nmos w={inv_wn} l={inv_l} ng=1

@@ -783,3 +783,58 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   at some 76 % of a core, 5070 CPU s when it was ended; run 9 ends SIGNOFF FAIL. Cause: the fallback and
   the lanes' share of a core (above). Fix: fast at 3 ps from the start and the transient at nice -5 (an
   estimate of some 91 minutes for that bench, not yet run).
+
+## Energy: PI DACs (the two phase interpolators' DACs at half their LSB current)
+- **Change**: pidac's LSB source at half width (lsb_w 0.6 um for 1.2 um, l 0.5 um): ILSB about 13 uA
+  for 26.5 (a DC operating point at typ with the tails held at 0.78 V, run by hand, not a project bench:
+  13.1 and 26.5 uA), 0.83 mA full scale per DAC; its dumped vdd current halves with it. The PI's sum node
+  loads go to 348 ohm (rppd 2.3 um wide for 4 um, the same 2.84 um length, so the drawn rows stay) and
+  its csum to 15 fF (3.2 um square for 4.5 um); layout/pi_layout.py: the load head's strap to vcc and the
+  capacitor's place follow the sizes. `make layout`: DRC and LVS pass. The pidac weight fault's line
+  number moved with pidac's header (tests/faults/pidac_weight.patch).
+- **Figures** (bench pi, `signoff sim signoff/lavrel.toml pi --corner C`, extracted PI, pidac, ckbuf and
+  bias on the schematic), typ / slow / slow_cold / fast, before (commit 0a97997) -> kept (commit 273c5b6):
+  - PI vcc (i(vccpi), mean over the 64 codes): 4.214 / 3.759 / 3.699 / 4.750 -> 3.135 / 2.873 / 2.826 /
+    3.444 mA, saved 1.079 / 0.886 / 0.873 / 1.307 mA per PI.
+  - pidac vdd: 1.298 / 1.048 / 1.011 / 1.621 -> 0.642 / 0.510 / 0.472 / 0.823 mA, saved 0.656 / 0.538 /
+    0.539 / 0.798 mA per PI.
+  - Over the lane's two PIs at typ: 2.16 mA of vcc and 1.31 mA of vdd, 5.40 + 1.57 = 6.97 mW, about
+    0.35 pJ/bit at 20 Gb/s (an expectation from the block bench; the lane was not run).
+  - INL (pi_inl, at most 15 deg): 3.24 / 3.32 / 3.34 / 2.81 -> 1.39 / 2.05 / 1.38 / 0.73 deg.
+  - smallest step (pi_monotonic, at least 0): 4.34 / 4.30 / 4.34 / 4.47 -> 4.94 / 4.70 / 5.01 / 5.23 deg;
+    largest step 7.59 / 7.84 / 7.67 / 7.15 -> 6.99 / 7.53 / 7.06 / 6.44 deg.
+  - swing per side (swing_mv_min): 248.7 / 258.0 / 271.9 / 230.5 -> 248.9 / 257.5 / 272.4 / 230.4 mV.
+  - delay at code 0, ckbuf output: 48.1 / 61.8 / 53.3 / 38.4 -> 50.2 / 65.2 / 55.8 / 39.8 ps; PI output
+    37.2 / 47.1 / 42.0 / 30.0 -> 39.3 / 50.4 / 44.5 / 31.4 ps (a delay common to all codes).
+  - rising 10-90 % edges, median over the run (read from each run's pi_phase.txt by a short script run by
+    hand, not a project bench): PI output 30.6 / 41.8 / 34.1 / 24.3 -> 30.9 / 42.7 / 34.5 / 24.3 ps; the
+    ckbuf's output into its 8-slicer load 24.9 / 32.8 / 27.3 / 19.9 -> 24.9 / 33.0 / 27.5 / 20.0 ps.
+  - largest VBC of the signal path (vbc_max_v): 0.376 / 0.316 / 0.334 / 0.432 -> 0.349 / 0.290 / 0.291 /
+    0.412 V; sign npn 0.338 / 0.206 / 0.327 / 0.436 -> 0.314 / 0.176 / 0.323 / 0.416 V; VCE 1.326 / 1.237 /
+    1.148 / 1.452 -> 1.326 / 1.249 / 1.150 / 1.453 V; tails at least 0.860 / 0.929 / 0.820 / 0.823 ->
+    0.884 / 0.961 / 0.844 / 0.843 V.
+- **Tried, not kept: the half LSB alone** (PI loads 200 ohm, csum 30 fF; commit 9fd3e52): every row met
+  (INL 1.48 / 2.13 / 1.42 / 0.76 deg, smallest step 4.90 / 4.67 / 4.96 / 5.21 deg), but the halved sum node
+  swing leaves lb1 less overdriven: PI output edges 35.0 / 50.3 / 37.6 / 26.4 ps, the ckbuf's output 25.8 /
+  35.7 / 28.7 / 20.4 ps (2.9 ps slower at slow, where the slicers' 25 ps is already not met), swing 241 mV
+  at slow (258 before).
+- **Tried, not kept: 400 ohm loads** (rppd 2 um wide, csum 15 fF): edges as before (PI 30.4 / 41.7 ps,
+  ckbuf 24.9 / 32.7 ps at typ / slow), but the keep-alive current (about 25 uA a tail, not halved) drops
+  twice as much in the loads: the cascodes' VBC (vcc less the lowest sum node, in steady state at the
+  mid-octant codes, read from a rerun of the fast deck to 12 ns with the terms measured apart) rose to
+  0.398 / 0.330 / 0.326 / 0.469 V, 37 mV over the 0.432 V before at fast.
+- **Kept**: 348 ohm sets the cascodes' VBC below its value before at every corner and keeps the edges
+  within 1 ps of before. Bench pi_settle at typ (`signoff sim signoff/lavrel.toml pi_settle --corner typ`,
+  commit 273c5b6): settle_deg_step 0.020 deg, settle_deg_slow 0.037 deg (largest errors from bench pi's
+  two window starts), settle_deg_s0p4 0.274 deg; slow, slow_cold and fast not run. The pidac weight
+  fault, applied by hand to a copy of the tree (`signoff sim signoff/lavrel.toml pi --corner typ` there):
+  with the 400 ohm PI, smallest step -2.11 deg, INL 5.62 deg, row pi_monotonic missed; with the kept 348 ohm PI,
+  smallest step -2.12 deg, INL 5.74 deg, row pi_monotonic missed (typ only).
+  The faults check of `signoff run signoff/lavrel.toml` (which reruns the row at every corner) was not
+  run.
+  `signoff run signoff/pi.toml -j 1` (the kept sizes; header comments edited after it): SIGNOFF PASS,
+  lock, lvs, pex, drc, spec (pi_inl_drawn worst 2.05 deg, at slow) and faults (the keep-alive via,
+  LVS) pass. `python3 -m pytest -q tests -k "pi_layout or pi_phase or bench_limits"`: 16 passed.
+  ckbuf_tb_tran not run: its 5 GHz input is a bench pulse pair in place of the PI, so nothing of this
+  change reaches it; the ckbuf as the PI drives it is in bench pi (edges above). bias_tb_start not run
+  (vbp's load, the DAC gates, halves).
