@@ -826,10 +826,14 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Kept**: 348 ohm sets the cascodes' VBC below its value before at every corner and keeps the edges
   within 1 ps of before. Bench pi_settle at typ (`signoff sim signoff/lavrel.toml pi_settle --corner typ`,
   commit 273c5b6): settle_deg_step 0.020 deg, settle_deg_slow 0.037 deg (largest errors from bench pi's
-  two window starts), settle_deg_s0p4 0.274 deg; slow, slow_cold and fast not run. The pidac weight
+  two window starts), settle_deg_s0p4 0.274 deg; before (commit 0a97997, the same command on a copy of
+  it) 0.022 / 0.016 / 0.142 deg: the half current settles the slow windows more slowly, still some 0.04 deg.
+  At slow_cold (commit dd5be5f): settle_deg_step 0.042, settle_deg_slow 0.053, settle_deg_s0p4 1.93 deg
+  (code 17, which bench pi measures from 1.4 ns); slow_cold before, slow and fast not run. The pidac weight
   fault, applied by hand to a copy of the tree (`signoff sim signoff/lavrel.toml pi --corner typ` there):
   with the 400 ohm PI, smallest step -2.11 deg, INL 5.62 deg, row pi_monotonic missed; with the kept 348 ohm PI,
-  smallest step -2.12 deg, INL 5.74 deg, row pi_monotonic missed (typ only).
+  smallest step -2.12 / -2.40 / -2.12 / -1.90 deg at typ / slow / slow_cold / fast, INL 5.74 / 6.37 /
+  5.86 / 6.06 deg, row pi_monotonic missed at all four.
   The faults check of `signoff run signoff/lavrel.toml` (which reruns the row at every corner) was not
   run.
   `signoff run signoff/pi.toml -j 1` (the kept sizes; header comments edited after it): SIGNOFF PASS,
