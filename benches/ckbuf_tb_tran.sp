@@ -11,7 +11,8 @@
 *   2.5 GHz: div2 #1's master output c25m (its slave output c25s drives a ckbuf as xckb_25o, outputs
 *     open) into xdut25 (as xckb_25e), which drives k25e: four first-level dmx12 (data held at L1 by
 *     bench sources), div2 #2 and the net's estimated wire load.
-*   1.25 GHz: div2 #2's output c125 into xdut125 (as xckb_125a) and a second ckbuf (as xckb_125b,
+*   1.25 GHz: div2 #2's output c125 (div2 #2 is a div2i, as in the top: div2 without the master's
+*     followers, whose output drives nothing) into xdut125 (as xckb_125a) and a second ckbuf (as xckb_125b,
 *     outputs open); xdut125 drives k125a: eight second-level dmx12 (data at L1), the two clock
 *     cml2cmos of the net (ck0, ck2; vbn from the bench's bias) and the net's estimated wire load.
 *   Each dut's m_pd and each wire's cap_cmim are those of spice/lavrel_rx.py (CKBUF_M_PD, the estimated
@@ -89,7 +90,7 @@ xdm1_0 dlp dln k25e_p k25e_n a00_p a00_n a01_p a01_n vbt vcc 0 dmx12
 xdm1_1 dlp dln k25e_p k25e_n a10_p a10_n a11_p a11_n vbt vcc 0 dmx12
 xdm1_4 dlp dln k25e_p k25e_n a40_p a40_n a41_p a41_n vbt vcc 0 dmx12
 xdm1_6 dlp dln k25e_p k25e_n a60_p a60_n a61_p a61_n vbt vcc 0 dmx12
-xdiv2 k25e_p k25e_n c125_p c125_n vbt vcc 0 c125q_p c125q_n div2
+xdiv2 k25e_p k25e_n c125_p c125_n vbt vcc 0 div2i
 * estimated wire load of k25e (spice/lavrel_rx.py): 250 um of route x 0.2 fF/um = 50 fF per side
 xcw25_p k25e_p 0 cap_cmim w={cw25} l={cw25}
 xcw25_n k25e_n 0 cap_cmim w={cw25} l={cw25}

@@ -8,13 +8,16 @@
 *   inputs, so the div2 sees a ckbuf's levels and edges.
 * Load: every div2 output drives one ckbuf input (the project's ckbuf, its outputs unloaded).
 * Duts: xdiv_a (5 GHz, starts from master = 1, slave = 0), xdiv_b (5 GHz, the opposite state),
-*   xdiv_c (2.5 GHz, starts from the operating point). Each dut has its own vcc source for its current.
+*   xdiv_c (2.5 GHz, starts from the operating point), xdiv_d (2.5 GHz, a div2i as the top's div2 #2:
+*   div2 without the master's output followers; its own copy of the 2.5 GHz clock chain, so that xdiv_c's
+*   clock is loaded as before). Each dut has its own vcc source for its current.
 * Figures: divides_5ghz, divides_2p5ghz (1 when out and oq make exactly one rising edge per two clock
 *   rising edges in the window, at both starting states), tckq_ps (ckp rising
 *   to out, differential zero crossings, 5 GHz), tckq_oq_ps (ckp falling to oq), quadrature_ps (out edge
 *   minus the oq edge before it, 5 GHz; 100 ps is exact quadrature), swing_mv (smallest settled swing
 *   per side of outp, outn and oqp, 5 GHz), tckq_2p5ghz_ps, swing_2p5ghz_mv, ivcc_ma (xdiv_a, mean
-*   over whole output periods), ivcc_2p5ghz_ma; vbc_max_v (xdiv_a: largest base-collector bias, base
+*   over whole output periods), ivcc_2p5ghz_ma; divides_2p5ghz_noq, tckq_2p5ghz_noq_ps,
+*   swing_2p5ghz_noq_mv, ivcc_2p5ghz_noq_ma (xdiv_d, as the xdiv_c figures); vbc_max_v (xdiv_a: largest base-collector bias, base
 *   minus collector, of its signal path over the window: every npn13G2 but the tails), vbc_tail_max_v
 *   (its tails), vce_max_v (largest VCE of any of its npn13G2), out_high_drop_v
 *   (vcc less the highest outp of xdiv_a: the L2 high level's distance below vcc).
@@ -30,6 +33,7 @@ vcc   vcc   0 {vcc}
 vcca  vcca  0 {vcc}
 vccb  vccb  0 {vcc}
 vccc  vccc  0 {vcc}
+vccd  vccd  0 {vcc}
 iiref vcc iref 100u
 riref vcc iref 10meg
 xbias iref vbt vbn vcc vdd 0 vbp bias
@@ -61,10 +65,22 @@ xqt25n ci25n vbt t25n 0 npn13G2 Nx=1 m=5
 xrt25n t25n 0 0 rppd w=1u l=4u b=0 m=5
 xcb25 ci25p ci25n ck25p ck25n vbt vcc 0 ckbuf
 
+* the same 2.5 GHz chain again, for xdiv_d alone
+rs25dp src25p b25dp 50
+rs25dn src25n b25dn 50
+xqf25dp vcc b25dp ci25dp 0 npn13G2 Nx=1
+xqf25dn vcc b25dn ci25dn 0 npn13G2 Nx=1
+xqt25dp ci25dp vbt t25dp 0 npn13G2 Nx=1 m=5
+xrt25dp t25dp 0 0 rppd w=1u l=4u b=0 m=5
+xqt25dn ci25dn vbt t25dn 0 npn13G2 Nx=1 m=5
+xrt25dn t25dn 0 0 rppd w=1u l=4u b=0 m=5
+xcb25d ci25dp ci25dn ck25dp ck25dn vbt vcc 0 ckbuf
+
 * the duts
 xdiv_a ck5p ck5n outap outan vbt vcca 0 oqap oqan div2
 xdiv_b ck5p ck5n outbp outbn vbt vccb 0 oqbp oqbn div2
 xdiv_c ck25p ck25n outcp outcn vbt vccc 0 oqcp oqcn div2
+xdiv_d ck25dp ck25dn outdp outdn vbt vccd 0 div2i
 .ic v(xdiv_a.m_outp)={vcc} v(xdiv_a.m_outn)={vcc-0.25} v(xdiv_a.s_outp)={vcc-0.25} v(xdiv_a.s_outn)={vcc}
 .ic v(xdiv_b.m_outp)={vcc-0.25} v(xdiv_b.m_outn)={vcc} v(xdiv_b.s_outp)={vcc} v(xdiv_b.s_outn)={vcc-0.25}
 
@@ -75,6 +91,7 @@ xlbo outbp outbn lbo_p lbo_n vbt vcc 0 ckbuf
 xlbq oqbp oqbn lbq_p lbq_n vbt vcc 0 ckbuf
 xlco outcp outcn lco_p lco_n vbt vcc 0 ckbuf
 xlcq oqcp oqcn lcq_p lcq_n vbt vcc 0 ckbuf
+xldo outdp outdn ldo_p ldo_n vbt vcc 0 ckbuf
 
 * maxstep 1 ps: edges of about 20 ps need several points each for the crossing times
 .tran 0.5p {t_stop} 0 1p
@@ -85,18 +102,22 @@ let t1 = 2n
 let t2 = 10.4n
 let ckd5 = v(ck5p) - v(ck5n)
 let ckd25 = v(ck25p) - v(ck25n)
+let ckd25d = v(ck25dp) - v(ck25dn)
 let oad = v(outap) - v(outan)
 let qad = v(oqap) - v(oqan)
 let obd = v(outbp) - v(outbn)
 let qbd = v(oqbp) - v(oqbn)
 let ocd = v(outcp) - v(outcn)
 let qcd = v(oqcp) - v(oqcn)
+let odd = v(outdp) - v(outdn)
 * rising zero crossings in [t1, t2], counted from the sign of each waveform (no meas, nothing to fail)
 let tt = time
 let n = length(tt)
 let win = (tt[1,n-1] ge t1) * (tt[1,n-1] le t2)
 let sck5 = ckd5 gt 0
 let sck25 = ckd25 gt 0
+let sck25d = ckd25d gt 0
+let sod = odd gt 0
 let soa = oad gt 0
 let sqa = qad gt 0
 let sob = obd gt 0
@@ -119,6 +140,10 @@ let noc_e = win * ((soc[1,n-1] - soc[0,n-2]) gt 0.5)
 let noc = mean(noc_e) * length(noc_e)
 let nqc_e = win * ((sqc[1,n-1] - sqc[0,n-2]) gt 0.5)
 let nqc = mean(nqc_e) * length(nqc_e)
+let nck25d_e = win * ((sck25d[1,n-1] - sck25d[0,n-2]) gt 0.5)
+let nck25d = mean(nck25d_e) * length(nck25d_e)
+let nod_e = win * ((sod[1,n-1] - sod[0,n-2]) gt 0.5)
+let nod = mean(nod_e) * length(nod_e)
 let nout5 = noa
 let nout25 = noc
 echo "ck_edges_5ghz = $&nck5"
@@ -133,15 +158,23 @@ let div25 = 0
 if (abs(2 * noc - nck25) le 1) & (abs(2 * nqc - nck25) le 1) & (nck25 ge 20)
   let div25 = 1
 end
+let div25d = 0
+if (abs(2 * nod - nck25d) le 1) & (nck25d ge 20)
+  let div25d = 1
+end
 echo "divides_5ghz = $&div5"
 echo "divides_2p5ghz = $&div25"
+echo "divides_2p5ghz_noq = $&div25d"
 * currents: mean over the 8 ns from 2 ns to 10 ns (20 output periods at 5 GHz, 10 at 2.5 GHz)
 meas tran iavg_a avg i(vcca) from=2n to=10n
 meas tran iavg_c avg i(vccc) from=2n to=10n
+meas tran iavg_d avg i(vccd) from=2n to=10n
 let ivcc_ma = -iavg_a * 1000
 let ivcc_2p5ghz_ma = -iavg_c * 1000
 echo "ivcc_ma = $&ivcc_ma"
+let ivcc_2p5ghz_noq_ma = -iavg_d * 1000
 echo "ivcc_2p5ghz_ma = $&ivcc_2p5ghz_ma"
+echo "ivcc_2p5ghz_noq_ma = $&ivcc_2p5ghz_noq_ma"
 * device limits of xdiv_a (5 GHz) over the window: base-collector bias (base minus collector) and VCE,
 *   each the largest over its npn13G2 and over time (latch: clock pair, track pair, hold pair, tail;
 *   followers and their tails)
@@ -247,6 +280,31 @@ if div25 eq 1
   end
 else
   echo "the 2.5 GHz dut does not divide: no delay or swing figures"
+  quit 1
+end
+if div25d eq 1
+  let t_ckd = -1
+  let t_outd = -1
+  meas tran t_ckd when v(ck25dp)=v(ck25dn) rise=1 td=5n
+  let t_ckd_lo = t_ckd + 1p
+  meas tran t_outd when v(outdp)=v(outdn) cross=1 td=$&t_ckd_lo
+  if t_outd gt t_ckd
+    let tckq_2p5ghz_noq_ps = (t_outd - t_ckd) * 1e12
+    echo "tckq_2p5ghz_noq_ps = $&tckq_2p5ghz_noq_ps"
+    let td1 = t_outd + 300p
+    let td2 = t_outd + 700p
+    let w_vd1 = (time ge (td1 - 10p)) * (time le (td1 + 10p))
+    let vd1 = mean(v(outdp) * w_vd1) / mean(w_vd1)
+    let w_vd2 = (time ge (td2 - 10p)) * (time le (td2 + 10p))
+    let vd2 = mean(v(outdp) * w_vd2) / mean(w_vd2)
+    let swing_2p5ghz_noq_mv = abs(vd1 - vd2) * 1000
+    echo "swing_2p5ghz_noq_mv = $&swing_2p5ghz_noq_mv"
+  else
+    echo "delay measures failed at 2.5 GHz (div2i): no delay figures"
+    quit 1
+  end
+else
+  echo "the 2.5 GHz div2i does not divide: no delay or swing figures"
   quit 1
 end
 .endc

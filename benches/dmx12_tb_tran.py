@@ -79,8 +79,8 @@ N_L1, N_L2 = 7, 14    # dmx12 at each level of the top level
 # Clock-input capacitance per side of each block on a clock net, estimated (not a block's figure): AC at
 # 1.25 GHz at typ, ckp and ckn driven in antiphase about 1.525 V (the balanced point, the largest), data
 # static. dmx12: 36.4 fF at n_latch=2, 34.8 fF at n_latch=1 (the larger taken for both); div2 15.8 fF;
-# cml2cmos 13.7 fF.
-CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "cml2cmos": 13.7e-15}
+# cml2cmos 13.7 fF; div2i (div2 without the master's followers: the same clock pairs) taken as div2.
+CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "div2i": 15.8e-15, "cml2cmos": 13.7e-15}
 # Largest time step: 2 ps at l1 (20 ps edges need several points each for crossing times); 3 ps at l2, whose
 # latch and load edges are slower (its output pole about 50 ps), for the cost of its twice longer runs.
 MAXSTEP = {"l1": 2e-12, "l2": 3e-12}
@@ -113,7 +113,7 @@ def clock_fanout(net, path=TOP):
             if not w or not w[0].lower().startswith("x"):
                 continue
             cell = [t for t in w[1:] if "=" not in t][-1]
-            pos = {"dmx12": 3, "div2": 1, "cml2cmos": 1}.get(cell)
+            pos = {"dmx12": 3, "div2": 1, "div2i": 1, "cml2cmos": 1}.get(cell)
             if pos is not None and w[pos] == net + "_p" and w[pos + 1] == net + "_n":
                 counts[cell] = counts.get(cell, 0) + 1
     if counts.get("dmx12", 0) < 1:

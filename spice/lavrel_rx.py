@@ -47,10 +47,11 @@ CKBUF_M_PD = {"de": 16, "do": 16, "e": 16, "25e": 11, "25o": 11, "125a": 12, "12
 # net reaches, one cell pitch per cell (a slicer 40 um, as its own 40 um output route in spice/slicer.sp;
 # the others 50 um, as the 50 um output routes of spice/div2.sp and spice/dmx12.sp), at 0.2 fF per um of
 # route (as spice/slicer.sp's 40 um for 8 fF, spice/cml2cmos.sp's 250 um for 50 fF and spice/cmos_ckdiv.sp's
-# 1 mm for 200 fF). The other clock nets carry theirs in the block that drives them: c25m, c25s, c125 and
-# c125q in spice/div2.sp (50 um), ck125_0..3 in spice/cml2cmos.sp (250 um), ckw in spice/cmos_ckdiv.sp (1 mm).
+# 1 mm for 200 fF). The other clock nets carry theirs in the block that drives them: c25m, c25s and c125 in
+# spice/div2.sp and spice/div2i.sp (50 um), ck125_0..3 in spice/cml2cmos.sp (250 um), ckw in
+# spice/cmos_ckdiv.sp (1 mm).
 WIRE_FF_PER_UM = 0.2
-WIRE_PITCH_UM = {"slicer": 40, "ckbuf": 50, "div2": 50, "dmx12": 50, "cml2cmos": 50}
+WIRE_PITCH_UM = {"slicer": 40, "ckbuf": 50, "div2": 50, "div2i": 50, "dmx12": 50, "cml2cmos": 50}
 WIRE_NETS = ["pid", "pie", "ckde", "ckdo", "cke", "k25e", "k25o", "k125a", "k125b"]
 CMIM_F_PER_UM2 = 1.5e-15     # the kit's cap_cmim, typical: area 1.5 fF/um^2 and perimeter 0.04 fF/um
 CMIM_F_PER_UM = 0.04e-15
@@ -148,7 +149,7 @@ def text():
     o.append("*   streams -> CML 1:4 (three dmx12 each) -> cml2cmos -> cmos_dmx14 -> q0..q111 on ckw.\n")
     o.append("* Clocks: data PI -> ckbuf (even slicers, error slicer, div2 #1) and ckbuf (odd slicers, ck swapped);\n")
     o.append("*   edge PI -> ckbuf (edge slicers). div2 #1 (5 -> 2.5 GHz): master output -> k25e (even group),\n")
-    o.append("*   slave output -> k25o (odd group). div2 #2 on k25e (2.5 -> 1.25 GHz) -> k125a, k125b (all 14\n")
+    o.append("*   slave output -> k25o (odd group). div2 #2 (div2i) on k25e (2.5 -> 1.25 GHz) -> k125a, k125b (all 14\n")
     o.append("*   second-level dmx12) and the CMOS clock through cml2cmos; cmos_ckdiv -> ckw.\n")
     o.append("* Clock buffers: each carries the pull-down tail m_pd (100 uA units) of its speed:\n*   "
              + ", ".join(f"xckb_{t} {m}" for t, m in CKBUF_M_PD.items()) + ".\n")
@@ -191,7 +192,9 @@ def text():
     o.append("xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcc vss c25m_p c25m_n div2\n")
     o.append(ckbuf_line("25e", "c25m", "k25e"))
     o.append(ckbuf_line("25o", "c25s", "k25o"))
-    o.append("xdiv2 k25e_p k25e_n c125_p c125_n vbt vcc vss c125q_p c125q_n div2\n")
+    # div2 #2's master output drives nothing (every 1.25 GHz load takes c125): div2i, div2 without the
+    # master's output followers (spice/div2i.sp)
+    o.append("xdiv2 k25e_p k25e_n c125_p c125_n vbt vcc vss div2i\n")
     o.append(ckbuf_line("125a", "c125", "k125a"))
     o.append(ckbuf_line("125b", "c125", "k125b"))
     o.append("\n* CML 1:4 of each stream: first level on k25e or k25o, second level on k125a or k125b\n")

@@ -29,7 +29,7 @@ def test_known_fan_outs():
     assert w["ckde"][0] == {"slicer": 4, "div2": 1}
     assert w["ckde"][1] == 4 * 40 + 50
     # k25e: four first-level dmx12 (streams 0, 1, 4, 6) and div2 #2; k25o: three (streams 2, 3, 5)
-    assert w["k25e"][0] == {"dmx12": 4, "div2": 1}
+    assert w["k25e"][0] == {"dmx12": 4, "div2i": 1}
     assert w["k25o"][0] == {"dmx12": 3}
     # k125a: eight second-level dmx12 (streams 0 to 3) and two clock cml2cmos; k125b: six and two
     assert w["k125a"][0] == {"dmx12": 8, "cml2cmos": 2}
@@ -83,6 +83,19 @@ def test_ckbuf_bench_copies_the_top():
     for key, net in (("cw5", "ckde"), ("cw25", "k25e"), ("cw125", "k125a")):
         assert par[key] == f"{w[net][3]:g}u", (key, par[key], w[net][3])
 
+
+
+def test_ckbuf_bench_copies_the_dividers():
+    """The bench's two dividers are the top's: the same cells (div2 #2 a div2i) on the same nets."""
+    with open(os.path.join(ROOT, "benches", "ckbuf_tb_tran.sp")) as f:
+        deck = f.read()
+    top = {ln.split()[0]: ln.split() for ln in lavrel_rx.text().splitlines() if ln.startswith("xdiv")}
+    bench = {ln.split()[0]: ln.split() for ln in deck.splitlines() if ln.startswith("xdiv")}
+    assert sorted(top) == sorted(bench) == ["xdiv1", "xdiv2"]
+    for name in top:
+        # the same nets (the bench's ground is 0) and the same cell
+        assert [("0" if w == "vss" else w) for w in top[name]] == bench[name], (top[name], bench[name])
+    assert top["xdiv1"][-1] == "div2" and top["xdiv2"][-1] == "div2i"
 
 def test_unknown_cell_on_a_clock_net_fails():
     body = ("xckb_de pid_p pid_n ckde_p ckde_n vbt vcc vss ckbuf m_pd=16\n"

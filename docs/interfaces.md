@@ -65,6 +65,8 @@ is 18 pJ/bit, 360 mW at 20 Gb/s.
 - dmx12 samples on both clock edges and changes both outputs together, on the clock's falling edge (ckp
   falling). One second-level div2 (div2 #2), clocked by the even group's 2.5 GHz clock `k25e`, gives the
   1.25 GHz clock of all fourteen second-level dmx12 through two ckbufs (streams 0 to 3, streams 4 to 6).
+  Only its slave output is used, so it is a `div2i`: div2 without the master's output followers (ports
+  `ckp ckn outp outn vbt vcc vss`, the block list's div2 ports).
 - The CMOS 1.25 GHz clock comes from that divider through `cml2cmos`; cmos_ckdiv divides it by four to
   `ckw`.
 - `div2` adds a port at the end of the block list's ports, as the list allows, saying why in its header:
