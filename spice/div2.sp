@@ -16,7 +16,7 @@
 * Proven by: benches/div2_tb_tran.sp (signoff bench div2_tb_tran), benches/div2_tb_fmax.py (div2_tb_fmax)
 * Variant: div2i (spice/div2i.sp) is this block without the master's followers, for a divider whose oq
 *   drives nothing (the top's div2 #2): 1.376 mA against 1.773 mA of vcc at 2.5 GHz, typ (div2_tb_tran,
-*   xdiv_d against xdiv_c, schematic, on the commit that added it).
+*   xdiv_d against xdiv_c, schematic, commit 97b375f).
 * Levels: latch outputs sit at L1 (vcc high, vcc - 0.25 V low); track and hold pairs take L1, so their
 *   emitters sit near vcc - 1 VBE - 0.1 V and the clock pair's bases (L2, about vcc - VBE) keep their
 *   base-collector junction near zero bias: no npn of the signal path saturates.

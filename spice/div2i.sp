@@ -14,6 +14,10 @@
 * Sizes: div2's, with div2's reasons (spice/div2.sp); the master now loads only the slave's data pair.
 * Proven by: benches/div2_tb_tran.sp (dut xdiv_d, 2.5 GHz, figures *_noq), benches/ckbuf_tb_tran.sp
 *   (div2 #2 of the top's 1.25 GHz chain)
+* Figures (div2_tb_tran, schematic, commit 97b375f; xdiv_d against div2 as xdiv_c), typ / slow / slow_cold
+*   / fast: vcc 1.376 / 1.333 / 1.369 / 1.389 mA (div2 1.773 / 1.723 / 1.764 / 1.789), clock to out 21.25 /
+*   28.33 / 23.38 / 16.58 ps (div2 21.32 / 28.40 / 23.46 / 16.65), swing per side 251.5 / 260.4 / 271.9 /
+*   233.3 mV (div2 251.5 / 260.3 / 271.8 / 233.4), divides at every corner.
 .subckt div2i ckp ckn outp outn vbt vcc vss
 .param n_latch=5      ; latch tail: 5 tail units = 0.5 mA, as div2
 .param rl_w=1u        ; rppd load width, as div2

@@ -196,7 +196,8 @@ rerun since), or the block's header where a bench does not print a current.
 | ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |
 | ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.37 | bench ckbuf_tb_tran, commit 7b9f7f0 |
-| div2 | 2 | 1.8 | bench div2_tb_tran |
+| div2 (div2 #1) | 1 | 1.8 | bench div2_tb_tran |
+| div2i (div2 #2: div2 without the master's followers) | 1 | 1.38 | bench div2_tb_tran (xdiv_d, 2.5 GHz), commit 97b375f |
 | dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit 7b9f7f0 |
 | dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
 | gray | 2 | 2.8 | bench gray_tb_tran |
