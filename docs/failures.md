@@ -840,10 +840,17 @@ What the run showed, read from its logs while it ran (a machine with no other wo
     the same levels.
   - the top's clock chain (`signoff sim signoff/lavrel.toml ckbuf_tb_tran --corner C`, commit 97b375f,
     div2 #2 a div2i): the 1.25 GHz buffer behind it, delay 20.15 / 28.12 / 21.30 / 15.16 ps, rise 59.8 /
-    81.6 / 63.7 / 44.8 ps, swing 235.1 / 253.5 / 243.8 / 212.7 mV; at typ against the bench at commit
-    0a97997 (div2 #2 a div2): delay 20.14 ps, rise 59.6, swing 234.7; the 2.5 GHz buffer that drives div2
-    #2's clock: delay 12.596 against 12.594 ps.
+    81.6 / 63.7 / 44.8 ps, swing 235.1 / 253.5 / 243.8 / 212.7 mV. With div2 #2 a div2: at typ the bench
+    at commit 0a97997, delay 20.14 ps, rise 59.6, swing 234.7; at slow_cold and fast the deck signoff
+    wrote at 97b375f with that one line back to div2, run by ngspice alone, delay 21.29 / 15.16 ps, rise
+    63.5 / 44.7 ps, swing 243.6 / 212.5 mV (slow not run). The 2.5 GHz buffer that drives div2 #2's clock:
+    delay 12.596 / 13.316 / 9.533 ps against 12.594 / 13.314 / 9.531 at typ / slow_cold / fast. The
+    chain's device limits (vce_max_v 1.234 / 1.125 / 1.360, vbc_max_v 0.226 / 0.249 / 0.217 at typ /
+    slow_cold / fast) are those of the deck with a div2 within 0.001 V.
 - **Not run:** div2_tb_fmax (div2 is unchanged and div2i, at 2.5 GHz in the top, has no bench of its
   top frequency); cml2cmos_tb_tran (its clock is a bench source, not a divider); dmx12_tb_tran (its clock
   net's fan-out now counts div2i with div2's clock-input estimate, the same 15.8 fF); the lane.
-- **Kept:** every corner's figures above stay as before within 0.1 ps and 0.1 mV.
+- **Kept:** div2i's clock to out is 0.07 to 0.08 ps shorter than div2's and its swing within 0.1 mV at
+  every corner; the 1.25 GHz buffer behind it is within 0.01 ps of delay, 0.2 ps of rise and 0.5 mV of
+  swing at typ, slow_cold and fast, with the same device limits. Expected lane change at typ: -0.99 mW,
+  -0.050 pJ/bit (not measured on the lane).
