@@ -56,7 +56,7 @@
 *                      Less current costs start time (bias_tb_start's deck at typ, scratch copies with
 *                      waveforms, commit 0a97997, schematic): a 1:4 pmos mirror (m_qvbn 10, m_pd 20, mpm and
 *                      mnd as here; 0.98 mA less of vdd, bias_tb_op's deck) put vbn within 1 % at 5.49 ns,
-*                      not 4.65; a generator of the product's size (m_qvbn 2, m_pd 4, m_vbn 8: 0.59 mA of vdd
+*                      not 4.65 (7.20 ns, not 6.45, at slow_cold); a generator of the product's size (m_qvbn 2, m_pd 4, m_vbn 8: 0.59 mA of vdd
 *                      in place of 5.87) at 26.3 ns. The reference branch (qvbn into mpd) is not idle
 *                      current: it slews pd, the gates of mpd and mpm (Design failures, "Energy: bias vbn").
 .param wp_u=10u lp=0.5u ; pmos unit, 50 uA each in mpd and in mpm, so the ratio is a count (m), not a width. Wide, for a small VSG: the diode's drain is

@@ -795,16 +795,18 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   - a 1:4 pmos mirror (m_qvbn 10, m_pd 20; mpm and mnd unchanged, so vbn's own current and impedance stay):
     ivdd_ma 4.893 / 4.626 / 4.796 / 5.018 (0.98 / 0.93 / 0.97 / 0.99 mA saved, 1.2 mW at typ, 0.059 pJ/bit);
     the DAC unit's current unchanged (48.08 / 44.84 / 46.22 / 50.14 uA, as landed); vbn within 1 % only
-    5.49 ns after the ramp at typ (4.65 as landed): the diode's node pd (the gates of mpd and mpm) slews
-    at half the current into five sixths of the capacitance.
+    5.49 ns after the ramp at typ (4.65 as landed) and 7.20 ns at slow_cold (6.45 as landed, the same
+    scratch deck; vdd at 31 ns 7.57 mA against 8.54 with the tdacs): the diode's node pd (the gates of mpd
+    and mpm) slews at half the current into five sixths of the capacitance.
   - the product's size (m_qvbn 2, m_pd 4, m_vbn 8: a DAC unit diode of eight units): ivdd_ma 0.587 / 0.556
     / 0.577 / 0.601 (5.28 / 5.00 / 5.19 / 5.41 mA saved, 6.3 mW at typ, 0.32 pJ/bit); vbn within 1 % 26.3
     ns after the ramp at typ (26.3 ns: within 5 ns of the end of the 31 ns run, so later still against a
     settled value), against the lane's compared window, which reaches back to symbols sliced near 6.4 ns.
   - the earlier half counts (m_qvbn 10, m_pd 20, m_vbn 40; 3 mA saved): 5.6 to 9.3 ns over the corners
     (the block's header, bias_tb_start at commit 2cf38a7).
-- **Not kept:** every cut made vbn's start later at typ, the corner where each was run; the other corners'
-  start, bias_tb_step and a tdac step's disturbance on vbn were not run on them. The trade-off: about 1 mA of
+- **Not kept:** every cut made vbn's start later at each corner where it was run (the 1:4 mirror at typ and
+  slow_cold, the product's size at typ); slow and fast, bias_tb_step and a tdac step's disturbance on vbn
+  were not run on them. The trade-off: about 1 mA of
   vdd (0.06 pJ/bit) costs 0.84 ns of vbn's start at typ, 5.3 mA (0.32 pJ/bit) some 22 ns. No branch of the
   vbn generator is idle: qvbn's 2 mA into mpd slews pd, mpm's 4 mA into mnd sets vbn's slew and its
   impedance under some 16 pF of tdac gates. A saving without a later start needs vbn's capacitance or its
