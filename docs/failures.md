@@ -892,3 +892,75 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   ckbuf_tb_tran not run: its 5 GHz input is a bench pulse pair in place of the PI, so nothing of this
   change reaches it; the ckbuf as the PI drives it is in bench pi (edges above). bias_tb_start not run
   (vbp's load, the DAC gates, halves).
+## Energy: bias vbn (the vbn generator sized for the product; not kept)
+- **Tried:** the vbn generator of the bias block (twenty tail units qvbn into the pmos diode mpd of forty
+  units, mirrored 1:2 by mpm into mnd, eighty DAC units: 6 mA of vdd) at a smaller current, to save vdd.
+  Figures from scratch copies of the decks of bias_tb_op and bias_tb_start (the decks that
+  `signoff sim signoff/lavrel.toml bias_tb_op --corner C` and `... bias_tb_start --corner typ` wrote at
+  commit 0a97997, the bias parameters edited, waveforms written), schematic:
+  - as landed: bias_tb_op ivdd_ma 5.869 / 5.558 / 5.768 / 6.006 at typ / slow / slow_cold / fast;
+    bias_tb_start (signoff sim, typ) vbn_start_ns 4.65, vbt 2.66, vbp 6.32.
+  - a 1:4 pmos mirror (m_qvbn 10, m_pd 20; mpm and mnd unchanged, so vbn's own current and impedance stay):
+    ivdd_ma 4.893 / 4.626 / 4.796 / 5.018 (0.98 / 0.93 / 0.97 / 0.99 mA saved, 1.2 mW at typ, 0.059 pJ/bit);
+    the DAC unit's current unchanged (48.08 / 44.84 / 46.22 / 50.14 uA, as landed); vbn within 1 % only
+    5.49 ns after the ramp at typ (4.65 as landed) and 7.20 ns at slow_cold (6.45 as landed, the same
+    scratch deck; vdd at 31 ns 7.57 mA against 8.54 with the tdacs): the diode's node pd (the gates of mpd
+    and mpm) slews at half the current into five sixths of the capacitance.
+  - the product's size (m_qvbn 2, m_pd 4, m_vbn 8: a DAC unit diode of eight units): ivdd_ma 0.587 / 0.556
+    / 0.577 / 0.601 (5.28 / 5.00 / 5.19 / 5.41 mA saved, 6.3 mW at typ, 0.32 pJ/bit); vbn within 1 % 26.3
+    ns after the ramp at typ (26.3 ns: within 5 ns of the end of the 31 ns run, so later still against a
+    settled value), against the lane's compared window, which reaches back to symbols sliced near 6.4 ns.
+  - the earlier half counts (m_qvbn 10, m_pd 20, m_vbn 40; 3 mA saved): 5.6 to 9.3 ns over the corners
+    (the block's header, bias_tb_start at commit 2cf38a7).
+- **Not kept:** every cut made vbn's start later at each corner where it was run (the 1:4 mirror at typ and
+  slow_cold, the product's size at typ); slow and fast, bias_tb_step and a tdac step's disturbance on vbn
+  were not run on them. The trade-off: about 1 mA of
+  vdd (0.06 pJ/bit) costs 0.84 ns of vbn's start at typ, 5.3 mA (0.32 pJ/bit) some 22 ns. No branch of the
+  vbn generator is idle: qvbn's 2 mA into mpd slews pd, mpm's 4 mA into mnd sets vbn's slew and its
+  impedance under some 16 pF of tdac gates. A saving without a later start needs vbn's capacitance or its
+  settling changed (a start-only boost with a self-timed end, or a local vbn per tdac group as
+  repair_vbn_local): not tried here.
+
+## Energy: div2 (the second divider's quadrature followers; kept)
+- **What:** div2 #2 (2.5 -> 1.25 GHz) drove nothing from its master output c125q (both 1.25 GHz ckbufs
+  take c125, spice/lavrel_rx.sp), yet its two oq followers carried 0.2 mA tails each. The top's div2 #2
+  is now div2i (spice/div2i.sp): div2 without the master's followers, their tails and the oq wire; the
+  latches, the slave followers and every size are div2's. div2 #1 keeps both outputs (c25m and c25s each
+  drive a ckbuf).
+- **A parameter first, which failed:** a parameter `quad` with `.if (quad == 1)` round the oq followers
+  ran in ngspice by hand, but the cell netlist that signoff writes for a bench lifts every dot line of a
+  subcircuit to its head, so the `.if` and `.endif` stood empty and the followers stayed (div2_tb_tran at
+  typ: 1.7695 mA against 1.7728); `m = {quad * n_ef}` (a device of m = 0) made the matrix singular at the
+  tails' nodes ('timestep too small' in the operating point, div2_tb_tran's deck by hand, typ); signoff's
+  cell netlist keeps only the subcircuit named after the cell, so a second subcircuit in div2.sp is dropped
+  too (bias_tb_op's cells with a test subcircuit added to bias.sp, then removed). Hence a cell of its own.
+- **Figures** (`signoff sim signoff/lavrel.toml div2_tb_tran --corner C`, commit 97b375f, schematic; xdiv_c
+  is div2 and xdiv_d div2i, each at 2.5 GHz on its own copy of the clock chain, one ckbuf input on out),
+  typ / slow / slow_cold / fast:
+  - vcc current: div2 1.7728 / 1.7226 / 1.7644 / 1.7888 mA, div2i 1.3758 / 1.3333 / 1.3690 / 1.3893 mA:
+    0.397 / 0.389 / 0.395 / 0.400 mA of vcc saved (0.99 mW at typ: 0.050 pJ/bit less at 20 Gb/s); no
+    vdd current in either.
+  - clock to out: 21.32 / 28.40 / 23.46 / 16.65 ps (div2) and 21.25 / 28.33 / 23.38 / 16.58 ps (div2i);
+    swing per side 251.5 / 260.3 / 271.8 / 233.4 mV and 251.5 / 260.4 / 271.9 / 233.3 mV; divides 1 at
+    every corner for both.
+  - div2 (xdiv_a, 5 GHz) as before this change: vce_max_v 1.407 / 1.328 / 1.206 / 1.523, vbc_max_v 0.265 /
+    0.277 / 0.288 / 0.244, vbc_tail_max_v 0.113 / 0.044 / 0.400 / 0.078; the same deck before xdiv_d was
+    added (commit 0a97997) gave ivcc 1.7732 / 1.7254 mA and 2.5 GHz clock to out 21.29 / 28.36 ps at typ
+    / slow. div2i's device limits are not printed by the bench: its devices are a subset of div2's, at
+    the same levels.
+  - the top's clock chain (`signoff sim signoff/lavrel.toml ckbuf_tb_tran --corner C`, commit 97b375f,
+    div2 #2 a div2i): the 1.25 GHz buffer behind it, delay 20.15 / 28.12 / 21.30 / 15.16 ps, rise 59.8 /
+    81.6 / 63.7 / 44.8 ps, swing 235.1 / 253.5 / 243.8 / 212.7 mV. With div2 #2 a div2: at typ the bench
+    at commit 0a97997, delay 20.14 ps, rise 59.6, swing 234.7; at slow_cold and fast the deck signoff
+    wrote at 97b375f with that one line back to div2, run by ngspice alone, delay 21.29 / 15.16 ps, rise
+    63.5 / 44.7 ps, swing 243.6 / 212.5 mV (slow not run). The 2.5 GHz buffer that drives div2 #2's clock:
+    delay 12.596 / 13.316 / 9.533 ps against 12.594 / 13.314 / 9.531 at typ / slow_cold / fast. The
+    chain's device limits (vce_max_v 1.234 / 1.125 / 1.360, vbc_max_v 0.226 / 0.249 / 0.217 at typ /
+    slow_cold / fast) are those of the deck with a div2 within 0.001 V.
+- **Not run:** div2_tb_fmax (div2 is unchanged and div2i, at 2.5 GHz in the top, has no bench of its
+  top frequency); cml2cmos_tb_tran (its clock is a bench source, not a divider); dmx12_tb_tran (its clock
+  net's fan-out now counts div2i with div2's clock-input estimate, the same 15.8 fF); the lane.
+- **Kept:** div2i's clock to out is 0.07 to 0.08 ps shorter than div2's and its swing within 0.1 mV at
+  every corner; the 1.25 GHz buffer behind it is within 0.01 ps of delay, 0.2 ps of rise and 0.5 mV of
+  swing at typ, slow_cold and fast, with the same device limits. Expected lane change at typ: -0.99 mW,
+  -0.050 pJ/bit (not measured on the lane).
