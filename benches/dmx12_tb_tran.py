@@ -15,8 +15,9 @@ Run: signoff sim signoff/lavrel.toml dmx12_tb_tran --corner typ   (a command ben
 decks into $SIGNOFF_DIR, each including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, and runs ngspice on them one
 after the other, one thread each; it exits non-zero if a simulation fails or a measure is missing.)
 
-Stimulus: data is a bench PWL pair between vcc - 0.25 V and vcc (L1), 20 ps edges (0 to 100 %), through 50
-ohm per side. The clock is a bench pulse pair at L1 with 20 ps edges through 50 ohm into an npn13G2 follower
+Stimulus: data is a bench PWL pair between vcc - 0.25 V and vcc (L1), 20 ps edges (0 to 100 %), through
+R_DATA per side: at l1 the rppd load of the gray output that drives a first-level dmx12 (the largest output
+load among l1's drivers, gray and slicer), at l2 50 ohm. The clock is a bench pulse pair at L1 with 20 ps edges through 50 ohm into an npn13G2 follower
 pair (0.5 mA per side), which sets it at L2 for the corner's VBE, then through the project's ckbuf, so the
 dut sees a ckbuf's levels and edges. That ckbuf carries the lane's fan-out of its net (read from
 spice/lavrel_rx.sp: k25e for l1, four first-level dmx12 and div2 #2; k125a for l2, eight second-level dmx12
@@ -84,6 +85,10 @@ CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "cml2cmos": 13.7e-15}
 # Largest time step: 2 ps at l1 (20 ps edges need several points each for crossing times); 3 ps at l2, whose
 # latch and load edges are slower (its output pole about 50 ps), for the cost of its twice longer runs.
 MAXSTEP = {"l1": 2e-12, "l2": 3e-12}
+# Data source resistance per side. l1: a first-level dmx12's data input is driven straight from the rppd
+# loads of a gray output (s0..s3) or a slicer output (streams 4 to 6): the gray's load (spice/gray.sp,
+# 250 ohm), the larger of the two, so that the input's RC is the lane's. l2: 50 ohm (a bench source).
+R_DATA = {"l1": 250.0, "l2": 50.0}
 
 
 def t_start(lvl):
@@ -167,7 +172,7 @@ def deck(header, netlist, lvl, fan, bits, d_shift, t_stop, name, wave=None):
             out.append('%.4gp %s' % (t * 1e12, '{vcc}' if hi else '{vcc-0.25}'))
         return ' '.join(out)
     lines += ['vdp sdp 0 pwl(%s)' % pwl(ptsp, False), 'vdn sdn 0 pwl(%s)' % pwl(ptsp, True),
-              'rsdp sdp dp 50', 'rsdn sdn dn 50',
+              'rsdp sdp dp %g' % R_DATA[lvl], 'rsdn sdn dn %g' % R_DATA[lvl],
               'xdut dp dn ckp ckn q0p q0n q1p q1n vbt vccd 0 dmx12 n_latch=%d' % cfg["n_latch"]]
     if cfg["load"] == "dmx12":
         lines += ['xload0 q0p q0n clp cln l0a l0b l0c l0d vbt vcc 0 dmx12 n_latch=%d' % N_LATCH_L2,
