@@ -87,8 +87,8 @@ CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "cml2cmos": 13.7e-15}
 MAXSTEP = {"l1": 2e-12, "l2": 3e-12}
 # Data source resistance per side. l1: a first-level dmx12's data input is driven straight from the rppd
 # loads of a gray output (s0..s3) or a slicer output (streams 4 to 6): the gray's load (spice/gray.sp,
-# 250 ohm), the larger of the two, so that the input's RC is the lane's. l2: 50 ohm (a bench source).
-R_DATA = {"l1": 250.0, "l2": 50.0}
+# lsb 500 ohm, msb 417 ohm; the slicers 416 ohm), the larger of the two, so that the input's RC is the lane's. l2: 50 ohm (a bench source).
+R_DATA = {"l1": 500.0, "l2": 50.0}
 
 
 def t_start(lvl):

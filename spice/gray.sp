@@ -11,21 +11,35 @@
 *   msbp msbn, lsbp lsbn: L1 (rppd loads to vcc, no followers), each into one dmx12 data input.
 *   vbt: tail unit base line from bias. vcc, vss: 2.5 V CML supply and ground.
 * Must give: msb = t1 and lsb = t0 xor t2 at L1, 250 mV per side (200 mV at least), msb and lsb delays
-*   within 5 ps of each other, about 3 mA from vcc (docs/interfaces.md plans 3 mA).
+*   within 5 ps of each other, about 1.9 mA from vcc (docs/interfaces.md plans 3 mA).
+* Currents: XOR 0.5 mA into 500 ohm loads (lsb), msb buffer halves 0.3 mA each into 417 ohm loads (msb),
+*   four followers 0.2 mA each. Each output drives one dmx12 data input (two npn13G2 Nx=1 bases per side),
+*   so half the current of the 1 mA / 250 ohm version with twice the load keeps the swing; the halves
+*   take 3 units each because half of 0.5 mA is no whole number of tail units, and msb's load follows.
+*   Measured (schematic, estimated wire loads; benches/gray_tb_tran.sp with inputs through 416 ohm,
+*   the slicer output's load; typ, slow, slow_cold, fast; branch eslc): errors 0 of 32 at each corner;
+*   vcc current 1.867, 1.812, 1.858, 1.887 mA (2.749, 2.667, 2.735, 2.779 mA at 1 mA / 250 ohm with
+*   250 ohm inputs, commit 0a97997); msb delay 10.30, 13.15, 11.06, 8.40 ps (7.82, 9.81, 8.42, 6.36);
+*   lsb delay 9.43, 11.82, 10.40, 7.78 ps (6.54, 8.17, 7.21, 5.33); skew 3.19, 4.04, 3.62, 2.67 ps (3.22,
+*   4.01, 3.24, 2.70); swing 243.8, 255.6, 263.1, 225.8 mV per side; largest forward VBC 0.257, 0.270,
+*   0.277, 0.239 V (0.282, 0.278, 0.303, 0.271), tails 0.148, 0.067, 0.435, 0.124 V (0.176, 0.102,
+*   0.461, 0.146); largest VCE 1.395, 1.316, 1.230, 1.511 V (1.395, 1.315, 1.217, 1.511).
 *   Input loads: t0 drives two upper-quad bases per side, t1 one pair base and one follower base per
 *   side, t2 one follower base per side.
 * Proven by: benches/gray_tb_tran.sp (signoff bench gray_tb_tran)
 * Levels: upper bases at L1, lower bases at L2 (vcc - VBE): the lower pair's base-collector junction sits
 *   near zero bias and no npn of the signal path saturates.
 .subckt gray t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vcc vss
-.param n_cell=10      ; XOR tail: 10 tail units = 1 mA, for 5 Gb/s edges into a dmx12
-.param rl_w=2u        ; rppd load width: 2 um carries 1 mA with margin
-.param rl_l=1.67u     ; rppd load length: (70 + 257 * 1.67) / 2 ohm = 0.25 kohm: 1 mA * 0.25 kohm = 250 mV per side
+.param n_cell=5       ; XOR tail: 5 tail units = 0.5 mA, for 5 Gb/s edges into a dmx12 (1 mA until the half-current change)
+.param rl_w=1u        ; rppd load width: 1 um carries 0.5 mA with margin, half the area of the 2 um load
+.param rl_l=1.67u     ; lsb's rppd load length: 70 + 257 * 1.67 ohm = 0.5 kohm: 0.5 mA * 0.5 kohm = 250 mV per side
+.param rlm_l=1.35u    ; msb's rppd load length: 70 + 257 * 1.35 ohm = 0.417 kohm: 0.6 mA * 0.417 kohm = 250 mV per side
 .param n_ef=2         ; each lower-level follower: 2 tail units = 0.2 mA, into one base of the lower pair
 .param rdrop_w=1u rdrop_l=3.5u ; rppd in each follower tail's collector, 0.97 kohm: drops 0.19 V at 0.2 mA, tail VCE < 1.6 V at fast
-.param rmfd_l=1.3u    ; rppd w=1u in the fast half's tail collector, 0.4 kohm: drops 0.2 V at 0.5 mA, tail VCE < 1.6 V at fast
-.param n_half=5       ; each half of the msb buffer: 5 tail units = 0.5 mA; the two halves give the XOR's 1 mA swing
-.param nx_sw=1        ; switching npn13G2: Nx=1 (1 mA is well inside its 3 mA range)
+.param rmfd_l=2.3u    ; rppd w=1u in the fast half's tail collector, 0.66 kohm: drops 0.2 V at 0.3 mA, tail VCE < 1.6 V at fast
+.param n_half=3       ; each half of the msb buffer: 3 tail units = 0.3 mA (half the XOR's 0.5 mA is no whole
++                     ; number of units); the two halves' 0.6 mA into msb's 417 ohm give the XOR's 250 mV swing
+.param nx_sw=1        ; switching npn13G2: Nx=1, the smallest (0.5 mA is well inside its 3 mA range)
 .param nx_unit=1 re_w=1u re_l=4u ; tail unit: npn13G2 Nx=1 over rppd w=1u l=4u, 100 uA from vbt (docs/interfaces.md)
 .param cw_in=3f       ; input follower to the lower pair: about 30 um of metal
 .param cw_out=8f      ; output to the dmx12 it drives: about 80 um of metal (the dmx12 tree lies beyond the gray)
@@ -76,8 +90,8 @@ xq_ms_ca   msbn    vcc   ms_a    vss npn13G2 Nx={nx_sw}
 xq_ms_cb   msbp    vcc   ms_b    vss npn13G2 Nx={nx_sw}
 xq_ms_tail ms_tail vbt   ms_te   vss npn13G2 Nx={nx_unit} m={n_half}
 xr_ms_tail ms_te   vss   vss rppd w={re_w} l={re_l} b=0 m={n_half}
-xr_m_loadp vcc     msbp  vss rppd w={rl_w} l={rl_l} b=0
-xr_m_loadn vcc     msbn  vss rppd w={rl_w} l={rl_l} b=0
+xr_m_loadp vcc     msbp  vss rppd w={rl_w} l={rlm_l} b=0
+xr_m_loadn vcc     msbn  vss rppd w={rl_w} l={rlm_l} b=0
 
 * estimated wire loads
 * estimated wire load: 30 um of metal
