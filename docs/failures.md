@@ -783,3 +783,54 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   at some 76 % of a core, 5070 CPU s when it was ended; run 9 ends SIGNOFF FAIL. Cause: the fallback and
   the lanes' share of a core (above). Fix: fast at 3 ps from the start and the transient at nice -5 (an
   estimate of some 91 minutes for that bench, not yet run).
+
+## Energy: slicer slaves and gray decoders at half current (branch eslc; slicer part open)
+- **Changed:** the slicer's slave latch from 1.2 mA into 208 ohm (2u x 1.35u rppd) to 0.6 mA into 416 ohm
+  (1u x 1.35u), its devices Nx=1 as before, the master unchanged (its 208 ohm load holds against an
+  opposite outer symbol; see the slicer's header), cneu_p/cneu_n unchanged (they match the slave input
+  device's base-collector capacitance, which does not change with its current). The gray's XOR from 1 mA
+  into 250 ohm to 0.5 mA into 500 ohm, its msb halves from 0.5 mA each to 0.3 mA each (three units: half
+  of 0.5 mA is no whole number of tail units) into 417 ohm, its followers as before. Each slicer output
+  drives one gray input or one first-level dmx12 data input, each gray output one dmx12 data input (the
+  top level). Benches: gray_tb_tran's inputs through 416 ohm (the slicer's new load; 250 ohm before),
+  dmx12_tb_tran's first-level data source through the gray's 500 ohm (250 ohm at commit 3c2081b, 50 ohm
+  before it); the slicer benches' slave nodesets follow the new current.
+- **Run:** `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, estimated wire loads), before at
+  3c2081b (0a97997's circuits), after at 36028f3; slicer_mc after only. Figures typ / slow / slow_cold /
+  fast, before -> after:
+  - gray_tb_tran: vcc 2.749 / 2.667 / 2.735 / 2.779 -> 1.867 / 1.812 / 1.858 / 1.887 mA (0.88 / 0.86 /
+    0.88 / 0.89 mA saved a gray); errors 0 of 32 everywhere; msb delay 7.82 / 9.81 / 8.42 / 6.36 ->
+    10.30 / 13.15 / 11.06 / 8.40 ps; lsb delay 6.54 / 8.17 / 7.21 / 5.33 -> 9.43 / 11.82 / 10.40 / 7.78
+    ps; skew 3.22 / 4.01 / 3.24 / 2.70 -> 3.19 / 4.04 / 3.62 / 2.67 ps (at most 5); swing 244.8 / 255.9
+    / 264.5 / 226.9 -> 243.8 / 255.6 / 263.1 / 225.8 mV; forward VBC 0.282 / 0.278 / 0.303 / 0.271 ->
+    0.257 / 0.270 / 0.277 / 0.239 V, tails 0.176 / 0.102 / 0.461 / 0.146 -> 0.148 / 0.067 / 0.435 /
+    0.124 V; VCE 1.395 / 1.315 / 1.217 / 1.511 -> 1.395 / 1.316 / 1.230 / 1.511 V.
+  - slicer_tb_tran (slicer A with its tdac): vcc 2.625 / 2.525 / 2.571 / 2.676 -> 2.037 / 1.960 / 1.986 /
+    2.083 mA (0.588 / 0.565 / 0.585 / 0.593 mA saved a slicer); clock to output 9.17 / 12.42 / 10.31 /
+    6.97 -> 12.59 / 16.89 / 14.00 / 9.77 ps, at 10 mV 16.12 / 23.38 / 17.53 / 11.72 -> 19.23 / 28.16 /
+    20.89 / 14.02 ps; sens_mv 2 / 10 / 1 / 1 -> 5 / 10 / 2 / 5 (decisions 23 / 21 / 24 / 24 -> 22 / 21 /
+    23 / 22 of 24); swing 244.4 / 255.4 / 262.6 / 228.5 -> 244.3 / 258.3 / 263.1 / 227.3 mV; vbc_max_v
+    0.5279 / 0.5358 / 0.5287 / 0.5165 -> 0.5295 / 0.5402 / 0.5305 / 0.5167 V (the master's input-side
+    clock switches, above 0.4 V before and after); vbc_tail_max_v 0.147 / 0.089 / 0.435 / 0.106 -> 0.123
+    / 0.057 / 0.412 / 0.087 V; vce_max_v 1.261 / 1.189 / 1.317 / 1.297 -> 1.260 / 1.188 / 1.316 / 1.296
+    V; the ckbuf's delay to the pins 11.54 / 15.40 / 11.85 / 9.28 -> 11.12 / 14.87 / 11.46 / 8.95 ps (a
+    lighter 5 GHz clock load). After, at typ, the bench found no operating point and started from its
+    power-up (it found one before); at slow both needed the power-up's retry.
+  - slicer_tb_dc: LSB 4.382 / 4.518 / 4.042 / 4.315 -> 4.383 / 4.524 / 4.043 / 4.315 mV, codes 0 and
+    127 -280.5/+276.1, -289.2/+284.7, -258.7/+254.7, -276.2/+271.9 -> -280.5/+276.2, -289.6/+285.1,
+    -258.8/+254.8, -276.2/+271.9 mV, INL 0.017 / 0.015 / 0.017 / 0.017 LSB before and after, offset within
+    0.001 mV of before.
+  - dmx12_tb_tran at typ, first level (its data through 250 -> 500 ohm): errors 0 of 126, setup and hold
+    margins 83.8 and 95.0 ps both, clock to q 28.83 -> 28.82 ps, forward VBC 0.279 -> 0.277 V. Its second
+    level (no change to its netlist) was not run again after; the other corners were not run.
+  - slicer_mc at typ, 10 samples: threshold_error 8.075 mV after (8.107 mV at ce2978e, the same circuits
+    as 0a97997; not run again before).
+- **Saved:** 9 x 0.588 + 2 x 0.882 = 7.06 mA of vcc at typ (6.80 / 7.02 / 7.12 mA at slow / slow_cold /
+  fast), 17.7 mW, 0.88 pJ/bit of the lane's 12.515 at typ (an estimate from the block benches; the lane
+  was not run).
+- **Kept:** the gray: every figure met, its device limits lower. The slicer's slave: its header's needs
+  are met (a 10 mV overdrive resolved, 250 mV per side) and threshold_error at typ is met, but the
+  smallest overdrive it resolves grew from 2 to 5 mV at typ and from 1 to 5 mV at fast (the row of the
+  drawn slicer allows 5 mV, extracted), its clock to output by some 3 to 4.5 ps, and vbc_max_v rose by
+  1.6 / 4.4 / 1.8 / 0.2 mV: it is on the branch as a separate commit, open until the combined lane shows
+  whether the lane needs that margin.
