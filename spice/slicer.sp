@@ -53,8 +53,8 @@
 *   started from its power-up (found at commit 0a97997); at slow both commits need the power-up's retry.
 *   Threshold (slicer_tb_dc, same corners and branch): LSB 4.383, 4.524, 4.043, 4.315 mV, codes 0 and 127
 *   at -280.5/+276.2, -289.6/+285.1, -258.8/+254.8, -276.2/+271.9 mV, INL 0.017, 0.015, 0.017, 0.017
-*   LSB (within 0.4 mV and 0.006 mV of LSB of the 1.2 mA slave). slicer_mc at typ (10 samples):
-*   threshold_error 8.075 mV (8.107 at commit ce2978e with the 1.2 mA slave). The smallest overdrive
+*   LSB (the range within 0.4 mV, the LSB within 0.006 mV of the 1.2 mA slave's). slicer_mc at typ (10
+*   samples): threshold_error 8.075 mV (8.107 at commit ce2978e with the 1.2 mA slave). The smallest overdrive
 *   resolved at typ and fast (5 mV) is at the drawn slicer's 5 mV bound with no margin for its layout.
 *   The figures below, from earlier commits, are those of the 1.2 mA slave.
 *   Measured (schematic, estimated wire loads; this slicer as at commit 4b3191a of branch slicerB;
