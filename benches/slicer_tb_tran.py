@@ -213,7 +213,7 @@ def deck_thresholds(header, netlist, temp_c, power_up=False):
            f".include '{header}'", f".include '{netlist}'", "vod vod 0 0"]
     lo_a = (THR_EST_MV[CODE_A] - THR_SPAN_MV[CODE_A]) / 1000
     lo_b = (THR_EST_MV[CODE_B] - THR_SPAN_MV[CODE_B]) / 1000
-    out += circuit(False, temp_c, vth, None, (lo_a, lo_b), 0.67, t0 * 1e-9)
+    out += circuit(False, temp_c, vth, None, (lo_a, lo_b), 0.46, t0 * 1e-9)
     # the slaves hold (ckp low): a 1 mA pull on each outn leaves each slave one operating point
     # (outp high), as in benches/slicer_threshold.py, so none sits metastable and snaps during the slow
     # ramp; it falls to zero within the hold (after the power-up, if there is one: following the

@@ -825,8 +825,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
     level (no change to its netlist) was not run again after; the other corners were not run.
   - slicer_mc at typ, 10 samples: threshold_error 8.075 mV after (8.107 mV at ce2978e, the same circuits
     as 0a97997; not run again before).
-- **Saved:** 9 x 0.588 + 2 x 0.882 = 7.06 mA of vcc at typ (6.80 / 7.02 / 7.12 mA at slow / slow_cold /
-  fast), 17.7 mW, 0.88 pJ/bit of the lane's 12.515 at typ (an estimate from the block benches; the lane
+- **Saved:** 9 x 0.588 + 2 x 0.882 = 7.05 mA of vcc at typ (6.80 / 7.01 / 7.12 mA at slow / slow_cold /
+  fast), 17.6 mW, 0.88 pJ/bit of the lane's 12.515 at typ (an estimate from the block benches; the lane
   was not run).
 - **Kept:** the gray: every figure met, its device limits lower. The slicer's slave: its header's needs
   are met (a 10 mV overdrive resolved, 250 mV per side) and threshold_error at typ is met, but the
