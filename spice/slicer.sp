@@ -49,8 +49,10 @@
 *   (0.528, 0.536, 0.529, 0.517: the master's input-side clock switches, below), of the tails 0.123,
 *   0.057, 0.412, 0.087 V (0.147, 0.089, 0.435, 0.106); largest VCE 1.260, 1.188, 1.316, 1.296 V (1.261,
 *   1.189, 1.317, 1.297); the ckbuf's delay to the pins 11.1, 14.9, 11.5, 8.9 ps (11.5, 15.4, 11.9, 9.3):
-*   its load is lighter. At typ the thresholds' operating point was not found and the bench
-*   started from its power-up (found at commit 0a97997); at slow both commits need the power-up's retry.
+*   its load is lighter. These runs used the 0.6 mA slave's own nodesets, with which the operating point
+*   at typ was not found (the bench started from its power-up); with the 1.2 mA slave's nodesets, now in
+*   the benches, it was found, to the same figures within 0.04 ps and 0.01 mA (typ, debug run of this
+*   bench). At slow both commits need the power-up's retry.
 *   Threshold (slicer_tb_dc, same corners and branch): LSB 4.383, 4.524, 4.043, 4.315 mV, codes 0 and 127
 *   at -280.5/+276.2, -289.6/+285.1, -258.8/+254.8, -276.2/+271.9 mV, INL 0.017, 0.015, 0.017, 0.017
 *   LSB (the range within 0.4 mV, the LSB within 0.006 mV of the 1.2 mA slave's). slicer_mc at typ (10

@@ -815,7 +815,12 @@ What the run showed, read from its logs while it ran (a machine with no other wo
     / 0.057 / 0.412 / 0.087 V; vce_max_v 1.261 / 1.189 / 1.317 / 1.297 -> 1.260 / 1.188 / 1.316 / 1.296
     V; the ckbuf's delay to the pins 11.54 / 15.40 / 11.85 / 9.28 -> 11.12 / 14.87 / 11.46 / 8.95 ps (a
     lighter 5 GHz clock load). After, at typ, the bench found no operating point and started from its
-    power-up (it found one before); at slow both needed the power-up's retry.
+    power-up: the slave nodesets set for 0.6 mA lost it; with the 1.2 mA values (8b63fc3) it was found,
+    to the same figures (tclkq 12.59 ps, sens 5 mV, 22 of 24, ivcc 2.038 mA; a run with --out). At slow
+    both commits needed the power-up's retry.
+  - A 0.8 mA slave into 312 ohm (1.5u x 1.55u), a trial not committed: sens_mv 5 at typ (22 of 24), 2 at
+    fast (23 of 24), ivcc 2.232 and 2.281 mA (0.39 mA saved a slicer), tclkq 10.90 and 8.37 ps: the loss
+    at typ is not the slave's current alone; its cause was not isolated.
   - slicer_tb_dc: LSB 4.382 / 4.518 / 4.042 / 4.315 -> 4.383 / 4.524 / 4.043 / 4.315 mV, codes 0 and
     127 -280.5/+276.1, -289.2/+284.7, -258.7/+254.7, -276.2/+271.9 -> -280.5/+276.2, -289.6/+285.1,
     -258.8/+254.8, -276.2/+271.9 mV, INL 0.017 / 0.015 / 0.017 / 0.017 LSB before and after, offset within
