@@ -817,7 +817,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
     lighter 5 GHz clock load). After, at typ, the bench found no operating point and started from its
     power-up: the slave nodesets set for 0.6 mA lost it; with the 1.2 mA values (8b63fc3) it was found,
     to the same figures (tclkq 12.59 ps, sens 5 mV, 22 of 24, ivcc 2.038 mA; a run with --out). At slow
-    both commits needed the power-up's retry.
+    both commits needed the power-up's retry. At 8b63fc3, slicer_tb_tran at slow, slow_cold and fast and
+    slicer_tb_dc at all four corners gave the figures above unchanged.
   - A 0.8 mA slave into 312 ohm (1.5u x 1.55u), a trial not committed: sens_mv 5 at typ (22 of 24), 2 at
     fast (23 of 24), ivcc 2.232 and 2.281 mA (0.39 mA saved a slicer), tclkq 10.90 and 8.37 ps: the loss
     at typ is not the slave's current alone; its cause was not isolated.
