@@ -3,7 +3,7 @@
 *   the delay of each output from the input that moved it, their skew, the output swing and the vcc current.
 *   Run: signoff sim signoff/lavrel.toml gray_tb_tran --corner typ
 * Stimulus: t0 t1 t2 from bench PWL pairs at L1 (vcc - 0.25 V and vcc), 20 ps edges (0 to 100 %), through
-*   416 ohm per side, the rppd load of the slicer output that drives each input. Bits 0 to 7 walk all 8
+*   250 ohm per side, the rppd load of the slicer output that drives each input. Bits 0 to 7 walk all 8
 *   states in Gray order (one input moves at each boundary: t0 four times, t1 and t2 twice each, both
 *   directions); bits 8 to 15 count in binary (t0 the low bit), so several inputs move at once.
 *   (t0 t1 t2) by bit: 000 100 110 010 011 111 101 001 | 000 100 010 110 001 101 011 111.
@@ -27,19 +27,19 @@ iiref vcc iref 100u
 riref vcc iref 10meg
 xbias iref vbt vbn vcc vdd 0 vbp bias
 
-* inputs at L1 through 416 ohm per side (the slicer output's rppd load, spice/slicer.sp)
+* inputs at L1 through 250 ohm per side
 vt0p st0p 0 pwl(0p {vcc-0.25} 1190p {vcc-0.25} 1210p {vcc} 1590p {vcc} 1610p {vcc-0.25} 1990p {vcc-0.25} 2010p {vcc} 2390p {vcc} 2410p {vcc-0.25} 2790p {vcc-0.25} 2810p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3190p {vcc-0.25} 3210p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3590p {vcc-0.25} 3610p {vcc} 3790p {vcc} 3810p {vcc-0.25} 3990p {vcc-0.25} 4010p {vcc})
 vt0n st0n 0 pwl(0p {vcc} 1190p {vcc} 1210p {vcc-0.25} 1590p {vcc-0.25} 1610p {vcc} 1990p {vcc} 2010p {vcc-0.25} 2390p {vcc-0.25} 2410p {vcc} 2790p {vcc} 2810p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3190p {vcc} 3210p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3590p {vcc} 3610p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc} 3990p {vcc} 4010p {vcc-0.25})
 vt1p st1p 0 pwl(0p {vcc-0.25} 1390p {vcc-0.25} 1410p {vcc} 2190p {vcc} 2210p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc})
 vt1n st1n 0 pwl(0p {vcc} 1390p {vcc} 1410p {vcc-0.25} 2190p {vcc-0.25} 2210p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3790p {vcc} 3810p {vcc-0.25})
 vt2p st2p 0 pwl(0p {vcc-0.25} 1790p {vcc-0.25} 1810p {vcc} 2590p {vcc} 2610p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc})
 vt2n st2n 0 pwl(0p {vcc} 1790p {vcc} 1810p {vcc-0.25} 2590p {vcc-0.25} 2610p {vcc} 3390p {vcc} 3410p {vcc-0.25})
-rst0p st0p t0p 416
-rst0n st0n t0n 416
-rst1p st1p t1p 416
-rst1n st1n t1n 416
-rst2p st2p t2p 416
-rst2n st2n t2n 416
+rst0p st0p t0p 250
+rst0n st0n t0n 250
+rst1p st1p t1p 250
+rst1n st1n t1n 250
+rst2p st2p t2p 250
+rst2n st2n t2n 250
 
 xdut t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vccd 0 gray
 

@@ -133,14 +133,12 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
     """(node, value) nodesets of slicer instance s, its tdac instance d at `code` (None: no tdac) and
     its slave outputs started with outp high. nets: the instance's (thp, thn, outp, outn) nets. vid0:
     the differential input at the operating point. outn_drop: outn below vcc at the operating point
-    (0.46 V under the 1 mA start-up pull of the benches, 0.25 V without: the values of the 1.2 mA slave
-    into 208 ohm; with the 0.6 mA slave's own 0.67 V and 0.6 mA VBE below, slicer_tb_tran's operating point
-    at typ was not found, with these it was, to the same figures). The clock is static with ckn
+    (0.46 V under the 1 mA start-up pull of the benches, 0.25 V without). The clock is static with ckn
     high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf). nofs: the
     tdac's fixed offset units on the thp side (spice/tdac.sp)."""
     thp, thn, outp, outn = nets
     vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
-    vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch: the guess of 1.2 mA (see outn_drop)
+    vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch, 1.2 mA
     # each input device carries its 0.6 mA tail and the tdac current of its side (thp: side b, qin_n's
     # emitter; thn: side a, qin_p's), plus or minus vid / (rdeg + 2 re); the split tails sit one VBE
     # below the high clock input
@@ -258,7 +256,7 @@ def deck(codes, use_bias=None, temp_c=None, nofs=0, tmax_ps=TMAX_PS):
         # metastable point (outp - outn 0.1 mV after gmin stepping, a debug run of this deck at slow),
         # trapezoidal steps of the slow ramp made it ring and grow until it snapped mid-sweep, and ngspice never
         # recovered from the rejected step (timestep too small, slow and fast). A 1 mA pull on outn,
-        # above what the slave latch (0.6 mA into 416 ohm, loop gain near 5) can hold against, leaves it
+        # above what the slave latch (1.2 mA into 208 ohm, loop gain near 5) can hold against, leaves it
         # one operating point, outp high; the pull then falls to zero within the hold.
         out.append(f"ikick_c{c} outn_c{c} vss pwl(0 1m 300p 1m 800p 0)\n")
     out.append(nodeset_lines(codes, _corner_temp(temp_c), use_bias, nofs))

@@ -30,35 +30,7 @@
 *   thn; the threshold is Vth = (I_thp - I_thn) * rdeg/2: current sunk from thp moves it up.
 * Must give: threshold set by the tdac, linear over +-(200 + 40) mV; a 10 mV overdrive resolved to a full
 *   L1 output within the 200 ps clock period; clock to output about 40 ps; 250 mV per side into one gray
-*   input or one dmx12 data input. vcc current: tails 1.8 mA (master 1.2, slave 0.6; + the tdac's 0.28 mA
-*   through the pair).
-* Slave at half current: the slave drives only its outputs' wire and one gray input (t0: two upper-quad
-*   bases per side, t1 or t2 a pair and a follower base) or one dmx12 data input (two bases per side)
-*   (spice/lavrel_rx.sp), so it runs 0.6 mA into 416 ohm (1u x 1.35u rppd) for the same 250 mV per side
-*   and the same latch gain (gm * R); its devices stay Nx=1 (the smallest), so its input capacitance on
-*   the master changes only by the diffusion charge of half the current, cneu_p/cneu_n still match the
-*   slave input device's base-collector capacitance, and the slave's clock switches load the 5 GHz clock
-*   with the same devices at half the current. The master is kept as it is (see its load below).
-*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast,
-*   branch eslc, against the 1.2 mA / 208 ohm slave of commit 0a97997 in brackets): vcc current with the
-*   tdac 2.037, 1.960, 1.986, 2.083 mA (2.625, 2.525, 2.571, 2.676); clock to output 12.6, 16.9, 14.0,
-*   9.8 ps at 300 mV (9.2, 12.4, 10.3, 7.0) and 19.2, 28.2, 20.9, 14.0 ps at 10 mV after -300 mV (16.1,
-*   23.4, 17.5, 11.7); smallest overdrive resolved with every larger one 5, 10, 2, 5 mV (2, 10, 1, 1),
-*   decisions right 22, 21, 23, 22 of 24 (23, 21, 24, 24); swing 244.3, 258.3, 263.1, 227.3 mV per side
-*   (244.4, 255.4, 262.6, 228.5); largest forward VBC of the signal path 0.530, 0.540, 0.531, 0.517 V
-*   (0.528, 0.536, 0.529, 0.517: the master's input-side clock switches, below), of the tails 0.123,
-*   0.057, 0.412, 0.087 V (0.147, 0.089, 0.435, 0.106); largest VCE 1.260, 1.188, 1.316, 1.296 V (1.261,
-*   1.189, 1.317, 1.297); the ckbuf's delay to the pins 11.1, 14.9, 11.5, 8.9 ps (11.5, 15.4, 11.9, 9.3):
-*   its load is lighter. These runs used the 0.6 mA slave's own nodesets, with which the operating point
-*   at typ was not found (the bench started from its power-up); with the 1.2 mA slave's nodesets, now in
-*   the benches, it was found, to the same figures within 0.04 ps and 0.01 mA (typ, debug run of this
-*   bench). At slow both commits need the power-up's retry.
-*   Threshold (slicer_tb_dc, same corners and branch): LSB 4.383, 4.524, 4.043, 4.315 mV, codes 0 and 127
-*   at -280.5/+276.2, -289.6/+285.1, -258.8/+254.8, -276.2/+271.9 mV, INL 0.017, 0.015, 0.017, 0.017
-*   LSB (the range within 0.4 mV, the LSB within 0.006 mV of the 1.2 mA slave's). slicer_mc at typ (10
-*   samples): threshold_error 8.075 mV (8.107 at commit ce2978e with the 1.2 mA slave). The smallest overdrive
-*   resolved at typ and fast (5 mV) is at the drawn slicer's 5 mV bound with no margin for its layout.
-*   The figures below, from earlier commits, are those of the 1.2 mA slave.
+*   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
 *   Measured (schematic, estimated wire loads; this slicer as at commit 4b3191a of branch slicerB;
 *   benches/slicer_tb_tran.py at typ, slow, slow_cold, fast, at slow with its power-up retry): clock to output 9.2, 12.4, 10.3, 7.0 ps (300 mV) and 16.1, 23.4,
 *   17.5, 11.7 ps (10 mV after -300 mV); every overdrive down to 2, 10, 1, 1 mV resolved on both
@@ -84,7 +56,7 @@
 *   (benches/slicer_mc.py); benches/slicer_replay.py replays a lane run's waves (a debug bench)
 .subckt slicer inp inn ckp ckn outp outn thp thn vbt vcc vss
 .param nmtail=6       ; master tail units of 100 uA per side (split tail): 0.6 mA a side, 1.2 mA in all
-.param nstail=6       ; slave tail units of 100 uA: 0.6 mA, 250 mV per side in rload_s (416 ohm)
+.param nstail=12      ; slave tail units of 100 uA: 1.2 mA, 250 mV per side in rload_s
 .param rtail_w=1u     ; tail emitter resistor of one 100 uA unit, as the bias unit (docs/interfaces.md)
 .param rtail_l=4u     ; about 1.1 kohm, 0.11 V at 100 uA
 .param rlm_w=2u       ; master load: 2 um wide rppd, 0.6 mA/um at most
@@ -94,10 +66,8 @@
 +                     ; and the charging of thp/thn through the input pair, 0.4 mA against the latch's 1.2 mA,
 +                     ; its off device at 0.24 mA), and the slave lost its hold at the hand-over: 7 wrong of 87
 +                     ; in the replay of the lane's waves (benches/slicer_replay.py, typ), 0 at 1.35u
-.param rls_w=1u       ; slave load: 1 um wide rppd (0.6 mA/um, as the 2 um load carried 1.2 mA), half the area
-.param rls_l=1.35u    ; about 416 ohm (the 208 ohm 2u x 1.35u at half the width: heads and body both double):
-+                     ; output swing 0.6 mA * 416 ohm = 250 mV per side (level L1); the slave's latch gain
-+                     ; gm * R stays that of 1.2 mA into 208 ohm
+.param rls_w=2u       ; slave load: 2 um wide rppd
+.param rls_l=1.35u    ; about 208 ohm: output swing 1.2 mA * 208 ohm = 250 mV per side (level L1)
 .param rdeg_w=2u      ; degeneration rppd, one half each side of the emitters' midpoint: 2u wide, so that
 +                     ; its area (four times that of the 1u x 3.7u it replaces) halves its mismatch, which
 +                     ; sets the LSB's (0.84 % rms for 1u x 3.7u, 0.40 % for 2u x 7.4u at slow_cold: kit's

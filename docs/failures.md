@@ -784,7 +784,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   the lanes' share of a core (above). Fix: fast at 3 ps from the start and the transient at nice -5 (an
   estimate of some 91 minutes for that bench, not yet run).
 
-## Energy: slicer slaves and gray decoders at half current (branch eslc; slicer part open)
+## Energy: slicer slaves and gray decoders at half current (gray kept, slicer slave not kept)
 - **Changed:** the slicer's slave latch from 1.2 mA into 208 ohm (2u x 1.35u rppd) to 0.6 mA into 416 ohm
   (1u x 1.35u), its devices Nx=1 as before, the master unchanged (its 208 ohm load holds against an
   opposite outer symbol; see the slicer's header), cneu_p/cneu_n unchanged (they match the slave input
@@ -834,9 +834,12 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Saved:** 9 x 0.588 + 2 x 0.882 = 7.05 mA of vcc at typ (6.80 / 7.01 / 7.12 mA at slow / slow_cold /
   fast), 17.6 mW, 0.88 pJ/bit of the lane's 12.515 at typ (an estimate from the block benches; the lane
   was not run).
-- **Kept:** the gray: every figure met, its device limits lower. The slicer's slave: its header's needs
-  are met (a 10 mV overdrive resolved, 250 mV per side) and threshold_error at typ is met, but the
-  smallest overdrive it resolves grew from 2 to 5 mV at typ and from 1 to 5 mV at fast (the row of the
-  drawn slicer allows 5 mV, extracted), its clock to output by some 3 to 4.5 ps, and vbc_max_v rose by
-  1.6 / 4.4 / 1.8 / 0.2 mV: it is on the branch as a separate commit, open until the combined lane shows
-  whether the lane needs that margin.
+- **Kept:** the gray: every figure met, its device limits lower. **Not kept:** the slicer's slave at 0.6 mA
+  (commit 36028f3, its circuit and bench nodesets returned to 0a97997's afterwards). Its header's needs are met
+  (a 10 mV overdrive resolved, 250 mV per side) and threshold_error at typ is met, but the smallest overdrive
+  it resolves grew from 2 to 5 mV at typ and from 1 to 5 mV at fast, which leaves no margin under the drawn
+  slicer's row (5 mV, extracted), its clock to output grew by some 3 to 4.5 ps, and vbc_max_v rose by 1.6 /
+  4.4 / 1.8 / 0.2 mV; the 0.8 mA trial kept the 5 mV at typ. The slicer stays at 1.2 mA a slave, and
+  gray_tb_tran drives its inputs through 250 ohm again (the gray figures above, through 416 ohm, are on the
+  heavy side of the slicer's 208 ohm). The slave's 5.3 mA (0.66 pJ/bit at typ) is left for the drawn slicer's
+  sizing, where its sensitivity is measured extracted.
