@@ -340,6 +340,11 @@ def codes_for(wanted_mv, lsb_mv, icpt_mv, offsets_units=None):
 
 
 # ---------------------------------------------------------------- step 3: PI code
+# The PI delay deck's length from a power-up: the bench sources' ramp (1 ns, 2 ns at fast), then vbt within
+# about 3 ns (bias_tb_start), then the four periods over which the delay is read, with room to spare.
+PI_POWERUP_TSTOP = 8e-9
+
+
 def pi_delay(c, folder, code):
     """Delay (s, modulo TCK) from the bench I clock's rising zero crossing to the even slicers' clock
     rising crossing, through the data PI at `code`, its DAC and clock buffers, loaded as in the lane: the
@@ -355,9 +360,19 @@ def pi_delay(c, folder, code):
         load.append(f"xsl_{s} dinp dinn ckde_p ckde_n o{s}_p o{s}_n th{s}p th{s}n vbt vcca 0 slicer\n")
     for s in ("o0", "o1", "o2"):
         load.append(f"xsl_{s} dinp dinn ckdo_n ckdo_p o{s}_p o{s}_n th{s}p th{s}n vbt vcca 0 slicer\n")
-    tstop = 3e-9
-    deck = lambda st: (f"* lane PI delay, code {code}\n" + sr.includes(c) + OPTIONS + supplies(c) + iq_lines() +
-            pi_sources("d", code, c["vdd"]) +
+    def sources(powerup):
+        """The deck's bench sources: held at their values (the transient's operating point solves the
+        circuit), or, for the power-up, every one ramped from 0 V as in the lane."""
+        vd = c["vdd"]
+        if not powerup:
+            return (supplies(c) + iq_lines() + pi_sources("d", code, vd) +
+                    f"vdinp dinp 0 {c['vcc'] - 0.25}\nvdinn dinn 0 {c['vcc'] - 0.35}\n")
+        tr = LANE_RAMP_BY_CORNER.get(c["name"], T_RAMP)
+        return (lane_supplies(c, tr) + lane_iq_lines(tr) + ramped_codes(pi_sources("d", code, vd), vd, tr) +
+                f"vdinp dinp 0 {ramp(c['vcc'] - 0.25, tr)}\nvdinn dinn 0 {ramp(c['vcc'] - 0.35, tr)}\n")
+
+    def deck_of(powerup, tstop):
+        return lambda st: (f"* lane PI delay, code {code}\n" + sr.includes(c) + OPTIONS + sources(powerup) +
             "xbias iref vbt vbn vcca vdda 0 vbp bias\n"
             "xpi_d ckip ckin ckqp ckqn pid_p pid_n tdip tdin tdqp tdqn vbt vcca 0 pi\n"
             "xpidac_d dsi dsq dwi0 dwi1 dwi2 dwi3 dwi4 dwi5 dwq0 dwq1 dwq2 dwq3 dwq4 dwq5 "
@@ -366,11 +381,24 @@ def pi_delay(c, folder, code):
             f"xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf m_pd={mpd['do']}\n"
             "xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcca 0 c25m_p c25m_n div2\n"
             f"xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcca 0 ckbuf m_pd={mpd['25e']}\n"
-            f"xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf m_pd={mpd['25o']}\n"
-            f"vdinp dinp 0 {c['vcc'] - 0.25}\nvdinn dinn 0 {c['vcc'] - 0.35}\n" + "".join(load) +
+            f"xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf m_pd={mpd['25o']}\n" + "".join(load) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\nwrdata pi_c{code}.txt v(ckde_p)-v(ckde_n)\n.endc\n.end\n")
-    run_tran(folder, f"pi_c{code}", deck)
+
+    # The transient's operating point first (3 ns, the delay read over the last four periods). Where ngspice
+    # finds no operating point ("Transient op failed": the data PI of half-LSB pidac at typ, the .ci/run of
+    # commit 2c3b380), the same deck from a power-up: every source ramps from 0 V, as in the lane, and the
+    # delay is read over the last four periods of PI_POWERUP_TSTOP, vbt and vbp settled by then.
+    tstop = 3e-9
+    try:
+        run_tran(folder, f"pi_c{code}", deck_of(False, tstop))
+    except sr.SimError as ex:
+        if "op failed" not in str(ex).lower():
+            raise
+        sr.keep_log(folder, f"pi_c{code}", "op_failed")
+        print(f"lane: pi_c{code}: no operating point (see pi_c{code}_op_failed.log); running it from a power-up")
+        tstop = PI_POWERUP_TSTOP
+        run_tran(folder, f"pi_c{code}", deck_of(True, tstop))
     a = sr.read_wrdata(os.path.join(folder, f"pi_c{code}.txt"), 1)
     edges = rising_edges(a[:, 0], a[:, 1], 0.0)
     edges = edges[edges > tstop - 4 * TCK]

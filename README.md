@@ -190,9 +190,9 @@ rerun since), or the block's header where a bench does not print a current.
 | block | count | vcc mA each | source |
 |---|---|---|---|
 | term (common-mode divider) | 1 | 0.5 | header of spice/term.sp |
-| ctle | 1 | 7.9 | bench ctle_tb_ac |
+| ctle (2 mA a side) | 1 | 3.93 | bench ctle_tb_ac, commit 1cbf051 (7.85 before) |
 | slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
-| pi with its limiting buffer and pidac | 2 | 4.3 (+1.3 from vdd) | bench pi |
+| pi with its limiting buffer and pidac (half LSB) | 2 | 3.14 (+0.64 from vdd) | bench pi, commit 273c5b6 (4.21 + 1.30 before) |
 | ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |
 | ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.37 | bench ckbuf_tb_tran, commit 7b9f7f0 |
@@ -200,7 +200,7 @@ rerun since), or the block's header where a bench does not print a current.
 | div2i (div2 #2: div2 without the master's followers) | 1 | 1.38 | bench div2_tb_tran (xdiv_d, 2.5 GHz), commit 97b375f |
 | dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit 7b9f7f0 |
 | dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
-| gray | 2 | 2.8 | bench gray_tb_tran |
+| gray (half current) | 2 | 1.87 | bench gray_tb_tran, commit b6a0716, inputs through 416 ohm (2.75 before) |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 

@@ -1023,3 +1023,16 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   gray_tb_tran drives its inputs through 250 ohm again (the gray figures above, through 416 ohm, are on the
   heavy side of the slicer's 208 ohm). The slave's 5.3 mA (0.66 pJ/bit at typ) is left for the drawn slicer's
   sizing, where its sensitivity is measured extracted.
+
+## The lane's PI delay deck: no operating point at typ on the half-LSB PI (run 10)
+- **Failed:** in the `.ci/run` of commit 2c3b380 (the energy savings merged; run 10), the lane at typ stopped
+  in its PI step: ngspice's "Transient op failed, timestep too small" on the deck `pi_c0` (the data PI at
+  code 0 with its pidac, clock buffers, div2 #1 and the slicers, every source held at its value). slow,
+  slow_cold and fast solved the same deck and went on to their lane transients; the bench pi (its own deck)
+  and the model's PI deck solved at typ.
+- **Cause:** the operating point of that deck, by Newton from ngspice's start with gmin and source stepping,
+  was not found at typ on the PI of sum loads 348 ohm and the pidac at half its LSB; not traced further.
+- **Fix:** `benches/lane.py` keeps the operating point first and, where it fails, runs the same deck from a
+  power-up, every source ramped from 0 V as in the lane (8 ns, the delay read over the last four periods).
+  Run at typ on run 10's netlist (a script calling `pi_delay` at code 0): the operating point failed as in
+  run 10, the power-up gave 56.35 ps, its edges within 0.08 ps of each other over the last 4 ns, in 200 s.
