@@ -24,38 +24,37 @@ at every corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit a873154 on a clean clone with an empty HOME (`make
-test`: the unit tests, `make logic`, then `signoff run -j 8` on each configuration, 8 cores), called "run
-8" here and in `signoff/pending`, unless the row names another run. Run 8 shared the machine, in its first
-half hour, with two runs of the logic's flow and block benches of other work; its CPU figures are those
-of a loaded machine. Transistor figures are from ngspice on the blocks' schematics with estimated wire
-loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted (capacitance);
-model figures are from the real-number model with its parameters from block simulations at the corner.
-The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's devices
-are noiseless in a transient). Run 7 (the `.ci/run` of commit 7b9f7f0) is the one before: the lane, eye, energy, model-agreement, PI and
-threshold rows below are run 7's, as run 8's lane at the four corners, its faults and signoff/pi.toml
-had not ended when this file was last written (the lane's transients had run 70 minutes on the loaded
-machine). Run 8 trained the lane's codes on the logic of this landing; they differ from run 7's by one
-code or none (boost / data PI / e0, e2: typ 2 / 8 / 31, 95; slow 1 / 7 / 37, 89; slow_cold 1 / 10 / 28,
-97; fast 2 / 11 / 34, 91). Run 8's lane at slow had ended: 0 errors over 320 symbols (640 bits), smallest eye 175.15 mV and 0.6406 UI, model agreement 1.95 %, 11.19 pJ/bit, lane_cpu_s 3711 on the loaded machine (schematic; run 7 at slow: 177.9 mV, 0.641 UI, 2504 s). The rows model_trained to reset_checked are run 8's; the flow rows are run 7's until run 8's flow bench ends (its figures then follow the table). The two device-limit
-rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane (`signoff/pending`).
+Every figure below is from the `.ci/run` of commit c260ae0 on a clean clone with an empty HOME (`make
+test`: the unit tests, `make logic` and `signoff/pi.toml` beside `signoff run -j 8 signoff/lavrel.toml`,
+8 cores, no other work on the machine), called "run 11" here and in `signoff/pending`, unless the row names
+another run. Run 11 carries the energy savings of this landing (the CTLE at 2 mA a side, the PI DACs at half
+their LSB, div2 #2 without its unused followers, the gray decoders at half current; `docs/failures.md`,
+Energy per bit: the savings together). Transistor figures are from ngspice on the blocks' schematics with
+estimated wire loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted
+(capacitance); model figures are from the real-number model with its parameters from block simulations at
+the corner. The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's
+devices are noiseless in a transient). The lane ran on the codes that the logic found on the model at each
+corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
+LSB): typ 2 / 7 / 30, 96; slow 1 / 2 / 37, 89; slow_cold 1 / 5 / 28, 97; fast 2 / 9 / 34, 91. The two
+device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane
+(`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 170.8 / 177.9 / 178.6 / 164.7 mV | schematic | yes |
-| eye_width | >= 0.25 UI | 0.562 / 0.641 / 0.609 / 0.562 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 12.51 pJ/bit at typ (slow 11.19, slow_cold 11.37, fast 13.68) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 0.37 / 2.44 / 1.04 % | model against schematic | yes |
-| pi_inl | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg | extracted PI | yes |
-| pi_monotonic | > 0 deg | smallest step 4.35 / 4.30 / 4.33 / 4.45 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 8.11 / 7.86 / 8.86 / 7.16 mV (worst of 10 samples; run 7's sample logs, and the commit after it by signoff sim at each corner) | schematic | yes |
+| eye_height | >= 60 mV | 171.8 / 175.9 / 178.7 / 161.0 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.562 / 0.625 / 0.594 / 0.578 UI | schematic | yes |
+| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.20, slow_cold 10.38, fast 12.42; run 9 before the savings: 12.52 at typ) | schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 2.50 / 2.59 / 2.70 % | model against schematic | yes |
+| pi_inl | <= 15 deg | 1.39 / 2.05 / 1.38 / 0.73 deg | extracted PI | yes |
+| pi_monotonic | > 0 deg | smallest step 4.94 / 4.70 / 5.01 / 5.23 deg | extracted PI | yes |
+| threshold_error | <= 10 mV | 8.10 / 7.78 / 8.84 / 7.15 mV (worst of 10 samples) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.12 / 1.08 / 1.16 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.16 / 1.20 / 1.20 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 11.55 / 10.51 / 11.40 / 10.53 us | model | yes |
+| train_time | <= 20 us | 10.55 / 10.35 / 11.24 / 10.53 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -66,25 +65,23 @@ rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane 
 | reset_checked | >= 1 | 410 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | 0.197 ns | OpenROAD flow, slow library | yes |
-| flow_hold_slow | >= 0 ns | 0.293 ns | OpenROAD flow, slow library | yes |
-| flow_setup_fast | >= 0 ns | 1.577 ns | OpenROAD flow, fast library | yes |
-| flow_hold_fast | >= 0 ns | 0.096 ns | OpenROAD flow, fast library | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | 3.24 / 3.31 / 3.31 / 2.81 deg (signoff run signoff/pi.toml on its own, the commit after run 7: SIGNOFF PASS) | extracted PI | yes |
+| flow_setup_slow | >= 0 ns | 0.0886 ns | OpenROAD flow, slow library, maximum RC | yes |
+| flow_hold_slow | >= 0 ns | 0.2984 ns | OpenROAD flow, slow library, maximum RC | yes |
+| flow_setup_fast | >= 0 ns | 1.585 ns | OpenROAD flow, fast library, minimum RC | yes |
+| flow_hold_fast | >= 0 ns | 0.0926 ns | OpenROAD flow, fast library, minimum RC | yes |
+| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 11: SIGNOFF PASS) | extracted PI | yes |
 | soa_vce | <= 1.6 V | not yet printed by the lane (block bench: 1.70 V at fast in the cml2cmos tail) | schematic | pending |
 | soa_vbc | <= 0.4 V (typ, slow) | not yet printed by the lane (block bench: 0.52 to 0.54 V at the slicer's clock switches) | schematic | pending |
 
-In run 7 the lane ran on the codes that the logic found on the model at each corner (boost / data PI code /
-outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24 LSB): typ 2 / 9 / 31, 95; slow 1
-/ 8 / 36, 89; slow_cold 1 / 10 / 29, 97; fast 2 / 11 / 35, 90. `docs/datasheet.md` holds the same run's
-figures (run 7's), written by `make datasheet` from its tables. The jitter tolerance against frequency (`make jtol`,
+`docs/datasheet.md` holds the same run's figures (run 11's), written by `make datasheet` from its tables
+(`make datasheet RUN=build/signoff COMMIT=c260ae0` on run 11's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
 (`make train SEED=3`) in `docs/train_trace_typ.png`. Both were made before this landing's logic (its supervision, checker and level-loop changes)
 and have not been remade on it.
 
 ### The logic's flow since the design review
 
-The flow rows above are run 7's, timed on one nominal-RC SPEF. Since commit ed47deb the flow bench
+The flow rows above are run 11's (the same figures as the flow run of f82936b below). Since commit ed47deb the flow bench
 (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum RC (the kit's RC
 spread on the flow's extraction), checks that check_setup is clean, counts electrical violations, and
 gives the logic's power. Its run on commit f82936b (`signoff sim signoff/lavrel.toml flow --corner typ`,
@@ -113,8 +110,9 @@ router met the same violations at every iteration as the flow run of run 8 (5427
 21, 0). The q inputs' delays come from cmos_dmx14's measured clock-to-q (0.198 to 0.492 ns over the four
 corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of
 route), both schematic, in flow/constraint.sdc.
-The logic's 108.39 mW at typ is 5.4 pJ/bit at 20 Gb/s beside the slice's 12.51 pJ/bit (run 7): 17.9 pJ/bit
-with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
+The logic's 108.39 mW at typ is 5.4 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 11): 16.8 pJ/bit
+with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only. Run 11's flow
+bench gave the same figures as the flow run of f82936b (the same RTL), in 7416 CPU s.
 
 ## Tools and set-up
 
@@ -147,37 +145,36 @@ recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `
 
 ## What the runs cost
 
-Run 9's lanes (schematic, the codes of the logic on the model): 0 errors over 320 symbols at typ, slow and
-slow_cold; smallest eye 170.85 / 177.92 / 178.98 mV and 0.5625 / 0.6406 / 0.6094 UI; model agreement 2.78 /
-0.29 / 2.43 %; 12.515 / 11.187 / 11.381 pJ/bit. Its flow: all six flow rows met (setup at slow +0.0886 ns),
-electrical_violations 0. The lane at fast hit its 120-minute bench time-out (its 4 ps stop, then 3 ps at some 76 % of a core), so run 9 ends SIGNOFF FAIL; the faults had not ended when these lines were written.
+Run 11, the `.ci/run` of commit c260ae0 on a clean clone with an empty HOME, on this project's 8-core
+machine with no other work: green (`SIGNOFF OPEN` for lavrel: 26 of 28 rows met, the two open ones soa_vce
+and soa_vbc, which the lane does not yet print; `SIGNOFF PASS` for pi), 1 h 41 min 50 s of wall time and
+37,430 CPU s (user 37,117, system 313; `/usr/bin/time`), the spec step of `signoff run` 5605 s and its
+faults 499 s. CPU seconds below are the benches' own figures (each ngspice run on one thread; the lane's
+transient alone as `lane_cpu_s`). The machine was saturated for most of the run (load 9 to 15: four lanes,
+the other benches, the flow's routing on 8 threads, pytest and the logic's benches), so they are loaded
+figures; run 7 (the `.ci/run` of 7b9f7f0) is the last quiet one:
 
-Run 9 is the `.ci/run` of commit 580aac2 on a clean clone with an empty HOME, on this project's 8-core
-machine with no other work; run 7 the `.ci/run` of 7b9f7f0 on a quiet machine. CPU seconds from the
-benches' own figures (each ngspice run on one thread; the lane's transient alone as `lane_cpu_s`). Run 9's
-machine was saturated for most of the run (load 11 to 19: four lanes, the other benches three ngspice runs
-at a time, the flow's routing on 8 threads), and CPU seconds grow with the load (some 40 % when the
-machine is shared), so its figures are loaded ones:
-
-| bench | run 9 (580aac2), CPU per corner (typ / slow / slow_cold / fast) | run 7 (quiet) | note |
+| bench | run 11 (c260ae0), CPU per corner (typ / slow / slow_cold / fast) | run 7 (quiet) | note |
 |---|---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 4084 / 3575 / 4590 s at typ / slow / slow_cold; fast at 3 ps after a stop at 4 ps (9 minutes) had used 5070 CPU s when the bench's 120-minute time-out ended it | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
-| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | 6 to 8 minutes of wall time | about 8 minutes | |
-| pi (64 codes, one transient) | 152 / 165 / 173 / 189 s (ngspice) | | 3 ps with cubic crossings and a dwell per code since this landing: 38 to 43 % less, measured side by side |
-| model | 505 / 507 / 507 / 531 s (`cpu_s_total`) | 354 / 372 / 339 / 381 s | a block set 40 to 49 % cheaper since this landing (measured on the bench alone) |
-| drift | 928 / 906 / 894 / 954 s (`cpu_s_total`) | 727 / 680 / 692 / 770 s | four block sets a corner |
-| slicer_mc | 37.7 / 39.4 / 44.2 / 44.2 s a sample (10 samples a corner) | 38 s a sample | 33 to 36 % less than before this landing, measured side by side |
-| logic | 134 s (no corners) | 74 s | 14 cases |
-| flow | 8921 s (no corners, `flow_cpu_s`) | 3433 s | 8227 s in the flow run of f82936b (shared machine) |
-| unit tests (pytest), beside the sign-off at nice 10 | 184 tests, 47 minutes of wall time at nice 10 | | |
-| the logic's benches (`make logic`), beside it at nice 10 | some 15 CPU minutes | | 876 CPU s on 4 jobs alone (4.5 minutes) |
-| `signoff/pi.toml`, beside it | 651 CPU s, 7.8 minutes alone beside run 9 (SIGNOFF PASS on 2a59134) | some 6 minutes | at nice 10 in run 9 its bench pi hit its 15-minute time-out (docs/failures.md, Run 9) |
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 3448 / 3112 / 4012 / 5146 s; typ's transient 57 minutes of wall time | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | some 8 minutes of wall time | about 8 minutes | typ's PI delay deck found no operating point and ran from a power-up (200 s) |
+| pi (64 codes, one transient) | 143 / 140 / 166 / 192 s (ngspice) | | |
+| model | 456 / 474 / 462 / 490 s (`cpu_s_total`) | 354 / 372 / 339 / 381 s | |
+| drift | 881 / 834 / 836 / 901 s (`cpu_s_total`) | 727 / 680 / 692 / 770 s | four block sets a corner |
+| slicer_mc | 31 to 47 s a sample (10 samples a corner) | 38 s a sample | |
+| logic | 121 s (no corners) | 74 s | 14 cases |
+| flow | 7416 s (no corners, `flow_cpu_s`) | 3433 s | 8227 s in the flow run of f82936b (shared machine) |
+| unit tests (pytest), beside the sign-off at nice 10 | 187 tests, 42 min 52 s of wall time | | |
+| `signoff/pi.toml`, beside it | spec step 601 s of wall time, SIGNOFF PASS | some 6 minutes | |
+
+Run 9 (the `.ci/run` of 580aac2, before the energy savings) ended SIGNOFF FAIL: its lane at fast hit the
+bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); since then fast runs at 3 ps
+from the start, and run 11's lane at fast took 5146 CPU s.
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
-reset, flow), and the faults follow the whole spec check. Since this landing `make test` runs the unit
-tests, the logic's benches and `signoff/pi.toml` beside the slice's sign-off, the lane at fast runs at 3 ps
-from the start (at 4 ps it stopped in run 9's power-up and fell back, some 9 minutes later), and the lane's
-transient asks for its core (nice -5). On 2 cores the whole run would need some three and a half hours of
+reset, flow), and the faults follow the whole spec check. `make test` runs the unit tests, the logic's
+benches and `signoff/pi.toml` beside the slice's sign-off, the lane at fast runs at 3 ps from the start,
+and the lane's transient asks for its core (nice -5). On 2 cores the whole run would need some three and a half hours of
 wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs
 one bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
@@ -204,9 +201,9 @@ rerun since), or the block's header where a bench does not print a current.
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 91.4 mA from vcc and 18.1 mA from vdd (slow 86.5 / 16.0 mA,
-slow_cold 88.3 / 15.6 mA, fast 94.6 / 20.2 mA; run 7, schematic), 250 mW at typ against the 360 mW of the
-energy row (99.5 mA from vcc in run 4, before the second-level dmx12 and the slower ckbufs were scaled).
+The whole slice in the lane at typ: 82.91 mA from vcc and 17.08 mA from vdd (slow 78.47 / 15.53 mA,
+slow_cold 80.30 / 14.78 mA, fast 85.67 / 18.73 mA; run 11, schematic), 227.8 mW at typ against the 360 mW
+of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before this landing's energy savings).
 
 ## Pins of `lavrel_rx`
 

@@ -1036,3 +1036,24 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   power-up, every source ramped from 0 V as in the lane (8 ns, the delay read over the last four periods).
   Run at typ on run 10's netlist (a script calling `pi_delay` at code 0): the operating point failed as in
   run 10, the power-up gave 56.35 ps, its edges within 0.08 ps of each other over the last 4 ns, in 200 s.
+
+## Energy per bit: the savings together (run 11)
+- **Start:** 12.515 pJ/bit at typ (the lane of the `.ci/run` of commit 580aac2, run 9; 91.4 mA from vcc,
+  18.1 mA from vdd; schematic).
+- **Kept, in the order merged, with the energy estimated from each block bench at typ (mW saved over
+  20 Gb/s; not a lane figure):** the CTLE at 2 mA a side (3.92 mA of vcc: 12.03 pJ/bit), the PI DACs at half
+  their LSB with 348 ohm sum loads (2.16 mA of vcc and 1.31 of vdd over both PIs: 11.68), div2 #2 without its
+  unused followers (0.40 mA of vcc: 11.63), the gray decoders at half current (1.76 mA of vcc: 11.41).
+- **Measured, all four together:** the lane of the `.ci/run` of commit c260ae0 (run 11), schematic:
+  11.388 pJ/bit at typ (82.91 mA from vcc, 17.08 mA from vdd), 10.203 at slow; 0 bit errors at both, smallest
+  eye 171.76 mV and 0.5625 UI at typ, 175.90 mV and 0.6250 UI at slow; slow_cold 10.378 pJ/bit, 0 errors,
+  178.74 mV, 0.5938 UI; fast 12.424 pJ/bit, 0 errors, 161.04 mV, 0.5781 UI (164.7 mV in run 7); model
+  agreement 2.78 / 2.50 / 2.59 / 2.70 %. Every row of run 11 met but the two device-limit rows the lane does
+  not yet print (soa_vce, soa_vbc).
+- **Not kept:** the slicer slave at 0.6 mA (5.29 mA of vcc, 0.66 pJ/bit: its sensitivity 5 mV at typ and fast
+  leaves no margin under the drawn slicer's row), at 0.8 mA (3.5 mA, 0.44 pJ/bit: 5 mV at typ as well); the
+  vbn generator with a 1:4 mirror (0.98 mA of vdd, 0.06 pJ/bit: vbn within 1 % 0.84 ns later at typ) and at
+  the product's size (5.28 mA of vdd, 0.32 pJ/bit: 26.3 ns against 4.65). Each has its section above.
+- **Not tried:** the data cml2cmos without their follower and divider (the review's estimate: some 0.5 pJ/bit),
+  the clock buffers (17.6 mA of vcc, the largest share). The aim of 10 pJ/bit at typ is not reached: pending
+  row energy_aim.
