@@ -111,7 +111,10 @@ $(PI_GDS): layout/pi_layout.py spice/pi.sp
 	$(call need,$(LAYOUT_PY))
 	$(LAYOUT_PY) layout/pi_layout.py $@
 
-.PHONY: layout
+.PHONY: layout layout_png
+layout_png: ## docs/layout_pi.png: a picture of the drawn data PI, naming the commit it was drawn from
+	$(LAYOUT_PY) layout/pi_layout.py build/layout/pi_png.gds --png docs/layout_pi.png
+
 layout: $(PI_GDS) ## draw the data PI (build/layout/pi.gds), then its DRC and LVS against spice/pi.sp
 	$(call need,signoff)
 	signoff run signoff/pi.toml --only drc,lvs
