@@ -237,13 +237,14 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `budget/`: the link and jitter budget (`make budget`).
 - `tables/`: the one PI weight table and its generator.
 - `signoff/`: the configurations, the locked limits (copied unchanged), `pending`.
-- `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots. The plots and
-  the jitter record were not remade on this landing (Matplotlib is not installed on this machine, and no
-  whole run has ended on it); each shows the commit it was made on, named in its title, and predates this
-  landing's changes to the benches and the logic: channel_loss.png (commit 5b44b80, make channel),
-  eye_frontend_typ.png (84a50b8), jtol_typ.csv and jtol_typ.png (85975f3, make jtol, model),
-  train_trace_typ.png (85975f3, make train, model), layout_pi.png (f9fe842, the drawn PI). Remake them with
-  their targets once Matplotlib is installed.
+- `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots. layout_pi.png
+  was remade by `make layout_png` on commit ecf693b (the drawn PI of this landing: 348 ohm sum loads, 15 fF
+  csum), named in its PNG comment. The other plots and the jitter record were not remade on this landing
+  (Matplotlib is not installed on this machine); each shows the commit it was made on, named in its title,
+  and predates this landing's changes: channel_loss.png (commit 5b44b80, make channel; the channel has not
+  changed since), eye_frontend_typ.png (84a50b8: the CTLE before its 2 mA a side), jtol_typ.csv and
+  jtol_typ.png (85975f3, make jtol, model), train_trace_typ.png (85975f3, make train, model). Remake them
+  with their targets once Matplotlib is installed.
 - `tests/`: tests of the project's own measurements and generators; `tests/cases/` the model's committed
   typical parameters for the logic bench, `tests/faults/` the planted faults.
 
