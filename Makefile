@@ -111,7 +111,12 @@ $(PI_GDS): layout/pi_layout.py spice/pi.sp
 	$(call need,$(LAYOUT_PY))
 	$(LAYOUT_PY) layout/pi_layout.py $@
 
-.PHONY: layout layout_png
+.PHONY: layout layout_png eye_png
+LANE_TYP ?= build/signoff/lavrel/spec/lane/typ   # a lane folder at typ; override: make eye_png LANE_TYP=...
+eye_png: ## docs/eye_frontend_typ.png: the front end's eye at the slicer inputs from a lane folder at typ (LANE_TYP)
+	$(PYTHON) benches/plot_frontend_eye.py $(strip $(LANE_TYP)) docs/eye_frontend_typ.png \
+	  "front end alone (channel, term, ctle, slicer loads) at typ, lane's block set of commit $(COMMIT) (schematic)"
+
 layout_png: ## docs/layout_pi.png: a picture of the drawn data PI, naming the commit it was drawn from
 	$(LAYOUT_PY) layout/pi_layout.py build/layout/pi_png.gds --png docs/layout_pi.png
 
@@ -129,7 +134,7 @@ train: ## the logic on the model (committed typical parameters): cold start, loc
 	$(call need,verilator)
 	$(PYTHON) benches/model_train.py --seed $(SEED) --out build/model_train
 	$(PYTHON) benches/model_plot.py train build/model_train/trace.txt docs/train_trace_typ.png \
-	  "make train SEED=$(SEED): logic on the model, typical parameters (model)"
+	  "make train SEED=$(SEED) on commit $(shell git rev-parse --short HEAD): logic on the model, typical parameters (model)"
 drift: ## traffic while temperature sweeps -20 to 110 C in 1 ms and the supplies step, on the model, at CORNER
 	$(call need,signoff)
 	$(call need,verilator)
@@ -138,7 +143,7 @@ jtol: ## jitter tolerance against frequency on the model (typical parameters), r
 	$(call need,verilator)
 	$(PYTHON) benches/model_jtol.py --out docs/jtol_typ.csv
 	$(PYTHON) benches/model_plot.py jtol docs/jtol_typ.csv docs/jtol_typ.png \
-	  "make jtol: logic on the model, typical parameters, est. 1e-12, 1.32 ps rms RJ (model)"
+	  "make jtol on commit $(shell git rev-parse --short HEAD): logic on the model, typical parameters, est. 1e-12, 1.32 ps rms RJ (model)"
 model: ## block simulations at CORNER, then the logic trained on the model and jitter tolerance at 1 MHz
 	$(call need,signoff)
 	$(call need,verilator)

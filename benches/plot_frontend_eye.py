@@ -3,8 +3,8 @@
 
 Usage: python3 benches/plot_frontend_eye.py RUN_DIR OUT.png "title"
 RUN_DIR is the folder that `signoff sim signoff/lavrel.toml lane --corner typ` leaves
-(build/signoff/lavrel.sim.lane/spec/lane/typ). Its step 1 simulates the bench transmitter, the channel,
-term and ctle loaded by the nine slicer inputs at the chosen boost (frontend/fe_b<boost>.txt); the plot
+(build/signoff/lavrel.sim.lane/spec/lane/typ), or a lane folder of signoff run. Its block set simulates the bench transmitter, the channel,
+term and ctle loaded by the nine slicer inputs at the chosen boost (model/blocks/frontend/fe_b<boost>.txt); the plot
 folds that CTLE output over two UI around the middle eye's best phase, after the first 16 symbols, and marks the
 thresholds that the step found. It is the front end alone, not the whole lane.
 """
@@ -29,7 +29,11 @@ def main(run_dir, out, title):
     import matplotlib.pyplot as plt
     log = open(os.path.join(run_dir, "command.log")).read()
     boost = int(re.search(r"(?m)^code_boost = (\d+)", log).group(1))
-    a = sr.read_wrdata(os.path.join(run_dir, "frontend", f"fe_b{boost}.txt"), 1)
+    # the lane's block set writes the front end's transient under model/blocks/frontend (older runs: frontend/)
+    path = os.path.join(run_dir, "model", "blocks", "frontend", f"fe_b{boost}.txt")
+    if not os.path.isfile(path):
+        path = os.path.join(run_dir, "frontend", f"fe_b{boost}.txt")
+    a = sr.read_wrdata(path, 1)
     t, v = a[:, 0], a[:, 1]
     levels, _ = txgen.pam4_symbols(120)
     e = eye.eye_metrics(t, v, UI, lane.T_FIRST, levels, skip=16, max_delay=2e-9)

@@ -122,6 +122,16 @@ def pulse_from_ac(f, h, df, t_step, t_centre, width=UI, ramp=TR_FULL):
     return np.arange(nfft) * t_step, v
 
 
+def source_commit():
+    """Short hash of the checked-out commit (the run that makes the plot), 'unknown' outside git."""
+    import subprocess
+    try:
+        return subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return "unknown"
+
+
 def main():
     plot = "--plot" in sys.argv[1:]
     header = os.environ.get("SIGNOFF_HEADER")
@@ -230,7 +240,8 @@ wrdata ch_tran.txt vd
                     xytext=(-110, -14), fontsize=8)
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel("SDD21 (dB)")
-        ax.set_title("Lavrel bench channel, SDD21 (100 ohm differential)", fontsize=9)
+        ax.set_title("Lavrel bench channel, SDD21 (100 ohm differential); channel_check.py --plot on "
+                     f"commit {source_commit()}", fontsize=9)
         ax.grid(True, which="both", lw=0.3)
         fig.tight_layout()
         out = ROOT / "docs" / "channel_loss.png"
