@@ -10,6 +10,7 @@ Each plot's title names the run that made it; the figures are the model's.
 import os
 import re
 import sys
+import textwrap
 
 import numpy as np
 
@@ -63,7 +64,7 @@ def plot_train(trace, png, title):
     ax[2].legend(ncol=5, fontsize=7, loc="lower right")
     for x in ax:
         x.grid(alpha=0.3)
-    ax[0].set_title(title, fontsize=9)
+    ax[0].set_title("\n".join(textwrap.wrap(title, 75)), fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 
@@ -99,7 +100,7 @@ def plot_jtol(csv, png, title):
     ax.set_ylabel("jitter tolerance, UIpp (0 drawn at 0.01)")
     ax.grid(alpha=0.3, which="both")
     ax.legend(fontsize=8)
-    ax.set_title(title, fontsize=9)
+    ax.set_title("\n".join(textwrap.wrap(title, 75)), fontsize=8)
     fig.tight_layout()
     fig.savefig(png, dpi=80)
 

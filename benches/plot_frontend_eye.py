@@ -11,6 +11,7 @@ thresholds that the step found. It is the front end alone, not the whole lane.
 import os
 import re
 import sys
+import textwrap
 
 import numpy as np
 
@@ -49,7 +50,7 @@ def main(run_dir, out, title):
         ax.axhline(th * 1e3, color="tab:red", lw=0.6, ls="--")
     ax.set_xlabel("time from symbol centre (UI)")
     ax.set_ylabel("CTLE output, differential (mV)")
-    ax.set_title(title, fontsize=9)
+    ax.set_title("\n".join(textwrap.wrap(title, 75)), fontsize=8)
     ax.text(0.01, 0.01, f"smallest eye {e['eye_height'] * 1e3:.0f} mV, narrowest {e['eye_width_ui']:.2f} UI; "
             f"boost {boost}", transform=ax.transAxes, fontsize=8)
     ax.grid(alpha=0.3)

@@ -240,7 +240,7 @@ wrdata ch_tran.txt vd
                     xytext=(-110, -14), fontsize=8)
         ax.set_xlabel("frequency (GHz)")
         ax.set_ylabel("SDD21 (dB)")
-        ax.set_title("Lavrel bench channel, SDD21 (100 ohm differential); channel_check.py --plot on "
+        ax.set_title("Lavrel bench channel, SDD21 (100 ohm differential)\nchannel_check.py --plot on "
                      f"commit {source_commit()}", fontsize=9)
         ax.grid(True, which="both", lw=0.3)
         fig.tight_layout()
