@@ -111,7 +111,10 @@ $(PI_GDS): layout/pi_layout.py spice/pi.sp
 	$(call need,$(LAYOUT_PY))
 	$(LAYOUT_PY) layout/pi_layout.py $@
 
-.PHONY: layout layout_png eye_png
+.PHONY: layout layout_png eye_png channel_png
+channel_png: ## docs/channel_loss.png: the channel's SDD21, its title naming the commit it was made on
+	$(PYTHON) channel/channel_check.py --plot
+
 LANE_TYP ?= build/signoff/lavrel/spec/lane/typ   # a lane folder at typ; override: make eye_png LANE_TYP=...
 eye_png: ## docs/eye_frontend_typ.png: the front end's eye at the slicer inputs from a lane folder at typ (LANE_TYP)
 	$(PYTHON) benches/plot_frontend_eye.py $(strip $(LANE_TYP)) docs/eye_frontend_typ.png \

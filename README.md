@@ -76,8 +76,8 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 `docs/datasheet.md` holds the same run's figures (run 11's), written by `make datasheet` from its tables
 (`make datasheet RUN=build/signoff COMMIT=c260ae0` on run 11's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`. Both were made before this landing's logic (its supervision, checker and level-loop changes)
-and have not been remade on it.
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 7173808 (this landing's logic and
+model).
 
 ### The logic's flow since the design review
 
@@ -237,14 +237,14 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `budget/`: the link and jitter budget (`make budget`).
 - `tables/`: the one PI weight table and its generator.
 - `signoff/`: the configurations, the locked limits (copied unchanged), `pending`.
-- `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots. layout_pi.png
-  was remade by `make layout_png` on commit ecf693b (the drawn PI of this landing: 348 ohm sum loads, 15 fF
-  csum), named in its PNG comment. The other plots and the jitter record were not remade on this landing
-  (Matplotlib is not installed on this machine); each shows the commit it was made on, named in its title,
-  and predates this landing's changes: channel_loss.png (commit 5b44b80, make channel; the channel has not
-  changed since), eye_frontend_typ.png (84a50b8: the CTLE before its 2 mA a side), jtol_typ.csv and
-  jtol_typ.png (85975f3, make jtol, model), train_trace_typ.png (85975f3, make train, model). Remake them
-  with their targets once Matplotlib is installed.
+- `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
+  a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
+  channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
+  block set of run 11's lane at typ, commit c260ae0, schematic), train_trace_typ.png (`make train SEED=3`,
+  model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
+  PI). The model plots run on the committed typical parameters (`tests/cases/model_typ`), which
+  `make model_case` last wrote at commit 2cf38a7, before this landing's energy savings; the lanes of run 11 ran on
+  parameters measured at their own corner.
 - `tests/`: tests of the project's own measurements and generators; `tests/cases/` the model's committed
   typical parameters for the logic bench, `tests/faults/` the planted faults.
 
