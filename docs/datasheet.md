@@ -67,12 +67,12 @@ Logic on the model at typical parameters, 1.32 ps rms random jitter, +-200 ppm, 
 | 0.1 MHz | +200 ppm | >=29.1 | >=29.1 | 7 |
 | 0.1 MHz | -200 ppm | >=29.1 | >=29.1 | 7 |
 | 0.3 MHz | +200 ppm | >=9.71 | >=9.71 | 2.33 |
-| 0.3 MHz | -200 ppm | 9.33 | 9.33 | 2.33 |
-| 1 MHz | +200 ppm | 1.06 | 1.23 | 0.7 |
-| 1 MHz | -200 ppm | 1.12 | 1.12 | 0.7 |
-| 3 MHz | +200 ppm | 0.196 | 0.252 | none |
+| 0.3 MHz | -200 ppm | >=9.71 | >=9.71 | 2.33 |
+| 1 MHz | +200 ppm | 1.12 | 1.23 | 0.7 |
+| 1 MHz | -200 ppm | 1.18 | 1.2 | 0.7 |
+| 3 MHz | +200 ppm | 0.168 | 0.252 | none |
 | 3 MHz | -200 ppm | 0.168 | 0.224 | none |
-| 10 MHz | +200 ppm | 0.28 | 0.392 | none |
+| 10 MHz | +200 ppm | 0.28 | 0.364 | none |
 | 10 MHz | -200 ppm | 0.28 | 0.364 | none |
 
 ![jitter tolerance](jtol_typ.png)
