@@ -130,9 +130,9 @@ layout: $(PI_GDS) ## draw the data PI (build/layout/pi.gds), then its DRC and LV
 # The real-number model (model/, tb/model/) with the logic (rtl/): Verilator, fixed seeds, bounded runs.
 SEED ?= 3   # override: make train SEED=5
 SEED := $(strip $(SEED))
-MODEL_CASE := tests/cases/model_typ
+MODEL_CASE := tests/cases/model_$(CORNER)
 
-.PHONY: train drift jtol model model_case
+.PHONY: train drift jtol model model_case stress
 train: ## the logic on the model (committed typical parameters): cold start, lock, adaptation, traffic; trace plot
 	$(call need,verilator)
 	$(PYTHON) benches/model_train.py --seed $(SEED) --out build/model_train
@@ -144,18 +144,26 @@ drift: ## traffic while temperature sweeps -20 to 110 C in 1 ms and the supplies
 	signoff sim $(CONFIG) drift --corner $(CORNER)
 jtol: ## jitter tolerance against frequency on the model (typical parameters), recorded in docs/, with its plot
 	$(call need,verilator)
-	$(PYTHON) benches/model_jtol.py --out docs/jtol_typ.csv
+	$(PYTHON) benches/model_jtol.py --jobs $(JOBS) --out docs/jtol_typ.csv
 	$(PYTHON) benches/model_plot.py jtol docs/jtol_typ.csv docs/jtol_typ.png \
 	  "make jtol on commit $(shell git rev-parse --short HEAD): logic on the model, typical parameters, est. 1e-12, 1.32 ps rms RJ (model)"
 model: ## block simulations at CORNER, then the logic trained on the model and jitter tolerance at 1 MHz
 	$(call need,signoff)
 	$(call need,verilator)
 	signoff sim $(CONFIG) model --corner $(CORNER)
-model_case: ## regenerate tests/cases/model_typ from block simulations at typ (bench model_params)
+model_case: ## regenerate tests/cases/model_CORNER (typ, slow) from block simulations at CORNER (bench model_params)
 	$(call need,signoff)
-	signoff sim $(CONFIG) model_params --corner typ
+	signoff sim $(CONFIG) model_params --corner $(CORNER)
 	mkdir -p $(MODEL_CASE)
-	cp build/signoff/lavrel.sim.model_params/spec/model_params/typ/params/*.par $(MODEL_CASE)/
+	cp build/signoff/lavrel.sim.model_params/spec/model_params/$(CORNER)/params/*.par $(MODEL_CASE)/
+stress: ## the threshold adaptation under the stress set (tests/cases/stress) on the model at typ and slow, recorded in docs/stress.md
+	$(call need,verilator)
+	$(PYTHON) benches/model_stress.py --corners typ,slow --jobs $(JOBS) --commit $(shell git rev-parse --short HEAD) --out docs/stress.md
+
+.PHONY: frontend_tail
+frontend_tail: ## the front end's pulse per boost from the model's committed parameters (typ, slow): cursor, first post-cursor, tail over UI 2..50
+	$(PYTHON) benches/frontend_tail.py --params tests/cases/model_typ
+	$(PYTHON) benches/frontend_tail.py --params tests/cases/model_slow
 
 .PHONY: clean
 clean: ## remove build outputs

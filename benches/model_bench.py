@@ -54,10 +54,11 @@ def periods_for(sj_hz, words=MEASURE_WORDS):
     return max(2, int(math.ceil(words / (1e12 / sj_hz / 3200.0))))
 
 
-def jtol_at(exe, params, folder, ppm, seed, boost, sj_hz=SJ_HZ, coarse=COARSE, measure=None, ber=1e-12):
+def jtol_at(exe, params, folder, ppm, seed, boost, sj_hz=SJ_HZ, coarse=COARSE, measure=None, ber=1e-12, info=None):
     """(jtol_uipp, trained, train_time_us, cpu): the coarse ramp (coarse = first amplitude, step, most
     steps), then the fine one from its last pass; each step held one period, measured over `measure`
-    periods (default periods_for(sj_hz))."""
+    periods (default periods_for(sj_hz)). info, a dict when given, gets ended_by_failure (False: the ramp
+    reached its last step without failing, a lower bound), as jtol_at.ended_by_failure also holds."""
     cpu = 0.0
     measure = periods_for(sj_hz) if measure is None else measure
     base = {"sj_hz": sj_hz, "jtol_settle": JTOL_SETTLE, "jtol_measure": measure, "jtol_ber": ber}
@@ -66,6 +67,8 @@ def jtol_at(exe, params, folder, ppm, seed, boost, sj_hz=SJ_HZ, coarse=COARSE, m
                          extra=dict(base, jtol_a0=a0, jtol_da=da, jtol_steps=n), tag=f"jtol_{sj_hz:.0e}_{ppm:+.0f}ppm_{ber:.0e}_coarse")
     cpu += c1
     jtol_at.ended_by_failure = True      # read by benches/model_jtol.py: False marks a lower bound
+    if info is not None:
+        info["ended_by_failure"] = True
     if not f1["trained"]:
         return 0.0, 0, f1["train_time_us"], cpu
     for k in ("jtol_uipp",):
@@ -81,6 +84,8 @@ def jtol_at(exe, params, folder, ppm, seed, boost, sj_hz=SJ_HZ, coarse=COARSE, m
     fine = f2.get("jtol_uipp", 0.0) if f2["trained"] else 0.0
     # a ramp that ended without a failing step gives a lower bound only
     jtol_at.ended_by_failure = bool(f1.get("jtol_failed_step", 1) or f2.get("jtol_failed_step", 1))
+    if info is not None:
+        info["ended_by_failure"] = jtol_at.ended_by_failure
     return max(coarse_pass, fine), int(f1["trained"] and f2["trained"]), max(f1["train_time_us"], f2["train_time_us"]), cpu
 
 

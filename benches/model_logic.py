@@ -49,16 +49,16 @@ Constants (in 312.5 MHz words of 3.2 ns):
     signoff sim signoff/lavrel.toml logic, model, typical parameters.)
   DEAD_OBSERVE 18432 (59 us): a dead link after traffic must not train again either, so the watch covers a
     whole new training by its time-outs after the supervision restarts it (1540 words at most): offset
-    calibration (about 1430 words on the model: tx_ready 4.57 us after reset in the cases above; at most
-    3 x (1024 + 180) before FAIL), then a constant decides WAIT within its first windows, and LOCK (4096),
-    ADAPT (4096) and REFINE (4096 + 1024) end in traffic or FAIL within 13,312 words: 18,464 words from
+    calibration (about 1970 words on the model: tx_ready 6.30 us after reset in the cases above; at most
+    3 x (1024 + 356) before FAIL), then a constant decides WAIT within its first windows, and LOCK (4096),
+    ADAPT (4096) and REFINE (4096 + 1024) end in traffic or FAIL within 13,312 words: 18,992 words from
     the constant's start at the most, 20,480 watched.
   DEAD_AT 2048 (6.6 us): traffic before the constant, long enough for the checker to lock (a few words)
     and the thresholds to follow traffic's tracking.
   LOS_AT 2048: the same, before the quiet window.
   LOS_WORDS 2048 (6.6 us): the line quiet long enough to lose lock: longer than either detection time
     above (loss of signal 772 words at most, loss of lock 1540). The far end then sends only while
-    tx_ready is high (a restart's offset calibration takes about 1430 words), so the data come back under
+    tx_ready is high (a restart's offset calibration takes about 1970 words), so the data come back under
     the handshake whether calibration ends before or after the window.
   LOS_GUARD 64 (0.2 us): after trained again, the slice's latency and the line's return from quiet.
   traffic after the return: TRAFFIC words, as in a trained case.

@@ -13,7 +13,7 @@ What it emulates of the logic (the Lavrel logic page, sections "Offset calibrati
 modules lavrel_offset_walk, lavrel_level_loop, lavrel_th_ctrl, lavrel_logic), DC and noiseless:
 1. Cold start, input quiet: each slicer's walk to its toggle point. With a noiseless DC decision the
    walk ends dithering between the last code decided 1 (c: threshold below the input) and c + 1
-   (decided 0); the mean of its 16 averaged steps is c + 1/2, kept in 1/8 codes (zero_f = 8 c + 4);
+   (decided 0); the mean of its 32 averaged steps is c + 1/2, kept in 1/8 codes (zero_f = 8 c + 4);
    the rounded zero is (zero_f + 4) >> 3. The bench finds c by a bounded bracket search (ToggleSearch)
    in place of the walk's one code a step: the same code in fewer states; both c and c + 1 are decided
    on the transistors. A slicer whose walk would push against code 0 or 127 fails the run.
@@ -366,12 +366,12 @@ class CrossingSearch:
 
 # ------------------------------------------------------------------------------------ logic emulation
 def zero_f_of(toggle):
-    """zero_f (1/8 codes) of a noiseless walk that dithers between toggle and toggle + 1: the mean of 16
-    steps, 8 at each, kept with 3 fraction bits (rtl/lavrel_offset_walk.sv)."""
+    """zero_f (1/8 codes) of a noiseless walk that dithers between toggle and toggle + 1: the mean of 32
+    steps (CAL_AVG_TICKS), 16 at each, kept with 3 fraction bits (rtl/lavrel_offset_walk.sv)."""
     if not 0 <= toggle < CODE_MAX:
         raise SearchError(f"toggle code {toggle}: the walk pushes against the end of the range (stuck)")
-    total = 8 * toggle + 8 * (toggle + 1)                 # 16 steps
-    return (total + 1) >> 1                               # (sum + 2^(4-3-1)) >> (4 - 3)
+    total = 16 * toggle + 16 * (toggle + 1)               # 32 steps
+    return (total + 2) >> 2                               # (sum + 2^(5-3-1)) >> (5 - 3)
 
 
 def zero_of(zero_f):

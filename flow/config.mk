@@ -23,9 +23,12 @@ export PLACE_DENSITY    = 0.65
 export CORNERS = slow fast
 # The corners' layer and wire RC for the flow's estimates (maximum RC at slow, minimum at fast):
 # LAYER_PARASITICS_FILE is written by flow/run_flow.py into its work folder (see its docstring).
-# Hold repair with a margin, so that the sign-off timing with the 5 % derate stays positive.
+# Hold repair with a margin, so that the sign-off timing with the 5 % derate stays positive. Setup
+# repair aims 0.2 ns above zero: with 0.05 the clock tree's repair ended at +0.024 ns, global routing's
+# wires left 420 endpoints failing and 17 after its repair (-0.204 ns), and the routed block missed by
+# 0.069 ns at slow with maximum RC (the flow of commit 771468d, docs/failures.md).
 export HOLD_SLACK_MARGIN  = 0.10
-export SETUP_SLACK_MARGIN = 0.05
+export SETUP_SLACK_MARGIN = 0.20
 
 # ihp-sg13g2: the Liberty fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE  = 8

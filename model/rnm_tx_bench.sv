@@ -16,8 +16,12 @@
 // A new SJ amplitude or frequency is taken at the next upward zero crossing of the sine (phase continuous).
 // Each boundary whose level changes is announced TX_LOOKAHEAD_PS before t_b(k): line_ev toggles with
 // line_a (level after it, line_level its PAM4 level), line_tau_ps and line_tau_det_ps (tau and tau_det).
+// While stress_on is high and +tx_stress gave a file, level(k) is that file's next level in place of
+// PRBS7 or +tx_levels (the file repeated; the PRBS7 generator does not step): traffic of other data
+// than the training's, switched on by the bench at a word boundary (tb_model's +stress).
 // Plusargs: +seed=N (random jitter), +t_first_ps=X (centre of symbol 0, default 1000),
-//           +tx_levels=FILE (levels -3..3 sent in turn instead of PRBS7, repeated; for waveforms).
+//           +tx_levels=FILE (levels -3..3 sent in turn instead of PRBS7, repeated; for waveforms),
+//           +tx_stress=FILE (levels -3, -1, 1, 3 sent in turn while stress_on is high, repeated).
 `timescale 1ps / 1fs
 `default_nettype none
 // Lint: the model is event driven in real time: blocking assignments in its edge-triggered
@@ -31,6 +35,7 @@ module rnm_tx_bench
 (
   input  wire logic quiet,        // 1: the line rests at its common mode (cold start)
   input  int   const_level,       // 0: data; -3, -1, +1, +3: that level in place of data (dead link)
+  input  wire logic stress_on,    // 1: the +tx_stress file's levels in place of data
   input  real  ppm,               // frequency offset of the transmitter, read at time 0
   input  real  rj_ps,             // random jitter, rms
   input  real  sj_uipp,           // sinusoidal jitter amplitude, UI peak to peak
@@ -54,6 +59,7 @@ module rnm_tx_bench
     return rng_gauss2(rng - RNG_GAMMA, rng);
   endfunction
   int  lv_file [$];
+  int  lv_stress [$];
   logic [6:0] prbs;
 
   function automatic real sj_theta(input real t);
@@ -64,8 +70,8 @@ module rnm_tx_bench
   initial begin : transmit
     longint unsigned k;
     real t_b, t_emit, tau_det, tau, a, a_prev, ph_prev, ph;
-    int lvl, fd, x, n_file, i_file;
-    string f;
+    int lvl, fd, x, n_file, i_file, n_stress, i_stress;
+    string f, fs;
     bit msb, lsb;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("t_first_ps=%f", t_first)) t_first = 1000.0;
@@ -80,8 +86,21 @@ module rnm_tx_bench
       $fclose(fd);
       a_tx_levels: assert (lv_file.size() > 0) else $fatal(1, "rnm_tx_bench: no levels in %s", f);
     end
+    if ($value$plusargs("tx_stress=%s", fs)) begin
+      fd = $fopen(fs, "r");
+      a_tx_stress_file: assert (fd != 0) else $fatal(1, "rnm_tx_bench: cannot open %s", fs);
+      while ($fscanf(fd, "%d", x) == 1) begin
+        a_tx_stress_level: assert (x == -3 || x == -1 || x == 1 || x == 3)
+          else $fatal(1, "rnm_tx_bench: level %0d in %s", x, fs);
+        lv_stress.push_back(x);
+      end
+      $fclose(fd);
+      a_tx_stress_levels: assert (lv_stress.size() > 0) else $fatal(1, "rnm_tx_bench: no levels in %s", fs);
+    end
     n_file = lv_file.size();
     i_file = 0;
+    n_stress = lv_stress.size();
+    i_stress = 0;
     rng = seed ^ 64'h5458_0000_0000_0001;  // the transmitter's own stream
     prbs = 7'h7f;
     line_ev = 0;
@@ -123,7 +142,10 @@ module rnm_tx_bench
         else $error("rnm_tx_bench: %.2f UIpp of SJ moves an edge past its announcement", sj_a);
       tau = tau_det + (rj_ps > 0.0 ? rj_ps * gauss() : 0.0);
       // the symbol's level
-      if (n_file > 0) begin
+      if (stress_on && n_stress > 0) begin
+        lvl = lv_stress[i_stress];
+        i_stress = (i_stress + 1) % n_stress;
+      end else if (n_file > 0) begin
         lvl = lv_file[i_file];
         i_file = (i_file + 1) % n_file;
       end else begin

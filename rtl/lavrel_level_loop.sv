@@ -8,8 +8,20 @@
 //              estimate walks to a quantile of all even symbols: with four equally likely levels the
 //              median of the +1 level has 3/8 of the symbols above it, that of -1 has 5/8. The count
 //              8 n_above - 16 p x 8 over a word is the quantile error.
-//   LV_DD      traffic, decision-directed: er roams over all four levels; among the even symbols that
-//              the data slicers decided as the level being measured, n_above - n_below is the error.
+//   LV_DD      traffic, decision-directed: er roams over all four levels. The even symbols that the
+//              data slicers decided as the level being measured are sorted into four classes by the
+//              level decided in the symbol before each (its odd neighbour, whose first post-cursor
+//              ISI splits the level into four clusters), and each class votes once a dwell: the first
+//              symbol of that class in the dwell's measured words, +1 above er, -1 below. The dwell's
+//              error is the sum of the four votes; a dwell in which a class held no symbol of the level
+//              holds the estimate (no step, no reversal counted).
+//              Principle: the estimate is the median of the level's samples with its four neighbour
+//              classes weighted alike, which the first post-cursor cannot bias, whatever the data's
+//              statistics: a run of equal symbols (one class) has one vote a dwell however long it is,
+//              a mix of levels that is not balanced weighs no class more than another, and a repeating
+//              pattern that never shows the level after each of the four levels leaves the estimate
+//              where it stood. What the classes do not cancel (the later cursors, the front end's slow
+//              tail) moves every class alike and so moves the estimate with the level itself.
 // A dwell is ROAM_DWELL words: ROAM_BLANK words left out (the threshold change is in flight), then
 // ROAM_MEAS words summed (each word's decisions, counts and error are registered first, so the sum
 // runs three cycles behind, and the step comes two cycles after that: five in all). At the dwell's end the estimate steps one code by the sign of the sum (none
@@ -33,6 +45,7 @@ module lavrel_level_loop import lavrel_pkg::*; (
   input  logic                  seed_outer,
   input  logic [TH_BITS-1:0]    zero_er,
   input  logic [SB-1:0]         em, el,    // even data decisions of the word
+  input  logic [SB-1:0]         om, ol,    // odd data decisions of the word (odd j follows even j)
   input  logic [SB-1:0]         er,        // error slicer decisions of the word
   output logic [TH_BITS-1:0]    th_er,     // error slicer code (registered)
   output logic [4*LV_BITS-1:0]  lvl_flat,  // estimates, level i at [8 i +: 8], signed codes
@@ -73,23 +86,36 @@ module lavrel_level_loop import lavrel_pkg::*; (
   endfunction
 
   // the word's counts for the level being measured (registered, stage 1): symbols above er (all even
-  // symbols, blind) or, among those decided as the level, above and below (decision-directed)
+  // symbols, blind) or, among those decided as the level, above and below in each class of the symbol
+  // before (decision-directed). The symbol before even j is odd j - 1, and odd 15 of the previous word
+  // for j = 0 (the capture puts even j before odd j).
   logic [SB-1:0] mask, mask_0, er_0;
-  logic [4:0] n_hi_r, n_lo_r;
+  logic [SB-1:0] pm, pl;                      // the previous symbol's msb and lsb, for each even j
+  logic          om_last, ol_last;            // odd 15 of the previous word
+  logic [SB-1:0] cmask [4], cmask_0 [4];      // decided as the level, after a symbol of level c
+  logic [4:0] n_hi_r;
+  logic [3:0] c_hi_r, c_lo_r;                 // class c's first symbol of the word: above / below er
   logic       blind_0, blind_r, meas_0, last_0;
   logic [1:0] rsel_0, rsel_r;
   always_comb begin
-    logic [1:0] gb;
+    logic [1:0] gb, gc;
     gb = gray(rsel);
+    pm = {om[SB-2:0], om_last};
+    pl = {ol[SB-2:0], ol_last};
     for (int j = 0; j < SB; j++) mask[j] = (em[j] == gb[1]) && (el[j] == gb[0]);
+    for (int c = 0; c < 4; c++) begin
+      gc = gray(2'(c));
+      for (int j = 0; j < SB; j++) cmask[c][j] = mask[j] && (pm[j] == gc[1]) && (pl[j] == gc[0]);
+    end
   end
-  // stage 2: the error of that word
+  // stage 2: the error of that word in blind acquisition (the quantile count; 0 decision-directed,
+  // where the class votes below make the dwell's sum)
   logic signed [AB-1:0] word_err;
   always_comb begin
     if (blind_r)
       word_err = AB'({n_hi_r, 3'b000}) - ((rsel_r == 2'd1) ? AB'(80) : AB'(48));  // 8 n - 16 p x 8: p = 5/8 or 3/8
     else
-      word_err = AB'(n_hi_r) - AB'(n_lo_r);
+      word_err = '0;
   end
 
   logic roaming;
@@ -105,6 +131,10 @@ module lavrel_level_loop import lavrel_pkg::*; (
   // position they belong to; the dwell's total is registered (stage 3) and the step taken from it
   // (stage 4), with the range flags of the level measured also from registers.
   logic signed [AB-1:0] err_r, tot_r;
+  logic [3:0]           seen_2;               // stage 2: the classes that have voted in the dwell so far
+  logic [3:0]           cls_r, cls_tot_r;     // the classes that voted in the dwell up to this word, and in it
+  logic signed [3:0]    cvote, cvote_r;       // the word's votes of classes that had not yet voted (-4..+4)
+  logic                 blind_2;              // stage 2: the word was measured blind
   logic                 meas_1, last_1, meas_r, last_r, last_rr;
   logic [1:0]           msel_1, msel, msel_rr;
   logic                 at_top_r, at_bot_r;   // the measured level's er code is at 127 or at 0
@@ -114,6 +144,14 @@ module lavrel_level_loop import lavrel_pkg::*; (
   logic [TH_BITS-1:0]   thc_r [4];
   logic [1:0]           dph [4];              // dither phase of each level's next visit: +D, 0, -D, 0
 
+  // each class votes once a dwell: its first symbol of the level in the dwell's measured words (the
+  // classes that have voted are kept at stage 2, so that stage 3 adds one registered number)
+  always_comb begin
+    cvote = '0;
+    for (int c = 0; c < 4; c++)
+      if (!seen_2[c]) cvote = cvote + (c_hi_r[c] ? 4'sd1 : c_lo_r[c] ? -4'sd1 : 4'sd0);
+  end
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int i = 0; i < 4; i++) begin
@@ -122,7 +160,10 @@ module lavrel_level_loop import lavrel_pkg::*; (
       lvl[1] <= -LV_BITS'(LV_NOM_IN); lvl[2] <= LV_BITS'(LV_NOM_IN);
       lvl[0] <= -LV_BITS'(3 * LV_NOM_IN); lvl[3] <= LV_BITS'(3 * LV_NOM_IN);
       sat <= '0; rsel <= 2'd1; dcount <= '0; acc <= '0; update <= 1'b0;
-      n_hi_r <= '0; n_lo_r <= '0; blind_r <= 1'b0; rsel_r <= 2'd1;
+      n_hi_r <= '0; blind_r <= 1'b0; rsel_r <= 2'd1;
+      for (int c = 0; c < 4; c++) cmask_0[c] <= '0;
+      c_hi_r <= '0; c_lo_r <= '0; om_last <= 1'b0; ol_last <= 1'b0;
+      seen_2 <= '0; cls_r <= '0; cvote_r <= '0; cls_tot_r <= '0; blind_2 <= 1'b0;
       mask_0 <= '0; er_0 <= '0; blind_0 <= 1'b0; rsel_0 <= 2'd1; meas_0 <= 1'b0; last_0 <= 1'b0;
       seed0_r <= '0; seed3_r <= '0; x0_r <= '0; x3_r <= '0; nz_r <= '0; hz_r <= '0;
       lvl_inc_r <= '0; lvl_dec_r <= '0;
@@ -137,6 +178,9 @@ module lavrel_level_loop import lavrel_pkg::*; (
       update <= 1'b0;
       // stage 0: the word's decisions, masked by the level measured
       mask_0  <= (mode == LV_BLIND) ? '1 : mask;
+      for (int c = 0; c < 4; c++) cmask_0[c] <= (mode == LV_BLIND) ? '0 : cmask[c];
+      om_last <= om[SB-1];
+      ol_last <= ol[SB-1];
       er_0    <= er;
       blind_0 <= (mode == LV_BLIND);
       rsel_0  <= rsel;
@@ -144,7 +188,12 @@ module lavrel_level_loop import lavrel_pkg::*; (
       last_0  <= live && (dcount == DB'(ROAM_DWELL - 1));
       // stage 1
       n_hi_r  <= popcount16(er_0 & mask_0);
-      n_lo_r  <= popcount16(~er_0 & mask_0);
+      for (int c = 0; c < 4; c++) begin
+        logic [SB-1:0] first;
+        first = cmask_0[c] & (~cmask_0[c] + SB'(1));   // the class's first symbol in the word
+        c_hi_r[c] <= |(first & er_0);
+        c_lo_r[c] <= |(first & ~er_0);
+      end
       blind_r <= blind_0;
       rsel_r  <= rsel_0;
       meas_1  <= meas_0 && live;
@@ -152,6 +201,17 @@ module lavrel_level_loop import lavrel_pkg::*; (
       msel_1  <= rsel_0;
       // stage 2
       err_r  <= word_err;
+      blind_2 <= blind_r;
+      // the class votes: a class votes in the first measured word of the dwell that holds it
+      if (meas_1 && live) begin
+        cvote_r <= cvote;
+        cls_r   <= seen_2 | c_hi_r | c_lo_r;
+        seen_2  <= last_1 ? 4'b0000 : (seen_2 | c_hi_r | c_lo_r);
+      end else begin
+        cvote_r <= '0;
+        cls_r   <= seen_2;
+        if (!live) seen_2 <= '0;
+      end
       meas_r <= meas_1 && live;
       last_r <= last_1 && live;
       msel   <= msel_1;
@@ -209,16 +269,20 @@ module lavrel_level_loop import lavrel_pkg::*; (
         last_rr <= last_r;
         msel_rr <= msel;
         if (last_r) begin
-          tot_r <= acc + err_r;
-          acc   <= '0;
+          tot_r     <= acc + (blind_2 ? err_r : AB'(cvote_r));
+          cls_tot_r <= blind_2 ? 4'b1111 : cls_r;
+          acc       <= '0;
         end else if (meas_r) begin
-          acc <= acc + err_r;
+          acc <= acc + (blind_2 ? err_r : AB'(cvote_r));
         end
         // stage 4: the step on the level that dwell measured
         if (last_rr) begin
           update <= 1'b1;
           dph[msel_rr] <= dph[msel_rr] + 2'd1;  // the next visit of this level: the next dither phase
-          if (tot_r > 0) begin
+          if (cls_tot_r != 4'b1111) begin
+            // a class held no symbol of the level in the dwell: the decisions did not show the level
+            // after each of the four levels; hold the estimate (no step, no reversal, range flag as it stood)
+          end else if (tot_r > 0) begin
             if (at_top_r) sat[msel_rr] <= 1'b1;
             else begin lvl[msel_rr] <= lvl_inc_r; sat[msel_rr] <= 1'b0; end
             if (last_dir[msel_rr] == 2'b10 && rev[msel_rr] != 2'(ADAPT_MIN_REV)) rev[msel_rr] <= rev[msel_rr] + 2'd1;

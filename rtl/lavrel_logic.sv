@@ -136,23 +136,32 @@ module lavrel_logic import lavrel_pkg::*; #(
   endgenerate
   assign crossed = &wcrossed;
 
-  // each slicer's zero, kept with its fraction (zero_f) and rounded (zero)
+  // each slicer's zero, kept with its fraction (zero_f) and rounded (zero). The rounded value is taken
+  // from the engine's fraction as it is written (zero_n, one adder an engine) and moved to zero a cycle
+  // later, so that zero is still the rounding of zero_f one cycle before, with no adder behind zero_f's
+  // fan-out (the flow's worst path at slow on 771468d ran from zero_f through that adder).
+  logic [TH_BITS-1:0] zero_n [N_SL];
+  function automatic logic [TH_BITS-1:0] zround(input logic [TH_BITS+TH_FRAC_BITS-1:0] zf);
+    logic [TH_BITS+TH_FRAC_BITS:0] zr;
+    zr = {1'b0, zf} + (TH_BITS+TH_FRAC_BITS+1)'(1 << (TH_FRAC_BITS - 1));
+    zround = zr[TH_BITS+TH_FRAC_BITS] ? TH_BITS'(TH_MAX) : zr[TH_BITS+TH_FRAC_BITS-1:TH_FRAC_BITS];
+  endfunction
   always_ff @(posedge ckw or negedge rst_i_n) begin
     if (!rst_i_n) begin
       latch_phase <= '0;
       for (int s = 0; s < N_SL; s++) begin
         zero_f[s] <= (TH_BITS+TH_FRAC_BITS)'(TH_ZERO << TH_FRAC_BITS);
+        zero_n[s] <= TH_BITS'(TH_ZERO);
         zero[s]   <= TH_BITS'(TH_ZERO);
       end
     end else begin
-      logic [TH_BITS+TH_FRAC_BITS:0] zr;
       if (cal_latch) latch_phase <= cal_phase;
       for (int k = 0; k < CAL_ENGINES; k++)
-        if (wvalid[k]) zero_f[cal_sl(latch_phase, k)] <= wzf[k];
-      for (int s = 0; s < N_SL; s++) begin
-        zr = {1'b0, zero_f[s]} + (TH_BITS+TH_FRAC_BITS+1)'(1 << (TH_FRAC_BITS - 1));
-        zero[s] <= zr[TH_BITS+TH_FRAC_BITS] ? TH_BITS'(TH_MAX) : zr[TH_BITS+TH_FRAC_BITS-1:TH_FRAC_BITS];
-      end
+        if (wvalid[k]) begin
+          zero_f[cal_sl(latch_phase, k)] <= wzf[k];
+          zero_n[cal_sl(latch_phase, k)] <= zround(wzf[k]);
+        end
+      for (int s = 0; s < N_SL; s++) zero[s] <= zero_n[s];
     end
   end
 
@@ -196,7 +205,7 @@ module lavrel_logic import lavrel_pkg::*; #(
   logic lv_update;
   logic [TH_BITS-1:0] th_er_lv;
   lavrel_level_loop u_lv (.clk(ckw), .rst_n(rst_i_n), .mode(lv_mode), .init(lv_init),
-                          .seed_outer(lv_seed_outer), .zero_er(zero[SL_ER]), .em(em), .el(el), .er(er),
+                          .seed_outer(lv_seed_outer), .zero_er(zero[SL_ER]), .em(em), .el(el), .om(om), .ol(ol), .er(er),
                           .th_er(th_er_lv), .lvl_flat(lvl_flat), .sat(sat), .settled(settled),
                           .update(lv_update));
 

@@ -15,7 +15,8 @@
 // return.
 // run low clears it (no LOS, the counts restarted): the sequencer runs it where the data slicers carry
 // data thresholds (WAIT to TRAFFIC).
-// Pipeline: the two streams' counts (popcount16 each, registered), their sum (registered), then the
+// Pipeline: each stream's count in two halves (a popcount of 8 decisions each, four registered), their
+// sum (registered), then the
 // window's accumulator in two parts (the low six bits with their carry, the upper part counting the
 // carries a cycle later), so that no add is wider than seven bits in one cycle. LOS_LOW and LOS_HIGH are
 // multiples of 64: the window's judgement reads the upper part (and the last carry) only.
@@ -33,8 +34,8 @@ module lavrel_los import lavrel_pkg::*; (
   localparam int U_HI = LOS_HIGH / 64;
   localparam int HB   = $clog2(U_HI + 1);      // the upper part saturates at U_HI (the judgement
                                                // needs no more)
-  logic [4:0]    pe, po;                       // outer decisions of the word: even, odd (0..16)
-  logic          v1, v2;                       // pe/po, cnt hold a counted word
+  logic [3:0]    pe_a, pe_b, po_a, po_b;       // outer decisions of the word's halves: even, odd (0..8)
+  logic          v1, v2;                       // the halves, cnt hold a counted word
   logic [5:0]    cnt;                          // outer decisions of the word (0..32)
   logic [5:0]    s_lo;                         // the window's count: low six bits
   logic          s_c;                          // their carry, not yet in s_hi
@@ -45,6 +46,10 @@ module lavrel_los import lavrel_pkg::*; (
   logic [6:0]    lo_sum;
   logic          w_low, w_high;                // the finished window's judgement
 
+  function automatic logic [3:0] pop8(input logic [7:0] x);
+    pop8 = {1'b0, popcount4(x[3:0])} + {1'b0, popcount4(x[7:4])};
+  endfunction
+
   assign lo_sum = {1'b0, s_lo} + {1'b0, cnt};
   // the finished window: s_hi + s_c units of 64, plus s_lo < 64
   assign w_low  = (s_hi < HB'(U_LO - 1)) || (s_hi == HB'(U_LO - 1) && !s_c);
@@ -52,18 +57,22 @@ module lavrel_los import lavrel_pkg::*; (
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      pe <= '0; po <= '0; v1 <= 1'b0; cnt <= '0; v2 <= 1'b0;
+      pe_a <= '0; pe_b <= '0; po_a <= '0; po_b <= '0; v1 <= 1'b0; cnt <= '0; v2 <= 1'b0;
       s_lo <= '0; s_c <= 1'b0; s_hi <= '0; wc <= '0; fin <= 1'b0;
       n_low <= '0; n_high <= '0; los <= 1'b0;
     end else if (!run) begin
-      pe <= '0; po <= '0; v1 <= 1'b0; cnt <= '0; v2 <= 1'b0;
+      pe_a <= '0; pe_b <= '0; po_a <= '0; po_b <= '0; v1 <= 1'b0; cnt <= '0; v2 <= 1'b0;
       s_lo <= '0; s_c <= 1'b0; s_hi <= '0; wc <= '0; fin <= 1'b0;
       n_low <= '0; n_high <= '0; los <= 1'b0;
     end else begin
-      pe  <= popcount16(~el);
-      po  <= popcount16(~ol);
+      // a popcount of 16 in one cycle from the capture registers was the flow's worst path at slow
+      // (-0.175 ns, the .ci/run of 8b87a10): halves of 8, the same count at the same cycle
+      pe_a <= pop8(~el[7:0]);
+      pe_b <= pop8(~el[15:8]);
+      po_a <= pop8(~ol[7:0]);
+      po_b <= pop8(~ol[15:8]);
       v1  <= 1'b1;
-      cnt <= {1'b0, pe} + {1'b0, po};
+      cnt <= ({2'b00, pe_a} + {2'b00, pe_b}) + ({2'b00, po_a} + {2'b00, po_b});
       v2  <= v1;
       fin <= v2 && (wc == WB'(LOS_WIN - 1));
       if (v2) wc <= wc + WB'(1);

@@ -9,8 +9,19 @@
 // the walk pushes against code 0 or 127 (no toggle point in range).
 // While avg is high every step also adds the code to a sum; latch takes the mean over CAL_AVG_TICKS
 // steps as zero_f, with TH_FRAC_BITS fraction bits, and pulses zf_valid (4 cycles after the latch).
+// The sum is kept in two parts, so that no add in its loop is wider than the code: the low LOB bits
+// with the carry of their last add (sum_c), and the high part, which takes each carry one step later;
+// the carry still held is added in when the mean is taken. The sum is the same (the flow's setup at
+// slow on the 12-bit sum of 4d513d2 missed by 0.115 ns at its loop).
 // The walk dithers by a code or two about the toggle point, and the mean centres it; the fraction lets
 // the data thresholds (zero_f plus a fractional target, rounded once) reach the nearest code.
+// Why CAL_AVG_TICKS = 32: with the toggle point on a code, the walk steps from that code up or down with
+// even odds at every other step, so the mean of N steps scatters by sqrt(N/2)/N code: 0.18 code at 16,
+// and a rounded zero more than a code from the toggle point then needs only a 2.9-sigma mean (about 1 in
+// 250 a slicer). At 32 it is 0.125 code, 4.2 sigma. (On the model with the typical parameters of
+// 825ac8b, 16 steps gave o1 the zero 65 against its toggle point 63.98 in the logic bench's
+// loss-of-signal case: docs/failures.md, Run 12: the .ci/run of f0f4b65.) The cost: 16 x 11 = 176 words
+// more in each of the three calibration phases, 1.7 us of training.
 // start loads the code TH_ZERO and clears the rest.
 `default_nettype none
 
@@ -42,7 +53,12 @@ module lavrel_offset_walk import lavrel_pkg::*; (
   logic            step_0, meas_0, tick_0, avg_0, latch_0;
   logic            meas_r, tick_r, tick_rr, avg_r, avg_rr, latch_r, latch_rr, latch_rrr;
   logic [NB-1:0]   ones, tot_r;
-  logic [SUMB-1:0] sum;
+  localparam int LOB = 5;                      // bits of the sum's low part
+  logic [LOB-1:0]  sum_lo;
+  logic [SUMB-LOB-1:0] sum_hi;
+  logic            sum_c;                      // the low part's carry, not yet in the high part
+  logic [SUMB-1:0] sum;                        // the whole sum, as the mean reads it
+  assign sum = {sum_hi + (SUMB-LOB)'(sum_c), sum_lo};
   logic [1:0]      last_dir;   // 01 up, 10 down, 00 none yet
   logic            go_up, go_dn;
 
@@ -55,13 +71,13 @@ module lavrel_offset_walk import lavrel_pkg::*; (
       cnt_r <= '0; meas_r <= 1'b0; tick_r <= 1'b0; tick_rr <= 1'b0; avg_r <= 1'b0; avg_rr <= 1'b0;
       latch_r <= 1'b0; latch_rr <= 1'b0; latch_rrr <= 1'b0;
       bits_0 <= '0; step_0 <= 1'b0; meas_0 <= 1'b0; tick_0 <= 1'b0; avg_0 <= 1'b0; latch_0 <= 1'b0;
-      ones <= '0; tot_r <= '0; sum <= '0; last_dir <= 2'b00; crossed <= 1'b0; stuck <= 1'b0;
+      ones <= '0; tot_r <= '0; sum_lo <= '0; sum_hi <= '0; sum_c <= 1'b0; last_dir <= 2'b00; crossed <= 1'b0; stuck <= 1'b0;
     end else if (start) begin
       code <= TH_BITS'(TH_ZERO); zf_valid <= 1'b0;
       bits_0 <= '0; step_0 <= 1'b0; meas_0 <= 1'b0; tick_0 <= 1'b0; avg_0 <= 1'b0; latch_0 <= 1'b0;
       cnt_r <= '0; meas_r <= 1'b0; tick_r <= 1'b0; tick_rr <= 1'b0; avg_r <= 1'b0; avg_rr <= 1'b0;
       latch_r <= 1'b0; latch_rr <= 1'b0; latch_rrr <= 1'b0;
-      ones <= '0; tot_r <= '0; sum <= '0; last_dir <= 2'b00; crossed <= 1'b0; stuck <= 1'b0;
+      ones <= '0; tot_r <= '0; sum_lo <= '0; sum_hi <= '0; sum_c <= 1'b0; last_dir <= 2'b00; crossed <= 1'b0; stuck <= 1'b0;
     end else begin
       // stage 0
       bits_0  <= bits;
@@ -88,7 +104,10 @@ module lavrel_offset_walk import lavrel_pkg::*; (
       latch_rr <= latch_r;
       // stage 3: the step; the average takes the code as it stood at the step
       if (tick_rr) begin
-        if (avg_rr) sum <= sum + SUMB'(code);
+        if (avg_rr) begin
+          {sum_c, sum_lo} <= (LOB+1)'(sum_lo) + (LOB+1)'(code[LOB-1:0]);
+          sum_hi <= sum_hi + (SUMB-LOB)'(code[TH_BITS-1:LOB]) + (SUMB-LOB)'(sum_c);
+        end
         if (go_up) begin
           if (code == TH_BITS'(TH_MAX)) stuck <= 1'b1; else code <= code + 1'b1;
           if (last_dir == 2'b10) crossed <= 1'b1;
@@ -112,7 +131,7 @@ module lavrel_offset_walk import lavrel_pkg::*; (
 
 `ifndef SYNTHESIS
   initial a_walk_meas: assert (CAL_STEP_WORDS > CAL_BLANK && (1 << CAL_AVG_SHIFT) == CAL_AVG_TICKS &&
-                               CAL_AVG_SHIFT > TH_FRAC_BITS)
+                               CAL_AVG_SHIFT > TH_FRAC_BITS && LOB < TH_BITS)
     else $error("lavrel_offset_walk: step interval, blank or average count inconsistent");
 `endif
 endmodule

@@ -75,8 +75,8 @@ package lavrel_pkg;
   localparam int CAL_WALK_LATENCY = 3;
   localparam int CAL_STEP_WORDS   = 11;  // one walk step each 11 words: 9 blank, then 2 measured
   localparam int CAL_BLANK        = TH_LATENCY_WORDS + CAL_WALK_LATENCY;
-  localparam int CAL_AVG_TICKS    = 16;  // steps averaged after the walk: the toggle code to 1/16 code
-  localparam int CAL_AVG_SHIFT    = 4;   // log2(CAL_AVG_TICKS)
+  localparam int CAL_AVG_TICKS    = 32;  // steps averaged after the walk (the reason: lavrel_offset_walk)
+  localparam int CAL_AVG_SHIFT    = 5;   // log2(CAL_AVG_TICKS)
   localparam int CAL_TIMEOUT      = 1024;  // words a walk may take: 93 steps, more than the 64-code
                                            // half range from TH_ZERO to either end
   localparam int CAL_HOLD_CODE    = TH_MAX;  // the partner of an observed outer slicer (lsb = t0 xor t2)

@@ -109,32 +109,58 @@ module lavrel_regs import lavrel_pkg::*; (
     end
   end
 
-  logic [15:0] rd;
-  always_comb begin
-    rd = '0;
-    case (addr_r)
-      6'h00: rd = {6'd0, boost, force_th, force_pi, 1'b0, odd_lead, prbs_en, track_en, cdr_en, train_en};
-      6'h01: rd = status;
-      6'h02: rd = {2'd0, pi_edge, 2'd0, pi_data};
-      6'h03: rd = freq16;
-      6'h04: rd = {10'd0, force_pi_code};
-      6'h05: rd = prbs_errors[15:0];
-      6'h06: rd = snap_err_hi;
-      6'h07: rd = snap_words[15:0];
-      6'h08: rd = snap_words[31:16];
-      6'h09: rd = lvl_flat[15:0];
-      6'h0a: rd = lvl_flat[31:16];
-      6'h0b: rd = train_words;
-      6'h0c: rd = link_status;
-      6'h0d: rd = link_events;
-      default: begin
-        for (int s = 0; s < N_SL; s++) begin
-          if (addr_r == 6'h10 + 6'(s)) rd = {9'd0, th_force[s]};
-          if (addr_r == 6'h20 + 6'(s)) rd = {1'b0, zero_flat[TH_BITS*s +: TH_BITS], 1'b0, th_flat[TH_BITS*s +: TH_BITS]};
-        end
+  // The read multiplexer selects by a one-hot decode of the address, registered with addr_r (the same
+  // address, the same edge), so that no address decode lies between a register and reg_rdata: the
+  // flow's setup at slow on ee09bfe missed by 0.114 ns on addr_r through the decode and the multiplexer.
+  localparam int N_LO = 14;                  // 0x00 .. 0x0d
+  logic [N_LO-1:0] sel_lo;
+  logic [N_SL-1:0] sel_tf, sel_zt;           // 0x10 + s, 0x20 + s
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      sel_lo <= N_LO'(1); sel_tf <= '0; sel_zt <= '0;     // address 0, as addr_r
+    end else begin
+      for (int k = 0; k < N_LO; k++) sel_lo[k] <= (reg_addr == 6'(k));
+      for (int k = 0; k < N_SL; k++) begin
+        sel_tf[k] <= (reg_addr == 6'h10 + 6'(k));
+        sel_zt[k] <= (reg_addr == 6'h20 + 6'(k));
       end
-    endcase
+    end
   end
+
+  logic [15:0] rd;
+  logic [15:0] src_lo [N_LO];
+  always_comb begin
+    src_lo[0]  = {6'd0, boost, force_th, force_pi, 1'b0, odd_lead, prbs_en, track_en, cdr_en, train_en};
+    src_lo[1]  = status;
+    src_lo[2]  = {2'd0, pi_edge, 2'd0, pi_data};
+    src_lo[3]  = freq16;
+    src_lo[4]  = {10'd0, force_pi_code};
+    src_lo[5]  = prbs_errors[15:0];
+    src_lo[6]  = snap_err_hi;
+    src_lo[7]  = snap_words[15:0];
+    src_lo[8]  = snap_words[31:16];
+    src_lo[9]  = lvl_flat[15:0];
+    src_lo[10] = lvl_flat[31:16];
+    src_lo[11] = train_words;
+    src_lo[12] = link_status;
+    src_lo[13] = link_events;
+    rd = '0;
+    for (int k = 0; k < N_LO; k++) rd = rd | ({16{sel_lo[k]}} & src_lo[k]);
+    for (int k = 0; k < N_SL; k++) begin
+      rd = rd | ({16{sel_tf[k]}} & {9'd0, th_force[k]});
+      rd = rd | ({16{sel_zt[k]}} & {1'b0, zero_flat[TH_BITS*k +: TH_BITS], 1'b0, th_flat[TH_BITS*k +: TH_BITS]});
+    end
+  end
+
+`ifndef SYNTHESIS
+  // the selects are the decode of addr_r: at most one high, and none for an unused address
+  always @(posedge clk) if (rst_n) begin
+    a_sel_onehot: assert ($onehot0({sel_lo, sel_tf, sel_zt}))
+      else $error("lavrel_regs: more than one read select high");
+    a_sel_addr: assert ((addr_r < 6'(N_LO)) == (|sel_lo))
+      else $error("lavrel_regs: read select and registered address disagree");
+  end
+`endif
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) reg_rdata <= '0;

@@ -79,7 +79,8 @@ module lavrel_seq import lavrel_pkg::*; (
 );
   localparam int CB = $clog2(CAL_STEP_WORDS);
   logic [CB-1:0] cal_wc;
-  logic [4:0]    ticks;
+  localparam int TB = $clog2(CAL_AVG_TICKS + 1);
+  logic [TB-1:0] ticks;
   logic [15:0]   tmo;                        // words in the current phase (saturating)
   logic          tmo_cal, tmo_wait, tmo_lock, tmo_adapt;  // its time-outs reached (registered: a word late)
   logic          cause_los, cause_lol;        // los and lol as the decision (nst) was taken
@@ -102,8 +103,8 @@ module lavrel_seq import lavrel_pkg::*; (
   // averaging ends CAL_WALK_LATENCY + 1 words after its last step's tick, when the engines have
   // taken that step and latched their zeros
   logic avg_done, avg_last_tick;
-  assign avg_last_tick = cal_tick && ticks == 5'(CAL_AVG_TICKS - 1);
-  assign avg_done = (ticks == 5'(CAL_AVG_TICKS)) && (cal_wc == CB'(CAL_WALK_LATENCY + 1));
+  assign avg_last_tick = cal_tick && ticks == TB'(CAL_AVG_TICKS - 1);
+  assign avg_done = (ticks == TB'(CAL_AVG_TICKS)) && (cal_wc == CB'(CAL_WALK_LATENCY + 1));
 
   logic adapt_done;
   logic refine_fine;                          // REFINE's last part: fine threshold steps
@@ -219,7 +220,7 @@ module lavrel_seq import lavrel_pkg::*; (
         // calibration step counter: restarts with each calibration state
         if (in_cal) begin
           cal_wc <= cal_tick ? '0 : cal_wc + CB'(1);
-          if (cal_tick) ticks <= ticks + 5'd1;
+          if (cal_tick) ticks <= ticks + TB'(1);
         end
       end
       // TRAIN counts the words of the training in progress: a retrain starts it again

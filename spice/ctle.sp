@@ -34,8 +34,38 @@
 *   1.09 mV rms (1 MHz to 100 GHz); gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81 %. frontend_tb_eye (the
 *   bench's script on this netlist, every corner): best eye 170.5 / 178.8 / 183.4 / 167.7 mV and 0.5625 /
 *   0.625 / 0.5938 / 0.5625 UI at boost 2 / 1 / 1 / 2.
+* Pulse and slow tail (schematic, estimated wire loads; benches/frontend_tail_ac.py of commit 5038c18 on
+*   each corner's ctle_tb_ac run folder, this CTLE as at d06c436): the front end's 1 UI pulse, first
+*   post-cursor / tail summed over UI 2..50 (% of the cursor) / the tail's time constant (UI, fit of 8..30):
+*     boost         0                  1                  2                  3
+*     typ        +11.1 / 20.3 / 6.7   -7.8 / 13.5 / 6.7  -17.7 /  6.6 / 6.8  -22.6 /  0.9 / 6.9
+*     slow        +8.1 / 19.4 / 6.9   -9.7 / 10.4 / 7.0  -17.2 /  2.8 / 7.2  -20.1 / -3.8 / 7.5
+*     slow_cold   +8.3 / 19.3 / 6.8  -11.5 / 10.6 / 6.9  -20.0 /  3.0 / 7.1  -23.7 / -3.1 / 7.3
+*     fast       +13.1 / 20.8 / 6.4   -3.9 / 16.3 / 6.4  -15.8 / 10.0 / 6.5  -22.4 /  4.9 / 6.5
+*   (the model's tables agree within 0.4 point and 0.3 UI at typ and slow: make frontend_tail, 5038c18).
+*   The tail is the channel's: alone (pads over source) its pulse sums +26 % of its cursor over UI 2..50
+*   (7.5 UI) at every corner, its loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz),
+*   nearly all of it the skin-effect ladder's (typ, the same AC on a copy of the channel, by hand: 22 % with
+*   the dielectric off, 1.4 % with rs1g 1000 times lower); the CTLE meets it only with the skirt of its zero
+*   1 / (2 pi Rs (Cs0 + C/2)), about 6.3 / 2.8 / 1.8 / 1.3 GHz at boost 0..3 (boost 2, typ: +0.20 / +0.55 dB
+*   at 166 / 500 MHz), so the front end keeps a dip of 0.3 / 0.7 dB there. The CTLE alone sums
+*   -0.7 / -1.0 / -2.2 / -4.1 % over UI 2..50 at typ: its pole (UI 2) and its only slow doublet, self-
+*   heating, nearly all the input pair's (npn13G2 rth cth about 5 ns at Nx=2; 0.08 dB less gain at 10 than
+*   at 30 MHz, 0.01 with the pair's off), a negative tail of some 50 UI that takes 0.8 / 0.5 / 0.7 / 1.2
+*   points off the front end's at boost 2 (typ / slow / slow_cold / fast; 7.4 / 3.2 / 3.7 / 11.2 % with it
+*   off). Rs, Cs0, C1, C2 against the loads, the tails' collector capacitance and the switches make no
+*   pole-zero pair below 300 MHz (with the pair's self-heating off, boost 2 moves 0.06 dB from 10 to
+*   166 MHz: the skirt of its zero).
+*   Not made: an rppd of about 2.2 kohm (w 1u, l 8.2u, estimated) in series with a 16.9u square cmim
+*   (about 430 fF, 290 um^2) across the emitters lifts the gain 0.4 to 0.7 dB from 166 MHz to 1 GHz, DC gain
+*   and 5 GHz peaking kept (within 0.3 dB). Tried at typ only on the netlist so changed, uncommitted
+*   (ctle_tb_ac, frontend_tail_ac of 3297878, frontend_tb_eye; schematic): boost 2 tail 6.6 -> 1.2 %,
+*   post-cursor -17.7 -> -14.2 %, best eye 170.5 -> 193.6 mV and 0.5625 -> 0.5938 UI; cost: outer levels
+*   +6 % (+-342 mV), the area; other corners, the lane and the model not run (Design failures, "The
+*   front end's slow tail").
 * Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
-*   benches/frontend_tb_eye.py (eyes through the channel and term).
+*   benches/frontend_tb_eye.py (eyes through the channel and term); the pulse's tail is read by
+*   benches/frontend_tail_ac.py (AC, channel and CTLE apart) and benches/frontend_tail.py (the model).
 .subckt ctle inp inn outp outn boost0 boost1 vbt vcc vdd vss
 .param nxin=2        ; input pair: 2 mA each, 1 mA per emitter unit (the current density of the 4 mA,
 *                      Nx=4 pair before: h21 extrapolated to unity near 390 GHz at typical, simulated),

@@ -12,6 +12,11 @@
 //            front end and slicers and the line's random jitter at the sampling margins met) and the
 //            decisions' errors. The first step whose estimate exceeds +jtol_ber (1e-12) or that makes an
 //            error ends the ramp; jtol_uipp is the last amplitude that passed.
+//   stress   +tx_stress=FILE +stress=1 (with +traffic_words): at the start of traffic the host clears
+//            CTRL.prbs_en (traffic of other data than PRBS7, as docs/logic.md asks) and the transmitter
+//            sends the file's levels in place of PRBS7 (rnm_tx_bench). Checks (1) and (2) below do
+//            not apply to such data: errors is the margin monitor's count (3) alone, and the window is
+//            printed as traffic_stress = 1.
 // Traffic checks: (1) the bench's own self-synchronising PRBS7 check of the bits in q (every bit against
 // the bits 6 and 7 before it: a wrong bit fails up to three checks; a stream whose ones are not about
 // half fails too), (2) the logic's PRBS7 checker (ERR and WORDS registers), (3) the margin monitor's
@@ -76,7 +81,9 @@ module tb_model;
   logic [15:0] reg_wdata, reg_rdata;
 
   int   tx_const_lvl;              // 0: data; else the dead link's constant level
-  rnm_tx_bench u_tx (.quiet(quiet), .const_level(tx_const_lvl), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
+  logic stress_on;                 // the transmitter sends the +tx_stress file (traffic of the stress set)
+  bit   stress_mode;               // +stress=1: traffic is the stress file's, checked by (3) alone
+  rnm_tx_bench u_tx (.quiet(quiet), .const_level(tx_const_lvl), .stress_on(stress_on), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
                      .swing(swing), .line_ev(line_ev), .line_a(line_a), .line_level(line_level),
                      .line_tau_ps(line_tau), .line_tau_det_ps(line_tau_det), .sj_uipp_now(sj_now),
                      .symbols(tx_symbols));
@@ -181,8 +188,10 @@ module tb_model;
   logic   thr_on;
   real    thr_sum [N_SLICERS], thr_lo [N_SLICERS], thr_hi [N_SLICERS];
   longint thr_n;
+  real    lvl_code_sum [4];
   always @(posedge ckw) begin
     if (thr_on) begin
+      for (int i = 0; i < 4; i++) lvl_code_sum[i] = lvl_code_sum[i] + real'($signed(u_logic.lvl_flat[8 * i +: 8]));
       for (int k = 0; k < N_SLICERS; k++) begin
         thr_sum[k] = thr_sum[k] + u_rx.thr[k];
         if (thr_n == 0 || u_rx.thr[k] < thr_lo[k]) thr_lo[k] = u_rx.thr[k];
@@ -265,6 +274,12 @@ module tb_model;
     errs = (chk_fail + 2) / 3;
     if (prbs_err > errs) errs = prbs_err;
     if (mon_berr > errs) errs = mon_berr;
+    if (stress_mode) begin
+      // not PRBS7: the decisions against the levels sent are the one count
+      errs = mon_berr;
+      $display("# stress traffic: errors are the margin monitor's count of decisions against the levels sent");
+      return;
+    end
     // a stream that is not PRBS (stuck, or checked too little) fails as one error at least
     if (chk_bits < 64 || chk_ones * 10 < chk_bits * 4 || chk_ones * 10 > chk_bits * 6) begin
       $display("# bench check: %0d bits with %0d ones is no PRBS7", chk_bits, chk_ones);
@@ -299,7 +314,7 @@ module tb_model;
     longint total_errs, total_syms, ramp_words;
     int boost_set;
     int tx_always, seed_i, jtol_steps, jsettle, jmeasure, step_pass;
-    int const_lvl, follow_arg;
+    int const_lvl, follow_arg, stress_arg;
     longint const_at, dead_words, los_at, los_words, los_guard, los_ret_w;
     bit los_mode, los_pre_trained, los_pre_locked, los_again;   // los_again: the wait for trained ended
     logic [15:0] link_r, events_r;
@@ -337,6 +352,9 @@ module tb_model;
     if (!$value$plusargs("los_words=%d", los_words)) los_words = 0;
     if (!$value$plusargs("los_guard=%d", los_guard)) los_guard = 64;
     if (!$value$plusargs("tx_follow=%d", follow_arg)) follow_arg = 0;
+    if (!$value$plusargs("stress=%d", stress_arg)) stress_arg = 0;
+    stress_mode = (stress_arg != 0);
+    stress_on = 0;
     los_mode = (los_at >= 0);
     a_tb_const: assert (const_lvl == 0 || const_lvl == -3 || const_lvl == -1 || const_lvl == 1 || const_lvl == 3)
       else $fatal(1, "tb_model: +tx_const=%0d is no PAM4 level", const_lvl);
@@ -344,6 +362,8 @@ module tb_model;
       else $fatal(1, "tb_model: +tx_const needs +dead_words");
     a_tb_los: assert (!los_mode || los_words > 0)
       else $fatal(1, "tb_model: +los_at needs +los_words");
+    a_tb_stress: assert (!stress_mode || (traffic_words > 0 && !los_mode && const_lvl == 0 && drift_words == 0 && jtol_steps == 0))
+      else $fatal(1, "tb_model: +stress runs with +traffic_words alone");
     a_tb_modes: assert (!(los_mode && const_lvl != 0) && !(tx_always != 0 && (los_mode || const_lvl != 0 || follow_arg != 0)))
       else $fatal(1, "tb_model: +tx_const, +los_at and +tx_always exclude each other");
     tx_follow = (const_lvl != 0) || los_mode || (follow_arg != 0);
@@ -518,8 +538,21 @@ module tb_model;
         $dumpvars(0, u_logic);
         $display("# vcd of u_logic from %.3f us: %s", $realtime * 1e-6, vpath);
       end
+      if (stress_mode) begin
+        // the host clears CTRL.prbs_en (bit 3), then the far end sends the stress file
+        read_reg(6'h00, r);
+        @(negedge ckw);
+        reg_addr = 6'h00; reg_wdata = r & ~16'h8008; reg_wr = 1;
+        @(negedge ckw);
+        reg_wr = 0;
+        read_reg(6'h00, r);
+        a_tb_prbs_off: assert (r[3] == 1'b0) else $error("tb_model: CTRL.prbs_en reads 1 after clearing it");
+        @(negedge ckw) stress_on = 1;
+        $display("# stress traffic from %.3f us (CTRL %04h)", $realtime * 1e-6, r);
+      end
       start_checks();
       for (int k = 0; k < N_SLICERS; k++) thr_sum[k] = 0.0;
+      for (int i = 0; i < 4; i++) lvl_code_sum[i] = 0.0;
       thr_n = 0;
       thr_on = 1;
       wait_words(traffic_words);
@@ -533,6 +566,7 @@ module tb_model;
         $display("lvl_mean_mv_even_%0d = %.3f", i, u_rx.u_mon.lvl_mean_mv[0][i]);
         $display("lvl_mean_mv_odd_%0d = %.3f", i, u_rx.u_mon.lvl_mean_mv[1][i]);
       end
+      $display("traffic_stress = %0d", stress_mode);
       $display("traffic_errors = %0d", errs);
       $display("traffic_symbols = %0d", chk_bits / 2);
       $display("traffic_prbs_errors = %0d", perr);
@@ -604,6 +638,14 @@ module tb_model;
       $display("zero_code_%s = %0d", sl_name(k), r[14:8]);
       $display("true_zero_%s = %.3f", sl_name(k), true_zero(k));
     end
+
+    // ---- the logic's level estimates, their mean over the traffic window, in mV at the slicer input
+    //      (er's LSB about its true zero)
+    read_reg(6'(6'h20 + SL_ER), r);
+    if (thr_n > 0)
+      for (int i = 0; i < 4; i++)
+        $display("lvl_est_mv_%0d = %.3f", i,
+                 (real'(r[14:8]) + lvl_code_sum[i] / real'(thr_n) - true_zero(SL_ER)) * u_rx.u_sl_er.lsb);
 
     // ---- the codes at the end (pins)
     $display("code_boost = %0d", boost);

@@ -28,7 +28,7 @@ module tb_open_loop;
   logic [15:0] table_w [PI_CODES];
   int   dcode, words, quiet_words, b;
 
-  rnm_tx_bench u_tx (.quiet(quiet), .const_level(0), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
+  rnm_tx_bench u_tx (.quiet(quiet), .const_level(0), .stress_on(1'b0), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz),
                      .swing(swing), .line_ev(line_ev), .line_a(line_a), .line_level(line_level),
                      .line_tau_ps(line_tau), .line_tau_det_ps(line_tau_det), .sj_uipp_now(sj_now),
                      .symbols(symbols));

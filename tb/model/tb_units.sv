@@ -37,7 +37,7 @@ module tb_units;
   real  tx_a, tx_tau, tx_tau_det, tx_sj_now, ppm, rj_ps, sj_uipp, sj_hz;
   int   tx_level;
   longint unsigned tx_symbols;
-  rnm_tx_bench u_tx (.quiet(1'b0), .const_level(0), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz), .swing(1.0),
+  rnm_tx_bench u_tx (.quiet(1'b0), .const_level(0), .stress_on(1'b0), .ppm(ppm), .rj_ps(rj_ps), .sj_uipp(sj_uipp), .sj_freq_hz(sj_hz), .swing(1.0),
                      .line_ev(tx_ev), .line_a(tx_a), .line_level(tx_level), .line_tau_ps(tx_tau),
                      .line_tau_det_ps(tx_tau_det), .sj_uipp_now(tx_sj_now), .symbols(tx_symbols));
 

@@ -20,7 +20,7 @@ module tb_wave;
   logic [1:0] boost;
   real  rj;
 
-  rnm_tx_bench u_tx (.quiet(1'b0), .const_level(0), .ppm(0.0), .rj_ps(0.0), .sj_uipp(0.0), .sj_freq_hz(0.0), .swing(1.0),
+  rnm_tx_bench u_tx (.quiet(1'b0), .const_level(0), .stress_on(1'b0), .ppm(0.0), .rj_ps(0.0), .sj_uipp(0.0), .sj_freq_hz(0.0), .swing(1.0),
                      .line_ev(line_ev), .line_a(line_a), .line_level(line_level), .line_tau_ps(line_tau),
                      .line_tau_det_ps(line_tau_det), .sj_uipp_now(sj_now), .symbols(symbols));
   rnm_env u_env (.temp_c(temp_c), .vcc(vcc), .vdd(vdd), .w_t(w_t), .w_vcc(w_vcc), .w_vdd(w_vdd), .n_sets(n_sets));

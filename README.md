@@ -76,8 +76,24 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 `docs/datasheet.md` holds the same run's figures (run 11's), written by `make datasheet` from its tables
 (`make datasheet RUN=build/signoff COMMIT=c260ae0` on run 11's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 7173808 (this landing's logic and
-model).
+(`make train SEED=3`) in `docs/train_trace_typ.png`, made on commits ee09bfe and 903b48d (the RTL changed after
+ee09bfe only where the function and latency stay the same: docs/failures.md; this landing's logic and
+model, the parameters of `tests/cases/model_typ` written at 825ac8b): 1.176 / 1.260 UIpp at 1 MHz at
++200 / -200 ppm, 0.196 / 0.168 UIpp at 3 MHz (the CDR's peaking, still open), 0.252 / 0.308 UIpp at 10 MHz.
+
+### Traffic that is not PRBS7: the stress set
+
+`make stress` trains the logic on the model on PRBS7 and then sends each case of
+`tests/cases/stress/set.csv` (runs of each of the four levels, of 16 to 512 symbols every 64 to 4096, level
+mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words at +200 and -200 ppm with
+1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit ee09bfe; model, the
+parameters of `tests/cases/model_typ` and `model_slow`). Each level's estimate now weighs its four
+neighbour classes alike (docs/logic.md, Thresholds): no decision error in any run (974 at typ with the
+level loop before), every case at slow within 1e-12 (worst 2.5e-13), and at typ 5 of 16 cases above it
+at both offsets (worst 1.5e-9, the mix of 50 % -3). In the run cases that miss, the thresholds sit
+within 1.4 mV of where PRBS7 puts them (3.5 mV in every run case): those misses are the front end's ISI
+after a run (its slow tail); the mix's is the low threshold mirrored about zero (11 mV): `signoff/pending`, stress_set_typ. PRBS7 on
+the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow.
 
 ### The logic's flow since the design review
 
@@ -141,7 +157,9 @@ On a fresh machine, these two commands do all the set-up and the work:
 `.ci/run` installs what the checks use (apt and pip packages) and calls `make test`; it passes with an
 empty HOME. `make help` lists the other targets: `budget` (link and jitter budget), `train SEED=3` (the
 logic trained on the model, with its trace plot), `drift`, `jtol` (jitter tolerance against frequency,
-recorded in `docs/jtol_typ.csv`), `model`, `logic`, `reset`, `flow`, `layout`, `pi`, `channel`, `datasheet`.
+recorded in `docs/jtol_typ.csv`), `stress` (the threshold adaptation under the project's stress set at typ
+and slow, recorded in `docs/stress.md`), `model`, `model_case CORNER=typ` (or slow: the model's committed
+parameters in `tests/cases/`), `logic`, `reset`, `flow`, `layout`, `pi`, `channel`, `datasheet`.
 
 ## What the runs cost
 
@@ -166,6 +184,10 @@ figures; run 7 (the `.ci/run` of 7b9f7f0) is the last quiet one:
 | flow | 7416 s (no corners, `flow_cpu_s`) | 3433 s | 8227 s in the flow run of f82936b (shared machine) |
 | unit tests (pytest), beside the sign-off at nice 10 | 187 tests, 42 min 52 s of wall time | | |
 | `signoff/pi.toml`, beside it | spec step 601 s of wall time, SIGNOFF PASS | some 6 minutes | |
+
+Records made outside CI, on commit ee09bfe (model; a machine shared with the flow and block benches): `make
+stress JOBS=4` 4803 CPU s for its 68 runs (about 10 minutes of wall time), `make jtol JOBS=4` for its ten
+(frequency, offset) pairs 4900 CPU s (the sum of its runs), `make train` under a minute.
 
 Run 9 (the `.ci/run` of 580aac2, before the energy savings) ended SIGNOFF FAIL: its lane at fast hit the
 bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); since then fast runs at 3 ps
@@ -240,13 +262,15 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of run 11's lane at typ, commit c260ae0, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of run 13's lane at typ, commit 8b87a10, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
-  PI). The model plots run on the committed typical parameters (`tests/cases/model_typ`), which
-  `make model_case` last wrote at commit 2cf38a7, before this landing's energy savings; the lanes of run 11 ran on
+  PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
+  (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote at commit
+  825ac8b (the CTLE, PI and slicers of run 11); the lanes and model benches of a signoff run use
   parameters measured at their own corner.
 - `tests/`: tests of the project's own measurements and generators; `tests/cases/` the model's committed
-  typical parameters for the logic bench, `tests/faults/` the planted faults.
+  parameters (typ for the logic bench and the plots, typ and slow for the stress set) and the stress set's
+  case list, `tests/faults/` the planted faults.
 
 ## Limitations
 

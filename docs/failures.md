@@ -229,13 +229,12 @@ Each failure met while building the slice: what failed, its cause, its fix.
 - **CI stopped at its 7200 s limit again** (the submission of 8475b8f). Cause: the lane's critical path.
   Each lane measured its blocks twice, its own steps and then the same front end, threshold and aperture
   runs for the model's parameters, one after the other: 11.8 minutes of wall time at typ before the
-  transient (signoff sim lane --corner typ of 8475b8f, this session), about 18 in run 3; then the fast
+  transient (signoff sim lane --corner typ of 8475b8f), about 18 in run 3; then the fast
   corner's transient at a 3 ps step (5169 CPU s in run 3), then the faults, whose tdac fault reruns the
   model bench at four corners. Fix (commit bad1b7c): model_params.measure_set runs its three groups (front
   end; PI; slicer noise, threshold and aperture) side by side in threads, each ngspice run on one thread
   and each group in folders of its own, and the lane takes its own codes and the model's parameters from
-  that one set. The lane's steps before the transient took 4.3 minutes at fast (same command, this
-  session); the model bench at typ 4.1 minutes against 7.9, with the same block figures (signoff sim
+  that one set. The lane's steps before the transient took 4.3 minutes at fast (same command); the model bench at typ 4.1 minutes against 7.9, with the same block figures (signoff sim
   signoff/lavrel.toml model --corner typ, before and after).
 - **Larger lane steps stop in a VBIC device** (lane deck of 8475b8f, --words 1 --codes blocks, 16.9 ns,
   ngspice run by hand, schematic). At typ with the 1 ns ramp, 6, 8 and 10 ps stopped with 'timestep too
@@ -261,7 +260,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   same CPU as one bench run of another session. Fix for runs beside other work: the run's autogroup
   raised (`echo -10 > /proc/PID/autogroup` for a process of the run); a .ci/run alone is not affected.
 
-## Lane errors at typ: the outer slicers lose their hold (this session, typ, schematic)
+## Lane errors at typ: the outer slicers lose their hold (typ, schematic)
 - **Where the lane's 19 lsb errors at typ arise.** A rerun of the lane at typ on the landed sources that
   also wrote the even and odd data clocks and the outputs of e0, e1, e2, o0 and o2 (a debug copy of
   benches/lane.py; 19 errors, as in run 2). Read 80 ps after each rising crossing of the data clock,
@@ -306,7 +305,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   1.8 mA master tail (nmtail 9) at 0.9u gave 0 wrong too, for 0.6 mA more a slicer. The odd slicers
   (o0, o1, o2 at codes 8, 63, 121 on the lane's ckdo, same window): 1 wrong (an o0 hold flip) with 150 ohm,
   0 with 208 ohm, hand-over state at least 103 mV. The replay
-  is benches/slicer_replay.py; the decks of last session counted 81 decisions on the same window.
+  is benches/slicer_replay.py; the decks before counted 81 decisions on the same window.
 - **The master's decision rests on a few mV, and the devices heat.** At 0.14 of track gain a +3 sample 63 mV
   over e2's threshold left 9 mV on the master when it latched. npn13G2 has self-heating with a thermal time
   constant near 5 ns (rth 11 K/mW, cth of the card at Nx=1), so a latch device that has been on for most
@@ -379,7 +378,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   -4.8 / +2.6 / -2.3 %, but width 0.578 / 0.641 / 0.609 / 0.563 UI became 0.516 / 0.453 / 0.469 /
   0.563, and the delay rose by 55 ps at typ. Neither the lane nor the model nor drift ran on it, and the
   narrower eyes at slow and slow_cold bear on jitter tolerance (jtol_1mhz_stretch: 1.04 UIpp at slow),
-  so it waits for a session that can run them all. Open: signoff/pending, repair_ctle_noise.
+  so it waits until they can all be run on it. Open: signoff/pending, repair_ctle_noise.
 
 ## Error slicer with twice the LSB (branch work, not landed)
 - **threshold_error got worse with er at twice the LSB** (tdac units doubled on er, the logic scaling
@@ -408,7 +407,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   (commit 0d57047, schematic); logic bench 0 failures, 1 flagged; model trained at typ and slow_cold
   (train time 10.78 / 11.25 us: the offset walks run some 25 codes longer).
 - **Attempt 3 stopped the drift bench at fast** (the .ci/run of commit 04d0024, branch land: main with
-  thr2 merged, this session): at the fast process and 110 C (drift's set 1) the slicer noise run's
+  thr2 merged): at the fast process and 110 C (drift's set 1) the slicer noise run's
   operating point ("Transient op failed, timestep too small") gave NaN at every node, the new always-on
   tdac units' nodes among them, so drift at fast had no figure and the run ended SIGNOFF FAIL. Everything
   else in that run held: threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, 0 lane errors at every corner
@@ -446,7 +445,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   0 route violations, 5873 CPU s).
 - **Detailed routing on 4 or 8 threads gives the same block as on 2.** From the globally routed block of
   the flow run of 5c954f4, the stock flow's detailed routing and the rest on 4 and on 8 threads (copies of
-  that run's work folder, this session, a loaded machine): the same violations at every iteration (4391,
+  that run's work folder, a loaded machine): the same violations at every iteration (4391,
   1516, 1324, 65, 2, 2, 0; then 12, 0), a DEF equal but for its date, and the same timing (setup slow
   0.020, hold slow 0.2672, setup fast 1.605, hold fast 0.1011 ns); detailed routing took 32 (4 threads)
   and 16 (8 threads) minutes of wall time against 41. Placement stays on 2 threads (flow/run_flow.py).
@@ -1057,3 +1056,326 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Not tried:** the data cml2cmos without their follower and divider (the review's estimate: some 0.5 pJ/bit),
   the clock buffers (17.6 mA of vcc, the largest share). The aim of 10 pJ/bit at typ is not reached: pending
   row energy_aim.
+
+## The threshold adaptation under the stress set (runs, mixes that are not balanced, short patterns)
+- **What failed:** on the model with the committed parameters (`make stress`'s runs: training on PRBS7,
+  then 60,000 words of each case of tests/cases/stress/set.csv at +-200 ppm with 1.32 ps rms random jitter,
+  seed 3; model), the logic of commit d06c436 made 974 decision errors at typ over the set: runs of +3
+  of 16 symbols every 64 gave 84 to 92 errors and an estimate of 2.5e-5 with both outer thresholds some 20
+  mV inward, a mix of 50 / 20 / 20 / 10 % of -3 / -1 / +1 / +3 gave 110 to 675 errors (1.8e-4) with the
+  outer thresholds 20 to 25 mV outward; 15 of the 32 typ runs missed (an estimate above 1e-12 or an error).
+  At slow (boost 1) nothing missed (worst 6.1e-21).
+- **Cause:** each even symbol decided as the level measured voted (above minus below over all of them):
+  the estimate was the median of the level's samples weighted by how often each pattern occurs. A run's
+  samples (one neighbour class, settled at some 335 mV against 371 mV for +3 in random data) outweighed the
+  other classes, and a mix that is not balanced weighted the clusters that the first post-cursor (about
+  -17 %) splits each level into by its own statistics.
+- **Attempts (typ, the same runs on five cases: run_p3_16_64, run_p3_32_256, run_m3_32_256,
+  mix_low_50_20_20_10, mix_high_10_20_30_40; worst estimate of +-200 ppm; each on a copy of the logic):**
+  1. The level's symbols sorted into four classes by the symbol before, each class voting once a word by
+     the sign of its above-minus-below, a dwell held unless every class held a symbol: the thresholds
+     moved at most 4 mV under runs and no error was made, but on PRBS7 the mid threshold sat 5 to 7 mV
+     lower (-2.9 and -2.0 mV against +3.9 and +2.5 mV; with one vote a word from each class's first symbol
+     the level estimates were all 3 to 6 mV below the counting logic's: a reweighting of the clusters'
+     edges inside the gap at each median, which the dither reads), and the least margin on PRBS7 at -200
+     ppm fell from 8.9 to 6.8 sigma; runs 1.5e-10 to 6.7e-9, the mixes 6.1e-11 and 7.6e-12.
+  2. The counts kept, each class's count clamped at 2 or at 3 a word: at 2 the levels sat low as in 1 (runs
+     up to 2.3e-7, mix_low 8.1e-9); at 3 PRBS7 as before (8.9 sigma) but runs of 16 in 64 gave 13 and 18
+     errors (4.2e-6) and mix_low 1 and 6 (1.7e-6).
+  3. Symbols deep in a run of their own level (the two symbols before equal to it) left out: with the counts,
+     runs 9.4e-14 to 1.3e-11 but mix_low 17 and 20 errors (6.2e-6); with the clamp at 3, runs of 32 in 256
+     passed (1e-13) but mix_low 3 errors at each offset (7.1e-7) and mix_high 1.3e-8; with attempt 1's
+     votes, runs 1.2e-12 to 1.6e-11 and mix_low 5.7e-9.
+  4. **Kept:** each class votes once a dwell, with its first symbol of the level in the dwell's four
+     measured words, and a dwell holds unless all four classes voted (rtl/lavrel_level_loop.sv). On PRBS7
+     the estimates stay within 1 to 2 mV of the level means (-125.9 / +131.1 / +371.0 mV against -126.2 /
+     +129.2 / +369.6) and the least margin is 8.9 and 9.6 sigma at +200 and -200 ppm.
+  Not taken: the low threshold mirrored about the inner midpoint in place of zero (on top of 4): mix_low
+  passed at -200 ppm (1.4e-14) but PRBS7's least margin fell to 6.8 sigma, runs of -3 got worse (5e-9), and
+  the slicer mismatch bench's emulation of the thresholds would no longer be the logic's.
+- **Result of `make stress` on commit 0dd7d75 (docs/stress.md, model; the typ rows the same as on 2ce3c9b, the slow
+  rows within 0.5 mV of threshold shift and one estimate, mix_low at -200 ppm, 4.3e-15 against 9.2e-16 there,
+  cause not traced):** no decision error in any run at typ
+  or slow; slow: every case passes (worst 6.8e-14). typ: 8 of 34 runs miss, 4 cases at both offsets:
+  runs of +3 of 128 in 1024 (5.8e-12, 7.2e-12), runs of -3 of 32 in 256 (5.5e-11, 3.8e-11) and of 128 in
+  1024 (1.5e-12, 1.8e-12), the mix heavy in -3 (5.1e-9, 3.2e-9). Their margin is lost to the front end's
+  ISI after a run, not to the thresholds: with the thresholds within 0.2 mV of their PRBS7 values (runs of
+  +3 of 32 in 256 on the counting logic, -200 ppm), the least-margin symbols were each a +1 after a run of
+  +3 and two -3 (228.7 mV against a high threshold of 250.8 mV, 5.1 sigma), the slow tail of the run
+  lifting it; after runs of -3 and under the -3-heavy mix the levels move together and the low threshold,
+  the mirror of the high one about zero (level -3 lies beyond the error slicer's range), moves the other
+  way. Listed in `signoff/pending` (stress_set_typ). The front end's tail: spice/ctle.sp's header.
+- **CPU:** 4649 s and 4378 s for the 68 runs of `make stress` on 2ce3c9b and 0dd7d75 (3 at a time, on a
+  machine shared with the flow and a lane).
+
+## The front end's slow tail
+- **What was seen**: the stress set on the model (make stress) met a front end (channel, term, CTLE at
+  boost 2, typ) whose 1 UI pulse has a first post-cursor of about -17 % of the main cursor and a positive
+  tail of about +7 % spread over some 40 UI. Read again per boost and corner (schematic, estimated wire
+  loads): benches/frontend_tail_ac.py of commit 5038c18 on each corner's ctle_tb_ac run folder (`signoff sim
+  signoff/lavrel.toml ctle_tb_ac --corner C`, then `python3 benches/frontend_tail_ac.py
+  build/signoff/lavrel.sim.ctle_tb_ac/spec/ctle_tb_ac/C`), the CTLE as at commit d06c436: at boost 2 the
+  tail summed over UI 2..50 is 6.6 / 2.8 / 3.0 / 10.0 % of the cursor at typ / slow / slow_cold / fast,
+  time constant 6.5 to 7.2 UI; first post-cursor -17.7 / -17.2 / -20.0 / -15.8 %. The model's tables
+  (make frontend_tail on tests/cases/model_typ and model_slow) give 6.8 and 2.9 %.
+- **Cause**: the channel's loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz; the
+  channel alone sums +26 % of its cursor over UI 2..50, 7.5 UI; nearly all of it its skin-effect ladder's:
+  the same AC at typ on a copy of channel/channel.sp, run by hand, gives 22.4 % with tand 1e-9 and 1.4 %
+  with rs1g 1000 times lower) lies below the CTLE's zero (about 1.8 GHz
+  at boost 2), where the CTLE is nearly flat: the front end keeps a dip of 0.3 / 0.7 dB at 166 / 500 MHz at
+  typ. The CTLE itself adds no positive tail; its one slow doublet, the input pair's self-heating (about
+  5 ns), gives a negative tail of some 50 UI that takes 0.5 to 1.2 points off the front end's.
+- **Tried (not kept: spice/ctle.sp is unchanged)**: an rppd of about 2.2 kohm (w 1u, l 8.2u) in
+  series with a cap_cmim of 16.9u x 16.9u (about 430 fF) across the CTLE's emitters, beside Rs: the
+  degeneration falls above some 150 MHz and the gain rises 0.44 / 0.66 / 0.70 / 0.58 dB at 166 / 322 /
+  500 / 1000 MHz (boost 2, typ). Run at typ only, on the uncommitted netlist:
+  - `signoff sim signoff/lavrel.toml ctle_tb_ac --corner typ`: DC gain -0.897 dB (-0.900 before), peaking
+    at 5 GHz 3.39 / 6.32 / 8.21 / 9.45 dB (3.10 / 6.24 / 8.20 / 9.47 before), noise 0.930 to 1.048 mV
+    (the same to 1 uV), gain_comp_pct 1.46 (the same: a DC figure), vcc current 3.93 mA (the same).
+  - benches/frontend_tail_ac.py of commit 3297878 on that run: boost 2 tail 6.61 -> 1.16 %, first
+    post-cursor -17.70 -> -14.21 %, cursor 480.7 -> 491.8 mV; boost 1 tail 13.50 -> 6.43 %, boost 3 0.90 ->
+    -3.50 %. From its fe_ac.txt by a short script run by hand (not a bench): the sum of |p_k| over UI 8..50
+    3.43 -> 1.23 %, the largest such tap 0.48 -> 0.11 %; the remaining long tail is slightly negative
+    (-0.02 to -0.04 % a UI past UI 14).
+  - `signoff sim signoff/lavrel.toml frontend_tb_eye --corner typ`: best eye 170.49 -> 193.62 mV and
+    0.5625 -> 0.5938 UI, still at boost 2; boost 1 153.57 -> 166.87 mV, boost 3 142.91 -> 170.48 mV
+    (0.1875 -> 0.5625 UI); outer levels -323.5 / +322.8 -> -343.2 / +341.3 mV (+6 %); vce_in_max_v 1.480
+    -> 1.483 V. Before: the same bench at commit d06c436.
+  - It helped at typ. Not run: the other corners (fast has the largest tail, 10.0 % at boost 2; the same
+    5.5 points off, an estimate, would leave slow and slow_cold at boost 2 near -2.5 %), the lane, the
+    model, drift and any noise bench beyond ctle_tb_ac. The 6 % larger outer levels need the slicers'
+    linear range checked (the CTLE's header asks for about +-320 mV) and the threshold codes follow.
+
+## The logic's flow on the class-vote level loop: setup at slow
+- **What failed:** `signoff sim signoff/lavrel.toml flow` on commit 2ce3c9b stopped in global routing
+  (GRT-0116, congestion after the timing repair): setup at slow was -2.8 ns into u_lv.cls_acc and
+  u_lv.acc, the class votes added to the dwell's sum in the same cycle as the classes that had voted.
+  On 771468d (the votes summed at stage 2, stage 3 adding one registered number) the block routed with no
+  violation, but setup at slow with maximum RC missed by 0.069 ns (hold slow 0.270, setup fast 1.574,
+  hold fast 0.088 ns; 16,467 cells, 301,265 um2; 8823 CPU s on a loaded machine): zero_f of a slicer
+  through the rounding adder into zero (6 cells, a nand3_1 of 0.79 ns on a long wire), a path the level
+  loop does not touch, after the clock tree's repair had ended at +0.024 ns and global routing's wires
+  left 420 endpoints failing (17 after its repair, -0.204 ns, u_th.tm_r).
+- **Cause:** the level loop's new votes (some 600 cells) grew the block by about 2.5 %; the flow's setup
+  repair aimed 0.05 ns above zero, too little for the wires that routing adds at slow.
+- **Fix:** the rounding of each slicer's zero taken from the calibration engine's fraction as it is
+  written (rtl/lavrel_logic.sv, zero_n: the same zero, a cycle after zero_f, as before; make stress's
+  cases prbs7 and run_m3_32_256 at typ identical), and the flow's setup repair margin 0.2 ns
+  (flow/config.mk). `signoff sim signoff/lavrel.toml flow` on 0dd7d75: no route violation, setup slow
+  0.0642 ns, hold slow 0.2994, setup fast 1.6749, hold fast 0.0946 ns (the clock tree's repair ended at
+  +0.065 ns, global routing's at -0.150 ns on 50 endpoints: the margin is still small); 46 minutes of wall
+  time on a loaded machine.
+
+## Run 12: the .ci/run of f0f4b65 (the class-vote level loop), SIGNOFF FAIL
+- **What failed:** `.ci/run` of f0f4b65 on a clean clone with an empty HOME (1 h 46 min 18 s, 41,164 CPU s):
+  lavrel SIGNOFF FAIL, spec 25 of 28 (soa_vce and soa_vbc not printed, as in run 11, and logic_failures 1:
+  `los_return: zero_o1: code 65 against 63.98`, one code being the bound), faults 2 of 3 (logic_vote_sign
+  cannot be caught while logic_failures fails without it); `make logic` 3 failures in tb/logic's loop
+  bench under Verilator (vl_loop_ppm_p200 and vl_loop_ppm_m200: mid thresholds -7.1, -7.8 and -6.9 mV against
+  a midpoint of 0 and a bound of 6.3 to 6.9 mV). pi.toml SIGNOFF PASS; pytest 204 passed. Every lane 0
+  errors (smallest eye 172.15 / 172.26 / 179.71 / 161.53 mV at typ / slow / slow_cold / fast, schematic),
+  model and drift met at every corner, the flow met (setup slow 0.0642 ns).
+- **Cause, as far as found:** logic_failures: the logic bench on d06c436 (the level loop before this
+  change, with tests/cases/model_typ regenerated at 825ac8b) fails the same check with the same codes, so
+  it comes with the regenerated parameters: the offset walk after the loss-of-signal retrain lands 1.02
+  codes from the model's toggle point (the bench's bound: 1 code). The loop bench: on 2ce3c9b (`make
+  logic`, Verilator and Icarus) every case passed (vl_loop_ppm_m200's worst threshold error 11.22 mV,
+  within its bounds); it failed on f0f4b65, after the class votes were moved to stage 2 (771468d) and the
+  zero's rounding moved (0dd7d75); the slow rows of `make stress` also moved a little between 2ce3c9b and
+  0dd7d75. Not traced further; a lead: the first symbol of each class in a dwell is the one nearest the
+  error slicer's code change, so the votes weigh the dwell's first words more than the counts did.
+- **Fix:** not yet made. The landing was withdrawn: main stays at 825ac8b, this work on its own branch.
+- **Cause, traced after the run:** two separate faults.
+  - The loop bench: a width. 771468d summed a word's class votes in `cvote`, a 3-bit signed number
+    (-4 to +3); when all four classes of a level voted +1 in the same word, +4 wrapped to -4 and the
+    dwell stepped the estimate down. It happens when an estimate lies well below its level, so the
+    estimate could hold short of it: on f0f4b65, vl_loop_ppm_m200 put the -1 and +1 estimates at -28 and
+    +23 codes against -26.1 and +24.8 (tb_loop's level_code lines), the mid thresholds 2.5 codes low.
+    The stage-3 sum of 2ce3c9b was 12 bits wide, which is why that commit passed. The slow rows of `make
+    stress` on 0dd7d75 moved for the same reason.
+  - logic_failures: the scatter of the calibration's mean. Traced with the walk's steps printed (a
+    scratch copy of the logic, not committed): with the toggle point of o1 at 63.98, the walk stood at 64
+    every other step and went on to 63 or 65 with near-even odds; the 16 averaged steps of the retrain
+    went up all 8 times (zero_f 64.5, the zero 65), those of the first calibration 4 times of 8 (64.0).
+    The mean of 16 such steps scatters by 0.18 code, so a zero more than a code off needs only a
+    2.9-sigma mean; with nine slicers and seven trained cases a bench run meets one now and then, and
+    the regenerated parameters (other noise and offsets) met it.
+- **Fix:** `cvote` and its register 4 bits signed (2669caf); the calibration averages 32 steps in place of
+  16 (4d513d2: scatter 0.125 code, 4.2 sigma; 176 words more in each phase, 1.7 us of training). `make
+  logic` on 4d513d2: 0 failures (Icarus and Verilator). The logic bench on 4d513d2 by `signoff sim
+  signoff/lavrel.toml logic`: see the next note.
+
+## After run 12: the logic bench and the stress set on 4d513d2
+- **What was run:** `signoff sim signoff/lavrel.toml logic` on 4d513d2 (model, the committed typical
+  parameters): every row met, logic_failures 0 over 127 checks; los_return's o1 zero 64 against 63.98;
+  training 11.54 / 12.21 / 11.77 us at 0 / +200 / -200 ppm (10.3 to 10.8 us before: the 1.7 us of the
+  longer average); 116.6 CPU s. `make stress JOBS=4` on 4d513d2 (docs/stress.md, 5146 CPU s).
+- **What failed:** the stress set at typ: 5 of 16 cases miss 1e-12 at both offsets (runs of +3 of 32 in
+  256 and of 512 in 4096, of -3 of 32 in 256 and of 128 in 1024, the mix of 50 % -3; worst 1.5e-9), against
+  4 on 0dd7d75. No decision error in any run; slow all met (worst 2.5e-13).
+- **Cause:** with the votes' sum no longer wrapping, the thresholds of the run cases stay within 3.5 mV of
+  PRBS7's (within 1.4 mV in the cases that miss; up to 4.5 mV on 0dd7d75), so the threshold loop is no
+  longer what the runs miss by: the symbols after a run carry the front end's slow tail, which no
+  threshold can follow symbol by symbol. The -3-heavy mix: the mirrored low threshold, 11 mV.
+- **Fix:** none in the logic; the front end's tail is the row ctle_tail_doublet, and stress_set_typ stays
+  in signoff/pending with these figures.
+
+## The flow on the 32-step calibration average: setup at slow
+- **What failed:** `make flow` on 4d513d2 (the RTL of c652409): setup slack at slow -0.1151 ns (route
+  violations 0, hold slow 0.2914 ns, setup fast 1.6324 ns, hold fast 0.0916 ns; 9787 CPU s).
+- **Cause:** the worst paths ran from a calibration engine's sum back into itself (g_walk[0].u_walk.sum[0]
+  to sum[3], sum[11], sum[9]): the 32-step average made the sum 12 bits wide, one more than before, and
+  its loop held the whole add plus a chain of twelve buffers that the repair put on the net (flow's
+  sta_slow.log). The sum takes one add each 11 words, but the flow times it as a one-cycle loop.
+- **Fix:** the sum in two parts (ee09bfe): the low 5 bits with the carry of their last add, and the high
+  part, which takes that carry one step later; the carry still held is added when the mean is taken
+  (a path out of the loop). The same sum and the same zeros: `make train SEED=3` on ee09bfe wrote a trace
+  identical to 4d513d2's; `make logic` 0 failures. The flow on ee09bfe: see the README's flow rows.
+
+## The CTLE's low-frequency doublet at every corner
+- **What was wanted**: the front end's slow tail (the section "The front end's slow tail": the channel's
+  skin-effect loss below the CTLE's zero; at boost 2 a tail over UI 2..50 of 6.6 / 2.8 / 3.0 / 10.0 % of
+  the cursor at typ / slow / slow_cold / fast) shortened by a zero-pole doublet in the CTLE, made only if
+  it costs no row and no eye at any corner.
+- **Change**: spice/ctle.sp, an rppd Rd (w 1u, l 8.2u, about 2.2 kohm) in series with a cap_cmim Cd
+  (16.9u x 16.9u, about 430 fF) across the emitters, beside Rs (commit cd29b08): the sizes of the trial
+  at typ, unchanged. Rd and Rs are both rppd, so the step in the degeneration (Rs to Rs || Rd = 0.89 Rs)
+  is the same at every corner; its frequency moves with Rd Cd (the two cards alone, by hand: 2.18 / 2.42
+  / 1.96 kohm and 431 / 474 / 388 fF at the typ / slow / fast corners, so -18 / +24 %). No DC current
+  flows in it: ctle_tb_ac's operating-point figures are identical with and without it.
+- **Runs** (schematic, estimated wire loads), at each corner C of typ, slow, slow_cold, fast, one chain a
+  commit, two at a time: `signoff sim signoff/lavrel.toml ctle_tb_ac --corner C`, then `python3
+  benches/frontend_tail_ac.py build/signoff/lavrel.sim.ctle_tb_ac/spec/ctle_tb_ac/C`, then `signoff sim
+  signoff/lavrel.toml frontend_tb_eye --corner C`; before on commit 4d513d2 (a second worktree of it),
+  after on cd29b08. Per corner about 75 s, 105 s and 500 to 660 s of CPU. Before, every figure at typ is
+  the one the section above gives (d06c436), and the boost 2 tails at the other corners too.
+- **Figures**, typ / slow / slow_cold / fast, before -> after:
+  - DC gain -0.900 / -1.122 / -0.851 / -0.763 -> -0.897 / -1.117 / -0.847 / -0.761 dB; vcc current
+    3.932 / 3.807 / 3.914 / 3.974 mA, the same; gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81, the same;
+    f3db 101.2 / 76.5 / 91.2 / 131.2 -> 101.1 / 76.4 / 91.1 / 131.1 GHz.
+  - Peaking at 5 GHz over 10 MHz, boost 0..3: typ 3.10 6.24 8.20 9.47 -> 3.39 6.32 8.21 9.45; slow
+    3.68 6.69 8.35 9.37 -> 3.87 6.72 8.35 9.35; slow_cold 3.73 7.00 8.86 10.02 -> 3.94 7.03 8.85 10.00;
+    fast 2.54 5.51 7.59 9.05 -> 2.94 5.66 7.64 9.05 dB.
+  - Noise (1 MHz to 100 GHz, boost 0..3): within 0.5 uV of before at every boost and corner (0.877 to
+    1.094 mV).
+  - Tail over UI 2..50 (% of the cursor), boost 0..3: typ 20.28 13.50 6.61 0.90 -> 10.63 6.43 1.16
+    -3.50; slow 19.36 10.43 2.75 -3.79 -> 10.41 4.27 -1.92 -7.45; slow_cold 19.32 10.55 3.02 -3.13 ->
+    9.93 4.17 -1.83 -6.97; fast 20.83 16.29 9.97 4.90 -> 10.70 8.32 3.76 -0.23.
+  - First post-cursor (%), boost 0..3: typ 11.12 -7.76 -17.70 -22.57 -> 12.02 -4.14 -14.21 -19.46; slow
+    8.10 -9.66 -17.19 -20.15 -> 9.82 -6.37 -14.16 -17.58; slow_cold 8.27 -11.47 -19.99 -23.72 -> 9.94
+    -7.88 -16.71 -20.91; fast 13.12 -3.86 -15.80 -22.43 -> 13.27 -0.19 -12.02 -18.90. Cursor at boost 2
+    480.7 / 511.5 / 540.5 / 437.6 -> 491.8 / 522.2 / 551.5 / 449.1 mV.
+  - Front end at boost 2 over 10 MHz, at 166 / 500 / 1000 MHz: typ -0.28 / -0.74 / -0.61 -> +0.16 /
+    -0.03 / -0.03 dB; slow -0.27 / -0.56 / -0.18 -> +0.23 / +0.10 / +0.30; slow_cold -0.26 / -0.56 /
+    -0.18 -> +0.25 / +0.13 / +0.33; fast -0.28 / -0.86 / -0.95 -> +0.09 / -0.14 / -0.29 dB.
+  - Eye height (mV), boost 0..3: typ 71.78 153.57 170.49 142.91 -> 73.59 166.87 193.62 170.48; slow
+    94.31 178.78 162.41 126.51 -> 90.99 189.72 188.78 159.95; slow_cold 96.01 183.36 164.61 125.10 ->
+    94.11 194.63 194.31 159.67; fast 55.42 139.64 167.68 150.86 -> 61.96 158.59 186.91 180.01.
+  - Eye width (UI), boost 0..3: typ 0.5625 0.6250 0.5625 0.1875 -> 0.5156 0.7031 0.5938 0.5625; slow
+    0.5938 0.6250 0.5781 0.2344 -> 0.5469 0.6875 0.5938 0.5781; slow_cold 0.6094 0.5938 0.2344 0.1406
+    -> 0.5625 0.6406 0.5781 0.2344; fast 0.4531 0.7188 0.5625 0.1406 -> 0.4375 0.6875 0.5781 0.5469.
+  - Best eye (the bench's best_boost): boost 2 / 1 / 1 / 2 before and after; 170.49 / 178.78 / 183.36 /
+    167.68 -> 193.62 / 189.72 / 194.63 / 186.91 mV. Outer levels at that boost: -323.5 / +322.8, -315.7 /
+    +313.7, -320.9 / +319.1, -296.8 / +295.3 -> -343.2 / +341.3, -334.7 / +331.8, -343.4 / +340.5,
+    -313.4 / +311.5 mV (+6 %); mid thresholds there -218.1 / +218.3, -213.9 / +212.1, -215.8 / +215.2,
+    -201.5 / +199.5 -> -230.5 / +230.7, -224.2 / +223.2, -229.9 / +231.3, -209.2 / +211.1 mV.
+  - vce_in_max_v 1.4802 / 1.4020 / 1.5086 / 1.5367 -> 1.4833 / 1.4045 / 1.5106 / 1.5401 V (limit
+    1.6 V); vbc_in_max_v at most 0.148 -> 0.143 V, vbc_tail_max_v at most 0.223 -> 0.219 V (slow_cold;
+    limit 0.4 V). delay_ps at the best boost 255.5 / 265.6 / 259.4 / 250.8 -> 258.6 / 288.3 / 265.6 /
+    253.1 ps.
+- **Rows and the budget's boost**: no row of signoff/lavrel.toml reads ctle_tb_ac, frontend_tail_ac or
+  frontend_tb_eye (signoff sim prints their figures as "Not a sign-off"); the device limits they print
+  hold. The budget's rule (budget/budget.py: the smallest boost whose 5 GHz peaking covers the channel's
+  7.03 dB at every corner), applied by hand to these figures: boost 1 gives 6.32 / 6.72 / 7.03 / 5.66 dB
+  (slow_cold now 7.034 against 7.033, the others short), boost 2 8.21 / 8.35 / 8.85 / 7.64 dB: boost 2
+  at every corner, as before. budget/bench_figures.txt was not regenerated. At boost 2 the eye rises at
+  every corner: +23.1 / +26.4 / +29.7 / +19.2 mV, widths +0.031 / +0.016 / +0.344 / +0.016 UI.
+- **What fell**: boost 0's eye at slow and slow_cold (-3.3 and -1.9 mV) and boost 0's width at every
+  corner (one to three steps of 1/64 UI), boost 1's width at fast (0.7188 -> 0.6875 UI); neither boost is
+  the budget's. The tail at slow and slow_cold overshoots to -1.9 and -1.8 % at boost 2 (the estimate
+  was about -2.5 %) and costs no eye there, so no other sizing was tried. Its time constant is gone: past
+  UI 8 the taps change sign (frontend_tail_ac prints no tail_tau at boost 2). The CTLE alone now sums
+  -5.6 / -8.1 / -6.8 / -4.8 % over UI 2..50 at boost 2 (-2.2 / -4.9 / -3.6 / -1.2 before).
+- **The slicers' input range**: benches/slicer_tb_tran.py drives a fixed stimulus: each slicer's input is
+  its own threshold plus overdrives of +-300 mV and less (slicer A at code 64, inputs within +-300 mV;
+  slicer B at code 108, +190 mV, inputs from -110 to +490 mV), common mode vcc - 0.3 V. It cannot take
+  the new outer levels without changing it; the new +-343 mV lies 43 mV beyond A's +-300 mV, inside B's
+  +490 mV on one side only, and no slicer there meets the opposite outer level (an outer data slicer at
+  +231 mV sees -343 mV, 574 mV below its threshold). Run as it is (`signoff sim signoff/lavrel.toml
+  slicer_tb_tran --corner typ` and `--corner fast`, cd29b08; the bench has no CTLE): typ thr_b 192.56 mV,
+  tclkq 9.10 / 16.02 ps, sens 2 mV, decisions_ok 23 (B misses +1 mV, as the slicer's header says), swing
+  244.7 mV, vbc_max_v 0.528 V, vce_max_v 1.261 V; fast thr_b 189.69 mV, tclkq 6.92 / 11.65 ps, sens 1
+  mV, decisions_ok 24, swing 228.7 mV, vbc_max_v 0.516 V, vce_max_v 1.297 V. vbc_max_v is the master's
+  clock switches, already over the 0.4 V of the interface page with +-300 mV in (the slicer's header,
+  "Not met"); as their collectors follow half the input down, +-343 mV should add some 20 mV to it (an
+  estimate, not run). The thresholds: the mid thresholds wanted move to about +-231 mV at typ (inside the
+  tdac's +-275 mV at code 0 and 127, and the outer slicers' fixed +-24 LSB offsets centre their ranges at
+  about +-105 mV); er's top (code 127 with its +26 LSB offset, slicer_tb_dc in the tdac's header: +390 /
+  +402 / +359 / +384 mV) lies 49 mV above the +3 level at typ and 19 mV above slow_cold's at boost 1 (40
+  mV before), less any offset of er.
+- **Not run or not updated**: the lane, the model, drift, term_tb_ac (the input capacitance figures in
+  the CTLE's header are from before), the whole signoff run, slicer_mc. Left from before the doublet:
+  the model's parameter cases (tests/cases/model_typ and model_slow, fe.par of the CTLE without it; make
+  frontend_tail reads them), slicer_mc's LEVELS_MV (-321.60 .. +321.02 mV, typ boost 2 before; now about
+  -343.2 / -116.3 / +118.7 / +341.3 mV) and the logic's nominal codes (rtl/lavrel_pkg.sv LV_NOM_IN,
+  +-107 mV, TH_NOM_OUT, +-213 mV, which the adaptation moves from).
+- **Made** (kept on its branch, commit cd29b08 and the header's figures after it): every corner's eye at
+  the budget's boost rises and no figure the three benches print passes a limit.
+
+## The flow on the split calibration sum: setup at slow at the register read
+- **What failed:** `make flow` on ee09bfe: setup slack at slow -0.1140 ns (route violations 0, hold slow
+  0.2534 ns, setup fast 1.6542 ns, hold fast 0.0859 ns; 8543 CPU s). The calibration sum's loop no longer
+  stood among the worst paths.
+- **Cause:** the register read: u_regs.addr_r through the address decode (or2, nor2 and four buffers the
+  repair put in) and the read multiplexer into reg_rdata[10], [3], [2] and [8] (-0.114 to -0.045 ns). A
+  report of every endpoint's worst path on the routed design (OpenSTA, the flow's slow corner and its
+  extracted parasitics) put the next group, u_lv.x3_r, at +0.051 ns and all else above +0.15 ns.
+- **Fix:** the read multiplexer selects by a one-hot decode of the port's address, registered beside
+  addr_r (the same address at the same edge, the same read latency); the decode now lies between the
+  port and a register, under the port's input delay of 0.64 ns. `make logic` 0 failures, `make reset`
+  410 outputs known, and the logic bench on the model met every row. The flow on it runs in the
+  `.ci/run` of this landing (not run before it).
+
+## Run 13: the .ci/run of 8b87a10, SIGNOFF FAIL at the flow's setup at slow
+- **What was run:** `.ci/run` of 8b87a10 on a clean clone with an empty HOME: 1 h 43 min 13 s of wall time,
+  39,842 CPU s (user and system), exit 2.
+- **What failed:** lavrel SIGNOFF FAIL, spec 25 of 28: flow_setup_slow -0.1746 ns, and soa_vce and soa_vbc
+  not printed by the lane (pending, as in runs 11 and 12). Faults 3 of 3 (logic_vote_sign caught again).
+- **What passed:** every lane 0 errors (schematic): smallest eye 171.44 / 175.96 / 176.70 / 161.05 mV and
+  0.5625 / 0.6250 / 0.5781 / 0.5781 UI, energy 11.386 / 10.206 / 10.374 / 12.421 pJ/bit, lane_cpu_s
+  3667.5 / 3291.4 / 4233.8 / 5196.2 at typ / slow / slow_cold / fast; the model at every corner (jtol at
+  1 MHz 1.20 UIpp, train 11.54 to 11.97 us, model_agreement at most 3.78 %), drift 0 errors; the logic
+  bench (failures 0, los_retrained 1); threshold_error 8.84 mV; the flow's other rows (route violations
+  0, hold slow 0.2907 ns, setup fast 1.6647 ns, hold fast 0.0891 ns; flow_cpu_s 9072.5); `make logic` 0
+  failures; `make reset`; pytest 204 passed; signoff/pi.toml SIGNOFF PASS.
+- **Cause:** the flow's worst path moved again: u_cap.ol[7] through the LOS detector's popcount of 16
+  odd decisions into u_los.po[2] (-0.1746 ns; po[1] -0.1678, po[3] -0.0718). The register read of
+  ee09bfe's miss was no longer among the violations. A report of every endpoint's worst path on this
+  run's routed design (OpenSTA at the flow's slow corner, its extracted parasitics) put the next
+  groups at u_lv.x0_r (+0.096 ns), u_lv.x3_r (+0.125), u_th.tl_ext_r and u_th.hs_r (+0.15 to +0.17),
+  u_los.pe (+0.18). Three flow runs in a row (4d513d2, ee09bfe, 8b87a10) each missed at a different
+  one-cycle path by 0.11 to 0.17 ns: the slow corner's margin is thin across the logic, and which path
+  the repair leaves short changes with the netlist.
+- **Fix:** the LOS detector counts each stream in halves of 8 (168ea75; the same count at the same
+  cycle, tb_loop's LOS detection words 633 / 603 / 617 / 653 as before). The flow on it: the next note.
+  Not landed: main stays at 825ac8b.
+
+## The flow on the LOS halves: setup at slow, a fourth path
+- **What failed:** `make flow` on 168ea75: setup slack at slow -0.1963 ns (route violations 0, hold slow
+  0.3095 ns, setup fast 1.6684 ns, hold fast 0.0957 ns; 9388 CPU s).
+- **Cause:** the LOS popcount no longer stood among the violations, but twelve endpoints of three other
+  groups did (a report of every endpoint's worst path on the routed design, OpenSTA at the flow's slow
+  corner, its extracted parasitics): u_th.tl_ext_r[3], [2], [11] (-0.196 to -0.089 ns), u_lf.acc[6],
+  [5], [14], [12] (-0.192 to -0.020), u_lv.x0_r[3] and x3_r[8], [6], [7], [3] (-0.164 to -0.021). On run
+  13's routed design the same groups had stood at +0.10 to +0.17 ns. Four flow runs on four netlists,
+  each the same function, each missed at slow by 0.11 to 0.20 ns on whichever one-cycle paths the
+  repair left short: clock latency 0.93 to 1.19 ns with 0.26 ns of skew at slow, the repair's setup
+  margin 0.2 ns, placement density 0.65 (flow/config.mk). The cause is the slow corner's thin margin
+  across the logic, not one path.
+- **Fix:** not yet made. Each RTL fix above (the calibration sum, the register read, the LOS popcount) is
+  exact and is kept; the next step is one that moves every such path at once (the repair's margin and
+  placement density, or a register in each of the remaining groups: the loop filter's accumulator, the
+  level loop's outer seeds, the threshold targets), run through the flow before the next `.ci/run`.
+- **Trial, not kept (branch flowm):** `make flow` on 168ea75's RTL with the repair's setup margin 0.4 ns
+  in place of 0.2 (flow/config.mk): setup slack at slow -0.2752 ns, worse (hold slow 0.3060, setup fast
+  1.6493, hold fast 0.0991 ns). A larger margin alone does not close it.

@@ -114,7 +114,7 @@ Time-outs are counted in 312.5 MHz words (3.2 ns).
 |---|---|---|---|
 | IDLE | 0 | nothing (thresholds at 64) | train_en high: to CAL_1 |
 | CAL_1 | 1 | input quiet. Three calibration engines walk e0 and o0 (seen through the lsb streams: e2 and o2 held at 127, so lsb = t0) and e1 to their toggle points | all three crossed: AVG_1; 1024 words: flag_cal, FAIL |
-| AVG_1 | 2 | 16 more steps of the same walk, averaged: the three zero codes | 3 words after the last step: CAL_2 |
+| AVG_1 | 2 | 32 more steps of the same walk, averaged: the three zero codes | 3 words after the last step: CAL_2 |
 | CAL_2 | 3 | e2 and o2 (e0 and o0 held at 127: lsb = t2) and o1 | all crossed: AVG_2; 1024 words: flag_cal, FAIL |
 | AVG_2 | 4 | averaged | CAL_3 |
 | CAL_3 | 5 | ee, oe, er (their own streams) | all crossed: AVG_3; 1024 words: flag_cal, FAIL |
@@ -139,10 +139,14 @@ again until it rises: calibration needs the quiet line.
 **Offset calibration.** Three engines walk three slicers at a time (the phases above). Each walk
 step takes 11 words: 9 blank (the step's 3-cycle pipeline, the threshold register, up to 4 words of the
 slice's latency and the capture register) and 2 measured (32 decisions). More ones than zeros: the code rises; fewer: it falls; equal: it stays. An engine has crossed
-at its first reversal or stay. The mean code over 16 further steps is that slicer's zero (the code where
+at its first reversal or stay. The mean code over 32 further steps is that slicer's zero (the code where
 its threshold cancels its offset), kept with 3 fraction bits; the data thresholds add a fractional
 target to it and round once. A slicer with no toggle point in range pushes against 0 or 127 (STATUS
-bit 14): the walk times out (flag_cal).
+bit 14): the walk times out (flag_cal). Why 32 steps: with the toggle point on a code, the walk
+leaves that code up or down with even odds at every other step, and the mean of N steps scatters by
+sqrt(N/2)/N code: 0.18 at 16 steps, where a zero a code off the toggle point needs only a 2.9-sigma mean
+(the logic bench's loss-of-signal case met one on the model's typical parameters of 825ac8b: o1 at 65
+against 63.98), 0.125 at 32 (4.2 sigma). Each phase takes 176 words more for it; training 1.7 us.
 
 **Clock recovery.** Per 312.5 MHz word, 32 Alexander decisions (one per edge sample), of which only
 symmetric transitions count (-3 <-> +3 and -1 <-> +1: msb differs, lsb equal). Early (the edge sample
@@ -167,8 +171,8 @@ at the median (the previous symbol's ISI), and the undithered visits keep the me
 spread is narrower than the dither. In ADAPT the inner levels are found blind (quantiles 5/8 and 3/8 of all even
 symbols: the medians of the -1 and +1 levels when the four levels are equally likely, as PRBS7 and
 scrambled data give) and the outer thresholds are extrapolated from the inner spacing. In REFINE and
-TRAFFIC er roams over all four levels decision-directed (among the even symbols decided as that level,
-above minus below); an outer level beyond the DAC's range (code 0 or 127; the outer levels, about +-320
+TRAFFIC er roams over all four levels decision-directed, with votes that the data's pattern cannot
+bias (below); an outer level beyond the DAC's range (code 0 or 127; the outer levels, about +-320
 mV at the best boost, lie beyond the +-260 mV range) is flagged out of range and its threshold is again
 extrapolated: the outer spacing is taken as 61/64 of the inner (the front end compresses the outer
 levels: 0.957 in the front-end eye at typ, `signoff sim signoff/lavrel.toml frontend_tb_eye --corner
@@ -176,6 +180,31 @@ typ`, schematic; 94 to 97 % in the model's parameters). A linear front end would
 thresholds about 6 mV inside their midpoints. A swing whose inner levels lie less than 12 codes (about 53 mV) apart does not finish ADAPT:
 flag_adapt. A swing so small that the error slicer, 6 codes (about 26 mV) above zero, sees no signal
 does not finish WAIT: after WAIT_TIMEOUT, flag_lock and STATUS[15], the sequencer still in WAIT.
+
+**Level estimates that the data's pattern cannot bias** (`lavrel_level_loop`, decision-directed).
+Principle: a level's samples at the sampling instant form four clusters, one for each level of the
+symbol before (the first post-cursor, about -17 % of the main cursor at typ, boost 2); the level is the
+median of those clusters weighted alike. The even symbols decided as the level measured are sorted by
+the level decided in the odd symbol before each; in each dwell every class votes once, with its first
+symbol in the dwell's four measured words (+1 above er, -1 below), and the estimate steps one code by
+the sign of the four votes' sum (none on a tie). A dwell in which a class held no symbol of the level
+holds the estimate: no step and no reversal counted (on PRBS7 a class of a level holds some four
+symbols a dwell, so about one dwell in fourteen holds, estimated from the counts). So a run of equal
+symbols (one class) has one vote a dwell however long it is, a mix of levels that is not balanced
+weighs no class more than another, and a repeating pattern that never shows a level after each of the
+four levels leaves that level's estimate where it stood. A word's new votes (up to four) are summed at
+stage 2 in a signed 4-bit number, -4 to +4, and the dwell's sum at stage 3. Step and time constant: one code (about 4.4
+mV at typ) a visit, a visit every fourth dwell (40 words, 128 ns); the data thresholds follow at 1/8
+code every 8th dwell in TRAFFIC (one code in 640 words, 2.05 us), as before. The loop stays on in
+traffic and under drift. What the classes do not cancel, the later cursors and the front end's slow
+tail after a long run or under a mix that is not balanced, moves every cluster alike and is followed
+as a move of the level; the low threshold is the mirror of the high one about zero (level -3 lies
+beyond er's range), so such a common move of the levels after -3 runs or under a mix heavy in -3 moves
+the low threshold the wrong way (the stress set's listed misses, `docs/stress.md`). Before this, each
+symbol decided as the level voted (above minus below over all of them): runs of +3 pulled the +3
+estimate to the runs' own settled level and both outer thresholds some 15 to 20 mV inward, and the
+stress set at typ made up to 675 errors (docs/failures.md, The threshold adaptation under the stress
+set).
 
 ## Supervision in traffic (loss of signal, loss of lock)
 
@@ -396,3 +425,19 @@ unpatched copy reports none.
   votes on the quiet line had driven it (up to its end, some 970 ppm) and the loop had locked there on a
   steadily turning phase (docs/failures.md, the retrain after a loss of signal). A cold start is
   unchanged.
+- Level loop, decision-directed: the class votes above (each class of a level votes once a dwell; a
+  dwell with a class missing holds), in place of a vote from every symbol decided as the level. The
+  votes are summed at stage 2 (771468d, for the flow's setup at slow); there a word's sum was first held
+  in 3 signed bits, and four votes of +1 wrapped to -4 (tb/logic's Verilator loop cases at +-200 ppm put
+  the mid thresholds 7 mV low on f0f4b65; docs/failures.md, Run 12): now 4 bits.
+- Offset calibration averages 32 steps in place of 16 (Offset calibration, above): each calibration
+  phase 176 words longer; tx_ready rises 6.30 us after reset on the model (was 4.57 us; the logic
+  bench's cases, signoff sim signoff/lavrel.toml logic on 4d513d2, model).
+- Register port: the read multiplexer selects by a one-hot decode of the address registered beside
+  addr_r (from the port's address, the same edge), so no decode lies between a register and
+  `reg_rdata`; the same data at the same latency (tb/logic's tb_regs, make logic). The flow on ee09bfe
+  had missed setup at slow by 0.114 ns on addr_r through the decode and the multiplexer.
+- LOS detector: each stream's outer decisions counted in halves of 8 (four popcounts registered, their
+  sum the next cycle) in place of a popcount of 16 in one cycle: the same count at the same cycle
+  (tb/logic's LOS detection words unchanged). The flow in the `.ci/run` of 8b87a10 had missed setup at
+  slow by 0.175 ns at u_cap.ol through that popcount.
