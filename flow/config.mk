@@ -29,6 +29,15 @@ export CORNERS = slow fast
 # 0.069 ns at slow with maximum RC (the flow of commit 771468d, docs/failures.md).
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.20
+# The setup repair's moves: no buffer insertion (BufferMove), no downsizing, no load splitting. With the
+# stock moves, the clock tree's repair put chains of 14 to 17 buf_1 in series on the worst one-cycle
+# paths (the loop filter's accumulator, the threshold targets, the level loop's seeds; about 1.4 ns
+# each), which the later repairs did not take out: on the RTL of commit 168ea75 the routed block missed
+# setup at slow by 0.196 ns through them. With these moves the same RTL missed by 0.0013 ns
+# (docs/failures.md, The flow's setup repair). The flow's variables.yaml names this setting
+# SETUP_REPAIR_SEQUENCE; its scripts read SETUP_MOVE_SEQUENCE.
+# (The repairs' resizing is also freed from matching cell outlines: flow/run_flow.py, PLATFORM_OVERRIDES.)
+export SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone
 
 # ihp-sg13g2: the Liberty fanout limit of 8 binds the clock tree too.
 export CTS_CLUSTER_SIZE  = 8

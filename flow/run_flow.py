@@ -88,6 +88,11 @@ POWER_SEED = 1
 POWER_BOOST = 2                   # the typical parameters' best boost (as benches/model_logic.py)
 POWER_MIN_SOURCES_PCT = 90.0      # register outputs and input ports that must carry the VCD's activity
 SCOPE = ("tb_model", "u_logic")
+# Settings of the platform's config.mk that flow/config.mk cannot change (the platform's file is read after
+# it and assigns them outright), given on make's command line: MATCH_CELL_FOOTPRINT = 1 there lets the
+# timing repairs resize a cell only to one of the same outline, so a weak AOI or OAI gate on the slow
+# corner's worst paths cannot be sized up (docs/failures.md, The flow's setup repair).
+PLATFORM_OVERRIDES = ["MATCH_CELL_FOOTPRINT=0"]
 
 
 class FlowError(Exception):
@@ -161,7 +166,7 @@ def run_orfs(fh, layer_rc):
         for target, threads in ((res_dir / "3_place.odb", THREADS), (log_dir / "6_report.log", ROUTE_THREADS)):
             env["NUM_CORES"] = str(threads)
             cmd = ["make", "-C", str(fh), f"DESIGN_CONFIG={env['DESIGN_CONFIG']}", f"WORK_HOME={WORK}",
-                   f"NUM_CORES={threads}", str(target)]
+                   f"NUM_CORES={threads}", *PLATFORM_OVERRIDES, str(target)]
             log.flush()
             p = subprocess.run(cmd, env=env, stdout=log, stderr=subprocess.STDOUT)
             if p.returncode != 0:

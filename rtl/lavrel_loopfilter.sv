@@ -11,6 +11,11 @@
 // traffic leaves f where the votes on a quiet or dead line drove it, up to its saturation).
 // Latency: the vote moves acc at the next edge; the PI pins are decoded from acc into their own
 // registers one edge later.
+// Form: acc is held as its fraction fr, its integer part without the fraction's last carry (ir), and
+// that carry (cr): acc = {ir + cr, fr}, exact at every edge. The fraction's carry thus enters the
+// integer one edge later, in ir's own add, and no carry runs from the fraction's low bit to the code
+// within one cycle; acc's integer part is one 6-bit increment after the registers (timing at the
+// kit's slow corner: docs/failures.md, The flow's setup repair).
 `default_nettype none
 
 module lavrel_loopfilter import lavrel_pkg::*; #(
@@ -24,21 +29,24 @@ module lavrel_loopfilter import lavrel_pkg::*; #(
   input  logic                     f_clear,     // f to 0 (the sequencer, when a training starts)
   input  logic                     force_en,    // test: code held at force_code
   input  logic [PI_BITS-1:0]       force_code,
-  output logic [ACC_BITS-1:0]      acc,         // registered phase (codes, 10 fraction bits)
+  output logic [ACC_BITS-1:0]      acc,         // phase (codes, 10 fraction bits): {ir + cr, fr}
   output logic signed [F_BITS-1:0] freq         // registered frequency (2^-10 code a word)
 );
-  // The vote selects one of three steps prepared in registers from f (f, f + K_P, f - K_P); acc adds
-  // it in two parts, the fraction and the integer (the integer part for either carry, then chosen:
-  // carry select), so that no carry runs through 16 bits. f's saturation compares the register f with
-  // constants (f within K_I of a limit).
+  // The vote selects one of three steps prepared in registers from f (f, f + K_P, f - K_P); the
+  // fraction adds the step's fraction (its carry to cr), the integer adds the step's integer part and
+  // the carry of the edge before. f's saturation compares the register f with constants (f within K_I
+  // of a limit).
   localparam int LO = ACC_FRAC;                      // the fraction's bits
   localparam int HI = ACC_BITS - ACC_FRAC;           // the integer's bits (the code)
   logic signed [ACC_BITS-1:0] p_zero, p_up, p_dn;    // f, f + K_P, f - K_P, as acc's step
   logic                       f_hi, f_lo;            // f + K_I or f - K_I would pass +-F_MAX
   logic signed [F_BITS-1:0]   f_next;
-  logic [ACC_BITS-1:0]        acc_next, p_sel;
-  logic [LO:0]                lo_sum;
-  logic [HI-1:0]              hi0, hi1;
+  logic [ACC_BITS-1:0]        p_sel;
+  logic [LO-1:0]              fr, fr_next;           // acc's fraction
+  logic [HI-1:0]              ir, ir_next;           // acc's integer part less cr
+  logic                       cr, cr_next;           // the fraction's carry of the last edge
+
+  assign acc = {ir + HI'(cr), fr};
 
   assign f_hi = (freq > F_BITS'(F_MAX - KI_P));
   assign f_lo = (freq < -F_BITS'(F_MAX - KI_P));
@@ -48,22 +56,26 @@ module lavrel_loopfilter import lavrel_pkg::*; #(
     else if (dn) f_next = f_lo ? -F_BITS'(F_MAX) : freq - F_BITS'(KI_P);
     else         f_next = freq;
     p_sel  = up ? p_up : dn ? p_dn : p_zero;
-    lo_sum = {1'b0, acc[LO-1:0]} + {1'b0, p_sel[LO-1:0]};
-    hi0    = acc[ACC_BITS-1:LO] + p_sel[ACC_BITS-1:LO];
-    hi1    = acc[ACC_BITS-1:LO] + p_sel[ACC_BITS-1:LO] + HI'(1);
-    if (force_en)  acc_next = {force_code, {ACC_FRAC{1'b0}}};
-    else if (run)  acc_next = {lo_sum[LO] ? hi1 : hi0, lo_sum[LO-1:0]};
-    else           acc_next = acc;
+    if (force_en) begin
+      ir_next = force_code; fr_next = '0; cr_next = 1'b0;
+    end else if (run) begin
+      {cr_next, fr_next} = {1'b0, fr} + {1'b0, p_sel[LO-1:0]};
+      ir_next = ir + p_sel[ACC_BITS-1:LO] + HI'(cr);
+    end else begin
+      ir_next = ir; fr_next = fr; cr_next = cr;
+    end
   end
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      acc <= '0; freq <= '0;
+      ir <= '0; fr <= '0; cr <= 1'b0; freq <= '0;
       p_zero <= '0; p_up <= ACC_BITS'(KP_P); p_dn <= -ACC_BITS'(KP_P);
     end else begin
       logic signed [F_BITS-1:0] f_new;
       f_new = (force_en || f_clear) ? '0 : run ? f_next : freq;
-      acc    <= acc_next;
+      ir     <= ir_next;
+      fr     <= fr_next;
+      cr     <= cr_next;
       freq   <= f_new;
       p_zero <= ACC_BITS'(freq);
       p_up   <= ACC_BITS'(freq) + ACC_BITS'(KP_P);

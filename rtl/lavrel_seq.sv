@@ -88,6 +88,7 @@ module lavrel_seq import lavrel_pkg::*; (
   logic [3:0]    nstate;
   logic          go, fresh;                   // a decision is pending; the first cycle of a state
   logic [3:0]    nst;                         // the decided next state
+  logic          st_traffic, nst_idle;        // state == ST_TRAFFIC and nst == ST_IDLE, registered with them
 
   assign cal_tick = (cal_wc == CB'(CAL_STEP_WORDS - 1));
   assign cal_meas = (cal_wc >= CB'(CAL_BLANK));
@@ -141,15 +142,17 @@ module lavrel_seq import lavrel_pkg::*; (
 
   // The decision is registered (go, nst) and applied on the next edge: every control below and every
   // counter starts from registers. A time-out flag computed from the last state's counter is ignored
-  // in the first cycle of a state (fresh).
-  assign lost = go && (state == ST_TRAFFIC) && (nst == ST_IDLE);
+  // in the first cycle of a state (fresh). lost comes from two decodes registered with state and nst, so
+  // that the event counters and flags it moves start from three registers (timing at the kit's slow
+  // corner: docs/failures.md, The flow's setup repair); a_lost_decode checks them.
+  assign lost = go && st_traffic && nst_idle;
   function automatic logic [LINK_EV_BITS-1:0] ev_inc(input logic [LINK_EV_BITS-1:0] n, input logic clr);
     if (clr) ev_inc = LINK_EV_BITS'(1);
     else     ev_inc = (n == '1) ? n : n + LINK_EV_BITS'(1);
   endfunction
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      state <= ST_IDLE; nst <= ST_IDLE; go <= 1'b0; fresh <= 1'b1;
+      state <= ST_IDLE; nst <= ST_IDLE; go <= 1'b0; fresh <= 1'b1; st_traffic <= 1'b0; nst_idle <= 1'b1;
       cal_wc <= '0; ticks <= '0; tmo <= '0; cal_phase <= 2'd0;
       lv_init <= 1'b0; lv_seed_outer <= 1'b0;
       flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0; train_words <= '0;
@@ -158,7 +161,7 @@ module lavrel_seq import lavrel_pkg::*; (
       nosig <= 1'b0; flag_los <= 1'b0; flag_lol <= 1'b0; ev_los <= '0; ev_lol <= '0;
       cause_los <= 1'b0; cause_lol <= 1'b0;
     end else if (!train_en || restart) begin
-      state <= ST_IDLE; nst <= ST_IDLE; go <= 1'b0; fresh <= 1'b1;
+      state <= ST_IDLE; nst <= ST_IDLE; go <= 1'b0; fresh <= 1'b1; st_traffic <= 1'b0; nst_idle <= 1'b1;
       cal_wc <= '0; ticks <= '0; tmo <= '0; cal_phase <= 2'd0;
       lv_init <= 1'b0; lv_seed_outer <= 1'b0;
       flag_cal <= 1'b0; flag_lock <= 1'b0; flag_adapt <= 1'b0; train_words <= '0;
@@ -177,6 +180,7 @@ module lavrel_seq import lavrel_pkg::*; (
         fine_wc <= fine_wc + 12'd1;
       end
       nst   <= nstate;
+      nst_idle <= (nstate == ST_IDLE);
       fresh <= go;
       tmo_cal   <= (tmo >= 16'(CAL_TIMEOUT - 1));
       tmo_wait  <= (tmo >= 16'(WAIT_TIMEOUT - 1));
@@ -201,6 +205,7 @@ module lavrel_seq import lavrel_pkg::*; (
       end
       if (go) begin
         state     <= nst;
+        st_traffic <= (nst == ST_TRAFFIC);
         cal_phase <= phase_of(nst);
         if (nst == ST_FAIL && state != ST_FAIL) begin
           if (state == ST_CAL_1 || state == ST_CAL_2 || state == ST_CAL_3) flag_cal <= 1'b1;
@@ -258,6 +263,9 @@ module lavrel_seq import lavrel_pkg::*; (
         else $error("lavrel_seq: illegal state %0d", state);
       a_fail_flagged: assert (state != ST_FAIL || flag_cal || flag_lock || flag_adapt)
         else $error("lavrel_seq: in ST_FAIL with no flag");
+      a_lost_decode: assert (st_traffic == (state == ST_TRAFFIC) && nst_idle == (nst == ST_IDLE))
+        else $error("lavrel_seq: registered decodes %0b %0b against state %0d, nst %0d", st_traffic, nst_idle,
+                    state, nst);
     end
   end
 

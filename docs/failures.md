@@ -1372,10 +1372,53 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   repair left short: clock latency 0.93 to 1.19 ns with 0.26 ns of skew at slow, the repair's setup
   margin 0.2 ns, placement density 0.65 (flow/config.mk). The cause is the slow corner's thin margin
   across the logic, not one path.
-- **Fix:** not yet made. Each RTL fix above (the calibration sum, the register read, the LOS popcount) is
-  exact and is kept; the next step is one that moves every such path at once (the repair's margin and
+- **Fix:** made in the section "The flow's setup repair" below (the cause was the repair's buffer
+  chains). Each RTL fix above (the calibration sum, the register read, the LOS popcount) is
+  exact and is kept; the next step was to be one that moves every such path at once (the repair's margin and
   placement density, or a register in each of the remaining groups: the loop filter's accumulator, the
   level loop's outer seeds, the threshold targets), run through the flow before the next `.ci/run`.
 - **Trial, not kept (branch flowm):** `make flow` on 168ea75's RTL with the repair's setup margin 0.4 ns
   in place of 0.2 (flow/config.mk): setup slack at slow -0.2752 ns, worse (hold slow 0.3060, setup fast
   1.6493, hold fast 0.0991 ns). A larger margin alone does not close it.
+
+## The flow's setup repair: buffer chains on the worst paths (setup at slow)
+- **What failed:** `make flow` missed setup at slow on four netlists of the same function in a row, by
+  0.11 to 0.20 ns, each time on other one-cycle paths (the sections above). Rerun on the RTL of 168ea75
+  (commit 0fc9554, the same RTL; this session's machine, quiet): -0.1963 ns again, the same figure.
+- **Cause:** the stock flow's setup repair after the clock tree (repair_timing with its default moves)
+  put chains of 14 to 17 sg13g2_buf_1 in series on the paths it was repairing: each of the five worst
+  routed paths (u_th.tl_ext_r[3] and [2], u_lf.acc[6] and [5], u_lv.x0_r[3]; -0.196 to -0.164 ns) runs
+  through such a chain of about 1.4 ns (names rebufferNNNN, consecutive; none in the placed block
+  before the clock tree, 100 after it; a report of the worst path of each endpoint, OpenSTA on the
+  routed block at the slow library with the flow's slow-corner parasitics, and on the clock tree's
+  block with placement parasitics, where the same paths stood at -0.221 to -0.126 ns while the
+  repair's own log gave +0.100 at its end). The later repairs (after global routing) start from there
+  and stopped at -0.566 ns in their own estimate. The thin margin across the logic that the sections
+  above blamed is these chains, wherever the repair left them.
+- **Trials** (`make flow` on commit 0fc9554 with flow/config.mk or the RTL changed, one worktree a
+  trial; setup slack at slow, routed, the flow's own figure; hold at slow and fast stayed 0.22 to 0.31 and
+  0.08 to 0.10 ns, setup at fast 1.65 to 1.67 ns):
+  - the documented SETUP_REPAIR_SEQUENCE (the flow's variables.yaml): no effect, the log's move sequence
+    unchanged; its scripts read SETUP_MOVE_SEQUENCE (stopped after the clock tree);
+  - SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone (no buffer moves): -0.0013 ns at u_lf.acc[14], none of
+    the 40 worst paths through a rebuffer cell; the clock tree's repair ended at +0.019 ns;
+  - the same with sizedown and split: -0.0381 ns;
+  - the first with the setup margin 0.4 ns: -0.0064 ns;
+  - the first with the loop filter's acc as three sums (one per vote) in carry-select parts:
+    +0.0023 ns, u_lf.acc[14] still the worst; not kept;
+  - the first with MATCH_CELL_FOOTPRINT = 0 on make's command line (the platform sets 1, after the
+    design's config): +0.0104 ns; with the three-sum loop filter -0.0270 ns;
+  - that with the loop filter's fraction carry one edge behind (below): +0.0009 ns, the worst now
+    u_seq.ev_los[5] (the lost decode) and the loop filter at +0.067 ns;
+  - that with the sequencer's lost from registered decodes (below): +0.0742 ns; route violations 0,
+    hold at slow 0.2961, setup at fast 1.6620, hold at fast 0.0968 ns, 440 hold buffers, 16,449 cells,
+    306,957 um^2, logic power 111.80 mW (typical library, traffic; 118.91 on 0fc9554), 3312 CPU s.
+- **Fix:** flow/config.mk: SETUP_MOVE_SEQUENCE = unbuffer,sizeup,swap,clone; flow/run_flow.py:
+  MATCH_CELL_FOOTPRINT=0 given to the stock flow (its measured effect is within the spread of these
+  trials, +0.012 and -0.029 ns; kept with the run that passed). RTL, each exact (the same function and
+  latency; `make logic` prints the same 195 figures as on 0fc9554, and the loop filter against the
+  old one 4,000,000 random cycles with no difference in acc or f, a throwaway bench not kept):
+  rtl/lavrel_loopfilter.sv holds acc as its fraction, its integer part and the fraction's last carry,
+  acc = {ir + cr, fr}, so that the carry enters the integer part one edge later inside its own add;
+  rtl/lavrel_seq.sv takes lost from two decodes registered with state and nst (assertion
+  a_lost_decode).

@@ -441,3 +441,12 @@ unpatched copy reports none.
   sum the next cycle) in place of a popcount of 16 in one cycle: the same count at the same cycle
   (tb/logic's LOS detection words unchanged). The flow in the `.ci/run` of 8b87a10 had missed setup at
   slow by 0.175 ns at u_cap.ol through that popcount.
+- Loop filter: acc is held as its fraction, its integer part and the fraction's last carry, acc =
+  {ir + cr, fr}; the carry enters the integer part one edge later, inside its own 6-bit add, and the PI
+  pins are decoded from ir + cr (one increment after the registers). The same acc at every edge (the
+  old and the new module side by side, 4,000,000 random cycles of votes, runs, forces and clears: no
+  difference; a bench not kept) and the same figures in make logic.
+- Sequencer: lost (the move from TRAFFIC to IDLE) comes from two decodes registered with state and nst
+  (state == TRAFFIC, nst == IDLE; assertion a_lost_decode), in place of the decodes after the
+  registers; the same cycle. With the flow's setup repair changed (docs/failures.md, The flow's setup
+  repair), these two paths were the slow corner's worst.
