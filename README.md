@@ -24,18 +24,20 @@ at every corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit c260ae0 on a clean clone with an empty HOME (`make
+Every figure below is from the `.ci/run` of commit bdf38e6 on a clean clone with an empty HOME (`make
 test`: the unit tests, `make logic` and `signoff/pi.toml` beside `signoff run -j 8 signoff/lavrel.toml`,
-8 cores, no other work on the machine), called "run 11" here and in `signoff/pending`, unless the row names
-another run. Run 11 carries the energy savings of this landing (the CTLE at 2 mA a side, the PI DACs at half
-their LSB, div2 #2 without its unused followers, the gray decoders at half current; `docs/failures.md`,
-Energy per bit: the savings together). Transistor figures are from ngspice on the blocks' schematics with
+8 cores, no other work on the machine), called "run 14" here and in `signoff/pending`, unless the row names
+another run. Run 14 carries the threshold adaptation that weighs each level's neighbour classes alike, the
+offset calibration's 32-step average, and the logic's timing closure at slow (`docs/failures.md`, The
+flow's setup repair); the energy savings of run 11 (the CTLE at 2 mA a side, the PI DACs at half their LSB,
+div2 #2 without its unused followers, the gray decoders at half current; `docs/failures.md`, Energy per
+bit: the savings together) are unchanged. Transistor figures are from ngspice on the blocks' schematics with
 estimated wire loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted
 (capacitance); model figures are from the real-number model with its parameters from block simulations at
 the corner. The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's
 devices are noiseless in a transient). The lane ran on the codes that the logic found on the model at each
 corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
-LSB): typ 2 / 7 / 30, 96; slow 1 / 2 / 37, 89; slow_cold 1 / 5 / 28, 97; fast 2 / 9 / 34, 91. The two
+LSB): typ 2 / 6 / 30, 96; slow 1 / 2 / 37, 90; slow_cold 1 / 7 / 27, 98; fast 2 / 9 / 34, 91. The two
 device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane
 (`signoff/pending`).
 
@@ -44,17 +46,17 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 171.8 / 175.9 / 178.7 / 161.0 mV | schematic | yes |
-| eye_width | >= 0.25 UI | 0.562 / 0.625 / 0.594 / 0.578 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.20, slow_cold 10.38, fast 12.42; run 9 before the savings: 12.52 at typ) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 2.50 / 2.59 / 2.70 % | model against schematic | yes |
+| eye_height | >= 60 mV | 171.4 / 176.0 / 176.7 / 161.1 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.562 / 0.625 / 0.578 / 0.578 UI | schematic | yes |
+| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.21, slow_cold 10.37, fast 12.42; run 9 before the savings: 12.52 at typ) | schematic | yes |
+| model_agreement | <= 20 % | 2.78 / 2.50 / 3.78 / 2.70 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 1.39 / 2.05 / 1.38 / 0.73 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.94 / 4.70 / 5.01 / 5.23 deg | extracted PI | yes |
 | threshold_error | <= 10 mV | 8.10 / 7.78 / 8.84 / 7.15 mV (worst of 10 samples) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.16 / 1.16 / 1.20 / 1.20 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.20 / 1.20 / 1.20 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 10.55 / 10.35 / 11.24 / 10.53 us | model | yes |
+| train_time | <= 20 us | 11.65 / 11.54 / 11.97 / 11.68 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -65,20 +67,20 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 | reset_checked | >= 1 | 410 | RTL (Icarus) | yes |
 | flow_route_violations | 0 | 0 | OpenROAD flow | yes |
 | flow_derate | >= 5 % | 5 % | OpenROAD flow | yes |
-| flow_setup_slow | >= 0 ns | 0.0886 ns | OpenROAD flow, slow library, maximum RC | yes |
-| flow_hold_slow | >= 0 ns | 0.2984 ns | OpenROAD flow, slow library, maximum RC | yes |
-| flow_setup_fast | >= 0 ns | 1.585 ns | OpenROAD flow, fast library, minimum RC | yes |
-| flow_hold_fast | >= 0 ns | 0.0926 ns | OpenROAD flow, fast library, minimum RC | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 11: SIGNOFF PASS) | extracted PI | yes |
+| flow_setup_slow | >= 0 ns | 0.0742 ns | OpenROAD flow, slow library, maximum RC | yes |
+| flow_hold_slow | >= 0 ns | 0.2961 ns | OpenROAD flow, slow library, maximum RC | yes |
+| flow_setup_fast | >= 0 ns | 1.662 ns | OpenROAD flow, fast library, minimum RC | yes |
+| flow_hold_fast | >= 0 ns | 0.0968 ns | OpenROAD flow, fast library, minimum RC | yes |
+| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 14: SIGNOFF PASS) | extracted PI | yes |
 | soa_vce | <= 1.6 V | not yet printed by the lane (block bench: 1.70 V at fast in the cml2cmos tail) | schematic | pending |
 | soa_vbc | <= 0.4 V (typ, slow) | not yet printed by the lane (block bench: 0.52 to 0.54 V at the slicer's clock switches) | schematic | pending |
 
-`docs/datasheet.md` holds the same run's figures (run 11's), written by `make datasheet` from its tables
-(`make datasheet RUN=build/signoff COMMIT=c260ae0` on run 11's clone). The jitter tolerance against frequency (`make jtol`,
+`docs/datasheet.md` holds the same run's figures (run 14's), written by `make datasheet` from its tables
+(`make datasheet RUN=build/signoff COMMIT=bdf38e6` on run 14's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, made on commits ee09bfe and 903b48d (the RTL changed after
-ee09bfe only where the function and latency stay the same: docs/failures.md; this landing's logic and
-model, the parameters of `tests/cases/model_typ` written at 825ac8b): 1.176 / 1.260 UIpp at 1 MHz at
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit bdf38e6 (this landing's logic and
+model, the parameters of `tests/cases/model_typ` written at 825ac8b; the same table and trace as on ee09bfe
+and 903b48d, whose RTL differs only where function and latency stay the same): 1.176 / 1.260 UIpp at 1 MHz at
 +200 / -200 ppm, 0.196 / 0.168 UIpp at 3 MHz (the CDR's peaking, still open), 0.252 / 0.308 UIpp at 10 MHz.
 
 ### Traffic that is not PRBS7: the stress set
@@ -86,7 +88,7 @@ model, the parameters of `tests/cases/model_typ` written at 825ac8b): 1.176 / 1.
 `make stress` trains the logic on the model on PRBS7 and then sends each case of
 `tests/cases/stress/set.csv` (runs of each of the four levels, of 16 to 512 symbols every 64 to 4096, level
 mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words at +200 and -200 ppm with
-1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit ee09bfe; model, the
+1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit bdf38e6, the same table as on ee09bfe; model, the
 parameters of `tests/cases/model_typ` and `model_slow`). Each level's estimate now weighs its four
 neighbour classes alike (docs/logic.md, Thresholds): no decision error in any run (974 at typ with the
 level loop before), every case at slow within 1e-12 (worst 2.5e-13), and at typ 5 of 16 cases above it
@@ -97,38 +99,40 @@ the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow.
 
 ### The logic's flow since the design review
 
-The flow rows above are run 11's (the same figures as the flow run of f82936b below). Since commit ed47deb the flow bench
-(flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum RC (the kit's RC
-spread on the flow's extraction), checks that check_setup is clean, counts electrical violations, and
-gives the logic's power. Its run on commit f82936b (`signoff sim signoff/lavrel.toml flow --corner typ`,
-this landing's RTL, routed and extracted, 5 % derate), beside the run on commit ed47deb (the RTL before
-the checker, supervision and register changes):
+The flow rows above are run 14's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
+routed and extracted, 5 % derate; the same figures as `make flow` on the same tree before it). Since commit
+ed47deb the flow bench (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum
+RC (the kit's RC spread on the flow's extraction), checks that check_setup is clean, counts electrical
+violations, and gives the logic's power. Since this landing the setup repair makes no buffer insertion,
+downsizing or load splitting (flow/config.mk, SETUP_MOVE_SEQUENCE) and may resize to another cell outline
+(flow/run_flow.py, PLATFORM_OVERRIDES): with the stock moves it had put chains of 14 to 17 buf_1 in series on
+the worst paths, and four netlists in a row missed setup at slow by 0.11 to 0.20 ns (docs/failures.md, The
+flow's setup repair).
 
-| figure | flow run of f82936b | flow run of ed47deb | before (flow run of da2c74d, the old script) |
+| figure | run 14 (bdf38e6) | flow run of f82936b (run 11's RTL) | flow run of ed47deb |
 |---|---|---|---|
-| setup / hold at slow (maximum RC) | +0.0886 / +0.2984 ns | +0.0279 / +0.2757 ns | +0.1974 / +0.2933 ns (nominal RC) |
-| setup / hold at fast (minimum RC) | +1.5847 / +0.0926 ns | +1.6104 / +0.0974 ns | +1.5766 / +0.0957 ns (nominal RC) |
+| setup / hold at slow (maximum RC) | +0.0742 / +0.2961 ns | +0.0886 / +0.2984 ns | +0.0279 / +0.2757 ns |
+| setup / hold at fast (minimum RC) | +1.6620 / +0.0968 ns | +1.5847 / +0.0926 ns | +1.6104 / +0.0974 ns |
 | route violations | 0 | 0 | 0 |
-| check_setup_issues | 0 | 0 | 1 at each corner (rst_n had no input delay; the old script ran no check_setup) |
-| electrical_violations (slow + fast + finish report) | 0 | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each | 1 in the finish report (place4735/X, fanout 10), not read by the old script |
-| hold buffers | 392 | 360 | 434 |
-| clock tree insertion delay at slow / fast | 0.933 to 1.220 / 0.410 to 0.532 ns | 0.816 to 1.083 / 0.362 to 0.477 ns | |
-| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 108.39 mW (99.9 % of register outputs and inputs annotated) | 101.7 mW | |
-| vectorless power at slow / fast | 80.8 / 123.6 mW | 77.1 / 118.0 mW | 75.5 / 116 mW (the flow's report) |
-| cells, area | 15935, 2.94e5 um^2 | 14774, 2.75e5 um^2 | 14643, 273,087 um^2 |
-| CPU | 8227 s (flow_cpu_s: stock flow 8107, timing 42, power 79); 54 minutes of wall time | 7909 s | 6976 s |
+| check_setup_issues | 0 | 0 | 0 |
+| electrical_violations (slow + fast + finish report) | 0 | 0 | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each |
+| hold buffers | 440 | 392 | 360 |
+| clock tree insertion delay at slow / fast | 0.936 to 1.217 / 0.410 to 0.537 ns | 0.933 to 1.220 / 0.410 to 0.532 ns | 0.816 to 1.083 / 0.362 to 0.477 ns |
+| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 111.80 mW (99.9 % of register outputs and inputs annotated) | 108.39 mW | 101.7 mW |
+| vectorless power at slow / fast | 83.2 / 127.2 mW | 80.8 / 123.6 mW | 77.1 / 118.0 mW |
+| cells, area | 16449, 3.07e5 um^2 | 15935, 2.94e5 um^2 | 14774, 2.75e5 um^2 |
+| CPU | 4234 s (flow_cpu_s: stock flow 4165, timing 24, power 45) | 8227 s, shared machine | 7909 s, shared machine |
 
-All three runs were made on a machine shared with other benches (load 8 to 16). The worst setup path at
-slow is the clock recovery's vote into the loop filter, u_pd.dn to u_lf.acc[14] (run of ed47deb), with the
-capture clock ahead of the launch: the place to pipeline when the logic grows. The run of f82936b places
-on 2 threads and runs the clock tree, global and detailed routing on 8 (ROUTE_THREADS); its detailed
-router met the same violations at every iteration as the flow run of run 8 (5427, 1937, 1805, 33, 0, then
-21, 0). The q inputs' delays come from cmos_dmx14's measured clock-to-q (0.198 to 0.492 ns over the four
-corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF, plus an estimated 22 fF of
-route), both schematic, in flow/constraint.sdc.
-The logic's 108.39 mW at typ is 5.4 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 11): 16.8 pJ/bit
-with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only. Run 11's flow
-bench gave the same figures as the flow run of f82936b (the same RTL), in 7416 CPU s.
+The worst setup paths at slow on this RTL run from the sequencer's state into the level loop's level
+estimates (u_seq.state[2] to u_lv.lvl_flat[4], +0.074 ns; a report of every endpoint's worst path on the
+block of `make flow` on the same tree, OpenSTA at the slow library with the flow's slow-corner parasitics):
+the place to pipeline when the logic grows. The loop filter and the sequencer's lost decode, the worst
+after the repair's change, were restructured with the same function and latency (docs/logic.md, Changes). The flow places on 2 threads and runs the clock tree, global and
+detailed routing on 8 (ROUTE_THREADS). The q inputs' delays come from cmos_dmx14's measured clock-to-q
+(0.198 to 0.492 ns over the four corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF,
+plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
+The logic's 111.80 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 14): 17.0 pJ/bit
+with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
 
 ## Tools and set-up
 
@@ -163,35 +167,37 @@ parameters in `tests/cases/`), `logic`, `reset`, `flow`, `layout`, `pi`, `channe
 
 ## What the runs cost
 
-Run 11, the `.ci/run` of commit c260ae0 on a clean clone with an empty HOME, on this project's 8-core
-machine with no other work: green (`SIGNOFF OPEN` for lavrel: 26 of 28 rows met, the two open ones soa_vce
-and soa_vbc, which the lane does not yet print; `SIGNOFF PASS` for pi), 1 h 41 min 50 s of wall time and
-37,430 CPU s (user 37,117, system 313; `/usr/bin/time`), the spec step of `signoff run` 5605 s and its
-faults 499 s. CPU seconds below are the benches' own figures (each ngspice run on one thread; the lane's
-transient alone as `lane_cpu_s`). The machine was saturated for most of the run (load 9 to 15: four lanes,
-the other benches, the flow's routing on 8 threads, pytest and the logic's benches), so they are loaded
-figures; run 7 (the `.ci/run` of 7b9f7f0) is the last quiet one:
+Run 14, the `.ci/run` of commit bdf38e6 on a clean clone with an empty HOME, on this session's 8-core machine
+with no other work for its first 40 minutes: green (`SIGNOFF OPEN` for lavrel: 26 of 28 rows met, the two
+open ones soa_vce and soa_vbc, which the lane does not yet print; faults 3 of 3; `SIGNOFF PASS` for pi),
+52 min 15 s of wall time and 19,331 CPU s (user 19,121, system 210; `/usr/bin/time`), the spec step of
+`signoff run` 2956 s and its faults 175 s. CPU seconds below are the benches' own figures (each ngspice run
+on one thread; the lane's transient alone as `lane_cpu_s`); the load was 10 to 14 while the four lanes,
+the flow and the other benches ran together, and the last 20 minutes only the lane at fast ran (a model
+bench beside it on one worktree, the stress set on the doublet of docs/failures.md, at the end). This
+machine ran the same benches in 0.56 to 0.73 times the CPU of run 7 and about half of run 11's, so its
+figures are not comparable with the earlier runs' as a measure of the design:
 
-| bench | run 11 (c260ae0), CPU per corner (typ / slow / slow_cold / fast) | run 7 (quiet) | note |
-|---|---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 3448 / 3112 / 4012 / 5146 s; typ's transient 57 minutes of wall time | 2979 / 2504 / 3266 / 3762 s | over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
-| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | some 8 minutes of wall time | about 8 minutes | typ's PI delay deck found no operating point and ran from a power-up (200 s) |
-| pi (64 codes, one transient) | 143 / 140 / 166 / 192 s (ngspice) | | |
-| model | 456 / 474 / 462 / 490 s (`cpu_s_total`) | 354 / 372 / 339 / 381 s | |
-| drift | 881 / 834 / 836 / 901 s (`cpu_s_total`) | 727 / 680 / 692 / 770 s | four block sets a corner |
-| slicer_mc | 31 to 47 s a sample (10 samples a corner) | 38 s a sample | |
-| logic | 121 s (no corners) | 74 s | 14 cases |
-| flow | 7416 s (no corners, `flow_cpu_s`) | 3433 s | 8227 s in the flow run of f82936b (shared machine) |
-| unit tests (pytest), beside the sign-off at nice 10 | 187 tests, 42 min 52 s of wall time | | |
-| `signoff/pi.toml`, beside it | spec step 601 s of wall time, SIGNOFF PASS | some 6 minutes | |
+| bench | run 14 (bdf38e6), CPU per corner (typ / slow / slow_cold / fast) | run 11 (c260ae0, loaded) | run 7 (quiet) | note |
+|---|---|---|---|---|
+| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 2038 / 1787 / 2271 / 2758 s | 3448 / 3112 / 4012 / 5146 s | 2979 / 2504 / 3266 / 3762 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | some 3.5 minutes of wall time | some 8 minutes | about 8 minutes | |
+| pi (64 codes, one transient) | 56 / 56 / 65 / 74 s (ngspice) | 143 / 140 / 166 / 192 s | | |
+| model | 206 / 207 / 207 / 221 s (`cpu_s_total`) | 456 / 474 / 462 / 490 s | 354 / 372 / 339 / 381 s | |
+| drift | 407 / 394 / 391 / 412 s (`cpu_s_total`) | 881 / 834 / 836 / 901 s | 727 / 680 / 692 / 770 s | four block sets a corner |
+| slicer_mc | 14.5 to 22.4 s a sample (10 samples a corner; 687 s in all) | 31 to 47 s a sample | 38 s a sample | |
+| logic | 62 s (no corners) | 121 s | 74 s | 14 cases |
+| flow | 4234 s (no corners, `flow_cpu_s`) | 7416 s | 3433 s | |
+| unit tests (pytest), beside the sign-off at nice 10 | 204 tests, 20 min 56 s of wall time | 187 tests, 42 min 52 s | | |
+| `signoff/pi.toml`, beside it | spec step 242 s of wall time, SIGNOFF PASS | 601 s | some 6 minutes | |
 
-Records made outside CI, on commit ee09bfe (model; a machine shared with the flow and block benches): `make
-stress JOBS=4` 4803 CPU s for its 68 runs (about 10 minutes of wall time), `make jtol JOBS=4` for its ten
-(frequency, offset) pairs 4900 CPU s (the sum of its runs), `make train` under a minute.
+Records made outside CI, on commit bdf38e6 (model; run 14's machine, the two side by side after it): `make
+stress JOBS=4` 1815 CPU s for its 68 runs, `make jtol JOBS=4` for its ten (frequency, offset) pairs 1998 CPU s
+(the sum of its runs), `make train` under a minute (on ee09bfe, a slower shared machine: 4803 and 4900 s).
 
 Run 9 (the `.ci/run` of 580aac2, before the energy savings) ended SIGNOFF FAIL: its lane at fast hit the
 bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); since then fast runs at 3 ps
-from the start, and run 11's lane at fast took 5146 CPU s.
+from the start, and run 14's lane at fast took 2758 CPU s (run 11's 5146).
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
 reset, flow), and the faults follow the whole spec check. `make test` runs the unit tests, the logic's
@@ -223,8 +229,8 @@ rerun since), or the block's header where a bench does not print a current.
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 82.91 mA from vcc and 17.08 mA from vdd (slow 78.47 / 15.53 mA,
-slow_cold 80.30 / 14.78 mA, fast 85.67 / 18.73 mA; run 11, schematic), 227.8 mW at typ against the 360 mW
+The whole slice in the lane at typ: 82.86 mA from vcc and 17.14 mA from vdd (slow 78.47 / 15.59 mA,
+slow_cold 80.36 / 14.59 mA, fast 85.67 / 18.68 mA; run 14, schematic), 227.7 mW at typ against the 360 mW
 of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before this landing's energy savings).
 
 ## Pins of `lavrel_rx`
@@ -262,7 +268,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of run 13's lane at typ, commit 8b87a10, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of run 14's lane at typ, commit bdf38e6, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
   PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
   (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote at commit

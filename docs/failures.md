@@ -1422,3 +1422,22 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   acc = {ir + cr, fr}, so that the carry enters the integer part one edge later inside its own add;
   rtl/lavrel_seq.sv takes lost from two decodes registered with state and nst (assertion
   a_lost_decode).
+- **Run 14** (the `.ci/run` of bdf38e6, this RTL and flow configuration, clean clone, empty HOME): the flow
+  bench gave the same figures, +0.0742 ns at slow, in 4234 CPU s; SIGNOFF OPEN only for soa_vce and
+  soa_vbc (README, What the runs cost).
+
+## The CTLE's doublet on the model: the stress set at typ (branch dbl2)
+- **What was asked:** whether the doublet of "The CTLE's low-frequency doublet at every corner" (built at
+  block level only) removes the stress set's misses at typ (signoff/pending, stress_set_typ).
+- **Run:** branch dbl2 from bdf38e6, spice/ctle.sp with the same rppd (w 1u, l 8.2u) and cap_cmim (16.9u
+  square) across the emitters; `make model_case CORNER=typ` (the model's parameters from block
+  simulations at typ: fe.par alone changed, slicer.par and pi.par the same); `python3
+  benches/model_stress.py --corners typ --jobs 5` on them (the logic of bdf38e6, its nominal codes from
+  before the doublet; 34 runs, 1062 CPU s; beside run 14's last lane). Model, not a lane.
+- **Figures:** every case met: 0 errors, worst estimate 1.4e-38 (the mix of 50 % -3, +200 ppm; 1.5e-9
+  without the doublet), least margin 11.8 sigma (3.3 without); the run cases 1.5e-42 or below; PRBS7
+  1.1e-50 and 2.3e-50 at +200 / -200 ppm (3.1e-24 and 4.1e-25 without). The mean outer thresholds
+  under each case within 4.1 mV of PRBS7's in the run cases and 8.0 mV in all (pattern_8).
+- **Not yet done:** the model's slow parameters, the stress set at slow, slicer_mc's levels, the logic's
+  nominal codes, the lane at every corner, make frontend_tail (it stops on these parameters: no tail
+  time constant to fit at boost 2, the tail changes sign past UI 8), and the datasheet.
