@@ -95,7 +95,9 @@ level loop before), every case at slow within 1e-12 (worst 2.5e-13), and at typ 
 at both offsets (worst 1.5e-9, the mix of 50 % -3). In the run cases that miss, the thresholds sit
 within 1.4 mV of where PRBS7 puts them (3.5 mV in every run case): those misses are the front end's ISI
 after a run (its slow tail); the mix's is the low threshold mirrored about zero (11 mV): `signoff/pending`, stress_set_typ. PRBS7 on
-the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow.
+the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow. With the CTLE's doublet (branch
+dbl2, not landed: the model's parameters at typ from it, the same logic) every case at typ met, worst
+1.4e-38, no error (model; `signoff/pending`, ctle_tail_doublet, says what it still needs).
 
 ### The logic's flow since the design review
 
