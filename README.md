@@ -96,8 +96,9 @@ at both offsets (worst 1.5e-9, the mix of 50 % -3). In the run cases that miss, 
 within 1.4 mV of where PRBS7 puts them (3.5 mV in every run case): those misses are the front end's ISI
 after a run (its slow tail); the mix's is the low threshold mirrored about zero (11 mV): `signoff/pending`, stress_set_typ. PRBS7 on
 the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow. With the CTLE's doublet (branch
-dbl2, not landed: the model's parameters at typ from it, the same logic) every case at typ met, worst
-1.4e-38, no error (model; `signoff/pending`, ctle_tail_doublet, says what it still needs).
+dbl2, the model's parameters from it, the same logic) every case met at typ and slow, worst 4.6e-38 and
+2.0e-43, no error (model); not landed: its `.ci/run` (run 15) missed threshold_error and stopped the lane
+at slow_cold, the +3 level beyond the error slicer's range (`signoff/pending`, ctle_tail_doublet).
 
 ### The logic's flow since the design review
 
