@@ -1441,3 +1441,43 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Not yet done:** the model's slow parameters, the stress set at slow, slicer_mc's levels, the logic's
   nominal codes, the lane at every corner, make frontend_tail (it stops on these parameters: no tail
   time constant to fit at boost 2, the tail changes sign past UI 8), and the datasheet.
+
+## The CTLE's doublet: the model's parameters at slow (branch dbl2)
+- **What failed:** `make model_case CORNER=slow` on the doublet (branch dbl2): model_params stops with
+  "step_table: the step moves by 0.25% after 45 UI" (its limit 0.2 %).
+- **Cause:** the model's front-end step table spans 45 UI (FE_SPAN_UI in benches/model_params.py and
+  model/lavrel_model_pkg.sv, "within 0.1 % of its end value"); with the doublet (Rd Cd about 0.95 ns at
+  typ, +24 % at the slow cards) the slow corner's step has not settled to 0.2 % there. At typ the table
+  passed (make model_case CORNER=typ).
+- **Fix:** the table spans 60 UI (FE_SPAN_UI in benches/model_params.py and model/lavrel_model_pkg.sv;
+  the model's line ring of 128 transitions holds 60 + 16 UI); `make model_case CORNER=slow` and `CORNER=typ`
+  then pass (fe.par alone changes at each). The model's CPU grows with the span (the sum runs over the
+  boundaries inside it). Made on this branch before it:
+  slicer_mc's LEVELS_MV from frontend_tb_eye at typ on the doublet (-343.24 / -116.31 / +118.65 /
+  +341.29 mV, best eye 193.62 mV at boost 2, the figures of cd29b08 again; its known-answer tests pin
+  their own levels), benches/frontend_tail.py prints tail_sign_ui where the tail changes sign in place of
+  stopping, and spice/ctle.sp's header describes the doublet.
+- **Then** (the model's records on 6f53c98, the table at 60 UI, parameters at typ and slow from the
+  doublet): `make stress` met every case at both corners, 0 errors, worst 4.6e-38 at typ and 2.0e-43 at
+  slow (2289 CPU s for 68 runs); `make jtol` 1.232 / 1.232 UIpp at 1 MHz, 0.224 / 0.196 at 3 MHz, 0.280 /
+  0.336 at 10 MHz (1955 CPU s); make train: tx_ready at 6.331 us, trained. The logic's nominal codes
+  (rtl/lavrel_pkg.sv: LV_NOM_IN for +-107 mV, TH_NOM_OUT for +-213 mV) are from before the doublet (about
+  +-117 and +-230 mV now); they are the adaptation's start and were not changed. The lane, drift and
+  slicer_mc on the doublet: the .ci/run of this branch.
+
+## Run 15: the .ci/run of branch dbl2 (the CTLE's doublet), two failures
+- **What failed** (`.ci/run` of 1e59bf8 on a clean clone, empty HOME): threshold_error 10.40 mV at
+  slow_cold sample 2 (limit 10; 8.84 mV on the same sample without the doublet), at o2: er's toggle for
+  the +3 level at code 127, the end of its range (level_code_3 = 127), so the high threshold was
+  extrapolated from the inner spacing (target_err_2 -4.24 mV) and o2's own error added to it; and the
+  lane at slow_cold stopped in its block step: "codes_for: 375.9 mV needs code 131, beyond the tdac's
+  0..127" (the +3 level at slow_cold, boost 2, 375.9 mV with the doublet; the block set's best boost 2
+  there, eye 194.5 mV). The model, drift and the logic bench met every row on it (model: trained, 11.7 to
+  12.3 us, jtol 1.16 to 1.24 UIpp at 1 MHz; drift 0 errors; logic 0 failures; pi.toml SIGNOFF PASS).
+- **Cause:** the doublet lifts every level by some 6 % (the gain from 166 MHz to 1 GHz that the tail
+  lacked), and the error slicer's range (its fixed offset of +26 LSB and 127 codes) no longer reaches the
+  +3 level at slow_cold: 19 mV of margin at boost 1 in frontend_tb_eye, none at boost 2 or with a
+  sample's mismatch. The design review's rule "without costing a row" is not met as sized.
+- **Fix:** not yet made. The lead: keep the levels where they were, the CTLE's gain some 0.5 dB lower
+  with the doublet (its loads or Rs), so that er's range and the logic's nominal codes stay as they are;
+  or er's fixed offset raised. Then the block benches, slicer_mc and the lane again.
