@@ -1481,3 +1481,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Fix:** not yet made. The lead: keep the levels where they were, the CTLE's gain some 0.5 dB lower
   with the doublet (its loads or Rs), so that er's range and the logic's nominal codes stay as they are;
   or er's fixed offset raised. Then the block benches, slicer_mc and the lane again.
+- **The lanes that ran** (run 15, schematic, 320 symbols each): 0 errors at typ, slow and fast; smallest
+  eye 194.91 mV and 0.594 UI at typ (171.44 mV, 0.5625 UI in run 14), 188.60 mV and 0.672 UI at slow
+  (175.96, 0.625), 183.51 mV and 0.578 UI at fast (161.05, 0.578); energy 11.387 / 10.219 / 12.420
+  pJ/bit; lane CPU 1868 / 1675 / 2583 s. The whole run 49 min 38 s, SIGNOFF FAIL (spec 20 of 28: the
+  five rows the lane at slow_cold gives, threshold_error, and soa_vce / soa_vbc as before).
