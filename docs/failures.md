@@ -1486,3 +1486,13 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   (175.96, 0.625), 183.51 mV and 0.578 UI at fast (161.05, 0.578); energy 11.387 / 10.219 / 12.420
   pJ/bit; lane CPU 1868 / 1675 / 2583 s. The whole run 49 min 38 s, SIGNOFF FAIL (spec 20 of 28: the
   five rows the lane at slow_cold gives, threshold_error, and soa_vce / soa_vbc as before).
+- **Trial after run 15** (branch dbl2, the CTLE loads 1.92u long in place of 2.04u, about 141 ohm in
+  place of 150, with the doublet; `signoff sim signoff/lavrel.toml frontend_tb_eye --corner C` at each
+  corner, schematic; nothing else run on it): best eye 182.06 / 179.40 / 183.81 / 176.59 mV at boost 2 / 1
+  / 2 / 2 (typ / slow / slow_cold / fast; 170.5 / 178.8 / 183.4 / 167.7 without the doublet, 193.6 /
+  189.7 / 194.6 / 186.9 with it at 150 ohm), widths 0.578 / 0.703 / 0.578 / 0.578 UI at those boosts;
+  levels at boost 2 at typ -321.94 / -109.08 / +111.25 / +320.50 mV, back to those before the doublet;
+  at slow_cold the +3 level at boost 2 is 353.6 mV (375.9 in run 15), within er's codes by an estimate
+  of some 6 mV; input pair VCE at most 1.49 / 1.41 / 1.52 / 1.55 V. Not yet run: ctle_tb_ac (the output
+  common mode rises some 18 mV with the smaller drop), the model parameters, the stress set, slicer_mc,
+  the lane.
