@@ -13,8 +13,8 @@ prints, per boost b:
                           last point the step holds its last value, as the model reads it.
     tail_tau_ui_b<b>      the tail's time constant, UI: the fit p_k = A exp(-k / tau) over the taps of UI 8
                           to 30 (least squares of ln |p_k| weighted by p_k^2; past the reflections of UI 2
-                          to 7). A tap of that window that is zero or of the other sign than the
-                          window's first stops the script (no figure).
+                          to 7). A tail whose taps of that window change sign has no time constant: a
+                          comment line says so and where (no figure), as in benches/frontend_tail_ac.py.
 The figures are the model's (the parameter folder's origin line says its corner and run); the AC of the
 transistor front end itself, CTLE and channel apart, is benches/frontend_tail_ac.py.
 
@@ -114,7 +114,13 @@ def folder_figures(folder):
         key = f"step_s0_b{b}"
         if key not in par:
             raise TailError(f"fe.par has no {key}")
-        out[b] = pulse_figures(par[key], dt)
+        try:
+            out[b] = pulse_figures(par[key], dt)
+        except TailError as e:
+            if "other sign" not in str(e):
+                raise
+            out[b] = pulse_figures(par[key], dt, fit_ui=None)
+            out[b]["tail_tau_note"] = str(e)
     return out
 
 
@@ -132,7 +138,10 @@ def print_figures(figs, tag=""):
         print(f"cursor_ps{tag}_b{b} = {f['cursor_s'] * 1e12:.1f}")
         print(f"post1_pct{tag}_b{b} = {f['post1'] * 100:.2f}")
         print(f"tail_sum_pct{tag}_b{b} = {f['tail_sum'] * 100:.2f}")
-        print(f"tail_tau_ui{tag}_b{b} = {f['tail_tau_ui']:.2f}")
+        if f["tail_tau_ui"] is None:
+            print(f"# tail_tau_ui{tag}_b{b}: none ({f.get('tail_tau_note', 'not fitted')})")
+        else:
+            print(f"tail_tau_ui{tag}_b{b} = {f['tail_tau_ui']:.2f}")
 
 
 def main(argv=None):

@@ -11,7 +11,7 @@ What is measured (schematic with estimated wire loads; the blocks' netlists as s
   front end   AC of transmitter source (50 ohm, 200 fF), channel, term and CTLE loaded by the nine
               slicers, one copy per boost (lane.frontend_ac). Each response becomes the step response to
               one boundary of the line: a 25 ps ramp (txgen.TR_FULL) of one volt of open-circuit source,
-              tabulated at UI/64 from the boundary over 45 UI (step_table). Its DC value is the one that
+              tabulated at UI/64 from the boundary over 60 UI (step_table). Its DC value is the one that
               leaves the step flat after it has settled (the AC grid starts at 1/127 UI).
   compression one transient at the best boost (lane.frontend_tran, 120 PRBS7 symbols): the CTLE output
               is fitted as v = v_off + g v_sat tanh(v_lin(t - shift) / v_sat) of the linear prediction
@@ -68,7 +68,7 @@ UI = txgen.UI                   # 100 ps
 UI_PS = UI * 1e12
 TCK = 2 * UI
 FE_PTS_PER_UI = 64              # as model/lavrel_model_pkg.sv
-FE_SPAN_UI = 45
+FE_SPAN_UI = 60                 # as model/lavrel_model_pkg.sv: the step settles within 0.2 % at every corner
 FE_POINTS = FE_PTS_PER_UI * FE_SPAN_UI + 1
 DT = UI / FE_PTS_PER_UI
 N_BOOST = 4

@@ -59,10 +59,11 @@ package lavrel_model_pkg;
 
   // ---- front end response (channel + term + CTLE), from the AC block simulation
   localparam int  FE_PTS_PER_UI = 64;       // table step UI/64 = 1.5625 ps: the 20 ps edges get 13 points
-  localparam int  FE_SPAN_UI = 45;          // 4.5 ns: the step response is within 0.1 % of its end value
+  localparam int  FE_SPAN_UI = 60;          // 6 ns: the step response (the CTLE's doublet, about 1 ns, +24 % at
+                                            // the slow cards) is within 0.2 % of its end value at every corner
   localparam int  FE_POINTS = FE_PTS_PER_UI * FE_SPAN_UI + 1;
   localparam int  N_BOOST = 4;              // CTLE boost codes 0..3
-  localparam int  LINE_RING = 128;          // transitions held: 45 UI of span + 16 UI of look-ahead, all
+  localparam int  LINE_RING = 128;          // transitions held: 60 UI of span + 16 UI of look-ahead, all
                                             // boundaries changing, with room to spare
 
   // ---- drift: parameter sets at the ends of the range (benches/model_params.py)

@@ -2,7 +2,7 @@
 // nine slicer inputs, sampled at the slicers' clock edges.
 // Linear part: the response of the whole path to one boundary of the line (a 20 ps ramp of one level
 // unit of open-circuit source), s_b(t) for boost b, taken from the AC block simulation of the front end
-// loaded by the nine slicers (benches/model_params.py), tabulated from t0 in steps of UI/64 over 45 UI:
+// loaded by the nine slicers (benches/model_params.py), tabulated from t0 in steps of UI/64 over 60 UI:
 //     v_lin(t) = A ( s_b(inf) a_ret + sum_k (a_k - a_(k-1)) s_b(t - tau_k - shift) )     [mV]
 // with A = TX_MV_PER_LEVEL, the sum over the boundaries still inside the table's span and a_ret the level
 // after the last boundary that left it. Compression of the outer levels (fitted to the transient block

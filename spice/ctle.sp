@@ -72,13 +72,19 @@
 *                      half the base-collector and base-emitter capacitance
 .param wrl=4u        ; load rppd width: carries 2 mA (the 4 mA, 8u wide load before, at half width:
 *                      the same current density, and twice its resistance, contact heads included)
-.param lrl=2.04u     ; load about 150 ohm: output common mode vcc - 2 mA x 150 = vcc - 0.30 V
+.param lrl=1.92u     ; load about 141 ohm: output common mode vcc - 2 mA x 141 = vcc - 0.28 V; 0.5 dB
+*                      under the 150 ohm (2.04u) before the doublet, which lifts the gain above some
+*                      150 MHz by about as much: the outer levels stay near +-320 mV at the best boost
 .param wrs=2u        ; degeneration rppd width: carries the +-1 mA signal current between the emitters
 .param lrs=1.75u     ; Rs about 262 ohm: DC gain Rl / (Rs/2 + re + ...), -0.9 dB simulated, so that
 *                      the outer PAM4 levels reach about +-300 mV at the slicers at the best boost
 .param wcs0=7.88u lcs0=7.88u ; Cs0 about 97 fF across the emitters: the least peaking (boost 0),
 *                      a zero near 6 GHz (1 / (2 pi 262 ohm 97 fF)), lowered further by the tails'
 *                      own collector capacitance
+.param wrd=1u lrd=8.2u ; doublet Rd about 2.2 kohm (8.4 squares of rppd and its heads): Rs || Rd = 0.89 Rs,
+*                      a step of the degeneration that is the same at every corner (both rppd)
+.param wcd=16.9u lcd=16.9u ; doublet Cd about 430 fF (286 um^2): with Rd a zero near 170 MHz, where the
+*                      channel's skin-effect loss lies below the CTLE's zero (the front end's slow tail)
 .param wc1=12.73u lc1=12.73u ; C1 about 245 fF per side (122 fF across), switched by boost0
 .param wc2=18.03u lc2=18.03u ; C2 about 490 fF per side (245 fF across), switched by boost1; the four
 *                      codes give about 3.0, 6.1, 8.1 and 9.4 dB at 5 GHz over DC, around the channel's
@@ -102,6 +108,9 @@ xrload_n vcc outn vss rppd w={wrl} l={lrl} b=0
 * emitter degeneration
 xrdeg emit_p emit_n vss rppd w={wrs} l={lrs} b=0
 xcdeg0 emit_p emit_n cap_cmim w={wcs0} l={lcs0}
+* low-frequency doublet: Rd in series with Cd across the emitters; no DC current flows in it
+xrdbl emit_p dbl_mid vss rppd w={wrd} l={lrd} b=0
+xcdbl dbl_mid emit_n cap_cmim w={wcd} l={lcd}
 * switched boost capacitors, per side
 xcb1_p emit_p swb1_p cap_cmim w={wc1} l={lc1}
 xcb1_n emit_n swb1_n cap_cmim w={wc1} l={lc1}

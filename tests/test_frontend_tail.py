@@ -103,6 +103,24 @@ def test_parameter_folder(out_folder):
     assert ft.main(["--params", str(out_folder)]) == 0
 
 
+def test_parameter_folder_with_a_tail_that_changes_sign(out_folder, capsys):
+    """The tail of test_a_tail_that_changes_sign_has_no_time_constant at every boost: no time constant,
+    said in a comment line that names the first tap of the other sign (UI 18), and the other figures
+    printed."""
+    s = step_of(60, b=0.06) + step_of(60, a=0.0, b=-0.02, tau_ui=10.0)
+    with open(out_folder / "fe.par", "w") as f:
+        f.write("# synthetic front end, a tail that changes sign\n")
+        f.write("t0_ps 1 0\ndt_ps 1 1.5625\npoints 1 3841\n")
+        for b in range(4):
+            f.write(f"step_s0_b{b} {len(s)} " + " ".join(f"{v:.9e}" for v in s) + "\n")
+    figs = ft.folder_figures(str(out_folder))
+    assert all(figs[b]["tail_tau_ui"] is None for b in range(4))
+    assert ft.main(["--params", str(out_folder)]) == 0
+    out = capsys.readouterr().out
+    assert "# tail_tau_ui_b0: none (the tail's tap at UI 18 is zero or of the other sign" in out
+    assert "tail_sum_pct_b3 = " in out and "\ntail_tau_ui_b" not in out
+
+
 def test_missing_table_fails(out_folder):
     with open(out_folder / "fe.par", "w") as f:
         f.write("t0_ps 1 0\ndt_ps 1 1.5625\n")
