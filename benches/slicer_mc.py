@@ -42,7 +42,7 @@ decisions at codes other than those measured about each toggle follow from its D
 
 Levels: the PAM4 level means at the slicer inputs of the lane's front end at typ, boost 2 (bench
 frontend_tb_eye at typ, schematic): LEVELS_MV, the same at every corner. The thresholds wanted are
-their midpoints (-215.0, +1.5, +216.2 mV), 0 for the edge slicers. The outer levels lie beyond er's
+their midpoints (-215.5, +1.1, +215.9 mV), 0 for the edge slicers. The outer levels lie beyond er's
 range (about +-260 to +-295 mV over the corners), so the logic extrapolates the outer thresholds from
 the inner spacing; the CTLE's compression of the outer levels puts that some 3 to 5 mV off the true
 midpoints (target_err_*_mv shows it on er's own scale).
@@ -134,7 +134,7 @@ OUTER = [s for s, k in DATA.items() if k != 1]                 # the outer data 
 ER = "er"
 # PAM4 level means at the slicer inputs, mV differential: bench frontend_tb_eye at typ, best boost 2
 # (level_m3_mv, level_m1_mv, level_p1_mv, level_p3_mv), schematic
-LEVELS_MV = (-321.60, -108.47, 111.46, 321.02)
+LEVELS_MV = (-321.94, -109.08, 111.25, 320.50)
 CODE_MID = 64             # offset binary: code 64 is the zero threshold
 CODE_MAX = 127
 FB = 3                    # fraction bits of zero_f and of the data thresholds (1/8 codes)
@@ -467,9 +467,9 @@ def traffic(zero_f_er, level_toggles, zero_f_data, dwells=TRAFFIC_DWELLS, window
     return {s: sorted(v) for s, v in codes.items()}, [x / window for x in sums]
 
 
-def wanted_mv(levels_mv=LEVELS_MV):
-    """The thresholds wanted: the level midpoints (low, mid, high)."""
-    a = levels_mv
+def wanted_mv(levels_mv=None):
+    """The thresholds wanted: the level midpoints (low, mid, high) of levels_mv (default LEVELS_MV)."""
+    a = LEVELS_MV if levels_mv is None else levels_mv
     if len(a) != 4 or not all(a[i] < a[i + 1] for i in range(3)):
         raise SearchError(f"levels must be four rising values, got {a!r}")
     return [(a[0] + a[1]) / 2, (a[1] + a[2]) / 2, (a[2] + a[3]) / 2]
@@ -1310,7 +1310,7 @@ def selftest():
     assert _raises(slicer_errors, {"e0": {20: float("nan")}}, want)
     assert _raises(slicer_errors, {"o1": {68: 1.0}}, want)
     # the wanted midpoints of the front end's levels
-    w = wanted_mv()
+    w = wanted_mv((-321.60, -108.47, 111.46, 321.02))
     assert abs(w[0] + 215.035) < 1e-9 and abs(w[1] - 1.495) < 1e-9 and abs(w[2] - 216.24) < 1e-9
     assert _raises(wanted_mv, (1.0, 2.0, 3.0)) and _raises(wanted_mv, (1.0, 3.0, 2.0, 4.0))
     # state durations: code and input steps, and both together
