@@ -1,6 +1,7 @@
 * ctle: one-stage continuous-time linear equaliser of the Lavrel receive slice
 * Topology: an npn13G2 differential pair, each emitter on its own tail (vbt units), the emitters joined
-*   by an rppd Rs in parallel with a fixed cap_cmim Cs0 (the peaking of boost 0); rppd loads to vcc.
+*   by an rppd Rs in parallel with a fixed cap_cmim Cs0 (the peaking of boost 0) and with a
+*   low-frequency doublet, an rppd Rd in series with a cap_cmim Cd; rppd loads to vcc.
 *   2-bit boost: per side, cap_cmim C1 (boost0) and C2 = 2 C1 (boost1) from the emitter to a node that
 *   an sg13_lv_nmos switch ties to vss (gate at the 1.2 V boost bit). The switch sits on the far side
 *   of its capacitor: its drain rests at 0 V (the capacitor holds the emitter's 1 V), so the gate at
@@ -9,60 +10,55 @@
 *   degenerates the differential half circuit as C/2 across the emitters would.
 * Ports: inp inn outp outn boost0 boost1 vbt vcc vdd vss  (as docs/blocks.md; vdd is not used: the
 *   boost bits drive the switch gates directly, and the port is kept for the block list's order)
-* Must give: DC gain about -0.9 dB; peaking at 5 GHz over DC rising with the boost code (0 = least:
-*   about 3.1, 6.2, 8.2 and 9.5 dB at typical); output common mode vcc - 0.25 to vcc - 0.35 V (0.30 V
+* Must give: DC gain about -1.4 dB; peaking at 5 GHz over DC rising with the boost code (0 = least:
+*   about 3.4, 6.4, 8.3 and 9.5 dB at typical); output common mode vcc - 0.25 to vcc - 0.31 V (0.28 V
 *   at typical); linear over the PAM4 swing (outer levels about +-320 mV differential at the slicer
-*   inputs at the best boost; 1.5 % short of linear at +-0.4 V in, DC); 4 mA from vcc (2 mA a side).
+*   inputs at the best boost; 1.5 % short of linear at +-0.4 V in, DC); 4 mA from vcc (2 mA a side); a
+*   front-end pulse whose slow tail is short (below).
 *   Sizes: the 4 mA a side CTLE before (8u loads, Rs 131 ohm, 195 / 490 / 980 fF, Nx=4, 80 fF output
 *   capacitors) with every impedance doubled: half the current, twice the resistances, half the
 *   capacitors, switches and devices, so that gain, zeros and swing stay; the output capacitor went, as
 *   the slicers' inputs and the wire now sit on twice the load resistance. Its output pole is still not
-*   near 8 to 10 GHz (boost 0 stays within 3 dB of DC up to 101 / 77 / 91 / 131 GHz) and the noise rose
+*   near 8 to 10 GHz (boost 0 stays within 3 dB of DC up to 106 / 80 / 96 / 137 GHz) and the noise rose
 *   by 46 to 52 % (signoff/pending, repair_ctle_noise).
+*   Low-frequency doublet: Rd in series with Cd across the emitters, beside Rs. The channel's skin-effect
+*   loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz) lies below the CTLE's zero
+*   (about 1.8 GHz at boost 2), and without the doublet the front end's 1 UI pulse kept a slow tail of
+*   6.6 / 2.8 / 3.0 / 10.0 % of its cursor over UI 2..50 at boost 2 (typ / slow / slow_cold / fast; time
+*   constant about 7 UI), which cost the threshold adaptation its margin after runs of one level (Design
+*   failures, "The front end's slow tail"). Rd Cd (about 0.95 ns at typ, +24 % at slow, -18 % at fast)
+*   lowers the degeneration above some 170 MHz to Rs || Rd = 0.89 Rs and lifts the gain there about
+*   0.5 dB; the loads went from 150 to 141 ohm (2.04u to 1.92u long) so that the levels, er's range and the
+*   logic's nominal codes stay where they were.
 *   Input common mode: from term (0.76 vcc), the bases straight on the pads.
 * Load: the nine slicers' inputs (benches: the real spice/slicer.sp, clocks held static) and the
 *   estimated wire cw_out_p/n below. Input capacitance about 10 fF a side (benches/term_tb_ac.sp:
-*   9.9 / 11.8 / 10.5 / 8.6 fF at typ / slow / slow_cold / fast, 17 to 24 fF before).
-* Device limits (benches/frontend_tb_eye.py over the PRBS runs of every boost): input pair VCE at most
-*   1.48 / 1.40 / 1.51 / 1.54 V at typ / slow / slow_cold / fast (limit 1.6 V), base-collector bias at
-*   most 0.15 V (slow_cold); tails' base-collector bias at most 0.22 V (slow_cold; limit 0.4 V). Boost
-*   switches: gate to drain at most vdd (1.26 V at fast).
-* Measured (schematic, estimated wire loads; this CTLE as at commit 1cbf051): ctle_tb_ac at typ / slow /
-*   slow_cold / fast: vcc current 3.93 / 3.81 / 3.91 / 3.97 mA; DC gain -0.90 / -1.12 / -0.85 / -0.76 dB;
-*   peaking at 5 GHz, boost 0..3: 3.10 6.24 8.20 9.47 / 3.68 6.69 8.35 9.37 / 3.73 7.00 8.86 10.02 /
-*   2.54 5.51 7.59 9.05 dB; output common mode vcc - 0.294 / 0.312 / 0.318 / 0.271 V; noise 0.93 to
-*   1.09 mV rms (1 MHz to 100 GHz); gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81 %. frontend_tb_eye (the
-*   bench's script on this netlist, every corner): best eye 170.5 / 178.8 / 183.4 / 167.7 mV and 0.5625 /
-*   0.625 / 0.5938 / 0.5625 UI at boost 2 / 1 / 1 / 2.
-* Pulse and slow tail (schematic, estimated wire loads; benches/frontend_tail_ac.py of commit 5038c18 on
-*   each corner's ctle_tb_ac run folder, this CTLE as at d06c436): the front end's 1 UI pulse, first
-*   post-cursor / tail summed over UI 2..50 (% of the cursor) / the tail's time constant (UI, fit of 8..30):
-*     boost         0                  1                  2                  3
-*     typ        +11.1 / 20.3 / 6.7   -7.8 / 13.5 / 6.7  -17.7 /  6.6 / 6.8  -22.6 /  0.9 / 6.9
-*     slow        +8.1 / 19.4 / 6.9   -9.7 / 10.4 / 7.0  -17.2 /  2.8 / 7.2  -20.1 / -3.8 / 7.5
-*     slow_cold   +8.3 / 19.3 / 6.8  -11.5 / 10.6 / 6.9  -20.0 /  3.0 / 7.1  -23.7 / -3.1 / 7.3
-*     fast       +13.1 / 20.8 / 6.4   -3.9 / 16.3 / 6.4  -15.8 / 10.0 / 6.5  -22.4 /  4.9 / 6.5
-*   (the model's tables agree within 0.4 point and 0.3 UI at typ and slow: make frontend_tail, 5038c18).
-*   The tail is the channel's: alone (pads over source) its pulse sums +26 % of its cursor over UI 2..50
-*   (7.5 UI) at every corner, its loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz),
-*   nearly all of it the skin-effect ladder's (typ, the same AC on a copy of the channel, by hand: 22 % with
-*   the dielectric off, 1.4 % with rs1g 1000 times lower); the CTLE meets it only with the skirt of its zero
-*   1 / (2 pi Rs (Cs0 + C/2)), about 6.3 / 2.8 / 1.8 / 1.3 GHz at boost 0..3 (boost 2, typ: +0.20 / +0.55 dB
-*   at 166 / 500 MHz), so the front end keeps a dip of 0.3 / 0.7 dB there. The CTLE alone sums
-*   -0.7 / -1.0 / -2.2 / -4.1 % over UI 2..50 at typ: its pole (UI 2) and its only slow doublet, self-
-*   heating, nearly all the input pair's (npn13G2 rth cth about 5 ns at Nx=2; 0.08 dB less gain at 10 than
-*   at 30 MHz, 0.01 with the pair's off), a negative tail of some 50 UI that takes 0.8 / 0.5 / 0.7 / 1.2
-*   points off the front end's at boost 2 (typ / slow / slow_cold / fast; 7.4 / 3.2 / 3.7 / 11.2 % with it
-*   off). Rs, Cs0, C1, C2 against the loads, the tails' collector capacitance and the switches make no
-*   pole-zero pair below 300 MHz (with the pair's self-heating off, boost 2 moves 0.06 dB from 10 to
-*   166 MHz: the skirt of its zero).
-*   Not made: an rppd of about 2.2 kohm (w 1u, l 8.2u, estimated) in series with a 16.9u square cmim
-*   (about 430 fF, 290 um^2) across the emitters lifts the gain 0.4 to 0.7 dB from 166 MHz to 1 GHz, DC gain
-*   and 5 GHz peaking kept (within 0.3 dB). Tried at typ only on the netlist so changed, uncommitted
-*   (ctle_tb_ac, frontend_tail_ac of 3297878, frontend_tb_eye; schematic): boost 2 tail 6.6 -> 1.2 %,
-*   post-cursor -17.7 -> -14.2 %, best eye 170.5 -> 193.6 mV and 0.5625 -> 0.5938 UI; cost: outer levels
-*   +6 % (+-342 mV), the area; other corners, the lane and the model not run (Design failures, "The
-*   front end's slow tail").
+*   9.9 / 11.8 / 10.5 / 8.6 fF at typ / slow / slow_cold / fast before the doublet; not rerun since).
+* Device limits (benches/frontend_tb_eye.py over the PRBS runs of every boost, commit 07829b4): input pair
+*   VCE at most 1.49 / 1.41 / 1.52 / 1.55 V at typ / slow / slow_cold / fast (limit 1.6 V), base-collector
+*   bias at most 0.11 V (slow_cold); tails' base-collector bias at most 0.22 V (slow_cold; limit 0.4 V).
+*   Boost switches: gate to drain at most vdd (1.26 V at fast).
+* Measured (schematic, estimated wire loads; this CTLE, commit 07829b4): ctle_tb_ac at typ / slow /
+*   slow_cold / fast: vcc current 3.93 / 3.81 / 3.91 / 3.97 mA; DC gain -1.37 / -1.60 / -1.32 / -1.22 dB;
+*   peaking at 5 GHz over DC, boost 0..3: 3.44 6.37 8.25 9.50 / 3.93 6.78 8.41 9.41 / 4.00 7.09 8.91 10.06
+*   / 2.97 5.70 7.68 9.09 dB; output common mode vcc - 0.279 / 0.296 / 0.302 / 0.257 V; noise 0.86 to
+*   1.07 mV rms (1 MHz to 100 GHz); gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81 %. frontend_tb_eye: best eye
+*   182.1 / 179.4 / 183.8 / 176.6 mV and 0.578 / 0.703 / 0.578 / 0.578 UI at boost 2 / 1 / 2 / 2 (170.5 /
+*   178.8 / 183.4 / 167.7 mV without the doublet); outer levels at the best boost -321.9 / +320.5,
+*   -316.6 / +313.9, -364.7 / +353.6, -300.6 / +298.5 mV.
+* Pulse and slow tail (schematic, estimated wire loads; benches/frontend_tail_ac.py on each corner's
+*   ctle_tb_ac run folder, commit 07829b4): the front end's 1 UI pulse, first post-cursor / tail summed
+*   over UI 2..50 (% of the cursor):
+*     boost         0              1              2              3
+*     typ        +12.0 / 10.5   -4.3 /  6.4   -14.4 /  1.1   -19.7 / -3.5
+*     slow        +9.7 / 10.3   -6.6 /  4.2   -14.3 / -2.0   -17.9 / -7.4
+*     slow_cold   +9.9 /  9.8   -8.1 /  4.1   -16.9 / -1.9   -21.0 / -7.1
+*     fast       +13.4 / 10.7   -0.3 /  8.2   -12.2 /  3.7   -19.1 / -0.2
+*   The tail no longer has one time constant: its taps change sign between UI 10 and 16. The CTLE alone
+*   sums -5.5 / -8.0 / -6.7 / -4.7 % over UI 2..50 at boost 2: the doublet and the input pair's
+*   self-heating (npn13G2 rth cth about 5 ns at Nx=2), against the channel's +26 % (7.5 UI).
+*   The model's tables (make frontend_tail on tests/cases/model_typ and model_slow) give 1.35 and -1.78 %
+*   at boost 2.
 * Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
 *   benches/frontend_tb_eye.py (eyes through the channel and term); the pulse's tail is read by
 *   benches/frontend_tail_ac.py (AC, channel and CTLE apart) and benches/frontend_tail.py (the model).
@@ -76,18 +72,20 @@
 *                      under the 150 ohm (2.04u) before the doublet, which lifts the gain above some
 *                      150 MHz by about as much: the outer levels stay near +-320 mV at the best boost
 .param wrs=2u        ; degeneration rppd width: carries the +-1 mA signal current between the emitters
-.param lrs=1.75u     ; Rs about 262 ohm: DC gain Rl / (Rs/2 + re + ...), -0.9 dB simulated, so that
-*                      the outer PAM4 levels reach about +-300 mV at the slicers at the best boost
+.param lrs=1.75u     ; Rs about 262 ohm: DC gain Rl / (Rs/2 + re + ...), -1.4 dB simulated with the 141 ohm
+*                      loads, so that the outer PAM4 levels reach about +-320 mV at the slicers at the
+*                      best boost
 .param wcs0=7.88u lcs0=7.88u ; Cs0 about 97 fF across the emitters: the least peaking (boost 0),
 *                      a zero near 6 GHz (1 / (2 pi 262 ohm 97 fF)), lowered further by the tails'
 *                      own collector capacitance
-.param wrd=1u lrd=8.2u ; doublet Rd about 2.2 kohm (8.4 squares of rppd and its heads): Rs || Rd = 0.89 Rs,
-*                      a step of the degeneration that is the same at every corner (both rppd)
+.param wrd=1u lrd=8.2u ; doublet Rd about 2.2 kohm (8.2 squares at 260 ohm and its contact heads):
+*                      Rs || Rd = 0.89 Rs, a step of the degeneration that is the same at every corner
+*                      (both rppd)
 .param wcd=16.9u lcd=16.9u ; doublet Cd about 430 fF (286 um^2): with Rd a zero near 170 MHz, where the
 *                      channel's skin-effect loss lies below the CTLE's zero (the front end's slow tail)
 .param wc1=12.73u lc1=12.73u ; C1 about 245 fF per side (122 fF across), switched by boost0
 .param wc2=18.03u lc2=18.03u ; C2 about 490 fF per side (245 fF across), switched by boost1; the four
-*                      codes give about 3.0, 6.1, 8.1 and 9.4 dB at 5 GHz over DC, around the channel's
+*                      codes give about 3.4, 6.4, 8.3 and 9.5 dB at 5 GHz over DC, around the channel's
 *                      6.5 dB from DC to 5 GHz plus the pads' and the CTLE's own roll-off
 .param wsw1=20u wsw2=40u lsw=0.13u  ; switch NMOS: on-resistance about 31 and 16 ohm (31 ohm simulated
 *                      for 20 um at typical), a quarter of the 130 and 65 ohm of C1 and C2 at 5 GHz, and
