@@ -406,8 +406,8 @@ Each failure met while building the slice: what failed, its cause, its fix.
   mismatch 0.40 % against 0.84 % in 40 kit mismatch draws). slicer_mc 8.11 / 7.86 / 8.86 / 7.16 mV
   (commit 0d57047, schematic); logic bench 0 failures, 1 flagged; model trained at typ and slow_cold
   (train time 10.78 / 11.25 us: the offset walks run some 25 codes longer).
-- **Attempt 3 stopped the drift bench at fast** (the .ci/run of commit 04d0024, branch land: main with
-  thr2 merged): at the fast process and 110 C (drift's set 1) the slicer noise run's
+- **Attempt 3 stopped the drift bench at fast** (the .ci/run of a commit of branch land that is not in this repository:
+  main with thr2 merged): at the fast process and 110 C (drift's set 1) the slicer noise run's
   operating point ("Transient op failed, timestep too small") gave NaN at every node, the new always-on
   tdac units' nodes among them, so drift at fast had no figure and the run ended SIGNOFF FAIL. Everything
   else in that run held: threshold_error 8.11 / 7.86 / 8.86 / 7.16 mV, 0 lane errors at every corner
@@ -425,8 +425,8 @@ Each failure met while building the slice: what failed, its cause, its fix.
   for VBIC's start. Fix: one retry on a 0.05 ns grid (commit 0d57047), power_up_retries printed.
 - **slicer_mc's targets did not follow the logic's outer spacing**: the bench extrapolated the outer
   targets at 64/64 of the inner spacing, the logic (lavrel_th_ctrl) at 61/64, some 5 mV apart. Fixed
-  with attempt 2; with only that fix main still missed at slow_cold (11.93 mV, commit 9c230b3, a
-  comparison branch whose bench self-test was not updated).
+  with attempt 2; with only that fix main still missed at slow_cold (11.93 mV, on a
+  comparison branch whose bench self-test was not updated; its commit is not in this repository).
 
 ## Logic flow
 - **Setup at slow, attempt 2**: the error counter now adds from its own count register in nibbles
@@ -441,10 +441,10 @@ Each failure met while building the slice: what failed, its cause, its fix.
   same codes at the same edges (a lockstep Icarus run of the old and new module, 400000 cycles, 0
   mismatches). Its flow met every row, setup at slow by +0.020 ns; the model bench on that tree gave the
   same figures at every corner as the .ci/run of 3873326. Redone on main (commit ee16611; the flow run of
-  commit 5c954f4, the same RTL: setup slow +0.020, hold slow 0.267, setup fast 1.605, hold fast 0.101 ns,
+  a commit not in this repository with the same RTL: setup slow +0.020, hold slow 0.267, setup fast 1.605, hold fast 0.101 ns,
   0 route violations, 5873 CPU s).
 - **Detailed routing on 4 or 8 threads gives the same block as on 2.** From the globally routed block of
-  the flow run of 5c954f4, the stock flow's detailed routing and the rest on 4 and on 8 threads (copies of
+  that flow run (the commit with ee16611's RTL, not in this repository), the stock flow's detailed routing and the rest on 4 and on 8 threads (copies of
   that run's work folder, a loaded machine): the same violations at every iteration (4391,
   1516, 1324, 65, 2, 2, 0; then 12, 0), a DEF equal but for its date, and the same timing (setup slow
   0.020, hold slow 0.2672, setup fast 1.605, hold fast 0.1011 ns); detailed routing took 32 (4 threads)
@@ -454,7 +454,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
 Figures from `signoff sim signoff/lavrel.toml BENCH --corner C` on each branch (schematic, typ / slow /
 slow_cold / fast; "before" is commit 91ac0a5).
 - **Slicer: the master's input-side clock switches forward biased 0.52 to 0.54 V** (repair_slicer_vbc,
-  attempt 1, branch svbc, commit 58de11d). Cause: their collectors are the input pair's emitters; at
+  attempt 1, branch svbc, not in this repository). Cause: their collectors are the input pair's emitters; at
   slow_cold the switch's and its tail's base-collector biases add to about 0.94 V, so no clock level
   shift meets 0.4 V on both, and the CTLE's loads leave the data common mode only some tens of mV to
   rise. Built: an always-on input pair on its own split tails (0.3 mA a side) and a 1.2 mA latch tail
@@ -465,7 +465,7 @@ slow_cold / fast; "before" is commit 91ac0a5).
   draws follow the netlist's device order, which the change altered), so cause not established. An rppd
   dump load tried first left 1.69 V of VCE on the off switch. The latch and slave tails still see 0.415
   and 0.443 V of base-collector bias at slow_cold (0.409 and 0.435 before): the L2 clock high level.
-- **Local tdac bias lines** (repair_vbn_local, attempt 1, branch vbnl, commit 2b5b91f): bias gives nine
+- **Local tdac bias lines** (repair_vbn_local, attempt 1, branch vbnl, not in this repository): bias gives nine
   pmos current outputs of 0.8 mA (ports ibn0..ibn8 added at the end), each tdac its own diode (16 units of
   2u/0.5u) and a 0.25 pF cmim; a full-scale code step on one tdac moves a neighbour's current 0.01 LSB
   against 0.105 on the shared line (bias_tb_step). Not landed: slicer_mc at typ 11.84 mV (sample 2, o2;
@@ -474,7 +474,7 @@ slow_cold / fast; "before" is commit 91ac0a5).
   the lines are within 1 % only 4.15 ns after the ramp (2.7 before), following vbt's start overshoot
   (+88 mV). The first sizing (0.5 mA into 2.6 pF) took 5.9 ns at typ. In ngspice's control language `>`
   in a `let` redirects output; the benches compare with `gt`, `lt`.
-- **cml2cmos levels** (repair_cml2cmos_vce, attempt 1, branch c2c, commit 1f019c5): a base network of
+- **cml2cmos levels** (repair_cml2cmos_vce, attempt 1, branch c2c, not in this repository): a base network of
   three rhigh (0.6 of the input plus 0.3 of vcc) and one shared 0.2 V load drop: every npn13G2 at 1.45 V
   VCE or less (1.70 at fast before; the old bench also missed the pair's own 1.69 V with an L2 input); the
   comparator's dividers returned to an NMOS diode and its tail biased locally from vbt (vbn unused): tail
@@ -522,7 +522,7 @@ slow_cold / fast; "before" is commit 91ac0a5).
   errors at typ, slow and slow_cold, drift 0 errors at every corner). Fix: the next .ci/run on a machine
   kept free of other work.
 
-## cml2cmos, attempt 2 (branch c2c, commit 514e123; not landed)
+## cml2cmos, attempt 2 (branch c2c, not in this repository; not landed)
 - **Duty 40.0 / 34.6 % at typ / fast on attempt 1.** Cause: the comparator's taps (1.13 V at typ) followed
   vcc and VBE and put its NMOS pair in triode against its PMOS mirror, so its output spanned only 0.42 to
   1.09 V and the first inverter switched on an analog level. Fix: each follower feeds its tap through a
@@ -532,7 +532,7 @@ slow_cold / fast; "before" is commit 91ac0a5).
   a comparator pair of 8u cut the taps' swing so that edges were missed at slow and slow_cold (scratch
   decks with capacitor loads); neither kept.
 
-## Local tdac lines, attempt 2 (branch vbnl, commit 166bec0; not landed)
+## Local tdac lines, attempt 2 (branch vbnl, not in this repository; not landed)
 - **Fix of attempt 1's miss**: er and the six data slicers share one line (seven outputs and diodes in
   parallel): slicer_mc 8.39 / 8.69 / 8.05 mV at typ / slow_cold / fast. The kit's w and l mismatch terms
   are drawn once per instance whatever its m, so more units of the same size would not have reduced the
@@ -1060,7 +1060,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 ## The threshold adaptation under the stress set (runs, mixes that are not balanced, short patterns)
 - **What failed:** on the model with the committed parameters (`make stress`'s runs: training on PRBS7,
   then 60,000 words of each case of tests/cases/stress/set.csv at +-200 ppm with 1.32 ps rms random jitter,
-  seed 3; model), the logic of commit d06c436 made 974 decision errors at typ over the set: runs of +3
+  seed 3; model), the logic of a commit not in this repository (the level loop before the attempts below) made 974 decision errors at typ over the set: runs of +3
   of 16 symbols every 64 gave 84 to 92 errors and an estimate of 2.5e-5 with both outer thresholds some 20
   mV inward, a mix of 50 / 20 / 20 / 10 % of -3 / -1 / +1 / +3 gave 110 to 675 errors (1.8e-4) with the
   outer thresholds 20 to 25 mV outward; 15 of the 32 typ runs missed (an estimate above 1e-12 or an error).
@@ -1093,7 +1093,11 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   Not taken: the low threshold mirrored about the inner midpoint in place of zero (on top of 4): mix_low
   passed at -200 ppm (1.4e-14) but PRBS7's least margin fell to 6.8 sigma, runs of -3 got worse (5e-9), and
   the slicer mismatch bench's emulation of the thresholds would no longer be the logic's.
-- **Result of `make stress` on commit 0dd7d75 (docs/stress.md, model; the typ rows the same as on 2ce3c9b, the slow
+- **Result of `make stress` on a commit of branch stress that is not in this repository (the class-vote level
+  loop with its votes summed at stage 2 and the zero's rounding moved: the section "The logic's flow on the
+  class-vote level loop" below; here "the rounding commit") (docs/stress.md, model; the typ rows the same as
+  on another commit of that branch, not in this repository either, whose class votes were added to the dwell's
+  sum in the same cycle as the classes that had voted (here "the one-cycle vote commit"), the slow
   rows within 0.5 mV of threshold shift and one estimate, mix_low at -200 ppm, 4.3e-15 against 9.2e-16 there,
   cause not traced):** no decision error in any run at typ
   or slow; slow: every case passes (worst 6.8e-14). typ: 8 of 34 runs miss, 4 cases at both offsets:
@@ -1105,16 +1109,17 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   lifting it; after runs of -3 and under the -3-heavy mix the levels move together and the low threshold,
   the mirror of the high one about zero (level -3 lies beyond the error slicer's range), moves the other
   way. Listed in `signoff/pending` (stress_set_typ). The front end's tail: spice/ctle.sp's header.
-- **CPU:** 4649 s and 4378 s for the 68 runs of `make stress` on 2ce3c9b and 0dd7d75 (3 at a time, on a
+- **CPU:** 4649 s and 4378 s for the 68 runs of `make stress` on the one-cycle vote commit and the rounding commit (3 at a time, on a
   machine shared with the flow and a lane).
 
 ## The front end's slow tail
 - **What was seen**: the stress set on the model (make stress) met a front end (channel, term, CTLE at
   boost 2, typ) whose 1 UI pulse has a first post-cursor of about -17 % of the main cursor and a positive
   tail of about +7 % spread over some 40 UI. Read again per boost and corner (schematic, estimated wire
-  loads): benches/frontend_tail_ac.py of commit 5038c18 on each corner's ctle_tb_ac run folder (`signoff sim
+  loads): benches/frontend_tail_ac.py of a commit not in this repository on each corner's ctle_tb_ac run folder (`signoff sim
   signoff/lavrel.toml ctle_tb_ac --corner C`, then `python3 benches/frontend_tail_ac.py
-  build/signoff/lavrel.sim.ctle_tb_ac/spec/ctle_tb_ac/C`), the CTLE as at commit d06c436: at boost 2 the
+  build/signoff/lavrel.sim.ctle_tb_ac/spec/ctle_tb_ac/C`), the CTLE as at the commit whose logic made the 974 errors of the section above (not in this
+  repository; here "the counting-logic commit"): at boost 2 the
   tail summed over UI 2..50 is 6.6 / 2.8 / 3.0 / 10.0 % of the cursor at typ / slow / slow_cold / fast,
   time constant 6.5 to 7.2 UI; first post-cursor -17.7 / -17.2 / -20.0 / -15.8 %. The model's tables
   (make frontend_tail on tests/cases/model_typ and model_slow) give 6.8 and 2.9 %.
@@ -1140,17 +1145,18 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   - `signoff sim signoff/lavrel.toml frontend_tb_eye --corner typ`: best eye 170.49 -> 193.62 mV and
     0.5625 -> 0.5938 UI, still at boost 2; boost 1 153.57 -> 166.87 mV, boost 3 142.91 -> 170.48 mV
     (0.1875 -> 0.5625 UI); outer levels -323.5 / +322.8 -> -343.2 / +341.3 mV (+6 %); vce_in_max_v 1.480
-    -> 1.483 V. Before: the same bench at commit d06c436.
+    -> 1.483 V. Before: the same bench at the counting-logic commit.
   - It helped at typ. Not run: the other corners (fast has the largest tail, 10.0 % at boost 2; the same
     5.5 points off, an estimate, would leave slow and slow_cold at boost 2 near -2.5 %), the lane, the
     model, drift and any noise bench beyond ctle_tb_ac. The 6 % larger outer levels need the slicers'
     linear range checked (the CTLE's header asks for about +-320 mV) and the threshold codes follow.
 
 ## The logic's flow on the class-vote level loop: setup at slow
-- **What failed:** `signoff sim signoff/lavrel.toml flow` on commit 2ce3c9b stopped in global routing
+- **What failed:** `signoff sim signoff/lavrel.toml flow` on a commit of branch stress that is not in this repository stopped in global routing
   (GRT-0116, congestion after the timing repair): setup at slow was -2.8 ns into u_lv.cls_acc and
   u_lv.acc, the class votes added to the dwell's sum in the same cycle as the classes that had voted.
-  On 771468d (the votes summed at stage 2, stage 3 adding one registered number) the block routed with no
+  On another commit of that branch, not in this repository either (the votes summed at stage 2, stage 3
+  adding one registered number), the block routed with no
   violation, but setup at slow with maximum RC missed by 0.069 ns (hold slow 0.270, setup fast 1.574,
   hold fast 0.088 ns; 16,467 cells, 301,265 um2; 8823 CPU s on a loaded machine): zero_f of a slicer
   through the rounding adder into zero (6 cells, a nand3_1 of 0.79 ns on a long wire), a path the level
@@ -1161,13 +1167,14 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Fix:** the rounding of each slicer's zero taken from the calibration engine's fraction as it is
   written (rtl/lavrel_logic.sv, zero_n: the same zero, a cycle after zero_f, as before; make stress's
   cases prbs7 and run_m3_32_256 at typ identical), and the flow's setup repair margin 0.2 ns
-  (flow/config.mk). `signoff sim signoff/lavrel.toml flow` on 0dd7d75: no route violation, setup slow
+  (flow/config.mk). `signoff sim signoff/lavrel.toml flow` on the commit of that branch that holds this fix
+  (not in this repository): no route violation, setup slow
   0.0642 ns, hold slow 0.2994, setup fast 1.6749, hold fast 0.0946 ns (the clock tree's repair ended at
   +0.065 ns, global routing's at -0.150 ns on 50 endpoints: the margin is still small); 46 minutes of wall
   time on a loaded machine.
 
-## Run 12: the .ci/run of f0f4b65 (the class-vote level loop), SIGNOFF FAIL
-- **What failed:** `.ci/run` of f0f4b65 on a clean clone with an empty HOME (1 h 46 min 18 s, 41,164 CPU s):
+## Run 12: the .ci/run of a commit not in this repository (the class-vote level loop), SIGNOFF FAIL
+- **What failed:** `.ci/run` of run 12's commit on a clean clone with an empty HOME (1 h 46 min 18 s, 41,164 CPU s):
   lavrel SIGNOFF FAIL, spec 25 of 28 (soa_vce and soa_vbc not printed, as in run 11, and logic_failures 1:
   `los_return: zero_o1: code 65 against 63.98`, one code being the bound), faults 2 of 3 (logic_vote_sign
   cannot be caught while logic_failures fails without it); `make logic` 3 failures in tb/logic's loop
@@ -1175,24 +1182,26 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   a midpoint of 0 and a bound of 6.3 to 6.9 mV). pi.toml SIGNOFF PASS; pytest 204 passed. Every lane 0
   errors (smallest eye 172.15 / 172.26 / 179.71 / 161.53 mV at typ / slow / slow_cold / fast, schematic),
   model and drift met at every corner, the flow met (setup slow 0.0642 ns).
-- **Cause, as far as found:** logic_failures: the logic bench on d06c436 (the level loop before this
+- **Cause, as far as found:** logic_failures: the logic bench on a commit not in this repository (the level loop before this
   change, with tests/cases/model_typ regenerated at 825ac8b) fails the same check with the same codes, so
   it comes with the regenerated parameters: the offset walk after the loss-of-signal retrain lands 1.02
-  codes from the model's toggle point (the bench's bound: 1 code). The loop bench: on 2ce3c9b (`make
+  codes from the model's toggle point (the bench's bound: 1 code). The loop bench: on the commit of branch stress whose class votes were added to the dwell's sum in the
+  same cycle (not in this repository; here "the one-cycle vote commit") (`make
   logic`, Verilator and Icarus) every case passed (vl_loop_ppm_m200's worst threshold error 11.22 mV,
-  within its bounds); it failed on f0f4b65, after the class votes were moved to stage 2 (771468d) and the
-  zero's rounding moved (0dd7d75); the slow rows of `make stress` also moved a little between 2ce3c9b and
-  0dd7d75. Not traced further; a lead: the first symbol of each class in a dwell is the one nearest the
+  within its bounds); it failed on run 12's commit, after the class votes were moved to stage 2 (a commit of branch
+  stress not in this repository; here "the stage-2 vote commit") and the zero's rounding moved (a further
+  commit of that branch, not in this repository; here "the rounding commit"); the slow rows of `make
+  stress` also moved a little between the one-cycle vote commit and the rounding commit. Not traced further; a lead: the first symbol of each class in a dwell is the one nearest the
   error slicer's code change, so the votes weigh the dwell's first words more than the counts did.
 - **Fix:** not yet made. The landing was withdrawn: main stays at 825ac8b, this work on its own branch.
 - **Cause, traced after the run:** two separate faults.
-  - The loop bench: a width. 771468d summed a word's class votes in `cvote`, a 3-bit signed number
+  - The loop bench: a width. The stage-2 vote commit summed a word's class votes in `cvote`, a 3-bit signed number
     (-4 to +3); when all four classes of a level voted +1 in the same word, +4 wrapped to -4 and the
     dwell stepped the estimate down. It happens when an estimate lies well below its level, so the
-    estimate could hold short of it: on f0f4b65, vl_loop_ppm_m200 put the -1 and +1 estimates at -28 and
+    estimate could hold short of it: on run 12's commit, vl_loop_ppm_m200 put the -1 and +1 estimates at -28 and
     +23 codes against -26.1 and +24.8 (tb_loop's level_code lines), the mid thresholds 2.5 codes low.
-    The stage-3 sum of 2ce3c9b was 12 bits wide, which is why that commit passed. The slow rows of `make
-    stress` on 0dd7d75 moved for the same reason.
+    The stage-3 sum of the one-cycle vote commit was 12 bits wide, which is why that commit passed. The
+    slow rows of `make stress` on the rounding commit moved for the same reason.
   - logic_failures: the scatter of the calibration's mean. Traced with the walk's steps printed (a
     scratch copy of the logic, not committed): with the toggle point of o1 at 63.98, the walk stood at 64
     every other step and went on to 63 or 65 with near-even odds; the 16 averaged steps of the retrain
@@ -1200,37 +1209,42 @@ What the run showed, read from its logs while it ran (a machine with no other wo
     The mean of 16 such steps scatters by 0.18 code, so a zero more than a code off needs only a
     2.9-sigma mean; with nine slicers and seven trained cases a bench run meets one now and then, and
     the regenerated parameters (other noise and offsets) met it.
-- **Fix:** `cvote` and its register 4 bits signed (2669caf); the calibration averages 32 steps in place of
-  16 (4d513d2: scatter 0.125 code, 4.2 sigma; 176 words more in each phase, 1.7 us of training). `make
-  logic` on 4d513d2: 0 failures (Icarus and Verilator). The logic bench on 4d513d2 by `signoff sim
-  signoff/lavrel.toml logic`: see the next note.
+- **Fix:** `cvote` and its register 4 bits signed (a commit of branch stress not in this repository); the
+  calibration averages 32 steps in place of 16 (a further commit of that branch, not in this repository;
+  here "the 32-step commit": scatter 0.125 code, 4.2 sigma; 176 words more in each phase, 1.7 us of
+  training). `make logic` on the 32-step commit: 0 failures (Icarus and Verilator). The logic bench on the
+  32-step commit by `signoff sim signoff/lavrel.toml logic`: see the next note.
 
-## After run 12: the logic bench and the stress set on 4d513d2
-- **What was run:** `signoff sim signoff/lavrel.toml logic` on 4d513d2 (model, the committed typical
+## After run 12: the logic bench and the stress set on the 32-step calibration average (branch stress)
+- **What was run:** `signoff sim signoff/lavrel.toml logic` on the commit of branch stress that makes the
+  calibration average 32 steps (not in this repository; here "the 32-step commit") (model, the committed typical
   parameters): every row met, logic_failures 0 over 127 checks; los_return's o1 zero 64 against 63.98;
   training 11.54 / 12.21 / 11.77 us at 0 / +200 / -200 ppm (10.3 to 10.8 us before: the 1.7 us of the
-  longer average); 116.6 CPU s. `make stress JOBS=4` on 4d513d2 (docs/stress.md, 5146 CPU s).
+  longer average); 116.6 CPU s. `make stress JOBS=4` on the 32-step commit (docs/stress.md, 5146 CPU s).
 - **What failed:** the stress set at typ: 5 of 16 cases miss 1e-12 at both offsets (runs of +3 of 32 in
   256 and of 512 in 4096, of -3 of 32 in 256 and of 128 in 1024, the mix of 50 % -3; worst 1.5e-9), against
-  4 on 0dd7d75. No decision error in any run; slow all met (worst 2.5e-13).
+  4 on the rounding commit of the section "Run 12" above (branch stress, not in this repository). No
+  decision error in any run; slow all met (worst 2.5e-13).
 - **Cause:** with the votes' sum no longer wrapping, the thresholds of the run cases stay within 3.5 mV of
-  PRBS7's (within 1.4 mV in the cases that miss; up to 4.5 mV on 0dd7d75), so the threshold loop is no
+  PRBS7's (within 1.4 mV in the cases that miss; up to 4.5 mV on the rounding commit), so the threshold loop is no
   longer what the runs miss by: the symbols after a run carry the front end's slow tail, which no
   threshold can follow symbol by symbol. The -3-heavy mix: the mirrored low threshold, 11 mV.
 - **Fix:** none in the logic; the front end's tail is the row ctle_tail_doublet, and stress_set_typ stays
   in signoff/pending with these figures.
 
 ## The flow on the 32-step calibration average: setup at slow
-- **What failed:** `make flow` on 4d513d2 (the RTL of c652409): setup slack at slow -0.1151 ns (route
+- **What failed:** `make flow` on the commit of branch stress that makes the calibration average 32 steps
+  (not in this repository; here "the 32-step commit"; the RTL of another commit not in this repository): setup slack at slow -0.1151 ns (route
   violations 0, hold slow 0.2914 ns, setup fast 1.6324 ns, hold fast 0.0916 ns; 9787 CPU s).
 - **Cause:** the worst paths ran from a calibration engine's sum back into itself (g_walk[0].u_walk.sum[0]
   to sum[3], sum[11], sum[9]): the 32-step average made the sum 12 bits wide, one more than before, and
   its loop held the whole add plus a chain of twelve buffers that the repair put on the net (flow's
   sta_slow.log). The sum takes one add each 11 words, but the flow times it as a one-cycle loop.
-- **Fix:** the sum in two parts (ee09bfe): the low 5 bits with the carry of their last add, and the high
+- **Fix:** the sum in two parts (a commit of branch stress not in this repository; here "the split-sum
+  commit"): the low 5 bits with the carry of their last add, and the high
   part, which takes that carry one step later; the carry still held is added when the mean is taken
-  (a path out of the loop). The same sum and the same zeros: `make train SEED=3` on ee09bfe wrote a trace
-  identical to 4d513d2's; `make logic` 0 failures. The flow on ee09bfe: see the README's flow rows.
+  (a path out of the loop). The same sum and the same zeros: `make train SEED=3` on the split-sum commit wrote a trace
+  identical to the 32-step commit's; `make logic` 0 failures. The flow on the split-sum commit: see the README's flow rows.
 
 ## The CTLE's low-frequency doublet at every corner
 - **What was wanted**: the front end's slow tail (the section "The front end's slow tail": the channel's
@@ -1238,7 +1252,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   the cursor at typ / slow / slow_cold / fast) shortened by a zero-pole doublet in the CTLE, made only if
   it costs no row and no eye at any corner.
 - **Change**: spice/ctle.sp, an rppd Rd (w 1u, l 8.2u, about 2.2 kohm) in series with a cap_cmim Cd
-  (16.9u x 16.9u, about 430 fF) across the emitters, beside Rs (commit cd29b08): the sizes of the trial
+  (16.9u x 16.9u, about 430 fF) across the emitters, beside Rs (a commit of branch dbl that is not in this
+  repository; here "the doublet's commit"): the sizes of the trial
   at typ, unchanged. Rd and Rs are both rppd, so the step in the degeneration (Rs to Rs || Rd = 0.89 Rs)
   is the same at every corner; its frequency moves with Rd Cd (the two cards alone, by hand: 2.18 / 2.42
   / 1.96 kohm and 431 / 474 / 388 fF at the typ / slow / fast corners, so -18 / +24 %). No DC current
@@ -1246,9 +1261,9 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Runs** (schematic, estimated wire loads), at each corner C of typ, slow, slow_cold, fast, one chain a
   commit, two at a time: `signoff sim signoff/lavrel.toml ctle_tb_ac --corner C`, then `python3
   benches/frontend_tail_ac.py build/signoff/lavrel.sim.ctle_tb_ac/spec/ctle_tb_ac/C`, then `signoff sim
-  signoff/lavrel.toml frontend_tb_eye --corner C`; before on commit 4d513d2 (a second worktree of it),
-  after on cd29b08. Per corner about 75 s, 105 s and 500 to 660 s of CPU. Before, every figure at typ is
-  the one the section above gives (d06c436), and the boost 2 tails at the other corners too.
+  signoff/lavrel.toml frontend_tb_eye --corner C`; before on the commit of branch stress that makes the
+  calibration average 32 steps (not in this repository; a second worktree of it), after on the doublet's commit. Per corner about 75 s, 105 s and 500 to 660 s of CPU. Before, every figure at typ is
+  the one the section above gives (the CTLE as at the counting-logic commit, not in this repository), and the boost 2 tails at the other corners too.
 - **Figures**, typ / slow / slow_cold / fast, before -> after:
   - DC gain -0.900 / -1.122 / -0.851 / -0.763 -> -0.897 / -1.117 / -0.847 / -0.761 dB; vcc current
     3.932 / 3.807 / 3.914 / 3.974 mA, the same; gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81, the same;
@@ -1302,7 +1317,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   the new outer levels without changing it; the new +-343 mV lies 43 mV beyond A's +-300 mV, inside B's
   +490 mV on one side only, and no slicer there meets the opposite outer level (an outer data slicer at
   +231 mV sees -343 mV, 574 mV below its threshold). Run as it is (`signoff sim signoff/lavrel.toml
-  slicer_tb_tran --corner typ` and `--corner fast`, cd29b08; the bench has no CTLE): typ thr_b 192.56 mV,
+  slicer_tb_tran --corner typ` and `--corner fast`, the doublet's commit; the bench has no CTLE): typ thr_b 192.56 mV,
   tclkq 9.10 / 16.02 ps, sens 2 mV, decisions_ok 23 (B misses +1 mV, as the slicer's header says), swing
   244.7 mV, vbc_max_v 0.528 V, vce_max_v 1.261 V; fast thr_b 189.69 mV, tclkq 6.92 / 11.65 ps, sens 1
   mV, decisions_ok 24, swing 228.7 mV, vbc_max_v 0.516 V, vce_max_v 1.297 V. vbc_max_v is the master's
@@ -1319,11 +1334,12 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   frontend_tail reads them), slicer_mc's LEVELS_MV (-321.60 .. +321.02 mV, typ boost 2 before; now about
   -343.2 / -116.3 / +118.7 / +341.3 mV) and the logic's nominal codes (rtl/lavrel_pkg.sv LV_NOM_IN,
   +-107 mV, TH_NOM_OUT, +-213 mV, which the adaptation moves from).
-- **Made** (kept on its branch, commit cd29b08 and the header's figures after it): every corner's eye at
+- **Made** (kept on its branch dbl, the doublet's commit and the header's figures after it): every corner's eye at
   the budget's boost rises and no figure the three benches print passes a limit.
 
 ## The flow on the split calibration sum: setup at slow at the register read
-- **What failed:** `make flow` on ee09bfe: setup slack at slow -0.1140 ns (route violations 0, hold slow
+- **What failed:** `make flow` on the commit of branch stress that holds the calibration sum in two parts
+  (not in this repository; the section above): setup slack at slow -0.1140 ns (route violations 0, hold slow
   0.2534 ns, setup fast 1.6542 ns, hold fast 0.0859 ns; 8543 CPU s). The calibration sum's loop no longer
   stood among the worst paths.
 - **Cause:** the register read: u_regs.addr_r through the address decode (or2, nor2 and four buffers the
@@ -1336,8 +1352,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   410 outputs known, and the logic bench on the model met every row. The flow on it runs in the
   `.ci/run` of this landing (not run before it).
 
-## Run 13: the .ci/run of 8b87a10, SIGNOFF FAIL at the flow's setup at slow
-- **What was run:** `.ci/run` of 8b87a10 on a clean clone with an empty HOME: 1 h 43 min 13 s of wall time,
+## Run 13: the .ci/run of a commit not in this repository, SIGNOFF FAIL at the flow's setup at slow
+- **What was run:** `.ci/run` of run 13's commit on a clean clone with an empty HOME: 1 h 43 min 13 s of wall time,
   39,842 CPU s (user and system), exit 2.
 - **What failed:** lavrel SIGNOFF FAIL, spec 25 of 28: flow_setup_slow -0.1746 ns, and soa_vce and soa_vbc
   not printed by the lane (pending, as in runs 11 and 12). Faults 3 of 3 (logic_vote_sign caught again).
@@ -1349,19 +1365,23 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   0, hold slow 0.2907 ns, setup fast 1.6647 ns, hold fast 0.0891 ns; flow_cpu_s 9072.5); `make logic` 0
   failures; `make reset`; pytest 204 passed; signoff/pi.toml SIGNOFF PASS.
 - **Cause:** the flow's worst path moved again: u_cap.ol[7] through the LOS detector's popcount of 16
-  odd decisions into u_los.po[2] (-0.1746 ns; po[1] -0.1678, po[3] -0.0718). The register read of
-  ee09bfe's miss was no longer among the violations. A report of every endpoint's worst path on this
+  odd decisions into u_los.po[2] (-0.1746 ns; po[1] -0.1678, po[3] -0.0718). The register read, where
+  the flow on the split calibration sum (a commit of branch stress not in this repository) had missed, was no
+  longer among the violations. A report of every endpoint's worst path on this
   run's routed design (OpenSTA at the flow's slow corner, its extracted parasitics) put the next
   groups at u_lv.x0_r (+0.096 ns), u_lv.x3_r (+0.125), u_th.tl_ext_r and u_th.hs_r (+0.15 to +0.17),
-  u_los.pe (+0.18). Three flow runs in a row (4d513d2, ee09bfe, 8b87a10) each missed at a different
+  u_los.pe (+0.18). Three flow runs in a row (on the commits of branch stress with the 32-step
+  calibration average and with the split calibration sum, and on run 13's commit; none of the three in this
+  repository) each missed at a different
   one-cycle path by 0.11 to 0.17 ns: the slow corner's margin is thin across the logic, and which path
   the repair leaves short changes with the netlist.
-- **Fix:** the LOS detector counts each stream in halves of 8 (168ea75; the same count at the same
+- **Fix:** the LOS detector counts each stream in halves of 8 (a commit of branch stress not in this repository; the same count at the same
   cycle, tb_loop's LOS detection words 633 / 603 / 617 / 653 as before). The flow on it: the next note.
   Not landed: main stays at 825ac8b.
 
 ## The flow on the LOS halves: setup at slow, a fourth path
-- **What failed:** `make flow` on 168ea75: setup slack at slow -0.1963 ns (route violations 0, hold slow
+- **What failed:** `make flow` on the commit of branch stress with the LOS detector's halves (not in this
+  repository; the section above): setup slack at slow -0.1963 ns (route violations 0, hold slow
   0.3095 ns, setup fast 1.6684 ns, hold fast 0.0957 ns; 9388 CPU s).
 - **Cause:** the LOS popcount no longer stood among the violations, but twelve endpoints of three other
   groups did (a report of every endpoint's worst path on the routed design, OpenSTA at the flow's slow
@@ -1377,14 +1397,14 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   exact and is kept; the next step was to be one that moves every such path at once (the repair's margin and
   placement density, or a register in each of the remaining groups: the loop filter's accumulator, the
   level loop's outer seeds, the threshold targets), run through the flow before the next `.ci/run`.
-- **Trial, not kept (branch flowm):** `make flow` on 168ea75's RTL with the repair's setup margin 0.4 ns
+- **Trial, not kept (branch flowm):** `make flow` on that commit's RTL with the repair's setup margin 0.4 ns
   in place of 0.2 (flow/config.mk): setup slack at slow -0.2752 ns, worse (hold slow 0.3060, setup fast
   1.6493, hold fast 0.0991 ns). A larger margin alone does not close it.
 
 ## The flow's setup repair: buffer chains on the worst paths (setup at slow)
 - **What failed:** `make flow` missed setup at slow on four netlists of the same function in a row, by
-  0.11 to 0.20 ns, each time on other one-cycle paths (the sections above). Rerun on the RTL of 168ea75
-  (commit 0fc9554, the same RTL; this session's machine, quiet): -0.1963 ns again, the same figure.
+  0.11 to 0.20 ns, each time on other one-cycle paths (the sections above). Rerun on the RTL of the commit of branch
+  stress with the LOS detector's halves (not in this repository; commit 0fc9554, the same RTL; this session's machine, quiet): -0.1963 ns again, the same figure.
 - **Cause:** the stock flow's setup repair after the clock tree (repair_timing with its default moves)
   put chains of 14 to 17 sg13g2_buf_1 in series on the paths it was repairing: each of the five worst
   routed paths (u_th.tl_ext_r[3] and [2], u_lf.acc[6] and [5], u_lv.x0_r[3]; -0.196 to -0.164 ns) runs
@@ -1454,10 +1474,10 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   then pass (fe.par alone changes at each). The model's CPU grows with the span (the sum runs over the
   boundaries inside it). Made on this branch before it:
   slicer_mc's LEVELS_MV from frontend_tb_eye at typ on the doublet (-343.24 / -116.31 / +118.65 /
-  +341.29 mV, best eye 193.62 mV at boost 2, the figures of cd29b08 again; its known-answer tests pin
+  +341.29 mV, best eye 193.62 mV at boost 2, the figures of the doublet's commit of branch dbl (not in this repository) again; its known-answer tests pin
   their own levels), benches/frontend_tail.py prints tail_sign_ui where the tail changes sign in place of
   stopping, and spice/ctle.sp's header describes the doublet.
-- **Then** (the model's records on 6f53c98, the table at 60 UI, parameters at typ and slow from the
+- **Then** (the model's records on a commit of branch dbl2 that is not in this repository, the table at 60 UI, parameters at typ and slow from the
   doublet): `make stress` met every case at both corners, 0 errors, worst 4.6e-38 at typ and 2.0e-43 at
   slow (2289 CPU s for 68 runs); `make jtol` 1.232 / 1.232 UIpp at 1 MHz, 0.224 / 0.196 at 3 MHz, 0.280 /
   0.336 at 10 MHz (1955 CPU s); make train: tx_ready at 6.331 us, trained. The logic's nominal codes
@@ -1466,7 +1486,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   slicer_mc on the doublet: the .ci/run of this branch.
 
 ## Run 15: the .ci/run of branch dbl2 (the CTLE's doublet), two failures
-- **What failed** (`.ci/run` of 1e59bf8 on a clean clone, empty HOME): threshold_error 10.40 mV at
+- **What failed** (`.ci/run` of a commit of branch dbl2 that is not in this repository, on a clean clone, empty HOME): threshold_error 10.40 mV at
   slow_cold sample 2 (limit 10; 8.84 mV on the same sample without the doublet), at o2: er's toggle for
   the +3 level at code 127, the end of its range (level_code_3 = 127), so the high threshold was
   extrapolated from the inner spacing (target_err_2 -4.24 mV) and o2's own error added to it; and the

@@ -349,7 +349,8 @@ unpatched copy reports none.
   code, and the threshold code takes the clamp of that code plus the chosen dither: the same codes at the
   same edges as the old sum-then-dither registers (a lockstep Icarus run of both, 400000 cycles, 0
   mismatches, on the branch that first made it). The flow of f660047 had missed setup at slow by
-  0.071 ns on that path; the flow run of 5c954f4 met it by 0.020 ns.
+  0.071 ns on that path; the flow run of a commit with this RTL that is not in this
+  repository met it by 0.020 ns.
 - Register port: its inputs are registered; a write reaches its register one edge later, `reg_rdata`
   follows two edges after the address (was one).
 - Data thresholds carry 3 fraction bits, and so do the calibrated zeros: each slicer's code is its
@@ -427,19 +428,20 @@ unpatched copy reports none.
   unchanged.
 - Level loop, decision-directed: the class votes above (each class of a level votes once a dwell; a
   dwell with a class missing holds), in place of a vote from every symbol decided as the level. The
-  votes are summed at stage 2 (771468d, for the flow's setup at slow); there a word's sum was first held
+  votes are summed at stage 2 (a commit of branch stress not in this repository, for the flow's setup at
+  slow); there a word's sum was first held
   in 3 signed bits, and four votes of +1 wrapped to -4 (tb/logic's Verilator loop cases at +-200 ppm put
-  the mid thresholds 7 mV low on f0f4b65; docs/failures.md, Run 12): now 4 bits.
+  the mid thresholds 7 mV low on run 12's commit, not in this repository; docs/failures.md, Run 12): now 4 bits.
 - Offset calibration averages 32 steps in place of 16 (Offset calibration, above): each calibration
   phase 176 words longer; tx_ready rises 6.30 us after reset on the model (was 4.57 us; the logic
-  bench's cases, signoff sim signoff/lavrel.toml logic on 4d513d2, model).
+  bench's cases, signoff sim signoff/lavrel.toml logic on the commit of branch stress that made this change, not in this repository; model).
 - Register port: the read multiplexer selects by a one-hot decode of the address registered beside
   addr_r (from the port's address, the same edge), so no decode lies between a register and
-  `reg_rdata`; the same data at the same latency (tb/logic's tb_regs, make logic). The flow on ee09bfe
-  had missed setup at slow by 0.114 ns on addr_r through the decode and the multiplexer.
+  `reg_rdata`; the same data at the same latency (tb/logic's tb_regs, make logic). The flow on the commit of branch stress
+  with the calibration sum in two parts (not in this repository) had missed setup at slow by 0.114 ns on addr_r through the decode and the multiplexer.
 - LOS detector: each stream's outer decisions counted in halves of 8 (four popcounts registered, their
   sum the next cycle) in place of a popcount of 16 in one cycle: the same count at the same cycle
-  (tb/logic's LOS detection words unchanged). The flow in the `.ci/run` of 8b87a10 had missed setup at
+  (tb/logic's LOS detection words unchanged). The flow in run 13 (the `.ci/run` of a commit not in this repository; docs/failures.md, Run 13) had missed setup at
   slow by 0.175 ns at u_cap.ol through that popcount.
 - Loop filter: acc is held as its fraction, its integer part and the fraction's last carry, acc =
   {ir + cr, fr}; the carry enters the integer part one edge later, inside its own 6-bit add, and the PI
