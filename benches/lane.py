@@ -25,7 +25,7 @@ Steps, all at the corner given by signoff:
    step 2.
 4. The lane: transmitter, channel and lavrel_rx with those codes, I/Q at 5 GHz and iref from the bench
    through real source impedances, from a power-up: every bench source ramps from 0 V over 1 ns (2 ns at fast), the
-   slice biases and clocks itself, the transmitter's symbols start near 3 ns, and the words after 10.5 ns
+   slice biases and clocks itself, the transmitter's symbols start near 3 ns, and the words after 13.7 ns
    are compared; the 112 CMOS outputs are sampled at mid-word on ckw. No node is held.
 5. Figures, printed as `name = number`:
    symbols    PAM4 symbols compared (msb and lsb of each), from the words after the pipeline has filled;
@@ -426,13 +426,17 @@ def pi_code(c, folder, t_centre):
 # The lane starts as the slice does: from a power-up. Every bench source (the supplies, iref, the code pins,
 # the I/Q common mode and the transmitter's DC) ramps from 0 V over T_RAMP (LANE_RAMP_BY_CORNER at fast), so
 # the first time point solves at once (all nodes at 0 V); the I/Q sines run from t = 0, so the clocks are
-# moving when the bias brings the CML to life (bias_tb_start: vbt within about 3 ns, vbn within about 9 ns at
+# moving when the bias brings the CML to life (bias_tb_start: vbt within about 3 ns, vbn within about 7 ns at
 # every corner), and the transmitter's symbols start at T_DATA. No node is held and no operating point of the
 # live slice is solved: every attempt at one failed (docs/failures.md).
 T_RAMP = 1e-9                   # the bench sources' ramp from 0 V (2 ns at fast: LANE_RAMP_BY_CORNER)
 T_DATA = 3e-9                   # about the transmitter's first symbol: the front end is biased by then
-T_VALID = 10.5e-9               # first compared word after this: dividers started, vbn settled (bias_tb_start:
-#                                 9.3 ns at slow), the pipeline full of data
+T_VALID = 13.7e-9               # first compared word after this: dividers started, vbn settled, the pipeline
+#                                 full of data. One word later than the 10.5 ns before the tdac units of four
+#                                 times the gate area: with 10.5 ns the lane at slow (commit of this landing's
+#                                 tdac and bias) missed 8 bits, all in its first word, whose symbols reach the
+#                                 slicers from about 6.4 ns while vbn was still 5 to 10 % low (the lane's own
+#                                 v(vbn): 0.550 / 0.577 / 0.605 V at 6 / 7 / 8 ns against 0.609)
 # Largest time steps tried in turn. With 10 and 20 ps the steps that the truncation-error control accepted
 # through the first clock edges of the live slice were followed by 'timestep too small' (typ); 5 ps ran 17.7 ns
 # and then stopped so at a clock edge, 4 ps ran on through it (typ, 62 CPU s per ns). A smaller step is tried

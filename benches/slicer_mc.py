@@ -42,10 +42,12 @@ decisions at codes other than those measured about each toggle follow from its D
 
 Levels: the PAM4 level means at the slicer inputs of the lane's front end at typ, boost 2 (bench
 frontend_tb_eye at typ, schematic): LEVELS_MV, the same at every corner. The thresholds wanted are
-their midpoints (-215.5, +1.1, +215.9 mV), 0 for the edge slicers. The outer levels lie beyond er's
-range (about +-260 to +-295 mV over the corners), so the logic extrapolates the outer thresholds from
-the inner spacing; the CTLE's compression of the outer levels puts that some 3 to 5 mV off the true
-midpoints (target_err_*_mv shows it on er's own scale).
+their midpoints (-215.5, +1.1, +215.9 mV), 0 for the edge slicers. er's tdac carries a fixed offset of
++26 LSB (spice/lavrel_rx.py, TDAC_OFFSET_UNITS), so its range reaches the -1, +1 and +3 levels and not
+-3: the logic takes the high threshold from the +1 and +3 estimates and mirrors it about zero for the
+low one; where an outer level lies beyond the range (a sample's offset), the outer threshold is
+extrapolated from the inner spacing (target_err_*_mv shows each target's error on er's own scale, the
+low one extrapolated from er's inner levels).
 
 Circuit: every clock static at L2 through 50 ohm with ckn high, so each master tracks its input (as
 slicer_tb_dc); the loads see the same clock. Each slicer has its own bench input (vcc - 0.3 V common

@@ -6,9 +6,10 @@
 *   vcc) lifts the pin to about vcc - VBE while vbt is still down, and is reverse biased once that unit
 *   sinks its 100 uA. vbn: twenty tail units qvbn (from vbt) sink 2 mA from the sg13_lv_pmos diode mpd on
 *   vdd; the mirror mpm gives twice that to the sg13_lv_nmos diode mnd, eighty CMOS DAC units in
-*   parallel, whose gate is vbn (the tdacs and the cml2cmos tails). vbp, the gate line of the two
-*   pidacs, is a diode of four DAC units fed from vcc through rvbp: it needs no vbt, so it is up as soon
-*   as the supplies are, before any CML tail conducts.
+*   parallel, whose gate is vbn (the tdacs and the cml2cmos tails); a start booster (a sense pair, an
+*   inverter and a pmos from vdd) charges vbn until it is within some 3.5 % of its value. vbp, the gate
+*   line of the two pidacs, is a diode of four DAC units fed from vcc through rvbp: it needs no vbt, so
+*   it is up as soon as the supplies are, before any CML tail conducts.
 * Ports: iref vbt vbn vcc vdd vss vbp (the project's block list, plus vbp at the end: the pidacs' own
 *   bias line; see below why it does not come from vbt)
 * Must give: vbt such that each tail unit (npn13G2 Nx=1 with rppd w=1u l=4u b=0 to vss) sinks 100 uA,
@@ -20,10 +21,14 @@
 *   Why vbp does not come from vbt: with the PI DACs on vbn, the PI had no tail current for some 10 ns
 *   after the CML tails were up, so every slicer and divider saw a clock of zero; whole-lane transients
 *   then stopped ('timestep too small') and could start only with the PI biased first (docs/failures.md).
-*   Start: with the lane's loads (about 1300 tail bases on vbt, some 16 pF of DAC gates on vbn), all three
-*   lines settle within a few nanoseconds of the supplies' ramp (bias_tb_start prints the times at each
-*   corner: vbn within 1 % 4.6 / 6.0 / 6.4 / 2.7 ns after the ramp at typ / slow / slow_cold / fast,
-*   schematic, with the vbn counts below; 5.6 to 9.3 ns at half those counts). An earlier cut took about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn
+*   Start: with the lane's loads (about 1300 tail bases on vbt, some 60 pF of DAC gates on vbn: the tdac
+*   units of ten 1u/0.5u devices), all three lines settle within a few nanoseconds of the supplies' ramp
+*   (bias_tb_start prints the times at each corner: vbn within 1 % 4.9 / 7.2 / 5.7 / 3.7 ns after the ramp
+*   at typ / slow / slow_cold / fast, schematic, this landing; without the booster 13.0 ns at typ and 14.2
+*   at slow_cold; with the tdac units of five 0.5u/0.5u and about 16 pF, before, 4.6 / 6.0 / 6.4 / 2.7 ns).
+*   vbn start booster (xmpbs, xmnbs, the inverter xmpbi/xmnbi, xmpbo): while vbn is more than some 3.5 %
+*   below its value, mpbo adds some 3 mA from vdd to the mirror's 4 mA; then it is off (its gate at vdd),
+*   and it draws only the sense branch's 40 uA from vdd. An earlier cut took about 40 ns for vbt (100 uA slewing a 2 pF pin) and some 200 ns for vbn
 *   (50 uA into 18 pF, behind a pmos diode that 100 uA slewed), which the whole slice waited for.
 * Proven by: benches/bias_tb_op.sp (operating point), benches/bias_tb_step.sp (loop stability),
 *   benches/bias_tb_start.sp (start from the supplies' ramp)
@@ -65,6 +70,15 @@
 *                      bench bias_tb_op) and the DAC unit sank 43 uA at slow instead of 50. Now (same
 *                      bench) qvbn's VCE is 0.36 V or more and the DAC unit sinks 46.9 to 50.4 uA; its
 *                      base-collector bias is 0.48 V at slow_cold (0.33 V at slow), a bias device only.
+.param wbs=8u          ; booster sense pull-up: 0.8 of a pmos unit (about 40 uA) against mnbs, one DAC unit
+*                      on vbn, so that sb falls once vbn is within some 3.5 % of its value (one unit sinks
+*                      40 uA some 21 mV below vbn's value) and rises again should vbn sag below it while the
+*                      tdac units' stacks fill (a dip to 94 % after the boost with a trip at 90 %, scratch
+*                      copy of bias_tb_start at slow_cold); the trip sits under the value at every corner,
+*                      so the booster is off once vbn has settled (vbn_final_v as without it, bias_tb_start)
+.param m_bo=8          ; booster: eight pmos units from vdd, some 3 mA at full gate drive; more overshot
+*                      (twelve: 104 % at slow_cold) and fewer slowed the start
+.param wbi_p=8u wbi_n=4u lbi=0.13u ; booster inverter: drives mpbo's some 0.5 pF of gate in about 0.2 ns
 .param wdac=2u ldac=0.5u  ; the CMOS DAC unit, as the interface page (ln is a function name in ngspice)
 .param m_vbp=4          ; vbp diode: four DAC units, 0.2 mA: its gm (about 1.5 mS) into the pidacs' some 2 pF
 *                      of gates and cvbp settles vbp within about 2 ns of the supplies
@@ -98,6 +112,13 @@ xmpd    pd pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_pd}
 xmpm    vbn pd vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_vbn}
 xmnd    vbn vbn vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1 m={m_vbn}
 xcvbn   vbn vss cap_cmim w={cdec_w} l={cdec_l}
+* vbn start booster: sb is pulled up by one pmos unit once pd is up and pulled down by mnbs once vbn
+* nears its value; while sb is high the inverter turns mpbo on, which charges vbn from vdd
+xmpbs   sb pd vdd vdd sg13_lv_pmos w={wbs} l={lp} ng=1 m=1
+xmnbs   sb vbn vss vss sg13_lv_nmos w={wdac} l={ldac} ng=1 m=1
+xmpbi   sbn sb vdd vdd sg13_lv_pmos w={wbi_p} l={lbi} ng=1
+xmnbi   sbn sb vss vss sg13_lv_nmos w={wbi_n} l={lbi} ng=1
+xmpbo   vbn sbn vdd vdd sg13_lv_pmos w={wp_u} l={lp} ng=1 m={m_bo}
 
 * vbp: a resistor reference from vcc into four DAC units, for the pidacs
 xrvbp   vcc vbp vss rppd w={rvbp_w} l={rvbp_l} b=0

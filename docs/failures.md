@@ -1516,3 +1516,76 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   of some 6 mV; input pair VCE at most 1.49 / 1.41 / 1.52 / 1.55 V. Not yet run: ctle_tb_ac (the output
   common mode rises some 18 mV with the smaller drop), the model parameters, the stress set, slicer_mc,
   the lane.
+
+## The CTLE's doublet with loads of 141 ohm (this landing; branch dbl2's work made again on main)
+- **What was made:** branch dbl2 is not in this repository; its changes were made again on main: the doublet
+  across the CTLE's emitters (rppd w 1u l 8.2u in series with a 16.9u square cap_cmim), the loads 1.92u long
+  (about 141 ohm, 150 before), the model's front-end table over 60 UI, frontend_tail's comment line for a
+  tail that changes sign, slicer_mc's levels from frontend_tb_eye at typ (commit 07829b4 and a9bfe8c).
+- **Block runs on 07829b4** (schematic, estimated wire loads; `signoff sim signoff/lavrel.toml ctle_tb_ac
+  --corner C`, benches/frontend_tail_ac.py on its folder, then frontend_tb_eye, at each corner): the figures
+  of spice/ctle.sp's header. The trial's eyes again to the 0.01 mV (182.06 / 179.40 / 183.81 / 176.59 mV);
+  DC gain -1.37 / -1.60 / -1.32 / -1.22 dB; the front end's tail over UI 2..50 at boost 2 1.1 / -2.0 / -1.9
+  / 3.7 % (6.6 / 2.8 / 3.0 / 10.0 without the doublet); the budget's boost rule still gives boost 2 (8.25 /
+  8.41 / 8.91 / 7.68 dB at 5 GHz against the channel's 7.03).
+- **Model and stress set:** `make model_case CORNER=typ` and `CORNER=slow` on 07829b4 (fe.par alone changed,
+  committed in 7fbd611), then `make stress JOBS=3` on 7fbd611: every case met at typ and slow, no decision
+  error, worst estimate 1.85e-31 at typ and 2.17e-38 at slow (1.5e-9 and 2.5e-13 without the doublet;
+  docs/stress.md), 1634 CPU s for 68 runs.
+- **Lanes on 07829b4** (`signoff sim signoff/lavrel.toml lane --corner C`, the codes that the logic found on
+  the model): typ 0 errors, smallest eye 179.8 mV and 0.578 UI (run 14: 171.4 mV), energy 11.384 pJ/bit,
+  model agreement 1.67 %, lane CPU 1851 s; slow_cold 0 errors, 183.76 mV and 0.625 UI (run 14: 176.7 mV),
+  boost 1, er at code 118 for the +3 level (blocks), model agreement 0.5 %.
+- **What failed:** threshold_error on the new levels (next section).
+
+## threshold_error on the levels of the CTLE's doublet (attempt 4 on threshold_error: the tdac's units)
+- **What failed:** slicer_mc on a9bfe8c (its levels -321.94 / -109.08 / +111.25 / +320.50 mV, 0.6 mV or less
+  from the levels before): worst of 10 samples 9.16 / 7.77 / 10.43 / 6.83 mV at typ / slow / slow_cold /
+  fast (8.10 / 7.78 / 8.84 / 7.15 in run 14). slow_cold sample 8: o2 at codes 82 and 83, 205.4 and 209.6 mV
+  against 215.9 wanted (er's toggle for +3 one code lower than on the old levels, 112 against 113, so o2's
+  threshold sat on a rounding edge).
+- **Cause (analysis and two trials, slow_cold):** in the noiseless DC emulation each slicer's zero and each
+  level's toggle lies on a whole code (four terms of up to half a code each), and the data thresholds are
+  er's codes mapped onto each data slicer's over some 50 codes, so the mismatch of the units that those
+  codes switch enters in full: er's LSB against e2's and o2's 0.98 to 1.02 over the samples. The same bench
+  with the tdac units' mismatch left out (mm_ok=0 on them; the draws of every other device move with it)
+  gave 2.4 to 5.7 mV over nine samples, with the slicers' rdeg mismatch left out 3.6 to 10.9 mV over eight:
+  the units dominate. A 0.6 mV move of the levels reshuffles which code each toggle falls on, so the figure
+  near 10 mV was met by the draw, not by margin.
+- **Trials** (slicer_mc at each corner, schematic; each netlist draws its own mismatch, so each is a new set
+  of ten chips): units of ten 1u/0.5u devices (four times the gate area, same W/L and length): 7.18 / 8.51 /
+  7.65 / 8.40 mV; the same with the slicer's master tails written as six unit devices each: 7.81 / 8.51 /
+  6.69 / 6.50 mV (the offsets' spread did not fall, so the split was not kept); units of eight 0.8u/0.5u
+  (2.56 times): 7.37 / 8.24 / 7.07 / 6.80 mV but sample 6 could not train at any corner (next section), and
+  with the split tails 11.88 mV at typ; one device of 0.6u/5u or 0.73u/6.8u: LSB 15 % higher at slow_cold
+  (5.45 mV), 15.04 mV at slow_cold and seven samples stopped by "The temperature limiting function received
+  NaN" in their power-up; five 1u/1u: LSB 6.55 mV at slow_cold.
+- **Kept:** units of ten 1u/0.5u. slicer_tb_dc: LSB 4.419 / 4.677 / 4.388 / 4.172 mV (4.382 / 4.518 / 4.042
+  / 4.315 before), INL 0.013 LSB at most; er's range -168/+393, -178/+416, -167/+390, -158/+371 mV. With the
+  bias block's start booster (below): slicer_mc 7.36 / 7.62 / 6.59 / 7.97 mV.
+- **What that cost:** vbn carries four times the DAC gates (some 60 pF): without a change to the bias block
+  vbn was within 1 % only 13.0 / 13.7 / 14.2 / 8.8 ns after the ramp (bias_tb_start; 4.6 / 6.0 / 6.4 / 2.7
+  before), and the lanes at typ and slow made 18 and 14 bit errors in their first compared words (smallest
+  eye 179.9 and 175.4 mV; lane CPU 2087 s at typ against 1851 s: the 405 more devices). Fix: a start booster
+  in spice/bias.sp (a sense pull-up of 0.8 pmos unit against one DAC unit on vbn, an inverter, eight pmos
+  units from vdd): 4.9 / 7.2 / 5.7 / 3.7 ns; vbn's final value unchanged at every corner, bias_tb_op's vdd
+  current 5.91 mA (5.87 before). With a sense trip at 90 % (two DAC units) vbn fell back to 94 % after the
+  boost while the tdac stacks filled (8.7 and 10.3 ns at typ and slow_cold); with twelve boost units it
+  overshot to 104 %.
+
+## The error slicer's range under mismatch (found by the trials above; not yet repaired)
+- **What failed:** slicer_mc stopped with "inner level 1 lies beyond er's range: no adaptation" on sample 7
+  at slow_cold with the tdac units' mismatch left out, on samples 4 and 10 at slow_cold with the rdeg's left
+  out, and on sample 6 at every corner with the units of eight 0.8u/0.5u: 1 to 2 chips of ten in those draws
+  could not reach the -1 level with er, and the logic would end ADAPT with flag_adapt. None of the ten
+  samples of the kept netlist at any corner, or of run 14's, stops so.
+- **Cause:** the slicers' offsets spread by 16 to 36 mV rms over the samples (slicer_mc's header line, kept
+  netlist: offset_er_mv 88.7 to 143.2 mV about its fixed +26 LSB at typ); er's range reaches some 55 mV
+  below the -1 level at typ (code 0 at -168 mV against -109 mV): about 3 sigma of er's own spread (16.4 to
+  22 mV rms over the corners). By the kit's mismatch cards, the largest parts are the master's split tails
+  (each an npn13G2 instance with m = 6, whose one draw of 10 % in area moves its current by some 1.9 %
+  through the tail resistor's 0.11 V; the difference of the two tails flows in the 2 kohm of rdeg) and the
+  master loads (2u x 1.35u rppd, about 1.3 % each); the split of each tail into six instances did not narrow
+  the spread measurably in ten samples.
+- **Fix:** not yet made (signoff/pending, er_range_mismatch): a smaller slicer offset, er's range centred
+  between the -1 and +3 levels' margins, or a second fixed offset for er.
