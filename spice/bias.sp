@@ -50,12 +50,15 @@
 *                      gates of mpd and mpm, some 8 pF) slews in about 2 ns
 .param m_pd=40           ; mpd: forty pmos units at 50 uA each
 .param m_vbn=80          ; mnd: eighty DAC units in parallel at 4 mA (mpm: eighty pmos units), so that vbn,
-*                      loaded by some 16 pF of DAC gates and cvbn, slews in under 3 ns (4 mA into 19 pF,
-*                      0.56 V) once vbt is up, and sits at 1/80 of the impedance of a single unit against the
+*                      loaded by some 16 pF of DAC gates and cvbn (the tdac units of five devices, before),
+*                      slewed in under 3 ns (4 mA into 19 pF, 0.56 V) once vbt was up; with the ten-device
+*                      units' some 60 pF the start booster below adds its current. vbn sits at 1/80 of the
+*                      impedance of a single unit against the
 *                      cml2cmos tails' disturbances; with mpd it costs 6 mA from vdd (7.2 mW, 0.36 pJ/bit).
 *                      At half these counts (2 mA into vbn) vbn stood 0.6 % low at 7 ns and 0.2 % low only
 *                      after 10 ns (bias_tb_start, typ, schematic; a scratch copy that wrote vbn), while the
-*                      lane's first compared symbols reach the slicers near 6.3 ns: the lane at typ read three
+*                      lane's first compared symbols reached the slicers near 6.3 ns (9.5 ns since the lane
+*                      compares one word later, benches/lane.py T_VALID): the lane at typ read three
 *                      +-1 symbols there as outer ones (its outer thresholds, which scale with the DAC unit's
 *                      current, stood low). With these counts vbn is within 0.2 % from 6.3 ns (same copy).
 *                      Less current costs start time (bias_tb_start's deck at typ, scratch copies with
