@@ -1589,3 +1589,15 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   the spread measurably in ten samples.
 - **Fix:** not yet made (signoff/pending, er_range_mismatch): a smaller slicer offset, er's range centred
   between the -1 and +3 levels' margins, or a second fixed offset for er.
+
+## The tdac fault's patch on the ten-device units (the CI of 4bfc4fe, stop 31)
+- Failed: the `.ci/run` of 4bfc4fe ended with `make test` failing (exit 2 after 3516 s; only its last
+  lines were read: the pending list, then make's error). Before rerunning it, each patch of
+  `tests/faults/` was tried with `patch --dry-run -p1` on 4bfc4fe: `tdac_unit_length.patch` did not apply.
+- Cause: ce0542d changed the tdac's unit lines (`wu=1u`, ten devices a unit), which were the patch's
+  context, so the planted fault of `signoff/lavrel.toml` (row model_trained) could not be planted.
+- Fix: the patch made again on the new lines (`lu` 5u for 0.5u, each of the ten devices a decade long);
+  on a copy with it, slicer_tb_dc at typ (schematic) gave an LSB of 0.828 mV for 4.419 and codes 0 and 127
+  at -53.0 / +52.2 mV, as the five-device patch gave (0.83 mV, +-53 mV). Every patch of `tests/faults/`
+  now applies. That the recorded CI failed on this patch alone was not read off its log: the rerun
+  (`.ci/run` of the next commit, on a clean clone) tells.
