@@ -380,7 +380,10 @@ def measure_noise_slicer(c, folder):
             st.format_nodesets(ns) +
             # gmin 1e-10 (ngspice's default 1e-12): at the fast process and 110 C (bench drift, set 1) the
             # operating point stopped with NaN at every node ('Transient op failed'); with 1e-10 it solves,
-            # and the 18 other decks of the .ci/run of commit 04d0024 (model and drift, every corner) give
+            # and the 18 other decks (model and drift, every corner) of the .ci/run of main with branch thr2
+            # merged (a commit of branch land no longer in the repository; thr2 landed on main in 4945830;
+            # docs/failures.md, section 'Error slicer and outer slicers with fixed tdac offsets (attempts 2
+            # and 3 on threshold_error; branch thr2, not landed)') give
             # the same gain and noise to 2 ppm (rerun of those decks with this option alone)
             ".options gmin=1e-10\n"
             ".control\nac lin 1 1meg 1meg\nlet gm = abs(v(xs.mop)-v(xs.mon))\nprint gm\n"

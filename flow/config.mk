@@ -26,13 +26,15 @@ export CORNERS = slow fast
 # Hold repair with a margin, so that the sign-off timing with the 5 % derate stays positive. Setup
 # repair aims 0.2 ns above zero: with 0.05 the clock tree's repair ended at +0.024 ns, global routing's
 # wires left 420 endpoints failing and 17 after its repair (-0.204 ns), and the routed block missed by
-# 0.069 ns at slow with maximum RC (the flow of commit 771468d, docs/failures.md).
+# 0.069 ns at slow with maximum RC (the flow of a commit of branch stress no longer in the repository,
+# the class votes summed at stage 2: docs/failures.md, The logic's flow on the class-vote level loop:
+# setup at slow).
 export HOLD_SLACK_MARGIN  = 0.10
 export SETUP_SLACK_MARGIN = 0.20
 # The setup repair's moves: no buffer insertion (BufferMove), no downsizing, no load splitting. With the
 # stock moves, the clock tree's repair put chains of 14 to 17 buf_1 in series on the worst one-cycle
 # paths (the loop filter's accumulator, the threshold targets, the level loop's seeds; about 1.4 ns
-# each), which the later repairs did not take out: on the RTL of commit 168ea75 the routed block missed
+# each), which the later repairs did not take out: on the RTL of commit 0fc9554 the routed block missed
 # setup at slow by 0.196 ns through them. With these moves the same RTL missed by 0.0013 ns
 # (docs/failures.md, The flow's setup repair). The flow's variables.yaml names this setting
 # SETUP_REPAIR_SEQUENCE; its scripts read SETUP_MOVE_SEQUENCE.

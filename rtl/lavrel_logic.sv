@@ -139,7 +139,9 @@ module lavrel_logic import lavrel_pkg::*; #(
   // each slicer's zero, kept with its fraction (zero_f) and rounded (zero). The rounded value is taken
   // from the engine's fraction as it is written (zero_n, one adder an engine) and moved to zero a cycle
   // later, so that zero is still the rounding of zero_f one cycle before, with no adder behind zero_f's
-  // fan-out (the flow's worst path at slow on 771468d ran from zero_f through that adder).
+  // fan-out (the flow's worst path at slow on a commit of branch stress no longer in the repository, the
+  // class votes summed at stage 2, ran from zero_f through that adder: docs/failures.md, section 'The
+  // logic's flow on the class-vote level loop: setup at slow').
   logic [TH_BITS-1:0] zero_n [N_SL];
   function automatic logic [TH_BITS-1:0] zround(input logic [TH_BITS+TH_FRAC_BITS-1:0] zf);
     logic [TH_BITS+TH_FRAC_BITS:0] zr;

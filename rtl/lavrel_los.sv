@@ -66,7 +66,9 @@ module lavrel_los import lavrel_pkg::*; (
       n_low <= '0; n_high <= '0; los <= 1'b0;
     end else begin
       // a popcount of 16 in one cycle from the capture registers was the flow's worst path at slow
-      // (-0.175 ns, the .ci/run of 8b87a10): halves of 8, the same count at the same cycle
+      // (-0.175 ns in run 13, the .ci/run of a commit no longer in the repository: docs/failures.md,
+      // section 'Run 13: the .ci/run of a commit not in this repository, SIGNOFF FAIL at the flow's setup
+      // at slow'): halves of 8, the same count at the same cycle
       pe_a <= pop8(~el[7:0]);
       pe_b <= pop8(~el[15:8]);
       po_a <= pop8(~ol[7:0]);

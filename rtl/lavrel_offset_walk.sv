@@ -12,7 +12,8 @@
 // The sum is kept in two parts, so that no add in its loop is wider than the code: the low LOB bits
 // with the carry of their last add (sum_c), and the high part, which takes each carry one step later;
 // the carry still held is added in when the mean is taken. The sum is the same (the flow's setup at
-// slow on the 12-bit sum of 4d513d2 missed by 0.115 ns at its loop).
+// slow on the 12-bit sum, on a commit of branch stress no longer in the repository, missed by 0.115 ns
+// at its loop: docs/failures.md, section 'The flow on the 32-step calibration average: setup at slow').
 // The walk dithers by a code or two about the toggle point, and the mean centres it; the fraction lets
 // the data thresholds (zero_f plus a fractional target, rounded once) reach the nearest code.
 // Why CAL_AVG_TICKS = 32: with the toggle point on a code, the walk steps from that code up or down with
@@ -20,7 +21,8 @@
 // and a rounded zero more than a code from the toggle point then needs only a 2.9-sigma mean (about 1 in
 // 250 a slicer). At 32 it is 0.125 code, 4.2 sigma. (On the model with the typical parameters of
 // 825ac8b, 16 steps gave o1 the zero 65 against its toggle point 63.98 in the logic bench's
-// loss-of-signal case: docs/failures.md, Run 12: the .ci/run of f0f4b65.) The cost: 16 x 11 = 176 words
+// loss-of-signal case: docs/failures.md, section 'Run 12: the .ci/run of a commit not in this repository
+// (the class-vote level loop), SIGNOFF FAIL'.) The cost: 16 x 11 = 176 words
 // more in each of the three calibration phases, 1.7 us of training.
 // start loads the code TH_ZERO and clears the rest.
 `default_nettype none

@@ -111,7 +111,9 @@ module lavrel_regs import lavrel_pkg::*; (
 
   // The read multiplexer selects by a one-hot decode of the address, registered with addr_r (the same
   // address, the same edge), so that no address decode lies between a register and reg_rdata: the
-  // flow's setup at slow on ee09bfe missed by 0.114 ns on addr_r through the decode and the multiplexer.
+  // flow's setup at slow on the split calibration sum (a commit of branch stress no longer in the
+  // repository; docs/failures.md, section 'The flow on the split calibration sum: setup at slow at the
+  // register read') missed by 0.114 ns on addr_r through the decode and the multiplexer.
   localparam int N_LO = 14;                  // 0x00 .. 0x0d
   logic [N_LO-1:0] sel_lo;
   logic [N_SL-1:0] sel_tf, sel_zt;           // 0x10 + s, 0x20 + s

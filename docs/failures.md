@@ -483,7 +483,7 @@ slow_cold / fast; "before" is commit 91ac0a5).
   output's low level (tail drain plus the pair's VDS, 0.25 to 0.5 V over the corners) keeps the first
   inverter from tripping mid-swing. The bench with the whole dmx12 driving the data input found no
   operating point at typ (VBIC NaN); it drives it from a copy of the dmx12's output stage.
-- **CTLE output pole** (repair_ctle_noise, attempt 1, branch ctlep, commit 6742189): an output capacitor
+- **CTLE output pole** (repair_ctle_noise, attempt 1, branch ctlep, not in this repository): an output capacitor
   alone (150 to 240 fF a side) left boost 0 within 3 dB of DC up to 42 to 64 GHz, as each degeneration
   capacitor's zero lifted the gain as fast as the pole cut it; an rppd in series with each degeneration
   capacitor (100, 20, 10 ohm) ends the rise in a shelf: output pole 9.3 / 7.8 / 7.9 / 11.2 GHz, boost 0's
@@ -1137,7 +1137,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   - `signoff sim signoff/lavrel.toml ctle_tb_ac --corner typ`: DC gain -0.897 dB (-0.900 before), peaking
     at 5 GHz 3.39 / 6.32 / 8.21 / 9.45 dB (3.10 / 6.24 / 8.20 / 9.47 before), noise 0.930 to 1.048 mV
     (the same to 1 uV), gain_comp_pct 1.46 (the same: a DC figure), vcc current 3.93 mA (the same).
-  - benches/frontend_tail_ac.py of commit 3297878 on that run: boost 2 tail 6.61 -> 1.16 %, first
+  - benches/frontend_tail_ac.py of a commit not in this repository (the bench landed on main in 0fc9554) on
+    that run: boost 2 tail 6.61 -> 1.16 %, first
     post-cursor -17.70 -> -14.21 %, cursor 480.7 -> 491.8 mV; boost 1 tail 13.50 -> 6.43 %, boost 3 0.90 ->
     -3.50 %. From its fe_ac.txt by a short script run by hand (not a bench): the sum of |p_k| over UI 8..50
     3.43 -> 1.23 %, the largest such tap 0.48 -> 0.11 %; the remaining long tail is slightly negative
