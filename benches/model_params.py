@@ -361,9 +361,6 @@ def measure_noise_slicer(c, folder):
     output noise (1 MHz to 40 GHz) over the master's gain at 1 MHz; the 50 ohm sources are noiseless,
     the slave latch held by a 1 mA pull on outn."""
     import slicer_threshold as st
-    temp = c["temp"]
-    ns = st.bias_nodesets(temp) + st.slicer_nodesets("xs", ("thp", "thn", "outp", "outn"), temp, 0.0, 64, "xd")
-    ns += [("ltail", f"{{vcc-{st._vbe(temp, 0.6e-3):.4f}}}"), ("lte", "0.11")]
     bits = ["vdd" if (64 >> k) & 1 else "vss" for k in range(7)]
     body = ("vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\nvvss vss 0 0\n" + st.bias_lines(True) +
             "vckn ckn_s 0 {vcc-0.9}\nvckp ckp_s 0 {vcc-1.15}\nrckn ckn_s ckn 50\nrckp ckp_s ckp 50\n"
@@ -377,7 +374,12 @@ def measure_noise_slicer(c, folder):
             # stepping failed; bench drift, typ process at 110 C). An ideal current source adds no noise.
             "ikick outn vss 1m\n"
             "xqlt ltail vbt lte vss npn13G2 Nx=1 m=6\nxrlt lte vss vss rppd w=1u l=4u b=0 m=6\n" +
-            st.format_nodesets(ns) +
+            # no nodesets: with slicer_threshold's (bias, slicer, tdac at code 64) the operating point at
+            # the fast process and 110 C (bench drift, set 1) stopped with NaN at every node after the
+            # tdac's units of ten devices ('Transient op failed', the .ci/run of 90e4b9f), with the
+            # stack's nodesets right or wrong; without any it solves there and at fast's other three sets,
+            # and the 26 other decks of that run (model, drift, the lanes' block sets, every corner) give
+            # the same gain and noise to the printed digit (each deck rerun both ways)
             # gmin 1e-10 (ngspice's default 1e-12): at the fast process and 110 C (bench drift, set 1) the
             # operating point stopped with NaN at every node ('Transient op failed'); with 1e-10 it solves,
             # and the 18 other decks (model and drift, every corner) of the .ci/run of main with branch thr2

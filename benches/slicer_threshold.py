@@ -101,9 +101,12 @@ IU_EST = 2.2e-6           # A: the tdac unit current (spice/tdac.sp)
 I_MASTER_EST = 0.6e-3     # A: one side of the master's split tail (spice/slicer.sp)
 RLM_EST = 208.0           # ohm: the master's load (spice/slicer.sp)
 RDEG_HALF_EST = 1050.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
-# V: inner nodes of a tdac unit's stack of five, drain side first (op of code 64 at typ; slow_cold and
-# fast lie within 25 mV of them)
-UNIT_STACK_V = ("0.146", "0.093", "0.056", "0.026")
+# V: the nine inner nodes of a tdac unit's stack of ten, drain side first (op of code 64 at typ, 27 C;
+# slow_cold at -20 C lies within 30 mV of them, fast at 110 C within 51 mV). On the 25 threshold decks of
+# the .ci/run of 90e4b9f (model, drift and the lanes' block sets, every corner) these values and the
+# stack of five's before them (0.146 / 0.093 / 0.056 / 0.026 V, set on the first four of the nine nodes)
+# gave the same thresholds to the printed digit.
+UNIT_STACK_V = ("0.184", "0.142", "0.114", "0.091", "0.072", "0.055", "0.039", "0.025", "0.012")
 
 
 def _vbe(temp_c, amps, emitters=1):

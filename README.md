@@ -78,27 +78,25 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 `docs/datasheet.md` holds the same run's figures (run 14's), written by `make datasheet` from its tables
 (`make datasheet RUN=build/signoff COMMIT=bdf38e6` on run 14's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit bdf38e6 (this landing's logic and
-model, the parameters of `tests/cases/model_typ` written at 825ac8b; the same table and trace as on ee09bfe
-and 903b48d, whose RTL differs only where function and latency stay the same): 1.176 / 1.260 UIpp at 1 MHz at
-+200 / -200 ppm, 0.196 / 0.168 UIpp at 3 MHz (the CDR's peaking, still open), 0.252 / 0.308 UIpp at 10 MHz.
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 6745d24 (this landing's logic and
+model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
+and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 0.224 / 0.224 UIpp at 3 MHz
+(the CDR's peaking, still open), 0.336 / 0.364 UIpp at 10 MHz.
 
 ### Traffic that is not PRBS7: the stress set
 
 `make stress` trains the logic on the model on PRBS7 and then sends each case of
 `tests/cases/stress/set.csv` (runs of each of the four levels, of 16 to 512 symbols every 64 to 4096, level
 mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words at +200 and -200 ppm with
-1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit bdf38e6, the same table as on ee09bfe; model, the
-parameters of `tests/cases/model_typ` and `model_slow`). Each level's estimate now weighs its four
-neighbour classes alike (docs/logic.md, Thresholds): no decision error in any run (974 at typ with the
-level loop before), every case at slow within 1e-12 (worst 2.5e-13), and at typ 5 of 16 cases above it
-at both offsets (worst 1.5e-9, the mix of 50 % -3). In the run cases that miss, the thresholds sit
-within 1.4 mV of where PRBS7 puts them (3.5 mV in every run case): those misses are the front end's ISI
-after a run (its slow tail); the mix's is the low threshold mirrored about zero (11 mV): `signoff/pending`, stress_set_typ. PRBS7 on
-the same runs: 3.1e-24 and 4.1e-25 at typ, 6.9e-39 and 8.1e-39 at slow. With the CTLE's doublet (branch
-dbl2, the model's parameters from it, the same logic) every case met at typ and slow, worst 4.6e-38 and
-2.0e-43, no error (model); not landed: its `.ci/run` (run 15) missed threshold_error and stopped the lane
-at slow_cold, the +3 level beyond the error slicer's range (`signoff/pending`, ctle_tail_doublet).
+1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit 6745d24; model, the parameters
+of `tests/cases/model_typ` and `model_slow`). Each level's estimate weighs its four neighbour classes alike
+(docs/logic.md, Thresholds), and the CTLE's doublet (spice/ctle.sp) cuts the front end's slow tail at boost
+2 from 6.6 / 2.8 / 3.0 / 10.0 % of the cursor to 1.1 / -2.0 / -1.9 / 3.7 % at typ / slow / slow_cold / fast
+(frontend_tail, schematic): every case met at typ and slow, no decision error in any run, worst estimate
+9.04e-33 at typ (the mix of 50 % -3 at +200 ppm) and 6.11e-39 at slow; PRBS7 on the same runs 6.61e-43 and
+1.16e-43 at typ, 4.56e-53 and 1.01e-52 at slow. Before the doublet, 5 of 16 cases at typ missed 1e-12 at
+both offsets (worst 1.5e-9, the same mix; docs/failures.md, The threshold adaptation under the stress set),
+and with the level loop before the class weighting the same set made 974 errors at typ.
 
 ### The logic's flow since the design review
 

@@ -1108,7 +1108,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   +3 and two -3 (228.7 mV against a high threshold of 250.8 mV, 5.1 sigma), the slow tail of the run
   lifting it; after runs of -3 and under the -3-heavy mix the levels move together and the low threshold,
   the mirror of the high one about zero (level -3 lies beyond the error slicer's range), moves the other
-  way. Listed in `signoff/pending` (stress_set_typ). The front end's tail: spice/ctle.sp's header.
+  way. Listed in `signoff/pending` (stress_set_typ) until the CTLE's doublet landed (07829b4; docs/stress.md, made on 6745d24). The front end's tail: spice/ctle.sp's header.
 - **CPU:** 4649 s and 4378 s for the 68 runs of `make stress` on the one-cycle vote commit and the rounding commit (3 at a time, on a
   machine shared with the flow and a lane).
 
@@ -1230,8 +1230,8 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   PRBS7's (within 1.4 mV in the cases that miss; up to 4.5 mV on the rounding commit), so the threshold loop is no
   longer what the runs miss by: the symbols after a run carry the front end's slow tail, which no
   threshold can follow symbol by symbol. The -3-heavy mix: the mirrored low threshold, 11 mV.
-- **Fix:** none in the logic; the front end's tail is the row ctle_tail_doublet, and stress_set_typ stays
-  in signoff/pending with these figures.
+- **Fix:** none in the logic; the front end's tail was the row ctle_tail_doublet, and stress_set_typ stayed
+  in signoff/pending with these figures until the CTLE's doublet landed (07829b4; docs/stress.md, made on 6745d24: every case met).
 
 ## The flow on the 32-step calibration average: setup at slow
 - **What failed:** `make flow` on the commit of branch stress that makes the calibration average 32 steps
@@ -1602,3 +1602,24 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   at -53.0 / +52.2 mV, as the five-device patch gave (0.83 mV, +-53 mV). Every patch of `tests/faults/`
   now applies. That the recorded CI failed on this patch alone was not read off its log: the rerun
   (`.ci/run` of the next commit, on a clean clone) tells.
+
+## Run 17: the .ci/run of 90e4b9f, SIGNOFF FAIL at drift at fast
+- Failed: `.ci/run` of 90e4b9f on a clean clone (empty HOME, 8 cores; 59 min 45 s, 20,545 CPU s): the
+  bench drift at fast stopped in its set 1 (fast process at 110 C, vcc 2.625 V): the slicer noise deck
+  (benches/model_params.py, noise_slicer) found no operating point ("The temperature limiting function
+  received NaN", every gmin and source stepping failed, then "Transient op failed"), so drift_errors and
+  drift_symbols had no figure at fast. Every other row was printed and met but the four not yet measured
+  (soa_vce, soa_vbc, logic_recovery, logic_loss_flagged); faults 3 of 3; pi.toml SIGNOFF PASS; pytest
+  205 passed; make logic 0 failures. Lanes: 0 errors at each corner, smallest eye 179.43 / 176.65 /
+  182.73 / 176.55 mV, 11.391 pJ/bit at typ (schematic).
+- Cause: the deck's nodesets (slicer_threshold's, for the bias, the slicer and its tdac) start Newton
+  where VBIC's thermal node goes to NaN at 110 C on the fast process since the tdac's units of ten
+  devices (ce0542d). The stack's inner nodesets were still the stack of five's (four values on the
+  first four of nine nodes); set right, the deck still stopped. The same deck without any nodeset
+  solves (rerun by hand from the run's folder).
+- Fix: measure_noise_slicer writes no nodesets (gmin 1e-10 and the 1 mA latch pull stay). Each of the
+  run's 26 noise decks (model, drift and the lanes' block sets, every corner) and fast's sets 2 and 3
+  (made from set 0's deck with the supply stepped) was rerun with and without nodesets: every one solves
+  without, with the same gain and noise to the printed digit wherever both solved. slicer_threshold's
+  stack nodesets are now the stack of ten's at typ (0.184 to 0.012 V); the run's 25 threshold decks and
+  fast's two more give the same thresholds with them as with the old ones.
