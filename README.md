@@ -24,39 +24,41 @@ at every corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit bdf38e6 on a clean clone with an empty HOME (`make
+Every figure below is from the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME (`make
 test`: the unit tests, `make logic` and `signoff/pi.toml` beside `signoff run -j 8 signoff/lavrel.toml`,
-8 cores, no other work on the machine), called "run 14" here and in `signoff/pending`, unless the row names
-another run. Run 14 carries the threshold adaptation that weighs each level's neighbour classes alike, the
-offset calibration's 32-step average, and the logic's timing closure at slow (`docs/failures.md`, The
-flow's setup repair); the energy savings of run 11 (the CTLE at 2 mA a side, the PI DACs at half their LSB,
-div2 #2 without its unused followers, the gray decoders at half current; `docs/failures.md`, Energy per
-bit: the savings together) are unchanged. Transistor figures are from ngspice on the blocks' schematics with
+8 cores, no other work on the machine), called "run 18" here and in `signoff/pending`, unless the row names
+another run. Run 18 carries the CTLE's low-frequency doublet with loads of 141 ohm (spice/ctle.sp: the front
+end's slow tail), the tdac's units of ten 1u/0.5u devices (spice/tdac.sp: the threshold error after
+adaptation), vbn's start booster (spice/bias.sp) and the lane's first compared word at 13.7 ns
+(benches/lane.py); the threshold adaptation that weighs each level's neighbour classes alike, the offset
+calibration's 32-step average, the logic's timing closure at slow (`docs/failures.md`, The flow's setup
+repair) and the energy savings of run 11 (`docs/failures.md`, Energy per bit: the savings together) are
+unchanged. Transistor figures are from ngspice on the blocks' schematics with
 estimated wire loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted
 (capacitance); model figures are from the real-number model with its parameters from block simulations at
 the corner. The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's
 devices are noiseless in a transient). The lane ran on the codes that the logic found on the model at each
 corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
-LSB): typ 2 / 6 / 30, 96; slow 1 / 2 / 37, 90; slow_cold 1 / 7 / 27, 98; fast 2 / 9 / 34, 91. The two
-device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed by the lane
-(`signoff/pending`).
+LSB): typ 2 / 8 / 32, 94; slow 1 / 2 / 40, 87; slow_cold 1 / 7 / 33, 93; fast 2 / 13 / 34, 92. Four rows of
+the design reviews are not yet printed: soa_vce and soa_vbc by the lane, logic_recovery and
+logic_loss_flagged by the logic bench (`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 171.4 / 176.0 / 176.7 / 161.1 mV | schematic | yes |
-| eye_width | >= 0.25 UI | 0.562 / 0.625 / 0.578 / 0.578 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.21, slow_cold 10.37, fast 12.42; run 9 before the savings: 12.52 at typ) | schematic | yes |
-| model_agreement | <= 20 % | 2.78 / 2.50 / 3.78 / 2.70 % | model against schematic | yes |
+| eye_height | >= 60 mV | 179.4 / 176.7 / 182.7 / 176.6 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.578 / 0.688 / 0.625 / 0.578 UI | schematic | yes |
+| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.22, slow_cold 10.41, fast 12.38; run 9 before the savings: 12.52 at typ) | schematic | yes |
+| model_agreement | <= 20 % | 1.88 / 2.19 / 1.07 / 1.08 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 1.39 / 2.05 / 1.38 / 0.73 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.94 / 4.70 / 5.01 / 5.23 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 8.10 / 7.78 / 8.84 / 7.15 mV (worst of 10 samples) | schematic | yes |
+| threshold_error | <= 10 mV | 7.36 / 7.62 / 6.59 / 7.97 mV (worst of 10 samples) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.20 / 1.20 / 1.20 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.16 / 1.20 / 1.24 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 11.65 / 11.54 / 11.97 / 11.68 us | model | yes |
+| train_time | <= 20 us | 12.22 / 11.68 / 12.12 / 11.68 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -71,12 +73,16 @@ device-limit rows of the design review, soa_vce and soa_vbc, are not yet printed
 | flow_hold_slow | >= 0 ns | 0.2961 ns | OpenROAD flow, slow library, maximum RC | yes |
 | flow_setup_fast | >= 0 ns | 1.662 ns | OpenROAD flow, fast library, minimum RC | yes |
 | flow_hold_fast | >= 0 ns | 0.0968 ns | OpenROAD flow, fast library, minimum RC | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 14: SIGNOFF PASS) | extracted PI | yes |
+| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 18: SIGNOFF PASS) | extracted PI | yes |
 | soa_vce | <= 1.6 V | not yet printed by the lane (block bench: 1.70 V at fast in the cml2cmos tail) | schematic | pending |
 | soa_vbc | <= 0.4 V (typ, slow) | not yet printed by the lane (block bench: 0.52 to 0.54 V at the slicer's clock switches) | schematic | pending |
+| flow_check_setup | 0 issues | 0 | OpenROAD flow | yes |
+| flow_electrical | 0 violations | 0 | OpenROAD flow | yes |
+| logic_recovery | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
+| logic_loss_flagged | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
 
-`docs/datasheet.md` holds the same run's figures (run 14's), written by `make datasheet` from its tables
-(`make datasheet RUN=build/signoff COMMIT=bdf38e6` on run 14's clone). The jitter tolerance against frequency (`make jtol`,
+`docs/datasheet.md` holds the same run's figures (run 18's), written by `make datasheet` from its tables
+(`make datasheet RUN=build/signoff COMMIT=756dc95` on run 18's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
 (`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 6745d24 (this landing's logic and
 model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
@@ -100,17 +106,18 @@ and with the level loop before the class weighting the same set made 974 errors 
 
 ### The logic's flow since the design review
 
-The flow rows above are run 14's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
-routed and extracted, 5 % derate; the same figures as `make flow` on the same tree before it). Since commit
+The flow rows above are run 18's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
+routed and extracted, 5 % derate). Run 18's RTL differs from run 14's only in comments, and its flow gave run
+14's figures but for the logic's power, whose traffic comes from the model's new typical parameters. Since commit
 ed47deb the flow bench (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum
 RC (the kit's RC spread on the flow's extraction), checks that check_setup is clean, counts electrical
-violations, and gives the logic's power. Since this landing the setup repair makes no buffer insertion,
+violations, and gives the logic's power. Since run 14 the setup repair makes no buffer insertion,
 downsizing or load splitting (flow/config.mk, SETUP_MOVE_SEQUENCE) and may resize to another cell outline
 (flow/run_flow.py, PLATFORM_OVERRIDES): with the stock moves it had put chains of 14 to 17 buf_1 in series on
 the worst paths, and four netlists in a row missed setup at slow by 0.11 to 0.20 ns (docs/failures.md, The
 flow's setup repair).
 
-| figure | run 14 (bdf38e6) | flow run of f82936b (run 11's RTL) | flow run of ed47deb |
+| figure | run 18 (756dc95; run 14, bdf38e6, the same but for power and CPU) | flow run of f82936b (run 11's RTL) | flow run of ed47deb |
 |---|---|---|---|
 | setup / hold at slow (maximum RC) | +0.0742 / +0.2961 ns | +0.0886 / +0.2984 ns | +0.0279 / +0.2757 ns |
 | setup / hold at fast (minimum RC) | +1.6620 / +0.0968 ns | +1.5847 / +0.0926 ns | +1.6104 / +0.0974 ns |
@@ -119,10 +126,10 @@ flow's setup repair).
 | electrical_violations (slow + fast + finish report) | 0 | 0 | 3: one max-fanout violation, fanout5132/X (8 loads and 4 antenna diodes added after detailed routing), at each |
 | hold buffers | 440 | 392 | 360 |
 | clock tree insertion delay at slow / fast | 0.936 to 1.217 / 0.410 to 0.537 ns | 0.933 to 1.220 / 0.410 to 0.532 ns | 0.816 to 1.083 / 0.362 to 0.477 ns |
-| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 111.80 mW (99.9 % of register outputs and inputs annotated) | 108.39 mW | 101.7 mW |
+| logic_power_mw, typical library, VCD of 2000 words of traffic on the model | 111.77 mW (99.9 % of register outputs and inputs annotated; run 14: 111.80) | 108.39 mW | 101.7 mW |
 | vectorless power at slow / fast | 83.2 / 127.2 mW | 80.8 / 123.6 mW | 77.1 / 118.0 mW |
 | cells, area | 16449, 3.07e5 um^2 | 15935, 2.94e5 um^2 | 14774, 2.75e5 um^2 |
-| CPU | 4234 s (flow_cpu_s: stock flow 4165, timing 24, power 45) | 8227 s, shared machine | 7909 s, shared machine |
+| CPU | 3757 s (flow_cpu_s: stock flow 3688, timing 23, power 46; run 14: 4234 s) | 8227 s, shared machine | 7909 s, shared machine |
 
 The worst setup paths at slow on this RTL run from the sequencer's state into the level loop's level
 estimates (u_seq.state[2] to u_lv.lvl_flat[4], +0.074 ns; a report of every endpoint's worst path on the
@@ -132,7 +139,7 @@ after the repair's change, were restructured with the same function and latency 
 detailed routing on 8 (ROUTE_THREADS). The q inputs' delays come from cmos_dmx14's measured clock-to-q
 (0.198 to 0.492 ns over the four corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF,
 plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
-The logic's 111.80 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 14): 17.0 pJ/bit
+The logic's 111.77 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 18): 17.0 pJ/bit
 with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
 
 ## Tools and set-up
@@ -168,37 +175,34 @@ parameters in `tests/cases/`), `logic`, `reset`, `flow`, `layout`, `pi`, `channe
 
 ## What the runs cost
 
-Run 14, the `.ci/run` of commit bdf38e6 on a clean clone with an empty HOME, on this session's 8-core machine
-with no other work for its first 40 minutes: green (`SIGNOFF OPEN` for lavrel: 26 of 28 rows met, the two
-open ones soa_vce and soa_vbc, which the lane does not yet print; faults 3 of 3; `SIGNOFF PASS` for pi),
-52 min 15 s of wall time and 19,331 CPU s (user 19,121, system 210; `/usr/bin/time`), the spec step of
-`signoff run` 2956 s and its faults 175 s. CPU seconds below are the benches' own figures (each ngspice run
-on one thread; the lane's transient alone as `lane_cpu_s`); the load was 10 to 14 while the four lanes,
-the flow and the other benches ran together, and the last 20 minutes only the lane at fast ran (a model
-bench beside it on one worktree, the stress set on the doublet of docs/failures.md, at the end). This
-machine ran the same benches in 0.56 to 0.73 times the CPU of run 7 and about half of run 11's, so its
-figures are not comparable with the earlier runs' as a measure of the design:
+Run 18, the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME, on an 8-core machine with no
+other work: green (`SIGNOFF OPEN` for lavrel: 28 of 32 rows met, the four open ones soa_vce and soa_vbc,
+which the lane does not yet print, and logic_recovery and logic_loss_flagged, which the logic bench does not
+yet print; faults 3 of 3; `SIGNOFF PASS` for pi), 57 min 27 s of wall time and 20,434 CPU s (user 20,216,
+system 217; `/usr/bin/time`), the spec step of `signoff run` 3195 s and its faults 247 s. CPU seconds below
+are the benches' own figures (each ngspice run on one thread; the lane's transient alone as `lane_cpu_s`).
+Runs 7 and 11 ran on slower machines than runs 14 and 18, so their figures are not comparable with those
+two runs' as a measure of the design:
 
-| bench | run 14 (bdf38e6), CPU per corner (typ / slow / slow_cold / fast) | run 11 (c260ae0, loaded) | run 7 (quiet) | note |
+| bench | run 18 (756dc95), CPU per corner (typ / slow / slow_cold / fast) | run 14 (bdf38e6) | run 11 (c260ae0, loaded) | note |
 |---|---|---|---|---|
-| lane, transient (45.7 ns, 320 compared symbols, 4 ps largest step; 3 ps at fast) | 2038 / 1787 / 2271 / 2758 s | 3448 / 3112 / 4012 / 5146 s | 2979 / 2504 / 3266 / 3762 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
-| lane, steps before the transient (one block set, its three groups side by side; model training beside the PI runs) | some 3.5 minutes of wall time | some 8 minutes | about 8 minutes | |
-| pi (64 codes, one transient) | 56 / 56 / 65 / 74 s (ngspice) | 143 / 140 / 166 / 192 s | | |
-| model | 206 / 207 / 207 / 221 s (`cpu_s_total`) | 456 / 474 / 462 / 490 s | 354 / 372 / 339 / 381 s | |
-| drift | 407 / 394 / 391 / 412 s (`cpu_s_total`) | 881 / 834 / 836 / 901 s | 727 / 680 / 692 / 770 s | four block sets a corner |
-| slicer_mc | 14.5 to 22.4 s a sample (10 samples a corner; 687 s in all) | 31 to 47 s a sample | 38 s a sample | |
-| logic | 62 s (no corners) | 121 s | 74 s | 14 cases |
-| flow | 4234 s (no corners, `flow_cpu_s`) | 7416 s | 3433 s | |
-| unit tests (pytest), beside the sign-off at nice 10 | 204 tests, 20 min 56 s of wall time | 187 tests, 42 min 52 s | | |
-| `signoff/pi.toml`, beside it | spec step 242 s of wall time, SIGNOFF PASS | 601 s | some 6 minutes | |
+| lane, transient (48.9 ns, 320 compared symbols from 13.7 ns, 4 ps largest step; 3 ps at fast) | 2162 / 1919 / 2434 / 2954 s | 2038 / 1787 / 2271 / 2758 s (45.7 ns) | 3448 / 3112 / 4012 / 5146 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| pi (64 codes, one transient) | 55 / 58 / 62 / 66 s (ngspice) | 56 / 56 / 65 / 74 s | 143 / 140 / 166 / 192 s | |
+| model | 225 / 236 / 236 / 260 s (`cpu_s_total`) | 206 / 207 / 207 / 221 s | 456 / 474 / 462 / 490 s | |
+| drift | 472 / 447 / 443 / 483 s (`cpu_s_total`) | 407 / 394 / 391 / 412 s | 881 / 834 / 836 / 901 s | four block sets a corner |
+| slicer_mc | 22.8 to 28.3 s a sample (10 samples a corner; 1016 s in all) | 14.5 to 22.4 s a sample (687 s) | 31 to 47 s a sample | the tdac's units of ten devices since run 14 |
+| logic | 58 s (no corners) | 62 s | 121 s | 14 cases |
+| flow | 3757 s (no corners, `flow_cpu_s`) | 4234 s | 7416 s | |
+| unit tests (pytest), beside the sign-off at nice 10 | 205 tests, 22 min 17 s of wall time | 204 tests, 20 min 56 s | 187 tests, 42 min 52 s | |
+| `signoff/pi.toml`, beside it | spec step 229 s of wall time, SIGNOFF PASS | 242 s | 601 s | |
 
-Records made outside CI, on commit bdf38e6 (model; run 14's machine, the two side by side after it): `make
-stress JOBS=4` 1815 CPU s for its 68 runs, `make jtol JOBS=4` for its ten (frequency, offset) pairs 1998 CPU s
-(the sum of its runs), `make train` under a minute (on ee09bfe, a slower shared machine: 4803 and 4900 s).
+Records made outside CI, on commit 6745d24 (model; the committed parameters of ce0542d): `make stress` 1538
+CPU s for its 68 runs, `make jtol JOBS=3` 1657 CPU s for its ten (frequency, offset) pairs (the sum of its
+runs), `make train SEED=3` under a minute.
 
 Run 9 (the `.ci/run` of 580aac2, before the energy savings) ended SIGNOFF FAIL: its lane at fast hit the
 bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); since then fast runs at 3 ps
-from the start, and run 14's lane at fast took 2758 CPU s (run 11's 5146).
+from the start, and run 18's lane at fast took 2954 CPU s (run 14's 2758, run 11's 5146).
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
 reset, flow), and the faults follow the whole spec check. `make test` runs the unit tests, the logic's
@@ -228,11 +232,11 @@ rerun since), or the block's header where a bench does not print a current.
 | dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
 | gray (half current) | 2 | 1.87 | bench gray_tb_tran, commit b6a0716, inputs through 416 ohm (2.75 before) |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
-| bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode) | 1 | about 2.5 | header of spice/bias.sp |
+| bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode, and about 0.04 mA of vbn's start booster) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 82.86 mA from vcc and 17.14 mA from vdd (slow 78.47 / 15.59 mA,
-slow_cold 80.36 / 14.59 mA, fast 85.67 / 18.68 mA; run 14, schematic), 227.7 mW at typ against the 360 mW
-of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before this landing's energy savings).
+The whole slice in the lane at typ: 82.93 mA from vcc and 17.08 mA from vdd (slow 78.54 / 15.71 mA,
+slow_cold 80.55 / 14.73 mA, fast 85.19 / 19.05 mA; run 18, schematic), 227.8 mW at typ against the 360 mW
+of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before the energy savings).
 
 ## Pins of `lavrel_rx`
 
@@ -269,11 +273,11 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of run 14's lane at typ, commit bdf38e6, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of run 18's lane at typ, commit 756dc95, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
   PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
-  (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote at commit
-  825ac8b (the CTLE, PI and slicers of run 11); the lanes and model benches of a signoff run use
+  (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote on commit
+  ce0542d (the CTLE's doublet and the tdac's ten-device units; committed in 6745d24); the lanes and model benches of a signoff run use
   parameters measured at their own corner.
 - `tests/`: tests of the project's own measurements and generators; `tests/cases/` the model's committed
   parameters (typ for the logic bench and the plots, typ and slow for the stress set) and the stress set's
@@ -281,23 +285,27 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 
 ## Limitations
 
-- **The lane is a 320-symbol transient from a power-up**: it shows no error rate, and its first compared
-  symbols reach the slicers near 6.3 ns, where vbn is within about 1 % (bias_tb_start at commit 2cf38a7, schematic: 2.7 to 6.4 ns
-  after the supply ramp over the corners).
+- **The lane is a 320-symbol transient from a power-up**: it shows no error rate, and it compares the
+  words from 13.7 ns on (benches/lane.py, T_VALID), whose symbols reach the slicers from 9.5 to 12.1 ns
+  (eye_window_start_ns over the corners in run 18), where vbn is within 1 % (3.7 to 7.2 ns after the supply
+  ramp with its start booster: bias_tb_start on ce0542d, schematic). No word that leaves the slice before
+  13.7 ns is compared.
 - **The error slicer's range is offset, not widened**: er's tdac carries a fixed +26 LSB, the outer data
   slicers' +-24 LSB (spice/lavrel_rx.py, TDAC_OFFSET_UNITS), so er reaches the -1, +1 and +3 levels, and the
-  logic takes -3's threshold by the front end's symmetry; threshold_error is met with 1.1 to 2.8 mV to spare
-  (8.11 / 7.86 / 8.86 / 7.16 mV in runs 5 and 6).
+  logic takes -3's threshold by the front end's symmetry; threshold_error is met with 2.0 to 3.4 mV to spare
+  (7.36 / 7.62 / 6.59 / 7.97 mV, worst of ten samples, at typ / slow / slow_cold / fast in run 18). Under
+  other draws of the kit's mismatch than slicer_mc's ten, 1 or 2 chips of ten could not reach the -1 level
+  with er at slow_cold, so the logic would not train (`signoff/pending`, er_range_mismatch).
 - **The link's supervision restarts training from offset calibration** (docs/logic.md, Supervision): a
   far end must keep the line quiet again until tx_ready rises, as at a cold start; a loss of signal is
   flagged 512 to 772 words (1.6 to 2.5 us) after the line falls quiet, a loss of lock some 1000 to 1540
   words after it (tb/logic and the logic bench on the model, typical parameters).
-- **The logic's flow meets setup at slow by 0.089 ns with maximum RC** (the flow run of f82936b; 0.028 ns
-  in the run of ed47deb, 0.197 ns on nominal RC in runs 5 to 7): a small change of the logic can move it
-  either way; the worst path was the clock recovery's vote into the loop filter (u_pd.dn to
-  u_lf.acc[14], 13 cells, run of ed47deb).
-- **The logic's power is not in the energy row**: 108.39 mW at typ (routed netlist, typical library, traffic
-  on the model; flow run of f82936b), 5.4 pJ/bit, which with the slice's 12.51 pJ/bit gives 17.9 pJ/bit.
+- **The logic's flow meets setup at slow by 0.074 ns with maximum RC** (run 18, as in run 14; 0.028 ns in
+  the flow run of ed47deb, 0.197 ns on nominal RC in runs 5 to 7): a small change of the logic can move it
+  either way; the worst path runs from the sequencer's state into the level loop's estimates (u_seq.state[2]
+  to u_lv.lvl_flat[4], on run 14's RTL, from which run 18's differs only in comments).
+- **The logic's power is not in the energy row**: 111.77 mW at typ (routed netlist, typical library, traffic
+  on the model; run 18), 5.6 pJ/bit, which with the slice's 11.39 pJ/bit gives 17.0 pJ/bit.
 - **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
   cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
   input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch
@@ -306,6 +314,6 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
   the kit's rppd spread, 90 to 110 ohm, with no trim. Branches with a first or second attempt at each of
   the first four are described in `docs/failures.md`; none is in the slice.
-- **The lane is costly**: 42 to 63 CPU minutes a corner for 320 symbols in run 7 (fast, at a 3 ps step, the most); of each solver iteration the 28
+- **The lane is costly**: 32 to 49 CPU minutes a corner for 320 symbols in run 18 (fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.

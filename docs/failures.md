@@ -1623,3 +1623,5 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   without, with the same gain and noise to the printed digit wherever both solved. slicer_threshold's
   stack nodesets are now the stack of ten's at typ (0.184 to 0.012 V); the run's 25 threshold decks and
   fast's two more give the same thresholds with them as with the old ones.
+- Then: run 18, the `.ci/run` of 756dc95 (this fix) on a clean clone, was green (SIGNOFF OPEN for the four
+  rows not yet printed; drift at fast 0 errors over 1.0016e7 symbols, 483 CPU s).
