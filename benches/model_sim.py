@@ -103,18 +103,16 @@ def build(folder, top="tb_model", trace=False):
             raise ModelError(f"missing {TRACE_CONFIG}")
         cmd += ["--trace", TRACE_CONFIG]
     cmd += srcs
-    c0 = _children_cpu()
     log = os.path.join(folder, f"build_{top}.log")
     with open(log, "w") as f:
         if defines:
             f.write("# the logic has no port link_lost: built with +define+LAVREL_NO_LINK_LOST\n")
             f.flush()
-        p = subprocess.run(cmd, cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
-    cpu = _children_cpu() - c0
+        rc, cpu = _run_counted(cmd, f)
     exe = os.path.join(mdir, top)
-    if p.returncode != 0 or not os.path.isfile(exe):
+    if rc != 0 or not os.path.isfile(exe):
         tail = open(log, errors="replace").read().splitlines()[-15:]
-        raise ModelError(f"verilator build of {top} failed (exit {p.returncode}; see {log}):\n" + "\n".join(tail))
+        raise ModelError(f"verilator build of {top} failed (exit {rc}; see {log}):\n" + "\n".join(tail))
     return exe, cpu
 
 
@@ -128,15 +126,13 @@ def run(exe, args, log_path, need=()):
     an error line, a non-zero exit, a figure printed twice or one of `need` missing."""
     if isinstance(args, dict):
         args = [f"+{k}={v}" for k, v in args.items()]
-    c0 = _children_cpu()
     t0 = time.time()
     with open(log_path, "w") as f:
-        p = subprocess.run([exe] + list(args), cwd=ROOT, stdout=f, stderr=subprocess.STDOUT)
-    cpu = _children_cpu() - c0
+        rc, cpu = _run_counted([exe] + list(args), f)
     text = open(log_path, errors="replace").read()
     bad = [ln for ln in text.splitlines() if _BAD.search(ln)]
-    if p.returncode != 0 or bad:
-        why = bad[0] if bad else f"exit {p.returncode}"
+    if rc != 0 or bad:
+        why = bad[0] if bad else f"exit {rc}"
         raise ModelError(f"model run failed: {why} (see {log_path})")
     figs, notes = {}, []
     for ln in text.splitlines():
@@ -161,3 +157,15 @@ def run(exe, args, log_path, need=()):
 def _children_cpu():
     t = os.times()
     return t.children_user + t.children_system
+
+
+def _run_counted(cmd, out):
+    """Run cmd in the project's root with its output into the open file out; returns (exit code, CPU
+    seconds of that process and the descendants it waited for). The CPU comes from the child's own
+    rusage (os.wait4), not from a difference of this process's children's totals, which would also count
+    the runs that other threads started and finished meanwhile (make stress and make jtol run several
+    at once)."""
+    p = subprocess.Popen(cmd, cwd=ROOT, stdout=out, stderr=subprocess.STDOUT)
+    _, status, ru = os.wait4(p.pid, 0)
+    p.returncode = os.waitstatus_to_exitcode(status)
+    return p.returncode, ru.ru_utime + ru.ru_stime
