@@ -83,7 +83,7 @@ Logic on the model at typical parameters, 1.32 ps rms random jitter, +-200 ppm, 
 
 ## Margins under traffic that is not PRBS7
 
-Logic on the model (committed parameters at each corner), trained on PRBS7, then the stress set's traffic (runs of each level, mixes that are not balanced, short patterns; tests/cases/stress/set.csv) at +-200 ppm with 1.32 ps rms random jitter; `make stress` on commit 6745d24, model. Estimated error rates are the margin monitor's, with the noise and jitter the model assumes. The full table: docs/stress.md.
+Logic on the model (committed parameters at each corner), trained on PRBS7, then the stress set's traffic (runs of each level, mixes that are not balanced, short patterns; tests/cases/stress/set.csv) at +-200 ppm with 1.32 ps rms random jitter; `make stress` on commit 6221397, model. Estimated error rates are the margin monitor's, with the noise and jitter the model assumes. The full table: docs/stress.md.
 
 | corner | PRBS7: worst est. BER | PRBS7: least margin / sigma | stress set: worst est. BER | stress set: least margin / sigma | stress set: errors | cases missed (est. above 1e-12 or an error) |
 |---|---|---|---|---|---|---|

@@ -1625,3 +1625,16 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   fast's two more give the same thresholds with them as with the old ones.
 - Then: run 18, the `.ci/run` of 756dc95 (this fix) on a clean clone, was green (SIGNOFF OPEN for the four
   rows not yet printed; drift at fast 0 errors over 1.0016e7 symbols, 483 CPU s).
+
+## The CPU of make stress and make jtol with several jobs (counted several times)
+- Failed: `make stress JOBS=8` on 037233d recorded 4592 CPU s for its 68 runs while `/usr/bin/time`'s user
+  time for the whole target was 634 s (the same tables as on 6745d24, where JOBS=4 recorded 1538 s).
+- Cause: benches/model_sim.py took each run's CPU as the difference of the process's children's totals
+  (os.times) before and after the run; with several threads, every run that ended meanwhile on another
+  thread was counted too. The totals of the signoff benches (model, drift, logic: `cpu_s_total`, one
+  difference over the whole bench) were right.
+- Fix: each run's CPU from its own rusage (os.wait4 on the child). The same change on 037233d's tree:
+  `make stress JOBS=8` 528 CPU s (user time of the target 555 s, with the build), `make jtol JOBS=8` 679
+  CPU s (707 s); on 6221397 (the records committed, beside a model bench on another worktree) 577 and 659
+  CPU s; the tables are unchanged. The stress and jitter-tolerance CPU figures of earlier records (README, runs 14 and before)
+  were counted the old way.
