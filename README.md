@@ -41,7 +41,9 @@ devices are noiseless in a transient). The lane ran on the codes that the logic 
 corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
 LSB): typ 2 / 8 / 32, 94; slow 1 / 2 / 40, 87; slow_cold 1 / 7 / 33, 93; fast 2 / 13 / 34, 92. Four rows of
 the design reviews are not yet printed: soa_vce and soa_vbc by the lane, logic_recovery and
-logic_loss_flagged by the logic bench (`signoff/pending`).
+logic_loss_flagged by the logic bench (`signoff/pending`). Run 19, the `.ci/run` of commit 7987a72 (each
+model run's CPU from its own rusage, the model records remade), was green too and printed the same figures
+as run 18 in every row; only the CPU differs (What the runs cost).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
@@ -181,7 +183,10 @@ which the lane does not yet print, and logic_recovery and logic_loss_flagged, wh
 yet print; faults 3 of 3; `SIGNOFF PASS` for pi), 57 min 27 s of wall time and 20,434 CPU s (user 20,216,
 system 217; `/usr/bin/time`), the spec step of `signoff run` 3195 s and its faults 247 s. CPU seconds below
 are the benches' own figures (each ngspice run on one thread; the lane's transient alone as `lane_cpu_s`).
-Runs 7 and 11 ran on slower machines than runs 14 and 18, so their figures are not comparable with those
+Run 19 (7987a72, the same benches and figures): green, 55 min 31 s of wall time and 19,834 CPU s (user 19,634,
+system 199), the spec step 3110 s and its faults 217 s; lane 2070 / 1828 / 2417 / 2869 s, model 251 / 254 /
+247 / 268 s, drift 475 / 446 / 452 / 468 s, slicer_mc 974 s in all, logic 56 s, flow 3599 s, pytest 205
+tests in 22 min 17 s, pi.toml's spec step 242 s. Runs 7 and 11 ran on slower machines than runs 14 and 18, so their figures are not comparable with those
 two runs' as a measure of the design:
 
 | bench | run 18 (756dc95), CPU per corner (typ / slow / slow_cold / fast) | run 14 (bdf38e6) | run 11 (c260ae0, loaded) | note |
