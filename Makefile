@@ -144,7 +144,7 @@ drift: ## traffic while temperature sweeps -20 to 110 C in 1 ms and the supplies
 	signoff sim $(CONFIG) drift --corner $(CORNER)
 jtol: ## jitter tolerance against frequency on the model (typical parameters), recorded in docs/, with its plot
 	$(call need,verilator)
-	$(PYTHON) benches/model_jtol.py --jobs $(JOBS) --out docs/jtol_typ.csv
+	$(PYTHON) benches/model_jtol.py --jobs $(JOBS) --commit $(shell git rev-parse --short HEAD) --out docs/jtol_typ.csv
 	$(PYTHON) benches/model_plot.py jtol docs/jtol_typ.csv docs/jtol_typ.png \
 	  "make jtol on commit $(shell git rev-parse --short HEAD): logic on the model, typical parameters, est. 1e-12, 1.32 ps rms RJ (model)"
 model: ## block simulations at CORNER, then the logic trained on the model and jitter tolerance at 1 MHz

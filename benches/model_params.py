@@ -374,19 +374,13 @@ def measure_noise_slicer(c, folder):
             # stepping failed; bench drift, typ process at 110 C). An ideal current source adds no noise.
             "ikick outn vss 1m\n"
             "xqlt ltail vbt lte vss npn13G2 Nx=1 m=6\nxrlt lte vss vss rppd w=1u l=4u b=0 m=6\n" +
-            # no nodesets: with slicer_threshold's (bias, slicer, tdac at code 64) the operating point at
-            # the fast process and 110 C (bench drift, set 1) stopped with NaN at every node after the
-            # tdac's units of ten devices ('Transient op failed', the .ci/run of 90e4b9f), with the
-            # stack's nodesets right or wrong; without any it solves there and at fast's other three sets,
-            # and the 26 other decks of that run (model, drift, the lanes' block sets, every corner) give
-            # the same gain and noise to the printed digit (each deck rerun both ways)
-            # gmin 1e-10 (ngspice's default 1e-12): at the fast process and 110 C (bench drift, set 1) the
-            # operating point stopped with NaN at every node ('Transient op failed'); with 1e-10 it solves,
-            # and the 18 other decks (model and drift, every corner) of the .ci/run of main with branch thr2
-            # merged (a commit of branch land no longer in the repository; thr2 landed on main in 4945830;
-            # docs/failures.md, section 'Error slicer and outer slicers with fixed tdac offsets (attempts 2
-            # and 3 on threshold_error; branch thr2, not landed)') give
-            # the same gain and noise to 2 ppm (rerun of those decks with this option alone)
+            # no nodesets, gmin 1e-10 (ngspice's default 1e-12) and the latch pull above: at the fast
+            # process and 110 C (bench drift, set 1) the operating point stopped twice with NaN at every
+            # node ('Transient op failed'): with the default gmin (docs/failures.md, 'Error slicer and outer
+            # slicers with fixed tdac offsets (attempts 2 and 3 on threshold_error; branch thr2, not
+            # landed)'), and with slicer_threshold's nodesets once the tdac's units were ten devices
+            # (docs/failures.md, 'Run 17: the .ci/run of 90e4b9f, SIGNOFF FAIL at drift at fast'). Each change was checked on every noise deck of a .ci/run (model,
+            # drift and the lanes' block sets, every corner): the same gain and noise, to 2 ppm and to the printed digit.
             ".options gmin=1e-10\n"
             ".control\nac lin 1 1meg 1meg\nlet gm = abs(v(xs.mop)-v(xs.mon))\nprint gm\n"
             f"noise v(xs.mop,xs.mon) vinp dec {NOISE_POINTS} 1meg {NOISE_FSTOP:g}\n"

@@ -99,11 +99,11 @@ mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words a
 1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit 6221397, the same table as on 6745d24; model, the parameters
 of `tests/cases/model_typ` and `model_slow`). Each level's estimate weighs its four neighbour classes alike
 (docs/logic.md, Thresholds), and the CTLE's doublet (spice/ctle.sp) cuts the front end's slow tail at boost
-2 from 6.6 / 2.8 / 3.0 / 10.0 % of the cursor to 1.1 / -2.0 / -1.9 / 3.7 % at typ / slow / slow_cold / fast
-(frontend_tail, schematic): every case met at typ and slow, no decision error in any run, worst estimate
+2 from 6.6 / 2.8 / 3.0 / 10.0 % of the cursor (spice/ctle.sp's header before 07829b4, schematic) to 1.1 / -2.0 / -1.9 / 3.7 % at typ / slow / slow_cold / fast
+(benches/frontend_tail_ac.py on ctle_tb_ac at each corner, commit 07829b4, schematic): every case met at typ and slow, no decision error in any run, worst estimate
 9.04e-33 at typ (the mix of 50 % -3 at +200 ppm) and 6.11e-39 at slow; PRBS7 on the same runs 6.61e-43 and
 1.16e-43 at typ, 4.56e-53 and 1.01e-52 at slow. Before the doublet, 5 of 16 cases at typ missed 1e-12 at
-both offsets (worst 1.5e-9, the same mix; docs/failures.md, The threshold adaptation under the stress set),
+both offsets (make stress on bdf38e6, model: worst 1.5e-9, the same mix; docs/failures.md, The threshold adaptation under the stress set),
 and with the level loop before the class weighting the same set made 974 errors at typ.
 
 ### The logic's flow since the design review
