@@ -86,7 +86,7 @@ as run 18 in every row; only the CPU differs (What the runs cost).
 `docs/datasheet.md` holds the same run's figures (run 18's), written by `make datasheet` from its tables
 (`make datasheet RUN=build/signoff COMMIT=756dc95` on run 18's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 6221397 (this landing's logic and
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 3df16ad (this landing's logic and
 model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
 and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 0.224 / 0.224 UIpp at 3 MHz
 (the CDR's peaking, still open), 0.336 / 0.364 UIpp at 10 MHz.
@@ -96,7 +96,7 @@ and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 
 `make stress` trains the logic on the model on PRBS7 and then sends each case of
 `tests/cases/stress/set.csv` (runs of each of the four levels, of 16 to 512 symbols every 64 to 4096, level
 mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words at +200 and -200 ppm with
-1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit 6221397, the same table as on 6745d24; model, the parameters
+1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit 3df16ad, the same table as on 6745d24; model, the parameters
 of `tests/cases/model_typ` and `model_slow`). Each level's estimate weighs its four neighbour classes alike
 (docs/logic.md, Thresholds), and the CTLE's doublet (spice/ctle.sp) cuts the front end's slow tail at boost
 2 from 6.6 / 2.8 / 3.0 / 10.0 % of the cursor (spice/ctle.sp's header before 07829b4, schematic) to 1.1 / -2.0 / -1.9 / 3.7 % at typ / slow / slow_cold / fast
@@ -201,8 +201,8 @@ two runs' as a measure of the design:
 | unit tests (pytest), beside the sign-off at nice 10 | 205 tests, 22 min 17 s of wall time | 204 tests, 20 min 56 s | 187 tests, 42 min 52 s | |
 | `signoff/pi.toml`, beside it | spec step 229 s of wall time, SIGNOFF PASS | 242 s | 601 s | |
 
-Records made outside CI, on commit 6221397 (model; the committed parameters of ce0542d, the same tables as
-on 6745d24): `make stress JOBS=8` 577 CPU s for its 68 runs, `make jtol JOBS=8` 659 CPU s for its ten
+Records made outside CI, on commit 3df16ad (model; the committed parameters of ce0542d, the same tables as
+on 6745d24; beside a lane at typ): `make stress JOBS=6` 523 CPU s for its 68 runs, `make jtol JOBS=6` 610 CPU s for its ten
 (frequency, offset) pairs (the sum of its runs, each from its own rusage since 6221397; docs/failures.md,
 The CPU of make stress and make jtol with several jobs), `make train SEED=3` under a minute.
 
