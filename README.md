@@ -279,7 +279,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of run 18's lane at typ, commit 756dc95, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of `signoff sim signoff/lavrel.toml lane --corner typ` on c081563, run 18's netlist, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
   PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
   (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote on commit
