@@ -38,6 +38,11 @@ Steps, all at the corner given by signoff:
    model_eye_height_mv, model_eye_width_ui, model_eye_error_pct  the model's eye over the same symbols
               with the same codes (benches/model_lane.py model_waveform), measured the same way, and the
               larger of its height and width errors against the transistors' (with --codes model);
+   vce_max_v, vbc_fwd_max_v  the largest collector-emitter voltage and forward base-collector bias of
+              any npn13G2 of lavrel_rx, from the first compared symbol at the slicer inputs to the end of
+              the run, from the devices' saved terminal voltages (benches/lane_soa.py, which says why not
+              ngspice's own device-limit check); a 'lane:' line names the device and time of each, and the
+              worst of each block;
    and the codes used (code_*), the bias lines over the compared window (lane_vbt_v, lane_vbn_v,
    lane_vbp_v), and the lane transient's CPU time (lane_cpu_s, lane_cpu_s_per_ns). The netlists are the
    blocks' schematics with estimated wire loads, and the drawn data PI with its limiting buffer, extracted,
@@ -60,6 +65,7 @@ import model_lane               # noqa: E402
 import spice_run as sr          # noqa: E402
 import txgen                    # noqa: E402
 import lavrel_rx                # noqa: E402  (the top's tdac offsets, clock buffers and clock wire loads)
+import lane_soa                 # noqa: E402
 from pi_codes import read_table  # noqa: E402
 
 UI = txgen.UI                   # 100 ps
@@ -517,8 +523,24 @@ def input_cm(c, folder):
     return v
 
 
-def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp=T_RAMP):
-    """The lane's deck: bench sources, channel and lavrel_rx, from a power-up (see above)."""
+def lane_ports():
+    """The nodes of the lane's lavrel_rx instance xrx, in its port order."""
+    return (["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost0", "boost1"] +
+            ["dsi", "dsq"] + [f"dwi{i}" for i in range(6)] + [f"dwq{i}" for i in range(6)] +
+            ["esi", "esq"] + [f"ewi{i}" for i in range(6)] + [f"ewq{i}" for i in range(6)] +
+            [f"th{s}_{b}" for s in SLICERS for b in range(7)] +
+            [f"q{i}" for i in range(112)] + ["ckw", "vcca", "vdda", "0"])
+
+
+def lane_devices(c):
+    """Every npn13G2 of the lane's lavrel_rx (benches/lane_soa.py), from the netlists its deck includes."""
+    subs = lane_soa.read_subckts([c["netlist"], os.path.join(sr.ROOT, "spice", "lavrel_rx.sp")])
+    return lane_soa.npn_devices(subs, "lavrel_rx", "xrx", lane_ports())
+
+
+def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp=T_RAMP, soa_save=""):
+    """The lane's deck: bench sources, channel and lavrel_rx, from a power-up (see above). soa_save: the
+    .save lines of the npn13G2 terminals (lane_soa.save_lines), written unlinearised to lane_soa.raw."""
     ecode = (dcode + 16) % 64
     vdd = c["vdd"]
     src = lane_supplies(c, t_ramp) + lane_tx_lines(levels, t_first, vcm, t_ramp) + lane_iq_lines(t_ramp)
@@ -527,11 +549,7 @@ def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_r
     for s in SLICERS:
         codes += code_sources(f"th{s}_", thr_codes[s], 7, vdd)
     src += ramped_codes(codes, vdd, t_ramp)
-    ports = " ".join(["padp", "padn", "ckip", "ckin", "ckqp", "ckqn", "iref", "boost0", "boost1"] +
-                     ["dsi", "dsq"] + [f"dwi{i}" for i in range(6)] + [f"dwq{i}" for i in range(6)] +
-                     ["esi", "esq"] + [f"ewi{i}" for i in range(6)] + [f"ewq{i}" for i in range(6)] +
-                     [f"th{s}_{b}" for s in SLICERS for b in range(7)] +
-                     [f"q{i}" for i in range(112)] + ["ckw", "vcca", "vdda", "0"])
+    ports = " ".join(lane_ports())
     qv = " ".join(f"v(q{i})" for i in range(112))
     return ("* lane: the whole receiver on transistors, from a power-up\n" + sr.includes(c, TOP) + OPTIONS +
             LANE_OPTIONS + src + f"xrx {ports} lavrel_rx\n"
@@ -539,8 +557,10 @@ def lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_r
             "".join(f"cq{i} q{i} 0 5f\n" for i in range(112)) + "cckw ckw 0 20f\n" +
             "* keep only the vectors written below: all 31,000 nodes over the run took some 5 GB\n"
             ".save v(xrx.fep) v(xrx.fen) i(vvcc) i(vvdd) v(xrx.vbt) v(xrx.vbn) v(xrx.vbp) v(ckw) " + qv + "\n" +
+            ("* the npn13G2 terminals, for the device limits (benches/lane_soa.py)\n" + soa_save if soa_save else "") +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
-            f"tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}\n"
+            f"tran {tmax:.3e} {tstop:.4e} 0 {tmax:.3e}\n" +
+            ("set filetype=binary\nwrite lane_soa.raw\n" if soa_save else "") +
             "wrdata lane_fe.txt v(xrx.fep)-v(xrx.fen) i(vvcc) i(vvdd) v(xrx.vbt) v(xrx.vbn) v(xrx.vbp)\n"
             f"linearize\nwrdata lane_q.txt v(ckw) {qv}\nrusage all\n.endc\n.end\n")
 
@@ -594,6 +614,22 @@ def compare(tq, q, ckw, vdd, msb, lsb, words, t_valid):
     res["errors"] = total_err
     res["symbols"] = 2 * len(stream(0))                 # even and odd symbols, msb and lsb each
     return res
+
+
+def device_limits(raw, devices, t_lo, t_hi):
+    """Print vce_max_v and vbc_fwd_max_v over t_lo..t_hi, their devices, and the worst of each block."""
+    t, vec = lane_soa.read_raw(raw)
+    best = lane_soa.limits(t, vec, devices, t_lo, t_hi)
+    print(f"lane: device limits over {t_lo * 1e9:.4f} to {t_hi * 1e9:.4f} ns (the first compared symbol at the "
+          "slicer inputs to the end of the run), npn13G2 terminals")
+    for key, fig, what in (("vce", "vce_max_v", "c - e"), ("vbc_fwd", "vbc_fwd_max_v", "b - c")):
+        v, d, tt = best[key]
+        print(f"{fig} = {v:.4f}")
+        print(f"lane: {fig} at {d[0]} ({d[4]}; c {d[1]}, b {d[2]}, e {d[3]}; {what}) at {tt * 1e9:.4f} ns")
+    for blk in sorted({d[4] for d in devices}):
+        b = lane_soa.limits(t, vec, [d for d in devices if d[4] == blk], t_lo, t_hi)
+        print(f"lane: worst of {blk}: vce {b['vce'][0]:.4f} V at {b['vce'][1][0]}, "
+              f"vbc {b['vbc_fwd'][0]:.4f} V at {b['vbc_fwd'][1][0]}")
 
 
 def _children_cpu():
@@ -715,6 +751,9 @@ def main():
     lf = os.path.join(folder, "lane")
     vcm = input_cm(c, os.path.join(folder, "input_cm"))
     print(f"lane_input_cm_v = {vcm:.4f}")
+    devices = lane_devices(c)
+    soa_save = lane_soa.save_lines(devices)
+    print(f"lane: device limits read on {len(devices)} npn13G2 ({soa_save.count('v(')} terminal nodes saved)")
     print(raise_priority())       # the transient alone (the block steps above run beside the pi bench's)
     cpu0 = _children_cpu()
     steps = LANE_TMAX_BY_CORNER.get(c["name"], LANE_TMAX) if args.tmax_ps is None else (args.tmax_ps * 1e-12,)
@@ -722,7 +761,8 @@ def main():
     print(f"lane_ramp_ns = {t_ramp * 1e9:.2f}")
     for i, tmax in enumerate(steps):
         try:
-            sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp))
+            sr.run(lf, "lane", lane_deck(c, levels, tstop, boost, thr_codes, dcode, t_first, vcm, tmax, t_ramp,
+                                        soa_save))
             break
         except sr.SimError as ex:
             if "timestep too small" not in str(ex).lower() or i == len(steps) - 1:
@@ -768,6 +808,7 @@ def main():
         print(f"eye_width_ui_{i} = {le['widths'][i]:.4f}")
         print(f"eye_threshold_mv_{i} = {le['thresholds'][i] * 1e3:.2f}")
     print(f"eye_height_mv = {le['eye_height'] * 1e3:.2f}")
+    device_limits(os.path.join(lf, "lane_soa.raw"), devices, t_lo, tstop)
     print(f"eye_width_ui = {le['eye_width_ui']:.4f}")
     if params_dir is not None:
         # the model's eye at the slicer inputs over the same symbols, measured the same way
@@ -784,6 +825,7 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (sr.SimError, ValueError, model_lane.mp.ParamError, model_lane.ms.ModelError) as ex:
+    except (sr.SimError, ValueError, model_lane.mp.ParamError, model_lane.ms.ModelError,
+            lane_soa.SoaError) as ex:
         print(f"lane: FAILED: {ex}", file=sys.stderr)
         sys.exit(1)
