@@ -19,27 +19,39 @@
 *   with exit status 1.
 .param t_bit=200p       ; 5 Gb/s
 .param t_first=1n       ; bit 0 starts here, after start-up
+.param i_sl=1.2m        ; the slicer slave's tail (12 units of 100 uA): the current its output pair switches
+.param rsl_w=2u rsl_l=1.35u ; the slicer slave's rppd load (spice/slicer.sp rls_w, rls_l): about 208 ohm
 
 vcc   vcc   0 {vcc}
 vccd  vccd  0 {vcc}
+vccs  vccs  0 {vcc}
 vdd   vdd   0 {vdd}
 iiref vcc iref 100u
 riref vcc iref 10meg
 xbias iref vbt vbn vcc vdd 0 vbp bias
 
-* inputs at L1 through 250 ohm per side
-vt0p st0p 0 pwl(0p {vcc-0.25} 1190p {vcc-0.25} 1210p {vcc} 1590p {vcc} 1610p {vcc-0.25} 1990p {vcc-0.25} 2010p {vcc} 2390p {vcc} 2410p {vcc-0.25} 2790p {vcc-0.25} 2810p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3190p {vcc-0.25} 3210p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3590p {vcc-0.25} 3610p {vcc} 3790p {vcc} 3810p {vcc-0.25} 3990p {vcc-0.25} 4010p {vcc})
-vt0n st0n 0 pwl(0p {vcc} 1190p {vcc} 1210p {vcc-0.25} 1590p {vcc-0.25} 1610p {vcc} 1990p {vcc} 2010p {vcc-0.25} 2390p {vcc-0.25} 2410p {vcc} 2790p {vcc} 2810p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3190p {vcc} 3210p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3590p {vcc} 3610p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc} 3990p {vcc} 4010p {vcc-0.25})
-vt1p st1p 0 pwl(0p {vcc-0.25} 1390p {vcc-0.25} 1410p {vcc} 2190p {vcc} 2210p {vcc-0.25} 2990p {vcc-0.25} 3010p {vcc} 3390p {vcc} 3410p {vcc-0.25} 3790p {vcc-0.25} 3810p {vcc})
-vt1n st1n 0 pwl(0p {vcc} 1390p {vcc} 1410p {vcc-0.25} 2190p {vcc-0.25} 2210p {vcc} 2990p {vcc} 3010p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc} 3790p {vcc} 3810p {vcc-0.25})
-vt2p st2p 0 pwl(0p {vcc-0.25} 1790p {vcc-0.25} 1810p {vcc} 2590p {vcc} 2610p {vcc-0.25} 3390p {vcc-0.25} 3410p {vcc})
-vt2n st2n 0 pwl(0p {vcc} 1790p {vcc} 1810p {vcc-0.25} 2590p {vcc-0.25} 2610p {vcc} 3390p {vcc} 3410p {vcc-0.25})
-rst0p st0p t0p 250
-rst0n st0n t0n 250
-rst1p st1p t1p 250
-rst1n st1n t1n 250
-rst2p st2p t2p 250
-rst2n st2n t2n 250
+* inputs as slicer outputs (spice/slicer.sp): each side is the slicer slave's rppd load (w=2u l=1.35u, about
+* 208 ohm, at the corner's sheet) from vcc, its output pair's 1.2 mA switched into it by a bench current
+* pulse (20 ps edges, 0 to 100 %), and the slicer's estimated output route (8 fF); 0 mA gives the high level,
+* 1.2 mA the low level (about vcc - 0.25 V)
+it0p t0p 0 pwl(0p {i_sl} 1190p {i_sl} 1210p 0 1590p 0 1610p {i_sl} 1990p {i_sl} 2010p 0 2390p 0 2410p {i_sl} 2790p {i_sl} 2810p 0 2990p 0 3010p {i_sl} 3190p {i_sl} 3210p 0 3390p 0 3410p {i_sl} 3590p {i_sl} 3610p 0 3790p 0 3810p {i_sl} 3990p {i_sl} 4010p 0)
+it0n t0n 0 pwl(0p 0 1190p 0 1210p {i_sl} 1590p {i_sl} 1610p 0 1990p 0 2010p {i_sl} 2390p {i_sl} 2410p 0 2790p 0 2810p {i_sl} 2990p {i_sl} 3010p 0 3190p 0 3210p {i_sl} 3390p {i_sl} 3410p 0 3590p 0 3610p {i_sl} 3790p {i_sl} 3810p 0 3990p 0 4010p {i_sl})
+it1p t1p 0 pwl(0p {i_sl} 1390p {i_sl} 1410p 0 2190p 0 2210p {i_sl} 2990p {i_sl} 3010p 0 3390p 0 3410p {i_sl} 3790p {i_sl} 3810p 0)
+it1n t1n 0 pwl(0p 0 1390p 0 1410p {i_sl} 2190p {i_sl} 2210p 0 2990p 0 3010p {i_sl} 3390p {i_sl} 3410p 0 3790p 0 3810p {i_sl})
+it2p t2p 0 pwl(0p {i_sl} 1790p {i_sl} 1810p 0 2590p 0 2610p {i_sl} 3390p {i_sl} 3410p 0)
+it2n t2n 0 pwl(0p 0 1790p 0 1810p {i_sl} 2590p {i_sl} 2610p 0 3390p 0 3410p {i_sl})
+xrl_t0p vccs t0p 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t0p t0p 0 8f
+xrl_t0n vccs t0n 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t0n t0n 0 8f
+xrl_t1p vccs t1p 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t1p t1p 0 8f
+xrl_t1n vccs t1n 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t1n t1n 0 8f
+xrl_t2p vccs t2p 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t2p t2p 0 8f
+xrl_t2n vccs t2n 0 rppd w={rsl_w} l={rsl_l} b=0
+cw_t2n t2n 0 8f
 
 xdut t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vccd 0 gray
 
@@ -301,25 +313,231 @@ echo "swing_mv = $&swing_mv"
 meas tran iavg avg i(vccd) from=1n to=4.2n
 let ivcc_ma = -iavg * 1000
 echo "ivcc_ma = $&ivcc_ma"
-* device limits over bits 0 to 15: base-collector bias (base minus collector) and VCE, each the largest
-*   over the gray's npn13G2 and over time (XOR quad and lower pair, msb halves and cascodes, followers,
-*   tails)
-let bc_x = max(max(v(xdut.t2fp)-v(xdut.x_a), v(xdut.t2fn)-v(xdut.x_b)), max(max(v(t0p)-v(lsbp), v(t0n)-v(lsbn)), max(v(t0p)-v(lsbn), v(t0n)-v(lsbp))))
-let bc_m = max(max(v(t1p)-v(msbn), v(t1n)-v(msbp)), max(max(v(xdut.t1fp)-v(xdut.ms_a), v(xdut.t1fn)-v(xdut.ms_b)), v(vccd)-min(v(msbp), v(msbn))))
-let bc_tl = v(vbt) - min(min(min(v(xdut.x_tail), v(xdut.mf_tc)), min(v(xdut.ms_tail), v(xdut.eft_t2p_c))), min(min(v(xdut.eft_t2n_c), v(xdut.eft_t1p_c)), v(xdut.eft_t1n_c)))
-let bc_ef = max(max(v(t2p), v(t2n)), max(v(t1p), v(t1n))) - v(vccd)
-let bc_sig = max(max(bc_x, bc_m), bc_ef)
-let ce_x = max(max(v(xdut.x_a), v(xdut.x_b)) - v(xdut.x_tail), max(v(lsbp), v(lsbn)) - min(v(xdut.x_a), v(xdut.x_b)))
-let ce_m = max(max(v(msbp), v(msbn)) - v(xdut.mf_tail), max(max(v(xdut.ms_a), v(xdut.ms_b)) - v(xdut.ms_tail), max(v(msbn)-v(xdut.ms_a), v(msbp)-v(xdut.ms_b))))
-let ce_ef = v(vccd) - min(min(v(xdut.t2fp), v(xdut.t2fn)), min(v(xdut.t1fp), v(xdut.t1fn)))
-let ce_tl = max(max(v(xdut.x_tail)-v(xdut.x_te), v(xdut.mf_tc)-v(xdut.mf_te)), v(xdut.ms_tail)-v(xdut.ms_te))
-let ce_eft = max(max(v(xdut.eft_t2p_c)-v(xdut.eft_t2p_e), v(xdut.eft_t2n_c)-v(xdut.eft_t2n_e)), max(v(xdut.eft_t1p_c)-v(xdut.eft_t1p_e), v(xdut.eft_t1n_c)-v(xdut.eft_t1n_e)))
-let ce_all = max(max(max(ce_x, ce_m), max(ce_ef, ce_tl)), ce_eft)
-meas tran vbcmax max bc_sig from=1n to=4.2n
-meas tran vbctmax max bc_tl from=1n to=4.2n
-meas tran vcemax max ce_all from=1n to=4.2n
-echo "vbc_max_v = $&vbcmax"
-echo "vbc_tail_max_v = $&vbctmax"
-echo "vce_max_v = $&vcemax"
+* the six input loads' supply carries the three pulse currents (1.2 mA a pair at every instant, the two
+*   sides complementary) and what the gray's inputs draw (follower bases, the lift dividers)
+meas tran isavg avg i(vccs) from=1n to=4.2n
+let iin_ma = (-isavg - 3.6e-3) * 1000
+echo "iin_ma = $&iin_ma"
+* device limits over bits 0 to 15 (1 to 4.2 ns), each npn13G2 of the gray on its own: forward base-collector
+*   bias (base minus collector) and VCE, the largest over the window. Each device is printed as a "device"
+*   line (its name, vbc and vce); the figures are the largest over the signal path (followers, XOR quad and
+*   lower pair, msb halves and cascodes) and over the tails (tail units and follower tails), apart. vecmax
+*   over the windowed vector: plain vector arithmetic, nothing can fail.
+let w = (time ge 1n) * (time le 4.2n)
+let vbc_sig = -10
+let vce_sig = -10
+let vbc_tl = -10
+let vce_tl = -10
+let d_bc = vecmax((v(t2p) - v(vccd)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(vccd) - v(xdut.t2fp)) * w - 10 * (1 - w))
+echo "device xq_ef_t2p vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t2n) - v(vccd)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(vccd) - v(xdut.t2fn)) * w - 10 * (1 - w))
+echo "device xq_ef_t2n vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t1p) - v(vccd)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(vccd) - v(xdut.t1fp)) * w - 10 * (1 - w))
+echo "device xq_ef_t1p vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t1n) - v(vccd)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(vccd) - v(xdut.t1fn)) * w - 10 * (1 - w))
+echo "device xq_ef_t1n vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(xdut.t2bp) - v(xdut.x_a)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.x_a) - v(xdut.x_tail)) * w - 10 * (1 - w))
+echo "device xq_x_lp vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(xdut.t2bn) - v(xdut.x_b)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.x_b) - v(xdut.x_tail)) * w - 10 * (1 - w))
+echo "device xq_x_ln vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t0p) - v(lsbp)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(lsbp) - v(xdut.x_a)) * w - 10 * (1 - w))
+echo "device xq_x_ap vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t0n) - v(lsbn)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(lsbn) - v(xdut.x_a)) * w - 10 * (1 - w))
+echo "device xq_x_an vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t0p) - v(lsbn)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(lsbn) - v(xdut.x_b)) * w - 10 * (1 - w))
+echo "device xq_x_bp vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t0n) - v(lsbp)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(lsbp) - v(xdut.x_b)) * w - 10 * (1 - w))
+echo "device xq_x_bn vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t1p) - v(msbn)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(msbn) - v(xdut.mf_tail)) * w - 10 * (1 - w))
+echo "device xq_mf_p vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(t1n) - v(msbp)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(msbp) - v(xdut.mf_tail)) * w - 10 * (1 - w))
+echo "device xq_mf_n vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(xdut.t1bp) - v(xdut.ms_a)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.ms_a) - v(xdut.ms_tail)) * w - 10 * (1 - w))
+echo "device xq_ms_lp vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(xdut.t1bn) - v(xdut.ms_b)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.ms_b) - v(xdut.ms_tail)) * w - 10 * (1 - w))
+echo "device xq_ms_ln vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(vccd) - v(msbn)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(msbn) - v(xdut.ms_a)) * w - 10 * (1 - w))
+echo "device xq_ms_ca vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(vccd) - v(msbp)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(msbp) - v(xdut.ms_b)) * w - 10 * (1 - w))
+echo "device xq_ms_cb vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_sig
+  let vbc_sig = d_bc
+end
+if d_ce gt vce_sig
+  let vce_sig = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.eft_t2p_c)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.eft_t2p_c) - v(xdut.eft_t2p_e)) * w - 10 * (1 - w))
+echo "device xq_eft_t2p vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.eft_t2n_c)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.eft_t2n_c) - v(xdut.eft_t2n_e)) * w - 10 * (1 - w))
+echo "device xq_eft_t2n vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.eft_t1p_c)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.eft_t1p_c) - v(xdut.eft_t1p_e)) * w - 10 * (1 - w))
+echo "device xq_eft_t1p vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.eft_t1n_c)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.eft_t1n_c) - v(xdut.eft_t1n_e)) * w - 10 * (1 - w))
+echo "device xq_eft_t1n vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.x_tail)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.x_tail) - v(xdut.x_te)) * w - 10 * (1 - w))
+echo "device xq_x_tail vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.mf_tc)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.mf_tc) - v(xdut.mf_te)) * w - 10 * (1 - w))
+echo "device xq_mf_tail vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+let d_bc = vecmax((v(vbt) - v(xdut.ms_tail)) * w - 10 * (1 - w))
+let d_ce = vecmax((v(xdut.ms_tail) - v(xdut.ms_te)) * w - 10 * (1 - w))
+echo "device xq_ms_tail vbc_v $&d_bc vce_v $&d_ce"
+if d_bc gt vbc_tl
+  let vbc_tl = d_bc
+end
+if d_ce gt vce_tl
+  let vce_tl = d_ce
+end
+echo "vbc_max_v = $&vbc_sig"
+echo "vbc_tail_max_v = $&vbc_tl"
+echo "vce_max_v = $&vce_sig"
+echo "vce_tail_max_v = $&vce_tl"
 .endc
 .end

@@ -35,12 +35,13 @@
 .param rl_l=1.67u     ; lsb's rppd load length: 70 + 257 * 1.67 ohm = 0.5 kohm: 0.5 mA * 0.5 kohm = 250 mV per side
 .param rlm_l=1.35u    ; msb's rppd load length: 70 + 257 * 1.35 ohm = 0.417 kohm: 0.6 mA * 0.417 kohm = 250 mV per side
 .param n_ef=2         ; each lower-level follower: 2 tail units = 0.2 mA, into one base of the lower pair
-.param rdrop_w=1u rdrop_l=3.5u ; rppd in each follower tail's collector, 0.97 kohm: drops 0.19 V at 0.2 mA, tail VCE < 1.6 V at fast
-.param rmfd_l=2.3u    ; rppd w=1u in the fast half's tail collector, 0.66 kohm: drops 0.2 V at 0.3 mA, tail VCE < 1.6 V at fast
+.param rdrop_w=1u rdrop_l=4.5u ; rppd in each follower tail's collector, 0.97 kohm: drops 0.19 V at 0.2 mA, tail VCE < 1.6 V at fast
+.param rmfd_l=3u    ; rppd w=1u in the fast half's tail collector, 0.66 kohm: drops 0.2 V at 0.3 mA, tail VCE < 1.6 V at fast
 .param n_half=3       ; each half of the msb buffer: 3 tail units = 0.3 mA (half the XOR's 0.5 mA is no whole
 +                     ; number of units); the two halves' 0.6 mA into msb's 417 ohm give the XOR's 250 mV swing
 .param nx_sw=1        ; switching npn13G2: Nx=1, the smallest (0.5 mA is well inside its 3 mA range)
 .param nx_unit=1 re_w=1u re_l=4u ; tail unit: npn13G2 Nx=1 over rppd w=1u l=4u, 100 uA from vbt (docs/interfaces.md)
+.param rsh_w=0.5u rsha_l=6.8u rshb_l=1.5u csh_w=5.8u csha_w=4.5u
 .param cw_in=3f       ; input follower to the lower pair: about 30 um of metal
 .param cw_out=8f      ; output to the dmx12 it drives: about 80 um of metal (the dmx12 tree lies beyond the gray)
 
@@ -53,10 +54,19 @@ xr_eft_t2p eft_t2p_e vss vss rppd w={re_w} l={re_l} b=0 m={n_ef}
 xr_efd_t2n t2fn eft_t2n_c vss rppd w={rdrop_w} l={rdrop_l} b=0
 xq_eft_t2n eft_t2n_c vbt eft_t2n_e vss npn13G2 Nx={nx_unit} m={n_ef}
 xr_eft_t2n eft_t2n_e vss vss rppd w={re_w} l={re_l} b=0 m={n_ef}
+* lift of the lower pair's bases: a fraction of the follower's VBE above L2 (divider from t2 to t2f)
+xr_sha_t2p t2p t2bp vss rhigh w={rsh_w} l={rsha_l} b=0
+xr_shb_t2p t2bp t2fp vss rhigh w={rsh_w} l={rshb_l} b=0
+xc_sh_t2p  t2bp t2fp cap_cmim w={csh_w} l={csh_w}
+xc_sha_t2p t2p t2bp cap_cmim w={csha_w} l={csha_w}
+xr_sha_t2n t2n t2bn vss rhigh w={rsh_w} l={rsha_l} b=0
+xr_shb_t2n t2bn t2fn vss rhigh w={rsh_w} l={rshb_l} b=0
+xc_sh_t2n  t2bn t2fn cap_cmim w={csh_w} l={csh_w}
+xc_sha_t2n t2n t2bn cap_cmim w={csha_w} l={csha_w}
 
 * XOR: lower pair on t2, upper pairs on t0; with t2 = 1 (x_a) lsb = not t0, with t2 = 0 (x_b) lsb = t0
-xq_x_lp    x_a     t2fp  x_tail vss npn13G2 Nx={nx_sw}
-xq_x_ln    x_b     t2fn  x_tail vss npn13G2 Nx={nx_sw}
+xq_x_lp    x_a     t2bp  x_tail vss npn13G2 Nx={nx_sw}
+xq_x_ln    x_b     t2bn  x_tail vss npn13G2 Nx={nx_sw}
 xq_x_ap    lsbp    t0p   x_a    vss npn13G2 Nx={nx_sw}
 xq_x_an    lsbn    t0n   x_a    vss npn13G2 Nx={nx_sw}
 xq_x_bp    lsbn    t0p   x_b    vss npn13G2 Nx={nx_sw}
@@ -75,6 +85,15 @@ xr_eft_t1p eft_t1p_e vss vss rppd w={re_w} l={re_l} b=0 m={n_ef}
 xr_efd_t1n t1fn eft_t1n_c vss rppd w={rdrop_w} l={rdrop_l} b=0
 xq_eft_t1n eft_t1n_c vbt eft_t1n_e vss npn13G2 Nx={nx_unit} m={n_ef}
 xr_eft_t1n eft_t1n_e vss vss rppd w={re_w} l={re_l} b=0 m={n_ef}
+* lift of the slow half's bases, as that of t2
+xr_sha_t1p t1p t1bp vss rhigh w={rsh_w} l={rsha_l} b=0
+xr_shb_t1p t1bp t1fp vss rhigh w={rsh_w} l={rshb_l} b=0
+xc_sh_t1p  t1bp t1fp cap_cmim w={csh_w} l={csh_w}
+xc_sha_t1p t1p t1bp cap_cmim w={csha_w} l={csha_w}
+xr_sha_t1n t1n t1bn vss rhigh w={rsh_w} l={rsha_l} b=0
+xr_shb_t1n t1bn t1fn vss rhigh w={rsh_w} l={rshb_l} b=0
+xc_sh_t1n  t1bn t1fn cap_cmim w={csh_w} l={csh_w}
+xc_sha_t1n t1n t1bn cap_cmim w={csha_w} l={csha_w}
 
 * msb buffer, two halves on the same rppd loads, each with half the XOR's tail:
 * fast half (upper-level path, like t0 in the XOR): a pair on t1 at L1
@@ -84,8 +103,8 @@ xr_mf_drop mf_tail mf_tc   vss rppd w={rdrop_w} l={rmfd_l} b=0
 xq_mf_tail mf_tc   vbt   mf_te   vss npn13G2 Nx={nx_unit} m={n_half}
 xr_mf_tail mf_te   vss   vss rppd w={re_w} l={re_l} b=0 m={n_half}
 * slow half (lower-level path, like t2 in the XOR): a pair on the followed t1 under cascodes at vcc
-xq_ms_lp   ms_a    t1fp  ms_tail vss npn13G2 Nx={nx_sw}
-xq_ms_ln   ms_b    t1fn  ms_tail vss npn13G2 Nx={nx_sw}
+xq_ms_lp   ms_a    t1bp  ms_tail vss npn13G2 Nx={nx_sw}
+xq_ms_ln   ms_b    t1bn  ms_tail vss npn13G2 Nx={nx_sw}
 xq_ms_ca   msbn    vcc   ms_a    vss npn13G2 Nx={nx_sw}
 xq_ms_cb   msbp    vcc   ms_b    vss npn13G2 Nx={nx_sw}
 xq_ms_tail ms_tail vbt   ms_te   vss npn13G2 Nx={nx_unit} m={n_half}
