@@ -2,21 +2,28 @@
 * Shows: msb = t1 and lsb = t0 xor t2 in all 8 input states, sampled in each 200 ps bit (errors, bits),
 *   the delay of each output from the input that moved it, their skew, the output swing and the vcc current.
 *   Run: signoff sim signoff/lavrel.toml gray_tb_tran --corner typ
-* Stimulus: t0 t1 t2 from bench PWL pairs at L1 (vcc - 0.25 V and vcc), 20 ps edges (0 to 100 %), through
-*   250 ohm per side, the rppd load of the slicer output that drives each input. Bits 0 to 7 walk all 8
-*   states in Gray order (one input moves at each boundary: t0 four times, t1 and t2 twice each, both
-*   directions); bits 8 to 15 count in binary (t0 the low bit), so several inputs move at once.
+* Stimulus: t0 t1 t2 as the slicers drive them in the top (spice/lavrel_rx.py: each slicer's outp/outn
+*   straight onto a gray input): each side is the slicer slave's rppd load (w=2u l=1.35u, about 208 ohm at
+*   typ, the corner's sheet at each corner) from vcc (its own source vccs), into which a bench current pulse
+*   switches the slave's 1.2 mA with 20 ps edges (0 to 100 %), the two sides complementary, plus the
+*   slicer's estimated output route (8 fF, as spice/slicer.sp): high level vcc less what the input draws
+*   through 208 ohm, low level about vcc - 0.25 V (1.2 mA times the load at the corner). Bits 0 to 7 walk
+*   all 8 states in Gray order (one input moves at each boundary: t0 four times, t1 and t2 twice each,
+*   both directions); bits 8 to 15 count in binary (t0 the low bit), so several inputs move at once.
 *   (t0 t1 t2) by bit: 000 100 110 010 011 111 101 001 | 000 100 010 110 001 101 011 111.
 * Load: each output drives the data input of one dmx12 (clocked at 2.5 GHz), its real next stage.
 * Figures: errors (of 32 bits: msb and lsb in each of the 16 bits, sampled 140 to 160 ps into the bit), bits,
 *   msb_delay_ps (mean over its two edges, input crossing at the gray pins to output crossing),
 *   lsb_delay_ps (mean over its six edges), lsb_t0_delay_ps, lsb_t2_delay_ps (means over edges moved by t0
 *   and by t2), skew_ps (largest difference between any lsb edge delay and any msb edge delay),
-*   swing_mv (settled swing per side, smaller of msbp and lsbp), ivcc_ma (the gray alone, mean over bits
-*   0 to 15), vbc_max_v (largest base-collector bias, base minus collector, of the gray's signal path
-*   over bits 0 to 15: every npn13G2 but the tails), vbc_tail_max_v (the tails), vce_max_v (largest VCE
-*   of any of its npn13G2). A delay figure that cannot be made ends the run
-*   with exit status 1.
+*   swing_mv (settled swing per side, smaller of msbp and lsbp), ivcc_ma (the gray's vcc pin, mean over
+*   bits 0 to 15), iin_ma (what the gray's six inputs draw from the slicer loads, mean over the same
+*   window: vccs's current less the three pulse currents), vbc_max_v and vce_max_v (largest forward
+*   base-collector bias, base minus collector, and largest VCE over bits 0 to 15 of the gray's signal
+*   path: followers, XOR quad and lower pair, msb halves and cascodes), vbc_tail_max_v and
+*   vce_tail_max_v (the same over its tails: the three tail units and the four follower tails). Each of
+*   the gray's 23 npn13G2 is measured on its own nets and printed on a "device" line (name, vbc_v,
+*   vce_v) in the log. A delay figure that cannot be made ends the run with exit status 1.
 .param t_bit=200p       ; 5 Gb/s
 .param t_first=1n       ; bit 0 starts here, after start-up
 .param i_sl=1.2m        ; the slicer slave's tail (12 units of 100 uA): the current its output pair switches
@@ -31,9 +38,9 @@ riref vcc iref 10meg
 xbias iref vbt vbn vcc vdd 0 vbp bias
 
 * inputs as slicer outputs (spice/slicer.sp): each side is the slicer slave's rppd load (w=2u l=1.35u, about
-* 208 ohm, at the corner's sheet) from vcc, its output pair's 1.2 mA switched into it by a bench current
-* pulse (20 ps edges, 0 to 100 %), and the slicer's estimated output route (8 fF); 0 mA gives the high level,
-* 1.2 mA the low level (about vcc - 0.25 V)
+* 208 ohm, at the corner's sheet) from vccs, its output pair's 1.2 mA (12 tail units in the slicer, an ideal
+* bench current here) switched into it by a bench current pulse (20 ps edges, 0 to 100 %), and the slicer's
+* estimated output route (8 fF); 0 mA gives the high level, 1.2 mA the low level (about vcc - 0.25 V)
 it0p t0p 0 pwl(0p {i_sl} 1190p {i_sl} 1210p 0 1590p 0 1610p {i_sl} 1990p {i_sl} 2010p 0 2390p 0 2410p {i_sl} 2790p {i_sl} 2810p 0 2990p 0 3010p {i_sl} 3190p {i_sl} 3210p 0 3390p 0 3410p {i_sl} 3590p {i_sl} 3610p 0 3790p 0 3810p {i_sl} 3990p {i_sl} 4010p 0)
 it0n t0n 0 pwl(0p 0 1190p 0 1210p {i_sl} 1590p {i_sl} 1610p 0 1990p 0 2010p {i_sl} 2390p {i_sl} 2410p 0 2790p 0 2810p {i_sl} 2990p {i_sl} 3010p 0 3190p 0 3210p {i_sl} 3390p {i_sl} 3410p 0 3590p 0 3610p {i_sl} 3790p {i_sl} 3810p 0 3990p 0 4010p {i_sl})
 it1p t1p 0 pwl(0p {i_sl} 1390p {i_sl} 1410p 0 2190p 0 2210p {i_sl} 2990p {i_sl} 3010p 0 3390p 0 3410p {i_sl} 3790p {i_sl} 3810p 0)

@@ -1,47 +1,88 @@
 * gray: CML Gray decoder of the Lavrel receive slice (three slicer decisions to two bits)
 * Topology: lsb = t0 XOR t2: a two-level npn13G2 CML XOR (Gilbert quad): t2, through an emitter-follower
-*   pair to L2, steers the lower pair; t0 (L1) drives the two upper pairs, cross-connected; rppd loads.
+*   pair and a lift divider on each side (below), steers the lower pair; t0 (L1) drives the two upper
+*   pairs, cross-connected; rppd loads.
 *   msb = t1 through a delay-matched buffer of two halves on one pair of rppd loads, each with half the
 *   XOR's current: a pair on t1 (the XOR's upper-level path, as t0 takes) and a pair on t1 through the
-*   same followers, under cascodes (the XOR's lower-level path, as t2 takes). The XOR's output moves
-*   sooner for t0 than for t2; the sum of the two halves crosses midway between them, so msb's delay
-*   sits between lsb's two delays, and each output has two collectors on it.
+*   same followers and lift dividers, under cascodes (the XOR's lower-level path, as t2 takes). The XOR's
+*   output moves sooner for t0 than for t2; the sum of the two halves crosses midway between them, so
+*   msb's delay sits between lsb's two delays, and each output has two collectors on it.
+*   Lift: each lower-level base (t2bp t2bn, t1bp t1bn) is the tap of an rhigh divider from the input (t2p,
+*   ...) to its follower's emitter (t2fp, ...), so it sits 0.19 of a VBE above L2 (R_b / (R_a + R_b)) and
+*   carries the input's full swing; cmim across both resistors (compensated divider) keep its edges as
+*   fast as the follower's. The divider's current (VBE / 27.5 kohm, about 30 uA a side) comes from the
+*   input, i.e. from the slicer's load, and flows into the follower's tail in place of follower current:
+*   the gray's total current is unchanged, its vcc pin carries 0.12 mA less.
 * Ports: t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vcc vss (as the project's block list)
 *   t0 t1 t2: slicer decisions d0 d1 d2 (thresholds low, middle, high), L1, 5 Gb/s NRZ.
 *   msbp msbn, lsbp lsbn: L1 (rppd loads to vcc, no followers), each into one dmx12 data input.
 *   vbt: tail unit base line from bias. vcc, vss: 2.5 V CML supply and ground.
 * Must give: msb = t1 and lsb = t0 xor t2 at L1, 250 mV per side (200 mV at least), msb and lsb delays
-*   within 5 ps of each other, about 1.9 mA from vcc (docs/interfaces.md plans 3 mA).
+*   within 5 ps of each other, about 1.9 mA (docs/interfaces.md plans 3 mA); every npn13G2 under 0.4 V of
+*   forward base-collector bias and under 1.6 V of VCE (the card's vce_max) at every corner.
 * Currents: XOR 0.5 mA into 500 ohm loads (lsb), msb buffer halves 0.3 mA each into 417 ohm loads (msb),
-*   four followers 0.2 mA each. Each output drives one dmx12 data input (two npn13G2 Nx=1 bases per side),
-*   so half the current of the 1 mA / 250 ohm version with twice the load keeps the swing; the halves
-*   take 3 units each because half of 0.5 mA is no whole number of tail units, and msb's load follows.
-*   Measured (schematic, estimated wire loads; benches/gray_tb_tran.sp with inputs through 416 ohm,
-*   the slicer output's load; typ, slow, slow_cold, fast; branch eslc): errors 0 of 32 at each corner;
-*   vcc current 1.867, 1.812, 1.858, 1.887 mA (2.749, 2.667, 2.735, 2.779 mA at 1 mA / 250 ohm with
-*   250 ohm inputs, commit 0a97997); msb delay 10.30, 13.15, 11.06, 8.40 ps (7.82, 9.81, 8.42, 6.36);
-*   lsb delay 9.43, 11.82, 10.40, 7.78 ps (6.54, 8.17, 7.21, 5.33); skew 3.19, 4.04, 3.62, 2.67 ps (3.22,
-*   4.01, 3.24, 2.70); swing 243.8, 255.6, 263.1, 225.8 mV per side; largest forward VBC 0.257, 0.270,
-*   0.277, 0.239 V (0.282, 0.278, 0.303, 0.271), tails 0.148, 0.067, 0.435, 0.124 V (0.176, 0.102,
-*   0.461, 0.146); largest VCE 1.395, 1.316, 1.230, 1.511 V (1.395, 1.315, 1.217, 1.511).
-*   Input loads: t0 drives two upper-quad bases per side, t1 one pair base and one follower base per
-*   side, t2 one follower base per side.
+*   four followers 0.2 mA each (about 0.17 mA through the follower, 0.03 mA through its lift divider).
+*   Each output drives one dmx12 data input (two npn13G2 Nx=1 bases per side), so half the current of the
+*   1 mA / 250 ohm version with twice the load keeps the swing; the halves take 3 units each because half
+*   of 0.5 mA is no whole number of tail units, and msb's load follows.
+* Levels: upper bases at L1; lower bases at L2 lifted by about 0.19 VBE. The lower pair's emitters, which
+*   are its tail's collector, follow its bases: the lift raises them, and so lowers the tail's forward
+*   base-collector bias (its base at vbt = VBE + 0.11 V), by as much as it raises the lower pair's (its
+*   collectors at vcc - VBE, under the upper quad or the cascodes). At slow_cold (vcc 2.375 V, -20 C) the
+*   largest figures were 0.443 V on the XOR's tail (0.427 V on the slow half's) and 0.150 V on the lower
+*   pair without the lift (main's gray, commit 2315f57, in the deck below: scratch run); 0.296 V and
+*   0.297 V with it. The follower tails' collector rppd (rdrop) and the fast half's (rmfd) are longer than
+*   before (1.23 and 0.84 kohm for 0.97 and 0.66), for more room under 1.6 V of VCE at fast (1.463 V
+*   against 1.510 V), their base-collector junctions still reversed.
+* Measured (schematic, estimated wire loads; signoff bench gray_tb_tran, benches/gray_tb_tran.sp, its
+*   inputs driven as slicer outputs: the slicer slave's rppd load, w=2u l=1.35u, about 208 ohm at typ, from
+*   vcc with 1.2 mA switched into it, plus the slicer's 8 fF output route; commit 87d525e), typ / slow /
+*   slow_cold / fast:
+*   errors 0 of 32 at each corner; swing 244.1 / 256.4 / 263.5 / 226.2 mV per side;
+*   msb delay 10.08 / 12.51 / 10.77 / 8.47 ps; lsb delay 9.29 / 11.23 / 10.05 / 7.90 ps (from t0 7.70 /
+*   9.14 / 8.48 / 6.60, from t2 12.47 / 15.41 / 13.19 / 10.49); skew 3.16 / 3.75 / 3.76 / 2.71 ps;
+*   vcc current 1.750 / 1.707 / 1.768 / 1.743 mA, drawn through the inputs 0.119 / 0.110 / 0.093 / 0.146 mA;
+*   forward base-collector bias, signal path 0.280 / 0.273 / 0.297 / 0.279 V (the lower pair at each
+*   corner; the upper quad and cascodes up to 0.277 V at slow_cold), tails 0.006 / -0.047 / 0.296 / -0.038 V
+*   (x_tail; ms_tail 0.279 V at slow_cold); VCE, signal path 1.064 / 1.016 / 1.136 / 1.080 V (followers,
+*   lower pairs), tails 1.343 / 1.261 / 1.138 / 1.463 V (follower tails). The same deck with main's gray
+*   (commit 2315f57, before the lift; scratch runs of the signoff decks): errors 0; msb delay 10.34 / 13.17
+*   / 11.06 / 8.48 ps, lsb delay 9.46 / 11.67 / 10.25 / 7.93 ps, skew 3.23 / 4.34 / 3.79 / 2.67 ps, swing
+*   243.8 / 256.3 / 263.2 / 225.8 mV, vcc current 1.867 / 1.811 / 1.857 / 1.887 mA (0.002 to 0.006 mA
+*   through the inputs), forward VBC signal path 0.258 / 0.270 / 0.277 / 0.239 V, tails 0.147 / 0.075 /
+*   0.443 / 0.114 V, VCE signal path 1.172 / 1.123 / 1.264 / 1.185 V, tails 1.395 / 1.316 / 1.195 / 1.510 V.
+*   Sizing runs (gray_tb_tran, slow_cold, rshb_l 1.2u, before it went to 1.5u; main's gray in the same deck:
+*   lsb from t2 13.83 ps, skew 3.79 ps): without the cmim across R_a, lsb from t2 15.74 ps and skew 4.99 ps;
+*   with it at 3.5u (about 18 fF) 13.84 and 4.07 ps; at 4.5u (about 30 fF, kept) 13.28 and 3.81 ps; at 5.5u
+*   12.85 and 3.61 ps (more charge from the input). With the cmim across R_b at 4u (csha 2.5u, 3u) 15.34 and
+*   14.78 ps, at 3u (csha 2.5u) 16.16 ps.
+*   Input loads: t0 drives two upper-quad bases per side, t1 one pair base, one follower base and a lift
+*   divider per side, t2 one follower base and a lift divider per side. Input capacitance per side at
+*   2.5 GHz (AC, typ, p side high, a scratch run): t0 5.6 fF, t1 5.5 fF (4.0 before the lift), t2 3.4 fF
+*   (1.9): t0 is still the heaviest input.
 * Proven by: benches/gray_tb_tran.sp (signoff bench gray_tb_tran)
-* Levels: upper bases at L1, lower bases at L2 (vcc - VBE): the lower pair's base-collector junction sits
-*   near zero bias and no npn of the signal path saturates.
 .subckt gray t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vcc vss
 .param n_cell=5       ; XOR tail: 5 tail units = 0.5 mA, for 5 Gb/s edges into a dmx12 (1 mA until the half-current change)
 .param rl_w=1u        ; rppd load width: 1 um carries 0.5 mA with margin, half the area of the 2 um load
 .param rl_l=1.67u     ; lsb's rppd load length: 70 + 257 * 1.67 ohm = 0.5 kohm: 0.5 mA * 0.5 kohm = 250 mV per side
 .param rlm_l=1.35u    ; msb's rppd load length: 70 + 257 * 1.35 ohm = 0.417 kohm: 0.6 mA * 0.417 kohm = 250 mV per side
 .param n_ef=2         ; each lower-level follower: 2 tail units = 0.2 mA, into one base of the lower pair
-.param rdrop_w=1u rdrop_l=4.5u ; rppd in each follower tail's collector, 0.97 kohm: drops 0.19 V at 0.2 mA, tail VCE < 1.6 V at fast
-.param rmfd_l=3u    ; rppd w=1u in the fast half's tail collector, 0.66 kohm: drops 0.2 V at 0.3 mA, tail VCE < 1.6 V at fast
+.param rdrop_w=1u rdrop_l=4.5u ; rppd in each follower tail's collector, 1.23 kohm: drops 0.25 V at 0.2 mA, tail VCE
++                     ; 1.463 V at fast; its tail's base-collector junction reversed (-0.02 V at slow_cold)
+.param rmfd_l=3u      ; rppd w=1u in the fast half's tail collector, 0.84 kohm: drops 0.25 V at 0.3 mA, tail VCE
++                     ; 1.436 V at fast; its base-collector junction reversed (-0.20 V at slow_cold)
 .param n_half=3       ; each half of the msb buffer: 3 tail units = 0.3 mA (half the XOR's 0.5 mA is no whole
 +                     ; number of units); the two halves' 0.6 mA into msb's 417 ohm give the XOR's 250 mV swing
 .param nx_sw=1        ; switching npn13G2: Nx=1, the smallest (0.5 mA is well inside its 3 mA range)
 .param nx_unit=1 re_w=1u re_l=4u ; tail unit: npn13G2 Nx=1 over rppd w=1u l=4u, 100 uA from vbt (docs/interfaces.md)
-.param rsh_w=0.5u rsha_l=6.8u rshb_l=1.5u csh_w=5.8u csha_w=4.5u
+.param rsh_w=0.5u     ; lift divider, rhigh 0.5 um wide (1360 ohm/sq): both resistors of one kind, so their ratio
++                     ; holds at every corner and temperature
+.param rsha_l=6.8u    ; R_a, input to tap: 22.3 kohm at typ (24.9 kohm at -20 C, 18.4 at 110 C: scratch op)
+.param rshb_l=1.5u    ; R_b, tap to follower emitter: 5.18 kohm at typ; R_b / (R_a + R_b) = 0.19 lifts the base by
++                     ; 0.19 VBE (1.2u, 0.16 VBE, left the tails at 0.321 V at slow_cold)
+.param csh_w=5.8u     ; cmim across R_b, 5.8 um square: about 50 fF; 3u and 4u (about 14 and 24 fF) made t2's path
++                     ; slower (gray_tb_tran, slow_cold, sizing runs in the header)
+.param csha_w=4.5u    ; cmim across R_a, 4.5 um square: about 30 fF, compensates the divider (sized on gray_tb_tran)
 .param cw_in=3f       ; input follower to the lower pair: about 30 um of metal
 .param cw_out=8f      ; output to the dmx12 it drives: about 80 um of metal (the dmx12 tree lies beyond the gray)
 

@@ -236,7 +236,7 @@ rerun since), or the block's header where a bench does not print a current.
 | div2i (div2 #2: div2 without the master's followers) | 1 | 1.38 | bench div2_tb_tran (xdiv_d, 2.5 GHz), commit 97b375f |
 | dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit 7b9f7f0 |
 | dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
-| gray (half current) | 2 | 1.87 | bench gray_tb_tran, commit b6a0716, inputs through 416 ohm (2.75 before) |
+| gray (half current, lifted lower pairs) | 2 | 1.75 (+ 0.12 drawn through its inputs from the slicer loads: 1.87 in all) | bench gray_tb_tran (ivcc_ma, iin_ma), commit 87d525e, inputs driven as slicer outputs (1.87 from the vcc pin before the lift) |
 | cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode, and about 0.04 mA of vbn's start booster) | 1 | about 2.5 | header of spice/bias.sp |
 

@@ -1638,3 +1638,19 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   CPU s (707 s); on 6221397 (the records committed, beside a model bench on another worktree) 577 and 659
   CPU s; the tables are unchanged. The stress and jitter-tolerance CPU figures of earlier records (README, runs 14 and before)
   were counted the old way.
+
+## gray: the tails' base-collector bias at slow_cold (branch gray2)
+- Failed: at slow_cold the XOR's tail in spice/gray.sp reached 0.434 V of forward base-collector bias
+  (gray_tb_tran on 2315f57; 0.443 V with the bench's inputs driven as slicer outputs, the slow half's tail
+  0.427 V), over the project's 0.4 V.
+- Cause: the lower pairs' bases sat at L2 (one follower VBE below the input), so their emitters, the tails'
+  collectors, sat two VBE below vcc, while the tails' bases sit at vbt = VBE + 0.11 V: three VBE and the
+  tail's emitter drop against vcc, worst with VBE highest and vcc lowest (-20 C, 2.375 V), and highest at a
+  lower-level edge, when both bases are mid-swing.
+- Fix: each lower-level base is the tap of an rhigh divider from the input to its follower's emitter
+  (22.3 and 5.18 kohm at typ), 0.19 VBE above L2, with cmim across both resistors so that its edges stay
+  the follower's. At slow_cold the tails now reach 0.296 V and the lower pairs 0.297 V (0.150 before);
+  errors, swing, delays and skew as before (gray_tb_tran on 87d525e, every corner). Without the cmim
+  across the upper resistor, t2's path slowed by 1.9 ps and the skew reached 4.99 ps (slow_cold).
+- Also found: the bench drove the inputs through 250 ohm from ideal levels, and the header named 416 ohm;
+  the slicer's output is its 208 ohm rppd load with 1.2 mA switched into it, which the bench now models.
