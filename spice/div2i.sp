@@ -9,15 +9,23 @@
 * Ports: ckp ckn outp outn vbt vcc vss  (the block list's div2 ports)
 *   ckp ckn: clock in, L2 (2.5 GHz from a ckbuf). outp outn: the slave latch through followers, L2;
 *   changes just after ckp rises. vbt: tail unit base line from bias. vcc, vss: 2.5 V CML supply, ground.
-* Must give: as div2 for out: division of a 2.5 GHz (and a 5 GHz) L2 clock at every corner, from any
-*   starting state; L2 outputs of 250 mV per side (at least 200 mV) into the ckbuf inputs they drive.
+* Must give: as div2 for out: division of a 2.5 GHz (and a 5 GHz) L2 clock at every corner, from each
+*   starting state of its two latches; L2 outputs of 250 mV per side (at least 200 mV) into the ckbuf
+*   inputs they drive.
 * Sizes: div2's, with div2's reasons (spice/div2.sp); the master now loads only the slave's data pair.
-* Proven by: benches/div2_tb_tran.sp (dut xdiv_d, 2.5 GHz, figures *_noq), benches/ckbuf_tb_tran.sp
-*   (div2 #2 of the top's 1.25 GHz chain)
+* Proven by: benches/div2_tb_tran.sp (dut xdiv_d, 2.5 GHz from the operating point, figures *_noq),
+*   benches/div2i_tb_start.sp (signoff bench div2i_tb_start: 5 GHz and 2.5 GHz, each from the four latch
+*   states set by .ic, output into two ckbuf inputs as in the top), benches/ckbuf_tb_tran.sp (div2 #2 of
+*   the top's 1.25 GHz chain)
 * Figures (div2_tb_tran, schematic, commit 97b375f; xdiv_d against div2 as xdiv_c), typ / slow / slow_cold
 *   / fast: vcc 1.376 / 1.333 / 1.369 / 1.389 mA (div2 1.773 / 1.723 / 1.764 / 1.789), clock to out 21.25 /
 *   28.33 / 23.38 / 16.58 ps (div2 21.32 / 28.40 / 23.46 / 16.65), swing per side 251.5 / 260.4 / 271.9 /
 *   233.3 mV (div2 251.5 / 260.3 / 271.8 / 233.4), divides at every corner.
+*   Start states (div2i_tb_start, schematic, commit 2f17924, this cell as there), typ / slow / slow_cold /
+*   fast: divides_5ghz_start 1 and divides_2p5ghz_start 1 at each corner, all 8 duts (master and slave
+*   00 01 10 11 at each clock): 21 rising output edges for 42 clock edges at 5 GHz, 10 or 11 for 21 at
+*   2.5 GHz (by start state); outp peak to peak at least 301.8 / 301.8 / 325.4 / 278.9 mV. States between
+*   the latches' two levels (a metastable start) are not run.
 .subckt div2i ckp ckn outp outn vbt vcc vss
 .param n_latch=5      ; latch tail: 5 tail units = 0.5 mA, as div2
 .param rl_w=1u        ; rppd load width, as div2
