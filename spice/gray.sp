@@ -44,14 +44,14 @@
 *   vcc current 1.750 / 1.707 / 1.768 / 1.743 mA, drawn through the inputs 0.119 / 0.110 / 0.093 / 0.146 mA;
 *   forward base-collector bias, signal path 0.280 / 0.273 / 0.297 / 0.279 V (the lower pair at each
 *   corner; the upper quad and cascodes up to 0.277 V at slow_cold), tails 0.006 / -0.047 / 0.296 / -0.038 V
-*   (x_tail; ms_tail 0.279 V at slow_cold); VCE, signal path 1.064 / 1.016 / 1.136 / 1.080 V (followers,
-*   lower pairs), tails 1.343 / 1.261 / 1.138 / 1.463 V (follower tails). The same deck with main's gray
+*   (x_tail; ms_tail 0.279 V at slow_cold); VCE, signal path 1.064 / 1.016 / 1.136 / 1.080 V (the
+*   followers), tails 1.343 / 1.261 / 1.138 / 1.463 V (follower tails). The same deck with main's gray
 *   (commit 2315f57, before the lift; scratch runs of the signoff decks): errors 0; msb delay 10.34 / 13.17
 *   / 11.06 / 8.48 ps, lsb delay 9.46 / 11.67 / 10.25 / 7.93 ps, skew 3.23 / 4.34 / 3.79 / 2.67 ps, swing
 *   243.8 / 256.3 / 263.2 / 225.8 mV, vcc current 1.867 / 1.811 / 1.857 / 1.887 mA (0.002 to 0.006 mA
 *   through the inputs), forward VBC signal path 0.258 / 0.270 / 0.277 / 0.239 V, tails 0.147 / 0.075 /
 *   0.443 / 0.114 V, VCE signal path 1.172 / 1.123 / 1.264 / 1.185 V, tails 1.395 / 1.316 / 1.195 / 1.510 V.
-*   Sizing runs (gray_tb_tran, slow_cold, rshb_l 1.2u, before it went to 1.5u; main's gray in the same deck:
+*   Sizing runs (gray_tb_tran, slow_cold, rshb_l 1.2u, rdrop_l 3.5u, rmfd_l 2.3u; main's gray in the same deck:
 *   lsb from t2 13.83 ps, skew 3.79 ps): without the cmim across R_a, lsb from t2 15.74 ps and skew 4.99 ps;
 *   with it at 3.5u (about 18 fF) 13.84 and 4.07 ps; at 4.5u (about 30 fF, kept) 13.28 and 3.81 ps; at 5.5u
 *   12.85 and 3.61 ps (more charge from the input). With the cmim across R_b at 4u (csha 2.5u, 3u) 15.34 and
@@ -77,7 +77,9 @@
 .param nx_unit=1 re_w=1u re_l=4u ; tail unit: npn13G2 Nx=1 over rppd w=1u l=4u, 100 uA from vbt (docs/interfaces.md)
 .param rsh_w=0.5u     ; lift divider, rhigh 0.5 um wide (1360 ohm/sq): both resistors of one kind, so their ratio
 +                     ; holds at every corner and temperature
-.param rsha_l=6.8u    ; R_a, input to tap: 22.3 kohm at typ (24.9 kohm at -20 C, 18.4 at 110 C: scratch op)
+.param rsha_l=6.8u    ; R_a, input to tap: 22.3 kohm at typ (24.9 kohm at -20 C, 18.4 at 110 C: scratch op); 27.5
++                     ; kohm in all with R_b: about 30 uA a side from the input, 2.5 % of the slicer's 1.2 mA (some
++                     ; 6 mV on its 208 ohm load, on both sides alike)
 .param rshb_l=1.5u    ; R_b, tap to follower emitter: 5.18 kohm at typ; R_b / (R_a + R_b) = 0.19 lifts the base by
 +                     ; 0.19 VBE (1.2u, 0.16 VBE, left the tails at 0.321 V at slow_cold)
 .param csh_w=5.8u     ; cmim across R_b, 5.8 um square: about 50 fF; 3u and 4u (about 14 and 24 fF) made t2's path
