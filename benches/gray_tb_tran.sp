@@ -1,6 +1,7 @@
 * gray_tb_tran: the CML Gray decoder through all 8 combinations of t0 t1 t2 at 5 Gb/s
 * Shows: msb = t1 and lsb = t0 xor t2 in all 8 input states, sampled in each 200 ps bit (errors, bits),
-*   the delay of each output from the input that moved it, their skew, the output swing and the vcc current.
+*   the delay of each output from the input that moved it, their skew, the output swing, the vcc current,
+*   what the inputs draw, and each npn13G2's forward base-collector bias and VCE.
 *   Run: signoff sim signoff/lavrel.toml gray_tb_tran --corner typ
 * Stimulus: t0 t1 t2 as the slicers drive them in the top (spice/lavrel_rx.py: each slicer's outp/outn
 *   straight onto a gray input): each side is the slicer slave's rppd load (w=2u l=1.35u, about 208 ohm at

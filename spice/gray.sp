@@ -60,6 +60,10 @@
 *   divider per side, t2 one follower base and a lift divider per side. Input capacitance per side at
 *   2.5 GHz (AC, typ, p side high, a scratch run): t0 5.6 fF, t1 5.5 fF (4.0 before the lift), t2 3.4 fF
 *   (1.9): t0 is still the heaviest input.
+*   slicer_tb_tran (its slicers into gray t0 inputs) rerun with this gray (the circuit of 87d525e), typ / slow
+*   / slow_cold / fast: clock to output 9.10 / 12.32 / 10.25 / 6.93 ps, 16.02 / 23.17 / 17.43 / 11.66 ps at
+*   10 mV, sensitivity 2 / 10 / 1 / 1 mV, swing 244.7 / 256.1 / 262.9 / 228.7 mV: spice/slicer.sp's figures
+*   to within 0.3 ps and 1 mV.
 * Proven by: benches/gray_tb_tran.sp (signoff bench gray_tb_tran)
 .subckt gray t0p t0n t1p t1n t2p t2n msbp msbn lsbp lsbn vbt vcc vss
 .param n_cell=5       ; XOR tail: 5 tail units = 0.5 mA, for 5 Gb/s edges into a dmx12 (1 mA until the half-current change)
