@@ -87,7 +87,7 @@ CK_IN_F = {"dmx12": 36.4e-15, "div2": 15.8e-15, "div2i": 15.8e-15, "cml2cmos": 1
 MAXSTEP = {"l1": 2e-12, "l2": 3e-12}
 # Data source resistance per side. l1: a first-level dmx12's data input is driven straight from the rppd
 # loads of a gray output (s0..s3) or a slicer output (streams 4 to 6): the gray's load (spice/gray.sp,
-# lsb 500 ohm, msb 417 ohm; the slicers 416 ohm), the larger of the two, so that the input's RC is the lane's. l2: 50 ohm (a bench source).
+# lsb 500 ohm, msb 417 ohm; the slicers about 208 ohm, spice/slicer.sp), the largest of them, so that the input's RC is the lane's. l2: 50 ohm (a bench source).
 R_DATA = {"l1": 500.0, "l2": 50.0}
 
 
