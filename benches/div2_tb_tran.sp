@@ -20,7 +20,8 @@
 *   swing_2p5ghz_noq_mv, ivcc_2p5ghz_noq_ma (xdiv_d, as the xdiv_c figures); vbc_max_v (xdiv_a: largest base-collector bias, base
 *   minus collector, of its signal path over the window: every npn13G2 but the tails), vbc_tail_max_v
 *   (its tails), vce_max_v (largest VCE of any of its npn13G2), out_high_drop_v
-*   (vcc less the highest outp of xdiv_a: the L2 high level's distance below vcc).
+*   (vcc less the highest outp of xdiv_a: the L2 high level's distance below vcc); div2i_vbc_max_v,
+*   div2i_vbc_tail_max_v, div2i_vce_max_v (the same of xdiv_d, the div2i, from each npn13G2's own terminals).
 * A figure that cannot be made (the dut does not divide, a crossing is not found) ends the run with
 *   exit status 1 (the figures printed before it stand; the run fails).
 .param tr_ck=20p        ; bench clock edge, 0 to 100 %
@@ -200,6 +201,17 @@ echo "vbc_max_v = $&vbcmax"
 echo "vbc_tail_max_v = $&vbctmax"
 echo "vce_max_v = $&vcemax"
 echo "out_high_drop_v = $&out_high_drop_v"
+* device limits of xdiv_d (div2i, the top's div2 #2, 2.5 GHz) over the same window: every npn13G2 by its
+*   own terminals (c, b, e as spice/div2i.sp connects them); signal path (latches, followers) and tails apart
+let dbc_sig = max(max(max(max(v(ck25dn)-v(xdiv_d.m_trk), v(ck25dp)-v(xdiv_d.m_hld)), max(v(xdiv_d.s_outn)-v(xdiv_d.m_outn), v(xdiv_d.s_outp)-v(xdiv_d.m_outp))), max(max(v(xdiv_d.m_outp)-v(xdiv_d.m_outn), v(xdiv_d.m_outn)-v(xdiv_d.m_outp)), max(v(ck25dp)-v(xdiv_d.s_trk), v(ck25dn)-v(xdiv_d.s_hld)))), max(max(max(v(xdiv_d.m_outp)-v(xdiv_d.s_outn), v(xdiv_d.m_outn)-v(xdiv_d.s_outp)), max(v(xdiv_d.s_outp)-v(xdiv_d.s_outn), v(xdiv_d.s_outn)-v(xdiv_d.s_outp))), max(v(xdiv_d.s_outp)-v(vccd), v(xdiv_d.s_outn)-v(vccd))))
+let dbc_tl = max(max(v(vbt)-v(xdiv_d.m_tail), v(vbt)-v(xdiv_d.s_tail)), max(v(vbt)-v(xdiv_d.eft_outp_c), v(vbt)-v(xdiv_d.eft_outn_c)))
+let dce_all = max(max(max(max(max(v(xdiv_d.m_trk)-v(xdiv_d.m_tail), v(xdiv_d.m_hld)-v(xdiv_d.m_tail)), max(v(xdiv_d.m_outn)-v(xdiv_d.m_trk), v(xdiv_d.m_outp)-v(xdiv_d.m_trk))), max(max(v(xdiv_d.m_outn)-v(xdiv_d.m_hld), v(xdiv_d.m_outp)-v(xdiv_d.m_hld)), max(v(xdiv_d.s_trk)-v(xdiv_d.s_tail), v(xdiv_d.s_hld)-v(xdiv_d.s_tail)))), max(max(max(v(xdiv_d.s_outn)-v(xdiv_d.s_trk), v(xdiv_d.s_outp)-v(xdiv_d.s_trk)), max(v(xdiv_d.s_outn)-v(xdiv_d.s_hld), v(xdiv_d.s_outp)-v(xdiv_d.s_hld))), max(max(v(vccd)-v(outdp), v(vccd)-v(outdn)), max(v(xdiv_d.m_tail)-v(xdiv_d.m_te), v(xdiv_d.s_tail)-v(xdiv_d.s_te))))), max(v(xdiv_d.eft_outp_c)-v(xdiv_d.eft_outp_e), v(xdiv_d.eft_outn_c)-v(xdiv_d.eft_outn_e)))
+meas tran dvbcmax max dbc_sig from=2n to=10.4n
+meas tran dvbctmax max dbc_tl from=2n to=10.4n
+meas tran dvcemax max dce_all from=2n to=10.4n
+echo "div2i_vbc_max_v = $&dvbcmax"
+echo "div2i_vbc_tail_max_v = $&dvbctmax"
+echo "div2i_vce_max_v = $&dvcemax"
 * delays, only when the 5 GHz dut divides (a failed measure would keep an old value)
 if div5 eq 1
   let t_ck = -1
