@@ -27,7 +27,7 @@
 *   2.5 GHz (by start state); outp peak to peak at least 301.8 / 301.8 / 325.4 / 278.9 mV. States between
 *   the latches' two levels (a metastable start) are not run.
 *   Device limits (div2_tb_tran's div2i_* figures, xdiv_d at 2.5 GHz, each npn13G2 by its own terminals,
-*   schematic, on the commit that added them, branch soa), typ / slow / slow_cold / fast: forward base-
+*   schematic, commit 135ef2a), typ / slow / slow_cold / fast: forward base-
 *   collector bias of the signal path 0.263 / 0.276 / 0.285 / 0.242 V, of the tails 0.101 / 0.031 / 0.388 /
 *   0.066 V (vbt against the clock pair's emitters, one VBE below the L2 clock's high level, at -20 C: under
 *   0.4 V by 12 mV); VCE 1.408 / 1.330 / 1.208 / 1.523 V. The lane prints every device's figures
