@@ -14,7 +14,9 @@ Why saved voltages, not ngspice's own device-limit check: ngspice compares each 
 card's vbe_max, vbc_max and vce_max (the kit's card: vce_max 1.6 V, vbc_max 5.1 V of reverse bias) and
 prints a warning at a crossing, a few per model; it gives neither the largest value nor its device, takes
 in the power-up, and has no limit for forward base-collector bias at all. The saved voltages cost the
-lane some 1,000 more saved vectors, about 100 MB of raw file and memory, and a few CPU seconds to read;
+lane 1265 more saved vectors (1302 devices), a raw file of 159 MB, and no CPU time that shows: the lane at
+typ with them took 2071.1 CPU s of transient (signoff sim signoff/lavrel.toml lane --corner typ, on
+commit c441178), against 2070.1 s without them in run 19 (the .ci/run of 7987a72, same netlist);
 ngspice's device evaluation, 84 % of the lane's time, is the same either way.
 """
 import os
