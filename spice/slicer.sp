@@ -51,29 +51,32 @@
 *   per side into one gray input or one dmx12 data input; every npn13G2 within 0.4 V of forward
 *   base-collector bias (row soa_vbc, typ and slow; the aim at every corner) and 1.6 V of VCE.
 *   vcc current: tails 3.0 mA (pair 0.6, master latch 1.2, slave 1.2) + the tdac's 0.29 mA through the
-*   pair: 0.6 mA more a slicer than the split-tail master (2.4 mA), some 0.68 pJ/bit more for the nine at
-*   typ (2.5 V, 20 Gb/s).
-*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast,
-*   at slow with its power-up retry, on the commit that brings this header (branch svbc2); before: the
-*   split-tail master of commit 2315f57): clock to output 9.36, 12.47, 10.52, 7.16 ps (300 mV) and
-*   15.97, 22.37, 16.95, 11.83 ps (10 mV after -300 mV); every overdrive down to 1 mV resolved on both
-*   slicers (A at code 64, B at code 108, +193 mV), both signs, at every corner (sens_mv 1, 1, 1, 1; 1,
-*   10, 1, 1 before: at slow B missed +5, +2 and +1 mV); swing 244, 256, 262, 228 mV per side, high level
-*   within 5 mV of vcc; vcc current with the tdac 3.22, 3.10, 3.18, 3.26 mA (2.62, 2.52, 2.59, 2.67
-*   before); largest forward base-collector bias of the signal path (vbc_max_v) 0.355, 0.365, 0.386,
-*   0.343 V (the master latch pair, at its full swing; the latch and slave clock switches 0.34, 0.35,
-*   0.36, 0.31 V); largest VCE 1.24, 1.17, 1.29, 1.29 V (the input pair's split tails reached 1.51 V at
-*   fast without rtc).
+*   pair: 0.6 mA more a slicer than the split-tail master (2.4 mA); for the nine, an estimated 0.68 pJ/bit at
+*   typ (9 x 0.6 mA x 2.5 V over 20 Gb/s; the lane not run on it).
+*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast, at
+*   slow with its power-up retry, on commit 93e1916 of branch svbc2, the same circuit as here; "before" is
+*   the split-tail master: the former header (commit 4b3191a of branch slicerB), repair_slicer_vbc (commit
+*   91ac0a5) and this bench at slow_cold on commit 2315f57): clock to output 9.36, 12.47, 10.52, 7.16 ps
+*   (300 mV) and 15.97, 22.37, 16.95, 11.83 ps (10 mV after -300 mV); every overdrive down to 1 mV
+*   resolved on both slicers (A at code 64, B at code 108, +193 mV), both signs, at every corner (sens_mv
+*   1, 1, 1, 1; 2, 10, 1, 1 before: at slow B missed +5, +2 and +1 mV, at typ +1 mV); swing 244, 256, 262,
+*   228 mV per side, high level within 5 mV of vcc; vcc current with the tdac 3.22, 3.10, 3.18, 3.26 mA
+*   (2.62, 2.52, 2.57, 2.67 before; 2.59 at slow_cold on 2315f57); largest forward base-collector bias of
+*   the signal path (vbc_max_v) 0.355, 0.365, 0.386, 0.343 V (0.528, 0.536, 0.529, 0.517 before; now the
+*   master latch pair's, at its full swing; the latch and slave clock switches 0.34, 0.35, 0.36, 0.31 V,
+*   the dump switches 0.09 V at most, the input pair's split tails 0.19 V at slow_cold and below zero
+*   elsewhere); largest VCE 1.24, 1.17, 1.29, 1.29 V (1.32 at slow_cold before; the split tails reached
+*   1.51 V at fast without rtc).
 *   Not met (aim, slicer_tail_vbc): at slow_cold the master latch tail and the slave tail see 0.415 and
-*   0.443 V of base-collector bias (vbc_tail_max_v 0.154, 0.097, 0.443, 0.112 V at the four corners;
-*   0.435 and 0.409 before): their collectors sit two VBE below the clock's high level, at vcc - 2 VBE,
-*   which at vcc 2.375 V and -20 C is some 0.44 V below vbt at the crossing of ckp and ckn. An HBT tail
-*   on vbt cannot meet it there; a tail without a base-collector junction (an sg13_lv NMOS on vbn) needs
-*   a vbn port on this block.
-*   Threshold (slicer_tb_dc, same commit and corners): LSB 4.401, 4.653, 4.370, 4.156 mV (4.419, 4.677,
+*   0.443 V of base-collector bias (vbc_tail_max_v 0.154, 0.097, 0.443, 0.112 V at the four corners; 0.409
+*   and 0.435 before, slicer_tb_tran at slow_cold on 2315f57): their collectors sit two VBE below the
+*   clock's high level, at vcc - 2 VBE, which at vcc 2.375 V and -20 C is some 0.44 V below vbt at the
+*   crossing of ckp and ckn. An HBT tail on vbt cannot meet it there; a tail without a base-collector
+*   junction (an sg13_lv NMOS on vbn) needs a vbn port on this block.
+*   Threshold (slicer_tb_dc, commit 93e1916, same corners): LSB 4.401, 4.653, 4.370, 4.156 mV (4.419, 4.677,
 *   4.388, 4.172 before), codes 0 and 127 at -281.5/+277.4, -297.7/+293.3, -279.6/+275.5, -265.9/+262.0
 *   mV, INL 0.025 LSB at most (er 0.048), offset below 0.08 mV.
-*   slicer_mc (threshold_error, 10 samples, same commit): 6.68, 9.36, 6.67, 6.93 mV at typ, slow,
+*   slicer_mc (threshold_error, 10 samples, commit 93e1916): 6.68, 9.36, 6.67, 6.93 mV at typ, slow,
 *   slow_cold, fast (slow: sample 10, e2: +1.4 mV of er's level estimate, +2.8 of its LSB against er's
 *   over 48 codes, the rest its zero and rounding); 7.36, 7.62, 6.59, 7.97 before, on other draws: the
 *   kit's draws follow the netlist's device order and this block has five devices more. The former

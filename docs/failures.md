@@ -1638,3 +1638,56 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   CPU s (707 s); on 6221397 (the records committed, beside a model bench on another worktree) 577 and 659
   CPU s; the tables are unchanged. The stress and jitter-tolerance CPU figures of earlier records (README, runs 14 and before)
   were counted the old way.
+
+## Slicer with an always-on input pair (branch svbc2)
+Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / slow / slow_cold / fast);
+"before" is the slicer of commit 2315f57 (slicer_tb_tran at slow_cold on it: vbc_max_v 0.529, vbc_tail_max_v
+0.435, vce_max_v 1.317 V, 2.59 mA; the other corners from repair_slicer_vbc and the former header).
+- **The master's input-side clock switches forward biased by 0.52 to 0.54 V** (repair_slicer_vbc, attempt 2).
+  Cause: their collectors are the input pair's emitters, a VBE below the data, and their bases sit at the
+  L2 clock's high level; no clock level meets 0.4 V on them and on their tails together. Fix: no clock
+  switch under the pair. Its split tails (0.3 mA a side) hang on its emitters and stay on; the master's
+  latch has a tail of its own (1.2 mA), which two switches on ckn steer into a diode-connected npn13G2 from
+  vcc (the dump) while the master tracks; each clock input still drives three Nx=1 bases. vbc_max_v 0.355 /
+  0.365 / 0.386 / 0.343 V (the master latch pair at its full swing). Cost: 0.6 mA a slicer (3.22 / 3.10 /
+  3.18 / 3.26 mA with the tdac), some 0.68 pJ/bit for the nine at typ.
+- **The always-on pair's tails took the whole VCE** (first build on this branch): 1.51 V at fast (vce_max_v;
+  the tail's collector now at the pair's emitter, one VBE below the data's high side), within the card's
+  1.6 V but with little left for the lane's larger outer levels. Fix: an rppd of 1u x 3u (about 0.85 kohm,
+  0.26 V) between each emitter and its tail: vce_max_v 1.24 / 1.17 / 1.29 / 1.29 V; the pair's tails' base-
+  collector bias -0.07 / -0.06 / +0.19 / -0.16 V (the most at slow_cold).
+- **Sensitivity**: 1 mV at every corner (10 mV at slow before, where slicer B's master first regenerated
+  the wrong way for +5, +2 and +1 mV): with the pair on in both phases, its emitters no longer jump when
+  the clock turns, and at balance it sends equal currents into both master loads while the master latches.
+- **Not met: the master latch tail and the slave tail at slow_cold**, 0.415 and 0.443 V of base-collector
+  bias (0.409 and 0.435 before, from the same bench's waves on 2315f57; 0.16 V or less at the other
+  corners). Cause: each tail's collector sits two VBE below the clock's high level (a ckbuf follower and a
+  switch), at vcc - 2 VBE, which at 2.375 V and -20 C lies some 0.44 V below vbt at the crossing of ckp and
+  ckn, where each switch carries half the current. An npn13G2 tail on vbt cannot meet it by its size; wider
+  switches would gain some 15 mV per doubling at -20 C (kT/q ln 2, an estimate). Next: a tail without a
+  base-collector junction, an sg13_lv NMOS mirrored from vbn (its drain where the npn13G2 tail's collector
+  is now, some 0.5 V above vss at slow_cold at the clock's crossing); that needs a vbn port on the slicer,
+  so the top's generator and every bench that instantiates it (slicer_tb_tran, slicer_threshold, slicer_mc,
+  slicer_replay, ckbuf_tb_tran, frontend_tb_eye, ctle_tb_ac, model_params) change with it. Not built.
+- **slicer_mc on the new draws: the draws, not the design.** 6.68 / 9.36 / 6.67 / 6.93 mV (worst of 10;
+  7.36 / 7.62 / 6.59 / 7.97 before). The kit's draws follow the netlist's device order, and this slicer
+  has five devices more (dump diode, latch tail and its resistor, two rtc), so every device after the
+  first slicer's end draws anew. Diagnostic run: the former slicer with five inert devices of the same
+  kinds at the same place (every common device on the same draw as this slicer): 8.63 / 7.17 / 7.38 /
+  5.19 mV, so the same former design moved from 7.97 to 5.19 mV at fast and from 7.36 to 8.63 at typ by
+  the draw order alone. Sample by sample, this slicer less the former on the same draws: +0.23 mV on
+  average over the 40 samples (standard error 0.28 mV), 1.75 mV rms, from -4.3 to +4.6 mV. Each outer
+  data slicer's LSB against er's stays within 0.8 % of the former's on every sample (the LSB is rdeg's
+  and the tdac's, not the tail's); the offsets differ by 7 to 16 mV rms (the pair's tails at half the
+  current carry half the offset of their mismatch), which moves each slicer's zero and codes and so its
+  rounding. The worst at slow (sample 10, e2, +9.36 mV) is +1.4 mV of er's level estimate, +2.8 mV of
+  e2's LSB against er's over 48 codes (1.3 %, the same on the former), and its zero and rounding; the
+  former, with its zero 9 codes away, gave 3.5 mV there. So the worst of ten samples moves by 2 to 3 mV
+  with any change of device count or tail current, against 0.6 to 3.3 mV of margin.
+- **slicer_tb_tran at slow: the power-up stopped once** ("timestep too small" at 2.35 ns in the latch tail
+  of a load slicer, xs_d6.xqtail_ml; before, at the same time in xs_d6's slave tail); the bench's retry
+  with a 6 ns ramp ran, as before.
+- Not run on this slicer: the lane, the model and drift (the lead's), slicer_replay (it needs a lane run's
+  waves), frontend_tb_eye and ctle_tb_ac (the pair's lower current changes its input capacitance and base
+  current a little), ckbuf_tb_tran and div2_tb_tran (the clock inputs' load, three Nx=1 bases each, and
+  the L2 level are unchanged).
