@@ -1684,10 +1684,22 @@ Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / sl
   e2's LSB against er's over 48 codes (1.3 %, the same on the former), and its zero and rounding; the
   former, with its zero 9 codes away, gave 3.5 mV there. So the worst of ten samples moves by 2 to 3 mV
   with any change of device count or tail current, against 0.6 to 3.3 mV of margin.
+- **Tried, not kept: the master latch tail at 0.9 mA** (nltail 9, for energy): vcc current 2.92 / 2.82 /
+  2.88 / 2.96 mA (0.3 mA less), but sens_mv 2 at every corner (22 of 24 decisions: two of the 1 mV ones
+  wrong), clock to output 0.2 to 0.6 ps longer (0.9 to 1.9 ps for 10 mV after -300 mV; slicer_tb_tran on the
+  tree of 03c5d51 with nltail 9). Its 187 mV of latch swing against up to 0.3 mA of the pair's difference
+  current for the lane's outer symbols is near the state that lost its hold before (180 mV against 0.4 mA,
+  the 150 ohm master), and the replay that showed that needs a lane run's waves, of which none is on this
+  machine.
 - **slicer_tb_tran at slow: the power-up stopped once** ("timestep too small" at 2.35 ns in the latch tail
   of a load slicer, xs_d6.xqtail_ml; before, at the same time in xs_d6's slave tail); the bench's retry
   with a 6 ns ramp ran, as before.
+- **The 5 GHz ckbuf into these slicers** (ckbuf_tb_tran, the same bench on 03c5d51 and with the former
+  slicer put back in the same tree): 10-90 % rise 24.2 / 32.4 / 26.6 / 21.4 ps (23.6 / 31.5 / 26.2 / 21.6
+  with the former), fall 24.7 / 30.4 / 26.2 / 22.0 ps (24.1 / 29.4 / 25.6 / 22.0), delay, swing, current and
+  the ckbuf's device limits the same within 3 mV and 0.1 ps. The clock inputs still drive three Nx=1 bases
+  each at the same L2 level; the slow edge, over 25 ps before, is up to 1 ps slower. div2_tb_tran has no
+  slicer in it and was not run.
 - Not run on this slicer: the lane, the model and drift (the lead's), slicer_replay (it needs a lane run's
   waves), frontend_tb_eye and ctle_tb_ac (the pair's lower current changes its input capacitance and base
-  current a little), ckbuf_tb_tran and div2_tb_tran (the clock inputs' load, three Nx=1 bases each, and
-  the L2 level are unchanged).
+  current a little).
