@@ -41,7 +41,9 @@
 *   inp/inn: data from the ctle, common mode vcc - 0.25 to vcc - 0.35 V.
 *   ckp/ckn: clock at level L2 (high vcc - VBE, 250 mV per side); each drives the bases of three npn13G2
 *   Nx=1 switches, as before (ckp: two latch switches and the slave's input switch; ckn: two dump
-*   switches and the slave's latch switch), so the ckbuf and div2 #1 see the same load and level.
+*   switches and the slave's latch switch) at the same level, so the ckbuf and div2 #1 see the same
+*   number of bases (the 5 GHz ckbuf's edges up to 1 ps slower at slow into these slicers: ckbuf_tb_tran
+*   on 03c5d51 against the former slicer, 32.4 against 31.5 ps of rise).
 *   outp/outn: level L1 (high vcc, low vcc - 0.25 V), outp high when the sample was above threshold.
 *   thp/thn: the threshold inputs, the emitters of the master's input pair: thp that of qin_n (base inn),
 *   thn that of qin_p (base inp), one VBE below the data. The tdac sinks I_thp from thp and I_thn from

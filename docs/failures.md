@@ -1697,9 +1697,9 @@ Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / sl
 - **The 5 GHz ckbuf into these slicers** (ckbuf_tb_tran, the same bench on 03c5d51 and with the former
   slicer put back in the same tree): 10-90 % rise 24.2 / 32.4 / 26.6 / 21.4 ps (23.6 / 31.5 / 26.2 / 21.6
   with the former), fall 24.7 / 30.4 / 26.2 / 22.0 ps (24.1 / 29.4 / 25.6 / 22.0), delay, swing, current and
-  the ckbuf's device limits the same within 3 mV and 0.1 ps. The clock inputs still drive three Nx=1 bases
-  each at the same L2 level; the slow edge, over 25 ps before, is up to 1 ps slower. div2_tb_tran has no
-  slicer in it and was not run.
+  the ckbuf's device limits the same within 3 mV (swing), 5 mV (limits) and 0.1 ps. The clock inputs drive
+  three Nx=1 bases each at the same L2 level; the slow edge, over 25 ps before, is up to 1 ps slower.
+  div2_tb_tran has no slicer in it and was not run.
 - Not run on this slicer: the lane, the model and drift (the lead's), slicer_replay (it needs a lane run's
   waves), frontend_tb_eye and ctle_tb_ac (the pair's lower current changes its input capacitance and base
   current a little).
