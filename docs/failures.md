@@ -1669,6 +1669,17 @@ Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / sl
   is now, some 0.5 V above vss at slow_cold at the clock's crossing); that needs a vbn port on the slicer,
   so the top's generator and every bench that instantiates it (slicer_tb_tran, slicer_threshold, slicer_mc,
   slicer_replay, ckbuf_tb_tran, frontend_tb_eye, ctle_tb_ac, model_params) change with it. Not built.
+- **A scratch look at NMOS tails** (not built; the slicer_tb_tran decks of 03c5d51 with slicers A and B
+  given a vbn port and the master latch tail and the slave tail each 24 sg13_lv_nmos of 2u/0.5u on vbn, the
+  vbn unit's size at 50 uA, the six load slicers keeping theirs; run by hand at typ, slow_cold and fast,
+  read with the bench's own figures_run2): every decision right, sens 1 mV at the three, clock to output
+  9.28 / 10.53 / 7.10 ps; no base-collector junction under the clock switches; the tails' VDS 0.50 to 0.69 V
+  at slow_cold and up to 0.96 V at fast. But their current follows vbn, not vbt: vcc current 3.38 / 3.14 /
+  3.55 mA (3.22 / 3.18 / 3.26 with the npn13G2 tails), swing 257 / 253 / 254 mV, and the master latch pair's
+  base-collector bias at its swing rose to 0.392 / 0.399 / 0.399 V. At slow the deck's power-up stopped at
+  7.65 ns (VBIC NaN in a load slicer's latch tail, still npn13G2). So an NMOS tail needs its own sizing over
+  the corners, the vbn port through the top and the benches, and the vbn line's settling with some 3.5 pF
+  more of gate (an estimate; bias_tb_start) and its coupling to the tdacs; none of that is done.
 - **slicer_mc on the new draws: the draws, not the design.** 6.68 / 9.36 / 6.67 / 6.93 mV (worst of 10;
   7.36 / 7.62 / 6.59 / 7.97 before). The kit's draws follow the netlist's device order, and this slicer
   has five devices more (dump diode, latch tail and its resistor, two rtc), so every device after the
