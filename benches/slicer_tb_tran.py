@@ -6,6 +6,9 @@ each with its own tdac and each output into the t0 input of a real gray block (t
 two upper-quad bases per side). The clock comes from a bench source (L2 levels, 250 mV per side, 50 ohm
 per side, 20 ps linear ramps = 16 ps 10-90 %) through a real ckbuf, which also drives six more slicers as
 the rest of its fan-out of eight. Bias: the project's bias block from 100 uA.
+The top's nine slicers (data e0 e1 e2 o0 o1 o2, edge ee oe, error er) are all instances of the one
+subcircuit spice/slicer.sp, differing only in their tdac's fixed offset and the clock's polarity, so
+slicers A and B measure every kind of slicer instance the top uses.
 
 Two ngspice runs, one thread each, each from an operating point (nodesets from benches/slicer_threshold.py
 and below) or, at and above POWER_UP_FROM_C and wherever ngspice finds no operating point, from a power-up
