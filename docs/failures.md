@@ -1654,3 +1654,79 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   across the upper resistor, t2's path slowed by 1.9 ps and the skew reached 4.99 ps (slow_cold).
 - Also found: the bench drove the inputs through 250 ohm from ideal levels, and the header named 416 ohm;
   the slicer's output is its 208 ohm rppd load with 1.2 mA switched into it, which the bench now models.
+
+## Slicer with an always-on input pair (branch svbc2)
+Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / slow / slow_cold / fast);
+"before" is the slicer of commit 2315f57 (slicer_tb_tran at slow_cold on it: vbc_max_v 0.529, vbc_tail_max_v
+0.435, vce_max_v 1.317 V, 2.59 mA; the other corners from repair_slicer_vbc and the former header).
+- **The master's input-side clock switches forward biased by 0.52 to 0.54 V** (repair_slicer_vbc, attempt 2).
+  Cause: their collectors are the input pair's emitters, a VBE below the data, and their bases sit at the
+  L2 clock's high level; no clock level meets 0.4 V on them and on their tails together. Fix: no clock
+  switch under the pair. Its split tails (0.3 mA a side) hang on its emitters and stay on; the master's
+  latch has a tail of its own (1.2 mA), which two switches on ckn steer into a diode-connected npn13G2 from
+  vcc (the dump) while the master tracks; each clock input still drives three Nx=1 bases. vbc_max_v 0.355 /
+  0.365 / 0.386 / 0.343 V (the master latch pair at its full swing). Cost: 0.6 mA a slicer (3.22 / 3.10 /
+  3.18 / 3.26 mA with the tdac), some 0.68 pJ/bit for the nine at typ.
+- **The always-on pair's tails took the whole VCE** (first build on this branch): 1.51 V at fast (vce_max_v;
+  the tail's collector now at the pair's emitter, one VBE below the data's high side), within the card's
+  1.6 V but with little left for the lane's larger outer levels. Fix: an rppd of 1u x 3u (about 0.85 kohm,
+  0.26 V) between each emitter and its tail: vce_max_v 1.24 / 1.17 / 1.29 / 1.29 V; the pair's tails' base-
+  collector bias -0.07 / -0.06 / +0.19 / -0.16 V (the most at slow_cold).
+- **Sensitivity**: 1 mV at every corner (10 mV at slow before, where slicer B's master first regenerated
+  the wrong way for +5, +2 and +1 mV): with the pair on in both phases, its emitters no longer jump when
+  the clock turns, and at balance it sends equal currents into both master loads while the master latches.
+- **Not met: the master latch tail and the slave tail at slow_cold**, 0.415 and 0.443 V of base-collector
+  bias (0.409 and 0.435 before, from the same bench's waves on 2315f57; 0.16 V or less at the other
+  corners). Cause: each tail's collector sits two VBE below the clock's high level (a ckbuf follower and a
+  switch), at vcc - 2 VBE, which at 2.375 V and -20 C lies some 0.44 V below vbt at the crossing of ckp and
+  ckn, where each switch carries half the current. An npn13G2 tail on vbt cannot meet it by its size; wider
+  switches would gain some 15 mV per doubling at -20 C (kT/q ln 2, an estimate). Next: a tail without a
+  base-collector junction, an sg13_lv NMOS mirrored from vbn (its drain where the npn13G2 tail's collector
+  is now, some 0.5 V above vss at slow_cold at the clock's crossing); that needs a vbn port on the slicer,
+  so the top's generator and every bench that instantiates it (slicer_tb_tran, slicer_threshold, slicer_mc,
+  slicer_replay, ckbuf_tb_tran, frontend_tb_eye, ctle_tb_ac, model_params) change with it. Not built.
+- **A scratch look at NMOS tails** (not built; the slicer_tb_tran decks of 03c5d51 with slicers A and B
+  given a vbn port and the master latch tail and the slave tail each 24 sg13_lv_nmos of 2u/0.5u on vbn, the
+  vbn unit's size at 50 uA, the six load slicers keeping theirs; run by hand at typ, slow_cold and fast,
+  read with the bench's own figures_run2): every decision right, sens 1 mV at the three, clock to output
+  9.28 / 10.53 / 7.10 ps; no base-collector junction under the clock switches; the tails' VDS 0.50 to 0.69 V
+  at slow_cold and up to 0.96 V at fast. But their current follows vbn, not vbt: vcc current 3.38 / 3.14 /
+  3.55 mA (3.22 / 3.18 / 3.26 with the npn13G2 tails), swing 257 / 253 / 254 mV, and the master latch pair's
+  base-collector bias at its swing rose to 0.392 / 0.399 / 0.399 V. At slow the deck's power-up stopped at
+  7.65 ns (VBIC NaN in a load slicer's latch tail, still npn13G2). So an NMOS tail needs its own sizing over
+  the corners, the vbn port through the top and the benches, and the vbn line's settling with some 3.5 pF
+  more of gate (an estimate; bias_tb_start) and its coupling to the tdacs; none of that is done.
+- **slicer_mc on the new draws: the draws, not the design.** 6.68 / 9.36 / 6.67 / 6.93 mV (worst of 10;
+  7.36 / 7.62 / 6.59 / 7.97 before). The kit's draws follow the netlist's device order, and this slicer
+  has five devices more (dump diode, latch tail and its resistor, two rtc), so every device after the
+  first slicer's end draws anew. Diagnostic run: the former slicer with five inert devices of the same
+  kinds at the same place (every common device on the same draw as this slicer): 8.63 / 7.17 / 7.38 /
+  5.19 mV, so the same former design moved from 7.97 to 5.19 mV at fast and from 7.36 to 8.63 at typ by
+  the draw order alone. Sample by sample, this slicer less the former on the same draws: +0.23 mV on
+  average over the 40 samples (standard error 0.28 mV), 1.75 mV rms, from -4.3 to +4.6 mV. Each outer
+  data slicer's LSB against er's stays within 0.8 % of the former's on every sample (the LSB is rdeg's
+  and the tdac's, not the tail's); the offsets differ by 7 to 16 mV rms (the pair's tails at half the
+  current carry half the offset of their mismatch), which moves each slicer's zero and codes and so its
+  rounding. The worst at slow (sample 10, e2, +9.36 mV) is +1.4 mV of er's level estimate, +2.8 mV of
+  e2's LSB against er's over 48 codes (1.3 %, the same on the former), and its zero and rounding; the
+  former, with its zero 9 codes away, gave 3.5 mV there. So the worst of ten samples moves by 2 to 3 mV
+  with any change of device count or tail current, against 0.6 to 3.3 mV of margin.
+- **Tried, not kept: the master latch tail at 0.9 mA** (nltail 9, for energy): vcc current 2.92 / 2.82 /
+  2.88 / 2.96 mA (0.3 mA less), but sens_mv 2 at every corner (22 of 24 decisions: two of the 1 mV ones
+  wrong), clock to output 0.2 to 0.6 ps longer (0.9 to 1.9 ps for 10 mV after -300 mV; slicer_tb_tran on the
+  tree of 03c5d51 with nltail 9). Its 187 mV of latch swing against up to 0.3 mA of the pair's difference
+  current for the lane's outer symbols is near the state that lost its hold before (180 mV against 0.4 mA,
+  the 150 ohm master), and the replay that showed that needs a lane run's waves, of which none is on this
+  machine.
+- **slicer_tb_tran at slow: the power-up stopped once** ("timestep too small" at 2.35 ns in the latch tail
+  of a load slicer, xs_d6.xqtail_ml; before, at the same time in xs_d6's slave tail); the bench's retry
+  with a 6 ns ramp ran, as before.
+- **The 5 GHz ckbuf into these slicers** (ckbuf_tb_tran, the same bench on 03c5d51 and with the former
+  slicer put back in the same tree): 10-90 % rise 24.2 / 32.4 / 26.6 / 21.4 ps (23.6 / 31.5 / 26.2 / 21.6
+  with the former), fall 24.7 / 30.4 / 26.2 / 22.0 ps (24.1 / 29.4 / 25.6 / 22.0), delay, swing, current and
+  the ckbuf's device limits the same within 3 mV (swing), 5 mV (limits) and 0.1 ps. The clock inputs drive
+  three Nx=1 bases each at the same L2 level; the slow edge, over 25 ps before, is up to 1 ps slower.
+  div2_tb_tran has no slicer in it and was not run.
+- Not run on this slicer: the lane, the model and drift (the lead's), slicer_replay (it needs a lane run's
+  waves), frontend_tb_eye and ctle_tb_ac (the pair's lower current changes its input capacitance and base
+  current a little).
