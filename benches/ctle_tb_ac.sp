@@ -49,10 +49,11 @@ xs_o0 outp outn ckh ckl oo0p oo0n to0p to0n vbt vcc 0 slicer
 xs_o1 outp outn ckh ckl oo1p oo1n to1p to1n vbt vcc 0 slicer
 xs_o2 outp outn ckh ckl oo2p oo2n to2p to2n vbt vcc 0 slicer
 xs_oe outp outn ckh ckl ooep ooen toep toen vbt vcc 0 slicer
-* second CTLE for the DC transfer: 25 ohm a side, about the common mode of the term (0.758 vcc);
+* second CTLE for the DC transfer: 25 ohm a side, about the common mode of the term (0.793 vcc:
+*   term_tb_ac's vcm_v at typical, 1.98 V);
 *   the n side mirrors the swept p side (an ideal B source: bench only)
-vdcp dcsp 0 {0.758*vcc}
-bdcn dcsn 0 v = {2*0.758*vcc} - v(dcsp)
+vdcp dcsp 0 {0.793*vcc}
+bdcn dcsn 0 v = {2*0.793*vcc} - v(dcsp)
 rdcp dcsp dinp 25
 rdcn dcsn dinn 25
 vdummy0 dboost0 0 0
@@ -71,7 +72,7 @@ let vcm_in_v = v(padp)
 print vcm_out_v vcm_drop_v ivcc_ma vbc_in_v vce_in_v vbc_tail_v vcm_in_v
 * supplies as control variables (a later plot has no operating point to read them from)
 let vdd_v = v(vdd)
-let vcm_src_v = 0.758*v(vcc)
+let vcm_src_v = 0.793*v(vcc)
 set vdd_s = $&vdd_v
 let dclo = vcm_src_v - 0.2
 let dchi = vcm_src_v + 0.2

@@ -72,7 +72,13 @@ def tx_points(levels, sign):
             pts[1:])
 
 
-def deck(c, levels, boost, tstop, tmax):
+PROBES = ("v(outp)-v(outn) v(padp)-v(padn) v(outp) v(outn) v(padp) v(padn) "
+          "v(xctle.emit_p) v(xctle.emit_n) v(vbt)")
+
+
+def deck(c, levels, boost, tstop, tmax, probes=PROBES, tag="fe"):
+    """The front end's deck at one boost: levels from T_FIRST on; wrdata writes TAG_bBOOST.txt with the
+    time and the probes (the eye's by default; benches/frontend_longrun.py asks for more)."""
     vb = [c["vdd"] if (boost >> b) & 1 else 0.0 for b in range(2)]
     load = []
     for s in EVEN + ODD:
@@ -97,8 +103,7 @@ def deck(c, levels, boost, tstop, tmax):
             ".option abstol=1e-10\n"
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {T_STEP} {tstop:.4e} 0 {tmax}\n"
-            f"wrdata fe_b{boost}.txt v(outp)-v(outn) v(padp)-v(padn) v(outp) v(outn) v(padp) v(padn) "
-            "v(xctle.emit_p) v(xctle.emit_n) v(vbt)\n.endc\n.end\n")
+            f"wrdata {tag}_b{boost}.txt {probes}\n.endc\n.end\n")
 
 
 def main():

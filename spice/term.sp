@@ -21,8 +21,8 @@
 .param lterm=3.58u   ; 50.0 ohm simulated at typical with the contact heads (the sheet alone, 260
 *                      ohm/sq x 0.179 sq, gives 46.5 ohm; the heads add about 3.5 ohm)
 .param wdiv=2u       ; divider rppd width: 2 um, for a well-matched ratio
-.param ltop=9.0u     ; about 1.2 kohm from vcc to vtcm
-.param lbot=28.8u    ; about 3.8 kohm from vtcm to vss: vtcm = 0.758 vcc (simulated), 0.5 mA in the
+.param ltop=7.6u     ; about 1.0 kohm from vcc to vtcm
+.param lbot=30.2u    ; about 4.0 kohm from vtcm to vss: vtcm = 0.758 vcc (simulated), 0.5 mA in the
 *                      divider; high in the CTLE's window so that its input pair's VCE stays below
 *                      1.6 V with the signal at the fast corner, low enough for its collectors
 .param wdec=36u ldec=36u   ; about 1.95 pF from vtcm to vss: with the divider's 0.94 kohm, a corner
