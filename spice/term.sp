@@ -1,6 +1,6 @@
 * term: 50 ohm input termination, pad and ESD of the Lavrel receive slice
 * Topology: per side, an rppd of 50 ohm from the pad to an on-chip common-mode node vtcm; vtcm is set
-*   by an rppd divider from vcc (0.76 vcc: 1.90 V at vcc = 2.5 V, 1.88 V with the CTLE's base
+*   by an rppd divider from vcc (0.80 vcc: 1.99 V at vcc = 2.5 V, 1.98 V with the CTLE's base
 *   current) and decoupled to vss by a cap_cmim.
 *   Each pad carries the kit's ESD diodes diodevdd_2kv (pad to vcc) and diodevss_2kv (vss to pad) and a
 *   cap_cmim standing for the pad's own metal (the kit's bondpad model is empty), sized so that each
@@ -8,12 +8,14 @@
 *   The line is AC-coupled at the bench transmitter (its 100 nF coupling capacitors), so it rests at the
 *   receiver's common mode vtcm, and the CTLE bases sit at vtcm directly (no coupling cap on chip).
 * Ports: padp padn vcc vss  (as docs/blocks.md)
-* Must give: 100 ohm differential termination; 200 fF per pad; a common mode of 1.7 to 1.9 V at
-*   vcc = 2.5 V for the CTLE input (its emitters and tails need the headroom below, its collectors at
-*   vcc - 0.3 V must not saturate with 0.2 V of signal per side above it).
+* Must give: 100 ohm differential termination; 200 fF per pad; a common mode of about 0.79 vcc for the
+*   CTLE input: high, so that its input pair's VCE stays at most 1.55 V at fast under long runs of one
+*   outer level (the emitters follow the bases down by the pads' +-0.19 V while the collectors rise),
+*   and low enough that its collectors at vcc - 0.28 V, less the output swing, keep the pair's forward
+*   base-collector bias well under 0.4 V at slow_cold with the pads' signal above them.
 * Neighbours: the CTLE's base current (about 8 uA a side) flows through the 50 ohm (0.4 mV, the same
 *   on both sides) and lowers vtcm by about 13 mV through the divider; the CTLE's input capacitance
-*   (about 18 fF a side, benches/term_tb_ac.sp) adds to the pads' 200 fF.
+*   (about 10 fF a side, benches/term_tb_ac.sp's cin_ctle_ff) adds to the pads' 200 fF.
 * Proven by: benches/term_tb_ac.sp (rdiff_ohm, cpad_ff, s11_5ghz_db, vcm_v).
 * Current: about 0.5 mA from vcc in the divider.
 .subckt term padp padn vcc vss
@@ -22,11 +24,12 @@
 *                      ohm/sq x 0.179 sq, gives 46.5 ohm; the heads add about 3.5 ohm)
 .param wdiv=2u       ; divider rppd width: 2 um, for a well-matched ratio
 .param ltop=7.6u     ; about 1.0 kohm from vcc to vtcm
-.param lbot=30.2u    ; about 4.0 kohm from vtcm to vss: vtcm = 0.758 vcc (simulated), 0.5 mA in the
-*                      divider; high in the CTLE's window so that its input pair's VCE stays below
-*                      1.6 V with the signal at the fast corner, low enough for its collectors
-.param wdec=36u ldec=36u   ; about 1.95 pF from vtcm to vss: with the divider's 0.94 kohm, a corner
-*                      of 88 MHz, and an impedance of 16 ohm at 5 GHz for the common mode
+.param lbot=30.2u    ; about 4.0 kohm from vtcm to vss: vtcm = 0.793 vcc with the CTLE's base current
+*                      (term_tb_ac's vcm_v, 1.98 V at typical), 0.5 mA in the divider; 0.756 vcc
+*                      before (9.0u / 28.8u), which left the CTLE input pair up to 1.58 V of VCE at
+*                      fast under long runs of one outer level (benches/frontend_longrun.py)
+.param wdec=36u ldec=36u   ; about 1.95 pF from vtcm to vss: with the divider's 0.80 kohm, a corner
+*                      of 102 MHz, and an impedance of 16 ohm at 5 GHz for the common mode
 .param wpad=9.92u lpad=9.92u ; about 149 fF of pad metal: with the ESD diodes (about 50 fF at their
 *                      reverse biases) and the termination rppd, 200 fF per pad at the operating point
 * termination
