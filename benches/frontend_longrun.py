@@ -5,14 +5,15 @@ What it shows: the largest collector-emitter voltage and the largest forward bas
 npn13G2 of the CTLE (the input pair xqin_p / xqin_n, the tails xqtail_p / xqtail_n) when the bench
 transmitter sends long runs of one outer level. A PRBS7 window (benches/frontend_tb_eye.py) never holds
 an outer level long enough for the pads to reach the channel's DC level (800 mVppd less the channel's
-DC loss, about +-0.38 V differential at the pads) nor for the input pair's self-heating to settle
+DC loss, +-0.36 to +-0.40 V differential at the pads over the corners) nor for the input pair's self-heating to settle
 (npn13G2 rth cth about 5 ns at Nx=2); the stress set's runs of 512 equal symbols do both.
 Stimulus (from symbol 0 at the transmitter): LEAD PRBS7 symbols (the first of benches/txgen.py), then
 RUN symbols at +3, RUN at -3 and RUN at +3: each outer level held after a long run of the other (the
 transitions +3 to -3 and -3 to +3), and each input device at its collector's high and its base's low.
 Boosts: all four by default (--boosts 2,3 runs the lane's boost, budget/budget.py's rule, and the
 largest); the settled level of a run is the DC gain's, the same at every boost, and the boost sets the
-overshoot after each transition.
+overshoot after each transition (on 094c090 that overshoot stays under the settled values at every
+corner, so all four boosts print the same largest values).
 Prints, over each run after LEAD symbols (the start-up left out), for each boost b:
     vce_in_max_v_b<b>, vbc_in_max_v_b<b>       input pair: largest VCE, largest base-collector bias
     vce_tail_max_v_b<b>, vbc_tail_max_v_b<b>   tails: the same

@@ -11,7 +11,7 @@
 * Ports: inp inn outp outn boost0 boost1 vbt vcc vdd vss  (as docs/blocks.md; vdd is not used: the
 *   boost bits drive the switch gates directly, and the port is kept for the block list's order)
 * Must give: DC gain about -1.4 dB; peaking at 5 GHz over DC rising with the boost code (0 = least:
-*   about 3.4, 6.4, 8.3 and 9.5 dB at typical); output common mode vcc - 0.25 to vcc - 0.31 V (0.28 V
+*   about 3.4, 6.3, 8.2 and 9.5 dB at typical); output common mode vcc - 0.25 to vcc - 0.31 V (0.28 V
 *   at typical); linear over the PAM4 swing (outer levels about +-320 mV differential at the slicer
 *   inputs at the best boost; 1.5 % short of linear at +-0.4 V in, DC); 4 mA from vcc (2 mA a side); a
 *   front-end pulse whose slow tail is short (below).
@@ -19,8 +19,8 @@
 *   capacitors) with every impedance doubled: half the current, twice the resistances, half the
 *   capacitors, switches and devices, so that gain, zeros and swing stay; the output capacitor went, as
 *   the slicers' inputs and the wire now sit on twice the load resistance. Its output pole is still not
-*   near 8 to 10 GHz (boost 0 stays within 3 dB of DC up to 106 / 80 / 96 / 137 GHz) and the noise rose
-*   by 46 to 52 % (signoff/pending, repair_ctle_noise).
+*   near 8 to 10 GHz (boost 0 stays within 3 dB of DC up to 106 / 80 / 95 / 137 GHz, ctle_tb_ac on
+*   094c090) and the noise rose by 46 to 52 % (signoff/pending, repair_ctle_noise).
 *   Low-frequency doublet: Rd in series with Cd across the emitters, beside Rs. The channel's skin-effect
 *   loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz) lies below the CTLE's zero
 *   (about 1.8 GHz at boost 2), and without the doublet the front end's 1 UI pulse kept a slow tail of
@@ -30,37 +30,58 @@
 *   lowers the degeneration above some 170 MHz to Rs || Rd = 0.89 Rs and lifts the gain there about
 *   0.5 dB; the loads went from 150 to 141 ohm (2.04u to 1.92u long) so that the levels, er's range and the
 *   logic's nominal codes stay where they were.
-*   Input common mode: from term (0.76 vcc), the bases straight on the pads.
+*   Input common mode: from term (0.79 vcc with the bases' current: 1.98 / 1.87 / 1.88 / 2.08 V at typ /
+*   slow / slow_cold / fast, term_tb_ac on 094c090), the bases straight on the pads. It was 0.756 vcc
+*   (1.89 / 1.78 / 1.79 / 1.99 V): under a long run of one outer level the pads reach the channel's DC
+*   level (+-0.36 V differential at fast), the emitter on the low side follows its base down while its
+*   collector rises, and the input pair reached 1.58 V of VCE at fast (benches/frontend_longrun.py; 1.590
+*   V at +-0.377 V in the design review's DC sweep), under the card's vce_max of 1.6 V by 20 mV. The
+*   higher common mode lifts the emitters about 95 mV at fast and costs the pair as much forward
+*   base-collector bias at slow_cold, where it has the most (below); the tails gain the same headroom.
 * Load: the nine slicers' inputs (benches: the real spice/slicer.sp, clocks held static) and the
-*   estimated wire cw_out_p/n below. Input capacitance about 10 fF a side (benches/term_tb_ac.sp:
-*   9.9 / 11.8 / 10.5 / 8.6 fF at typ / slow / slow_cold / fast before the doublet; not rerun since).
-* Device limits (benches/frontend_tb_eye.py over the PRBS runs of every boost, commit 07829b4): input pair
-*   VCE at most 1.49 / 1.41 / 1.52 / 1.55 V at typ / slow / slow_cold / fast (limit 1.6 V), base-collector
-*   bias at most 0.11 V (slow_cold); tails' base-collector bias at most 0.22 V (slow_cold; limit 0.4 V).
-*   Boost switches: gate to drain at most vdd (1.26 V at fast).
-* Measured (schematic, estimated wire loads; this CTLE, commit 07829b4): ctle_tb_ac at typ / slow /
-*   slow_cold / fast: vcc current 3.93 / 3.81 / 3.91 / 3.97 mA; DC gain -1.37 / -1.60 / -1.32 / -1.22 dB;
-*   peaking at 5 GHz over DC, boost 0..3: 3.44 6.37 8.25 9.50 / 3.93 6.78 8.41 9.41 / 4.00 7.09 8.91 10.06
-*   / 2.97 5.70 7.68 9.09 dB; output common mode vcc - 0.279 / 0.296 / 0.302 / 0.257 V; noise 0.86 to
-*   1.07 mV rms (1 MHz to 100 GHz); gain_comp_pct 1.46 / 1.38 / 0.94 / 1.81 %. frontend_tb_eye: best eye
-*   182.1 / 179.4 / 183.8 / 176.6 mV and 0.578 / 0.703 / 0.578 / 0.578 UI at boost 2 / 1 / 2 / 2 (170.5 /
-*   178.8 / 183.4 / 167.7 mV without the doublet); outer levels at the best boost -321.9 / +320.5,
-*   -316.6 / +313.9, -364.7 / +353.6, -300.6 / +298.5 mV.
+*   estimated wire cw_out_p/n below. Input capacitance about 10 fF a side (benches/term_tb_ac.sp's
+*   cin_ctle_ff: 10.3 / 12.3 / 10.9 / 8.9 fF at typ / slow / slow_cold / fast, 094c090).
+* Device limits (schematic, estimated wire loads, commit 094c090; limits VCE 1.6 V, forward VBC 0.4 V):
+*   benches/frontend_longrun.py (runs of 256 symbols at +3, -3, +3 after 32 of PRBS7, every boost; the
+*   largest values fall at the settled end of a run, the same at every boost), at typ / slow / slow_cold
+*   / fast: input pair VCE at most 1.426 / 1.345 / 1.446 / 1.486 V, base-collector bias at most 0.115 /
+*   0.161 / 0.179 / 0.055 V; tails VCE at most 1.156 / 1.094 / 1.002 / 1.240 V, base-collector bias at
+*   most -0.062 / -0.071 / 0.159 / -0.115 V (negative: reverse). With the term at 0.756 vcc (2315f57's
+*   circuits): input pair 1.582 V at fast, tails' base-collector bias 0.246 V at slow_cold.
+*   benches/frontend_tb_eye.py (PRBS7, every boost): input pair VCE at most 1.40 / 1.32 / 1.43 / 1.45 V,
+*   base-collector bias at most 0.11 / 0.17 / 0.20 / 0.04 V; tails' base-collector bias at most -0.09 /
+*   -0.10 / 0.13 / -0.14 V. Boost switches: gate to drain at most vdd (1.26 V at fast).
+* Measured (schematic, estimated wire loads; this CTLE behind the term of 094c090; ctle_tb_ac at fast on
+*   84864f1, the same circuits): ctle_tb_ac at typ / slow / slow_cold / fast: vcc current 3.94 / 3.81 /
+*   3.92 / 3.98 mA; DC gain -1.34 / -1.58 / -1.30 / -1.19 dB; peaking at 5 GHz over DC, boost 0..3: 3.41
+*   6.34 8.23 9.48 / 3.90 6.76 8.39 9.39 / 3.97 7.07 8.89 10.04 / 2.94 5.67 7.65 9.07 dB (boost 2 the
+*   smallest that covers the channel's 7.03 dB at every corner: budget/budget.py's rule); output common
+*   mode vcc - 0.279 / 0.296 / 0.302 / 0.258 V; noise (1 MHz to 100 GHz), boost 0..3: 0.912 to 1.024 /
+*   0.975 to 1.068 / 0.879 to 0.986 / 0.861 to 0.984 mV rms, 0.861 to 1.068 over the corners;
+*   gain_comp_pct 1.44 / 1.36 / 0.93 / 1.79 %. frontend_tb_eye: best eye 182.2 / 179.4 / 183.7 / 176.6 mV
+*   and 0.578 / 0.672 / 0.578 / 0.578 UI at boost 2 / 1 / 2 / 2; outer levels at the best boost -322.0 /
+*   +320.6, -316.5 / +313.8, -359.6 / +358.6, -300.8 / +298.6 mV. With the term's common mode at 0.756
+*   vcc: peaking and DC gain within 0.03 dB (ctle_tb_ac, commit 07829b4); frontend_tb_eye on 2315f57 best
+*   eye 182.1 / 179.4 / 183.7 / 176.6 mV and 0.578 / 0.703 / 0.641 / 0.578 UI at boost 2 / 1 / 1 / 2
+*   (slow_cold's boosts 1 and 2 within 0.1 mV of each other before and after; slow's boost 1 is 2/64 UI
+*   narrower now, its boost 2 the same 0.594 UI).
 * Pulse and slow tail (schematic, estimated wire loads; benches/frontend_tail_ac.py on each corner's
-*   ctle_tb_ac run folder, commit 07829b4): the front end's 1 UI pulse, first post-cursor / tail summed
+*   ctle_tb_ac run folder, 094c090): the front end's 1 UI pulse, first post-cursor / tail summed
 *   over UI 2..50 (% of the cursor):
 *     boost         0              1              2              3
-*     typ        +12.0 / 10.5   -4.3 /  6.4   -14.4 /  1.1   -19.7 / -3.5
-*     slow        +9.7 / 10.3   -6.6 /  4.2   -14.3 / -2.0   -17.9 / -7.4
-*     slow_cold   +9.9 /  9.8   -8.1 /  4.1   -16.9 / -1.9   -21.0 / -7.1
-*     fast       +13.4 / 10.7   -0.3 /  8.2   -12.2 /  3.7   -19.1 / -0.2
+*     typ        +12.0 / 10.7   -4.3 /  6.5   -14.4 /  1.2   -19.7 / -3.3
+*     slow        +9.8 / 10.5   -6.6 /  4.4   -14.3 / -1.9   -17.9 / -7.3
+*     slow_cold   +9.9 / 10.0   -8.1 /  4.3   -16.9 / -1.8   -21.0 / -7.0
+*     fast       +13.4 / 10.9   -0.3 /  8.4   -12.2 /  3.9   -19.1 / -0.1
+*   (within 0.2 point of the same bench with the term's common mode at 0.756 vcc, commit 07829b4).
 *   The tail no longer has one time constant: its taps change sign between UI 10 and 16. The CTLE alone
-*   sums -5.5 / -8.0 / -6.7 / -4.7 % over UI 2..50 at boost 2: the doublet and the input pair's
+*   sums -5.5 / -7.9 / -6.6 / -4.6 % over UI 2..50 at boost 2: the doublet and the input pair's
 *   self-heating (npn13G2 rth cth about 5 ns at Nx=2), against the channel's +26 % (7.5 UI).
-*   The model's tables (make frontend_tail on tests/cases/model_typ and model_slow) give 1.35 and -1.78 %
-*   at boost 2.
+*   The model's tables (make frontend_tail on tests/cases/model_typ and model_slow, made before the
+*   term's common mode moved; not remade) give 1.35 and -1.78 % at boost 2.
 * Proven by: benches/ctle_tb_ac.sp (gain, peaking per boost, bandwidth, common mode, current) and
-*   benches/frontend_tb_eye.py (eyes through the channel and term); the pulse's tail is read by
+*   benches/frontend_tb_eye.py (eyes through the channel and term), benches/frontend_longrun.py (the
+*   npn13G2's VCE and VBC under long runs of one outer level); the pulse's tail is read by
 *   benches/frontend_tail_ac.py (AC, channel and CTLE apart) and benches/frontend_tail.py (the model).
 .subckt ctle inp inn outp outn boost0 boost1 vbt vcc vdd vss
 .param nxin=2        ; input pair: 2 mA each, 1 mA per emitter unit (the current density of the 4 mA,
@@ -85,8 +106,9 @@
 *                      channel's skin-effect loss lies below the CTLE's zero (the front end's slow tail)
 .param wc1=12.73u lc1=12.73u ; C1 about 245 fF per side (122 fF across), switched by boost0
 .param wc2=18.03u lc2=18.03u ; C2 about 490 fF per side (245 fF across), switched by boost1; the four
-*                      codes give about 3.4, 6.4, 8.3 and 9.5 dB at 5 GHz over DC, around the channel's
-*                      6.5 dB from DC to 5 GHz plus the pads' and the CTLE's own roll-off
+*                      codes give about 3.4, 6.3, 8.2 and 9.5 dB at 5 GHz over DC at typical (ctle_tb_ac,
+*                      094c090), around the channel's 7.03 dB at 5 GHz (budget/budget.py) plus the
+*                      pads' and the CTLE's own roll-off
 .param wsw1=20u wsw2=40u lsw=0.13u  ; switch NMOS: on-resistance about 31 and 16 ohm (31 ohm simulated
 *                      for 20 um at typical), a quarter of the 130 and 65 ohm of C1 and C2 at 5 GHz, and
 *                      below half of it at slow (estimated 1.6 times more); off, each leaves about

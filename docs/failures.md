@@ -1638,3 +1638,41 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   CPU s (707 s); on 6221397 (the records committed, beside a model bench on another worktree) 577 and 659
   CPU s; the tables are unchanged. The stress and jitter-tolerance CPU figures of earlier records (README, runs 14 and before)
   were counted the old way.
+
+## The CTLE's input pair under long runs of one outer level: VCE at fast (branch ctlelr)
+- **What failed:** a design review's DC sweep of the CTLE at fast gave its input pair 1.590 V of VCE at
+  +-0.377 V in (the level a long run of +-3 at 800 mVppd reaches through the channel's DC loss), 1.6 V at
+  +-0.389 V and 1.683 V at +-0.5 V, against the card's vce_max of 1.6 V; the header's 1.55 V came from
+  frontend_tb_eye's PRBS7 windows, which never hold an outer level long enough. The new bench
+  benches/frontend_longrun.py (32 PRBS7 symbols, then 256 at +3, 256 at -3, 256 at +3, every boost) on
+  2315f57's circuits gave, at fast, 1.5816 V (xctle.xqin_n, at the settled end of the +3 run; the same at
+  every boost), the pads at +-0.358 V differential; at slow_cold 1.5335 V, the pair's base-collector
+  bias at most 0.091 V and the tails' 0.246 V.
+- **Cause:** the term's common mode of 0.756 vcc. On the low side of a settled run the emitter follows its
+  base down by half the pads' level while the collector rises by half the output's; the pair's
+  self-heating (some 5 ns) adds its last few mV over the run (at 128 symbols the VCE still rose 2 mV in
+  its last 47 UI).
+- **Fix:** the term's divider 7.6u / 30.2u from 9.0u / 28.8u (the same 37.8u and 0.5 mA): 0.793 vcc with
+  the CTLE's base current (vcm_v 1.9815 / 1.873 / 1.8811 / 2.0825 V at typ / slow / slow_cold / fast, from
+  1.8895 / 1.784 / 1.7934 / 1.9867). Chosen from DC sweeps of term, CTLE, bias and the nine slicers with a
+  differential current into the pads (scratch decks, not a bench): at fast the pair's VCE at +-0.4 V in
+  1.616 V before, 1.540 V with 7.9u / 29.9u, 1.520 V with 7.6u / 30.2u, 1.506 V with 7.4u / 30.4u, and its
+  forward base-collector bias at slow_cold 0.096, 0.165, 0.184, 0.196 V; the middle one leaves some 80 mV
+  under vce_max and over 200 mV under the 0.4 V limit.
+- **After** (commit 094c090, schematic, estimated wire loads; typ / slow / slow_cold / fast):
+  frontend_longrun, every boost: input pair VCE at most 1.426 / 1.345 / 1.446 / 1.486 V, base-collector
+  bias at most 0.115 / 0.161 / 0.179 / 0.055 V; tails VCE at most 1.156 / 1.094 / 1.002 / 1.240 V,
+  base-collector bias at most -0.062 / -0.071 / 0.159 / -0.115 V (at slow_cold and fast before: pair
+  1.5335 and 1.5816 V, 0.091 and -0.041 V; tails 0.915 and 1.145 V, 0.246 and -0.020 V).
+  frontend_tb_eye: input pair VCE 1.397 / 1.321 / 1.428 / 1.450 V (1.488 / 1.410 / 1.514 / 1.545 on
+  2315f57), base-collector bias 0.111 / 0.165 / 0.198 / 0.037 V (0.019 / 0.076 / 0.110 / -0.059); best
+  eye 182.20 / 179.38 / 183.71 / 176.63 mV (182.06 / 179.40 / 183.68 / 176.59), width 0.578 / 0.672 /
+  0.578 / 0.578 UI at boost 2 / 1 / 2 / 2 (0.578 / 0.703 / 0.641 / 0.578 at boost 2 / 1 / 1 / 2; at boost
+  2, the budget's, 0.578 / 0.594 / 0.578 / 0.578 UI before and after). ctle_tb_ac: peaking at boost 2
+  8.23 / 8.39 / 8.89 / 7.65 dB (8.25 / 8.41 / 8.91 / 7.68 at 07829b4), boost 1 at fast 5.67 dB: boost 2
+  stays the budget's choice; DC gain within 0.03 dB; f3db 105.7 / 79.9 / 95.4 / 137.0 GHz; noise 0.861
+  to 1.068 mV rms. term_tb_ac: cpad_ff 200.5 / 217.4 / 214.3 / 184.0 fF (200.1 / 216.9 / 214.0 / 183.6),
+  s11 at 5 GHz -15.69 / -14.26 / -14.54 / -16.41 dB (-15.71 / -14.28 / -14.55 / -16.43). frontend_tail_ac:
+  the pulse's post-cursor and tail within 0.2 point of 07829b4's.
+- **Not run:** the lane, model, drift and the stress set (the lane measures its own input common mode and
+  rides its transmitter on it); the model's front-end cases (tests/cases/model_typ, model_slow) not remade.
