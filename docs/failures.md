@@ -1662,8 +1662,9 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **After** (commit 094c090, schematic, estimated wire loads; typ / slow / slow_cold / fast):
   frontend_longrun, every boost: input pair VCE at most 1.426 / 1.345 / 1.446 / 1.486 V, base-collector
   bias at most 0.115 / 0.161 / 0.179 / 0.055 V; tails VCE at most 1.156 / 1.094 / 1.002 / 1.240 V,
-  base-collector bias at most -0.062 / -0.071 / 0.159 / -0.115 V (at slow_cold and fast before: pair
-  1.5335 and 1.5816 V, 0.091 and -0.041 V; tails 0.915 and 1.145 V, 0.246 and -0.020 V).
+  base-collector bias at most -0.062 / -0.071 / 0.159 / -0.115 V (on 2315f57's circuits, the same
+  bench: pair VCE 1.518 / 1.434 / 1.534 / 1.582 V, base-collector bias 0.023 / 0.072 / 0.091 / -0.041 V;
+  tails VCE 1.065 / 1.007 / 0.915 / 1.145 V, base-collector bias 0.029 / 0.018 / 0.246 / -0.020 V).
   frontend_tb_eye: input pair VCE 1.397 / 1.321 / 1.428 / 1.450 V (1.488 / 1.410 / 1.514 / 1.545 on
   2315f57), base-collector bias 0.111 / 0.165 / 0.198 / 0.037 V (0.019 / 0.076 / 0.110 / -0.059); best
   eye 182.20 / 179.38 / 183.71 / 176.63 mV (182.06 / 179.40 / 183.68 / 176.59), width 0.578 / 0.672 /
