@@ -107,8 +107,8 @@ xdm2_20 dlp dln k125a_p k125a_n b20_p b20_n b22_p b22_n vbt vcc 0 dmx12
 xdm2_21 dlp dln k125a_p k125a_n b21_p b21_n b23_p b23_n vbt vcc 0 dmx12
 xdm2_30 dlp dln k125a_p k125a_n b30_p b30_n b32_p b32_n vbt vcc 0 dmx12
 xdm2_31 dlp dln k125a_p k125a_n b31_p b31_n b33_p b33_n vbt vcc 0 dmx12
-xc2c_ck0 k125a_p k125a_n ck125_0 vbt vbn vcc vdd 0 cml2cmos
-xc2c_ck2 k125a_p k125a_n ck125_2 vbt vbn vcc vdd 0 cml2cmos
+xc2c_ck0 k125a_p k125a_n ck125_0 vbt vbn vcc vdd 0 cml2cmos lvl=2
+xc2c_ck2 k125a_p k125a_n ck125_2 vbt vbn vcc vdd 0 cml2cmos lvl=2
 * estimated wire load of k125a (spice/lavrel_rx.py): 500 um of route x 0.2 fF/um = 100 fF per side
 xcw125_p k125a_p 0 cap_cmim w={cw125} l={cw125}
 xcw125_n k125a_n 0 cap_cmim w={cw125} l={cw125}

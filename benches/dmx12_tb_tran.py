@@ -178,8 +178,8 @@ def deck(header, netlist, lvl, fan, bits, d_shift, t_stop, name, wave=None):
         lines += ['xload0 q0p q0n clp cln l0a l0b l0c l0d vbt vcc 0 dmx12 n_latch=%d' % N_LATCH_L2,
                   'xload1 q1p q1n clp cln l1a l1b l1c l1d vbt vcc 0 dmx12 n_latch=%d' % N_LATCH_L2]
     else:
-        lines += ['xload0 q0p q0n c2c0 vbt vbn vcc vdd 0 cml2cmos',
-                  'xload1 q1p q1n c2c1 vbt vbn vcc vdd 0 cml2cmos']
+        lines += ['xload0 q0p q0n c2c0 vbt vbn vcc vdd 0 cml2cmos lvl=1',
+                  'xload1 q1p q1n c2c1 vbt vbn vcc vdd 0 cml2cmos lvl=1']
     # rshunt: 10 Gohm from every node to ground. Without it the l2 deck's operating point at slow failed
     # (NaN in an npn13G2's thermal node at the first Newton step, then gmin and source stepping failed);
     # with it true gmin stepping completes. 1e-10 S moves no node of kohms by a measurable amount.

@@ -26,7 +26,7 @@
 *   corners, more than a tail allows (about 0.56 to 1.71 V: 0.4 V of bias below vbt at slow_cold, 1.6 V
 *   of VCE above its emitter at fast), so no fixed drop in the tail's collector fits both ends.
 * Proven by: benches/cml2cmos_tb_tran.sp
-.subckt cml2cmos inp inn out vbt vbn vcc vdd vss
+.subckt cml2cmos inp inn out vbt vbn vcc vdd vss lvl=1
 * ---- stage 1: npn13G2 pair, common mode normalised to vcc ----
 .param nx_pair=1      ; 100 uA tail: small devices, the pair only needs to switch 100 uA fully
 .param nx_tail=1      ; one tail unit (docs/interfaces.md): 100 uA from vbt
@@ -38,17 +38,21 @@
 * ---- stage 2: emitter followers into rppd dividers ----
 .param nx_ef=1        ; follower: ~80 uA each
 .param wdiv=0.5u      ; divider rppd width
-.param ldiv_top=15.5u ; top 8.0 kohm, bottom 11.4 kohm: tap = 0.59 of the follower's emitter
+.param ltd1=23u ltd2=0.5u lcd1=0.5u lcd2=10.6u ldt1=11.5u ldt2=4.0u
+.param wtdrop=2u ltdrop={ltd1+(lvl-1)*(ltd2-ltd1)}
+.param wcdrop=2u lcdrop={lcd1+(lvl-1)*(lcd2-lcd1)}
+.param ldiv_top={ldt1+(lvl-1)*(ldt2-ldt1)} ; top 8.0 kohm, bottom 11.4 kohm: tap = 0.59 of the follower's emitter
+.param wcsp=4.4u       ; speed-up cap_cmim across each divider top, about 30 fF
 .param ldiv_bot=22.2u ; (1.55 V) = 0.91 V common mode, 0.18 V per side; 1.55 V / 19.4 k = 80 uA
 * ---- stage 3: CMOS comparator and inverters on vdd ----
-.param wn_in=2u       ; NMOS pair: 75 uA each at VGS ~0.6 V; full switching at ~0.25 V differential
+.param wn_in=3u       ; NMOS pair: 75 uA each at VGS ~0.6 V; full switching at ~0.25 V differential
 .param ln_in=0.13u
 .param wn_tail=6u     ; tail: three vbn units (w=2u l=0.5u, 50 uA each) in one device: 150 uA
 .param ln_tail=0.5u
 .param wp_mir=3u      ; PMOS mirror: 150 uA at VSG ~0.75 V; narrow, for a small drain capacitance on cmpo
 .param lp_mir=0.13u
 .param wn_inv1=1u     ; first inverter: small (3.2 um of gate on cmpo, which 150 uA slews), yet a taper
-.param wp_inv1=2.2u   ; of 5 into inv2. PMOS 2.2x NMOS: trip point near the middle of the cmpo swing (0.25
+.param wp_inv1=2.75u   ; of 5 into inv2. PMOS 2.2x NMOS: trip point near the middle of the cmpo swing (0.25
 *                       to 1.15 V); with the sizes below it sets the duty cycle (49.3 % typ, 54.3 % slow_cold)
 .param wn_inv2=5u     ; taper 2.6 into inv3 (42 um of gate): a steep edge into the last stage, whose
 .param wp_inv2=11u    ; input edge set the output edges. With inv1 0.5u/1.1u, inv2 2.5u/5.5u and inv3
@@ -60,16 +64,20 @@
 * stage 1 (qin_p on inp pulls c1n down: c1p follows inp)
 xqin_p c1n inp tail1 vss npn13G2 Nx={nx_pair}
 xqin_n c1p inn tail1 vss npn13G2 Nx={nx_pair}
-xqtail tail1 vbt etail vss npn13G2 Nx={nx_tail}
+xrtdrop tail1 tailc vss rppd w={wtdrop} l={ltdrop} b=0
+xqtail tailc vbt etail vss npn13G2 Nx={nx_tail}
 xrtail etail vss vss rppd w={wtail_e} l={ltail_e} b=0
-xrload_p vcc c1p vss rppd w={wload} l={lload} b=0
-xrload_n vcc c1n vss rppd w={wload} l={lload} b=0
+xrcdrop vcc ctop vss rppd w={wcdrop} l={lcdrop} b=0
+xrload_p ctop c1p vss rppd w={wload} l={lload} b=0
+xrload_n ctop c1n vss rppd w={wload} l={lload} b=0
 * stage 2
-xqef_p vcc c1p e2p vss npn13G2 Nx={nx_ef}
-xqef_n vcc c1n e2n vss npn13G2 Nx={nx_ef}
+xqef_p ctop c1p e2p vss npn13G2 Nx={nx_ef}
+xqef_n ctop c1n e2n vss npn13G2 Nx={nx_ef}
 xrtop_p e2p lsp vss rppd w={wdiv} l={ldiv_top} b=0
 xrbot_p lsp vss vss rppd w={wdiv} l={ldiv_bot} b=0
 xrtop_n e2n lsn vss rppd w={wdiv} l={ldiv_top} b=0
+xcsp_p e2p lsp cap_cmim w={wcsp} l={wcsp}
+xcsp_n e2n lsn cap_cmim w={wcsp} l={wcsp}
 xrbot_n lsn vss vss rppd w={wdiv} l={ldiv_bot} b=0
 * stage 3: lsp high -> mn_n takes the tail current -> cmpo low; three inverters -> out high
 xmn_p mird lsn tail3 vss sg13_lv_nmos w={wn_in} l={ln_in} ng=1 m=1

@@ -20,6 +20,11 @@ STREAMS = ["s0", "s1", "s2", "s3", "s4", "s5", "s6"]
 EVEN_GROUP = [0, 1, 4, 6]      # first-level dmx12 clocked by the 2.5 GHz master phase (k25e)
 ODD_GROUP = [2, 3, 5]          # first-level dmx12 clocked by the 2.5 GHz slave phase (k25o)
 N_CK_CONV = 4                  # cml2cmos converters in parallel for the 1.25 GHz CMOS clock, 7 dmx14 each
+# Input level of each cml2cmos kind (spice/cml2cmos.sp, instance parameter lvl): the data converters take the
+# second-level dmx12 outputs at L1 (lvl=1, the block's default), the clock converters the 1.25 GHz ckbufs'
+# outputs at L2 (lvl=2); the block's level drops are chosen by it.
+C2C_LVL_DATA = 1
+C2C_LVL_CLOCK = 2
 # dmx12 latch tails in 100 uA units (spice/dmx12.sp, parameter n_latch), by the speed of each level: the
 # first level (2.5 GHz clock, 5 Gb/s in) 2 (1.0 mA a dmx12), the second (1.25 GHz, 2.5 Gb/s in) 1 (0.5 mA).
 DMX12_N_LATCH_L1 = 2
@@ -212,10 +217,10 @@ def text():
     o.append("\n* CML to CMOS: 28 data streams at 1.25 Gb/s and the 1.25 GHz clock\n")
     for s in range(7):
         for i in range(4):
-            o.append(f"xc2c_{s}{i} b{s}{i}_p b{s}{i}_n cd{s}{i} vbt vbn vcc vdd vss cml2cmos\n")
+            o.append(f"xc2c_{s}{i} b{s}{i}_p b{s}{i}_n cd{s}{i} vbt vbn vcc vdd vss cml2cmos lvl={C2C_LVL_DATA}\n")
     for k in range(N_CK_CONV):
         kb = "k125a" if k % 2 == 0 else "k125b"
-        o.append(f"xc2c_ck{k} {kb}_p {kb}_n ck125_{k} vbt vbn vcc vdd vss cml2cmos\n")
+        o.append(f"xc2c_ck{k} {kb}_p {kb}_n ck125_{k} vbt vbn vcc vdd vss cml2cmos lvl={C2C_LVL_CLOCK}\n")
     o.append("\n* CMOS 1:4 and the word clock\n")
     o.append("xckdiv ck125_0 ckw vdd vss cmos_ckdiv\n")
     n = 0

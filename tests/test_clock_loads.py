@@ -110,3 +110,39 @@ def test_unknown_cell_on_a_clock_net_fails():
             lavrel_rx.clock_wire_loads(body)
     finally:
         lavrel_rx.WIRE_NETS = saved
+
+
+def test_cml2cmos_kinds_carry_their_input_level():
+    """Each cml2cmos of the top carries the lvl of its input (spice/cml2cmos.sp): the data converters, on the
+    second-level dmx12 outputs (L1), lvl=1; the clock converters, on the 1.25 GHz ckbufs' outputs (L2), lvl=2."""
+    lines = [ln for ln in lavrel_rx.text().splitlines() if ln.startswith("xc2c_")]
+    assert len(lines) == 28 + lavrel_rx.N_CK_CONV
+    for ln in lines:
+        w = ln.split()
+        if w[0].startswith("xc2c_ck"):
+            assert w[1].startswith(("k125a_", "k125b_")) and w[-1] == f"lvl={lavrel_rx.C2C_LVL_CLOCK}", ln
+        else:
+            assert w[1].startswith("b") and w[-1] == f"lvl={lavrel_rx.C2C_LVL_DATA}", ln
+    assert (lavrel_rx.C2C_LVL_DATA, lavrel_rx.C2C_LVL_CLOCK) == (1, 2)
+
+
+def test_benches_give_each_cml2cmos_its_kind():
+    """The benches that hold cml2cmos give each the lvl of its input as in the top: clock duts on a ckbuf or
+    an L2 follower lvl=2, data duts lvl=1; and cml2cmos_tb_tran's ckbuf and wire are the top's k125a ones."""
+    def c2c(path):
+        with open(os.path.join(ROOT, path)) as f:
+            return [ln for ln in f.read().splitlines() if re.match(r"^\s*'?x\w+ .*cml2cmos", ln)]
+    for ln in c2c("benches/ckbuf_tb_tran.sp"):
+        assert ln.endswith(" cml2cmos lvl=2"), ln
+    for ln in c2c("benches/dmx12_tb_tran.py"):
+        assert "cml2cmos lvl=1" in ln, ln
+    with open(os.path.join(ROOT, "benches", "cml2cmos_tb_tran.sp")) as f:
+        deck = f.read()
+    duts = {ln.split()[0]: ln for ln in deck.splitlines() if re.match(r"^x\w+ .* cml2cmos", ln)}
+    assert sorted(duts) == ["xclk_a", "xclk_b", "xclk_m", "xdat"]
+    for name, ln in duts.items():
+        assert ln.endswith(" lvl=1" if name == "xdat" else " lvl=2"), ln
+    par = dict(re.findall(r"(\w+)=([\w.]+)", " ".join(ln for ln in deck.splitlines() if ln.startswith(".param"))))
+    assert int(par["m_pd125"]) == lavrel_rx.CKBUF_M_PD["125a"]
+    w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
+    assert par["cw125"] == f"{w['k125a'][3]:g}u"

@@ -22,8 +22,10 @@ Each block's header says how it meets these; the block benches prove it at each 
 - Swing is 250 mV per side (500 mVppd differential) nominal; at least 200 mV per side at every corner.
 - A block input that takes L1 or L2 works over the other corners' levels too (VBE moves by about
   +-0.1 V between -20 and 110 C).
-- `cml2cmos` takes any CML input between L2 and L1 (it converts data from dmx12 at L1 and the 1.25 GHz
-  clock from div2 at L2), at least 150 mV per side, and gives a 0 to `vdd` CMOS output.
+- `cml2cmos` takes one CML level per instance, set by its instance parameter `lvl`: `lvl=1` for L1 (the
+  data converters, on the second-level dmx12 outputs), `lvl=2` for L2 (the clock converters, on the 1.25 GHz
+  ckbufs' outputs); at least 150 mV per side; it gives a 0 to `vdd` CMOS output. The level chooses the
+  block's fixed drops, which hold its npn13G2 within their VCE and base-collector limits (spice/cml2cmos.sp).
 - CMOS nets swing rail to rail on `vdd`.
 
 ## Bias (from `bias`, fed with `iref` = 100 uA into the pin from the bench)
