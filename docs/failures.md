@@ -1638,3 +1638,43 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   CPU s (707 s); on 6221397 (the records committed, beside a model bench on another worktree) 577 and 659
   CPU s; the tables are unchanged. The stress and jitter-tolerance CPU figures of earlier records (README, runs 14 and before)
   were counted the old way.
+
+## cml2cmos, attempt 3: the level drops chosen per instance kind (branch c2c3)
+Figures from `signoff sim signoff/lavrel.toml BENCH --corner C` on the branch (schematic; typ / slow /
+slow_cold / fast). The repair: an instance parameter lvl (1 for the data converters' L1 input, 2 for the
+clock converters' L2 input) sets two rppd drops, one in the tail's collector (0.30 V at lvl=1) and one
+from vcc to the loads and followers (0.41 V at lvl=2), and the divider's top; a cap_cmim across each
+divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has the sizes and figures).
+- **The op of the new bench failed** (cml2cmos_tb_tran with a real ckbuf on the clock duts, typ:
+  'Transient op failed, timestep too small'). Fix: the bench starts from a supplies' ramp (2 ns), as
+  ckbuf_tb_tran does, and measures after 8 ns (6.4 ns for the data).
+- **The data kind was 88 ps later than the clock kind at slow_cold** (before the speed-up capacitor, with
+  a 6u comparator pair: 470.7 against 383.2 ps; 22 ps at typ on the first cut). Cause: the data kind's divider is twice the impedance
+  of the clock kind's (its top is longer, to reach the same taps from a 0.38 V higher ctop) and it passes
+  less of the swing (0.66 against 0.84). Fix: 30 fF across each top resistor, which gives both kinds
+  nearly the same high-frequency ratio: clock less data 9.7 / 5.7 / 17.3 / 8.4 ps.
+- **Duty cycle 55.9 % at slow** (4u pair, first inverter PMOS 2.85u; 45.1 % at typ with 2.2u). Cause: the
+  comparator's single-ended output rises through the PMOS mirror, whose node carries the pair's drain;
+  a wider pair (for the comparator tail's VDS at slow_cold) slowed it, and the spread between fast and
+  slow grew to some 10 %. Tried: a 200 uA comparator tail with a 4u mirror (55.6 % at slow), a 2u mirror
+  (77.0 % at slow: the mirror out of headroom at 1.14 V, 110 C). Kept: a 3u pair and a 2.75u PMOS: duty
+  49.1 / 53.4 / 53.6 / 46.2 % (the clock kind on the ckbuf), 49.3 / 53.9 / 53.9 / 46.3 % at 150 mV per
+  side. The comparator tail's VDS at slow_cold is 77 mV at its smallest (57 mV before): better, but with
+  little margin for the tail's saturation; the taps' level follows vcc - VBE, lowest where the NMOS
+  thresholds are highest, and higher taps run into vdd at slow and fast (1.105 and 1.192 V now).
+- **Not shortfalls, but changes to know**: the delay is 60 to 100 ps shorter than before (clock 282.8 /
+  374.5 / 341.7 / 247.4 ps against 353 / 449 / 440 / 306), data and clock alike; vcc some 5 % higher
+  (0.273 mA at typ against 0.26), vdd of a data converter 0.197 mA (0.184).
+- **The lane's 'only 0 ckw edges' of attempt 2, looked for before the lane**: benches/ckw_chain_tb_tran.py
+  starts the top's 1.25 GHz chain as the lane does (every bench source ramped from 0 V over 1 ns, 2 ns at
+  fast; bias from spice/bias.sp with the rest of the slice's bias loads; div2i, both 1.25 GHz ckbufs with
+  the dmx12 and wire of k125a and k125b, the four clock cml2cmos into 28 cmos_dmx14, cmos_ckdiv to ckw; the
+  lane's time steps), and counts ckw's edges after 10.5 ns. With this repair ckw toggles at every corner
+  run (commit 1fc420a): first rising edge of ckw at 3.81 / 4.75 / 5.12 / 3.73 ns, period 3.2 ns, two
+  edges after 10.5 ns at each corner, ck125 duty 49.0 / 53.2 / 53.6 / 46.1 %, the clock converters' largest
+  VCE 1.264 / 1.120 / 1.400 / 1.332 V and forward base-collector bias 55 / 20 / 348 / 29 mV, 338 / 330 /
+  363 / 466 CPU s. On the first cut of this attempt (0.30 V clock drop, 2u pair, no speed-up
+  capacitor) it toggled too, at slow_cold (first ckw edge 5.10 ns) and fast (3.69 ns). Attempt 2's design
+  is not in this repository, so the cause of its stop is still not known; the bench now catches that
+  class of failure (a chain that does not toggle stops it with a non-zero exit) in some 6 to 8 CPU
+  minutes a corner.
