@@ -42,10 +42,10 @@
 *   lvl=1: largest VCE 1.308 / 1.224 / 1.161 / 1.431 V (the tail at typ, slow and fast); largest forward
 *     base-collector bias 338 / 348 / 361 / 321 mV (the input pair's on device, its base at vcc: the 0.3 V
 *     load drop plus the rcdrop stub); the tail's base-collector reverse biased by 0.2 V or more.
-*   lvl=2: largest VCE 1.296 / 1.149 / 1.429 / 1.365 V (the input pair's off device at slow_cold and fast);
-*     largest forward base-collector bias 97 / 17 / 388 / 74 mV, the tail's (at slow_cold 388 mV with the
-*     bench's Nx=1 followers at 0.5 mA, 329 mV behind the ckbuf). Behind the ckbuf the pair's VCE is
-*     1.385 V at slow_cold (1.429 V with the bench followers).
+*   lvl=2: largest VCE 1.296 / 1.149 / 1.429 / 1.365 V (the input pair's off device, at slow, slow_cold
+*     and fast the duts on the bench's Nx=1 followers at 0.5 mA; behind the ckbuf 1.102 / 1.385 / 1.313 V
+*     there); largest forward base-collector bias 97 / 17 / 388 / 74 mV, the tail's but at slow (the input
+*     pair's); at slow_cold 388 mV with the bench followers, 329 mV behind the ckbuf.
 *   Comparator: smallest tail VDS 223 / 177 / 77 / 321 mV (77 mV at slow_cold: the taps' level follows
 *     vcc - VBE, lowest at slow_cold, where the NMOS thresholds are highest; 57 mV before this change);
 *     largest NMOS gate (the taps, the nodes nearest the 2.5 V domain) 1.132 / 1.105 / 1.027 / 1.192 V, under
