@@ -3,7 +3,7 @@
 The stimulus must hold each outer level for 64 symbols or more after a long run of the other (+3 then
 -3, and -3 then +3). Each device's VCE and VBC are read from wrdata columns: a table whose node k holds
 the value 10 k + 1 (k = 0 for padp ... 8 for etail_n, in NODES' order) gives, for xqin_p (c = outn,
-b = padp, e = emit_p), VCE = 31 - 41 = -10 and VBC = 1 - 31 = -30, and so on for the others by hand.
+b = padp, e = emit_p), VCE = 31 - 41 = -10 and VBC = 1 - 31 = -30, and so on for the others.
 """
 import os
 import sys

@@ -1,4 +1,4 @@
-"""Tests of benches/frontend_tail.py on step responses whose pulse figures are computed by hand.
+"""Tests of benches/frontend_tail.py on step responses whose pulse figures are worked out in closed form.
 
 The step: a 50 ps linear ramp of height A from t = d, plus a first-order tail B (1 - exp(-(t - d) / tau)).
 Its 1 UI pulse peaks at t = d + UI (the ramp has ended, the tail still rises, and from there on the
@@ -153,7 +153,7 @@ def test_fine_grid_tail_of_a_slow_pole():
     h = (0.3 / (1 + w * 10e-12) + 0.03 / (1 + w * 5 * UI)) * np.exp(-w * 200e-12)
     r = ft.pulse_figures(fa.step_of(f, h), DT)
     assert r["tail_tau_ui"] == pytest.approx(5.0, rel=2e-3)
-    # the tail's share by hand: taps p_k = 0.03 e^(-(x_c + (k - 1) UI)/tau) (1 - e^(-UI/tau)), k >= 2,
+    # the tail's share in closed form: taps p_k = 0.03 e^(-(x_c + (k - 1) UI)/tau) (1 - e^(-UI/tau)), k >= 2,
     # summed: 0.03 (e^(-(x_c + UI)/tau) - e^(-(x_c + 50 UI)/tau)) at the cursor's phase x_c
     xc = r["cursor_s"] - 200e-12
     by_hand = 0.03 * (math.exp(-(xc + UI) / (5 * UI)) - math.exp(-(xc + 50 * UI) / (5 * UI)))

@@ -1,4 +1,4 @@
-"""Tests of the stress set's generator (benches/model_stress.py), with answers worked out by hand: the
+"""Tests of the stress set's generator (benches/model_stress.py), with answers worked out in closed form: the
 PRBS7 levels that the bench transmitter sends, the runs put in place of data, the seeded mixes, the
 patterns, and the case list's own checks. No simulation."""
 import os

@@ -4,7 +4,7 @@ The bench's own selftest holds known answers for the toggle and crossing searche
 logic's walk, rounding, targets and traffic loop, the error and worst-slicer computation and the output
 check, with garbled and missing input that must fail. These tests run it, and add a whole sample on a
 synthetic session: slicers whose threshold is a straight line in the code (an offset and an LSB each),
-decided without any simulation, where every trained code and error can be worked out by hand.
+decided without any simulation, where every trained code and error can be worked out in closed form.
 """
 import os
 import re

@@ -237,7 +237,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   that one set. The lane's steps before the transient took 4.3 minutes at fast (same command); the model bench at typ 4.1 minutes against 7.9, with the same block figures (signoff sim
   signoff/lavrel.toml model --corner typ, before and after).
 - **Larger lane steps stop in a VBIC device** (lane deck of 8475b8f, --words 1 --codes blocks, 16.9 ns,
-  ngspice run by hand, schematic). At typ with the 1 ns ramp, 6, 8 and 10 ps stopped with 'timestep too
+  ngspice run outside the benches, schematic). At typ with the 1 ns ramp, 6, 8 and 10 ps stopped with 'timestep too
   small' at 2.0 to 2.4 ns in the CTLE's input transistor (xctle.xqin_p); with a 2 ns ramp, 5 and 6 ps
   stopped so at 3.4 to 3.8 ns in the same device, once the data had started. At fast with the 1 ns ramp,
   4 ps stopped so at 1.70 ns in the bias block's xqbeta, with itl4 = 40 and under gear (at 1.75 ns, in a
@@ -250,7 +250,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
 
 - **That fix did not hold on the model's codes** (the .ci/run of bad1b7c, fast): 4 ps with the 2 ns ramp
   stopped with 'timestep too small' at 2.69 ns in a cml2cmos emitter follower (xc2c_ck3.xqef_n; the same
-  on that lane deck run by hand, and with gmin = 1e-11), and the lane fell back to 3 ps. Fix: fast runs at
+  on that lane deck run outside the benches, and with gmin = 1e-11), and the lane fell back to 3 ps. Fix: fast runs at
   3 ps from the start, with the 2 ns ramp (commit 152b872). On the same deck cut to 8 ns, 4 ps ran with a
   3 ns ramp (67 CPU s per ns) and 3.5 ps with the 2 ns ramp (76), while gear with the 2 ns ramp stopped at
   3.42 ns in the same device; neither was run to the lane's full 45.7 ns (signoff/pending, lane_cpu).
@@ -414,7 +414,7 @@ Each failure met while building the slice: what failed, its cause, its fix.
   (eye 170.1 / 175.8 / 179.1 / 165.2 mV, energy 13.59 pJ/bit at typ), train time 10.45 to 11.25 us, jtol
   1.08 to 1.20 UIpp, the flow with setup at slow +0.197 ns, faults 3 of 3. The run took 88.5 minutes of
   wall time to its FAIL (signoff/pi.toml then did not run), the lane at fast 3686 CPU s at 3 ps. Not
-  landed. The same noise deck, run by hand from that run's folder with `.options gmin=1e-10` (the
+  landed. The same noise deck, run outside the benches from that run's folder with `.options gmin=1e-10` (the
   default is 1e-12), solved and gave 0.816 mV rms at the master's outputs; with itl1 = 400 and 20 gmin
   steps it did not. Next: that start in the slicer noise run (or a retry with it), then drift at fast.
 - **An nofs = 0 device group broke the tdac**: a device of m = 0 left the operating point singular, and
@@ -793,7 +793,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   12.03 pJ/bit; an estimate from the block bench, the lane not run).
 - **Runs**: `signoff sim signoff/lavrel.toml ctle_tb_ac --corner C` and `... term_tb_ac --corner C` at
   every corner on both netlists (before: ctle_tb_ac through signoff; term_tb_ac on main's netlist with the
-  same deck and corner header by hand); frontend_tb_eye before: signoff at typ, the bench's script with
+  same deck and corner header outside the benches); frontend_tb_eye before: signoff at typ, the bench's script with
   the corner's header and main's netlist at slow, slow_cold and fast; after: the bench's script on the
   netlist of 1cbf051 at every corner (signoff empties a bench's run folder, so two frontend_tb_eye runs
   could not share it). Schematic with estimated wire loads.
@@ -835,7 +835,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   as it is: a larger load than the pins now draw).
 ## Energy: PI DACs (the two phase interpolators' DACs at half their LSB current)
 - **Change**: pidac's LSB source at half width (lsb_w 0.6 um for 1.2 um, l 0.5 um): ILSB about 13 uA
-  for 26.5 (a DC operating point at typ with the tails held at 0.78 V, run by hand, not a project bench:
+  for 26.5 (a DC operating point at typ with the tails held at 0.78 V, run outside the benches, not a project bench:
   13.1 and 26.5 uA), 0.83 mA full scale per DAC; its dumped vdd current halves with it. The PI's sum node
   loads go to 348 ohm (rppd 2.3 um wide for 4 um, the same 2.84 um length, so the drawn rows stay) and
   its csum to 15 fF (3.2 um square for 4.5 um); layout/pi_layout.py: the load head's strap to vcc and the
@@ -879,7 +879,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   it) 0.022 / 0.016 / 0.142 deg: the half current settles the slow windows more slowly, still some 0.04 deg.
   At slow_cold (commit dd5be5f): settle_deg_step 0.042, settle_deg_slow 0.053, settle_deg_s0p4 1.93 deg
   (code 17, which bench pi measures from 1.4 ns); slow_cold before, slow and fast not run. The pidac weight
-  fault, applied by hand to a copy of the tree (`signoff sim signoff/lavrel.toml pi --corner typ` there):
+  fault, applied to a copy of the tree (`signoff sim signoff/lavrel.toml pi --corner typ` there):
   with the 400 ohm PI, smallest step -2.11 deg, INL 5.62 deg, row pi_monotonic missed; with the kept 348 ohm PI,
   smallest step -2.12 / -2.40 / -2.12 / -1.90 deg at typ / slow / slow_cold / fast, INL 5.74 / 6.37 /
   5.86 / 6.06 deg, row pi_monotonic missed at all four.
@@ -927,10 +927,10 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   latches, the slave followers and every size are div2's. div2 #1 keeps both outputs (c25m and c25s each
   drive a ckbuf).
 - **A parameter first, which failed:** a parameter `quad` with `.if (quad == 1)` round the oq followers
-  ran in ngspice by hand, but the cell netlist that signoff writes for a bench lifts every dot line of a
+  ran in ngspice outside the benches, but the cell netlist that signoff writes for a bench lifts every dot line of a
   subcircuit to its head, so the `.if` and `.endif` stood empty and the followers stayed (div2_tb_tran at
   typ: 1.7695 mA against 1.7728); `m = {quad * n_ef}` (a device of m = 0) made the matrix singular at the
-  tails' nodes ('timestep too small' in the operating point, div2_tb_tran's deck by hand, typ); signoff's
+  tails' nodes ('timestep too small' in the operating point, div2_tb_tran's deck outside the bench, typ); signoff's
   cell netlist keeps only the subcircuit named after the cell, so a second subcircuit in div2.sp is dropped
   too (bias_tb_op's cells with a test subcircuit added to bias.sp, then removed). Hence a cell of its own.
 - **Figures** (`signoff sim signoff/lavrel.toml div2_tb_tran --corner C`, commit 97b375f, schematic; xdiv_c
@@ -1125,7 +1125,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   (make frontend_tail on tests/cases/model_typ and model_slow) give 6.8 and 2.9 %.
 - **Cause**: the channel's loss below 1 GHz (0.5 / 1.3 / 2.1 dB at 166 / 500 / 1000 MHz over 10 MHz; the
   channel alone sums +26 % of its cursor over UI 2..50, 7.5 UI; nearly all of it its skin-effect ladder's:
-  the same AC at typ on a copy of channel/channel.sp, run by hand, gives 22.4 % with tand 1e-9 and 1.4 %
+  the same AC at typ on a copy of channel/channel.sp, run outside the benches, gives 22.4 % with tand 1e-9 and 1.4 %
   with rs1g 1000 times lower) lies below the CTLE's zero (about 1.8 GHz
   at boost 2), where the CTLE is nearly flat: the front end keeps a dip of 0.3 / 0.7 dB at 166 / 500 MHz at
   typ. The CTLE itself adds no positive tail; its one slow doublet, the input pair's self-heating (about
@@ -1140,7 +1140,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   - benches/frontend_tail_ac.py of a commit not in this repository (the bench landed on main in 0fc9554) on
     that run: boost 2 tail 6.61 -> 1.16 %, first
     post-cursor -17.70 -> -14.21 %, cursor 480.7 -> 491.8 mV; boost 1 tail 13.50 -> 6.43 %, boost 3 0.90 ->
-    -3.50 %. From its fe_ac.txt by a short script run by hand (not a bench): the sum of |p_k| over UI 8..50
+    -3.50 %. From its fe_ac.txt by a short script (not a bench): the sum of |p_k| over UI 8..50
     3.43 -> 1.23 %, the largest such tap 0.48 -> 0.11 %; the remaining long tail is slightly negative
     (-0.02 to -0.04 % a UI past UI 14).
   - `signoff sim signoff/lavrel.toml frontend_tb_eye --corner typ`: best eye 170.49 -> 193.62 mV and
@@ -1256,7 +1256,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   (16.9u x 16.9u, about 430 fF) across the emitters, beside Rs (a commit of branch dbl that is not in this
   repository; here "the doublet's commit"): the sizes of the trial
   at typ, unchanged. Rd and Rs are both rppd, so the step in the degeneration (Rs to Rs || Rd = 0.89 Rs)
-  is the same at every corner; its frequency moves with Rd Cd (the two cards alone, by hand: 2.18 / 2.42
+  is the same at every corner; its frequency moves with Rd Cd (the two cards alone, computed from their values: 2.18 / 2.42
   / 1.96 kohm and 431 / 474 / 388 fF at the typ / slow / fast corners, so -18 / +24 %). No DC current
   flows in it: ctle_tb_ac's operating-point figures are identical with and without it.
 - **Runs** (schematic, estimated wire loads), at each corner C of typ, slow, slow_cold, fast, one chain a
@@ -1302,7 +1302,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
 - **Rows and the budget's boost**: no row of signoff/lavrel.toml reads ctle_tb_ac, frontend_tail_ac or
   frontend_tb_eye (signoff sim prints their figures as "Not a sign-off"); the device limits they print
   hold. The budget's rule (budget/budget.py: the smallest boost whose 5 GHz peaking covers the channel's
-  7.03 dB at every corner), applied by hand to these figures: boost 1 gives 6.32 / 6.72 / 7.03 / 5.66 dB
+  7.03 dB at every corner), applied to these figures: boost 1 gives 6.32 / 6.72 / 7.03 / 5.66 dB
   (slow_cold now 7.034 against 7.033, the others short), boost 2 8.21 / 8.35 / 8.85 / 7.64 dB: boost 2
   at every corner, as before. budget/bench_figures.txt was not regenerated. At boost 2 the eye rises at
   every corner: +23.1 / +26.4 / +29.7 / +19.2 mV, widths +0.031 / +0.016 / +0.344 / +0.016 UI.
@@ -1616,7 +1616,7 @@ What the run showed, read from its logs while it ran (a machine with no other wo
   where VBIC's thermal node goes to NaN at 110 C on the fast process since the tdac's units of ten
   devices (ce0542d). The stack's inner nodesets were still the stack of five's (four values on the
   first four of nine nodes); set right, the deck still stopped. The same deck without any nodeset
-  solves (rerun by hand from the run's folder).
+  solves (rerun outside the benches from the run's folder).
 - Fix: measure_noise_slicer writes no nodesets (gmin 1e-10 and the 1 mA latch pull stay). Each of the
   run's 26 noise decks (model, drift and the lanes' block sets, every corner) and fast's sets 2 and 3
   (made from set 0's deck with the supply stepped) was rerun with and without nodesets: every one solves
@@ -1687,7 +1687,7 @@ Figures: `signoff sim signoff/lavrel.toml BENCH --corner C` (schematic, typ / sl
   slicer_replay, ckbuf_tb_tran, frontend_tb_eye, ctle_tb_ac, model_params) change with it. Not built.
 - **A scratch look at NMOS tails** (not built; the slicer_tb_tran decks of 03c5d51 with slicers A and B
   given a vbn port and the master latch tail and the slave tail each 24 sg13_lv_nmos of 2u/0.5u on vbn, the
-  vbn unit's size at 50 uA, the six load slicers keeping theirs; run by hand at typ, slow_cold and fast,
+  vbn unit's size at 50 uA, the six load slicers keeping theirs; run outside the benches at typ, slow_cold and fast,
   read with the bench's own figures_run2): every decision right, sens 1 mV at the three, clock to output
   9.28 / 10.53 / 7.10 ps; no base-collector junction under the clock switches; the tails' VDS 0.50 to 0.69 V
   at slow_cold and up to 0.96 V at fast. But their current follows vbn, not vbt: vcc current 3.38 / 3.14 /
