@@ -227,7 +227,7 @@ rerun since), or the block's header where a bench does not print a current.
 |---|---|---|---|
 | term (common-mode divider) | 1 | 0.5 | header of spice/term.sp |
 | ctle (2 mA a side) | 1 | 3.93 | bench ctle_tb_ac, commit 1cbf051 (7.85 before) |
-| slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
+| slicer with its tdac (input pair always on, latch tail steered to a dump) | 9 | 3.22 | bench slicer_tb_tran, commit 93e1916 (2.62 with the input pair on clock switches) |
 | pi with its limiting buffer and pidac (half LSB) | 2 | 3.14 (+0.64 from vdd) | bench pi, commit 273c5b6 (4.21 + 1.30 before) |
 | ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |
@@ -237,7 +237,7 @@ rerun since), or the block's header where a bench does not print a current.
 | dmx12, first level (n_latch=2) | 7 | 0.98 | bench dmx12_tb_tran (l1_ivcc_ma), commit 7b9f7f0 |
 | dmx12, second level (n_latch=1) | 14 | 0.49 | bench dmx12_tb_tran (l2_ivcc_ma), commit 7b9f7f0 |
 | gray (half current, lifted lower pairs) | 2 | 1.75 (+ 0.12 drawn through its inputs from the slicer loads: 1.87 in all) | bench gray_tb_tran (ivcc_ma, iin_ma), commit 87d525e, inputs driven as slicer outputs (1.87 from the vcc pin before the lift) |
-| cml2cmos | 32 | 0.26 (+ about 0.5 from vdd) | bench cml2cmos_tb_tran |
+| cml2cmos (level drops by kind: data lvl=1, clock lvl=2) | 32 | 0.276 data, 0.273 clock (+0.197 from vdd, data) | bench cml2cmos_tb_tran, commit 1fc420a |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode, and about 0.04 mA of vbn's start booster) | 1 | about 2.5 | header of spice/bias.sp |
 
 The whole slice in the lane at typ: 82.93 mA from vcc and 17.08 mA from vdd (slow 78.54 / 15.71 mA,
