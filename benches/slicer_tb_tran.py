@@ -6,9 +6,6 @@ each with its own tdac and each output into the t0 input of a real gray block (t
 two upper-quad bases per side). The clock comes from a bench source (L2 levels, 250 mV per side, 50 ohm
 per side, 20 ps linear ramps = 16 ps 10-90 %) through a real ckbuf, which also drives six more slicers as
 the rest of its fan-out of eight. Bias: the project's bias block from 100 uA.
-The top's nine slicers (data e0 e1 e2 o0 o1 o2, edge ee oe, error er) are all instances of the one
-subcircuit spice/slicer.sp, differing only in their tdac's fixed offset and the clock's polarity, so
-slicers A and B measure every kind of slicer instance the top uses.
 
 Two ngspice runs, one thread each, each from an operating point (nodesets from benches/slicer_threshold.py
 and below) or, at and above POWER_UP_FROM_C and wherever ngspice finds no operating point, from a power-up
@@ -34,9 +31,8 @@ signs), decisions_ok (correct decisions of the 24: 12 a slicer), swing_mv (small
 lowest settled high level of the four outputs: the L1 high level), out_low_drop_mv (vcc less the lowest
 settled low level), ivcc_ma and ivdd_ma (slicer A with its tdac: vcc current, and the tdac's vdd
 current, mean over whole clock periods), vbc_max_v (largest base-collector bias, base minus collector,
-of slicer A's signal path over the pattern: input pair, master latch, its latch and dump clock switches,
-slave pairs and its clock switches), vbc_tail_max_v (the same, its four tail devices: the input pair's
-two split tails, the master latch tail, the slave tail), vce_max_v (largest VCE of any of
+of slicer A's signal path over the pattern: input pair, master latch, clock switches, slave pairs and
+its clock switches), vbc_tail_max_v (the same, its three tail devices), vce_max_v (largest VCE of any of
 slicer A's npn13G2), mos_vmax_v (vdd or the highest voltage on a node of slicer A's tdac that a sg13_lv
 device touches, whichever is higher; vss is every nmos bulk and vdd every pmos bulk, so no terminal
 pair of its sg13_lv devices sees more).
@@ -267,9 +263,9 @@ def t_stop2(t0=0.0):
 # nodes written in run 2, in order (after time)
 RUN2_VECS = ["v(ckp)", "v(ckn)", "v(ckp_s)", "v(ckn_s)", "v(outp_a)", "v(outn_a)", "v(outp_b)", "v(outn_b)",
              "i(vvcc_a)", "i(vvdd_a)", "v(vbt)", "v(inp_a)", "v(inn_a)", "v(xs_a.mop)", "v(xs_a.mon)",
-             "v(thn_a)", "v(thp_a)", "v(xs_a.lat_m)", "v(xs_a.dmp)", "v(xs_a.tail_ml)", "v(xs_a.s_in)",
-             "v(xs_a.s_lat)", "v(xs_a.tail_s)", "v(xs_a.etail_ma)", "v(xs_a.etail_mb)", "v(xs_a.etail_ml)",
-             "v(xs_a.etail_s)", "v(vcc_a)", "v(xs_a.tail_ma)", "v(xs_a.tail_mb)"]
+             "v(thn_a)", "v(thp_a)", "v(xs_a.lat_m)", "v(xs_a.tail_ma)", "v(xs_a.tail_mb)", "v(xs_a.s_in)",
+             "v(xs_a.s_lat)", "v(xs_a.tail_s)", "v(xs_a.etail_ma)", "v(xs_a.etail_mb)", "v(xs_a.etail_s)",
+             "v(vcc_a)"]
 # every node of slicer A's tdac that a sg13_lv device touches (thp_a and thn_a are its cascodes' collectors)
 TDAC_NODES = ["xd_a.sum_p", "xd_a.sum_n"] + [f"xd_a.u{k}" for k in range(7)] + ["xd_a.u_on", "xd_a.u_of"] + \
              [f"xd_a.u{k}_{j}" for k in range(7) for j in range(1, 5)] + [f"xd_a.cb{k}" for k in range(7)]
@@ -401,26 +397,21 @@ def settled_levels(t, v, tcks, ods_mv, k_list):
 
 def slicer_limits(v):
     """(vbc_max, vbc_tail_max, vce_max) of slicer A from its node waveforms v[name] (arrays): thn_a and
-    thp_a are the input pair's emitters (sides a and b), tail_ma and tail_mb its split tails' collectors
-    (each through its rtc from thn_a, thp_a), tail_ml the
-    master latch tail's collector (its latch and dump switches' emitters), dmp the dump diode's emitter
-    (the dump switches' collectors), vcc_a slicer A's supply."""
+    thp_a are the input pair's emitters (sides a and b), tail_ma and tail_mb its split tails."""
     bc = [v["inp_a"] - v["mon"], v["inn_a"] - v["mop"],                 # input pair
           v["mop"] - v["mon"], v["mon"] - v["mop"],                     # master latch (each way)
-          v["ckn"] - v["dmp"],                                          # master dump switches
+          v["ckn"] - v["thn_a"], v["ckn"] - v["thp_a"],                 # master input clock switches
           v["ckp"] - v["lat_m"],                                        # master latch clock switches
           v["mop"] - v["outn_a"], v["mon"] - v["outp_a"],               # slave input pair
           v["outp_a"] - v["outn_a"], v["outn_a"] - v["outp_a"],         # slave latch
           v["ckp"] - v["s_in"], v["ckn"] - v["s_lat"]]                  # slave clock switches
-    bct = [v["vbt"] - v["tail_ma"], v["vbt"] - v["tail_mb"],            # input pair's split tails
-           v["vbt"] - v["tail_ml"], v["vbt"] - v["tail_s"]]             # master latch tail, slave tail
+    bct = [v["vbt"] - v["tail_ma"], v["vbt"] - v["tail_mb"], v["vbt"] - v["tail_s"]]
     ce = [v["mon"] - v["thn_a"], v["mop"] - v["thp_a"], np.maximum(v["mop"], v["mon"]) - v["lat_m"],
-          v["vcc_a"] - v["dmp"],                                        # dump diode
-          v["dmp"] - v["tail_ml"], v["lat_m"] - v["tail_ml"],
+          v["thn_a"] - v["tail_ma"], v["thp_a"] - v["tail_mb"],
+          v["lat_m"] - np.minimum(v["tail_ma"], v["tail_mb"]),
           np.maximum(v["outp_a"], v["outn_a"]) - v["s_in"], np.maximum(v["outp_a"], v["outn_a"]) - v["s_lat"],
           v["s_in"] - v["tail_s"], v["s_lat"] - v["tail_s"],
-          v["tail_ma"] - v["etail_ma"], v["tail_mb"] - v["etail_mb"], v["tail_ml"] - v["etail_ml"],
-          v["tail_s"] - v["etail_s"]]
+          v["tail_ma"] - v["etail_ma"], v["tail_mb"] - v["etail_mb"], v["tail_s"] - v["etail_s"]]
     return (float(max(np.max(x) for x in bc)), float(max(np.max(x) for x in bct)),
             float(max(np.max(x) for x in ce)))
 
@@ -624,10 +615,9 @@ def synthetic_run2(tclkq_ps=10.0, wrong=(), swing=0.25, vcc=2.5):
     cols["vcc_a"] = np.full(n, vcc)
     cols["vbt"] = np.full(n, 0.9)
     for k, v in (("inp_a", 2.2), ("inn_a", 2.2), ("xs_a.mop", 2.4), ("xs_a.mon", 2.4), ("thn_a", 1.35),
-                 ("thp_a", 1.35), ("xs_a.lat_m", 1.8), ("xs_a.dmp", 1.7), ("xs_a.tail_ml", 0.75),
+                 ("thp_a", 1.35), ("xs_a.lat_m", 1.8), ("xs_a.tail_ma", 0.75), ("xs_a.tail_mb", 0.75),
                  ("xs_a.s_in", 1.7), ("xs_a.s_lat", 1.6), ("xs_a.tail_s", 0.72), ("xs_a.etail_ma", 0.11),
-                 ("xs_a.etail_mb", 0.11), ("xs_a.etail_ml", 0.11), ("xs_a.etail_s", 0.11),
-                 ("xs_a.tail_ma", 1.1), ("xs_a.tail_mb", 1.1)):
+                 ("xs_a.etail_mb", 0.11), ("xs_a.etail_s", 0.11)):
             cols[k] = np.full(n, v)
     a = np.column_stack([t] + [cols[name[2:-1]] for name in RUN2_VECS] + [cols[nm] for nm in TDAC_NODES])
     return a

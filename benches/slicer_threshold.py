@@ -98,10 +98,9 @@ def bias_lines(use_bias=None):
 VBE_UNIT_27 = 0.79        # V: VBE of one npn13G2 Nx=1 tail unit at 100 uA, 27 C (slicer_tb_dc typ, op)
 VBE_TC = -0.001           # V/K: its drift (0.72 V at 110 C, 0.84 V at -20 C in the same runs)
 IU_EST = 2.2e-6           # A: the tdac unit current (spice/tdac.sp)
-I_MASTER_EST = 0.3e-3     # A: one side of the master input pair's split tail, always on (spice/slicer.sp)
+I_MASTER_EST = 0.6e-3     # A: one side of the master's split tail (spice/slicer.sp)
 RLM_EST = 208.0           # ohm: the master's load (spice/slicer.sp)
-RDEG_HALF_EST = 1080.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
-RTC_EST = 850.0           # ohm: the collector resistor rtc of each split tail (spice/slicer.sp)
+RDEG_HALF_EST = 1050.0    # ohm: rdeg/2 + re of the master (spice/slicer.sp)
 # V: the nine inner nodes of a tdac unit's stack of ten, drain side first (op of code 64 at typ, 27 C;
 # slow_cold at -20 C lies within 30 mV of them, fast at 110 C within 51 mV). On the 25 threshold decks of
 # the .ci/run of 90e4b9f (model, drift and the lanes' block sets, every corner) these values and the
@@ -141,10 +140,10 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
     high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf). nofs: the
     tdac's fixed offset units on the thp side (spice/tdac.sp)."""
     thp, thn, outp, outn = nets
-    vbm = _vbe(temp_c, 0.6e-3)              # clock switches and dump diode emitters, 0.6 mA
+    vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
     vbs = _vbe(temp_c, 1.2e-3)              # slave tail switch, 1.2 mA
-    # each input device carries its 0.3 mA tail and the tdac current of its side (thp: side b, qin_n's
-    # emitter; thn: side a, qin_p's), plus or minus vid / (rdeg + 2 re); the latch tail sits one VBE
+    # each input device carries its 0.6 mA tail and the tdac current of its side (thp: side b, qin_n's
+    # emitter; thn: side a, qin_p's), plus or minus vid / (rdeg + 2 re); the split tails sit one VBE
     # below the high clock input
     di = vid0 / (2 * RDEG_HALF_EST)
     c = 64 if code is None else code
@@ -159,15 +158,8 @@ def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELO
     en = -vid0 / 2 - _vbe(temp_c, ib)
     ns += [(thn, f"{{vcc-{vcm_below}{ep:+.4f}}}"), (thp, f"{{vcc-{vcm_below}{en:+.4f}}}"),
            (f"{s}.e_mid", f"{{vcc-{vcm_below}{(ep + en) / 2:+.4f}}}")]
-    # the split tails' collectors, each RTC_EST * I_MASTER_EST below its emitter node (rtc)
-    ns += [(f"{s}.tail_ma", f"{{vcc-{vcm_below}{ep - RTC_EST * I_MASTER_EST:+.4f}}}"),
-           (f"{s}.tail_mb", f"{{vcc-{vcm_below}{en - RTC_EST * I_MASTER_EST:+.4f}}}")]
-    # the master latch tail (1.2 mA) flows through its dump switches (ckn high) and the dump diode
-    # (two emitters, 0.6 mA each), whose emitter dmp sits one VBE below vcc
-    ns += [(f"{s}.tail_ml", vtail), (f"{s}.dmp", f"{{vcc-{vbm:.4f}}}"),
-           (f"{s}.tail_s", f"{{vcc-{ckhi_below:g}-{vbs:.4f}}}"),
-           (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_ml", "0.11"),
-           (f"{s}.etail_s", "0.11"),
+    ns += [(f"{s}.tail_ma", vtail), (f"{s}.tail_mb", vtail), (f"{s}.tail_s", f"{{vcc-{ckhi_below:g}-{vbs:.4f}}}"),
+           (f"{s}.etail_ma", "0.11"), (f"{s}.etail_mb", "0.11"), (f"{s}.etail_s", "0.11"),
            (f"{s}.lat_m", "{vcc-0.71}"), (f"{s}.s_in", "{vcc-0.73}"), (f"{s}.s_lat", f"{{vcc-{vbs:.4f}}}")]
     if code is not None:
         # tdac: each side's cascode emitter one VBE (4 emitters, that side's current) below vdd; the

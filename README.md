@@ -227,7 +227,7 @@ rerun since), or the block's header where a bench does not print a current.
 |---|---|---|---|
 | term (common-mode divider) | 1 | 0.5 | header of spice/term.sp |
 | ctle (2 mA a side) | 1 | 3.93 | bench ctle_tb_ac, commit 1cbf051 (7.85 before) |
-| slicer with its tdac (input pair always on, latch tail steered to a dump) | 9 | 3.22 | bench slicer_tb_tran, commit 93e1916 (2.62 with the input pair on clock switches) |
+| slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
 | pi with its limiting buffer and pidac (half LSB) | 2 | 3.14 (+0.64 from vdd) | bench pi, commit 273c5b6 (4.21 + 1.30 before) |
 | ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |

@@ -1809,3 +1809,17 @@ divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has
   is not in this repository, so the cause of its stop is still not known; the bench now catches that
   class of failure (a chain that does not toggle stops it with a non-zero exit) in some 6 to 8 CPU
   minutes a corner.
+
+## The always-on slicer input pair in the lane: the outer slicers lose their hold (branch svbc2's slicer; not landed)
+- **The lane on the merge of the four repairs (commit fbb632f: gray, CTLE input common mode, cml2cmos level
+  drops and the slicer of branch svbc2) gave 43 bit errors at typ and 120 at slow** (signoff sim
+  signoff/lavrel.toml lane --corner typ,slow,slow_cold,fast -j 4, schematic; eye 181.44 / 167.78 mV). Every
+  error is an lsb error on a sent +3 or -3 (typ: 20 even, 23 odd; by reading the lane's q outputs against
+  the sent symbols): the outer slicers decided a +-3 as +-1, as in "Lane errors at typ: the outer slicers
+  lose their hold" above. Cause, read from that pattern and not yet traced by a replay: the always-on input
+  pair drives the master's loads while it latches, so the next symbol, opposite and outer, steers up to its
+  0.6 mA against the 1.2 mA latch, the mechanism found before for the tdac's current in the input pair.
+  slicer_tb_tran's cases (+-300 mV after the opposite sign, at one threshold) do not reach it, and
+  slicer_replay, which does, needs a lane run's clocks. The slicer of main is kept for this landing
+  (repair_slicer_vbc open); the forward bias figure of that lane, 0.4225 V at typ, was the master latch
+  pair (xsl_o2.xqlat_mn) at its swing, over 0.4 V too.
