@@ -312,14 +312,21 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   to u_lv.lvl_flat[4], on run 14's RTL, from which run 18's differs only in comments).
 - **The logic's power is not in the energy row**: 111.77 mW at typ (routed netlist, typical library, traffic
   on the model; run 18), 5.6 pJ/bit, which with the slice's 11.39 pJ/bit gives 17.0 pJ/bit.
-- **Known block shortfalls** (block benches, schematic; each in `signoff/pending` with its run): the
-  cml2cmos tail's VCE reaches 1.70 V at fast (limit 1.6 V) and its tails switch on vbn; the slicer master's
-  input-side clock switches see 0.52 to 0.54 V of forward base-collector bias at every corner, and its latch
-  and slave tails 0.41 and 0.44 V at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
+- **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
+  run): the slicer master's input-side clock switches see 0.58 V of forward base-collector bias in the lane
+  at typ (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), and its latch and
+  slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
+  bench but lost the outer slicers' hold in the lane, so it is not in the slice; the cml2cmos comparator's
+  tail keeps only 77 mV of VDS at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
   output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps
   asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
-  the kit's rppd spread, 90 to 110 ohm, with no trim. Branches with a first or second attempt at each of
-  the first four are described in `docs/failures.md`; none is in the slice.
+  the kit's rppd spread, 90 to 110 ohm, with no trim. The attempts at each are in `docs/failures.md`.
+- **Device limits**: the lane prints the largest VCE and forward base-collector bias of its 1302 npn13G2
+  over the compared symbols, each with its device (`benches/lane_soa.py`); the block benches print theirs
+  for each instance kind of the top (the cml2cmos data and clock kinds, both dmx12 levels, the three ckbuf
+  speeds, div2 and div2i). The CTLE's input pair is benched under runs of 256 equal outer symbols
+  (`frontend_longrun`, no row yet): at most 1.486 V of VCE at fast with the termination's common mode at
+  0.79 vcc (1.582 V at 0.76 vcc).
 - **The lane is costly**: 32 to 49 CPU minutes a corner for 320 symbols in run 18 (fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.
