@@ -279,7 +279,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of `signoff sim signoff/lavrel.toml lane --corner typ` on c081563, run 18's netlist, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of `signoff sim signoff/lavrel.toml lane --corner typ` on 9ad0e4e, this landing's netlist, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
   PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
   (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote on commit
@@ -313,8 +313,8 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - **The logic's power is not in the energy row**: 111.77 mW at typ (routed netlist, typical library, traffic
   on the model; run 18), 5.6 pJ/bit, which with the slice's 11.39 pJ/bit gives 17.0 pJ/bit.
 - **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
-  run): the slicer master's input-side clock switches see 0.58 V of forward base-collector bias in the lane
-  at typ (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), and its latch and
+  run): the slicer master's input-side clock switches see 0.575 / 0.573 V of forward base-collector bias in the
+  lane at typ / slow (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), and its latch and
   slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
   bench but lost the outer slicers' hold in the lane, so it is not in the slice; the cml2cmos comparator's
   tail keeps only 77 mV of VDS at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
