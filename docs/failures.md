@@ -1823,3 +1823,6 @@ divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has
   slicer_replay, which does, needs a lane run's clocks. The slicer of main is kept for this landing
   (repair_slicer_vbc open); the forward bias figure of that lane, 0.4225 V at typ, was the master latch
   pair (xsl_o2.xqlat_mn) at its swing, over 0.4 V too.
+- **Bisected by block**: the same merge with main's slicer in place of svbc2's (commit 9ad0e4e; the other
+  three repairs kept) gave 0 errors at typ and at slow (179.88 / 178.84 mV; the same bench at those two
+  corners), so the errors came with the slicer alone.
