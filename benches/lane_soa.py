@@ -14,10 +14,12 @@ Why saved voltages, not ngspice's own device-limit check: ngspice compares each 
 card's vbe_max, vbc_max and vce_max (the kit's card: vce_max 1.6 V, vbc_max 5.1 V of reverse bias) and
 prints a warning at a crossing, a few per model; it gives neither the largest value nor its device, takes
 in the power-up, and has no limit for forward base-collector bias at all. The saved voltages cost the
-lane 1265 more saved vectors (1302 devices), a raw file of 159 MB, and no CPU time that shows: the lane at
-typ with them took 2071.1 CPU s of transient (signoff sim signoff/lavrel.toml lane --corner typ, on
-commit c441178), against 2070.1 s without them in run 19 (the .ci/run of 7987a72, same netlist);
-ngspice's device evaluation, 84 % of the lane's time, is the same either way.
+lane 1265 more saved vectors (1302 devices) and a raw file of 159 MB. Its CPU: the lane at typ with them
+took 2071.1 CPU s of transient (signoff sim signoff/lavrel.toml lane --corner typ, on commit c441178, the
+same netlist as run 19), against 2070.1 s without them in run 19 (the .ci/run of 7987a72); in run 20 (the
+.ci/run of 5d10929, whose netlist also changed) 2236 / 2011 / 2659 / 3307 s at typ / slow / slow_cold /
+fast against run 19's 2070 / 1828 / 2417 / 2869 s, the saves and the netlist's changes not split. ngspice's
+device evaluation, 84 % of the lane's time, is the same either way.
 """
 import os
 import re

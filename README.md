@@ -24,10 +24,14 @@ at every corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME (`make
+Every figure below is from the `.ci/run` of commit 5d10929 on a clean clone with an empty HOME (`make
 test`: the unit tests, `make logic` and `signoff/pi.toml` beside `signoff run -j 8 signoff/lavrel.toml`,
-8 cores, no other work on the machine), called "run 18" here and in `signoff/pending`, unless the row names
-another run. Run 18 carries the CTLE's low-frequency doublet with loads of 141 ohm (spice/ctle.sp: the front
+8 cores, no other work on the machine), called "run 20" here and in `signoff/pending`, unless the row names
+another run. Run 20 prints the lane's device limits (benches/lane_soa.py) and carries the device-limit
+repairs of this landing: the gray decoders' lower pairs lifted by a divider (spice/gray.sp), the
+termination's common mode at 0.79 vcc for the CTLE's input pair under long runs (spice/term.sp), and the
+cml2cmos level drops chosen per instance kind (spice/cml2cmos.sp, lvl). Before them, run 18 (the
+`.ci/run` of 756dc95) carried the CTLE's low-frequency doublet with loads of 141 ohm (spice/ctle.sp: the front
 end's slow tail), the tdac's units of ten 1u/0.5u devices (spice/tdac.sp: the threshold error after
 adaptation), vbn's start booster (spice/bias.sp) and the lane's first compared word at 13.7 ns
 (benches/lane.py); the threshold adaptation that weighs each level's neighbour classes alike, the offset
@@ -39,26 +43,25 @@ estimated wire loads (the clock nets' too), the data PI (both PIs of the lane) a
 the corner. The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's
 devices are noiseless in a transient). The lane ran on the codes that the logic found on the model at each
 corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
-LSB): typ 2 / 8 / 32, 94; slow 1 / 2 / 40, 87; slow_cold 1 / 7 / 33, 93; fast 2 / 13 / 34, 92. Four rows of
-the design reviews are not yet printed: soa_vce and soa_vbc by the lane, logic_recovery and
-logic_loss_flagged by the logic bench (`signoff/pending`). Run 19, the `.ci/run` of commit 7987a72 (each
-model run's CPU from its own rusage, the model records remade), was green too and printed the same figures
-as run 18 in every row; only the CPU differs (What the runs cost).
+LSB): typ 2 / 6 / 32, 94; slow 1 / 5 / 40, 87; slow_cold 1 / 8 / 33, 92; fast 2 / 10 / 34, 92. Three rows of
+the design reviews are open: soa_vbc, printed and unmet at typ and slow (the slicer's input-side clock
+switches), and logic_recovery and logic_loss_flagged, not yet printed by the logic bench
+(`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 179.4 / 176.7 / 182.7 / 176.6 mV | schematic | yes |
-| eye_width | >= 0.25 UI | 0.578 / 0.688 / 0.625 / 0.578 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 11.39 pJ/bit at typ (slow 10.22, slow_cold 10.41, fast 12.38; run 9 before the savings: 12.52 at typ) | schematic | yes |
-| model_agreement | <= 20 % | 1.88 / 2.19 / 1.07 / 1.08 % | model against schematic | yes |
+| eye_height | >= 60 mV | 179.9 / 178.8 / 182.4 / 175.1 mV | schematic | yes |
+| eye_width | >= 0.25 UI | 0.578 / 0.672 / 0.625 / 0.578 UI | schematic | yes |
+| energy | <= 18 pJ/bit | 11.47 pJ/bit at typ (slow 10.32, slow_cold 10.52, fast 12.49; 11.39 in run 18; run 9 before the savings: 12.52 at typ) | schematic | yes |
+| model_agreement | <= 20 % | 1.69 / 2.33 / 1.23 / 1.91 % | model against schematic | yes |
 | pi_inl | <= 15 deg | 1.39 / 2.05 / 1.38 / 0.73 deg | extracted PI | yes |
 | pi_monotonic | > 0 deg | smallest step 4.94 / 4.70 / 5.01 / 5.23 deg | extracted PI | yes |
 | threshold_error | <= 10 mV | 7.36 / 7.62 / 6.59 / 7.97 mV (worst of 10 samples) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.16 / 1.20 / 1.24 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.16 / 1.20 / 1.20 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
 | train_time | <= 20 us | 12.22 / 11.68 / 12.12 / 11.68 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
@@ -75,16 +78,16 @@ as run 18 in every row; only the CPU differs (What the runs cost).
 | flow_hold_slow | >= 0 ns | 0.2961 ns | OpenROAD flow, slow library, maximum RC | yes |
 | flow_setup_fast | >= 0 ns | 1.662 ns | OpenROAD flow, fast library, minimum RC | yes |
 | flow_hold_fast | >= 0 ns | 0.0968 ns | OpenROAD flow, fast library, minimum RC | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 18: SIGNOFF PASS) | extracted PI | yes |
-| soa_vce | <= 1.6 V | not yet printed by the lane (block bench: 1.70 V at fast in the cml2cmos tail) | schematic | pending |
-| soa_vbc | <= 0.4 V (typ, slow) | not yet printed by the lane (block bench: 0.52 to 0.54 V at the slicer's clock switches) | schematic | pending |
+| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 20: SIGNOFF PASS) | extracted PI | yes |
+| soa_vce | <= 1.6 V | 1.413 / 1.335 / 1.419 / 1.526 V (div2 #1's follower tails; the CTLE's input pair at slow_cold) | schematic | yes |
+| soa_vbc | <= 0.4 V (typ, slow) | 0.575 / 0.573 V (the slicer master's input-side clock switches; 0.584 / 0.532 V at slow_cold / fast, outside the row) | schematic | pending |
 | flow_check_setup | 0 issues | 0 | OpenROAD flow | yes |
 | flow_electrical | 0 violations | 0 | OpenROAD flow | yes |
 | logic_recovery | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
 | logic_loss_flagged | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
 
-`docs/datasheet.md` holds the same run's figures (run 18's), written by `make datasheet` from its tables
-(`make datasheet RUN=build/signoff COMMIT=756dc95` on run 18's clone). The jitter tolerance against frequency (`make jtol`,
+`docs/datasheet.md` holds the same run's figures (run 20's), written by `make datasheet` from its tables
+(`make datasheet RUN=build/signoff COMMIT=5d10929` on run 20's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
 (`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 3df16ad (this landing's logic and
 model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
@@ -108,7 +111,7 @@ and with the level loop before the class weighting the same set made 974 errors 
 
 ### The logic's flow since the design review
 
-The flow rows above are run 18's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
+The flow rows above are run 20's, the same as run 18's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
 routed and extracted, 5 % derate). Run 18's RTL differs from run 14's only in comments, and its flow gave run
 14's figures but for the logic's power, whose traffic comes from the model's new typical parameters. Since commit
 ed47deb the flow bench (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum
@@ -141,7 +144,7 @@ after the repair's change, were restructured with the same function and latency 
 detailed routing on 8 (ROUTE_THREADS). The q inputs' delays come from cmos_dmx14's measured clock-to-q
 (0.198 to 0.492 ns over the four corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF,
 plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
-The logic's 111.77 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.39 pJ/bit (run 18): 17.0 pJ/bit
+The logic's 111.77 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.47 pJ/bit (run 20): 17.1 pJ/bit
 with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
 
 ## Tools and set-up
@@ -177,7 +180,17 @@ parameters in `tests/cases/`), `logic`, `reset`, `flow`, `layout`, `pi`, `channe
 
 ## What the runs cost
 
-Run 18, the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME, on an 8-core machine with no
+Run 20, the `.ci/run` of commit 5d10929 on a clean clone with an empty HOME, on an 8-core machine with no
+other work: green (`SIGNOFF OPEN` for lavrel: 29 of 32 rows met, the three open ones soa_vbc, printed and
+unmet, and logic_recovery and logic_loss_flagged, which the logic bench does not yet print; faults 3 of 3;
+`SIGNOFF PASS` for pi), 1 h 3 min 44 s of wall time, over the 60 minutes allowed (`signoff/pending`,
+lane_cpu), and 21,765 CPU s (user 21,530, system 235; `/usr/bin/time`), the spec step of `signoff run`
+3559 s and its faults 262 s; lane 2236 / 2011 / 2659 / 3307 s (the fast lane, 55 CPU minutes after some
+5 minutes of block steps, sets the wall time), model 234 / 243 / 246 / 255 s, drift 530 / 510 / 503 / 537 s,
+slicer_mc 1171 s in all, logic 59 s, flow 3835 s, pytest 224 tests in 24 min 0 s, pi.toml's spec step
+236 s. Its lanes save the terminals of every npn13G2 (benches/lane_soa.py) and carry this landing's
+termination, gray and cml2cmos; their CPU against run 19's (+8 % at typ, +15 % at fast) is not split
+between the two. Run 18, the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME, on an 8-core machine with no
 other work: green (`SIGNOFF OPEN` for lavrel: 28 of 32 rows met, the four open ones soa_vce and soa_vbc,
 which the lane does not yet print, and logic_recovery and logic_loss_flagged, which the logic bench does not
 yet print; faults 3 of 3; `SIGNOFF PASS` for pi), 57 min 27 s of wall time and 20,434 CPU s (user 20,216,
@@ -191,7 +204,7 @@ two runs' as a measure of the design:
 
 | bench | run 18 (756dc95), CPU per corner (typ / slow / slow_cold / fast) | run 14 (bdf38e6) | run 11 (c260ae0, loaded) | note |
 |---|---|---|---|---|
-| lane, transient (48.9 ns, 320 compared symbols from 13.7 ns, 4 ps largest step; 3 ps at fast) | 2162 / 1919 / 2434 / 2954 s | 2038 / 1787 / 2271 / 2758 s (45.7 ns) | 3448 / 3112 / 4012 / 5146 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, transient (48.9 ns, 320 compared symbols from 13.7 ns, 4 ps largest step; 3 ps at fast) | 2162 / 1919 / 2434 / 2954 s (run 20: 2236 / 2011 / 2659 / 3307 s) | 2038 / 1787 / 2271 / 2758 s (45.7 ns) | 3448 / 3112 / 4012 / 5146 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
 | pi (64 codes, one transient) | 55 / 58 / 62 / 66 s (ngspice) | 56 / 56 / 65 / 74 s | 143 / 140 / 166 / 192 s | |
 | model | 225 / 236 / 236 / 260 s (`cpu_s_total`) | 206 / 207 / 207 / 221 s | 456 / 474 / 462 / 490 s | |
 | drift | 472 / 447 / 443 / 483 s (`cpu_s_total`) | 407 / 394 / 391 / 412 s | 881 / 834 / 836 / 901 s | four block sets a corner |
@@ -240,8 +253,8 @@ rerun since), or the block's header where a bench does not print a current.
 | cml2cmos (level drops by kind: data lvl=1, clock lvl=2) | 32 | 0.276 data, 0.273 clock (+0.197 from vdd, data) | bench cml2cmos_tb_tran, commit 1fc420a |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode, and about 0.04 mA of vbn's start booster) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 82.93 mA from vcc and 17.08 mA from vdd (slow 78.54 / 15.71 mA,
-slow_cold 80.55 / 14.73 mA, fast 85.19 / 19.05 mA; run 18, schematic), 227.8 mW at typ against the 360 mW
+The whole slice in the lane at typ: 83.33 mA from vcc and 17.63 mA from vdd (slow 79.19 / 16.13 mA,
+slow_cold 80.94 / 15.89 mA, fast 86.04 / 19.01 mA; run 20, schematic), 229.5 mW at typ against the 360 mW
 of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before the energy savings).
 
 ## Pins of `lavrel_rx`
@@ -311,11 +324,11 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   either way; the worst path runs from the sequencer's state into the level loop's estimates (u_seq.state[2]
   to u_lv.lvl_flat[4], on run 14's RTL, from which run 18's differs only in comments).
 - **The logic's power is not in the energy row**: 111.77 mW at typ (routed netlist, typical library, traffic
-  on the model; run 18), 5.6 pJ/bit, which with the slice's 11.39 pJ/bit gives 17.0 pJ/bit.
+  on the model; runs 18 and 20), 5.6 pJ/bit, which with the slice's 11.47 pJ/bit (run 20) gives 17.1 pJ/bit.
 - **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
   run): the slicer master's input-side clock switches see 0.575 / 0.573 V of forward base-collector bias in the
-  lane at typ / slow (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), and its latch and
-  slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
+  lane at typ / slow (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), its master latch pair 0.406 V
+  at typ (its latched swing), and its latch and slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
   bench but lost the outer slicers' hold in the lane, so it is not in the slice; the cml2cmos comparator's
   tail keeps only 77 mV of VDS at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
   output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps
@@ -327,6 +340,6 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   speeds, div2 and div2i). The CTLE's input pair is benched under runs of 256 equal outer symbols
   (`frontend_longrun`, no row yet): at most 1.486 V of VCE at fast with the termination's common mode at
   0.79 vcc (1.582 V at 0.76 vcc).
-- **The lane is costly**: 32 to 49 CPU minutes a corner for 320 symbols in run 18 (fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
+- **The lane is costly**: 34 to 55 CPU minutes a corner for 320 symbols in run 20 (32 to 49 in run 18; fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.
