@@ -1826,3 +1826,11 @@ divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has
 - **Bisected by block**: the same merge with main's slicer in place of svbc2's (commit 9ad0e4e; the other
   three repairs kept) gave 0 errors at typ and at slow (179.88 / 178.84 mV; the same bench at those two
   corners), so the errors came with the slicer alone.
+
+## Run 20 (the .ci/run of 5d10929): green, but over the 60 minutes of wall time
+- **1 h 3 min 44 s on 8 cores** (21,765 CPU s), against 55 min 31 s in run 19. The lane at fast, the
+  longest job, took 3307 CPU s of transient (2869 in run 19) after some 5 minutes of block steps, and it
+  sets the wall time; the lanes grew 8 to 16 % over run 19's at every corner (2236 / 2011 / 2659 / 3307 s).
+  Cause not split: run 20's lanes both save the terminals of every npn13G2 (benches/lane_soa.py; at typ on
+  run 19's netlist the saves cost 1 CPU s of 2071) and carry this landing's termination, gray and cml2cmos.
+  Not yet fixed: `signoff/pending`, lane_cpu.
