@@ -89,7 +89,7 @@ switches), and logic_recovery and logic_loss_flagged, not yet printed by the log
 `docs/datasheet.md` holds the same run's figures (run 20's), written by `make datasheet` from its tables
 (`make datasheet RUN=build/signoff COMMIT=5d10929` on run 20's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, both made on commit 3df16ad (this landing's logic and
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both remade on commit 937720a, the same table and trace as on 3df16ad (this landing's logic and
 model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
 and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 0.224 / 0.224 UIpp at 3 MHz
 (the CDR's peaking, still open), 0.336 / 0.364 UIpp at 10 MHz.
@@ -327,10 +327,10 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   on the model; runs 18 and 20), 5.6 pJ/bit, which with the slice's 11.47 pJ/bit (run 20) gives 17.1 pJ/bit.
 - **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
   run): the slicer master's input-side clock switches see 0.575 / 0.573 V of forward base-collector bias in the
-  lane at typ / slow (0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), its master latch pair 0.406 V
-  at typ (its latched swing), and its latch and slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
+  lane at typ / slow (run 20; 0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), its master latch pair 0.406 V
+  at typ (its latched swing; the saved terminals of the lane at typ on 9ad0e4e), and its latch and slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
   bench but lost the outer slicers' hold in the lane, so it is not in the slice; the cml2cmos comparator's
-  tail keeps only 77 mV of VDS at slow_cold; vbn is one line for all tdacs and cml2cmos tails; the CTLE's
+  tail keeps only 77 mV of VDS at slow_cold (cml2cmos_tb_tran on 1fc420a); vbn is one line for all tdacs and cml2cmos tails; the CTLE's
   output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps
   asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
   the kit's rppd spread, 90 to 110 ohm, with no trim. The attempts at each are in `docs/failures.md`.
@@ -338,8 +338,8 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   over the compared symbols, each with its device (`benches/lane_soa.py`); the block benches print theirs
   for each instance kind of the top (the cml2cmos data and clock kinds, both dmx12 levels, the three ckbuf
   speeds, div2 and div2i). The CTLE's input pair is benched under runs of 256 equal outer symbols
-  (`frontend_longrun`, no row yet): at most 1.486 V of VCE at fast with the termination's common mode at
-  0.79 vcc (1.582 V at 0.76 vcc).
+  (`frontend_longrun`, no row yet; schematic, on 094c090): at most 1.486 V of VCE at fast with the
+  termination's common mode at 0.79 vcc (1.582 V at 0.76 vcc, on 2315f57).
 - **The lane is costly**: 34 to 55 CPU minutes a corner for 320 symbols in run 20 (32 to 49 in run 18; fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.

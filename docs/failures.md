@@ -1834,3 +1834,8 @@ divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has
   Cause not split: run 20's lanes both save the terminals of every npn13G2 (benches/lane_soa.py; at typ on
   run 19's netlist the saves cost 1 CPU s of 2071) and carry this landing's termination, gray and cml2cmos.
   Not yet fixed: `signoff/pending`, lane_cpu.
+- **The lane's first print of its device limits** (the lane on c441178, typ, schematic: main before this
+  landing's repairs): vce_max_v 1.6446 V at the ckw chain's cml2cmos input pair (xc2c_ck1.xqin_n, an L2
+  clock in), over the card's 1.6 V; vbc_fwd_max_v 0.5792 V at a slicer's input-side clock switch. Cause and
+  fix of the first: the cml2cmos section above (level drops by instance kind); run 20 gives 1.403 V or less
+  in the converters. The second is open (`signoff/pending`, soa_vbc).
