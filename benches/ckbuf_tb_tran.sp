@@ -28,7 +28,8 @@
 *   dut alone: its own vcc source); over the three duts: vbc_max_v (largest base-collector bias, base
 *   minus collector, of a signal-path npn13G2: input pair, cascodes, followers, pull-down pair),
 *   vbc_tail_max_v (the same, its tails), vce_max_v (largest VCE of any of its npn13G2),
-*   out_high_drop_v (vcc less the highest outp: the L2 high level's distance below vcc).
+*   out_high_drop_v, out_high_drop_2p5ghz_v, out_high_drop_1p25ghz_v (vcc less the highest outp of each dut:
+*   its high level's distance below vcc; the 5 GHz dut gives the slicer clock level, ls=1).
 *   vbt_settle_mv: vbt at the window's end less vbt at its start (-0.16 to -0.18 mV at typ, slow, fast).
 *   Windows: 5 GHz 4 periods and 2.5 GHz 2 periods from 8.4 ns; 1.25 GHz 2 periods from 8.4 ns.
 *   Waveforms of the three duts' outputs and vbt: ckbuf_waves.txt in the run folder.
@@ -39,6 +40,8 @@
 .param vcm_sl=0.3        ; slicer data common mode below vcc, the middle of the ctle's range
 * pull-down tails of the duts, as spice/lavrel_rx.py CKBUF_M_PD (de, 25e and 25o, 125a and 125b)
 .param m_pd5=16 m_pd25=11 m_pd125=12
+* level shift of the 5 GHz dut, as spice/lavrel_rx.py CKBUF_LS (xckb_de: 1, the slicer clock level)
+.param ls5=1
 * estimated wire loads of ckde, k25e, k125a, as spice/lavrel_rx.py: cmim sides (42, 50, 100 fF)
 .param cw5=5.24u cw25=5.72u cw125=8.11u
 
@@ -67,7 +70,7 @@ eckp srcp 0 vol='v(vcc)-vl2_hi-vl2_sw+vl2_sw*v(ckr)'
 eckn srcn 0 vol='v(vcc)-vl2_hi-vl2_sw*v(ckr)'
 rsp srcp inp 50
 rsn srcn inn 50
-xdut5 inp inn ckde_p ckde_n vbt vcc5d 0 ckbuf m_pd={m_pd5}
+xdut5 inp inn ckde_p ckde_n vbt vcc5d 0 ckbuf m_pd={m_pd5} ls={ls5}
 * ckde's fan-out: e0, e1, e2, er and div2 #1
 eslp slp 0 vol='v(vcc)-vcm_sl+0.025'
 esln sln 0 vol='v(vcc)-vcm_sl-0.025'
@@ -219,9 +222,8 @@ let ivcc_1p25ghz_ma = 1000 * ivcc125
 let bc_sig = 0 * vdo - 10
 let bc_tl = 0 * vdo - 10
 let ce_all = 0 * vdo - 10
-let hi_drop = 0 * vdo - 10
 * xdut5
-let bc_d = max(max(max(v(inp) - v(xdut5.cas_n), v(inn) - v(xdut5.cas_p)), max(v(vcc5d) - v(xdut5.amp_p), v(vcc5d) - v(xdut5.amp_n))), max(max(v(xdut5.amp_p), v(xdut5.amp_n)) - v(vcc5d), max(v(inn) - v(ckde_p), v(inp) - v(ckde_n))))
+let bc_d = max(max(max(v(inp) - v(xdut5.cas_n), v(inn) - v(xdut5.cas_p)), max(v(xdut5.ltop) - v(xdut5.amp_p), v(xdut5.ltop) - v(xdut5.amp_n))), max(max(v(xdut5.amp_p), v(xdut5.amp_n)) - v(vcc5d), max(v(inn) - v(ckde_p), v(inp) - v(ckde_n))))
 let tl_d = v(vbt) - min(min(v(xdut5.tail), v(xdut5.pd_tail)), min(v(xdut5.st_p_t), v(xdut5.st_n_t)))
 let ce_a = max(max(v(xdut5.cas_n), v(xdut5.cas_p)) - v(xdut5.tail), max(v(xdut5.amp_p) - v(xdut5.cas_p), v(xdut5.amp_n) - v(xdut5.cas_n)))
 let ce_b = max(v(vcc5d) - min(v(ckde_p), v(ckde_n)), max(v(ckde_p), v(ckde_n)) - v(xdut5.pd_tail))
@@ -229,9 +231,9 @@ let ce_c = max(max(v(xdut5.st_p_t) - v(xdut5.st_p_te), v(xdut5.st_n_t) - v(xdut5
 let bc_sig = max(bc_sig, bc_d)
 let bc_tl = max(bc_tl, tl_d)
 let ce_all = max(ce_all, max(max(ce_a, ce_b), ce_c))
-let hi_drop = max(hi_drop, v(ckde_p) - v(vcc5d))
+let hi_d5 = v(ckde_p) - v(vcc5d)
 * xdut25
-let bc_d = max(max(max(v(c25m_p) - v(xdut25.cas_n), v(c25m_n) - v(xdut25.cas_p)), max(v(vcc25d) - v(xdut25.amp_p), v(vcc25d) - v(xdut25.amp_n))), max(max(v(xdut25.amp_p), v(xdut25.amp_n)) - v(vcc25d), max(v(c25m_n) - v(k25e_p), v(c25m_p) - v(k25e_n))))
+let bc_d = max(max(max(v(c25m_p) - v(xdut25.cas_n), v(c25m_n) - v(xdut25.cas_p)), max(v(xdut25.ltop) - v(xdut25.amp_p), v(xdut25.ltop) - v(xdut25.amp_n))), max(max(v(xdut25.amp_p), v(xdut25.amp_n)) - v(vcc25d), max(v(c25m_n) - v(k25e_p), v(c25m_p) - v(k25e_n))))
 let tl_d = v(vbt) - min(min(v(xdut25.tail), v(xdut25.pd_tail)), min(v(xdut25.st_p_t), v(xdut25.st_n_t)))
 let ce_a = max(max(v(xdut25.cas_n), v(xdut25.cas_p)) - v(xdut25.tail), max(v(xdut25.amp_p) - v(xdut25.cas_p), v(xdut25.amp_n) - v(xdut25.cas_n)))
 let ce_b = max(v(vcc25d) - min(v(k25e_p), v(k25e_n)), max(v(k25e_p), v(k25e_n)) - v(xdut25.pd_tail))
@@ -239,9 +241,9 @@ let ce_c = max(max(v(xdut25.st_p_t) - v(xdut25.st_p_te), v(xdut25.st_n_t) - v(xd
 let bc_sig = max(bc_sig, bc_d)
 let bc_tl = max(bc_tl, tl_d)
 let ce_all = max(ce_all, max(max(ce_a, ce_b), ce_c))
-let hi_drop = max(hi_drop, v(k25e_p) - v(vcc25d))
+let hi_d25 = v(k25e_p) - v(vcc25d)
 * xdut125
-let bc_d = max(max(max(v(c125_p) - v(xdut125.cas_n), v(c125_n) - v(xdut125.cas_p)), max(v(vcc125d) - v(xdut125.amp_p), v(vcc125d) - v(xdut125.amp_n))), max(max(v(xdut125.amp_p), v(xdut125.amp_n)) - v(vcc125d), max(v(c125_n) - v(k125a_p), v(c125_p) - v(k125a_n))))
+let bc_d = max(max(max(v(c125_p) - v(xdut125.cas_n), v(c125_n) - v(xdut125.cas_p)), max(v(xdut125.ltop) - v(xdut125.amp_p), v(xdut125.ltop) - v(xdut125.amp_n))), max(max(v(xdut125.amp_p), v(xdut125.amp_n)) - v(vcc125d), max(v(c125_n) - v(k125a_p), v(c125_p) - v(k125a_n))))
 let tl_d = v(vbt) - min(min(v(xdut125.tail), v(xdut125.pd_tail)), min(v(xdut125.st_p_t), v(xdut125.st_n_t)))
 let ce_a = max(max(v(xdut125.cas_n), v(xdut125.cas_p)) - v(xdut125.tail), max(v(xdut125.amp_p) - v(xdut125.cas_p), v(xdut125.amp_n) - v(xdut125.cas_n)))
 let ce_b = max(v(vcc125d) - min(v(k125a_p), v(k125a_n)), max(v(k125a_p), v(k125a_n)) - v(xdut125.pd_tail))
@@ -249,19 +251,23 @@ let ce_c = max(max(v(xdut125.st_p_t) - v(xdut125.st_p_te), v(xdut125.st_n_t) - v
 let bc_sig = max(bc_sig, bc_d)
 let bc_tl = max(bc_tl, tl_d)
 let ce_all = max(ce_all, max(max(ce_a, ce_b), ce_c))
-let hi_drop = max(hi_drop, v(k125a_p) - v(vcc125d))
+let hi_d125 = v(k125a_p) - v(vcc125d)
 meas tran vbc_max_v MAX bc_sig from=$&t0 to=$&t1s
 meas tran vce_max_v MAX ce_all from=$&t0 to=$&t1s
 meas tran vbc_tail_max_v MAX bc_tl from=$&t0 to=$&t1s
-meas tran vouthi MAX hi_drop from=$&t0 to=$&t1s
+meas tran vouthi MAX hi_d5 from=$&t0 to=$&t1
+meas tran vouthi25 MAX hi_d25 from=$&t0 to=$&t1
+meas tran vouthi125 MAX hi_d125 from=$&t0 to=$&t1s
 let out_high_drop_v = -vouthi
+let out_high_drop_2p5ghz_v = -vouthi25
+let out_high_drop_1p25ghz_v = -vouthi125
 print delay_ps rise_ps fall_ps side_fall_ps swing_mv ivcc_ma
 print delay_2p5ghz_ps rise_2p5ghz_ps fall_2p5ghz_ps side_fall_2p5ghz_ps swing_2p5ghz_mv ivcc_2p5ghz_ma
 print delay_1p25ghz_ps rise_1p25ghz_ps fall_1p25ghz_ps side_fall_1p25ghz_ps swing_1p25ghz_mv ivcc_1p25ghz_ma
 meas tran vbt0 FIND v(vbt) AT=$&t0
 meas tran vbt1 FIND v(vbt) AT=$&t1s
 let vbt_settle_mv = 1000 * (vbt1 - vbt0)
-print vbc_max_v vce_max_v vbc_tail_max_v out_high_drop_v vbt_settle_mv
+print vbc_max_v vce_max_v vbc_tail_max_v out_high_drop_v out_high_drop_2p5ghz_v out_high_drop_1p25ghz_v vbt_settle_mv
 set wr_singlescale
 set wr_vecnames
 wrdata ckbuf_waves.txt v(ckde_p) v(ckde_n) v(k25e_p) v(k25e_n) v(k125a_p) v(k125a_n) v(vbt)

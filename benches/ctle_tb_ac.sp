@@ -35,9 +35,10 @@ ccpl_p txp padp 100n
 ccpl_n txn padn 100n
 xterm padp padn vcc 0 term
 xctle padp padn outp outn boost0 boost1 vbt vcc_ctle vdd 0 ctle
-* the nine slicers as the load; static clocks at L2 (high vcc - 0.9 V, low 0.25 V below)
-vckh ckh_src 0 {vcc-0.9}
-vckl ckl_src 0 {vcc-1.15}
+* the nine slicers as the load; static clocks at the slicer clock level (high vcc - 0.96 V, the top's
+*   5 GHz ckbufs at ls=1, benches/slicer_threshold.py CK_HI_BELOW; low 0.25 V below)
+vckh ckh_src 0 {vcc-0.96}
+vckl ckl_src 0 {vcc-1.21}
 rckh ckh_src ckh 50
 rckl ckl_src ckl 50
 xs_e0 outp outn ckl ckh oe0p oe0n te0p te0n vbt vcc 0 slicer

@@ -40,6 +40,7 @@ sys.path.insert(0, HERE)
 import frontend_tail as ft      # noqa: E402
 import lane                     # noqa: E402
 import spice_run as sr          # noqa: E402
+from slicer_threshold import CK_HI_BELOW  # noqa: E402  (the slicer clock level)
 import txgen                    # noqa: E402
 
 UI = txgen.UI
@@ -114,7 +115,7 @@ def run_ac(c, folder, header, netlist):
             os.remove(out)          # no output of a failed run may stand in for this one
         deck = ("* front end AC on a fine grid: pads and CTLE outputs, one copy per boost\n" +
                 sr.includes(c, ("channel/channel.sp",)) + lane.OPTIONS + solver + lane.supplies(c) +
-                f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" + "".join(lines) +
+                f"vckp ckst_p 0 {c['vcc'] - CK_HI_BELOW:.4f}\nvckn ckst_n 0 {c['vcc'] - CK_HI_BELOW - 0.25:.4f}\n" + "".join(lines) +
                 ".control\nset wr_singlescale\nset wr_vecnames\n"
                 f"ac lin {N_HARM} {f0:.6e} {N_HARM * f0:.6e}\n"
                 f"wrdata fe_ac.txt {outs}\n.endc\n.end\n")

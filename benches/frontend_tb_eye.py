@@ -46,6 +46,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import eye                      # noqa: E402
 import spice_run as sr          # noqa: E402
+from slicer_threshold import CK_HI_BELOW  # noqa: E402  (the slicer clock level)
 import txgen                    # noqa: E402
 
 UI = txgen.UI
@@ -97,7 +98,7 @@ def deck(c, levels, boost, tstop, tmax, probes=PROBES, tag="fe"):
             "xterm padp padn vcc 0 term\n"
             "xctle padp padn outp outn boost0 boost1 vbt vcc vdd 0 ctle\n"
             f"vboost0 boost0 0 {vb[0]}\nvboost1 boost1 0 {vb[1]}\n"
-            f"vckh ckh_src 0 {c['vcc'] - 0.9}\nvckl ckl_src 0 {c['vcc'] - 1.15}\n"
+            f"vckh ckh_src 0 {c['vcc'] - CK_HI_BELOW:.4f}\nvckl ckl_src 0 {c['vcc'] - CK_HI_BELOW - 0.25:.4f}\n"
             f"rckh ckh_src ckh {R_SRC}\nrckl ckl_src ckl {R_SRC}\n" +
             "".join(load) +
             ".option abstol=1e-10\n"

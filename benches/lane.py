@@ -63,6 +63,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(
 import eye                      # noqa: E402
 import model_lane               # noqa: E402
 import spice_run as sr          # noqa: E402
+from slicer_threshold import CK_HI_BELOW  # noqa: E402  (the slicer clock level)
 import txgen                    # noqa: E402
 import lavrel_rx                # noqa: E402  (the top's tdac offsets, clock buffers and clock wire loads)
 import lane_soa                 # noqa: E402
@@ -219,7 +220,7 @@ def frontend_ac(c, folder):
     outs = " ".join(f"real(v(fep{b})-v(fen{b})) imag(v(fep{b})-v(fen{b}))" for b in range(4))
     deck = lambda solver: (  # noqa: E731
             "* lane front end, AC, one copy per boost\n" + sr.includes(c, TOP) + OPTIONS + solver + supplies(c) +
-            f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" + "".join(lines) +
+            f"vckp ckst_p 0 {c['vcc'] - CK_HI_BELOW:.4f}\nvckn ckst_n 0 {c['vcc'] - CK_HI_BELOW - 0.25:.4f}\n" + "".join(lines) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"ac lin {nh} {f0:.6e} {nh * f0:.6e}\n"
             f"wrdata fe_ac.txt {outs}\n"
@@ -292,7 +293,7 @@ def frontend_tran(c, folder, boost, nsym=120):
             "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
             "xbias iref vbt vbn vcca vdda 0 vbp bias\n"
             f"vb0 b0 0 {vb[0]}\nvb1 b1 0 {vb[1]}\n"
-            f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" +
+            f"vckp ckst_p 0 {c['vcc'] - CK_HI_BELOW:.4f}\nvckn ckst_n 0 {c['vcc'] - CK_HI_BELOW - 0.25:.4f}\n" +
             frontend_load("", "fep", "fen", "ckst_p", "ckst_n") +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\n"
@@ -361,7 +362,7 @@ def pi_delay(c, folder, code):
     for net in ("pid", "ckde", "ckdo"):
         side = wires[net][3]
         load += [f"xcw_{net}_{p} {net}_{p} 0 cap_cmim w={side:g}u l={side:g}u\n" for p in ("p", "n")]
-    mpd = lavrel_rx.CKBUF_M_PD
+    mpd, cls = lavrel_rx.CKBUF_M_PD, lavrel_rx.CKBUF_LS
     for s in ("e0", "e1", "e2", "er"):
         load.append(f"xsl_{s} dinp dinn ckde_p ckde_n o{s}_p o{s}_n th{s}p th{s}n vbt vcca 0 slicer\n")
     for s in ("o0", "o1", "o2"):
@@ -383,11 +384,11 @@ def pi_delay(c, folder, code):
             "xpi_d ckip ckin ckqp ckqn pid_p pid_n tdip tdin tdqp tdqn vbt vcca 0 pi\n"
             "xpidac_d dsi dsq dwi0 dwi1 dwi2 dwi3 dwi4 dwi5 dwq0 dwq1 dwq2 dwq3 dwq4 dwq5 "
             "tdip tdin tdqp tdqn vbp vdda 0 pidac\n"
-            f"xckb_de pid_p pid_n ckde_p ckde_n vbt vcca 0 ckbuf m_pd={mpd['de']}\n"
-            f"xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf m_pd={mpd['do']}\n"
+            f"xckb_de pid_p pid_n ckde_p ckde_n vbt vcca 0 ckbuf m_pd={mpd['de']} ls={cls['de']}\n"
+            f"xckb_do pid_p pid_n ckdo_p ckdo_n vbt vcca 0 ckbuf m_pd={mpd['do']} ls={cls['do']}\n"
             "xdiv1 ckde_p ckde_n c25s_p c25s_n vbt vcca 0 c25m_p c25m_n div2\n"
-            f"xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcca 0 ckbuf m_pd={mpd['25e']}\n"
-            f"xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf m_pd={mpd['25o']}\n" + "".join(load) +
+            f"xckb_25e c25m_p c25m_n k25e_p k25e_n vbt vcca 0 ckbuf m_pd={mpd['25e']} ls={cls['25e']}\n"
+            f"xckb_25o c25s_p c25s_n k25o_p k25o_n vbt vcca 0 ckbuf m_pd={mpd['25o']} ls={cls['25o']}\n" + "".join(load) +
             ".control\nset wr_singlescale\nset wr_vecnames\n"
             f"tran {st:.3e} {tstop:.4e} 0 {st:.3e}\nwrdata pi_c{code}.txt v(ckde_p)-v(ckde_n)\n.endc\n.end\n")
 

@@ -62,6 +62,7 @@ sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "tables"))
 import eye                      # noqa: E402
 import spice_run as sr          # noqa: E402
+from slicer_threshold import CK_HI_BELOW  # noqa: E402  (the slicer clock level)
 import txgen                    # noqa: E402
 
 UI = txgen.UI                   # 100 ps
@@ -347,7 +348,7 @@ def measure_noise_fe(c, folder, boost):
             "xctle padp padn fep fen b0 b1 vbt vcca vdda 0 ctle\n"
             "xbias iref vbt vbn vcca vdda 0 vbp bias\n"
             f"vb0 b0 0 {vb[0]}\nvb1 b1 0 {vb[1]}\n"
-            f"vckp ckst_p 0 {c['vcc'] - 0.9}\nvckn ckst_n 0 {c['vcc'] - 1.15}\n" +
+            f"vckp ckst_p 0 {c['vcc'] - CK_HI_BELOW:.4f}\nvckn ckst_n 0 {c['vcc'] - CK_HI_BELOW - 0.25:.4f}\n" +
             lane.frontend_load("", "fep", "fen", "ckst_p", "ckst_n") +
             ".control\n"
             f"noise v(fep,fen) vtxp dec {NOISE_POINTS} 1meg {NOISE_FSTOP:g}\n"
@@ -363,7 +364,8 @@ def measure_noise_slicer(c, folder):
     import slicer_threshold as st
     bits = ["vdd" if (64 >> k) & 1 else "vss" for k in range(7)]
     body = ("vvcc vcc 0 {vcc}\nvvdd vdd 0 {vdd}\nvvss vss 0 0\n" + st.bias_lines(True) +
-            "vckn ckn_s 0 {vcc-0.9}\nvckp ckp_s 0 {vcc-1.15}\nrckn ckn_s ckn 50\nrckp ckp_s ckp 50\n"
+            f"vckn ckn_s 0 {{vcc-{CK_HI_BELOW:g}}}\nvckp ckp_s 0 {{vcc-{CK_HI_BELOW + 0.25:g}}}\n"
+            "rckn ckn_s ckn 50\nrckp ckp_s ckp 50\n"
             f"vinp inp_s 0 dc {{vcc-{st.VCM_BELOW_VCC}}} ac 0.5\nvinn inn_s 0 dc {{vcc-{st.VCM_BELOW_VCC}}} ac 0.5 180\n"
             f"rsrcp inp_s inp {st.RSRC} noisy=0\nrsrcn inn_s inn {st.RSRC} noisy=0\n"
             "xs inp inn ckp ckn outp outn thp thn vbt vcc vss slicer\n"

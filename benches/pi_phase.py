@@ -190,7 +190,7 @@ rsqn srcqn ckqn 50
 {srcs}
 xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
 xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbp vddac 0 pidac
-xckb pip pin ckp ckn vbt vcc 0 ckbuf
+xckb pip pin ckp ckn vbt vcc 0 ckbuf ls=1
 * the ckbuf's load: 8 slicers' clock inputs (16 x 8 fF per side) as cmim, and 40 fF of wire
 xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
 xcl_n ckn 0 cap_cmim w=9.2u l=9.2u

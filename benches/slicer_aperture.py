@@ -63,7 +63,7 @@ def deck(includes):
            "eckp ckp_s 0 vol='v(vcca)-1.15+0.25*v(ckr)'", "eckn ckn_s 0 vol='v(vcca)-0.9-0.25*v(ckr)'",
            "rckp ckp_s ckb_inp 50", "rckn ckn_s ckb_inn 50"]
     for b in range(2):
-        out.append(f"xckb{b} ckb_inp ckb_inn ckp{b} ckn{b} vbt vcca 0 ckbuf")
+        out.append(f"xckb{b} ckb_inp ckb_inn ckp{b} ckn{b} vbt vcca 0 ckbuf ls=1   ; the slicer clock level, as xckb_de")
         out.append(f"cw_ckp{b} ckp{b} 0 40f   ; estimated wire load: the clock route to eight slicers")
         out.append(f"cw_ckn{b} ckn{b} 0 40f   ; estimated wire load: the clock route to eight slicers")
     out.append("vhi hi 0 " + r.format(V="{vdd}"))

@@ -124,6 +124,7 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run as sr  # noqa: E402
+from slicer_threshold import CK_HI_BELOW  # noqa: E402  (the slicer clock level)
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
 from lavrel_rx import ER_OFFSET_UNITS, TDAC_OFFSET_UNITS  # noqa: E402  (the tdacs' fixed offsets: the top's own)
@@ -538,8 +539,8 @@ def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
            f"vvcc vcc 0 pwl(0 0 {r} {{vcc}})", f"vvdd vdd 0 pwl(0 0 {r} {{vdd}})", "vvss vss 0 0",
            f"iref_in vcc iref pwl(0 0 {r} 100u)",
            "xbias iref vbt vbn vcc vdd vss vbp bias",
-           "* clock static at L2 through 50 ohm: ckn high, so every master tracks its input",
-           "eckn ckn_s 0 vol='v(vcc)-0.9'", "eckp ckp_s 0 vol='v(vcc)-1.15'",
+           "* clock static at the slicer clock level through 50 ohm: ckn high, so every master tracks its input",
+           f"eckn ckn_s 0 vol='v(vcc)-{CK_HI_BELOW:g}'", f"eckp ckp_s 0 vol='v(vcc)-{CK_HI_BELOW + 0.25:g}'",
            "rckn ckn_s ckn 50", "rckp ckp_s ckp 50",
            "* the slaves hold: a pull on each outn while the supplies rise leaves each one state (outp high);",
            f"* it is held to {KICK_HOLD_NS:g} ns and falls to zero by {KICK_END_NS:g} ns",

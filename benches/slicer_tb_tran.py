@@ -118,7 +118,7 @@ def circuit(clock_running, temp_c, vth_lines, vod_line, vid0, outn_drop, t0=0.0)
         out += ["* clock static: ckp low, ckn high (both masters transparent)", "vckr ckr 0 0"]
     out += ["eckp ckp_s 0 vol='v(vcc)-1.15+0.25*v(ckr)'", "eckn ckn_s 0 vol='v(vcc)-0.9-0.25*v(ckr)'",
             "rckp ckp_s ckb_inp 50", "rckn ckn_s ckb_inn 50",
-            "xckbuf ckb_inp ckb_inn ckp ckn vbt vcc vss ckbuf",
+            f"xckbuf ckb_inp ckb_inn ckp ckn vbt vcc vss ckbuf ls={CK_LS}",
             "cw_ckp ckp vss 40f     ; estimated wire load: the clock route to eight slicers (ckbuf's stated load)",
             "cw_ckn ckn vss 40f     ; estimated wire load: the clock route to eight slicers (ckbuf's stated load)"]
     out += vth_lines
@@ -181,7 +181,10 @@ def gray_nodesets(x, lsbp, lsbn, msbp, msbn, temp_c):
     return ns
 
 
-CKHI_BELOW = 0.78         # V: the ckbuf's high output below vcc, one follower VBE at 0.2 mA (static clock)
+CK_LS = 1                 # the ckbuf's level shift: the slicer clock level of the top's 5 GHz buffers
+CK_DROP = 0.19            # V: that level shift (spice/ckbuf.sp, rtop at ls=1: 0.8 mA in some 240 ohm)
+CK_AMP_SW = 0.125         # V: the ckbuf's internal swing at ls=1 (0.8 mA in its 157 ohm loads)
+CKHI_BELOW = 0.78 + CK_DROP  # V: the ckbuf's high output below vcc: one follower VBE at 0.2 mA and the shift
 
 
 def ckbuf_nodesets(x, outp, outn, temp_c):
@@ -192,11 +195,13 @@ def ckbuf_nodesets(x, outp, outn, temp_c):
     vb_pd = st._vbe(temp_c, 1.6e-3, 2)
     vb_efp = st._vbe(temp_c, 1.8e-3, 3)
     vb_efn = st._vbe(temp_c, 0.2e-3, 3)
-    return [(f"{x}.tail", f"{{vcc-0.9-{vb_in:.4f}}}"), (f"{x}.cas_p", f"{{vcc-{vb_in:.4f}}}"),
-            (f"{x}.cas_n", "{vcc-0.6}"), (f"{x}.amp_p", "{vcc-0.16}"), (f"{x}.amp_n", "{vcc}"),
-            (outp, f"{{vcc-0.16-{vb_efp:.4f}}}"), (outn, f"{{vcc-{vb_efn:.4f}}}"),
+    d, sw = CK_DROP, CK_AMP_SW
+    return [(f"{x}.tail", f"{{vcc-0.9-{vb_in:.4f}}}"), (f"{x}.ltop", f"{{vcc-{d:g}}}"),
+            (f"{x}.cas_p", f"{{vcc-{d:g}-{vb_in:.4f}}}"),
+            (f"{x}.cas_n", f"{{vcc-{d:g}-0.6}}"), (f"{x}.amp_p", f"{{vcc-{d + sw:g}}}"), (f"{x}.amp_n", f"{{vcc-{d:g}}}"),
+            (outp, f"{{vcc-{d + sw:g}-{vb_efp:.4f}}}"), (outn, f"{{vcc-{d:g}-{vb_efn:.4f}}}"),
             (f"{x}.pd_tail", f"{{vcc-0.9-{vb_pd:.4f}}}"),
-            (f"{x}.st_p_t", f"{{vcc-0.56-{vb_efp:.4f}}}"), (f"{x}.st_n_t", f"{{vcc-0.4-{vb_efn:.4f}}}"),
+            (f"{x}.st_p_t", f"{{vcc-{d + sw + 0.4:g}-{vb_efp:.4f}}}"), (f"{x}.st_n_t", f"{{vcc-{d + 0.4:g}-{vb_efn:.4f}}}"),
             (f"{x}.tail_e", "0.11"), (f"{x}.pd_te", "0.11"), (f"{x}.st_p_te", "0.11"), (f"{x}.st_n_te", "0.11")]
 
 

@@ -52,6 +52,9 @@ T_HOLD_NS = 1             # ns at -VID_SPAN before the ramp (the operating point
 TMAX_PS = 125             # ps: the largest time step, 2 mV of vid a step
 VCM_BELOW_VCC = 0.3       # V: input common mode vcc - 0.3 V, the middle of the ctle's range
 RSRC = 50                 # ohm per side: source impedance of the ctle's output order
+CK_HI_BELOW = 0.96        # V: the static clock's high level (ckn) below vcc, the slicer clock level of the
+#                           top's 5 GHz ckbufs (spice/ckbuf.sp at ls=1: out_high_drop_v 0.959 V at typ,
+#                           bench ckbuf_tb_tran); ckp 250 mV below it
 MARK = "slicer_threshold codes:"
 # the error slicer's tdac (second run): both ends, its zero's neighbourhood, the major carries
 ER_CODES = [0, 31, 32, 38, 63, 64, 95, 96, 127]
@@ -132,12 +135,12 @@ def bias_nodesets(temp_c):
 
 
 def slicer_nodesets(s, nets, temp_c, vid0, code=None, d=None, vcm_below=VCM_BELOW_VCC, outn_drop=0.46,
-                    ckhi_below=0.9, nofs=0):
+                    ckhi_below=CK_HI_BELOW, nofs=0):
     """(node, value) nodesets of slicer instance s, its tdac instance d at `code` (None: no tdac) and
     its slave outputs started with outp high. nets: the instance's (thp, thn, outp, outn) nets. vid0:
     the differential input at the operating point. outn_drop: outn below vcc at the operating point
     (0.46 V under the 1 mA start-up pull of the benches, 0.25 V without). The clock is static with ckn
-    high, ckhi_below under vcc (L2: 0.9 V from a bench source, about 0.8 V from a ckbuf). nofs: the
+    high, ckhi_below under vcc (CK_HI_BELOW from a bench source, the slicer clock level). nofs: the
     tdac's fixed offset units on the thp side (spice/tdac.sp)."""
     thp, thn, outp, outn = nets
     vbm = _vbe(temp_c, 0.6e-3)              # master pair and clock switches, 0.6 mA
@@ -232,9 +235,9 @@ def deck(codes, use_bias=None, temp_c=None, nofs=0, tmax_ps=TMAX_PS):
     if use_bias is None:
         use_bias = _have_bias()
     out.append(bias_lines(use_bias))
-    out.append("* clock static, master transparent: ckn high at L2 (vcc - 0.9 V), ckp 250 mV below,\n"
-               "* each through 50 ohm\n")
-    out.append("vckn ckn_s 0 {vcc-0.9}\nvckp ckp_s 0 {vcc-1.15}\n"
+    out.append(f"* clock static, master transparent: ckn high at the slicer clock level (vcc - {CK_HI_BELOW:g} V),\n"
+               "* ckp 250 mV below, each through 50 ohm\n")
+    out.append(f"vckn ckn_s 0 {{vcc-{CK_HI_BELOW:g}}}\nvckp ckp_s 0 {{vcc-{CK_HI_BELOW + 0.25:g}}}\n"
                "rckn ckn_s ckn 50\nrckp ckp_s ckp 50\n")
     out.append(f"* differential input vid about a common mode vcc - {VCM_BELOW_VCC} V, {RSRC} ohm per side\n")
     th, tr = T_HOLD_NS, T_RAMP_NS

@@ -36,12 +36,22 @@
 *   Largest base-collector bias 0.23 V (tails 0.21 V), largest VCE 1.36 V (fast).
 * Proven by: benches/ckbuf_tb_tran.sp
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
-.subckt ckbuf inp inn outp outn vbt vcc vss m_pd=16
+.subckt ckbuf inp inn outp outn vbt vcc vss m_pd=16 ls=0
 .param nx_in=2                ; input pair: 0.8 mA, 0.4 mA per emitter, near peak fT when switched
 .param nx_cas=2               ; cascodes: hold the pair's VCE near one VBE
 .param m_in=8                 ; input pair tail, 8 x 100 uA tail units
-.param rl_w=2u rl_l=1.3u      ; loads, 200 ohm: 0.8 mA x 200 ohm = 160 mV inside; the followers add
+.param rl_w=2u              ; loads, 2 um wide rppd
+.param rl_l0=1.3u             ; ls=0: 200 ohm: 0.8 mA x 200 ohm = 160 mV inside; the followers add
 +                             ; about 90 mV (VBE at 0.2 mA against 1.8 mA), 250 mV per side out
+.param rl_l1=0.95u            ; ls=1: 157 ohm, 125 mV inside: the pull-down pair's base (the L2 input high)
++                             ; against its collector (the output low) is the level shift plus this swing
+.param rl_l={rl_l0+ls*(rl_l1-rl_l0)}
+* rtop: the level shift, an rppd from vcc to the loads' top (ltop), which carries the input pair's whole
+*   tail (0.8 mA, the same in either state, so ltop is quiet). ls=0: a stub of 40 in parallel (w=2u
+*   l=0.5u, about 2.5 ohm, 2 mV); ls=1: w=2u l=1.6u, about 240 ohm, 0.19 V: the high level 0.19 V below L2.
+.param rtop_w=2u
+.param rtop_l={0.5u+ls*1.1u}
+.param rtop_m={40-39*ls}
 .param nx_ef=3                ; output followers: up to 1.8 mA on a falling edge and about 2 mA
 +                             ; charging 168 fF on a rising one (Nx=3 is 1 ps faster than Nx=2)
 .param m_ef=2                 ; standing follower tails, 2 x 100 uA each: hold the high side's
@@ -57,10 +67,11 @@
 * input pair (non-inverting: inp high pulls amp_n low)
 xqin_p  cas_n inp tail vss npn13G2 Nx={nx_in}
 xqin_n  cas_p inn tail vss npn13G2 Nx={nx_in}
-xqcas_p amp_p vcc cas_p vss npn13G2 Nx={nx_cas}
-xqcas_n amp_n vcc cas_n vss npn13G2 Nx={nx_cas}
-xrl_p   vcc amp_p vss rppd w={rl_w} l={rl_l} b=0
-xrl_n   vcc amp_n vss rppd w={rl_w} l={rl_l} b=0
+xqcas_p amp_p ltop cas_p vss npn13G2 Nx={nx_cas}
+xqcas_n amp_n ltop cas_n vss npn13G2 Nx={nx_cas}
+xrtop   vcc ltop vss rppd w={rtop_w} l={rtop_l} b=0 m={rtop_m}
+xrl_p   ltop amp_p vss rppd w={rl_w} l={rl_l} b=0
+xrl_n   ltop amp_n vss rppd w={rl_w} l={rl_l} b=0
 xqtail  tail vbt tail_e vss npn13G2 Nx=1 m={m_in}
 xrtail  tail_e vss vss rppd w={re_w} l={re_l} b=0 m={m_in}
 

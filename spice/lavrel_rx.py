@@ -46,6 +46,11 @@ TDAC_OFFSET_UNITS = {"er": ER_OFFSET_UNITS, "e2": OUTER_OFFSET_UNITS, "o2": OUTE
 # 5 GHz buffers keep the block's 16; the 2.5 GHz and 1.25 GHz buffers carry only what the edges of their
 # own loads need at slow (benches/ckbuf_tb_tran.sp benches each speed with its real fan-out and driver).
 CKBUF_M_PD = {"de": 16, "do": 16, "e": 16, "25e": 11, "25o": 11, "125a": 12, "125b": 12}
+# Level shift of each clock buffer (spice/ckbuf.sp, instance parameter ls): the three 5 GHz buffers, which
+# clock the nine slicers (and div2 #1 on ckde), give the slicer clock level, its high some 0.19 V below L2
+# (docs/interfaces.md): the slicer master's input-side clock switches have their collectors one VBE below
+# the data, and at L2 their base-collector bias reached 0.575 V in the lane at typ. The others give L2.
+CKBUF_LS = {"de": 1, "do": 1, "e": 1, "25e": 0, "25o": 0, "125a": 0, "125b": 0}
 
 # Estimated wire loads of the clock nets (no layout of the top exists). The clock nets driven by a PI or a
 # ckbuf output get their route here, one cap_cmim per side to vss: the route runs along the cells that the
@@ -121,8 +126,10 @@ def wire_lines(body):
 
 
 def ckbuf_line(tag, inp, out):
-    """One clock buffer instance: input pair inp, output pair out, pull-down tail CKBUF_M_PD[tag]."""
-    return f"xckb_{tag} {inp}_p {inp}_n {out}_p {out}_n vbt vcc vss ckbuf m_pd={CKBUF_M_PD[tag]}\n"
+    """One clock buffer instance: input pair inp, output pair out, pull-down tail CKBUF_M_PD[tag], level
+    shift CKBUF_LS[tag]."""
+    return (f"xckb_{tag} {inp}_p {inp}_n {out}_p {out}_n vbt vcc vss ckbuf m_pd={CKBUF_M_PD[tag]}"
+            f" ls={CKBUF_LS[tag]}\n")
 
 
 def ports():

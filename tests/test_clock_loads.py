@@ -61,13 +61,20 @@ def test_every_clock_net_has_its_wire_on_both_sides():
     assert not [ln for ln in lines if re.match(r"^c\w*\s", ln, re.I)]
 
 
-def test_ckbuf_instances_carry_their_m_pd():
+def test_ckbuf_instances_carry_their_m_pd_and_level_shift():
     inst = {n: (nodes, cell) for n, nodes, cell in lavrel_rx.instances(lavrel_rx.text())}
     text = lavrel_rx.text()
+    assert sorted(lavrel_rx.CKBUF_M_PD) == sorted(lavrel_rx.CKBUF_LS)
     for tag, m in lavrel_rx.CKBUF_M_PD.items():
         assert f"xckb_{tag}" in inst
         line = next(ln for ln in text.splitlines() if ln.startswith(f"xckb_{tag} "))
-        assert line.endswith(f" ckbuf m_pd={m}"), line
+        assert line.endswith(f" ckbuf m_pd={m} ls={lavrel_rx.CKBUF_LS[tag]}"), line
+    # the buffers that clock the slicers give the slicer clock level, the others L2
+    slicer_clocks = {nodes[2].rsplit("_", 1)[0] for nodes, cell in inst.values() if cell == "slicer"}
+    for name, (nodes, cell) in inst.items():
+        if cell == "ckbuf":
+            tag = name[len("xckb_"):]
+            assert lavrel_rx.CKBUF_LS[tag] == (1 if nodes[2].rsplit("_", 1)[0] in slicer_clocks else 0), name
 
 
 def test_ckbuf_bench_copies_the_top():
@@ -79,6 +86,8 @@ def test_ckbuf_bench_copies_the_top():
     assert int(par["m_pd5"]) == m["de"]
     assert int(par["m_pd25"]) == m["25e"]
     assert int(par["m_pd125"]) == m["125a"]
+    assert int(par["ls5"]) == lavrel_rx.CKBUF_LS["de"]
+    assert "xdut25 " in deck and "xdut125 " in deck and not lavrel_rx.CKBUF_LS["25e"] and not lavrel_rx.CKBUF_LS["125a"]
     w = lavrel_rx.clock_wire_loads(lavrel_rx.text())
     for key, net in (("cw5", "ckde"), ("cw25", "k25e"), ("cw125", "k125a")):
         assert par[key] == f"{w[net][3]:g}u", (key, par[key], w[net][3])
