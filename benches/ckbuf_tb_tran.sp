@@ -39,7 +39,7 @@
 .param vl2_sw=0.25       ; L2 swing per side
 .param vcm_sl=0.3        ; slicer data common mode below vcc, the middle of the ctle's range
 * pull-down tails of the duts, as spice/lavrel_rx.py CKBUF_M_PD (de, 25e and 25o, 125a and 125b)
-.param m_pd5=16 m_pd25=11 m_pd125=12
+.param m_pd5=13 m_pd25=11 m_pd125=12
 * level shift of the 5 GHz dut, as spice/lavrel_rx.py CKBUF_LS (xckb_de: 1, the slicer clock level)
 .param ls5=1
 * estimated wire loads of ckde, k25e, k125a, as spice/lavrel_rx.py: cmim sides (42, 50, 100 fF)

@@ -51,7 +51,7 @@ xqt5p ci5p vbt t5p 0 npn13G2 Nx=1 m=5
 xrt5p t5p 0 0 rppd w=1u l=4u b=0 m=5
 xqt5n ci5n vbt t5n 0 npn13G2 Nx=1 m=5
 xrt5n t5n 0 0 rppd w=1u l=4u b=0 m=5
-xcb5 ci5p ci5n ck5p ck5n vbt vcc 0 ckbuf ls=1   ; the slicer clock level of ckde (spice/lavrel_rx.py CKBUF_LS)
+xcb5 ci5p ci5n ck5p ck5n vbt vcc 0 ckbuf m_pd=13 ls=1   ; as xckb_de (spice/lavrel_rx.py CKBUF_M_PD, CKBUF_LS): the slicer clock level
 
 * 2.5 GHz clock, the same way
 vck25p src25p 0 pulse({vcc-0.25} {vcc} 0 {tr_ck} {tr_ck} {tck25/2-tr_ck} {tck25})

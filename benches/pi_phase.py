@@ -34,6 +34,8 @@ sys.path.insert(0, os.path.join(ROOT, "tables"))
 
 import spice_run  # noqa: E402  (the project's run plumbing: corner files, one-thread ngspice)
 from pi_codes import read_table  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from lavrel_rx import CKBUF_LS, CKBUF_M_PD  # noqa: E402  (the top's 5 GHz clock buffer, xckb_de)
 
 F_CK = 5e9               # I/Q clock
 T_CK = 1.0 / F_CK        # 200 ps
@@ -190,7 +192,7 @@ rsqn srcqn ckqn 50
 {srcs}
 xpi ckip ckin ckqp ckqn pip pin tip tin tqp tqn vbt vccpi 0 pi
 xdac si sq wi0 wi1 wi2 wi3 wi4 wi5 wq0 wq1 wq2 wq3 wq4 wq5 tip tin tqp tqn vbp vddac 0 pidac
-xckb pip pin ckp ckn vbt vcc 0 ckbuf ls=1
+xckb pip pin ckp ckn vbt vcc 0 ckbuf m_pd={CKBUF_M_PD['de']} ls={CKBUF_LS['de']}
 * the ckbuf's load: 8 slicers' clock inputs (16 x 8 fF per side) as cmim, and 40 fF of wire
 xcl_p ckp 0 cap_cmim w=9.2u l=9.2u
 xcl_n ckn 0 cap_cmim w=9.2u l=9.2u

@@ -26,6 +26,8 @@ import numpy as np
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import spice_run as sr  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from lavrel_rx import CKBUF_LS, CKBUF_M_PD  # noqa: E402  (the top's 5 GHz clock buffer, xckb_de)
 
 TPER = 200e-12               # 5 GHz clock
 TRAMP = 20e-12               # clock and step ramps, 0 to 100 %
@@ -63,7 +65,7 @@ def deck(includes):
            "eckp ckp_s 0 vol='v(vcca)-1.15+0.25*v(ckr)'", "eckn ckn_s 0 vol='v(vcca)-0.9-0.25*v(ckr)'",
            "rckp ckp_s ckb_inp 50", "rckn ckn_s ckb_inn 50"]
     for b in range(2):
-        out.append(f"xckb{b} ckb_inp ckb_inn ckp{b} ckn{b} vbt vcca 0 ckbuf ls=1   ; the slicer clock level, as xckb_de")
+        out.append(f"xckb{b} ckb_inp ckb_inn ckp{b} ckn{b} vbt vcca 0 ckbuf m_pd={CKBUF_M_PD['de']} ls={CKBUF_LS['de']}   ; as xckb_de")
         out.append(f"cw_ckp{b} ckp{b} 0 40f   ; estimated wire load: the clock route to eight slicers")
         out.append(f"cw_ckn{b} ckn{b} 0 40f   ; estimated wire load: the clock route to eight slicers")
     out.append("vhi hi 0 " + r.format(V="{vdd}"))

@@ -52,6 +52,8 @@ import numpy as np
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import slicer_threshold as st  # noqa: E402
 import spice_run as sr  # noqa: E402
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "spice"))
+from lavrel_rx import CKBUF_LS, CKBUF_M_PD  # noqa: E402  (the top's 5 GHz clock buffer, xckb_de)
 
 TPER = 200e-12            # 5 GHz clock
 TRAMP = 20e-12            # clock and data ramps, 0 to 100 %
@@ -118,7 +120,7 @@ def circuit(clock_running, temp_c, vth_lines, vod_line, vid0, outn_drop, t0=0.0)
         out += ["* clock static: ckp low, ckn high (both masters transparent)", "vckr ckr 0 0"]
     out += ["eckp ckp_s 0 vol='v(vcc)-1.15+0.25*v(ckr)'", "eckn ckn_s 0 vol='v(vcc)-0.9-0.25*v(ckr)'",
             "rckp ckp_s ckb_inp 50", "rckn ckn_s ckb_inn 50",
-            f"xckbuf ckb_inp ckb_inn ckp ckn vbt vcc vss ckbuf ls={CK_LS}",
+            f"xckbuf ckb_inp ckb_inn ckp ckn vbt vcc vss ckbuf m_pd={CKBUF_M_PD['de']} ls={CKBUF_LS['de']}",
             "cw_ckp ckp vss 40f     ; estimated wire load: the clock route to eight slicers (ckbuf's stated load)",
             "cw_ckn ckn vss 40f     ; estimated wire load: the clock route to eight slicers (ckbuf's stated load)"]
     out += vth_lines
@@ -181,8 +183,8 @@ def gray_nodesets(x, lsbp, lsbn, msbp, msbn, temp_c):
     return ns
 
 
-CK_LS = 1                 # the ckbuf's level shift: the slicer clock level of the top's 5 GHz buffers
-CK_DROP = 0.19            # V: that level shift (spice/ckbuf.sp, rtop at ls=1: 0.8 mA in some 240 ohm)
+# the ckbuf is the top's xckb_de (m_pd and ls of spice/lavrel_rx.py): the slicer clock level
+CK_DROP = 0.2             # V: its level shift (spice/ckbuf.sp, rtop at ls=1: 0.8 mA in some 253 ohm)
 CK_AMP_SW = 0.125         # V: the ckbuf's internal swing at ls=1 (0.8 mA in its 157 ohm loads)
 CKHI_BELOW = 0.78 + CK_DROP  # V: the ckbuf's high output below vcc: one follower VBE at 0.2 mA and the shift
 

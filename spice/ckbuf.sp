@@ -1,39 +1,49 @@
 * ckbuf: CML clock buffer of the Lavrel receive slice, for a fan-out of latch clock inputs
 * Topology: one npn13G2 differential pair (tail from vbt) with an npn13G2 cascode per side (base
-*   at vcc: an L2-driven pair would otherwise see 2 VBE, 1.8 V, across it) into rppd loads, then an
-*   npn13G2 emitter follower per side to level L2. Each follower has a small standing tail; the
-*   pull-down current is a second npn13G2 pair driven by the buffer's own input, which steers its
-*   tail into the output that is falling (outp pulled down while inn is high). A plain follower
+*   at ltop: an L2-driven pair would otherwise see 2 VBE, 1.8 V, across it) into rppd loads from ltop,
+*   then an npn13G2 emitter follower per side to the output level. Each follower has a small standing
+*   tail; the pull-down current is a second npn13G2 pair driven by the buffer's own input, which steers
+*   its tail into the output that is falling (outp pulled down while inn is high). A plain follower
 *   needs about 1.4 mA per side to slew 168 fF in 25 ps; steering gives the falling side that
-*   current from one shared tail.
-* Ports: inp inn outp outn vbt vcc vss  (as the project's block list); instance parameter m_pd
+*   current from one shared tail. ltop is vcc less the level shift (rtop, below).
+* Ports: inp inn outp outn vbt vcc vss  (as the project's block list); instance parameters m_pd, ls
 *   m_pd: the pull-down tail in 100 uA units (default 16). The falling side carries m_pd x 100 uA plus
 *   its standing 0.2 mA; the follower's VBE step between the two currents is part of the swing per
 *   side, so a smaller m_pd gives slower falling edges and a smaller swing. spice/lavrel_rx.py gives
 *   each instance the m_pd of its speed: 16 at 5 GHz, 11 at 2.5 GHz, 12 at 1.25 GHz.
+*   ls: the output level. ls=0 (default): L2 (high vcc - VBE), the 2.5 and 1.25 GHz buffers. ls=1: the
+*   slicer clock level (docs/interfaces.md), its high 0.19 V below L2 and 125 mV of internal swing, the
+*   three 5 GHz buffers that clock the slicers and div2 #1. The slicer master's input-side clock switches
+*   have their collectors on the input pair's emitters, one VBE below the data (vcc - 0.3 V less half the
+*   input): at L2 their forward base-collector bias reached 0.575 V in the lane at typ (limit 0.4 V).
+*   The shift cannot be larger: the pull-down pair's base takes the L2 input high and its collector the
+*   output low, so its base-collector bias is the shift plus the internal swing plus the undershoot of
+*   the falling edge (0.22 V at ls=0 in the lane); hence the smaller loads at ls=1.
 * Must give, into the real fan-out of its net in the top (spice/lavrel_rx.py, with its estimated wire
-*   loads): L2 levels, at least 200 mV per side settled; 10-90 % differential edges at slow of at most a
+*   loads): at ls=0 L2 levels, at least 200 mV per side settled; at ls=1 the slicer clock level, at
+*   least 150 mV per side settled; 10-90 % differential edges at slow of at most a
 *   quarter of the half period: 50 ps at 2.5 GHz (xckb_25e: four dmx12, div2 #2, 50 fF of wire) and
 *   100 ps at 1.25 GHz (xckb_125a: eight dmx12, two cml2cmos, 100 fF). At 5 GHz (xckb_de: four
 *   slicers, div2 #1, 42 fF; xckb_do and xckb_e drive three and two slicers) 25 ps was asked and is
-*   NOT met at slow: 31.4 ps (below). Its rising side, the follower into the slicers' clock switches,
-*   is the slow one, and it overshoots by some 30 mV into the slicers' bases. The slicers' own figures
-*   were measured behind this buffer with eight slicers and 40 fF on it (benches/slicer_tb_tran.py).
+*   NOT met at slow: 28.3 ps (below). Its falling side undershoots by some 60 mV (the pull-down's
+*   1.6 mA) and its rising side overshoots by some 10 mV into the slicers' bases.
 *   Input: L2 at 250 mV per side (not L1: the pull-down pair's bases take the input, and at L1 it
 *   would saturate); input capacitance, estimated, not simulated: about 25 fF per side (two Nx=2
 *   bases, amplifier and pull-down pair).
-* Measured (benches/ckbuf_tb_tran.sp, schematic, commit 0f2bab0 (m_pd 10 at 1.25 GHz); typ / slow /
-*   fast; slow_cold not run on this bench's final window; each speed driven and loaded as in the top;
-*   swing per side settled, read from the run's waveforms, the bench's swing_mv being peak to peak):
-*   5 GHz, m_pd 16: rise 23.6 / 31.4 / 21.6 ps, fall 24.1 / 29.4 / 22.0 ps, delay 8.7 / 11.6 / 6.9 ps,
-*     swing 235 / 261 / 212 mV, vcc 2.77 / 2.70 / 2.79 mA.
-*   2.5 GHz, m_pd 11: rise 36.4 / 48.7 / 28.7 ps, delay 12.6 / 17.5 / 9.5 ps, swing 226 / 248 / 204 mV,
-*     vcc 2.27 / 2.20 / 2.29 mA.
-*   1.25 GHz, m_pd 10: rise 65.0 / 87.3 / 48.9 ps, delay 21.7 / 30.4 / 16.3 ps, swing 220 / 239 / 199 mV
-*     (below 200 mV at fast: hence m_pd 12), vcc 2.18 / 2.12 / 2.19 mA.
-*   1.25 GHz, m_pd 12 (commit 7550eea, fast only): rise 44.7 ps, delay 15.2 ps, swing 205 mV, vcc 2.39 mA
-*     (at typ and slow not run: its edges lie between those of m_pd 10 and 16).
-*   Largest base-collector bias 0.23 V (tails 0.21 V), largest VCE 1.36 V (fast).
+* Measured (benches/ckbuf_tb_tran.sp, schematic, commit 2dcad62; typ / slow / slow_cold / fast; each
+*   speed driven and loaded as in the top; swing per side settled, read from the run's waveforms just
+*   before each input edge, the bench's swing_mv being peak to peak):
+*   5 GHz, m_pd 16, ls=1: rise 22.2 / 28.3 / 24.5 / 21.6 ps, fall 22.1 / 27.2 / 23.8 / 21.6 ps, delay
+*     7.9 / 10.5 / 8.3 / 6.3 ps, settled swing 189 / 210 / 195 / 164 mV (peak to peak 256 / 256 / 263 /
+*     253 mV), high 0.959 / 0.903 / 1.027 / 0.978 V below vcc, vcc 2.77 / 2.70 / 2.76 / 2.79 mA.
+*   2.5 GHz, m_pd 11, ls=0: rise 34.8 / 48.1 / 38.2 / 27.2 ps, delay 12.9 / 17.8 / 13.6 / 9.8 ps, swing
+*     (peak to peak) 235 / 257 / 245 / 214 mV, high 0.775 / 0.698 / 0.828 / 0.815 V below vcc, vcc 2.27 /
+*     2.20 / 2.26 / 2.29 mA.
+*   1.25 GHz, m_pd 12, ls=0: rise 59.5 / 82.8 / 63.8 / 45.2 ps, delay 20.1 / 28.0 / 21.3 / 15.1 ps,
+*     swing (peak to peak) 236 / 255 / 244 / 213 mV, vcc 2.37 / 2.31 / 2.36 / 2.39 mA.
+*   Largest base-collector bias 0.369 / 0.315 / 0.443 / 0.386 V, the 5 GHz buffer's pull-down pair (the
+*   bench's input high is vcc - 0.85 V at every corner, some 0.08 V above a PI's at slow_cold), tails
+*   0.214 / 0.208 / 0.450 / 0.151 V, largest VCE 1.226 / 1.165 / 1.293 / 1.356 V.
 * Proven by: benches/ckbuf_tb_tran.sp
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
 .subckt ckbuf inp inn outp outn vbt vcc vss m_pd=16 ls=0
@@ -48,9 +58,10 @@
 .param rl_l={rl_l0+ls*(rl_l1-rl_l0)}
 * rtop: the level shift, an rppd from vcc to the loads' top (ltop), which carries the input pair's whole
 *   tail (0.8 mA, the same in either state, so ltop is quiet). ls=0: a stub of 40 in parallel (w=2u
-*   l=0.5u, about 2.5 ohm, 2 mV); ls=1: w=2u l=1.6u, about 240 ohm, 0.19 V: the high level 0.19 V below L2.
+*   l=0.5u, about 2.5 ohm, 2 mV); ls=1: w=2u l=1.7u, about 253 ohm, 0.2 V: the high level 0.2 V below L2
+*   (l=1.6u, 0.19 V, left the slicers' input-side clock switches at 0.397 V in the lane at typ).
 .param rtop_w=2u
-.param rtop_l={0.5u+ls*1.1u}
+.param rtop_l={0.5u+ls*1.2u}
 .param rtop_m={40-39*ls}
 .param nx_ef=3                ; output followers: up to 1.8 mA on a falling edge and about 2 mA
 +                             ; charging 168 fF on a rising one (Nx=3 is 1 ps faster than Nx=2)

@@ -8,18 +8,27 @@ Each block's header says how it meets these; the block benches prove it at each 
 - `vcc` 2.5 V (2.375 to 2.625) for npn13G2 CML; `vdd` 1.2 V (1.14 to 1.26) for sg13_lv CMOS; `vss` 0 V.
 - No sg13_lv device sees more than 1.32 V between any two terminals: an NMOS that sinks current from a
   node of the 2.5 V domain does so through an npn13G2 cascode whose base sits at `vdd`.
-- No npn13G2 of the signal path saturates: base-collector forward bias at most 0.4 V at `slow_cold`
-  (-20 C, VBE about 0.94 V at 1 mA) and at `slow` (110 C). VCE of any npn13G2 at most 1.6 V (its
-  model's vce_max).
+- No npn13G2 saturates: base-collector forward bias at most 0.4 V at `typ` and `slow` (110 C), the
+  specification's device-limit row over the lane. At `slow_cold` (-20 C, VBE about 0.94 V at 1 mA), where
+  the same bias injects picoamps, the aim is the same; the slicers' tails under the slicer clock level
+  and some devices in the clock path exceed it there (signoff/pending, slicer_tail_vbc). VCE of any
+  npn13G2 at most 1.6 V (its model's vce_max).
 
 ## CML levels
 | level | used by | high | low (per side) | made by |
 |---|---|---|---|---|
 | L1, data | slicer outputs, gray in/out, dmx12 d and q | `vcc` | `vcc` - 0.25 V | rppd loads to `vcc` |
-| L2, clock | pi outputs, ckbuf in/out, slicer ck, dmx12 ck, div2 ck/out/oq | `vcc` - VBE | `vcc` - VBE - 0.25 V | an emitter follower after an L1 stage |
+| L2, clock | pi outputs, ckbuf in/out, dmx12 ck, div2 ck/out/oq | `vcc` - VBE | `vcc` - VBE - 0.25 V | an emitter follower after an L1 stage |
+| slicer clock | the 5 GHz ckbuf outputs (`ls=1`): slicer ck, div2 #1 ck | `vcc` - VBE - 0.19 V | about 0.19 V below its high | an emitter follower after an L1 stage whose loads hang 0.19 V below `vcc` |
 | front end | ctle outputs = slicer data inputs | common mode `vcc` - 0.25 to `vcc` - 0.35 V, linear | | ctle loads |
 
-- Swing is 250 mV per side (500 mVppd differential) nominal; at least 200 mV per side at every corner.
+- Swing is 250 mV per side (500 mVppd differential) nominal; at least 200 mV per side at every corner;
+  the slicer clock at least 150 mV per side settled (its clock pairs are fully steered by 100 mV).
+- The slicer clock level: the slicer master's input-side clock switches have their collectors on the
+  input pair's emitters, one VBE below the data; at L2 their forward base-collector bias reached 0.575 V
+  in the lane. The 5 GHz ckbufs (spice/ckbuf.sp, `ls=1`) hang their loads 0.19 V below `vcc`, which
+  the pull-down pair's bias (the L2 input's high against the output's low) allows with 125 mV of
+  internal swing.
 - A block input that takes L1 or L2 works over the other corners' levels too (VBE moves by about
   +-0.1 V between -20 and 110 C).
 - `cml2cmos` takes one CML level per instance, set by its instance parameter `lvl`: `lvl=1` for L1 (the
