@@ -53,8 +53,8 @@ TMAX_PS = 125             # ps: the largest time step, 2 mV of vid a step
 VCM_BELOW_VCC = 0.3       # V: input common mode vcc - 0.3 V, the middle of the ctle's range
 RSRC = 50                 # ohm per side: source impedance of the ctle's output order
 CK_HI_BELOW = 0.97        # V: the static clock's high level (ckn) below vcc, the slicer clock level of the
-#                           top's 5 GHz ckbufs (spice/ckbuf.sp at ls=1: out_high_drop_v 0.959 V at typ,
-#                           bench ckbuf_tb_tran); ckp 250 mV below it
+#                           top's 5 GHz ckbufs (spice/ckbuf.sp at ls=1: out_high_drop_v 0.968 V at typ,
+#                           bench ckbuf_tb_tran on e537bb5); ckp 250 mV below it
 MARK = "slicer_threshold codes:"
 # the error slicer's tdac (second run): both ends, its zero's neighbourhood, the major carries
 ER_CODES = [0, 31, 32, 38, 63, 64, 95, 96, 127]

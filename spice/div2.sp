@@ -4,7 +4,7 @@
 *   loads to vcc. The master (m) is transparent while ckp is low, the slave (s) while ckp is high; the
 *   master takes the slave's output inverted. Emitter followers give both latches' outputs at L2.
 * Ports: ckp ckn outp outn vbt vcc vss oqp oqn
-*   ckp ckn: clock in: 5 GHz at the slicer clock level (0.19 V below L2, docs/interfaces.md) from
+*   ckp ckn: clock in: 5 GHz at the slicer clock level (0.2 V below L2, docs/interfaces.md) from
 *     xckb_de for the first divider, 2.5 GHz at L2 for the second level.
 *   outp outn: the slave latch through followers, L2; changes just after ckp rises.
 *   vbt: tail unit base line from bias. vcc, vss: 2.5 V CML supply and ground.
@@ -21,12 +21,12 @@
 * Levels: latch outputs sit at L1 (vcc high, vcc - 0.25 V low); track and hold pairs take L1, so their
 *   emitters sit near vcc - 1 VBE - 0.1 V and the clock pair's bases (L2, about vcc - VBE) keep their
 *   base-collector junction near zero bias: no npn of the signal path saturates. At the slicer clock
-*   level (the first divider) the clock pair sits 0.19 V lower and its tails' collectors with it.
-* Measured (benches/div2_tb_tran.sp, schematic, the 5 GHz divider behind a ckbuf at ls=1, commit 2dcad62;
-*   typ / slow / slow_cold / fast): divides at 5 and
-*   2.5 GHz at every corner; vcc 1.771 / 1.721 / 1.763 / 1.787 mA; largest forward base-collector bias
-*   0.262 / 0.277 / 0.286 / 0.243 V, its tails 0.262 / 0.206 / 0.558 / 0.212 V (the 5 GHz divider's at
-*   slow_cold: signoff/pending, slicer_tail_vbc); largest VCE 1.403 / 1.323 / 1.201 / 1.519 V.
+*   level (the first divider) the clock pair sits 0.2 V lower and its tails' collectors with it.
+* Measured (benches/div2_tb_tran.sp, schematic, the 5 GHz divider behind a ckbuf at m_pd 13, ls=1 as
+*   xckb_de, commit e537bb5; typ / slow / slow_cold / fast): divides at 5 and 2.5 GHz at every corner; vcc
+*   1.771 / 1.721 / 1.763 / 1.787 mA; largest forward base-collector bias 0.263 / 0.277 / 0.287 / 0.244 V,
+*   its tails 0.269 / 0.212 / 0.567 / 0.220 V (the 5 GHz divider's at slow_cold: signoff/pending,
+*   slicer_tail_vbc); largest VCE 1.402 / 1.322 / 1.200 / 1.519 V.
 .subckt div2 ckp ckn outp outn vbt vcc vss oqp oqn
 .param n_latch=5      ; latch tail: 5 tail units = 0.5 mA, toggles at 2.5 GHz with a wide margin
 .param rl_w=1u        ; rppd load width: 1 um, to keep the load's area capacitance small

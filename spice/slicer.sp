@@ -23,7 +23,7 @@
 *   and slicer A (code 64) missed +10 mV after -300 mV (debug run of the slicer_tb_tran deck, typ).
 * Ports: inp inn ckp ckn outp outn thp thn vbt vcc vss  (as docs/blocks.md)
 *   inp/inn: data from the ctle, common mode vcc - 0.25 to vcc - 0.35 V.
-*   ckp/ckn: clock at level L2 (high vcc - VBE, 250 mV per side).
+*   ckp/ckn: clock at the slicer clock level (high vcc - VBE - 0.2 V, 150 to 200 mV per side settled).
 *   outp/outn: level L1 (high vcc, low vcc - 0.25 V), outp high when the sample was above threshold.
 *   thp/thn: the threshold inputs, the emitters of the master's input pair: thp that of qin_n (base inn),
 *   thn that of qin_p (base inp), one VBE below the data. The tdac sinks I_thp from thp and I_thn from
@@ -31,25 +31,29 @@
 * Must give: threshold set by the tdac, linear over +-(200 + 40) mV; a 10 mV overdrive resolved to a full
 *   L1 output within the 200 ps clock period; clock to output about 40 ps; 250 mV per side into one gray
 *   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
-*   Measured (schematic, estimated wire loads; this slicer as at commit 4b3191a of branch slicerB;
-*   benches/slicer_tb_tran.py at typ, slow, slow_cold, fast, at slow with its power-up retry): clock to output 9.2, 12.4, 10.3, 7.0 ps (300 mV) and 16.1, 23.4,
-*   17.5, 11.7 ps (10 mV after -300 mV); every overdrive down to 2, 10, 1, 1 mV resolved on both
-*   slicers, both signs (at slow, slicer B at code 108 (+197 mV) misses +5, +2 and +1 mV: its master's
-*   first regeneration turns negative for them, as it does at the commit before, where the next
-*   symbol, +300 mV, then overrode its weaker latch; at typ B missed +1 mV); swing 244, 256, 263,
-*   229 mV per side, high level within 5 mV of vcc; vcc current with the tdac 2.62, 2.52, 2.57, 2.67 mA;
-*   largest VCE 1.32 V. Threshold (slicer_tb_dc, same commit and corners): LSB 4.370, 4.479, 4.025,
+*   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast on
+*   commit e537bb5, the clock through the top's xckb_de (ckbuf m_pd 13, ls=1: the slicer clock level), at
+*   typ and slow after its power-up retry): clock to output 9.5, 12.5, 10.8, 7.4 ps (300 mV) and 17.1,
+*   24.7, 18.4, 12.5 ps (10 mV after -300 mV); every overdrive down to 1, 2, 1, 1 mV resolved on both
+*   slicers, both signs (at slow one slicer misses 1 mV; with the clock at L2, commit 4b3191a of branch
+*   slicerB, slicer B at code 108 missed +5, +2 and +1 mV at slow: its master's first regeneration turned
+*   negative for them, the clock switches in forward bias); swing 246, 254, 268, 229 mV per side, high
+*   level within 9 mV of vcc; vcc current with the tdac 2.62, 2.53, 2.59, 2.66 mA;
+*   largest VCE 1.26, 1.18, 1.31, 1.29 V; largest forward base-collector bias 0.326, 0.328, 0.343, 0.336 V,
+*   its tails 0.319, 0.274, 0.621, 0.264 V (slow_cold: signoff/pending, slicer_tail_vbc).
+*   Threshold (slicer_tb_dc, commit 4b3191a and corners as before): LSB 4.370, 4.479, 4.025,
 *   4.328 mV, codes 0 and 127 at -279.7/+275.4, -286.7/+282.2, -257.7/+253.6, -277.0/+272.7 mV, INL
 *   0.02 LSB, offset below 0.03 mV (the same within 0.07 mV as with the 150 ohm load, commit 3d6fa4d).
 *   Replay of the lane's waves at typ (benches/slicer_replay.py: e0, e1, e2 at codes 6, 66, 120, 29 clock
 *   edges read 130 ps after the clock): 0 of 87 decisions wrong (7 with the 150 ohm load), the master's
 *   state at the hand-over at least 101 mV the right way; o0, o1, o2 (codes 8, 63, 121): 0 of 87 (1). slicer_mc (threshold_error, 10 samples):
-*   8.32, 9.35, 10.61, 9.27 mV at typ, slow, slow_cold, fast (9.18, 10.23, 11.80, 8.98 with the 150 ohm
-*   load, run 2).
-*   Not met: base-collector bias of the master's input-side clock switches (qck_min_a/b) reaches 0.53,
-*   0.54, 0.53, 0.52 V (slicer_tb_tran, typ, slow, slow_cold, fast, as above) with +-300 mV at the
-*   input, above the interface page's 0.4 V: their collectors, the pair's emitters, sit one VBE below
-*   data at vcc - 0.3 V less half the input, their bases at the L2 high level vcc - VBE.
+*   7.39, 7.62, 6.60, 7.98 mV at typ, slow, slow_cold, fast (commit 2dcad62, the static clock 0.96 V below
+*   vcc, the slicer clock level; 7.36, 7.62, 6.59, 7.97 mV at L2 in run 20).
+*   The master's input-side clock switches (qck_min_a/b) have their collectors on the pair's emitters, one
+*   VBE below the data (vcc - 0.3 V less half the input), their bases at the clock's high level: at L2
+*   (vcc - VBE) their forward base-collector bias reached 0.528 to 0.536 V in slicer_tb_tran and 0.575 V in
+*   the lane at typ. The slicer clock level, 0.2 V below L2 (docs/interfaces.md), takes them under the
+*   interface page's 0.4 V; its cost is the tails' collectors, 0.2 V lower: 0.621 V at slow_cold.
 * Neighbours: input capacitance per side about that of one npn13G2 Nx=1 degenerated (tens of fF);
 *   each clock input drives the bases of three npn13G2 Nx=1 switches.
 * Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.py, slicer_mc

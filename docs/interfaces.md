@@ -19,14 +19,14 @@ Each block's header says how it meets these; the block benches prove it at each 
 |---|---|---|---|---|
 | L1, data | slicer outputs, gray in/out, dmx12 d and q | `vcc` | `vcc` - 0.25 V | rppd loads to `vcc` |
 | L2, clock | pi outputs, ckbuf in/out, dmx12 ck, div2 ck/out/oq | `vcc` - VBE | `vcc` - VBE - 0.25 V | an emitter follower after an L1 stage |
-| slicer clock | the 5 GHz ckbuf outputs (`ls=1`): slicer ck, div2 #1 ck | `vcc` - VBE - 0.19 V | about 0.19 V below its high | an emitter follower after an L1 stage whose loads hang 0.19 V below `vcc` |
+| slicer clock | the 5 GHz ckbuf outputs (`ls=1`): slicer ck, div2 #1 ck | `vcc` - VBE - 0.2 V | 150 to 200 mV below its high | an emitter follower after an L1 stage whose loads hang 0.2 V below `vcc` |
 | front end | ctle outputs = slicer data inputs | common mode `vcc` - 0.25 to `vcc` - 0.35 V, linear | | ctle loads |
 
 - Swing is 250 mV per side (500 mVppd differential) nominal; at least 200 mV per side at every corner;
   the slicer clock at least 150 mV per side settled (its clock pairs are fully steered by 100 mV).
 - The slicer clock level: the slicer master's input-side clock switches have their collectors on the
   input pair's emitters, one VBE below the data; at L2 their forward base-collector bias reached 0.575 V
-  in the lane. The 5 GHz ckbufs (spice/ckbuf.sp, `ls=1`) hang their loads 0.19 V below `vcc`, which
+  in the lane. The 5 GHz ckbufs (spice/ckbuf.sp, `ls=1`, `m_pd=13`) hang their loads 0.2 V below `vcc`, which
   the pull-down pair's bias (the L2 input's high against the output's low) allows with 125 mV of
   internal swing.
 - A block input that takes L1 or L2 works over the other corners' levels too (VBE moves by about
