@@ -19,7 +19,7 @@ DAC gate load, about 60 pF).
 Run: signoff sim signoff/lavrel.toml ckw_chain_tb_tran --corner typ  (a command bench: this script writes its
 deck into $SIGNOFF_DIR, including $SIGNOFF_HEADER and $SIGNOFF_NETLIST, runs ngspice on one thread and exits
 non-zero if the simulation fails or a figure cannot be formed).
-Largest time step: the lane's (4 ps; 3 ps at fast, benches/lane.py LANE_TMAX_BY_CORNER), with the lane's
+Largest time step: the lane's (4 ps at every corner, then 3 ps; benches/lane.py LANE_TMAX), with the lane's
 KLU option; a run that stops with 'timestep too small' is run again at the next smaller step of the lane's.
 Figures (name = number):
   ckw_edges      rising edges of ckw after T_CHECK (10.5 ns, the lane's old first compared word; the lane

@@ -22,7 +22,7 @@ and over the boosts run: vce_in_max_v, vbc_in_max_v, vce_tail_max_v, vbc_tail_ma
 kit's card and the specification: VCE 1.6 V, forward VBC 0.4 V), with a text line naming the device,
 the boost and the time of each largest value. A negative VBC is reverse bias.
 Deck: benches/frontend_tb_eye.py's (bench transmitter, 100 nF coupling, channel/channel.sp, term, ctle,
-the nine slicers' inputs with their clocks held static at L2, spice/bias.sp from 100 uA), its transient
+the nine slicers' inputs with their clocks held static at the slicer clock level, spice/bias.sp from 100 uA), its transient
 step and its fallback largest steps on "timestep too small" (printed as tran_tmax_ps_b<b>).
 How to run: signoff sim signoff/lavrel.toml frontend_longrun --corner fast
 (a command bench: it includes $SIGNOFF_HEADER and $SIGNOFF_NETLIST, works in $SIGNOFF_DIR, runs ngspice

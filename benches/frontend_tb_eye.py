@@ -27,7 +27,7 @@ capacitors. The PWL starts at the mid level (0 V) and steps to the first symbol'
 it, so that the operating point charges the coupling capacitors at the signal's mean: started at the
 first symbol's level (-3), the whole waveform would sit 3 levels off at the receiver for the 5 us time
 constant of 100 nF into the term.
-Load: the nine slicers (spice/slicer.sp) with their clocks held static at level L2 through 50 ohm, the
+Load: the nine slicers (spice/slicer.sp) with their clocks held static at the slicer clock level through 50 ohm, the
 five even ones tracking (ckn high) and the four odd ones holding, as half a clock period has them; their
 threshold nodes carry no tdac here (the tdac hangs on the master's load nodes, not on the CTLE).
 Bias: spice/bias.sp from iref = 100 uA (10 Mohm source resistance).

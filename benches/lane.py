@@ -183,7 +183,7 @@ PRBS_PERIOD = 127               # PRBS7 repeats every 127 bits, so the PAM4 symb
 
 
 def frontend_load(tag, fep, fen, ck_p, ck_n):
-    """The nine slicer inputs that load the CTLE, their clocks held still at level L2 (the even slicers'
+    """The nine slicer inputs that load the CTLE, their clocks held still at the slicer clock level (the even slicers'
     masters tracking, the odd ones' holding, as at one clock phase); the tdacs load only the slicers'
     inner nodes and are left out."""
     out = []
@@ -459,9 +459,12 @@ T_VALID = 13.7e-9               # first compared word after this: dividers start
 # on the model's codes (0 errors, 166.05 mV, 0.5625 UI, 4460 CPU s on a shared machine, against 5386 at
 # 3 ps); in the .ci/run of 580aac2 (run 9), on the codes that the model of that commit found (its PI
 # deck's delays some 0.1 ps later), 4 ps stopped so at 3.23 ns and the lane fell back to 3 ps, some 9
-# minutes of wall time later. So fast runs at 3 ps from the start (docs/failures.md, The lane at fast at 4 ps).
+# minutes of wall time later. So fast ran at 3 ps from the start (docs/failures.md, The lane at fast at 4 ps)
+# until the slicer clock level: on commit 2dcad62 (fast's list set to (4 ps, 3 ps) again, signoff sim lane
+# --corner fast) 4 ps ran the whole 48.9 ns (0 errors, 2384 CPU s against 3307 at 3 ps in run 20). Fast now
+# tries 4 ps first, as the other corners do: a stop in the power-up costs some 9 minutes, a run at 3 ps some 15.
 LANE_TMAX = (4e-12, 3e-12)
-LANE_TMAX_BY_CORNER = {"fast": (3e-12,)}
+LANE_TMAX_BY_CORNER = {}
 LANE_RAMP_BY_CORNER = {"fast": 2e-9}
 LANE_OPTIONS = ".options klu\n"
 

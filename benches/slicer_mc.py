@@ -49,7 +49,7 @@ low one; where an outer level lies beyond the range (a sample's offset), the out
 extrapolated from the inner spacing (target_err_*_mv shows each target's error on er's own scale, the
 low one extrapolated from er's inner levels).
 
-Circuit: every clock static at L2 through 50 ohm with ckn high, so each master tracks its input (as
+Circuit: every clock static at the slicer clock level (benches/slicer_threshold.py CK_HI_BELOW) through 50 ohm with ckn high, so each master tracks its input (as
 slicer_tb_dc); the loads see the same clock. Each slicer has its own bench input (vcc - 0.3 V common
 mode, 50 ohm per side, the CTLE's output impedance order), so that a state can hold each at its own
 input; in the lane they share the CTLE's output, which in DC differs by the others' base currents

@@ -110,7 +110,7 @@ def circuit(clock_running, temp_c, vth_lines, vod_line, vid0, outn_drop, t0=0.0)
                "* slicer A and its tdac on their own supply sources, to measure their current",
                "vvcc_a vcc_a 0 {vcc}", "vvdd_a vdd_a 0 {vdd}", "iref_in vcc iref 100u"]
     out.append("xbias iref vbt vbn vcc vdd vss vbp bias")
-    # clock at L2: ckp_s = vcc - 1.15 V + 0.25 V * v(ckr), ckn_s = vcc - 0.9 V - 0.25 V * v(ckr)
+    # clock source at L2 (the PI's level), into the top's 5 GHz ckbuf: ckp_s = vcc - 1.15 V + 0.25 V * v(ckr), ckn_s = vcc - 0.9 V - 0.25 V * v(ckr)
     if clock_running:
         tc = T_FIRST_EDGE % TPER + t0
         out += ["* clock: ckp rises (ramp start) at %g ps + k * 200 ps, through 50 ohm into the ckbuf" % (tc * 1e12),
