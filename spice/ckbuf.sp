@@ -67,14 +67,17 @@
 .param rtop_m={40-39*ls}
 .param nx_ef=3                ; output followers: up to 1.8 mA on a falling edge and about 2 mA
 +                             ; charging 168 fF on a rising one (Nx=3 is 1 ps faster than Nx=2)
-.param m_ef=2                 ; standing follower tails, 2 x 100 uA each: hold the high side's
-+                             ; follower on, so that the high level is vcc - VBE
+.param m_ef={2+2*ls}          ; standing follower tails, 2 x 100 uA each at ls=0: hold the high side's
++                             ; follower on, so that the high level is vcc - VBE. ls=1: 4 units, so that
++                             ; the high side's VBE is some 18 mV larger (the slicers' clock switches) while
++                             ; the low side's, at m_pd units more, grows by a few mV (the pull-down pair)
 .param nx_pd=2                ; pull-down pair, driven from the input (L2: its emitters near 0.65 V)
 * m_pd (instance parameter, default 16): pull-down tail, m_pd x 100 uA, steered into the falling output;
 *   into the earlier bench load of 168 fF per side, 16 units gave 25 ps at typical, 14 gave 28 ps, 12 33 ps
-.param rdst_w=1u rdst_l=7.5u  ; drop in each standing tail, 2 kohm: 0.4 V at 0.2 mA, keeps its VCE below
-+                             ; 1.6 V when the output is high (vcc - VBE) at the fast corner. The
-+                             ; pull-down pair needs none: its emitters sit one VBE below the input
+.param rdst_w=1u              ; drop in each standing tail: 2 kohm at ls=0 (l 7.5u), 1 kohm at ls=1 (l 3.6u):
+.param rdst_l={7.5u-ls*3.9u}  ; 0.4 V at its 0.2 or 0.4 mA, keeps its VCE below 1.6 V when the output is
++                             ; high (vcc - VBE) at the fast corner. The pull-down pair needs none: its
++                             ; emitters sit one VBE below the input
 .param re_w=1u re_l=4u        ; tail unit emitter resistor, as the interface page
 
 * input pair (non-inverting: inp high pulls amp_n low)

@@ -44,10 +44,12 @@ TDAC_OFFSET_UNITS = {"er": ER_OFFSET_UNITS, "e2": OUTER_OFFSET_UNITS, "o2": OUTE
 
 # Pull-down tail of each clock buffer (spice/ckbuf.sp, instance parameter m_pd, in 100 uA tail units). The
 # 5 GHz buffers carry 13 (16 before the slicer clock level: the pull-down pair's base-collector bias grows
-# with its falling edge's undershoot, 20 mV less at 13, bench ckbuf_tb_tran at typ and slow); the 2.5 GHz
+# with its falling edge's undershoot, 20 mV less at 13, bench ckbuf_tb_tran at typ and slow), the edge
+# buffer 10 (it drives two slicers: at 13 its pull-down pair reached 0.3997 V in the lane at slow, 20 mV
+# more than the data buffers', commit e537bb5); the 2.5 GHz
 # and 1.25 GHz buffers carry only what the edges of their own loads need at slow (benches/ckbuf_tb_tran.sp
 # benches each speed with its real fan-out and driver).
-CKBUF_M_PD = {"de": 13, "do": 13, "e": 13, "25e": 11, "25o": 11, "125a": 12, "125b": 12}
+CKBUF_M_PD = {"de": 13, "do": 13, "e": 10, "25e": 11, "25o": 11, "125a": 12, "125b": 12}
 # Level shift of each clock buffer (spice/ckbuf.sp, instance parameter ls): the three 5 GHz buffers, which
 # clock the nine slicers (and div2 #1 on ckde), give the slicer clock level, its high some 0.2 V below L2
 # (docs/interfaces.md): the slicer master's input-side clock switches have their collectors one VBE below
