@@ -23,10 +23,10 @@
 *   base-collector junction near zero bias: no npn of the signal path saturates. At the slicer clock
 *   level (the first divider) the clock pair sits 0.2 V lower and its tails' collectors with it.
 * Measured (benches/div2_tb_tran.sp, schematic, the 5 GHz divider behind a ckbuf at m_pd 13, ls=1 as
-*   xckb_de, commit e537bb5; typ / slow / slow_cold / fast): divides at 5 and 2.5 GHz at every corner; vcc
-*   1.771 / 1.721 / 1.763 / 1.787 mA; largest forward base-collector bias 0.263 / 0.277 / 0.287 / 0.244 V,
-*   its tails 0.269 / 0.212 / 0.567 / 0.220 V (the 5 GHz divider's at slow_cold: signoff/pending,
-*   slicer_tail_vbc); largest VCE 1.402 / 1.322 / 1.200 / 1.519 V.
+*   xckb_de, commit 9f7145b; typ / slow / slow_cold / fast): divides at 5 and 2.5 GHz at every corner; vcc
+*   1.771 / 1.721 / 1.763 / 1.787 mA; largest forward base-collector bias 0.263 / 0.277 / 0.288 / 0.245 V,
+*   its tails 0.277 / 0.221 / 0.575 / 0.230 V (the 5 GHz divider's at slow_cold: signoff/pending,
+*   slicer_tail_vbc); largest VCE 1.400 / 1.318 / 1.198 / 1.517 V.
 .subckt div2 ckp ckn outp outn vbt vcc vss oqp oqn
 .param n_latch=5      ; latch tail: 5 tail units = 0.5 mA, toggles at 2.5 GHz with a wide margin
 .param rl_w=1u        ; rppd load width: 1 um, to keep the load's area capacitance small

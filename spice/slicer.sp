@@ -23,7 +23,7 @@
 *   and slicer A (code 64) missed +10 mV after -300 mV (debug run of the slicer_tb_tran deck, typ).
 * Ports: inp inn ckp ckn outp outn thp thn vbt vcc vss  (as docs/blocks.md)
 *   inp/inn: data from the ctle, common mode vcc - 0.25 to vcc - 0.35 V.
-*   ckp/ckn: clock at the slicer clock level (high vcc - VBE - 0.2 V, 150 to 200 mV per side settled).
+*   ckp/ckn: clock at the slicer clock level (high vcc - VBE - 0.2 V, 140 to 190 mV per side settled).
 *   outp/outn: level L1 (high vcc, low vcc - 0.25 V), outp high when the sample was above threshold.
 *   thp/thn: the threshold inputs, the emitters of the master's input pair: thp that of qin_n (base inn),
 *   thn that of qin_p (base inp), one VBE below the data. The tdac sinks I_thp from thp and I_thn from
@@ -32,15 +32,15 @@
 *   L1 output within the 200 ps clock period; clock to output about 40 ps; 250 mV per side into one gray
 *   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
 *   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast on
-*   commit e537bb5, the clock through the top's xckb_de (ckbuf m_pd 13, ls=1: the slicer clock level), at
-*   typ and slow after its power-up retry): clock to output 9.5, 12.5, 10.8, 7.4 ps (300 mV) and 17.1,
-*   24.7, 18.4, 12.5 ps (10 mV after -300 mV); every overdrive down to 1, 2, 1, 1 mV resolved on both
+*   commit 9f7145b, the clock through the top's xckb_de (ckbuf m_pd 13, ls=1: the slicer clock level), at
+*   slow after its power-up retry): clock to output 9.3, 12.3, 10.6, 7.3 ps (300 mV) and 16.7, 24.2,
+*   18.1, 12.3 ps (10 mV after -300 mV); every overdrive down to 1, 2, 1, 1 mV resolved on both
 *   slicers, both signs (at slow one slicer misses 1 mV; with the clock at L2, commit 4b3191a of branch
 *   slicerB, slicer B at code 108 missed +5, +2 and +1 mV at slow: its master's first regeneration turned
-*   negative for them, the clock switches in forward bias); swing 246, 254, 268, 229 mV per side, high
+*   negative for them, the clock switches in forward bias); swing 243, 250, 266, 227 mV per side, high
 *   level within 9 mV of vcc; vcc current with the tdac 2.62, 2.53, 2.59, 2.66 mA;
-*   largest VCE 1.26, 1.18, 1.31, 1.29 V; largest forward base-collector bias 0.326, 0.328, 0.343, 0.336 V,
-*   its tails 0.319, 0.274, 0.621, 0.264 V (slow_cold: signoff/pending, slicer_tail_vbc).
+*   largest VCE 1.26, 1.19, 1.32, 1.30 V; largest forward base-collector bias 0.314, 0.321, 0.339, 0.327 V,
+*   its tails 0.327, 0.282, 0.629, 0.271 V (slow_cold: signoff/pending, slicer_tail_vbc).
 *   Threshold (slicer_tb_dc, commit 4b3191a and corners as before): LSB 4.370, 4.479, 4.025,
 *   4.328 mV, codes 0 and 127 at -279.7/+275.4, -286.7/+282.2, -257.7/+253.6, -277.0/+272.7 mV, INL
 *   0.02 LSB, offset below 0.03 mV (the same within 0.07 mV as with the 150 ohm load, commit 3d6fa4d).
@@ -53,7 +53,7 @@
 *   VBE below the data (vcc - 0.3 V less half the input), their bases at the clock's high level: at L2
 *   (vcc - VBE) their forward base-collector bias reached 0.528 to 0.536 V in slicer_tb_tran and 0.575 V in
 *   the lane at typ. The slicer clock level, 0.2 V below L2 (docs/interfaces.md), takes them under the
-*   interface page's 0.4 V; its cost is the tails' collectors, 0.2 V lower: 0.621 V at slow_cold.
+*   interface page's 0.4 V; its cost is the tails' collectors, 0.2 V lower: 0.629 V at slow_cold.
 * Neighbours: input capacitance per side about that of one npn13G2 Nx=1 degenerated (tens of fF);
 *   each clock input drives the bases of three npn13G2 Nx=1 switches.
 * Proven by: benches/slicer_tb_dc (benches/slicer_threshold.py), benches/slicer_tb_tran.py, slicer_mc

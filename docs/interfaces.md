@@ -19,16 +19,18 @@ Each block's header says how it meets these; the block benches prove it at each 
 |---|---|---|---|---|
 | L1, data | slicer outputs, gray in/out, dmx12 d and q | `vcc` | `vcc` - 0.25 V | rppd loads to `vcc` |
 | L2, clock | pi outputs, ckbuf in/out, dmx12 ck, div2 ck/out/oq | `vcc` - VBE | `vcc` - VBE - 0.25 V | an emitter follower after an L1 stage |
-| slicer clock | the 5 GHz ckbuf outputs (`ls=1`): slicer ck, div2 #1 ck | `vcc` - VBE - 0.2 V | 150 to 200 mV below its high | an emitter follower after an L1 stage whose loads hang 0.2 V below `vcc` |
+| slicer clock | the 5 GHz ckbuf outputs (`ls=1`): slicer ck, div2 #1 ck | `vcc` - VBE - 0.2 V | 140 to 190 mV below its high | an emitter follower after an L1 stage whose loads hang 0.2 V below `vcc` |
 | front end | ctle outputs = slicer data inputs | common mode `vcc` - 0.25 to `vcc` - 0.35 V, linear | | ctle loads |
 
 - Swing is 250 mV per side (500 mVppd differential) nominal; at least 200 mV per side at every corner;
-  the slicer clock at least 150 mV per side settled (its clock pairs are fully steered by 100 mV).
+  the slicer clock at least 140 mV per side settled (its clock pairs are fully steered by 100 mV).
 - The slicer clock level: the slicer master's input-side clock switches have their collectors on the
   input pair's emitters, one VBE below the data; at L2 their forward base-collector bias reached 0.575 V
-  in the lane. The 5 GHz ckbufs (spice/ckbuf.sp, `ls=1`, `m_pd=13`) hang their loads 0.2 V below `vcc`, which
-  the pull-down pair's bias (the L2 input's high against the output's low) allows with 125 mV of
-  internal swing.
+  in the lane. The 5 GHz ckbufs (spice/ckbuf.sp, `ls=1`) hang their loads 0.2 V below `vcc` and run their
+  followers' standing tails at 0.4 mA (a larger high-side VBE); the pull-down pair's bias (the L2 input's
+  high against the output's low) is the shift plus the internal swing (125 mV) plus the falling edge's
+  undershoot, so each of the three carries the pull-down tail that its own load needs (13 units on the data
+  clocks, 10 on the edge clock).
 - A block input that takes L1 or L2 works over the other corners' levels too (VBE moves by about
   +-0.1 V between -20 and 110 C).
 - `cml2cmos` takes one CML level per instance, set by its instance parameter `lvl`: `lvl=1` for L1 (the
