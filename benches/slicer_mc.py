@@ -49,8 +49,9 @@ low one; where an outer level lies beyond the range (a sample's offset), the out
 extrapolated from the inner spacing (target_err_*_mv shows each target's error on er's own scale, the
 low one extrapolated from er's inner levels).
 
-Circuit: every clock static at the slicer clock level (benches/slicer_threshold.py CK_HI_BELOW) through 50 ohm with ckn high, so each master tracks its input (as
-slicer_tb_dc); the loads see the same clock. Each slicer has its own bench input (vcc - 0.3 V common
+Circuit: every slicer clock static at the slicer clock level (benches/slicer_threshold.py CK_HI_BELOW)
+through 50 ohm with ckn high, so each master tracks its input (as slicer_tb_dc); the dmx12 loads' clock
+static at L2 in the same phase (ckn high at vcc - 0.9 V), as their L2 clock in the top. Each slicer has its own bench input (vcc - 0.3 V common
 mode, 50 ohm per side, the CTLE's output impedance order), so that a state can hold each at its own
 input; in the lane they share the CTLE's output, which in DC differs by the others' base currents
 through that resistance only. Each code bit is a bench source through 1 kohm. Bias: spice/bias.sp from
@@ -542,6 +543,11 @@ def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
            "* clock static at the slicer clock level through 50 ohm: ckn high, so every master tracks its input",
            f"eckn ckn_s 0 vol='v(vcc)-{CK_HI_BELOW:g}'", f"eckp ckp_s 0 vol='v(vcc)-{CK_HI_BELOW + 0.25:g}'",
            "rckn ckn_s ckn 50", "rckp ckp_s ckp 50",
+           "* the dmx12 loads' clock, static at L2 (their 2.5 GHz clock in the top comes from an L2 ckbuf,",
+           "* ls=0): at the slicer clock level their tails' collectors sat 0.2 V lower, and at slow_cold sample 2",
+           "* stopped its power-up with NaN in a dmx12 tail's self-heating (run 21)",
+           "eckln ckln_s 0 vol='v(vcc)-0.9'", "ecklp cklp_s 0 vol='v(vcc)-1.15'",
+           "rckln ckln_s ckln 50", "rcklp cklp_s cklp 50",
            "* the slaves hold: a pull on each outn while the supplies rise leaves each one state (outp high);",
            f"* it is held to {KICK_HOLD_NS:g} ns and falls to zero by {KICK_END_NS:g} ns",
            f"vkenv kenv 0 pwl(0 1 {KICK_HOLD_NS:g}n 1 {KICK_END_NS:g}n 0)"]
@@ -569,7 +575,7 @@ def deck(header, netlist, vdd, pu_corner_ns=PU_CORNER_NS):
         out.append(f"xg_{ph} outp_{ph}0 outn_{ph}0 outp_{ph}1 outn_{ph}1 outp_{ph}2 outn_{ph}2 "
                    f"msbp_{ph} msbn_{ph} lsbp_{ph} lsbn_{ph} vbt vcc vss gray")
     for s in ("ee", "er", "oe"):
-        out.append(f"xm_{s} outp_{s} outn_{s} ckp ckn q0p_{s} q0n_{s} q1p_{s} q1n_{s} vbt vcc vss dmx12")
+        out.append(f"xm_{s} outp_{s} outn_{s} cklp ckln q0p_{s} q0n_{s} q1p_{s} q1n_{s} vbt vcc vss dmx12")
         # its two holding latches (a2, b1 with ckn high) start in one state, as the slaves do
         for latch in ("a2", "b1"):
             out.append(f"bkick_{s}_{latch} xm_{s}.{latch}_outn vss i='0.2m*v(vcc)/2.5*v(kenv)'")

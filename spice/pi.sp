@@ -19,11 +19,11 @@
 *   device here is one drawn device: a tail of m units is one npn13G2 of m emitters over one resistor m
 *   units wide; the wiring's capacitance comes from the extraction, so no wire load is estimated here.
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
-* Measured (bench pi, `signoff sim signoff/lavrel.toml pi --corner C`, extracted layout of commit 273c5b6
-*   with the half LSB pidac; typ / slow / slow_cold / fast): INL 1.39 / 2.05 / 1.38 / 0.73 deg, smallest
-*   step 4.94 / 4.70 / 5.01 / 5.23 deg, swing per side at least 249 / 257 / 272 / 230 mV, PI delay at code 0
-*   39.3 / 50.4 / 44.5 / 31.4 ps, vcc 3.135 / 2.873 / 2.826 / 3.444 mA (mean over codes), largest VBC of the
-*   signal path 0.349 / 0.290 / 0.291 / 0.412 V, VCE 1.33 / 1.25 / 1.15 / 1.45 V.
+* Measured (bench pi in run 21, the .ci/run of commit 5a92e1a: the extracted layout, the half LSB pidac,
+*   the PI loaded by one ckbuf as xckb_de (m_pd 13, ls=1); typ / slow / slow_cold / fast): INL 1.39 / 2.03 /
+*   1.36 / 0.70 deg, smallest step 4.94 / 4.71 / 5.01 / 5.23 deg, swing per side at least 251 / 260 / 275 /
+*   232 mV, PI delay at code 0 39.5 / 50.7 / 44.7 / 31.5 ps, vcc 3.134 / 2.872 / 2.825 / 3.443 mA (mean over
+*   codes), largest VBC of the signal path 0.349 / 0.290 / 0.292 / 0.412 V, VCE 1.33 / 1.25 / 1.15 / 1.45 V.
 .subckt pi ckip ckin ckqp ckqn outp outn tip tin tqp tqn vbt vcc vss
 .param rs_w=4u rs_l=2.45u     ; series attenuator arm, 175 ohm per side
 .param rsh_w=4u rsh_l=1.28u   ; shunt arm, 100 ohm between the sides: with the bench's 50 ohm per side,

@@ -1839,3 +1839,49 @@ divider top; taps some 0.1 V higher, a 3u comparator pair (spice/cml2cmos.sp has
   clock in), over the card's 1.6 V; vbc_fwd_max_v 0.5792 V at a slicer's input-side clock switch. Cause and
   fix of the first: the cml2cmos section above (level drops by instance kind); run 20 gives 1.403 V or less
   in the converters. The second is open (`signoff/pending`, soa_vbc).
+
+## soa_vbc, attempt 3: the slicer clock level (landed)
+- **What failed**: with the slicers clocked at L2 (high vcc - VBE), the master's input-side clock switches
+  (qck_min_a/b), whose collectors sit on the input pair's emitters one VBE below the data, were forward
+  biased 0.575 / 0.573 V in the lane at typ / slow (run 20; limit 0.4 V). Attempts 1 and 2 (an always-on
+  input pair) met it on the block bench and lost the outer slicers' hold in the lane (sections above).
+- **Fix**: the three 5 GHz ckbufs give the slicers (and div2 #1) a clock 0.2 V below L2 (spice/ckbuf.sp,
+  instance parameter ls): an rppd from vcc to the loads' top, which carries the whole 0.8 mA tail, and
+  loads of 157 ohm in place of 200. The shift has a ceiling: the pull-down pair's base takes the L2 input
+  high and its collector the output low, so its base-collector bias is the shift, the internal swing and
+  the falling edge's undershoot together (0.22 V at ls=0 in run 20's lane).
+- **Cut 1 (commit 2dcad62: 0.19 V, m_pd 16)**: the lane at typ and slow (signoff sim signoff/lavrel.toml
+  lane --corner typ / slow, schematic) 0 errors, 0.3973 V at typ (e0's input-side switch, data code 7)
+  and 0.3985 V at slow (the edge ckbuf's pull-down pair, xckb_e.xqpd_p): met by 3 and 1.5 mV. The master
+  latch pair, 0.406 V at typ in run 20, stayed below the switch. slicer_tb_tran: sensitivity 1 / 2 / 1 / 1
+  mV at typ / slow / slow_cold / fast (10 mV at slow at L2: the forward-biased switches slowed the first
+  regeneration); slicer_mc with the static clock at the new level 7.39 / 7.62 / 6.60 / 7.98 mV.
+- **A master load of 189 ohm** (rlm_l 1.2u, for the latch pair's 30 mV; on cut 1): 2 errors in the lane at
+  slow and 0.4027 V at typ (o0's switch at data code 8): not kept; the latch pair did not need it.
+- **Cut 2 (e537bb5: 0.2 V, m_pd 13 on the three)**: 0.4023 V at typ (o0's switch; the buffer's delay moved
+  the model's data code to 12, and the switch's bias moves some 5 mV with the sampling phase) and 0.3997 V
+  at slow (xckb_e's pull-down pair, 20 mV above the data buffers': it drives two slicers, a lighter load,
+  so a larger undershoot for the same pull-down): 0 errors.
+- **Cut 3 (9f7145b, landed)**: a 0.4 mA standing current in the followers at ls=1 (the high side's VBE
+  some 14 mV larger; the pull-down pair's bias 11 mV larger on the bench, ckbuf_tb_tran at typ) and 10
+  pull-down units on the edge buffer: 0.3816 V at typ (o0's switch; the buffers' worst 0.3763 V) and
+  0.3945 V at slow (xckb_e's pull-down pair; the slicers' worst 0.3598 V), 0 errors, eyes 178.58 /
+  179.03 mV, 11.473 / 10.325 pJ/bit, lane transient 1910 / 1667 CPU s. Its cost: the slicers' tails
+  0.629 V and div2 #1's 0.575 V at slow_cold, outside the row (signoff/pending, slicer_tail_vbc), and a
+  settled clock swing of 146 mV per side at fast (the clock pairs are steered by 100 mV).
+- **The lane at fast at 4 ps on cut 1** (fast's list (4 ps, 3 ps) again): the whole 48.9 ns at 4 ps, 0
+  errors, 174.51 mV, 2384 CPU s against 3307 at 3 ps in run 20; fast now tries 4 ps first. Its largest
+  forward bias, 0.4147 V, was the edge pidac's sign switch (xpidac_e.xqsgn_in) at edge code 30, outside the
+  row; the same device sat at 0.307 V at typ in run 20.
+
+## Run 21 (the .ci/run of 5a92e1a): SIGNOFF FAIL at slicer_mc, slow_cold sample 2
+- **What failed**: the sample's power-up stopped with NaN in an npn13G2's self-heating (ngspice's
+  temperature limiting) at 3.57 ns, and again on its retry with finer corners, in a dmx12 load's tail
+  (xm_oe.xq_b2_tail); threshold_error had 39 of 40 values. Every other row was met or pending as listed
+  (all four lanes 0 errors, soa_vbc 0.3816 / 0.3945 V at typ / slow), 47 min 14 s of wall time.
+- **Cause**: the bench's dmx12 loads shared the slicers' static clock, which this landing moved to the
+  slicer clock level; in the top they are clocked at L2 (an ls=0 ckbuf), so in the bench their tails'
+  collectors sat 0.2 V lower than in the slice, deep in forward bias at -20 C.
+- **Fix**: the dmx12 loads take a static clock of their own at L2 (vcc - 0.9 V, as before this landing).
+  slicer_mc at the four corners (signoff sim signoff/lavrel.toml slicer_mc, 10 samples each, on the fix):
+  all 40 ran, worst 7.40 / 7.61 / 6.60 / 7.98 mV.
