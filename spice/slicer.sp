@@ -47,8 +47,8 @@
 *   Replay of the lane's waves at typ (benches/slicer_replay.py: e0, e1, e2 at codes 6, 66, 120, 29 clock
 *   edges read 130 ps after the clock): 0 of 87 decisions wrong (7 with the 150 ohm load), the master's
 *   state at the hand-over at least 101 mV the right way; o0, o1, o2 (codes 8, 63, 121): 0 of 87 (1). slicer_mc (threshold_error, 10 samples):
-*   7.39, 7.62, 6.60, 7.98 mV at typ, slow, slow_cold, fast (commit 2dcad62, the static clock 0.96 V below
-*   vcc, the slicer clock level; 7.36, 7.62, 6.59, 7.97 mV at L2 in run 20).
+*   7.40, 7.61, 6.60, 7.98 mV at typ, slow, slow_cold, fast (run 22, the .ci/run of d5726b8: the static
+*   clock 0.97 V below vcc, the slicer clock level; 7.36, 7.62, 6.59, 7.97 mV at L2 in run 20).
 *   The master's input-side clock switches (qck_min_a/b) have their collectors on the pair's emitters, one
 *   VBE below the data (vcc - 0.3 V less half the input), their bases at the clock's high level: at L2
 *   (vcc - VBE) their forward base-collector bias reached 0.528 to 0.536 V in slicer_tb_tran and 0.575 V in

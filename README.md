@@ -24,46 +24,47 @@ at every corner, and the transistor lane runs on the codes that it found.
 
 ## Results
 
-Every figure below is from the `.ci/run` of commit 5d10929 on a clean clone with an empty HOME (`make
+Every figure below is from the `.ci/run` of commit d5726b8 on a clean clone with an empty HOME (`make
 test`: the unit tests, `make logic` and `signoff/pi.toml` beside `signoff run -j 8 signoff/lavrel.toml`,
-8 cores, no other work on the machine), called "run 20" here and in `signoff/pending`, unless the row names
-another run. Run 20 prints the lane's device limits (benches/lane_soa.py) and carries the device-limit
-repairs of this landing: the gray decoders' lower pairs lifted by a divider (spice/gray.sp), the
-termination's common mode at 0.79 vcc for the CTLE's input pair under long runs (spice/term.sp), and the
-cml2cmos level drops chosen per instance kind (spice/cml2cmos.sp, lvl). Before them, run 18 (the
-`.ci/run` of 756dc95) carried the CTLE's low-frequency doublet with loads of 141 ohm (spice/ctle.sp: the front
-end's slow tail), the tdac's units of ten 1u/0.5u devices (spice/tdac.sp: the threshold error after
-adaptation), vbn's start booster (spice/bias.sp) and the lane's first compared word at 13.7 ns
-(benches/lane.py); the threshold adaptation that weighs each level's neighbour classes alike, the offset
-calibration's 32-step average, the logic's timing closure at slow (`docs/failures.md`, The flow's setup
-repair) and the energy savings of run 11 (`docs/failures.md`, Energy per bit: the savings together) are
-unchanged. Transistor figures are from ngspice on the blocks' schematics with
-estimated wire loads (the clock nets' too), the data PI (both PIs of the lane) as drawn and extracted
-(capacitance); model figures are from the real-number model with its parameters from block simulations at
-the corner. The lane is a transient: it compares the symbols given and proves no low error rate (ngspice's
-devices are noiseless in a transient). The lane ran on the codes that the logic found on the model at each
-corner (boost / data PI code / outer threshold codes e0, e2 at the pins; their tdacs add a fixed -24 and +24
-LSB): typ 2 / 6 / 32, 94; slow 1 / 5 / 40, 87; slow_cold 1 / 8 / 33, 92; fast 2 / 10 / 34, 92. Three rows of
-the design reviews are open: soa_vbc, printed and unmet at typ and slow (the slicer's input-side clock
-switches), and logic_recovery and logic_loss_flagged, not yet printed by the logic bench
-(`signoff/pending`).
+8 cores, no other work on the machine), called "run 22" here and in `signoff/pending`, unless the row names
+another run. Run 22 carries the slicer clock level of this landing: the three 5 GHz ckbufs, which clock
+the nine slicers and div2 #1, give a clock 0.2 V below L2 (spice/ckbuf.sp, instance parameter ls;
+docs/interfaces.md), which takes the slicer master's input-side clock switches out of forward bias
+(`docs/failures.md`, soa_vbc, attempt 3), and the lane at fast at a 4 ps largest step. Run 20 (the
+`.ci/run` of 5d10929) first printed the lane's device limits (benches/lane_soa.py) and carried the gray
+decoders' lifted lower pairs (spice/gray.sp), the termination's common mode at 0.79 vcc (spice/term.sp) and
+the cml2cmos level drops by instance kind (spice/cml2cmos.sp, lvl). Run 18 (the `.ci/run` of 756dc95)
+carried the CTLE's low-frequency doublet with loads of 141 ohm (spice/ctle.sp: the front end's slow tail),
+the tdac's units of ten 1u/0.5u devices (spice/tdac.sp: the threshold error after adaptation), vbn's start
+booster (spice/bias.sp) and the lane's first compared word at 13.7 ns (benches/lane.py); the threshold
+adaptation that weighs each level's neighbour classes alike, the offset calibration's 32-step average, the
+logic's timing closure at slow (`docs/failures.md`, The flow's setup repair) and the energy savings of run
+11 (`docs/failures.md`, Energy per bit: the savings together) are unchanged. Transistor figures are from
+ngspice on the blocks' schematics with estimated wire loads (the clock nets' too), the data PI (both PIs
+of the lane) as drawn and extracted (capacitance); model figures are from the real-number model with its
+parameters from block simulations at the corner. The lane is a transient: it compares the symbols given
+and proves no low error rate (ngspice's devices are noiseless in a transient). The lane ran on the codes
+that the logic found on the model at each corner (boost / data PI code / outer threshold codes e0, e2 at
+the pins; their tdacs add a fixed -24 and +24 LSB): typ 2 / 8 / 32, 94; slow 1 / 8 / 39, 87; slow_cold 1 /
+7 / 33, 93; fast 2 / 11 / 34, 92. Two rows of the design reviews are open: logic_recovery and
+logic_loss_flagged, not yet printed by the logic bench (`signoff/pending`).
 
 | row | limit | figure (typ / slow / slow_cold / fast) | source | met |
 |---|---|---|---|---|
 | prbs_typical | 0 bit errors | 0 of 640 bits (320 symbols) | schematic | yes |
 | prbs_every_corner | 0 bit errors | 0 / 0 / 0 / 0 | schematic | yes |
 | prbs_symbols | >= 300 | 320 / 320 / 320 / 320 | schematic | yes |
-| eye_height | >= 60 mV | 179.9 / 178.8 / 182.4 / 175.1 mV | schematic | yes |
+| eye_height | >= 60 mV | 178.6 / 179.0 / 182.1 / 172.9 mV | schematic | yes |
 | eye_width | >= 0.25 UI | 0.578 / 0.672 / 0.625 / 0.578 UI | schematic | yes |
-| energy | <= 18 pJ/bit | 11.47 pJ/bit at typ (slow 10.32, slow_cold 10.52, fast 12.49; 11.39 in run 18; run 9 before the savings: 12.52 at typ) | schematic | yes |
-| model_agreement | <= 20 % | 1.69 / 2.33 / 1.23 / 1.91 % | model against schematic | yes |
-| pi_inl | <= 15 deg | 1.39 / 2.05 / 1.38 / 0.73 deg | extracted PI | yes |
-| pi_monotonic | > 0 deg | smallest step 4.94 / 4.70 / 5.01 / 5.23 deg | extracted PI | yes |
-| threshold_error | <= 10 mV | 7.36 / 7.62 / 6.59 / 7.97 mV (worst of 10 samples) | schematic | yes |
+| energy | <= 18 pJ/bit | 11.47 pJ/bit at typ (slow 10.33, slow_cold 10.51, fast 12.48; 11.39 in run 18; run 9 before the savings: 12.52 at typ) | schematic | yes |
+| model_agreement | <= 20 % | 2.39 / 2.33 / 1.18 / 2.70 % | model against schematic | yes |
+| pi_inl | <= 15 deg | 1.39 / 2.03 / 1.36 / 0.70 deg | extracted PI | yes |
+| pi_monotonic | > 0 deg | smallest step 4.94 / 4.71 / 5.01 / 5.23 deg | extracted PI | yes |
+| threshold_error | <= 10 mV | 7.40 / 7.61 / 6.60 / 7.98 mV (worst of 10 samples) | schematic | yes |
 | model_trained | 1 | 1 / 1 / 1 / 1 | model | yes |
-| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.16 / 1.20 / 1.20 UIpp | model | yes |
+| jtol_1mhz | >= 0.7 UIpp | 1.20 / 1.16 / 1.20 / 1.24 UIpp | model | yes |
 | jtol_1mhz_stretch | >= 1.0 UIpp | as jtol_1mhz | model | yes |
-| train_time | <= 20 us | 12.22 / 11.68 / 12.12 / 11.68 us | model | yes |
+| train_time | <= 20 us | 11.64 / 11.68 / 11.81 / 11.68 us | model | yes |
 | drift_errors | 0 | 0 / 0 / 0 / 0 | model | yes |
 | drift_symbols | >= 1e7 | 1.0016e7 at each corner | model | yes |
 | logic_failures | 0 | 0 | RTL on the model (typical parameters) | yes |
@@ -78,18 +79,18 @@ switches), and logic_recovery and logic_loss_flagged, not yet printed by the log
 | flow_hold_slow | >= 0 ns | 0.2961 ns | OpenROAD flow, slow library, maximum RC | yes |
 | flow_setup_fast | >= 0 ns | 1.662 ns | OpenROAD flow, fast library, minimum RC | yes |
 | flow_hold_fast | >= 0 ns | 0.0968 ns | OpenROAD flow, fast library, minimum RC | yes |
-| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.05 deg (signoff run signoff/pi.toml in run 20: SIGNOFF PASS) | extracted PI | yes |
-| soa_vce | <= 1.6 V | 1.413 / 1.335 / 1.419 / 1.526 V (div2 #1's follower tails; the CTLE's input pair at slow_cold) | schematic | yes |
-| soa_vbc | <= 0.4 V (typ, slow) | 0.575 / 0.573 V (the slicer master's input-side clock switches; 0.584 / 0.532 V at slow_cold / fast, outside the row) | schematic | pending |
+| pi_inl_drawn (pi.toml) | <= 15 deg | worst 2.03 deg (signoff run signoff/pi.toml in run 22: SIGNOFF PASS) | extracted PI | yes |
+| soa_vce | <= 1.6 V | 1.402 / 1.324 / 1.417 / 1.517 V (div2 #2's follower tails; the CTLE's input pair at slow_cold) | schematic | yes |
+| soa_vbc | <= 0.4 V (typ, slow) | 0.382 / 0.395 V (typ: o0's input-side clock switch; slow: the edge ckbuf's pull-down pair; 0.636 / 0.412 V at slow_cold / fast, outside the row: a slicer's slave tail, the edge pidac's sign switch) | schematic | yes |
 | flow_check_setup | 0 issues | 0 | OpenROAD flow | yes |
 | flow_electrical | 0 violations | 0 | OpenROAD flow | yes |
 | logic_recovery | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
 | logic_loss_flagged | 0 cases | not yet printed by the logic bench | RTL on the model | pending |
 
-`docs/datasheet.md` holds the same run's figures (run 20's), written by `make datasheet` from its tables
-(`make datasheet RUN=build/signoff COMMIT=5d10929` on run 20's clone). The jitter tolerance against frequency (`make jtol`,
+`docs/datasheet.md` holds the same run's figures (run 22's), written by `make datasheet` from its tables
+(`make datasheet RUN=build/signoff COMMIT=d5726b8` on run 22's clone). The jitter tolerance against frequency (`make jtol`,
 typical parameters, model) is in `docs/jtol_typ.csv` and `docs/jtol_typ.png`, and the training trace
-(`make train SEED=3`) in `docs/train_trace_typ.png`, both remade on commit 937720a, the same table and trace as on 3df16ad (this landing's logic and
+(`make train SEED=3`) in `docs/train_trace_typ.png`, both remade on commit d5726b8, the same table and trace as on 937720a and 3df16ad (this landing's logic and
 model, the parameters of `tests/cases/model_typ` that `make model_case` wrote on ce0542d: the CTLE's doublet
 and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 0.224 / 0.224 UIpp at 3 MHz
 (the CDR's peaking, still open), 0.336 / 0.364 UIpp at 10 MHz.
@@ -99,7 +100,7 @@ and the ten-device tdac units): 1.204 / 1.232 UIpp at 1 MHz at +200 / -200 ppm, 
 `make stress` trains the logic on the model on PRBS7 and then sends each case of
 `tests/cases/stress/set.csv` (runs of each of the four levels, of 16 to 512 symbols every 64 to 4096, level
 mixes that are not balanced, two repeating 8-symbol patterns) for 60,000 words at +200 and -200 ppm with
-1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit 3df16ad, the same table as on 6745d24; model, the parameters
+1.32 ps rms random jitter, at typ and slow (`docs/stress.md`, made on commit d5726b8, the same table as on 3df16ad and 6745d24; model, the parameters
 of `tests/cases/model_typ` and `model_slow`). Each level's estimate weighs its four neighbour classes alike
 (docs/logic.md, Thresholds), and the CTLE's doublet (spice/ctle.sp) cuts the front end's slow tail at boost
 2 from 6.6 / 2.8 / 3.0 / 10.0 % of the cursor (spice/ctle.sp's header before 07829b4, schematic) to 1.1 / -2.0 / -1.9 / 3.7 % at typ / slow / slow_cold / fast
@@ -111,7 +112,7 @@ and with the level loop before the class weighting the same set made 974 errors 
 
 ### The logic's flow since the design review
 
-The flow rows above are run 20's, the same as run 18's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
+The flow rows above are run 22's, the same as run 18's (the flow bench in `.ci/run`: `python3 flow/run_flow.py`, this landing's RTL,
 routed and extracted, 5 % derate). Run 18's RTL differs from run 14's only in comments, and its flow gave run
 14's figures but for the logic's power, whose traffic comes from the model's new typical parameters. Since commit
 ed47deb the flow bench (flow/run_flow.py) times the slow corner with maximum RC and the fast one with minimum
@@ -144,7 +145,7 @@ after the repair's change, were restructured with the same function and latency 
 detailed routing on 8 (ROUTE_THREADS). The q inputs' delays come from cmos_dmx14's measured clock-to-q
 (0.198 to 0.492 ns over the four corners), the control pins' loads from code_pins_tb_tran (2.2 to 209.8 fF,
 plus an estimated 22 fF of route), both schematic, in flow/constraint.sdc.
-The logic's 111.77 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.47 pJ/bit (run 20): 17.1 pJ/bit
+The logic's 111.77 mW at typ is 5.6 pJ/bit at 20 Gb/s beside the slice's 11.47 pJ/bit (run 22): 17.1 pJ/bit
 with the logic, against the energy row's 18 pJ/bit, which counts the slice's transistors only.
 
 ## Tools and set-up
@@ -180,17 +181,19 @@ parameters in `tests/cases/`), `logic`, `reset`, `flow`, `layout`, `pi`, `channe
 
 ## What the runs cost
 
-Run 20, the `.ci/run` of commit 5d10929 on a clean clone with an empty HOME, on an 8-core machine with no
-other work: green (`SIGNOFF OPEN` for lavrel: 29 of 32 rows met, the three open ones soa_vbc, printed and
-unmet, and logic_recovery and logic_loss_flagged, which the logic bench does not yet print; faults 3 of 3;
-`SIGNOFF PASS` for pi), 1 h 3 min 44 s of wall time, over the 60 minutes allowed (`signoff/pending`,
-lane_cpu), and 21,765 CPU s (user 21,530, system 235; `/usr/bin/time`), the spec step of `signoff run`
-3559 s and its faults 262 s; lane 2236 / 2011 / 2659 / 3307 s (the fast lane, 55 CPU minutes after some
-5 minutes of block steps, sets the wall time), model 234 / 243 / 246 / 255 s, drift 530 / 510 / 503 / 537 s,
-slicer_mc 1171 s in all, logic 59 s, flow 3835 s, pytest 224 tests in 24 min 0 s, pi.toml's spec step
-236 s. Its lanes save the terminals of every npn13G2 (benches/lane_soa.py) and carry this landing's
-termination, gray and cml2cmos; their CPU against run 19's (+8 % at typ, +15 % at fast) is not split
-between the two. Run 18, the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME, on an 8-core machine with no
+Run 22, the `.ci/run` of commit d5726b8 on a clean clone with an empty HOME, on an 8-core machine with no
+other work: green (`SIGNOFF OPEN` for lavrel: 30 of 32 rows met, the two open ones logic_recovery and
+logic_loss_flagged, which the logic bench does not yet print; faults 3 of 3; `SIGNOFF PASS` for pi),
+46 min 57 s of wall time and 18,694 CPU s (user 18,500, system 193; `/usr/bin/time`), the spec step of
+`signoff run` 2616 s and its faults 197 s; lane 2025 / 1786 / 2301 / 2404 s (fast at a 4 ps largest step:
+40.1 CPU minutes, `signoff/pending`, lane_cpu), model 245 / 264 / 254 / 260 s, drift 470 / 469 / 464 / 476 s,
+slicer_mc 936 s in all, logic 57 s, flow 3331 s, pytest 224 tests in 25 min 14 s, pi.toml's spec step
+231 s. Run 21 (5a92e1a, the same design but slicer_mc's dmx12 loads) ended SIGNOFF FAIL only at slicer_mc's
+slow_cold sample 2 (docs/failures.md, Run 21), in 47 min 14 s. Run 20, the `.ci/run` of commit 5d10929:
+green (`SIGNOFF OPEN`, 29 of 32 rows met, soa_vbc then unmet), 1 h 3 min 44 s of wall time and 21,765 CPU s;
+lane 2236 / 2011 / 2659 / 3307 s (the fast lane at 3 ps, 55 CPU minutes after some 5 minutes of block
+steps, set the wall time), model 234 / 243 / 246 / 255 s, drift 530 / 510 / 503 / 537 s, slicer_mc 1171 s
+in all, logic 59 s, flow 3835 s, pytest 224 tests in 24 min 0 s, pi.toml's spec step 236 s. Run 18, the `.ci/run` of commit 756dc95 on a clean clone with an empty HOME, on an 8-core machine with no
 other work: green (`SIGNOFF OPEN` for lavrel: 28 of 32 rows met, the four open ones soa_vce and soa_vbc,
 which the lane does not yet print, and logic_recovery and logic_loss_flagged, which the logic bench does not
 yet print; faults 3 of 3; `SIGNOFF PASS` for pi), 57 min 27 s of wall time and 20,434 CPU s (user 20,216,
@@ -204,7 +207,7 @@ two runs' as a measure of the design:
 
 | bench | run 18 (756dc95), CPU per corner (typ / slow / slow_cold / fast) | run 14 (bdf38e6) | run 11 (c260ae0, loaded) | note |
 |---|---|---|---|---|
-| lane, transient (48.9 ns, 320 compared symbols from 13.7 ns, 4 ps largest step; 3 ps at fast) | 2162 / 1919 / 2434 / 2954 s (run 20: 2236 / 2011 / 2659 / 3307 s) | 2038 / 1787 / 2271 / 2758 s (45.7 ns) | 3448 / 3112 / 4012 / 5146 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
+| lane, transient (48.9 ns, 320 compared symbols from 13.7 ns, 4 ps largest step; 3 ps at fast until run 20) | 2162 / 1919 / 2434 / 2954 s (run 20: 2236 / 2011 / 2659 / 3307 s; run 22, fast at 4 ps: 2025 / 1786 / 2301 / 2404 s) | 2038 / 1787 / 2271 / 2758 s (45.7 ns) | 3448 / 3112 / 4012 / 5146 s | fast over the 40 CPU minutes asked (`signoff/pending`, lane_cpu) |
 | pi (64 codes, one transient) | 55 / 58 / 62 / 66 s (ngspice) | 56 / 56 / 65 / 74 s | 143 / 140 / 166 / 192 s | |
 | model | 225 / 236 / 236 / 260 s (`cpu_s_total`) | 206 / 207 / 207 / 221 s | 456 / 474 / 462 / 490 s | |
 | drift | 472 / 447 / 443 / 483 s (`cpu_s_total`) | 407 / 394 / 391 / 412 s | 881 / 834 / 836 / 901 s | four block sets a corner |
@@ -214,19 +217,21 @@ two runs' as a measure of the design:
 | unit tests (pytest), beside the sign-off at nice 10 | 205 tests, 22 min 17 s of wall time | 204 tests, 20 min 56 s | 187 tests, 42 min 52 s | |
 | `signoff/pi.toml`, beside it | spec step 229 s of wall time, SIGNOFF PASS | 242 s | 601 s | |
 
-Records made outside CI, on commit 3df16ad (model; the committed parameters of ce0542d, the same tables as
-on 6745d24; beside a lane at typ): `make stress JOBS=6` 523 CPU s for its 68 runs, `make jtol JOBS=6` 610 CPU s for its ten
-(frequency, offset) pairs (the sum of its runs, each from its own rusage since 6221397; docs/failures.md,
-The CPU of make stress and make jtol with several jobs), `make train SEED=3` under a minute.
+Records made outside CI, on commit d5726b8 (model; the committed parameters of ce0542d, the same tables as
+on 3df16ad and 6745d24): `make stress JOBS=8` 502 CPU s for its 68 runs (on a quiet machine), `make jtol
+JOBS=2` for its ten (frequency, offset) pairs beside run 22 (its CPU not read; 610 CPU s with JOBS=6 on
+3df16ad: the sum of its runs, each from its own rusage since 6221397; docs/failures.md, The CPU of make
+stress and make jtol with several jobs), `make train SEED=3` under a minute.
 
 Run 9 (the `.ci/run` of 580aac2, before the energy savings) ended SIGNOFF FAIL: its lane at fast hit the
-bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); since then fast runs at 3 ps
-from the start, and run 18's lane at fast took 2954 CPU s (run 14's 2758, run 11's 5146).
+bench's 120-minute time-out after a stop at 4 ps (docs/failures.md, Run 9); from then until run 20 fast ran
+at 3 ps from the start (run 20's lane at fast 3307 CPU s, run 18's 2954); since the slicer clock level fast
+tries 4 ps first, as the other corners do, and runs 21 and 22 ran the whole lane at 4 ps (2439 and 2404 CPU s).
 
 signoff run takes its jobs in the order of the locked rows (lane, pi, slicer_mc, model, drift, logic,
 reset, flow), and the faults follow the whole spec check. `make test` runs the unit tests, the logic's
-benches and `signoff/pi.toml` beside the slice's sign-off, the lane at fast runs at 3 ps from the start,
-and the lane's transient asks for its core (nice -5). On 2 cores the whole run would need some three and a half hours of
+benches and `signoff/pi.toml` beside the slice's sign-off, the lane tries 4 ps and then 3 ps at every
+corner, and the lane's transient asks for its core (nice -5). On 2 cores the whole run would need some three and a half hours of
 wall time (an estimate from these figures, not a run): more than CI's 120 minutes, so a 2-core machine runs
 one bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 
@@ -242,7 +247,7 @@ rerun since), or the block's header where a bench does not print a current.
 | ctle (2 mA a side) | 1 | 3.93 | bench ctle_tb_ac, commit 1cbf051 (7.85 before) |
 | slicer with its tdac | 9 | 2.66 | bench slicer_tb_tran |
 | pi with its limiting buffer and pidac (half LSB) | 2 | 3.14 (+0.64 from vdd) | bench pi, commit 273c5b6 (4.21 + 1.30 before) |
-| ckbuf at 5 GHz (m_pd 16) | 3 | 2.77 | bench ckbuf_tb_tran (the top's clock chain and fan-outs), commit 7b9f7f0 |
+| ckbuf at 5 GHz (ls=1: the slicer clock level; m_pd 13, on xckb_e 10) | 3 | 2.87 | bench ckbuf_tb_tran (the top's clock chain and fan-outs; the 5 GHz dut is xckb_de), commit 9f7145b; xckb_e some 0.3 mA less, not benched alone |
 | ckbuf at 2.5 GHz (m_pd 11) | 2 | 2.27 | bench ckbuf_tb_tran, commit 7b9f7f0 |
 | ckbuf at 1.25 GHz (m_pd 12) | 2 | 2.37 | bench ckbuf_tb_tran, commit 7b9f7f0 |
 | div2 (div2 #1) | 1 | 1.8 | bench div2_tb_tran |
@@ -253,8 +258,8 @@ rerun since), or the block's header where a bench does not print a current.
 | cml2cmos (level drops by kind: data lvl=1, clock lvl=2) | 32 | 0.276 data, 0.273 clock (+0.197 from vdd, data) | bench cml2cmos_tb_tran, commit 1fc420a |
 | bias (vbt helper and pull 1.2 mA, vbn 1 mA; vdd: the 2 mA vbn diode, and about 0.04 mA of vbn's start booster) | 1 | about 2.5 | header of spice/bias.sp |
 
-The whole slice in the lane at typ: 83.33 mA from vcc and 17.63 mA from vdd (slow 79.19 / 16.13 mA,
-slow_cold 80.94 / 15.89 mA, fast 86.04 / 19.01 mA; run 20, schematic), 229.5 mW at typ against the 360 mW
+The whole slice in the lane at typ: 83.37 mA from vcc and 17.53 mA from vdd (slow 79.24 / 16.04 mA,
+slow_cold 80.89 / 15.88 mA, fast 85.97 / 19.04 mA; run 22, schematic), 229.5 mW at typ against the 360 mW
 of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before the energy savings).
 
 ## Pins of `lavrel_rx`
@@ -292,7 +297,7 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - `docs/`: the block list and interfaces, the logic, design failures, the datasheet, plots, each remade by
   a make target with its title (layout_pi.png: its PNG comment) naming the commit it was made on:
   channel_loss.png (`make channel_png`), eye_frontend_typ.png (`make eye_png`, the front end alone from the
-  block set of `signoff sim signoff/lavrel.toml lane --corner typ` on 9ad0e4e, this landing's netlist, schematic), train_trace_typ.png (`make train SEED=3`,
+  block set of run 22's lane at typ, the .ci/run of d5726b8, schematic), train_trace_typ.png (`make train SEED=3`,
   model), jtol_typ.csv and jtol_typ.png (`make jtol`, model), layout_pi.png (`make layout_png`, the drawn
   PI), stress.md (`make stress`, model). The model plots and records run on the committed parameters
   (`tests/cases/model_typ`, and `model_slow` for the stress set), which `make model_case` wrote on commit
@@ -324,22 +329,25 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
   either way; the worst path runs from the sequencer's state into the level loop's estimates (u_seq.state[2]
   to u_lv.lvl_flat[4], on run 14's RTL, from which run 18's differs only in comments).
 - **The logic's power is not in the energy row**: 111.77 mW at typ (routed netlist, typical library, traffic
-  on the model; runs 18 and 20), 5.6 pJ/bit, which with the slice's 11.47 pJ/bit (run 20) gives 17.1 pJ/bit.
+  on the model; runs 18, 20 and 22), 5.6 pJ/bit, which with the slice's 11.47 pJ/bit (run 22) gives 17.1 pJ/bit.
 - **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
-  run): the slicer master's input-side clock switches see 0.575 / 0.573 V of forward base-collector bias in the
-  lane at typ / slow (run 20; 0.52 to 0.54 V on its block bench at every corner; limit 0.4 V at typ and slow), its master latch pair 0.406 V
-  at typ (its latched swing; the saved terminals of the lane at typ on 9ad0e4e), and its latch and slave tails 0.41 and 0.44 V at slow_cold; an always-on input pair (branch svbc2) met the bias on the block
-  bench but lost the outer slicers' hold in the lane, so it is not in the slice; the cml2cmos comparator's
+  run): the slicer clock level, which keeps the slicers' clock switches under 0.4 V of forward bias at typ
+  and slow (0.382 / 0.395 V in the lane, run 22: the margin at slow, at the edge ckbuf's pull-down pair, is
+  5 mV, and the figure moves some 5 mV with the trained PI codes), puts the slicers' tails at 0.63 V and
+  div2 #1's at 0.57 V at slow_cold (slicer_tail_vbc; outside the row, where the same bias injects picoamps);
+  its settled clock swing is 146 mV per side at fast; the cml2cmos comparator's
   tail keeps only 77 mV of VDS at slow_cold (cml2cmos_tb_tran on 1fc420a); vbn is one line for all tdacs and cml2cmos tails; the CTLE's
-  output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 31.4 ps at slow into its real fan-out (25 ps
+  output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 27.3 ps at slow into its real fan-out (25 ps
   asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
-  the kit's rppd spread, 90 to 110 ohm, with no trim. The attempts at each are in `docs/failures.md`.
+  the kit's rppd spread, 90 to 110 ohm, with no trim; the model's committed parameters
+  (`tests/cases/model_typ`, `model_slow`) predate run 20's and this landing's blocks. The attempts at each
+  are in `docs/failures.md`.
 - **Device limits**: the lane prints the largest VCE and forward base-collector bias of its 1302 npn13G2
   over the compared symbols, each with its device (`benches/lane_soa.py`); the block benches print theirs
   for each instance kind of the top (the cml2cmos data and clock kinds, both dmx12 levels, the three ckbuf
   speeds, div2 and div2i). The CTLE's input pair is benched under runs of 256 equal outer symbols
   (`frontend_longrun`, no row yet; schematic, on 094c090): at most 1.486 V of VCE at fast with the
   termination's common mode at 0.79 vcc (1.582 V at 0.76 vcc, on 2315f57).
-- **The lane is costly**: 34 to 55 CPU minutes a corner for 320 symbols in run 20 (32 to 49 in run 18; fast, at a 3 ps step, the most; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
+- **The lane is costly**: 32 to 41 CPU minutes a corner for 320 symbols in run 22 (34 to 55 in run 20, fast then at a 3 ps step; 42 to 63 in run 7 on a slower machine); of each solver iteration the 28
   CMOS 1:4 demultiplexers (2464 PSP devices) take some 40 %.
 - Every open item, with its figure and reason, is in `signoff/pending`.
