@@ -186,7 +186,7 @@ def gray_nodesets(x, lsbp, lsbn, msbp, msbn, temp_c):
 # the ckbuf is the top's xckb_de (m_pd and ls of spice/lavrel_rx.py): the slicer clock level
 CK_DROP = 0.2             # V: its level shift (spice/ckbuf.sp, rtop at ls=1: 0.8 mA in some 253 ohm)
 CK_AMP_SW = 0.125         # V: the ckbuf's internal swing at ls=1 (0.8 mA in its 157 ohm loads)
-CKHI_BELOW = 0.78 + CK_DROP  # V: the ckbuf's high output below vcc: one follower VBE at 0.2 mA and the shift
+CKHI_BELOW = st.CK_HI_BELOW  # V: the ckbuf's high output below vcc, the slicer clock level (one place for it)
 
 
 def ckbuf_nodesets(x, outp, outn, temp_c):

@@ -74,6 +74,11 @@ def row_line(s, vals):
     v = [per[c] for c in CORNERS if c in per]
     typ = per.get("typ")
     src = sorted({SOURCE.get(got[c][1], got[c][1]) for c in got})
+    # the netlist column names what the model's parameters were measured on: a model row says so first
+    if s["about"].endswith("(model)"):
+        src = ["model, its parameters from the " + " and ".join(src)]
+    elif s["about"].endswith("(model against transistors)"):
+        src = ["model against the " + " and ".join(src)]
     lo, hi = min(v), max(v)
     ok = all((("min" not in s) or x >= s["min"]) and (("max" not in s) or x <= s["max"]) for x in v)
     status = ("met" if ok else "missed") + (" (stretch)" if s.get("stretch") else "")

@@ -33,7 +33,8 @@
 *   input or one dmx12 data input. vcc current: tails 2.4 mA (+ the tdac's 0.28 mA through the pair).
 *   Measured (schematic, estimated wire loads; benches/slicer_tb_tran.py at typ, slow, slow_cold, fast on
 *   commit 9f7145b, the clock through the top's xckb_de (ckbuf m_pd 13, ls=1: the slicer clock level), at
-*   slow after its power-up retry): clock to output 9.3, 12.3, 10.6, 7.3 ps (300 mV) and 16.7, 24.2,
+*   slow after its power-up retry; the same figures, typ after that retry too, with the nodesets of the
+*   commit after baf5887): clock to output 9.3, 12.3, 10.6, 7.3 ps (300 mV) and 16.7, 24.2,
 *   18.1, 12.3 ps (10 mV after -300 mV); every overdrive down to 1, 2, 1, 1 mV resolved on both
 *   slicers, both signs (at slow one slicer misses 1 mV; with the clock at L2, commit 4b3191a of branch
 *   slicerB, slicer B at code 108 missed +5, +2 and +1 mV at slow: its master's first regeneration turned

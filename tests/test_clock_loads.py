@@ -94,6 +94,14 @@ def test_ckbuf_bench_copies_the_top():
 
 
 
+def test_div2_bench_clocks_its_5ghz_divider_as_ckde():
+    """div2_tb_tran's 5 GHz divider sits behind a ckbuf with the top's xckb_de m_pd and level shift."""
+    with open(os.path.join(ROOT, "benches", "div2_tb_tran.sp")) as f:
+        line = next(ln for ln in f.read().splitlines() if ln.startswith("xcb5 "))
+    w = line.split(";")[0].split()
+    assert w[-3:] == ["ckbuf", f"m_pd={lavrel_rx.CKBUF_M_PD['de']}", f"ls={lavrel_rx.CKBUF_LS['de']}"], line
+
+
 def test_ckbuf_bench_copies_the_dividers():
     """The bench's two dividers are the top's: the same cells (div2 #2 a div2i) on the same nets."""
     with open(os.path.join(ROOT, "benches", "ckbuf_tb_tran.sp")) as f:

@@ -238,8 +238,8 @@ one bench at one corner (`signoff sim signoff/lavrel.toml BENCH --corner C`).
 ## Block currents
 
 From the lane at typ (`lane_vcc_ma`, `lane_vdd_ma`: the whole slice) and from the block benches at typ
-(schematic, typ; the ckbuf and dmx12 rows at commit 7b9f7f0, the others before or at commit 45924bc and not
-rerun since), or the block's header where a bench does not print a current.
+(schematic, typ; the 5 GHz ckbuf row at commit 9f7145b, the other ckbuf and the dmx12 rows at commit 7b9f7f0, the
+others before or at commit 45924bc and not rerun since, unless the row names its commit), or the block's header where a bench does not print a current.
 
 | block | count | vcc mA each | source |
 |---|---|---|---|
@@ -333,11 +333,12 @@ The logic's pins and registers are in `docs/logic.md`; the model's in `model/REA
 - **Known block shortfalls** (block benches and the lane, schematic; each in `signoff/pending` with its
   run): the slicer clock level, which keeps the slicers' clock switches under 0.4 V of forward bias at typ
   and slow (0.382 / 0.395 V in the lane, run 22: the margin at slow, at the edge ckbuf's pull-down pair, is
-  5 mV, and the figure moves some 5 mV with the trained PI codes), puts the slicers' tails at 0.63 V and
-  div2 #1's at 0.57 V at slow_cold (slicer_tail_vbc; outside the row, where the same bias injects picoamps);
-  its settled clock swing is 146 mV per side at fast; the cml2cmos comparator's
+  5.5 mV, and the figure moves some 5 mV with the trained PI codes), puts the slicers' tails at 0.629 V and
+  div2 #1's at 0.575 V at slow_cold (slicer_tb_tran and div2_tb_tran on 9f7145b; 0.636 and 0.598 V in run
+  22's lane; slicer_tail_vbc; outside the row, where the same bias injects picoamps); its settled clock
+  swing is 146 mV per side at fast (ckbuf_tb_tran on 9f7145b); the cml2cmos comparator's
   tail keeps only 77 mV of VDS at slow_cold (cml2cmos_tb_tran on 1fc420a); vbn is one line for all tdacs and cml2cmos tails; the CTLE's
-  output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 27.3 ps at slow into its real fan-out (25 ps
+  output pole sits above 60 GHz; the 5 GHz ckbuf's edges are 27.3 ps at slow into its real fan-out (ckbuf_tb_tran on 9f7145b; 25 ps
   asked); the pi bench loads the PI with one ckbuf and cmim, not its real fan-out; the termination follows
   the kit's rppd spread, 90 to 110 ohm, with no trim; the model's committed parameters
   (`tests/cases/model_typ`, `model_slow`) predate run 20's and this landing's blocks. The attempts at each

@@ -24,16 +24,16 @@ Input: PAM4 at 10 GBd from a 50 ohm, 800 mVppd transmitter through the project's
 | smallest of the three eyes at the slicer inputs, differential (transistors) | >= 60 | 172.9 | 178.6 | 182.1 | mV | met; schematic; typ, slow, slow_cold, fast |
 | narrowest of the three eyes at the slicer inputs, at its own threshold (transistors) | >= 0.25 | 0.5781 | 0.5781 | 0.6719 | UI | met; schematic; typ, slow, slow_cold, fast |
 | energy per data bit from vcc and vdd, all blocks of the slice (transistors) | <= 18 | 11.47 | 11.47 | 11.47 | pJ/bit | met; schematic; typ |
-| larger of the model's eye height and eye width errors against the transistors, same codes (model against transistors) | <= 20 | 1.18 | 2.39 | 2.7 | % | met; schematic; typ, slow, slow_cold, fast |
+| larger of the model's eye height and eye width errors against the transistors, same codes (model against transistors) | <= 20 | 1.18 | 2.39 | 2.7 | % | met; model against the schematic; typ, slow, slow_cold, fast |
 | largest phase INL over the 64 codes, in degrees of the 5 GHz clock (transistors) | <= 15 | 0.7017 | 1.387 | 2.034 | deg | met; schematic; typ, slow, slow_cold, fast |
 | smallest phase step between adjacent codes over a whole rotation; not below zero (transistors) | >= 0 | 4.706 | 4.939 | 5.227 | deg | met; schematic; typ, slow, slow_cold, fast |
 | worst slicer threshold error after adaptation, offset included, over fixed-seed mismatch samples (transistors) | <= 10 | 6.603 | 7.399 | 7.982 | mV | met; schematic; typ, slow, slow_cold, fast |
-| the logic completed cold start, lock and threshold adaptation and entered traffic (model) | >= 1 | 1 | 1 | 1 | flag | met; schematic; typ, slow, slow_cold, fast |
-| jitter tolerance at 1 MHz, worse of +200 and -200 ppm, 1.32 ps rms random jitter, estimated 1e-12 error rate (model) | >= 0.7 | 1.16 | 1.2 | 1.24 | UIpp | met; schematic; typ, slow, slow_cold, fast |
-| stretch: jitter tolerance of 1.0 UIpp at 1 MHz (model) | >= 1 | 1.16 | 1.2 | 1.24 | UIpp | met (stretch); schematic; typ, slow, slow_cold, fast |
-| stretch: cold start to traffic (model) | <= 20 | 11.64 | 11.64 | 11.81 | us | met (stretch); schematic; typ, slow, slow_cold, fast |
-| bit errors while temperature sweeps -20 to 110 C in 1 ms and each supply steps 5 % (model) | <= 0 | 0 | 0 | 0 | bits | met; schematic; typ, slow, slow_cold, fast |
-| symbols checked in that drift run (model) | >= 1e+07 | 1.002e+07 | 1.002e+07 | 1.002e+07 | symbols | met; schematic; typ, slow, slow_cold, fast |
+| the logic completed cold start, lock and threshold adaptation and entered traffic (model) | >= 1 | 1 | 1 | 1 | flag | met; model, its parameters from the schematic; typ, slow, slow_cold, fast |
+| jitter tolerance at 1 MHz, worse of +200 and -200 ppm, 1.32 ps rms random jitter, estimated 1e-12 error rate (model) | >= 0.7 | 1.16 | 1.2 | 1.24 | UIpp | met; model, its parameters from the schematic; typ, slow, slow_cold, fast |
+| stretch: jitter tolerance of 1.0 UIpp at 1 MHz (model) | >= 1 | 1.16 | 1.2 | 1.24 | UIpp | met (stretch); model, its parameters from the schematic; typ, slow, slow_cold, fast |
+| stretch: cold start to traffic (model) | <= 20 | 11.64 | 11.64 | 11.81 | us | met (stretch); model, its parameters from the schematic; typ, slow, slow_cold, fast |
+| bit errors while temperature sweeps -20 to 110 C in 1 ms and each supply steps 5 % (model) | <= 0 | 0 | 0 | 0 | bits | met; model, its parameters from the schematic; typ, slow, slow_cold, fast |
+| symbols checked in that drift run (model) | >= 1e+07 | 1.002e+07 | 1.002e+07 | 1.002e+07 | symbols | met; model, its parameters from the schematic; typ, slow, slow_cold, fast |
 | failed checks of the self-checking logic bench, loops closed around the model (logic) | <= 0 | 0 | 0 | 0 | checks | met; configured; typ |
 | with a swing too small for the threshold range, training timed out and raised its flag (logic) | >= 1 | 1 | 1 | 1 | flag | met; configured; typ |
 | output bits unknown after reset, in Icarus (logic) | <= 0 | 0 | 0 | 0 | bits | met; configured; typ |
@@ -83,7 +83,7 @@ Logic on the model at typical parameters, 1.32 ps rms random jitter, +-200 ppm, 
 
 ## Margins under traffic that is not PRBS7
 
-Logic on the model (committed parameters at each corner), trained on PRBS7, then the stress set's traffic (runs of each level, mixes that are not balanced, short patterns; tests/cases/stress/set.csv) at +-200 ppm with 1.32 ps rms random jitter; `make stress` on commit 3df16ad, model. Estimated error rates are the margin monitor's, with the noise and jitter the model assumes. The full table: docs/stress.md.
+Logic on the model (committed parameters at each corner), trained on PRBS7, then the stress set's traffic (runs of each level, mixes that are not balanced, short patterns; tests/cases/stress/set.csv) at +-200 ppm with 1.32 ps rms random jitter; `make stress` on commit d5726b8, model. Estimated error rates are the margin monitor's, with the noise and jitter the model assumes. The full table: docs/stress.md.
 
 | corner | PRBS7: worst est. BER | PRBS7: least margin / sigma | stress set: worst est. BER | stress set: least margin / sigma | stress set: errors | cases missed (est. above 1e-12 or an error) |
 |---|---|---|---|---|---|---|
