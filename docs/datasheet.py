@@ -235,7 +235,9 @@ def text(run_dir, commit):
         o.append(f"| {c['name']} | {c['process']} | {c['params']['vcc']:g} V | {c['vdd']:g} V | {c['temp']:g} C | "
                  f"{c.get('res', 'typ')}, {c.get('cap', 'typ')}, {c.get('hbt', 'typ')} |")
     o += ["", "Input: PAM4 at 10 GBd from a 50 ohm, 800 mVppd transmitter through the project's channel model "
-          "(7 dB at 5 GHz); I and Q at 5 GHz from the host; 100 uA reference current.", "",
+          "(7 dB at 5 GHz); I and Q at 5 GHz from the host, Q lagging I by 90 deg: sines of 150 mV peak per side "
+          "about 1.7 V, each side behind 50 ohm, the drive of bench pi, for which the PI rows hold (a square drive "
+          "with fast edges gives a larger INL); 100 uA reference current.", "",
           "## Electrical characteristics", "",
           "| characteristic | limit | min | typ | max | unit | status; source; corners |",
           "|---|---|---|---|---|---|---|"]

@@ -20,16 +20,18 @@
 *   units wide; the wiring's capacitance comes from the extraction, so no wire load is estimated here.
 * Resistor sizes use the simulated rppd value R = (257 ohm/um * l + 70 ohm um) / w (typical corner).
 * Measured (bench pi in run 21, the .ci/run of commit 5a92e1a: the extracted layout, the half LSB pidac,
-*   the PI loaded by one ckbuf as xckb_de (m_pd 13, ls=1); typ / slow / slow_cold / fast): INL 1.39 / 2.03 /
-*   1.36 / 0.70 deg, smallest step 4.94 / 4.71 / 5.01 / 5.23 deg, swing per side at least 251 / 260 / 275 /
-*   232 mV, PI delay at code 0 39.5 / 50.7 / 44.7 / 31.5 ps, vcc 3.134 / 2.872 / 2.825 / 3.443 mA (mean over
-*   codes), largest VBC of the signal path 0.349 / 0.290 / 0.292 / 0.412 V, VCE 1.33 / 1.25 / 1.15 / 1.45 V.
+*   the PI loaded by one ckbuf as xckb_de (m_pd 13, ls=1), I and Q sines of 150 mV peak per side about
+*   1.7 V, each side behind 50 ohm; typ / slow / slow_cold / fast): INL 1.39 / 2.03 / 1.36 / 0.70 deg,
+*   smallest step 4.94 / 4.71 / 5.01 / 5.23 deg, swing per side at least 251 / 260 / 275 / 232 mV, PI delay
+*   at code 0 39.5 / 50.7 / 44.7 / 31.5 ps, vcc 3.134 / 2.872 / 2.825 / 3.443 mA (mean over codes), largest
+*   VBC of the signal path 0.349 / 0.290 / 0.292 / 0.412 V, VCE 1.33 / 1.25 / 1.15 / 1.45 V.
 .subckt pi ckip ckin ckqp ckqn outp outn tip tin tqp tqn vbt vcc vss
 .param rs_w=4u rs_l=2.45u     ; series attenuator arm, 175 ohm per side
 .param rsh_w=4u rsh_l=1.28u   ; shunt arm, 100 ohm between the sides: with the bench's 50 ohm per side,
 +                             ; 100/(100+2*(50+175)) = 0.18, so 300 mV at the source gives 55 mV at the
 +                             ; bases, about 1.1 x 2VT: the pairs stay near-linear and every code's weight
-+                             ; counts in proportion (INL of a fully switched PI is about twice as large)
++                             ; counts in proportion. Bench pi drives these sines only: a square drive
++                             ; with fast edges gives a larger INL than the figures above
 .param nx_pair=2              ; core pairs: up to 0.83 mA (63 LSB) in one pair, 0.4 mA per emitter
 .param nx_cas=2               ; cascodes: hold the pair VCE near 0.9 V (without them VCE reaches 1.77 V
 +                             ; at the fast corner) and show one collector, not four, to the sum node

@@ -332,7 +332,7 @@ of the energy row (91.4 mA from vcc and 18.1 mA from vdd in run 9, before the en
 | pins | dir | what |
 |---|---|---|
 | `padp padn` | in | line from the channel, 50 ohm per side on chip; DC-coupled: the bench transmitter drives the line about the receiver's own input common mode, which the lane measures at its corner (1.77 to 1.98 V over the corners in run 19; 1.87 to 2.08 V from term_tb_ac on 094c090, the term's common mode raised to 0.79 vcc, the lane not yet run on it) |
-| `ckip ckin ckqp ckqn` | in | I and Q at 5 GHz, differential, common mode 1.7 V, Q lagging I by 90 deg |
+| `ckip ckin ckqp ckqn` | in | I and Q at 5 GHz, differential, Q lagging I by 90 deg: sines of 150 mV peak per side about 1.7 V, each side behind 50 ohm (the drive of bench pi). The PI figures (INL, smallest step) hold for that drive; a square drive with fast edges gives a larger INL |
 | `iref` | in | 100 uA into the pin |
 | `boost0 boost1` | in | CTLE boost, CMOS 1.2 V levels |
 | `dsi dsq dwi0..5 dwq0..5` | in | data PI code bits (table `tables/pi_codes.hex`) |

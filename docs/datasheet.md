@@ -12,7 +12,7 @@ Figures from `signoff run signoff/lavrel.toml` and `signoff run signoff/pi.toml`
 | slow_cold | ss | 2.375 V | 1.14 V | -20 C | wcs, wcs, wcs |
 | fast | ff | 2.625 V | 1.26 V | -20 C | bcs, bcs, bcs |
 
-Input: PAM4 at 10 GBd from a 50 ohm, 800 mVppd transmitter through the project's channel model (7 dB at 5 GHz); I and Q at 5 GHz from the host; 100 uA reference current.
+Input: PAM4 at 10 GBd from a 50 ohm, 800 mVppd transmitter through the project's channel model (7 dB at 5 GHz); I and Q at 5 GHz from the host, Q lagging I by 90 deg: sines of 150 mV peak per side about 1.7 V, each side behind 50 ohm, the drive of bench pi, for which the PI rows hold (a square drive with fast edges gives a larger INL); 100 uA reference current.
 
 ## Electrical characteristics
 
